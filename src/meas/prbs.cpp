@@ -1,0 +1,27 @@
+// PRBS7 generator
+#include "prbs.hpp"
+
+#include "error.hpp"
+
+#include <string>
+
+namespace meas {
+
+Prbs7::Prbs7(unsigned seed) : state_(seed) {
+    if (seed == 0 || seed > 0x7f) throw Error("PRBS7 seed must be 1 to 127, not " + std::to_string(seed));
+}
+
+int Prbs7::next() {
+    unsigned bit = ((state_ >> 6) ^ (state_ >> 5)) & 1u;
+    state_ = ((state_ << 1) | bit) & 0x7fu;
+    return static_cast<int>(bit);
+}
+
+std::vector<int> Prbs7::take(long count) {
+    std::vector<int> bits;
+    bits.reserve(count > 0 ? static_cast<size_t>(count) : 0);
+    for (long k = 0; k < count; ++k) bits.push_back(next());
+    return bits;
+}
+
+}  // namespace meas

@@ -1,0 +1,303 @@
+// tisdq-meas
+#include "options.hpp"
+
+#include "../meas/bits.hpp"
+#include "../meas/error.hpp"
+#include "../meas/eye.hpp"
+#include "../meas/number.hpp"
+#include "../meas/power.hpp"
+#include "../meas/table.hpp"
+#include "../meas/timing.hpp"
+
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+using meas::Error;
+using tools::Options;
+
+namespace {
+
+const std::map<std::string, std::string> usage = {
+    {"duty",
+     "tisdq-meas duty FILE SIG --level V [--from T] [--to T]\n"
+     "  Duty of SIG over whole cycles in the window: duty_pct, duty_min_pct, duty_max_pct,\n"
+     "  period_ps, cycles.\n"},
+    {"duty2",
+     "tisdq-meas duty2 FILE CK CKB --level V [--from T] [--to T]\n"
+     "  Sampling split of a complementary pair, CK rise to the next CKB rise over the CK\n"
+     "  period: duty_pct, ck_duty_pct, skew_ps (CKB crossing minus CK crossing), period_ps,\n"
+     "  cycles.\n"},
+    {"delay",
+     "tisdq-meas delay FILE A B --level V [--level-b V] [--edge rise|fall|both]\n"
+     "                 [--min-delay T] [--from T] [--to T]\n"
+     "  Delay from every A crossing in the window to the next B crossing of the same\n"
+     "  direction at least --min-delay later: delay_ps, delay_min_ps, delay_max_ps, edges.\n"},
+    {"steps",
+     "tisdq-meas steps FILE A B --level V --window-list FILE2 [--table OUT] [--level-b V]\n"
+     "                 [--edge rise|fall|both] [--min-delay T]\n"
+     "  Mean delay of each code (FILE2 lines: code t_from t_to): range_ps (last code minus\n"
+     "  first), step_max_ps, step_min_ps, nonmonotonic, codes.\n"},
+    {"eye",
+     "tisdq-meas eye FILE P N --ui T [--from T] [--to T] [--phase-steps 64] [--out OUT]\n"
+     "  Eye of P-N folded on the UI grid from --from: eye_height_mv, eye_width_ui,\n"
+     "  eye_phase_ui, eye_uis. OUT receives the folded traces for gnuplot.\n"},
+    {"bits",
+     "tisdq-meas bits FILE --clock WCLK --data Q0,Q1,Q2,Q3 --level V --sent BITSFILE\n"
+     "                [--from T] [--to T] [--slip N | --search] [--received OUT]\n"
+     "  Samples the data at every falling clock crossing and compares received bit i with\n"
+     "  sent bit i+N: errors, bits, slip. --search tries every slip.\n"},
+    {"energy",
+     "tisdq-meas energy FILE CURRENT --vdd V [--from T] [--to T] [--bits N]\n"
+     "  Mean power delivered by the source whose branch current is CURRENT: power_mw,\n"
+     "  and with --bits, energy_pj_per_bit.\n"},
+};
+
+const char* common_help =
+    "Every subcommand also takes --prefix NAME, which is put in front of each figure name.\n"
+    "Figures go to standard output as `name = value`, progress to standard error. Any\n"
+    "input error stops the run with exit code 2 before a figure is printed. Numbers take\n"
+    "SPICE suffixes (83.33p, 1.5n).\n";
+
+class Figures {
+public:
+    explicit Figures(std::string prefix) : prefix_(std::move(prefix)) {}
+    void add(const std::string& name, double value) { lines_.push_back(prefix_ + name + " = " + meas::format_figure(value)); }
+    void print() const {
+        for (const std::string& line : lines_) std::printf("%s\n", line.c_str());
+    }
+
+private:
+    std::string prefix_;
+    std::vector<std::string> lines_;
+};
+
+void need_positional(const Options& options, size_t count, const std::string& command) {
+    if (options.positional().size() != count)
+        throw Error(command + " takes " + std::to_string(count) + " file and signal arguments\n" + usage.at(command));
+}
+
+meas::Window window_of(const Options& options) {
+    meas::Window window;
+    window.from = options.number("from", window.from);
+    window.to = options.number("to", window.to);
+    if (!(window.to > window.from)) throw Error("--to must be later than --from");
+    return window;
+}
+
+meas::DelayOptions delay_options(const Options& options) {
+    meas::DelayOptions delay;
+    delay.level_a = options.number("level");
+    delay.level_b = options.number("level-b", delay.level_a);
+    delay.edges = meas::parse_edge_select(options.text("edge", "both"));
+    delay.min_delay = options.number("min-delay", 0);
+    return delay;
+}
+
+void run_duty(const Options& options, Figures& figures) {
+    need_positional(options, 2, "duty");
+    const auto& args = options.positional();
+    auto wave = meas::read_column(args[0], args[1]);
+    auto duty = meas::measure_duty(wave, options.number("level"), window_of(options));
+    std::fprintf(stderr, "tisdq-meas: duty of %s over %ld cycles\n", wave.name.c_str(), duty.cycles);
+
+    figures.add("duty_pct", duty.duty_pct);
+    figures.add("duty_min_pct", duty.duty_min_pct);
+    figures.add("duty_max_pct", duty.duty_max_pct);
+    figures.add("period_ps", duty.period_s * 1e12);
+    figures.add("cycles", duty.cycles);
+}
+
+void run_duty2(const Options& options, Figures& figures) {
+    need_positional(options, 3, "duty2");
+    const auto& args = options.positional();
+    auto waves = meas::read_columns(args[0], {args[1], args[2]});
+    auto pair = meas::measure_pair_duty(waves[0], waves[1], options.number("level"), window_of(options));
+    std::fprintf(stderr, "tisdq-meas: split of %s and %s over %ld cycles\n", waves[0].name.c_str(),
+                 waves[1].name.c_str(), pair.cycles);
+
+    figures.add("duty_pct", pair.split_pct);
+    figures.add("ck_duty_pct", pair.ck_duty_pct);
+    figures.add("skew_ps", pair.skew_s * 1e12);
+    figures.add("period_ps", pair.period_s * 1e12);
+    figures.add("cycles", pair.cycles);
+}
+
+void run_delay(const Options& options, Figures& figures) {
+    need_positional(options, 3, "delay");
+    const auto& args = options.positional();
+    auto waves = meas::read_columns(args[0], {args[1], args[2]});
+    auto delay = meas::measure_delay(waves[0], waves[1], delay_options(options), window_of(options));
+    std::fprintf(stderr, "tisdq-meas: delay from %s to %s over %ld edges\n", waves[0].name.c_str(),
+                 waves[1].name.c_str(), delay.edges);
+
+    figures.add("delay_ps", delay.mean_s * 1e12);
+    figures.add("delay_min_ps", delay.min_s * 1e12);
+    figures.add("delay_max_ps", delay.max_s * 1e12);
+    figures.add("edges", delay.edges);
+}
+
+void run_steps(const Options& options, Figures& figures) {
+    need_positional(options, 3, "steps");
+    const auto& args = options.positional();
+    auto windows = meas::read_window_list(options.text("window-list"));
+    auto waves = meas::read_columns(args[0], {args[1], args[2]});
+    auto steps = meas::measure_steps(waves[0], waves[1], delay_options(options), windows);
+    std::fprintf(stderr, "tisdq-meas: delay of %zu codes from %s to %s\n", steps.codes.size(),
+                 waves[0].name.c_str(), waves[1].name.c_str());
+
+    // Write the table
+    if (options.has("table")) {
+        std::ofstream table(options.text("table"));
+        if (!table) throw Error(options.text("table") + ": cannot write");
+        table << "# code delay_ps delay_min_ps delay_max_ps edges\n";
+        for (const auto& entry : steps.codes)
+            table << meas::format_figure(entry.code) << " " << meas::format_figure(entry.delay.mean_s * 1e12) << " "
+                  << meas::format_figure(entry.delay.min_s * 1e12) << " "
+                  << meas::format_figure(entry.delay.max_s * 1e12) << " " << entry.delay.edges << "\n";
+        if (!table) throw Error(options.text("table") + ": write failed");
+    }
+
+    figures.add("range_ps", steps.range_s * 1e12);
+    figures.add("step_max_ps", steps.step_max_s * 1e12);
+    figures.add("step_min_ps", steps.step_min_s * 1e12);
+    figures.add("nonmonotonic", steps.nonmonotonic);
+    figures.add("codes", static_cast<double>(steps.codes.size()));
+}
+
+void run_eye(const Options& options, Figures& figures) {
+    need_positional(options, 3, "eye");
+    const auto& args = options.positional();
+    auto waves = meas::read_columns(args[0], {args[1], args[2]});
+    auto diff = meas::difference(waves[0], waves[1]);
+
+    meas::EyeOptions eye_options;
+    eye_options.ui = options.number("ui");
+    eye_options.phase_steps = options.integer("phase-steps", 64);
+    eye_options.window = window_of(options);
+    auto eye = meas::measure_eye(diff, eye_options);
+    if (options.has("out")) meas::write_eye_traces(options.text("out"), diff, eye_options, eye);
+    std::fprintf(stderr, "tisdq-meas: eye of %s over %ld UIs\n", diff.name.c_str(), eye.uis);
+
+    figures.add("eye_height_mv", eye.height_v * 1e3);
+    figures.add("eye_width_ui", eye.width_ui);
+    figures.add("eye_phase_ui", eye.phase_ui);
+    figures.add("eye_uis", eye.uis);
+}
+
+void run_bits(const Options& options, Figures& figures) {
+    need_positional(options, 1, "bits");
+    const auto& args = options.positional();
+    if (options.has("slip") && options.has("search")) throw Error("give --slip or --search, not both");
+
+    // Sample the received words
+    auto data_names = tools::split_list(options.text("data"));
+    std::vector<std::string> names = {options.text("clock")};
+    names.insert(names.end(), data_names.begin(), data_names.end());
+    auto waves = meas::read_columns(args[0], names);
+    std::vector<meas::Waveform> data(waves.begin() + 1, waves.end());
+    auto sent = meas::read_bits_file(options.text("sent"));
+    auto received = meas::sample_words(waves[0], data, options.number("level"), window_of(options));
+    if (received.empty()) throw Error(waves[0].name + ": no falling crossing in the window");
+
+    if (options.has("received")) {
+        std::ofstream file(options.text("received"));
+        file << meas::bits_text(received) << "\n";
+        if (!file) throw Error(options.text("received") + ": cannot write");
+    }
+
+    // Compare with the sent stream
+    auto result = options.has("search") ? meas::search_slip(received, sent)
+                                        : meas::compare_bits(received, sent, options.integer("slip", 0));
+    if (result.bits == 0) throw Error("no received bit lines up with a sent bit at slip " + std::to_string(result.slip));
+    std::fprintf(stderr, "tisdq-meas: %zu bits received, %zu sent, %ld compared at slip %ld", received.size(),
+                 sent.size(), result.bits, result.slip);
+    if (result.first_error >= 0) std::fprintf(stderr, ", first error at received bit %ld", result.first_error);
+    std::fprintf(stderr, "\n");
+
+    figures.add("errors", result.errors);
+    figures.add("bits", result.bits);
+    figures.add("slip", result.slip);
+}
+
+void run_energy(const Options& options, Figures& figures) {
+    need_positional(options, 2, "energy");
+    const auto& args = options.positional();
+    auto current = meas::read_column(args[0], args[1]);
+    auto power = meas::measure_power(current, options.number("vdd"), window_of(options));
+    std::fprintf(stderr, "tisdq-meas: power from %s over %g ps\n", current.name.c_str(), power.span_s * 1e12);
+
+    figures.add("power_mw", power.power_w * 1e3);
+    if (options.has("bits")) {
+        long bits = options.integer("bits");
+        if (bits <= 0) throw Error("--bits must be positive");
+        figures.add("energy_pj_per_bit", power.energy_j * 1e12 / bits);
+    }
+}
+
+void print_help() {
+    std::printf("usage: tisdq-meas SUBCOMMAND ...\n\n");
+    for (const char* command : {"duty", "duty2", "delay", "steps", "eye", "bits", "energy"})
+        std::printf("%s\n", usage.at(command).c_str());
+    std::printf("%s", common_help);
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::vector<std::string> args(argv + 1, argv + argc);
+    if (args.empty() || args[0] == "--help" || args[0] == "-h") {
+        print_help();
+        return args.empty() ? 2 : 0;
+    }
+
+    const std::string command = args[0];
+    args.erase(args.begin());
+    if (!usage.count(command)) {
+        std::fprintf(stderr, "tisdq-meas: unknown subcommand '%s' (try --help)\n", command.c_str());
+        return 2;
+    }
+    for (const std::string& arg : args) {
+        if (arg == "--help" || arg == "-h") {
+            std::printf("%s\n%s", usage.at(command).c_str(), common_help);
+            return 0;
+        }
+    }
+
+    static const std::map<std::string, std::set<std::string>> valued = {
+        {"duty", {"level", "from", "to"}},
+        {"duty2", {"level", "from", "to"}},
+        {"delay", {"level", "level-b", "edge", "min-delay", "from", "to"}},
+        {"steps", {"level", "level-b", "edge", "min-delay", "window-list", "table"}},
+        {"eye", {"ui", "from", "to", "phase-steps", "out"}},
+        {"bits", {"clock", "data", "level", "sent", "from", "to", "slip", "received"}},
+        {"energy", {"vdd", "from", "to", "bits"}},
+    };
+
+    try {
+        std::set<std::string> names = valued.at(command);
+        names.insert("prefix");
+        Options options(args, names, command == "bits" ? std::set<std::string>{"search"} : std::set<std::string>{});
+        Figures figures(options.text("prefix", ""));
+
+        if (command == "duty") run_duty(options, figures);
+        if (command == "duty2") run_duty2(options, figures);
+        if (command == "delay") run_delay(options, figures);
+        if (command == "steps") run_steps(options, figures);
+        if (command == "eye") run_eye(options, figures);
+        if (command == "bits") run_bits(options, figures);
+        if (command == "energy") run_energy(options, figures);
+        figures.print();
+    } catch (const Error& error) {
+        std::fprintf(stderr, "tisdq-meas %s: %s\n", command.c_str(), error.what());
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "tisdq-meas %s: %s\n", command.c_str(), error.what());
+        return 2;
+    }
+    return 0;
+}

@@ -1,0 +1,145 @@
+// Command-line tests
+#include "check.hpp"
+
+#include "meas/prbs.hpp"
+#include "meas/bits.hpp"
+
+#include <cmath>
+#include <fstream>
+#include <regex>
+#include <sstream>
+
+namespace {
+
+std::string meas_tool() { return check::bin_dir() + "/tisdq-meas"; }
+std::string stim_tool() { return check::bin_dir() + "/tisdq-stim"; }
+
+// Every stdout line must be a figure.
+bool only_figures(const std::string& out) {
+    static const std::regex figure("[a-z0-9_]+ = -?[0-9.]+(e[-+]?[0-9]+)?");
+    std::istringstream lines(out);
+    std::string line;
+    int count = 0;
+    while (std::getline(lines, line)) {
+        if (!std::regex_match(line, figure)) return false;
+        ++count;
+    }
+    return count > 0;
+}
+
+double figure(const std::string& out, const std::string& name) {
+    std::istringstream lines(out);
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.compare(0, name.size() + 3, name + " = ") == 0) return std::stod(line.substr(name.size() + 3));
+    return NAN;
+}
+
+// A 40 % clock and its copy 9 ps later, as a wrdata table.
+std::string clock_table() {
+    std::string path = check::scratch_dir() + "/clock.txt";
+    const double period = 166.667e-12;
+    std::vector<double> edges;
+    for (double t = 20e-12; t < 2e-9; t += period) {
+        edges.push_back(t);
+        edges.push_back(t + 0.4 * period);
+    }
+    auto ck = check::sample("v(ck)", 2e-9, 1e-12, [&](double t) { return check::ramp_wave(t, edges, 12e-12, 0, 0.7, 0); });
+    auto late = check::sample("v(xdut.ck_late)", 2e-9, 1e-12, [&](double t) { return ck.at(t - 9e-12); });
+    auto current = check::sample("i(vdd)", 2e-9, 1e-12, [](double) { return -1.5e-3; });
+    check::write_table(path, {ck, late, current});
+    return path;
+}
+
+}  // namespace
+
+TEST(tool_duty_and_delay_figures) {
+    std::string table = clock_table(), out;
+    EXPECT(check::run(meas_tool() + " duty " + table + " 'v(ck)' --level 0.35 2>/dev/null", &out) == 0);
+    EXPECT(only_figures(out));
+    EXPECT_NEAR(figure(out, "duty_pct"), 40.0, 0.01);
+
+    EXPECT(check::run(meas_tool() + " delay " + table + " ck xdut.ck_late --level 350m --edge rise 2>/dev/null", &out) == 0);
+    EXPECT(only_figures(out));
+    EXPECT_NEAR(figure(out, "delay_ps"), 9.0, 0.01);
+
+    EXPECT(check::run(meas_tool() + " energy " + table + " 'i(vdd)' --vdd 0.7 --bits 24 --prefix sch_ 2>/dev/null", &out) == 0);
+    EXPECT_NEAR(figure(out, "sch_power_mw"), 1.05, 1e-6);
+    EXPECT_NEAR(figure(out, "sch_energy_pj_per_bit"), 1.05e-3 * 2e-9 / 24 * 1e12, 1e-6);
+}
+
+TEST(tool_bits_reports_errors_and_slip) {
+    // Build a demux output table carrying bits 8 onwards of the sent stream
+    auto sent = meas::Prbs7(0x3c).take(96);
+    const double word = 666.667e-12;
+    long words = 16;
+    double stop = (words + 1) * word;
+    std::vector<meas::Waveform> columns;
+    columns.push_back(check::sample("v(wclk)", stop, 2e-12, [&](double t) {
+        return (t < words * word && std::fmod(t, word) < word / 2) ? 0.7 : 0.0;
+    }));
+    for (int line = 0; line < 4; ++line)
+        columns.push_back(check::sample("v(q" + std::to_string(line) + ")", stop, 2e-12, [&](double t) {
+            long k = std::min(words - 1, static_cast<long>(t / word));
+            int bit = sent[8 + 4 * k + line];
+            if (k == 5 && line == 2) bit ^= 1;
+            return bit ? 0.7 : 0.0;
+        }));
+    std::string table = check::scratch_dir() + "/words.txt", bits = check::scratch_dir() + "/sent.bits", out;
+    check::write_table(table, columns);
+    std::ofstream(bits) << meas::bits_text(sent) << "\n";
+
+    std::string command = meas_tool() + " bits " + table + " --clock wclk --data q0,q1,q2,q3 --level 0.35 --sent " + bits;
+    EXPECT(check::run(command + " --slip 8 2>/dev/null", &out) == 0);
+    EXPECT(only_figures(out));
+    EXPECT(figure(out, "errors") == 1);
+    EXPECT(figure(out, "bits") == 64);
+    EXPECT(figure(out, "slip") == 8);
+
+    EXPECT(check::run(command + " --search 2>/dev/null", &out) == 0);
+    EXPECT(figure(out, "slip") == 8);
+    EXPECT(figure(out, "errors") == 1);
+}
+
+TEST(tool_input_errors_exit_2) {
+    std::string table = clock_table(), out;
+    const std::string cases = check::case_dir();
+    const std::vector<std::string> commands = {
+        meas_tool() + " duty " + check::scratch_dir() + "/missing.txt 'v(ck)' --level 0.35",
+        meas_tool() + " duty " + table + " 'v(nothing)' --level 0.35",
+        meas_tool() + " duty " + cases + "/garbled.txt 'v(ck)' --level 0.35",
+        meas_tool() + " duty " + cases + "/nan.txt 'v(ck)' --level 0.35",
+        meas_tool() + " duty " + cases + "/backwards.txt 'v(ck)' --level 0.35",
+        meas_tool() + " duty " + cases + "/short-row.txt 'v(ck)' --level 0.35",
+        meas_tool() + " duty " + cases + "/no-time.txt 'v(ck)' --level 0.35",
+        meas_tool() + " duty " + table + " 'v(ck)'",
+        meas_tool() + " duty " + table + " 'v(ck)' --level 0.35 --colour red",
+        meas_tool() + " duty " + table + " 'v(ck)' --level 0.35x",
+        meas_tool() + " delay " + table + " ck ck_nothing --level 0.35",
+        meas_tool() + " eye " + table + " 'v(ck)' 'v(ck)' --ui 83.333p",
+        meas_tool() + " energy " + table + " 'i(vdd)' --vdd 0.7 --from 3n --to 4n",
+        meas_tool() + " wobble " + table,
+        stim_tool() + " prbs7 --seed 0 --count 10",
+        stim_tool() + " dqs --period 166.667p --rise 90p --delay 100p",
+    };
+    // Expect the tool's own message, not a shell error
+    std::string messages = check::scratch_dir() + "/stderr.txt";
+    for (const std::string& command : commands) {
+        int code = check::run(command + " 2>" + messages, &out);
+        std::ifstream file(messages);
+        std::string message;
+        std::getline(file, message);
+        if (code != 2 || !out.empty() || message.compare(0, 6, "tisdq-") != 0)
+            check::fail("exit " + std::to_string(code) + " from: " + command + " (" + message + ")", __FILE__, __LINE__);
+    }
+}
+
+TEST(tool_stim_prbs7_and_help) {
+    std::string out;
+    EXPECT(check::run(stim_tool() + " prbs7 --seed 127 --count 20 2>/dev/null", &out) == 0);
+    EXPECT(out == "00000010000011000010\n");
+    EXPECT(check::run(meas_tool() + " --help", &out) == 0);
+    EXPECT(out.find("tisdq-meas bits FILE") != std::string::npos);
+    EXPECT(check::run(stim_tool() + " --help", &out) == 0);
+    EXPECT(out.find("tisdq-stim burst") != std::string::npos);
+}
