@@ -22,6 +22,6 @@ Nl2 lo out vdd vdd pmos_lvt l=20n nfin=6
 .meas tran thi trig v(out) val={vdd/2} rise=10 targ v(out) val={vdd/2} fall=10
 .meas tran tper trig v(out) val={vdd/2} rise=10 targ v(out) val={vdd/2} rise=11
 .meas tran duty_pct param='100*thi/tper'
-.meas tran tdel trig v(inp,inn) val=0 rise=10 targ v(out) val={vdd/2} rise=10
+.meas tran tdel trig v(inp) val={(vlo+vhi)/2} rise=10 targ v(out) val={vdd/2} rise=10
 .meas tran idd avg i(vd) from=1n to=3n
 .end
