@@ -27,14 +27,11 @@ Nkn5 kb5 k5 vss vss nmos_lvt l=20n nfin=1
 Nkp5 kb5 k5 vdd vdd pmos_lvt l=20n nfin=1
 
 * output buffer
-Ni3n x3 x2 vss vss nmos_lvt l=20n nfin=2
-Ni3p x3 x2 vdd vdd pmos_lvt l=20n nfin=3
-Ni4n out x3 vss vss nmos_lvt l=20n nfin=4
-Ni4p out x3 vdd vdd pmos_lvt l=20n nfin=6
+Ni3n out x2 vss vss nmos_lvt l=20n nfin=3
+Ni3p out x2 vdd vdd pmos_lvt l=20n nfin=4
 Cw0 x0 vss {0.15f*cspread*wires}
 Cw1 x1 vss {0.15f*cspread*wires}
 Cw2 x2 vss {0.15f*cspread*wires}
-Cw3 x3 vss {0.15f*cspread*wires}
 .ends dsk
 
 * binary-weighted switched MOS capacitors
