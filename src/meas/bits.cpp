@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cctype>
 #include <fstream>
+#include <limits>
 
 namespace meas {
 
@@ -50,6 +51,29 @@ Bits sample_words(const Waveform& clock, const std::vector<Waveform>& data, doub
     return bits;
 }
 
+std::vector<Bits> sample_bursts(const Waveform& clock, const std::vector<Waveform>& data, double level,
+                                Window window) {
+    auto edges = sampling_edges(clock, level, window);
+    std::vector<Bits> bursts;
+    if (edges.empty()) return bursts;
+
+    // Find the normal edge spacing
+    std::vector<double> spacing;
+    for (size_t k = 1; k < edges.size(); ++k) spacing.push_back(edges[k] - edges[k - 1]);
+    double limit = std::numeric_limits<double>::infinity();
+    if (!spacing.empty()) {
+        std::nth_element(spacing.begin(), spacing.begin() + spacing.size() / 2, spacing.end());
+        limit = 1.5 * spacing[spacing.size() / 2];
+    }
+
+    bursts.emplace_back();
+    for (size_t k = 0; k < edges.size(); ++k) {
+        if (k > 0 && edges[k] - edges[k - 1] > limit) bursts.emplace_back();
+        for (const Waveform& line : data) bursts.back().push_back(line.at(edges[k]) >= level ? 1 : 0);
+    }
+    return bursts;
+}
+
 Comparison compare_bits(const Bits& received, const Bits& sent, long slip) {
     Comparison result;
     result.slip = slip;
@@ -78,6 +102,48 @@ Comparison search_slip(const Bits& received, const Bits& sent) {
         Comparison trial = compare_bits(received, sent, slip);
         if (best.errors < 0 || trial.errors < best.errors) best = trial;
     }
+    return best;
+}
+
+Comparison compare_bursts(const std::vector<Bits>& received, const std::vector<Bits>& sent, long slip) {
+    if (received.size() != sent.size())
+        throw Error(std::to_string(received.size()) + " bursts received, " + std::to_string(sent.size()) + " sent");
+
+    Comparison total;
+    total.slip = slip;
+    long offset = 0;
+    for (size_t b = 0; b < received.size(); ++b) {
+        Comparison part = compare_bits(received[b], sent[b], slip);
+        if (total.first_error < 0 && part.first_error >= 0) total.first_error = offset + part.first_error;
+        total.errors += part.errors;
+        total.bits += part.bits;
+        offset += static_cast<long>(received[b].size());
+    }
+    return total;
+}
+
+Comparison search_burst_slip(const std::vector<Bits>& received, const std::vector<Bits>& sent) {
+    if (received.size() != sent.size())
+        throw Error(std::to_string(received.size()) + " bursts received, " + std::to_string(sent.size()) + " sent");
+
+    // Cover every burst's range of full overlaps
+    long first = 0, last = 0;
+    for (size_t b = 0; b < received.size(); ++b) {
+        long spare = static_cast<long>(sent[b].size()) - static_cast<long>(received[b].size());
+        first = std::min(first, spare);
+        last = std::max(last, spare);
+    }
+
+    // Prefer fewer errors, then more bits compared
+    Comparison best;
+    best.errors = -1;
+    for (long slip = first; slip <= last; ++slip) {
+        Comparison trial = compare_bursts(received, sent, slip);
+        if (trial.bits == 0) continue;
+        if (best.errors < 0 || trial.errors < best.errors || (trial.errors == best.errors && trial.bits > best.bits))
+            best = trial;
+    }
+    if (best.errors < 0) best = compare_bursts(received, sent, 0);
     return best;
 }
 

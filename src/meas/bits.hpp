@@ -20,8 +20,12 @@ std::string bits_text(const Bits& bits);
 // join them in data order, nibble after nibble.
 Bits sample_words(const Waveform& clock, const std::vector<Waveform>& data, double level, Window window);
 
-// Times of the sampling edges, for splitting the received stream into bursts.
 std::vector<double> sampling_edges(const Waveform& clock, double level, Window window);
+
+// As sample_words, with a new burst wherever the clock pauses for more than
+// 1.5 times its median edge spacing.
+std::vector<Bits> sample_bursts(const Waveform& clock, const std::vector<Waveform>& data, double level,
+                                Window window);
 
 struct Comparison {
     long errors = 0;
@@ -35,5 +39,9 @@ Comparison compare_bits(const Bits& received, const Bits& sent, long slip);
 
 // Try every slip at which the shorter stream lies wholly inside the longer one.
 Comparison search_slip(const Bits& received, const Bits& sent);
+
+// Burst by burst, all at one slip. The burst counts must agree.
+Comparison compare_bursts(const std::vector<Bits>& received, const std::vector<Bits>& sent, long slip);
+Comparison search_burst_slip(const std::vector<Bits>& received, const std::vector<Bits>& sent);
 
 }  // namespace meas

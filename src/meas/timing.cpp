@@ -29,6 +29,7 @@ Duty measure_duty(const Waveform& wave, double level, Window window) {
     Duty duty;
     double high_total = 0, period_total = 0;
     duty.duty_min_pct = 100;
+    duty.period_min_s = std::numeric_limits<double>::infinity();
     for (size_t k = 0; k + 1 < rises.size(); ++k) {
         auto fall = first_from(falls, rises[k]);
         if (fall == falls.end() || *fall >= rises[k + 1]) continue;
@@ -39,6 +40,8 @@ Duty measure_duty(const Waveform& wave, double level, Window window) {
         period_total += period;
         duty.duty_min_pct = std::min(duty.duty_min_pct, 100 * high / period);
         duty.duty_max_pct = std::max(duty.duty_max_pct, 100 * high / period);
+        duty.period_min_s = std::min(duty.period_min_s, period);
+        duty.period_max_s = std::max(duty.period_max_s, period);
         ++duty.cycles;
     }
     if (duty.cycles == 0) throw Error(wave.name + ": no whole cycle crosses " + format_figure(level) + " in the window");

@@ -13,6 +13,8 @@ struct Duty {
     double duty_min_pct = 0;  // worst single cycles
     double duty_max_pct = 0;
     double period_s = 0;
+    double period_min_s = 0;
+    double period_max_s = 0;
     long cycles = 0;
 };
 

@@ -48,13 +48,15 @@ const std::map<std::string, std::string> usage = {
      "  eye_phase_ui, eye_uis. OUT receives the folded traces for gnuplot.\n"},
     {"bits",
      "tisdq-meas bits FILE --clock WCLK --data Q0,Q1,Q2,Q3 --level V --sent BITSFILE\n"
-     "                [--from T] [--to T] [--slip N | --search] [--received OUT]\n"
-     "  Samples the data at every falling clock crossing and compares received bit i with\n"
-     "  sent bit i+N: errors, bits, slip. --search tries every slip.\n"},
+     "                [--from T] [--to T] [--slip N | --search] [--bursts] [--received OUT]\n"
+     "  Samples the data at every falling clock crossing, in the order the data columns are\n"
+     "  named, and compares received bit i with sent bit i+N: errors, bits, slip.\n"
+     "  --search tries every slip. --bursts compares burst by burst, a sent burst a line\n"
+     "  and a received burst wherever the clock pauses, and adds the figure bursts.\n"},
     {"energy",
-     "tisdq-meas energy FILE CURRENT --vdd V [--from T] [--to T] [--bits N]\n"
-     "  Mean power delivered by the source whose branch current is CURRENT: power_mw,\n"
-     "  and with --bits, energy_pj_per_bit.\n"},
+     "tisdq-meas energy FILE CURRENT[,CURRENT...] --vdd V [--from T] [--to T] [--bits N]\n"
+     "  Mean power delivered by the sources whose branch currents are given (negative\n"
+     "  while delivering), summed: power_mw, and with --bits, energy_pj_per_bit.\n"},
 };
 
 const char* common_help =
@@ -98,12 +100,21 @@ meas::DelayOptions delay_options(const Options& options) {
     return delay;
 }
 
+// Warn when a cycle spans a burst gap or a lost pulse, because the duty then
+// mixes in time when the signal was not toggling.
+void warn_uneven_periods(const meas::Duty& duty) {
+    if (duty.period_max_s > 1.25 * duty.period_min_s)
+        std::fprintf(stderr, "tisdq-meas: warning: periods from %g to %g ps in the window\n", duty.period_min_s * 1e12,
+                     duty.period_max_s * 1e12);
+}
+
 void run_duty(const Options& options, Figures& figures) {
     need_positional(options, 2, "duty");
     const auto& args = options.positional();
     auto wave = meas::read_column(args[0], args[1]);
     auto duty = meas::measure_duty(wave, options.number("level"), window_of(options));
     std::fprintf(stderr, "tisdq-meas: duty of %s over %ld cycles\n", wave.name.c_str(), duty.cycles);
+    warn_uneven_periods(duty);
 
     figures.add("duty_pct", duty.duty_pct);
     figures.add("duty_min_pct", duty.duty_min_pct);
@@ -117,6 +128,7 @@ void run_duty2(const Options& options, Figures& figures) {
     const auto& args = options.positional();
     auto waves = meas::read_columns(args[0], {args[1], args[2]});
     auto pair = meas::measure_pair_duty(waves[0], waves[1], options.number("level"), window_of(options));
+    warn_uneven_periods(meas::measure_duty(waves[0], options.number("level"), window_of(options)));
     std::fprintf(stderr, "tisdq-meas: split of %s and %s over %ld cycles\n", waves[0].name.c_str(),
                  waves[1].name.c_str(), pair.cycles);
 
@@ -200,36 +212,53 @@ void run_bits(const Options& options, Figures& figures) {
     names.insert(names.end(), data_names.begin(), data_names.end());
     auto waves = meas::read_columns(args[0], names);
     std::vector<meas::Waveform> data(waves.begin() + 1, waves.end());
-    auto sent = meas::read_bits_file(options.text("sent"));
-    auto received = meas::sample_words(waves[0], data, options.number("level"), window_of(options));
+    std::vector<meas::Bits> sent_bursts;
+    auto sent = meas::read_bits_file(options.text("sent"), &sent_bursts);
+    auto level = options.number("level");
+    auto window = window_of(options);
+    auto received_bursts = meas::sample_bursts(waves[0], data, level, window);
+    meas::Bits received;
+    for (const auto& burst : received_bursts) received.insert(received.end(), burst.begin(), burst.end());
     if (received.empty()) throw Error(waves[0].name + ": no falling crossing in the window");
 
     if (options.has("received")) {
         std::ofstream file(options.text("received"));
-        file << meas::bits_text(received) << "\n";
+        for (const auto& burst : received_bursts) file << meas::bits_text(burst) << "\n";
         if (!file) throw Error(options.text("received") + ": cannot write");
     }
 
     // Compare with the sent stream
-    auto result = options.has("search") ? meas::search_slip(received, sent)
-                                        : meas::compare_bits(received, sent, options.integer("slip", 0));
+    meas::Comparison result;
+    if (options.has("bursts"))
+        result = options.has("search") ? meas::search_burst_slip(received_bursts, sent_bursts)
+                                       : meas::compare_bursts(received_bursts, sent_bursts, options.integer("slip", 0));
+    else
+        result = options.has("search") ? meas::search_slip(received, sent)
+                                       : meas::compare_bits(received, sent, options.integer("slip", 0));
     if (result.bits == 0) throw Error("no received bit lines up with a sent bit at slip " + std::to_string(result.slip));
-    std::fprintf(stderr, "tisdq-meas: %zu bits received, %zu sent, %ld compared at slip %ld", received.size(),
-                 sent.size(), result.bits, result.slip);
+    std::fprintf(stderr, "tisdq-meas: %zu bits in %zu bursts received, %zu sent, %ld compared at slip %ld",
+                 received.size(), received_bursts.size(), sent.size(), result.bits, result.slip);
     if (result.first_error >= 0) std::fprintf(stderr, ", first error at received bit %ld", result.first_error);
     std::fprintf(stderr, "\n");
 
     figures.add("errors", result.errors);
     figures.add("bits", result.bits);
     figures.add("slip", result.slip);
+    if (options.has("bursts")) figures.add("bursts", static_cast<double>(received_bursts.size()));
 }
 
 void run_energy(const Options& options, Figures& figures) {
     need_positional(options, 2, "energy");
     const auto& args = options.positional();
-    auto current = meas::read_column(args[0], args[1]);
-    auto power = meas::measure_power(current, options.number("vdd"), window_of(options));
-    std::fprintf(stderr, "tisdq-meas: power from %s over %g ps\n", current.name.c_str(), power.span_s * 1e12);
+    auto currents = meas::read_columns(args[0], tools::split_list(args[1]));
+    meas::Power power;
+    for (const auto& current : currents) {
+        auto part = meas::measure_power(current, options.number("vdd"), window_of(options));
+        std::fprintf(stderr, "tisdq-meas: %g mW from %s over %g ps\n", part.power_w * 1e3, current.name.c_str(),
+                     part.span_s * 1e12);
+        power.power_w += part.power_w;
+        power.energy_j += part.energy_j;
+    }
 
     figures.add("power_mw", power.power_w * 1e3);
     if (options.has("bits")) {
@@ -281,7 +310,8 @@ int main(int argc, char** argv) {
     try {
         std::set<std::string> names = valued.at(command);
         names.insert("prefix");
-        Options options(args, names, command == "bits" ? std::set<std::string>{"search"} : std::set<std::string>{});
+        Options options(args, names,
+                        command == "bits" ? std::set<std::string>{"search", "bursts"} : std::set<std::string>{});
         Figures figures(options.text("prefix", ""));
 
         if (command == "duty") run_duty(options, figures);

@@ -99,3 +99,46 @@ TEST(bits_file_ignores_whitespace) {
     std::ofstream(path) << "01x0\n";
     EXPECT_ERROR(meas::read_bits_file(path));
 }
+
+TEST(bits_bursts_share_one_slip) {
+    // Each received burst carries 8 preamble zeros, 16 data bits and 4 postamble zeros
+    auto stream = meas::Prbs7(0x5b).take(32);
+    std::vector<meas::Bits> sent = {meas::Bits(stream.begin(), stream.begin() + 16),
+                                    meas::Bits(stream.begin() + 16, stream.end())};
+    std::vector<meas::Bits> received;
+    for (const auto& burst : sent) {
+        meas::Bits framed(8, 0);
+        framed.insert(framed.end(), burst.begin(), burst.end());
+        framed.insert(framed.end(), 4, 0);
+        received.push_back(framed);
+    }
+
+    auto result = meas::compare_bursts(received, sent, -8);
+    EXPECT(result.errors == 0);
+    EXPECT(result.bits == 32);
+    auto found = meas::search_burst_slip(received, sent);
+    EXPECT(found.slip == -8);
+    EXPECT(found.errors == 0);
+    EXPECT(found.bits == 32);
+
+    // A lost last nibble shows as fewer bits
+    received[1].resize(20);
+    EXPECT(meas::compare_bursts(received, sent, -8).bits == 28);
+
+    received.pop_back();
+    EXPECT_ERROR(meas::compare_bursts(received, sent, -8));
+}
+
+TEST(bits_split_at_a_clock_pause) {
+    // Six words, a pause of three words, then four words
+    auto clock = check::sample("wclk", 14 * word, step, [&](double t) {
+        long k = static_cast<long>(t / word);
+        bool running = k < 6 || (k >= 9 && k < 13);
+        return (running && std::fmod(t, word) < word / 2) ? 0.7 : 0.0;
+    });
+    auto data = check::sample("q", 14 * word, step, [&](double t) { return static_cast<long>(t / word) % 2 ? 0.7 : 0.0; });
+    auto bursts = meas::sample_bursts(clock, {data}, 0.35, meas::Window{});
+    EXPECT(bursts.size() == 2);
+    EXPECT(meas::bits_text(bursts[0]) == "010101");
+    EXPECT(meas::bits_text(bursts[1]) == "1010");
+}
