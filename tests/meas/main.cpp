@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <fstream>
 #include <sys/wait.h>
 
@@ -91,15 +92,28 @@ double ramp_wave(double t, const std::vector<double>& edges, double rise, double
 
 }  // namespace check
 
+namespace {
+
+std::string absolute(const char* path) {
+    char* resolved = realpath(path, nullptr);
+    if (!resolved) return path;
+    std::string out = resolved;
+    std::free(resolved);
+    return out;
+}
+
+}  // namespace
+
 int main(int argc, char** argv) {
     if (argc != 4) {
         std::fprintf(stderr, "usage: meas-tests BIN_DIR CASE_DIR SCRATCH_DIR\n");
         return 2;
     }
-    check::bin = argv[1];
-    check::cases = argv[2];
-    check::scratch = argv[3];
-    check::run("mkdir -p '" + check::scratch + "'");
+    // Resolve the folders, because some cases change directory
+    check::run("mkdir -p '" + std::string(argv[3]) + "'");
+    check::bin = absolute(argv[1]);
+    check::cases = absolute(argv[2]);
+    check::scratch = absolute(argv[3]);
 
     // Run every case in name order
     auto cases = check::registry();

@@ -3,6 +3,7 @@
 
 #include "meas/prbs.hpp"
 #include "meas/bits.hpp"
+#include "meas/table.hpp"
 
 #include <cmath>
 #include <fstream>
@@ -142,4 +143,42 @@ TEST(tool_stim_prbs7_and_help) {
     EXPECT(out.find("tisdq-meas bits FILE") != std::string::npos);
     EXPECT(check::run(stim_tool() + " --help", &out) == 0);
     EXPECT(out.find("tisdq-stim burst") != std::string::npos);
+}
+
+TEST(tool_stim_round_trip_through_ngspice) {
+    // Write a deck with a 40 % strobe and its data burst
+    const std::string folder = check::scratch_dir() + "/ngspice";
+    check::run("mkdir -p " + folder);
+    std::ofstream(folder + "/head.sp") << "stimulus round trip\n.param vdd=0.7\n";
+    std::ofstream(folder + "/tail.sp") << "Rt dqs_t 0 1meg\nRc dqs_c 0 1meg\nRd dq 0 1meg\n.tran 1p 3.2n\n"
+                                          ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+                                          "wrdata out.txt v(dqs_t) v(dqs_c) v(dq) v(dq_oe)\n.endc\n.end\n";
+    std::string timing = " --period 166.667p --rise 15p --delay 100p --duty 40 --bursts 1";
+    std::string build = "cd " + folder + " && { cat head.sp; " + stim_tool() + " dqs" + timing + "; " + stim_tool() +
+                        " burst --seed 99" + timing + " --sent sent.bits; cat tail.sp; } > deck.sp 2>/dev/null";
+    EXPECT(check::run(build) == 0);
+
+    // Run ngspice
+    std::string log;
+    int code = check::run("cd " + folder + " && ngspice -b deck.sp > ngspice.log 2>&1 && grep -c '^Error' ngspice.log", &log);
+    if (code != 1) {
+        check::fail("ngspice did not run cleanly (see " + folder + "/ngspice.log)", __FILE__, __LINE__);
+        return;
+    }
+
+    // Measure the duty ngspice saw
+    std::string out, table = folder + "/out.txt";
+    EXPECT(check::run(meas_tool() + " duty2 " + table + " dqs_t dqs_c --level 0.35 --to 3.2n 2>/dev/null", &out) == 0);
+    EXPECT_NEAR(figure(out, "duty_pct"), 40.0, 0.01);
+    EXPECT_NEAR(figure(out, "ck_duty_pct"), 40.0, 0.01);
+    EXPECT_NEAR(figure(out, "skew_ps"), 0.0, 0.01);
+
+    // Read the data back at the UI centres
+    auto dq = meas::read_column(table, "v(dq)");
+    auto sent = meas::read_bits_file(folder + "/sent.bits");
+    double first = 100e-12 + 8 * 166.667e-12, ui = 166.667e-12 / 2;
+    meas::Bits seen;
+    for (size_t k = 0; k < sent.size(); ++k) seen.push_back(dq.at(first + (k + 0.5) * ui) > 0.35 ? 1 : 0);
+    EXPECT(seen == sent);
+    EXPECT(sent.size() == 16);
 }

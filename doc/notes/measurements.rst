@@ -1,0 +1,197 @@
+Measurements and stimulus
+=========================
+
+Every duty, delay, eye, bit and energy figure of the project is computed by
+``tisdq-meas`` from ngspice tables, and every bench stimulus that carries bits or
+a strobe burst is written by ``tisdq-stim``. Both are thin programs around the
+C++17 library ``build/lib/libtisdq-meas.a`` (sources in ``src/meas``), which the
+link model also links, so that model and transistor figures are measured the
+same way.
+
+Building and testing
+--------------------
+
+You build both programs and the library into ``build/`` with ``make -C src``,
+and run the known-answer tests with ``make -C src test``. The tests print one
+line a case and end with ``N passed, N failed``. One case runs ngspice on a deck
+written by ``tisdq-stim``, so ngspice must be on ``PATH``.
+
+Input tables
+------------
+
+The measurements read tables written by ``wrdata`` after ``set wr_singlescale``
+and ``set wr_vecnames``::
+
+    .control
+    run
+    set wr_singlescale
+    set wr_vecnames
+    wrdata out.txt v(xdut.ck) v(xdut.ckb) i(vdd)
+    .endc
+
+The first header name must be ``time``. Columns are picked by name, exactly
+first, then ignoring case, then with or without ``v()`` around a node name
+(``xdut.ck`` finds ``v(xdut.ck)``). The run stops with exit code 2 and a message
+on standard error, before any figure is printed, when the file is missing, a
+column is missing, a row cannot be read or has the wrong number of values, a
+value is not finite, or time does not increase. Usage errors and measurements
+that find nothing to measure (no whole cycle, no edge in the window) end the
+same way.
+
+Figures go to standard output as ``name = value`` and progress to standard
+error. ``--prefix sch_`` puts a prefix in front of every figure name. Times and
+levels accept SPICE suffixes (``83.33p``, ``350m``). ``--from`` and ``--to``
+limit the window and default to the whole table.
+
+Crossings
+---------
+
+A signal crosses a level between two samples on opposite sides of it, and the
+crossing time is interpolated linearly between them. A sample exactly at the
+level counts as high, so rising and falling crossings always alternate. There
+is no hysteresis, so you should probe nodes with clean edges.
+
+Definitions
+-----------
+
+Duty (``duty``)
+    Whole cycles only, each from a rising crossing to the next, both inside the
+    window. ``duty_pct`` is the summed high time over the summed period, so a
+    40 % wave reads 40. ``duty_min_pct`` and ``duty_max_pct`` are the extreme
+    single cycles. A window that spans a burst gap or a lost pulse mixes in a
+    long cycle, and the tool warns when the cycle periods differ by more than
+    25 %.
+
+Sampling split (``duty2``)
+    For each whole CK cycle in the window, the time from the CK rise to the
+    next CKB rise, summed over the summed CK period. This is the share of the
+    UI that the even sampler (CK rise) leaves before the odd sampler (CKB rise).
+    ``skew_ps`` pairs each CK crossing with the nearest CKB crossing of the
+    opposite direction within half a period and averages CKB minus CK, so a
+    late CKB reads positive.
+
+Delay (``delay``)
+    From each A crossing in the window to the first B crossing of the same
+    direction that is at least ``--min-delay`` later (default 0). B crossings
+    are searched beyond the window. ``--edge`` picks rising, falling or both
+    directions, and ``--level-b`` gives B its own level. A delay longer than a
+    period needs ``--min-delay``, because the next B crossing would otherwise
+    belong to the following A edge.
+
+Code steps (``steps``)
+    The window list holds one line ``code t_from t_to`` a code (``#`` starts a
+    comment), and each code's delay is the mean delay in its window. Codes are
+    sorted before they are compared.
+
+    ==================  =====================================================
+    Figure              Meaning
+    ==================  =====================================================
+    ``range_ps``        delay of the highest code minus that of the lowest
+    ``step_max_ps``     largest step magnitude between adjacent codes
+    ``step_min_ps``     smallest signed step, negative where the delay falls
+    ``nonmonotonic``    adjacent codes whose delay does not increase
+    ==================  =====================================================
+
+Eye (``eye``)
+    The difference P minus N is sampled on a grid of ``--phase-steps`` phases
+    a UI, with the grid origin at ``--from``, in every whole UI of the window.
+    Each UI is classed as a 1 or a 0 by its sign at the phase being examined.
+    The opening at that phase is the smallest level of the 1s minus the largest
+    level of the 0s, and ``eye_height_mv`` is the largest opening over all
+    phases (its phase is ``eye_phase_ui``, centred on a flat top if several
+    phases tie). The classes found at that phase are then held while the phase
+    moves away on both sides, and ``eye_width_ui`` is the span over which the
+    opening stays above zero, with the zero crossings interpolated between
+    phases. With held classes the opening turns negative where the eye is
+    closed. A clean NRZ of ±100 mV reads 200 mV and 1 UI, and edges 5 ps early
+    and late read 1 UI less 10 ps. ``--out`` writes the folded traces (phase in
+    UI, level in mV, a block a UI, two UIs around the eye) for gnuplot.
+
+    Note that the classes come from the signal itself, so a sample on the wrong
+    side of zero at the best phase is read as the other bit and never closes
+    the eye. Errors are counted by ``bits``, and the library takes known
+    classes (``eye_opening``) for a known-bits mode.
+
+Bits (``bits``)
+    The data columns are sampled at every falling crossing of the word clock in
+    the window and appended in the order they are named, so
+    ``--data q0,q1,q2,q3`` gives q0, q1, q2, q3 of each nibble. Received bit i is
+    compared with sent bit i + ``--slip`` wherever both exist. ``bits`` is the
+    number compared and ``errors`` the number that differ. ``--search`` tries
+    every slip at which the shorter stream lies wholly inside the longer one
+    and keeps the one with fewest errors. With ``--bursts`` each line of the
+    sent file is a burst, the received stream is cut wherever the clock pauses
+    for more than 1.5 times its median edge spacing, and the bursts are compared
+    pair by pair at one slip (a negative slip skips received preamble bits). The
+    burst counts must agree. ``--received`` writes what was sampled, a burst a
+    line.
+
+Energy (``energy``)
+    The branch current of each named source (``i(vdd)``, negative while the
+    source delivers) is integrated by trapezoids over the window and multiplied
+    by ``--vdd``. ``power_mw`` is the delivered power summed over the sources,
+    and ``--bits N`` adds ``energy_pj_per_bit``, the energy over the window
+    divided by N.
+
+Stimulus
+--------
+
+``tisdq-stim`` writes complete ngspice voltage sources with ``+`` continuation
+lines to standard output. Every edge is a linear ramp of ``--rise`` centred on
+its nominal time, so the mid-level crossing falls exactly on it and duty and
+alignment are exact at the source. Levels are numbers or parameter expressions
+(``--high {vdd}`` is the default, ``--low 0``).
+
+PRBS7 (``prbs7``)
+    x^7 + x^6 + 1, each new bit the XOR of the bits 7 and 6 places before it.
+    The seed (1 to 127) holds the previous seven bits with the oldest in bit 6,
+    and the output starts with the first new bit. Seed 127 gives
+    ``0000001000001100``.
+
+Bits (``pwl``)
+    Bit i holds from ``delay + i ui`` to ``delay + (i + 1) ui``, and the line
+    sits at bit 0 before the delay. ``--enable`` adds a second source from a
+    file of 0/1 per UI on the same grid.
+
+Strobe (``dqs``) and data (``burst``)
+    A burst starts at ``--delay`` and repeats after ``--gap`` of high
+    impedance.
+
+    ==================  ============  ==========================================
+    Part                Periods       Lines
+    ==================  ============  ==========================================
+    static preamble     ``--static``  true low, complement high (default 4)
+    toggling preamble   ``--toggle``  toggling (default 4)
+    data                ``--data``    toggling, two DQ bits a period (default 8)
+    postamble           ``--post``    toggling (default 4)
+    tail                ``--tail``    true low, complement high (default 2)
+    ==================  ============  ==========================================
+
+    Each toggling period starts with the true line's rise and holds it high for
+    ``--duty`` percent of the period, and the complement is its exact inverse.
+    The enable rises at the start of the static preamble and falls at the end
+    of the tail. ``burst`` takes the same timing options, so its enable is
+    identical, and starts DQ data bit 0 on the first data period's rising
+    strobe edge. DQ rests at ``--idle`` (default 0) outside the data. A single
+    ``--seed`` runs on from burst to burst, and a list gives each burst its own
+    seed. ``--sent`` receives the data bits, a burst a line, ready for
+    ``bits --bursts``.
+
+Command lines
+-------------
+
+=========================  ====================================================
+Command                    Figures
+=========================  ====================================================
+``duty FILE SIG``          ``duty_pct duty_min_pct duty_max_pct period_ps
+                           cycles``
+``duty2 FILE CK CKB``      ``duty_pct ck_duty_pct skew_ps period_ps cycles``
+``delay FILE A B``         ``delay_ps delay_min_ps delay_max_ps edges``
+``steps FILE A B``         ``range_ps step_max_ps step_min_ps nonmonotonic
+                           codes``
+``eye FILE P N``           ``eye_height_mv eye_width_ui eye_phase_ui eye_uis``
+``bits FILE``              ``errors bits slip`` (and ``bursts``)
+``energy FILE CURRENT``    ``power_mw`` (and ``energy_pj_per_bit``)
+=========================  ====================================================
+
+``tisdq-meas --help`` and ``tisdq-stim --help`` print every option.
