@@ -74,7 +74,8 @@ Delay (``delay``)
     From each A crossing in the window to the first B crossing of the same
     direction that is at least ``--min-delay`` later (default 0). B crossings
     are searched beyond the window. ``--edge`` picks rising, falling or both
-    directions, and ``--level-b`` gives B its own level. A delay longer than a
+    directions of A, ``--invert`` pairs them with B crossings of the opposite
+    direction for an inverting path, and ``--level-b`` gives B its own level. A delay longer than a
     period needs ``--min-delay``, because the next B crossing would otherwise
     belong to the following A edge.
 

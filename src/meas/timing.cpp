@@ -74,15 +74,16 @@ PairDuty measure_pair_duty(const Waveform& ck, const Waveform& ckb, double level
     pair.ck_duty_pct = measure_duty(ck, level, window).duty_pct;
 
     // Pair each CK crossing with the nearest opposite CKB crossing
+    auto ckb_falls = crossing_times(ckb_all, Window{}, Edge::fall);
     double skew_total = 0;
     long skew_count = 0;
     for (const Crossing& crossing : ck_all) {
         if (!window.contains(crossing.time)) continue;
-        Edge opposite = crossing.edge == Edge::rise ? Edge::fall : Edge::rise;
+        const auto& opposite = crossing.edge == Edge::rise ? ckb_falls : ckb_rises;
+        auto after = first_from(opposite, crossing.time);
         double best = std::numeric_limits<double>::infinity();
-        for (const Crossing& other : ckb_all)
-            if (other.edge == opposite && std::fabs(other.time - crossing.time) < std::fabs(best))
-                best = other.time - crossing.time;
+        if (after != opposite.end()) best = *after - crossing.time;
+        if (after != opposite.begin() && crossing.time - *(after - 1) < std::fabs(best)) best = *(after - 1) - crossing.time;
         if (std::fabs(best) < pair.period_s / 2) {
             skew_total += best;
             ++skew_count;
@@ -113,7 +114,8 @@ Delay measure_delay(const Waveform& a, const Waveform& b, const DelayOptions& op
         if (options.edges == EdgeSelect::fall && edge != Edge::fall) continue;
 
         auto a_times = crossing_times(a_all, window, edge);
-        auto b_times = crossing_times(b_all, Window{}, edge);
+        Edge b_edge = options.invert ? (edge == Edge::rise ? Edge::fall : Edge::rise) : edge;
+        auto b_times = crossing_times(b_all, Window{}, b_edge);
         for (double t : a_times) {
             auto next = first_from(b_times, t + options.min_delay);
             if (next == b_times.end()) continue;

@@ -40,6 +40,7 @@ struct DelayOptions {
     double level_b = 0;
     EdgeSelect edges = EdgeSelect::both;
     double min_delay = 0;  // skip B crossings earlier than this after the A crossing
+    bool invert = false;   // B crosses the other way, for an inverting path
 };
 
 struct Delay {
@@ -49,7 +50,8 @@ struct Delay {
     long edges = 0;
 };
 
-// From every A crossing in the window to the next B crossing of the same direction.
+// From every A crossing in the window to the next B crossing of the same
+// direction (the opposite one when inverted). The edge choice applies to A.
 Delay measure_delay(const Waveform& a, const Waveform& b, const DelayOptions& options, Window window);
 
 struct CodeWindow {

@@ -34,12 +34,13 @@ const std::map<std::string, std::string> usage = {
      "  cycles.\n"},
     {"delay",
      "tisdq-meas delay FILE A B --level V [--level-b V] [--edge rise|fall|both]\n"
-     "                 [--min-delay T] [--from T] [--to T]\n"
+     "                 [--min-delay T] [--invert] [--from T] [--to T]\n"
      "  Delay from every A crossing in the window to the next B crossing of the same\n"
-     "  direction at least --min-delay later: delay_ps, delay_min_ps, delay_max_ps, edges.\n"},
+     "  direction (the opposite one with --invert) at least --min-delay later:\n"
+     "  delay_ps, delay_min_ps, delay_max_ps, edges. --edge picks the A crossings.\n"},
     {"steps",
      "tisdq-meas steps FILE A B --level V --window-list FILE2 [--table OUT] [--level-b V]\n"
-     "                 [--edge rise|fall|both] [--min-delay T]\n"
+     "                 [--edge rise|fall|both] [--min-delay T] [--invert]\n"
      "  Mean delay of each code (FILE2 lines: code t_from t_to): range_ps (last code minus\n"
      "  first), step_max_ps, step_min_ps, nonmonotonic, codes.\n"},
     {"eye",
@@ -97,6 +98,7 @@ meas::DelayOptions delay_options(const Options& options) {
     delay.level_b = options.number("level-b", delay.level_a);
     delay.edges = meas::parse_edge_select(options.text("edge", "both"));
     delay.min_delay = options.number("min-delay", 0);
+    delay.invert = options.has("invert");
     return delay;
 }
 
@@ -311,7 +313,9 @@ int main(int argc, char** argv) {
         std::set<std::string> names = valued.at(command);
         names.insert("prefix");
         Options options(args, names,
-                        command == "bits" ? std::set<std::string>{"search", "bursts"} : std::set<std::string>{});
+                        command == "bits"                             ? std::set<std::string>{"search", "bursts"}
+                        : (command == "delay" || command == "steps") ? std::set<std::string>{"invert"}
+                                                                      : std::set<std::string>{});
         Figures figures(options.text("prefix", ""));
 
         if (command == "duty") run_duty(options, figures);

@@ -31,6 +31,9 @@ const std::string& scratch_dir();
 // Run a command through the shell and return its exit code, with stdout kept.
 int run(const std::string& command, std::string* out = nullptr);
 
+// Print a value with enough digits for picoseconds and femtojoules.
+std::string show(double value);
+
 // Sample a function on a uniform grid.
 meas::Waveform sample(const std::string& name, double stop, double step, const std::function<double(double)>& f);
 
@@ -52,13 +55,13 @@ double ramp_wave(double t, const std::vector<double>& edges, double rise, double
         if (!(condition)) check::fail("expected " #condition, __FILE__, __LINE__); \
     } while (0)
 
-#define EXPECT_NEAR(actual, expected, tolerance)                                                           \
-    do {                                                                                                   \
-        double actual_value = (actual), expected_value = (expected);                                       \
-        if (!(std::fabs(actual_value - expected_value) <= (tolerance)))                                    \
-            check::fail(std::string(#actual " = ") + std::to_string(actual_value) + ", expected " +        \
-                            std::to_string(expected_value) + " within " + std::to_string(tolerance),       \
-                        __FILE__, __LINE__);                                                               \
+#define EXPECT_NEAR(actual, expected, tolerance)                                                      \
+    do {                                                                                              \
+        double actual_value = (actual), expected_value = (expected);                                  \
+        if (!(std::fabs(actual_value - expected_value) <= (tolerance)))                               \
+            check::fail(std::string(#actual " = ") + check::show(actual_value) + ", expected " +      \
+                            check::show(expected_value) + " within " + check::show(tolerance),        \
+                        __FILE__, __LINE__);                                                          \
     } while (0)
 
 #define EXPECT_ERROR(statement)                                                    \

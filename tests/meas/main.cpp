@@ -46,6 +46,12 @@ int run(const std::string& command, std::string* out) {
     return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
 }
 
+std::string show(double value) {
+    char buffer[40];
+    std::snprintf(buffer, sizeof buffer, "%.9g", value);
+    return buffer;
+}
+
 meas::Waveform sample(const std::string& name, double stop, double step, const std::function<double(double)>& f) {
     meas::Waveform wave;
     wave.name = name;

@@ -64,6 +64,12 @@ TEST(duty2_splits_at_the_complement_rise) {
     EXPECT_NEAR(pair.split_pct, 40.0 + 100 * 5e-12 / period, 0.01);
     EXPECT_NEAR(pair.ck_duty_pct, 40.0, 0.01);
     EXPECT_NEAR(pair.skew_s, 5e-12, 0.01e-12);
+
+    // Move it 5 ps early
+    auto early = check::sample("ckb", 3e-9, step, [&](double t) { return 0.7 - ck.at(t + 5e-12); });
+    pair = meas::measure_pair_duty(ck, early, 0.35, meas::Window{0.1e-9, 3e-9});
+    EXPECT_NEAR(pair.split_pct, 40.0 - 100 * 5e-12 / period, 0.01);
+    EXPECT_NEAR(pair.skew_s, -5e-12, 0.01e-12);
 }
 
 TEST(duty2_sees_a_complement_of_its_own_duty) {
@@ -116,6 +122,24 @@ TEST(delay_worst_of_unequal_edges_in_both_orders) {
         EXPECT_NEAR(meas::measure_delay(a, b, options, meas::Window{}).mean_s, fall_delay, 0.01e-12);
         options.edges = meas::EdgeSelect::both;
     }
+}
+
+TEST(delay_through_an_inverting_path) {
+    // B falls 8 ps after A rises and rises 11 ps after A falls
+    std::vector<double> edges;
+    for (double t = 20e-12; t < 3e-9; t += period) {
+        edges.push_back(t + 8e-12);
+        edges.push_back(t + period / 2 + 11e-12);
+    }
+    auto a = square("a", 0.5, 0);
+    auto b = check::sample("b", 3e-9, step, [&](double t) { return check::ramp_wave(t, edges, 10e-12, 0, 0.7, 1); });
+    meas::DelayOptions options;
+    options.level_a = options.level_b = 0.35;
+    options.invert = true;
+    options.edges = meas::EdgeSelect::rise;
+    EXPECT_NEAR(meas::measure_delay(a, b, options, meas::Window{}).mean_s, 8e-12, 0.01e-12);
+    options.edges = meas::EdgeSelect::fall;
+    EXPECT_NEAR(meas::measure_delay(a, b, options, meas::Window{}).mean_s, 11e-12, 0.01e-12);
 }
 
 TEST(delay_longer_than_a_period) {
