@@ -1,0 +1,48 @@
+# tisdq build, benches and tests
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/tisdq.toml
+CORNER ?= tt
+
+.PHONY: all setup tools channels lane strobe delay unit-tests test tables plots clean
+
+all: tools channels
+
+# install what the flow needs on a fresh machine (root)
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox
+	$(PYTHON) -m pip install -q scikit-rf
+	$(MAKE) all
+
+tools:
+	$(MAKE) -C src
+
+channels: build/channels/.built
+build/channels/.built: tools/channels/build_channels.py
+	@mkdir -p build/channels
+	$(PYTHON) tools/channels/build_channels.py build/channels
+	@touch $@
+
+# one bench at one corner, while working
+lane: all
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+strobe: all
+	signoff sim $(CONFIG) strobe --corner $(CORNER)
+
+delay: all
+	signoff sim $(CONFIG) delay --corner $(CORNER)
+
+unit-tests: all
+	$(MAKE) -C src test
+	bash tests/channels/run.sh
+
+# every test, then the whole sign-off
+test: unit-tests
+	@echo "== signoff/pending"; cat signoff/pending
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build work

@@ -1,0 +1,180 @@
+# Slice netlist for the lane, strobe and short benches
+# Sourced after common.sh. Each function writes deck lines to stdout.
+
+T=166.667e-12
+UI=83.333e-12
+GRID=1333.33e-12
+
+# channel ladders, built by tools/channels/build_channels.py
+channel_files() {
+  local route=$1 file
+  for file in "$root/build/channels/chan_${route}_dq.sp" "$root/build/channels/chan_${route}_dqs.sp"; do
+    [ -f "$file" ] || fail "missing channel $file (run make channels)"
+    echo ".include \"$file\""
+  done
+}
+
+# supplies, reference current and bias
+slice_supplies() {
+  cat <<EOF
+* supplies: vdd for the IP, vddq for the DRAM drivers, vdda for the neighbour receivers
+vsup vdd 0 {vdd}
+vsupq vddq 0 {vdd}
+vsupa vdda 0 {vdd}
+iref vdd iref 20u
+xbias iref nbias pbias vdd 0 bias
+EOF
+}
+
+# DRAM side: drivers fed from the stimulus sources through 100 ohm, and their pads
+slice_dram() {
+  cat <<EOF
+* DRAM drivers and pads
+rsa da0 da 100
+rsv dv0 dv 100
+rsb db0 db 100
+rst st0 dt 100
+rsc sc0 dc 100
+xdra da oedq na vddq 0 drv40
+xdrv dv oedq nv vddq 0 drv40
+xdrb db oedq nb vddq 0 drv40
+xdrt dt oedqs nt vddq 0 drv40
+xdrc dc oedqs nc vddq 0 drv40
+xpna na vddq 0 pad
+xpnv nv vddq 0 pad
+xpnb nb vddq 0 pad
+xpnt nt vddq 0 pad
+xpnc nc vddq 0 pad
+EOF
+}
+
+# channel, far-end pads and termination
+slice_channel() {
+  local route=$1 termination=$2
+  cat <<EOF
+* channel
+xchdq na nv nb fa fv fb 0 chan_${route}_dq
+xchdqs nt nc ft fc 0 chan_${route}_dqs
+
+* controller pads and termination
+xpfa fa vdd 0 pad
+xpfv fv vdd 0 pad
+xpfb fb vdd 0 pad
+xpft ft vdd 0 pad
+xpfc fc vdd 0 pad
+vten ten 0 $termination
+xtma fa ten tsa term
+xtmv fv ten tsv term
+xtmb fb ten tsb term
+xtmt ft ten tst term
+xtmc fc ten tsc term
+* termination current sensors
+vtsa tsa 0 0
+vtsv tsv 0 0
+vtsb tsb 0 0
+vtst tst 0 0
+vtsc tsc 0 0
+EOF
+}
+
+# receivers: the victim's into the samplers, the neighbours' as loads on vdda
+slice_receivers() {
+  local vref=$1 cal=$2
+  cat <<EOF
+* bench Vref through 200 ohm
+vvref vref0 0 $vref
+rvref vref0 vref 200
+vcal cal 0 $cal
+xrxv fv vref cal outp outn nbias vdd 0 rxamp
+xrxa fa vref cal oap oan nbias vdda 0 rxamp
+xrxb fb vref cal obp obn nbias vdda 0 rxamp
+EOF
+}
+
+# strobe path from the DQS receiver to the sampler clock pins
+slice_strobe() {
+  local gate_code=$1 dcc_code=$2 dly_code=$3 dsk_code=$4 cont=$5
+  local f d c k
+  read -r -a f <<< "$(levels "$gate_code" 5)"
+  read -r -a d <<< "$(levels "$dcc_code" 7)"
+  read -r -a c <<< "$(levels "$dly_code" 9)"
+  read -r -a k <<< "$(levels "$dsk_code" 6)"
+  cat <<EOF
+* strobe path
+xrxs ft fc dqs nbias vdd 0 rxdqs
+xgate dqs en cont gf0 gf1 gf2 gf3 gf4 bl32 gout run vdd 0 gate
+xdcc gout dout dd0 dd1 dd2 dd3 dd4 dd5 dd6 nbias pbias vdd 0 dcc
+xdly dout yout dc0 dc1 dc2 df0 df1 df2 df3 df4 df5 nbias pbias vdd 0 dly
+xdist yout sout vdd 0 dist
+xdsk sout kout dk0 dk1 dk2 dk3 dk4 dk5 vdd 0 dsk
+xckg kout ck ckb vdd 0 ckgen
+xdet ck ckb detclk chop up vdd 0 dutydet
+
+* codes from the logic
+vcont cont 0 $cont
+vbl32 bl32 0 {vdd}
+vdetclk detclk 0 0
+vchop chop 0 0
+vgf0 gf0 0 ${f[0]}
+vgf1 gf1 0 ${f[1]}
+vgf2 gf2 0 ${f[2]}
+vgf3 gf3 0 ${f[3]}
+vgf4 gf4 0 ${f[4]}
+vdd0 dd0 0 ${d[0]}
+vdd1 dd1 0 ${d[1]}
+vdd2 dd2 0 ${d[2]}
+vdd3 dd3 0 ${d[3]}
+vdd4 dd4 0 ${d[4]}
+vdd5 dd5 0 ${d[5]}
+vdd6 dd6 0 ${d[6]}
+vdf0 df0 0 ${c[0]}
+vdf1 df1 0 ${c[1]}
+vdf2 df2 0 ${c[2]}
+vdf3 df3 0 ${c[3]}
+vdf4 df4 0 ${c[4]}
+vdf5 df5 0 ${c[5]}
+vdc0 dc0 0 ${c[6]}
+vdc1 dc1 0 ${c[7]}
+vdc2 dc2 0 ${c[8]}
+vdk0 dk0 0 ${k[0]}
+vdk1 dk1 0 ${k[1]}
+vdk2 dk2 0 ${k[2]}
+vdk3 dk3 0 ${k[3]}
+vdk4 dk4 0 ${k[4]}
+vdk5 dk5 0 ${k[5]}
+EOF
+}
+
+# samplers and demuxes, with gather's inputs as loads
+slice_samplers() {
+  local trim_even=$1 trim_odd=$2
+  local te to
+  read -r -a te <<< "$(levels "$trim_even" 6)"
+  read -r -a to <<< "$(levels "$trim_odd" 6)"
+  cat <<EOF
+* samplers, even on CK and odd on CKB
+xsme outp outn ck qe te0 te1 te2 te3 te4 te5 vdd 0 sampler
+xsmo outp outn ckb qo to0 to1 to2 to3 to4 to5 vdd 0 sampler
+vte0 te0 0 ${te[0]}
+vte1 te1 0 ${te[1]}
+vte2 te2 0 ${te[2]}
+vte3 te3 0 ${te[3]}
+vte4 te4 0 ${te[4]}
+vte5 te5 0 ${te[5]}
+vto0 to0 0 ${to[0]}
+vto1 to1 0 ${to[1]}
+vto2 to2 0 ${to[2]}
+vto3 to3 0 ${to[3]}
+vto4 to4 0 ${to[4]}
+vto5 to5 0 ${to[5]}
+
+* demuxes
+xdme qe ck run qe0 qe1 qe2 qe3 wclke vdd 0 demux
+xdmo qo ckb run qo0 qo1 qo2 qo3 wclko vdd 0 demux
+EOF
+  local net
+  for net in qe0 qe1 qe2 qe3 wclke qo0 qo1 qo2 qo3 wclko; do
+    echo "Ng${net}n g${net} ${net} 0 0 nmos_lvt l=20n nfin=2"
+    echo "Ng${net}p g${net} ${net} vdd vdd pmos_lvt l=20n nfin=2"
+  done
+}

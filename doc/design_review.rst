@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working from the
+specification and the plan only. Each fault below was shown with a failing case. The fix was taken
+into the plan, and the last column names the test or run that covers it. A second reading of the
+plan gave cases R1 to R6, which follow the first table.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The duty detector averaged the idle strobe between bursts, so back-to-back BL16 reads
+       settled the loop at 64 % duty.
+     - serious
+     - Duty correction runs only in a continuous read, and decisions start once the filters settle.
+     - strobe bench (continuous strobe through the gate with cont high); bursts with gaps in the
+       logic bench and the model are not yet built.
+   * - D2
+     - A gate enable on the 1333 ps controller grid misses the 667 ps preamble window for 62 % of
+       round-trip delays.
+     - serious
+     - The gate opens at the first low strobe after en plus a 5-bit fine delay, and closes itself
+       after 4 + BL/2 + 4 falling edges.
+     - gate unit bench (fine range and step); lane bench (bursts separated by high impedance).
+       The round-trip sweep in the logic bench is not yet built.
+   * - D3
+     - Free-running dividers rotated the word framing from burst to burst and stranded the last
+       nibble.
+     - serious
+     - Dividers are reset between bursts and released by the gate's run, and the toggling
+       postamble pushes the last nibble out. wclk is CK/4.
+     - lane bench, every bit of every burst compared by position.
+   * - D4
+     - Trimming with the pad tied to Vref fought the termination and offset the receiver by tens of
+       mV.
+     - serious
+     - rxamp carries a series switch from the pad and a shunt to Vref behind it, on its cal pin.
+     - rxamp unit bench; the offset bench is not yet built.
+   * - D5
+     - The model had no strobe-to-data timing origin, so its centre code ignored about 0.5 UI of
+       insertion delay.
+     - serious
+     - Each run measures on the transistors the strobe timing at which the samplers see the eye
+       centre, and reports it beside the error count.
+     - lane bench (lane.agree_centre_ps, once the model exists).
+   * - D6
+     - A single-pole detector filter could not meet ripple and settling together, and a 3 sigma
+       comparator offset pinned one chop-phase code at a rail.
+     - serious
+     - Two poles a pin, a phase code at either end fails the step, and the dcc range covers the
+       phase spread.
+     - strobe bench at nominal and at plus and minus 3 sigma comparator offset.
+   * - D7
+     - A dcc range of 14 % was used up by the channel, which brings a 40 % strobe to about 35 %.
+     - serious
+     - dcc range of at least 20 % with steps of at most 0.6 %, and rxdqs bandwidth of at least 14 GHz.
+     - strobe bench at 40 % and 60 %, reporting the codes used and their distance from the ends.
+   * - D8
+     - Coarse taps and a fine range starved from a fixed reference could not join at both ss and ff.
+     - serious
+     - The 6-bit current DAC blends adjacent taps, so the fine range is one tap at every corner.
+     - delay bench, tap boundary steps at every corner.
+   * - D9
+     - The trim range left out the receiver offset times its gain.
+     - moderate
+     - rxamp input sigma of at most 5 mV, and trim of at least 80 mV each way in steps of at most 3 mV.
+     - offset bench, not yet built.
+   * - D10
+     - The CI run did not fit its 30 minute aim.
+     - moderate
+     - Codes are stepped inside one transient, 8 taps plus 64 blends are swept instead of 512
+       settings, and long sweeps are make targets.
+     - the bench CPU table in the README.
+   * - D11
+     - No single input pair covers the receiver common mode from 0.15 V to 0.40 V.
+     - serious
+     - rxamp and rxdqs carry an NMOS and a PMOS pair summed into one load.
+     - rxamp and rxdqs unit benches in both modes; the short-channel lane is not yet built.
