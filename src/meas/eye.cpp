@@ -95,9 +95,8 @@ Eye measure_eye(const Waveform& diff, const EyeOptions& options) {
     if (!std::isfinite(eye.height_v))
         throw Error(diff.name + ": the signal never takes both signs at one phase, so there is no eye");
 
-    // Centre the phase on a flat top
-    // Clean test signals give a plateau of equal openings, and its first phase
-    // would put the eye at one side of the opening.
+    // Centre the phase on a flat top. Clean signals give a plateau of equal
+    // openings, and its first phase would sit at one side of the eye.
     const double flat = 1e-6;
     long before = 0, after = 0;
     while (before < steps - 1 && blind[(best - before - 1 + steps) % steps] >= eye.height_v - flat) ++before;
