@@ -182,3 +182,17 @@ TEST(tool_stim_round_trip_through_ngspice) {
     EXPECT(seen == sent);
     EXPECT(sent.size() == 16);
 }
+
+TEST(tool_stim_pwl_with_enable) {
+    std::string bits = check::scratch_dir() + "/pwl.bits", enable = check::scratch_dir() + "/pwl.enable", out;
+    std::ofstream(bits) << "0110\n";
+    std::ofstream(enable) << "1110\n";
+    std::string command = stim_tool() + " pwl --bits " + bits + " --ui 100p --rise 10p --delay 50p --low 0 --high 0.7" +
+                          " --name VA --plus a --enable " + enable + " --enable-name VOE --enable-plus oe 2>/dev/null";
+    EXPECT(check::run(command, &out) == 0);
+    EXPECT(out == "VA a 0 PWL(\n+ 0 0 1.45e-10 0 1.55e-10 0.7 3.45e-10 0.7\n+ 3.55e-10 0\n+ )\n"
+                  "VOE oe 0 PWL(\n+ 0 0.7 3.45e-10 0.7 3.55e-10 0\n+ )\n");
+
+    std::ofstream(enable) << "11\n";
+    EXPECT(check::run(command, &out) == 2);
+}
