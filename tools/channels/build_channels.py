@@ -41,8 +41,9 @@ SKIN_POLES = np.geomspace(30e6, 120e9, 5)
 DEBYE_POLES = np.geomspace(200e6, 40e9, 4)
 
 # Pulse reference
+# The 20 ps edges keep the test pulse inside the band the ladder is built for.
 PULSE_WIDTH = 83.33e-12
-PULSE_EDGE = 10e-12
+PULSE_EDGE = 20e-12
 PULSE_START = 20e-12
 REFERENCE_STEP = 0.5e-12
 REFERENCE_POINTS = 16384
@@ -351,6 +352,7 @@ def main():
 
             # report the fitted line and its loss, exact and as a ladder
             exact = line_s(line, F_NYQUIST)[count + drive, drive]
+            exact_delay = phase_delay(line, drive, count + drive, F_NYQUIST)
             ladder = ladder_s(line, F_NYQUIST, sections, skin_fit, debye_fit)[count + drive, drive]
             print(f"build_channels: {name}: L {line.inductance:.4e} H, C {line.capacitance:.4e} F, "
                   f"Rdc {line.rdc:.4g} ohm, Rs {line.rs:.4e} ohm/sqrt(Hz), tan(delta) {line.tan_delta:.4f}, "
@@ -363,6 +365,7 @@ def main():
             with open(args.folder / f"{name}.pulse", "w") as reference:
                 reference.write(f"# {name} far-end pulse response: time, through, coupled\n")
                 reference.write(f"# source {pulse_source()}\n")
+                reference.write(f"# exact {-20 * np.log10(abs(exact)):.4f} dB {exact_delay * 1e12:.2f} ps at 6 GHz\n")
                 for row in zip(time, through, crosstalk):
                     reference.write(f"{row[0]:.6e} {row[1]:.6e} {row[2]:.6e}\n")
 
