@@ -190,6 +190,41 @@ between 0.13 V and 0.68 V, and the samplers must accept that range. With every w
 (wires = 2, tt) the long-mode bandwidth falls from 13.9 GHz to 13.4 GHz and the gain does not
 change.
 
+Through the long channel
+------------------------
+
+A scratch deck, not kept in the project, drove PRBS7 from drv40 through the long route with both
+aggressors switching on their own seeds, into pad, termination and rxamp with the same gate loads.
+Over 115 bits the opening was taken at each sampling phase as the lowest one minus the highest
+zero, with no jitter or noise added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Opening
+     - tt
+     - ss
+   * - pad − vref, height
+     - 182 mV
+     - 145 mV
+   * - pad − vref, width above 0 mV
+     - 0.66 UI
+     - 0.61 UI
+   * - outp − outn, height
+     - 588 mV
+     - 333 mV
+   * - outp − outn, width above 0 mV
+     - 0.64 UI
+     - 0.60 UI
+   * - outp − outn, width above 60 mV
+     - 0.59 UI
+     - 0.53 UI
+
+The receiver keeps the width of the pad eye and adds gain, so the eye at the sampler input is
+limited by the channel rather than by rxamp. These are schematic figures from a short run
+without sampler kickback. The eye of record comes from the lane bench.
+
 Offset
 ------
 
@@ -238,10 +273,10 @@ Open points
 -----------
 
 The unit testbench loads the outputs with device gates in place of the samplers, so sampler
-kickback is not included. The pad sees no channel and no reflections here, so the eye of the
-specification is not measured by this deck. In the short mode the NMOS tail runs with 60 mV to
-110 mV across it and is not saturated, so that pair's common-mode rejection is weak. The gain
-changes from 2.9 to 4.7 over corners and input common mode, and the link model should take it from
-the same run. The offset estimate leaves about 19 % margin to the 5 mV limit at ss. In the long mode the PMOS
-pair runs close to the edge of saturation (117 mV across it against 128 mV needed at tt), which is
-why its gain drops toward a 0.15 V input.
+kickback is not included. The pad sees no channel and no reflections in that deck, and the short
+route has not been run through rxamp yet. In the short mode the NMOS tail runs with 60 mV to 110 mV
+across it and is not saturated, so that pair's common-mode rejection is weak. In the long mode the
+PMOS pair runs close to the edge of saturation (117 mV across it against 128 mV needed at tt),
+which is why its gain drops toward a 0.15 V input. The gain changes from 2.9 to 4.7 over corners
+and input common mode, so the link model should take it from the same run. The offset estimate
+leaves about 19 % margin to the 5 mV limit at ss.
