@@ -193,33 +193,40 @@ change.
 Through the long channel
 ------------------------
 
-A scratch deck, not kept in the project, drove PRBS7 from drv40 through the long route with both
-aggressors switching on their own seeds, into pad, termination and rxamp with the same gate loads.
-Over 115 bits the opening was taken at each sampling phase as the lowest one minus the highest
-zero, with no jitter or noise added.
+A scratch deck, not kept in the project, drove PRBS7 from drv40 through each route with both
+aggressors switching on their own seeds, into pad, termination (on for the long route only) and
+rxamp with the same gate loads. Vref was the middle of the far-end levels on the long route and
+vdd/2 on the short one. Over 115 bits the opening was taken at each sampling phase as the lowest
+one minus the highest zero, with no jitter or noise added.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 40 20 20 20
 
    * - Opening
-     - tt
-     - ss
+     - long, tt
+     - long, ss
+     - short, tt
    * - pad − vref, height
      - 182 mV
      - 145 mV
+     - 502 mV
    * - pad − vref, width above 0 mV
      - 0.66 UI
      - 0.61 UI
+     - 0.74 UI
    * - outp − outn, height
      - 588 mV
      - 333 mV
+     - 858 mV
    * - outp − outn, width above 0 mV
      - 0.64 UI
      - 0.60 UI
+     - 0.79 UI
    * - outp − outn, width above 60 mV
      - 0.59 UI
      - 0.53 UI
+     - 0.77 UI
 
 The receiver keeps the width of the pad eye and adds gain, so the eye at the sampler input is
 limited by the channel rather than by rxamp. These are schematic figures from a short run
@@ -273,9 +280,8 @@ Open points
 -----------
 
 The unit testbench loads the outputs with device gates in place of the samplers, so sampler
-kickback is not included. The pad sees no channel and no reflections in that deck, and the short
-route has not been run through rxamp yet. In the short mode the NMOS tail runs with 60 mV to 110 mV
-across it and is not saturated, so that pair's common-mode rejection is weak. In the long mode the
+kickback is not included. The pad sees no channel and no reflections in that deck. In the short
+mode the NMOS tail runs with 60 mV to 110 mV across it and is not saturated, so that pair's common-mode rejection is weak. In the long mode the
 PMOS pair runs close to the edge of saturation (117 mV across it against 128 mV needed at tt),
 which is why its gain drops toward a 0.15 V input. The gain changes from 2.9 to 4.7 over corners
 and input common mode, so the link model should take it from the same run. The offset estimate
