@@ -279,10 +279,10 @@ Problems met during design
 Open points
 -----------
 
-The unit testbench loads the outputs with device gates in place of the samplers, so sampler
-kickback is not included. The pad sees no channel and no reflections in that deck. In the short
-mode the NMOS tail runs with 60 mV to 110 mV across it and is not saturated, so that pair's common-mode rejection is weak. In the long mode the
-PMOS pair runs close to the edge of saturation (117 mV across it against 128 mV needed at tt),
-which is why its gain drops toward a 0.15 V input. The gain changes from 2.9 to 4.7 over corners
-and input common mode, so the link model should take it from the same run. The offset estimate
-leaves about 19 % margin to the 5 mV limit at ss.
+The unit testbench loads the outputs with device gates in place of the samplers, so sampler kickback
+is not included. The pad sees no channel and no reflections in that deck. In the short mode the NMOS
+tail runs with 60 mV to 110 mV across it and is not saturated, so that pair's common-mode rejection
+is weak. In the long mode the PMOS pair runs close to the edge of saturation (117 mV across it
+against 128 mV needed at tt), which is why its gain drops toward a 0.15 V input. The gain changes
+from 2.9 to 4.7 over corners and input common mode, so the link model should take it from the same
+run. The offset estimate leaves about 19 % margin to the 5 mV limit at ss.
