@@ -161,29 +161,40 @@ TEST(delay_with_its_own_level_for_b) {
     EXPECT_NEAR(meas::measure_delay(a, b, options, meas::Window{}).mean_s, 7e-12, 0.01e-12);
 }
 
-TEST(steps_of_a_code_sweep) {
-    // Five codes of 500 ps each with delays 10, 12, 14, 13 and 16 ps
-    const double delays[] = {10e-12, 12e-12, 14e-12, 13e-12, 16e-12};
+// Step table of a sweep with one code a 500 ps slot, codes listed out of order.
+static meas::Steps sweep(const std::vector<double>& delays) {
     const double slot = 500e-12;
-    auto a = square("a", 0.5, 0, 2.6e-9);
-    auto b = check::sample("b", 2.6e-9, step, [&](double t) {
-        int code = std::min(4, static_cast<int>(t / slot));
+    const int count = static_cast<int>(delays.size());
+    auto a = square("a", 0.5, 0, (count + 0.2) * slot);
+    auto b = check::sample("b", (count + 0.2) * slot, step, [&](double t) {
+        int code = std::min(count - 1, static_cast<int>(t / slot));
         return a.at(t - delays[code]);
     });
 
-    // List the codes out of order
     std::vector<meas::CodeWindow> windows;
-    for (int code : {3, 0, 4, 1, 2}) windows.push_back({static_cast<double>(code), {code * slot + 50e-12, (code + 1) * slot - 50e-12}});
+    for (int code = count - 1; code >= 0; --code)
+        windows.push_back({static_cast<double>(code), {code * slot + 50e-12, (code + 1) * slot - 50e-12}});
     meas::DelayOptions options;
     options.level_a = options.level_b = 0.35;
-    auto steps = meas::measure_steps(a, b, options, windows);
+    return meas::measure_steps(a, b, options, windows);
+}
 
+TEST(steps_of_a_code_sweep) {
+    auto steps = sweep({10e-12, 12e-12, 14e-12, 13e-12, 16e-12});
     EXPECT(steps.codes.size() == 5);
+    EXPECT(steps.codes[2].code == 2);
     EXPECT_NEAR(steps.codes[2].delay.mean_s, 14e-12, 0.01e-12);
     EXPECT_NEAR(steps.range_s, 6e-12, 0.01e-12);
     EXPECT_NEAR(steps.step_max_s, 3e-12, 0.01e-12);
     EXPECT_NEAR(steps.step_min_s, -1e-12, 0.01e-12);
     EXPECT(steps.nonmonotonic == 1);
+}
+
+TEST(steps_flat_step_is_nonmonotonic) {
+    auto steps = sweep({10e-12, 12e-12, 12e-12, 15e-12});
+    EXPECT(steps.nonmonotonic == 1);
+    EXPECT_NEAR(steps.step_min_s, 0, 0.01e-12);
+    EXPECT_NEAR(steps.step_max_s, 3e-12, 0.01e-12);
 }
 
 TEST(steps_window_list_file) {
