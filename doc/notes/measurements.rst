@@ -106,7 +106,8 @@ Eye (``eye``)
     phases. With held classes the opening turns negative where the eye is
     closed. A clean NRZ of ±100 mV reads 200 mV and 1 UI, and edges 5 ps early
     and late read 1 UI less 10 ps. ``--out`` writes the folded traces (phase in
-    UI, level in mV, a block a UI, two UIs around the eye) for gnuplot.
+    UI, level in mV, a block a UI, two UIs around the eye), which gnuplot draws
+    with ``plot "eye.dat" using 1:2 with lines``.
 
     Note that the classes come from the signal itself, so a sample on the wrong
     side of zero at the best phase is read as the other bit and never closes
