@@ -49,7 +49,7 @@ const std::map<std::string, std::string> usage = {
 
 const char* common_help =
     "Sources go to standard output as ngspice lines with + continuations. Levels are\n"
-    "numbers or {parameter expressions}; --low defaults to 0 and --high to {vdd}. Any error\n"
+    "numbers or {parameter expressions}. --low defaults to 0 and --high to {vdd}. Any error\n"
     "stops the run with exit code 2. Numbers take SPICE suffixes (83.33p, 1.5n).\n";
 
 const std::set<std::string> timing_options = {"period", "rise", "delay", "duty", "static", "toggle", "data",
