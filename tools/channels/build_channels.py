@@ -32,12 +32,12 @@ DEBYE_HIGH = 100e9
 # 2.5 ps a section this stays near 10 degrees at 20 GHz over the long route.
 # The loss networks are lumped to save equations: skin once every eight
 # sections and Debye branches once every four, placed between the skin lumps.
-# The Debye lumps carry a fifth of the capacitance, so their periodic
-# reflection must stay well above 20 GHz.
+# The Debye lumps carry a fifth to a quarter of the capacitance, so their
+# periodic reflection must stay well above 20 GHz.
 SECTION_DELAY = 2.5e-12
 SKIN_GROUP = 8
 DEBYE_GROUP = 4
-SKIN_POLES = np.geomspace(30e6, 120e9, 5)
+SKIN_POLES = np.geomspace(30e6, 100e9, 5)
 DEBYE_POLES = np.geomspace(200e6, 40e9, 4)
 
 # Pulse reference
@@ -49,6 +49,7 @@ REFERENCE_STEP = 0.5e-12
 REFERENCE_POINTS = 16384
 REFERENCE_SPAN = 3e-9
 
+# Line names, and the driven and coupled line of each test
 LINES = {"dq": ("a", "v", "b"), "dqs": ("t", "c")}
 THROUGH = {"dq": (1, 0), "dqs": (0, 1)}
 
@@ -196,7 +197,9 @@ def fit_route(route):
 
 def fit_skin(line):
     """Fit parallel R-L pairs behind Rdc to Rdc + Rs (1 + j) sqrt(f)."""
-    f = np.geomspace(10e6, 30e9, 300)
+
+    # start at 100 MHz, because below it the ideal internal inductance grows without bound
+    f = np.geomspace(100e6, 40e9, 300)
     s = 2j * np.pi * f
     target = line.skin(f) - line.rdc
     columns = np.array([s / (2 * np.pi * p + s) for p in SKIN_POLES]).T
