@@ -13,8 +13,8 @@ The tables are generated, never edited. You rebuild them with::
 The script builds ``build/bin/tisdq-tables`` if needed, runs ``tools/tables/devices.sp`` and
 ``tools/tables/fo4.sp`` at each corner through ``tools/spice-run`` (one ngspice process at a time,
 run folders under ``build/tables/<corner>/``), and then writes ``tables/devices_tt.csv``,
-``devices_ss.csv``, ``devices_ff.csv`` and ``tables/summary.md``. A whole run takes about 8 CPU
-seconds. It prints one ``tables:`` line a run and stops with a non-zero exit code when a
+``devices_ss.csv``, ``devices_ff.csv`` and ``tables/summary.md``. A whole run takes about 3 CPU
+seconds once the reducer is built. It prints one ``tables:`` line a run and stops with a non-zero exit code when a
 simulation or the reduction fails.
 
 Device sweeps
@@ -50,6 +50,8 @@ Chain ``a`` starts from one NMOS and one PMOS fin, chain ``b`` from two NMOS and
 are measured at vdd/2, each from its input to its output, and averaged. Stages 4 and 5 only load
 stage 3, so that it drives a stage that itself switches under load. The reducer requires exactly
 one rising and one falling edge at each measured node and that the chain ran on the corner's vdd.
+The run uses a maximum step of 1 ps. At tt the delays move by less than 0.05 ps when the step is
+cut to 0.25 ps.
 
 The FO4 figures contain no wire load. Every internal net of a block carries 0.15 fF, which is more
 than the gate capacitance of two fins at VGS = vdd, so a small gate in a block is slower than the
