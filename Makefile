@@ -44,5 +44,9 @@ test: unit-tests
 	@echo "== signoff/pending"; cat signoff/pending
 	signoff run $(CONFIG)
 
+# device tables, committed with their generator
+tables: tools
+	bash tools/tables/run.sh
+
 clean:
 	rm -rf build work
