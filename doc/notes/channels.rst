@@ -103,8 +103,9 @@ include its ladder in your deck, for example::
     .include build/channels/chan_long_dq.sp
     Xdq na nv nb fa fv fb 0 chan_long_dq
 
-A 35 ns transient of chan_long_dq alone at 1 ps maximum step took 60 CPU
-seconds (38,778 time points, ngspice-45, one thread). The strobe pair costs
+A 35 ns transient of chan_long_dq alone at 1 ps maximum step, with all three
+lines toggling, took 60 CPU seconds (38,778 time points, ngspice-45, one
+thread). ``tests/channels/run.sh build/channels --cpu`` repeats it. The strobe pair costs
 about two thirds of that. The ladder has 3,579 elements and no LTRA, TXL or
 CPL, so AC and transient analyses both work.
 
@@ -137,10 +138,11 @@ delay_6g_ps                          ±2 ps of the defined (or exact) delay
 The check exits with 1 outside a tolerance, and with 2 on a missing file, an
 unparsed line, a wrong column count or a sweep that misses 6 GHz. Its
 known-answer cases (tests/cases/channels) contain a Gaussian pulse with a
-known peak time and a linear-phase AC response with 6.02 dB loss and 400 ps
-delay. A doubled response, a 5 ps shift, a sign-flipped crosstalk, a wrong
-loss or delay target, a garbled line, a missing file and a wrong column count
-must each fail.
+known peak time, two pulses of unequal height in both orders, and a
+linear-phase AC response with 6.02 dB loss and 400 ps delay. A doubled
+response, a 5 ps shift, a sign-flipped crosstalk, a wrong loss or delay
+target, a garbled line, a missing file and a wrong column count must each
+fail.
 
 The following figures were measured by ``tests/channels/run.sh`` with
 ngspice-45. The pulse centre leaves the source at 71.7 ps, so the peak time
@@ -158,8 +160,9 @@ chan_short_dqs  3.03     150.4    −23.2     0.425     226.3    −0.037   1.4 
 =============== ======== ======== ========= ========= ======== ======== =========
 
 FEXT is the victim's far end with aggressor A driven (DQS_t with DQS_c driven
-for the strobe pair). Every peak shift was under 0.9 ps. All 14 tests
-passed.
+for the strobe pair). Every peak shift was under 0.9 ps. All 16 tests
+passed. With every K coefficient of chan_long_dq doubled by hand in a copy of
+the ladder, the check failed on all five figures.
 
 .. image:: ../plots/channel_loss.png
 

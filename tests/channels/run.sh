@@ -54,6 +54,21 @@ awk -F' = ' '
   END { exit (bad || seen != 10) }' "$work/known_same.txt"
 if [ $? = 0 ]; then record pass "check known answers"; else record fail "check known answers"; fi
 
+# pick the larger of two unequal peaks in both orders
+for order in first:500 last:700; do
+  name=${order%%:*} time=${order##*:}
+  "$check" "$cases/twin_$name.ref" "$cases/twin_$name.ref" "$cases/ac.txt" 6.0 400 > "$work/known_twin_$name.txt" 2>&1
+  if [ $? = 0 ] && awk -F' = ' -v time="$time" '
+      $1 == "peak_time_ps" && ($2 < time - 0.1 || $2 > time + 0.1) { bad = 1 }
+      $1 == "peak_time_ps" || $1 == "coupled_peak" { seen++ }
+      $1 == "coupled_peak" && ($2 < -0.0501 || $2 > -0.0499) { bad = 1 }
+      END { exit (bad || seen != 2) }' "$work/known_twin_$name.txt"; then
+    record pass "check larger peak $name"
+  else
+    record fail "check larger peak $name"
+  fi
+done
+
 # write one testbench for a channel, transient or AC
 deck() {
   local name=$1 analysis=$2 drive=$3 coupled=$4; shift 4
