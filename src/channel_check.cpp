@@ -181,7 +181,7 @@ int main(int argc, char** argv) {
         return 2;
     }
 
-    // loss, phase delay and crosstalk at the Nyquist frequency
+    // measure loss, phase delay and crosstalk at 6 GHz
     if (nyquist < ac.rows.front()[0] || nyquist > ac.rows.back()[0]) {
         std::cerr << "channel_check: AC sweep does not reach " << nyquist << " Hz\n";
         return 2;

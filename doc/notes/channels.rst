@@ -19,10 +19,11 @@ short (package)  chan_short_dq,          3.0 dB                           150 ps
                  chan_short_dqs
 ================ ======================= ================================ ==========
 
-Loss is |S21| of the victim between 50 Ω ports with the aggressors terminated
-in 50 Ω at both ends, pads excluded. Delay is the phase delay of the same S21
-at 6 GHz. The strobe pair uses the per-length parameters of its route, so its
-loss and delay follow from them and are not separately defined.
+Loss is the magnitude of the victim S21 between 50 Ω ports with the
+aggressors terminated in 50 Ω at both ends, pads excluded. Delay is the phase
+delay of the same S21 at 6 GHz. The strobe pair uses the per-length
+parameters of its route, so its loss and delay follow from them and are not
+separately defined.
 
 Ports
 -----
@@ -104,10 +105,11 @@ include its ladder in your deck, for example::
     Xdq na nv nb fa fv fb 0 chan_long_dq
 
 A 35 ns transient of chan_long_dq alone at 1 ps maximum step, with all three
-lines toggling, took 60 CPU seconds (38,778 time points, ngspice-45, one
-thread). ``tests/channels/run.sh build/channels --cpu`` repeats it. The strobe pair costs
-about two thirds of that. The ladder has 3,579 elements and no LTRA, TXL or
-CPL, so AC and transient analyses both work.
+lines toggling, took 48 to 60 CPU seconds in three runs on the shared machine
+(38,778 time points, ngspice-45, one thread). The strobe pair chan_long_dqs,
+toggling at 6 GHz, took 22 to 27 CPU seconds in two runs. ``tests/channels/run.sh build/channels --cpu`` repeats both runs.
+The long DQ ladder has 3,579 elements and no LTRA, TXL or CPL, so AC and
+transient analyses both work.
 
 Verification
 ------------
@@ -161,8 +163,8 @@ chan_short_dqs  3.03     150.4    −23.2     0.425     226.3    −0.037   1.4 
 
 FEXT is the victim's far end with aggressor A driven (DQS_t with DQS_c driven
 for the strobe pair). Every peak shift was under 0.9 ps. All 16 tests
-passed. With every K coefficient of chan_long_dq doubled by hand in a copy of
-the ladder, the check failed on all five figures.
+passed. In a copy of chan_long_dq with every K coefficient doubled, the check
+failed on all five figures.
 
 .. image:: ../plots/channel_loss.png
 
@@ -202,5 +204,4 @@ Known limits
 The ladders are accurate to about 20 GHz and no further. Dielectric loss is
 placed only in the capacitance to ground. The strobe pair has no loss of its
 own in the definition, so its check uses the exact line's loss and delay.
-The channel has no process corners. The builder and the test were run only on
-this machine.
+The channel has no process corners.

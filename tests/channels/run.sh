@@ -26,7 +26,7 @@ g++ -std=c++17 -O2 -Wall -Wextra -o "$out/channel_check" "$root/src/channel_chec
   || { echo "0 passed, 1 failed"; exit 1; }
 check=$out/channel_check
 
-# known-answer cases of the check
+# run the known-answer cases of the check
 expect() {
   local label=$1 code=$2; shift 2
   "$check" "$@" > "$work/known_$label.txt" 2> "$work/known_$label.err"
@@ -56,10 +56,10 @@ if [ $? = 0 ]; then record pass "check known answers"; else record fail "check k
 
 # pick the larger of two unequal peaks in both orders
 for order in first:500 last:700; do
-  name=${order%%:*} time=${order##*:}
+  name=${order%%:*} expected=${order##*:}
   "$check" "$cases/twin_$name.ref" "$cases/twin_$name.ref" "$cases/ac.txt" 6.0 400 > "$work/known_twin_$name.txt" 2>&1
-  if [ $? = 0 ] && awk -F' = ' -v time="$time" '
-      $1 == "peak_time_ps" && ($2 < time - 0.1 || $2 > time + 0.1) { bad = 1 }
+  if [ $? = 0 ] && awk -F' = ' -v expected="$expected" '
+      $1 == "peak_time_ps" && ($2 < expected - 0.1 || $2 > expected + 0.1) { bad = 1 }
       $1 == "peak_time_ps" || $1 == "coupled_peak" { seen++ }
       $1 == "coupled_peak" && ($2 < -0.0501 || $2 > -0.0499) { bad = 1 }
       END { exit (bad || seen != 2) }' "$work/known_twin_$name.txt"; then
@@ -151,7 +151,7 @@ chan_long_dqs exact exact t c t c
 chan_short_dqs exact exact t c t c
 TABLE
 
-# time a 35 ns transient of the long DQ channel alone
+# time 35 ns transients of the long channels alone
 if [ "$cpu" = --cpu ]; then
   cat > "$work/cpu_chan_long_dq.sp" <<DECK
 chan_long_dq 35 ns transient
@@ -174,14 +174,34 @@ quit
 .endc
 .end
 DECK
-  echo "run.sh: timing chan_long_dq over 35 ns" >&2
+  cat > "$work/cpu_chan_long_dqs.sp" <<DECK
+chan_long_dqs 35 ns transient
+.include $out/chan_long_dqs.sp
+Vt st 0 PULSE(0 0.7 0 15p 15p 68.33p 166.67p)
+Vc sc 0 PULSE(0.7 0 0 15p 15p 68.33p 166.67p)
+Rst st nt 50
+Rsc sc nc 50
+X1 nt nc ft fc 0 chan_long_dqs
+Rft ft 0 50
+Rfc fc 0 50
+.tran 1p 35n 0 1p
+.control
+set num_threads=1
+run
+quit
+.endc
+.end
+DECK
   TIMEFORMAT=%U
-  seconds=$( { time ( cd "$work" && ngspice -b cpu_chan_long_dq.sp > cpu_chan_long_dq.log 2>&1 ); } 2>&1 )
-  if grep -q "No. of Data Rows" "$work/cpu_chan_long_dq.log" && ! grep -Eq '^(Error|ERROR)|aborted' "$work/cpu_chan_long_dq.log"; then
-    echo "chan_long_dq.cpu_35ns_s = $seconds"
-  else
-    record fail "chan_long_dq 35 ns timing"
-  fi
+  for name in chan_long_dq chan_long_dqs; do
+    echo "run.sh: timing $name over 35 ns" >&2
+    seconds=$( { time ( cd "$work" && ngspice -b "cpu_$name.sp" > "cpu_$name.log" 2>&1 ); } 2>&1 )
+    if grep -q "No. of Data Rows" "$work/cpu_$name.log" && ! grep -Eq '^(Error|ERROR)|aborted' "$work/cpu_$name.log"; then
+      echo "$name.cpu_35ns_s = $seconds"
+    else
+      record fail "$name 35 ns timing"
+    fi
+  done
 fi
 
 echo "$passed passed, $failed failed"
