@@ -76,7 +76,7 @@ def debye_shape(f):
 
 
 class Line:
-    """Per-length RLGC of one route, totals over its whole length."""
+    """RLGC of one route, as totals over its whole length."""
 
     def __init__(self, count, loss_scale, delay_scale, route):
         delay = route["delay"] * delay_scale
