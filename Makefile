@@ -37,7 +37,7 @@ delay: all
 
 unit-tests: all
 	$(MAKE) -C src test
-	bash tests/channels/run.sh
+	bash tests/channels/run.sh build/channels-test
 
 # every test, then the whole sign-off
 test: unit-tests
@@ -47,6 +47,11 @@ test: unit-tests
 # device tables, committed with their generator
 tables: tools
 	bash tools/tables/run.sh
+
+# small PNG plots for the docs, from the last runs' data files
+plots: tools
+	bash tests/channels/run.sh build/channels-test
+	gnuplot -e "data='build/channels-test/test'; output='doc/plots/channel_loss.png'" tools/plots/channel_loss.gp
 
 clean:
 	rm -rf build work
