@@ -9,7 +9,7 @@ TOOL_SHARED := tools/options.cpp
 TEST_SOURCES := $(wildcard ../tests/meas/*.cpp)
 
 LIBRARY := $(BUILD)/lib/libtisdq-meas.a
-TOOLS := $(BUILD)/bin/tisdq-meas $(BUILD)/bin/tisdq-stim $(BUILD)/bin/tisdq-tables
+TOOLS := $(BUILD)/bin/tisdq-meas $(BUILD)/bin/tisdq-stim $(BUILD)/bin/tisdq-tables $(BUILD)/bin/tisdq-dutyloop
 TESTS := $(BUILD)/tests/meas-tests
 
 objects = $(patsubst %.cpp,$(BUILD)/obj/%.o,$(subst ../,,$(1)))
