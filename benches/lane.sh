@@ -52,9 +52,9 @@ stimulus() {
     "${timing[@]}" --idle 0 --name vsv --plus dv0 --minus 0 \
     --enable-name voed --enable-plus oedq --enable-minus 0 --sent "$run/$prefix.sent" > "$run/$prefix.dqv.inc"
   "$bin/tisdq-stim" burst --seed "$(seq -s, 1 "$n" | awk -F, '{ for (i = 1; i <= NF; i++) printf "%s%d", (i > 1 ? "," : ""), 50 + 7 * i }')" \
-    "${timing[@]}" --idle 0 --name vsa --plus da0 --minus 0 > "$run/$prefix.dqa.inc"
+    "${timing[@]}" --idle 0 --name vsa --plus da0 --minus 0 --enable-name voea --enable-plus oeda --enable-minus 0 > "$run/$prefix.dqa.inc"
   "$bin/tisdq-stim" burst --seed "$(seq -s, 1 "$n" | awk -F, '{ for (i = 1; i <= NF; i++) printf "%s%d", (i > 1 ? "," : ""), 90 + 3 * i }')" \
-    "${timing[@]}" --idle 0 --name vsb --plus db0 --minus 0 > "$run/$prefix.dqb.inc"
+    "${timing[@]}" --idle 0 --name vsb --plus db0 --minus 0 --enable-name voeb --enable-plus oedb --enable-minus 0 > "$run/$prefix.dqb.inc"
   printf '.include "%s"\n' "$prefix.dqs.inc" "$prefix.dqv.inc" "$prefix.dqa.inc" "$prefix.dqb.inc"
 }
 
