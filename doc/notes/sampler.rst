@@ -114,13 +114,15 @@ legs.
 Known limits
 ------------
 
-The trip point settles slowly after some code changes at tt and ss, though not at ff. Where a
-change clears several low bits at once (codes 8, 16, 48 and 56), the trip point read 4 to 5 ns after the change is 1.5 to 3 mV
-short of its settled value, and the sweep shows steps up to 5.8 mV and three that fall. The hold
-charge that moves between vh and vl at each bit change should recover through the 12 kΩ legs in
-about 1 ns, so the slow part is not yet explained. Until it is, you should wait at least 10 ns after
-a code change before you count decisions, and you should not take the trim step or monotonicity
-from this sweep.
+The trip point settles slowly after some code changes at tt and ss, though not at ff. Every bit
+that changes moves its hold charge from vh to vl. When code 15 changes to 16 at tt, vh − vl falls
+from 21.7 mV to about 1 mV and needs about 5 ns to come back within 1 mV, and the tracking loop
+then needs more decisions to follow it. Where a change clears several low bits at once (codes 8,
+16, 48 and 56), the trip point read 4 to 5 ns after the change is 1.5 to 3 mV short of its settled
+value, and the sweep shows steps up to 5.8 mV and three that fall. You should wait at least 10 ns
+after a code change before you count decisions, and you should not take the trim step or
+monotonicity from this sweep. Note also that vh − vl settles at 21.7 mV in operation against
+29 mV at DC, because the clock kickback on the trim gates is not symmetric.
 
 The trim step depends on the input common mode. With the earlier reference resistors the step
 near code 32 at tt was 4.0 mV at 0.35 V, 3.6 mV at 0.42 V and 2.9 mV at 0.50 V. The step also rises
