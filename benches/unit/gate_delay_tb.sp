@@ -1,10 +1,13 @@
-* gate unit testbench
+* gate code delay testbench
 .include header.spice
 .include cells.spice
 
 * The code and control sources carry only pA of gate leakage, and at the default abstol
 * ngspice stops on a convergence failure at their branch currents.
 .option abstol=1e-10
+* At ff the gate capacitor devices leave internal nodes singular at the operating point.
+* A 10 GOhm shunt on every node lets it converge and adds under 0.1 uA in all.
+.option rshunt=1e10
 
 * power the gate from its own rail to measure its current
 Vdd vdd 0 {vdd}
@@ -77,8 +80,8 @@ Nr2n r2 run 0 0 nmos_lvt l=20n nfin=2
 
 .control
 set noaskquit
-tran 2p 64540p
-echo "gate_tb: transient done, measuring"
+tran 1p 64540p
+echo "gate: transient done, measuring"
 let th = v(vdd)[0] / 2
 let vsup = v(vdd)[0]
 if time[length(time) - 1] < 64539p

@@ -195,7 +195,7 @@ Nr2n r2 run 0 0 nmos_lvt l=20n nfin=2
 .control
 set noaskquit
 tran 1p 51080p
-echo "gate_tb: transient done, measuring"
+echo "gate: transient done, measuring"
 let th = v(vdd)[0] / 2
 let vsup = v(vdd)[0]
 if time[length(time) - 1] < 51079p
