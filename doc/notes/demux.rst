@@ -176,6 +176,12 @@ At tt the demux draws about 28.9 µA from vdd during a burst (33.1 µA for the o
 inside its share of the sampler and demux budget. The odd demux draws more because its d has 15
 transitions in that burst against 8 for the even one.
 
+The timing window of d was measured with benches/unit/demux_window_tb.sp at tt. It runs one
+burst a transient and moves the d edges of both demuxes together to 80, 70 and 60 ps before the
+strobe edge and to 50, 60, 70 and 80 ps after it. Every bit is right from 80 ps before the edge
+(the earliest point run) to 70 ps after it, and 9 of 40 bits are wrong at 80 ps after it. d may therefore change up to 25 ps
+later than the 45 ps allowed for the sampler at tt. The window was not run at ss or ff.
+
 Problems met
 ------------
 
