@@ -122,7 +122,7 @@ Testbench
 ---------
 
 benches/unit/dcc_tb.sp steps the code from 0 to 127 inside one transient. The code pins come from
-PWL sources with 20 ps edges that count up one code every three strobe periods (500 ps). Each
+PWL sources with 20 ps edges that count up one code every four strobe periods (667 ps). Each
 input is a 6 GHz pulse source with 15 ps edges through a 4-fin kit inverter, and each out drives a
 4-fin inverter followed by a second one, as the dly input would. Every copy of dcc hangs on its
 own 0 V ammeter from vdd. The 32, 50 and 68 % copies run at every corner and the 40 and 60 %
@@ -132,8 +132,9 @@ copies at tt only. Run it with::
 
 The operating point does not converge at ff, so the transient starts from zero (uic) and the code
 counter waits 12 ns for the bias rails to settle. ff also needs a 1 ps maximum step, and the deck
-picks it from vdd. For each code the duty is measured on the third period after the change, from
-the first rising out edge to the next falling edge. The centre is the mean of those two edge times.
+picks it from vdd. For each code the duty is measured from the first rising out edge at least 1.75
+periods after the change to the next falling edge, which always comes before the next change. The
+centre is the mean of those two edge times.
 A code whose out does not swing over 90 % of vdd in that period is counted as lost and left out of
 the step figures.
 
@@ -220,9 +221,7 @@ near ends lose their pulses (see below).
 The ss rows come from a run of the same circuit and timing in which the 50 % copy was left out,
 so ss has no 50 % figure yet. The ff run took 1212 CPU seconds.
 
-The tt rows below were taken with three periods a code, before the testbench was corrected.
-Their ranges and lost codes hold, but their steps and centre steps near code 127 include the
-in-flight error described under the failures. They took 1219 CPU seconds.
+The tt run took 1291 CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -234,41 +233,41 @@ in-flight error described under the failures. They took 1219 CPU seconds.
      - Code 64 (%)
      - Step (ps)
      - Centre step (ps)
-   * - tt (500 ps a code)
+   * - tt
      - 39.6
      - none
-     - 6.2 to 62.0
+     - 5.8 to 63.7
      - 39.9
-     - -2.25 to 3.60
-     - 1.31
-   * - tt (500 ps a code)
+     - -1.01 to 3.65
+     - 0.95
+   * - tt
      - 49.6
      - none
-     - 24.9 to 72.3
+     - 24.9 to 73.9
      - 49.9
-     - -2.19 to 1.12
-     - 1.33
-   * - tt (500 ps a code)
+     - 0.54 to 1.09
+     - 0.48
+   * - tt
      - 59.6
      - none
-     - 35.5 to 86.1
+     - 35.5 to 87.8
      - 59.9
-     - -1.46 to 1.44
-     - 1.74
-   * - tt (500 ps a code)
+     - 0.53 to 1.47
+     - 0.49
+   * - tt
      - 31.6
-     - 0 to 22
-     - 6.0 to 54.0
+     - 0 to 23
+     - 7.8 to 55.6
      - 31.7
-     - -2.26 to 3.18
-     - 1.29
-   * - tt (500 ps a code)
+     - -1.36 to 2.16
+     - 0.99
+   * - tt
      - 67.5
      - 111 to 127
-     - 43.4 to 93.4
+     - 43.5 to 93.3
      - 68.0
-     - 0.48 to 2.52
-     - 1.04
+     - 0.48 to 2.58
+     - 1.02
 
 The supply current of the 50 % copy, averaged over the code sweep, is 181 µA at ff (133 µW) and
 170 µA at tt (119 µW). About 120 µA of it is the static DAC and rail current, which does not
@@ -316,7 +315,7 @@ Known gaps
 ----------
 
 Pulses are lost at the near ends of the code with 32 % and 68 % inputs. A 32 % input loses
-its output at codes 0 to 22 (tt), 0 to 27 (ss) and 0 to 23 (ff), and a 68 % input at codes 111 to
+its output at codes 0 to 23 (tt), 0 to 27 (ss) and 0 to 23 (ff), and a 68 % input at codes 111 to
 127 (tt), 119 to 127 (ss) and 109 to 127 (ff). There the starved edges, which are slow at that end
 of the code, no longer fit in the narrowing pulse, and the stages shrink it to nothing. The
 requirement of a full-swing output at every code is therefore not met. The lost codes lie at the
@@ -324,14 +323,16 @@ opposite end from the codes that bring each input to 50 %. More stages, each mov
 at the cost of CPU time in every bench.
 
 At ss a 32 % input reaches only 50.6 % at code 127, which leaves no room for the detector's
-offset. The tt and ff runs reach 54.0 % and 57.7 %.
+offset. The tt and ff runs reach 55.6 % and 57.7 %.
 
 Close to the lost codes the gain rises, and steps reach 2.0 ps to 2.7 ps with 32 % and 68 % inputs,
-with centre steps up to 3.2 ps. At 50 % input every step meets 1 ps and 0.25 ps at ff.
+with centre steps up to 3.2 ps. At ff with a 50 % input, every step is under 1 ps and every
+centre step under 0.25 ps. At tt with a 50 % input the largest step is 1.09 ps and the largest
+centre step 0.48 ps, both at the step from code 0 to 1 right after the bias start-up. The next
+largest are 0.88 ps and 0.31 ps, at code 2, so the centre limit is missed at tt. Also at 40 % input the steps near code 0 (duty
+near 6 %) reach 3.65 ps and the duty falls by 1.0 ps at one code.
 
-The ss run has no 50 % input, and the tt figures in the table above were taken with three periods a
-code (the timing the failures section describes), so their steps and centre steps near code 127
-are bench errors.
+The ss run has no 50 % input.
 
 The testbench starts from zero because the operating point does not converge at ff. A larger
 bench that includes dcc may meet the same problem.
