@@ -329,8 +329,8 @@ Close to the lost codes the gain rises, and steps reach 2.0 ps to 2.7 ps with 32
 with centre steps up to 3.2 ps. At ff with a 50 % input, every step is under 1 ps and every
 centre step under 0.25 ps. At tt with a 50 % input the largest step is 1.09 ps and the largest
 centre step 0.48 ps, both at the step from code 0 to 1 right after the bias start-up. The next
-largest are 0.88 ps and 0.31 ps, at code 2, so the centre limit is missed at tt. Also at 40 % input the steps near code 0 (duty
-near 6 %) reach 3.65 ps and the duty falls by 1.0 ps at one code.
+largest are 0.88 ps and 0.31 ps, at code 2, so the centre limit is missed at tt. At 40 % input
+the steps near code 0 (duty near 6 %) reach 3.65 ps, and the duty falls by 1.0 ps at one code.
 
 The ss run has no 50 % input.
 
