@@ -13,12 +13,27 @@ say() { echo "[$SIGNOFF_CORNER] $*" >&2; }
 fail() { echo "[$SIGNOFF_CORNER] FAIL: $*" >&2; exit 1; }
 
 # run one deck in the run folder and make sure it reached its stop time
+# A deck that stops on "timestep too small" is run again with half the maximum step, down to 0.25 ps,
+# because the kit's FinFET model loses convergence at a few points that a smaller step steps over.
 spice() {
-  local deck=$1 log=${1%.sp}.log stop
-  say "ngspice $deck"
-  (cd "$run" && ngspice -b "$deck" > "$log" 2>&1) || fail "ngspice exited with an error on $deck (see $run/$log)"
-  if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|no such vector' "$run/$log"; then
-    grep -E '^(Error|ERROR)|Timestep too small|aborted|no such vector' "$run/$log" | head -3 >&2
+  local deck=$1 log=${1%.sp}.log step status
+  while :; do
+    say "ngspice $deck"
+    status=0
+    (cd "$run" && ngspice -b "$deck" > "$log" 2>&1) || status=$?
+    if grep -q 'Timestep too small' "$run/$log"; then
+      step=$(awk '$1 == "tran" { sub(/p$/, "", $5); print $5; exit }' "$run/$deck")
+      awk -v s="$step" 'BEGIN { exit !(s > 0.3) }' || fail "ngspice lost convergence on $deck at every step size (see $run/$log)"
+      say "timestep too small in $deck at ${step} ps maximum step, running it again at half that"
+      cp "$run/$log" "$run/${log%.log}.step$step.log"
+      sed -i "s/^tran \([^ ]*\) \([^ ]*\) \([^ ]*\) ${step}p/tran \1 \2 \3 $(calc "$step / 2")p/" "$run/$deck"
+      continue
+    fi
+    [ "$status" = 0 ] || fail "ngspice exited with status $status on $deck (see $run/$log)"
+    break
+  done
+  if grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|no such vector' "$run/$log"; then
+    grep -E '^(Error|ERROR)|aborted|no such vector' "$run/$log" | head -3 >&2
     fail "ngspice failed on $deck"
   fi
   # decks end their transient with: let last = time[length(time)-1] and echo tran-end $&last STOP

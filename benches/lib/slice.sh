@@ -27,55 +27,70 @@ EOF
 }
 
 # DRAM side: drivers fed from the stimulus sources through 100 ohm, and their pads
-slice_dram() {
+slice_dram_dq() {
   cat <<EOF
-* DRAM drivers and pads
+* DRAM DQ drivers and pads
 rsa da0 da 100
 rsv dv0 dv 100
 rsb db0 db 100
-rst st0 dt 100
-rsc sc0 dc 100
 xdra da oedq na vddq 0 drv40
 xdrv dv oedq nv vddq 0 drv40
 xdrb db oedq nb vddq 0 drv40
-xdrt dt oedqs nt vddq 0 drv40
-xdrc dc oedqs nc vddq 0 drv40
 xpna na vddq 0 pad
 xpnv nv vddq 0 pad
 xpnb nb vddq 0 pad
+EOF
+}
+
+slice_dram_dqs() {
+  cat <<EOF
+* DRAM DQS drivers and pads
+rst st0 dt 100
+rsc sc0 dc 100
+xdrt dt oedqs nt vddq 0 drv40
+xdrc dc oedqs nc vddq 0 drv40
 xpnt nt vddq 0 pad
 xpnc nc vddq 0 pad
 EOF
 }
 
-# channel, far-end pads and termination
-slice_channel() {
+slice_dram() { slice_dram_dq; slice_dram_dqs; }
+
+# channels, far-end pads and termination
+slice_channel_dq() {
   local route=$1 termination=$2
   cat <<EOF
-* channel
+* DQ channel, controller pads and termination
 xchdq na nv nb fa fv fb 0 chan_${route}_dq
-xchdqs nt nc ft fc 0 chan_${route}_dqs
-
-* controller pads and termination
 xpfa fa vdd 0 pad
 xpfv fv vdd 0 pad
 xpfb fb vdd 0 pad
-xpft ft vdd 0 pad
-xpfc fc vdd 0 pad
-vten ten 0 $termination
-xtma fa ten tsa term
-xtmv fv ten tsv term
-xtmb fb ten tsb term
-xtmt ft ten tst term
-xtmc fc ten tsc term
-* termination current sensors
+vtena tena 0 $termination
+xtma fa tena tsa term
+xtmv fv tena tsv term
+xtmb fb tena tsb term
 vtsa tsa 0 0
 vtsv tsv 0 0
 vtsb tsb 0 0
+EOF
+}
+
+slice_channel_dqs() {
+  local route=$1 termination=$2
+  cat <<EOF
+* DQS channel, controller pads and termination
+xchdqs nt nc ft fc 0 chan_${route}_dqs
+xpft ft vdd 0 pad
+xpfc fc vdd 0 pad
+vtens tens 0 $termination
+xtmt ft tens tst term
+xtmc fc tens tsc term
 vtst tst 0 0
 vtsc tsc 0 0
 EOF
 }
+
+slice_channel() { slice_channel_dq "$@"; slice_channel_dqs "$@"; }
 
 # receivers: the victim's into the samplers, the neighbours' as loads on vdda
 slice_receivers() {
@@ -92,13 +107,7 @@ EOF
 }
 
 # strobe path from the DQS receiver to the sampler clock pins
-slice_strobe() {
-  local gate_code=$1 dcc_code=$2 dly_code=$3 dsk_code=$4 cont=$5
-  local f d c k
-  read -r -a f <<< "$(levels "$gate_code" 5)"
-  read -r -a d <<< "$(levels "$dcc_code" 7)"
-  read -r -a c <<< "$(levels "$dly_code" 9)"
-  read -r -a k <<< "$(levels "$dsk_code" 6)"
+slice_strobe_path() {
   cat <<EOF
 * strobe path
 xrxs ft fc dqs nbias vdd 0 rxdqs
@@ -109,40 +118,51 @@ xdist yout sout vdd 0 dist
 xdsk sout kout dk0 dk1 dk2 dk3 dk4 dk5 vdd 0 dsk
 xckg kout ck ckb vdd 0 ckgen
 xdet ck ckb detclk chop up vdd 0 dutydet
-
-* codes from the logic
-vcont cont 0 $cont
 vbl32 bl32 0 {vdd}
 vdetclk detclk 0 0
 vchop chop 0 0
-vgf0 gf0 0 ${f[0]}
-vgf1 gf1 0 ${f[1]}
-vgf2 gf2 0 ${f[2]}
-vgf3 gf3 0 ${f[3]}
-vgf4 gf4 0 ${f[4]}
-vdd0 dd0 0 ${d[0]}
-vdd1 dd1 0 ${d[1]}
-vdd2 dd2 0 ${d[2]}
-vdd3 dd3 0 ${d[3]}
-vdd4 dd4 0 ${d[4]}
-vdd5 dd5 0 ${d[5]}
-vdd6 dd6 0 ${d[6]}
-vdf0 df0 0 ${c[0]}
-vdf1 df1 0 ${c[1]}
-vdf2 df2 0 ${c[2]}
-vdf3 df3 0 ${c[3]}
-vdf4 df4 0 ${c[4]}
-vdf5 df5 0 ${c[5]}
-vdc0 dc0 0 ${c[6]}
-vdc1 dc1 0 ${c[7]}
-vdc2 dc2 0 ${c[8]}
-vdk0 dk0 0 ${k[0]}
-vdk1 dk1 0 ${k[1]}
-vdk2 dk2 0 ${k[2]}
-vdk3 dk3 0 ${k[3]}
-vdk4 dk4 0 ${k[4]}
-vdk5 dk5 0 ${k[5]}
 EOF
+}
+
+# DC code sources: NAME PREFIX WIDTH CODE writes one source a bit, lowest first
+code_sources() {
+  local prefix=$1 width=$2 code=$3 bits k
+  read -r -a bits <<< "$(levels "$code" "$width")"
+  for ((k = 0; k < width; k++)); do
+    echo "v$prefix$k $prefix$k 0 ${bits[$k]}"
+  done
+}
+
+# code sources that step through a list of codes at the given times
+# usage: stepped_sources PREFIX WIDTH "t0 code0 t1 code1 ..."
+stepped_sources() {
+  local prefix=$1 width=$2 schedule=($3) k i bit level points previous
+  for ((k = 0; k < width; k++)); do
+    points="" previous=""
+    for ((i = 0; i < ${#schedule[@]}; i += 2)); do
+      bit=$(( (schedule[i + 1] >> k) & 1 ))
+      if (( bit )); then level='{vdd}'; else level=0; fi
+      if [ -z "$previous" ]; then
+        points="0 $level"
+      elif [ "$level" != "$previous" ]; then
+        points="$points ${schedule[i]} $previous $(calc "${schedule[i]} + 20e-12") $level"
+      fi
+      previous=$level
+    done
+    echo "v$prefix$k $prefix$k 0 PWL($points)"
+  done
+}
+
+# the strobe path with DC codes from the logic
+slice_strobe() {
+  local gate_code=$1 dcc_code=$2 dly_code=$3 dsk_code=$4 cont=$5
+  slice_strobe_path
+  echo "vcont cont 0 $cont"
+  code_sources gf 5 "$gate_code"
+  code_sources dd 7 "$dcc_code"
+  code_sources df 6 $((dly_code & 63))
+  code_sources dc 3 $((dly_code >> 6))
+  code_sources dk 6 "$dsk_code"
 }
 
 # samplers and demuxes, with gather's inputs as loads
