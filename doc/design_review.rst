@@ -86,3 +86,63 @@ First review
      - serious
      - rxamp and rxdqs carry an NMOS and a PMOS pair summed into one load.
      - rxamp and rxdqs unit benches in both modes; the short-channel lane is not yet built.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In a BL32 continuous read the gate closes itself after 24 falling edges (4 ns), so the
+       detector averages a parked strobe for most of each 21.3 ns decision and drives the code to
+       an end.
+     - serious
+     - gate has a cont input that masks the self-closing count, so the strobe reaches the sampler
+       pins for the whole duty step. The gate closes when en falls.
+     - gate unit bench (cont held high); strobe bench runs its strobe through the gate with cont
+       high.
+   * - R2
+     - The strobe path is longer than the data path by one or two strobe periods depending on the
+       corner, so a frame started at the first CK edge puts bit 0 in a different place at ss and
+       ff. A self-synchronising checker or a bench that searches for alignment would hide it.
+     - serious
+     - The lane bench finds from its measured path delays which DQ bit the first CK edge takes and
+       compares every burst at that fixed position. A framing step in gather (a marked burst and a
+       bit slip) belongs to the logic.
+     - lane bench (strobe lead printed beside the errors); the framing step is not yet built.
+   * - R3
+     - ckgen skew between CK and CKB moves the split between the even and odd samplers while both
+       pins keep 50 % duty, and neither the detector nor a one-pin duty figure sees it.
+     - serious
+     - Duty is measured as the interval from a CK rise to the next CKB rise over the period, at the
+       sampler pins. ckgen drives CKB through a transmission gate matched to CK's inverter, with a
+       cross-coupled pair, so the crossing skew stays near 1 ps.
+     - tisdq-meas duty2 in the strobe and lane benches; ckgen unit bench for the skew.
+   * - R4
+     - run falling at the gate's last edge resets the demux while the last edges are still in the
+       delay path, so the last data nibble is lost at some codes and corners.
+     - serious
+     - run stays high after the gate closes and falls only with en, which the logic lowers between
+       bursts.
+     - gate unit bench; lane bench, every nibble of every burst compared.
+   * - R5
+     - A late fine code leaves the gate open one edge short, and the next burst's first edge then
+       completes the old count and shuts the gate in the preamble.
+     - serious
+     - en is a level held through the burst. While en is low the gate is shut and its counter and
+       latches are cleared, which is also the power-up state.
+     - gate unit bench (a burst with lost edges followed by a clean burst).
+   * - R6
+     - With dly ahead of dcc, a 32 % strobe at ss loses its high pulse in the slow tap edges before
+       the corrector sees it.
+     - serious
+     - dcc is placed between gate and dly, so dly carries a strobe near 50 %. The detector stays at
+       the sampler pins.
+     - strobe and lane benches (path order rxdqs, gate, dcc, dly, dist, dsk, ckgen).
