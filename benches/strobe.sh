@@ -34,7 +34,10 @@ ramp=$(calc "$ramp_decisions * $clock")
 table_window=$(calc "4 * $T")
 check_window=$(calc "6 * $T")
 start=$(calc "2 * $T")
-first_window=3e-9
+
+# first code window
+# The dcc rails carry 50 fF fed by microamps and need about 12 ns from the initial conditions.
+first_window=12e-9
 
 deck_head() {
   cat <<EOF
@@ -117,6 +120,8 @@ done
 
 # bias rails, set as initial conditions of the path decks
 # The bias filters take several nanoseconds to charge from zero, longer than the decks wait.
+# pbias still starts a vdd too high, because its filter capacitor ties it to vdd, and it settles
+# within the wait for the dcc rails.
 say "bias rails"
 {
   deck_head "bias rails"

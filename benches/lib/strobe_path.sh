@@ -107,6 +107,7 @@ bit_level() { if (( $1 )); then echo "$vdd"; else echo 0; fi; }
 
 # sampler and demux clock loads on CK and CKB
 # Each demux is replaced by a copy of its clock buffers loaded with the 24 clock gates they drive.
+# The pin sees the same gates, and the decks run about a quarter faster without the flops.
 strobe_loads() {
   slice_samplers 32 32 | sed '/^\* demuxes/,$d'
   local pin side k
