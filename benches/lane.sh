@@ -56,10 +56,8 @@ option numdgt=7
 tran 1p $stop 0 1p
 let last = time[length(time)-1]
 echo tran-end \$&last $stop
-$*
-.endc
-.end
 EOF
+  printf '%s\n' "$@" .endc .end
 }
 
 # stimulus sources for n bursts: strobe, victim and both aggressors on their own PRBS7 seeds
@@ -154,10 +152,12 @@ w3=$(calc "$w2 + 8 * $T")
   transient "$w3" strobe.txt "wrdata strobe.txt v(dt) v(dqs) v(ck) v(ckb)"
 } > "$run/strobe.sp"
 spice strobe.sp
+# measure one code window at the CK pin: CK edges from three periods after the change to the window's
+# end, and the DQS edges that launched them, one strobe path earlier
 strobe_window() {
-  local from=$1 to=$2 prefix=$3 guess=$4
-  "$bin/tisdq-meas" delay "$run/strobe.txt" "v(dt)" "v(ck)" --level "$half" --edge rise --min-delay "$guess" \
-    --from "$(calc "$from + 2 * $T")" --to "$to" --prefix "${prefix}strobe_"
+  local from=$1 to=$2 prefix=$3 path=$4
+  "$bin/tisdq-meas" delay "$run/strobe.txt" "v(dt)" "v(ck)" --level "$half" --edge rise --min-delay "$(calc "$path - 0.5 * $T")" \
+    --from "$(calc "$from + 3 * $T - $path")" --to "$(calc "$to - $path")" --prefix "${prefix}strobe_"
   "$bin/tisdq-meas" duty2 "$run/strobe.txt" "v(ck)" "v(ckb)" --level "$half" \
     --from "$(calc "$from + 3 * $T")" --to "$to" --prefix "$prefix"
 }
@@ -167,12 +167,11 @@ strobe_window() {
   "$bin/tisdq-meas" delay "$run/strobe.txt" "v(dt)" "v(ck)" --level "$half" --edge rise \
     --from "$(calc "$first_edge - 0.5 * $T")" --to "$(calc "$first_edge + 0.5 * $T")" --prefix first_
 } > "$run/strobe.fig" || fail "strobe calibration measurements failed"
-guess=$(calc "($(figure first_delay_ps "$run/strobe.fig") * 1e-12 - 0.5 * $T)")
-{
-  strobe_window "$w0" "$w1" w0_ "$guess"
-  strobe_window "$w1" "$w2" w1_ "$guess"
-  strobe_window "$w2" "$w3" w2_ "$guess"
-} >> "$run/strobe.fig" || fail "strobe calibration measurements failed"
+path=$(calc "$(figure first_delay_ps "$run/strobe.fig") * 1e-12")
+for window in "w0 $w0 $w1" "w1 $w1 $w2" "w2 $w2 $w3"; do
+  read -r name from to <<< "$window"
+  strobe_window "$from" "$to" "${name}_" "$path" >> "$run/strobe.fig" || fail "strobe calibration measurements failed"
+done
 cat "$run/strobe.fig" >&2
 
 # data path alone, one burst with both aggressors
