@@ -17,7 +17,7 @@ done
 # new code at the early mux (dly) or the first loaded stage (dsk) even at ss, and the last has left
 # the block before the next change.
 start=50e-12
-lead_periods=4
+lead_periods=12
 window=300e-12
 dsk_fixed=32
 dly_fixed=256
@@ -156,14 +156,17 @@ EOF
 
 # transient and probes
 # The step is held at 1 ps, because at 2 ps ASAP7 stops with a timestep too small at the code edges.
+# The path has no operating point that ngspice finds at ff, so the transient starts from the supply
+# and bias levels, and the first code is held for twelve periods while dcc and the rails settle.
 control() {
   local stop=$1 file=$2
   cat <<EOF
+.ic v(vdd)=$vdd$bias_ic
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 1p $stop 0 1p
+tran 1p $stop 0 1p uic
 let last = time[length(time)-1]
 echo tran-end \$&last $stop
 wrdata $file v(dout) v(yout) v(sout) v(kout) v(ck) v(ckb) i(vsup)
@@ -275,6 +278,26 @@ sweep_deck() {
 }
 
 cpu0=$(cpu_seconds)
+
+# bias rails at this corner, from the bias block alone
+cat > "$run/bias.sp" <<EOF
+* tisdq delay, bias rails, $SIGNOFF_CORNER
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.param wires=$wires
+vsup vdd 0 {vdd}
+iref vdd iref 20u
+xbias iref nbias pbias vdd 0 bias
+.control
+op
+print v(iref) v(nbias) v(xbias.pd) v(pbias)
+.endc
+.end
+EOF
+spice bias.sp
+bias_ic=$(awk '/^v\(/ { printf " %s=%s", $1, $3 }' "$run/bias.log")
+[ "$(wc -w <<< "$bias_ic")" = 4 ] || fail "no bias levels in bias.log"
+say "bias levels$bias_ic"
 
 # dly sweep, dsk at its middle code
 dly_list | schedule > "$run/dly.schedule"
