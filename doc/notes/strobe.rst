@@ -26,17 +26,17 @@ How the bench works
    at code 256, dist, dsk at code 32, ckgen). CK and CKB carry both samplers, a copy of each demux's
    clock buffers with the 24 clock gates they drive, and dutydet. The dcc code steps through 17 codes
    from 0 to 127, 4 strobe periods each, from PWL sources with 20 ps edges. The CK duty and the split
-   (``tisdq-meas duty2``, CK rise to CKB rise over the period) are taken over the last two cycles of
-   each code, after the dcc-to-CK delay measured in the same run.
+   (``tisdq-meas duty2``, CK rise to CKB rise over the period) are taken over the whole cycles in
+   the last 2.75 periods of each code, shifted by the dcc-to-CK delay measured in the same run.
 3. ``tisdq-dutyloop loop`` runs the duty step on each table with each comparator's two thresholds.
    Two phase codes start at 64 and take turns, and each decision moves its own code by one towards
    the threshold of its chop phase (interpolated between the measured codes). After 256 decisions
    the code is the mean of the two. A phase code that reaches 0 or 127 ends the step as a failure.
 4. A check deck per input duty runs the same path with each distinct code found, 6 periods a code,
-   and takes the split over the last three cycles.
+   and takes the split over the whole cycles in the last 3.75 periods.
 
 The path decks start from ``uic`` with the bias rails (iref, nbias, the bias block's pd node and
-pbias) and the supplies set as initial conditions from a small operating point of the bias block.
+pbias) set as initial conditions from a small operating point of the bias block.
 ngspice finds no operating point for the whole path, and without these conditions the 200 fF bias
 filters take several nanoseconds to charge. The dcc's own rails still need about 12 ns, so the
 first code window starts at 12 ns. pbias starts a vdd too high, because its filter capacitor ties it
@@ -185,7 +185,8 @@ the loop ends at code 72 (margin 55, table duty 50.7 %) with every comparator. T
 split at the sampler clock pins yet, and the bench has printed no sch_duty figure at any corner.
 
 CPU time at tt is about 130 s for the detector deck, 650 s for a table deck and an estimated 420 s
-for a check deck, so the whole bench takes about 5500 s when all five input duties reach CK. That
+for a check deck, so the whole bench takes about 5500 s when all five input duties reach CK, and
+more when a deck is run again at a smaller step. That
 is far above the 300 s of the budget. Most of it is device evaluation, because the gate, the dly
 and the samplers hold about 1300 transistors that every 2 ps step must evaluate.
 
@@ -212,6 +213,6 @@ Failures met
      - the dcc rails (50 fF from microamps) settle over several nanoseconds
      - first code window at 12 ns, duty read over the last cycles of each window
    * - Timestep too small at node iref (tt, 7.4 ns to 18.4 ns into 23 ns table runs)
-     - not found
-     - none yet (Gear integration, itl4 = 100, a 1 TΩ shunt on every node and leaving vdd out of the
-       initial conditions did not help)
+     - the kit's FinFET model loses convergence at a few points (Gear integration, itl4 = 100, a
+       1 TΩ shunt on every node and leaving vdd out of the initial conditions did not help)
+     - the shared ``spice`` helper runs such a deck again at half the maximum step
