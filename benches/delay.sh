@@ -187,39 +187,20 @@ windows() {
 schedule_end() { awk -v period="$T" 'END { printf "%.6g", $2 + $3 * period }' "$1"; }
 
 # per-code delay from the block input to the output edge it causes
-# Each output edge is timed against the next input edge, whose period is exact, and the
-# whole periods in flight are counted at the first window, then followed from code to code.
+# Each output edge is timed against the next input edge, whose period is exact. The first code of
+# a sweep delays the strobe by less than a period, so its delay is one period less that time, and
+# the whole periods in flight are then followed from code to code.
 # usage: code_delays FILE REF OUT EDGE WINDOWS TABLE
 code_delays() {
   local file=$1 ref=$2 out=$3 edge=$4 list=$5 table=$6
   "$bin/tisdq-meas" steps "$file" "$out" "$ref" --level "$half" --edge "$edge" \
     --window-list "$list" --table "$table.raw" > "$table.fig" || fail "steps on $out failed"
-  awk -v f="$file" -v r="$ref" -v o="$out" -v lv="$half" -v e="$edge" -v t0="$(awk 'NR == 1 { print $2 }' "$list")" \
-    'BEGIN {
-       # count reference and output crossings up to the first output crossing in the first window
-       getline line < f; n = split(line, h)
-       for (i = 1; i <= n; i++) { if (h[i] == r) cr = i; if (h[i] == o) co = i }
-       while ((getline line < f) > 0) {
-         split(line, v)
-         if (started) {
-           if (cross(pr, v[cr])) nr++
-           if (cross(po, v[co])) { no++; if (v[1] >= t0) break }
-         }
-         pr = v[cr]; po = v[co]; started = 1
-       }
-       lag = nr + 1 - no
-     }
-     function cross(a, b) { return e == "rise" ? (a < lv && b >= lv) : (a > lv && b <= lv) }
-     $0 !~ /^#/ && NF >= 2 {
-       code[++m] = $1; raw[m] = $2
-     }
-     END {
-       period = '"$T"' * 1e12
-       for (i = 1; i <= m; i++) {
-         if (i > 1) lag += int((raw[i] - raw[i - 1]) / period + (raw[i] > raw[i - 1] ? 0.5 : -0.5))
-         printf "%d %.4f\n", code[i], lag * period - raw[i]
-       }
-     }' "$table.raw" > "$table" || fail "no delay table from $table.raw"
+  awk -v period="$(calc "$T * 1e12")" '$0 !~ /^#/ && NF >= 2 {
+      if (++m > 1) lag += int(($2 - raw) / period + ($2 > raw ? 0.5 : -0.5))
+      else lag = 1
+      raw = $2
+      printf "%d %.4f\n", $1, lag * period - raw
+    }' "$table.raw" > "$table" || fail "no delay table from $table.raw"
 }
 
 # codes whose output has no rising or no falling crossing in their window
