@@ -19,6 +19,11 @@ so its charge is part of the pin load. The demux copy is its pair of clock buffe
 24 fins of gate load on each buffer output. The sampler inputs sit at 0.455 V and 0.405 V and the
 trim gates at 0.43 V, so the samplers resolve the same way at every edge.
 
+ngspice finds no operating point for the path at ff, so each sweep starts from initial conditions
+(uic). A small deck first finds the bias rails of the bias block alone at the corner, and the sweep
+starts with vdd and those rails at their levels. The first code is held for twelve periods while
+dcc and the rails settle.
+
 Code sweeps
 -----------
 
@@ -32,11 +37,11 @@ Code sweeps
      - Hold
    * - dly
      - 0 to 64, then 127, 128, 191, 192, 255, 256, 319, 320, 383, 384, 447, 448 and 511
-       (78 codes, 46.6 ns)
+       (78 codes, 47.9 ns)
      - dsk at code 32
      - 3 periods for codes 0 to 64, 6 periods for the rest
    * - dsk
-     - 0 to 63 (64 codes, 33.1 ns)
+     - 0 to 63 (64 codes, 34.4 ns)
      - dly at code 256
      - 3 periods
 
@@ -58,9 +63,10 @@ Measurement
 The delay of a code is taken from the rising edge at the block input (dout for dly, sout for dsk)
 to the rising edge it causes at the block output (yout, kout). dly delays the strobe by up to two
 periods, so an output edge cannot be paired with the input edge just before it. Each output edge
-is therefore timed by ``tisdq-meas steps`` against the next input edge, whose period is exact, and
-the whole periods in flight are counted once at the first window and followed from code to code.
-A step between listed codes is far below half a period, so the count cannot slip.
+is therefore timed by ``tisdq-meas steps`` against the next input edge, whose period is exact. The
+first code of each sweep delays the strobe by less than a period, so its delay is one period less
+that time. The whole periods in flight are then followed from code to code, and because a step
+between listed codes is far below half a period, the count cannot slip.
 
 The range is the delay of the highest code minus that of the lowest. The step figures are taken
 over pairs of codes that differ by one, so the gaps in the dly list never count as steps. The duty
@@ -140,7 +146,10 @@ Results
 The figures below were measured with the cells in ip/ as they stood when the runs began (dly as
 committed with its unit testbench, dcc at code 64). The tt column is one run of the bench. At ss
 the dsk sweep comes from a run that stopped on the lost codes, measured afterwards with the same
-functions, and the dly sweep from a second run with the final holds.
+functions, and the dly sweep from a second run with the final holds. The tt and ss runs started
+from the operating point with a four-period lead, before the start from initial conditions was
+needed at ff. At ff the two sweeps were run one after the other, and their waveforms were measured
+again with the bench's functions after the change to the period count.
 
 .. list-table::
    :header-rows: 1
@@ -155,82 +164,82 @@ functions, and the dly sweep from a second run with the final holds.
      - ≥ 90
      - 155.7
      - 177.4
-     - FF_DLY_RANGE
+     - not run
    * - sch_dly_step_max_ps
      - ≤ 2
      - 1.58
      - 2.99
-     - FF_DLY_STEP
+     - not run
    * - sch_dly_nonmonotonic
      - 0
      - 0
      - 0
-     - FF_DLY_NONMONO
+     - not run
    * - dly boundary steps, c = 0 to 6 (ps)
      -
      - 1.06, 0.94, 0.95, 1.58, 0.89, 0.83, 1.00
      - 1.62, 0.94, 1.04, 2.99, 1.10, 1.58, 2.08
-     - FF_BOUNDARIES
+     - not run
    * - dly fine steps in tap 0 (ps)
      -
      - 0.005 to 0.51
      - 0.09 to 0.79
-     - FF_FINE
+     - not run
    * - dly_delay_code0_ps
      -
      - 95.7
      - 124.1
-     - FF_DLY_CODE0
+     - not run
    * - dly_window_spread_ps
      -
      - 0.05
      - 0.03
-     - FF_DLY_SPREAD
+     - not run
    * - sch_dsk_range_ps
      - ≥ 48
      - 52.9
      - lost (74.4 over codes 0 to 53)
-     - FF_DSK_RANGE
+     - 44.6
    * - sch_dsk_step_max_ps
      - ≤ 1.5
      - 0.98
      - lost (5.93 over codes 0 to 53)
-     - FF_DSK_STEP
+     - 0.81
    * - sch_dsk_nonmonotonic
      - 0
      - 0
      - lost (0 over codes 0 to 53)
-     - FF_DSK_NONMONO
+     - 0
    * - dsk codes lost
      -
      - 0
      - 10 (codes 54 to 63)
-     - FF_DSK_LOST
+     - 0
    * - dsk_duty_change_pct
      - 0.5 (plan)
      - 3.66
      - 35.7 over codes 0 to 53
-     - FF_DSK_DUTY
+     - 3.27
    * - dsk_delay_code0_ps
      -
      - 23.1
      - 32.1
-     - FF_DSK_CODE0
+     - 17.5
    * - dsk_window_spread_ps
      -
      - 0.14
      - 0.15
-     - FF_DSK_SPREAD
+     - 0.08
    * - path_power_mw
      -
      - 0.465
      - not measured
-     - FF_POWER
+     - 0.539
    * - cpu_dly_s, cpu_dsk_s
      - 60 for both (plan)
      - 990, 718
      - 795, about 615
-     - FF_CPU
+     - not run, 724
 
 The CPU time is about 30 times the 60 s planned for this bench. The path, the clock loads and the
 bias come to about 520 transistors, and ASAP7 costs 20 to 25 CPU s a nanosecond of transient at a
@@ -240,23 +249,25 @@ Blocks that miss a row
 ----------------------
 
 dly misses the step row at ss, where the tap-boundary step from (3, 63) to (4, 0) is 2.99 ps and
-that from (6, 63) to (7, 0) is 2.08 ps. The fine steps inside tap 0 stay below 0.8 ps and the
-range and monotonicity rows pass at every corner. The boundary step is set by the difference
+that from (6, 63) to (7, 0) is 2.08 ps. The fine steps inside tap 0 stay below 0.8 ps, and the
+range and monotonicity rows pass at tt and ss. The boundary step is set by the difference
 between the late path through tap c + 1 at f = 63 and the early path through the same tap at
 f = 0, which reach the blend through different pass-gate positions in the two trees. The largest
 step is at c = 3, where all three coarse bits change. In dly I would make the early and late
 trees reach each tap through matching pass-gate positions, and check whether the unequal tap
 spacing at ss (21.4 ps to 23.6 ps) comes from the tap buffers' loads.
 
-dsk passes every row at tt, but at ss it stops passing the strobe above code 53. The falling-edge
-delay rises to code 36 and then falls while the rising-edge delay keeps growing, so the high pulse
-narrows until it vanishes. Over codes 0 to 53 the steps exceed 1.5 ps from code 46 on. The duty
-change also misses the 0.5 % plan at tt (3.66 %). The load capacitors are switched by NMOS
+dsk passes every row at tt. At ff its range is 44.6 ps, short of the 48 ps row, and at ss it
+stops passing the strobe above code 53. At ss the falling-edge delay rises to code 36 and then
+falls while the rising-edge delay keeps growing, so the high pulse narrows until it vanishes. Over
+codes 0 to 53 the steps exceed 1.5 ps from code 46 on. The duty change also misses the 0.5 % plan
+at tt (3.66 %) and ff (3.27 %). The load capacitors are switched by NMOS
 devices alone, so a switched node follows a falling edge fully but a rising edge only to about
 vdd less a threshold, and the two edges see different loads. In dsk I would switch the capacitors
 with transmission gates or pair each NMOS capacitor with a PMOS one, so that both edges see the
 same load, and size the two loaded stages so that the largest load still completes an edge well
-within half a period at ss.
+within half a period at ss. The unit capacitor then needs to grow by about a tenth to give 48 ps
+at ff, which keeps the tt step near 1.1 ps.
 
 Problems met on the way
 -----------------------
@@ -277,13 +288,23 @@ Problems met on the way
    * - With three-period holds throughout, the dly codes after each jump in the list had not
        settled at ss (0.52 ps spread at code 320, and the delay at code 256 still moving).
      - Those codes are held for six periods. The largest spread at ss is now 0.03 ps.
+   * - At ff ngspice found no operating point for the path (singular matrix at the MOS capacitors,
+       then a timestep too small at the initial point). A .nodeset on the bias rails and rshunt
+       did not help. A start from uic with only the bias rails set left pbias 0.7 V too high,
+       because vdd rose behind the pbias filter capacitor.
+     - The sweeps start from uic with vdd and the bias rails set, and the first code is held
+       for twelve periods.
    * - At ss dsk passes no edge above code 53, and the steps measurement then found a window
        with no crossing and ended the bench without figures.
      - Lost codes are detected, counted and left out, and the block's row figures are withheld.
+   * - After the uic start, a count of crossings from time zero put the ff dsk delay at code 0
+       one period low (−149 ps), because the outputs cross vdd/2 while the path settles.
+     - The first code is taken to delay by less than a period, which holds for code 0 of both
+       blocks at every corner (at most 124 ps).
    * - The dly delay reaches two periods, so the input edge just before an output edge is not the
        one that caused it.
      - Each output edge is timed against the next input edge and the periods in flight are
-       counted, as described under Measurement.
+       followed, as described under Measurement.
 
 Limits of the bench
 -------------------
