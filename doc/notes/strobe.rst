@@ -181,8 +181,32 @@ sat at 3 ns, before the dcc rails had settled. Codes 0 to 56 lost the strobe in 
 64 to 120 gave CK duties of 43.3, 50.7, 55.6, 59.7, 63.1, 67.5, 72.7 and 83.7 %. On that table
 the loop ends at code 72 (margin 55, table duty 50.7 %) with every comparator. The phase codes are
 70 and 74 at +3σ, 72 and 72 nominal, and 74 and 70 at −3σ, so the offset cancels as intended.
-``doc/plots/duty_loop.png`` shows the +3σ trace. No check deck has run to its end, so there is no
-split at the sampler clock pins yet, and the bench has printed no sch_duty figure at any corner.
+``doc/plots/duty_loop.png`` shows the +3σ trace. A check deck at 50 % input with the phase codes
+and the mean (first code window at 12 ns, rerun at a 1 ps maximum step) gave the splits below, with
+periods of 166.4 to 166.5 ps, so the rails had settled. The settled CK duty at code 72 is 51.2 %
+against 50.7 % in the unsettled table. The bench as a whole has printed no sch_duty figure at any
+corner yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Code
+     - CK duty
+     - Split
+     - CKB skew
+   * - 70 (+3σ chop low, −3σ chop high)
+     - 50.35 %
+     - 50.67 %
+     - −0.20 ps
+   * - 72 (every comparator)
+     - 51.20 %
+     - 51.53 %
+     - −0.20 ps
+   * - 74 (+3σ chop high, −3σ chop low)
+     - 52.14 %
+     - 52.46 %
+     - −0.21 ps
 
 CPU time at tt is about 130 s for the detector deck, 650 s for a table deck and an estimated 420 s
 for a check deck, so the whole bench takes about 5500 s when all five input duties reach CK, and
