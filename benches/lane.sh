@@ -214,7 +214,7 @@ awk -v s="$dly_slope" 'BEGIN { exit !(s > 0.05) }' || fail "dly moves the strobe
 error=$(awk -v t="$(calc "$first_edge + $strobe0 * 1e-12")" -v o="$(calc "$first_data + 0.5e-9")" -v ui="$UI" \
   -v p="$(figure eye_phase_ui "$run/dqcal.fig")" \
   'BEGIN { e = (t - o) / ui - p + 0.5; e = e - int(e); if (e < 0) e += 1; printf "%.6g", e - 0.5 }')
-shift_ps=$(calc "-$error * $UI * 1e12 + (50 - $duty0) / 100 * $T * 1e12 / 2")
+shift_ps=$(calc "-($error) * $UI * 1e12 + (50 - ($duty0)) / 100 * $T * 1e12 / 2")
 dly_code=$(awk -v s="$shift_ps" -v k="$dly_slope" 'BEGIN { c = 256 + s / k; c = int(c + (c < 0 ? -0.5 : 0.5)); print (c < 0 ? 0 : (c > 511 ? 511 : c)) }')
 say "CK $error UI after the eye centre, dly $dly_slope ps a code, dly code $dly_code"
 
