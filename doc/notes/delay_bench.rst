@@ -164,37 +164,37 @@ again with the bench's functions after the change to the period count.
      - ≥ 90
      - 155.7
      - 177.4
-     - not run
+     - 153.7
    * - sch_dly_step_max_ps
      - ≤ 2
      - 1.58
      - 2.99
-     - not run
+     - 0.95
    * - sch_dly_nonmonotonic
      - 0
      - 0
      - 0
-     - not run
+     - 3
    * - dly boundary steps, c = 0 to 6 (ps)
      -
      - 1.06, 0.94, 0.95, 1.58, 0.89, 0.83, 1.00
      - 1.62, 0.94, 1.04, 2.99, 1.10, 1.58, 2.08
-     - not run
+     - 0.95, 0.79, 0.87, 0.55, 0.80, 0.49, 0.83
    * - dly fine steps in tap 0 (ps)
      -
      - 0.005 to 0.51
      - 0.09 to 0.79
-     - not run
+     - -0.12 to 0.62
    * - dly_delay_code0_ps
      -
      - 95.7
      - 124.1
-     - not run
+     - 78.2
    * - dly_window_spread_ps
      -
      - 0.05
      - 0.03
-     - not run
+     - 0.08
    * - sch_dsk_range_ps
      - ≥ 48
      - 52.9
@@ -239,7 +239,7 @@ again with the bench's functions after the change to the period count.
      - 60 for both (plan)
      - 990, 718
      - 795, about 615
-     - not run, 724
+     - 1161, 724
 
 The CPU time is about 30 times the 60 s planned for this bench. The path, the clock loads and the
 bias come to about 520 transistors, and ASAP7 costs 20 to 25 CPU s a nanosecond of transient at a
@@ -250,7 +250,11 @@ Blocks that miss a row
 
 dly misses the step row at ss, where the tap-boundary step from (3, 63) to (4, 0) is 2.99 ps and
 that from (6, 63) to (7, 0) is 2.08 ps. The fine steps inside tap 0 stay below 0.8 ps, and the
-range and monotonicity rows pass at tt and ss. The boundary step is set by the difference
+range and monotonicity rows pass at tt and ss. At ff dly misses the monotonicity row. The steps
+from code 3 to 4, 7 to 8 and 15 to 16 fall by 0.04 ps, 0.12 ps and 0.06 ps, where a binary carry
+moves the lower DAC bits to the early rails while one larger cell moves to the late rails, so the
+DAC cells do not match at ff. In dly I would also check the match of the binary cells at ff
+(mirror fins against their half-unit bias) before adding any range. The boundary step is set by the difference
 between the late path through tap c + 1 at f = 63 and the early path through the same tap at
 f = 0, which reach the blend through different pass-gate positions in the two trees. The largest
 step is at c = 3, where all three coarse bits change. In dly I would make the early and late
