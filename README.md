@@ -30,10 +30,58 @@ row of the specification from the project's benches. Only a run whose last line 
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from the schematic (transistors in ngspice,
-no layout) or from the link model. Nothing analog is drawn on ASAP7, so no figure comes from an extracted layout.
+Every figure below names the run that made it and whether it comes from the schematic (transistors in
+ngspice, without layout) or from the link model. Nothing analog is drawn on ASAP7, so no figure comes
+from an extracted layout. The link model is not built yet, so every figure here is from the schematic.
+Rows that are not met are listed with their reasons in signoff/pending, which `make test` and CI print.
 
-Results are filled in from `signoff run` at the end of each landing; see signoff/pending for what is not yet met.
+### Lane
+
+PRBS7 through the long channel with the termination on and both aggressors switching, eight BL32
+bursts separated by high impedance, from the lane bench in the clean-clone run of `.ci/run` made for
+this landing (schematic):
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| bit errors | 0 | 59 in 256 (0 in the 128 bits of parts 1 and 3) | no value | no value |
+| eye height at the sampler input | at least 60 mV at ss | 497 mV | no value | no value |
+| eye width at the sampler input | at least 0.40 UI at ss | 0.59 UI | no value | no value |
+| receive-side energy | at most 0.8 pJ/bit at tt | 0.137 pJ/bit (1.65 mW) | | |
+| sampling split at the sampler pins | | 50.95 % | | |
+| termination power (victim) | reported | 0.75 mW | | |
+| DRAM driver power (five drivers) | reported | 13.4 mW | | |
+
+The 59 errors at tt are a framing fault of the bench: in two of the four parts it compares one bit
+off, because it picks the DQ bit of the first CK edge from the mean data crossing delay, which sits
+within 0.1 UI of a bit boundary. At ss the bench's gate-only run ends before the gate opens at its
+longest code, and at ff the slice's operating point does not converge. signoff/pending lists these.
+
+### Blocks
+
+| Block | Figure | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| drv40 | output resistance up / down at 0.35 V (ohm) | 40.7 / 40.6 | 60.0 / 55.6 | 28.6 / 30.1 | benches/unit/drv40_tb.sp |
+| term | termination leg at 0.4 V (ohm) | 48.1 | 60.1 | 37.9 | benches/unit/term_tb.sp |
+| rxamp | long-mode gain / -3 dB bandwidth (GHz) | 4.07 / 13.9 | 3.29 / 11.7 | 4.54 / 16.7 | benches/unit/rxamp_tb.sp |
+| rxdqs | duty out for 40 / 50 / 60 % at the DRAM, long channel (%) | 34.5 / 48.3 / 61.8 | 34.2 / 48.3 / 62.3 | 34.3 / 48.0 / 61.3 | benches/unit/rxdqs_channel_tb.sp |
+| gate | fine delay range / largest step (ps) | 1823 / 59.5 | 2368 / 78.3 | 1461 / 48.1 | benches/unit/gate_delay_tb.sp |
+| dly | range / largest step (ps), 78 codes | 155.7 / 1.58 | 177.4 / 2.99 | 153.7 / 0.95 | delay bench |
+| dsk | range / largest step (ps), 64 codes | 52.9 / 0.98 | strobe lost at codes 54 to 63 | 44.6 / 0.81 | delay bench |
+| sampler | trim range at code 0 / 63 (mV) | -94.7 / +94.0 | -83.5 / +83.2 | -108.7 / +107.0 | benches/unit/sampler_tb.sp |
+| demux | bit errors in 360 bits | 0 | 0 | 0 | benches/unit/demux_tb.sp |
+| ckgen | CK rise to CKB fall skew (ps) | -1.15 | -1.59 | -1.08 | benches/unit/ckgen_tb.sp |
+
+Each block's note in doc/notes gives its design, its sizes and its figures in full.
+
+### Bench CPU time
+
+| Bench | CPU s per corner | Source |
+|---|---|---|
+| lane | about 6000 (tt, four parts side by side, 36 min of wall time for the whole run); ss stops after its calibration runs; ff stops at once | the clean-clone run of .ci/run for this landing |
+| delay | about 1700 (tt), stops at ss after dly, about 1900 (ff) | delay bench runs made while it was written |
+| strobe | about 5500 estimated at tt; not in the configuration yet | strobe bench runs made while it was written |
+
+No [[fault]] is written yet, so no fault reruns are counted.
 
 ## Layout of the repository
 
