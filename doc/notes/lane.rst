@@ -46,6 +46,28 @@ Energy is the mean power from the IP supply during the data of one burst, divide
 neighbours' receivers sit on their own supply and are not counted. Termination power is that of the
 victim's termination leg, and driver power is that of all five DRAM drivers.
 
+.. list-table:: Clean-clone run of .ci/run for this landing, tt (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - codes found (gate, dcc, dly)
+     - 23, 65, 154
+   * - sampling split at the sampler pins
+     - 50.95 %
+   * - bit errors
+     - 59 in 256; 0 in the 128 bits of parts 1 and 3
+   * - eye at the sampler input (worst part)
+     - 497 mV, 0.59 UI
+   * - energy, IP supply
+     - 0.137 pJ/bit (1.65 mW)
+   * - termination and driver power
+     - 0.75 mW and 13.4 mW
+
+At ss the strobe and data calibrations ran (split 39.6 % at dcc code 64, 0.74 % a code), and the
+gate-only run stopped the bench, because its windows are 2.2 ns long and the gate's fine delay
+reaches 2.37 ns at ss. At ff the strobe calibration's operating point does not converge.
+
 Design failures met on the way
 ------------------------------
 
@@ -69,7 +91,12 @@ Design failures met on the way
    * - Transients stopped with "timestep too small" at a channel node or inside rxdqs.
      - Trapezoidal integration of the ladder, and the kit's FinFET model at a 2 ps maximum step.
      - Gear integration, a 1 ps maximum step, and a rerun at half the step when a run still stops.
-   * - At ss the strobe stops at rxdqs.
-     - Each side of rxdqs is sliced against a fixed trip point, and through the long channel at ss
-       the swing of each side no longer crosses it.
-     - Open: rxdqs needs a receiver that answers the difference of its inputs.
+   * - At tt rxdqs lost the first two preamble pulses after the static preamble, and at ss it
+       passed no strobe.
+     - Each side of the first-cut rxdqs was sliced against a fixed trip point, and a long static
+       level or the smaller swing at ss moved each side away from it.
+     - rxdqs now has a self-biased second stage that answers the difference of its inputs.
+   * - Parts 0 and 2 of the tt lane compared every bit one place off (59 errors).
+     - The bench picks the DQ bit of the first CK edge from the mean data crossing delay, and the
+       strobe lead came within 0.1 UI of a bit boundary.
+     - Open: the framing must come from the eye centre or from a framing step.
