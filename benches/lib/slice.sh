@@ -168,25 +168,14 @@ slice_strobe() {
 # samplers and demuxes, with gather's inputs as loads
 slice_samplers() {
   local trim_even=$1 trim_odd=$2
-  local te to
-  read -r -a te <<< "$(levels "$trim_even" 6)"
-  read -r -a to <<< "$(levels "$trim_odd" 6)"
   cat <<EOF
 * samplers, even on CK and odd on CKB
 xsme outp outn ck qe te0 te1 te2 te3 te4 te5 vdd 0 sampler
 xsmo outp outn ckb qo to0 to1 to2 to3 to4 to5 vdd 0 sampler
-vte0 te0 0 ${te[0]}
-vte1 te1 0 ${te[1]}
-vte2 te2 0 ${te[2]}
-vte3 te3 0 ${te[3]}
-vte4 te4 0 ${te[4]}
-vte5 te5 0 ${te[5]}
-vto0 to0 0 ${to[0]}
-vto1 to1 0 ${to[1]}
-vto2 to2 0 ${to[2]}
-vto3 to3 0 ${to[3]}
-vto4 to4 0 ${to[4]}
-vto5 to5 0 ${to[5]}
+EOF
+  code_sources te 6 "$trim_even"
+  code_sources to 6 "$trim_odd"
+  cat <<EOF
 
 * demuxes
 xdme qe ck run qe0 qe1 qe2 qe3 wclke vdd 0 demux
