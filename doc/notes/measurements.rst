@@ -114,6 +114,42 @@ Eye (``eye``)
     the eye. Errors are counted by ``bits``, and the library takes known
     classes (``eye_opening``) for a known-bits mode.
 
+Framing (``frame``)
+    Tells which sent bit each strobe edge takes, from the received signal
+    itself. Burst b of the sent file (a burst a line) is launched at
+    ``--data-start`` plus b times ``--burst-period``. The data path delay is
+    the trial delay, in steps of 1/16 UI up to ``--max-delay`` (2 ns), at
+    which the sent bits, as +1 and -1, correlate best with P minus N sampled
+    mid-UI. The correlation is normalised so that a clean eye reads 1, and
+    below 0.5 the run fails, as it does for swapped inputs. Within half a UI of
+    that delay the eye centre is the phase of the largest opening between UIs
+    classed by their sent bits (the middle of a flat top). Because the delay
+    comes from the correlation, a path of any length lands on the right bit,
+    where pairing each launch edge with a later crossing takes the previous
+    edge's response once the path is long.
+
+    Every CK rise after ``--clock-from`` that lands inside the first burst's
+    data is placed on that grid. Its offset from the nearest centre must stay
+    within ``--tolerance`` (0.3 UI), or the edge takes no bit of its own and
+    the run fails. The first rise's bit is counted back from each framed rise,
+    one strobe period (``--uis-per-edge``, 2) a rise, and the rises must agree
+    on it, so a lost or added edge fails the run. The first rise itself is not
+    framed, because the first edges after a static preamble come late.
+
+    ===================  ====================================================
+    Figure               Meaning
+    ===================  ====================================================
+    ``bit``              data bit taken by the first CK rise, from bit 0 of
+                         the first burst (negative in the preamble)
+    ``offset_ui``        mean offset of the framed rises from their centres
+    ``offset_worst_ui``  the largest offset in magnitude, with its sign
+    ``edges``            rises framed
+    ``delay_ps``         launch to eye centre, less half a UI
+    ``height_mv``        opening at the centre, classed by the sent bits
+    ``correlation``      correlation at the data path delay
+    ``clock_ps``         time of the first rise
+    ===================  ====================================================
+
 Bits (``bits``)
     The data columns are sampled at every falling crossing of the word clock in
     the window and appended in the order they are named, so
@@ -192,6 +228,8 @@ Command                    Figures
 ``steps FILE A B``         ``range_ps step_max_ps step_min_ps nonmonotonic
                            codes``
 ``eye FILE P N``           ``eye_height_mv eye_width_ui eye_phase_ui eye_uis``
+``frame FILE P N CK``      ``bit offset_ui offset_worst_ui edges delay_ps
+                           height_mv correlation clock_ps``
 ``bits FILE``              ``errors bits slip`` (and ``bursts``)
 ``energy FILE CURRENT``    ``power_mw`` (and ``energy_pj_per_bit``)
 =========================  ====================================================

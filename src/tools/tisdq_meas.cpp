@@ -4,6 +4,7 @@
 #include "../meas/bits.hpp"
 #include "../meas/error.hpp"
 #include "../meas/eye.hpp"
+#include "../meas/frame.hpp"
 #include "../meas/number.hpp"
 #include "../meas/power.hpp"
 #include "../meas/table.hpp"
@@ -54,6 +55,18 @@ const std::map<std::string, std::string> usage = {
      "  named, and compares received bit i with sent bit i+N: errors, bits, slip.\n"
      "  --search tries every slip. --bursts compares burst by burst, a sent burst a line\n"
      "  and a received burst wherever the clock pauses, and adds the figure bursts.\n"},
+    {"frame",
+     "tisdq-meas frame FILE P N CK --ui T --level V --sent BITSFILE --data-start T\n"
+     "                 [--burst-period T] [--clock-from T] [--max-delay 2n] [--tolerance 0.3]\n"
+     "                 [--uis-per-edge 2]\n"
+     "  Frames the CK rises after --clock-from against the eye of P-N. Burst b of BITSFILE\n"
+     "  (a line a burst) is launched at --data-start + b --burst-period. The data delay\n"
+     "  comes from the correlation with the sent bits and the centre from the eye classed\n"
+     "  by them. The rises inside the first burst's data are framed, and the first rise's\n"
+     "  bit is counted back from them: bit (from bit 0 of the first burst), offset_ui and\n"
+     "  offset_worst_ui (rise minus its bit's centre), edges, delay_ps, height_mv,\n"
+     "  correlation, clock_ps (the first rise). A rise more than --tolerance UI from every\n"
+     "  centre, or rises that disagree on the first rise's bit, are an error.\n"},
     {"energy",
      "tisdq-meas energy FILE CURRENT[,CURRENT...] --vdd V [--from T] [--to T] [--bits N]\n"
      "  Mean power delivered by the sources whose branch currents are given (negative\n"
@@ -249,6 +262,46 @@ void run_bits(const Options& options, Figures& figures) {
     if (options.has("bursts")) figures.add("bursts", static_cast<double>(received_bursts.size()));
 }
 
+void run_frame(const Options& options, Figures& figures) {
+    need_positional(options, 4, "frame");
+    const auto& args = options.positional();
+    auto waves = meas::read_columns(args[0], {args[1], args[2], args[3]});
+    auto diff = meas::difference(waves[0], waves[1]);
+    std::vector<meas::Bits> sent;
+    meas::read_bits_file(options.text("sent"), &sent);
+
+    meas::FrameOptions frame_options;
+    frame_options.ui = options.number("ui");
+    frame_options.max_delay = options.number("max-delay", frame_options.max_delay);
+    frame_options.tolerance_ui = options.number("tolerance", frame_options.tolerance_ui);
+    frame_options.uis_per_edge = options.integer("uis-per-edge", frame_options.uis_per_edge);
+    double start = options.number("data-start");
+    double burst_period = options.number("burst-period", 0);
+    if (sent.size() > 1 && !(burst_period > 0)) throw Error("--burst-period is needed for more than one burst");
+    for (size_t b = 0; b < sent.size(); ++b) frame_options.burst_starts.push_back(start + static_cast<double>(b) * burst_period);
+
+    // Clock rises from the window's start
+    meas::Window window;
+    window.from = options.number("clock-from", waves[2].start());
+    auto rises = meas::crossing_times(meas::crossings(waves[2], options.number("level")), window, meas::Edge::rise);
+    if (rises.empty()) throw Error(waves[2].name + ": no rising crossing after --clock-from");
+    auto frame = meas::measure_frame(diff, sent, frame_options, rises);
+    std::fprintf(stderr,
+                 "tisdq-meas: the %s rise at %g ps takes bit %ld; %ld rises in the data sit %+.3f UI from their "
+                 "centres on average, %+.3f UI at worst\n",
+                 waves[2].name.c_str(), rises.front() * 1e12, frame.bit, frame.edges, frame.offset_ui,
+                 frame.offset_worst_ui);
+
+    figures.add("bit", frame.bit);
+    figures.add("offset_ui", frame.offset_ui);
+    figures.add("offset_worst_ui", frame.offset_worst_ui);
+    figures.add("edges", frame.edges);
+    figures.add("delay_ps", frame.delay_s * 1e12);
+    figures.add("height_mv", frame.height_v * 1e3);
+    figures.add("correlation", frame.correlation);
+    figures.add("clock_ps", rises.front() * 1e12);
+}
+
 void run_energy(const Options& options, Figures& figures) {
     need_positional(options, 2, "energy");
     const auto& args = options.positional();
@@ -272,7 +325,7 @@ void run_energy(const Options& options, Figures& figures) {
 
 void print_help() {
     std::printf("usage: tisdq-meas SUBCOMMAND ...\n\n");
-    for (const char* command : {"duty", "duty2", "delay", "steps", "eye", "bits", "energy"})
+    for (const char* command : {"duty", "duty2", "delay", "steps", "eye", "frame", "bits", "energy"})
         std::printf("%s\n", usage.at(command).c_str());
     std::printf("%s", common_help);
 }
@@ -305,6 +358,8 @@ int main(int argc, char** argv) {
         {"delay", {"level", "level-b", "edge", "min-delay", "from", "to"}},
         {"steps", {"level", "level-b", "edge", "min-delay", "window-list", "table"}},
         {"eye", {"ui", "from", "to", "phase-steps", "out"}},
+        {"frame", {"ui", "level", "sent", "data-start", "burst-period", "clock-from", "max-delay", "tolerance",
+                   "uis-per-edge"}},
         {"bits", {"clock", "data", "level", "sent", "from", "to", "slip", "received"}},
         {"energy", {"vdd", "from", "to", "bits"}},
     };
@@ -323,6 +378,7 @@ int main(int argc, char** argv) {
         if (command == "delay") run_delay(options, figures);
         if (command == "steps") run_steps(options, figures);
         if (command == "eye") run_eye(options, figures);
+        if (command == "frame") run_frame(options, figures);
         if (command == "bits") run_bits(options, figures);
         if (command == "energy") run_energy(options, figures);
         figures.print();

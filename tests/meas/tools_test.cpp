@@ -102,6 +102,52 @@ TEST(tool_bits_reports_errors_and_slip) {
     EXPECT(figure(out, "errors") == 1);
 }
 
+TEST(tool_frame_takes_the_clock_bit) {
+    // Two bursts of 16 bits on +-0.1 V, 470 ps late, and a strobe that rises
+    // 0.2 UI after the centres of bits -3, -1, 1 and on, its first rise late
+    const double ui = 83.333e-12, delay = 470e-12, launch = 0.5e-9, period = 48 * ui;
+    std::vector<meas::Bits> sent = {meas::Prbs7(0x19).take(16), meas::Prbs7(0x66).take(16)};
+    std::vector<double> edges;
+    int level = 0;
+    for (size_t b = 0; b < sent.size(); ++b) {
+        for (size_t j = 0; j <= sent[b].size(); ++j) {
+            int next = j < sent[b].size() ? sent[b][j] : 0;
+            if (next != level) edges.push_back(launch + b * period + delay + j * ui);
+            level = next;
+        }
+    }
+    std::vector<double> clock;
+    for (long bit = -3; bit < 16; bit += 2) {
+        double rise = launch + delay + (bit + 0.7) * ui + (bit == -3 ? 30e-12 : 0);
+        clock.push_back(rise);
+        clock.push_back(rise + ui);
+    }
+    double stop = launch + period + delay + 24 * ui;
+    auto p = check::sample("v(outp)", stop, 1e-12, [&](double t) { return 0.4 + check::ramp_wave(t, edges, 8e-12, -0.05, 0.05, 0); });
+    auto n = check::sample("v(outn)", stop, 1e-12, [&](double t) { return 0.4 - check::ramp_wave(t, edges, 8e-12, -0.05, 0.05, 0); });
+    auto ck = check::sample("v(ck)", stop, 1e-12, [&](double t) { return check::ramp_wave(t, clock, 10e-12, 0, 0.7, 0); });
+    std::string table = check::scratch_dir() + "/frame.txt", bits = check::scratch_dir() + "/frame.bits", out;
+    check::write_table(table, {p, n, ck});
+    std::ofstream(bits) << meas::bits_text(sent[0]) << "\n" << meas::bits_text(sent[1]) << "\n";
+
+    std::string command = meas_tool() + " frame " + table + " 'v(outp)' 'v(outn)' 'v(ck)' --ui 83.333p --level 0.35 --sent " +
+                          bits + " --data-start 0.5n --burst-period 4n --prefix frame_";
+    EXPECT(check::run(command + " 2>/dev/null", &out) == 0);
+    EXPECT(only_figures(out));
+    EXPECT(figure(out, "frame_bit") == -3);
+    EXPECT(figure(out, "frame_edges") == 8);
+    EXPECT_NEAR(figure(out, "frame_offset_ui"), 0.2, 0.02);
+    EXPECT_NEAR(figure(out, "frame_offset_worst_ui"), 0.2, 0.02);
+    EXPECT_NEAR(figure(out, "frame_delay_ps"), 470, 2);
+    EXPECT_NEAR(figure(out, "frame_height_mv"), 200, 1);
+    EXPECT_NEAR(figure(out, "frame_clock_ps"), (launch + delay - 2.3 * ui) * 1e12 + 30, 1);
+
+    // Swapped inputs and a strobe on the crossings must fail
+    EXPECT(check::run(meas_tool() + " frame " + table + " 'v(outn)' 'v(outp)' 'v(ck)' --ui 83.333p --level 0.35 --sent " + bits +
+                          " --data-start 0.5n --burst-period 4n 2>/dev/null", &out) == 2);
+    EXPECT(check::run(command + " --tolerance 0.15 2>/dev/null", &out) == 2);
+}
+
 TEST(tool_input_errors_exit_2) {
     std::string table = clock_table(), out;
     const std::string cases = check::case_dir();
@@ -119,6 +165,8 @@ TEST(tool_input_errors_exit_2) {
         meas_tool() + " delay " + table + " ck ck_nothing --level 0.35",
         meas_tool() + " eye " + table + " 'v(ck)' 'v(ck)' --ui 83.333p",
         meas_tool() + " energy " + table + " 'i(vdd)' --vdd 0.7 --from 3n --to 4n",
+        meas_tool() + " frame " + table + " 'v(ck)' 'v(xdut.ck_late)' 'v(ck)' --ui 83.333p --level 0.35 --sent " + cases + "/garbled.txt --data-start 0",
+        meas_tool() + " frame " + table + " 'v(ck)' 'v(xdut.ck_late)' 'v(ck)' --ui 83.333p --level 0.35 --sent " + check::scratch_dir() + "/missing.bits --data-start 0",
         meas_tool() + " wobble " + table,
         stim_tool() + " prbs7 --seed 0 --count 10",
         stim_tool() + " dqs --period 166.667p --rise 90p --delay 100p",

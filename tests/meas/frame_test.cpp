@@ -1,0 +1,173 @@
+// Framing tests
+#include "check.hpp"
+
+#include "meas/error.hpp"
+#include "meas/frame.hpp"
+#include "meas/prbs.hpp"
+
+#include <cmath>
+
+namespace {
+
+const double ui = 83.333e-12;
+const double step = 0.5e-12;
+const double gap = 96 * ui;
+
+// Two PRBS7 bursts of 32 bits launched at 1 ns and 1 ns + gap, idle low
+// between them, arriving after delay as +-amplitude with ramps centred on
+// the UI boundaries.
+struct Link {
+    std::vector<meas::Bits> sent;
+    meas::FrameOptions options;
+    meas::Waveform diff;
+};
+
+Link link(double delay, double amplitude, double rise, double tau = 0) {
+    Link out;
+    out.sent = {meas::Prbs7(0x2a).take(32), meas::Prbs7(0x51).take(32)};
+    out.options.ui = ui;
+    out.options.burst_starts = {1e-9, 1e-9 + gap};
+
+    std::vector<double> edges;
+    int level = 0;
+    for (size_t b = 0; b < out.sent.size(); ++b) {
+        for (size_t j = 0; j <= out.sent[b].size(); ++j) {
+            int next = j < out.sent[b].size() ? out.sent[b][j] : 0;
+            if (next != level) edges.push_back(out.options.burst_starts[b] + delay + static_cast<double>(j) * ui);
+            level = next;
+        }
+    }
+    double stop = out.options.burst_starts.back() + delay + 40 * ui;
+    out.diff = check::sample("diff", stop, step,
+                             [&](double t) { return check::ramp_wave(t, edges, rise, -amplitude, amplitude, 0); });
+
+    // Slow the edges with a single pole when asked
+    if (tau > 0) {
+        double state = out.diff.value[0];
+        for (size_t k = 1; k < out.diff.value.size(); ++k) {
+            state += (out.diff.value[k] - state) * (1 - std::exp(-step / tau));
+            out.diff.value[k] = state;
+        }
+    }
+    return out;
+}
+
+// Strobe rises every other bit from the toggling preamble (bit -8) to the end
+// of the first burst, each at its bit's centre plus an offset, the first one
+// late as after a static preamble.
+std::vector<double> clock_edges(double delay, double offset, double first_late = 0.45) {
+    std::vector<double> edges;
+    for (long bit = -8; bit < 32; bit += 2) edges.push_back(1e-9 + delay + (bit + 0.5 + offset) * ui);
+    edges.front() += first_late * ui;
+    return edges;
+}
+
+}  // namespace
+
+TEST(frame_of_a_clean_link) {
+    const double delay = 230e-12;
+    auto data = link(delay, 0.1, 10e-12);
+    auto frame = meas::measure_frame(data.diff, data.sent, data.options, clock_edges(delay, 0.1));
+    EXPECT(frame.bit == -8);
+    EXPECT(frame.edges == 16);
+    EXPECT_NEAR(frame.offset_ui, 0.1, 0.02);
+    EXPECT_NEAR(frame.offset_worst_ui, 0.1, 0.02);
+    EXPECT_NEAR(frame.delay_s, delay, 0.02 * ui);
+    EXPECT_NEAR(frame.height_v, 0.2, 0.001);
+    EXPECT_NEAR(frame.correlation, 1.0, 0.01);
+}
+
+TEST(frame_of_a_path_longer_than_five_uis) {
+    // A delay-based pairing that looks 300 ps after each edge takes the
+    // previous edge's response here
+    const double delay = 480e-12;
+    auto data = link(delay, 0.1, 10e-12);
+    auto frame = meas::measure_frame(data.diff, data.sent, data.options, clock_edges(delay, -0.15));
+    EXPECT(frame.bit == -8);
+    EXPECT_NEAR(frame.offset_ui, -0.15, 0.02);
+    EXPECT_NEAR(frame.delay_s, delay, 0.02 * ui);
+}
+
+TEST(frame_counts_the_first_edge_back) {
+    // Edges starting one period later put the first edge on bit -6, and an
+    // odd-bit strobe on bit -7
+    const double delay = 300e-12;
+    auto data = link(delay, 0.1, 10e-12);
+    auto edges = clock_edges(delay, 0.05);
+    edges.erase(edges.begin());
+    EXPECT(meas::measure_frame(data.diff, data.sent, data.options, edges).bit == -6);
+    for (double& edge : edges) edge += ui;
+    EXPECT(meas::measure_frame(data.diff, data.sent, data.options, edges).bit == -5);
+}
+
+TEST(frame_worst_offset_in_either_order) {
+    const double delay = 230e-12;
+    auto data = link(delay, 0.1, 10e-12);
+    auto edges = clock_edges(delay, 0.05);
+    edges[9] -= 0.2 * ui;
+    auto frame = meas::measure_frame(data.diff, data.sent, data.options, edges);
+    EXPECT_NEAR(frame.offset_worst_ui, -0.15, 0.02);
+    EXPECT_NEAR(frame.offset_ui, 0.05 - 0.2 / 16, 0.02);
+
+    edges = clock_edges(delay, -0.15);
+    edges[9] += 0.2 * ui;
+    frame = meas::measure_frame(data.diff, data.sent, data.options, edges);
+    EXPECT_NEAR(frame.offset_worst_ui, -0.15, 0.02);
+}
+
+TEST(frame_through_a_slow_channel) {
+    // A pole of 0.4 UI moves the widest opening towards the end of the UI, but
+    // the clock keeps its bit
+    const double delay = 400e-12;
+    auto data = link(delay, 0.2, 10e-12, 0.4 * ui);
+    auto frame = meas::measure_frame(data.diff, data.sent, data.options, clock_edges(delay + 0.3 * ui, 0));
+    EXPECT(frame.bit == -8);
+    EXPECT(frame.delay_s > delay);
+    EXPECT(frame.delay_s < delay + 0.5 * ui);
+    EXPECT(frame.height_v > 0);
+    EXPECT(frame.height_v < 0.4);
+}
+
+TEST(frame_refuses_a_clock_on_the_crossing) {
+    const double delay = 230e-12;
+    auto data = link(delay, 0.1, 10e-12);
+    EXPECT_ERROR(meas::measure_frame(data.diff, data.sent, data.options, clock_edges(delay, 0.45)));
+    EXPECT_ERROR(meas::measure_frame(data.diff, data.sent, data.options, clock_edges(delay, -0.4)));
+
+    // Just inside the tolerance on either side
+    EXPECT(meas::measure_frame(data.diff, data.sent, data.options, clock_edges(delay, 0.28)).bit == -8);
+    EXPECT(meas::measure_frame(data.diff, data.sent, data.options, clock_edges(delay, -0.28)).bit == -8);
+}
+
+TEST(frame_refuses_a_lost_edge) {
+    const double delay = 230e-12;
+    auto data = link(delay, 0.1, 10e-12);
+    auto edges = clock_edges(delay, 0);
+    edges.erase(edges.begin() + 10);
+    EXPECT_ERROR(meas::measure_frame(data.diff, data.sent, data.options, edges));
+}
+
+TEST(frame_refuses_an_inverted_signal) {
+    const double delay = 230e-12;
+    auto data = link(delay, 0.1, 10e-12);
+    for (double& v : data.diff.value) v = -v;
+    EXPECT_ERROR(meas::measure_frame(data.diff, data.sent, data.options, clock_edges(delay, 0)));
+}
+
+TEST(frame_refuses_bursts_outside_the_waveform) {
+    auto data = link(230e-12, 0.1, 10e-12);
+    data.options.burst_starts = {1e-9, 1e-9 + 3 * gap};
+    EXPECT_ERROR(meas::measure_frame(data.diff, data.sent, data.options, clock_edges(230e-12, 0)));
+}
+
+TEST(frame_refuses_a_burst_count_mismatch) {
+    auto data = link(230e-12, 0.1, 10e-12);
+    data.options.burst_starts.pop_back();
+    EXPECT_ERROR(meas::measure_frame(data.diff, data.sent, data.options, clock_edges(230e-12, 0)));
+}
+
+TEST(frame_refuses_a_clock_outside_the_data) {
+    auto data = link(230e-12, 0.1, 10e-12);
+    EXPECT_ERROR(meas::measure_frame(data.diff, data.sent, data.options, {0.5e-9}));
+    EXPECT_ERROR(meas::measure_frame(data.diff, data.sent, data.options, {}));
+}
