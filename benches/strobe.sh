@@ -4,6 +4,7 @@ set -euo pipefail
 source benches/lib/common.sh
 source benches/lib/slice.sh
 source benches/lib/strobe_path.sh
+source benches/lib/detector.sh
 
 wires=1
 while [ $# -gt 0 ]; do
@@ -20,15 +21,6 @@ cases=(nom pos neg)
 # comparator offset: delvtrand on N1 (an input device of 8 fins), sigma 15 mV / sqrt(8) = 5.30 mV
 sigma=$(calc "0.015 / sqrt(8)")
 declare -A delvt=([nom]=0 [pos]=$(calc "3 * $sigma") [neg]=$(calc "-3 * $sigma"))
-
-# detector clock and ramp
-# The ramp runs up and back down, so the filters' lag shifts the two flips of a phase
-# equally in opposite directions and drops out of their mean.
-clock=1.33333e-9
-span=0.05
-ramp_decisions=70
-hold=4e-9
-ramp=$(calc "$ramp_decisions * $clock")
 
 # code windows: a code is held for 4 strobe periods in the table run and 6 in the check run
 table_window=$(calc "4 * $T")
@@ -69,50 +61,9 @@ EOF
 
 # detector thresholds, three comparators side by side on the same ramp
 say "detector thresholds, sigma $sigma V"
-low=$(calc "$vdd / 2 - $span / 2")
-high=$(calc "$vdd / 2 + $span / 2")
-t_top=$(calc "$hold + $ramp")
-t_end=$(calc "$hold + 2 * $ramp")
-stop=$(calc "$t_end + $hold")
-{
-  deck_head "detector thresholds"
-  cat <<EOF
-vsup vdd 0 {vdd}
-vck ck0 0 PWL(0 $low $hold $low $t_top $high $t_end $low)
-vckb ckb0 0 PWL(0 $high $hold $high $t_top $low $t_end $high)
-rck ck0 ck 50
-rckb ckb0 ckb 50
-vclk clk0 0 PULSE(0 {vdd} $(calc "$clock / 2") 20p 20p $(calc "$clock / 2 - 20e-12") $clock)
-vchop chop0 0 PULSE(0 {vdd} $clock 20p 20p $(calc "$clock - 20e-12") $(calc "2 * $clock"))
-rclk clk0 clk 50
-rchop chop0 chop 50
-EOF
-  for name in "${cases[@]}"; do
-    echo "xdet_$name ck ckb clk chop up_$name vdd 0 dutydet"
-    echo "Nl${name}n upb_$name up_$name 0 0 nmos_lvt l=20n nfin=1"
-    echo "Nl${name}p upb_$name up_$name vdd vdd pmos_lvt l=20n nfin=1"
-  done
-  cat <<EOF
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-alter @n.xdet_pos.n1[delvtrand] = ${delvt[pos]}
-alter @n.xdet_neg.n1[delvtrand] = ${delvt[neg]}
-tran 2p $stop 0 2p
-let last = time[length(time)-1]
-echo tran-end \$&last $stop
-wrdata detector.txt v(clk) v(chop) v(ck) v(ckb) v(up_nom) v(up_pos) v(up_neg)
-.endc
-.end
-EOF
-} > "$run/detector.sp"
-spice detector.sp
+detector_thresholds "$wires" "nom:${delvt[nom]}" "pos:${delvt[pos]}" "neg:${delvt[neg]}"
 declare -A threshold0 threshold1
 for name in "${cases[@]}"; do
-  "$bin/tisdq-dutyloop" threshold "$run/detector.txt" --clk "v(clk)" --chop "v(chop)" --up "v(up_$name)" \
-    --ck "v(ck)" --ckb "v(ckb)" --vdd "$vdd" --from "$hold" > "$run/detector_$name.fig" \
-    || fail "no threshold for the $name comparator"
   threshold0[$name]=$(figure duty_chop0_pct "$run/detector_$name.fig")
   threshold1[$name]=$(figure duty_chop1_pct "$run/detector_$name.fig")
   say "comparator $name: thresholds ${threshold0[$name]} % and ${threshold1[$name]} % CK duty"
@@ -173,13 +124,18 @@ path_deck() {
   spice "$name.sp"
 }
 
-# delay from the dcc output to CK, taken in the first code window that passes the strobe
+# delay from the dcc output to CK, taken in the code window nearest mid-code that passes the strobe
+# A code that swallows the pulse leaves the next CK rise windows later, so a delay longer than the
+# window rejects that window.
 path_delay() {
-  local name=$1 window=$2 count=$3 k
-  for ((k = 0; k < count; k++)); do
+  local name=$1 window=$2 k
+  shift 2
+  local codes=("$@")
+  for k in $(for ((k = 0; k < ${#codes[@]}; k++)); do echo "$(( codes[k] > 64 ? codes[k] - 64 : 64 - codes[k] )) $k"; done | sort -n | cut -d' ' -f2); do
     if "$bin/tisdq-meas" delay "$run/$name.txt" "v(dout)" "v(ck)" --level "$half" --edge rise \
       --from "$(calc "$first_window + ($k - 1) * $window")" --to "$(calc "$first_window + $k * $window - $T")" \
-      --prefix path_ > "$run/$name.delay" 2> /dev/null; then
+      --prefix path_ > "$run/$name.delay" 2> /dev/null &&
+      awk -v d="$(figure path_delay_max_ps "$run/$name.delay")" -v w="$window" 'BEGIN { exit !(d * 1e-12 < w) }'; then
       figure path_delay_ps "$run/$name.delay"
       return 0
     fi
@@ -202,7 +158,7 @@ live=()
 for duty in "${duties[@]}"; do
   say "dcc table at input duty $duty %"
   path_deck "table$duty" "$duty" "$table_window" "${table_codes[@]}"
-  if ! delay_ps=$(path_delay "table$duty" "$table_window" ${#table_codes[@]}); then
+  if ! delay_ps=$(path_delay "table$duty" "$table_window" "${table_codes[@]}"); then
     say "no strobe at CK at input duty $duty % at any code"
     continue
   fi
@@ -220,7 +176,7 @@ for duty in "${duties[@]}"; do
     say "fewer than two codes pass the strobe at input duty $duty %"
     continue
   fi
-  say "path delay dcc to CK $delay_ps ps; code, CK duty and split at input duty $duty %:"
+  say "path delay dcc to CK $delay_ps ps, modulo one period; code, CK duty and split at input duty $duty %:"
   sed 's/^/  /' "$run/table$duty.table" >&2
   live+=("$duty")
 done
@@ -247,7 +203,7 @@ for duty in "${live[@]}"; do
   read -r -a found <<< "$(for name in "${cases[@]}"; do echo "${code[$duty,$name]}"; done | sort -n -u | tr '\n' ' ')"
   say "check run at input duty $duty %, codes ${found[*]}"
   path_deck "check$duty" "$duty" "$check_window" "${found[@]}"
-  if ! delay_ps=$(path_delay "check$duty" "$check_window" ${#found[@]}); then
+  if ! delay_ps=$(path_delay "check$duty" "$check_window" "${found[@]}"); then
     say "no strobe at CK in the check run at input duty $duty %"
     continue
   fi
