@@ -15,12 +15,29 @@ fail() { echo "[$SIGNOFF_CORNER] FAIL: $*" >&2; exit 1; }
 # run one deck in the run folder and make sure it reached its stop time
 # A deck that stops on "timestep too small" is run again with half the maximum step, down to 0.25 ps,
 # because the kit's FinFET model loses convergence at a few points that a smaller step steps over.
+# A deck whose transient finds no operating point from its .nodeset is run again with the same
+# levels as .ic, and then with neither: which of the three converges changes with the codes alone.
 spice() {
-  local deck=$1 log=${1%.sp}.log step status
+  local deck=$1 log=${1%.sp}.log step status start=nodeset
   while :; do
     say "ngspice $deck"
     status=0
     (cd "$run" && ngspice -b "$deck" > "$log" 2>&1) || status=$?
+    if grep -q 'Transient op failed' "$run/$log"; then
+      cp "$run/$log" "$run/${log%.log}.$start.log"
+      if [ "$start" = nodeset ] && grep -q '^\.nodeset ' "$run/$deck"; then
+        start=ic
+        sed -i 's/^\.nodeset /.ic /' "$run/$deck"
+        say "no operating point in $deck from its .nodeset, running it again with the same levels as .ic"
+      elif [ "$start" = ic ]; then
+        start=none
+        sed -i 's/^\.ic /* left out: .ic /' "$run/$deck"
+        say "no operating point in $deck from its .ic, running it again without start levels"
+      else
+        fail "ngspice found no operating point for $deck (see $run/$log)"
+      fi
+      continue
+    fi
     if grep -q 'Timestep too small' "$run/$log"; then
       step=$(awk '$1 == "tran" { sub(/p$/, "", $5); print $5; exit }' "$run/$deck")
       awk -v s="$step" 'BEGIN { exit !(s > 0.3) }' || fail "ngspice lost convergence on $deck at every step size (see $run/$log)"
