@@ -29,8 +29,9 @@ build/channels/.built: tools/channels/build_channels.py
 lane: all
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
+# the strobe bench is not in the configuration yet, so it runs outside signoff
 strobe: all
-	signoff sim $(CONFIG) strobe --corner $(CORNER)
+	tools/bench-run $(CORNER) build/strobe/$(CORNER) benches/strobe.sh --wires 1
 
 delay: all
 	signoff sim $(CONFIG) delay --corner $(CORNER)
@@ -49,9 +50,14 @@ tables: tools
 	bash tools/tables/run.sh
 
 # small PNG plots for the docs, from the last runs' data files
+LANE_RUN ?= build/signoff/tisdq-w1/spec/lane/tt
+STROBE_RUN ?= build/strobe/tt
 plots: tools
 	bash tests/channels/run.sh build/channels-test
 	gnuplot -e "data='build/channels-test/test'; output='doc/plots/channel_loss.png'" tools/plots/channel_loss.gp
+	cat $(LANE_RUN)/eye?.dat > build/lane_eye.dat
+	gnuplot -e "data='build/lane_eye.dat'; output='doc/plots/lane_eye_tt.png'; label='long channel, tt'" tools/plots/eye.gp
+	gnuplot -e "data='$(STROBE_RUN)/loop_in40_pos.trace'; output='doc/plots/duty_loop.png'" tools/plots/duty_loop.gp
 
 clean:
 	rm -rf build work
