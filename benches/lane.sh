@@ -3,6 +3,7 @@
 set -euo pipefail
 source benches/lib/common.sh
 source benches/lib/slice.sh
+source benches/lib/detector.sh
 
 route=long
 wires=1
@@ -124,15 +125,18 @@ bias_guess=".nodeset v(iref)=$vnbias v(nbias)=$vnbias v(xbias.pd)=$vpbias v(pbia
 
 
 # strobe path alone, gate held open, duty corrector and delay line stepped
-# Windows of eight periods: (dcc 64, dly 256), (dcc 80, dly 256), (dcc 64, dly 320).
+# Windows of eight periods: (dcc 64, dly 256), (dcc 80, dly 256), (dcc 64, dly 320), (dcc 40, dly 256),
+# (dcc 96, dly 256). The dcc windows make the table that the duty loop runs on.
 say "strobe calibration"
 w0=$(calc "$first_edge + 6 * $T")
 w1=$(calc "$w0 + 8 * $T")
 w2=$(calc "$w1 + 8 * $T")
 w3=$(calc "$w2 + 8 * $T")
+w4=$(calc "$w3 + 8 * $T")
+w5=$(calc "$w4 + 8 * $T")
 {
   deck_head
-  "$bin/tisdq-stim" dqs --period "$T" --rise 20p --delay "$start" --static 4 --toggle 4 --data 24 --post 4 --tail 2 \
+  "$bin/tisdq-stim" dqs --period "$T" --rise 20p --delay "$start" --static 4 --toggle 4 --data 40 --post 4 --tail 2 \
     --true-name vst --true-plus st0 --true-minus 0 --complement-name vsc --complement-plus sc0 --complement-minus 0 \
     --enable-name voes --enable-plus oedqs --enable-minus 0
   echo "ven en 0 PWL(0 0 $(calc "$start + $T") 0 $(calc "$start + $T + 20e-12") {vdd})"
@@ -142,14 +146,14 @@ w3=$(calc "$w2 + 8 * $T")
   slice_strobe_path
   echo "vcont cont 0 {vdd}"
   code_sources gf 5 0
-  stepped_sources dd 7 "0 64 $w1 80 $w2 64"
-  stepped_sources df 6 "0 0 $w1 0 $w2 0"
-  stepped_sources dc 3 "0 4 $w1 4 $w2 5"
+  stepped_sources dd 7 "0 64 $w1 80 $w2 64 $w3 40 $w4 96"
+  stepped_sources df 6 "0 0 $w1 0 $w2 0 $w3 0 $w4 0"
+  stepped_sources dc 3 "0 4 $w1 4 $w2 5 $w3 4 $w4 4"
   code_sources dk 6 32
   echo "vop outp 0 0.45"
   echo "von outn 0 0.40"
   slice_samplers 32 32
-  transient "$w3" strobe.txt "wrdata strobe.txt v(dt) v(dqs) v(ck) v(ckb)"
+  transient "$w5" strobe.txt "wrdata strobe.txt v(dt) v(dqs) v(ck) v(ckb)"
 } > "$run/strobe.sp"
 spice strobe.sp
 # measure one code window at the CK pin: CK edges from three periods after the change to the window's
@@ -168,7 +172,7 @@ strobe_window() {
     --from "$(calc "$first_edge - 0.5 * $T")" --to "$(calc "$first_edge + 0.5 * $T")" --prefix first_
 } > "$run/strobe.fig" || fail "strobe calibration measurements failed"
 path=$(calc "$(figure first_delay_ps "$run/strobe.fig") * 1e-12")
-for window in "w0 $w0 $w1" "w1 $w1 $w2" "w2 $w2 $w3"; do
+for window in "w0 $w0 $w1" "w1 $w1 $w2" "w2 $w2 $w3" "w3 $w3 $w4" "w4 $w4 $w5"; do
   read -r name from to <<< "$window"
   strobe_window "$from" "$to" "${name}_" "$path" >> "$run/strobe.fig" || fail "strobe calibration measurements failed"
 done
@@ -198,13 +202,20 @@ data1=$(calc "$first_data + 16 * $T")
 } > "$run/dqcal.fig" || fail "data calibration measurements failed"
 cat "$run/dqcal.fig" >&2
 
-# duty corrector code from its slope at this corner
-duty0=$(figure w0_duty_pct "$run/strobe.fig")
-duty1=$(figure w1_duty_pct "$run/strobe.fig")
-duty_slope=$(calc "($duty1 - $duty0) / 16")
-awk -v s="$duty_slope" 'BEGIN { exit !(s > 0.01) }' || fail "dcc moves the duty by $duty_slope % a code"
-dcc_code=$(awk -v d="$duty0" -v s="$duty_slope" 'BEGIN { c = 64 + (50 - d) / s; c = int(c + (c < 0 ? -0.5 : 0.5)); print (c < 0 ? 0 : (c > 127 ? 127 : c)) }')
-say "duty $duty0 % at code 64, $duty_slope % a code, dcc code $dcc_code"
+# duty corrector code from the duty loop, on the CK duty table of the strobe run and the
+# thresholds of the lane's detector
+say "duty detector thresholds"
+detector_thresholds "$wires" "nom:0"
+for window in "w3 40" "w0 64" "w1 80" "w4 96"; do
+  read -r name code <<< "$window"
+  echo "$code $(figure "${name}_ck_duty_pct" "$run/strobe.fig") $(figure "${name}_duty_pct" "$run/strobe.fig")"
+done > "$run/dcc.table"
+"$bin/tisdq-dutyloop" loop --table "$run/dcc.table" --threshold0 "$(figure duty_chop0_pct "$run/detector_nom.fig")" \
+  --threshold1 "$(figure duty_chop1_pct "$run/detector_nom.fig")" --trace "$run/dcc.trace" > "$run/dcc.fig" \
+  || fail "the duty loop ended at a code limit (see $run/dcc.trace)"
+dcc_code=$(figure code "$run/dcc.fig")
+duty0=$(figure w0_ck_duty_pct "$run/strobe.fig")
+say "CK duty $duty0 % at code 64, dcc code $dcc_code from the duty loop, CK duty $(figure duty_pct "$run/dcc.fig") % there"
 
 # delay line code: CK rise to the eye centre, after the duty step has moved the rise
 strobe0=$(figure w0_strobe_delay_ps "$run/strobe.fig")
@@ -214,7 +225,7 @@ awk -v s="$dly_slope" 'BEGIN { exit !(s > 0.05) }' || fail "dly moves the strobe
 error=$(awk -v t="$(calc "$first_edge + $strobe0 * 1e-12")" -v o="$(calc "$first_data + 0.5e-9")" -v ui="$UI" \
   -v p="$(figure eye_phase_ui "$run/dqcal.fig")" \
   'BEGIN { e = (t - o) / ui - p + 0.5; e = e - int(e); if (e < 0) e += 1; printf "%.6g", e - 0.5 }')
-shift_ps=$(calc "-($error) * $UI * 1e12 + (50 - ($duty0)) / 100 * $T * 1e12 / 2")
+shift_ps=$(calc "-($error) * $UI * 1e12 + ($(figure duty_pct "$run/dcc.fig") - ($duty0)) / 100 * $T * 1e12 / 2")
 dly_code=$(awk -v s="$shift_ps" -v k="$dly_slope" 'BEGIN { c = 256 + s / k; c = int(c + (c < 0 ? -0.5 : 0.5)); print (c < 0 ? 0 : (c > 511 ? 511 : c)) }')
 say "CK $error UI after the eye centre, dly $dly_slope ps a code, dly code $dly_code"
 
@@ -290,26 +301,25 @@ for pid in "${pids[@]}"; do
   wait "$pid" || fail "a lane part failed"
 done
 
-# compare each part's bursts by position, from its own path delays
+# compare each part's bursts by position, framed by its CK rises against its own eye
 parity_file() { if (( $2 % 2 == 0 )); then echo "$run/sent$1.even"; else echo "$run/sent$1.odd"; fi; }
 slip_for() { echo $(( ($1 - ($1 % 2 + 2) % 2) / 2 - 8 )); }
-errors=0 bits=0 height="" width=""
+errors=0 bits=0 height="" width="" offset_worst=0
 for ((k = 0; k < parts; k++)); do
   txt=$run/lane$k.txt
   {
-    "$bin/tisdq-meas" delay "$txt" "v(dt)" "v(ck)" --level "$half" --edge rise \
-      --from "$(calc "$first_edge - 0.5 * $T")" --to "$(calc "$first_edge + 0.5 * $T")" --prefix strobe_
-    "$bin/tisdq-meas" delay "$txt" "v(dv)" vdiff --level "$half" --level-b 0 --edge both \
-      --min-delay 300p --from "$first_data" --to "$(calc "$first_data + 14 * $T")" --prefix data_
+    "$bin/tisdq-meas" frame "$txt" "v(outp)" "v(outn)" "v(ck)" --ui "$UI" --level "$half" --sent "$run/lane$k.sent" \
+      --data-start "$first_data" --burst-period "$period" --clock-from "$(calc "$first_edge - 0.5 * $T")" --prefix frame_
     "$bin/tisdq-meas" duty2 "$txt" "v(ck)" "v(ckb)" --level "$half" \
       --from "$(calc "$first_data + 1e-9")" --to "$(calc "$first_data + 16 * $T")"
     "$bin/tisdq-meas" eye "$txt" "v(outp)" "v(outn)" --ui "$UI" --from "$(calc "$first_data + 0.5e-9")" \
       --to "$(calc "$first_data + ($per_part - 1) * $period + 16 * $T + 0.5e-9")" --out "$run/eye$k.dat"
   } > "$run/lane$k.fig" || fail "lane part $k measurements failed"
-  lead=$(awk -v s="$(figure strobe_delay_ps "$run/lane$k.fig")" -v d="$(figure data_delay_ps "$run/lane$k.fig")" -v ui="$UI" \
-    'BEGIN { x = (s - d) * 1e-12 / ui; m = int(x); if (x < 0 && m != x) m--; print m }')
+  lead=$(( $(figure frame_bit "$run/lane$k.fig") + 8 ))
+  offset=$(figure frame_offset_worst_ui "$run/lane$k.fig")
+  offset_worst=$(awk -v a="$offset_worst" -v b="$offset" 'BEGIN { print ((b < 0 ? -b : b) > (a < 0 ? -a : a) ? b : a) }')
   awk -v e="$run/sent$k.even" -v o="$run/sent$k.odd" '{ a = ""; b = ""; for (i = 1; i <= length($0); i++) { if (i % 2) a = a substr($0, i, 1); else b = b substr($0, i, 1) } print a > e; print b > o }' "$run/lane$k.sent"
-  say "part $k: the first CK edge takes DQ bit $lead, counted from eight bits before the data"
+  say "part $k: the first CK edge takes DQ bit $lead, counted from eight bits before the data; CK rises sit up to $offset UI from the eye centres"
   {
     "$bin/tisdq-meas" bits "$txt" --clock "v(wclke)" --data "v(qe0),v(qe1),v(qe2),v(qe3)" --level "$half" \
       --sent "$(parity_file "$k" "$lead")" --slip "$(slip_for "$lead")" --bursts --prefix even_
@@ -347,3 +357,4 @@ echo "sch_duty_pct = $(figure duty_pct "$run/lane0.fig")"
 echo "code_gate = $gate_code"
 echo "code_dcc = $dcc_code"
 echo "code_dly = $dly_code"
+echo "ck_offset_worst_ui = $offset_worst"
