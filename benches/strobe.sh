@@ -7,14 +7,15 @@ source benches/lib/strobe_path.sh
 source benches/lib/detector.sh
 
 wires=1
+duties=(40 45 50 55 60)
 while [ $# -gt 0 ]; do
   case $1 in
     --wires) wires=$2; shift 2 ;;
+    --duties) read -r -a duties <<< "$2"; shift 2 ;;
     *) fail "unknown option $1" ;;
   esac
 done
 
-duties=(40 45 50 55 60)
 table_codes=(0 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120 127)
 cases=(nom pos neg)
 

@@ -15,13 +15,18 @@ The codes are found by the bench at the corner it runs at, from transistor runs,
 1. A DC run of the drivers, channel and termination gives the victim's two far-end levels. Vref is
    their mean, applied through 200 ohm. The same run gives the bias rails.
 2. A strobe-path run (DQS drivers, DQS channel, rxdqs, gate held open, dcc, dly, dist, dsk, ckgen,
-   both samplers and both demuxes as loads) steps the dcc and dly codes inside one transient. It
-   gives the strobe path delay from the DQS driver input to the CK pin, the sampling split (CK rise
-   to CKB rise over the period) at dcc codes 64 and 80, and the CK delay at dly codes 256 and 320.
+   both samplers and both demuxes as loads) steps the dcc and dly codes inside one transient, eight
+   periods a code. It gives the strobe path delay from the DQS driver input to the CK pin, the CK
+   duty and the sampling split (CK rise to CKB rise over the period) at dcc codes 40, 64, 80 and 96,
+   and the CK delay at dly codes 256 and 320.
 3. A data-path run (DQ drivers, DQ channel, termination and the three receivers) gives the data path
    delay and the phase of the eye centre at the sampler input.
-4. The dcc code is set from the split's slope to bring the split to 50 %. The dly code moves the CK
-   rise onto the eye centre, after allowing for the half of the duty step that moves the rise.
+4. The dcc code comes from the duty loop that the strobe bench closes (``tisdq-dutyloop loop``): two
+   chop-phase codes start at 64 and move one code a decision on the CK duty table of step 2 against
+   the thresholds of the lane's own detector, measured on a ramp as in the strobe bench, and after
+   256 decisions the code is their mean. A phase code at either end fails the bench. The dly code
+   moves the CK rise onto the eye centre, after allowing for the half of the CK duty change from
+   code 64 to the loop's code that moves the rise.
 5. A gate-only run measures the fine delay from en to the opening at codes 0 and 31. en rises on
    the 750 MHz controller grid, and the fine code places the opening in the middle of the static
    preamble.
@@ -30,10 +35,14 @@ The codes are found by the bench at the corner it runs at, from transistor runs,
    of high impedance. en falls between bursts, after the last nibble has left the demux. The bursts
    run as four independent parts of two bursts each, with their own PRBS7 seeds, side by side.
 
-The bits are compared by position. From the measured path delays the bench works out which DQ bit
-the first CK edge takes, and so which sent bit each demux output must hold (the first nibble after
-run rises holds no stream bits, and the next holds the toggling preamble). No alignment search is
-made, so a framing error shows up as errors.
+The bits are compared by position. ``tisdq-meas frame`` finds the data path delay of each part from
+the correlation of the sampler input with the sent bits, places the eye centres on that grid, and
+frames every CK rise in the first burst's data against them. From those rises it counts back to the
+bit that the first CK edge takes, and so to the sent bit that each demux output must hold (the first
+nibble after run rises holds no stream bits, and the next holds the toggling preamble). A CK rise
+more than 0.3 UI from every eye centre fails the bench. No alignment search is made, so a framing
+error shows up as errors. The bench prints the worst offset of a CK rise from its eye centre as
+``ck_offset_worst_ui``.
 
 The sampler trims are held at code 32 and the dsk code at 32 in this bench. A single bit has no
 neighbour to deskew against, and the lane has no mismatch, so the offset trim search belongs to the
@@ -52,17 +61,26 @@ victim's termination leg, and driver power is that of all five DRAM drivers.
    * - Figure
      - Value
    * - codes found (gate, dcc, dly)
-     - 23, 65, 154
+     - 23, 66, 155
+   * - CK duty at dcc codes 40, 64, 80 and 96 (strobe calibration, dly 256)
+     - 39.31, 49.08, 56.94 and 64.16 %
+   * - detector thresholds, both chop phases
+     - 50.00 % CK duty
    * - sampling split at the sampler pins
-     - 50.95 %
+     - 51.35 % (CK duty 51.12 %)
    * - bit errors
-     - 59 in 256; 0 in the 128 bits of parts 1 and 3
+     - 0 in 256
+   * - CK rises in the data, worst offset from the eye centre
+     - 0.068 UI
    * - eye at the sampler input (worst part)
      - 497 mV, 0.59 UI
    * - energy, IP supply
      - 0.137 pJ/bit (1.65 mW)
    * - termination and driver power
      - 0.75 mW and 13.4 mW
+
+The split is 1.3 points above the table's 50.06 % at the loop's code, because the table is taken at
+dly code 256 and the lane runs at 155, and dly moves the duty with its code (signoff/pending, dly-duty).
 
 At ss the strobe and data calibrations ran (split 39.6 % at dcc code 64, 0.74 % a code), and the
 gate-only run stopped the bench, because its windows are 2.2 ns long and the gate's fine delay
@@ -97,6 +115,21 @@ Design failures met on the way
        level or the smaller swing at ss moved each side away from it.
      - rxdqs now has a self-biased second stage that answers the difference of its inputs.
    * - Parts 0 and 2 of the tt lane compared every bit one place off (59 errors).
-     - The bench picks the DQ bit of the first CK edge from the mean data crossing delay, and the
-       strobe lead came within 0.1 UI of a bit boundary.
-     - Open: the framing must come from the eye centre or from a framing step.
+     - The bench took the DQ bit of the first CK edge from the mean data crossing delay, which pairs
+       each launch edge with the first crossing at least 300 ps later. The path is about 460 ps, so
+       some pairs took the previous edge's response, and the mean came out about 0.3 UI short.
+     - The framing comes from ``tisdq-meas frame``: the delay from the correlation with the sent
+       bits, and the bit of each CK rise from its place on the eye grid.
+   * - Framing on the first CK rise put it 0.20 to 0.28 UI from its eye centre, near the 0.3 UI
+       limit, while the rises in the data sat within 0.07 UI.
+     - The first strobe edge after the static preamble reaches CK about 19 ps later than the
+       edges of a running strobe (890 ps against 871 ps in the strobe calibration at tt).
+     - The rises inside the data are framed and the first rise's bit is counted back from them.
+   * - With the dcc code at 66 instead of 65, every lane part stopped at its first time point
+       ("Transient op failed", trouble at node iref), and the step halving that follows a
+       "timestep too small" ran each part three times for nothing.
+     - ngspice's transient operating point with the bias rails as .nodeset converges or not with
+       the codes alone. The same deck converged with them as .ic, the code-65 deck only with the
+       .nodeset, and the strobe calibration only without either.
+     - The bench's ngspice helper reruns a deck that finds no operating point with its .nodeset
+       turned into .ic, and then without start levels, before it halves any step.

@@ -11,7 +11,8 @@ How the bench works
 
 ``benches/strobe.sh`` runs four steps at the corner that signoff hands it.
 
-1. The detector deck holds three copies of dutydet on the same inputs. ck and ckb sit around vdd/2
+1. The detector deck (``benches/lib/detector.sh``, which the lane bench also uses for its own
+   comparator) holds three copies of dutydet on the same inputs. ck and ckb sit around vdd/2
    behind 50 Ω and their difference ramps from −50 mV to +50 mV and back over 187 ns, while clk runs at
    750 MHz and chop changes after every decision. One copy is nominal, and the others carry a
    threshold shift of +3σ and −3σ (delvtrand on N1, an 8-fin input device of the comparator).
@@ -53,16 +54,13 @@ opposite sides, the two phase codes of the loop sit apart by the offset and thei
 Running the bench
 -----------------
 
-Once its entry exists in ``signoff/tisdq.toml`` you run it with::
-
-    signoff sim signoff/tisdq.toml strobe --corner tt
-
-By hand you set SIGNOFF_DIR (a run folder), SIGNOFF_HEADER (the corner's model include, .temp, vdd,
-rspread and cspread), SIGNOFF_NETLIST (every ip/\*.sp concatenated), SIGNOFF_CORNER, SIGNOFF_VDD and
-SPICE_USERINIT_DIR (a folder whose .spiceinit holds ``set num_threads=1`` and the bsimcmg.osdi line),
-and call ``benches/strobe.sh --wires 1`` from the project root. Progress goes to standard error and
-the figures to standard output. The bench exits non-zero when a deck fails or when any input duty
-is left without a corrected and measured split, after it has printed the figures it has.
+The bench is not in ``signoff/tisdq.toml`` yet, so ``make strobe CORNER=tt`` runs it outside signoff
+through ``tools/bench-run``, which writes the corner's header, the netlist of every ip/\*.sp and a
+.spiceinit into ``build/strobe/tt`` and hands the bench the environment that signoff would.
+``--duties "40 60"`` limits a run to some input duties, so that you can run the duties side by side
+in separate folders. Progress goes to standard error and the figures to standard output, and both
+are kept in the run folder. The bench exits non-zero when a deck fails or when any of its input
+duties is left without a corrected and measured split, after it has printed the figures it has.
 
 The loop stand-in and its known-answer tests are built by ``make -C src`` and run by
 ``make -C src test`` (cases ``loop_*`` and ``threshold_*`` in ``tests/meas/dutyloop_test.cpp``). The

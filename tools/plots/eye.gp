@@ -5,7 +5,7 @@ if (!exists("data")) data = "build/lane/eye0.dat"
 if (!exists("output")) output = "doc/plots/lane_eye.png"
 if (!exists("label")) label = "long channel"
 
-set terminal png size 720,440 font ",10"
+set terminal png size 640,400 font ",9"
 set output output
 set title "Differential eye at the sampler input, " . label . " (schematic)"
 set xlabel "time (UI)"

@@ -43,18 +43,19 @@ this landing (schematic):
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bit errors | 0 | 59 in 256 (0 in the 128 bits of parts 1 and 3) | no value | no value |
+| bit errors | 0 | 0 in 256 | no value | no value |
 | eye height at the sampler input | at least 60 mV at ss | 497 mV | no value | no value |
 | eye width at the sampler input | at least 0.40 UI at ss | 0.59 UI | no value | no value |
 | receive-side energy | at most 0.8 pJ/bit at tt | 0.137 pJ/bit (1.65 mW) | | |
-| sampling split at the sampler pins | | 50.95 % | | |
+| sampling split at the sampler pins | | 51.35 % | | |
+| CK rise from the eye centre, worst | | 0.068 UI | | |
 | termination power (victim) | reported | 0.75 mW | | |
 | DRAM driver power (five drivers) | reported | 13.4 mW | | |
 
-The 59 errors at tt are a framing fault of the bench: in two of the four parts it compares one bit
-off, because it picks the DQ bit of the first CK edge from the mean data crossing delay, which sits
-within 0.1 UI of a bit boundary. At ss the bench's gate-only run ends before the gate opens at its
-longest code, and at ff the slice's operating point does not converge. signoff/pending lists these.
+The codes at tt are 23 (gate), 66 (dcc, from the duty loop on the lane's own detector) and 155 (dly).
+At ss the bench's gate-only run ends before the gate opens at its longest code, and at ff the
+slice's operating point does not converge. signoff/pending lists these. The eye at tt is drawn in
+doc/plots/lane_eye_tt.png.
 
 ### Blocks
 
