@@ -133,7 +133,9 @@ Framing (``frame``)
     within ``--tolerance`` (0.3 UI), or the edge takes no bit of its own and
     the run fails. The first rise's bit is counted back from each framed rise,
     one strobe period (``--uis-per-edge``, 2) a rise, and the rises must agree
-    on it, so a lost or added edge fails the run. The first rise itself is not
+    on it. Every rise up to the end of that data must also follow the one
+    before it by one strobe period within half a UI, so a lost or added edge
+    fails the run, in the preamble too. The first rise itself is not
     framed, because the first edges after a static preamble come late.
 
     ===================  ====================================================

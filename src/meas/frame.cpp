@@ -154,6 +154,16 @@ Frame measure_frame(const Waveform& diff, const std::vector<Bits>& sent, const F
     }
     if (frame.edges == 0) throw Error("no clock edge lands in the first burst's data");
     frame.offset_ui = offset_sum / static_cast<double>(frame.edges);
+
+    // Check the spacing from the first edge, so that a lost preamble edge fails too
+    for (size_t i = 1; i < clock_edges.size(); ++i) {
+        double spacing = (clock_edges[i] - clock_edges[i - 1]) / options.ui;
+        if (clock_edges[i] > bit_time(options, 0, sent.front().size(), frame.delay_s)) break;
+        if (std::fabs(spacing - static_cast<double>(options.uis_per_edge)) > 0.5)
+            throw Error("clock edges " + format_figure(clock_edges[i - 1] * 1e12) + " and " +
+                        format_figure(clock_edges[i] * 1e12) + " ps lie " + format_figure(spacing) +
+                        " UI apart, so edges were lost or added");
+    }
     return frame;
 }
 

@@ -33,8 +33,8 @@ struct Frame {
 // largest within half a UI of it. Every clock edge that lands in the first
 // burst's data is framed on that grid, and the first edge's bit is counted back
 // from them, because the first edges after a static preamble come late. An edge
-// farther than the tolerance from every centre, or edges that disagree on the
-// first edge's bit, are an error.
+// farther than the tolerance from every centre, edges that disagree on the
+// first edge's bit, or edges spaced other than uis_per_edge apart, are an error.
 Frame measure_frame(const Waveform& diff, const std::vector<Bits>& sent, const FrameOptions& options,
                     const std::vector<double>& clock_edges);
 

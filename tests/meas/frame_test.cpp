@@ -140,10 +140,15 @@ TEST(frame_refuses_a_clock_on_the_crossing) {
 }
 
 TEST(frame_refuses_a_lost_edge) {
+    // One in the data, and one in the preamble before any framed edge
     const double delay = 230e-12;
     auto data = link(delay, 0.1, 10e-12);
     auto edges = clock_edges(delay, 0);
     edges.erase(edges.begin() + 10);
+    EXPECT_ERROR(meas::measure_frame(data.diff, data.sent, data.options, edges));
+
+    edges = clock_edges(delay, 0);
+    edges.erase(edges.begin() + 2);
     EXPECT_ERROR(meas::measure_frame(data.diff, data.sent, data.options, edges));
 }
 
