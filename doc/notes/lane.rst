@@ -82,9 +82,10 @@ victim's termination leg, and driver power is that of all five DRAM drivers.
 The split is 1.3 points above the table's 50.06 % at the loop's code, because the table is taken at
 dly code 256 and the lane runs at 155, and dly moves the duty with its code (signoff/pending, dly-duty).
 
-At ss the strobe and data calibrations ran (split 39.6 % at dcc code 64, 0.74 % a code), and the
-gate-only run stopped the bench, because its windows are 2.2 ns long and the gate's fine delay
-reaches 2.37 ns at ss. At ff the strobe calibration's operating point does not converge.
+At ss the strobe and data calibrations ran (CK duty 39.4 % at dcc code 64, and the duty loop found
+code 78, 49.7 % on the table), and the gate-only run stopped the bench, because its windows are
+2.2 ns long and the gate's fine delay reaches 2.37 ns at ss. At ff the strobe calibration finds no
+operating point from its .nodeset, from the same levels as .ic, or without either.
 
 Design failures met on the way
 ------------------------------

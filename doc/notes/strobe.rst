@@ -115,102 +115,68 @@ two phase thresholds to opposite sides by about 26 mV, which is 1.8 % of CK duty
      - 51.73 %
      - 48.27 %
 
-The strobe path does not yet carry every input duty. With the long channel at tt the far-end pads
-swing as below, and rxdqs holds its output at one level for three of the five duties. These
-figures come from a deck with the DQS drivers, channel, termination, rxdqs and the gate as its
-load, 4 ns long, measured over the last 1.5 ns. The 50 % row comes from a 2.6 ns run of the whole
-path.
+The loop results below come from five runs of the bench at tt outside CI, one input duty each
+(``tools/bench-run tt FOLDER benches/strobe.sh --duties D``), run side by side (schematic). Every
+input duty reaches CK, no loop ends at a code limit, and the three comparators land within one code
+of each other, so the chop cancels the ±3σ offset as intended.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 27 27 26
+   :widths: 14 22 16 16 16 16
 
    * - Input duty
-     - ft (V)
-     - fc (V)
-     - rxdqs output
+     - codes that lose the strobe
+     - code nom / +3σ / −3σ
+     - smallest margin
+     - split, nominal
+     - split range
    * - 40 %
-     - 0.040 to 0.273
-     - 0.082 to 0.322
-     - stuck at 0
+     - 0 to 40
+     - 104 / 103 / 103
+     - 23
+     - 51.88 %
+     - 51.62 to 51.88 %
    * - 45 %
-     - 0.047 to 0.287
-     - 0.070 to 0.312
-     - stuck at 0
+     - 0 to 24
+     - 84 / 84 / 85
+     - 42
+     - 51.08 %
+     - 51.08 to 51.44 %
    * - 50 %
-     - 0.06 to 0.30
-     - 0.06 to 0.30
-     - toggles
+     - 0, 8 and 127
+     - 66 / 67 / 67
+     - 60
+     - 51.25 %
+     - 51.25 to 51.66 %
    * - 55 %
-     - 0.066 to 0.311
-     - 0.052 to 0.289
-     - toggles (0.02 to 0.71 V)
+     - 112 to 127
+     - 48 / 48 / 48
+     - 48
+     - 51.41 %
+     - 51.41 %
    * - 60 %
-     - 0.078 to 0.320
-     - 0.044 to 0.274
-     - stuck at vdd
+     - 88 to 127
+     - 30 / 30 / 29
+     - 29
+     - 51.56 %
+     - 51.00 to 51.56 %
 
-The full bench at tt confirmed the first two rows (no strobe at CK at any dcc code for 40 % and
-45 %). rxdqs slices each side of its differential stage with its own inverter, so a duty error,
-which shifts the levels of an and ap, keeps one side from reaching its trip point against the
-cross-coupled pair. rxdqs must toggle for 40 to 60 % inputs before the binding rows can be met.
+Over the five runs the split at the sampler pins lies between 51.00 and 51.88 %, inside the
+specification's 48 to 52 %, for all five input duties with the comparator nominal and at ±3σ. The
+splits sit about 1.3 points above 50 % because the table deck holds a code for only 4 periods and
+the check deck for 6. The dcc rails have not settled by the end of a table window, so at 50 % input
+the table gives a split of 49.8 % at code 66 where the check run gives 51.25 %. A longer table window, or a
+table taken from the check deck's settling, is needed before the loop centres the split. The lane
+bench's own loop shows the same offset (signoff/pending, dly-duty, names its other cause).
 
-At 50 % input the dcc table through the path reads as follows (CK duty over the last cycle of each
-4-period code window, first code window at 12 ns). Codes 0 to 16 lose the strobe, because the CK
-duty there falls below about 10 %. The path itself takes about 5.5 % off the duty at code 64.
+The earlier rxdqs held its output at one level for 40, 45 and 60 % inputs. The self-biased second
+stage of the current rxdqs passes every input duty from 40 to 60 %.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 20 20
-
-   * - Code 24
-     - Code 40
-     - Code 56
-     - Code 64
-     - Code 72
-   * - 18.0 %
-     - 33.3 %
-     - 41.7 %
-     - 44.5 %
-     - 49.6 %
-
-The only table deck at 50 % input that ran to its end was an earlier one whose first code window
-sat at 3 ns, before the dcc rails had settled. Codes 0 to 56 lost the strobe in that run, and codes
-64 to 120 gave CK duties of 43.3, 50.7, 55.6, 59.7, 63.1, 67.5, 72.7 and 83.7 %. On that table
-the loop ends at code 72 (margin 55, table duty 50.7 %) with every comparator. The phase codes are
-70 and 74 at +3σ, 72 and 72 nominal, and 74 and 70 at −3σ, so the offset cancels as intended.
-``doc/plots/duty_loop.png`` shows the +3σ trace. A check deck at 50 % input with the phase codes
-and the mean (first code window at 12 ns, rerun at a 1 ps maximum step) gave the splits below, with
-periods of 166.4 to 166.5 ps, so the rails had settled. The settled CK duty at code 72 is 51.2 %
-against 50.7 % in the unsettled table. The bench as a whole has printed no sch_duty figure at any
-corner yet.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - Code
-     - CK duty
-     - Split
-     - CKB skew
-   * - 70 (+3σ chop low, −3σ chop high)
-     - 50.35 %
-     - 50.67 %
-     - −0.20 ps
-   * - 72 (every comparator)
-     - 51.20 %
-     - 51.53 %
-     - −0.20 ps
-   * - 74 (+3σ chop high, −3σ chop low)
-     - 52.14 %
-     - 52.46 %
-     - −0.21 ps
-
-CPU time at tt is about 130 s for the detector deck, 650 s for a table deck and an estimated 420 s
-for a check deck, so the whole bench takes about 5500 s when all five input duties reach CK, and
-more when a deck is run again at a smaller step. That
-is far above the 300 s of the budget. Most of it is device evaluation, because the gate, the dly
-and the samplers hold about 1300 transistors that every 2 ps step must evaluate.
+Wall time at tt, one core a run, is about 220 s for the detector deck, 1,600 s for a table deck and
+1,000 s for a check deck at a 1 ps maximum step. Most table and check decks lost convergence at
+2 ps first, after 500 to 1,000 s, and ran again at 1 ps. A run of one input duty took 3,150 to
+4,400 s, so the bench costs about 19,000 CPU s a corner against its budget of 600 s. ss and ff have
+not been run with the current rxdqs.
 
 Failures met
 ------------
@@ -234,6 +200,13 @@ Failures met
    * - CK duty creeping by about 0.5 % a period and dead low codes
      - the dcc rails (50 fF from microamps) settle over several nanoseconds
      - first code window at 12 ns, duty read over the last cycles of each window
+   * - The dcc table at 40 % input read codes 48 to 127 as codes 8 to 88, and codes 96 to 127
+       as lost
+     - The dcc-to-CK delay was taken in the first code window that passed a strobe edge. At code 8
+       the dcc output pulses never reached CK, so the next CK rise came 3.5 ns later and that
+       delay shifted every window.
+     - The delay is taken in the window nearest code 64 that passes the strobe, and a delay longer
+       than a window rejects the window.
    * - Timestep too small at node iref (tt, 7.4 ns to 18.4 ns into 23 ns table runs)
      - the kit's FinFET model loses convergence at a few points (Gear integration, itl4 = 100, a
        1 TΩ shunt on every node and leaving vdd out of the initial conditions did not help)

@@ -57,6 +57,24 @@ At ss the bench's gate-only run ends before the gate opens at its longest code, 
 slice's operating point does not converge. signoff/pending lists these. The eye at tt is drawn in
 doc/plots/lane_eye_tt.png.
 
+### Duty correction
+
+The strobe bench closes the duty loop on the transistor strobe path through the long DQS channel.
+It is not in the configuration yet, because it takes about 19,000 CPU s a corner. These figures come
+from five runs of it at tt outside CI, one input duty each (schematic):
+
+| Input duty | dcc code (nominal / +3σ / −3σ detector) | split at the sampler pins |
+|---|---|---|
+| 40 % | 104 / 103 / 103 | 51.62 to 51.88 % |
+| 45 % | 84 / 84 / 85 | 51.08 to 51.44 % |
+| 50 % | 66 / 67 / 67 | 51.25 to 51.66 % |
+| 55 % | 48 / 48 / 48 | 51.41 % |
+| 60 % | 30 / 30 / 29 | 51.00 to 51.56 % |
+
+The specification asks for 48 to 52 %. The splits sit about 1.5 points high because the bench's
+table windows end before the dcc rails settle (strobe bench note, Results at tt). doc/plots/duty_loop.png
+shows the two chop-phase codes at 40 % input with the detector at +3σ.
+
 ### Blocks
 
 | Block | Figure | tt | ss | ff | Run |
@@ -78,11 +96,13 @@ Each block's note in doc/notes gives its design, its sizes and its figures in fu
 
 | Bench | CPU s per corner | Source |
 |---|---|---|
-| lane | about 6000 (tt, four parts side by side, 36 min of wall time for the whole run); ss stops after its calibration runs; ff stops at once | the clean-clone run of .ci/run for this landing |
-| delay | about 1700 (tt), stops at ss after dly, about 1900 (ff) | delay bench runs made while it was written |
-| strobe | about 5500 estimated at tt; not in the configuration yet | strobe bench runs made while it was written |
+| lane | about 6,800 at tt (1,230 of calibration, then four parts of about 1,400 side by side); 1,170 at ss, where it stops at the gate-only run; 155 at ff, where it stops at once | the clean-clone run of .ci/run for this landing |
+| delay | 2,160 (tt), 1,940 (ss, stops after dly), 2,240 (ff) | the clean-clone run of .ci/run for this landing |
+| strobe | about 19,000 at tt (five input duties, 3,150 to 4,400 s each); ss and ff not run; not in the configuration | the five strobe bench runs at tt for this landing, outside CI |
 
-No [[fault]] is written yet, so no fault reruns are counted.
+These are the wall times of each bench process, on 8 cores shared with the five strobe bench runs.
+The whole clean-clone run of .ci/run took 46 minutes and 12,960 CPU s of user time, tests and
+build included. No [[fault]] is written yet, so no fault reruns are counted.
 
 ## Layout of the repository
 
