@@ -1,9 +1,8 @@
 rxdqs through the long DQS channel, input duty stepped from 40 to 60 %
 .include header.spice
 .include cells.spice
-* tools/spice-run copies only this deck, so the channel is included by its absolute path.
-* Build it first with make channels.
-.include /work/main/build/channels/chan_long_dqs.sp
+* channel ladder from make channels, linked into the run folder by tools/spice-run
+.include channels/chan_long_dqs.sp
 .option gmin=1e-10 method=gear
 
 * supplies and bias
