@@ -49,14 +49,20 @@ spice() {
     [ "$status" = 0 ] || fail "ngspice exited with status $status on $deck (see $run/$log)"
     break
   done
+  # hand the final log to the command output, where signoff reads it too
+  echo "---- $log" >&2
+  cat "$run/$log" >&2
+  echo "---- end of $log" >&2
   if grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|no such vector' "$run/$log"; then
     grep -E '^(Error|ERROR)|aborted|no such vector' "$run/$log" | head -3 >&2
     fail "ngspice failed on $deck"
   fi
   # decks end their transient with: let last = time[length(time)-1] and echo tran-end $&last STOP
   if grep -q "tran-end" "$run/$deck"; then
-    awk '/^tran-end/ { done = ($2 >= 0.999 * $3) } END { exit !done }' "$run/$log" \
-      || fail "$deck stopped before its end time (see $run/$log)"
+    awk -v number='^[-+]?[0-9]*[.]?[0-9]+([eE][-+]?[0-9]+)?$' '
+      /^tran-end/ { seen = 1; done = ($2 ~ number && $3 ~ number && $3 > 0 && $2 >= 0.999 * $3) }
+      END { exit !(seen && done) }' "$run/$log" \
+      || fail "$deck stopped before its end time, or its end time is not a number (see $run/$log)"
   fi
 }
 

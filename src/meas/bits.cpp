@@ -147,4 +147,17 @@ Comparison search_burst_slip(const std::vector<Bits>& received, const std::vecto
     return best;
 }
 
+std::vector<Bits> take_every(const std::vector<Bits>& sent, long first, long every, long* slip) {
+    if (every < 1) throw Error("--every must be at least 1");
+    long phase = ((first % every) + every) % every;
+    *slip = (first - phase) / every;
+    std::vector<Bits> taken;
+    for (const Bits& burst : sent) {
+        Bits bits;
+        for (size_t j = static_cast<size_t>(phase); j < burst.size(); j += static_cast<size_t>(every)) bits.push_back(burst[j]);
+        taken.push_back(bits);
+    }
+    return taken;
+}
+
 }  // namespace meas

@@ -44,4 +44,10 @@ Comparison search_slip(const Bits& received, const Bits& sent);
 Comparison compare_bursts(const std::vector<Bits>& received, const std::vector<Bits>& sent, long slip);
 Comparison search_burst_slip(const std::vector<Bits>& received, const std::vector<Bits>& sent);
 
+// The bits one sampler of a bank of `every` takes, when its received bit i of
+// each burst is sent bit first + every * i of that burst (first may be
+// negative, for bits taken before the data). Returns each burst's bits
+// first mod every, first mod every + every, ... and sets slip to match.
+std::vector<Bits> take_every(const std::vector<Bits>& sent, long first, long every, long* slip);
+
 }  // namespace meas

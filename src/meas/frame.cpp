@@ -62,6 +62,17 @@ double plateau_centre(const std::vector<double>& values, size_t best) {
     return static_cast<double>(best) + 0.5 * (static_cast<double>(after) - static_cast<double>(before));
 }
 
+// Span of shifts from -1 to +1 UI, in steps of 1/steps UI, around zero over
+// which the opening stays above zero.
+template <typename Opening>
+double open_span(long steps, Opening opening) {
+    if (!(opening(0.0) > 0)) return 0;
+    long before = 0, after = 0;
+    while (before < steps && opening(-static_cast<double>(before + 1) / steps) > 0) ++before;
+    while (after < steps && opening(static_cast<double>(after + 1) / steps) > 0) ++after;
+    return static_cast<double>(before + after) / static_cast<double>(steps);
+}
+
 size_t best_index(const std::vector<double>& values) {
     size_t best = 0;
     for (size_t k = 1; k < values.size(); ++k)
@@ -129,6 +140,9 @@ Frame measure_frame(const Waveform& diff, const std::vector<Bits>& sent, const F
         frame.delay_s = coarse;
         frame.height_v = opening[static_cast<size_t>(steps / 2)];
     }
+    frame.width_ui = open_span(steps, [&](double shift) {
+        return opening_at(diff, sent, options, frame.delay_s + shift * options.ui);
+    });
 
     // Frame the clock edges inside the first burst's data on that grid
     const double last_bit = static_cast<double>(sent.front().size()) - 1;
@@ -165,6 +179,43 @@ Frame measure_frame(const Waveform& diff, const std::vector<Bits>& sent, const F
                         " UI apart, so edges were lost or added");
     }
     return frame;
+}
+
+SampledEye sampled_eye(const Waveform& diff, const std::vector<Bits>& sent, const FrameOptions& options,
+                       double delay, const std::vector<double>& clock_edges) {
+    check_input(diff, sent, options);
+
+    // Pair every edge with the sent bit whose UI it lands in
+    std::vector<double> times;
+    std::vector<int> bits;
+    for (double edge : clock_edges) {
+        for (size_t b = 0; b < sent.size(); ++b) {
+            double position = (edge - options.burst_starts[b] - delay) / options.ui;
+            if (position < 0 || position >= static_cast<double>(sent[b].size())) continue;
+            times.push_back(edge);
+            bits.push_back(sent[b][static_cast<size_t>(position)]);
+        }
+    }
+    bool ones = false, zeros = false;
+    for (int bit : bits) (bit ? ones : zeros) = true;
+    if (!ones || !zeros) throw Error("the clock edges land on too few data bits to class both values");
+
+    auto opening = [&](double shift) {
+        double lowest_high = inf, highest_low = -inf;
+        for (size_t k = 0; k < times.size(); ++k) {
+            double v = diff.at(times[k] + shift * options.ui);
+            if (bits[k])
+                lowest_high = std::fmin(lowest_high, v);
+            else
+                highest_low = std::fmax(highest_low, v);
+        }
+        return lowest_high - highest_low;
+    };
+    SampledEye eye;
+    eye.height_v = opening(0);
+    eye.width_ui = open_span(options.phase_steps, opening);
+    eye.samples = static_cast<long>(times.size());
+    return eye;
 }
 
 }  // namespace meas

@@ -20,6 +20,7 @@ struct FrameOptions {
 struct Frame {
     double delay_s = 0;     // launch to arrival of a bit's eye centre, less half a UI
     double height_v = 0;    // opening at the centre, every UI classed by its sent bit
+    double width_ui = 0;    // span around the centre where that opening stays above zero
     double correlation = 0; // sent bits against the signal at the delay, 1 for a clean eye
     long bit = 0;           // data bit taken by the first clock edge, counted from bit 0 of the first burst
     double offset_ui = 0;   // mean of the framed edges, each minus its bit's eye centre
@@ -37,5 +38,17 @@ struct Frame {
 // first edge's bit, or edges spaced other than uis_per_edge apart, are an error.
 Frame measure_frame(const Waveform& diff, const std::vector<Bits>& sent, const FrameOptions& options,
                     const std::vector<double>& clock_edges);
+
+// Eye seen by one sampler: the signal at each of its clock edges that lands on
+// a sent data bit of any burst, classed by that bit. The width is the span of
+// shifts of every edge together over which the opening stays above zero.
+struct SampledEye {
+    double height_v = 0;
+    double width_ui = 0;
+    long samples = 0;
+};
+
+SampledEye sampled_eye(const Waveform& diff, const std::vector<Bits>& sent, const FrameOptions& options,
+                       double delay, const std::vector<double>& clock_edges);
 
 }  // namespace meas

@@ -12,6 +12,7 @@ class Prbs7 {
 public:
     explicit Prbs7(unsigned seed);
     int next();
+    unsigned state() const { return state_; }
     std::vector<int> take(long count);
 
 private:

@@ -5,6 +5,7 @@
 #include "number.hpp"
 #include "prbs.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 
@@ -121,7 +122,7 @@ Strobe strobe_pwl(const BurstTiming& timing) {
     return strobe;
 }
 
-DataBurst burst_pwl(const BurstTiming& timing, const std::vector<unsigned>& seeds, int idle) {
+DataBurst burst_pwl(const BurstTiming& timing, const std::vector<unsigned>& seeds, int idle, long skip) {
     check_timing(timing);
     if (seeds.empty()) throw Error("--seed is missing");
     if (seeds.size() > 1 && static_cast<long>(seeds.size()) != timing.bursts)
@@ -130,8 +131,12 @@ DataBurst burst_pwl(const BurstTiming& timing, const std::vector<unsigned>& seed
     double ui = timing.period / 2;
     if (!(timing.rise < ui)) throw Error("--rise must be shorter than a UI (half a period)");
 
+    if (skip < 0) throw Error("--skip must not be negative");
+    if (skip > 0 && seeds.size() > 1) throw Error("--skip needs one seed running on across the bursts");
+
     DataBurst burst{Pwl(idle, timing.rise), Pwl(0, timing.rise), {}};
     Prbs7 generator(seeds[0]);
+    generator.take(skip);
     long count = 2 * timing.data_periods;
     for (long b = 0; b < timing.bursts; ++b) {
         if (seeds.size() > 1) generator = Prbs7(seeds[b]);
@@ -145,6 +150,23 @@ DataBurst burst_pwl(const BurstTiming& timing, const std::vector<unsigned>& seed
         burst.sent.push_back(bits);
     }
     return burst;
+}
+
+Coverage prbs7_coverage(unsigned seed, long skip, long count) {
+    Prbs7 generator(seed);
+    generator.take(skip);
+    std::vector<long> sends(128, 0);
+    for (long k = 0; k < count; ++k) {
+        generator.next();
+        ++sends[generator.state()];
+    }
+    Coverage coverage;
+    coverage.least_sends = count;
+    for (unsigned state = 1; state < 128; ++state) {
+        if (sends[state] > 0) ++coverage.positions;
+        coverage.least_sends = std::min(coverage.least_sends, sends[state]);
+    }
+    return coverage;
 }
 
 }  // namespace meas

@@ -82,6 +82,16 @@ struct DataBurst {
 // Data bit 0 of each burst starts on the first data period's rising strobe
 // edge. A single seed runs on from burst to burst, a list gives each burst
 // its own seed.
-DataBurst burst_pwl(const BurstTiming& timing, const std::vector<unsigned>& seeds, int idle);
+// One seed runs on across the bursts, after skip bits are dropped; a seed for
+// each burst restarts the sequence every burst.
+DataBurst burst_pwl(const BurstTiming& timing, const std::vector<unsigned>& seeds, int idle, long skip = 0);
+
+// Fewest times any of the 127 positions of the PRBS7 period is sent, and how
+// many positions are sent at all, for the bits that follow a seed.
+struct Coverage {
+    long positions = 0;
+    long least_sends = 0;
+};
+Coverage prbs7_coverage(unsigned seed, long skip, long count);
 
 }  // namespace meas

@@ -2,6 +2,7 @@
 #include "options.hpp"
 
 #include "../meas/bits.hpp"
+#include "../meas/codes.hpp"
 #include "../meas/error.hpp"
 #include "../meas/eye.hpp"
 #include "../meas/frame.hpp"
@@ -14,6 +15,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <sstream>
 #include <string>
 #include <utility>
 #include <vector>
@@ -50,11 +52,14 @@ const std::map<std::string, std::string> usage = {
      "  eye_phase_ui, eye_uis. OUT receives the folded traces for gnuplot.\n"},
     {"bits",
      "tisdq-meas bits FILE --clock WCLK --data Q0,Q1,Q2,Q3 --level V --sent BITSFILE\n"
-     "                [--from T] [--to T] [--slip N | --search] [--bursts] [--received OUT]\n"
+     "                [--from T] [--to T] [--slip N | --search | --first-bit N [--every K]]\n"
+     "                [--bursts] [--received OUT]\n"
      "  Samples the data at every falling clock crossing, in the order the data columns are\n"
      "  named, and compares received bit i with sent bit i+N: errors, bits, slip.\n"
      "  --search tries every slip. --bursts compares burst by burst, a sent burst a line\n"
-     "  and a received burst wherever the clock pauses, and adds the figure bursts.\n"},
+     "  and a received burst wherever the clock pauses, and adds the figure bursts.\n"
+     "  --first-bit (with --bursts) compares received bit i of each burst with sent bit\n"
+     "  N + K i of that burst, for one sampler of K taking every K-th bit.\n"},
     {"frame",
      "tisdq-meas frame FILE P N CK --ui T --level V --sent BITSFILE --data-start T\n"
      "                 [--burst-period T] [--clock-from T] [--max-delay 2n] [--tolerance 0.3]\n"
@@ -64,9 +69,22 @@ const std::map<std::string, std::string> usage = {
      "  comes from the correlation with the sent bits and the centre from the eye classed\n"
      "  by them. The rises inside the first burst's data are framed, and the first rise's\n"
      "  bit is counted back from them: bit (from bit 0 of the first burst), offset_ui and\n"
-     "  offset_worst_ui (rise minus its bit's centre), edges, delay_ps, height_mv,\n"
-     "  correlation, clock_ps (the first rise). A rise more than --tolerance UI from every\n"
-     "  centre, or rises that disagree on the first rise's bit, are an error.\n"},
+     "  offset_worst_ui (rise minus its bit's centre), edges, delay_ps, height_mv and\n"
+     "  width_ui (every data UI classed by its sent bit), correlation, clock_ps (the first\n"
+     "  rise), and the eye at the rises themselves over every burst: phase_height_mv,\n"
+     "  phase_width_ui, phase_samples. A rise more than --tolerance UI from every centre,\n"
+     "  or rises that disagree on the first rise's bit, are an error.\n"},
+    {"gate-code",
+     "tisdq-meas gate-code --table FILE --target T --grid T [--codes 32]\n"
+     "  en rises on the controller grid and the gate's fine delay (FILE lines: code\n"
+     "  delay_ps, codes 0 and the last among them) adds to it. Takes the latest grid time\n"
+     "  from which the fine delay reaches --target, then the nearest code: enable_s, code,\n"
+     "  residual_ps.\n"},
+    {"centre-code",
+     "tisdq-meas centre-code --clock T --centre T --ui T --slope-ps K --reference N\n"
+     "                       [--codes 512] [--shift-ps S]\n"
+     "  Delay code that moves a clock edge at --clock (taken at code --reference) onto the\n"
+     "  nearest eye centre of the grid through --centre, K ps a code, plus --shift-ps: code.\n"},
     {"energy",
      "tisdq-meas energy FILE CURRENT[,CURRENT...] --vdd V [--from T] [--to T] [--bits N]\n"
      "  Mean power delivered by the sources whose branch currents are given (negative\n"
@@ -242,6 +260,25 @@ void run_bits(const Options& options, Figures& figures) {
         if (!file) throw Error(options.text("received") + ": cannot write");
     }
 
+    // Keep the bits of this sampler when it is one of a bank
+    if (options.has("first-bit")) {
+        if (options.has("slip") || options.has("search")) throw Error("give --first-bit, --slip or --search, not two");
+        if (!options.has("bursts")) throw Error("--first-bit needs --bursts");
+        long slip = 0;
+        sent_bursts = meas::take_every(sent_bursts, options.integer("first-bit"), options.integer("every", 1), &slip);
+        auto result = meas::compare_bursts(received_bursts, sent_bursts, slip);
+        if (result.bits == 0) throw Error("no received bit lines up with a sent bit");
+        std::fprintf(stderr, "tisdq-meas: %zu bits in %zu bursts received, %ld compared from sent bit %ld every %ld",
+                     received.size(), received_bursts.size(), result.bits, options.integer("first-bit"),
+                     options.integer("every", 1));
+        if (result.first_error >= 0) std::fprintf(stderr, ", first error at received bit %ld", result.first_error);
+        std::fprintf(stderr, "\n");
+        figures.add("errors", result.errors);
+        figures.add("bits", result.bits);
+        figures.add("bursts", static_cast<double>(received_bursts.size()));
+        return;
+    }
+
     // Compare with the sent stream
     meas::Comparison result;
     if (options.has("bursts"))
@@ -260,6 +297,34 @@ void run_bits(const Options& options, Figures& figures) {
     figures.add("bits", result.bits);
     figures.add("slip", result.slip);
     if (options.has("bursts")) figures.add("bursts", static_cast<double>(received_bursts.size()));
+}
+
+void run_gate_code(const Options& options, Figures& figures) {
+    std::ifstream file(options.text("table"));
+    if (!file) throw Error(options.text("table") + ": cannot read");
+    std::vector<std::pair<long, double>> delays;
+    std::string line;
+    while (std::getline(file, line)) {
+        if (line.find_first_not_of(" \t") == std::string::npos) continue;
+        std::istringstream words(line);
+        std::vector<std::string> fields;
+        for (std::string word; words >> word;) fields.push_back(word);
+        if (fields.size() != 2) throw Error(options.text("table") + ": expected 'code delay_ps', got '" + line + "'");
+        delays.emplace_back(meas::parse_integer(fields[0], "code"), meas::parse_number(fields[1], "delay") * 1e-12);
+    }
+    auto result = meas::gate_code(delays, options.integer("codes", 32), options.number("target"), options.number("grid"));
+    std::fprintf(stderr, "tisdq-meas: en at %g ps and code %ld open %+.1f ps from the target\n",
+                 result.enable_s * 1e12, result.code, result.residual_s * 1e12);
+    figures.add("enable_s", result.enable_s);
+    figures.add("code", result.code);
+    figures.add("residual_ps", result.residual_s * 1e12);
+}
+
+void run_centre_code(const Options& options, Figures& figures) {
+    long code = meas::centre_code(options.number("clock"), options.number("centre"), options.number("ui"),
+                                  options.number("slope-ps") * 1e-12, options.integer("reference"),
+                                  options.integer("codes", 512), options.number("shift-ps", 0) * 1e-12);
+    figures.add("code", code);
 }
 
 void run_frame(const Options& options, Figures& figures) {
@@ -298,8 +363,17 @@ void run_frame(const Options& options, Figures& figures) {
     figures.add("edges", frame.edges);
     figures.add("delay_ps", frame.delay_s * 1e12);
     figures.add("height_mv", frame.height_v * 1e3);
+    figures.add("width_ui", frame.width_ui);
     figures.add("correlation", frame.correlation);
     figures.add("clock_ps", rises.front() * 1e12);
+
+    // Eye at this clock's own edges, over every burst
+    auto sampled = meas::sampled_eye(diff, sent, frame_options, frame.delay_s, rises);
+    std::fprintf(stderr, "tisdq-meas: at the %s rises the eye is %.1f mV and %.3f UI over %ld data bits\n",
+                 waves[2].name.c_str(), sampled.height_v * 1e3, sampled.width_ui, sampled.samples);
+    figures.add("phase_height_mv", sampled.height_v * 1e3);
+    figures.add("phase_width_ui", sampled.width_ui);
+    figures.add("phase_samples", sampled.samples);
 }
 
 void run_energy(const Options& options, Figures& figures) {
@@ -325,7 +399,8 @@ void run_energy(const Options& options, Figures& figures) {
 
 void print_help() {
     std::printf("usage: tisdq-meas SUBCOMMAND ...\n\n");
-    for (const char* command : {"duty", "duty2", "delay", "steps", "eye", "frame", "bits", "energy"})
+    for (const char* command : {"duty", "duty2", "delay", "steps", "eye", "frame", "bits", "energy", "gate-code",
+                                "centre-code"})
         std::printf("%s\n", usage.at(command).c_str());
     std::printf("%s", common_help);
 }
@@ -360,8 +435,10 @@ int main(int argc, char** argv) {
         {"eye", {"ui", "from", "to", "phase-steps", "out"}},
         {"frame", {"ui", "level", "sent", "data-start", "burst-period", "clock-from", "max-delay", "tolerance",
                    "uis-per-edge"}},
-        {"bits", {"clock", "data", "level", "sent", "from", "to", "slip", "received"}},
+        {"bits", {"clock", "data", "level", "sent", "from", "to", "slip", "received", "first-bit", "every"}},
         {"energy", {"vdd", "from", "to", "bits"}},
+        {"gate-code", {"table", "target", "grid", "codes"}},
+        {"centre-code", {"clock", "centre", "ui", "slope-ps", "reference", "codes", "shift-ps"}},
     };
 
     try {
@@ -381,6 +458,8 @@ int main(int argc, char** argv) {
         if (command == "frame") run_frame(options, figures);
         if (command == "bits") run_bits(options, figures);
         if (command == "energy") run_energy(options, figures);
+        if (command == "gate-code") run_gate_code(options, figures);
+        if (command == "centre-code") run_centre_code(options, figures);
         figures.print();
     } catch (const Error& error) {
         std::fprintf(stderr, "tisdq-meas %s: %s\n", command.c_str(), error.what());

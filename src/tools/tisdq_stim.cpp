@@ -42,9 +42,12 @@ const std::map<std::string, std::string> usage = {
      "tisdq-stim burst --seed S[,S...] --period T --rise T --delay T [same timing as dqs]\n"
      "                 [--idle 0|1] [--name V --plus NODE --minus NODE]\n"
      "                 [--enable-name V --enable-plus NODE --enable-minus NODE] [--sent FILE]\n"
+     "                 [--skip N] [--figures FILE]\n"
      "  DQ bursts matching dqs: PRBS7 data bit 0 starts on the first data period's rising\n"
      "  strobe edge, two bits a period. The line rests at --idle outside the data. --sent\n"
-     "  receives the data bits, one line a burst.\n"},
+     "  receives the data bits, one line a burst. One seed runs on across the bursts after\n"
+     "  --skip bits are dropped; a list restarts each burst. --figures receives prbs_skip,\n"
+     "  prbs_positions (of the 127) and prbs_least_sends.\n"},
 };
 
 const char* common_help =
@@ -140,7 +143,8 @@ void run_burst(const Options& options) {
     long idle = options.integer("idle", 0);
     if (idle != 0 && idle != 1) throw Error("--idle must be 0 or 1");
 
-    auto burst = meas::burst_pwl(timing, seeds, static_cast<int>(idle));
+    long skip = options.integer("skip", 0);
+    auto burst = meas::burst_pwl(timing, seeds, static_cast<int>(idle), skip);
     std::string text = meas::source_text(names_of(options, "", "VDQ", "dq"), burst.data, levels) +
                        meas::source_text(names_of(options, "enable-", "VDQOE", "dq_oe"), burst.enable, levels);
 
@@ -151,6 +155,18 @@ void run_burst(const Options& options) {
     }
     std::printf("%s", text.c_str());
     std::fprintf(stderr, "tisdq-stim: %ld data bursts of %ld bits\n", timing.bursts, 2 * timing.data_periods);
+
+    // Positions of the PRBS7 period covered, when one seed runs on
+    if (options.has("figures")) {
+        if (seeds.size() > 1) throw Error("--figures needs one seed running on across the bursts");
+        auto coverage = meas::prbs7_coverage(seeds[0], skip, timing.bursts * 2 * timing.data_periods);
+        std::ofstream file(options.text("figures"));
+        file << "prbs_skip = " << skip << "\nprbs_positions = " << coverage.positions
+             << "\nprbs_least_sends = " << coverage.least_sends << "\n";
+        if (!file) throw Error(options.text("figures") + ": cannot write");
+        std::fprintf(stderr, "tisdq-stim: %ld of the 127 PRBS7 positions sent, each at least %ld times\n",
+                     coverage.positions, coverage.least_sends);
+    }
 }
 
 void print_help() {
@@ -188,7 +204,7 @@ int main(int argc, char** argv) {
     }
 
     std::set<std::string> burst_options = with_names(timing_options, {"", "enable-"});
-    burst_options.insert({"seed", "idle", "sent"});
+    burst_options.insert({"seed", "idle", "sent", "skip", "figures"});
     const std::map<std::string, std::set<std::string>> valued = {
         {"prbs7", {"seed", "count"}},
         {"pwl", with_names({"bits", "ui", "rise", "delay", "low", "high", "enable"}, {"", "enable-"})},

@@ -142,3 +142,26 @@ TEST(bits_split_at_a_clock_pause) {
     EXPECT(meas::bits_text(bursts[0]) == "010101");
     EXPECT(meas::bits_text(bursts[1]) == "1010");
 }
+
+TEST(take_every_splits_a_bank) {
+    // Even sampler from bit -2, odd sampler from bit 1
+    std::vector<meas::Bits> sent = {{0, 1, 1, 0, 1, 0, 0, 1}, {1, 1, 0, 0, 1, 0, 1, 1}};
+    long slip = 0;
+    auto even = meas::take_every(sent, -2, 2, &slip);
+    EXPECT(slip == -1);
+    EXPECT(even[0] == meas::Bits({0, 1, 1, 0}));
+    EXPECT(even[1] == meas::Bits({1, 0, 1, 1}));
+    auto odd = meas::take_every(sent, 1, 2, &slip);
+    EXPECT(slip == 0);
+    EXPECT(odd[0] == meas::Bits({1, 0, 0, 1}));
+
+    // Received from bit -2: the first bit lies before the data and is not compared
+    std::vector<meas::Bits> received = {{1, 0, 1, 1, 0}, {0, 1, 0, 1, 1}};
+    auto even_again = meas::take_every(sent, -2, 2, &slip);
+    auto result = meas::compare_bursts(received, even_again, slip);
+    EXPECT(result.bits == 8);
+    EXPECT(result.errors == 0);
+    received[1][3] = 0;
+    EXPECT(meas::compare_bursts(received, even_again, slip).errors == 1);
+    EXPECT_ERROR(meas::take_every(sent, 0, 0, &slip));
+}

@@ -176,3 +176,103 @@ TEST(frame_refuses_a_clock_outside_the_data) {
     EXPECT_ERROR(meas::measure_frame(data.diff, data.sent, data.options, {0.5e-9}));
     EXPECT_ERROR(meas::measure_frame(data.diff, data.sent, data.options, {}));
 }
+
+namespace {
+
+// Both bursts of a link with a level of its own for every bit, idle at -0.2,
+// and ramps of rise centred on the UI boundaries.
+meas::Waveform levels_wave(const Link& data, double delay, double rise,
+                           const std::vector<std::vector<double>>& levels) {
+    auto level_at = [&](size_t b, long j) {
+        if (j < 0 || j >= static_cast<long>(levels[b].size())) return -0.2;
+        return levels[b][static_cast<size_t>(j)];
+    };
+    double stop = data.options.burst_starts.back() + delay + 40 * ui;
+    return check::sample("diff", stop, step, [&](double t) {
+        size_t b = t < data.options.burst_starts[1] + delay - 4 * ui ? 0 : 1;
+        double position = (t - data.options.burst_starts[b] - delay) / ui;
+        long j = static_cast<long>(std::floor(position));
+        double from_boundary = (position - static_cast<double>(j)) * ui;
+        if (from_boundary < rise / 2) {
+            double a = level_at(b, j - 1), c = level_at(b, j);
+            return a + (c - a) * (0.5 + from_boundary / rise);
+        }
+        if (ui - from_boundary < rise / 2) {
+            double a = level_at(b, j), c = level_at(b, j + 1);
+            return a + (c - a) * (0.5 - (ui - from_boundary) / rise);
+        }
+        return level_at(b, j);
+    });
+}
+
+// Every clock rise over both bursts, every other bit, at offset from the centres.
+std::vector<double> edges_over_bursts(const Link& data, double delay, double offset, long first_bit) {
+    std::vector<double> edges;
+    for (double start : data.options.burst_starts)
+        for (long bit = first_bit; bit < 32; bit += 2) edges.push_back(start + delay + (bit + 0.5 + offset) * ui);
+    return edges;
+}
+
+}  // namespace
+
+TEST(frame_width_of_a_clean_link) {
+    const double delay = 230e-12;
+    auto data = link(delay, 0.1, 10e-12);
+    auto frame = meas::measure_frame(data.diff, data.sent, data.options, clock_edges(delay, 0.1));
+    EXPECT(frame.width_ui > 0.9);
+    EXPECT(frame.width_ui <= 1.0);
+
+    // A slow pole narrows it
+    auto slow = link(delay, 0.1, 10e-12, 0.8 * ui);
+    auto narrow = meas::measure_frame(slow.diff, slow.sent, slow.options, clock_edges(delay + 0.4 * ui, 0));
+    EXPECT(narrow.width_ui > 0.2);
+    EXPECT(narrow.width_ui < 0.85);
+}
+
+TEST(frame_classes_by_the_sent_bit) {
+    // +-200 mV with an isolated 1 at -100 mV and an isolated 0 at +50 mV: classed
+    // by its own sign this reads 150 mV, classed by the sent bits -150 mV
+    const double delay = 230e-12;
+    auto data = link(delay, 0.2, 10e-12);
+    std::vector<std::vector<double>> levels(2);
+    bool one = false, zero = false;
+    for (size_t b = 0; b < 2; ++b) {
+        const auto& bits = data.sent[b];
+        for (size_t j = 0; j < bits.size(); ++j) {
+            double level = bits[j] ? 0.2 : -0.2;
+            bool isolated = j % 2 == 0 && j > 0 && j + 1 < bits.size() && bits[j - 1] != bits[j] &&
+                            bits[j + 1] != bits[j];
+            if (isolated && bits[j] && !one) level = -0.1, one = true;
+            else if (isolated && !bits[j] && !zero) level = 0.05, zero = true;
+            levels[b].push_back(level);
+        }
+    }
+    EXPECT(one && zero);
+    data.diff = levels_wave(data, delay, 10e-12, levels);
+    auto frame = meas::measure_frame(data.diff, data.sent, data.options, clock_edges(delay, 0));
+    EXPECT_NEAR(frame.height_v, -0.15, 0.002);
+    EXPECT(frame.width_ui == 0);
+
+    // Both wrong bits are even, so the even sampler sees it closed and the odd one open
+    auto even = meas::sampled_eye(data.diff, data.sent, data.options, frame.delay_s, edges_over_bursts(data, delay, 0, 0));
+    auto odd = meas::sampled_eye(data.diff, data.sent, data.options, frame.delay_s, edges_over_bursts(data, delay, 0, 1));
+    EXPECT_NEAR(even.height_v, -0.15, 0.002);
+    EXPECT_NEAR(odd.height_v, 0.4, 0.002);
+    EXPECT(even.samples == 32);
+    EXPECT(odd.samples == 32);
+}
+
+TEST(sampled_eye_at_the_clock_phase) {
+    // Edges 0.1 UI late see the full height, and a width of about 1 UI
+    const double delay = 230e-12;
+    auto data = link(delay, 0.1, 10e-12);
+    auto eye = meas::sampled_eye(data.diff, data.sent, data.options, delay, edges_over_bursts(data, delay, 0.1, 0));
+    EXPECT_NEAR(eye.height_v, 0.2, 0.001);
+    EXPECT(eye.width_ui > 0.9);
+    EXPECT(eye.samples == 32);
+
+    // Edges on the crossings see it closed
+    auto late = meas::sampled_eye(data.diff, data.sent, data.options, delay, edges_over_bursts(data, delay, 0.5, 0));
+    EXPECT(late.height_v < 0.05);
+    EXPECT_ERROR(meas::sampled_eye(data.diff, data.sent, data.options, delay, {0.2e-9}));
+}

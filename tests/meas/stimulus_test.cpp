@@ -142,3 +142,29 @@ TEST(source_text_is_a_spice_source) {
     EXPECT(meas::level_token("{vdd*0.5}", "--high") == "{vdd*0.5}");
     EXPECT_ERROR(meas::level_token("vdd", "--high"));
 }
+
+TEST(burst_skip_offsets_the_sequence) {
+    // An aggressor 42 bits on is the victim's stream from bit 42
+    auto timing = read_timing(50);
+    auto victim = meas::burst_pwl(timing, {0x25}, 0);
+    auto aggressor = meas::burst_pwl(timing, {0x25}, 0, 42);
+    auto stream = meas::Prbs7(0x25).take(42 + 32);
+    EXPECT(aggressor.sent[0] == meas::Bits(stream.begin() + 42, stream.begin() + 58));
+    EXPECT(aggressor.sent[1] == meas::Bits(stream.begin() + 58, stream.end()));
+    EXPECT(victim.sent[0] == meas::Bits(stream.begin(), stream.begin() + 16));
+    EXPECT_ERROR(meas::burst_pwl(timing, {0x25, 0x26}, 0, 42));
+    EXPECT_ERROR(meas::burst_pwl(timing, {0x25}, 0, -1));
+}
+
+TEST(prbs7_coverage_counts_positions) {
+    // 254 bits send every position twice, 253 leave one position once, 100 reach 100 positions
+    auto twice = meas::prbs7_coverage(0x25, 0, 254);
+    EXPECT(twice.positions == 127);
+    EXPECT(twice.least_sends == 2);
+    auto short_of = meas::prbs7_coverage(0x25, 85, 253);
+    EXPECT(short_of.positions == 127);
+    EXPECT(short_of.least_sends == 1);
+    auto part = meas::prbs7_coverage(0x25, 0, 100);
+    EXPECT(part.positions == 100);
+    EXPECT(part.least_sends == 0);
+}
