@@ -99,11 +99,8 @@ void check_input(const Waveform& diff, const std::vector<Bits>& sent, const Fram
 
 }  // namespace
 
-Frame measure_frame(const Waveform& diff, const std::vector<Bits>& sent, const FrameOptions& options,
-                    const std::vector<double>& clock_edges) {
+Frame measure_centre(const Waveform& diff, const std::vector<Bits>& sent, const FrameOptions& options) {
     check_input(diff, sent, options);
-    if (options.uis_per_edge < 1) throw Error("a clock edge must come every UI or less often");
-    if (clock_edges.empty()) throw Error("no clock edge to frame");
 
     // Keep every trial delay's last bit inside the waveform
     double latest_bit = -inf;
@@ -143,6 +140,14 @@ Frame measure_frame(const Waveform& diff, const std::vector<Bits>& sent, const F
     frame.width_ui = open_span(steps, [&](double shift) {
         return opening_at(diff, sent, options, frame.delay_s + shift * options.ui);
     });
+    return frame;
+}
+
+Frame measure_frame(const Waveform& diff, const std::vector<Bits>& sent, const FrameOptions& options,
+                    const std::vector<double>& clock_edges) {
+    if (options.uis_per_edge < 1) throw Error("a clock edge must come every UI or less often");
+    if (clock_edges.empty()) throw Error("no clock edge to frame");
+    Frame frame = measure_centre(diff, sent, options);
 
     // Frame the clock edges inside the first burst's data on that grid
     const double last_bit = static_cast<double>(sent.front().size()) - 1;

@@ -39,6 +39,10 @@ struct Frame {
 Frame measure_frame(const Waveform& diff, const std::vector<Bits>& sent, const FrameOptions& options,
                     const std::vector<double>& clock_edges);
 
+// The first half of measure_frame, for a signal with no clock beside it:
+// delay_s, height_v, width_ui and correlation.
+Frame measure_centre(const Waveform& diff, const std::vector<Bits>& sent, const FrameOptions& options);
+
 // Eye seen by one sampler: the signal at each of its clock edges that lands on
 // a sent data bit of any burst, classed by that bit. The width is the span of
 // shifts of every edge together over which the opening stays above zero.

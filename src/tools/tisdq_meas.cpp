@@ -74,6 +74,12 @@ const std::map<std::string, std::string> usage = {
      "  rise), and the eye at the rises themselves over every burst: phase_height_mv,\n"
      "  phase_width_ui, phase_samples. A rise more than --tolerance UI from every centre,\n"
      "  or rises that disagree on the first rise's bit, are an error.\n"},
+    {"centre",
+     "tisdq-meas centre FILE P N --ui T --sent BITSFILE --data-start T [--burst-period T]\n"
+     "                  [--max-delay 2n]\n"
+     "  Eye of P-N against the sent bits, with no clock: delay_ps (launch to the eye\n"
+     "  centre, less half a UI), height_mv and width_ui (every data UI classed by its\n"
+     "  sent bit), correlation.\n"},
     {"gate-code",
      "tisdq-meas gate-code --table FILE --target T --grid T [--codes 32]\n"
      "  en rises on the controller grid and the gate's fine delay (FILE lines: code\n"
@@ -82,9 +88,11 @@ const std::map<std::string, std::string> usage = {
      "  residual_ps.\n"},
     {"centre-code",
      "tisdq-meas centre-code --clock T --centre T --ui T --slope-ps K --reference N\n"
-     "                       [--codes 512] [--shift-ps S]\n"
+     "                       [--codes 512] [--duty-from PCT --duty-to PCT --period T]\n"
      "  Delay code that moves a clock edge at --clock (taken at code --reference) onto the\n"
-     "  nearest eye centre of the grid through --centre, K ps a code, plus --shift-ps: code.\n"},
+     "  nearest eye centre of the grid through --centre, K ps a code: code. A duty step\n"
+     "  from --duty-from to --duty-to that holds the strobe centre moves the rise earlier\n"
+     "  by half its share of --period, and the code makes up for it.\n"},
     {"energy",
      "tisdq-meas energy FILE CURRENT[,CURRENT...] --vdd V [--from T] [--to T] [--bits N]\n"
      "  Mean power delivered by the sources whose branch currents are given (negative\n"
@@ -320,11 +328,41 @@ void run_gate_code(const Options& options, Figures& figures) {
     figures.add("residual_ps", result.residual_s * 1e12);
 }
 
+// A duty step that holds the strobe centre moves its rise by half the step's
+// share of the period: a higher duty rises earlier, so it needs more delay.
+double duty_move_s(const Options& options) {
+    if (!options.has("duty-from") && !options.has("duty-to")) return 0;
+    return (options.number("duty-to") - options.number("duty-from")) / 100 * options.number("period") / 2;
+}
+
 void run_centre_code(const Options& options, Figures& figures) {
     long code = meas::centre_code(options.number("clock"), options.number("centre"), options.number("ui"),
                                   options.number("slope-ps") * 1e-12, options.integer("reference"),
-                                  options.integer("codes", 512), options.number("shift-ps", 0) * 1e-12);
+                                  options.integer("codes", 512), duty_move_s(options));
     figures.add("code", code);
+}
+
+void run_centre(const Options& options, Figures& figures) {
+    need_positional(options, 3, "centre");
+    const auto& args = options.positional();
+    auto waves = meas::read_columns(args[0], {args[1], args[2]});
+    auto diff = meas::difference(waves[0], waves[1]);
+    std::vector<meas::Bits> sent;
+    meas::read_bits_file(options.text("sent"), &sent);
+
+    meas::FrameOptions frame_options;
+    frame_options.ui = options.number("ui");
+    frame_options.max_delay = options.number("max-delay", frame_options.max_delay);
+    double start = options.number("data-start");
+    double burst_period = options.number("burst-period", 0);
+    if (sent.size() > 1 && !(burst_period > 0)) throw Error("--burst-period is needed for more than one burst");
+    for (size_t b = 0; b < sent.size(); ++b) frame_options.burst_starts.push_back(start + static_cast<double>(b) * burst_period);
+
+    auto centre = meas::measure_centre(diff, sent, frame_options);
+    figures.add("delay_ps", centre.delay_s * 1e12);
+    figures.add("height_mv", centre.height_v * 1e3);
+    figures.add("width_ui", centre.width_ui);
+    figures.add("correlation", centre.correlation);
 }
 
 void run_frame(const Options& options, Figures& figures) {
@@ -399,8 +437,8 @@ void run_energy(const Options& options, Figures& figures) {
 
 void print_help() {
     std::printf("usage: tisdq-meas SUBCOMMAND ...\n\n");
-    for (const char* command : {"duty", "duty2", "delay", "steps", "eye", "frame", "bits", "energy", "gate-code",
-                                "centre-code"})
+    for (const char* command : {"duty", "duty2", "delay", "steps", "eye", "frame", "bits", "energy", "centre",
+                                "gate-code", "centre-code"})
         std::printf("%s\n", usage.at(command).c_str());
     std::printf("%s", common_help);
 }
@@ -437,8 +475,9 @@ int main(int argc, char** argv) {
                    "uis-per-edge"}},
         {"bits", {"clock", "data", "level", "sent", "from", "to", "slip", "received", "first-bit", "every"}},
         {"energy", {"vdd", "from", "to", "bits"}},
+        {"centre", {"ui", "sent", "data-start", "burst-period", "max-delay"}},
         {"gate-code", {"table", "target", "grid", "codes"}},
-        {"centre-code", {"clock", "centre", "ui", "slope-ps", "reference", "codes", "shift-ps"}},
+        {"centre-code", {"clock", "centre", "ui", "slope-ps", "reference", "codes", "duty-from", "duty-to", "period"}},
     };
 
     try {
@@ -458,6 +497,7 @@ int main(int argc, char** argv) {
         if (command == "frame") run_frame(options, figures);
         if (command == "bits") run_bits(options, figures);
         if (command == "energy") run_energy(options, figures);
+        if (command == "centre") run_centre(options, figures);
         if (command == "gate-code") run_gate_code(options, figures);
         if (command == "centre-code") run_centre_code(options, figures);
         figures.print();

@@ -168,6 +168,9 @@ TEST(tool_input_errors_exit_2) {
         meas_tool() + " frame " + table + " 'v(ck)' 'v(xdut.ck_late)' 'v(ck)' --ui 83.333p --level 0.35 --sent " + cases + "/garbled.txt --data-start 0",
         meas_tool() + " frame " + table + " 'v(ck)' 'v(xdut.ck_late)' 'v(ck)' --ui 83.333p --level 0.35 --sent " + check::scratch_dir() + "/missing.bits --data-start 0",
         meas_tool() + " wobble " + table,
+        meas_tool() + " gate-code --table " + cases + "/garbled.txt --target 3n --grid 1.333n",
+        meas_tool() + " centre-code --clock 1n --centre 1.02n --ui 83.333p --slope-ps 0.05 --reference 256",
+        meas_tool() + " centre " + table + " 'v(ck)' 'v(xdut.ck_late)' --ui 83.333p --sent " + check::scratch_dir() + "/missing.bits --data-start 0",
         stim_tool() + " prbs7 --seed 0 --count 10",
         stim_tool() + " dqs --period 166.667p --rise 90p --delay 100p",
     };
@@ -243,4 +246,21 @@ TEST(tool_stim_pwl_with_enable) {
 
     std::ofstream(enable) << "11\n";
     EXPECT(check::run(command, &out) == 2);
+}
+
+TEST(tool_codes_from_tables) {
+    // 60 ps a code from 100 ps on a 1,333 ps grid: en at 2,666 ps and code 11 for 3,400 ps
+    std::string table = check::scratch_dir() + "/gate.table", out;
+    std::ofstream(table) << "0 100\n16 1060\n31 1960\n";
+    EXPECT(check::run(meas_tool() + " gate-code --table " + table + " --target 3.4n --grid 1.333n", &out) == 0);
+    EXPECT(out.find("code = 11\n") != std::string::npos);
+    EXPECT(out.find("enable_s = 2.666e-09") != std::string::npos);
+
+    // Two points of duty up hold the centre by moving the rise 1.67 ps later, 7 codes at 0.25 ps
+    EXPECT(check::run(meas_tool() + " centre-code --clock 1n --centre 1.02n --ui 83.333p --slope-ps 0.25"
+                      " --reference 256 --duty-from 50 --duty-to 52 --period 166.667p", &out) == 0);
+    EXPECT(out == "code = 343\n");
+    EXPECT(check::run(meas_tool() + " centre-code --clock 1n --centre 1.02n --ui 83.333p --slope-ps 0.25"
+                      " --reference 256 --duty-from 52 --duty-to 50 --period 166.667p", &out) == 0);
+    EXPECT(out == "code = 329\n");
 }
