@@ -50,8 +50,9 @@ spice() {
     break
   done
   # hand the final log to the command output, where signoff reads it too
+  # (less ngspice's progress lines, which carry no message)
   echo "---- $log" >&2
-  cat "$run/$log" >&2
+  tr '\r' '\n' < "$run/$log" | grep -v '^ *Reference value' >&2 || true
   echo "---- end of $log" >&2
   if grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|no such vector' "$run/$log"; then
     grep -E '^(Error|ERROR)|aborted|no such vector' "$run/$log" | head -3 >&2

@@ -187,3 +187,62 @@ EOF
     echo "Ng${net}p g${net} ${net} vdd vdd pmos_lvt l=20n nfin=2"
   done
 }
+
+# channels and the far ends outside the slice: the neighbours' pads, termination and receivers
+slice_far_ends() {
+  local route=$1 termination=$2 vref=$3
+  cat <<EOF2
+* channels
+xchdq na nv nb fa fv fb 0 chan_${route}_dq
+xchdqs nt nc ft fc 0 chan_${route}_dqs
+
+* the neighbours' pins and receivers, on their own supply
+vtena tena 0 $termination
+xpfa fa vdda 0 pad
+xpfb fb vdda 0 pad
+xtma fa tena 0 term
+xtmb fb tena 0 term
+vvref vref0 0 $vref
+rvref vref0 vref 200
+vcaln caln 0 0
+xrxa fa vref caln oap oan nbias_a vdda 0 rxamp
+xrxb fb vref caln obp obn nbias_a vdda 0 rxamp
+irefa vdda irefa 20u
+xbiasa irefa nbias_a pbias_a vdda 0 bias
+EOF2
+}
+
+# the slice with its codes: TERMINATION GATE DCC DLY DSK TRIM_EVEN TRIM_ODD
+# The duty detector runs on the controller clock with its chop toggling every decision.
+slice_top() {
+  local termination=$1 gate_code=$2 dcc_code=$3 dly_code=$4 dsk_code=$5 trim_even=$6 trim_odd=$7 net
+  cat <<EOF2
+* the slice
+xs fv ft fc vref cal term_en en cont bl32
++ gf0 gf1 gf2 gf3 gf4 dd0 dd1 dd2 dd3 dd4 dd5 dd6 dc0 dc1 dc2 df0 df1 df2 df3 df4 df5 dk0 dk1 dk2 dk3 dk4 dk5
++ te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 detclk chop up
++ qe0 qe1 qe2 qe3 wclke qo0 qo1 qo2 qo3 wclko iref vdd 0 tret slice
+vtret tret 0 0
+vterm term_en 0 $termination
+vcal cal 0 0
+vbl32 bl32 0 {vdd}
+vdetclk detclk0 0 PULSE(0 {vdd} $(calc "$GRID / 2") 20p 20p $(calc "$GRID / 2 - 20e-12") $GRID)
+vchop chop0 0 PULSE(0 {vdd} $GRID 20p 20p $(calc "$GRID - 20e-12") $(calc "2 * $GRID"))
+rdetclk detclk0 detclk 50
+rchop chop0 chop 50
+Nupn upb up 0 0 nmos_lvt l=20n nfin=1
+Nupp upb up vdd vdd pmos_lvt l=20n nfin=1
+EOF2
+  code_sources gf 5 "$gate_code"
+  code_sources dd 7 "$dcc_code"
+  code_sources df 6 $((dly_code & 63))
+  code_sources dc 3 $((dly_code >> 6))
+  code_sources dk 6 "$dsk_code"
+  code_sources te 6 "$trim_even"
+  code_sources to 6 "$trim_odd"
+  echo "* gather's inputs"
+  for net in qe0 qe1 qe2 qe3 wclke qo0 qo1 qo2 qo3 wclko; do
+    echo "Ng${net}n g${net} ${net} 0 0 nmos_lvt l=20n nfin=2"
+    echo "Ng${net}p g${net} ${net} vdd vdd pmos_lvt l=20n nfin=2"
+  done
+}

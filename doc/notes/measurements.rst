@@ -148,9 +148,27 @@ Framing (``frame``)
     ``edges``            rises framed
     ``delay_ps``         launch to eye centre, less half a UI
     ``height_mv``        opening at the centre, classed by the sent bits
+    ``width_ui``         span of phases around the centre over which that
+                         opening stays above zero (0 for a closed eye)
     ``correlation``      correlation at the data path delay
     ``clock_ps``         time of the first rise
+    ``phase_height_mv``  opening at the rises themselves, over every burst
+    ``phase_width_ui``   span of shifts of every rise together over which
+                         that opening stays above zero
+    ``phase_samples``    data bits that the rises land on
     ===================  ====================================================
+
+    Only data UIs are classed, so the first bits after an idle line count and
+    the preamble, postamble and high impedance do not. A UI sent as 1 that
+    arrives below a UI sent as 0 makes the opening negative: ±200 mV with an
+    isolated 1 at -100 mV and an isolated 0 at +50 mV reads -150 mV, where
+    classing by the signal's own sign reads 150 mV. The opening at the rises
+    is what one sampler sees, so you run ``frame`` once with CK and once with
+    CKB to get both sampling phases.
+
+Centre (``centre``)
+    The first half of ``frame``, for a signal with no clock beside it:
+    ``delay_ps``, ``height_mv``, ``width_ui`` and ``correlation``.
 
 Bits (``bits``)
     The data columns are sampled at every falling crossing of the word clock in
@@ -165,6 +183,23 @@ Bits (``bits``)
     pair by pair at one slip (a negative slip skips received preamble bits). The
     burst counts must agree. ``--received`` writes what was sampled, a burst a
     line.
+
+    One sampler of a bank of K (the even sampler of two, say) takes every K-th
+    DQ bit. ``--first-bit N --every K`` with ``--bursts`` compares received
+    bit i of each burst with sent bit N + K i of that burst, where N comes from
+    ``frame`` and may be negative for bits taken before the data.
+
+Codes (``gate-code``, ``centre-code``)
+    ``gate-code`` reads the gate's fine delay at two or more codes (lines
+    ``code delay_ps``, codes 0 and the last among them, rising) and places en
+    on the controller grid: the latest grid time from which the code-0 delay
+    still reaches ``--target``, then the code whose interpolated delay comes
+    nearest. It fails when the table does not rise or spans less than one grid
+    step. ``centre-code`` moves a clock edge onto the nearest eye centre with
+    a delay line, from the edge at a reference code and either a slope or the
+    edge at a second code. A duty step that holds the strobe centre moves the
+    rise by half its share of the period, and ``--duty-from`` and
+    ``--duty-to`` make up for it. A code outside the line's range fails.
 
 Energy (``energy``)
     The branch current of each named source (``i(vdd)``, negative while the
@@ -214,8 +249,13 @@ Strobe (``dqs``) and data (``burst``)
     identical, and starts DQ data bit 0 on the first data period's rising
     strobe edge. DQ rests at ``--idle`` (default 0) outside the data. A single
     ``--seed`` runs on from burst to burst, and a list gives each burst its own
-    seed. ``--sent`` receives the data bits, a burst a line, ready for
-    ``bits --bursts``.
+    seed. ``--skip N`` drops the first N bits of a single seed's stream, so an
+    aggressor can carry the victim's sequence N bits on. ``--sent`` receives
+    the data bits, a burst a line, ready for ``bits --bursts``, and
+    ``--figures`` receives ``prbs_skip``, ``prbs_positions`` (positions of the
+    127-bit period that were sent) and ``prbs_least_sends`` (the fewest sends
+    of any position). 254 bits of one running sequence send every position
+    twice.
 
 Command lines
 -------------
@@ -231,9 +271,13 @@ Command                    Figures
                            codes``
 ``eye FILE P N``           ``eye_height_mv eye_width_ui eye_phase_ui eye_uis``
 ``frame FILE P N CK``      ``bit offset_ui offset_worst_ui edges delay_ps
-                           height_mv correlation clock_ps``
+                           height_mv width_ui correlation clock_ps
+                           phase_height_mv phase_width_ui phase_samples``
+``centre FILE P N``        ``delay_ps height_mv width_ui correlation``
 ``bits FILE``              ``errors bits slip`` (and ``bursts``)
 ``energy FILE CURRENT``    ``power_mw`` (and ``energy_pj_per_bit``)
+``gate-code``              ``enable_s code residual_ps``
+``centre-code``            ``code``
 =========================  ====================================================
 
 ``tisdq-meas --help`` and ``tisdq-stim --help`` print every option.

@@ -83,14 +83,17 @@ const std::map<std::string, std::string> usage = {
     {"gate-code",
      "tisdq-meas gate-code --table FILE --target T --grid T [--codes 32]\n"
      "  en rises on the controller grid and the gate's fine delay (FILE lines: code\n"
-     "  delay_ps, codes 0 and the last among them) adds to it. Takes the latest grid time\n"
+     "  delay_ps and any more columns, as steps --table writes them, codes 0 and the last\n"
+     "  among them) adds to it. Takes the latest grid time\n"
      "  from which the fine delay reaches --target, then the nearest code: enable_s, code,\n"
      "  residual_ps.\n"},
     {"centre-code",
-     "tisdq-meas centre-code --clock T --centre T --ui T --slope-ps K --reference N\n"
+     "tisdq-meas centre-code --clock T --centre T --ui T --reference N\n"
+     "                       (--slope-ps K | --other-code M --other-clock T2)\n"
      "                       [--codes 512] [--duty-from PCT --duty-to PCT --period T]\n"
      "  Delay code that moves a clock edge at --clock (taken at code --reference) onto the\n"
-     "  nearest eye centre of the grid through --centre, K ps a code: code. A duty step\n"
+     "  nearest eye centre of the grid through --centre, K ps a code or as the edge moved\n"
+     "  to T2 at code M: code. A duty step\n"
      "  from --duty-from to --duty-to that holds the strobe centre moves the rise earlier\n"
      "  by half its share of --period, and the code makes up for it.\n"},
     {"energy",
@@ -313,11 +316,13 @@ void run_gate_code(const Options& options, Figures& figures) {
     std::vector<std::pair<long, double>> delays;
     std::string line;
     while (std::getline(file, line)) {
-        if (line.find_first_not_of(" \t") == std::string::npos) continue;
+        auto first = line.find_first_not_of(" \t");
+        if (first == std::string::npos || line[first] == '#') continue;
         std::istringstream words(line);
         std::vector<std::string> fields;
         for (std::string word; words >> word;) fields.push_back(word);
-        if (fields.size() != 2) throw Error(options.text("table") + ": expected 'code delay_ps', got '" + line + "'");
+        if (fields.size() < 2)
+            throw Error(options.text("table") + ": expected 'code delay_ps ...', got '" + line + "'");
         delays.emplace_back(meas::parse_integer(fields[0], "code"), meas::parse_number(fields[1], "delay") * 1e-12);
     }
     auto result = meas::gate_code(delays, options.integer("codes", 32), options.number("target"), options.number("grid"));
@@ -336,8 +341,20 @@ double duty_move_s(const Options& options) {
 }
 
 void run_centre_code(const Options& options, Figures& figures) {
+    // Slope given, or from the clock edge at a second code
+    double slope = 0;
+    if (options.has("slope-ps")) {
+        if (options.has("other-code") || options.has("other-clock")) throw Error("give --slope-ps or --other-code, not both");
+        slope = options.number("slope-ps") * 1e-12;
+    } else {
+        long other = options.integer("other-code");
+        if (other == options.integer("reference")) throw Error("--other-code must differ from --reference");
+        slope = (options.number("other-clock") - options.number("clock")) /
+                static_cast<double>(other - options.integer("reference"));
+    }
+    std::fprintf(stderr, "tisdq-meas: %.3f ps a code\n", slope * 1e12);
     long code = meas::centre_code(options.number("clock"), options.number("centre"), options.number("ui"),
-                                  options.number("slope-ps") * 1e-12, options.integer("reference"),
+                                  slope, options.integer("reference"),
                                   options.integer("codes", 512), duty_move_s(options));
     figures.add("code", code);
 }
@@ -477,7 +494,8 @@ int main(int argc, char** argv) {
         {"energy", {"vdd", "from", "to", "bits"}},
         {"centre", {"ui", "sent", "data-start", "burst-period", "max-delay"}},
         {"gate-code", {"table", "target", "grid", "codes"}},
-        {"centre-code", {"clock", "centre", "ui", "slope-ps", "reference", "codes", "duty-from", "duty-to", "period"}},
+        {"centre-code", {"clock", "centre", "ui", "slope-ps", "reference", "codes", "duty-from", "duty-to", "period",
+                         "other-code", "other-clock"}},
     };
 
     try {

@@ -251,7 +251,7 @@ TEST(tool_stim_pwl_with_enable) {
 TEST(tool_codes_from_tables) {
     // 60 ps a code from 100 ps on a 1,333 ps grid: en at 2,666 ps and code 11 for 3,400 ps
     std::string table = check::scratch_dir() + "/gate.table", out;
-    std::ofstream(table) << "0 100\n16 1060\n31 1960\n";
+    std::ofstream(table) << "# code delay_ps delay_min_ps\n0 100 99\n16 1060 1059\n31 1960 1958\n";
     EXPECT(check::run(meas_tool() + " gate-code --table " + table + " --target 3.4n --grid 1.333n", &out) == 0);
     EXPECT(out.find("code = 11\n") != std::string::npos);
     EXPECT(out.find("enable_s = 2.666e-09") != std::string::npos);
@@ -263,4 +263,9 @@ TEST(tool_codes_from_tables) {
     EXPECT(check::run(meas_tool() + " centre-code --clock 1n --centre 1.02n --ui 83.333p --slope-ps 0.25"
                       " --reference 256 --duty-from 52 --duty-to 50 --period 166.667p", &out) == 0);
     EXPECT(out == "code = 329\n");
+
+    // The slope from a second code: 16 ps over 64 codes
+    EXPECT(check::run(meas_tool() + " centre-code --clock 1n --centre 1.02n --ui 83.333p --reference 256"
+                      " --other-code 320 --other-clock 1.016n", &out) == 0);
+    EXPECT(out == "code = 336\n");
 }
