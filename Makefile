@@ -61,3 +61,34 @@ plots: tools
 
 clean:
 	rm -rf build work
+
+# logic: lint, the logic bench around the behavioural slice, and the reset test
+LOGIC_TOP := tisdq_logic
+LOGIC_SOURCES := rtl/tisdq_pkg.sv $(filter-out rtl/tisdq_pkg.sv,$(sort $(wildcard rtl/*.sv)))
+LOGIC_BUILD ?= build/logic
+MODEL_SOURCES := src/model/parameters.cpp src/model/slice.cpp src/meas/prbs.cpp src/meas/number.cpp
+LOGIC_BENCH_SOURCES := benches/logic/logic_bench.cpp $(MODEL_SOURCES)
+
+.PHONY: logic-lint logic-bench model-tests logic reset
+
+logic-lint:
+	verilator --lint-only -Wall --top-module $(LOGIC_TOP) $(LOGIC_SOURCES)
+
+logic-bench: $(LOGIC_BUILD)/tisdq-logic-bench
+$(LOGIC_BUILD)/tisdq-logic-bench: $(LOGIC_SOURCES) $(LOGIC_BENCH_SOURCES) $(wildcard src/model/*.hpp)
+	@mkdir -p $(LOGIC_BUILD)
+	verilator --cc --exe --build -j 1 -Wall --top-module $(LOGIC_TOP) --Mdir $(LOGIC_BUILD)/obj \
+	  -o ../tisdq-logic-bench -CFLAGS "-std=c++17 -O1 -I$(CURDIR)/src" \
+	  $(LOGIC_SOURCES) $(abspath $(LOGIC_BENCH_SOURCES)) > $(LOGIC_BUILD)/build.log
+
+model-tests: $(LOGIC_BUILD)/model-tests
+	$(LOGIC_BUILD)/model-tests
+$(LOGIC_BUILD)/model-tests: tests/model/model_test.cpp $(MODEL_SOURCES) $(wildcard src/model/*.hpp)
+	@mkdir -p $(LOGIC_BUILD)
+	$(CXX) -std=c++17 -O1 -Wall -Wextra -pedantic -Isrc tests/model/model_test.cpp $(MODEL_SOURCES) -o $@
+
+logic: logic-lint
+	signoff sim $(CONFIG) logic --corner tt
+
+reset:
+	signoff sim $(CONFIG) reset --corner tt

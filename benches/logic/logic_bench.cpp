@@ -1,0 +1,415 @@
+// Logic bench: the Verilated logic around the behavioural slice
+#include "Vtisdq_logic.h"
+#include "verilated.h"
+
+#include "meas/error.hpp"
+#include "model/parameters.hpp"
+#include "model/slice.hpp"
+
+#include <cmath>
+#include <cstdarg>
+#include <cstdio>
+#include <functional>
+#include <memory>
+#include <string>
+#include <vector>
+
+namespace {
+
+using model::lanes;
+
+// register addresses and status fields, as in tisdq_pkg
+enum Register : int {
+    control = 0x00, status = 0x01, gate = 0x02, dcc_code = 0x03, dly_code = 0x04, window = 0x06,
+    duty_phase = 0x07, dsk_code = 0x08, trim_even = 0x10, trim_odd = 0x18, errors = 0x28, words = 0x30,
+};
+enum Step : int { gating = 1, framing = 2, offset = 3, duty = 4, centring = 5, deskew = 6, duty_last = 7 };
+const char* step_names[] = {"idle", "gating", "framing", "offset", "duty", "centring", "deskew", "duty_last", "done"};
+
+const long training_cycles = 60000;
+const double duty_band_pct = 2.0;
+const double skew_limit_ps = 3.0;
+const double toggling_needed_ps = 20000.0;
+
+void progress(const char* format, ...) {
+    va_list args;
+    va_start(args, format);
+    std::vfprintf(stderr, format, args);
+    va_end(args);
+    std::fputc('\n', stderr);
+}
+
+// one slice and its logic, stepped a controller cycle at a time
+class Harness {
+public:
+    explicit Harness(const model::Parameters& parameters)
+        : context_(new VerilatedContext), top_(new Vtisdq_logic(context_.get())), slice_(parameters),
+          period_(parameters.controller_period_ps) {
+        top_->clk = 0;
+        top_->rst_n = 0;
+        top_->eval();
+        for (int k = 0; k < 4; ++k) step();
+        top_->rst_n = 1;
+        top_->eval();
+        step();
+    }
+
+    ~Harness() { top_->final(); }
+
+    void step() {
+        double end = (cycle_ + 1) * period_;
+        top_->clk = 0;
+        top_->eval();
+
+        // demux edges up to the next clock edge, in time order
+        slice_.advance(end);
+        model::DemuxEvent event;
+        while (slice_.next_event(end, event)) {
+            unsigned bit = 1u << event.lane;
+            unsigned shift = 4 * event.lane;
+            if (event.side == 0) {
+                top_->wclk_even = event.wclk ? (top_->wclk_even | bit) : (top_->wclk_even & ~bit);
+                top_->q_even = (top_->q_even & ~(0xfu << shift)) | (static_cast<unsigned>(event.nibble) << shift);
+            } else {
+                top_->wclk_odd = event.wclk ? (top_->wclk_odd | bit) : (top_->wclk_odd & ~bit);
+                top_->q_odd = (top_->q_odd & ~(0xfu << shift)) | (static_cast<unsigned>(event.nibble) << shift);
+            }
+            top_->eval();
+        }
+
+        top_->clk = 1;
+        top_->eval();
+        ++cycle_;
+
+        // hand the new outputs to the slice at this edge
+        model::Codes codes = codes_now();
+        slice_.set_codes(codes);
+        if (top_->read_command)
+            slice_.command(end, top_->read_bursts, top_->read_bl32, static_cast<model::Pattern>(top_->read_pattern),
+                           top_->read_seed);
+        if (static_cast<bool>(top_->gate_en) != en_) {
+            en_ = top_->gate_en;
+            slice_.set_en(end, en_);
+        }
+        if (top_->detclk && !detclk_) top_->up = slice_.decide(end);
+        detclk_ = top_->detclk;
+
+        if (top_->data_valid) {
+            std::vector<unsigned> word(lanes);
+            for (int lane = 0; lane < lanes; ++lane) word[lane] = (top_->data[lane / 2] >> (16 * (lane % 2))) & 0xffff;
+            received_.push_back(word);
+        }
+    }
+
+    model::Codes codes_now() const {
+        model::Codes codes;
+        codes.gate_fine = top_->gate_fine;
+        codes.gate_bl32 = top_->gate_bl32;
+        codes.gate_cont = top_->gate_cont;
+        codes.dcc = top_->dcc;
+        codes.dly = 64 * top_->dly_coarse + top_->dly_fine;
+        for (int lane = 0; lane < lanes; ++lane) {
+            codes.dsk[lane] = static_cast<int>((top_->dsk >> (6 * lane)) & 63);
+            codes.trim_even[lane] = static_cast<int>((top_->trim_even >> (6 * lane)) & 63);
+            codes.trim_odd[lane] = static_cast<int>((top_->trim_odd >> (6 * lane)) & 63);
+        }
+        codes.cal = top_->cal;
+        codes.chop = top_->chop;
+        return codes;
+    }
+
+    void write(int address, int value) {
+        top_->reg_address = address;
+        top_->reg_write_data = value;
+        top_->reg_write = 1;
+        step();
+        top_->reg_write = 0;
+    }
+
+    int read(int address) {
+        top_->reg_address = address;
+        step();
+        return top_->reg_read_data;
+    }
+
+    // Issue one controller read and wait until the logic can take another.
+    void host_read(int bursts, bool bl32, int seed, int gap) {
+        while (!top_->host_ready) step();
+        top_->host_read = 1;
+        top_->host_bursts = bursts;
+        top_->host_bl32 = bl32;
+        top_->host_seed = seed;
+        step();
+        top_->host_read = 0;
+        for (int k = 0; k < gap; ++k) step();
+    }
+
+    void drain() {
+        for (int k = 0; k < 4 || !top_->host_ready; ++k) step();
+        for (int k = 0; k < 8; ++k) step();
+    }
+
+    Vtisdq_logic& top() { return *top_; }
+    model::Slice& slice() { return slice_; }
+    long cycle() const { return cycle_; }
+    std::vector<std::vector<unsigned>>& received() { return received_; }
+
+private:
+    std::unique_ptr<VerilatedContext> context_;
+    std::unique_ptr<Vtisdq_logic> top_;
+    model::Slice slice_;
+    double period_;
+    long cycle_ = 0;
+    bool en_ = false;
+    bool detclk_ = false;
+    std::vector<std::vector<unsigned>> received_;
+};
+
+struct Case {
+    std::string name;
+    std::function<void(model::Parameters&)> setup;
+    int expect_step = 0;  // 0: must train, else the step that must fail
+    bool gaps = false;
+};
+
+class Bench {
+public:
+    explicit Bench(model::Parameters nominal) : nominal_(std::move(nominal)) {}
+
+    void run(const Case& test) {
+        ++cases_;
+        if (test.expect_step) ++cant_calibrate_;
+        model::Parameters parameters = nominal_;
+        test.setup(parameters);
+        progress("case %s", test.name.c_str());
+        Harness harness(parameters);
+        case_ = test.name;
+
+        // train from reset
+        harness.write(control, 1);
+        harness.top().reg_address = status;
+        int state = 0;
+        while (harness.cycle() < training_cycles) {
+            harness.step();
+            state = harness.top().reg_read_data;
+            if (state & 0x6) break;
+        }
+        bool trained = state & 0x2;
+        bool failed = state & 0x4;
+        int failed_step = (state >> 8) & 0xf;
+        int reason = (state >> 12) & 0x7;
+        progress("  %s after %ld cycles%s%s (reason %d)", trained ? "trained" : failed ? "failed" : "still busy",
+                 harness.cycle(), failed ? " in " : "", failed ? step_names[failed_step & 7] : "", reason);
+
+        if (test.expect_step) {
+            expect(failed && !trained, "training must fail");
+            expect(failed_step == test.expect_step,
+                   std::string("the failure must name ") + step_names[test.expect_step] + ", not " +
+                       step_names[failed_step & 7]);
+            return;
+        }
+        expect(trained && !failed, "training must finish");
+        if (!trained) return;
+
+        check_codes(harness);
+        check_reads(harness, test.gaps);
+        check_registers(harness);
+        check_decisions(harness);
+        expect(harness.slice().overlapping_reads() == 0, "reads must not overlap at the DRAM");
+    }
+
+    int failures() const { return failures_; }
+    int cases() const { return cases_; }
+    int cant_calibrate() const { return cant_calibrate_; }
+
+private:
+    void expect(bool condition, const std::string& what) {
+        if (condition) return;
+        ++failures_;
+        progress("  MISS %s: %s", case_.c_str(), what.c_str());
+    }
+
+    // duty, offsets and the sampling point of every lane
+    void check_codes(Harness& harness) {
+        const model::Parameters& p = harness.slice().parameters();
+        model::Codes codes = harness.codes_now();
+        double duty = harness.slice().ck_duty_pct(codes.dcc);
+        progress("  dcc %d (CK duty %.2f %%), dly %d, gate fine %d, window %d", codes.dcc, duty, codes.dly,
+                 codes.gate_fine, harness.read(window));
+        expect(std::fabs(duty - 50) <= duty_band_pct, "CK duty after correction within 50 +- 2 %");
+
+        double worst = 0;
+        for (int lane = 0; lane < lanes; ++lane) {
+            double even = p.offset_even_mv[lane] - (codes.trim_even[lane] - 32) * p.trim_step_mv;
+            double odd = p.offset_odd_mv[lane] - (codes.trim_odd[lane] - 32) * p.trim_step_mv;
+            worst = std::max({worst, std::fabs(even), std::fabs(odd)});
+        }
+        progress("  largest offset after trim %.2f mV", worst);
+        expect(worst <= p.trim_step_mv, "every sampler trimmed to within one step");
+
+        // residual skew: the spread of each lane's strobe delay less its injected skew
+        double low = 1e9, high = -1e9;
+        for (int lane = 0; lane < lanes; ++lane) {
+            model::Slice::Margin margin = harness.slice().margin(lane, codes);
+            double residual = codes.dsk[lane] * p.dsk_step_ps - p.skew_ps[lane];
+            progress("  lane %d: skew %+.1f ps, dsk %d, margin %.2f to %.2f ps", lane, p.skew_ps[lane],
+                     codes.dsk[lane], margin.early_ps, margin.late_ps);
+            expect(margin.open, "lane " + std::to_string(lane) + " reads every bit at its codes");
+            low = std::min(low, residual);
+            high = std::max(high, residual);
+        }
+        progress("  residual skew %.2f ps", high - low);
+        expect(high - low <= skew_limit_ps, "residual skew across the lanes at most 3 ps");
+    }
+
+    // reads of 1 to 4 bursts, with and without gaps, against the sent bits
+    void check_reads(Harness& harness, bool gaps) {
+        struct Plan {
+            int bursts;
+            bool bl32;
+            int gap;
+        };
+        std::vector<Plan> plans = {{1, false, 0}, {1, true, 0}, {2, true, 0}, {3, true, 0}, {4, true, 0}};
+        if (gaps) {
+            uint32_t state = 12345;
+            for (int k = 0; k < 24; ++k) {
+                state = state * 1103515245u + 12345u;
+                int bursts = 1 + static_cast<int>((state >> 16) % 4);
+                bool bl32 = bursts > 1 || ((state >> 20) & 1);
+                plans.push_back({bursts, bl32, static_cast<int>((state >> 8) % 40)});
+            }
+        }
+
+        harness.write(control, 2);
+        size_t first_read = harness.slice().reads().size();
+        harness.received().clear();
+        int seed = 5;
+        long expected_words = 0;
+        for (const Plan& plan : plans) {
+            harness.host_read(plan.bursts, plan.bl32, seed, plan.gap);
+            seed = seed % 120 + 7;
+            expected_words += plan.bursts * (plan.bl32 ? 2 : 1);
+        }
+        harness.drain();
+
+        // compare every word with the bits the DRAM sent
+        const auto& reads = harness.slice().reads();
+        long bit_errors = 0, compared = 0, word_index = 0;
+        for (size_t k = first_read; k < reads.size(); ++k) {
+            const model::Read& read = reads[k];
+            int bits = 2 * read.data_periods();
+            for (int word = 0; word < bits / 16; ++word, ++word_index) {
+                if (word_index >= static_cast<long>(harness.received().size())) break;
+                for (int lane = 0; lane < lanes; ++lane) {
+                    auto sent = model::read_bits(read.pattern, read.seed, bits, lane);
+                    unsigned got = harness.received()[word_index][lane];
+                    for (int j = 0; j < 16; ++j) bit_errors += ((got >> j) & 1) != static_cast<unsigned>(sent[16 * word + j]);
+                    compared += 16;
+                }
+            }
+        }
+        long checked = harness.read(words);
+        long logic_errors = 0;
+        for (int lane = 0; lane < lanes; ++lane) logic_errors += harness.read(errors_register(lane));
+        progress("  %zu reads, %zu words received of %ld, %ld bits compared, %ld errors (logic checker %ld errors in %ld words)",
+                 plans.size(), harness.received().size(), expected_words, compared, bit_errors, logic_errors, checked);
+        expect(static_cast<long>(harness.received().size()) == expected_words, "every read returns its words");
+        expect(compared == expected_words * 16 * lanes, "every word compared");
+        expect(bit_errors == 0, "no bit errors against the sent bits");
+        expect(logic_errors == 0 && checked == expected_words, "the PRBS checker counts no errors over every word");
+
+        // the gate opens in the middle of the static preamble
+        const double T = harness.slice().parameters().period_ps;
+        int misplaced = 0, counted = 0;
+        for (const model::Opening& opening : harness.slice().openings()) {
+            if (opening.read < static_cast<int>(first_read)) continue;
+            ++counted;
+            if (opening.read < 0 || std::fabs(opening.into_preamble_ps - 2 * T) > T) ++misplaced;
+        }
+        progress("  %d gate openings, %d outside the middle of the static preamble", counted, misplaced);
+        expect(counted == static_cast<int>(plans.size()) && misplaced == 0, "the gate opens within T of the middle of the static preamble");
+    }
+
+    static int errors_register(int lane) { return errors + lane; }
+
+    // readback and override of the codes
+    void check_registers(Harness& harness) {
+        Vtisdq_logic& top = harness.top();
+        expect(harness.read(dcc_code) == top.dcc, "dcc register reads the applied code");
+        expect(harness.read(dly_code) == 64 * top.dly_coarse + top.dly_fine, "dly register reads the applied code");
+        for (int lane = 0; lane < lanes; ++lane) {
+            expect(harness.read(dsk_code + lane) == static_cast<int>((top.dsk >> (6 * lane)) & 63), "dsk register reads back");
+            expect(harness.read(trim_even + lane) == static_cast<int>((top.trim_even >> (6 * lane)) & 63), "trim register reads back");
+        }
+        int phases = harness.read(duty_phase);
+        progress("  chop phase codes %d and %d", phases & 0x7f, (phases >> 8) & 0x7f);
+
+        int dly = harness.read(dly_code);
+        harness.write(control, 1 << 10);
+        harness.write(dly_code, 100);
+        expect(64 * top.dly_coarse + top.dly_fine == 100, "a written dly code is applied");
+        harness.write(dly_code, dly);
+        harness.write(control, 0);
+        expect(64 * top.dly_coarse + top.dly_fine == dly, "the trained dly code is restored");
+    }
+
+    // duty decisions only in a continuous read, after the filters settle
+    void check_decisions(Harness& harness) {
+        int early = 0;
+        for (const model::Decision& decision : harness.slice().decisions())
+            if (decision.toggling_ps < toggling_needed_ps) ++early;
+        progress("  %zu detector decisions, %d without 20 ns of running strobe before them",
+                 harness.slice().decisions().size(), early);
+        expect(!harness.slice().decisions().empty(), "the duty loop makes decisions");
+        expect(early == 0, "no duty decision outside a continuous read");
+    }
+
+    model::Parameters nominal_;
+    std::string case_;
+    int failures_ = 0;
+    int cases_ = 0;
+    int cant_calibrate_ = 0;
+};
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: tisdq-logic-bench PARAMETERS\n");
+        return 2;
+    }
+    try {
+        model::Parameters nominal = model::read_parameters(argv[1]);
+        progress("parameters from %s (nominal assumptions, not measured on the transistors)", argv[1]);
+
+        const double controller = nominal.controller_period_ps;
+        const double first_round_trip = nominal.round_trip_ps;
+        std::vector<Case> cases = {
+            {"nominal", [](model::Parameters&) {}, 0, false},
+            {"skew_alternating", [](model::Parameters& p) { p.skew_ps = {20, -20, 20, -20, 20, -20, 20, -20}; }, 0, false},
+            {"skew_spread", [](model::Parameters& p) { p.skew_ps = {-20, 13, -7, 20, 3, -15, 9, -11}; }, 0, false},
+            {"duty_40", [](model::Parameters& p) { p.strobe_duty_pct = 40; }, 0, false},
+            {"duty_60", [](model::Parameters& p) { p.strobe_duty_pct = 60; }, 0, false},
+        };
+        for (int k = 0; k < 8; ++k) {
+            double round_trip = first_round_trip + k * controller / 8;
+            cases.push_back({"round_trip_" + std::to_string(static_cast<int>(std::lround(round_trip))),
+                             [round_trip](model::Parameters& p) { p.round_trip_ps = round_trip; }, 0, false});
+        }
+        cases.push_back({"gaps", [](model::Parameters&) {}, 0, true});
+        cases.push_back({"no_strobe", [](model::Parameters& p) { p.strobe_present = false; }, gating, false});
+        cases.push_back({"offset_beyond_trim", [](model::Parameters& p) { p.offset_even_mv[3] = 110; }, offset, false});
+        cases.push_back({"duty_code_at_end", [](model::Parameters& p) { p.detector_offset_mv = 400; }, duty, false});
+
+        Bench bench(nominal);
+        for (const Case& test : cases) bench.run(test);
+
+        std::printf("failures = %d\n", bench.failures());
+        std::printf("cases = %d\n", bench.cases());
+        std::printf("cant_calibrate_cases = %d\n", bench.cant_calibrate());
+        return 0;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "tisdq-logic-bench: %s\n", error.what());
+        return 2;
+    }
+}

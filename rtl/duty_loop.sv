@@ -1,0 +1,101 @@
+// Chopped duty loop with one code a chop phase
+module duty_loop #(
+  parameter int DECISIONS = 128,
+  parameter int SETTLE = 64
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic [6:0] start_code,
+  input  logic       streaming,
+  input  logic       up,
+  output logic       busy,
+  output logic       done,
+  output logic       failed,
+  output logic [6:0] code,
+  output logic [6:0] phase_code0,
+  output logic [6:0] phase_code1,
+  output logic       detclk,
+  output logic       chop
+);
+
+  logic [7:0] decisions;
+  logic [6:0] settle;
+  logic [3:0] tick;
+
+  // With chop high the detector's inputs are swapped, so its decision is inverted there.
+  logic raise;
+  assign raise = chop ? !up : up;
+
+  logic [6:0] moved;
+  assign moved = chop ? (raise ? phase_code1 + 7'd1 : phase_code1 - 7'd1)
+                      : (raise ? phase_code0 + 7'd1 : phase_code0 - 7'd1);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      busy <= 1'b0;
+      done <= 1'b0;
+      failed <= 1'b0;
+      code <= 7'd64;
+      phase_code0 <= 7'd64;
+      phase_code1 <= 7'd64;
+      detclk <= 1'b0;
+      chop <= 1'b0;
+      decisions <= '0;
+      settle <= '0;
+      tick <= '0;
+    end else begin
+      done <= 1'b0;
+      detclk <= 1'b0;
+
+      if (start) begin
+        busy <= 1'b1;
+        failed <= 1'b0;
+        phase_code0 <= start_code;
+        phase_code1 <= start_code;
+        code <= start_code;
+        chop <= 1'b0;
+        decisions <= '0;
+        settle <= '0;
+        tick <= '0;
+      end else if (busy) begin
+        // Decide only in a continuous read, after the filters have settled on the running strobe,
+        // because a shut gate reads as full-scale duty error.
+        if (!streaming) begin
+          settle <= '0;
+          tick <= '0;
+        end else if (settle != 7'(SETTLE)) begin
+          settle <= settle + 7'd1;
+          code <= chop ? phase_code1 : phase_code0;
+        end else begin
+          tick <= tick + 4'd1;
+          if (tick == 4'd13) detclk <= 1'b1;
+
+          // move this phase's code, then apply the other phase's
+          if (tick == 4'd15) begin
+            if (chop) phase_code1 <= moved;
+            else phase_code0 <= moved;
+            decisions <= decisions + 8'd1;
+            if (moved == 7'd0 || moved == 7'd127) begin
+              busy <= 1'b0;
+              done <= 1'b1;
+              failed <= 1'b1;
+            end else if (decisions + 8'd1 == 8'(DECISIONS)) begin
+              busy <= 1'b0;
+              done <= 1'b1;
+              code <= chop ? mean_with(phase_code0, moved) : mean_with(moved, phase_code1);
+            end else begin
+              chop <= !chop;
+              code <= chop ? phase_code0 : phase_code1;
+            end
+          end
+        end
+      end
+    end
+  end
+
+  function automatic logic [6:0] mean_with(input logic [6:0] first, input logic [6:0] second);
+    return 7'(({1'b0, first} + {1'b0, second} + 8'd1) >> 1);
+  endfunction
+
+endmodule

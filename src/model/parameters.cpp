@@ -1,0 +1,143 @@
+// Slice model parameters
+#include "parameters.hpp"
+
+#include "meas/error.hpp"
+#include "meas/number.hpp"
+
+#include <cmath>
+#include <cstdint>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <vector>
+
+namespace model {
+
+namespace {
+
+// uniform in (0, 1) from a 64-bit mix, so draws do not depend on the library
+double uniform(uint64_t& state) {
+    state += 0x9e3779b97f4a7c15ull;
+    uint64_t z = state;
+    z = (z ^ (z >> 30)) * 0xbf58476d1ce4e5b9ull;
+    z = (z ^ (z >> 27)) * 0x94d049bb133111ebull;
+    z ^= z >> 31;
+    return (static_cast<double>(z >> 11) + 0.5) / 9007199254740992.0;
+}
+
+std::array<double, lanes> parse_list(const std::string& key, const std::string& value) {
+    std::istringstream fields(value);
+    std::array<double, lanes> list{};
+    std::string field;
+    int count = 0;
+    while (fields >> field) {
+        if (count == lanes) throw meas::Error(key + " takes " + std::to_string(lanes) + " values");
+        list[count++] = meas::parse_number(field, key);
+    }
+    if (count != lanes) throw meas::Error(key + " takes " + std::to_string(lanes) + " values, not " + std::to_string(count));
+    return list;
+}
+
+}  // namespace
+
+void draw_offsets(Parameters& parameters) {
+    uint64_t state = parameters.offset_seed;
+    for (int lane = 0; lane < lanes; ++lane) {
+        for (double* offset : {&parameters.offset_even_mv[lane], &parameters.offset_odd_mv[lane]}) {
+            double u1 = uniform(state), u2 = uniform(state);
+            *offset = parameters.offset_sigma_mv * std::sqrt(-2 * std::log(u1)) * std::cos(2 * M_PI * u2);
+        }
+    }
+}
+
+Parameters nominal() {
+    Parameters parameters;
+    draw_offsets(parameters);
+    return parameters;
+}
+
+void set_parameter(Parameters& p, const std::string& key, const std::string& value) {
+    auto number = [&]() { return meas::parse_number(value, key); };
+    auto whole = [&]() {
+        long n = meas::parse_integer(value, key);
+        if (n < 0) throw meas::Error(key + " must not be negative");
+        return n;
+    };
+    static const std::map<std::string, std::function<void(Parameters&, double)>> numbers = {
+        {"period_ps", [](Parameters& q, double v) { q.period_ps = v; }},
+        {"controller_period_ps", [](Parameters& q, double v) { q.controller_period_ps = v; }},
+        {"vdd", [](Parameters& q, double v) { q.vdd = v; }},
+        {"round_trip_ps", [](Parameters& q, double v) { q.round_trip_ps = v; }},
+        {"strobe_duty_pct", [](Parameters& q, double v) { q.strobe_duty_pct = v; }},
+        {"channel_duty_gain", [](Parameters& q, double v) { q.channel_duty_gain = v; }},
+        {"path_duty_pct", [](Parameters& q, double v) { q.path_duty_pct = v; }},
+        {"chatter_low_min_ps", [](Parameters& q, double v) { q.chatter_low_min_ps = v; }},
+        {"chatter_low_max_ps", [](Parameters& q, double v) { q.chatter_low_max_ps = v; }},
+        {"chatter_high_min_ps", [](Parameters& q, double v) { q.chatter_high_min_ps = v; }},
+        {"chatter_high_max_ps", [](Parameters& q, double v) { q.chatter_high_max_ps = v; }},
+        {"gate_delay_ps", [](Parameters& q, double v) { q.gate_delay_ps = v; }},
+        {"gate_step_ps", [](Parameters& q, double v) { q.gate_step_ps = v; }},
+        {"gate_run_fall_ps", [](Parameters& q, double v) { q.gate_run_fall_ps = v; }},
+        {"dcc_step_pct", [](Parameters& q, double v) { q.dcc_step_pct = v; }},
+        {"dly_step_ps", [](Parameters& q, double v) { q.dly_step_ps = v; }},
+        {"dsk_step_ps", [](Parameters& q, double v) { q.dsk_step_ps = v; }},
+        {"strobe_delay_ps", [](Parameters& q, double v) { q.strobe_delay_ps = v; }},
+        {"dq_delay_ps", [](Parameters& q, double v) { q.dq_delay_ps = v; }},
+        {"dq_swing_mv", [](Parameters& q, double v) { q.dq_swing_mv = v; }},
+        {"dq_tau_ps", [](Parameters& q, double v) { q.dq_tau_ps = v; }},
+        {"dq_jitter_ps", [](Parameters& q, double v) { q.dq_jitter_ps = v; }},
+        {"offset_sigma_mv", [](Parameters& q, double v) { q.offset_sigma_mv = v; }},
+        {"trim_step_mv", [](Parameters& q, double v) { q.trim_step_mv = v; }},
+        {"detector_tau_ps", [](Parameters& q, double v) { q.detector_tau_ps = v; }},
+        {"detector_offset_mv", [](Parameters& q, double v) { q.detector_offset_mv = v; }},
+        {"wclk_delay_ps", [](Parameters& q, double v) { q.wclk_delay_ps = v; }},
+    };
+    if (numbers.count(key)) {
+        numbers.at(key)(p, number());
+        return;
+    }
+    if (key == "strobe_present") p.strobe_present = whole() != 0;
+    else if (key == "chatter_seed") p.chatter_seed = static_cast<unsigned>(whole());
+    else if (key == "dcc_neutral") p.dcc_neutral = static_cast<int>(whole());
+    else if (key == "jitter_seed") p.jitter_seed = static_cast<unsigned>(whole());
+    else if (key == "offset_seed") {
+        p.offset_seed = static_cast<unsigned>(whole());
+        draw_offsets(p);
+    } else if (key == "skew_ps") p.skew_ps = parse_list(key, value);
+    else if (key == "offset_even_mv") p.offset_even_mv = parse_list(key, value);
+    else if (key == "offset_odd_mv") p.offset_odd_mv = parse_list(key, value);
+    else throw meas::Error("unknown parameter '" + key + "'");
+}
+
+Parameters read_parameters(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) throw meas::Error(path + ": cannot read");
+    Parameters parameters = nominal();
+    std::string line;
+    int number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        auto hash = line.find('#');
+        if (hash != std::string::npos) line.erase(hash);
+        if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+        auto equals = line.find('=');
+        if (equals == std::string::npos) throw meas::Error(path + ":" + std::to_string(number) + ": no '='");
+        auto trim = [](std::string text) {
+            auto first = text.find_first_not_of(" \t\r");
+            auto last = text.find_last_not_of(" \t\r");
+            return first == std::string::npos ? std::string() : text.substr(first, last - first + 1);
+        };
+        std::string key = trim(line.substr(0, equals));
+        std::string value = trim(line.substr(equals + 1));
+        if (key.empty() || value.empty()) throw meas::Error(path + ":" + std::to_string(number) + ": empty key or value");
+        try {
+            set_parameter(parameters, key, value);
+        } catch (const meas::Error& error) {
+            throw meas::Error(path + ":" + std::to_string(number) + ": " + error.what());
+        }
+    }
+    return parameters;
+}
+
+}  // namespace model
