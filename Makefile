@@ -78,7 +78,7 @@ logic-bench: $(LOGIC_BUILD)/tisdq-logic-bench
 $(LOGIC_BUILD)/tisdq-logic-bench: $(LOGIC_SOURCES) $(LOGIC_BENCH_SOURCES) $(wildcard src/model/*.hpp)
 	@mkdir -p $(LOGIC_BUILD)
 	verilator --cc --exe --build -j 1 -Wall --top-module $(LOGIC_TOP) --Mdir $(LOGIC_BUILD)/obj \
-	  -o ../tisdq-logic-bench -CFLAGS "-std=c++17 -O1 -I$(CURDIR)/src" \
+	  -o ../tisdq-logic-bench -CFLAGS "-std=c++17 -I$(CURDIR)/src" -MAKEFLAGS "VM_PARALLEL_BUILDS=0 OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
 	  $(LOGIC_SOURCES) $(abspath $(LOGIC_BENCH_SOURCES)) > $(LOGIC_BUILD)/build.log
 
 model-tests: $(LOGIC_BUILD)/model-tests

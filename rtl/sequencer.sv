@@ -117,6 +117,9 @@ module sequencer
     endcase
   end
 
+  logic [8:0] sweep_end;
+  assign sweep_end = (step == STEP_CENTRING) ? 9'd508 : 9'd63;
+
   // lane judgement of one word
   logic [LANES-1:0] word_bad;
   always_comb begin
@@ -197,8 +200,6 @@ module sequencer
     for (int k = 0; k < 2*LANES; k++) trims_done[k] = trim_state[k] == 2'd3;
   end
 
-  logic [8:0] sweep_end;
-  assign sweep_end = (step == STEP_CENTRING) ? 9'd508 : 9'd63;
 
   task automatic finish_gating(input logic [4:0] preamble);
     gate_write <= 1'b1;

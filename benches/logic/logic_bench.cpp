@@ -7,6 +7,7 @@
 #include "model/slice.hpp"
 
 #include <cmath>
+#include <cstdint>
 #include <cstdarg>
 #include <cstdio>
 #include <functional>
@@ -62,9 +63,18 @@ public:
         top_->eval();
 
         // demux edges up to the next clock edge, in time order
+        // Edges of different demuxes go in together; an eval is made only before a demux changes
+        // twice, because each demux feeds its own FIFO.
         slice_.advance(end);
         model::DemuxEvent event;
+        uint32_t pending = 0;
         while (slice_.next_event(end, event)) {
+            uint32_t demux = 1u << (2 * event.lane + event.side);
+            if (pending & demux) {
+                top_->eval();
+                pending = 0;
+            }
+            pending |= demux;
             unsigned bit = 1u << event.lane;
             unsigned shift = 4 * event.lane;
             if (event.side == 0) {
@@ -74,8 +84,8 @@ public:
                 top_->wclk_odd = event.wclk ? (top_->wclk_odd | bit) : (top_->wclk_odd & ~bit);
                 top_->q_odd = (top_->q_odd & ~(0xfu << shift)) | (static_cast<unsigned>(event.nibble) << shift);
             }
-            top_->eval();
         }
+        if (pending) top_->eval();
 
         top_->clk = 1;
         top_->eval();

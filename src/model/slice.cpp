@@ -243,11 +243,21 @@ void Slice::append(std::deque<Segment>& wave, double time, double target, double
     wave.push_back({time, level, target});
 }
 
-double Slice::level_at(const std::deque<Segment>& wave, double time, double tau) {
-    auto after = std::upper_bound(wave.begin(), wave.end(), time,
-                                  [](double t, const Segment& segment) { return t < segment.start; });
-    if (after == wave.begin()) return wave.front().level;
-    const Segment& segment = *(after - 1);
+// Samples come nearly in time order, so the search walks on from the last segment found.
+double Slice::level_at(const std::deque<Segment>& wave, double time, double tau, size_t& hint) {
+    if (hint >= wave.size()) hint = wave.size() - 1;
+    if (wave[hint].start > time) {
+        auto after = std::upper_bound(wave.begin(), wave.end(), time,
+                                      [](double t, const Segment& segment) { return t < segment.start; });
+        if (after == wave.begin()) {
+            hint = 0;
+            return wave.front().level;
+        }
+        hint = static_cast<size_t>(after - wave.begin()) - 1;
+    } else {
+        while (hint + 1 < wave.size() && wave[hint + 1].start <= time) ++hint;
+    }
+    const Segment& segment = wave[hint];
     return segment.target + (segment.level - segment.target) * std::exp(-(time - segment.start) / tau);
 }
 
@@ -270,7 +280,7 @@ void Slice::append_bits(int lane, double start, const std::vector<int>& bits) {
 }
 
 bool Slice::sample(int lane, int side, double time) const {
-    double input = codes_.cal ? 0.0 : level_at(dq_[lane], time, p_.dq_tau_ps);
+    double input = codes_.cal ? 0.0 : level_at(dq_[lane], time, p_.dq_tau_ps, hint_[lane]);
     double offset = side ? p_.offset_odd_mv[lane] : p_.offset_even_mv[lane];
     int trim = side ? codes_.trim_odd[lane] : codes_.trim_even[lane];
     return input + offset - (trim - 32) * p_.trim_step_mv > 0;
@@ -340,8 +350,13 @@ void Slice::advance(double end) {
     }
 
     // forget DQ older than anything still to be sampled
-    for (auto& wave : dq_)
-        while (wave.size() > 2 && wave[1].start < end - 20000) wave.pop_front();
+    for (int lane = 0; lane < lanes; ++lane) {
+        auto& wave = dq_[lane];
+        while (wave.size() > 2 && wave[1].start < end - 20000) {
+            wave.pop_front();
+            if (hint_[lane] > 0) --hint_[lane];
+        }
+    }
 }
 
 bool Slice::next_event(double before, DemuxEvent& event) {
@@ -373,9 +388,10 @@ Slice::Margin Slice::margin(int lane, const Codes& codes) const {
     double threshold_odd = -(p_.offset_odd_mv[lane] - (codes.trim_odd[lane] - 32) * p_.trim_step_mv);
 
     auto reads_all = [&](double shift) {
+        size_t hint = 0;
         for (int n = 4; n < bits / 2 - 4; ++n) {
-            double even = level_at(wave, 2 * n * ui + rise + shift, p_.dq_tau_ps);
-            double odd = level_at(wave, 2 * n * ui + fall + shift, p_.dq_tau_ps);
+            double even = level_at(wave, 2 * n * ui + rise + shift, p_.dq_tau_ps, hint);
+            double odd = level_at(wave, 2 * n * ui + fall + shift, p_.dq_tau_ps, hint);
             if ((even > threshold_even) != (sent[2 * n] == 1)) return false;
             if ((odd > threshold_odd) != (sent[2 * n + 1] == 1)) return false;
         }

@@ -124,7 +124,7 @@ private:
     void open_gate(double time);
     double ck_shift(int lane, bool rising) const;
     static void append(std::deque<Segment>& wave, double time, double target, double tau);
-    static double level_at(const std::deque<Segment>& wave, double time, double tau);
+    static double level_at(const std::deque<Segment>& wave, double time, double tau, size_t& hint);
     void append_bits(int lane, double start, const std::vector<int>& bits);
     double jitter(int lane, long bit) const;
     bool sample(int lane, int side, double time) const;
@@ -162,6 +162,7 @@ private:
     // DQ at the sampler inputs
     std::array<std::deque<Segment>, lanes> dq_;
     std::array<long, lanes> bit_count_{};
+    mutable std::array<size_t, lanes> hint_{};
 
     // detector on lane 0
     double filter1_ = 0;
