@@ -1,0 +1,175 @@
+// Slice model tests
+#include "meas/error.hpp"
+#include "model/parameters.hpp"
+#include "model/slice.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <string>
+#include <vector>
+
+namespace {
+
+int failures = 0;
+
+void expect(bool condition, const std::string& what) {
+    if (!condition) {
+        std::printf("    FAIL %s\n", what.c_str());
+        ++failures;
+    }
+}
+
+bool refuses(const std::string& path) {
+    try {
+        model::read_parameters(path);
+    } catch (const meas::Error&) {
+        return true;
+    }
+    return false;
+}
+
+const std::string cases = "tests/cases/model/";
+
+// a slice with no offsets, no jitter and a plain strobe path
+model::Parameters quiet() {
+    model::Parameters p = model::nominal();
+    p.offset_even_mv.fill(0);
+    p.offset_odd_mv.fill(0);
+    p.dq_jitter_ps = 0;
+    p.path_duty_pct = 0;
+    p.channel_duty_gain = 1;
+    p.strobe_delay_ps = 260;
+    return p;
+}
+
+// Run one read with the gate opened in the middle of the static preamble.
+struct Run {
+    model::Slice slice;
+    std::vector<model::DemuxEvent> events;
+    explicit Run(const model::Parameters& p, int bursts, bool bl32, model::Pattern pattern, double until_ns)
+        : slice(p) {
+        model::Codes codes;
+        codes.dsk.fill(32);
+        codes.trim_even.fill(32);
+        codes.trim_odd.fill(32);
+        codes.gate_bl32 = bl32;
+        codes.gate_cont = bursts > 1;
+        slice.set_codes(codes);
+        slice.command(0, bursts, bl32, pattern, 1);
+        double open = p.round_trip_ps + 2 * p.period_ps - p.gate_delay_ps;
+        slice.advance(open);
+        slice.set_en(open, true);
+        for (double t = open; t < until_ns * 1000; t += 100) {
+            slice.advance(t + 100);
+            model::DemuxEvent event;
+            while (slice.next_event(t + 100, event)) events.push_back(event);
+        }
+    }
+};
+
+const std::vector<std::pair<std::string, std::function<void()>>> tests = {
+    {"parameters_read_a_file", [] {
+         model::Parameters p = model::read_parameters(cases + "good.par");
+         expect(p.round_trip_ps == 6000, "round_trip_ps = 6000");
+         expect(std::fabs(p.gate_step_ps - 48.1) < 1e-12, "gate_step_ps = 48.1 after a comment");
+         expect(p.skew_ps[0] == 1 && p.skew_ps[7] == -8, "skew list in lane order");
+         expect(!p.strobe_present, "strobe_present = 0");
+         expect(p.dly_step_ps == model::nominal().dly_step_ps, "keys not given stay nominal");
+     }},
+    {"parameters_refuse_bad_input", [] {
+         expect(refuses(cases + "unknown.par"), "an unknown key");
+         expect(refuses(cases + "garbled.par"), "a garbled number");
+         expect(refuses(cases + "short-list.par"), "a list of seven");
+         expect(refuses(cases + "no-equals.par"), "a line without =");
+         expect(refuses(cases + "missing.par"), "a missing file");
+     }},
+    {"offsets_repeat_for_a_seed", [] {
+         model::Parameters a = model::nominal(), b = model::nominal();
+         expect(a.offset_even_mv == b.offset_even_mv, "same seed, same offsets");
+         b.offset_seed = 2;
+         model::draw_offsets(b);
+         expect(a.offset_even_mv != b.offset_even_mv, "another seed, other offsets");
+         expect(a.offset_even_mv[0] != a.offset_even_mv[1], "lanes differ");
+     }},
+    {"read_bits_patterns", [] {
+         auto gating = model::read_bits(model::Pattern::gating, 1, 16, 0);
+         std::string text;
+         for (int bit : gating) text += static_cast<char>('0' + bit);
+         expect(text == "1100110011110000", "gating word 0x0F33, bit 0 first: " + text);
+         auto mark = model::read_bits(model::Pattern::mark, 1, 32, 3);
+         expect(mark[0] == 0 && mark[15] == 0 && mark[16] == 0 && mark[20] == 1 && mark[31] == 1, "mark word 0xCCF0 second");
+         auto even = model::read_bits(model::Pattern::prbs, 0x7f, 16, 0);
+         auto odd = model::read_bits(model::Pattern::prbs, 0x7f, 16, 1);
+         expect(even[6] == 1 && even[0] == 0, "PRBS7 from 0x7f starts 0000001");
+         for (int j = 0; j < 16; ++j) expect(odd[j] == 1 - even[j], "odd lanes inverted");
+     }},
+    {"duty_at_the_pins", [] {
+         model::Parameters p = model::nominal();
+         model::Slice slice(p);
+         expect(std::fabs(slice.ck_duty_pct(64) - 51.0) < 1e-9, "code 64: 50 % plus the path's 1 %");
+         expect(std::fabs(slice.ck_duty_pct(74) - 54.5) < 1e-9, "ten codes up: 3.5 % more");
+         p.strobe_duty_pct = 40;
+         expect(std::fabs(model::Slice(p).ck_duty_pct(64) - 36.0) < 1e-9, "40 % sent reads 35 % at rxdqs");
+     }},
+    {"demux_nibbles_of_a_burst", [] {
+         Run run(quiet(), 1, false, model::Pattern::gating, 12);
+         std::vector<int> even, odd;
+         for (const auto& event : run.events) {
+             if (event.lane != 0 || event.wclk) continue;
+             (event.side == 0 ? even : odd).push_back(event.nibble);
+         }
+         // falls 1 and 2 carry the stale register and the toggling preamble, then the data
+         expect(even.size() == 4 && odd.size() == 4, "four falling wclk edges a demux in a BL16 burst");
+         if (even.size() == 4 && odd.size() == 4) {
+             expect(even[2] == 0x5 && even[3] == 0x3, "even bits of 0x0F33: nibbles 5 and 3");
+             expect(odd[2] == 0x5 && odd[3] == 0x3, "odd bits of 0x0F33: nibbles 5 and 3");
+         }
+         expect(run.slice.openings().size() == 1 && run.slice.openings()[0].read == 0, "one opening, in the preamble");
+     }},
+    {"detector_reads_40_as_low", [] {
+         for (double duty : {40.0, 60.0}) {
+             model::Parameters p = quiet();
+             p.strobe_duty_pct = duty;
+             Run run(p, 40, true, model::Pattern::prbs, 60);
+             bool up = run.slice.decide(60000);
+             expect(up == (duty < 50), "chop low: up means CK duty below 50 % at " + std::to_string(duty));
+             const auto& decision = run.slice.decisions().back();
+             expect(decision.toggling_ps > 40000, "the strobe has run for the whole window");
+         }
+     }},
+    {"margin_follows_the_strobe", [] {
+         model::Parameters p = quiet();
+         model::Slice slice(p);
+         model::Codes codes;
+         codes.dsk.fill(32);
+         codes.trim_even.fill(32);
+         codes.trim_odd.fill(32);
+         auto centred = slice.margin(0, codes);
+         expect(centred.open && centred.early_ps < -20 && centred.late_ps > 20, "open both ways at the nominal codes");
+         codes.dly = 256 + 120;
+         auto late = slice.margin(0, codes);
+         expect(late.open && std::fabs(late.late_ps - (centred.late_ps - 36)) < 0.5, "120 dly codes take 36 ps off the late side");
+         p.skew_ps[0] = 20;
+         auto skewed = model::Slice(p).margin(0, codes);
+         expect(std::fabs(skewed.late_ps - (late.late_ps + 20)) < 0.5, "a later lane gains its skew on the late side");
+     }},
+};
+
+}  // namespace
+
+int main() {
+    std::printf("model tests\n");
+    for (const auto& test : tests) {
+        int before = failures;
+        try {
+            test.second();
+        } catch (const std::exception& error) {
+            std::printf("    FAIL threw %s\n", error.what());
+            ++failures;
+        }
+        std::printf("  %s %s\n", failures == before ? "pass" : "FAIL", test.first.c_str());
+    }
+    std::printf("%s: %d failed checks\n", failures ? "FAIL" : "pass", failures);
+    return failures ? 1 : 0;
+}
