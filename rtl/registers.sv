@@ -81,7 +81,7 @@ module registers
       gate_coarse <= 3'd0;
       gate_fine <= 5'd0;
       window <= 5'd0;
-      latency <= 4'd5;
+      latency <= 4'd4;
       dcc <= 7'd64;
       dly <= 9'd256;
       dsk <= {LANES{6'd32}};

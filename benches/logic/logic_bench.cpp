@@ -22,7 +22,8 @@ using model::lanes;
 // register addresses and status fields, as in tisdq_pkg
 enum Register : int {
     control = 0x00, status = 0x01, gate = 0x02, dcc_code = 0x03, dly_code = 0x04, window = 0x06,
-    duty_phase = 0x07, dsk_code = 0x08, trim_even = 0x10, trim_odd = 0x18, errors = 0x28, words = 0x30,
+    duty_phase = 0x07, dsk_code = 0x08, trim_even = 0x10, trim_odd = 0x18, slip_code = 0x20, errors = 0x28,
+    words = 0x30,
 };
 enum Step : int { gating = 1, framing = 2, offset = 3, duty = 4, centring = 5, deskew = 6, duty_last = 7 };
 const char* step_names[] = {"idle", "gating", "framing", "offset", "duty", "centring", "deskew", "duty_last", "done"};
@@ -354,6 +355,8 @@ private:
         int phases = harness.read(duty_phase);
         progress("  chop phase codes %d and %d", phases & 0x7f, (phases >> 8) & 0x7f);
 
+        check_slip(harness);
+
         int dly = harness.read(dly_code);
         harness.write(control, 1 << 10);
         harness.write(dly_code, 100);
@@ -361,6 +364,32 @@ private:
         harness.write(dly_code, dly);
         harness.write(control, 0);
         expect(64 * top.dly_coarse + top.dly_fine == dly, "the trained dly code is restored");
+    }
+
+    // a written slip delays one lane's words by that many bits
+    void check_slip(Harness& harness) {
+        const int lane = 3, slip = 2, bursts = 2;
+        harness.write(control, 1 << 13);
+        harness.write(slip_code + lane, slip);
+        harness.received().clear();
+        harness.host_read(bursts, true, 9, 0);
+        harness.drain();
+        harness.write(slip_code + lane, 0);
+        harness.write(control, 0);
+
+        auto sent = model::read_bits(model::Pattern::prbs, 9, 32 * bursts, lane);
+        const auto& words = harness.received();
+        int wrong = 0, compared = 0;
+        for (size_t word = 0; word < words.size(); ++word) {
+            for (int j = 0; j < 16; ++j) {
+                int source = 16 * static_cast<int>(word) + j - slip;
+                if (source < 0) continue;
+                wrong += static_cast<int>((words[word][lane] >> j) & 1) != sent[source];
+                ++compared;
+            }
+        }
+        progress("  slip of %d bits on lane %d: %d of %d bits where expected", slip, lane, compared - wrong, compared);
+        expect(words.size() == 2 * bursts && compared > 0 && wrong == 0, "a written slip shifts the lane's words");
     }
 
     // duty decisions only in a continuous read, after the filters settle
@@ -406,6 +435,24 @@ int main(int argc, char** argv) {
             cases.push_back({"round_trip_" + std::to_string(static_cast<int>(std::lround(round_trip))),
                              [round_trip](model::Parameters& p) { p.round_trip_ps = round_trip; }, 0, false});
         }
+        // gate steps of the slow and fast corners (gate note), each over the controller period
+        for (double step : {78.3, 48.1}) {
+            for (int k = 0; k < 4; ++k) {
+                double round_trip = first_round_trip + k * controller / 4 + controller / 16;
+                cases.push_back({"gate_step_" + std::to_string(static_cast<int>(std::lround(step * 10))) + "_round_trip_" +
+                                     std::to_string(static_cast<int>(std::lround(round_trip))),
+                                 [step, round_trip](model::Parameters& p) {
+                                     p.gate_step_ps = step;
+                                     p.round_trip_ps = round_trip;
+                                 },
+                                 0, false});
+            }
+        }
+
+        // the comparator's 3 sigma offset (strobe note, 8-fin input device), both signs
+        for (double offset : {15.9, -15.9})
+            cases.push_back({offset > 0 ? "detector_offset_positive" : "detector_offset_negative",
+                             [offset](model::Parameters& p) { p.detector_offset_mv = offset; }, 0, false});
         cases.push_back({"gaps", [](model::Parameters&) {}, 0, true});
         cases.push_back({"no_strobe", [](model::Parameters& p) { p.strobe_present = false; }, gating, false});
         cases.push_back({"offset_beyond_trim", [](model::Parameters& p) { p.offset_even_mv[3] = 110; }, offset, false});
