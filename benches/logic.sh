@@ -3,9 +3,11 @@
 set -euo pipefail
 source benches/lib/common.sh
 
-# lint, then build the bench when the logic or the model has changed
+# lint, test the model, then build the bench when the logic or the model has changed
 say "verilator lint of rtl/"
 make -s logic-lint 1>&2 || fail "the logic is not lint clean"
+say "known-answer tests of the slice model"
+make -s model-tests 1>&2 || fail "the slice model fails its tests"
 say "building the logic bench"
 make -s logic-bench 1>&2 || fail "the logic bench does not build"
 

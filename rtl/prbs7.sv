@@ -1,6 +1,4 @@
 // PRBS7 word generator
-// x^7 + x^6 + 1. The state holds the last seven bits, oldest in bit 6, and word bit 0 is the
-// first new bit, as in the DRAM model.
 module prbs7 (
   input  logic        clk,
   input  logic        rst_n,
@@ -10,6 +8,8 @@ module prbs7 (
   output logic [15:0] word
 );
 
+  // x^7 + x^6 + 1. The state holds the last seven bits, oldest in bit 6, and word bit 0 is the
+  // first new bit, as in the DRAM model.
   logic [6:0] state;
   logic [6:0] next_state;
 

@@ -157,8 +157,9 @@ module sequencer
   // gating window from the scan
   // The right edge of the window (the first toggling rise) is sharp, and each later strobe period
   // shifts the word by one more step, so shifts 1 to k span k - 1 strobe periods and the static
-  // preamble W = 4T is (edge_last - edge_first) * 4 / (k - 1) codes. The left edge is not used, because an
-  // opening armed in the high-impedance chatter passes whenever no chatter pulse follows it.
+  // preamble W = 4T is (edge_last - edge_first) * 4 / (k - 1) codes. The left edge is not used,
+  // because an opening armed in the high-impedance chatter passes whenever no chatter pulse
+  // follows it.
   logic [6:0] span, width, target;
   always_comb begin
     span = {2'd0, edge_last} - {2'd0, edge_first};
@@ -200,7 +201,7 @@ module sequencer
     for (int k = 0; k < 2*LANES; k++) trims_done[k] = trim_state[k] == 2'd3;
   end
 
-
+  // leave gating with the chosen code
   task automatic finish_gating(input logic [4:0] preamble);
     gate_write <= 1'b1;
     window <= preamble;
@@ -209,6 +210,7 @@ module sequencer
     state <= S_STEP;
   endtask
 
+  // end training with the failed step named
   task automatic fail_with(input logic [2:0] why);
     failed <= 1'b1;
     busy <= 1'b0;

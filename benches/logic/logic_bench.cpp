@@ -1,4 +1,4 @@
-// Logic bench: the Verilated logic around the behavioural slice
+// Logic bench
 #include "Vtisdq_logic.h"
 #include "verilated.h"
 

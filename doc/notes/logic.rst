@@ -280,8 +280,9 @@ Running the benches
 -------------------
 
 ``make logic-lint`` runs Verilator with -Wall on rtl/. ``signoff sim signoff/tisdq.toml logic
---corner tt`` runs the logic bench (benches/logic.sh), which lints, builds the Verilated bench
-with ``make logic-bench`` when a source has changed, and runs every case. ``signoff sim
+--corner tt`` runs the logic bench (benches/logic.sh), which lints, runs the model's known-answer
+tests, builds the Verilated bench with ``make logic-bench`` when a source has changed, and runs
+every case. ``signoff sim
 signoff/tisdq.toml reset --corner tt`` runs the reset test (benches/reset.sh). Progress goes to
 progress.log in the run folder. Neither bench has corners, and both need Verilator 5 and Icarus 13
 on the PATH.
@@ -333,8 +334,8 @@ reset --corner tt`` on the logic as committed with this note (model, not transis
        comparator offset in duty (code at an end)
    * - reset test: output bits checked, unknown after reset
      - 339, 0
-   * - CPU time, logic bench with its build, reset test
-     - 39.5 s, 2.0 s
+   * - CPU time, logic bench with the model tests and its build, reset test
+     - 44.3 s, 2.0 s
 
 The cases are nominal, alternating skews of ±20 ps, a spread of skews within ±20 ps, 40 % and 60 %
 strobe duty, eight round trips across one controller period (5600 to 6767 ps), the ss and ff gate
