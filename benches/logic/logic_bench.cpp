@@ -321,7 +321,7 @@ private:
         }
         long checked = harness.read(words);
         long logic_errors = 0;
-        for (int lane = 0; lane < lanes; ++lane) logic_errors += harness.read(errors_register(lane));
+        for (int lane = 0; lane < lanes; ++lane) logic_errors += harness.read(errors + lane);
         progress("  %zu reads, %zu words received of %ld, %ld bits compared, %ld errors (logic checker %ld errors in %ld words)",
                  plans.size(), harness.received().size(), expected_words, compared, bit_errors, logic_errors, checked);
         expect(static_cast<long>(harness.received().size()) == expected_words, "every read returns its words");
@@ -340,8 +340,6 @@ private:
         progress("  %d gate openings, %d outside the middle of the static preamble", counted, misplaced);
         expect(counted == static_cast<int>(plans.size()) && misplaced == 0, "the gate opens within T of the middle of the static preamble");
     }
-
-    static int errors_register(int lane) { return errors + lane; }
 
     // readback and override of the codes
     void check_registers(Harness& harness) {
