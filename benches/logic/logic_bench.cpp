@@ -329,16 +329,18 @@ private:
         expect(bit_errors == 0, "no bit errors against the sent bits");
         expect(logic_errors == 0 && checked == expected_words, "the PRBS checker counts no errors over every word");
 
-        // the gate opens in the middle of the static preamble
+        // the gate opens in the middle of the static preamble and closes itself by count
         const double T = harness.slice().parameters().period_ps;
-        int misplaced = 0, counted = 0;
+        int misplaced = 0, counted = 0, cut = 0;
         for (const model::Opening& opening : harness.slice().openings()) {
             if (opening.read < static_cast<int>(first_read)) continue;
             ++counted;
             if (opening.read < 0 || std::fabs(opening.into_preamble_ps - 2 * T) > T) ++misplaced;
+            if (!opening.by_count) ++cut;
         }
-        progress("  %d gate openings, %d outside the middle of the static preamble", counted, misplaced);
+        progress("  %d gate openings, %d outside the middle of the static preamble, %d closed by en", counted, misplaced, cut);
         expect(counted == static_cast<int>(plans.size()) && misplaced == 0, "the gate opens within T of the middle of the static preamble");
+        expect(cut == 0, "every read closes the gate by count");
     }
 
     // readback and override of the codes

@@ -295,7 +295,8 @@ Each case trains from reset through the register bus and is then checked:
   reading 254 PRBS bits at its codes
 - controller reads of 1 to 4 bursts (and 24 more with random gaps in the gaps case) compared bit
   by bit with the bits sent, and the logic's checker counting no error over the same words
-- every gate opening within one strobe period of the middle of the static preamble
+- every gate opening within one strobe period of the middle of the static preamble, and every
+  controller read closing the gate by count before en falls
 - codes read back through the registers, a written dly applied and restored, a written slip
   shifting its lane's words
 - every duty decision made after at least 20 ns of running strobe, and no read overlapping

@@ -86,7 +86,10 @@ void Slice::set_en(double time, bool en) {
         open_ = false;
         shut_ = false;
     } else if (!en && en_) {
-        if (open_) edges_.push({time + p_.gate_run_fall_ps, -1, 3});
+        if (open_) {
+            edges_.push({time + p_.gate_run_fall_ps, -1, 3});
+            openings_.back().by_count = shut_;
+        }
         open_ = false;
         shut_ = false;
         armed_ = false;

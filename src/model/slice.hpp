@@ -63,6 +63,7 @@ struct Opening {
     double time = 0;
     int read = -1;  // read whose static preamble holds the opening, or -1
     double into_preamble_ps = 0;
+    bool by_count = false;  // the gate closed itself before en fell
 };
 
 class Slice {
