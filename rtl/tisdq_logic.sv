@@ -40,7 +40,7 @@ module tisdq_logic
   output logic [6*LANES-1:0]   dsk,
 
   // receivers and samplers
-  output logic                 cal,
+  output logic [LANES-1:0]     cal,
   output logic [6*LANES-1:0]   trim_even,
   output logic [6*LANES-1:0]   trim_odd,
 
@@ -80,6 +80,10 @@ module tisdq_logic
   logic [8:0]  train_dly;
   logic [6*LANES-1:0] train_dsk, train_trim_even, train_trim_odd;
   logic [4*LANES-1:0] train_slip;
+
+  // offset trim ties every lane's receiver input to Vref at once
+  logic        calibrating;
+  assign cal = {LANES{calibrating}};
 
   // duty loop
   logic        duty_start, duty_busy, duty_done, duty_failed;
@@ -202,7 +206,7 @@ module tisdq_logic
     .trim_odd     (train_trim_odd),
     .slip_write   (slip_write),
     .slip         (train_slip),
-    .cal          (cal),
+    .cal          (calibrating),
     .busy         (training),
     .trained      (trained),
     .failed       (failed),

@@ -124,7 +124,7 @@ public:
             codes.trim_even[lane] = static_cast<int>((top_->trim_even >> (6 * lane)) & 63);
             codes.trim_odd[lane] = static_cast<int>((top_->trim_odd >> (6 * lane)) & 63);
         }
-        codes.cal = top_->cal;
+        codes.cal = top_->cal != 0;
         codes.chop = top_->chop;
         return codes;
     }

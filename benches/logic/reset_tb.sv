@@ -3,7 +3,7 @@
 module reset_tb;
 
   localparam int OUTPUT_BITS = 16 + 1 + 128 + 1 + 1 + 11 + 1 + 2 + 7 + 1 + 1 + 1 + 5 + 7 + 3 + 6 + 48
-                               + 1 + 48 + 48 + 1 + 1;
+                               + 8 + 48 + 48 + 1 + 1;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -37,7 +37,7 @@ module reset_tb;
   logic [2:0]   dly_coarse;
   logic [5:0]   dly_fine;
   logic [47:0]  dsk;
-  logic         cal;
+  logic [7:0]   cal;
   logic [47:0]  trim_even, trim_odd;
   logic         detclk, chop;
 

@@ -167,10 +167,10 @@ Every output changes on the rising edge of clk. Inputs from the demuxes belong t
      - clk
      - sampler t5 to t0 of the CK and the CKB sampler of each lane
    * - cal
-     - 1
+     - 8
      - out
      - clk
-     - rxamp cal of every lane
+     - rxamp cal of each lane, all high together during offset trim
    * - detclk, chop
      - 1, 1
      - out
@@ -334,7 +334,7 @@ reset --corner tt`` on the logic as committed with this note (model, not transis
      - no strobe in gating (no window), 110 mV offset in offset (code at an end), 400 mV
        comparator offset in duty (code at an end)
    * - reset test: output bits checked, unknown after reset
-     - 339, 0
+     - 346, 0
    * - CPU time, logic bench with the model tests and its build, reset test
      - 44.3 s, 2.0 s
 
