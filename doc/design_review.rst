@@ -23,16 +23,18 @@ First review
        settled the loop at 64 % duty.
      - serious
      - Duty correction runs only in a continuous read, and decisions start once the filters settle.
-     - strobe bench (continuous strobe through the gate with cont high); bursts with gaps in the
-       logic bench and the model are not yet built.
+     - strobe bench (continuous strobe through the gate with cont high); logic bench on the
+       behavioural slice (reads with gaps, every duty decision after 20 ns of running strobe).
+       The link model is not yet built.
    * - D2
      - A gate enable on the 1333 ps controller grid misses the 667 ps preamble window for 62 % of
        round-trip delays.
      - serious
      - The gate opens at the first low strobe after en plus a 5-bit fine delay, and closes itself
        after 4 + BL/2 + 4 falling edges.
-     - gate unit bench (fine range and step); lane bench (bursts separated by high impedance).
-       The round-trip sweep in the logic bench is not yet built.
+     - gate unit bench (fine range and step); lane bench (bursts separated by high impedance);
+       logic bench on the behavioural slice (round trip swept over a controller period, reads of
+       1 to 4 bursts closing by count).
    * - D3
      - Free-running dividers rotated the word framing from burst to burst and stranded the last
        nibble.
@@ -116,7 +118,8 @@ Second reading
      - The lane bench finds from its measured path delays which DQ bit the first CK edge takes and
        compares every burst at that fixed position. A framing step in gather (a marked burst and a
        bit slip) belongs to the logic.
-     - lane bench (strobe lead printed beside the errors); the framing step is not yet built.
+     - lane bench (strobe lead printed beside the errors); framing step in the logic, with the
+       slip checked in the logic bench on the behavioural slice.
    * - R3
      - ckgen skew between CK and CKB moves the split between the even and odd samplers while both
        pins keep 50 % duty, and neither the detector nor a one-pin duty figure sees it.
