@@ -39,7 +39,9 @@ clock edge gate_base + coarse cycles later (gate_base is 4 after reset). The gat
 first low strobe after en plus its fine delay, closes itself by count, and en falls once the last
 word has been read. A read of more than one burst is a continuous read of BL32 bursts. cont is
 high from en and is dropped halfway through the burst before the last, so that the gate extends
-its count for every burst but the last. For B bursts, cont falls 2(B - 1) + q cycles after en,
+its count for every burst but the last. The logic takes the gate to look at cont once a burst, at
+its falling edge 4 + k·BL/2 + BL/4 (halfway through the data of burst k), and to add BL/2 to its
+count when cont is high there. A gate that looks elsewhere in the burst needs another drop cycle. For B bursts, cont falls 2(B - 1) + q cycles after en,
 where q (1, 2 or 3) follows from the fine code against the preamble width W in fine codes (a
 controller period is 2W codes). The drop then lies about half a cycle from either check of the
 gate, which is why continuous reads use BL32 only: a BL16 burst lasts one controller cycle and
