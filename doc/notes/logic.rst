@@ -338,7 +338,11 @@ reset --corner tt`` on the logic as committed with this note (model, not transis
    * - reset test: output bits checked, unknown after reset
      - 346, 0
    * - CPU time, logic bench with the model tests and its build, reset test
-     - 44.3 s, 2.0 s
+     - 45.9 s, 1.8 s
+
+Each case that cannot calibrate ends in its own step with that step's failure, well inside the
+step's time-out (gating after 2124 cycles of 4096, offset after 806 of 4096, duty after 3122 of
+8192). No case reaches a time-out, so the time-outs themselves are not exercised by the bench.
 
 The cases are nominal, alternating skews of ±20 ps, a spread of skews within ±20 ps, 40 % and 60 %
 strobe duty, eight round trips across one controller period (5600 to 6767 ps), the ss and ff gate
