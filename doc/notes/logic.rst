@@ -34,27 +34,28 @@ a PRBS7 checker counts errors, and a register block makes every code readable an
 Reads
 -----
 
-The logic asks the DRAM for a read with read_command, and raises the gate's en on a controller
-clock edge gate_base + coarse cycles later (gate_base is 4 after reset). The gate opens at the
-first low strobe after en plus its fine delay, closes itself by count, and en falls once the last
-word has been read. A read of more than one burst is a continuous read of BL32 bursts. cont is
-high from en and is dropped halfway through the burst before the last, so that the gate extends
-its count for every burst but the last. The logic takes the gate to look at cont once a burst, at
-its falling edge 4 + k·BL/2 + BL/4 (halfway through the data of burst k), and to add BL/2 to its
-count when cont is high there. A gate that looks elsewhere in the burst needs another drop cycle. For B bursts, cont falls 2(B - 1) + q cycles after en,
-where q (1, 2 or 3) follows from the fine code against the preamble width W in fine codes (a
-controller period is 2W codes). The drop then lies about half a cycle from either check of the
-gate, which is why continuous reads use BL32 only: a BL16 burst lasts one controller cycle and
-leaves no margin.
+The logic asks the DRAM for a read with read_command, and raises the gate's en on a controller clock
+edge gate_base + coarse cycles later (gate_base is 4 after reset). The gate opens at the first low
+strobe after en plus its fine delay, closes itself by count, and en falls once the last word has
+been read. A read of more than one burst is a continuous read of BL32 bursts. cont is high from en
+and is dropped halfway through the burst before the last, so that the gate extends its count for
+every burst but the last. The logic takes the gate to look at cont once a burst, at its falling edge
+4 + k·BL/2 + BL/4 (halfway through the data of burst k), and to add BL/2 to its count when cont is
+high there. A gate that looks elsewhere in the burst needs another drop cycle. For B bursts, cont
+falls 2(B - 1) + q cycles after en, where q (1, 2 or 3) follows from the fine code against the
+preamble width W in fine codes (a controller period is 2W codes). The drop then lies about half a
+cycle from either check of the gate, which is why continuous reads use BL32 only: a BL16 burst lasts
+one controller cycle and leaves no margin.
 
 Each demux writes its nibble into an 8-deep FIFO on the falling edge of its wclk, which follows
 every load of q, the last one of a burst included. The write pointers are cleared while en is low.
-The first two nibbles of a burst (the stale shift register and the toggling preamble) are read
-into the slip register and not emitted. The first word is registered latency + 1 cycles after en
-rises (latency is 4 after reset), and one word follows every cycle. In the model, with 0.4 ns
-from the gate to a wclk edge, every gate opening from 0.14 ns to 2.6 ns after en writes a slot at
-least 1 ns before it is read and does not write it again for at least 1 ns after. The word interleaves the two demuxes (bit 0 is the first even bit),
-and a lane's slip s takes its word s bits back into the word before.
+The first two nibbles of a burst (the stale shift register and the toggling preamble) are read into
+the slip register and not emitted. The first word is registered latency + 1 cycles after en rises
+(latency is 4 after reset), and one word follows every cycle. In the model, with 0.4 ns from the
+gate to a wclk edge, every gate opening from 0.14 ns to 2.6 ns after en writes a slot at least 1 ns
+before it is read and does not write it again for at least 1 ns after. The word interleaves the two
+demuxes (bit 0 is the first even bit), and a lane's slip s takes its word s bits back into the word
+before.
 
 Training
 --------
