@@ -4,16 +4,17 @@
 .subckt slice dq dqs_t dqs_c vref cal term_en en cont bl32
 + g0 g1 g2 g3 g4 d0 d1 d2 d3 d4 d5 d6 c0 c1 c2 f0 f1 f2 f3 f4 f5 k0 k1 k2 k3 k4 k5
 + te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 detclk chop up
-+ qe0 qe1 qe2 qe3 wclke qo0 qo1 qo2 qo3 wclko iref vdd vss
++ qe0 qe1 qe2 qe3 wclke qo0 qo1 qo2 qo3 wclko iref vdd vss tret
 
 * bias
 xbias iref nbias pbias vdd vss bias
 
 * pins: pads and termination
+* The DQ termination returns through its own pin, tret, so that its power can be measured.
 xpad dq vdd vss pad
 xpadt dqs_t vdd vss pad
 xpadc dqs_c vdd vss pad
-xterm dq term_en vss term
+xterm dq term_en tret term
 xtermt dqs_t term_en vss term
 xtermc dqs_c term_en vss term
 
