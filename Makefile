@@ -13,6 +13,8 @@ all: tools channels
 setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox
+	command -v verilator > /dev/null || DEBIAN_FRONTEND=noninteractive apt-get install -y -qq verilator
+	command -v iverilog > /dev/null || DEBIAN_FRONTEND=noninteractive apt-get install -y -qq iverilog
 	$(PYTHON) -m pip install -q scikit-rf
 	$(MAKE) all
 
@@ -38,6 +40,7 @@ delay: all
 
 unit-tests: all
 	$(MAKE) -C src test
+	$(MAKE) model-tests
 	bash tests/channels/run.sh build/channels-test
 
 # every test, then the whole sign-off
