@@ -33,7 +33,7 @@ read_periods=$((4 + 4 + data_periods + 4 + 2))
 spacing_periods=$(( ((read_periods + 7 + 7) / 8 + 1) * 8 ))
 gap_periods=$((spacing_periods - read_periods))
 read_period=$(calc "$spacing_periods * $T")
-start=$(calc "4 * $T")
+start=$(calc "8 * $T")
 first_edge=$(calc "$start + 4 * $T")
 first_data=$(calc "$start + 8 * $T")
 stop=$(calc "$start + ($reads - 1) * $read_period + ($read_periods + 2) * $T")
@@ -286,18 +286,17 @@ say "en at $t_en s, gate code $gate_code"
 
 # the lane: every read compared, one ngspice
 say "lane run: $reads reads of $bursts_per_read seamless BL32 bursts, $(calc "$stop * 1e9") ns"
-bias_guess=""
+bias_guess=".nodeset v(xs.iref)=$viref v(xs.nbias)=$vnbias v(xs.xbias.pd)=$vpbias v(xs.pbias)=$vpbias
+.nodeset v(irefa)=$viref v(nbias_a)=$vnbias v(xbiasa.pd)=$vpbias v(pbias_a)=$vpbias"
 {
   deck_head
   stimulus lane "$reads" "$data_periods"
   enable_sources "$t_en"
-  slice_supplies
+  slice_power
   slice_dram
   slice_far_ends "$route" "$termination" "$vref"
   slice_top "$termination" "$gate_code" "$dcc_code" "$dly_code" 32 32 32
-  echo ".ic v(xs.nbias)=$vnbias v(xs.pbias)=$vpbias v(xs.xbias.pd)=$vpbias v(xs.iref)=$viref"
-  echo ".ic v(nbias_a)=$vnbias v(pbias_a)=$vpbias v(xbiasa.pd)=$vpbias v(irefa)=$viref"
-  transient "$stop" uic "let vdiff = v(xs.outp) - v(xs.outn)" "let pterm = -v(fv) * i(vtret)" \
+  transient "$stop" "" "let vdiff = v(xs.outp) - v(xs.outn)" "let pterm = -v(fv) * i(vtret)" \
     "wrdata lane.txt vdiff pterm v(dv) v(dt) v(xs.dqs) v(xs.ck) v(xs.ckb) v(xs.outp) v(xs.outn) v(xs.run) v(en) v(cont) v(detclk) v(up) v(qe0) v(qe1) v(qe2) v(qe3) v(wclke) v(qo0) v(qo1) v(qo2) v(qo3) v(wclko) i(vsup) i(vsupq)"
 } > "$run/lane.sp"
 spice lane.sp

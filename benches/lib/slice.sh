@@ -14,16 +14,21 @@ channel_files() {
   done
 }
 
-# supplies, reference current and bias
-slice_supplies() {
+# supplies and the reference current
+slice_power() {
   cat <<EOF
 * supplies: vdd for the IP, vddq for the DRAM drivers, vdda for the neighbour receivers
 vsup vdd 0 {vdd}
 vsupq vddq 0 {vdd}
 vsupa vdda 0 {vdd}
 iref vdd iref 20u
-xbias iref nbias pbias vdd 0 bias
 EOF
+}
+
+# supplies, reference current and bias, for decks that place blocks without the slice's top cell
+slice_supplies() {
+  slice_power
+  echo "xbias iref nbias pbias vdd 0 bias"
 }
 
 # DRAM side: drivers fed from the stimulus sources through 100 ohm, and their pads
