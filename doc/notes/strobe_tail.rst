@@ -51,23 +51,69 @@ this error is corrected at the code in use. The full sweep of every code is the 
 ckgen
 -----
 
-ckgen makes CK and CKB for the sampler clock pins. The true side is two inverters; the complement
-side replaces the first inverter with an always-on transmission gate of the same size, so both
-sides have the same number of stages. A weak cross-coupled pair between the two halves pulls the
-crossings together.
+ckgen makes CK and CKB for the sampler clock pins from the deskewed strobe. An input inverter
+drives both sides. The true side is an inverter and the complement side an always-on transmission
+gate, so each side inverts the strobe once less than the other and both sides have the same number
+of stages. A cross-coupled pair ties the two halves together, two matched output stages (4/6 and
+12/16 fins) follow, and a second cross-coupled pair of 4 fins ties CK to CKB.
 
-.. list-table:: Crossing skew (benches/unit/ckgen_tb.sp, schematic)
+Each CK edge and its CKB edge pass one NMOS and one PMOS edge in the output stages, so those stages
+cancel. The skew is set ahead of them. CK rising and CKB falling is the inverter's PMOS against the
+pass gate's NMOS, and CK falling and CKB rising is the inverter's NMOS against the pass gate's
+PMOS, so the two skews are tuned separately: the pass gate has 2 NMOS and 10 PMOS fins and the true
+inverter 4 NMOS and 8 PMOS fins. The pass gate and the inverter do not track exactly over the
+corners, and the pair on the pins pulls the crossings together where they drift.
+
+The dutydet cannot see a delay between CK and CKB, so ckgen must hold the crossing skew under
+0.5 ps at every corner.
+
+benches/unit/ckgen_tb.sp drives ckgen from a 6 GHz, 50 % strobe through 100 ohm and a copy of the
+dsk output stages (2/3 and 3/4 fins). Each of CK and CKB carries the loads it has in the slice, as
+equivalent gates: the sampler clock pin (its 12-fin tail and four 2-fin reset devices, as one
+inverter), the demux clock buffer (2/2 fins) with the 14/14 fins of gates it drives, the dutydet
+filter (10 kohm, 200 fF, 100 kohm, 20 fF) and 0.15 fF of wire. The skews are taken at vdd/2 on the
+sixth period and agree with the fifth within 0.01 ps.
+
+.. list-table:: Crossing skew, ``tools/spice-run CORNER benches/unit/ckgen_tb.sp``, schematic
    :header-rows: 1
 
    * - Corner
      - CK rise to CKB fall (ps)
      - CK fall to CKB rise (ps)
+     - Strobe to CK delay (ps)
+     - Supply current (uA)
    * - tt
-     - -1.15
-     - 0.57
+     - 0.15
+     - 0.06
+     - 18.6
+     - 142
    * - ss
-     - -1.59
-     - 0.48
+     - 0.13
+     - −0.07
+     - 24.6
+     - 131
+   * - ff
+     - 0.14
+     - 0.08
+     - 14.7
+     - 165
 
-At ff the deck stopped on "timestep too small" at a 1 ps maximum step and ran at 2 ps, giving
--1.08 ps for the first skew.
+A positive skew means that CKB crosses after CK. No mismatch run of ckgen is in the project yet.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - CK rise to CKB fall skew of −1.15 ps at tt and −1.59 ps at ss (first cut)
+     - the pass gate had the same fins as the inverter, so its NMOS passed the falling edge faster
+       than the inverter's PMOS pulled up, and a 1-fin cross-coupled pair could not close the gap
+     - pass gate NMOS and PMOS sized separately against the inverter's PMOS and NMOS, and a 4-fin
+       cross-coupled pair on the pins
+   * - Unit bench stopped on "timestep too small" at node ina at tt (first cut)
+     - the deck ran at a 2 ps maximum step
+     - the bench runs at a 0.5 ps maximum step
