@@ -16,29 +16,37 @@ Ntp tp pbl vdd vdd pmos_lvt l=20n nfin=48
 Nbn pbl nbias vss vss nmos_lvt l=20n nfin=4
 Nbp pbl pbl vdd vdd pmos_lvt l=20n nfin=4
 
-* Thevenin loads, 710 ohm to 0.33 V
-* They hold the outputs near mid-rail in both modes, where the second stage has both pairs on,
-* and keep the first pole above 14 GHz.
-Rpu1 an vdd {1.53k*rspread}
-Rpd1 an vss {1.33k*rspread}
-Rpu2 ap vdd {1.53k*rspread}
-Rpd2 ap vss {1.33k*rspread}
+* Thevenin loads, 700 ohm to vdd/2
+* The mid-rail source makes up for the current the cross-coupled pair draws, so an and ap still sit
+* near mid-rail in both modes.
+Rpu1 an vdd {1.4k*rspread}
+Rpd1 an vss {1.4k*rspread}
+Rpu2 ap vdd {1.4k*rspread}
+Rpd2 ap vss {1.4k*rspread}
+
+* cross-coupled pair on the loads, 120 uA tail from nbias
+* Its negative conductance lifts the long-mode gain. A fixed tail holds gm times R steadier over the
+* corners than a pair biased by its gate voltage alone, which gave a gain of 1.9 and 2.5 dB of droop
+* at 14 GHz at ff.
+Nxn1 an ap tx vss nmos_lvt l=20n nfin=10
+Nxn2 ap an tx vss nmos_lvt l=20n nfin=10
+Nxt tx nbias vss vss nmos_lvt l=20n nfin=24
 
 * self-biased second stage, bias taken from the ap side
 * The tails follow the common mode of an and ap, so the output ob is set by an - ap alone.
-* PMOS fins are 1.5 times the NMOS fins for equal rise and fall.
+* The pairs are kept at 16 and 12 fins because their gates load the first stage.
 Nstp sp ba vdd vdd pmos_lvt l=20n nfin=24
 Nstn sn ba vss vss nmos_lvt l=20n nfin=16
-Nsp1 ba ap sp vdd pmos_lvt l=20n nfin=12
-Nsp2 ob an sp vdd pmos_lvt l=20n nfin=12
-Nsn1 ba ap sn vss nmos_lvt l=20n nfin=8
-Nsn2 ob an sn vss nmos_lvt l=20n nfin=8
+Nsp1 ba ap sp vdd pmos_lvt l=20n nfin=16
+Nsp2 ob an sp vdd pmos_lvt l=20n nfin=16
+Nsn1 ba ap sn vss nmos_lvt l=20n nfin=12
+Nsn2 ob an sn vss nmos_lvt l=20n nfin=12
 
-* output buffer, sized up 1.5 a stage toward the gate input
+* output buffer, equal fins for equal rise and fall
 Ni1n oc ob vss vss nmos_lvt l=20n nfin=6
-Ni1p oc ob vdd vdd pmos_lvt l=20n nfin=9
+Ni1p oc ob vdd vdd pmos_lvt l=20n nfin=6
 Ni2n out oc vss vss nmos_lvt l=20n nfin=8
-Ni2p out oc vdd vdd pmos_lvt l=20n nfin=12
+Ni2p out oc vdd vdd pmos_lvt l=20n nfin=8
 
 Cw1 an vss {0.15f*cspread*wires}
 Cw2 ap vss {0.15f*cspread*wires}
@@ -50,4 +58,5 @@ Cw7 sn vss {0.15f*cspread*wires}
 Cw8 ba vss {0.15f*cspread*wires}
 Cw9 ob vss {0.15f*cspread*wires}
 Cw10 oc vss {0.15f*cspread*wires}
+Cw11 tx vss {0.15f*cspread*wires}
 .ends rxdqs

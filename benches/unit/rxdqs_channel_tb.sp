@@ -102,32 +102,24 @@ xtmc fc ten 0 term
 xdut ft fc out nbias vdd 0 rxdqs
 Nl1 lo out 0 0 nmos_lvt l=20n nfin=4
 Nl2 lo out vdd vdd pmos_lvt l=20n nfin=6
+Cwout out 0 {0.15f*cspread*wires}
 
-* high flags for the duty averages
-bdram hd 0 v=u(v(nt)-v(nc))
-bpin hp 0 v=u(v(ft)-v(fc))
-bout ho 0 v=u(v(out)-{vdd}/2)
-
-* At ff a 1 ps step stops at node iref in the kit model, so the step is held to 0.5 ps.
-.tran 0.5p 8.5n 0 0.5p
-.meas tran tend find time at=8.5n
-.meas tran duty_dram_40 avg v(hd) from=1.1867n to=1.8534n
-.meas tran duty_pin_40 avg v(hp) from=1.6167n to=2.2834n
-.meas tran duty_out_40 avg v(ho) from=1.6667n to=2.3334n
-.meas tran duty_dram_45 avg v(hd) from=2.5201n to=3.1867n
-.meas tran duty_pin_45 avg v(hp) from=2.9501n to=3.6167n
-.meas tran duty_out_45 avg v(ho) from=3.0001n to=3.6667n
-.meas tran duty_dram_50 avg v(hd) from=3.8534n to=4.5201n
-.meas tran duty_pin_50 avg v(hp) from=4.2834n to=4.9501n
-.meas tran duty_out_50 avg v(ho) from=4.3334n to=5.0001n
-.meas tran duty_dram_55 avg v(hd) from=5.1868n to=5.8535n
-.meas tran duty_pin_55 avg v(hp) from=5.6168n to=6.2835n
-.meas tran duty_out_55 avg v(ho) from=5.6668n to=6.3335n
-.meas tran duty_dram_60 avg v(hd) from=6.5201n to=7.1868n
-.meas tran duty_pin_60 avg v(hp) from=6.9501n to=7.6168n
-.meas tran duty_out_60 avg v(ho) from=7.0001n to=7.6668n
-.meas tran last_rise when v(out)={vdd/2} rise=48
+* pin levels and supply current
 .meas tran ft_min min v(ft) from=1n to=8.5n
 .meas tran ft_max max v(ft) from=1n to=8.5n
 .meas tran idd avg i(vd) from=1n to=8.5n
+
+* At ff a 1 ps step stops at node iref in the kit model, so the step is held to 0.5 ps.
+* The pairs and out go to a table that benches/unit/rxdqs_duty.sh measures.
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 0.5p 8.5n 0 0.5p
+let last = time[length(time)-1]
+echo tran-end $&last 8.5e-9
+let dram = v(nt) - v(nc)
+let pins = v(ft) - v(fc)
+wrdata rxdqs_duty.txt dram pins v(out)
+.endc
 .end

@@ -18,6 +18,7 @@ xdut inp inn out nbias vdd 0 rxdqs
 * next stage, the gate input
 Nl1 lo out 0 0 nmos_lvt l=20n nfin=4
 Nl2 lo out vdd vdd pmos_lvt l=20n nfin=6
+Cwout out 0 {0.15f*cspread*wires}
 .tran 1p 3n 0 1p
 .meas tran thi trig v(out) val={vdd/2} rise=10 targ v(out) val={vdd/2} fall=10
 .meas tran tper trig v(out) val={vdd/2} rise=10 targ v(out) val={vdd/2} rise=11
