@@ -1,10 +1,12 @@
 * rxdqs
 .subckt rxdqs inp inn out nbias vdd vss
 * NMOS pair for the short mode
-* 48 tail fins give about 240 uA, enough gm for the 6 GHz swing through the lossy channel.
-Nn1 an inp tn vss nmos_lvt l=20n nfin=24
-Nn2 ap inn tn vss nmos_lvt l=20n nfin=24
-Ntn tn nbias vss vss nmos_lvt l=20n nfin=48
+* The short mode swings the pins nearly rail to rail, so 80 uA is enough. A larger tail pulls an and ap
+* further below their long-mode level, and the second stage's duty error follows that level (-1.1 %
+* with 240 uA, -0.25 % with 80 uA, tt). Fewer pair fins also leave less capacitance on an and ap.
+Nn1 an inp tn vss nmos_lvt l=20n nfin=12
+Nn2 ap inn tn vss nmos_lvt l=20n nfin=12
+Ntn tn nbias vss vss nmos_lvt l=20n nfin=16
 
 * PMOS pair for the long mode
 * 30 fins against 24 make up for the weaker PMOS fin.
