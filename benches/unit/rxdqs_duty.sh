@@ -1,8 +1,8 @@
 #!/bin/bash
 # rxdqs duty through a DQS channel
-# usage: benches/unit/rxdqs_duty.sh CORNER long|short RUNDIR
+# usage: benches/unit/rxdqs_duty.sh CORNER long|short RUNDIR [wires]
 set -euo pipefail
-corner=${1:?corner}; mode=${2:?long or short}; rundir=${3:?run folder}
+corner=${1:?corner}; mode=${2:?long or short}; rundir=${3:?run folder}; wires=${4:-1}
 root=$(cd "$(dirname "$0")/../.." && pwd)
 meas=$root/build/bin/tisdq-meas
 [ -x "$meas" ] || { echo "rxdqs_duty: $meas missing, run make -C src" >&2; exit 1; }
@@ -22,7 +22,7 @@ out_delay=$(awk -v p="$pin_delay" 'BEGIN { print p + 22e-12 }')
 # run the deck and check that it reached its end
 mkdir -p "$rundir"
 rm -f "$rundir/rxdqs_duty.txt"
-"$root/tools/spice-run" "$corner" "$deck" "$rundir"
+"$root/tools/spice-run" "$corner" "$deck" "$rundir" "$wires"
 awk '/^tran-end/ { done = ($2 >= 0.999 * $3) } END { exit !done }' "$rundir/run.log" \
   || { echo "rxdqs_duty: the run stopped before its end time (see $rundir/run.log)" >&2; exit 1; }
 vdd=$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$rundir/header.spice")

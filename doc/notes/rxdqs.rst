@@ -85,7 +85,7 @@ off. Each deck writes nt − nc, ft − fc and out to a table.
 
 You run a deck and measure it with::
 
-    benches/unit/rxdqs_duty.sh CORNER long|short RUNDIR
+    benches/unit/rxdqs_duty.sh CORNER long|short RUNDIR [WIRES]
 
 The script runs the deck through ``tools/spice-run``, checks that it reached 8.5 ns, and takes the
 duty of each signal with ``tisdq-meas duty`` over exactly 4 whole periods of each segment, from the
@@ -247,6 +247,10 @@ stage adds. At the pins the lines swing 0.029 to 0.32 V at tt, 0.026 to 0.27 V a
      - 61.16
      - +1.09
      - −0.04
+
+With every wire load doubled (``benches/unit/rxdqs_duty.sh tt long RUNDIR 2``) the share of
+rxdqs at tt is −0.61, −0.09 and +0.38 % at 40, 50 and 60 %. The doubled-wire run was made at tt
+only.
 
 In the short mode the share of rxdqs is −0.22 to −0.27 % at tt, −0.39 to −0.47 % at ss and −0.04
 to −0.10 % at ff.

@@ -98,7 +98,10 @@ sixth period and agree with the fifth within 0.01 ps.
      - 14.7
      - 165
 
-A positive skew means that CKB crosses after CK. No mismatch run of ckgen is in the project yet.
+A positive skew means that CKB crosses after CK. With every wire load doubled
+(``tools/spice-run CORNER benches/unit/ckgen_tb.sp RUNDIR 2``) the skews are 0.15 and 0.03 ps at
+tt, 0.10 and −0.13 ps at ss and 0.15 and 0.07 ps at ff. No mismatch run of ckgen is in the project
+yet.
 
 Design failures
 ~~~~~~~~~~~~~~~
