@@ -95,8 +95,9 @@ stimulus() {
 }
 
 # en and cont of each read on the controller grid
-# en falls on the grid after the read's tail, once the gate has closed itself by count; cont extends
-# the count once a burst and drops at the start of the read's last burst.
+# en falls on the grid after the read's tail, once the gate has closed itself by count. cont extends
+# the count while it is high and drops three periods before the read's last burst, so that the gate's
+# last look at it, one controller cycle or half a burst before that burst, finds it low either way.
 enable_sources() {
   local t_en=$1 r t_rise t_fall t_read t_last en_points="0 0" cont_points="0 0" cycles
   cycles=$(( (read_periods + 7 + 7) / 8 ))
@@ -106,7 +107,7 @@ enable_sources() {
     en_points="$en_points $t_rise 0 $(calc "$t_rise + 20e-12") {vdd} $t_fall {vdd} $(calc "$t_fall + 20e-12") 0"
     if (( bursts_per_read > 1 )); then
       t_read=$(calc "$start + $r * $read_period")
-      t_last=$(calc "$t_read + (8 + 16 * ($bursts_per_read - 1)) * $T")
+      t_last=$(calc "$t_read + (8 + 16 * ($bursts_per_read - 1) - 3) * $T")
       cont_points="$cont_points $t_read 0 $(calc "$t_read + 20e-12") {vdd} $t_last {vdd} $(calc "$t_last + 20e-12") 0"
     fi
   done

@@ -10,43 +10,59 @@ are the bench's sources, the channel ladders and the ideal R and C inside the bl
 How a run finds its codes
 -------------------------
 
-The codes are found by the bench at the corner it runs at, from transistor runs, in this order:
+The lane instantiates the slice's top cell (ip/top/slice.sp), which holds the pins, termination,
+receivers, strobe path, samplers and demuxes of one bit with the wire loads of the nets between
+blocks. The bench supplies the DRAM drivers and pads, the channel ladders, the neighbours' pins and
+receivers, Vref, the codes and the controller's en, cont, detclk and chop. Until the logic finds the
+codes on the model, the bench finds them at its corner from transistor runs of parts of the slice,
+in this order:
 
 1. A DC run of the drivers, channel and termination gives the victim's two far-end levels. Vref is
-   their mean, applied through 200 ohm. The same run gives the bias rails.
+   their mean, applied through 200 ohm. The same run gives the bias rails, which the lane takes as
+   start levels for its operating point.
 2. A strobe-path run (DQS drivers, DQS channel, rxdqs, gate held open, dcc, dly, dist, dsk, ckgen,
    both samplers and both demuxes as loads) steps the dcc and dly codes inside one transient, eight
    periods a code. It gives the strobe path delay from the DQS driver input to the CK pin, the CK
    duty and the sampling split (CK rise to CKB rise over the period) at dcc codes 40, 64, 80 and 96,
    and the CK delay at dly codes 256 and 320.
-3. A data-path run (DQ drivers, DQ channel, termination and the three receivers) gives the data path
-   delay and the phase of the eye centre at the sampler input.
+3. A data-path run (DQ drivers, DQ channel, termination and the three receivers, one BL32 burst)
+   gives the data path delay to the eye centre at the sampler input, with every data UI classed by
+   its sent bit (``tisdq-meas centre``).
 4. The dcc code comes from the duty loop that the strobe bench closes (``tisdq-dutyloop loop``): two
    chop-phase codes start at 64 and move one code a decision on the CK duty table of step 2 against
    the thresholds of the lane's own detector, measured on a ramp as in the strobe bench, and after
    256 decisions the code is their mean. A phase code at either end fails the bench. The dly code
-   moves the CK rise onto the eye centre, after allowing for the half of the CK duty change from
-   code 64 to the loop's code that moves the rise.
+   moves the CK rise onto the nearest eye centre, after allowing for the half of the CK duty change
+   from code 64 to the loop's code that moves the rise (``tisdq-meas centre-code``).
 5. A gate-only run measures the fine delay from en to the opening at codes 0 and 31. en rises on
    the 750 MHz controller grid, and the fine code places the opening in the middle of the static
-   preamble.
-6. The lane itself runs eight BL32 bursts, each with a 4-period static preamble, a 4-period
-   toggling preamble, 16 data periods, a 4-period postamble, 2 periods of static low and 18 periods
-   of high impedance. en falls between bursts, after the last nibble has left the demux. The bursts
-   run as four independent parts of two bursts each, with their own PRBS7 seeds, side by side.
+   preamble (``tisdq-meas gate-code``).
+6. The lane itself is one ngspice run: reads of seamless BL32 bursts (four by default), each with a
+   4-period static preamble, a 4-period toggling preamble, the data, a 4-period postamble and 2
+   periods of static low, separated by high impedance. The reads are spaced by a whole number of
+   controller cycles, so en rises at the same grid offset for every read. cont is high through each
+   read and drops three periods before its last burst. The duty detector runs on the controller
+   clock with its chop toggling every decision, as it does in a continuous read.
 
-The bits are compared by position. ``tisdq-meas frame`` finds the data path delay of each part from
-the correlation of the sampler input with the sent bits, places the eye centres on that grid, and
-frames every CK rise in the first burst's data against them. From those rises it counts back to the
-bit that the first CK edge takes, and so to the sent bit that each demux output must hold (the first
-nibble after run rises holds no stream bits, and the next holds the toggling preamble). A CK rise
-more than 0.3 UI from every eye centre fails the bench. No alignment search is made, so a framing
-error shows up as errors. The bench prints the worst offset of a CK rise from its eye centre as
-``ck_offset_worst_ui``.
+The victim carries one PRBS7 stream (seed 37) that runs on over every read, so 256 bits send each of
+the 127 positions of the sequence at least twice. The aggressors carry the same sequence 42 and 85
+bits on, which keeps them uncorrelated with the victim and with each other over the run. The bench
+prints the positions covered (``prbs_positions``, ``prbs_least_sends``) and the offsets.
+
+The bits are compared by position. ``tisdq-meas frame`` runs once with CK and once with CKB. Each
+run finds the data path delay from the correlation of the sampler input with the sent bits, places
+the eye centres on that grid, frames every rise of its clock in the first read's data against them,
+and counts back to the bit that its first rise takes. A rise more than 0.3 UI from every eye centre
+fails the bench. ``tisdq-meas bits`` then compares received bit i of each demux with sent bit
+N + 2i of the same read, where N is that first bit less the demux's first nibble, which holds the
+reset state. No alignment search is made, so a framing error shows up as errors.
+
+The eye is classed by the sent bits over data UIs only. The bench prints it at the best phase
+(``sch_eye_height_mv``, ``sch_eye_width_ui``, the rows) and as each sampler sees it at its own clock
+edges (``sch_eye_height_ck_mv``, ``sch_eye_width_ck_ui`` and the same for CKB).
 
 The sampler trims are held at code 32 and the dsk code at 32 in this bench. A single bit has no
-neighbour to deskew against, and the lane has no mismatch, so the offset trim search belongs to the
-offset bench, which is not built yet.
+neighbour to deskew against, and the lane has no mismatch yet.
 
 Figures
 -------
@@ -134,3 +150,14 @@ Design failures met on the way
        .nodeset, and the strobe calibration only without either.
      - The bench's ngspice helper reruns a deck that finds no operating point with its .nodeset
        turned into .ic, and then without start levels, before it halves any step.
+   * - Started from uic with the bias rails alone as .ic, the lane passed two CK edges and then
+       held CK high for the rest of the run.
+     - The current DACs inside dcc and dly and every block's own mirror gates started at 0 V, so
+       the starved stages had no current. Initial conditions on the bias rails do not reach them.
+     - The lane starts from its operating point, with the slice's bias rails as .nodeset.
+   * - The first run of the slice's top cell put every CK rise 0.39 to 0.44 UI from its eye centre,
+       and the strobe path from rxdqs to CK was about 118 ps slower than in the strobe calibration.
+     - The deck placed the bench's bias block on the reference current beside the one inside the
+       slice, so each mirrored 10 uA and every current-starved stage ran at half its current.
+     - Decks that place the slice take the supplies and the reference current only
+       (``slice_power``); the rises then sat within 0.04 UI of their centres.
