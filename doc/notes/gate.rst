@@ -1,36 +1,63 @@
 gate, the DQS gating
 ====================
 
-gate passes the strobe from rxdqs to dcc only during a read burst. It opens in the static
-preamble, a trained time after the logic raises en, and shuts itself after the last postamble
-edge, before DQS goes to high impedance and rxdqs has no defined output.
+gate passes the strobe from rxdqs to dcc only during a read. It opens in the static preamble, a
+trained time after the logic raises en, and shuts itself after the last falling edge of the
+toggling postamble, before DQS goes to high impedance and rxdqs has no defined output.
 
-When en rises, a delay line set by the 5-bit code f4 to f0 raises the armed level. The line has
-five binary sections of 1, 2, 4, 8 and 16 unit cells, and each section is either passed through
-or bypassed by a two-way NAND select driven by its code bit, so code 0 is the shortest delay.
-armed feeds two latches that are transparent only while dqs is low. The open latch raises run,
-and the window latch enables a NAND that gates dqs onto out. Both latches can change only while
-dqs is low, so out never starts or ends with a runt pulse.
+Operation
+---------
 
-A ripple of five toggle flops counts the falling edges of out. For BL16 the count stops the
-gate at 16 (q4 rises), and with bl32 high at 24 (q4 and q3). The stop reaches the window latch
-within the 2 T of static low after the last postamble edge, and the window closes with out low.
-The count of 16 ripples q3 low before q4 rises, so q4 and q3 are never high together on the way
-to 24 and the BL32 stop cannot glitch. With cont high the stop is masked and the gate stays open
-until en falls. run stays high after the window closes, because the demux still needs the last
-edges that are in the delay line. It falls only with en.
+When en rises, the fine delay raises armed after a time set by the 5-bit code f4 to f0. armed
+feeds a latch that is transparent only while dqs is low. The latch output (window) enables a NAND
+that gates dqs onto out, so out never starts or ends with a runt pulse. run is a buffered copy of
+armed. It rises when the fine delay ends and falls with en, so it stays high while the last edges
+of a read are still on their way through dcc, dly and the demux.
 
-While en is low, the delay cells are cleared through their own reset devices within one cell
-time, and the latches and flops through their clear inputs. out and run are then low, which is
-also the power-up state. A burst that loses an edge leaves the gate open only until en
-falls, so the next burst starts from a cleared counter.
+A counter of five toggle stages counts the falling edges of out. The window closes at 16 edges
+(4 + 8 + 4 for BL16), or at 24 with bl32 high (4 + 16 + 4). The last counted edge is the last
+falling edge of the toggling postamble, and the window closes in the 2 T of static low after it.
 
-Each unit cell is two inverters, each driving a resistor into the gate capacitance of an NMOS
-and a PMOS of 8 fins. Every delay element is slower at ss than at ff, and of the cells that were
-simulated a resistor into gate capacitance spreads the least (about 1.6 times between ss and
-ff). The first cell of each section takes a sharp
-edge from the select, where every other cell takes the slow edge of the cell before it, so its
-leading resistor is 17 kΩ instead of 14 kΩ to give every cell the same delay.
+In a continuous read the logic holds cont high. cont is read at the 4th falling edge of the read
+and at every 8th edge after it (edges 4, 12, 20 and so on), and each high reading swallows the
+carry into the fourth counter stage that follows it, which adds 8 edges to the count. A BL16
+burst holds one reading and a BL32 burst two, so each burst that the logic marks with cont adds
+BL/2 edges. For a read of N seamless bursts the logic must keep cont high at the readings inside
+bursts 1 to N − 1 and low from the first reading of burst N on. You can drop cont anywhere in the
+last eight strobe periods before burst N (for BL16 this is the whole of burst N − 1), which is
+one controller period. The read then closes after 4 + N·BL/2 + 4 falling edges, at the end of
+its own postamble, whatever its length. With cont held high the gate stays open until en falls,
+which the strobe bench uses.
+
+While en is low, every stage is cleared. The fine delay is cleared through its own input, the
+window latch and the two slow counter stages through en, and the three fast counter stages
+through windowb, so they are also held cleared while the window is shut. out and run are then
+low, and ngspice finds this state as the operating point at every corner without initial
+conditions, which is also the power-up state.
+
+Fine delay
+----------
+
+The fine delay is five binary-weighted steps (gate_fine). In each step a PMOS holds node r at
+vdd while the input is low. When the input rises, a 10 µA sink mirrored from nbias pulls r down,
+and an inverter raises the output when r crosses its threshold. A 1-fin NMOS on the output then
+pulls r down the rest of the way, so the next step gets a sharp edge. Each step owns a capacitor
+between r and a bottom plate. With its code bit high the bottom plate is grounded and the
+capacitor adds its delay. With the bit low the bottom plate follows r through a PMOS and the
+capacitor adds nothing. Both settings start and end the ramp with the same current and the same
+edges, so the step delays add with almost no interaction, and the code-0 delay is short (160 ps
+to 191 ps).
+
+The current comes from the 20 µA reference through bias, so it does not move with the corner.
+The capacitors are mixed. 30 % is NMOS gate capacitance, which in this PDK grows by about 1.55
+times from ss to ff, and 70 % is ideal capacitance, which shrinks by 1.5 times from ss to ff
+(cspread). The mix holds the step within 4 % over the three corners. The ground switch is scaled
+with the capacitor to keep its RC the same in every step.
+
+The locked corners pair slow devices with large passives. Where the passives spread the other
+way, the two parts of the capacitor move together instead of cancelling, and the step would spread
+about 1.8 times between the two crossed corners, as a pure gate or pure ideal capacitor does. The
+crossed corners were not run.
 
 Ports
 -----
@@ -50,10 +77,12 @@ Ports
      - full-swing level from the logic, asynchronous to dqs, low clears the gate
    * - cont
      - in
-     - full-swing level, high keeps the gate open until en falls (continuous read)
+     - full-swing level, read at falling edges 4, 12, 20 and so on, and each high reading adds
+       8 falling edges to the count
    * - f0 to f4
      - in
-     - full-swing delay code from en to the opening, f4 is the MSB, code 0 the shortest
+     - full-swing static fine code from en to the opening, f4 is the MSB, code 0 the shortest.
+       f4 drives 17 fins of switch gates.
    * - bl32
      - in
      - full-swing level, high closes after 24 falling edges instead of 16
@@ -62,7 +91,10 @@ Ports
      - gated strobe, full swing, low while the gate is shut, drives the dcc input
    * - run
      - out
-     - full swing, rises when the gate opens and falls with en, drives the demux resets
+     - full swing, rises when the fine delay ends and falls with en, drives the demux resets
+   * - nbias
+     - in
+     - NMOS bias rail from bias (5 µA a fin)
    * - vdd
      - supply
      - 0.7 V
@@ -70,146 +102,205 @@ Ports
      - supply
      - ground
 
-gate needs no bias current.
+The gate holds 160 BSIM-CMG devices.
 
 Sizes
 -----
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 56
+   :widths: 30 16 54
 
    * - Devices
      - Size
      - Reason
-   * - delay cell resistors
-     - 14 kΩ
-     - about 59 ps a cell at tt, which keeps the step under 83 ps at ss and the range over
-       1333 ps at ff
-   * - leading resistor of the first cell of a section
-     - 17 kΩ
-     - equalizes the first cell, which sees a sharp input edge, with the others
-   * - delay cell gate capacitors
-     - 8 fins
-     - large against the 0.15 fF wire load, whose spread would widen the corner spread
-   * - delay cell inverters and reset devices
-     - 1 fin
-     - drive only the resistors, and clear a node within one cell time
+   * - step sink
+     - 2 fins
+     - 10 µA from the 5 µA a fin of the bias diode, which keeps the capacitors small
+   * - step capacitors, gate and ideal
+     - 8 to 105 fins, 1.23 fF to 15.8 fF
+     - about 52 ps a code, trimmed at ss and tt so that every carry step lands near the mean
+   * - step ground switches
+     - 1 to 16 fins
+     - the same switch RC in every step
+   * - step follow switches, sinks and inverters
+     - 1 or 2 fins
+     - carry only the 10 µA ramp or drive one gate
+   * - step precharge
+     - 2 fins
+     - holds r against the sink and recharges the largest capacitor within 0.5 ns
    * - enable buffers (enb, enr)
-     - 4 fins
-     - fan out to the clears of 31 cells, two latches and five flops
+     - 2 fins
+     - enr starts the fine delay and clears the two slow counter stages
    * - strobe NAND
      - 2 fins up, 4 fins down
      - the two-high pull-down matches the single pull-up, to keep the duty of out
    * - out driver
      - 4 fins
-     - drives the 4-fin dcc input inverter
+     - drives the 2-fin dcc input inverter and the first counter stage
    * - run driver
+     - 4 fins
+     - drives the 40 gate fins that run sees in two demuxes (a 1-fin reset inverter and six
+       flops with 3 fins each, per demux)
+   * - window NOR
      - 2 fins
-     - drives two 2-fin demux reset inverters
-   * - latches, flops and logic
+     - drives the strobe NAND, windowb and the latch hold
+   * - latches, counter stages and logic
      - 1 fin
      - every node drives one or two gates
 
 Every internal net carries its 0.15 fF wire load.
 
+Testbenches
+-----------
+
+benches/unit/gate_delay_tb.sp places gate_fine alone, driven through a 1-fin and a 2-fin inverter
+like the gate's own enable buffer and loaded as armed is in the gate, with bias on a 20 µA bench
+reference. It runs each of the 32 codes from its own operating point and measures enr to armed.
+benches/unit/gate_tb.sp places the whole gate at code 16 and runs three reads with en raised on
+the 1333 ps controller grid:
+
+- A, BL16, one burst, which must close after 16 falling edges
+- B, BL16, three seamless bursts, with cont raised with en and dropped in the second burst on the
+  grid, which must close after 32
+- C, BL32, one burst, which must close after 24
+
+dqs comes from a 4-fin inverter with 15 ps edges. After each read it chatters with pulses of
+25 ps to 60 ps and then sits high, as rxdqs may when both DQS lines sit at 0 V. en, cont and bl32
+come from 1-fin inverters. out is loaded by a 2-fin inverter, as in dcc, and run by the gate fins
+of two demuxes. The deck first finds the operating point with en low, with no initial conditions,
+and checks that every stage is cleared. The gate has its own supply for its power.
+
+Run them with ``tools/spice-run CORNER benches/unit/gate_tb.sp RUNDIR`` and the same for
+gate_delay_tb.sp, with a fourth argument of 2 for doubled wire loads. Both print their figures as
+``name = value`` and exit with an error when a figure is missing or a read does not close by
+count. gate_delay_tb.sp takes about 55 CPU s a corner and gate_tb.sp about 110 CPU s.
+
 Results
 -------
 
-Two testbenches are used. benches/unit/gate_delay_tb.sp holds dqs low and pulses en 32 times,
-stepping the code from 0 to 31 while en is low, and measures en to run for each code. It is the
-bench for the range and step at every corner. benches/unit/gate_tb.sp runs five bursts at the
-code 16 with en raised so that, at tt, the gate opens in the middle of the static preamble:
-
-- BL16, which must close after 16 falling edges
-- BL32 with bl32 high, which must close after 24
-- a long toggle with cont high, cut by en falling while dqs is high
-- a BL16 burst that loses six edges and leaves the gate open into the chatter
-- a normal BL16 burst after it, which must close after 16 again
-
-dqs comes from a 4-fin kit inverter driven by a PWL source with 15 ps edges. Before and after
-each burst it chatters with pulses of 23 ps to 95 ps and then sits high, as rxdqs may when both
-DQS lines sit at 0 V. en comes from a 1-fin inverter, the codes and modes are DC levels, out is
-loaded by a 4-fin inverter and a wire, and run by two 2-fin inverters. The gate has its own
-supply, and power is its mean current times vdd.
-
-Run them with ``tools/spice-run CORNER benches/unit/gate_tb.sp RUNDIR`` and the same for
-gate_delay_tb.sp. Both print their figures as ``name = value``.
+All figures come from the schematic (ngspice on the SPICE netlists) with the commands above.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 40 15 15 15 15
 
    * - Figure (gate_delay_tb.sp)
      - tt
      - ss
      - ff
-   * - delay at code 0, en to run (ps)
-     - 139
-     - 201
-     - 100
+     - ss, wires 2
+   * - delay at code 0, enr to armed (ps)
+     - 170
+     - 191
+     - 160
+     - 276
    * - range, code 31 less code 0 (ps)
-     - 1823
-     - 2368
-     - 1461
+     - 1610
+     - 1674
+     - 1553
+     - 1668
    * - largest step (ps)
-     - 59.5
-     - 78.3
-     - 48.1
+     - 55.9
+     - 56.5
+     - 54.5
+     - 65.9
    * - smallest step (ps)
-     - 58.1
-     - 75.7
-     - 45.0
+     - 39.5
+     - 43.8
+     - 37.5
+     - 51.9
 
-The limits are a range of at least 1333 ps and steps of at most 83 ps at every corner. The tt and ss
-columns were run before the shunt and the 1 ps step were added to gate_delay_tb.sp (2 ps
-maximum step, no shunt). The ff column comes from the deck as it stands.
+The limits are a range of at least 1333 ps and steps of at most 83.3 ps (T/2) at every corner.
+The smallest steps are the carries into f3 and f4. Doubled wires add a fixed load to every step
+with its bit low, which shortens every step's share by the same few ps and so lengthens the
+carry steps. The weights are set so that the carries stay near the mean at ss with doubled wires
+and stay short of it with single wires.
 
 .. list-table::
    :header-rows: 1
-   :widths: 64 36
+   :widths: 52 16 16 16
 
-   * - Figure (gate_tb.sp, tt)
-     - Value
-   * - falling edges at out, BL16, BL32 and the BL16 after the lost edges
-     - 16, 24 and 16
-   * - first dqs edge of the toggling preamble to the first edge of out (ps)
-     - 8.4 in every burst
-   * - opening (run rising) before that edge (ps)
-     - 332
-   * - last dqs falling edge to the last falling edge of out (ps)
-     - 9.6
-   * - highest out while shut, before the opening and after the close (mV)
-     - 1.6
-   * - highest out from 150 ps after en falls in the cont burst (mV)
-     - 1.6
-   * - falling edges at out in the cont burst, up to en falling
-     - 41 (40 full pulses and the one cut by en)
-   * - falling edges at out in the burst that lost edges
-     - 17 (10 of the burst and 7 of the chatter)
+   * - Figure (gate_tb.sp)
+     - tt
+     - ss
+     - ff
+   * - falling edges at out, reads A, B and C
+     - 16, 32, 24
+     - 16, 32, 24
+     - 16, 32, 24
+   * - opening before the middle of the static preamble, worst of the three reads (ps)
+     - 5.0
+     - −72.5
+     - 56.3
+   * - close after the last postamble falling edge, worst of the three reads (ps)
+     - 130
+     - 189
+     - 92.8
+   * - en to run at code 16 (ps)
+     - 1021
+     - 1089
+     - 975
    * - en falling to run falling (ps)
-     - 45
+     - 279
+     - 466
+     - 172
+   * - highest out while shut, chatter included (mV)
+     - 1.8
+     - 1.7
+     - 2.0
    * - dqs to out insertion delay, rising (ps)
-     - 8.4
+     - 7.8
+     - 10.4
+     - 6.0
    * - out high time less dqs high time (ps)
      - 1.2
+     - 1.9
+     - 0.8
+   * - power while running, read B (µW)
+     - 9.6
+     - 9.1
+     - 10.8
    * - power with en low (µW)
-     - 0.02
-   * - power while running in a continuous read (µW)
-     - 15.7
+     - 0.68
+     - 5.2
+     - 0.037
 
-At tt the gate draws about 22 µA from vdd while it runs and 26 nA while en is low, a small part
-of the 1.5 mW that it shares with dly and dcc.
+A negative opening time means the window opened after the middle of the preamble. The static
+preamble gives ±333 ps and the static low after the postamble 333 ps, so code 16 places the
+opening well inside the preamble at every corner.
 
-The burst that lost edges shows the one case in which the chatter reaches out. The counter
-closes the gate only when it reaches its count, and en falling clears it, so the next burst
-opens and closes normally. When en falls while dqs is high (the cont burst), out falls with it
-and the last pulse is cut short. run falls 45 ps after en and resets the demux, so that pulse
-never reaches a later burst.
+The operating point with en low, found by ngspice from its own guess (no .ic, no .nodeset). As for
+every deck on this PDK, ngspice starts the operating point with gmin stepping, even for a lone
+inverter. For the gate the first Newton attempt also reports a singular matrix at an internal node
+of one capacitor device, and gmin stepping then converges at every corner.
 
-Only the range and the step have been run at ss and ff. The bursts, the duty change and the
-power are tt figures. With the code 16 of tt the gate opens about 340 ps later at ss, past the
-end of the static preamble, so a burst run at another corner needs the code trained there.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Node (gate_tb.sp, op)
+     - tt
+     - ss
+     - ff
+   * - out, run, armed (mV)
+     - 0.001
+     - 0.046
+     - 0.00003
+   * - window (mV)
+     - 0.0002
+     - 0.009
+     - 0.000005
+   * - q0, q3, q4 (mV)
+     - 0.001
+     - 0.046
+     - 0.00002
+   * - supply current (nA)
+     - 13
+     - 313
+     - 1.1
+
+Not run: the crossed corners, ff and tt with doubled wires, and reads at any code other than 16.
 
 Design failures
 ---------------
@@ -221,28 +312,37 @@ Design failures
    * - Failure
      - Cause
      - Fix
-   * - A current ramp into an ideal capacitor varied 3.3 times between ss and ff, so no code
-       step could meet both the 83 ps step at ss and the 1333 ps range at ff.
-     - Transistor current and the capacitor spread both move against the delay.
-     - The delay comes from resistors into gate capacitance, about 1.6 times between ss and ff.
-   * - A ramp onto binary-weighted gate capacitors was not monotonic (code 16 shorter than
-       code 15).
-     - Switched-off capacitors still carry a code-dependent share of their capacitance.
-     - A delay line of equal unit cells in binary sections replaced the ramp.
-   * - Cells that cleared through a NAND with a two-high pull-down, and cells with small gate
-       capacitors, spread 1.5 to 1.8 times between ss and ff.
-     - The stacked pull-down and the ideal wire load carry most of the delay.
-     - Cells clear through separate reset devices, and 8-fin gate capacitors swamp the wire.
-   * - With equal cells the step into code 16 was 67 ps at tt against 56 ps for odd codes,
-       about 87 ps at ss.
-     - The first cell of a section sees the sharp edge of the select and is faster.
-     - The leading resistor of each first cell is 17 kΩ. The steps are now 58.1 ps to 59.5 ps at
-       tt.
-   * - ngspice stopped with a time step too small at a code source branch.
-     - The branch carries only pA of gate leakage and fails the default abstol.
-     - The testbenches set abstol to 0.1 nA.
-   * - At ff the operating point failed, and with a 2 ps maximum step the transient stopped
-       when the gate opened.
-     - The gate capacitor devices leave internal nodes singular, and the opening is too sharp
-       for 2 ps steps at −40 °C.
-     - gate_delay_tb.sp sets rshunt to 10 GΩ and runs with a 1 ps maximum step.
+   * - The first fine delay of 31 unit cells in binary sections cost 434 of the gate's 550
+       devices, and its step was 78.3 ps at ss against 83.3 ps.
+     - Every code unit was a cell of gates and resistors, whose delay follows the transistors.
+     - Five binary-weighted steps, each a capacitor ramped by a mirrored current, 160 devices in
+       all.
+   * - A ramp into NMOS gate capacitance took 1.55 times longer at ff than at ss.
+     - Gate capacitance per fin is larger in the FF model at −40 °C than in the SS model at 125 °C.
+     - Each capacitor is 30 % gate and 70 % ideal capacitance, whose spreads cancel at the locked
+       corners.
+   * - With a fast path that switched in a 16 times larger mirror for a low bit, a step's delay
+       depended on the bit below it by up to 15 ps at ss, and the code-0 delay was 460 ps at ss.
+     - The two currents start the ramp at different input levels, so each step felt the edge of
+       the step before it, and the fast path sagged through its series switches.
+     - The current is the same for both settings, and a low bit lets the capacitor's bottom plate
+       follow r instead.
+   * - Steps 8 and 16 came out 8 % short at ss against ff.
+     - A 1-fin ground switch in series with the large capacitors.
+     - The ground switch is scaled with its capacitor.
+   * - With doubled wires the carry into f4 was 89.2 ps at ss.
+     - The wire on each bottom plate loads r when the bit is low, which takes the same few ps from
+       every step and adds them to the carries.
+     - The weights were trimmed so that the carries sit near the mean at ss with doubled wires
+       (65.9 ps).
+   * - The earlier gate found no operating point at ff with en low.
+     - MOS capacitors with drain, source and bulk tied, on nodes that were otherwise held only
+       through off devices at −40 °C.
+     - Every node is driven while en is low. The capacitors hang from driven nodes and their
+       bottom plates are switched to ground or to r.
+   * - A continuous read never closed by count, because cont masked the stop.
+     - The stop was masked for as long as cont was high, so en falling on its grid closed the read.
+     - cont now adds 8 edges at each reading, and the logic drops it before the last burst.
+   * - ngspice lost the per-code delays of the delay testbench between runs.
+     - Vectors made before a tran belong to another plot and are not found after it.
+     - The testbench keeps its loop vectors in the const plot.
