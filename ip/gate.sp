@@ -19,7 +19,7 @@ Nrunp run armedb vdd vdd pmos_lvt l=20n nfin=4
 Nrunn run armedb vss vss nmos_lvt l=20n nfin=4
 
 * decide the window level
-* shut is low while armed and the count is short of its stop: 16, or 24 with bl32.
+* shut is low while armed is high and the count has not reached 16 (24 with bl32).
 Nshutp1 shut armed vdd vdd pmos_lvt l=20n nfin=1
 Nshutp2 shut q4b shutp vdd pmos_lvt l=20n nfin=1
 Nshutp3 shutp qb3 vdd vdd pmos_lvt l=20n nfin=1
@@ -107,40 +107,46 @@ Cw2 mid vss {0.15f*cspread*wires}
 .ends gate_nand2
 
 * fine delay, binary-weighted steps
-* Each switched capacitor is 30 % gate and 70 % ideal capacitance. The gate part grows from ss to ff
-* and the ideal part shrinks, so the step stays within a few percent over the corners.
+* Each capacitor is 30 % gate and 70 % ideal capacitance. The gate part grows from ss to ff and the
+* ideal part shrinks, so the step stays within a few percent over the corners.
 .subckt gate_fine x f0 f1 f2 f3 f4 y nbias vdd vss
-xstep0 x d0 f0 nbias vdd vss gate_step ncap=8 cap=1.23f nsw=1
-xstep1 d0 d1 f1 nbias vdd vss gate_step ncap=14 cap=2.19f nsw=2
-xstep2 d1 d2 f2 nbias vdd vss gate_step ncap=27 cap=4.10f nsw=4
-xstep3 d2 d3 f3 nbias vdd vss gate_step ncap=53 cap=8.01f nsw=8
-xstep4 d3 y f4 nbias vdd vss gate_step ncap=105 cap=15.8f nsw=16
+xstep0 x d0 f0 nbias vdd vss gate_step ncap=6 cap=0.903f nsw=1
+xstep1 d0 d1 f1 nbias vdd vss gate_step ncap=12 cap=1.84f nsw=2
+xstep2 d1 d2 f2 nbias vdd vss gate_step ncap=24 cap=3.73f nsw=4
+xstep3 d2 d3 f3 nbias vdd vss gate_step ncap=50 cap=7.56f nsw=8
+xstep4 d3 y f4 nbias vdd vss gate_step ncap=101 cap=15.1f nsw=16
 .ends gate_fine
 
 * one binary step of the fine delay
 * While x is low, r is held at vdd. When x rises, a 10 uA mirror from nbias pulls r down, and y rises
-* when r crosses the inverter threshold. With f high the capacitor hangs from r to ground and adds its
-* share of the delay. With f low its bottom plate follows r and it adds nothing, so both settings
-* start and end the ramp in the same way and the steps add without interaction.
+* when r crosses the inverter threshold. With f high the capacitor hangs on r through a pass gate
+* and adds its share of the delay. With f low it is parked at vdd. Both settings start and end the
+* ramp with the same current, so the steps add without interaction, and the capacitor sits at vdd
+* in either setting while x is low, so a code change then moves no charge.
 .subckt gate_step x y f nbias vdd vss ncap=8 cap=1f nsw=1
 * 2 fins hold r high against the mirror and recharge the largest capacitor within 0.5 ns
 Npre r x vdd vdd pmos_lvt l=20n nfin=2
 Nrun r x mid vss nmos_lvt l=20n nfin=2
 * 2 fins on the 5 uA a fin of the bias diode
 Nsink mid nbias vss vss nmos_lvt l=20n nfin=2
-Ncap bottom r bottom vss nmos_lvt l=20n nfin={ncap}
-Cstep r bottom {cap*cspread}
-* ground switch scaled with the capacitor, so its RC is the same in every step
-Nground bottom f vss vss nmos_lvt l=20n nfin={nsw}
-* The capacitor carries r's swing through itself, so one fin only tops up the bottom plate.
-Nfollow bottom f r vdd pmos_lvt l=20n nfin=1
+
+* switch the capacitor
+xfb f fb vdd vss gate_inv
+* pass gate scaled with the capacitor, so its RC is the same in every step
+Npassn r f top vss nmos_lvt l=20n nfin={nsw}
+Npassp r fb top vdd pmos_lvt l=20n nfin={nsw}
+Npark top f vdd vdd pmos_lvt l=20n nfin=1
+Ncap vss top vss vss nmos_lvt l=20n nfin={ncap}
+Cstep top vss {cap*cspread}
+
+* detect the crossing
 Ndetp y r vdd vdd pmos_lvt l=20n nfin=1
 Ndetn y r vss vss nmos_lvt l=20n nfin=1
 * pull r down once y rises, so the next step gets a sharp edge
 Nsnap r y vss vss nmos_lvt l=20n nfin=1
 Cw1 r vss {0.15f*cspread*wires}
 Cw2 mid vss {0.15f*cspread*wires}
-Cw3 bottom vss {0.15f*cspread*wires}
+Cw3 top vss {0.15f*cspread*wires}
 Cw4 y vss {0.15f*cspread*wires}
 .ends gate_step
 

@@ -18,16 +18,16 @@ A counter of five toggle stages counts the falling edges of out. The window clos
 (4 + 8 + 4 for BL16), or at 24 with bl32 high (4 + 16 + 4). The last counted edge is the last
 falling edge of the toggling postamble, and the window closes in the 2 T of static low after it.
 
-In a continuous read the logic holds cont high. cont is read at the 4th falling edge of the read
-and at every 8th edge after it (edges 4, 12, 20 and so on), and each high reading swallows the
-carry into the fourth counter stage that follows it, which adds 8 edges to the count. A BL16
+In a read of seamless bursts the logic holds cont high. cont is read at the 4th falling edge of
+the read and at every 8th edge after it (edges 4, 12, 20 and so on), and each high reading
+swallows the next carry into the fourth counter stage, which adds 8 edges to the count. A BL16
 burst holds one reading and a BL32 burst two, so each burst that the logic marks with cont adds
-BL/2 edges. For a read of N seamless bursts the logic must keep cont high at the readings inside
-bursts 1 to N − 1 and low from the first reading of burst N on. You can drop cont anywhere in the
-last eight strobe periods before burst N (for BL16 this is the whole of burst N − 1), which is
-one controller period. The read then closes after 4 + N·BL/2 + 4 falling edges, at the end of
-its own postamble, whatever its length. With cont held high the gate stays open until en falls,
-which the strobe bench uses.
+BL/2 edges. For a read of N bursts, the logic raises cont before the 4th falling edge and drops
+it in the last eight strobe periods of burst N − 1, which is one controller period (for BL16 the
+whole of burst N − 1). The reading on the last falling edge of burst N − 1 must see cont low and
+the one eight edges earlier must see it high. The read then closes after 4 + N·BL/2 + 4 falling
+edges, at the end of its own postamble, whatever its length. With cont held high the gate stays
+open until en falls, which the strobe bench uses.
 
 While en is low, every stage is cleared. The fine delay is cleared through its own input, the
 window latch and the two slow counter stages through en, and the three fast counter stages
@@ -41,23 +41,22 @@ Fine delay
 The fine delay is five binary-weighted steps (gate_fine). In each step a PMOS holds node r at
 vdd while the input is low. When the input rises, a 10 µA sink mirrored from nbias pulls r down,
 and an inverter raises the output when r crosses its threshold. A 1-fin NMOS on the output then
-pulls r down the rest of the way, so the next step gets a sharp edge. Each step owns a capacitor
-between r and a bottom plate. With its code bit high the bottom plate is grounded and the
-capacitor adds its delay. With the bit low the bottom plate follows r through a PMOS and the
-capacitor adds nothing. Both settings start and end the ramp with the same current and the same
-edges, so the step delays add with almost no interaction, and the code-0 delay is short (160 ps
-to 191 ps).
+pulls r down the rest of the way, so the next step gets a sharp edge. Each step owns a capacitor.
+With its code bit high the capacitor hangs on r through a pass gate and adds its delay. With the
+bit low it is parked at vdd and adds nothing. Both settings start and end the ramp with the same
+current and the same edges, so the step delays add with almost no interaction. While en is low the
+capacitor sits at vdd in either setting, so you can change the code at any time while en is low
+without disturbing r.
 
 The current comes from the 20 µA reference through bias, so it does not move with the corner.
 The capacitors are mixed. 30 % is NMOS gate capacitance, which in this PDK grows by about 1.55
 times from ss to ff, and 70 % is ideal capacitance, which shrinks by 1.5 times from ss to ff
-(cspread). The mix holds the step within 4 % over the three corners. The ground switch is scaled
+(cspread). The mix holds the step within 5 % over the three corners. The pass gate is scaled
 with the capacitor to keep its RC the same in every step.
 
 The locked corners pair slow devices with large passives. Where the passives spread the other
-way, the two parts of the capacitor move together instead of cancelling, and the step would spread
-about 1.8 times between the two crossed corners, as a pure gate or pure ideal capacitor does. The
-crossed corners were not run.
+way (the crossed corners), the two parts of the capacitor move together instead of cancelling,
+as a pure gate or pure ideal capacitor would, and the step spreads about 1.4 times between them.
 
 Ports
 -----
@@ -82,7 +81,7 @@ Ports
    * - f0 to f4
      - in
      - full-swing static fine code from en to the opening, f4 is the MSB, code 0 the shortest.
-       f4 drives 17 fins of switch gates.
+       f4 drives 19 fins of gate.
    * - bl32
      - in
      - full-swing level, high closes after 24 falling edges instead of 16
@@ -102,7 +101,7 @@ Ports
      - supply
      - ground
 
-The gate holds 160 BSIM-CMG devices.
+The gate holds 175 BSIM-CMG devices, 60 of them in the fine delay.
 
 Sizes
 -----
@@ -118,12 +117,12 @@ Sizes
      - 2 fins
      - 10 µA from the 5 µA a fin of the bias diode, which keeps the capacitors small
    * - step capacitors, gate and ideal
-     - 8 to 105 fins, 1.23 fF to 15.8 fF
-     - about 52 ps a code, trimmed at ss and tt so that every carry step lands near the mean
-   * - step ground switches
-     - 1 to 16 fins
-     - the same switch RC in every step
-   * - step follow switches, sinks and inverters
+     - 6 to 103 fins, 0.90 fF to 15.4 fF
+     - about 53 ps a code, trimmed so that every carry step lands near the mean
+   * - step pass gates
+     - 1 to 16 fins each side
+     - the same pass-gate RC in every step
+   * - step park, code inverters, sinks and detectors
      - 1 or 2 fins
      - carry only the 10 µA ramp or drive one gate
    * - step precharge
@@ -315,7 +314,7 @@ Design failures
    * - The first fine delay of 31 unit cells in binary sections cost 434 of the gate's 550
        devices, and its step was 78.3 ps at ss against 83.3 ps.
      - Every code unit was a cell of gates and resistors, whose delay follows the transistors.
-     - Five binary-weighted steps, each a capacitor ramped by a mirrored current, 160 devices in
+     - Five binary-weighted steps, each a capacitor ramped by a mirrored current, 175 devices in
        all.
    * - A ramp into NMOS gate capacitance took 1.55 times longer at ff than at ss.
      - Gate capacitance per fin is larger in the FF model at −40 °C than in the SS model at 125 °C.
@@ -325,21 +324,25 @@ Design failures
        depended on the bit below it by up to 15 ps at ss, and the code-0 delay was 460 ps at ss.
      - The two currents start the ramp at different input levels, so each step felt the edge of
        the step before it, and the fast path sagged through its series switches.
-     - The current is the same for both settings, and a low bit lets the capacitor's bottom plate
-       follow r instead.
-   * - Steps 8 and 16 came out 8 % short at ss against ff.
-     - A 1-fin ground switch in series with the large capacitors.
-     - The ground switch is scaled with its capacitor.
-   * - With doubled wires the carry into f4 was 89.2 ps at ss.
-     - The wire on each bottom plate loads r when the bit is low, which takes the same few ps from
-       every step and adds them to the carries.
-     - The weights were trimmed so that the carries sit near the mean at ss with doubled wires
-       (65.9 ps).
+     - The current is the same for both settings, and the code switches the capacitor instead.
+   * - With the capacitor's bottom plate grounded for a high bit and following r for a low bit,
+       steps 8 and 16 came out 8 % short at ss against ff, and doubled wires made the carry into
+       f4 89.2 ps at ss.
+     - A 1-fin ground switch in series with the large capacitors, and a fixed wire load on every
+       bottom plate that r carried when the bit was low.
+     - The ground switch was scaled with its capacitor and the weights were trimmed for doubled
+       wires.
+   * - In the same version, a code bit rising while en was low pulled r to ground, armed rose and
+       stayed high for about 0.5 ns at ss, and at ff with the passives at 1.2 (a crossed corner)
+       ngspice found no operating point at code 15.
+     - The bottom plate fell from vdd to ground with r held only by the 2-fin precharge.
+     - The capacitor hangs from r through a pass gate and is parked at vdd for a low bit, so it
+       sits at vdd in both settings while en is low.
    * - The earlier gate found no operating point at ff with en low.
      - MOS capacitors with drain, source and bulk tied, on nodes that were otherwise held only
        through off devices at −40 °C.
-     - Every node is driven while en is low. The capacitors hang from driven nodes and their
-       bottom plates are switched to ground or to r.
+     - Every node is driven while en is low, the capacitor nodes through the pass gate or the
+       park device.
    * - A continuous read never closed by count, because cont masked the stop.
      - The stop was masked for as long as cont was high, so en falling on its grid closed the read.
      - cont now adds 8 edges at each reading, and the logic drops it before the last burst.
