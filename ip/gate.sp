@@ -110,11 +110,11 @@ Cw2 mid vss {0.15f*cspread*wires}
 * Each capacitor is 30 % gate and 70 % ideal capacitance. The gate part grows from ss to ff and the
 * ideal part shrinks, so the step stays within a few percent over the corners.
 .subckt gate_fine x f0 f1 f2 f3 f4 y nbias vdd vss
-xstep0 x d0 f0 nbias vdd vss gate_step ncap=6 cap=0.903f nsw=1
-xstep1 d0 d1 f1 nbias vdd vss gate_step ncap=12 cap=1.84f nsw=2
-xstep2 d1 d2 f2 nbias vdd vss gate_step ncap=24 cap=3.73f nsw=4
-xstep3 d2 d3 f3 nbias vdd vss gate_step ncap=50 cap=7.56f nsw=8
-xstep4 d3 y f4 nbias vdd vss gate_step ncap=101 cap=15.1f nsw=16
+xstep0 x d0 f0 nbias vdd vss gate_step ncap=7 cap=0.954f nsw=1
+xstep1 d0 d1 f1 nbias vdd vss gate_step ncap=13 cap=2.01f nsw=2
+xstep2 d1 d2 f2 nbias vdd vss gate_step ncap=26 cap=4.08f nsw=4
+xstep3 d2 d3 f3 nbias vdd vss gate_step ncap=55 cap=8.21f nsw=8
+xstep4 d3 y f4 nbias vdd vss gate_step ncap=110 cap=16.5f nsw=16
 .ends gate_fine
 
 * one binary step of the fine delay

@@ -21,12 +21,12 @@ Nenrn enr enb 0 0 nmos_lvt l=20n nfin=2
 Cen1 enb 0 {0.15f*cspread*wires}
 Cen2 enr 0 {0.15f*cspread*wires}
 
-* code levels, stepped by the control loop
-Vf0 f0 0 0
-Vf1 f1 0 0
-Vf2 f2 0 0
-Vf3 f3 0 0
-Vf4 f4 0 0
+* code levels, set by the control loop
+Vf0 f0 0 pwl(0 0)
+Vf1 f1 0 pwl(0 0)
+Vf2 f2 0 pwl(0 0)
+Vf3 f3 0 pwl(0 0)
+Vf4 f4 0 pwl(0 0)
 
 xfine enr f0 f1 f2 f3 f4 armed nbias vdd 0 gate_fine
 
@@ -57,11 +57,11 @@ while code < 32
   let level2 = vsup * (floor(code / 4) % 2)
   let level3 = vsup * (floor(code / 8) % 2)
   let level4 = vsup * (floor(code / 16) % 2)
-  alter vf0 dc = $&level0
-  alter vf1 dc = $&level1
-  alter vf2 dc = $&level2
-  alter vf3 dc = $&level3
-  alter vf4 dc = $&level4
+  alter @vf0[pwl] = [ 0 $&level0 ]
+  alter @vf1[pwl] = [ 0 $&level1 ]
+  alter @vf2[pwl] = [ 0 $&level2 ]
+  alter @vf3[pwl] = [ 0 $&level3 ]
+  alter @vf4[pwl] = [ 0 $&level4 ]
   let tstop = 500e-12 + code * 80e-12
   tran 1p $&tstop
   let tlast = time[length(time) - 1]
@@ -82,6 +82,38 @@ while code < 32
   let dps = dk * 1e12
   echo "code $&const.code delay $&dps ps"
   let const.code = const.code + 1
+end
+
+* change the code from 0 to 31 at 50 ps, 50 ps before en rises
+* The opening must match code 31 and armed must stay low, because the capacitors sit at vdd in
+* both settings while en is low.
+setplot const
+alter @vf0[pwl] = [ 0 0 50p 0 65p $&vsup ]
+alter @vf1[pwl] = [ 0 0 50p 0 65p $&vsup ]
+alter @vf2[pwl] = [ 0 0 50p 0 65p $&vsup ]
+alter @vf3[pwl] = [ 0 0 50p 0 65p $&vsup ]
+alter @vf4[pwl] = [ 0 0 50p 0 65p $&vsup ]
+tran 1p 3000p
+if time[length(time) - 1] < 2999.9p
+  echo "error: code change run stopped early"
+  quit 1
+end
+let th = const.vsup / 2
+let dk = -1
+let early = 1
+meas tran dk trig v(enr) val=$&th rise=1 targ v(armed) val=$&th rise=1
+meas tran early max v(armed) from=0 to=100p
+if dk <= 0
+  echo "error: no armed edge after the code change"
+  quit 1
+end
+let change_ps = (dk - const.delay[31]) * 1e12
+let early_mv = early * 1e3
+echo "gate_code_change_error_ps = $&change_ps"
+echo "gate_code_change_armed_mv = $&early_mv"
+if abs(change_ps) > 2 or early_mv > 100
+  echo "error: the code change disturbed the delay line"
+  quit 1
 end
 
 * report range and steps

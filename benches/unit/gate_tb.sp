@@ -16,13 +16,13 @@ xbias iref nbias pbias vdd 0 bias
 
 * strobe timing
 * Three reads at code 16, each with en raised on the 1333.33 ps controller grid:
-*   A  BL16, one burst, first rising edge of the toggling preamble at 2717 ps
-*   B  BL16, three seamless bursts with cont, first rising edge at 9383.67 ps
-*   C  BL32, one burst, first rising edge at 18717 ps
+*   A  BL16, one burst, first rising edge of the toggling preamble at 2807 ps
+*   B  BL16, three seamless bursts with cont, first rising edge at 9473.67 ps
+*   C  BL32, one burst, first rising edge at 18807 ps
 * Each read has 4 T of static preamble, 4 + BL/2 + 4 toggling periods, 2 T of static low and then
 * high impedance, in which dqs chatters and then sits high.
 .param tper=166.667p
-.param ta=2717p tb={ta+40*tper} tc={ta+96*tper}
+.param ta=2807p tb={ta+40*tper} tc={ta+96*tper}
 
 * toggle at 6 GHz, 50 % duty
 Vclk clk 0 pulse(0 {vdd} {ta-7.5p} 15p 15p {tper/2-15p} {tper})
@@ -134,7 +134,7 @@ if time[length(time) - 1] < 24999p
   quit 1
 end
 let tper = 166.667e-12
-let ta = 2717e-12
+let ta = 2807e-12
 let tb = ta + 40 * tper
 let tc = ta + 96 * tper
 

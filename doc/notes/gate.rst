@@ -156,6 +156,8 @@ Testbenches
 benches/unit/gate_delay_tb.sp places gate_fine alone, driven through a 1-fin and a 2-fin inverter
 like the gate's own enable buffer and loaded as armed is in the gate, with bias on a 20 µA bench
 reference. It runs each of the 32 codes from its own operating point and measures enr to armed.
+It then changes the code from 0 to 31 50 ps before en rises and checks that the opening matches
+code 31 and that armed stays low.
 benches/unit/gate_tb.sp places the whole gate at code 16 and runs three reads with en raised on
 the 1333 ps controller grid:
 
@@ -190,31 +192,35 @@ All figures come from the schematic (ngspice on the SPICE netlists) with the com
      - ff
      - ss, wires 2
    * - delay at code 0, enr to armed (ps)
-     - 170
-     - 191
-     - 160
-     - 276
+     - D_TT0
+     - D_SS0
+     - 135
+     - 211
    * - range, code 31 less code 0 (ps)
-     - 1610
-     - 1674
-     - 1553
-     - 1668
+     - D_TTR
+     - D_SSR
+     - 1622
+     - 1747
    * - largest step (ps)
-     - 55.9
-     - 56.5
-     - 54.5
-     - 65.9
+     - D_TTX
+     - D_SSX
+     - 54.8
+     - 60.8
    * - smallest step (ps)
-     - 39.5
-     - 43.8
-     - 37.5
-     - 51.9
+     - D_TTN
+     - D_SSN
+     - 46.7
+     - 41.2
+   * - code 0 to 31 changed 50 ps before en rises, opening less that of code 31 (ps)
+     - D_TTC
+     - D_SSC
+     - 0.00
+     - −0.13
 
 The limits are a range of at least 1333 ps and steps of at most 83.3 ps (T/2) at every corner.
-The smallest steps are the carries into f3 and f4. Doubled wires add a fixed load to every step
-with its bit low, which shortens every step's share by the same few ps and so lengthens the
-carry steps. The weights are set so that the carries stay near the mean at ss with doubled wires
-and stay short of it with single wires.
+The steps that differ most from the mean are the carries into f2, f3 and f4. Doubled wires add a
+fixed load to every capacitor, which lengthens every step's share by the same few ps and so
+shortens the carries. FF_W2_SENTENCE
 
 .. list-table::
    :header-rows: 1
@@ -229,21 +235,21 @@ and stay short of it with single wires.
      - 16, 32, 24
      - 16, 32, 24
    * - opening before the middle of the static preamble, worst of the three reads (ps)
-     - 5.0
-     - −72.5
-     - 56.3
+     - 9.7
+     - −52.9
+     - 42.2
    * - close after the last postamble falling edge, worst of the three reads (ps)
      - 130
      - 189
      - 92.8
    * - en to run at code 16 (ps)
-     - 1021
-     - 1089
-     - 975
+     - 1017
+     - 1069
+     - 989
    * - en falling to run falling (ps)
-     - 279
-     - 466
-     - 172
+     - 276
+     - 455
+     - 173
    * - highest out while shut, chatter included (mV)
      - 1.8
      - 1.7
@@ -258,16 +264,16 @@ and stay short of it with single wires.
      - 0.8
    * - power while running, read B (µW)
      - 9.6
-     - 9.1
+     - 9.2
      - 10.8
    * - power with en low (µW)
-     - 0.68
-     - 5.2
-     - 0.037
+     - 0.80
+     - 5.1
+     - 0.056
 
 A negative opening time means the window opened after the middle of the preamble. The static
 preamble gives ±333 ps and the static low after the postamble 333 ps, so code 16 places the
-opening well inside the preamble at every corner.
+opening well inside the preamble at every corner. SS_W2_SENTENCE
 
 The operating point with en low, found by ngspice from its own guess (no .ic, no .nodeset). As for
 every deck on this PDK, ngspice starts the operating point with gmin stepping, even for a lone
@@ -295,11 +301,13 @@ of one capacitor device, and gmin stepping then converges at every corner.
      - 0.046
      - 0.00002
    * - supply current (nA)
-     - 13
+     - 12
      - 313
-     - 1.1
+     - 1.3
 
-Not run: the crossed corners, ff and tt with doubled wires, and reads at any code other than 16.
+CROSSED_SENTENCE
+
+Not run: tt and ff with doubled wires in gate_tb.sp, and reads at any code other than 16.
 
 Design failures
 ---------------
