@@ -56,7 +56,8 @@ with the capacitor to keep its RC the same in every step.
 
 The locked corners pair slow devices with large passives. Where the passives spread the other
 way (the crossed corners), the two parts of the capacitor move together instead of cancelling,
-as a pure gate or pure ideal capacitor would, and the step spreads about 1.4 times between them.
+as a pure gate or pure ideal capacitor would, and the step spreads about 1.6 times between them.
+The unit step is sized so that the range and the step still meet their limits there.
 
 Ports
 -----
@@ -117,8 +118,9 @@ Sizes
      - 2 fins
      - 10 µA from the 5 µA a fin of the bias diode, which keeps the capacitors small
    * - step capacitors, gate and ideal
-     - 6 to 103 fins, 0.90 fF to 15.4 fF
-     - about 53 ps a code, trimmed so that every carry step lands near the mean
+     - 7 to 110 fins, 0.95 fF to 16.5 fF
+     - about 58 ps a code, trimmed so that every carry step lands near the mean, and enough for
+       1333 ps of range at the slowest crossed corner
    * - step pass gates
      - 1 to 16 fins each side
      - the same pass-gate RC in every step
@@ -158,6 +160,7 @@ like the gate's own enable buffer and loaded as armed is in the gate, with bias 
 reference. It runs each of the 32 codes from its own operating point and measures enr to armed.
 It then changes the code from 0 to 31 50 ps before en rises and checks that the opening matches
 code 31 and that armed stays low.
+
 benches/unit/gate_tb.sp places the whole gate at code 16 and runs three reads with en raised on
 the 1333 ps controller grid:
 
@@ -184,43 +187,50 @@ All figures come from the schematic (ngspice on the SPICE netlists) with the com
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 35 13 13 13 13 13
 
    * - Figure (gate_delay_tb.sp)
      - tt
      - ss
      - ff
      - ss, wires 2
+     - ff, wires 2
    * - delay at code 0, enr to armed (ps)
-     - D_TT0
-     - D_SS0
+     - 141
+     - 158
      - 135
      - 211
+     - 158
    * - range, code 31 less code 0 (ps)
-     - D_TTR
-     - D_SSR
-     - 1622
-     - 1747
+     - 1784
+     - 1825
+     - 1754
+     - 1886
+     - 1789
    * - largest step (ps)
-     - D_TTX
-     - D_SSX
-     - 54.8
-     - 60.8
+     - 60.0
+     - 70.5
+     - 59.1
+     - 64.0
+     - 64.2
    * - smallest step (ps)
-     - D_TTN
-     - D_SSN
-     - 46.7
-     - 41.2
+     - 54.7
+     - 55.0
+     - 50.9
+     - 47.5
+     - 42.6
    * - code 0 to 31 changed 50 ps before en rises, opening less that of code 31 (ps)
-     - D_TTC
-     - D_SSC
+     - −0.01
+     - −0.19
      - 0.00
-     - −0.13
+     - −0.14
+     - −0.01
 
 The limits are a range of at least 1333 ps and steps of at most 83.3 ps (T/2) at every corner.
-The steps that differ most from the mean are the carries into f2, f3 and f4. Doubled wires add a
-fixed load to every capacitor, which lengthens every step's share by the same few ps and so
-shortens the carries. FF_W2_SENTENCE
+The steps that differ most from the mean are the carries into f2, f3 and f4, which at ss are up
+to 12 ps long because the smallest capacitor carries more fixed load than the others. Doubled
+wires add a fixed load to every capacitor, which lengthens every step's share by the same few ps
+and so shortens the carries.
 
 .. list-table::
    :header-rows: 1
@@ -235,21 +245,21 @@ shortens the carries. FF_W2_SENTENCE
      - 16, 32, 24
      - 16, 32, 24
    * - opening before the middle of the static preamble, worst of the three reads (ps)
-     - 9.7
-     - −52.9
-     - 42.2
+     - 28.4
+     - −37.0
+     - 63.1
    * - close after the last postamble falling edge, worst of the three reads (ps)
      - 130
      - 189
      - 92.8
    * - en to run at code 16 (ps)
-     - 1017
-     - 1069
-     - 989
+     - 1088
+     - 1143
+     - 1058
    * - en falling to run falling (ps)
-     - 276
-     - 455
-     - 173
+     - 289
+     - 479
+     - 180
    * - highest out while shut, chatter included (mV)
      - 1.8
      - 1.7
@@ -267,13 +277,18 @@ shortens the carries. FF_W2_SENTENCE
      - 9.2
      - 10.8
    * - power with en low (µW)
-     - 0.80
-     - 5.1
-     - 0.056
+     - 1.2
+     - 6.4
+     - 0.097
 
 A negative opening time means the window opened after the middle of the preamble. The static
 preamble gives ±333 ps and the static low after the postamble 333 ps, so code 16 places the
-opening well inside the preamble at every corner. SS_W2_SENTENCE
+opening well inside the preamble at every corner.
+
+With doubled wires at ss, reads A, B and C still close after 16, 32 and 24 edges. The window opens
+129 ps after the middle of the preamble and closes 272 ps after the last postamble edge, 61 ps
+before the end of the static low. That is the smallest margin in these runs, and it is set by the
+ripple through the five counter stages.
 
 The operating point with en low, found by ngspice from its own guess (no .ic, no .nodeset). As for
 every deck on this PDK, ngspice starts the operating point with gmin stepping, even for a lone
@@ -302,12 +317,16 @@ of one capacitor device, and gmin stepping then converges at every corner.
      - 0.00002
    * - supply current (nA)
      - 12
-     - 313
+     - 289
      - 1.3
 
-CROSSED_SENTENCE
+The crossed corners were run with gate_delay_tb.sp alone, in spice-run folders whose
+header.spice had rspread and cspread set to the other end (0.8 at ss, 1.2 at ff). At ss the range
+is 1373 ps and the largest step 50.8 ps, and at ff the range is 2251 ps and the largest step
+75.3 ps. The code-change check passes at both.
 
-Not run: tt and ff with doubled wires in gate_tb.sp, and reads at any code other than 16.
+Not run: gate_tb.sp at the crossed corners and at tt and ff with doubled wires, and reads at any
+code other than 16.
 
 Design failures
 ---------------
