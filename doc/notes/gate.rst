@@ -290,7 +290,8 @@ With doubled wires at ss, reads A, B and C still close after 16, 32 and 24 edges
 before the end of the static low. That is the smallest margin in these runs, and it is set by the
 ripple through the five counter stages.
 
-The operating point with en low, found by ngspice from its own guess (no .ic, no .nodeset). As for
+The table below gives the operating point with en low, which ngspice finds from its own guess (no
+.ic, no .nodeset). As for
 every deck on this PDK, ngspice starts the operating point with gmin stepping, even for a lone
 inverter. For the gate the first Newton attempt also reports a singular matrix at an internal node
 of one capacitor device, and gmin stepping then converges at every corner.
