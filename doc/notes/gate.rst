@@ -291,9 +291,8 @@ before the end of the static low. That is the smallest margin in these runs, and
 ripple through the five counter stages.
 
 The table below gives the operating point with en low, which ngspice finds from its own guess (no
-.ic, no .nodeset). As for
-every deck on this PDK, ngspice starts the operating point with gmin stepping, even for a lone
-inverter. For the gate the first Newton attempt also reports a singular matrix at an internal node
+.ic, no .nodeset). As for every deck on this PDK, ngspice starts the operating point with gmin
+stepping, even for a lone inverter. For the gate the first Newton attempt also reports a singular matrix at an internal node
 of one capacitor device, and gmin stepping then converges at every corner.
 
 .. list-table::
