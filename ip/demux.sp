@@ -1,138 +1,162 @@
 * demux
 .subckt demux d ck run q0 q1 q2 q3 wclk vdd vss
-* buffer the strobe
-* Two fins, because each of ckn and ckp drives 24 clock gates in six flops.
-Nckp ckn ck vdd vdd pmos_lvt l=20n nfin=2
-Nckn ckn ck vss vss nmos_lvt l=20n nfin=2
-Nckbp ckp ckn vdd vdd pmos_lvt l=20n nfin=2
-Nckbn ckp ckn vss vss nmos_lvt l=20n nfin=2
+* clock, held high while run is low
+* clk is ck OR NOT run. Holding it high makes a rise of run with ck at either level no clock edge,
+* so the even and the odd demux count the same edges.
+* Two fins on the pin inverter keep the CK and CKB loads where the strobe benches put them.
+Nckip ckinv ck vdd vdd pmos_lvt l=20n nfin=2
+Nckin ckinv ck vss vss nmos_lvt l=20n nfin=2
+Nclkp1 clk ckinv vdd vdd pmos_lvt l=20n nfin=2
+Nclkp2 clk run vdd vdd pmos_lvt l=20n nfin=2
+Nclkn1 clk ckinv clks vss nmos_lvt l=20n nfin=3
+Nclkn2 clks run vss vss nmos_lvt l=20n nfin=3
+* clkb lags clk by this inverter, so three fins keep the overlap of the latch gates short
+Nclkbp clkb clk vdd vdd pmos_lvt l=20n nfin=3
+Nclkbn clkb clk vss vss nmos_lvt l=20n nfin=3
 
-* invert run for the reset gates
-* One fin, because rst only moves between bursts.
-Nrstp rst run vdd vdd pmos_lvt l=20n nfin=1
-Nrstn rst run vss vss nmos_lvt l=20n nfin=1
+* divide by four, Johnson counter
+* Leaves reset at a = b = 0 and takes the states 10, 11, 01, 00 on clk rises 1 to 4.
+* Both latches of a are static, because wclk must not move while the strobe is stopped and run is
+* still high. The latches of b are dynamic and are rewritten every half period during a burst.
+* master a, open while clk is low
+Nmatn b_n clkb a_next vss nmos_lvt l=20n nfin=1
+Nmatp b_n clk a_next vdd pmos_lvt l=20n nfin=1
+Nmaip a_next_n a_next vdd vdd pmos_lvt l=20n nfin=1
+Nmain a_next_n a_next vss vss nmos_lvt l=20n nfin=1
+Nmakp a_next_k a_next_n vdd vdd pmos_lvt l=20n nfin=1
+Nmakn a_next_k a_next_n vss vss nmos_lvt l=20n nfin=1
+Nmafn a_next_k clk a_next vss nmos_lvt l=20n nfin=1
+Nmafp a_next_k clkb a_next vdd pmos_lvt l=20n nfin=1
+* Two fins, because run can fall while this latch is open and its input holds a_next high.
+Nmarst a_next_n run vdd vdd pmos_lvt l=20n nfin=2
 
-* divide by four
-* The Johnson pair leaves reset at 00, so a rises on ck rising edges 1, 5, 9 and so on.
-xdiva bn a ckp ckn run rst vdd vss demux_dffr
-xdivb a b ckp ckn run rst vdd vss demux_dffr
-Nbnp bn b vdd vdd pmos_lvt l=20n nfin=1
-Nbnn bn b vss vss nmos_lvt l=20n nfin=1
+* slave a, open while clk is high
+Nsatn a_next_n clk a_hold vss nmos_lvt l=20n nfin=1
+Nsatp a_next_n clkb a_hold vdd pmos_lvt l=20n nfin=1
+Nsaip a a_hold vdd vdd pmos_lvt l=20n nfin=1
+Nsain a a_hold vss vss nmos_lvt l=20n nfin=1
+Nsakp a_n a vdd vdd pmos_lvt l=20n nfin=1
+Nsakn a_n a vss vss nmos_lvt l=20n nfin=1
+Nsafn a_n clkb a_hold vss nmos_lvt l=20n nfin=1
+Nsafp a_n clk a_hold vdd pmos_lvt l=20n nfin=1
+* When run falls with ck low, clk rises and opens this latch before the master is cleared.
+* Two fins hold a low through that overlap, so wclk gives no pulse at the end of a read.
+Nsarst a_hold run vdd vdd pmos_lvt l=20n nfin=2
 
-* buffer the word clock
-* Two fins, because wck drives the nibble flops and wclk the next stage.
-Nwbp wckb a vdd vdd pmos_lvt l=20n nfin=2
-Nwbn wckb a vss vss nmos_lvt l=20n nfin=2
-Nwcp wck wckb vdd vdd pmos_lvt l=20n nfin=2
-Nwcn wck wckb vss vss nmos_lvt l=20n nfin=2
-Nwop wclk wckb vdd vdd pmos_lvt l=20n nfin=2
-Nwon wclk wckb vss vss nmos_lvt l=20n nfin=2
+* master b, open while clk is low
+Nmbtn a_n clkb b_next_n vss nmos_lvt l=20n nfin=1
+Nmbtp a_n clk b_next_n vdd pmos_lvt l=20n nfin=1
+Nmbip b_next b_next_n vdd vdd pmos_lvt l=20n nfin=1
+Nmbin b_next b_next_n vss vss nmos_lvt l=20n nfin=1
+Nmbrst b_next_n run vdd vdd pmos_lvt l=20n nfin=1
 
-* shift d in on the falling edge of ck
-* The falling edge lands near the middle of the window in which d is stable,
-* and it keeps the shift register away from the wck edge that reads it.
-xsh0 d s0 ckn ckp vdd vss demux_dff
-xsh1 s0 s1 ckn ckp vdd vss demux_dff
-xsh2 s1 s2 ckn ckp vdd vss demux_dff
-xsh3 s2 s3 ckn ckp vdd vss demux_dff
+* slave b, open while clk is high
+Nsbtn b_next clk b vss nmos_lvt l=20n nfin=1
+Nsbtp b_next clkb b vdd pmos_lvt l=20n nfin=1
+Nsbip b_n b vdd vdd pmos_lvt l=20n nfin=1
+Nsbin b_n b vss vss nmos_lvt l=20n nfin=1
 
-* load the nibble
-xnib0 s3 q0 wck wckb run rst vdd vss demux_dffr
-xnib1 s2 q1 wck wckb run rst vdd vss demux_dffr
-xnib2 s1 q2 wck wckb run rst vdd vss demux_dffr
-xnib3 s0 q3 wck wckb run rst vdd vss demux_dffr
+* drive wclk, two fins for the gather input and its wire
+Nwclkp wclk a_n vdd vdd pmos_lvt l=20n nfin=2
+Nwclkn wclk a_n vss vss nmos_lvt l=20n nfin=2
 
-Cw1 ckn vss {0.15f*cspread*wires}
-Cw2 ckp vss {0.15f*cspread*wires}
-Cw3 rst vss {0.15f*cspread*wires}
-Cw4 a vss {0.15f*cspread*wires}
-Cw5 b vss {0.15f*cspread*wires}
-Cw6 bn vss {0.15f*cspread*wires}
-Cw7 wckb vss {0.15f*cspread*wires}
-Cw8 wck vss {0.15f*cspread*wires}
-Cw9 s0 vss {0.15f*cspread*wires}
-Cw10 s1 vss {0.15f*cspread*wires}
-Cw11 s2 vss {0.15f*cspread*wires}
-Cw12 s3 vss {0.15f*cspread*wires}
+* buffer d for the last bit of the nibble
+Ndp d_n d vdd vdd pmos_lvt l=20n nfin=1
+Ndn d_n d vss vss nmos_lvt l=20n nfin=1
+
+* capture bits 1 to 3 of the nibble
+* Each capture latch is open for one half period that ends on a falling edge of ck, in the middle of
+* the sampler's output bit, and holds it until the nibble is loaded. The device next to the storage
+* node is the one that is on while run is low, so no node between the pair floats then.
+* bit 1, open from clk rise 1 (a rises) to fall 1 (b_next rises)
+Nc1n1 d a c1_ns vss nmos_lvt l=20n nfin=1
+Nc1n2 c1_ns b_next_n c1 vss nmos_lvt l=20n nfin=1
+Nc1p1 d a_n c1_ps vdd pmos_lvt l=20n nfin=1
+Nc1p2 c1_ps b_next c1 vdd pmos_lvt l=20n nfin=1
+Nc1rst c1 run vdd vdd pmos_lvt l=20n nfin=1
+Nc1ip c1_n c1 vdd vdd pmos_lvt l=20n nfin=1
+Nc1in c1_n c1 vss vss nmos_lvt l=20n nfin=1
+
+* bit 2, open while clk and a_next are high (rises 1 and 2), closes on fall 2
+Nc2n1 d a_next_k c2_ns vss nmos_lvt l=20n nfin=1
+Nc2n2 c2_ns clk c2 vss nmos_lvt l=20n nfin=1
+Nc2p1 d a_next_n c2_ps vdd pmos_lvt l=20n nfin=1
+Nc2p2 c2_ps clkb c2 vdd pmos_lvt l=20n nfin=1
+Nc2rst c2 run vdd vdd pmos_lvt l=20n nfin=1
+Nc2ip c2_n c2 vdd vdd pmos_lvt l=20n nfin=1
+Nc2in c2_n c2 vss vss nmos_lvt l=20n nfin=1
+
+* bit 3, open while clk and b_next are high (rises 2 and 3), closes on fall 3
+Nc3n1 d b_next c3_ns vss nmos_lvt l=20n nfin=1
+Nc3n2 c3_ns clk c3 vss nmos_lvt l=20n nfin=1
+Nc3p1 d b_next_n c3_ps vdd pmos_lvt l=20n nfin=1
+Nc3p2 c3_ps clkb c3 vdd pmos_lvt l=20n nfin=1
+Nc3rst c3 run vdd vdd pmos_lvt l=20n nfin=1
+Nc3ip c3_n c3 vdd vdd pmos_lvt l=20n nfin=1
+Nc3in c3_n c3 vss vss nmos_lvt l=20n nfin=1
+
+* load the nibble from rise 4 (b falls) to fall 4 (a_next rises)
+* run in the stack keeps the nibble shut and q low while run is low.
+Nldpb load_n b_n vdd vdd pmos_lvt l=20n nfin=1
+Nldpa load_n a_next_n vdd vdd pmos_lvt l=20n nfin=1
+Nldpr load_n run vdd vdd pmos_lvt l=20n nfin=1
+Nldnb load_n b_n lds1 vss nmos_lvt l=20n nfin=2
+Nldna lds1 a_next_n lds2 vss nmos_lvt l=20n nfin=2
+Nldnr lds2 run vss vss nmos_lvt l=20n nfin=2
+Nldip load load_n vdd vdd pmos_lvt l=20n nfin=2
+Nldin load load_n vss vss nmos_lvt l=20n nfin=2
+
+* nibble latches and output drivers
+* The nibble is held on n0 to n3 for four periods, and q is driven from it.
+Nn0n c1_n load n0 vss nmos_lvt l=20n nfin=1
+Nn0p c1_n load_n n0 vdd pmos_lvt l=20n nfin=1
+Nn0rst n0 run vdd vdd pmos_lvt l=20n nfin=1
+Nq0p q0 n0 vdd vdd pmos_lvt l=20n nfin=1
+Nq0n q0 n0 vss vss nmos_lvt l=20n nfin=1
+
+Nn1n c2_n load n1 vss nmos_lvt l=20n nfin=1
+Nn1p c2_n load_n n1 vdd pmos_lvt l=20n nfin=1
+Nn1rst n1 run vdd vdd pmos_lvt l=20n nfin=1
+Nq1p q1 n1 vdd vdd pmos_lvt l=20n nfin=1
+Nq1n q1 n1 vss vss nmos_lvt l=20n nfin=1
+
+Nn2n c3_n load n2 vss nmos_lvt l=20n nfin=1
+Nn2p c3_n load_n n2 vdd pmos_lvt l=20n nfin=1
+Nn2rst n2 run vdd vdd pmos_lvt l=20n nfin=1
+Nq2p q2 n2 vdd vdd pmos_lvt l=20n nfin=1
+Nq2n q2 n2 vss vss nmos_lvt l=20n nfin=1
+
+Nn3n d_n load n3 vss nmos_lvt l=20n nfin=1
+Nn3p d_n load_n n3 vdd pmos_lvt l=20n nfin=1
+Nn3rst n3 run vdd vdd pmos_lvt l=20n nfin=1
+Nq3p q3 n3 vdd vdd pmos_lvt l=20n nfin=1
+Nq3n q3 n3 vss vss nmos_lvt l=20n nfin=1
+
+* wire loads
+Cw1 ckinv vss {0.15f*cspread*wires}
+Cw2 clk vss {0.15f*cspread*wires}
+Cw3 clkb vss {0.15f*cspread*wires}
+Cw4 a_next vss {0.15f*cspread*wires}
+Cw5 a_next_n vss {0.15f*cspread*wires}
+Cw6 a_next_k vss {0.15f*cspread*wires}
+Cw7 a_hold vss {0.15f*cspread*wires}
+Cw8 a vss {0.15f*cspread*wires}
+Cw9 a_n vss {0.15f*cspread*wires}
+Cw10 b_next_n vss {0.15f*cspread*wires}
+Cw11 b_next vss {0.15f*cspread*wires}
+Cw12 b vss {0.15f*cspread*wires}
+Cw13 b_n vss {0.15f*cspread*wires}
+Cw14 d_n vss {0.15f*cspread*wires}
+Cw15 c1 vss {0.15f*cspread*wires}
+Cw16 c1_n vss {0.15f*cspread*wires}
+Cw17 c2 vss {0.15f*cspread*wires}
+Cw18 c2_n vss {0.15f*cspread*wires}
+Cw19 c3 vss {0.15f*cspread*wires}
+Cw20 c3_n vss {0.15f*cspread*wires}
+Cw21 load_n vss {0.15f*cspread*wires}
+Cw22 load vss {0.15f*cspread*wires}
+Cw23 n0 vss {0.15f*cspread*wires}
+Cw24 n1 vss {0.15f*cspread*wires}
+Cw25 n2 vss {0.15f*cspread*wires}
+Cw26 n3 vss {0.15f*cspread*wires}
 .ends demux
-
-* static master-slave flop on the rising edge of clk
-* One fin throughout, because every node drives one or two gates.
-.subckt demux_dff d q clk clkb vdd vss
-* invert the input
-Nip n1 d vdd vdd pmos_lvt l=20n nfin=1
-Nin n1 d vss vss nmos_lvt l=20n nfin=1
-
-* pass while clk is low, hold while high
-Nmtn n1 clkb m vss nmos_lvt l=20n nfin=1
-Nmtp n1 clk m vdd pmos_lvt l=20n nfin=1
-Nmip mb m vdd vdd pmos_lvt l=20n nfin=1
-Nmin mb m vss vss nmos_lvt l=20n nfin=1
-Nmfp1 mfp mb vdd vdd pmos_lvt l=20n nfin=1
-Nmfp2 m clkb mfp vdd pmos_lvt l=20n nfin=1
-Nmfn2 m clk mfn vss nmos_lvt l=20n nfin=1
-Nmfn1 mfn mb vss vss nmos_lvt l=20n nfin=1
-
-* pass while clk is high, hold while low
-Nstn mb clk s vss nmos_lvt l=20n nfin=1
-Nstp mb clkb s vdd pmos_lvt l=20n nfin=1
-Nsip sb s vdd vdd pmos_lvt l=20n nfin=1
-Nsin sb s vss vss nmos_lvt l=20n nfin=1
-Nsfp1 sfp sb vdd vdd pmos_lvt l=20n nfin=1
-Nsfp2 s clk sfp vdd pmos_lvt l=20n nfin=1
-Nsfn2 s clkb sfn vss nmos_lvt l=20n nfin=1
-Nsfn1 sfn sb vss vss nmos_lvt l=20n nfin=1
-
-* drive the output
-Nop q sb vdd vdd pmos_lvt l=20n nfin=1
-Non q sb vss vss nmos_lvt l=20n nfin=1
-
-Cw1 n1 vss {0.15f*cspread*wires}
-Cw2 m vss {0.15f*cspread*wires}
-Cw3 mb vss {0.15f*cspread*wires}
-Cw4 s vss {0.15f*cspread*wires}
-Cw5 sb vss {0.15f*cspread*wires}
-.ends demux_dff
-
-* same flop with q held low while run is low
-* Both latches are forced, because run can rise with clk at either level and the
-* open latch then passes on the state of the closed one.
-.subckt demux_dffr d q clk clkb run rst vdd vss
-Nip n1 d vdd vdd pmos_lvt l=20n nfin=1
-Nin n1 d vss vss nmos_lvt l=20n nfin=1
-
-* pull mb low in reset
-* Two fins on the stacked PMOS to keep the NOR pull-up near an inverter's.
-Nmtn n1 clkb m vss nmos_lvt l=20n nfin=1
-Nmtp n1 clk m vdd pmos_lvt l=20n nfin=1
-Nmip1 mbp rst vdd vdd pmos_lvt l=20n nfin=2
-Nmip2 mb m mbp vdd pmos_lvt l=20n nfin=2
-Nmin1 mb m vss vss nmos_lvt l=20n nfin=1
-Nmin2 mb rst vss vss nmos_lvt l=20n nfin=1
-Nmfp1 mfp mb vdd vdd pmos_lvt l=20n nfin=1
-Nmfp2 m clkb mfp vdd pmos_lvt l=20n nfin=1
-Nmfn2 m clk mfn vss nmos_lvt l=20n nfin=1
-Nmfn1 mfn mb vss vss nmos_lvt l=20n nfin=1
-
-* pull sb high in reset
-* Two fins on the stacked NMOS to keep the NAND pull-down near an inverter's.
-Nstn mb clk s vss nmos_lvt l=20n nfin=1
-Nstp mb clkb s vdd pmos_lvt l=20n nfin=1
-Nsip1 sb s vdd vdd pmos_lvt l=20n nfin=1
-Nsip2 sb run vdd vdd pmos_lvt l=20n nfin=1
-Nsin2 sb s sbn vss nmos_lvt l=20n nfin=2
-Nsin1 sbn run vss vss nmos_lvt l=20n nfin=2
-Nsfp1 sfp sb vdd vdd pmos_lvt l=20n nfin=1
-Nsfp2 s clk sfp vdd pmos_lvt l=20n nfin=1
-Nsfn2 s clkb sfn vss nmos_lvt l=20n nfin=1
-Nsfn1 sfn sb vss vss nmos_lvt l=20n nfin=1
-
-Nop q sb vdd vdd pmos_lvt l=20n nfin=1
-Non q sb vss vss nmos_lvt l=20n nfin=1
-
-Cw1 n1 vss {0.15f*cspread*wires}
-Cw2 m vss {0.15f*cspread*wires}
-Cw3 mb vss {0.15f*cspread*wires}
-Cw4 s vss {0.15f*cspread*wires}
-Cw5 sb vss {0.15f*cspread*wires}
-.ends demux_dffr
