@@ -1,8 +1,8 @@
 * demux
 .subckt demux d ck run q0 q1 q2 q3 wclk vdd vss
-* clock, held high while run is low
-* clk is ck OR NOT run. Holding it high makes a rise of run with ck at either level no clock edge,
-* so the even and the odd demux count the same edges.
+* hold clk high while run is low
+* clk is ck OR NOT run. A rise of run is then no clock edge whether ck rests low or high, and the
+* even and the odd demux count the same edges.
 * Two fins on the pin inverter keep the CK and CKB loads where the strobe benches put them.
 Nckip ckinv ck vdd vdd pmos_lvt l=20n nfin=2
 Nckin ckinv ck vss vss nmos_lvt l=20n nfin=2
@@ -10,12 +10,12 @@ Nclkp1 clk ckinv vdd vdd pmos_lvt l=20n nfin=2
 Nclkp2 clk run vdd vdd pmos_lvt l=20n nfin=2
 Nclkn1 clk ckinv clks vss nmos_lvt l=20n nfin=3
 Nclkn2 clks run vss vss nmos_lvt l=20n nfin=3
-* clkb lags clk by this inverter, so three fins keep the overlap of the latch gates short
+* Three fins, because clkb lags clk by this inverter and every latch takes both.
 Nclkbp clkb clk vdd vdd pmos_lvt l=20n nfin=3
 Nclkbn clkb clk vss vss nmos_lvt l=20n nfin=3
 
-* divide by four, Johnson counter
-* Leaves reset at a = b = 0 and takes the states 10, 11, 01, 00 on clk rises 1 to 4.
+* divide by four
+* Johnson counter, cleared to a = b = 0, states 10, 11, 01, 00 on clk rises 1 to 4.
 * Both latches of a are static, because wclk must not move while the strobe is stopped and run is
 * still high. The latches of b are dynamic and are rewritten every half period during a burst.
 * master a, open while clk is low
@@ -60,14 +60,14 @@ Nsbin b_n b vss vss nmos_lvt l=20n nfin=1
 Nwclkp wclk a_n vdd vdd pmos_lvt l=20n nfin=2
 Nwclkn wclk a_n vss vss nmos_lvt l=20n nfin=2
 
-* buffer d for the last bit of the nibble
+* invert d for the last bit of the nibble
 Ndp d_n d vdd vdd pmos_lvt l=20n nfin=1
 Ndn d_n d vss vss nmos_lvt l=20n nfin=1
 
 * capture bits 1 to 3 of the nibble
-* Each capture latch is open for one half period that ends on a falling edge of ck, in the middle of
-* the sampler's output bit, and holds it until the nibble is loaded. The device next to the storage
-* node is the one that is on while run is low, so no node between the pair floats then.
+* Each capture window ends on a falling edge of ck, in the middle of the sampler's output bit, and
+* the latch holds the bit until the nibble is loaded. In each series pair the device next to the
+* storage node is on while run is low, to leave no node between the pair floating then.
 * bit 1, open from clk rise 1 (a rises) to fall 1 (b_next rises)
 Nc1n1 d a c1_ns vss nmos_lvt l=20n nfin=1
 Nc1n2 c1_ns b_next_n c1 vss nmos_lvt l=20n nfin=1
@@ -95,19 +95,25 @@ Nc3rst c3 run vdd vdd pmos_lvt l=20n nfin=1
 Nc3ip c3_n c3 vdd vdd pmos_lvt l=20n nfin=1
 Nc3in c3_n c3 vss vss nmos_lvt l=20n nfin=1
 
-* load the nibble from rise 4 (b falls) to fall 4 (a_next rises)
-* run in the stack keeps the nibble shut and q low while run is low.
-Nldpb load_n b_n vdd vdd pmos_lvt l=20n nfin=1
-Nldpa load_n a_next_n vdd vdd pmos_lvt l=20n nfin=1
-Nldpr load_n run vdd vdd pmos_lvt l=20n nfin=1
-Nldnb load_n b_n lds1 vss nmos_lvt l=20n nfin=2
-Nldna lds1 a_next_n lds2 vss nmos_lvt l=20n nfin=2
-Nldnr lds2 run vss vss nmos_lvt l=20n nfin=2
-Nldip load load_n vdd vdd pmos_lvt l=20n nfin=2
-Nldin load load_n vss vss nmos_lvt l=20n nfin=2
+* arm the nibble load on the first falling edge of clk after run rises
+* armed_n is precharged while run is low and pulled low whenever clkb is high. Without it the load
+* would open when run rises, because the cleared counter sits in the state that loads the nibble.
+* On that edge a_next rises through the master's PMOS before clkb rises, and no load pulse gets through.
+Narmp armed_n run vdd vdd pmos_lvt l=20n nfin=1
+Narmn armed_n clkb vss vss nmos_lvt l=20n nfin=1
 
-* nibble latches and output drivers
-* The nibble is held on n0 to n3 for four periods, and q is driven from it.
+* load the nibble from rise 4 (b falls) to fall 4 (a_next rises)
+* Three fins in the stacked pull-up keep the load window near half a period at ss.
+Nldpr lds1 armed_n vdd vdd pmos_lvt l=20n nfin=3
+Nldpa lds2 a_next lds1 vdd pmos_lvt l=20n nfin=3
+Nldpb load b lds2 vdd pmos_lvt l=20n nfin=3
+Nldnr load armed_n vss vss nmos_lvt l=20n nfin=1
+Nldna load a_next vss vss nmos_lvt l=20n nfin=1
+Nldnb load b vss vss nmos_lvt l=20n nfin=1
+Nldbp load_n load vdd vdd pmos_lvt l=20n nfin=2
+Nldbn load_n load vss vss nmos_lvt l=20n nfin=2
+
+* hold the nibble and drive q
 Nn0n c1_n load n0 vss nmos_lvt l=20n nfin=1
 Nn0p c1_n load_n n0 vdd pmos_lvt l=20n nfin=1
 Nn0rst n0 run vdd vdd pmos_lvt l=20n nfin=1
@@ -159,4 +165,5 @@ Cw23 n0 vss {0.15f*cspread*wires}
 Cw24 n1 vss {0.15f*cspread*wires}
 Cw25 n2 vss {0.15f*cspread*wires}
 Cw26 n3 vss {0.15f*cspread*wires}
+Cw27 armed_n vss {0.15f*cspread*wires}
 .ends demux

@@ -162,7 +162,7 @@ foreach side xde. xdo.
       let op_errors = op_errors + 1
     end
   end
-  foreach node a_next_n a_hold a_n b_next_n b_n c1 c2 c3 load_n n0 n1 n2 n3 clk
+  foreach node a_next_n a_hold a_n b_next_n b_n c1 c2 c3 armed_n load_n n0 n1 n2 n3 clk
     let value = v($side$node)
     if abs(value - supply) gt 0.1*supply
       echo "demux_tb: $side$node at $&value V in reset, expected high"
@@ -195,8 +195,8 @@ let supply = v(vdd)[length(v(vdd))-1]
 let half = supply/2
 
 * read each demux at every falling edge of its wclk
-* Burst b has rises/4 falls. The first read holds no stream bits and is not compared. Read m holds the
-* bits of strobe rises 4m-3 to 4m, so the last read is the last data nibble, pushed out by the postamble.
+* Burst b has rises/4 falls. The first read must find the cleared nibble. Read m holds the bits of
+* strobe rises 4m-3 to 4m, so the last read is the last data nibble, pushed out by the postamble.
 let errors = vector(2)*0
 let reads = vector(2)*0
 let tfalls = vector(20)
@@ -216,18 +216,19 @@ foreach side e o
         quit 1
       end
       let tfalls[fall-1] = tf
-      if m gt 0
-        foreach i 0 1 2 3
-          let level = -1
-          meas tran level find v(q$side$i) at=$&tf
-          let got = level gt half
+      foreach i 0 1 2 3
+        let level = -1
+        meas tran level find v(q$side$i) at=$&tf
+        let got = level gt half
+        let want = 0
+        if m gt 0
           let want = bits[first + 2*(4*(m-1) + $i) + parity]
-          if got ne want
-            echo "demux_tb: q$side$i wrong at $&tf s (burst $&burst, read $&m)"
-            let errors[parity] = errors[parity] + 1
-          end
-          let reads[parity] = reads[parity] + 1
         end
+        if got ne want
+          echo "demux_tb: q$side$i wrong at $&tf s (burst $&burst, read $&m)"
+          let errors[parity] = errors[parity] + 1
+        end
+        let reads[parity] = reads[parity] + 1
       end
       let fall = fall + 1
       let m = m + 1

@@ -1,202 +1,337 @@
-demux d timing window
+demux timing windows
 .include header.spice
 .include cells.spice
 
-* set the d edges 100 ps before the strobe edge, plus ddelay
-.param ddelay=130p
+* one BL32 burst, 24 strobe rises from t1, CK duty 50 %
+.param per=166.67p
+.param t1=0.8n
 
-* power each demux and the bench from its own supply
-* Ramp them from zero and start with uic, because ngspice finds no operating point at ff.
-Vdde vdde 0 pwl(0 0 100p {vdd})
-Vddo vddo 0 pwl(0 0 100p {vdd})
-Vddb vddb 0 pwl(0 0 100p {vdd})
+* supplies
+Vdd vdd 0 {vdd}
 
-* drive CK and CKB through kit inverters
-Vcksrc cksrc 0 pwl(
-+ 0.0000n {vdd} 0.7925n {vdd} 0.8075n 0 0.8758n 0
-+ 0.8908n {vdd} 0.9592n {vdd} 0.9742n 0 1.0425n 0
-+ 1.0575n {vdd} 1.1258n {vdd} 1.1408n 0 1.2092n 0
-+ 1.2242n {vdd} 1.2925n {vdd} 1.3075n 0 1.3758n 0
-+ 1.3908n {vdd} 1.4592n {vdd} 1.4742n 0 1.5425n 0
-+ 1.5575n {vdd} 1.6258n {vdd} 1.6408n 0 1.7092n 0
-+ 1.7242n {vdd} 1.7925n {vdd} 1.8075n 0 1.8758n 0
-+ 1.8908n {vdd} 1.9592n {vdd} 1.9742n 0 2.0425n 0
-+ 2.0575n {vdd} 2.1258n {vdd} 2.1408n 0 2.2092n 0
-+ 2.2242n {vdd} 2.2925n {vdd} 2.3075n 0 2.3758n 0
-+ 2.3908n {vdd} 2.4592n {vdd} 2.4742n 0 2.5425n 0
-+ 2.5575n {vdd} 2.6258n {vdd} 2.6408n 0 2.7092n 0
-+ 2.7242n {vdd} 2.7925n {vdd} 2.8075n 0 2.8758n 0
-+ 2.8908n {vdd} 2.9592n {vdd} 2.9742n 0 3.0425n 0
-+ 3.0575n {vdd} 3.1258n {vdd} 3.1408n 0 3.2092n 0
-+ 3.2242n {vdd} 3.2925n {vdd} 3.3075n 0 3.3758n 0
-+ 3.3908n {vdd} 3.4592n {vdd} 3.4742n 0 3.5425n 0
-+ 3.5575n {vdd} 3.6258n {vdd} 3.6408n 0 3.7092n 0
-+ 3.7242n {vdd} 3.7925n {vdd} 3.8075n 0 3.8758n 0
-+ 3.8908n {vdd} 3.9592n {vdd} 3.9742n 0 4.0425n 0
-+ 4.0575n {vdd} 4.1258n {vdd} 4.1408n 0 4.2092n 0
-+ 4.2242n {vdd} 4.2925n {vdd} 4.3075n 0 4.3758n 0
-+ 4.3908n {vdd} 4.4592n {vdd} 4.4742n 0 4.5425n 0
-+ 4.5575n {vdd} 4.6258n {vdd} 4.6408n 0 4.7092n 0
-+ 4.7242n {vdd}
-+ )
-Vckbsrc ckbsrc 0 pwl(
-+ 0.0000n 0 0.7925n 0 0.8075n {vdd} 0.8758n {vdd}
-+ 0.8908n 0 0.9592n 0 0.9742n {vdd} 1.0425n {vdd}
-+ 1.0575n 0 1.1258n 0 1.1408n {vdd} 1.2092n {vdd}
-+ 1.2242n 0 1.2925n 0 1.3075n {vdd} 1.3758n {vdd}
-+ 1.3908n 0 1.4592n 0 1.4742n {vdd} 1.5425n {vdd}
-+ 1.5575n 0 1.6258n 0 1.6408n {vdd} 1.7092n {vdd}
-+ 1.7242n 0 1.7925n 0 1.8075n {vdd} 1.8758n {vdd}
-+ 1.8908n 0 1.9592n 0 1.9742n {vdd} 2.0425n {vdd}
-+ 2.0575n 0 2.1258n 0 2.1408n {vdd} 2.2092n {vdd}
-+ 2.2242n 0 2.2925n 0 2.3075n {vdd} 2.3758n {vdd}
-+ 2.3908n 0 2.4592n 0 2.4742n {vdd} 2.5425n {vdd}
-+ 2.5575n 0 2.6258n 0 2.6408n {vdd} 2.7092n {vdd}
-+ 2.7242n 0 2.7925n 0 2.8075n {vdd} 2.8758n {vdd}
-+ 2.8908n 0 2.9592n 0 2.9742n {vdd} 3.0425n {vdd}
-+ 3.0575n 0 3.1258n 0 3.1408n {vdd} 3.2092n {vdd}
-+ 3.2242n 0 3.2925n 0 3.3075n {vdd} 3.3758n {vdd}
-+ 3.3908n 0 3.4592n 0 3.4742n {vdd} 3.5425n {vdd}
-+ 3.5575n 0 3.6258n 0 3.6408n {vdd} 3.7092n {vdd}
-+ 3.7242n 0 3.7925n 0 3.8075n {vdd} 3.8758n {vdd}
-+ 3.8908n 0 3.9592n 0 3.9742n {vdd} 4.0425n {vdd}
-+ 4.0575n 0 4.1258n 0 4.1408n {vdd} 4.2092n {vdd}
-+ 4.2242n 0 4.2925n 0 4.3075n {vdd} 4.3758n {vdd}
-+ 4.3908n 0 4.4592n 0 4.4742n {vdd} 4.5425n {vdd}
-+ 4.5575n 0 4.6258n 0 4.6408n {vdd} 4.7092n {vdd}
-+ 4.7242n 0
-+ )
-Nckep cke cksrc vddb vddb pmos_lvt l=20n nfin=4
-Ncken cke cksrc 0 0 nmos_lvt l=20n nfin=4
-Nckop cko ckbsrc vddb vddb pmos_lvt l=20n nfin=4
-Nckon cko ckbsrc 0 0 nmos_lvt l=20n nfin=4
+* strobe through inverters sized like the ckgen pin drivers
+* The sampler pair has its own drivers. The d sweep pairs share a second pair of drivers.
+Vck cksrc 0 pulse(0 {vdd} {t1-7.5p} 15p 15p {per/2-15p} {per} 24)
+Vckb ckbsrc 0 pulse({vdd} 0 {t1-7.5p} 15p 15p {per/2-15p} {per} 24)
+Nck1p ck1b cksrc vdd vdd pmos_lvt l=20n nfin=6
+Nck1n ck1b cksrc 0 0 nmos_lvt l=20n nfin=4
+Nck2p cke ck1b vdd vdd pmos_lvt l=20n nfin=16
+Nck2n cke ck1b 0 0 nmos_lvt l=20n nfin=12
+Nckb1p ckb1b ckbsrc vdd vdd pmos_lvt l=20n nfin=6
+Nckb1n ckb1b ckbsrc 0 0 nmos_lvt l=20n nfin=4
+Nckb2p cko ckb1b vdd vdd pmos_lvt l=20n nfin=16
+Nckb2n cko ckb1b 0 0 nmos_lvt l=20n nfin=12
+Nsk2p skce ck1b vdd vdd pmos_lvt l=20n nfin=16
+Nsk2n skce ck1b 0 0 nmos_lvt l=20n nfin=12
+Nskb2p skco ckb1b vdd vdd pmos_lvt l=20n nfin=16
+Nskb2n skco ckb1b 0 0 nmos_lvt l=20n nfin=12
 
-* send PRBS7 as the even and odd sampler outputs
-Vdeven dsrce 0 pwl(
-+ 0.0000n {vdd} 1.6925n {vdd} 1.7075n 0 1.8592n 0
-+ 1.8742n {vdd} 2.6925n {vdd} 2.7075n 0 3.0258n 0
-+ 3.0408n {vdd} 3.6925n {vdd} 3.7075n 0 3.8592n 0
-+ 3.8742n {vdd} 4.0258n {vdd} 4.0408n 0 4.1925n 0
-+ 4.2075n {vdd}
-+ ) td={ddelay}
-Vdodd dsrco 0 pwl(
-+ 0.0000n {vdd} 0.7758n {vdd} 0.7908n 0 0.9425n 0
-+ 0.9575n {vdd} 1.1092n {vdd} 1.1242n 0 1.7758n 0
-+ 1.7908n {vdd} 1.9425n {vdd} 1.9575n 0 2.2758n 0
-+ 2.2908n {vdd} 2.7758n {vdd} 2.7908n 0 3.1092n 0
-+ 3.1242n {vdd} 3.2758n {vdd} 3.2908n 0 3.4425n 0
-+ 3.4575n {vdd} 3.7758n {vdd} 3.7908n 0 3.9425n 0
-+ 3.9575n {vdd} 4.1092n {vdd} 4.1242n 0 4.6092n 0
-+ 4.6242n {vdd}
-+ ) td={ddelay}
-Ndep de dsrce vddb vddb pmos_lvt l=20n nfin=2
-Nden de dsrce 0 0 nmos_lvt l=20n nfin=2
-Ndop do dsrco vddb vddb pmos_lvt l=20n nfin=2
-Ndon do dsrco 0 0 nmos_lvt l=20n nfin=2
+* sampler inputs, PRBS7 at 12 Gb/s, 30 mV each side of 0.42 V through 200 ohm
+Vinp inpsrc 0 pwl(0 0.405 1n 0.405)
+Vinn innsrc 0 pwl(0 0.435 1n 0.435)
+Rinp inpsrc inp 200
+Rinn innsrc inn 200
 
-* raise and drop run slowly
-Vrun runsrc 0 pwl(
-+ 0.0000n {vdd} 0.4500n {vdd} 0.5500n 0 5.7500n 0
-+ 5.8500n {vdd}
-+ )
-Nrunp run runsrc vddb vddb pmos_lvt l=20n nfin=1
-Nrunn run runsrc 0 0 nmos_lvt l=20n nfin=1
+* run as the gate drives it
+Vrun runsrc 0 pwl(0 {vdd} 0.29n {vdd} 0.31n 0 5.19n 0 5.21n {vdd})
+Nrunp run runsrc vdd vdd pmos_lvt l=20n nfin=4
+Nrunn run runsrc 0 0 nmos_lvt l=20n nfin=4
 
-* load the demux inputs with their wires
-* The strobe wires also keep ngspice from stalling on the first CKB edge at ff.
+* sampler pair
+xse inp inn cke de 0 0 0 0 0 vdd vdd 0 sampler
+xso inp inn cko do 0 0 0 0 0 vdd vdd 0 sampler
+xde de cke run qe0 qe1 qe2 qe3 wclke vdd 0 demux
+xdo do cko run qo0 qo1 qo2 qo3 wclko vdd 0 demux
+
+* d sweep pairs, d from a 2-fin inverter changing a set time after each strobe rise
+* The control section writes the d sources for 10, 70, 80, 90 and 100 ps after the source edge.
+.subckt sweep dsrce dsrco cke cko run vdd de do wclke wclko qe0 qe1 qe2 qe3 qo0 qo1 qo2 qo3
+Nde de dsrce 0 0 nmos_lvt l=20n nfin=2
+Npe de dsrce vdd vdd pmos_lvt l=20n nfin=2
+Ndo do dsrco 0 0 nmos_lvt l=20n nfin=2
+Npo do dsrco vdd vdd pmos_lvt l=20n nfin=2
+Cwde de 0 {0.15f*cspread*wires}
+Cwdo do 0 {0.15f*cspread*wires}
+xde de cke run qe0 qe1 qe2 qe3 wclke vdd 0 demux
+xdo do cko run qo0 qo1 qo2 qo3 wclko vdd 0 demux
+xl0e qe0 vdd load
+xl1e qe1 vdd load
+xl2e qe2 vdd load
+xl3e qe3 vdd load
+xlwe wclke vdd load
+xl0o qo0 vdd load
+xl1o qo1 vdd load
+xl2o qo2 vdd load
+xl3o qo3 vdd load
+xlwo wclko vdd load
+.ends sweep
+Vd1e d1e 0 pwl(0 0 1n 0)
+Vd1o d1o 0 pwl(0 0 1n 0)
+Vd2e d2e 0 pwl(0 0 1n 0)
+Vd2o d2o 0 pwl(0 0 1n 0)
+Vd3e d3e 0 pwl(0 0 1n 0)
+Vd3o d3o 0 pwl(0 0 1n 0)
+Vd4e d4e 0 pwl(0 0 1n 0)
+Vd4o d4o 0 pwl(0 0 1n 0)
+Vd5e d5e 0 pwl(0 0 1n 0)
+Vd5o d5o 0 pwl(0 0 1n 0)
+xs1 d1e d1o skce skco run vdd pe1 po1 w1e w1o q1e0 q1e1 q1e2 q1e3 q1o0 q1o1 q1o2 q1o3 sweep
+xs2 d2e d2o skce skco run vdd pe2 po2 w2e w2o q2e0 q2e1 q2e2 q2e3 q2o0 q2o1 q2o2 q2o3 sweep
+xs3 d3e d3o skce skco run vdd pe3 po3 w3e w3o q3e0 q3e1 q3e2 q3e3 q3o0 q3o1 q3o2 q3o3 sweep
+xs4 d4e d4o skce skco run vdd pe4 po4 w4e w4o q4e0 q4e1 q4e2 q4e3 q4o0 q4o1 q4o2 q4o3 sweep
+xs5 d5e d5o skce skco run vdd pe5 po5 w5e w5o q5e0 q5e1 q5e2 q5e3 q5o0 q5o1 q5o2 q5o3 sweep
+
+* wires between the blocks
 Cwcke cke 0 {0.15f*cspread*wires}
 Cwcko cko 0 {0.15f*cspread*wires}
+Cwskce skce 0 {0.15f*cspread*wires}
+Cwskco skco 0 {0.15f*cspread*wires}
 Cwde de 0 {0.15f*cspread*wires}
 Cwdo do 0 {0.15f*cspread*wires}
 Cwrun run 0 {0.15f*cspread*wires}
 
-* place the even and odd demux
-xeven de cke run q0e q1e q2e q3e wclke vdde 0 demux
-xodd do cko run q0o q1o q2o q3o wclko vddo 0 demux
-
-* load every output with a 2-fin inverter
+* gather inputs as loads
 .subckt load in vdd
 Np out in vdd vdd pmos_lvt l=20n nfin=2
 Nn out in 0 0 nmos_lvt l=20n nfin=2
-Cw out 0 {0.15f*cspread*wires}
+Cw in 0 {0.15f*cspread*wires}
 .ends load
-xl0e q0e vddb load
-xl1e q1e vddb load
-xl2e q2e vddb load
-xl3e q3e vddb load
-xlwe wclke vddb load
-xl0o q0o vddb load
-xl1o q1o vddb load
-xl2o q2o vddb load
-xl3o q3o vddb load
-xlwo wclko vddb load
+xl0e qe0 vdd load
+xl1e qe1 vdd load
+xl2e qe2 vdd load
+xl3e qe3 vdd load
+xlwe wclke vdd load
+xl0o qo0 vdd load
+xl1o qo1 vdd load
+xl2o qo2 vdd load
+xl3o qo3 vdd load
+xlwo wclko vdd load
 
 .control
 set noaskquit
-set window_early = none
-set window_late = none
-set found = 0
-set failures = 0
+let per = 166.67e-12
+let ui = per/2
+let t1 = 0.8e-9
+let rises = 24
+let supply = @vdd[dc]
 
-* sweep the d change near both ends of its window
-foreach ps 20 30 40 150 160 170 180
-  let delay = $ps*1e-12
-  let shift = $ps - 100
-  alterparam ddelay=$&delay
-  reset
-  setplot const
-  let tend = 0
-  tran 1p 6.8000n 0 2p uic
-  let tend = time[length(time)-1]
-  if tend lt 6.8000n
-    echo "Error: demux_window_tb stopped early at $&tend"
-    quit
+* PRBS7 from seed 37
+let nbits = 2*rises
+let bits = vector(nbits)
+let state = 37
+let k = 0
+while k lt nbits
+  let b6 = floor(state/64) - 2*floor(state/128)
+  let b5 = floor(state/32) - 2*floor(state/64)
+  let bit = b6 + b5 - 2*b6*b5
+  let state = 2*state + bit - 128*floor((2*state + bit)/128)
+  let bits[k] = bit
+  let k = k + 1
+end
+
+* sampler inputs, bit j centred 20 ps after the source edge j/2
+let npoints = 8 + 4*nbits
+let pwlp = vector(npoints)
+let pwln = vector(npoints)
+let cm = 0.42
+let swing = 0.015
+let t0 = t1 + 20e-12
+let pwlp[0] = 0
+let pwlp[1] = cm - swing
+let pwlp[2] = t0 - ui/2 - 15e-12
+let pwlp[3] = cm - swing
+let p = 4
+let j = 0
+while j lt nbits
+  let level = cm + swing*(2*bits[j] - 1)
+  let pwlp[p] = t0 + j*ui - ui/2 + 15e-12
+  let pwlp[p+1] = level
+  let pwlp[p+2] = t0 + j*ui + ui/2 - 15e-12
+  let pwlp[p+3] = level
+  let p = p + 4
+  let j = j + 1
+end
+let pwlp[p] = t0 + nbits*ui - ui/2 + 15e-12
+let pwlp[p+1] = cm - swing
+let pwlp[p+2] = 6e-9
+let pwlp[p+3] = cm - swing
+let p = p + 4
+let k = 0
+while k lt p
+  let pwln[k] = pwlp[k]
+  let pwln[k+1] = 2*cm - pwlp[k+1]
+  let k = k + 2
+end
+let pwlp_used = pwlp[0,p-1]
+let pwln_used = pwln[0,p-1]
+alter @vinp[pwl] = pwlp_used
+alter @vinn[pwl] = pwln_used
+
+* d sources of the sweep pairs, inverted for their inverters
+* Strobe rise k of the even demux takes bit 2k-2 and that of the odd demux bit 2k-1.
+let delays = vector(5)
+let delays[0] = 10e-12
+let delays[1] = 70e-12
+let delays[2] = 80e-12
+let delays[3] = 90e-12
+let delays[4] = 100e-12
+let npoints = 4 + 4*rises
+let wave = vector(npoints)
+* The field name is kept in a variable, because $side[pwl] would index the variable side.
+set field = "[pwl]"
+let pair = 0
+foreach source vd1 vd2 vd3 vd4 vd5
+  let odd = 0
+  foreach side e o
+    let wave[0] = 0
+    let wave[1] = supply
+    let previous = supply
+    let p = 2
+    let k = 0
+    while k lt rises
+      let edge = t1 + k*per + odd*per/2 + delays[pair]
+      let level = supply*(1 - bits[2*k + odd])
+      let wave[p] = edge - 7.5e-12
+      let wave[p+1] = previous
+      let wave[p+2] = edge + 7.5e-12
+      let wave[p+3] = level
+      let previous = level
+      let p = p + 4
+      let k = k + 1
+    end
+    let wave[p] = 6e-9
+    let wave[p+1] = previous
+    let p = p + 2
+    let used = wave[0,p-1]
+    alter @$source$side$field = used
+    let odd = 1
   end
+  let pair = pair + 1
+end
 
-  * count nibble errors in both demuxes
-  linearize v(vdde) v(q0e) v(q1e) v(q2e) v(q3e) v(q0o) v(q1o) v(q2o) v(q3o)
-  let half = v(vdde)[length(v(vdde))-1]/2
-  compose treade values 1.8833n 2.5500n 3.2167n 3.8833n 4.5500n
-  compose treado values 1.9667n 2.6333n 3.3000n 3.9667n 4.6333n
-  compose xe0 values 0 0 0 1 0
-  compose xe1 values 0 0 0 1 0
-  compose xe2 values 0 1 0 0 1
-  compose xe3 values 0 0 0 0 0
-  compose xo0 values 1 1 1 1 0
-  compose xo1 values 0 1 0 1 0
-  compose xo2 values 1 0 0 0 1
-  compose xo3 values 1 1 0 1 0
-  * Good readings are counted up from zero, so a failed vector lookup shows as errors.
-  let good = 0
-  let k = 0
-  while k lt length(treade)
-    let idx = floor(treade[k]/1p + 0.5)
-    let good = good + ((v(q0e)[idx] gt half) eq xe0[k]) + ((v(q1e)[idx] gt half) eq xe1[k])
-    let good = good + ((v(q2e)[idx] gt half) eq xe2[k]) + ((v(q3e)[idx] gt half) eq xe3[k])
-    let idx = floor(treado[k]/1p + 0.5)
-    let good = good + ((v(q0o)[idx] gt half) eq xo0[k]) + ((v(q1o)[idx] gt half) eq xo1[k])
-    let good = good + ((v(q2o)[idx] gt half) eq xo2[k]) + ((v(q3o)[idx] gt half) eq xo3[k])
+* burst from the operating point with run low
+tran 1p 5.5n 0 1p
+let tend = time[length(time)-1]
+if tend lt 5.49e-9
+  echo "Error: demux_window_tb stopped early at $&tend"
+  quit 1
+end
+let half = supply/2
+
+* output window of the sampler pair at every data read
+* Setup is the time from the last change of any q to the falling wclk edge that reads the
+* nibble, hold the time from that edge to the next change of any q.
+let odd = 0
+foreach side e o
+  let reads = vector(6)
+  let k = 1
+  while k le 6
+    let tf = -1
+    meas tran tf when v(wclk$side)=$&half fall=$&k
+    let reads[k-1] = tf
     let k = k + 1
   end
-  let errors = 4*length(treade) + 4*length(treado) - good
-  echo "demux_window_tb: d $&shift ps from the strobe edge, $&errors errors"
-
-  * widen the passing window
-  if errors eq 0
-    if $found eq 0
-      set window_early = "$&shift"
-      set found = 1
+  let setup = 1
+  let hold = 1
+  let last_hold = 1
+  let errors = 0
+  foreach i 0 1 2 3
+    let tlast = -1
+    meas tran tlast when v(q$side$i)=$&half cross=LAST
+    let crossings = vector(40)*0
+    let count = 0
+    let tcross = 0
+    while tcross lt tlast
+      let tcross = -1
+      let next = count + 1
+      meas tran tcross when v(q$side$i)=$&half cross=$&next
+      let crossings[count] = tcross
+      let count = count + 1
     end
-    if $failures eq 0
-      set window_late = "$&shift"
-    end
-  else
-    if $found eq 1
-      set failures = 1
+    let m = 1
+    while m lt 6
+      let tf = reads[m]
+      let before = 1
+      let after = 1
+      let c = 0
+      while c lt count
+        if crossings[c] lt tf
+          let before = tf - crossings[c]
+        end
+        if crossings[c] gt tf
+          if crossings[c] - tf lt after
+            let after = crossings[c] - tf
+          end
+        end
+        let c = c + 1
+      end
+      if before lt setup
+        let setup = before
+      end
+      if after lt hold
+        let hold = after
+      end
+      if m eq 5
+        if after lt last_hold
+          let last_hold = after
+        end
+      end
+      let level = -1
+      meas tran level find v(q$side$i) at=$&tf
+      if (level gt half) ne bits[2*(4*(m-1) + $i) + odd]
+        let errors = errors + 1
+      end
+      let m = m + 1
     end
   end
+  let setup_ps = setup*1e12
+  let hold_ps = hold*1e12
+  let last_hold_ps = last_hold*1e12
+  echo "errors_$side = $&errors"
+  echo "setup_min_ps_$side = $&setup_ps"
+  echo "hold_min_ps_$side = $&hold_ps"
+  echo "last_nibble_hold_ps_$side = $&last_hold_ps"
+  let odd = 1
 end
-echo "window_early_ps = $window_early"
-echo "window_late_ps = $window_late"
+
+* d sweep, bit errors of each pair and the d delay measured at the pins
+let latest = -1
+let failed = 0
+foreach copy 1 2 3 4 5
+  let pair_errors = 0
+  let odd = 0
+  foreach side e o
+    let m = 1
+    while m lt 6
+      let tf = -1
+      let next = m + 1
+      meas tran tf when v(w$copy$side)=$&half fall=$&next
+      foreach i 0 1 2 3
+        let level = -1
+        meas tran level find v(q$copy$side$i) at=$&tf
+        if (level gt half) ne bits[2*(4*(m-1) + $i) + odd]
+          let pair_errors = pair_errors + 1
+        end
+      end
+      let m = m + 1
+    end
+    let odd = 1
+  end
+  let tck = -1
+  let td = -1
+  meas tran tck when v(skce)=$&half rise=3
+  meas tran td when v(pe$copy)=$&half cross=1 td=$&tck
+  let delay_ps = (td - tck)*1e12
+  echo "d_delay_ps_$copy = $&delay_ps"
+  echo "d_errors_$copy = $&pair_errors"
+  if pair_errors eq 0
+    if failed eq 0
+      let latest = delay_ps
+    end
+  else
+    let failed = 1
+  end
+end
+echo "d_latest_ps = $&latest"
 .endc
 .end
