@@ -148,8 +148,9 @@ let pwln_used = pwln[0,p-1]
 alter @vinp[pwl] = pwlp_used
 alter @vinn[pwl] = pwln_used
 
-* operating point with run low, no initial conditions
+* check the operating point with run low, no initial conditions
 * Both demuxes must sit in their cleared state, the even one with ck low and the odd one with ck high.
+echo "demux_tb: operating point with run low"
 op
 let supply = v(vdd)
 let half = supply/2
@@ -184,7 +185,8 @@ if abs(value - supply) gt 0.1*supply
 end
 echo "op_errors = $&op_errors"
 
-* two bursts from that operating point
+* run two bursts from that operating point
+echo "demux_tb: two bursts"
 tran 1p 10.6n 0 1p
 let tend = time[length(time)-1]
 if tend lt 10.59e-9
@@ -195,6 +197,7 @@ let supply = v(vdd)[length(v(vdd))-1]
 let half = supply/2
 
 * read each demux at every falling edge of its wclk
+echo "demux_tb: reading nibbles"
 * Burst b has rises/4 falls. The first read must find the cleared nibble. Read m holds the bits of
 * strobe rises 4m-3 to 4m, so the last read is the last data nibble, pushed out by the postamble.
 let errors = vector(2)*0
@@ -245,9 +248,11 @@ foreach side e o
     let errors[parity] = errors[parity] + 1
   end
   if tfalls[5] gt 6.2e-9
+    echo "demux_tb: wclk$side read 6 comes after run falls"
     let errors[parity] = errors[parity] + 1
   end
   if tfalls[6] lt 6.8e-9
+    echo "demux_tb: wclk$side read 7 comes before run rises"
     let errors[parity] = errors[parity] + 1
   end
   let parity = parity + 1
@@ -259,7 +264,7 @@ echo "errors_even = $&errors_even"
 echo "errors_odd = $&errors_odd"
 echo "bits_checked = $&bits_checked"
 
-* outputs low while run is low: before, between and after the bursts
+* check the outputs are low while run is low, before, between and after the bursts
 let reset_errors = 0
 foreach tcheck 0.25e-9 6.4e-9 6.75e-9 10.5e-9
   foreach node qe0 qe1 qe2 qe3 wclke qo0 qo1 qo2 qo3 wclko
@@ -273,7 +278,7 @@ foreach tcheck 0.25e-9 6.4e-9 6.75e-9 10.5e-9
 end
 echo "reset_errors = $&reset_errors"
 
-* strobe to wclk, sampler clock to q, power
+* measure strobe to wclk, sampler clk to d and power
 let t_ck_wclk = -1
 let t_ckb_wclk = -1
 meas tran t_ck_wclk trig v(cke) val=$&half rise=1 targ v(wclke) val=$&half rise=1

@@ -115,7 +115,7 @@ let t1 = 0.8e-9
 let rises = 24
 let supply = @vdd[dc]
 
-* PRBS7 from seed 37
+* generate PRBS7 from seed 37
 let nbits = 2*rises
 let bits = vector(nbits)
 let state = 37
@@ -129,7 +129,7 @@ while k lt nbits
   let k = k + 1
 end
 
-* sampler inputs, bit j centred 20 ps after the source edge j/2
+* write the sampler inputs, bit j centred 20 ps after the source edge j/2
 let npoints = 8 + 4*nbits
 let pwlp = vector(npoints)
 let pwln = vector(npoints)
@@ -167,7 +167,7 @@ let pwln_used = pwln[0,p-1]
 alter @vinp[pwl] = pwlp_used
 alter @vinn[pwl] = pwln_used
 
-* d sources of the sweep pairs, inverted for their inverters
+* write the d sources of the sweep pairs, inverted for their inverters
 * Strobe rise k of the even demux takes bit 2k-2 and that of the odd demux bit 2k-1.
 let delays = vector(5)
 let delays[0] = 10e-12
@@ -209,7 +209,8 @@ foreach source vd1 vd2 vd3 vd4 vd5
   let pair = pair + 1
 end
 
-* burst from the operating point with run low
+* run the burst from the operating point with run low
+echo "demux_window_tb: one burst"
 tran 1p 5.5n 0 1p
 let tend = time[length(time)-1]
 if tend lt 5.49e-9
@@ -218,7 +219,8 @@ if tend lt 5.49e-9
 end
 let half = supply/2
 
-* output window of the sampler pair at every data read
+* measure the output window of the sampler pair at every data read
+echo "demux_window_tb: output window"
 * Setup is the time from the last change of any q to the falling wclk edge that reads the
 * nibble, hold the time from that edge to the next change of any q.
 let odd = 0
@@ -294,7 +296,8 @@ foreach side e o
   let odd = 1
 end
 
-* d sweep, bit errors of each pair and the d delay measured at the pins
+* count bit errors of each sweep pair and measure its d delay at the pins
+echo "demux_window_tb: d sweep"
 let latest = -1
 let failed = 0
 foreach copy 1 2 3 4 5
@@ -321,7 +324,8 @@ foreach copy 1 2 3 4 5
   let td = -1
   meas tran tck when v(skce)=$&half rise=3
   meas tran td when v(pe$copy)=$&half cross=1 td=$&tck
-  let delay_ps = (td - tck)*1e12
+  let delay = td - tck
+  let delay_ps = (delay - per*floor(delay/per))*1e12
   echo "d_delay_ps_$copy = $&delay_ps"
   echo "d_errors_$copy = $&pair_errors"
   if pair_errors eq 0

@@ -1,26 +1,85 @@
 demux, the 1:4 deserializer
 ===========================
 
-demux takes one sampler's 6 Gb/s output and hands it on as four 1.5 Gb/s bits (q0 to q3) with
-a word clock wclk at a quarter of the strobe rate. Each sampler has its own demux, clocked by
-the same pin as the sampler (CK for the even one, CKB for the odd one).
+demux takes one sampler's 6 Gb/s decisions and hands them on as four 1.5 Gb/s bits (q0 to q3)
+with a word clock wclk at a quarter of the strobe rate. Each sampler has its own demux, clocked
+by the same pin as the sampler (CK for the even one, CKB for the odd one). The block has 90
+transistors, so the two demuxes of a lane take 180 of its instances.
 
-The strobe is buffered once into ckn and ckp. A 2-bit Johnson counter (flops a and b) clocked on
-the rising edge of ck divides it by four, and flop a drives wclk and the local nibble clock wck. A
-4-bit shift register (s0 to s3) takes d in on the falling edge of ck. d is stable from 45 ps after
-the rising edge until 15 ps after the next one (182 ps). The falling edge comes about 40 ps
-after the start of that window and 100 ps before its end, and it keeps the shift register from
-changing while wck rises. On every rising edge of wck the nibble
-register copies s3, s2, s1 and s0 into q0, q1, q2 and q3, so q0 holds the earliest bit.
+Design
+------
 
-All ten flops are static master-slave flops with transmission gates and clocked feedback
-inverters. The strobe stops between bursts and the last nibble must wait on q until run falls,
-so dynamic (TSPC) flops would lose their state.
+The sampler's SR latch changes q 20 to 50 ps after each rising edge of its clock and then holds
+it for a whole period. demux takes every bit on the falling edge of ck, in the middle of that
+period, into a latch that is open for that one half period only. Three capture latches (c1, c2,
+c3) hold the first three bits of a nibble. On the falling edge after the fourth bit, the nibble
+latches (n0 to n3) take c1, c2, c3 and the sampler output itself, and q0 to q3 are driven from
+them for the next four periods.
 
-While run is low the divider and the nibble register are held in reset. q0 to q3 and wclk are
-then low. The shift register is not reset, because it is never read before it has been
-refilled. The reset flops force both latches (NOR in the master, NAND in the slave), because run
-can rise with ck at either level and the open latch then passes on the state of the closed one.
+The latch windows come from a two-bit Johnson counter on the rising edges of ck. Each of its
+four latches gives both polarities, and the masters change half a period before the slaves, so
+every half period that starts on a rising edge of ck is the AND of one slave and one master
+signal. The capture and load windows are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Latch
+     - Open from, to
+     - Switches
+   * - c1
+     - rise 1 to fall 1
+     - a and b_next_n in series (NMOS), a_n and b_next (PMOS)
+   * - c2
+     - rises 1 and 2 while clk is high, closes on fall 2
+     - a_next_k and clk (NMOS), a_next_n and clkb (PMOS)
+   * - c3
+     - rises 2 and 3 while clk is high, closes on fall 3
+     - b_next and clk (NMOS), b_next_n and clkb (PMOS)
+   * - n0 to n3
+     - rise 4 to fall 4
+     - load and load_n from a NOR of b, a_next and armed_n
+
+Rises are counted from the first rising edge of ck after run rises and repeat every four. A
+capture latch is closed from the end of its window until after the nibble latches have closed,
+so c1 to c3 are stable during the load. q3 is loaded straight from d (through an inverter), so
+the fourth bit needs no capture latch.
+
+wclk is the slave output a, buffered. It rises on rises 1, 5, 9 and so on and falls on rises 3,
+7, 11, so each falling edge of wclk lies three periods after the nibble was loaded and one
+period before the next load.
+
+Clock and reset
+^^^^^^^^^^^^^^^
+
+The ck pin drives one 2-fin inverter, the same pin load as the earlier demux. A NAND with run
+makes the local clock clk, which is ck while run is high and held high while run is low. clkb is
+its inverse. The counter's slaves are therefore open while run is low, and the reset devices
+(PMOS on run) clear the masters, the slave of a, the capture latches and the nibble latches.
+Every storage node then sits at a rail: a, b, a_next and b_next are low, the capture nodes are
+high, and q0 to q3 and wclk are low. ngspice finds this operating point at every corner with no
+initial conditions or node sets, through its own gmin stepping.
+
+Because clk is held high, a rise of run is never a clock edge, whether ck rests low (the even
+demux, CK in the static preamble) or high (the odd demux, CKB). The even demux opens its masters
+when run rises and the odd one on the first falling edge of CKB, and both reach the state 10 on
+their own first rising edge. The two demuxes therefore frame their nibbles the same way in every
+burst.
+
+The cleared counter is in the state that opens the nibble latches, so the load is also gated by
+armed_n. armed_n is precharged while run is low and pulled low by clkb on the first falling edge
+of clk, after a_next has closed the load window on that same edge. The first nibble after run
+rises is therefore the cleared one (all zeros).
+
+Static and dynamic storage
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Both latches of a are static (clocked feedback through a transmission gate). The gate keeps run
+high after the last edge of a burst until en falls, and wclk must not move in that time. The
+latches of b, the capture latches and the nibble latches are dynamic. During a burst each of them is rewritten within four periods, and while run is low each
+is held by its reset device. After the last edge of a burst the dynamic nodes float until run
+falls, which can change q after the last read but never wclk.
 
 Ports
 -----
@@ -34,19 +93,20 @@ Ports
      - Use
    * - d
      - in
-     - sampler q, full swing, changes 15 ps to 45 ps after each rising edge of ck
+     - sampler q, full swing, settled within the latest d change of the results after each rising
+       edge of ck
    * - ck
      - in
      - the sampler's own clock pin (CK or CKB), full swing, 6 GHz during a burst, static otherwise
    * - run
      - in
-     - full swing, high during a burst, low holds the divider and the nibble register in reset
+     - full swing, high during a burst, low clears the demux
    * - q0 to q3
      - out
      - nibble, full swing, q0 is the earliest bit
    * - wclk
      - out
-     - ck divided by four, full swing, duty about 50 %
+     - ck divided by four, full swing, duty 50 %, read the nibble on its falling edge
    * - vdd
      - supply
      - 0.7 V
@@ -54,147 +114,191 @@ Ports
      - supply
      - ground
 
-Timing
-------
+Framing
+-------
 
 Rising edges of ck are counted from 1, starting with the first rising edge after run rises. Bit k
-of the stream is the sampler's decision at edge k + 1. wclk rises on edges 1, 5, 9 and so on,
-and falls on edges 3, 7, 11 and so on.
+of the stream is the sampler's decision at edge k + 1.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 34 66
 
-   * - Nibble on q after wclk rises on edge
-     - Contents
-   * - 1
-     - no stream bits (the shift register as it was before the burst), to be discarded
-   * - 5
+   * - Falling edge of wclk on rising edge of ck
+     - Nibble on q
+   * - 3
+     - the cleared nibble, no stream bits, to be discarded
+   * - 7
      - nibble 0, bits 0 to 3 (the toggling preamble)
-   * - 9
+   * - 11
      - nibble 1, bits 4 to 7 (the first data nibble)
-   * - 4j + 5
+   * - 4j + 7
      - nibble j, bits 4j to 4j + 3, with bit 4j on q0
 
 A burst of N data periods gives N + 8 rising edges. Its last data nibble (j = N/4) is loaded on
-edge N + 5, the first postamble edge, and stays on q until run falls, because no further wclk
-rising edge follows. wclk falls on edge N + 7 while that nibble is on q, so it can be read on the
-falling edge of wclk. A reader that takes each nibble on the wclk rising edge after the one
-that loaded it will miss the last data nibble.
+edge N + 4 and read on the falling edge of wclk at edge N + 7, during the postamble. No rising
+edge of wclk follows it, so a reader that takes each nibble on a rising edge of wclk misses the
+last one. This is the same framing as the earlier demux, except that the first nibble is now
+the cleared one.
 
-Each q changes once a wclk period, shortly after wclk rises, and is stable until shortly after
-the next wclk rising edge. A bit taken at edge k + 1 therefore reaches q between one strobe period
-(bit 4j + 3) and four strobe periods (bit 4j) after its own edge, plus the delays in the results
-below.
+Using the demux
+---------------
+
+You read each nibble on the falling edge of wclk. The results give at least 485 ps of setup and
+171 ps of hold there at every corner, and q changes only once every four periods, shortly after
+the fourth strobe rise of the next nibble. Keep run high until the falling edge of wclk that
+reads the last data nibble (edge N + 7). The gate does so, because run falls only with en.
+
+q0 to q3 and wclk are sized for a gather input of 2 fins and its wire. If the strobe stops while
+run is high, as in a read with no DQS, wclk holds its level and no nibble is written. q is then
+held only on dynamic nodes and is not refreshed.
 
 Sizes
 -----
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 56
+   :widths: 36 12 52
 
    * - Devices
-     - Size
+     - Fins
      - Reason
-   * - Nckp to Nckbn (strobe buffers)
-     - 2 fins
-     - ckn and ckp each drive 24 clock gates in the six fast flops
-   * - Nwbp to Nwon (word clock buffers)
-     - 2 fins
-     - wck drives the four nibble flops, wclk drives the next stage
-   * - flop devices
-     - 1 fin
-     - every node drives one or two gates
-   * - stacked devices of the reset NOR and NAND
-     - 2 fins
-     - keep the stacked pull-up or pull-down near that of an inverter
-   * - Nrstp, Nrstn, Nbnp, Nbnn
-     - 1 fin
-     - light loads, rst only moves between bursts
+   * - pin inverter (Nckip, Nckin)
+     - 2
+     - keeps the CK and CKB pin loads of the strobe benches
+   * - clock NAND, PMOS and NMOS
+     - 2 and 3
+     - clk carries eight latch gates and the clkb inverter
+   * - clkb inverter
+     - 3
+     - keeps the overlap of clk and clkb short, since both latch polarities share them
+   * - reset PMOS of a_next_n and a_hold
+     - 2
+     - overcome the open master or slave when run falls with ck low
+   * - load NOR pull-up stack
+     - 3
+     - keeps the load window near half a period at ss
+   * - load_n inverter, wclk driver
+     - 2
+     - four transmission gates, and the gather input with its wire
+   * - every other device
+     - 1
+     - each node drives one to three gates
 
 Every internal net carries its 0.15 fF wire load.
 
 Results
 -------
 
-The testbench benches/unit/demux_tb.sp runs three pairs of an even and an odd demux in one
-transient. The pairs differ only in d, which changes 15 ps, 30 ps or 45 ps after each rising edge
-of its own strobe. Every pair has its own kit inverters for CK, CKB and d, fed by PWL sources with
-15 ps edges, and every q and wclk is loaded by a 2-fin inverter. run comes from an inverter with
-100 ps edges. Three bursts of 24 rising edges are sent (duty 50 %, 48 % and 52 %) with run low for
-2 ns between them. run rises 300 ps before the first strobe edge, with CK resting low and CKB
-resting high, and falls 1 ns after the last one. d carries PRBS7. The checker reads q0 to q3 half
-a period after the falling edge of wclk for nibbles 0 to 4 of each burst (60 bits a demux) and
-checks that q0 to q3 and wclk are low while run is low. Delays and power come from the 30 ps pair,
-and power is the mean current of its demux supply over the 23 strobe periods of the first burst.
+Two decks show the block at every corner, both run with ``tools/spice-run CORNER DECK RUNDIR``
+on the schematic. Each places a real sampler (ip/sampler.sp, trim code 32) in front of each
+demux, fed with PRBS7 (seed 37) at 12 Gb/s, 30 mV each side of 0.42 V through 200 Ω, so d is the
+sampler's own SR latch output at the 60 mV eye height of the specification. CK and CKB come from
+pulse sources with 15 ps edges through kit inverters sized like the ckgen pin drivers, run from a
+2-fin inverter, and every q and wclk is loaded by a 2-fin inverter and its wire.
 
-Run it with ``tools/spice-run CORNER benches/unit/demux_tb.sp RUNDIR``.
+benches/unit/demux_tb.sp first runs an operating point with run low and no initial conditions,
+and checks that every storage node of both demuxes sits at its cleared rail (the even demux with
+ck low, the odd one with ck high). It then runs two bursts from that point: BL32 (24 rises, CK
+duty 52 %) with run falling 1.5 ns after the last edge, and BL16 (16 rises, duty 48 %) with run
+falling 0.3 ns after it. Each q is read at every falling edge of its wclk and compared with the
+sent bits, the first read with zeros. The count of wclk falls must be exactly 6 and 4, and q and
+wclk must be low at four times while run is low. Power is the mean demux supply current over
+burst 1.
 
-.. list-table::
+benches/unit/demux_window_tb.sp runs one BL32 burst. For the sampler-fed pair it gives the
+output window: from every data read (a falling edge of wclk) back to the last change of any q
+(setup) and forward to the next change (hold). Five more pairs take d from a 2-fin inverter that
+switches a set time after each strobe edge (10 to 100 ps at the source), and the deck reports
+the latest d change, measured at the d pin, with every nibble right.
+
+.. list-table:: Figures of the schematic (ngspice), one run a deck and corner
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 46 18 18 18
 
    * - Figure
      - tt
      - ss
      - ff
-   * - bit errors, even and odd, d at 15, 30 and 45 ps
-     - 0 of 360
-     - 0 of 360
-     - 0 of 360
-   * - readings of q or wclk high while run is low (of 180)
+   * - operating point with run low, nodes off their rail (demux_tb)
      - 0
      - 0
      - 0
-   * - CK rising edge to wclk rising edge (ps)
-     - 41.7
-     - 58.2
-     - 31.4
-   * - CKB rising edge to wclk rising edge, odd demux (ps)
-     - 43.1
-     - 59.6
-     - 32.8
-   * - wclk rising edge to q (ps)
-     - 16.3
-     - 23.7
-     - 11.8
-   * - power during a burst, even demux (µW)
-     - 20.2
-     - 18.6
-     - 23.4
-   * - power during a burst, odd demux (µW)
-     - 23.2
-     - 21.4
-     - 26.7
-   * - power with run low (µW)
-     - 0.03
-     - 0.23
-     - 0.01
+   * - bit errors, even and odd, two bursts, 80 bits of which 16 are cleared reads (demux_tb)
+     - 0
+     - 0
+     - 0
+   * - q or wclk high while run is low, 40 readings (demux_tb)
+     - 0
+     - 0
+     - 0
+   * - sampler clk to d, slowest of both bursts (ps, demux_tb)
+     - 33.8
+     - 48.7
+     - 24.9
+   * - CK rising edge to wclk rising edge, even / odd (ps, demux_tb)
+     - 34.8 / 34.8
+     - 49.7 / 49.4
+     - 25.3 / 25.3
+   * - power during burst 1, even / odd demux (µW, demux_tb)
+     - 11.0 / 11.2
+     - 10.2 / 10.3
+     - 12.7 / 12.9
+   * - power with run low (µW, demux_tb)
+     - 0.010
+     - 0.134
+     - 0.005
+   * - bit errors of the sampler-fed pair, 40 bits (demux_window_tb)
+     - 0
+     - 0
+     - 0
+   * - output window at the wclk fall, setup / hold, worst of even and odd (ps, demux_window_tb)
+     - 489 / 172
+     - 485 / 172
+     - 492 / 171
+   * - hold of the last data nibble after its wclk fall (ps, demux_window_tb)
+     - 172
+     - 173
+     - 172
+   * - latest d change after the ck rise with every bit right (ps, demux_window_tb)
+     - 83.4
+     - 82.4
+     - 74.0
+   * - first d change in the sweep that gave errors (ps, demux_window_tb)
+     - 93.2
+     - 92.4
+     - 84.0
 
-At tt the demux draws about 28.9 µA from vdd during a burst (33.1 µA for the odd one), far
-inside its share of the sampler and demux budget. The odd demux draws more because its d has 15
-transitions in that burst against 8 for the even one.
+Between the sampler's slowest output in demux_tb and the latest d change that still works there
+are 49.6 ps at tt, 33.7 ps at ss and 49.1 ps at ff. That margin is what a slow decision near the
+sampler's trip point may use. The hold of the last nibble is the time until q changes on the load
+at the last postamble edge, after gather has taken the nibble.
 
-The timing window of d was measured with benches/unit/demux_window_tb.sp at tt. It runs one
-burst a transient and moves the d edges of both demuxes together to 80, 70 and 60 ps before the
-strobe edge and to 50, 60, 70 and 80 ps after it. Every bit is right from 80 ps before the edge
-(the earliest point run) to 70 ps after it, and 9 of 40 bits are wrong at 80 ps after it. d may therefore change up to 25 ps
-later than the 45 ps allowed for the sampler at tt. The window was not run at ss or ff.
+demux_tb took 158, 135 and 148 CPU s at tt, ss and ff, and demux_window_tb about 445 CPU s a
+corner, one ngspice at a time on this machine. demux_tb at tt with every wire load doubled
+(``tools/spice-run tt benches/unit/demux_tb.sp RUNDIR 2``) gave no bit error in 80 bits, 45.8 ps
+from CK to wclk and 14.3 µW for the even demux. The crossed corners were not run for this block.
 
-Problems met
-------------
+Design failures
+---------------
 
-No design change was needed after the first tt run. The testbench met three problems.
+The earlier demux shifted d into a 4-bit register on the falling edge of ck and copied it into a
+nibble register on wclk, with static master-slave flops throughout and a divider of two more.
+It worked at every corner but had 238 transistors, and the two in a lane took a quarter of the
+lane's instance budget. It was replaced by the capture-and-load design above, which needs seven
+data latches instead of sixteen.
 
-At ff ngspice found no operating point, and the first transient stopped at the first CKB edge
-with a NaN on the strobe node. The supplies are therefore ramped from zero in 100 ps and the
-transient starts with uic, and the strobe nodes carry their 0.15 fF wire load.
+The first run of the new design at tt read 1110 instead of the cleared nibble at the first
+falling edge of wclk. The cleared counter is in the load state, so the nibble latches opened as
+soon as run rose, for about 25 ps in the even demux (and, by the same cause, until the first
+falling edge of CKB in the odd one), and took the cleared capture latches. armed_n now holds the load shut until the
+first falling edge of clk after run rises.
 
-A first version swept the d delay with alterparam and reset in a loop. At ff its third transient
-stalled at the first CKB edge although the same deck ran alone. The three delays are now three
-pairs in one transient.
+demux_tb first counted bit errors into ``vector(2)``, which ngspice fills with 0 and 1, and its
+first reads named the outputs q0e instead of qe0, so a read of a missing vector kept its
+starting value. Both showed as errors. The counters now start from ``vector(2)*0``, and every
+measured value starts at -1 so that a failed read is an error.
 
-The checker first counted errors up from zero, so a vector lookup that failed left the count at
-zero and looked like a pass. It now counts good readings and reports the difference from the
-number of bits read.
+In demux_window_tb the line ``alter @$source$side[pwl]`` took ``[pwl]`` as an index of the
+variable side, so the d sources of the sweep were never written and every sweep pair failed.
+The field name is now kept in its own variable.
