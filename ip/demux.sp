@@ -98,7 +98,8 @@ Nc3in c3_n c3 vss vss nmos_lvt l=20n nfin=1
 * arm the nibble load on the first falling edge of clk after run rises
 * armed_n is precharged while run is low and pulled low whenever clkb is high. Without it the load
 * would open when run rises, because the cleared counter sits in the state that loads the nibble.
-* On that edge a_next rises through the master's PMOS before clkb rises, and no load pulse gets through.
+* On that edge a_next rises through the master's PMOS before clkb rises, so no load pulse
+* gets through.
 Narmp armed_n run vdd vdd pmos_lvt l=20n nfin=1
 Narmn armed_n clkb vss vss nmos_lvt l=20n nfin=1
 

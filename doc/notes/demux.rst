@@ -77,9 +77,10 @@ Static and dynamic storage
 
 Both latches of a are static (clocked feedback through a transmission gate). The gate keeps run
 high after the last edge of a burst until en falls, and wclk must not move in that time. The
-latches of b, the capture latches and the nibble latches are dynamic. During a burst each of them is rewritten within four periods, and while run is low each
-is held by its reset device. After the last edge of a burst the dynamic nodes float until run
-falls, which can change q after the last read but never wclk.
+latches of b, the capture latches and the nibble latches are dynamic. During a burst each of them
+is rewritten within four periods. While run is low each is held by a reset device, or in the slave
+of b by its open input from the cleared master. After the last edge of a burst the dynamic nodes
+float until run falls, which can change q after the last read but never wclk.
 
 Ports
 -----
@@ -284,15 +285,15 @@ Design failures
 
 The earlier demux shifted d into a 4-bit register on the falling edge of ck and copied it into a
 nibble register on wclk, with static master-slave flops throughout and a divider of two more.
-It worked at every corner but had 238 transistors, and the two in a lane took a quarter of the
-lane's instance budget. It was replaced by the capture-and-load design above, which needs seven
-data latches instead of sixteen.
+It worked at every corner but had 238 transistors, and the two in a lane made 476 of the lane's
+1,900 instances, where the lane must stay under 1,000. It was replaced by the capture-and-load
+design above, which needs seven data latches instead of sixteen.
 
 The first run of the new design at tt read 1110 instead of the cleared nibble at the first
 falling edge of wclk. The cleared counter is in the load state, so the nibble latches opened as
-soon as run rose, for about 25 ps in the even demux (and, by the same cause, until the first
-falling edge of CKB in the odd one), and took the cleared capture latches. armed_n now holds the load shut until the
-first falling edge of clk after run rises.
+soon as run rose and took the cleared capture latches. They stayed open for about 25 ps in the
+even demux and, by the same cause, until the first falling edge of CKB in the odd one. armed_n
+now holds the load shut until the first falling edge of clk after run rises.
 
 demux_tb first counted bit errors into ``vector(2)``, which ngspice fills with 0 and 1, and its
 first reads named the outputs q0e instead of qe0, so a read of a missing vector kept its
