@@ -275,8 +275,8 @@ are 49.6 ps at tt, 33.7 ps at ss and 49.1 ps at ff. That margin is what a slow d
 sampler's trip point may use. The hold of the last nibble is the time until q changes on the load
 at the last postamble edge, after gather has taken the nibble.
 
-demux_tb took 158, 135 and 148 CPU s at tt, ss and ff, and demux_window_tb about 445 CPU s a
-corner, one ngspice at a time on this machine. demux_tb at tt with every wire load doubled
+demux_tb took 158, 135 and 148 CPU s at tt, ss and ff, and demux_window_tb 442, 403 and 409,
+one ngspice at a time on this machine. demux_tb at tt with every wire load doubled
 (``tools/spice-run tt benches/unit/demux_tb.sp RUNDIR 2``) gave no bit error in 80 bits, 45.8 ps
 from CK to wclk and 14.3 µW for the even demux. The crossed corners were not run for this block.
 
