@@ -1,7 +1,7 @@
 * sampler
-.subckt sampler inp inn clk q t0 t1 t2 t3 t4 t5 vdd vss
+.subckt sampler inp inn clk run q t0 t1 t2 t3 t4 t5 nbias vdd vss
 * clocked tail and input pair
-* Sixteen fins a side hold the pair's own offset near 5 mV sigma and keep the trim pairs' share of gm small.
+* Sixteen fins a side hold the pair's own offset near 5 mV sigma.
 * The tail is sized for a 3 mV decision well inside the clock high time at ss.
 Ntail tail clk vss vss nmos_lvt l=20n nfin=12
 Ninp dip inp tail vss nmos_lvt l=20n nfin=16
@@ -19,25 +19,59 @@ Nrstdin din clk vdd vdd pmos_lvt l=20n nfin=2
 Nrstoutn outn clk vdd vdd pmos_lvt l=20n nfin=2
 Nrstoutp outp clk vdd vdd pmos_lvt l=20n nfin=2
 
-* trim pairs on the input pair's tail
-* Every bit sees the same gate difference around the input common mode, so each unit fin matches an input fin
-* and the bit weights are set by fin counts alone.
-Xbit0 dip din tail t0 vh vl vdd vss sampler_trimbit fins=1
-Xbit1 dip din tail t1 vh vl vdd vss sampler_trimbit fins=2
-Xbit2 dip din tail t2 vh vl vdd vss sampler_trimbit fins=4
-Xbit3 dip din tail t3 vh vl vdd vss sampler_trimbit fins=8
-Xbit4 dip din tail t4 vh vl vdd vss sampler_trimbit fins=16
-Xbit5 dip din tail t5 vh vl vdd vss sampler_trimbit fins=32
+* trim pair on the input pair's tail and drains
+* It matches the input pair, so a gate difference d moves the trip point by about d when both pairs sit
+* at the same common mode, whatever the tail does. It is never made larger than the input pair.
+Ntrp dip tp tail vss nmos_lvt l=20n nfin=16
+Ntrn din tn tail vss nmos_lvt l=20n nfin=16
 
-* trim references around the input common mode
-* The outer legs are ratioed 2:3 so that they draw no net current from cm at 0.42 V. Lower values would pull
-* cm away from the input common mode through the taps and weaken the trim at the ends of the input range.
-Rcmp inp cm {25k*rspread}
-Rcmn inn cm {25k*rspread}
-Rtop vdd vh {300k*rspread}
-Rmidh vh cm {12k*rspread}
-Rmidl cm vl {12k*rspread}
-Rbot vl vss {450k*rspread}
+* code buffers, tb drives the tp ladder and tbb the tn ladder
+* Each output drives one 40k leg. 2 NMOS and 3 PMOS fins give about the same on-resistance (near
+* 2.5k at tt), so a leg weighs the same at either level. With 2 PMOS fins the step from code 31 to
+* 32 was 0.5 mV against 3 mV.
+Nib0n tb0 t0 vss vss nmos_lvt l=20n nfin=2
+Nib0p tb0 t0 vdd vdd pmos_lvt l=20n nfin=3
+Nib1n tb1 t1 vss vss nmos_lvt l=20n nfin=2
+Nib1p tb1 t1 vdd vdd pmos_lvt l=20n nfin=3
+Nib2n tb2 t2 vss vss nmos_lvt l=20n nfin=2
+Nib2p tb2 t2 vdd vdd pmos_lvt l=20n nfin=3
+Nib3n tb3 t3 vss vss nmos_lvt l=20n nfin=2
+Nib3p tb3 t3 vdd vdd pmos_lvt l=20n nfin=3
+Nib4n tb4 t4 vss vss nmos_lvt l=20n nfin=2
+Nib4p tb4 t4 vdd vdd pmos_lvt l=20n nfin=3
+Nib5n tb5 t5 vss vss nmos_lvt l=20n nfin=2
+Nib5p tb5 t5 vdd vdd pmos_lvt l=20n nfin=3
+Nibb0n tbb0 tb0 vss vss nmos_lvt l=20n nfin=2
+Nibb0p tbb0 tb0 vdd vdd pmos_lvt l=20n nfin=3
+Nibb1n tbb1 tb1 vss vss nmos_lvt l=20n nfin=2
+Nibb1p tbb1 tb1 vdd vdd pmos_lvt l=20n nfin=3
+Nibb2n tbb2 tb2 vss vss nmos_lvt l=20n nfin=2
+Nibb2p tbb2 tb2 vdd vdd pmos_lvt l=20n nfin=3
+Nibb3n tbb3 tb3 vss vss nmos_lvt l=20n nfin=2
+Nibb3p tbb3 tb3 vdd vdd pmos_lvt l=20n nfin=3
+Nibb4n tbb4 tb4 vss vss nmos_lvt l=20n nfin=2
+Nibb4p tbb4 tb4 vdd vdd pmos_lvt l=20n nfin=3
+Nibb5n tbb5 tb5 vss vss nmos_lvt l=20n nfin=2
+Nibb5p tbb5 tb5 vdd vdd pmos_lvt l=20n nfin=3
+
+* R-2R ladders from the buffered code, each output a fraction of vdd with 20k behind it
+Xladp tb0 tb1 tb2 tb3 tb4 tb5 tp vss sampler_ladder
+Xladn tbb0 tbb1 tbb2 tbb3 tbb4 tbb5 tn vss sampler_ladder
+
+* centre the trim gates on the sensed input common mode
+* 3k to cms against the 20k ladder output and 73.5k to vdd leaves 0.126 of the ladder swing on each
+* gate, so the trim step is a fixed fraction of vdd. The pull-up centres the ladder side near 0.6 vdd,
+* close to the input common mode, so little current flows through the 25k sense resistors.
+* The 5 fF hold the trim gates against kickback and settle a code change within one strobe period.
+Rsnp inp cms {25k*rspread}
+Rsnn inn cms {25k*rspread}
+Rbtp tp cms {3k*rspread}
+Rbtn tn cms {3k*rspread}
+Rutp vdd tp {73.5k*rspread}
+Rutn vdd tn {73.5k*rspread}
+Ctp tp vss {5f*cspread}
+Ctn tn vss {5f*cspread}
+Ccm cms vss {20f*cspread}
 
 * output buffers
 * Inverters give both latch outputs the same load whatever q holds. A NAND latch here gave 8 mV of decision memory.
@@ -48,7 +82,14 @@ Nbufnp setn outp vdd vdd pmos_lvt l=20n nfin=2
 
 * SR latch, NOR gates sized to drive the demux input
 Xresq q setn qb vdd vss sampler_nor
-Xsetqb qb setp q vdd vss sampler_nor
+
+* qb gate with the clear, holds qb high and so q low while run is low
+Nqbpa qbm setp vdd vdd pmos_lvt l=20n nfin=3
+Nqbpb qb q qbm vdd pmos_lvt l=20n nfin=3
+Nqbpr qb run vdd vdd pmos_lvt l=20n nfin=2
+Nqbna qb setp qbs vss nmos_lvt l=20n nfin=2
+Nqbnb qb q qbs vss nmos_lvt l=20n nfin=2
+Nqbnr qbs run vss vss nmos_lvt l=20n nfin=4
 
 * wire loads
 Cw1 tail vss {0.15f*cspread*wires}
@@ -56,40 +97,16 @@ Cw2 dip vss {0.15f*cspread*wires}
 Cw3 din vss {0.15f*cspread*wires}
 Cw4 outn vss {0.15f*cspread*wires}
 Cw5 outp vss {0.15f*cspread*wires}
-Cw6 cm vss {0.15f*cspread*wires}
-Cw7 vh vss {0.15f*cspread*wires}
-Cw8 vl vss {0.15f*cspread*wires}
+Cw6 tp vss {0.15f*cspread*wires}
+Cw7 tn vss {0.15f*cspread*wires}
+Cw8 cms vss {0.15f*cspread*wires}
 Cw9 setp vss {0.15f*cspread*wires}
 Cw10 setn vss {0.15f*cspread*wires}
 Cw11 qb vss {0.15f*cspread*wires}
 Cw12 q vss {0.15f*cspread*wires}
+Cw13 qbm vss {0.15f*cspread*wires}
+Cw14 qbs vss {0.15f*cspread*wires}
 .ends sampler
-
-.subckt sampler_trimbit dip din tail t vh vl vdd vss fins=1
-* code bit complement, 1 fin for a static level
-Ninvn tb t vss vss nmos_lvt l=20n nfin=1
-Ninvp tb t vdd vdd pmos_lvt l=20n nfin=1
-
-* select vh or vl for each gate
-* Switches and hold capacitors scale with the bit's fins so that every unit fin sees the same clock kickback.
-* With equal switches the MSB gates sagged more than the LSB gates. No capacitor is placed on vh or vl, to keep
-* their recovery short after a code change moves hold charge between them.
-Nselpn gatep t vl vss nmos_lvt l=20n nfin={fins}
-Nselpp gatep t vh vdd pmos_lvt l=20n nfin={fins}
-Nselnn gaten tb vl vss nmos_lvt l=20n nfin={fins}
-Nselnp gaten tb vh vdd pmos_lvt l=20n nfin={fins}
-Cholp gatep vss {fins*1f*cspread}
-Choln gaten vss {fins*1f*cspread}
-
-* trim devices
-Ntrimp dip gatep tail vss nmos_lvt l=20n nfin={fins}
-Ntrimn din gaten tail vss nmos_lvt l=20n nfin={fins}
-
-* wire loads
-Cw1 tb vss {0.15f*cspread*wires}
-Cw2 gatep vss {0.15f*cspread*wires}
-Cw3 gaten vss {0.15f*cspread*wires}
-.ends sampler_trimbit
 
 .subckt sampler_nor y a b vdd vss
 * stacked 3-fin PMOS to roughly match the 2-fin NMOS pull-down
@@ -99,3 +116,19 @@ Nna y a vss vss nmos_lvt l=20n nfin=2
 Nnb y b vss vss nmos_lvt l=20n nfin=2
 Cw1 mid vss {0.15f*cspread*wires}
 .ends sampler_nor
+
+.subckt sampler_ladder b0 b1 b2 b3 b4 b5 out vss
+* R-2R, R = 20k, LSB end terminated to vss
+Rterm n0 vss {40k*rspread}
+Rleg0 b0 n0 {40k*rspread}
+Rser1 n0 n1 {20k*rspread}
+Rleg1 b1 n1 {40k*rspread}
+Rser2 n1 n2 {20k*rspread}
+Rleg2 b2 n2 {40k*rspread}
+Rser3 n2 n3 {20k*rspread}
+Rleg3 b3 n3 {40k*rspread}
+Rser4 n3 n4 {20k*rspread}
+Rleg4 b4 n4 {40k*rspread}
+Rser5 n4 out {20k*rspread}
+Rleg5 b5 out {40k*rspread}
+.ends sampler_ladder

@@ -10,6 +10,7 @@ TEST_SOURCES := $(wildcard ../tests/meas/*.cpp)
 
 LIBRARY := $(BUILD)/lib/libtisdq-meas.a
 TOOLS := $(BUILD)/bin/tisdq-meas $(BUILD)/bin/tisdq-stim $(BUILD)/bin/tisdq-tables $(BUILD)/bin/tisdq-dutyloop
+TOOLS += $(BUILD)/bin/tisdq-mismatch $(BUILD)/bin/tisdq-offset
 TESTS := $(BUILD)/tests/meas-tests
 
 objects = $(patsubst %.cpp,$(BUILD)/obj/%.o,$(subst ../,,$(1)))

@@ -3,27 +3,32 @@ sampler unit testbench
 .include cells.spice
 
 .param per=166.67p
-.param tdata=140p
-.param tsweep={tdata+24*per}
-.param first={60*per}
-.param seg={30*per}
-.param pred=2.88m
+.param tfirst=300p
+.param tsweep={tfirst+16*per}
+.param slot={10*per}
+.param codes=64
 .param cm=0.42
 
-* supplies, the sampler on its own rail for its current
+* supplies and bias, the sampler on its own rail for its current
 Vdd vdd 0 {vdd}
 Vdut vdut 0 {vdd}
-Vss vss 0 0
+Iref vdd iref 20u
+xbias iref nbias pbias vdd 0 bias
 
-* strobe through a kit inverter
-Vck ckin 0 pulse({vdd} 0 50p 15p 15p {per/2-15p} {per})
+* strobe through a kit inverter, first rise at tfirst
+Vck ckin 0 pulse({vdd} 0 {tfirst-15p} 15p 15p {per/2-15p} {per})
 Nckp clk ckin vdd vdd pmos_lvt l=20n nfin=6
-Nckn clk ckin vss vss nmos_lvt l=20n nfin=6
-Cwck clk vss {0.15f*cspread*wires}
+Nckn clk ckin 0 0 nmos_lvt l=20n nfin=6
+Cwck clk 0 {0.15f*cspread*wires}
 
-* trim code, 32 during the alternating phases, then 0 to 63
+* run low for the first four decisions
+Vrun run0 0 pwl(0 0 {tfirst+3.5*per} 0 {tfirst+3.5*per+20p} {vdd})
+Rrun run0 run 1k
+Crun run 0 2f
+
+* trim code, 32 until tsweep, then one slot of ten decisions a code, 0 to 63
 * The code node carries the code plus one half so that floor() never sits on an integer.
-Bcode code 0 V={0.5 + (time < tsweep ? 32 : (time < tsweep+first ? 0 : min(63, 1+floor((time-tsweep-first)/seg))))}
+Bcode code 0 V={0.5 + (time < tsweep-per/2 ? 32 : min(codes-1, floor((time-tsweep+per/2)/slot)))}
 Bt0 t0r 0 V={vdd*(floor(v(code))-2*floor(v(code)/2))}
 Bt1 t1r 0 V={vdd*(floor(v(code)/2)-2*floor(v(code)/4))}
 Bt2 t2r 0 V={vdd*(floor(v(code)/4)-2*floor(v(code)/8))}
@@ -43,97 +48,101 @@ Ct3 t3 0 10f
 Ct4 t4 0 10f
 Ct5 t5 0 10f
 
-* tracking loop, lowers the input after a one and raises it after a zero
-* The step is coarse while code 0 is first found, then fine. Each new code adds the expected step.
-Ctrack vtrack 0 1p
-Rtrack vtrack 0 1e12
-Btrack 0 vtrack I={(v(ql) > vdd/2 ? 1 : -1) * 1p/per * (time < tsweep ? 0 : (time < tsweep+24*per ? 2m : (time < tsweep+36*per ? 0.5m : 0.2m)))}
+* binary search of the input in every slot
+* Decision j of a slot moves the input by 64 mV / 2^j against q, from 0 at the first decision, so the last
+* one sits within 0.25 mV of the trip point. The tenth decision of a slot clears the search.
+.param tupd=110p
+.param wupd=30p
+Bphase phase 0 V={(time-tsweep)/per - floor((time-tsweep)/per)}
+Bindex index 0 V={floor((time-tsweep)/per) - 10*floor(floor((time-tsweep)/per)/10) + 0.5}
+Csearch search 0 1p
+Rsearch search 0 1e12
+Bsearch 0 search I={(time < tsweep ? 0 : (v(phase) > tupd/per && v(phase) < (tupd+wupd)/per ? 1 : 0)) * (v(index) > 9 ? -v(search)*1p/5p : (v(q) > vdd/2 ? -1 : 1)*64m*pow(2, -floor(v(index)))*1p/wupd)}
 
-* differential input, alternating +-30 mV then +-3 mV at 6 Gb/s, then the loop
-Bsign sign 0 V={1 - 2*(floor((time-tdata)/per + 1) - 2*floor((floor((time-tdata)/per) + 1)/2))}
-Bdiff diffr 0 V={time < tdata+12*per ? 30m*v(sign) : (time < tsweep ? 3m*v(sign) : v(vtrack) + pred*(v(code)-32.5))}
+* input, +30 mV then alternating +-30 mV at 6 Gb/s, then the search
+Bsign sign 0 V={1 - 2*(floor((time-tfirst)/per + 1) - 2*floor((floor((time-tfirst)/per) + 1)/2))}
+Bdiff diffr 0 V={time < tfirst+3.5*per ? 30m : (time < tsweep-per/2 ? 30m*v(sign) : v(search))}
 Rdiff diffr diff 1k
 Cdiff diff 0 8f
+
+* rxamp-like source, 1.3k and 6 fF a side around cm
 Bp srcp 0 V={cm + v(diff)/2}
 Bn srcn 0 V={cm - v(diff)/2}
-Rsrcp srcp inp 200
-Rsrcn srcn inn 200
+Rsrcp srcp inp 1.3k
+Rsrcn srcn inn 1.3k
+Cinp inp 0 6f
+Cinn inn 0 6f
 
 * device under test
-Xdut inp inn clk q t0 t1 t2 t3 t4 t5 vdut vss sampler
+Xdut inp inn clk run q t0 t1 t2 t3 t4 t5 nbias vdut 0 sampler
 
 * demux input as load
 Nlp ql q vdd vdd pmos_lvt l=20n nfin=2
-Nln ql q vss vss nmos_lvt l=20n nfin=2
-Cwq ql vss {0.15f*cspread*wires}
+Nln ql q 0 0 nmos_lvt l=20n nfin=2
+Cwq ql 0 {0.15f*cspread*wires}
 
-.ic v(vtrack)=0
-.tran 2p {tsweep+first+63*seg}
+.ic v(search)=0 v(q)=0 v(xdut.qb)={vdd}
+.tran 1p {tsweep+codes*slot} 0 1p
 
 .control
 set noaskquit
 run
+let last = time[length(time)-1]
+echo "tran-end $&last"
 echo "sampler_tb: transient done, checking decisions"
 let per = 166.67e-12
-let half = vecmax(v(vdd))/2
+let tfirst = 300e-12
 let supply = vecmax(v(vdd))
+let half = supply/2
 
-* check decisions, q must follow the sign of the input at each rising edge
+* q must stay low while run is low, with +30 mV at the input
+let held = 0
+let k = 0
+while k < 4
+  let tk = tfirst + k*per + 100e-12
+  meas tran qk find v(q) at=$&tk
+  if qk > half
+    let held = held + 1
+  end
+  let k = k + 1
+end
+
+* q must follow the sign of the input at each rising edge once run is high
 let errors = 0
-let k = 1
-while k < 24
-  let tk = 62e-12 + k*per + 100e-12
+let worstq = 0
+let k = 4
+while k < 16
+  let tk = tfirst + k*per + 100e-12
   meas tran qk find v(q) at=$&tk
   let want = 1 - (k - 2*floor(k/2))
   if abs(qk/supply - want) > 0.5
     let errors = errors + 1
   end
-  let k = k + 1
-end
-
-* clk to q over the +-30 mV phase, and clk to decision over the +-3 mV phase
-let worstq = 0
-let worstdec = 0
-let k = 2
-while k < 24
-  let tk = 30e-12 + k*per
+  let tk = tfirst + k*per - 20e-12
   meas tran dq trig v(clk) val=$&half td=$&tk rise=1 targ v(q) val=$&half td=$&tk cross=1
-  if k < 12
-    if dq > worstq
-      let worstq = dq
-    end
-  end
-  if k >= 14
-    if (k - 2*floor(k/2)) = 0
-      meas tran dd trig v(clk) val=$&half td=$&tk rise=1 targ v(xdut.setp) val=$&half td=$&tk rise=1
-    else
-      meas tran dd trig v(clk) val=$&half td=$&tk rise=1 targ v(xdut.setn) val=$&half td=$&tk rise=1
-    end
-    if dd > worstdec
-      let worstdec = dd
-    end
+  if dq > worstq
+    let worstq = dq
   end
   let k = k + 1
 end
-meas tran idut avg i(vdut) from=400p to=2.1n
+let tfrom = tfirst + 4*per
+let tto = tfirst + 16*per
+meas tran idut avg i(vdut) from=$&tfrom to=$&tto
 
-* read the trip point of every code, the loop input averaged over its last eight decisions
+* trip point of every code, the search value at its last decision
 echo "sampler_tb: reading trip points"
-let tsweep = 140e-12 + 24*per
+let tsweep = tfirst + 16*per
 let trips = vector(64)
 let k = 0
 while k < 64
-  let tend = tsweep + 60*per + k*30*per
-  let tbeg = tend - 8*per
-  meas tran trip avg v(diff) from=$&tbeg to=$&tend
+  let tk = tsweep + (10*k + 9)*per + 60e-12
+  meas tran trip find v(search) at=$&tk
   let trips[k] = trip*1000
   let k = k + 1
 end
 
 * range, steps and monotonicity
 let steps = trips[1,63] - trips[0,62]
-let step_max = vecmax(steps)
-let step_min = vecmin(steps)
 let nonmono = 0
 let k = 0
 while k < 63
@@ -144,19 +153,20 @@ while k < 63
 end
 
 * report
+let sampler_run_held_ones = held
 let sampler_errors = errors
 let sampler_clk_q_ps = worstq*1e12
-let sampler_decision_3mv_ps = worstdec*1e12
 let sampler_power_uw = -idut*supply*1e6
 let sampler_trip_code0_mv = trips[0]
 let sampler_trip_code32_mv = trips[32]
 let sampler_trip_code63_mv = trips[63]
-let sampler_step_max_mv = step_max
-let sampler_step_min_mv = step_min
+let sampler_step_mean_mv = (trips[63] - trips[0])/63
+let sampler_step_max_mv = vecmax(steps)
+let sampler_step_min_mv = vecmin(steps)
 let sampler_nonmonotonic = nonmono
-print sampler_errors sampler_clk_q_ps sampler_decision_3mv_ps sampler_power_uw
+print sampler_run_held_ones sampler_errors sampler_clk_q_ps sampler_power_uw
 print sampler_trip_code0_mv sampler_trip_code32_mv sampler_trip_code63_mv
-print sampler_step_max_mv sampler_step_min_mv sampler_nonmonotonic
+print sampler_step_mean_mv sampler_step_max_mv sampler_step_min_mv sampler_nonmonotonic
 let k = 0
 while k < 64
   let value = trips[k]
