@@ -18,15 +18,15 @@ done
 
 # decision schedule in strobe periods from the first CK rise at t0
 # Even samplers decide on CK rises (t0 + k T) and odd ones on CKB rises half a period later.
-# Decisions 0 to 5 run the trim one code bit at a time, 6 lets the last code settle, and 7 to 11
-# search the input at the trimmed code. The ruler copy searches its even sampler's input at code 16
-# over decisions 0 to 5 and at code 48 over 6 to 11, which gives the trim step.
-t0=300e-12
+# Decisions 0 to 5 run the trim one code bit at a time and 6 to 10 search the input at the trimmed
+# code. The ruler copy searches its even sampler's input at code 8 over decisions 0 to 5 and at code
+# 56 over 6 to 10, which gives the trim step.
+t0=250e-12
 trim_last=5
-after_first=7
-after_last=11
-ruler_low=16
-ruler_high=48
+after_first=6
+after_last=10
+ruler_low=8
+ruler_high=56
 stop=$(calc "$t0 + ($after_last + 0.5) * $T + 90e-12")
 
 # DC levels at the victim's far pad, for Vref
@@ -185,12 +185,13 @@ code_pins() {
 # trim logic for one sampler
 # The code starts at 32, moves by 16, 8, 4, 2 and 1 toward q after decisions 0 to 4, and drops by
 # one after decision 5 if q was low. A set bit raises the sampler's trip point, so q high asks for a
-# higher code. The input search moves 6 mV, 3, 1.5 and 0.75 against q after decisions 7 to 10.
+# higher code. The input search moves 8 mV, 4, 2 and 1 against q after decisions 6 to 9, which reaches
+# 15 mV, so an offset after trim beyond the 10 mV limit is never inside the search.
 sampler_logic() {
   local s=$1 side=$2 q=$3 pins=$4
   local idx="v(idx$side)" up="(v($q) > vdd/2)"
   state "cd$side$s" "$side" 32 "$idx < $trim_last ? ($up ? 1 : -1) * 16 / pow(2, floor($idx)) : ($idx < $trim_last + 1 ? ($up ? 0 : -1) : 0)"
-  state "sr$side$s" "$side" 0 "$idx > $after_first && $idx < $after_last ? ($up ? -1 : 1) * 6m / pow(2, floor($idx - $after_first)) : 0"
+  state "sr$side$s" "$side" 0 "$idx > $after_first && $idx < $after_last ? ($up ? -1 : 1) * 8m / pow(2, floor($idx - $after_first)) : 0"
   code_pins "cd$side$s" "$pins" "$s"
 }
 
@@ -248,13 +249,14 @@ Bidxe idxe 0 V={floor((time - $t0)/$T) + 0.5}
 Bidxo idxo 0 V={floor((time - $t0 - $T/2)/$T) + 0.5}
 
 * ruler copy, seed $((seeds + 1)), even sampler at codes $ruler_low and $ruler_high, odd one idle at 32
-* Its input search starts 50 mV below zero at code $ruler_low and 50 mV above at code $ruler_high,
-* near the trip points of a 3 mV step, and moves 16 mV, 8, 4, 2 and 1 against q.
+* Its input search starts 72 mV below zero at code $ruler_low and 72 mV above at code $ruler_high,
+* the trip points of a 3 mV step, and moves 32 mV, 16, 8, 4 and 2 against q at the first code and
+* 32 mV, 16, 8 and 4 at the second.
 $(copy_instance r "copy_s$((seeds + 1))")
 $(start_levels r)
 Bcder cder 0 V={time < $t0 + 5*$T + 80p ? $ruler_low : $ruler_high}
 $(code_pins cder te r)
-$(state srer e -50m "v(idxe) < 5 ? (v(qe_r) > vdd/2 ? -1 : 1) * 16m / pow(2, floor(v(idxe))) : (v(idxe) < 6 ? 50m - v(hsrer) : (v(idxe) < 11 ? (v(qe_r) > vdd/2 ? -1 : 1) * 16m / pow(2, floor(v(idxe) - 6)) : 0))")
+$(state srer e -72m "v(idxe) < 5 ? (v(qe_r) > vdd/2 ? -1 : 1) * 32m / pow(2, floor(v(idxe))) : (v(idxe) < 6 ? 72m - v(hsrer) : (v(idxe) < 10 ? (v(qe_r) > vdd/2 ? -1 : 1) * 32m / pow(2, floor(v(idxe) - 6)) : 0))")
 EOF
   for ((k = 0; k < 6; k++)); do
     echo "vto${k}_r to${k}_r 0 $(( (32 >> k) & 1 ? 1 : 0 ))"
@@ -313,7 +315,7 @@ spice offset.sp
 window() { echo "$(calc "$t0 + ($1 - 0.25) * $T"):$(calc "$t0 + ($2 + 0.75) * $T")"; }
 "$bin/tisdq-offset" "$run/offset.txt" "$run/samplers.txt" --prefix sch_ --table "$run/offset_table.txt" \
   --trim "$(window 0 $((after_first - 1)))" --after "$(window $after_first $after_last)" \
-  --ruler "v(ck_1),v(qe_r),vdr" --ruler-low "$(window 0 5)" --ruler-high "$(window 6 11)" \
+  --ruler "v(ck_1),v(qe_r),vdr" --ruler-low "$(window 0 5)" --ruler-high "$(window 6 10)" \
   --ruler-codes "$ruler_low:$ruler_high" > "$run/offset.fig" || fail "offset measurement failed"
 say "offsets in mV at the sampler input, before and after trim ($run/offset_table.txt):"
 cat "$run/offset_table.txt" >&2

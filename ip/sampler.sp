@@ -59,14 +59,14 @@ Xladp tb0 tb1 tb2 tb3 tb4 tb5 tp vss sampler_ladder
 Xladn tbb0 tbb1 tbb2 tbb3 tbb4 tbb5 tn vss sampler_ladder
 
 * centre the trim gates on the sensed input common mode
-* 3k to cms against the 20k ladder output and 73.5k to vdd leaves 0.126 of the ladder swing on each
+* 3.4k to cms against the 20k ladder output and 73.5k to vdd leaves 0.14 of the ladder swing on each
 * gate, so the trim step is a fixed fraction of vdd. The pull-up centres the ladder side near 0.6 vdd,
 * close to the input common mode, so little current flows through the 25k sense resistors.
 * The 5 fF hold the trim gates against kickback and settle a code change within one strobe period.
 Rsnp inp cms {25k*rspread}
 Rsnn inn cms {25k*rspread}
-Rbtp tp cms {3k*rspread}
-Rbtn tn cms {3k*rspread}
+Rbtp tp cms {3.4k*rspread}
+Rbtn tn cms {3.4k*rspread}
 Rutp vdd tp {73.5k*rspread}
 Rutn vdd tn {73.5k*rspread}
 Ctp tp vss {5f*cspread}

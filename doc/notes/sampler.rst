@@ -1,5 +1,5 @@
 sampler, StrongARM with SR latch and offset trim
-===============================================
+================================================
 
 Design
 ------
@@ -7,28 +7,38 @@ Design
 sampler is a StrongARM comparator followed by an SR latch. It evaluates while clk is high and
 resets while clk is low. The decision is taken on the rising edge of clk, and q holds it through
 the reset phase until the next rising edge. The even sampler gets CK and the odd one CKB at its
-own clk pin.
+own clk pin, and both take rxamp's outputs on inp and inn.
 
 While clk is low, four PMOS devices pull the integrating nodes (dip, din) and the latch outputs
-(outp, outn) to vdd. When clk rises, the 12-fin tail pulls the input pair's sources down and the
-integrating nodes discharge at a rate set by inp and inn. The cross-coupled latch then takes the
-difference to full swing. Two 2-fin inverters buffer the latch outputs into setp and setn, and a
-cross-coupled NOR latch holds q. The inverters give both latch outputs the same load whatever q
-holds. q rises when inp was above inn at the decision.
+(outp, outn) to vdd. When clk rises, the 12-fin tail pulls the sources of the input pair and of
+the trim pair down, and dip and din discharge at rates set by the four gates. The cross-coupled
+latch takes the difference to full swing. Two inverters buffer the latch outputs into setp and
+setn, and a NOR latch holds q. q rises when inp was above inn at the decision.
 
-The offset trim uses six trim pairs that share the input pair's tail and drains. Bit k has
-2\ :sup:`k` fins on each side, and its two gates are switched between two references, vh and vl,
-which straddle the input common mode. A bit at 1 puts vh on the inn side, so a higher code needs
-a higher inp − inn to flip q. The trip point therefore rises with the code, and code 32 is the
-middle. Every code places exactly 63 fins on vh and 63 on vl, so the source node and the rails see
-the same load at every code and the bit weights follow the fin counts.
+While run is low, the qb gate of the SR latch is held high and its pull-down is cut, so q is low.
+This is the power-up state, and it needs no initial condition in a deck.
 
-The references are taken from the input itself. Two 25 kΩ resistors sense the input common mode
-(cm), and a current from vdd through 300 kΩ and to vss through 450 kΩ flows through two 12 kΩ
-resistors above and below cm. This sets vh − vl to about 29 mV at tt. Because the trim devices sit
-at the same gate voltage as the input devices, each trim fin has nearly the gm of an input fin.
-The trim step is then close to 2·(vh − vl)/16 and tracks process and temperature. The 2:3 ratio of
-the outer legs draws no net current from cm at 0.42 V.
+Offset trim
+-----------
+
+A trim pair of the same size as the input pair (16 fins a side) shares the tail and the drains.
+Because the two pairs are alike and sit at the same common mode, a gate difference d on the trim
+pair (tn − tp) moves the trip point by about d, whatever the tail and latch do. The trim pair is
+never made larger than the input pair, and its own mismatch is no larger than the input pair's.
+
+The gate difference comes from two 6-bit R-2R ladders (R = 20 kΩ) driven by the buffered code
+between vdd and vss. tb (the inverted code) drives the tp ladder and tbb (the code again) the tn
+ladder, so tn − tp rises with the code and the trip point rises with it. Each ladder output is
+pulled toward cms, the input common mode sensed by two 25 kΩ resistors, through 3.4 kΩ, and toward
+vdd through 73.5 kΩ. This leaves 0.14 of the ladder swing on each gate, so one code moves tn − tp
+by 2 × 0.14 × vdd / 64 (about 3 mV at tt). Only ratios of resistors and vdd set the step. The
+pull-up centres the ladder side near 0.6 vdd, close to rxamp's output common mode, so little
+current flows in the sense resistors and the trim gates stay near the input common mode.
+
+The code buffers have 2 NMOS and 3 PMOS fins, which give about the same on-resistance at both
+levels, so a ladder leg weighs the same whichever way its bit is set. Each trim gate has 5 fF to
+vss against kickback. The ladder side has about 3 kΩ, so a code change settles within one strobe
+period and the trim needs no waiting time.
 
 Ports
 -----
@@ -36,12 +46,16 @@ Ports
 ========= ========= ==============================================================
 Port      Direction Function
 ========= ========= ==============================================================
-inp, inn  in        differential input from rxamp, common mode 0.35 V to 0.50 V
+inp, inn  in        differential input from rxamp, common mode 0.40 V to 0.47 V
 clk       in        full-swing strobe, evaluates while high
+run       in        full-swing, q is held low while run is low
 q         out       full-swing decision, high when inp was above inn
-t0 to t5  in        trim code, t5 the MSB, full-swing DC levels
+t0 to t5  in        trim code, t5 the MSB, full-swing levels, a higher code raises the trip point
+nbias     in        bias block's NMOS rail (not drawn on by the present trim)
 vdd, vss  supply
 ========= ========= ==============================================================
+
+The port list is ``sampler inp inn clk run q t0 t1 t2 t3 t4 t5 nbias vdd vss``.
 
 Sizes
 -----
@@ -49,88 +63,55 @@ Sizes
 ================================ ========== ===================================================
 Devices                          Fins       Reason
 ================================ ========== ===================================================
-input pair                       16 a side  offset near 5 mV sigma from the pair, small trim share
-tail                             12         a 3 mV decision within 30 ps at ss
+input pair                       16 a side  offset near 5 mV sigma from the pair
+trim pair                        16 a side  same as the input pair, so the trip moves with d
+tail                             12         a 3 mV decision within the clock high time at ss
 latch NMOS, latch PMOS           4          regeneration within the clock high time
 reset PMOS                       2          full reset of all four nodes in the low phase
-trim pairs, bit k                2^k a side binary weights at one gate difference
-trim switches, bit k             2^k        same kickback on every unit fin
-hold capacitors, bit k           2^k fF     keep the trim gates still against clock kickback
+code buffers                     2 N, 3 P   equal on-resistance at both levels
 output inverters                 2/2        equal load on both latch outputs
 NOR latch                        3 P, 2 N   drives the demux input and its wire
+run clear                        2 P, 4 N   holds qb high, series NMOS keeps the pull-down strong
 ================================ ========== ===================================================
 
 Using the sampler
 -----------------
 
 The clk pin carries the gates of the 12-fin tail and four 2-fin reset PMOS devices. Each input
-carries one 16-fin NMOS gate and a 25 kΩ resistor to cm, so the two samplers together load rxamp
-with 25 kΩ differentially. q swings from vss to vdd and settles within the times listed below, well
-before the falling clk edge at which the demux takes it.
+carries one 16-fin NMOS gate and a 25 kΩ resistor to cms, so the two samplers together load rxamp
+with 25 kΩ differentially. The trim pins carry one
+buffer each. q swings from vss to vdd and settles before the falling clk edge at which the demux
+takes it.
 
-After a change of the trim code, allow 5 ns before you count decisions. Each bit change moves
-hold charge from vh to vl, and the rails recover through the 12 kΩ legs.
+Unit testbench
+--------------
+
+You run the unit testbench at one corner with::
+
+    tools/spice-run tt benches/unit/sampler_tb.sp /work/runs/<yours>/sampler_tt
+
+The sampler takes its input from a source of 1.3 kΩ and 6 fF a side around 0.42 V, which stands
+for rxamp's output. run stays low for the first four decisions with +30 mV at the input, then the
+input alternates ±30 mV at 6 Gb/s with code 32. After that the deck holds every code from 0 to 63
+for ten decisions and finds its trip point by a binary search of the input that ends within
+0.25 mV. Check that ``tran-end`` equals the stop time before you use the figures.
 
 Results
 -------
 
-The figures come from ``benches/unit/sampler_tb.sp`` run with ``tools/spice-run`` at each corner,
-with the input common mode at 0.42 V. The deck first drives the input with ±30 mV and then ±3 mV,
-alternating at 6 Gb/s with code 32, and then finds the trip point of every code with a tracking
-loop. Each code is held for 5 ns and read from the last eight decisions.
-
-============================================ ========= ========= =========
-Figure                                       tt        ss        ff
-============================================ ========= ========= =========
-wrong decisions, ±30 mV and ±3 mV            0         0         0
-clk to q, ±30 mV (ps)                        29.3      41.1      22.2
-clk to decision, ±3 mV (ps)                  22.1      30.7      16.5
-sampler power, ±30 mV at 6 GHz (µW)          20.7      18.8      24.0
-trip point at code 0 (mV)                    −94.7     −83.5     −108.7
-trip point at code 32 (mV)                   1.06      0.90      1.07
-trip point at code 63 (mV)                   94.0      83.2      107.0
-largest step, 5 ns a code (mV)               4.87      5.82      3.79
-smallest step, 5 ns a code (mV)              1.07      −0.55     2.90
-steps that do not rise, 5 ns a code          0         3         0
-============================================ ========= ========= =========
-
-The clk to decision figure is taken at setp or setn. The ±3 mV phase is centred on 0 V rather
-than on the trip point of code 32, so the positive decisions have about 2 mV of overdrive.
-
-Away from the codes where several low bits change at once, the steps lie between 2.5 and 3.3 mV
-at tt. Runs that hold a single code from its own operating point (with 12.9 kΩ legs, about 7 %
-more trim) gave 3.1 mV from code 15 to 16 and 3.2 mV from 31 to 32 at tt, close to the average
-step. The large and negative steps in the table therefore come from the slow settling described
-below, not from the bit weights.
-
-The input-referred offset at code 32, with every device given a threshold offset of 15 mV over
-the root of its fins, had a sigma of 12.9 mV over 16 seeds at tt. That run used the same devices
-with the earlier reference resistors (1.2 MΩ, 1.8 MΩ and 50 kΩ taps). Together with 15 mV from
-rxamp (5 mV times a gain of 3), 3.3 sigma comes to 62 mV, inside the ±83 mV trim range at ss.
-
-The sampler draws about 30 µA from vdd at tt (20.7 µW), with about 0.9 µA of it in the reference
-legs.
+.. include:: sampler_results.rst
 
 Known limits
 ------------
 
-The trip point settles slowly after some code changes at tt and ss, though not at ff. Every bit
-that changes moves its hold charge from vh to vl. When code 15 changes to 16 at tt, vh − vl falls
-from 21.7 mV to about 1 mV and needs about 5 ns to come back within 1 mV, and the tracking loop
-then needs more decisions to follow it. Where a change clears several low bits at once (codes 8,
-16, 48 and 56), the trip point read 4 to 5 ns after the change is 1.5 to 3 mV short of its settled
-value, and the sweep shows steps up to 5.8 mV and three that fall. You should wait at least 10 ns
-after a code change before you count decisions, and you should not take the trim step or
-monotonicity from this sweep. Note also that vh − vl settles at 21.7 mV in operation against
-29 mV at DC, because the clock kickback on the trim gates is not symmetric.
+The trim step depends on the input common mode and on the impedance that drives the inputs,
+because the kickback on the input gates and on the trim gates is not the same. With the source of
+the unit testbench the step is larger than with rxamp in place, and the offset bench, which has
+the real receiver, gives the figures that count. Between the corners the step moves by about 13 %
+with rxamp in place, of which 10 % is vdd.
 
-The trim step depends on the input common mode. With the earlier reference resistors the step
-near code 32 at tt was 4.0 mV at 0.35 V, 3.6 mV at 0.42 V and 2.9 mV at 0.50 V. The step also rises
-with vdd, because vh − vl is set by a current from vdd. At ff every step is between 2.9 and 3.8 mV,
-so the trim is monotonic there but coarser than 3 mV. The reference current was kept high enough
-for ±80 mV at ss, and the step at ff was left above 3 mV.
-
-Each input carries a 16-fin gate, twice the 8-fin load assumed in the rxamp deck.
+The nbias port is in the port list for the bias block's rail, but the ladder trim draws no current
+from it.
 
 Design failures met
 -------------------
@@ -139,26 +120,25 @@ A NAND SR latch connected directly to outp and outn gave about 8 mV of decision 
 input capacitance depends on the state of q, so the latch outputs were loaded unequally after
 each decision. The inverters in front of a NOR latch removed it.
 
-The first trim gates were driven through 1-fin switches with no hold capacitance. Clock kickback
-moved them between 0.26 V and 0.82 V within every cycle, so the trim was meaningless. Hold
-capacitors were added at every gate.
+The earlier trim put 63 binary-weighted trim fins a side on the tail, with references from vdd
+through 300 kΩ and 450 kΩ. The bank carried 80 % of the tail current and added 10.5 mV of its own
+mismatch, the step followed the supply (3.8 mV at ff), and the references took 5 ns to 10 ns to
+settle after a code change and sagged under kickback. It was replaced by the single trim pair and
+the two ladders.
 
-With hold capacitors scaled to the bit but switches of one size, the MSB gates sagged more than
-the LSB gates. The step from code 31 to code 32 was about 2.5 times the average. Scaling the
-switches with the bit's fins made the step from 31 to 32 equal to its neighbours.
+A clocked current DAC from nbias on dip and din moved the trip point by less than 3 mV over all 64
+codes. The StrongARM discharges dip and din within a few picoseconds with hundreds of µA, so a few
+tens of µA from nbias are lost, and the capacitance of the DAC's source nodes made the trip point
+move with the code out of order. It would have needed a bank far larger than the input pair.
 
-A separate tail for the trim pairs, with references divided from vdd, gave a trim range of −23 %
-to +14 % about its tt value over the corners. Moving the trim pairs onto the input pair's tail
-and centring the references on the input common mode reduced this to about ±10 %.
+With the trim gates on a fixed fraction of vdd, the trim range was ±71 mV at ss and ±121 mV at ff
+with a 0.42 V input, because the trim pair then sat up to 40 mV away from the input common mode
+and its gain moved by about 1 % a mV. The gates now ride on the sensed input common mode.
 
-The first reference ladder used equal outer resistors. At an input common mode of 0.50 V it drew
-1.2 µA from cm and pulled cm 29 mV below the inputs, which weakened the trim. The 2:3 ratio and
-higher values fixed it.
+With 2-fin PMOS devices in the code buffers, the step from code 31 to 32 was 0.5 mV against 3 mV,
+because the PMOS on-resistance is higher than the NMOS one and every leg changes level there. The
+PMOS devices were made 3 fins.
 
-A 100 fF capacitor on each rail held vh − vl against kickback but made the rails recover in
-several ns after a code change. The trip points read 5 ns after a change were up to 4 mV off near
-codes 8, 16, 48 and 56, where many fins change at once. The rail capacitors were removed, and the
-hold capacitors alone now load the rails.
-
-In the testbench, floor() on a code that was exactly an integer made the operating point fail.
-The code node carries the code plus one half.
+With 10 fF on the trim gates behind 4.7 kΩ, a code change took about 0.3 ns to settle at ss, and
+the trim search needed two strobe periods a code bit. A ladder of half the resistance and 5 fF
+settles within one period.

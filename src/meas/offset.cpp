@@ -19,8 +19,9 @@ std::vector<Decision> decisions(const Waveform& clock, const Waveform& q, const 
 }
 
 TripPoint trip_point(const std::vector<Decision>& decisions, const std::string& what) {
+    if (decisions.empty()) throw Error(what + ": no decision in the window");
     const double none = std::numeric_limits<double>::infinity();
-    TripPoint point{-none, none, 0};
+    TripPoint point{-none, none, 0, true};
     for (const auto& decision : decisions) {
         if (decision.high) {
             point.above = std::fmin(point.above, decision.input);
@@ -28,8 +29,17 @@ TripPoint trip_point(const std::vector<Decision>& decisions, const std::string& 
             point.below = std::fmax(point.below, decision.input);
         }
     }
-    if (std::isinf(point.below) || std::isinf(point.above))
-        throw Error(what + ": every decision went the same way, so the trip point lies outside the searched inputs");
+    if (std::isinf(point.above)) {
+        // every decision low: the trip point lies above the highest input
+        point.trip = point.below;
+        point.bracketed = false;
+        return point;
+    }
+    if (std::isinf(point.below)) {
+        point.trip = point.above;
+        point.bracketed = false;
+        return point;
+    }
     if (point.below >= point.above)
         throw Error(what + ": a low decision at " + std::to_string(point.below * 1e3) + " mV sits above a high one at " +
                     std::to_string(point.above * 1e3) + " mV");

@@ -22,11 +22,14 @@ std::vector<Decision> decisions(const Waveform& clock, const Waveform& q, const 
 struct TripPoint {
     double below;  // highest input decided low
     double above;  // lowest input decided high
-    double trip;   // half way between them
+    double trip;   // half way between them, or the outermost input when not bracketed
+    bool bracketed;
 };
 
-// Trip point bracketed by the decisions. It fails when every decision went one
-// way, or when a low decision sits above a high one.
+// Trip point bracketed by the decisions. When every decision went one way the
+// trip point lies beyond them, and trip is the input farthest that way, a bound
+// on its distance. It fails without decisions, or when a low decision sits
+// above a high one.
 TripPoint trip_point(const std::vector<Decision>& decisions, const std::string& what);
 
 // Mean input over the decisions.

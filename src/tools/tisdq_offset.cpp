@@ -28,9 +28,11 @@ const char* usage =
     "  rising clock crossing is a decision: the input `lead` before it, q `settle` after it.\n"
     "  The input while the trim runs is the mean over the trim window. The offset after trim is\n"
     "  the trip point bracketed in the after window less that input, in mV at the sampler input.\n"
-    "  The ruler sampler's trip points at two codes give the trim step, and the offset before\n"
-    "  trim is the offset after it plus (centre - code) steps. Prints offset_max_mv (largest\n"
-    "  magnitude after trim), offset_seeds, offset_before_max_mv, offset_before_sigma_mv and\n"
+    "  When the after search never changes its decision, the offset is at least the input farthest\n"
+    "  from it and that bound is used. The ruler sampler's trip points at two codes give the trim\n"
+    "  step, and the offset before trim is the offset after it plus (centre - code) steps.\n"
+    "  Prints offset_max_mv (largest magnitude after trim) and offset_seeds, and with a ruler\n"
+    "  that brackets both trip points offset_before_max_mv, offset_before_sigma_mv and\n"
     "  trim_step_mv.\n";
 
 struct Sampler {
@@ -109,12 +111,19 @@ int main(int argc, char** argv) {
         auto ruler_decisions = [&](meas::Window window) {
             return meas::decisions(*column[ruler[0]], *column[ruler[1]], *column[ruler[2]], window, level, lead, settle);
         };
-        auto low = meas::trip_point(ruler_decisions(ruler_low), "ruler at code " + std::to_string(codes.from));
-        auto high = meas::trip_point(ruler_decisions(ruler_high), "ruler at code " + std::to_string(codes.to));
-        double step = (high.trip - low.trip) / (codes.to - codes.from) * 1e3;
-        if (!(step > 0)) throw Error("the ruler's trip point does not rise with the code");
-        std::fprintf(stderr, "tisdq-offset: ruler trip points %.2f mV and %.2f mV, trim step %.3f mV\n", low.trip * 1e3,
-                     high.trip * 1e3, step);
+        // A ruler that brackets neither trip point leaves the step unknown, and the offsets before
+        // trim are then left out. The offsets after trim do not depend on it.
+        auto low = meas::trip_point(ruler_decisions(ruler_low), "ruler");
+        auto high = meas::trip_point(ruler_decisions(ruler_high), "ruler");
+        bool ruled = low.bracketed && high.bracketed;
+        double step = ruled ? (high.trip - low.trip) / (codes.to - codes.from) * 1e3 : NAN;
+        if (ruled) {
+            std::fprintf(stderr, "tisdq-offset: ruler trip points %.2f mV and %.2f mV, trim step %.3f mV\n",
+                         low.trip * 1e3, high.trip * 1e3, step);
+        } else {
+            std::fprintf(stderr, "tisdq-offset: the ruler's search did not bracket its trip points, so the trim step "
+                                 "and the offsets before trim are not known\n");
+        }
 
         // trip points a sampler
         std::string rows = "# seed side code before_mv after_mv\n";
@@ -139,14 +148,21 @@ int main(int argc, char** argv) {
             std::snprintf(row, sizeof row, "%s %s %ld %.3f %.3f\n", s.seed.c_str(), s.side.c_str(), std::lround(code),
                           offset_before, offset_after);
             rows += row;
-            std::fprintf(stderr, "tisdq-offset: seed %s %s: code %ld, offset %.2f mV before trim, %.2f mV after (+-%.2f)\n",
-                         s.seed.c_str(), s.side.c_str(), std::lround(code), offset_before, offset_after,
-                         0.5 * (last.above - last.below) * 1e3);
+            if (last.bracketed) {
+                std::fprintf(stderr, "tisdq-offset: seed %s %s: code %ld, offset %.2f mV before trim, %.2f mV after (+-%.2f)\n",
+                             s.seed.c_str(), s.side.c_str(), std::lround(code), offset_before, offset_after,
+                             0.5 * (last.above - last.below) * 1e3);
+            } else {
+                std::fprintf(stderr, "tisdq-offset: seed %s %s: code %ld, offset after trim beyond the search, at least %.2f mV "
+                             "in size\n", s.seed.c_str(), s.side.c_str(), std::lround(code), std::fabs(offset_after));
+            }
 
             worst = std::fmax(worst, std::fabs(offset_after));
-            before_worst = std::fmax(before_worst, std::fabs(offset_before));
-            before_sum += offset_before;
-            before_square += offset_before * offset_before;
+            if (ruled) {
+                before_worst = std::fmax(before_worst, std::fabs(offset_before));
+                before_sum += offset_before;
+                before_square += offset_before * offset_before;
+            }
             ++sides_measured[s.seed];
         }
 
@@ -163,9 +179,11 @@ int main(int argc, char** argv) {
         }
         std::printf("%soffset_max_mv = %s\n", prefix.c_str(), meas::format_figure(worst).c_str());
         std::printf("%soffset_seeds = %d\n", prefix.c_str(), seeds);
-        std::printf("%soffset_before_max_mv = %s\n", prefix.c_str(), meas::format_figure(before_worst).c_str());
-        std::printf("%soffset_before_sigma_mv = %s\n", prefix.c_str(), meas::format_figure(sigma).c_str());
-        std::printf("%strim_step_mv = %s\n", prefix.c_str(), meas::format_figure(step).c_str());
+        if (ruled) {
+            std::printf("%soffset_before_max_mv = %s\n", prefix.c_str(), meas::format_figure(before_worst).c_str());
+            std::printf("%soffset_before_sigma_mv = %s\n", prefix.c_str(), meas::format_figure(sigma).c_str());
+            std::printf("%strim_step_mv = %s\n", prefix.c_str(), meas::format_figure(step).c_str());
+        }
     } catch (const std::exception& error) {
         std::fprintf(stderr, "tisdq-offset: %s\n", error.what());
         return 2;
