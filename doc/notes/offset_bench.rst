@@ -86,13 +86,14 @@ process on the shared 8-core machine.
 ================================== ========= ========= =========
 Figure                             tt        ss        ff
 ================================== ========= ========= =========
-sch_offset_max_mv (at most 10)     3.77      2.10      3.35
+sch_offset_max_mv (at most 10)     3.77      2.10      3.34
 sch_offset_seeds (at least 16)     16        16        16
 sch_offset_before_max_mv           37.1      37.1      35.0
-sch_offset_before_sigma_mv         13.4      13.8      13.3
-sch_trim_step_mv                   2.89       2.61      2.94
+sch_offset_before_sigma_mv         13.4      13.7      13.3
+sch_trim_step_mv                   2.89      2.61      2.94
 trim range from the step (mV)      ±91.1     ±82.3     ±92.7
-CPU s, bench process               216       187       225
+codes found                        19 to 38  17 to 39  20 to 38
+CPU s, bench process               170       178       222
 ================================== ========= ========= =========
 
 The offsets after trim lie between −3.8 mV and +0.6 mV over the three corners. The search stops on
@@ -100,9 +101,10 @@ the highest code whose trip point is still below the input, so the residual sits
 about one step, and the few small positive values are within the search's ±0.5 mV.
 At tt the codes run from 19 (seed 11, even, 37.1 mV before trim) to 38 (seed 12, odd, −20.1 mV).
 
-The bench runs over its 200 CPU s budget at tt and ff by 8 % and 12 %, although its size
-(2,231 transistors for 2.09 ns) gives 187 CPU s at 0.04 CPU s an instance-ns. The bench logic's
-state nodes add about 15 % to the Newton iterations.
+The bench runs over its 200 CPU s budget at ff by 11 %, although its size (2,231 transistors for
+2.09 ns) gives 187 CPU s at 0.04 CPU s an instance-ns. The bench logic's state nodes add about 15 %
+to the Newton iterations. A run at tt on the busier machine, with a deck that lacked only the wire
+loads of the code nets, took 216 s, so the time moves by about 20 % with the load.
 
 Fault
 -----

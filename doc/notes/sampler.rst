@@ -35,8 +35,10 @@ by 2 × 0.14 × vdd / 64 (about 3 mV at tt). Only ratios of resistors and vdd se
 pull-up centres the ladder side near 0.6 vdd, close to rxamp's output common mode, so little
 current flows in the sense resistors and the trim gates stay near the input common mode.
 
-The code buffers have 2 NMOS and 3 PMOS fins, which give about the same on-resistance at both
-levels, so a ladder leg weighs the same whichever way its bit is set. Each trim gate has 5 fF to
+The code buffers have 3 NMOS and 4 PMOS fins, which give about the same on-resistance (1.8 kΩ at
+tt) at both levels, so a ladder leg weighs the same whichever way its bit is set. Because every leg
+carries that on-resistance, the ladder's termination goes through a like NMOS and each series
+resistor is 20.9 kΩ, R plus half of it, which keeps the stages binary. Each trim gate has 5 fF to
 vss against kickback. The ladder side has about 3 kΩ, so a code change settles within one strobe
 period and the trim needs no waiting time.
 
@@ -68,7 +70,8 @@ trim pair                        16 a side  same as the input pair, so the trip 
 tail                             12         a 3 mV decision within the clock high time at ss
 latch NMOS, latch PMOS           4          regeneration within the clock high time
 reset PMOS                       2          full reset of all four nodes in the low phase
-code buffers                     2 N, 3 P   equal on-resistance at both levels
+code buffers                     3 N, 4 P   equal on-resistance at both levels
+ladder termination NMOS          3          the buffers' on-resistance in the termination
 output inverters                 2/2        equal load on both latch outputs
 NOR latch                        3 P, 2 N   drives the demux input and its wire
 run clear                        2 P, 4 N   holds qb high, series NMOS keeps the pull-down strong
@@ -126,6 +129,9 @@ mismatch, the step followed the supply (3.8 mV at ff), and the references took 5
 settle after a code change and sagged under kickback. It was replaced by the single trim pair and
 the two ladders.
 
+The designs below were tried in scratch decks derived from the unit testbench, which searched the
+trip point at codes 0, 21, 42 and 63 (schematic, not kept).
+
 A clocked current DAC from nbias on dip and din moved the trip point by less than 3 mV over all 64
 codes. The StrongARM discharges dip and din within a few picoseconds with hundreds of µA, so a few
 tens of µA from nbias are lost, and the capacitance of the DAC's source nodes made the trip point
@@ -136,9 +142,17 @@ with a 0.42 V input, because the trim pair then sat up to 40 mV away from the in
 and its gain moved by about 1 % a mV. The gates now ride on the sensed input common mode.
 
 With 2-fin PMOS devices in the code buffers, the step from code 31 to 32 was 0.5 mV against 3 mV,
-because the PMOS on-resistance is higher than the NMOS one and every leg changes level there. The
-PMOS devices were made 3 fins.
+because the PMOS on-resistance is higher than the NMOS one and every leg changes level there. With
+matched buffers the step there was still near zero once the ladder was halved to 20 kΩ. The
+buffers' on-resistance added to every 2R leg but not to the series resistors or the termination,
+so each stage weighed about 2 % light and the error gathered at the major carries (gate
+difference −1.49 mV at code 31 and +1.48 mV at code 32 after the fix, against −0.30 mV and
++0.28 mV before, at tt). The termination NMOS and the 20.9 kΩ series resistors fixed it.
 
 With 10 fF on the trim gates behind 4.7 kΩ, a code change took about 0.3 ns to settle at ss, and
-the trim search needed two strobe periods a code bit. A ladder of half the resistance and 5 fF
-settles within one period.
+the trim search of the offset bench needed two strobe periods a code bit, which put the bench far
+over its CPU budget. A ladder of half the resistance and 5 fF settles within one period.
+
+In the offset bench the trim step with rxamp in place came out 10 % to 20 % below the unit
+testbench's, and the range at ss was ±73 mV. The share of the ladder swing on the trim gates was
+raised from 0.126 to 0.14 (3.4 kΩ to cms) to bring the range at ss back above ±80 mV.
