@@ -70,7 +70,7 @@ sch_trim_step_mv               trim step from the ruler
 Cost
 ----
 
-The deck holds 2,231 transistors for 2.09 ns, which is about 187 CPU s at 0.04 CPU s an
+The deck holds 2,299 transistors for 2.09 ns, which is about 192 CPU s at 0.04 CPU s an
 instance-ns. The trim takes one decision a code bit because the trim gates settle within a period.
 The offset before trim comes from the ruler rather than from a search of its own, which would cost
 five more periods.
@@ -86,29 +86,34 @@ process on the shared 8-core machine.
 ================================== ========= ========= =========
 Figure                             tt        ss        ff
 ================================== ========= ========= =========
-sch_offset_max_mv (at most 10)     3.77      2.10      3.34
+sch_offset_max_mv (at most 10)     2.40      3.16      3.06
 sch_offset_seeds (at least 16)     16        16        16
-sch_offset_before_max_mv           37.1      37.1      35.0
-sch_offset_before_sigma_mv         13.4      13.7      13.3
-sch_trim_step_mv                   2.89      2.61      2.94
-trim range from the step (mV)      ±91.1     ±82.3     ±92.7
-codes found                        19 to 38  17 to 39  20 to 38
-CPU s, bench process               170       178       222
+sch_offset_before_max_mv           36.5      38.6      35.0
+sch_offset_before_sigma_mv         12.6      13.6      12.3
+sch_trim_step_mv                   2.94      2.71      2.94
+trim range from the step (mV)      ±92.5     ±85.5     ±92.7
+codes found                        19 to 38  17 to 38  20 to 38
+CPU s, bench process               228       196       226
 ================================== ========= ========= =========
 
-The offsets after trim lie between −3.8 mV and +0.6 mV over the three corners. The search stops on
+The offsets after trim lie between −3.2 mV and +0.6 mV over the three corners. The search stops on
 the highest code whose trip point is still below the input, so the residual sits below zero within
-about one step, and the few small positive values are within the search's ±0.5 mV.
-At tt the codes run from 19 (seed 11, even, 37.1 mV before trim) to 38 (seed 12, odd, −20.1 mV).
+about one step, and the few small positive values are within the search's ±0.5 mV. At tt the codes
+run from 19 (seed 11, even, 36.5 mV before trim) to 38 (seed 12, odd, −19.3 mV).
 
-The bench runs over its 200 CPU s budget at ff by 11 %, although its size (2,231 transistors for
-2.09 ns) gives 187 CPU s at 0.04 CPU s an instance-ns. The bench logic's state nodes add about 15 %
-to the Newton iterations. A run at tt on the busier machine, with a deck that lacked only the wire
-loads of the code nets, took 216 s, so the time moves by about 20 % with the load.
+The bench runs over its 200 CPU s budget at tt and ff by 14 % and 13 %, although its size (2,299
+transistors for 2.09 ns) gives 192 CPU s at 0.04 CPU s an instance-ns. The runs shared the 8 cores
+with a load average near 8.5, and the same bench took 170 s to 216 s at tt in earlier runs that
+differed only in wire loads and buffer sizes, so the time moves by about 20 % with the load. The
+bench logic's state nodes add about 15 % to the Newton iterations.
 
 Fault
 -----
 
 ``signoff/faults/sampler_trim_polarity.patch`` feeds the two ladders to the opposite trim gates, so
 a higher code lowers the trip point. The search then walks to the end of the code range, the offset
-after trim is far beyond the search, and row offset fails.
+after trim is far beyond the search, and row offset fails. With the patch applied to a copy of the
+project, ``signoff sim signoff/tisdq.toml offset --corner tt`` (schematic) ended every sampler at
+code 0 or 63, printed sch_offset_max_mv = 17.2 (the search's bound) and missed row offset. The
+ruler's search then brackets neither trip point, so the bench leaves out the figures before trim.
+ss and ff were not run with the patch.
