@@ -115,8 +115,8 @@ EOF
 }
 
 # operating point of copy 1 with the levels at t = 0, as the start of every copy
-# ngspice finds no operating point for the whole deck at some seed counts, because 34 latches start
-# near their metastable points, so the transient starts from these levels instead (uic).
+# ngspice finds no operating point for the whole deck at some seed counts, because every sampler's
+# latch starts near its metastable point, so the transient starts from these levels instead (uic).
 say "operating point of one copy"
 {
   echo "* offset bench start levels, $SIGNOFF_CORNER"
@@ -185,8 +185,8 @@ code_pins() {
 # trim logic for one sampler
 # The code starts at 32, moves by 16, 8, 4, 2 and 1 toward q after decisions 0 to 4, and drops by
 # one after decision 5 if q was low. A set bit raises the sampler's trip point, so q high asks for a
-# higher code. The input search moves 8 mV, 4, 2 and 1 against q after decisions 6 to 9, which reaches
-# 15 mV, so an offset after trim beyond the 10 mV limit is never inside the search.
+# higher code. The input search moves 8 mV, 4, 2 and 1 against q after decisions 6 to 9 and reaches
+# 15 mV. An offset it cannot bracket is reported as that bound, which lies above the 10 mV limit.
 sampler_logic() {
   local s=$1 side=$2 q=$3 pins=$4
   local idx="v(idx$side)" up="(v($q) > vdd/2)"

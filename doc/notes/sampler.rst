@@ -102,16 +102,40 @@ for ten decisions and finds its trip point by a binary search of the input that 
 Results
 -------
 
-.. include:: sampler_results.rst
+The unit figures come from the schematic (ngspice on the SPICE netlists), from
+``tools/spice-run CORNER benches/unit/sampler_tb.sp`` at each corner with wires = 1.
+
+============================================ ========= ========= =========
+Figure                                       tt        ss        ff
+============================================ ========= ========= =========
+q high while run is low (of 4)               0         0         0
+wrong decisions, ±30 mV                      0         0         0
+clk to q, ±30 mV (ps)                        28.4      39.8      21.3
+sampler power, ±30 mV at 6 GHz (µW)          35.6      28.9      46.5
+trip point at code 0 (mV)                    −102.8    −84.8     −125.8
+trip point at code 32 (mV)                   1.75      1.25      2.25
+trip point at code 63 (mV)                   103.0     84.9      126.0
+mean step (mV)                               3.27      2.69      4.00
+largest step (mV)                            4.01      4.01      7.01
+smallest step (mV)                           2.51      1.51      1.01
+steps that do not rise                       0         0         0
+============================================ ========= ========= =========
+
+Each trip point is the input at the last of nine search decisions, so it carries ±0.25 mV and a
+step between neighbours ±0.5 mV.
+
+With rxamp in place the step is smaller, and the offset bench's ruler (a copy of the receive path
+with its own mismatch) gives 2.94 mV at tt, 2.71 mV at ss and 2.94 mV at ff, so the trim range is
+±92.5 mV, ±85.5 mV and ±92.7 mV there (offset bench note).
 
 Known limits
 ------------
 
 The trim step depends on the input common mode and on the impedance that drives the inputs,
 because the kickback on the input gates and on the trim gates is not the same. With the source of
-the unit testbench the step is larger than with rxamp in place, and the offset bench, which has
-the real receiver, gives the figures that count. Between the corners the step moves by about 13 %
-with rxamp in place, of which 10 % is vdd.
+the unit testbench the step is larger than with rxamp in place, by 11 % at tt and 36 % at ff, and
+its largest step at ff is 7 mV. The offset bench, which has the real receiver, gives the figures
+that count. There the step moves by 8 % between the corners.
 
 The nbias port is in the port list for the bias block's rail, but the ladder trim draws no current
 from it.
