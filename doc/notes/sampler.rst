@@ -31,7 +31,7 @@ between vdd and vss. tb (the inverted code) drives the tp ladder and tbb (the co
 ladder, so tn − tp rises with the code and the trip point rises with it. Each ladder output is
 pulled toward cms, the input common mode sensed by two 25 kΩ resistors, through 3.4 kΩ, and toward
 vdd through 73.5 kΩ. This leaves 0.14 of the ladder swing on each gate, so one code moves tn − tp
-by 2 × 0.14 × vdd / 64 (about 3 mV at tt). Only ratios of resistors and vdd set the step. The
+by 2 × 0.14 × vdd / 64 (about 3 mV at tt). Only resistor ratios and vdd set that difference. The
 pull-up centres the ladder side near 0.6 vdd, close to rxamp's output common mode, so little
 current flows in the sense resistors and the trim gates stay near the input common mode.
 
