@@ -257,23 +257,27 @@ say "gate fine delay"
 .include "$SIGNOFF_NETLIST"
 .param wires=$wires
 vsup vdd 0 {vdd}
+iref vdd iref 20u
+xbias iref nbias pbias vdd 0 bias
 vlow s0 0 {vdd}
 Nsn dqs s0 0 0 nmos_lvt l=20n nfin=4
 Nsp dqs s0 vdd vdd pmos_lvt l=20n nfin=6
-ven en 0 PWL(0 0 1.2n 0 1.22n {vdd} 3.2n {vdd} 3.22n 0 3.6n 0 3.62n {vdd} 5.6n {vdd} 5.62n 0)
-vf f 0 PWL(0 0 3.4n 0 3.42n {vdd})
+ven en 0 PWL(0 0 1.2n 0 1.22n {vdd} 4.2n {vdd} 4.22n 0 4.6n 0 4.62n {vdd} 7.6n {vdd} 7.62n 0)
+vf f 0 PWL(0 0 4.4n 0 4.42n {vdd})
 vcont cont 0 0
 vbl32 bl32 0 {vdd}
-xgate dqs en cont f f f f f bl32 gout run vdd 0 gate
+xgate dqs en cont f f f f f bl32 gout run nbias vdd 0 gate
 Nl1n l1 gout 0 0 nmos_lvt l=20n nfin=4
 Nl1p l1 gout vdd vdd pmos_lvt l=20n nfin=4
-Nl2n l2 run 0 0 nmos_lvt l=20n nfin=4
-Nl2p l2 run vdd vdd pmos_lvt l=20n nfin=4
+Nl2n l2 run 0 0 nmos_lvt l=20n nfin=13
+Nl2p l2 run vdd vdd pmos_lvt l=20n nfin=7
+Nl3n l3 run 0 0 nmos_lvt l=20n nfin=13
+Nl3p l3 run vdd vdd pmos_lvt l=20n nfin=7
 EOF2
-  transient 5.8e-9 "" "wrdata gate.txt v(en) v(run)"
+  transient 7.8e-9 "" "wrdata gate.txt v(en) v(run)"
 } > "$run/gate.sp"
 spice gate.sp
-printf '0 1.1n 3.3n\n31 3.5n 5.7n\n' > "$run/gate.windows"
+printf '0 1.1n 4.3n\n31 4.5n 7.7n\n' > "$run/gate.windows"
 "$bin/tisdq-meas" steps "$run/gate.txt" "v(en)" "v(run)" --level "$half" --edge rise \
   --window-list "$run/gate.windows" --table "$run/gate.table" > "$run/gate.fig" || fail "gate delay measurement failed"
 

@@ -116,7 +116,7 @@ slice_strobe_path() {
   cat <<EOF
 * strobe path
 xrxs ft fc dqs nbias vdd 0 rxdqs
-xgate dqs en cont gf0 gf1 gf2 gf3 gf4 bl32 gout run vdd 0 gate
+xgate dqs en cont gf0 gf1 gf2 gf3 gf4 bl32 gout run nbias vdd 0 gate
 xdcc gout dout dd0 dd1 dd2 dd3 dd4 dd5 dd6 nbias pbias vdd 0 dcc
 xdly dout yout dc0 dc1 dc2 df0 df1 df2 df3 df4 df5 nbias pbias vdd 0 dly
 xdist yout sout vdd 0 dist
@@ -175,8 +175,8 @@ slice_samplers() {
   local trim_even=$1 trim_odd=$2
   cat <<EOF
 * samplers, even on CK and odd on CKB
-xsme outp outn ck qe te0 te1 te2 te3 te4 te5 vdd 0 sampler
-xsmo outp outn ckb qo to0 to1 to2 to3 to4 to5 vdd 0 sampler
+xsme outp outn ck run qe te0 te1 te2 te3 te4 te5 nbias vdd 0 sampler
+xsmo outp outn ckb run qo to0 to1 to2 to3 to4 to5 nbias vdd 0 sampler
 EOF
   code_sources te 6 "$trim_even"
   code_sources to 6 "$trim_odd"

@@ -40,7 +40,7 @@ strobe_chain() {
   cat <<EOF
 * strobe path
 xrxs ft fc dqs nbias vdd 0 rxdqs
-xgate dqs en cont gf gf gf gf gf bl32 gout run vdd 0 gate
+xgate dqs en cont gf gf gf gf gf bl32 gout run nbias vdd 0 gate
 xdcc gout dout dd0 dd1 dd2 dd3 dd4 dd5 dd6 nbias pbias vdd 0 dcc
 xdly dout yout dc0 dc1 dc2 df0 df1 df2 df3 df4 df5 nbias pbias vdd 0 dly
 xdist yout sout vdd 0 dist

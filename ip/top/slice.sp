@@ -23,7 +23,7 @@ xrx dq vref cal outp outn nbias vdd vss rxamp
 
 * strobe path
 xrxs dqs_t dqs_c dqs nbias vdd vss rxdqs
-xgate dqs en cont g0 g1 g2 g3 g4 bl32 gout run vdd vss gate
+xgate dqs en cont g0 g1 g2 g3 g4 bl32 gout run nbias vdd vss gate
 xdcc gout dout d0 d1 d2 d3 d4 d5 d6 nbias pbias vdd vss dcc
 xdly dout yout c0 c1 c2 f0 f1 f2 f3 f4 f5 nbias pbias vdd vss dly
 xdist yout sout vdd vss dist
@@ -32,8 +32,8 @@ xckg kout ck ckb vdd vss ckgen
 xdet ck ckb detclk chop up vdd vss dutydet
 
 * samplers, even on CK and odd on CKB, and their demuxes
-xsme outp outn ck qe te0 te1 te2 te3 te4 te5 vdd vss sampler
-xsmo outp outn ckb qo to0 to1 to2 to3 to4 to5 vdd vss sampler
+xsme outp outn ck run qe te0 te1 te2 te3 te4 te5 nbias vdd vss sampler
+xsmo outp outn ckb run qo to0 to1 to2 to3 to4 to5 nbias vdd vss sampler
 xdme qe ck run qe0 qe1 qe2 qe3 wclke vdd vss demux
 xdmo qo ckb run qo0 qo1 qo2 qo3 wclko vdd vss demux
 
