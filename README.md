@@ -82,15 +82,33 @@ shows the two chop-phase codes at 40 % input with the detector at +3σ.
 | drv40 | output resistance up / down at 0.35 V (ohm) | 40.7 / 40.6 | 60.0 / 55.6 | 28.6 / 30.1 | benches/unit/drv40_tb.sp |
 | term | termination leg at 0.4 V (ohm) | 48.1 | 60.1 | 37.9 | benches/unit/term_tb.sp |
 | rxamp | long-mode gain / -3 dB bandwidth (GHz) | 4.07 / 13.9 | 3.29 / 11.7 | 4.54 / 16.7 | benches/unit/rxamp_tb.sp |
-| rxdqs | duty out for 40 / 50 / 60 % at the DRAM, long channel (%) | 34.5 / 48.3 / 61.8 | 34.2 / 48.3 / 62.3 | 34.3 / 48.0 / 61.3 | benches/unit/rxdqs_channel_tb.sp |
-| gate | fine delay range / largest step (ps) | 1823 / 59.5 | 2368 / 78.3 | 1461 / 48.1 | benches/unit/gate_delay_tb.sp |
+| rxdqs | long channel, channel's / rxdqs's share of the duty change for 40, 50, 60 % (points) | -4.20 / -0.53, -1.00 / -0.04, +2.13 / +0.41 | -4.56 / +0.01, -0.92 / +0.46, +2.62 / +0.86 | -4.22 / -0.71, -1.21 / -0.26, +1.78 / +0.20 | benches/unit/rxdqs_duty.sh CORNER long |
+| rxdqs | long-mode first-stage gain / change at 14 GHz (dB) | 1.24 / -1.67 | 0.81 / -1.17 | 1.59 / -1.92 | benches/unit/rxdqs_bw_tb.sp |
+| gate | fine delay range / largest step (ps) | 1784 / 60.0 | 1825 / 70.5 | 1754 / 59.1 | benches/unit/gate_delay_tb.sp |
 | dly | range / largest step (ps), 78 codes | 155.7 / 1.58 | 177.4 / 2.99 | 153.7 / 0.95 | delay bench |
 | dsk | range / largest step (ps), 64 codes | 52.9 / 0.98 | strobe lost at codes 54 to 63 | 44.6 / 0.81 | delay bench |
-| sampler | trim range at code 0 / 63 (mV) | -94.7 / +94.0 | -83.5 / +83.2 | -108.7 / +107.0 | benches/unit/sampler_tb.sp |
-| demux | bit errors in 360 bits | 0 | 0 | 0 | benches/unit/demux_tb.sp |
-| ckgen | CK rise to CKB fall skew (ps) | -1.15 | -1.59 | -1.08 | benches/unit/ckgen_tb.sp |
+| sampler | trim range at code 0 / 63, unit bench (mV) | -102.8 / +103.0 | -84.8 / +84.9 | -125.8 / +126.0 | benches/unit/sampler_tb.sp |
+| demux | bit errors in 80 bits / latest d change after the ck rise (ps) | 0 / 83.4 | 0 / 82.4 | 0 / 74.0 | benches/unit/demux_tb.sp, benches/unit/demux_window_tb.sp |
+| ckgen | CK to CKB crossing skew, rise / fall (ps) | 0.15 / 0.06 | 0.13 / -0.07 | 0.14 / 0.08 | benches/unit/ckgen_tb.sp |
 
-Each block's note in doc/notes gives its design, its sizes and its figures in full.
+Each block's note in doc/notes gives its design, its sizes and its figures in full. Every figure in
+this table comes from the schematic, one unit run a corner (`tools/spice-run CORNER DECK RUNDIR`).
+
+### Offset
+
+The offset bench places 16 copies of pad, termination, receiver and both samplers, each with the
+project's own fixed-seed mismatch (seeds 1 to 16, `tisdq-mismatch`: every device's threshold offset
+from a hash of the seed and its path below the slice's top cell, sigma 15 mV over the root of its fin
+count; signoff draws none on ASAP7). The trim is a successive-approximation search with cal on, one
+code bit a strobe period, on both samplers together (schematic, `signoff sim` of the offset bench):
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| largest offset after trim (mV) | at most 10 | 2.40 | 3.16 | 3.06 |
+| seeds trimmed | at least 16 | 16 | 16 | 16 |
+| largest offset before trim (mV) | | 36.5 | 38.6 | 35.0 |
+| sigma before trim (mV) | | 12.6 | 13.6 | 12.3 |
+| trim step with the receiver in place (mV) | | 2.94 | 2.71 | 2.94 |
 
 ### Bench CPU time
 
