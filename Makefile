@@ -66,7 +66,7 @@ clean:
 LOGIC_TOP := tisdq_logic
 LOGIC_SOURCES := rtl/tisdq_pkg.sv $(filter-out rtl/tisdq_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 LOGIC_BUILD ?= build/logic
-MODEL_SOURCES := src/model/parameters.cpp src/model/slice.cpp src/meas/prbs.cpp src/meas/number.cpp
+MODEL_SOURCES := src/model/parameters.cpp src/model/slice.cpp src/model/link.cpp src/meas/prbs.cpp src/meas/number.cpp src/meas/waveform.cpp
 LOGIC_BENCH_SOURCES := benches/logic/logic_bench.cpp $(MODEL_SOURCES)
 
 .PHONY: logic-lint logic-bench model-tests logic reset
@@ -92,3 +92,15 @@ logic: logic-lint
 
 reset:
 	signoff sim $(CONFIG) reset --corner tt
+
+# model bench: the Verilated logic trains the link model on block runs of the transistors
+MODEL_BENCH_SOURCES := src/tools/tisdq_model_bench.cpp src/model/parameters.cpp src/model/slice.cpp src/model/link.cpp \
+  $(sort $(wildcard src/meas/*.cpp))
+
+.PHONY: model-bench
+model-bench: $(LOGIC_BUILD)/tisdq-model-bench
+$(LOGIC_BUILD)/tisdq-model-bench: $(LOGIC_SOURCES) $(MODEL_BENCH_SOURCES) $(wildcard src/model/*.hpp) $(wildcard src/meas/*.hpp)
+	@mkdir -p $(LOGIC_BUILD)
+	verilator --cc --exe --build -j 1 -Wall --top-module $(LOGIC_TOP) --Mdir $(LOGIC_BUILD)/model-obj \
+	  -o ../tisdq-model-bench -CFLAGS "-std=c++17 -I$(CURDIR)/src" -MAKEFLAGS "VM_PARALLEL_BUILDS=0 OPT_FAST=-O2 OPT_SLOW=-O0 OPT_GLOBAL=-O2" \
+	  $(LOGIC_SOURCES) $(abspath $(MODEL_BENCH_SOURCES)) > $(LOGIC_BUILD)/model-build.log

@@ -223,4 +223,41 @@ SampledEye sampled_eye(const Waveform& diff, const std::vector<Bits>& sent, cons
     return eye;
 }
 
+SampledEye sampled_eye_at_rate(const Waveform& diff, const std::vector<Bits>& sent, const FrameOptions& options,
+                               double delay, const std::vector<double>& clock_edges, double threshold,
+                               double noise, double jitter, double q) {
+    if (!(noise >= 0) || !(jitter >= 0) || !(q > 0)) throw Error("noise and jitter must not be negative, and q must be positive");
+    SampledEye plain = sampled_eye(diff, sent, options, delay, clock_edges);
+
+    std::vector<double> times;
+    std::vector<int> bits;
+    for (double edge : clock_edges) {
+        for (size_t b = 0; b < sent.size(); ++b) {
+            double position = (edge - options.burst_starts[b] - delay) / options.ui;
+            if (position < 0 || position >= static_cast<double>(sent[b].size())) continue;
+            times.push_back(edge);
+            bits.push_back(sent[b][static_cast<size_t>(position)]);
+        }
+    }
+
+    // smallest margin of any sample beyond q sigma of its own noise and slope-scaled jitter
+    const double h = 0.5e-12;
+    auto margin = [&](double shift) {
+        double worst = inf;
+        for (size_t k = 0; k < times.size(); ++k) {
+            double t = times[k] + shift * options.ui;
+            double v = diff.at(t) - threshold;
+            double slope = (diff.at(t + h) - diff.at(t - h)) / (2 * h);
+            double sigma = std::sqrt(noise * noise + slope * slope * jitter * jitter);
+            worst = std::fmin(worst, (bits[k] ? v : -v) - q * sigma);
+        }
+        return worst;
+    };
+    SampledEye eye;
+    eye.height_v = 2 * margin(0);
+    eye.width_ui = open_span(options.phase_steps, margin);
+    eye.samples = plain.samples;
+    return eye;
+}
+
 }  // namespace meas

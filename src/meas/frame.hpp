@@ -55,4 +55,13 @@ struct SampledEye {
 SampledEye sampled_eye(const Waveform& diff, const std::vector<Bits>& sent, const FrameOptions& options,
                        double delay, const std::vector<double>& clock_edges);
 
+// The same samples against a decision threshold, with Gaussian noise (V rms) and random jitter
+// (s rms) that the signal's slope turns into voltage. A sample counts as open at a shift while it
+// stays q sigma on its own side of the threshold (q = 7.03 for a rate of 1e-12), and the width is
+// the span of shifts over which every sample is open. The height is the smallest such margin on
+// either side at no shift, doubled.
+SampledEye sampled_eye_at_rate(const Waveform& diff, const std::vector<Bits>& sent, const FrameOptions& options,
+                               double delay, const std::vector<double>& clock_edges, double threshold,
+                               double noise, double jitter, double q);
+
 }  // namespace meas

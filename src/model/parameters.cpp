@@ -39,7 +39,43 @@ std::array<double, lanes> parse_list(const std::string& key, const std::string& 
     return list;
 }
 
+Parameters::Table parse_table(const std::string& key, const std::string& value) {
+    std::istringstream fields(value);
+    std::vector<double> numbers;
+    std::string field;
+    while (fields >> field) numbers.push_back(meas::parse_number(field, key));
+    if (numbers.size() < 4 || numbers.size() % 2) throw meas::Error(key + " takes pairs of code and delay, two at least");
+    Parameters::Table table;
+    for (size_t k = 0; k < numbers.size(); k += 2) {
+        if (!table.empty() && !(numbers[k] > table.back().first)) throw meas::Error(key + " codes must rise");
+        table.push_back({numbers[k], numbers[k + 1]});
+    }
+    return table;
+}
+
 }  // namespace
+
+double interpolate(const Parameters::Table& table, double code) {
+    if (table.empty()) throw meas::Error("an empty table was interpolated");
+    if (code <= table.front().first) return table.front().second;
+    if (code >= table.back().first) return table.back().second;
+    size_t k = 1;
+    while (table[k].first < code) ++k;
+    double fraction = (code - table[k - 1].first) / (table[k].first - table[k - 1].first);
+    return table[k - 1].second + (table[k].second - table[k - 1].second) * fraction;
+}
+
+double Parameters::dsk_delay_ps(int code, bool rising) const {
+    const Table& table = rising ? dsk_rise_table : dsk_fall_table;
+    if (table.empty()) return code * dsk_step_ps;
+    return interpolate(table, code) - interpolate(table, 0);
+}
+
+double Parameters::dly_delay_ps(int code, bool rising) const {
+    const Table& table = rising ? dly_rise_table : dly_fall_table;
+    if (table.empty()) return code * dly_step_ps;
+    return interpolate(table, code) - interpolate(table, 0);
+}
 
 void draw_offsets(Parameters& parameters) {
     uint64_t state = parameters.offset_seed;
@@ -89,6 +125,7 @@ void set_parameter(Parameters& p, const std::string& key, const std::string& val
         {"dq_jitter_ps", [](Parameters& q, double v) { q.dq_jitter_ps = v; }},
         {"offset_sigma_mv", [](Parameters& q, double v) { q.offset_sigma_mv = v; }},
         {"trim_step_mv", [](Parameters& q, double v) { q.trim_step_mv = v; }},
+        {"aperture_ps", [](Parameters& q, double v) { q.aperture_ps = v; }},
         {"detector_tau_ps", [](Parameters& q, double v) { q.detector_tau_ps = v; }},
         {"detector_offset_mv", [](Parameters& q, double v) { q.detector_offset_mv = v; }},
         {"wclk_delay_ps", [](Parameters& q, double v) { q.wclk_delay_ps = v; }},
@@ -107,6 +144,10 @@ void set_parameter(Parameters& p, const std::string& key, const std::string& val
     } else if (key == "skew_ps") p.skew_ps = parse_list(key, value);
     else if (key == "offset_even_mv") p.offset_even_mv = parse_list(key, value);
     else if (key == "offset_odd_mv") p.offset_odd_mv = parse_list(key, value);
+    else if (key == "dsk_rise_table") p.dsk_rise_table = parse_table(key, value);
+    else if (key == "dsk_fall_table") p.dsk_fall_table = parse_table(key, value);
+    else if (key == "dly_rise_table") p.dly_rise_table = parse_table(key, value);
+    else if (key == "dly_fall_table") p.dly_fall_table = parse_table(key, value);
     else throw meas::Error("unknown parameter '" + key + "'");
 }
 

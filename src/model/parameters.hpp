@@ -3,6 +3,8 @@
 
 #include <array>
 #include <string>
+#include <utility>
+#include <vector>
 
 namespace model {
 
@@ -41,6 +43,11 @@ struct Parameters {
     double dly_step_ps = 0.30;
     double dsk_step_ps = 0.83;
 
+    // measured delay tables (code, ps) of the rising and falling CK edge; empty ones fall back to
+    // the steps above
+    using Table = std::vector<std::pair<double, double>>;
+    Table dsk_rise_table, dsk_fall_table, dly_rise_table, dly_fall_table;
+
     // timing origin: rxdqs to a CK rise at dly 0 and dsk 0, and DQ from the DRAM edge to the sampler input
     double strobe_delay_ps = 275.0;
     double dq_delay_ps = 300.0;
@@ -59,6 +66,9 @@ struct Parameters {
     std::array<double, lanes> offset_odd_mv{};
     double trim_step_mv = 2.6;
 
+    // link model: the sampler takes its input this long after its clock edge
+    double aperture_ps = 0.0;
+
     // duty detector on lane 0
     double detector_tau_ps = 2000.0;
     double detector_offset_mv = 0.0;
@@ -67,7 +77,14 @@ struct Parameters {
     double wclk_delay_ps = 42.0;
 
     double ui_ps() const { return period_ps / 2; }
+
+    // delay of a code from code 0, from its table when there is one
+    double dsk_delay_ps(int code, bool rising) const;
+    double dly_delay_ps(int code, bool rising) const;
 };
+
+// Linear interpolation in a table sorted by code, held flat beyond its ends.
+double interpolate(const Parameters::Table& table, double code);
 
 // Nominal parameters with the offsets drawn from offset_seed.
 Parameters nominal();

@@ -74,8 +74,50 @@ void Slice::command(double time, int bursts, bool bl32, Pattern pattern, int see
 
     // DQ starts with the first data period, edge-aligned with the strobe at the DRAM
     int bits = 2 * read.data_periods();
+    if (!link_.empty()) {
+        link_bits(read.start + 8 * T, pattern, seed, bits);
+        return;
+    }
     for (int lane = 0; lane < lanes; ++lane)
         append_bits(lane, read.start + 8 * T + p_.dq_delay_ps + p_.skew_ps[lane], read_bits(pattern, seed, bits, lane));
+}
+
+// link model: each lane between its two neighbours, the outer two beside lanes 0 and 7 carrying
+// PRBS7 from seeds of their own
+// The bits are launched early by the pad delay and the receiver's delay to half its step, so
+// that DQ crosses at the sampler inputs dq_delay_ps after the data period starts, as in the
+// behavioural slice.
+void Slice::attach_link(const Channel& channel, const Receiver& receiver, double vref_v) {
+    channel_ = channel;
+    receiver_ = receiver;
+    link_.clear();
+    for (int lane = 0; lane < lanes; ++lane) link_.emplace_back(channel_, receiver_, vref_v, p_.ui_ps(), 16);
+}
+
+void Slice::set_history(double history_ps) {
+    for (auto& wave : link_) wave.set_history(history_ps);
+}
+
+void Slice::link_bits(double data_start, Pattern pattern, int seed, int bits) {
+    std::vector<std::vector<int>> line(lanes + 2);
+    std::vector<double> skew(lanes + 2, 0.0);
+    for (int lane = 0; lane < lanes; ++lane) {
+        line[lane + 1] = read_bits(pattern, seed, bits, lane);
+        skew[lane + 1] = p_.skew_ps[lane];
+    }
+    line[0] = read_bits(Pattern::prbs, (seed + 40) % 127 + 1, bits, 1);
+    line[lanes + 1] = read_bits(Pattern::prbs, (seed + 82) % 127 + 1, bits, 0);
+    double launch = data_start + p_.dq_delay_ps - channel_.pad_delay_ps - receiver_.half_delay_ps();
+    for (int lane = 0; lane < lanes; ++lane) {
+        link_[lane].add_bits(0, launch + skew[lane + 1], line[lane + 1]);
+        link_[lane].add_bits(1, launch + skew[lane], line[lane]);
+        link_[lane].add_bits(2, launch + skew[lane + 2], line[lane + 2]);
+    }
+}
+
+double Slice::input_mv(int lane, double time) {
+    if (link_.empty()) return level_at(dq_[lane], time, p_.dq_tau_ps, hint_[lane]);
+    return link_[lane].input_mv(time);
 }
 
 void Slice::set_en(double time, bool en) {
@@ -217,7 +259,7 @@ void Slice::open_gate(double time) {
 }
 
 double Slice::ck_shift(int lane, bool rising) const {
-    double base = p_.strobe_delay_ps + codes_.dly * p_.dly_step_ps + codes_.dsk[lane] * p_.dsk_step_ps;
+    double base = p_.strobe_delay_ps + p_.dly_delay_ps(codes_.dly, rising) + p_.dsk_delay_ps(codes_.dsk[lane], rising);
     double stretch = ((codes_.dcc - p_.dcc_neutral) * p_.dcc_step_pct + p_.path_duty_pct) / 100 * p_.period_ps;
     return rising ? base - stretch / 2 : base + stretch / 2;
 }
@@ -282,8 +324,10 @@ void Slice::append_bits(int lane, double start, const std::vector<int>& bits) {
     bit_count_[lane] = index + static_cast<long>(bits.size()) + 1;
 }
 
-bool Slice::sample(int lane, int side, double time) const {
-    double input = codes_.cal ? 0.0 : level_at(dq_[lane], time, p_.dq_tau_ps, hint_[lane]);
+bool Slice::sample(int lane, int side, double time) {
+    double input;
+    if (link_.empty()) input = codes_.cal ? 0.0 : level_at(dq_[lane], time, p_.dq_tau_ps, hint_[lane]);
+    else input = codes_.cal ? receiver_.transfer(0) : link_[lane].input_mv(time + p_.aperture_ps);
     double offset = side ? p_.offset_odd_mv[lane] : p_.offset_even_mv[lane];
     int trim = side ? codes_.trim_odd[lane] : codes_.trim_even[lane];
     return input + offset - (trim - 32) * p_.trim_step_mv > 0;
@@ -340,6 +384,7 @@ void Slice::advance(double end) {
         Demux& demux = demux_[edge.lane][side];
         if (!demux.running) continue;
         int bit = sample(edge.lane, side, edge.time) ? 1 : 0;
+        if (recording_) sampling_edges_[edge.lane][side].push_back(edge.time);
         ++demux.edges;
         if (demux.edges % 4 == 1) {
             demux.q = demux.shift;
@@ -382,7 +427,7 @@ Slice::Margin Slice::margin(int lane, const Codes& codes) const {
     for (int j = 0; j < bits; ++j)
         append(wave, j * ui + jitter(lane, 1000000 + j), sent[j] ? p_.dq_swing_mv : -p_.dq_swing_mv, p_.dq_tau_ps);
 
-    double base = p_.strobe_delay_ps + codes.dly * p_.dly_step_ps + codes.dsk[lane] * p_.dsk_step_ps -
+    double base = p_.strobe_delay_ps + p_.dly_delay_ps(codes.dly, true) + p_.dsk_delay_ps(codes.dsk[lane], true) -
                   p_.dq_delay_ps - p_.skew_ps[lane];
     double stretch = ((codes.dcc - p_.dcc_neutral) * p_.dcc_step_pct + p_.path_duty_pct) / 100 * T;
     double rise = base - stretch / 2;

@@ -1,6 +1,7 @@
 // Behavioural slice at byte width
 #pragma once
 
+#include "link.hpp"
 #include "parameters.hpp"
 
 #include <array>
@@ -100,6 +101,16 @@ public:
 
     const Parameters& parameters() const { return p_; }
 
+    // link model: DQ through the measured channel and receiver instead of the first-order edge
+    void attach_link(const Channel& channel, const Receiver& receiver, double vref_v);
+    bool linked() const { return !link_.empty(); }
+    void set_history(double history_ps);
+
+    // sampler input of a lane in mV, and the clock edge times of every sampler while recording
+    double input_mv(int lane, double time);
+    void record(bool on) { recording_ = on; }
+    std::vector<double>& sampling_edges(int lane, int side) { return sampling_edges_[lane][side]; }
+
 private:
     struct Segment {
         double start;
@@ -128,7 +139,8 @@ private:
     static double level_at(const std::deque<Segment>& wave, double time, double tau, size_t& hint);
     void append_bits(int lane, double start, const std::vector<int>& bits);
     double jitter(int lane, long bit) const;
-    bool sample(int lane, int side, double time) const;
+    bool sample(int lane, int side, double time);
+    void link_bits(double data_start, Pattern pattern, int seed, int bits);
     void filter_to(double time);
 
     Parameters p_;
@@ -172,6 +184,13 @@ private:
     bool ck0_ = false;
     double last_ck0_edge_ = -1e9;
     double toggling_since_ = 0;
+
+    // link model
+    Channel channel_;
+    Receiver receiver_;
+    std::vector<LaneWave> link_;
+    bool recording_ = false;
+    std::array<std::array<std::vector<double>, 2>, lanes> sampling_edges_;
 
     std::vector<Decision> decisions_;
     std::vector<Opening> openings_;

@@ -276,3 +276,28 @@ TEST(sampled_eye_at_the_clock_phase) {
     EXPECT(late.height_v < 0.05);
     EXPECT_ERROR(meas::sampled_eye(data.diff, data.sent, data.options, delay, {0.2e-9}));
 }
+
+namespace {
+
+// Every sample open to q sigma: +-100 mV with 20 ps ramps (10 mV/ps) lose 7 sigma of
+// sqrt(1 + (10 x 0.5)^2) mV on each side of a crossing, 3.57 ps, so the width is 83.33 - 7.14 ps.
+TEST(eye_at_a_rate_loses_q_sigma_at_each_crossing) {
+    const double delay = 230e-12;
+    auto data = link(delay, 0.1, 20e-12);
+    auto edges = edges_over_bursts(data, delay, 0, 0);
+    auto eye = meas::sampled_eye_at_rate(data.diff, data.sent, data.options, delay, edges, 0, 1e-3, 0.5e-12, 7);
+    EXPECT_NEAR(eye.width_ui, (83.333 - 7.14) / 83.333, 1.5 / 64);
+    EXPECT_NEAR(eye.height_v, 2 * (0.1 - 7e-3), 0.001);
+
+    // twice the jitter costs about twice as much of the UI
+    auto wide = meas::sampled_eye_at_rate(data.diff, data.sent, data.options, delay, edges, 0, 1e-3, 1e-12, 7);
+    EXPECT_NEAR(wide.width_ui, (83.333 - 14.07) / 83.333, 1.5 / 64);
+
+    // a threshold 50 mV up shifts both crossings, and the width shrinks by the ramp's share
+    auto raised = meas::sampled_eye_at_rate(data.diff, data.sent, data.options, delay, edges, 0.05, 1e-3, 0.5e-12, 7);
+    EXPECT_NEAR(raised.height_v, 2 * (0.05 - 7e-3), 0.001);
+    EXPECT(raised.width_ui < eye.width_ui);
+    EXPECT_ERROR(meas::sampled_eye_at_rate(data.diff, data.sent, data.options, delay, edges, 0, -1e-3, 0.5e-12, 7));
+}
+
+}  // namespace

@@ -1,0 +1,101 @@
+#!/bin/bash
+# Model bench: block runs at the corner, then the Verilated logic trains the link model on them
+set -euo pipefail
+source benches/lib/common.sh
+source benches/lib/slice.sh
+source benches/lib/model_blocks.sh
+
+# edge times of the channel runs, in ps
+# The victim's windows are 24 UI long, so that about 19 UI of memory follow the 400 ps flight of
+# the long channel. The neighbours' windows are 14 UI, long enough for their near-end crosstalk
+# to come back from the driver.
+own_rise_ps=200
+own_fall_ps=2200
+neighbour_rise_ps=4200
+neighbour_window_ps=1166.67
+neighbour_fall_ps=$(calc "$neighbour_rise_ps + $neighbour_window_ps")
+channel_stop_ps=$(calc "$neighbour_fall_ps + $neighbour_window_ps + 10")
+
+# receiver ramp and step, in ps
+ramp_start_ps=300
+ramp_top_ps=1500
+ramp_end_ps=2700
+step_time_ps=3000
+step_window_ps=500
+receiver_stop_ps=$(calc "$step_time_ps + $step_window_ps")
+
+# dsk codes, two strobe periods each
+# Multiples of 8 and the top code, so that a fault in any of the three upper bits shows in the table.
+dsk_codes="0 8 16 24 32 40 48 56 63"
+dsk_lead_ps=200
+
+make -s model-bench 1>&2 || fail "the model bench does not build"
+model=build/logic/tisdq-model-bench
+
+settings=$run/model.settings
+cat > "$settings" <<EOF
+# block runs of this model bench at $SIGNOFF_CORNER
+vdd = $vdd
+long_channel = $run/chan_long.txt
+short_channel = $run/chan_short.txt
+own_rise_ps = $own_rise_ps
+own_fall_ps = $own_fall_ps
+neighbour_rise_ps = $neighbour_rise_ps
+neighbour_fall_ps = $neighbour_fall_ps
+neighbour_window_ps = $neighbour_window_ps
+long_receiver = $run/rx_long.txt
+short_receiver = $run/rx_short.txt
+ramp_start_ps = $ramp_start_ps
+ramp_top_ps = $ramp_top_ps
+ramp_end_ps = $ramp_end_ps
+step_time_ps = $step_time_ps
+step_window_ps = $step_window_ps
+clock_period_ps = $(calc "$T * 1e12")
+dsk_table = $run/dsk.txt
+dsk_codes = $dsk_codes
+dsk_lead_ps = $dsk_lead_ps
+EOF
+
+# channels with drivers, pads and termination
+say "long channel steps"
+channel_deck long '{vdd}' "$(calc "0.19 * $vdd / 0.7")" > "$run/chan_long.sp"
+spice chan_long.sp
+"$model" levels "$settings" long > "$run/levels_long.fig" || fail "no DC levels from the long channel run"
+say "short channel steps"
+channel_deck short 0 "$half" > "$run/chan_short.sp"
+spice chan_short.sp
+"$model" levels "$settings" short > "$run/levels_short.fig" || fail "no DC levels from the short channel run"
+
+# receiver at each mode's common mode, over the mode's levels at the pad
+# Vref is the mid of the far-pad DC levels in the long mode and VDD/2 in the short mode.
+long_vref=$(figure mid_v "$run/levels_long.fig")
+short_vref=$half
+echo "long_vref_v = $long_vref" >> "$settings"
+echo "short_vref_v = $short_vref" >> "$settings"
+say "long receiver, vref $long_vref V"
+receiver_deck long "$long_vref" "$(calc "$long_vref - 0.25")" "$(calc "$long_vref + 0.25")" \
+  "$(figure low_v "$run/levels_long.fig")" "$(figure high_v "$run/levels_long.fig")" > "$run/rx_long.sp"
+spice rx_long.sp
+say "short receiver, vref $short_vref V"
+receiver_deck short "$short_vref" "$(calc "$short_vref - 0.4")" "$(calc "$short_vref + 0.4")" \
+  "$(figure low_v "$run/levels_short.fig")" "$(figure high_v "$run/levels_short.fig")" > "$run/rx_short.sp"
+spice rx_short.sp
+
+# deskew line at sparse codes
+say "dsk codes $dsk_codes"
+dsk_deck > "$run/dsk.sp"
+spice dsk.sp
+
+# training, reads and eyes on the model
+# The parameters not measured above are the logic bench's nominal assumptions.
+say "training on the model (progress in $run/model.log)"
+cp benches/logic/nominal.par "$run/model.par"
+"$model" run "$settings" "$run/model.par" "$run/codes.txt" 2> >(tee "$run/model.log" >&2) > "$run/model.fig" \
+  || fail "the model run did not finish"
+for name in mdl_short_errors mdl_short_bits mdl_short_eye_width_ui mdl_skew_residual_ps mdl_skew_injected_max_ps \
+  mdl_ber_eye_width_ui mdl_train_time_us; do
+  figure "$name" "$run/model.fig" > /dev/null
+done
+say "codes for the lane bench in $run/codes.txt"
+cat "$run/codes.txt" >&2
+cat "$run/model.fig"
