@@ -92,10 +92,6 @@ say "training on the model (progress in $run/model.log)"
 cp benches/logic/nominal.par "$run/model.par"
 "$model" run "$settings" "$run/model.par" "$run/codes.txt" 2> >(tee "$run/model.log" >&2) > "$run/model.fig" \
   || fail "the model run did not finish"
-for name in mdl_short_errors mdl_short_bits mdl_short_eye_width_ui mdl_skew_residual_ps mdl_skew_injected_max_ps \
-  mdl_ber_eye_width_ui mdl_train_time_us; do
-  figure "$name" "$run/model.fig" > /dev/null
-done
+# A training that fails leaves its figures out, and their rows fail as missing.
 say "codes for the lane bench in $run/codes.txt"
-cat "$run/codes.txt" >&2
 cat "$run/model.fig"

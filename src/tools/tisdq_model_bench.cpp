@@ -386,35 +386,53 @@ int run(const std::string& settings_path, const std::string& parameters_path, co
     Mode short_mode = read_mode(settings, "short");
 
     // long channel without skew: the codes for the lane bench and the BER estimate
+    // A training that fails leaves its figures out, so that their rows fail, and the bench goes on.
     progress("long channel, termination on, no injected skew");
     model::Harness long_run(nominal);
     long_run.slice().attach_link(long_mode.channel, long_mode.receiver, long_mode.vref_v);
     Training long_training = train(long_run);
-    if (!long_training.trained) throw meas::Error("training on the long channel failed");
-    Eyes long_eyes = measure_eyes(long_run);
     double train_time = long_training.time_us;
-
-    const model::Codes& c = long_training.codes;
-    std::ofstream codes(codes_path);
-    codes << "# codes the logic found on the model, long channel, lane " << lane_of_the_lane_bench << "\n"
-          << "gate = " << c.gate_fine << "\n"
-          << "gate_coarse = " << ((long_training.gate_register >> 5) & 7) << "\n"
-          << "dcc = " << c.dcc << "\n"
-          << "dly = " << c.dly << "\n"
-          << "dsk = " << c.dsk[lane_of_the_lane_bench] << "\n"
-          << "trim_even = " << c.trim_even[lane_of_the_lane_bench] << "\n"
-          << "trim_odd = " << c.trim_odd[lane_of_the_lane_bench] << "\n";
-    if (!codes) throw meas::Error(codes_path + ": write failed");
+    std::ostringstream figures;
+    if (long_training.trained) {
+        Eyes long_eyes = measure_eyes(long_run);
+        const model::Codes& c = long_training.codes;
+        std::ostringstream found;
+        found << "code_gate = " << c.gate_fine << "\n"
+              << "code_gate_coarse = " << ((long_training.gate_register >> 5) & 7) << "\n"
+              << "code_dcc = " << c.dcc << "\n"
+              << "code_dly = " << c.dly << "\n"
+              << "code_dsk = " << c.dsk[lane_of_the_lane_bench] << "\n"
+              << "code_trim_even = " << c.trim_even[lane_of_the_lane_bench] << "\n"
+              << "code_trim_odd = " << c.trim_odd[lane_of_the_lane_bench] << "\n";
+        std::ofstream codes(codes_path);
+        codes << "# codes the logic found on the model, long channel, no injected skew, lane "
+              << lane_of_the_lane_bench << "\n" << found.str();
+        if (!codes) throw meas::Error(codes_path + ": write failed");
+        figures << found.str();
+        figures << "mdl_long_eye_width_ui = " << long_eyes.width_ui << "\n";
+        figures << "mdl_long_eye_height_mv = " << long_eyes.height_mv << "\n";
+        figures << "mdl_ber_eye_width_ui = " << long_eyes.ber_width_ui << "\n";
+    } else {
+        progress("no codes for the lane bench, and no long-channel eye");
+    }
 
     // short channel without skew: at least 100,000 bits and the eye
     progress("short channel, termination off, no injected skew");
     model::Harness short_run(nominal);
     short_run.slice().attach_link(short_mode.channel, short_mode.receiver, short_mode.vref_v);
     Training short_training = train(short_run);
-    if (!short_training.trained) throw meas::Error("training on the short channel failed");
     train_time = std::max(train_time, short_training.time_us);
-    Eyes short_eyes = measure_eyes(short_run);
-    Count count = count_errors(short_run, 100, 4);
+    if (short_training.trained) {
+        Eyes short_eyes = measure_eyes(short_run);
+        Count count = count_errors(short_run, 100, 4);
+        figures << "mdl_short_errors = " << count.errors << "\n";
+        figures << "mdl_short_bits = " << count.bits << "\n";
+        figures << "mdl_short_eye_width_ui = " << short_eyes.width_ui << "\n";
+        figures << "mdl_short_eye_height_mv = " << short_eyes.height_mv << "\n";
+        figures << "mdl_short_checker_errors = " << count.logic_errors << "\n";
+    } else {
+        progress("no short-channel reads or eye");
+    }
 
     // injected skews on the long channel, both signs, from 20 ps down until training succeeds
     // The residual is taken from the eyes, because crosstalk from neighbours with other skews
@@ -437,15 +455,8 @@ int run(const std::string& settings_path, const std::string& parameters_path, co
         break;
     }
 
-    std::printf("mdl_short_errors = %ld\n", count.errors);
-    std::printf("mdl_short_bits = %ld\n", count.bits);
-    std::printf("mdl_short_eye_width_ui = %.4f\n", short_eyes.width_ui);
-    std::printf("mdl_short_eye_height_mv = %.2f\n", short_eyes.height_mv);
-    std::printf("mdl_short_checker_errors = %ld\n", count.logic_errors);
-    std::printf("mdl_long_eye_width_ui = %.4f\n", long_eyes.width_ui);
-    std::printf("mdl_long_eye_height_mv = %.2f\n", long_eyes.height_mv);
-    std::printf("mdl_ber_eye_width_ui = %.4f\n", long_eyes.ber_width_ui);
-    std::printf("mdl_train_time_us = %.3f\n", train_time);
+    std::fputs(figures.str().c_str(), stdout);
+    if (long_training.trained && short_training.trained) std::printf("mdl_train_time_us = %.3f\n", train_time);
     std::printf("mdl_long_pad_swing_mv = %.2f\n", (long_mode.channel.high_v - long_mode.channel.low_v) * 1e3);
     std::printf("mdl_short_pad_swing_mv = %.2f\n", (short_mode.channel.high_v - short_mode.channel.low_v) * 1e3);
 

@@ -1,5 +1,6 @@
 // Slice model tests
 #include "meas/error.hpp"
+#include "model/link.hpp"
 #include "model/parameters.hpp"
 #include "model/slice.hpp"
 
@@ -30,6 +31,29 @@ bool refuses(const std::string& path) {
 }
 
 const std::string cases = "tests/cases/model/";
+
+// a wave sampled every picosecond from a function of time in ps, in seconds
+meas::Waveform wave_of(double stop_ps, const std::function<double(double)>& f) {
+    meas::Waveform wave;
+    for (double t = 0; t <= stop_ps; t += 1) {
+        wave.time.push_back(t * 1e-12);
+        wave.value.push_back(f(t));
+    }
+    return wave;
+}
+
+double first_order(double t, double delay, double tau) { return t < delay ? 0.0 : 1 - std::exp(-(t - delay) / tau); }
+double bump(double t, double centre, double width) { return std::exp(-(t - centre) * (t - centre) / (2 * width * width)); }
+
+// channel run with the bench's edge times: 400 mV swing 100 ps after launch with a 20 ps pole,
+// +30 mV from the rising neighbour and -30 mV from the falling one, 120 ps after launch
+model::ChannelEvents bench_events() { return {200, 2200, 4200, 5366.67, 1166.67}; }
+meas::Waveform victim_wave() {
+    return wave_of(6600, [](double t) {
+        return 0.4 * (first_order(t - 200, 100, 20) - first_order(t - 2200, 100, 20)) + 0.03 * bump(t - 4200, 120, 10) -
+               0.03 * bump(t - 5366.67, 120, 10);
+    });
+}
 
 // a slice with no offsets, no jitter and a plain strobe path
 model::Parameters quiet() {
@@ -153,6 +177,97 @@ const std::vector<std::pair<std::string, std::function<void()>>> tests = {
          p.skew_ps[0] = 20;
          auto skewed = model::Slice(p).margin(0, codes);
          expect(std::fabs(skewed.late_ps - (late.late_ps + 20)) < 0.5, "a later lane gains its skew on the late side");
+     }},
+    {"dsk_and_dly_tables_interpolate", [] {
+         model::Parameters p = model::nominal();
+         model::set_parameter(p, "dsk_rise_table", "0 20 32 50 63 72");
+         model::set_parameter(p, "dsk_fall_table", "0 21 32 57 63 73");
+         expect(std::fabs(p.dsk_delay_ps(16, true) - 15) < 1e-9, "rising code 16 halfway to code 32's 30 ps");
+         expect(std::fabs(p.dsk_delay_ps(32, false) - 36) < 1e-9, "falling code 32 takes its own table");
+         expect(std::fabs(p.dsk_delay_ps(70, true) - 52) < 1e-9, "held beyond the last code");
+         expect(std::fabs(p.dly_delay_ps(100, true) - 30) < 1e-9, "no dly table keeps the nominal step");
+         bool refused = false;
+         try { model::set_parameter(p, "dsk_rise_table", "0 20 32 50 16 72"); } catch (const meas::Error&) { refused = true; }
+         expect(refused, "codes out of order refused");
+         refused = false;
+         try { model::set_parameter(p, "dsk_rise_table", "0 20 32"); } catch (const meas::Error&) { refused = true; }
+         expect(refused, "an odd count refused");
+     }},
+    {"channel_steps_from_a_victim_wave", [] {
+         model::Channel c = model::extract_channel(victim_wave(), bench_events(), 1.0);
+         expect(std::fabs(c.low_v) < 1e-6 && std::fabs(c.high_v - 0.4) < 1e-4, "DC levels 0 and 400 mV");
+         expect(std::fabs(c.pad_delay_ps - (100 + 20 * std::log(2.0))) < 0.3, "half the swing 113.9 ps after launch");
+         expect(std::fabs(c.own_fall.final() + 0.4) < 1e-12 && std::fabs(c.own_rise.final() - 0.4) < 1e-12,
+                "own steps end at plus and minus the swing");
+         expect(std::fabs(c.own_fall.at(100 + 20 * std::log(2.0)) + 0.2) < 0.002, "falling step half down at the same delay");
+         expect(std::fabs(c.neighbour_rise.at(120) - 0.03) < 0.001, "rising neighbour +30 mV at 120 ps");
+         expect(std::fabs(c.neighbour_fall.at(120) + 0.03) < 0.001, "falling neighbour -30 mV at 120 ps");
+         expect(c.neighbour_rise.final() == 0 && c.neighbour_rise.at(5000) == 0, "crosstalk ends at zero");
+         bool refused = false;
+         auto swapped = bench_events();
+         std::swap(swapped.own_rise, swapped.own_fall);
+         try { model::extract_channel(victim_wave(), swapped, 1.0); } catch (const meas::Error&) { refused = true; }
+         expect(refused, "edges out of order refused");
+         refused = false;
+         auto late = bench_events();
+         late.neighbour_window = 2000;
+         try { model::extract_channel(victim_wave(), late, 1.0); } catch (const meas::Error&) { refused = true; }
+         expect(refused, "a window past the end of the run refused");
+     }},
+    {"receiver_transfer_without_lag_or_ripple", [] {
+         // 3x gain into a 300 mV limit, a 20 ps pole and 20 mV of 6 GHz clock ripple
+         model::ReceiverEvents e{300, 1500, 2700, 3000, 500, 166.667};
+         auto input = wave_of(3500, [](double t) {
+             if (t < 300) return -0.2;
+             if (t < 1500) return -0.2 + 0.4 * (t - 300) / 1200;
+             if (t < 2700) return 0.2 - 0.4 * (t - 1500) / 1200;
+             return t < 3000 ? -0.2 : 0.2;
+         });
+         meas::Waveform output = input;
+         double state = 0.3 * std::tanh(-2.0);
+         for (size_t k = 0; k < output.value.size(); ++k) {
+             state += (0.3 * std::tanh(input.value[k] / 0.1) - state) * (1 - std::exp(-1.0 / 20));
+             output.value[k] = state + 0.02 * std::sin(2 * M_PI * k / 166.667);
+         }
+         model::Receiver r = model::extract_receiver(input, output, e, 41, 1.0);
+         expect(std::fabs(r.transfer(0)) < 2, "no output at zero input, the lag cancelled");
+         // Each point is the mean over one clock period, in which the ramp moves 56 mV, so the
+         // curved transfer reads 135.9 mV at +50 mV where tanh gives 138.7, and about 1 mV less
+         // between points 8 mV apart.
+         expect(std::fabs(r.transfer(50) - 135.9) < 1.5, "135.9 mV out at +50 mV in");
+         expect(std::fabs(r.transfer(-50) + 135.9) < 1.5, "-135.9 mV out at -50 mV in");
+         expect(std::fabs(r.half_delay_ps() - 20 * std::log(2.0)) < 2, "half the step after 13.9 ps");
+         bool refused = false;
+         auto flat = output;
+         for (double& v : flat.value) v = 0.1;
+         try { model::extract_receiver(input, flat, e, 41, 1.0); } catch (const meas::Error&) { refused = true; }
+         expect(refused, "an output that does not follow its input refused");
+     }},
+    {"lane_wave_isolated_bit_and_crosstalk", [] {
+         // 400 mV steps 50 ps after launch, a neighbour adding 50 mV, a receiver of gain 2 at once
+         model::Channel c;
+         c.high_v = 0.4;
+         for (int k = 0; k < 2000; ++k) {
+             c.own_rise.value.push_back(k >= 50 ? 0.4 : 0.0);
+             c.own_fall.value.push_back(k >= 50 ? -0.4 : 0.0);
+             c.neighbour_rise.value.push_back(k >= 50 && k < 1000 ? 0.05 : 0.0);
+             c.neighbour_fall.value.push_back(k >= 50 && k < 1000 ? -0.05 : 0.0);
+         }
+         model::Receiver r;
+         r.input_mv = {-1000, 1000};
+         r.output_mv = {-2000, 2000};
+         r.step.value = {1, 1, 1, 1};
+         model::LaneWave wave(c, r, 0.2, 83.333, 16);
+         wave.add_bits(0, 0, {0, 1, 0, 0});
+         wave.add_bits(1, 0, {1, 1, 1, 1, 1});
+         expect(std::fabs(wave.input_mv(40) + 400) < 1e-6, "-400 mV before anything arrives");
+         expect(std::fabs(wave.input_mv(100) + 300) < 1e-6, "the rising neighbour lifts the low level by 100 mV");
+         expect(std::fabs(wave.input_mv(175) - 500) < 1e-6, "the isolated 1 reads +400 mV plus 100 mV");
+         expect(std::fabs(wave.input_mv(300) + 300) < 1e-6, "back low after the bit");
+         expect(std::fabs(wave.input_mv(1500) + 400) < 1e-6, "the neighbour's crosstalk ends 950 ps after it falls");
+         bool refused = false;
+         try { wave.add_bits(3, 0, {1}); } catch (const meas::Error&) { refused = true; }
+         expect(refused, "a fourth line refused");
      }},
 };
 
