@@ -18,10 +18,10 @@ channel_stop_ps=$(calc "$neighbour_fall_ps + $neighbour_window_ps + 10")
 
 # receiver ramp and step, in ps
 ramp_start_ps=300
-ramp_top_ps=1500
-ramp_end_ps=2700
-step_time_ps=3000
-step_window_ps=500
+ramp_top_ps=1200
+ramp_end_ps=2100
+step_time_ps=2400
+step_window_ps=400
 receiver_stop_ps=$(calc "$step_time_ps + $step_window_ps")
 
 # dsk codes, two strobe periods each
@@ -65,6 +65,11 @@ say "short channel steps"
 channel_deck short 0 "$half" > "$run/chan_short.sp"
 spice chan_short.sp
 "$model" levels "$settings" short > "$run/levels_short.fig" || fail "no DC levels from the short channel run"
+
+# bias rails from the long channel run's operating point
+read -r bias_nbias bias_pbias bias_iref < <(awk '$1 == "v(nbias)" { n = $3 } $1 == "v(pbias)" { p = $3 } $1 == "v(iref)" { i = $3 }
+  END { print n, p, i }' "$run/chan_long.log")
+[ -n "${bias_iref:-}" ] || fail "no bias levels in chan_long.log"
 
 # receiver at each mode's common mode, over the mode's levels at the pad
 # Vref is the mid of the far-pad DC levels in the long mode and VDD/2 in the short mode.

@@ -29,6 +29,7 @@ EOF
 }
 
 # transient to STOP at a maximum step of STEP, end check, then the columns written to TABLE
+# Lines in $before_transient go ahead of the transient.
 block_transient() {
   local stop=$1 step=$2 table=$3; shift 3
   cat <<EOF
@@ -36,6 +37,7 @@ block_transient() {
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+${before_transient:-}
 tran $step $stop 0 $step
 let last = time[length(time)-1]
 echo tran-end \$&last $stop
@@ -84,19 +86,23 @@ vref vref 0 $vref
 vcal cal 0 0
 $(inst_rxamp rx fv outp outn)
 EOF
-  block_transient "$(calc "$channel_stop_ps * 1e-12")" 2p "chan_$mode.txt" "v(fv) v(fa) v(fb)"
+  before_transient=$'op\nprint v(nbias) v(pbias) v(iref)' \
+    block_transient "$(calc "$channel_stop_ps * 1e-12")" 2p "chan_$mode.txt" "v(fv) v(fa) v(fb)"
 }
 
 # Receiver transfer and step at the mode's common mode: LOW HIGH are the ramp's ends and
 # STEP_LOW STEP_HIGH the step's, all at the pad, against VREF
 # Both samplers are clocked by ckgen at 6 GHz with trim code 32, and each q drives a 2-fin
-# inverter, as the demux input.
+# inverter, as the demux input. The bias rails start from the channel run's operating point and
+# each sampler's SR latch from q low, because at ff the operating point does not converge from
+# ngspice's own guess.
 receiver_deck() {
   local mode=$1 vref=$2 low=$3 high=$4 step_low=$5 step_high=$6
   local t0=$(calc "$ramp_start_ps * 1e-12") t1=$(calc "$ramp_top_ps * 1e-12") t2=$(calc "$ramp_end_ps * 1e-12")
   local ts=$(calc "$step_time_ps * 1e-12")
   block_head "$mode receiver"
   cat <<EOF
+.nodeset v(nbias)=$bias_nbias v(pbias)=$bias_pbias v(iref)=$bias_iref v(qe)=0 v(xsme.qb)=$vdd v(qo)=0 v(xsmo.qb)=$vdd
 iref vdd iref 20u
 $(inst_bias)
 vin pin0 0 PWL(0 $low $t0 $low $t1 $high $t2 $low $(calc "$t2 + 50e-12") $step_low $ts $step_low $(calc "$ts + 5e-12") $step_high)
