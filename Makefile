@@ -102,5 +102,9 @@ model-bench: $(LOGIC_BUILD)/tisdq-model-bench
 $(LOGIC_BUILD)/tisdq-model-bench: $(LOGIC_SOURCES) $(MODEL_BENCH_SOURCES) $(wildcard src/model/*.hpp) $(wildcard src/meas/*.hpp)
 	@mkdir -p $(LOGIC_BUILD)
 	verilator --cc --exe --build -j 1 -Wall --top-module $(LOGIC_TOP) --Mdir $(LOGIC_BUILD)/model-obj \
-	  -o ../tisdq-model-bench -CFLAGS "-std=c++17 -I$(CURDIR)/src" -MAKEFLAGS "VM_PARALLEL_BUILDS=0 OPT_FAST=-O2 OPT_SLOW=-O0 OPT_GLOBAL=-O2" \
+	  -o ../tisdq-model-bench -CFLAGS "-std=c++17 -O2 -I$(CURDIR)/src" -MAKEFLAGS "VM_PARALLEL_BUILDS=0 OPT_FAST=-O2 OPT_SLOW=-O0 OPT_GLOBAL=-O2" \
 	  $(LOGIC_SOURCES) $(abspath $(MODEL_BENCH_SOURCES)) > $(LOGIC_BUILD)/model-build.log
+
+.PHONY: model
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER)

@@ -18,9 +18,9 @@ channel_stop_ps=$(calc "$neighbour_fall_ps + $neighbour_window_ps + 10")
 
 # receiver ramp and step, in ps
 ramp_start_ps=300
-ramp_top_ps=1200
-ramp_end_ps=2100
-step_time_ps=2400
+ramp_top_ps=1050
+ramp_end_ps=1800
+step_time_ps=2100
 step_window_ps=400
 receiver_stop_ps=$(calc "$step_time_ps + $step_window_ps")
 
@@ -78,11 +78,11 @@ short_vref=$half
 echo "long_vref_v = $long_vref" >> "$settings"
 echo "short_vref_v = $short_vref" >> "$settings"
 say "long receiver, vref $long_vref V"
-receiver_deck long "$long_vref" "$(calc "$long_vref - 0.25")" "$(calc "$long_vref + 0.25")" \
+receiver_deck long "$long_vref" "$(calc "$long_vref - 0.3")" "$(calc "$long_vref + 0.3")" \
   "$(figure low_v "$run/levels_long.fig")" "$(figure high_v "$run/levels_long.fig")" > "$run/rx_long.sp"
 spice rx_long.sp
 say "short receiver, vref $short_vref V"
-receiver_deck short "$short_vref" "$(calc "$short_vref - 0.4")" "$(calc "$short_vref + 0.4")" \
+receiver_deck short "$short_vref" "$(calc "$short_vref - 0.5")" "$(calc "$short_vref + 0.5")" \
   "$(figure low_v "$run/levels_short.fig")" "$(figure high_v "$run/levels_short.fig")" > "$run/rx_short.sp"
 spice rx_short.sp
 

@@ -121,7 +121,7 @@ $(code_sources to 6 32)
 $(inverter lqe qe lqeb 2)
 $(inverter lqo qo lqob 2)
 EOF
-  block_transient "$(calc "$receiver_stop_ps * 1e-12")" 2p "rx_$mode.txt" "v(pin) v(vref) v(outp) v(outn) v(ck) v(qe) v(qo)"
+  block_transient "$(calc "$receiver_stop_ps * 1e-12")" 1p "rx_$mode.txt" "v(pin) v(vref) v(outp) v(outn) v(ck) v(qe) v(qo)"
 }
 
 # dsk codes stepped inside one transient, two strobe periods a code, from an inverter driver into

@@ -9,15 +9,6 @@
 
 namespace model {
 
-double Response::at(double time_ps) const {
-    if (value.empty() || time_ps < 0) return 0.0;
-    double position = time_ps / step_ps;
-    size_t k = static_cast<size_t>(position);
-    if (k + 1 >= value.size()) return value.back();
-    double fraction = position - static_cast<double>(k);
-    return value[k] + (value[k + 1] - value[k]) * fraction;
-}
-
 namespace {
 
 const double unfiltered = std::numeric_limits<double>::quiet_NaN();

@@ -15,7 +15,13 @@ struct Response {
     double step_ps = 1;
     std::vector<double> value;
 
-    double at(double time_ps) const;
+    double at(double time_ps) const {
+        if (value.empty() || time_ps < 0) return 0.0;
+        double position = time_ps / step_ps;
+        size_t k = static_cast<size_t>(position);
+        if (k + 1 >= value.size()) return value.back();
+        return value[k] + (value[k + 1] - value[k]) * (position - static_cast<double>(k));
+    }
     double final() const { return value.empty() ? 0.0 : value.back(); }
 };
 

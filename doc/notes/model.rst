@@ -1,0 +1,184 @@
+The link model
+==============
+
+The link model carries a byte of read data, eight DQ lanes and their shared strobe, bit by bit
+around the Verilated logic of rtl/. It is the behavioural slice of src/model/ (see the logic note)
+with the DQ path replaced by figures that the model bench measures on the transistors at the same
+corner, in the same bench run. The strobe path, the gate, the demuxes with their divider counts,
+the reads with their preambles, gaps and bursts, and the detector stay as in the behavioural slice.
+
+DQ path
+-------
+
+Each lane is the victim between two neighbours. Lane k's neighbours are lanes k - 1 and k + 1,
+and lanes 0 and 7 each have an outer line that carries PRBS7 from a seed of its own. Every line
+idles low between its bursts, and its bits are launched one UI apart from the DRAM.
+
+The far-pad voltage of a lane is the sum of step responses, one for each edge of its own line and
+of its neighbours' lines:
+
+.. math::
+
+   v_{pad}(t) = V_{low} + S\,b(t) + \sum_{n} \left[ r_{d_n}(t - t_n) - r_{d_n}(\infty) \right]
+              + \sum_{m} x_{d_m}(t - t_m)
+
+where S = V_high - V_low is the DC swing, b(t) the last own bit, r_rise and r_fall the own step
+responses (which end at +S and -S), x_rise and x_fall the neighbour responses (which end at 0),
+and t_n and t_m the launch times of the own and the neighbours' edges. Rising and falling edges
+have separate responses because drv40's pull-up and pull-down differ.
+
+The receiver is a static transfer followed by linear dynamics:
+
+.. math::
+
+   y = f(v_{pad} - V_{ref}), \qquad v_{in}(t) = \sum_{j} g_j\, y(t - j\,\Delta t)
+
+where f is rxamp's large-signal transfer at the mode's common mode, taken with both samplers
+clocked on its outputs, and g_j are the differences of its normalised step response on a grid of
+Δt = UI/16. A sampler decides on the sign of v_in plus its offset less its trim, at its clock edge
+plus an aperture delay. The grid is computed forward in time as the samplers ask for it, a line
+that has been still for the length of the step response is not filtered, and the history is kept
+for 20 ns.
+
+Parameters and where they come from
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 40 32
+
+   * - Parameter
+     - How it is measured
+     - Run (deck in the run folder)
+   * - V_low, V_high, r_rise, r_fall, pad delay
+     - victim's far pad, 24 UI after a rising and a falling edge of its driver
+     - chan_long.sp, chan_short.sp
+   * - x_rise, x_fall
+     - victim's far pad, 14 UI after neighbour a rises and neighbour b falls, less the straight line
+       to the window's last value
+     - chan_long.sp, chan_short.sp
+   * - f, g
+     - input ramped up and down in 0.75 ns each way (Vref plus and minus 300 mV long, 500 mV
+       short), output averaged over one clock period at 41 levels on each ramp and the two means
+       averaged; then a step between the mode's DC levels with a 5 ps edge, 400 ps long
+     - rx_long.sp, rx_short.sp
+   * - dsk rise and fall delay tables
+     - codes 0, 8, ..., 56 and 63, two strobe periods a code, delay from the driver to dsk's output
+       in the second period
+     - dsk.sp
+   * - V_ref
+     - mid of the far-pad DC levels (long), VDD/2 (short)
+     - chan_long.sp
+
+The channel runs use three drv40 drivers fed through 100 ohm with 20 ps edges, pads at both
+ends, the coupled ladder of build/channels, termination on (long) or off (short), and the victim's
+rxamp as its load. The receiver runs drive rxamp's pad pin through 10 ohm and clock both samplers
+from ckgen at 6 GHz, with each q loaded by a 2-fin inverter. The dsk run drives dsk through two
+inverters, with ckgen as its load. Every run steps its codes or edges inside one transient.
+
+The following figures of the model are not measured yet and keep the logic bench's nominal
+values (src/model/parameters.hpp and benches/logic/nominal.par): the dly and dcc steps, the gate's
+fine step and delay, the strobe's duty through the channel and the path, the detector's time
+constant and offset, the sampler offsets (drawn with 15 mV sigma), the trim step (2.6 mV) and the
+aperture (0). The end-to-end timing origin is not measured either. The model places it so that
+the CK rise at dly 256 and dsk 32, the codes training starts from, lies mid-UI of DQ at the
+sampler input, which puts the dly code that the logic finds relative to that placement.
+
+Model bench
+-----------
+
+``signoff sim signoff/tisdq.toml model --corner CORNER`` runs benches/model.sh, which runs the five
+block decks at the corner and then ``build/logic/tisdq-model-bench`` (built by ``make
+model-bench``). The bench trains the byte from reset four times through the register bus:
+
+1. long channel, no injected skew: the codes for the lane bench, the long-channel eye and the
+   BER estimate
+2. short channel, no injected skew: 100 controller reads of four BL32 bursts, every bit compared
+   with the bits sent, and the short-channel eye
+3. long channel with injected skews of -20, 13, -7, 0, 20, -15, 9 and -11 ps on lanes 0 to 7,
+   and when training fails, the same pattern scaled to 15, 10 and 5 ps, until one trains
+
+The eyes are taken at the sampler input of every lane over one read of eight BL32 bursts (two
+PRBS7 periods) at the sampler's own clock edges, with ``meas::sampled_eye``, as the lane bench
+takes them on the transistors. The residual skew is the spread across the lanes of the distance
+from each lane's sampling point to the middle of the span of shifts over which both samplers
+decide every bit right against their thresholds after trim. It is taken from the eyes rather
+than from the dsk codes, because crosstalk from neighbours with other skews moves each lane's eye.
+
+The BER estimate counts a sample open at a shift while it stays 7.03 sigma (a rate of 1e-12) on
+its own side of the threshold, with 1 mV rms noise and 0.5 ps rms random jitter turned into
+voltage by the signal's slope there (``meas::sampled_eye_at_rate``). It is an estimate from 256
+bits a sampler of a noiseless model, not a measured rate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Figure
+     - Meaning
+   * - mdl_short_errors, mdl_short_bits
+     - bit errors and bits compared through the short channel, all eight lanes, after training 2
+   * - mdl_short_eye_width_ui, mdl_short_eye_height_mv
+     - the narrowest sampler eye of training 2
+   * - mdl_long_eye_width_ui, mdl_long_eye_height_mv
+     - the narrowest sampler eye of training 1
+   * - mdl_ber_eye_width_ui
+     - the narrowest sampler eye of training 1 at an estimated 1e-12
+   * - mdl_skew_injected_max_ps, mdl_skew_residual_ps
+     - the largest skew of the pattern that trained out, and the residual there; both are left
+       out when no pattern trains
+   * - mdl_train_time_us
+     - the longest training from reset that succeeded
+   * - code_gate, code_gate_coarse, code_dcc, code_dly, code_dsk, code_trim_even, code_trim_odd
+     - the codes of training 1, lane 3, also written to codes.txt in the run folder for the lane
+       bench
+
+A training that fails leaves its figures out, so their rows fail as missing, and the bench goes
+on with the next. A block run that fails, or a measurement that cannot be made, stops the bench.
+
+The known-answer tests of the link model run with ``make model-tests``: the channel steps and
+crosstalk of a synthetic far-pad wave (levels, 113.9 ps pad delay, +30 and -30 mV neighbour
+pulses, refused event orders and windows), the receiver transfer and step of a 3x tanh stage with
+lag and clock ripple, an isolated bit and a neighbour's crosstalk through a known channel, and the
+dsk tables. ``make -C src test`` tests the BER eye (q sigma lost at each crossing, twice the
+jitter costing twice the width, a raised threshold, negative noise refused).
+
+Results
+-------
+
+RESULTS
+
+Design failures
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Gating found no window on the long channel with skews of 20 ps both ways.
+     - At the behavioural slice's nominal timing the CK rise sat about 0.8 UI into DQ's bit at
+       dly 256 and dsk 32. A lane 20 ps early then took the next bit's value at the odd sampler,
+       which the behavioural slice's 30 ps edges had hidden.
+     - The model places the timing origin mid-UI at those codes. The transistors' own origin is
+       still to be measured.
+   * - The model bench took 96 CPU s for its trainings alone.
+     - Every grid point of every lane went through the 190-tap receiver filter, idle stretches
+       included.
+     - Points are filtered only when a sampler asks for them, and a line that has been still for
+       the length of the response is not filtered at all. The figures did not change.
+   * - The receiver run found no operating point at ff.
+     - The samplers' SR latches and the bias mirrors had no defined state.
+     - The run starts from the bias rails of the channel run's operating point and from each SR
+       latch with q low, as nodesets.
+   * - Training fails in deskew (code at an end) with skews of 20 ps both ways, at tt and ff.
+     - dsk code 32, where centring leaves every lane, is 28 ps (rising edge) and 35 ps (falling
+       edge) above code 0 at tt, but only 24 and 18 ps below code 63, so a lane 20 ps late runs
+       its pass window into code 63.
+     - Not fixed: dsk or the deskew step needs more range above the centre code.
+   * - The residual skew after training is 4 to 7 ps.
+     - Still open. Lanes whose data is inverted, and lanes 0 and 7 beside the outer lines, keep
+       their sampling points 2 to 5 ps apart even with no injected skew.
+     - Not fixed.
