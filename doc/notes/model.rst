@@ -76,6 +76,36 @@ rxamp as its load. The receiver runs drive rxamp's pad pin through 10 ohm and cl
 from ckgen at 6 GHz, with each q loaded by a 2-fin inverter. The dsk run drives dsk through two
 inverters, with ckgen as its load. Every run steps its codes or edges inside one transient.
 
+Each run was sized before it was built, at 0.04 CPU s an instance-ns at a 1 ps maximum step:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 12 14 14
+
+   * - Run
+     - Instances (BSIM-CMG)
+     - Simulated
+     - Estimate
+     - Measured (tt)
+   * - chan_long, chan_short
+     - 3 drv40, 6 pads, 3 term, rxamp, bias: 112
+     - 6.55 ns at 2 ps
+     - 15 s each
+     - 18.5 and 17.8 s
+   * - rx_long, rx_short
+     - rxamp, bias, ckgen, 2 samplers, 3 inverters: 179
+     - 2.5 ns at 1 ps
+     - 18 s each
+     - 20.2 and 18.4 s
+   * - dsk
+     - dsk, ckgen, 2 inverters: 78
+     - 3.2 ns at 1 ps
+     - 10 s
+     - 8.1 s
+
+The receiver runs took 2 ps steps at first, but at ff they stopped with "timestep too small" at
+node iref and ran again at 1 ps, so they now run at 1 ps at every corner.
+
 The following figures of the model are not measured yet and keep the logic bench's nominal
 values (src/model/parameters.hpp and benches/logic/nominal.par): the dly and dcc steps, the gate's
 fine step and delay, the strobe's duty through the channel and the path, the detector's time
@@ -87,9 +117,10 @@ sampler input, which puts the dly code that the logic finds relative to that pla
 Model bench
 -----------
 
-``signoff sim signoff/tisdq.toml model --corner CORNER`` runs benches/model.sh, which runs the five
-block decks at the corner and then ``build/logic/tisdq-model-bench`` (built by ``make
-model-bench``). The bench trains the byte from reset four times through the register bus:
+You run the bench with ``signoff sim signoff/tisdq.toml model --corner CORNER``, or with ``make
+model CORNER=tt``. It runs benches/model.sh, which runs the five block decks at the corner and then
+``build/logic/tisdq-model-bench`` (built by ``make model-bench``). The bench trains the byte from
+reset through the register bus three times or more:
 
 1. long channel, no injected skew: the codes for the lane bench, the long-channel eye and the
    BER estimate
@@ -146,7 +177,93 @@ jitter costing twice the width, a raised threshold, negative noise refused).
 Results
 -------
 
-RESULTS
+From ``signoff sim signoff/tisdq.toml model --corner CORNER`` on the bench as committed with this
+note (run folders last_tt, last_ss and ff2 of the model's own runs). Every figure is from the model,
+with block parameters from the schematic at the same corner, and the model adds no noise or jitter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - short channel: errors in bits compared
+     - 0 in 102,400
+     - 0 in 102,400
+     - 0 in 102,400
+   * - short channel: narrowest sampler eye
+     - 0.81 UI, 695 mV
+     - 0.73 UI, 476 mV
+     - 0.77 UI, 595 mV
+   * - long channel: narrowest sampler eye
+     - 0.70 UI, 487 mV
+     - 0.64 UI, 219 mV
+     - 0.72 UI, 534 mV
+   * - long channel: eye width at an estimated 1e-12 (1 mV, 0.5 ps rms)
+     - 0.55 UI
+     - 0.23 UI
+     - 0.58 UI
+   * - largest injected skew trained out, both signs
+     - 15 ps
+     - 15 ps
+     - 15 ps
+   * - residual skew there
+     - 7.5 ps
+     - 4.3 ps
+     - 7.3 ps
+   * - how the 20 ps pattern fails
+     - deskew, code at an end
+     - centring, no window
+     - deskew, code at an end
+   * - training time from reset
+     - 14.8 us
+     - 14.8 us
+     - 14.8 us
+   * - codes found, long channel, lane 3 (gate, dcc, dly, dsk, trims)
+     - 8, 50, 220, 29, 26 and 37
+     - 8, 60, 205, 29, 27 and 39
+     - 8, 52, 223, 28, 25 and 36
+   * - far-pad swing, long and short
+     - 369 and 700 mV
+     - 321 and 665 mV
+     - 401 and 735 mV
+   * - peak crosstalk from one neighbour, long and short
+     - 46 and 47 mV
+     - 37 and 32 mV
+     - 51 and 65 mV
+   * - rxamp small-signal gain, long and short
+     - 3.36 and 2.61
+     - 2.50 and 2.37
+     - 3.67 and 2.53
+   * - dsk range, rising and falling CK edge
+     - 52.0 and 53.2 ps
+     - 61.8 and 47.7 ps
+     - 44.8 and 50.5 ps
+   * - CPU time of the bench (ngspice runs, model)
+     - 127 s (83 s, 43 s)
+     - 101 s (61 s, 38 s)
+     - 128 s (86 s, 41 s)
+
+The model simulates about 130,000 bit slots a CPU second over a training (eight lanes for
+14.8 us in 10 to 12 s), and compares about 40,000 bits a CPU second in the short-channel reads.
+CPU times were taken while other jobs shared the machine, and the same decks have run in two
+thirds of that time.
+
+Note that at ss the dsk falling edge is not monotonic above code 48 (79.5 ps at 56, 76.3 ps at
+63), so dsk moves the CK duty by up to 15 ps over its range there. The residual skew moves by
+about 1.5 ps when the receiver's ramp is taken faster or slower (5.9 ps at tt with 1.2 ns ramps),
+so its first digit is the figure to trust. The short-mode receiver reads -17 mV at zero input at
+ff.
+
+The planted fault in signoff/faults/dsk_bits.patch swaps dsk's two top code bits. Applied to a copy
+and run with ``tools/bench-run tt``, it makes the measured dsk table fall from 56.5 ps at code 24
+to 35.5 ps at code 32 (rising edge), and every training on the long channel, with and without
+injected skew, fails in deskew with a code at an end. The skew rows, the BER estimate and the
+training time then have no figure and fail, and the short channel still trains and reads 102,400
+bits with no error. signoff's own fault check was not run. It needs skew_residual met without the
+fault, which it is not yet.
 
 Design failures
 ---------------
