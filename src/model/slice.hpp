@@ -71,6 +71,11 @@ class Slice {
 public:
     explicit Slice(const Parameters& parameters);
 
+    // The lane waves of the link model refer to this slice's channel and receiver, so a slice is
+    // never copied.
+    Slice(const Slice&) = delete;
+    Slice& operator=(const Slice&) = delete;
+
     // inputs at a controller clock edge
     void set_codes(const Codes& codes) { codes_ = codes; }
     void set_en(double time, bool en);
