@@ -41,6 +41,9 @@ const double q_1e12 = 7.034;
 const double jitter_rms_s = 0.5e-12;
 const double noise_rms_v = 1e-3;
 
+// seeds of the reads the eyes are taken from
+const int eye_seeds[] = {0x35, 0x4b, 0x17};
+
 void progress(const char* format, ...) {
     std::fprintf(stderr, "%6.1f s  ", static_cast<double>(std::clock()) / CLOCKS_PER_SEC);
     va_list args;
@@ -263,38 +266,44 @@ double centre_offset_ui(const meas::Waveform& diff, const std::vector<meas::Bits
     return -(edge(-1) + edge(1)) / 2;
 }
 
-// One recorded read of eight bursts, over two PRBS7 periods: the eye each sampler sees, plain and at
-// an estimated 1e-12
+// Three recorded reads of eight bursts, each over two PRBS7 periods: the eye each sampler sees,
+// plain and at an estimated 1e-12
+// Lanes 0 and 7 have an outer neighbour whose bits follow the read's seed, so reads of three seeds
+// give them three alignments of that neighbour, and each read starts from an idle line.
 Eyes measure_eyes(model::Harness& harness) {
     model::Slice& slice = harness.slice();
     const model::Parameters& p = slice.parameters();
-    slice.set_history(200000);
+    slice.set_history(600000);
     for (int lane = 0; lane < lanes; ++lane)
         for (int side = 0; side < 2; ++side) slice.sampling_edges(lane, side).clear();
     size_t first = slice.reads().size();
     slice.record(true);
-    harness.host_read(8, true, 0x35, 0);
+    for (int seed : eye_seeds) harness.host_read(8, true, seed, 0);
     harness.drain();
     slice.record(false);
-    if (slice.reads().size() != first + 1) throw meas::Error("the recorded read was not sent");
-    const model::Read& read = slice.reads()[first];
-    int bits = 2 * read.data_periods();
-    double data_start = read.start + 8 * p.period_ps;
+    const size_t count = sizeof eye_seeds / sizeof eye_seeds[0];
+    if (slice.reads().size() != first + count) throw meas::Error("the recorded reads were not sent");
 
     Eyes eyes;
     double low = 1e9, high = -1e9;
     for (int lane = 0; lane < lanes; ++lane) {
+        std::vector<meas::Bits> sent;
+        meas::FrameOptions options;
+        options.ui = p.ui_ps() * 1e-12;
+        for (size_t k = first; k < first + count; ++k) {
+            const model::Read& read = slice.reads()[k];
+            sent.push_back(model::read_bits(read.pattern, read.seed, 2 * read.data_periods(), lane));
+            options.burst_starts.push_back((read.start + 8 * p.period_ps + p.skew_ps[lane]) * 1e-12);
+        }
         meas::Waveform diff;
         const double step = p.ui_ps() / 32;
-        for (double t = data_start - 1000; t < data_start + bits * p.ui_ps() + 1500; t += step) {
+        double from = options.burst_starts.front() * 1e12 - 1000;
+        double to = options.burst_starts.back() * 1e12 + sent.back().size() * p.ui_ps() + 1500;
+        for (double t = from; t < to; t += step) {
             diff.time.push_back(t * 1e-12);
             diff.value.push_back(slice.input_mv(lane, t) * 1e-3);
         }
-        std::vector<meas::Bits> sent = {model::read_bits(read.pattern, read.seed, bits, lane)};
-        meas::FrameOptions options;
-        options.ui = p.ui_ps() * 1e-12;
-        options.burst_starts = {(data_start + p.skew_ps[lane]) * 1e-12};
-        auto centre = meas::measure_centre(diff, sent, options);
+    auto centre = meas::measure_centre(diff, sent, options);
         std::vector<double> both[2];
         for (int side = 0; side < 2; ++side) {
             std::vector<double>& edges = both[side];
