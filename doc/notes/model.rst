@@ -129,8 +129,9 @@ reset through the register bus three times or more:
 3. long channel with injected skews of -20, 13, -7, 0, 20, -15, 9 and -11 ps on lanes 0 to 7,
    and when training fails, the same pattern scaled to 15, 10 and 5 ps, until one trains
 
-The eyes are taken at the sampler input of every lane over one read of eight BL32 bursts (two
-PRBS7 periods) at the sampler's own clock edges, with ``meas::sampled_eye``, as the lane bench
+The eyes are taken at the sampler input of every lane over three reads of eight BL32 bursts
+(seeds 0x35, 0x4b and 0x17, two PRBS7 periods each, every read from an idle line) at the sampler's
+own clock edges, with ``meas::sampled_eye``, as the lane bench
 takes them on the transistors. The residual skew is the spread across the lanes of the distance
 from each lane's sampling point to the middle of the span of shifts over which both samplers
 decide every bit right against their thresholds after trim. It is taken from the eyes rather
@@ -138,7 +139,7 @@ than from the dsk codes, because crosstalk from neighbours with other skews move
 
 The BER estimate counts a sample open at a shift while it stays 7.03 sigma (a rate of 1e-12) on
 its own side of the threshold, with 1 mV rms noise and 0.5 ps rms random jitter turned into
-voltage by the signal's slope there (``meas::sampled_eye_at_rate``). It is an estimate from 256
+voltage by the signal's slope there (``meas::sampled_eye_at_rate``). It is an estimate from 384
 bits a sampler of a noiseless model, not a measured rate.
 
 .. list-table::
@@ -178,8 +179,9 @@ Results
 -------
 
 From ``signoff sim signoff/tisdq.toml model --corner CORNER`` on the bench as committed with this
-note (run folders last_tt, last_ss and ff2 of the model's own runs). Every figure is from the model,
-with block parameters from the schematic at the same corner, and the model adds no noise or jitter.
+note (run folders end_tt, end_ss and end_ff of the model's own runs). Every figure is from the
+model, with block parameters from the schematic at the same corner, and the model adds no noise or
+jitter.
 
 .. list-table::
    :header-rows: 1
@@ -194,25 +196,25 @@ with block parameters from the schematic at the same corner, and the model adds 
      - 0 in 102,400
      - 0 in 102,400
    * - short channel: narrowest sampler eye
-     - 0.81 UI, 695 mV
-     - 0.73 UI, 476 mV
-     - 0.77 UI, 595 mV
+     - 0.77 UI, 676 mV
+     - 0.69 UI, 451 mV
+     - 0.67 UI, 576 mV
    * - long channel: narrowest sampler eye
-     - 0.70 UI, 487 mV
-     - 0.64 UI, 219 mV
-     - 0.72 UI, 534 mV
+     - 0.66 UI, 435 mV
+     - 0.61 UI, 215 mV
+     - 0.66 UI, 477 mV
    * - long channel: eye width at an estimated 1e-12 (1 mV, 0.5 ps rms)
-     - 0.55 UI
+     - 0.50 UI
      - 0.23 UI
-     - 0.58 UI
+     - 0.52 UI
    * - largest injected skew trained out, both signs
      - 15 ps
      - 15 ps
      - 15 ps
    * - residual skew there
-     - 7.5 ps
-     - 4.3 ps
-     - 7.3 ps
+     - 5.0 ps
+     - 3.6 ps
+     - 7.0 ps
    * - how the 20 ps pattern fails
      - deskew, code at an end
      - centring, no window
@@ -242,20 +244,21 @@ with block parameters from the schematic at the same corner, and the model adds 
      - 61.8 and 47.7 ps
      - 44.8 and 50.5 ps
    * - CPU time of the bench (ngspice runs, model)
-     - 127 s (83 s, 43 s)
-     - 101 s (61 s, 38 s)
-     - 128 s (86 s, 41 s)
+     - 111 s (66 s, 42 s)
+     - 113 s (64 s, 47 s)
+     - 107 s (59 s, 47 s)
 
 The model simulates about 130,000 bit slots a CPU second over a training (eight lanes for
-14.8 us in 10 to 12 s), and compares about 40,000 bits a CPU second in the short-channel reads.
-CPU times were taken while other jobs shared the machine, and the same decks have run in two
-thirds of that time.
+14.8 us in 9 to 14 s), and compares about 25,000 bits a CPU second in the short-channel reads,
+which include their preambles, gaps and eye reads. CPU times were taken while other jobs shared
+the machine, and the same decks have taken from two thirds to one and a half times as long
+between runs.
 
-Note that at ss the dsk falling edge is not monotonic above code 48 (79.5 ps at 56, 76.3 ps at
-63), so dsk moves the CK duty by up to 15 ps over its range there. The residual skew moves by
-about 1.5 ps when the receiver's ramp is taken faster or slower (5.9 ps at tt with 1.2 ns ramps),
-so its first digit is the figure to trust. The short-mode receiver reads -17 mV at zero input at
-ff.
+Note that at ss the dsk falling edge is not monotonic above code 48 (79.5 ps at 56, 76.3 ps at 63),
+so dsk moves the CK duty by up to 15 ps over its range there. The residual skew moves by 1 to 2.5 ps
+with the data it is measured on and with the receiver's ramp (7.5 ps at tt from one read of eight
+bursts, 5.9 ps with 1.2 ns ramps), so only its first digit is to be trusted. The short-mode receiver
+reads -17 mV at zero input at ff.
 
 The planted fault in signoff/faults/dsk_bits.patch swaps dsk's two top code bits. Applied to a copy
 and run with ``tools/bench-run tt``, it makes the measured dsk table fall from 56.5 ps at code 24
