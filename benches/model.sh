@@ -5,6 +5,14 @@ source benches/lib/common.sh
 source benches/lib/slice.sh
 source benches/lib/model_blocks.sh
 
+wires=1
+while [ $# -gt 0 ]; do
+  case $1 in
+    --wires) wires=$2; shift 2 ;;
+    *) fail "unknown option $1" ;;
+  esac
+done
+
 # edge times of the channel runs, in ps
 # The victim's windows are 24 UI long, so that about 19 UI of memory follow the 400 ps flight of
 # the long channel. The neighbours' windows are 14 UI, long enough for their near-end crosstalk

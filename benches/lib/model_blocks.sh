@@ -22,7 +22,7 @@ block_head() {
 * tisdq model bench, $1, $SIGNOFF_CORNER
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
-.param wires=1
+.param wires=$wires
 .option klu gmin=1e-10 method=gear
 vsup vdd 0 {vdd}
 EOF

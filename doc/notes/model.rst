@@ -120,7 +120,8 @@ Model bench
 You run the bench with ``signoff sim signoff/tisdq.toml model --corner CORNER``, or with ``make
 model CORNER=tt``. It runs benches/model.sh, which runs the five block decks at the corner and then
 ``build/logic/tisdq-model-bench`` (built by ``make model-bench``). The bench trains the byte from
-reset through the register bus three times or more:
+reset through the register bus three times or more (``--wires 2``, as the doubled-wire run passes it,
+doubles the wire loads inside the blocks it measures):
 
 1. long channel, no injected skew: the codes for the lane bench, the long-channel eye and the
    BER estimate
