@@ -1,0 +1,305 @@
+The link model
+==============
+
+The link model carries a byte of read data, eight DQ lanes and their shared strobe, bit by bit
+around the Verilated logic of rtl/. It is the behavioural slice of src/model/ (see the logic note)
+with the DQ path replaced by figures that the model bench measures on the transistors at the same
+corner, in the same bench run. The strobe path, the gate, the demuxes with their divider counts,
+the reads with their preambles, gaps and bursts, and the detector stay as in the behavioural slice.
+
+DQ path
+-------
+
+Each lane is the victim between two neighbours. Lane k's neighbours are lanes k - 1 and k + 1,
+and lanes 0 and 7 each have an outer line that carries PRBS7 from a seed of its own. Every line
+idles low between its bursts, and its bits are launched one UI apart from the DRAM.
+
+The far-pad voltage of a lane is the sum of step responses, one for each edge of its own line and
+of its neighbours' lines:
+
+.. math::
+
+   v_{pad}(t) = V_{low} + S\,b(t) + \sum_{n} \left[ r_{d_n}(t - t_n) - r_{d_n}(\infty) \right]
+              + \sum_{m} x_{d_m}(t - t_m)
+
+where S = V_high - V_low is the DC swing, b(t) the last own bit, r_rise and r_fall the own step
+responses (which end at +S and -S), x_rise and x_fall the neighbour responses (which end at 0),
+and t_n and t_m the launch times of the own and the neighbours' edges. Rising and falling edges
+have separate responses because drv40's pull-up and pull-down differ.
+
+The receiver is a static transfer followed by linear dynamics:
+
+.. math::
+
+   y = f(v_{pad} - V_{ref}), \qquad v_{in}(t) = \sum_{j} g_j\, y(t - j\,\Delta t)
+
+where f is rxamp's large-signal transfer at the mode's common mode, taken with both samplers
+clocked on its outputs, and g_j are the differences of its normalised step response on a grid of
+Δt = UI/16. A sampler decides on the sign of v_in plus its offset less its trim, at its clock edge
+plus an aperture delay. The grid is computed forward in time as the samplers ask for it, a line
+that has been still for the length of the step response is not filtered, and the history is kept
+for 20 ns.
+
+Parameters and where they come from
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 40 32
+
+   * - Parameter
+     - How it is measured
+     - Run (deck in the run folder)
+   * - V_low, V_high, r_rise, r_fall, pad delay
+     - victim's far pad, 24 UI after a rising and a falling edge of its driver
+     - chan_long.sp, chan_short.sp
+   * - x_rise, x_fall
+     - victim's far pad, 14 UI after neighbour a rises and neighbour b falls, less the straight line
+       to the window's last value
+     - chan_long.sp, chan_short.sp
+   * - f, g
+     - input ramped up and down in 0.75 ns each way (Vref plus and minus 300 mV long, 500 mV
+       short), output averaged over one clock period at 41 levels on each ramp and the two means
+       averaged; then a step between the mode's DC levels with a 5 ps edge, 400 ps long
+     - rx_long.sp, rx_short.sp
+   * - dsk rise and fall delay tables
+     - codes 0, 8, ..., 56 and 63, two strobe periods a code, delay from the driver to dsk's output
+       in the second period
+     - dsk.sp
+   * - V_ref
+     - mid of the far-pad DC levels (long), VDD/2 (short)
+     - chan_long.sp
+
+The channel runs use three drv40 drivers fed through 100 ohm with 20 ps edges, pads at both
+ends, the coupled ladder of build/channels, termination on (long) or off (short), and the victim's
+rxamp as its load. The receiver runs drive rxamp's pad pin through 10 ohm and clock both samplers
+from ckgen at 6 GHz, with each q loaded by a 2-fin inverter. The dsk run drives dsk through two
+inverters, with ckgen as its load. Every run steps its codes or edges inside one transient.
+
+Each run was sized before it was built, at 0.04 CPU s an instance-ns at a 1 ps maximum step:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 12 14 14
+
+   * - Run
+     - Instances (BSIM-CMG)
+     - Simulated
+     - Estimate
+     - Measured (tt)
+   * - chan_long, chan_short
+     - 3 drv40, 6 pads, 3 term, rxamp, bias: 112
+     - 6.55 ns at 2 ps
+     - 15 s each
+     - 18.5 and 17.8 s
+   * - rx_long, rx_short
+     - rxamp, bias, ckgen, 2 samplers, 3 inverters: 179
+     - 2.5 ns at 1 ps
+     - 18 s each
+     - 20.2 and 18.4 s
+   * - dsk
+     - dsk, ckgen, 2 inverters: 78
+     - 3.2 ns at 1 ps
+     - 10 s
+     - 8.1 s
+
+The receiver runs took 2 ps steps at first, but at ff they stopped with "timestep too small" at
+node iref and ran again at 1 ps, so they now run at 1 ps at every corner.
+
+The following figures of the model are not measured yet and keep the logic bench's nominal
+values (src/model/parameters.hpp and benches/logic/nominal.par): the dly and dcc steps, the gate's
+fine step and delay, the strobe's duty through the channel and the path, the detector's time
+constant and offset, the sampler offsets (drawn with 15 mV sigma), the trim step (2.6 mV) and the
+aperture (0). The end-to-end timing origin is not measured either. The model places it so that
+the CK rise at dly 256 and dsk 32, the codes training starts from, lies mid-UI of DQ at the
+sampler input, which puts the dly code that the logic finds relative to that placement.
+
+Model bench
+-----------
+
+You run the bench with ``signoff sim signoff/tisdq.toml model --corner CORNER``, or with ``make
+model CORNER=tt``. It runs benches/model.sh, which runs the five block decks at the corner and then
+``build/logic/tisdq-model-bench`` (built by ``make model-bench``). The bench trains the byte from
+reset through the register bus three times or more (``--wires 2``, as the doubled-wire run passes it,
+doubles the wire loads inside the blocks it measures):
+
+1. long channel, no injected skew: the codes for the lane bench, the long-channel eye and the
+   BER estimate
+2. short channel, no injected skew: 100 controller reads of four BL32 bursts, every bit compared
+   with the bits sent, and the short-channel eye
+3. long channel with injected skews of -20, 13, -7, 0, 20, -15, 9 and -11 ps on lanes 0 to 7,
+   and when training fails, the same pattern scaled to 15, 10 and 5 ps, until one trains
+
+The eyes are taken at the sampler input of every lane over three reads of eight BL32 bursts
+(seeds 0x35, 0x4b and 0x17, two PRBS7 periods each, every read from an idle line) at the sampler's
+own clock edges, with ``meas::sampled_eye``, as the lane bench
+takes them on the transistors. The residual skew is the spread across the lanes of the distance
+from each lane's sampling point to the middle of the span of shifts over which both samplers
+decide every bit right against their thresholds after trim. It is taken from the eyes rather
+than from the dsk codes, because crosstalk from neighbours with other skews moves each lane's eye.
+
+The BER estimate counts a sample open at a shift while it stays 7.03 sigma (a rate of 1e-12) on
+its own side of the threshold, with 1 mV rms noise and 0.5 ps rms random jitter turned into
+voltage by the signal's slope there (``meas::sampled_eye_at_rate``). It is an estimate from 384
+bits a sampler of a noiseless model, not a measured rate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Figure
+     - Meaning
+   * - mdl_short_errors, mdl_short_bits
+     - bit errors and bits compared through the short channel, all eight lanes, after training 2
+   * - mdl_short_eye_width_ui, mdl_short_eye_height_mv
+     - the narrowest sampler eye of training 2
+   * - mdl_long_eye_width_ui, mdl_long_eye_height_mv
+     - the narrowest sampler eye of training 1
+   * - mdl_ber_eye_width_ui
+     - the narrowest sampler eye of training 1 at an estimated 1e-12
+   * - mdl_skew_injected_max_ps, mdl_skew_residual_ps
+     - the largest skew of the pattern that trained out, and the residual there; both are left
+       out when no pattern trains
+   * - mdl_train_time_us
+     - the longest training from reset that succeeded
+   * - code_gate, code_gate_coarse, code_dcc, code_dly, code_dsk, code_trim_even, code_trim_odd
+     - the codes of training 1, lane 3, also written to codes.txt in the run folder for the lane
+       bench
+
+A training that fails leaves its figures out, so their rows fail as missing, and the bench goes
+on with the next. A block run that fails, or a measurement that cannot be made, stops the bench.
+
+The known-answer tests of the link model run with ``make model-tests``: the channel steps and
+crosstalk of a synthetic far-pad wave (levels, 113.9 ps pad delay, +30 and -30 mV neighbour
+pulses, refused event orders and windows), the receiver transfer and step of a 3x tanh stage with
+lag and clock ripple, an isolated bit and a neighbour's crosstalk through a known channel, and the
+dsk tables. ``make -C src test`` tests the BER eye (q sigma lost at each crossing, twice the
+jitter costing twice the width, a raised threshold, negative noise refused).
+
+Results
+-------
+
+From ``signoff sim signoff/tisdq.toml model --corner CORNER`` on the bench as committed with this
+note (run folders end_tt, end_ss and end_ff of the model's own runs). Every figure is from the
+model, with block parameters from the schematic at the same corner, and the model adds no noise or
+jitter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - short channel: errors in bits compared
+     - 0 in 102,400
+     - 0 in 102,400
+     - 0 in 102,400
+   * - short channel: narrowest sampler eye
+     - 0.77 UI, 676 mV
+     - 0.69 UI, 451 mV
+     - 0.67 UI, 576 mV
+   * - long channel: narrowest sampler eye
+     - 0.66 UI, 435 mV
+     - 0.61 UI, 215 mV
+     - 0.66 UI, 477 mV
+   * - long channel: eye width at an estimated 1e-12 (1 mV, 0.5 ps rms)
+     - 0.50 UI
+     - 0.23 UI
+     - 0.52 UI
+   * - largest injected skew trained out, both signs
+     - 15 ps
+     - 15 ps
+     - 15 ps
+   * - residual skew there
+     - 5.0 ps
+     - 3.6 ps
+     - 7.0 ps
+   * - how the 20 ps pattern fails
+     - deskew, code at an end
+     - centring, no window
+     - deskew, code at an end
+   * - training time from reset
+     - 14.8 us
+     - 14.8 us
+     - 14.8 us
+   * - codes found, long channel, lane 3 (gate, dcc, dly, dsk, trims)
+     - 8, 50, 220, 29, 26 and 37
+     - 8, 60, 205, 29, 27 and 39
+     - 8, 52, 223, 28, 25 and 36
+   * - far-pad swing, long and short
+     - 369 and 700 mV
+     - 321 and 665 mV
+     - 401 and 735 mV
+   * - peak crosstalk from one neighbour, long and short
+     - 46 and 47 mV
+     - 37 and 32 mV
+     - 51 and 65 mV
+   * - rxamp small-signal gain, long and short
+     - 3.36 and 2.61
+     - 2.50 and 2.37
+     - 3.67 and 2.53
+   * - dsk range, rising and falling CK edge
+     - 52.0 and 53.2 ps
+     - 61.8 and 47.7 ps
+     - 44.8 and 50.5 ps
+   * - CPU time of the bench (ngspice runs, model)
+     - 111 s (66 s, 42 s)
+     - 113 s (64 s, 47 s)
+     - 107 s (59 s, 47 s)
+
+The model simulates about 130,000 bit slots a CPU second over a training (eight lanes for
+14.8 us in 9 to 14 s), and compares about 25,000 bits a CPU second in the short-channel reads,
+which include their preambles, gaps and eye reads. CPU times were taken while other jobs shared
+the machine, and the same decks have taken from two thirds to one and a half times as long
+between runs.
+
+Note that at ss the dsk falling edge is not monotonic above code 48 (79.5 ps at 56, 76.3 ps at 63),
+so dsk moves the CK duty by up to 15 ps over its range there. The residual skew moves by 1 to 2.5 ps
+with the data it is measured on and with the receiver's ramp (7.5 ps at tt from one read of eight
+bursts, 5.9 ps with 1.2 ns ramps), so only its first digit is to be trusted. The short-mode receiver
+reads -17 mV at zero input at ff.
+
+The planted fault in signoff/faults/dsk_bits.patch swaps dsk's two top code bits. Applied to a copy
+and run with ``tools/bench-run tt``, it makes the measured dsk table fall from 56.5 ps at code 24
+to 35.5 ps at code 32 (rising edge), and every training on the long channel, with and without
+injected skew, fails in deskew with a code at an end. The skew rows, the BER estimate and the
+training time then have no figure and fail, and the short channel still trains and reads 102,400
+bits with no error. signoff's own fault check was not run. It needs skew_residual met without the
+fault, which it is not yet.
+
+Design failures
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Gating found no window on the long channel with skews of 20 ps both ways.
+     - At the behavioural slice's nominal timing the CK rise sat about 0.8 UI into DQ's bit at
+       dly 256 and dsk 32. A lane 20 ps early then took the next bit's value at the odd sampler,
+       which the behavioural slice's 30 ps edges had hidden.
+     - The model places the timing origin mid-UI at those codes. The transistors' own origin is
+       still to be measured.
+   * - The model bench took 96 CPU s for its trainings alone.
+     - Every grid point of every lane went through the 190-tap receiver filter, idle stretches
+       included.
+     - Points are filtered only when a sampler asks for them, and a line that has been still for
+       the length of the response is not filtered at all. The figures did not change.
+   * - The receiver run found no operating point at ff.
+     - The samplers' SR latches and the bias mirrors had no defined state.
+     - The run starts from the bias rails of the channel run's operating point and from each SR
+       latch with q low, as nodesets.
+   * - Training fails in deskew (code at an end) with skews of 20 ps both ways, at tt and ff.
+     - dsk code 32, where centring leaves every lane, is 28 ps (rising edge) and 35 ps (falling
+       edge) above code 0 at tt, but only 24 and 18 ps below code 63, so a lane 20 ps late runs
+       its pass window into code 63.
+     - Not fixed: dsk or the deskew step needs more range above the centre code.
+   * - The residual skew after training is 4 to 7 ps.
+     - Still open. Lanes whose data is inverted, and lanes 0 and 7 beside the outer lines, keep
+       their sampling points 2 to 5 ps apart even with no injected skew.
+     - Not fixed.
