@@ -44,7 +44,7 @@ unit-tests: all
 	bash tests/channels/run.sh build/channels-test
 
 # every test, then the whole sign-off
-test: unit-tests
+test: unit-tests logic-bench model-bench
 	@echo "== signoff/pending"; cat signoff/pending
 	signoff run $(CONFIG)
 
