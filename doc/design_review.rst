@@ -149,3 +149,150 @@ Second reading
      - dcc is placed between gate and dly, so dly carries a strobe near 50 %. The detector stays at
        the sampler pins.
      - strobe and lane benches (path order rxdqs, gate, dcc, dly, dist, dsk, ckgen).
+
+Review of the first lane
+------------------------
+
+The first lane (tt only) was read as netlists, benches and waveforms, and its CI was rerun on a clean
+clone. Each finding below was shown with a failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The eye classed each UI by its own sign, so a wrong-side bit moved into the other class
+       (150 mV read where the sent bits give -150 mV), and it folded preamble and idle UIs.
+     - serious
+     - The eye is classed by the sent bits over data UIs only, and is also printed at the CK and
+       CKB edges.
+     - known-answer test frame_classes_by_the_sent_bit; lane bench figures sch_eye_height_ck_mv and
+       sch_eye_height_ckb_mv.
+   * - L2
+     - Framing from the mean crossing delay took the previous edge's response on a 460 ps path,
+       and two parts compared one bit off.
+     - serious
+     - The delay comes from the correlation with the sent bits, and each clock rise is framed on the
+       run's own eye grid, failing beyond 0.3 UI.
+     - frame tests; lane bench at every corner (ck_offset_worst_ui, ckb_offset_worst_ui).
+   * - L3
+     - detclk and chop were tied low in the lane, and trims and dsk sat at code 32.
+     - serious
+     - The lane clocks the detector and toggles chop; the codes come from the logic on the model.
+     - lane bench (detector clocked); codes from the logic are not taken by the lane yet
+       (signoff/pending, lane-codes).
+   * - L4
+     - The PRBS covered 101 of 127 positions and one aggressor was the victim 2 UI later.
+     - moderate
+     - One running PRBS7 over the run, aggressors 42 and 85 bits on, positions printed.
+     - stimulus tests (burst_skip_offsets_the_sequence, prbs7_coverage_counts_positions); lane
+       figures prbs_positions and prbs_least_sends.
+   * - L5
+     - The delay bench covered 78 of 512 dly codes, and a lost dsk code ended the bench.
+     - serious
+     - Every code is swept, and a lost code fails only its own rows.
+     - delay bench at every corner.
+   * - L6
+     - Period unwrapping, adjacent-code figures, framing and code arithmetic lived in awk.
+     - moderate
+     - They moved into the C++ measurements with known-answer tests.
+     - tests of frame, bits (take_every), gate-code and centre-code, and of the delay sweep.
+   * - L7
+     - The benches judged deck logs by their own patterns, and an undefined end time passed.
+     - moderate
+     - Each deck's final log goes to the command output, and the end time must be a number.
+     - every command bench through benches/lib/common.sh.
+   * - L8
+     - The lane cost 23 CPU s a compared bit: 1,900 instances, four ngspice runs at once.
+     - serious
+     - A leaner gate, demux and sampler, one ngspice run of seamless BL32 reads.
+     - README CPU table from the landing's CI log; the lane is still over its 1,500 CPU s budget
+       (signoff/pending, lane-cost).
+   * - L9
+     - dcc ran out of range at ss and its centre moved 0.8 to 3.2 ps a code.
+     - serious
+     - Equal mirror depth on both rails and complementary DACs.
+     - dcc unit bench at every corner; the strobe bench at every corner is not in the configuration
+       yet (signoff/pending, duty rows).
+   * - L10
+     - dly missed its step at ss (2.99 ps) and its monotonicity at ff.
+     - serious
+     - Make-before-break dump switches and the same pass-gate positions in both trees.
+     - delay bench, every code, every corner.
+   * - L11
+     - ff had no operating point, and tt and ss started from metastable latches.
+     - serious
+     - Every latch clears while en or run is low; decks start from the operating point with the
+       slice's bias rails as .nodeset.
+     - gate, demux and sampler unit benches (operating point with en or run low); lane at ff.
+   * - L12
+     - dsk was short at ff, lost the strobe at ss and moved the duty.
+     - serious
+     - Stages with transmission-gate switches and PMOS and NMOS capacitors.
+     - delay bench dsk rows at every corner.
+   * - L13
+     - The sampler's trim bank outweighed its pair and its step followed the supply.
+     - serious
+     - A trim pair the size of the input pair, driven by R-2R ladders.
+     - offset bench, 16 seeds at every corner.
+   * - L14
+     - ckgen's CK to CKB skew (1.15 to 1.59 ps) was invisible to the duty loop.
+     - moderate
+     - Matched output stages and a cross-coupled pair on the pins.
+     - ckgen unit bench (0.15 ps at most); no row of the configuration holds it yet
+       (signoff/pending, ckgen-skew).
+   * - L15
+     - No fixed-seed mismatch existed.
+     - serious
+     - tisdq-mismatch draws each device's delvtrand from a hash of the seed and its path below the
+       slice's top cell.
+     - mismatch tests; offset bench.
+   * - L16
+     - rxdqs's 1.5:1 buffers and low long-mode gain moved the duty.
+     - moderate
+     - 1:1 buffers, more first-stage gain and a cross-coupled load.
+     - rxdqs channel bench at 40, 50 and 60 % at every corner.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The first revised budget came to about 15,600 CPU s.
+     - serious
+     - Every bench sized as instances x ns x 0.04 before it is built, the total at 14,000 CPU s.
+     - README CPU table from the landing's CI log.
+   * - V2
+     - A continuous read never closed the gate by count.
+     - serious
+     - cont extends the count while it is high and the logic drops it before the last burst.
+     - gate unit bench (one and three seamless bursts); lane bench reads of four seamless bursts;
+       logic bench round-trip sweep over reads of 1 to 4 bursts.
+   * - V3
+     - A linear receiver in the model read 26 % and 43 % high.
+     - serious
+     - The receiver enters the model as its large-signal transfer with both samplers clocked.
+     - model bench; the agreement rows are not computed yet (signoff/pending).
+   * - V4
+     - Mismatch keyed to the whole instance path gave the lane another die's trims.
+     - serious
+     - The key is the path below the slice's top cell.
+     - offset bench; the lane runs no mismatch yet.
+   * - V5
+     - A detector that senses the split moves the error instead of removing it.
+     - moderate
+     - The two-pin detector stays, and ckgen holds its skew under 0.5 ps.
+     - ckgen unit bench.
