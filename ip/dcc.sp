@@ -1,151 +1,97 @@
 * dcc
-.subckt dcc_stage in out pgate ngate vdd vss
-* limit devices, 5 fins so that eight stages give about 45 % of duty over the code at tt
-Nlimit_p psource pgate vdd vdd pmos_lvt l=20n nfin=5
-Nlimit_n nsource ngate vss vss nmos_lvt l=20n nfin=5
+.subckt dcc_stage in out pgate ngate vdd vss params: fins=4
+* restoring inverter, 2 fins so each starved stage sees a sharp input edge
+Nrestore_p restored in vdd vdd pmos_lvt l=20n nfin=2
+Nrestore_n restored in vss vss nmos_lvt l=20n nfin=2
 
-* switches, 2 fins so the limit devices and not the switches set the current
-Nswitch_p out in psource vdd pmos_lvt l=20n nfin=2
-Nswitch_n out in nsource vss nmos_lvt l=20n nfin=2
-Cw1 psource vss {0.15f*cspread*wires}
-Cw2 nsource vss {0.15f*cspread*wires}
+* starved inverter, limit PMOS sets the rising edge and limit NMOS the falling edge
+* The limit fins set this stage's share of the shift. The 2-fin switches leave the limit devices in charge.
+Nlimit_p psource pgate vdd vdd pmos_lvt l=20n nfin={fins}
+Nswitch_p out restored psource vdd pmos_lvt l=20n nfin=2
+Nswitch_n out restored nsource vss nmos_lvt l=20n nfin=2
+Nlimit_n nsource ngate vss vss nmos_lvt l=20n nfin={fins}
+
+* wire loads
+Cw1 restored vss {0.15f*cspread*wires}
+Cw2 out vss {0.15f*cspread*wires}
 .ends dcc_stage
 
 .subckt dcc in out d0 d1 d2 d3 d4 d5 d6 nbias pbias vdd vss
-* local reference, 10 uA into 80 fins sets a unit of 0.125 uA a fin
-Nref_mirror unit pbias vdd vdd pmos_lvt l=20n nfin=2
-Nref_cascode unit cascode refleg vss nmos_lvt l=20n nfin=80
-Nref_diode refleg unit vss vss nmos_lvt l=20n nfin=80
+* unit references, 10 uA into 80 fins gives 0.125 uA a fin on both rails
+* The NMOS unit comes from pbias and the PMOS unit from nbias, so each rail sits two mirrors below the bias block.
+Nunit_n_mirror unit_n pbias vdd vdd pmos_lvt l=20n nfin=2
+Nunit_n_diode unit_n unit_n vss vss nmos_lvt l=20n nfin=80
+Nunit_p_mirror unit_p nbias vss vss nmos_lvt l=20n nfin=2
+Nunit_p_diode unit_p unit_p vdd vdd pmos_lvt l=20n nfin=80
 
-* cascode gate, 10 uA into a 2-fin diode
-Ncascode_mirror cascode pbias vdd vdd pmos_lvt l=20n nfin=2
-Ncascode_diode cascode cascode vss vss nmos_lvt l=20n nfin=2
-Ccascode cascode vss {20f*cspread}
+* rising-edge rail, 156 base units plus the code in NMOS legs
+* The base sets the current span (1 to 1.81) and with it the end-to-middle step ratio and the centre bow.
+Nbase_up pgate unit_n vss vss nmos_lvt l=20n nfin=156
+Nleg_up0 leg_up0 unit_n vss vss nmos_lvt l=20n nfin=1
+Nswitch_up0 pgate d0 leg_up0 vss nmos_lvt l=20n nfin=1
+Nleg_up1 leg_up1 unit_n vss vss nmos_lvt l=20n nfin=2
+Nswitch_up1 pgate d1 leg_up1 vss nmos_lvt l=20n nfin=1
+Nleg_up2 leg_up2 unit_n vss vss nmos_lvt l=20n nfin=4
+Nswitch_up2 pgate d2 leg_up2 vss nmos_lvt l=20n nfin=1
+Nleg_up3 leg_up3 unit_n vss vss nmos_lvt l=20n nfin=8
+Nswitch_up3 pgate d3 leg_up3 vss nmos_lvt l=20n nfin=1
+Nleg_up4 leg_up4 unit_n vss vss nmos_lvt l=20n nfin=16
+Nswitch_up4 pgate d4 leg_up4 vss nmos_lvt l=20n nfin=2
+Nleg_up5 leg_up5 unit_n vss vss nmos_lvt l=20n nfin=32
+Nswitch_up5 pgate d5 leg_up5 vss nmos_lvt l=20n nfin=4
+Nleg_up6 leg_up6 unit_n vss vss nmos_lvt l=20n nfin=64
+Nswitch_up6 pgate d6 leg_up6 vss nmos_lvt l=20n nfin=8
 
-* binary legs, each steered to the pgate sum when its bit is high and to the down sum when low
-* The cascodes hold every leg at the reference's drain voltage, because the two sums sit tens of mV apart
-* and the legs run in weak inversion.
-* Steering switches carry up to 8 uA, so bits 5 and 6 get 2 and 4 fins.
-Nleg0 leg0 unit vss vss nmos_lvt l=20n nfin=1
-Ncascode0 steer0 cascode leg0 vss nmos_lvt l=20n nfin=1
-Nsteer_up0 pgate d0 steer0 vss nmos_lvt l=20n nfin=1
-Nsteer_down0 steer0 d0 down vdd pmos_lvt l=20n nfin=1
-Nleg1 leg1 unit vss vss nmos_lvt l=20n nfin=2
-Ncascode1 steer1 cascode leg1 vss nmos_lvt l=20n nfin=2
-Nsteer_up1 pgate d1 steer1 vss nmos_lvt l=20n nfin=1
-Nsteer_down1 steer1 d1 down vdd pmos_lvt l=20n nfin=1
-Nleg2 leg2 unit vss vss nmos_lvt l=20n nfin=4
-Ncascode2 steer2 cascode leg2 vss nmos_lvt l=20n nfin=4
-Nsteer_up2 pgate d2 steer2 vss nmos_lvt l=20n nfin=1
-Nsteer_down2 steer2 d2 down vdd pmos_lvt l=20n nfin=1
-Nleg3 leg3 unit vss vss nmos_lvt l=20n nfin=8
-Ncascode3 steer3 cascode leg3 vss nmos_lvt l=20n nfin=8
-Nsteer_up3 pgate d3 steer3 vss nmos_lvt l=20n nfin=1
-Nsteer_down3 steer3 d3 down vdd pmos_lvt l=20n nfin=1
-Nleg4 leg4 unit vss vss nmos_lvt l=20n nfin=16
-Ncascode4 steer4 cascode leg4 vss nmos_lvt l=20n nfin=16
-Nsteer_up4 pgate d4 steer4 vss nmos_lvt l=20n nfin=1
-Nsteer_down4 steer4 d4 down vdd pmos_lvt l=20n nfin=1
-Nleg5 leg5 unit vss vss nmos_lvt l=20n nfin=32
-Ncascode5 steer5 cascode leg5 vss nmos_lvt l=20n nfin=32
-Nsteer_up5 pgate d5 steer5 vss nmos_lvt l=20n nfin=2
-Nsteer_down5 steer5 d5 down vdd pmos_lvt l=20n nfin=2
-Nleg6 leg6 unit vss vss nmos_lvt l=20n nfin=64
-Ncascode6 steer6 cascode leg6 vss nmos_lvt l=20n nfin=64
-Nsteer_up6 pgate d6 steer6 vss nmos_lvt l=20n nfin=4
-Nsteer_down6 steer6 d6 down vdd pmos_lvt l=20n nfin=4
+* falling-edge rail, 146 base units plus the complement of the code in PMOS legs
+* A PMOS switch conducts while its bit is low, so no inverters are needed for the complement.
+* The base is 10 units below the rising rail's because the PMOS legs run about 5 % above their diode,
+* which otherwise left the duty 1 % to 2 % low at code 64.
+Nbase_down ngate unit_p vdd vdd pmos_lvt l=20n nfin=146
+Nleg_down0 leg_down0 unit_p vdd vdd pmos_lvt l=20n nfin=1
+Nswitch_down0 ngate d0 leg_down0 vdd pmos_lvt l=20n nfin=1
+Nleg_down1 leg_down1 unit_p vdd vdd pmos_lvt l=20n nfin=2
+Nswitch_down1 ngate d1 leg_down1 vdd pmos_lvt l=20n nfin=1
+Nleg_down2 leg_down2 unit_p vdd vdd pmos_lvt l=20n nfin=4
+Nswitch_down2 ngate d2 leg_down2 vdd pmos_lvt l=20n nfin=1
+Nleg_down3 leg_down3 unit_p vdd vdd pmos_lvt l=20n nfin=8
+Nswitch_down3 ngate d3 leg_down3 vdd pmos_lvt l=20n nfin=1
+Nleg_down4 leg_down4 unit_p vdd vdd pmos_lvt l=20n nfin=16
+Nswitch_down4 ngate d4 leg_down4 vdd pmos_lvt l=20n nfin=2
+Nleg_down5 leg_down5 unit_p vdd vdd pmos_lvt l=20n nfin=32
+Nswitch_down5 ngate d5 leg_down5 vdd pmos_lvt l=20n nfin=4
+Nleg_down6 leg_down6 unit_p vdd vdd pmos_lvt l=20n nfin=64
+Nswitch_down6 ngate d6 leg_down6 vdd pmos_lvt l=20n nfin=8
 
-* base of 200 units in each sum, so the limit current spans 1 to 1.64 and the 1/I delay stays near linear
-Nbase_up baseup_leg unit vss vss nmos_lvt l=20n nfin=200
-Nbase_up_cascode baseup cascode baseup_leg vss nmos_lvt l=20n nfin=200
-Nbase_up_switch pgate vdd baseup vss nmos_lvt l=20n nfin=12
-Nbase_down basedown_leg unit vss vss nmos_lvt l=20n nfin=200
-Nbase_down_cascode basedown cascode basedown_leg vss nmos_lvt l=20n nfin=200
-Nbase_down_switch basedown vss down vdd pmos_lvt l=20n nfin=12
-
-* gate rails, 14-fin diodes so a 5-fin limit device carries 0.36 of the sum
+* rail diodes, a limit device of n fins carries n/14 of its rail
 Npgate_diode pgate pgate vdd vdd pmos_lvt l=20n nfin=14
-Ndown_diode down down vdd vdd pmos_lvt l=20n nfin=14
-Ndown_mirror ngate down vdd vdd pmos_lvt l=20n nfin=14
 Nngate_diode ngate ngate vss vss nmos_lvt l=20n nfin=14
 
-* Hold the rails against the kick of the switching limit devices. Without these caps the rectified ripple
-* gives steps of 0 to 0.7 % between neighbouring codes.
+* Hold the rails against the kick of the switching limit devices.
 Cpgate pgate vdd {50f*cspread}
 Cngate ngate vss {50f*cspread}
 
-* eight restored stages, each an inverter with 2 fins and a starved inverter
-Nbuffer_p1 buffer1 in vdd vdd pmos_lvt l=20n nfin=2
-Nbuffer_n1 buffer1 in vss vss nmos_lvt l=20n nfin=2
-xstage1 buffer1 starved1 pgate ngate vdd vss dcc_stage
-Nbuffer_p2 buffer2 starved1 vdd vdd pmos_lvt l=20n nfin=2
-Nbuffer_n2 buffer2 starved1 vss vss nmos_lvt l=20n nfin=2
-xstage2 buffer2 starved2 pgate ngate vdd vss dcc_stage
-Nbuffer_p3 buffer3 starved2 vdd vdd pmos_lvt l=20n nfin=2
-Nbuffer_n3 buffer3 starved2 vss vss nmos_lvt l=20n nfin=2
-xstage3 buffer3 starved3 pgate ngate vdd vss dcc_stage
-Nbuffer_p4 buffer4 starved3 vdd vdd pmos_lvt l=20n nfin=2
-Nbuffer_n4 buffer4 starved3 vss vss nmos_lvt l=20n nfin=2
-xstage4 buffer4 starved4 pgate ngate vdd vss dcc_stage
-Nbuffer_p5 buffer5 starved4 vdd vdd pmos_lvt l=20n nfin=2
-Nbuffer_n5 buffer5 starved4 vss vss nmos_lvt l=20n nfin=2
-xstage5 buffer5 starved5 pgate ngate vdd vss dcc_stage
-Nbuffer_p6 buffer6 starved5 vdd vdd pmos_lvt l=20n nfin=2
-Nbuffer_n6 buffer6 starved5 vss vss nmos_lvt l=20n nfin=2
-xstage6 buffer6 starved6 pgate ngate vdd vss dcc_stage
-Nbuffer_p7 buffer7 starved6 vdd vdd pmos_lvt l=20n nfin=2
-Nbuffer_n7 buffer7 starved6 vss vss nmos_lvt l=20n nfin=2
-xstage7 buffer7 starved7 pgate ngate vdd vss dcc_stage
-Nbuffer_p8 buffer8 starved7 vdd vdd pmos_lvt l=20n nfin=2
-Nbuffer_n8 buffer8 starved7 vss vss nmos_lvt l=20n nfin=2
-xstage8 buffer8 starved8 pgate ngate vdd vss dcc_stage
+* nine starved stages, limit fins growing by about 1.3 a stage
+* The narrowest pulse meets the last stages, so they get the smallest share of the shift.
+xstage1 in starved1 pgate ngate vdd vss dcc_stage fins=4
+xstage2 starved1 starved2 pgate ngate vdd vss dcc_stage fins=5
+xstage3 starved2 starved3 pgate ngate vdd vss dcc_stage fins=6
+xstage4 starved3 starved4 pgate ngate vdd vss dcc_stage fins=8
+xstage5 starved4 starved5 pgate ngate vdd vss dcc_stage fins=10
+xstage6 starved5 starved6 pgate ngate vdd vss dcc_stage fins=13
+xstage7 starved6 starved7 pgate ngate vdd vss dcc_stage fins=17
+xstage8 starved7 starved8 pgate ngate vdd vss dcc_stage fins=22
+xstage9 starved8 starved9 pgate ngate vdd vss dcc_stage fins=28
 
-* output, 4 fins to drive the dly input
-Ndrive_p drive starved8 vdd vdd pmos_lvt l=20n nfin=2
-Ndrive_n drive starved8 vss vss nmos_lvt l=20n nfin=2
+* output, 2 fins then 4 fins to drive the dly input
+Ndrive_p drive starved9 vdd vdd pmos_lvt l=20n nfin=2
+Ndrive_n drive starved9 vss vss nmos_lvt l=20n nfin=2
 Nout_p out drive vdd vdd pmos_lvt l=20n nfin=4
 Nout_n out drive vss vss nmos_lvt l=20n nfin=4
 
 * wire loads
-Cw1 unit vss {0.15f*cspread*wires}
-Cw2 refleg vss {0.15f*cspread*wires}
-Cw3 cascode vss {0.15f*cspread*wires}
-Cw4 pgate vss {0.15f*cspread*wires}
-Cw5 down vss {0.15f*cspread*wires}
-Cw6 ngate vss {0.15f*cspread*wires}
-Cw7 baseup_leg vss {0.15f*cspread*wires}
-Cw8 baseup vss {0.15f*cspread*wires}
-Cw9 basedown_leg vss {0.15f*cspread*wires}
-Cw10 basedown vss {0.15f*cspread*wires}
-Cw11 leg0 vss {0.15f*cspread*wires}
-Cw12 leg1 vss {0.15f*cspread*wires}
-Cw13 leg2 vss {0.15f*cspread*wires}
-Cw14 leg3 vss {0.15f*cspread*wires}
-Cw15 leg4 vss {0.15f*cspread*wires}
-Cw16 leg5 vss {0.15f*cspread*wires}
-Cw17 leg6 vss {0.15f*cspread*wires}
-Cw18 steer0 vss {0.15f*cspread*wires}
-Cw19 steer1 vss {0.15f*cspread*wires}
-Cw20 steer2 vss {0.15f*cspread*wires}
-Cw21 steer3 vss {0.15f*cspread*wires}
-Cw22 steer4 vss {0.15f*cspread*wires}
-Cw23 steer5 vss {0.15f*cspread*wires}
-Cw24 steer6 vss {0.15f*cspread*wires}
-Cw25 buffer1 vss {0.15f*cspread*wires}
-Cw26 buffer2 vss {0.15f*cspread*wires}
-Cw27 buffer3 vss {0.15f*cspread*wires}
-Cw28 buffer4 vss {0.15f*cspread*wires}
-Cw29 buffer5 vss {0.15f*cspread*wires}
-Cw30 buffer6 vss {0.15f*cspread*wires}
-Cw31 buffer7 vss {0.15f*cspread*wires}
-Cw32 buffer8 vss {0.15f*cspread*wires}
-Cw33 starved1 vss {0.15f*cspread*wires}
-Cw34 starved2 vss {0.15f*cspread*wires}
-Cw35 starved3 vss {0.15f*cspread*wires}
-Cw36 starved4 vss {0.15f*cspread*wires}
-Cw37 starved5 vss {0.15f*cspread*wires}
-Cw38 starved6 vss {0.15f*cspread*wires}
-Cw39 starved7 vss {0.15f*cspread*wires}
-Cw40 starved8 vss {0.15f*cspread*wires}
-Cw41 drive vss {0.15f*cspread*wires}
+Cw1 unit_n vss {0.15f*cspread*wires}
+Cw2 unit_p vss {0.15f*cspread*wires}
+Cw3 pgate vss {0.15f*cspread*wires}
+Cw4 ngate vss {0.15f*cspread*wires}
+Cw5 drive vss {0.15f*cspread*wires}
 .ends dcc
