@@ -44,8 +44,8 @@ Nswitch_up6 pgate d6 leg_up6 vss nmos_lvt l=20n nfin=8
 
 * falling-edge rail, 146 base units plus the complement of the code in PMOS legs
 * A PMOS switch conducts while its bit is low, so no inverters are needed for the complement.
-* The base is 10 units below the rising rail's because the PMOS legs run about 5 % above their diode,
-* which otherwise left the duty 1 % to 2 % low at code 64.
+* The base is 10 units below the rising rail's because at equal bases the PMOS DAC gave about 5 % more
+* current, which left the duty 1 % to 2 % low at code 64.
 Nbase_down ngate unit_p vdd vdd pmos_lvt l=20n nfin=146
 Nleg_down0 leg_down0 unit_p vdd vdd pmos_lvt l=20n nfin=1
 Nswitch_down0 ngate d0 leg_down0 vdd pmos_lvt l=20n nfin=1

@@ -1,41 +1,49 @@
 dcc, the duty-cycle corrector
 =============================
 
-dcc sets the duty of the strobe (high time over period) from a 7-bit code d6..d0. The strobe
-passes eight restored stages, each a plain inverter followed by a current-starved inverter. In
-every starved inverter a limit PMOS sets the rising edge and a limit NMOS sets the falling edge.
-All limit PMOS gates sit on one rail (pgate) whose current rises with the code, and all limit NMOS
-gates sit on another (ngate) whose current falls with it, because the NMOS rail is fed from the
-complement of the code. A higher code therefore moves every rising edge earlier and every falling
-edge later by about the same time, so the duty at out rises with the code while the centre of the
-high time stays put. Code 64 leaves the duty close to that of in, and out has the polarity of in.
+dcc sets the duty of the strobe (high time over period) from a 7-bit code d6..d0. The strobe passes
+nine stages, each a plain restoring inverter followed by a current-starved inverter. In every
+starved inverter a limit PMOS sets the rising edge and a limit NMOS sets the falling edge. All limit
+PMOS gates sit on one rail (pgate) whose current rises with the code, and all limit NMOS gates sit
+on another (ngate) whose current falls with it. A higher code therefore moves every rising edge
+earlier and every falling edge later by about the same time, so the duty at out rises with the code
+while the centre of the high time stays put. Code 64 leaves the duty within about 1.2 % of the duty
+at in, and out has the polarity of in.
 
 Operation
 ---------
 
-The shift is split over eight stages so that each starved node moves its edge by only a few
-picoseconds. Its ramp then stays short enough that a 32 % or 68 % strobe keeps its duty through
-the chain at code 64, and the plain inverter of the next stage restores a sharp edge. With two starved stages in a row
-and no restoring inverters, a 31.5 % input left at 14.6 % at code 64 (see the failures below).
+Each rail is fed by its own binary current DAC. A local NMOS unit (10 µA from pbias into an 80-fin
+diode, 0.125 µA a fin) biases NMOS legs of 1 to 64 fins, and each leg's NMOS switch passes its
+current into the pgate diode while its bit is high. A base leg of 156 fins is always on, so pgate
+carries 156 + code units. A local PMOS unit (10 µA from nbias into an 80-fin diode) biases PMOS
+legs of the same sizes, and each leg's PMOS switch passes its current into the ngate diode while
+its bit is low. With a base of 146 fins, ngate carries 146 + (127 − code) units. The two rails have
+the same depth (bias block, local unit, leg, rail diode, limit device). No inverters are needed for the complement of the code.
 
-The code is turned into the two rail currents by a current-steering DAC. A local reference (10 µA
-from pbias into an 80-fin diode) sets a unit of 0.125 µA a fin. Binary legs of 1 to 64 fins mirror
-it, and each leg is steered by its bit, through an NMOS switch to the pgate sum when the bit is
-high or through a PMOS switch to the down sum when it is low. Each sum also carries a fixed base of
-200 units, so pgate carries 200 + code units and down carries 327 − code units. The down sum is
-mirrored 1:1 into the ngate diode. Every limit device has 5 fins against a 14-fin diode, so it
-carries 5/14 of its rail's sum.
+With equal bases the falling rail carried about 5 % more current than the rising rail at code 64
+(operating point at tt), and the duty at code 64 came out 1 % to 2 % low. The falling rail's base is therefore 10 units
+below the rising rail's.
 
-The delay of a starved edge goes as one over the limit current, so the base sets the curvature of
-the duty against the code. With 200 units the current spans 1 to 1.64 over the code and the steps
-at the ends are about 1.3 times the step at the middle. Because both rails come from the same
-reference current, the gain moves only a little between corners.
+The delay of a starved edge goes as one over the limit current. With bases near 150 units the
+current of each rail spans about 1 to 1.8 over the code. A smaller span gives a straighter duty
+curve and a flatter centre, but then the slow edge is long against the shift it produces, and a
+narrow pulse is lost sooner. The base is the compromise between the two.
 
-Every leg has a cascode whose gate (cascode) comes from a 10 µA diode. The legs run in weak
-inversion, where drain-induced barrier lowering is strong, and the two sums sit tens of mV apart,
-so without the cascodes a leg gave a different current to each sum. Both rails carry 50 fF to
-their supply. The limit devices of eight stages kick the rails at every edge, and the rectified
-ripple otherwise made steps of 0 to 0.7 % between neighbouring codes.
+The shift is spread over nine stages with limit fins of 4, 5, 6, 8, 10, 13, 17, 22 and 28 on rails
+with 14-fin diodes. A stage's share of the shift goes as one over its limit fins. A narrowing pulse
+survives a stage only while the stage's slow edge, which starts at one edge of the pulse, crosses the
+next inverter's threshold before the other edge arrives. Early stages see the full input pulse and
+take the largest share, and each later stage takes about three quarters of the share of the one
+before, so that the slow edges shrink with the pulse.
+
+Both rails carry 50 fF to their supply. The limit devices kick the rails at every strobe edge, and
+the capacitors hold the ripple small enough that it does not rectify into a code-dependent shift.
+
+The stack nodes psource and nsource between a limit device and its switch share a diffusion and
+carry no wire load, as in dly. Note that a 0.15 fF load on them took about a quarter of the range
+at ss in a run of an earlier sizing, probably because the charge they hold is shared onto the output
+as soon as the switch turns on, and that part of the edge does not depend on the limit current.
 
 Ports
 -----
@@ -58,10 +66,10 @@ Ports
      - code (d6 is the MSB), full-swing DC levels, a higher code gives a larger duty
    * - nbias
      - in
-     - shared NMOS bias rail (unused inside, kept for the common port list)
+     - shared NMOS bias rail (5 µA a fin), feeds the PMOS unit
    * - pbias
      - in
-     - shared PMOS bias rail (5 µA a fin), feeds the local reference and the cascode gate
+     - shared PMOS bias rail (5 µA a fin), feeds the NMOS unit
    * - vdd
      - supply
      - 0.7 V
@@ -72,71 +80,75 @@ Ports
 Sizes
 -----
 
-All devices have l = 20 nm.
+All devices have l = 20 nm. The block has 100 BSIM-CMG instances.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 56
+   :widths: 32 18 50
 
    * - Device
      - Fins
      - Reason
-   * - limit devices (Nlimit_p, Nlimit_n)
-     - 5
-     - eight stages give about 45 % of duty over the code at tt
+   * - unit mirrors (Nunit_n_mirror, Nunit_p_mirror)
+     - 2
+     - 10 µA from the 5 µA a fin bias rails
+   * - unit diodes
+     - 80
+     - 0.125 µA a fin
+   * - legs k (Nleg_up, Nleg_down)
+     - 2^k
+     - binary weights, 0.125 µA to 8 µA
+   * - leg switches
+     - 1 for bits 0 to 3, then 2, 4, 8
+     - about 1 µA a fin or less, so the drops stay under 10 mV
+   * - base legs (Nbase_up, Nbase_down)
+     - 156, 146
+     - set the current span and centre code 64
+   * - rail diodes (Npgate_diode, Nngate_diode)
+     - 14
+     - a limit device of n fins carries n/14 of its rail
+   * - limit devices, stages 1 to 9
+     - 4, 5, 6, 8, 10, 13, 17, 22, 28
+     - tapered share of the shift, about 1.3 a stage
    * - starved switches (Nswitch_p, Nswitch_n)
      - 2
      - small against the limit devices, so the limit current sets the edge
-   * - restoring inverters (Nbuffer_p, Nbuffer_n)
+   * - restoring inverters (Nrestore_p, Nrestore_n)
      - 2
      - drive one starved stage
    * - output inverters (Ndrive, Nout)
      - 2, then 4
-     - drive the 4-fin dly input
-   * - reference mirror and cascode mirror (from pbias)
-     - 2 each
-     - 10 µA each
-   * - reference diode and its cascode
-     - 80
-     - 0.125 µA a fin in weak inversion
-   * - leg k and its cascode
-     - 2^k
-     - binary weights, 0.125 µA to 8 µA
-   * - steering switches
-     - 1, 2 for bit 5, 4 for bit 6
-     - pass 8 µA at the MSB with a small drop
-   * - base legs and their cascodes
-     - 200
-     - 25 µA base in each sum
-   * - base switches
-     - 12
-     - same drop as the bit switches at 25 µA
-   * - rail diodes and the down-to-ngate mirror
-     - 14
-     - a limit device carries 5/14 of the sum
-   * - Ccascode, Cpgate, Cngate
-     - 20 fF, 50 fF, 50 fF
+     - drive the dly input
+   * - Cpgate, Cngate
+     - 50 fF
      - hold the rails against the switching kick
 
 Testbench
 ---------
 
-benches/unit/dcc_tb.sp steps the code from 0 to 127 inside one transient. The code pins come from
-PWL sources with 20 ps edges that count up one code every four strobe periods (667 ps). Each
-input is a 6 GHz pulse source with 15 ps edges through a 4-fin kit inverter, and each out drives a
-4-fin inverter followed by a second one, as the dly input would. Every copy of dcc hangs on its
-own 0 V ammeter from vdd. The 32, 50 and 68 % copies run at every corner and the 40 and 60 %
-copies at tt only. Run it with::
+benches/unit/dcc_tb.sp holds five copies of dcc on the same code pins, each driven at 6 GHz by a
+pulse source with 15 ps edges through a 4-fin kit inverter. The sources are set so that the inputs
+carry 32, 40, 50, 60 and 68 % duty. Each out drives a copy of the dly input buffer (a 2-fin
+inverter) and a second 2-fin inverter behind it, and every copy hangs on its own 0 V ammeter from
+vdd. The code pins come from PWL sources with 20 ps edges. After 4 ns at code 0 the code changes
+every 6 strobe periods (1 ns) and steps through codes 0 to 120 in steps of 8 and 127, and then
+through every code from 56 to 72. benches/unit/dcc_ends_tb.sp is the same testbench with the 32 %
+and 68 % copies only, stepping through every code from 0 to 15 and from 112 to 127. Run them with::
 
-   tools/spice-run tt benches/unit/dcc_tb.sp work/dcc/tt
+   tools/spice-run tt benches/unit/dcc_tb.sp /work/runs/dcc/tt
+   tools/spice-run tt benches/unit/dcc_ends_tb.sp /work/runs/dcc/ends/tt
 
-The operating point does not converge at ff, so the transient starts from zero (uic) and the code
-counter waits 12 ns for the bias rails to settle. ff also needs a 1 ps maximum step, and the deck
-picks it from vdd. For each code the duty is measured from the first rising out edge at least 1.75
-periods after the change to the next falling edge, which always comes before the next change. The
-centre is the mean of those two edge times.
-A code whose out does not swing over 90 % of vdd in that period is counted as lost and left out of
-the step figures.
+The transient's own operating point does not converge at ff, so both decks start from uic. The bias
+block's nodes and each copy's unit and rail nodes start near the levels of an operating point at each
+corner, picked from vdd in the deck, and the first code is held for 4 ns. During the design, holding
+it for 8 ns instead moved the duty at code 0 at ss by 0.04 %. Each deck checks that it reached its
+stop time and that every window carries its code on the pins, and exits with an error otherwise.
+
+For each code the duty is measured on the first high pulse at out that starts at least 3.9 periods
+after the code change, and it ends before the next change. The centre is the mean of its two edge
+times, taken against the start of the window, which lies on the strobe grid. A code whose out does
+not swing over 90 % of vdd in that period is counted as lost and left out of the step figures. A
+second pulse, from 1.9 periods after the change, gives the settling figure.
 
 .. list-table::
    :header-rows: 1
@@ -145,196 +157,476 @@ the step figures.
    * - Figure
      - Meaning
    * - duty_in_<d>
-     - measured duty at in
+     - measured duty at in, in %
    * - duty_code0_<d>, duty_code64_<d>, duty_code127_<d>
-     - duty at out at codes 0, 64 and 127
+     - duty at out at codes 0, 64 and 127, in %
    * - range_<d>
-     - duty at code 127 minus code 0 (a fraction of the period)
-   * - step_max_ps_<d>, step_min_ps_<d>
-     - largest and smallest change of high time between neighbouring codes
-   * - centre_step_max_ps_<d>
-     - largest move of the mean edge time between neighbouring codes
+     - duty at code 127 minus code 0
+   * - step_max_pct_<d>, step_min_pct_<d>
+     - largest and smallest duty change between neighbouring codes (every code from 56 to 72)
+   * - step_mean8_max_pct_<d>
+     - largest mean change a code over the sparse steps of 8 codes
+   * - centre_step_max_ps_<d>, centre_mean8_max_ps_<d>
+     - largest move of the centre between neighbouring codes, and a code over the sparse steps
    * - swing_min_<d>, lost_codes_<d>
-     - smallest swing over vdd, and codes that do not swing fully
+     - smallest swing over vdd, and windows whose out does not swing fully
+   * - settle_max_pct_<d>
+     - largest duty difference between the pulses 1.9 and 3.9 periods after a code change
    * - idd_ua, power_uw
      - average supply current and power of the 50 % copy over the code sweep
+
+Each copy costs about 106 instances, so dcc_tb.sp (5 copies, 38 ns) takes about 14 minutes of CPU at
+a corner and dcc_ends_tb.sp (2 copies, 36 ns) about 6.
 
 Results
 -------
 
-All figures below come from benches/unit/dcc_tb.sp with the ip/dcc.sp netlist. Duties are
-fractions of the 166.7 ps period, and a step is the change of high time between neighbouring
-codes. A code is lost when out does not swing over 90 % of vdd in the measured period.
+All figures come from the schematic (ngspice on ip/dcc.sp and ip/bias.sp), each from one run of
+``tools/spice-run CORNER benches/unit/dcc_tb.sp`` at the corner named. Duties are fractions of the
+166.7 ps period. The tt, ss and ff runs took 1015, 819 and 1017 CPU seconds.
 
-At ff with a 50 % input, the duty runs from 23.9 % at code 0 to 76.0 % at code 127, a range of
-52 % (±26 %). Every step lies between 0.60 ps and 0.89 ps, the duty rises at every code, and the
-mean edge time moves by at most 0.14 ps a code. Code 64 gives 50.4 %. With 32 % and 68 % inputs
-the duty reaches 57.7 % and 42.6 % at the far ends of the code, so 50 % is covered at both, but the
-near ends lose their pulses (see below).
+With a 50 % input the duty runs from about 25 % to 77 % over the code at tt and ff and from 27 % to
+73 % at ss. Code 64 leaves the duty within 1.2 % of the input duty at every corner and input. Every step in
+the dense span lies between 0.17 % and 0.43 % a code, no mean step over 8 codes exceeds 0.50 %, and
+the centre moves by at most 0.11 ps between neighbouring codes and by at most 0.24 ps a code on
+average over 8 codes.
 
-.. list-table::
+.. list-table:: 50 % input
    :header-rows: 1
 
-   * - Corner
-     - Input (%)
-     - Lost codes
-     - Duty over full-swing codes (%)
-     - Code 64 (%)
-     - Step (ps)
-     - Centre step (ps)
-   * - ss
-     - 31.6
-     - 0 to 27
-     - 9.2 to 50.6
-     - 28.7
-     - 0.19 to 1.96
-     - 0.76
-   * - ss
-     - 67.6
-     - 119 to 127
-     - 41.5 to 92.2
-     - 66.1
-     - 0.48 to 2.69
-     - 3.17
-   * - ff
-     - 31.6
-     - 0 to 23
-     - 6.2 to 57.7
-     - 32.2
-     - 0.62 to 2.45
-     - 1.05
-   * - ff
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - duty at in (%)
      - 49.6
-     - none
-     - 23.9 to 76.0
+     - 49.7
+     - 49.6
+   * - duty at codes 0, 64, 127 (%)
+     - 25.0, 50.7, 77.2
+     - 27.0, 49.7, 73.2
+     - 24.6, 50.4, 76.8
+   * - range, code 0 to 127 (%)
+     - 52.2 (±26.1)
+     - 46.3 (±23.1)
+     - 52.3 (±26.1)
+   * - step between neighbouring codes 56 to 72 (%)
+     - 0.34 to 0.40
+     - 0.17 to 0.34
+     - 0.31 to 0.43
+   * - largest mean step over 8 codes (% a code)
+     - 0.50
+     - 0.44
+     - 0.50
+   * - largest centre step, codes 56 to 72 (ps)
+     - 0.045
+     - 0.11
+     - 0.06
+   * - largest mean centre step over 8 codes (ps a code)
+     - 0.23
+     - 0.22
+     - 0.22
+   * - settling, 1.9 against 3.9 periods after a change (%)
+     - 0.09
+     - 0.88
+     - 0.23
+   * - supply current, power
+     - 132 µA, 92 µW
+     - 129 µA, 86 µW
+     - 142 µA, 104 µW
+
+The largest settling difference at ss is the jump from code 127 to 56. After a step of 8 codes the
+two pulses differ by at most 0.21 % at ss.
+
+The table below gives the duty and the centre against the code with a 50 % input. The centre is
+given against its value at code 64, and its bow comes from the one-over-current delay of both rails.
+
+.. list-table:: duty and centre against code, 50 % input
+   :header-rows: 1
+
+   * - Code
+     - tt duty (%)
+     - tt centre (ps)
+     - ss duty (%)
+     - ss centre (ps)
+     - ff duty (%)
+     - ff centre (ps)
+   * - 0
+     - 25.0
+     - +4.90
+     - 27.0
+     - +4.30
+     - 24.6
+     - +4.98
+   * - 8
+     - 28.6
+     - +3.54
+     - 30.1
+     - +3.11
+     - 28.2
+     - +3.63
+   * - 16
+     - 32.0
+     - +2.42
+     - 33.2
+     - +2.09
+     - 31.7
+     - +2.50
+   * - 24
+     - 35.3
+     - +1.52
+     - 36.1
+     - +1.27
+     - 35.0
+     - +1.61
+   * - 32
+     - 38.5
+     - +0.81
+     - 38.9
+     - +0.65
+     - 38.1
+     - +0.90
+   * - 40
+     - 41.6
+     - +0.34
+     - 41.7
+     - +0.23
+     - 41.3
+     - +0.38
+   * - 48
+     - 44.7
+     - +0.01
+     - 44.3
+     - -0.02
+     - 44.4
+     - +0.13
+   * - 56
+     - 47.7
+     - -0.05
+     - 47.0
+     - -0.08
+     - 47.4
+     - -0.02
+   * - 64
+     - 50.7
+     - +0.00
+     - 49.7
+     - +0.00
      - 50.4
-     - 0.60 to 0.89
-     - 0.14
-   * - ff
-     - 67.6
-     - 109 to 127
-     - 42.6 to 93.9
-     - 68.5
-     - 0.61 to 2.34
-     - 0.99
+     - +0.00
+   * - 72
+     - 53.7
+     - +0.26
+     - 52.3
+     - +0.29
+     - 53.5
+     - +0.25
+   * - 80
+     - 56.8
+     - +0.70
+     - 55.1
+     - +0.74
+     - 56.5
+     - +0.65
+   * - 88
+     - 59.9
+     - +1.35
+     - 57.8
+     - +1.38
+     - 59.7
+     - +1.24
+   * - 96
+     - 63.1
+     - +2.18
+     - 60.7
+     - +2.20
+     - 62.9
+     - +2.03
+   * - 104
+     - 66.5
+     - +3.25
+     - 63.7
+     - +3.25
+     - 66.2
+     - +2.98
+   * - 112
+     - 70.0
+     - +4.54
+     - 66.8
+     - +4.50
+     - 69.7
+     - +4.21
+   * - 120
+     - 73.7
+     - +6.08
+     - 70.1
+     - +5.99
+     - 73.4
+     - +5.67
+   * - 127
+     - 77.2
+     - +7.70
+     - 73.2
+     - +7.50
+     - 76.8
+     - +7.21
 
-The ss rows come from a run of the same circuit and timing in which the 50 % copy was left out,
-so ss has no 50 % figure yet. The ff run took 1212 CPU seconds.
+The next table covers every input duty. Codes 0 and 127 read "lost" where out does not swing fully.
+The lost codes themselves come from benches/unit/dcc_ends_tb.sp (see below).
 
-The tt run took 1291 CPU seconds.
-
-.. list-table::
+.. list-table:: every input duty
    :header-rows: 1
 
    * - Corner
-     - Input (%)
-     - Lost codes
-     - Duty over full-swing codes (%)
+     - In (%)
+     - Code 0 (%)
      - Code 64 (%)
-     - Step (ps)
+     - Code 127 (%)
+     - Steps 56 to 72 (%)
+     - Mean step over 8 (%)
      - Centre step (ps)
+     - Mean centre step over 8 (ps)
+   * - tt
+     - 31.6
+     - lost
+     - 32.4
+     - 59.1
+     - 0.35 to 0.41
+     - 0.58
+     - 0.05
+     - 0.24
    * - tt
      - 39.6
-     - none
-     - 5.8 to 63.7
-     - 39.9
-     - -1.01 to 3.65
-     - 0.95
+     - 14.2
+     - 40.7
+     - 67.1
+     - 0.34 to 0.41
+     - 0.50
+     - 0.05
+     - 0.23
    * - tt
      - 49.6
-     - none
-     - 24.9 to 73.9
-     - 49.9
-     - 0.54 to 1.09
-     - 0.48
+     - 25.0
+     - 50.7
+     - 77.2
+     - 0.34 to 0.40
+     - 0.50
+     - 0.05
+     - 0.23
    * - tt
      - 59.6
-     - none
-     - 35.5 to 87.8
-     - 59.9
-     - 0.53 to 1.47
-     - 0.49
+     - 35.0
+     - 60.7
+     - 87.8
+     - 0.34 to 0.40
+     - 0.55
+     - 0.05
+     - 0.19
+   * - tt
+     - 67.6
+     - 43.0
+     - 68.8
+     - lost
+     - 0.35 to 0.41
+     - 0.65
+     - 0.05
+     - 0.17
+   * - ss
+     - 31.7
+     - lost
+     - 31.2
+     - 55.0
+     - 0.20 to 0.36
+     - 0.65
+     - 0.09
+     - 0.22
+   * - ss
+     - 39.7
+     - 15.9
+     - 39.6
+     - 63.1
+     - 0.18 to 0.35
+     - 0.46
+     - 0.10
+     - 0.22
+   * - ss
+     - 49.7
+     - 27.0
+     - 49.7
+     - 73.2
+     - 0.17 to 0.34
+     - 0.44
+     - 0.11
+     - 0.22
+   * - ss
+     - 59.7
+     - 37.1
+     - 59.7
+     - 84.0
+     - 0.16 to 0.35
+     - 0.50
+     - 0.12
+     - 0.17
+   * - ss
+     - 67.7
+     - 45.1
+     - 67.9
+     - lost
+     - 0.14 to 0.35
+     - 0.61
+     - 0.13
+     - 0.15
+   * - ff
+     - 31.6
+     - lost
+     - 32.2
+     - 58.8
+     - 0.34 to 0.44
+     - 0.57
+     - 0.05
+     - 0.22
+   * - ff
+     - 39.6
+     - 14.0
+     - 40.4
+     - 66.8
+     - 0.32 to 0.43
+     - 0.50
+     - 0.06
+     - 0.22
+   * - ff
+     - 49.6
+     - 24.6
+     - 50.4
+     - 76.8
+     - 0.31 to 0.43
+     - 0.50
+     - 0.06
+     - 0.22
+   * - ff
+     - 59.6
+     - 34.5
+     - 60.4
+     - 87.2
+     - 0.33 to 0.42
+     - 0.52
+     - 0.05
+     - 0.20
+   * - ff
+     - 67.6
+     - 42.5
+     - 68.5
+     - lost
+     - 0.33 to 0.42
+     - 0.54
+     - 0.05
+     - 0.17
+
+The lost codes come from ``tools/spice-run CORNER benches/unit/dcc_ends_tb.sp`` at each corner
+(schematic), which took 221, 209 and 201 CPU seconds at tt, ss and ff. With 40, 50 and 60 % inputs
+no code is lost at any corner (dcc_tb.sp). The steps and centre steps in the table are taken over
+the full-swing codes of codes 0 to 15 and 112 to 127, and the largest are next to the lost codes.
+
+.. list-table:: lost codes, 32 % and 68 % inputs
+   :header-rows: 1
+
+   * - Corner
+     - In (%)
+     - Lost codes
+     - Narrowest full-swing duty (%)
+     - Steps (%)
+     - Largest centre step (ps)
    * - tt
      - 31.6
-     - 0 to 23
-     - 7.8 to 55.6
-     - 31.7
-     - -1.36 to 2.16
-     - 0.99
+     - 0 to 10
+     - 5.8 (code 11)
+     - 0.43 to 1.68
+     - 0.94
    * - tt
-     - 67.5
-     - 111 to 127
-     - 43.5 to 93.3
-     - 68.0
-     - 0.48 to 2.58
-     - 1.02
-
-The supply current of the 50 % copy, averaged over the code sweep, is 181 µA at ff (133 µW) and
-170 µA at tt (119 µW). About 120 µA of it is the static DAC and rail current, which does not
-depend on the strobe.
+     - 67.6
+     - 116 to 127
+     - 95.4 (code 115)
+     - 0.41 to 2.23
+     - 1.50
+   * - ss
+     - 31.7
+     - 0 to 11
+     - 5.3 (code 12)
+     - 0.40 to 2.23
+     - 1.56
+   * - ss
+     - 67.7
+     - 117 to 127
+     - 93.1 (code 116)
+     - 0.37 to 1.84
+     - 1.27
+   * - ff
+     - 31.6
+     - 0 to 9
+     - 4.8 (code 10)
+     - 0.41 to 1.84
+     - 0.93
+   * - ff
+     - 67.6
+     - 119 to 127
+     - 95.6 (code 118)
+     - 0.40 to 2.05
+     - 0.93
 
 Design failures
 ---------------
 
-Slow ramps distorted the input duty. The first cut had two starved inverters in a row and no
-restoring inverters, with the full range in those two stages. Their ramps were longer than the
-high time of a 32 % strobe, so a 31.5 % input left at 14.6 % at code 64, and pulses were lost at
-both ends of the code. The shift is now spread over eight stages, each behind a plain inverter.
+Pulses were lost at the near ends of the code. The first design had eight equal stages with 5-fin
+limit devices on a base of 200 units. With 32 % and 68 % inputs the output pulse was lost at codes
+0 to 23 and 111 to 127 at tt, because every stage's slow edge was about 2.6 times the shift it gave
+and no longer fitted inside the narrowing pulse. The stages are now tapered so that the slow edges
+shrink with the pulse, and the base is lower so that a slow edge is shorter for the same shift.
+This moved the loss to the last codes (see Known gaps).
 
-The step at code 64 was short. With the binary legs in weak inversion and no cascodes, each leg
-gave a different current to the pgate and down sums, which sit tens of mV apart. Over eight codes
-the step into code 64 was 1.4 % against 2.0 % elsewhere. Every leg, the base legs and the
-reference now have cascodes from a local 10 µA diode.
+The range was short at ss. The falling rail was a mirror of the current steered away from the
+rising rail, one mirror deeper than the rising rail, and at ss a 32 % input reached only 50.6 % at
+code 127. The rails now come from two DACs of the same depth, and the range is set at ss, the corner
+with the smallest range.
 
-The PMOS steering switches starved the base legs. With one fin and about 0.36 V of gate drive they
-could not pass the 25 µA base, and its cascode drain fell to 10 mV. The switches are now sized by
-the current they carry (12 fins for the base, 4 for bit 6, 2 for bit 5).
+Equal bases left code 64 low. With 160 units on both rails the duty at code 64 was 1.1 % to 2.0 %
+below the input duty, because the PMOS DAC gives about 5 % more current than the NMOS DAC at the same
+code. The falling rail's base is now 146 units against 156.
 
-Neighbouring steps alternated between 0.1 % and 0.7 %. The limit devices of eight stages kick the
-rails at every strobe edge, and the ripple (about 2.5 mV on pgate) rectified into a code-dependent
-shift. The rails now carry 50 fF each, which cut the spread of steps to 0.3 % to 0.5 % in a test
-over 16 codes.
+Start levels of one corner misled the tuning runs. With the ff bias levels as initial conditions at
+every corner, the bias block was still settling when code 0 was read, and ss showed a false step of
+0.9 % a code near code 0. The testbench now picks each corner's own levels.
 
-A base of 127 units gave too much gain at the ends. The current then spans 1 to 2 over the code,
-the slow edge grows past the narrow pulses, and at 50 % input the lowest codes lost their output
-pulse. A base of 200 units (1 to 1.64) keeps the ends inside the steps.
+A subcircuit parameter named limit failed to parse, because ngspice reads the name as its limit()
+function. The parameter is called fins.
 
-The operating point does not converge at ff. Dynamic and true gmin stepping and source stepping
-all fail with the block in the testbench, although the block alone converges. The deck therefore
-starts from zero and waits 12 ns, which is how long the shared bias rails (2 kΩ and 200 fF fed from
-the 20 µA reference) take to settle. At ff a 2 ps maximum step stops with a time step too small,
-so ff runs at 1 ps.
-
-The first testbench read edges in flight. With three periods a code, the falling edge of a wide
-pulse left the chain after the next code change, and the rails were kicked while it was in flight.
-This gave steps that alternated with bit 0 near the top of the code and a drop of 2.2 ps at code
-127 at tt. Each code now lasts four periods, and the measured pulse starts 1.75 periods after the
-change, so it ends before the next one.
+One code pin's PWL was wrong in the first testbench run, so the window meant for code 127 carried
+code 119 and the duty fell from code 120 to 127. The testbench now reads the code on the pins in
+every window and stops with an error when it differs from the list.
 
 Known gaps
 ----------
 
-Pulses are lost at the near ends of the code with 32 % and 68 % inputs. A 32 % input loses
-its output at codes 0 to 23 (tt), 0 to 27 (ss) and 0 to 23 (ff), and a 68 % input at codes 111 to
-127 (tt), 119 to 127 (ss) and 109 to 127 (ff). There the starved edges, which are slow at that end
-of the code, no longer fit in the narrowing pulse, and the stages shrink it to nothing. The
-requirement of a full-swing output at every code is therefore not met. The lost codes lie at the
-opposite end from the codes that bring each input to 50 %. More stages, each moving its edge less, would push the loss further out
-at the cost of CPU time in every bench.
+Pulses are still lost at the ends of the code with 32 % and 68 % inputs, at every corner (table
+above). The narrowest pulse that still swings fully is 5 % to 7 % of the period (8 to 12 ps), and the
+starved and restoring stages cannot pass a narrower one. The loss lies at the opposite end
+of the code from the codes that bring these inputs to 50 % (about code 115 for a 32 % input at ss),
+so it limits the loop only when the detector or the logic drives the code the wrong way. The
+requirement of a full-swing output at every code is not met. Within about 4 codes of the lost codes
+the gain rises, and the step reaches 2.2 % a code and the centre step 1.6 ps.
 
-At ss a 32 % input reaches only 50.6 % at code 127, which leaves no room for the detector's
-offset. The tt and ff runs reach 55.6 % and 57.7 %.
+Tapers with 6 to 9 stages, rail diodes of 8 to 16 fins and bases of 128 to 160 units were tried in
+short runs of the 32, 50 and 68 % copies. Every one that gave ±22 % at ss lost pulses at the ends
+at some corner. The tt and ff ranges are about 6 % larger than the ss range, and the loss there would shrink if
+the range did not vary over the corners. Runs of an earlier sizing with the ss models at 25 °C and the
+tt models at 125 °C showed that temperature, not the process, moves the range.
 
-Close to the lost codes the gain rises, and steps reach 2.0 ps to 2.7 ps with 32 % and 68 % inputs,
-with centre steps up to 3.2 ps. At ff with a 50 % input, every step is under 1 ps and every
-centre step under 0.25 ps. At tt with a 50 % input the largest step is 1.09 ps and the largest
-centre step 0.48 ps, both at the step from code 0 to 1 right after the bias start-up. The next
-largest are 0.88 ps and 0.31 ps, at code 2, so the centre limit is missed at tt. At 40 % input
-the steps near code 0 (duty near 6 %) reach 3.65 ps, and the duty falls by 1.0 ps at one code.
+Steps over the whole code are known only as means over 8 codes outside codes 0 to 15, 56 to 72 and
+112 to 127.
 
-The ss run has no 50 % input.
+A jump from code 127 to 56 at ss settles to 0.9 % in 1.9 periods. The strobe bench's table windows
+(4 periods after steps of 8 codes) see at most 0.2 %.
 
-The testbench starts from zero because the operating point does not converge at ff. A larger
-bench that includes dcc may meet the same problem.
+The start from zero rails was not run. The lane, strobe and delay benches still wait 12 ns for the
+rails of the previous design and were not rerun with this one.
 
-nbias is not used inside the block. Mismatch was not simulated.
+Mismatch was not simulated.
