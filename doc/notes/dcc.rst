@@ -175,8 +175,8 @@ second pulse, from 1.9 periods after the change, gives the settling figure.
    * - idd_ua, power_uw
      - average supply current and power of the 50 % copy over the code sweep
 
-Each copy costs about 106 instances, so dcc_tb.sp (5 copies, 38 ns) takes about 14 minutes of CPU at
-a corner and dcc_ends_tb.sp (2 copies, 36 ns) about 6.
+Each copy costs about 106 instances, so dcc_tb.sp (5 copies, 38 ns) takes 14 to 17 minutes of CPU at
+a corner and dcc_ends_tb.sp (2 copies, 36 ns) about 4.
 
 Results
 -------
@@ -236,7 +236,8 @@ average over 8 codes.
      - 142 µA, 104 µW
 
 The largest settling difference at ss is the jump from code 127 to 56. After a step of 8 codes the
-two pulses differ by at most 0.21 % at ss.
+two pulses differ by at most 0.21 % at ss. The smallest step at ss (code 56 to 57) follows that jump,
+and code 56 there still reads 0.16 % above its value in the sparse sweep.
 
 The table below gives the duty and the centre against the code with a 50 % input. The centre is
 given against its value at code 64, and its bow comes from the one-over-current delay of both rails.
@@ -620,8 +621,10 @@ at some corner. The tt and ff ranges are about 6 % larger than the ss range, and
 the range did not vary over the corners. Runs of an earlier sizing with the ss models at 25 °C and the
 tt models at 125 °C showed that temperature, not the process, moves the range.
 
-Steps over the whole code are known only as means over 8 codes outside codes 0 to 15, 56 to 72 and
-112 to 127.
+Steps and centre steps over the whole code are known only as means over 8 codes outside codes 56 to
+72 (and, for the 32 % and 68 % inputs, codes 0 to 15 and 112 to 127). Next to codes 0 and 127 the
+mean centre step is 0.22 to 0.24 ps a code, close to the 0.25 ps limit, and the single-code steps
+there were not measured for the 40 to 60 % inputs.
 
 A jump from code 127 to 56 at ss settles to 0.9 % in 1.9 periods. The strobe bench's table windows
 (4 periods after steps of 8 codes) see at most 0.2 %.
