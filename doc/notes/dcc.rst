@@ -629,7 +629,7 @@ there were not measured for the 40 to 60 % inputs.
 A jump from code 127 to 56 at ss settles to 0.9 % in 1.9 periods. The strobe bench's table windows
 (4 periods after steps of 8 codes) see at most 0.2 %.
 
-The start from zero rails was not run. The lane, strobe and delay benches still wait 12 ns for the
+No testbench starts dcc from zero rails. The lane, strobe and delay benches still wait 12 ns for the
 rails of the previous design and were not rerun with this one.
 
 Mismatch was not simulated.
