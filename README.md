@@ -85,6 +85,8 @@ shows the two chop-phase codes at 40 % input with the detector at +3σ.
 | rxdqs | long channel, channel's / rxdqs's share of the duty change for 40, 50, 60 % (points) | -4.20 / -0.53, -1.00 / -0.04, +2.13 / +0.41 | -4.56 / +0.01, -0.92 / +0.46, +2.62 / +0.86 | -4.22 / -0.71, -1.21 / -0.26, +1.78 / +0.20 | benches/unit/rxdqs_duty.sh CORNER long |
 | rxdqs | long-mode first-stage gain / change at 14 GHz (dB) | 1.24 / -1.67 | 0.81 / -1.17 | 1.59 / -1.92 | benches/unit/rxdqs_bw_tb.sp |
 | gate | fine delay range / largest step (ps) | 1784 / 60.0 | 1825 / 70.5 | 1754 / 59.1 | benches/unit/gate_delay_tb.sp |
+| dcc | duty at codes 0 / 64 / 127 with a 50 % input (%) | 25.0 / 50.7 / 77.2 | 27.0 / 49.7 / 73.2 | 24.6 / 50.4 / 76.8 | benches/unit/dcc_tb.sp |
+| dcc | codes losing the pulse with a 32 % / 68 % input | 0-10 / 116-127 | 0-11 / 117-127 | 0-9 / 119-127 | benches/unit/dcc_ends_tb.sp |
 | dly | range / largest step (ps), 78 codes | 155.7 / 1.58 | 177.4 / 2.99 | 153.7 / 0.95 | delay bench |
 | dsk | range / largest step (ps), 64 codes | 52.9 / 0.98 | strobe lost at codes 54 to 63 | 44.6 / 0.81 | delay bench |
 | sampler | trim range at code 0 / 63, unit bench (mV) | -102.8 / +103.0 | -84.8 / +84.9 | -125.8 / +126.0 | benches/unit/sampler_tb.sp |
