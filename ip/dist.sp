@@ -20,11 +20,9 @@ Xb6 out vdd vss dist_load
 Xb7 out vdd vss dist_load
 .ends dist
 
-* copy of the dsk input stage and its first load
+* one idle deskew line, its input stage alone
 .subckt dist_load in vdd vss
-Nin x0 in vss vss nmos_lvt l=20n nfin=2
-Nip x0 in vdd vdd pmos_lvt l=20n nfin=3
-Nln x1 x0 vss vss nmos_lvt l=20n nfin=2
-Nlp x1 x0 vdd vdd pmos_lvt l=20n nfin=3
+Nin x0 in vss vss nmos_lvt l=20n nfin=3
+Nip x0 in vdd vdd pmos_lvt l=20n nfin=4
 Cw0 x0 vss {0.15f*cspread*wires}
 .ends dist_load
