@@ -109,5 +109,5 @@ Cw22 kt5 vss {0.15f*cspread*wires}
 Nsn x kt m vss nmos_lvt l=20n nfin={2*w}
 Nsp x kb m vdd pmos_lvt l=20n nfin={2*w}
 Nc vss m vss vss nmos_lvt l=20n nfin={4*w}
-Nh m kb vss vss nmos_lvt l=20n nfin={w}
+Nh m kb vss vss nmos_lvt l=20n nfin={2*w}
 .ends dsk_cell
