@@ -28,6 +28,14 @@ has one cell of weight 2^b on each node of its pair. Only the total load of a no
 so the 31 codes inside pair a rise strictly, and the one carry that moves load between pairs
 (31 to 32) is kept in step by giving both pairs the same neighbours.
 
+The weights are binary rather than thermometer-coded in the upper bits. With bits 0 to 4 on one
+pair, every carry below 32 only moves load within the same two nodes and cannot fall, and the one
+carry between pairs rests on the matched neighbours. Thermometer units of 16 spread over two pairs
+would put carries between pairs at 16, 32 and 48 and cost a decoder. The capacitors are NMOS only,
+because the buffered pairs already cancel the difference between the loads a single capacitor
+type shows to rising and falling edges. A PMOS capacitor beside each NMOS one gave the same duty
+change in the exploratory decks, at 12 more devices.
+
 The code pins drive a buffer pair per bit inside the block (kb, then kt), sized with the bit. The
 switch gates couple the strobe into these nets, and a bit keeps its weight only if its nets are
 held as firmly, for its load, as those of the other bits.
