@@ -281,4 +281,15 @@ now passes twelve stages. The strobe path is longer by the same amount.
 
 A code change moves the edges of the period in flight by up to 0.5 ps, without runts.
 
-Only the nominal input duty (49.7 % to 49.9 % at in) and the wire factor 1 were simulated.
+With every wire load doubled (``tools/spice-run CORNER benches/unit/dsk_tb.sp DIR 2``, schematic),
+the range is 83.3 ps at ss and 56.3 ps at ff, the duty change 0.10 % and 0.14 %, and no step falls.
+The largest step at ss grows to 1.52 ps on the rising edge and 1.53 ps on the falling edge, at the
+first code of a pair, which is over the 1.5 ps row. The wire loads add to every loaded node and
+make the first unit of each pair weigh more. tt was not run with doubled wires.
+
+The duty change holds only near 50 % at in. With the source duty moved to 48 % and 52 % (the
+testbench with the pulse width changed, ss, schematic), in carried 47.7 % and 51.7 %, and the duty
+change over the code grew to 0.63 % and 0.82 %, over the 0.5 % plan. At ss the loaded nodes do not
+settle fully inside the shorter half period, so the delay of each edge depends on the duty, more
+so as the load grows. The range (80.3 ps and 79.1 ps) and the largest step (1.40 ps) hardly moved.
+tt and ff were not run at other input duties.
