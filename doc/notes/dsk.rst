@@ -11,7 +11,7 @@ Operation
 The strobe passes twelve inverters, in the order input stage, a1, two buffers, a2, two buffers, b1,
 two buffers, b2 and the output stage. The four stages a1, a2, b1 and b2 carry switched loads.
 Pair a (nodes x1 and x2) carries bits 0 to 4 and pair b (nodes x3 and x4) carries bit 5, so each
-loaded node holds at most 32 units and its edge settles well inside the half period at ss.
+loaded node holds at most 32 units, about 20 ps of added delay at ss.
 
 The two loaded nodes of a pair have opposite polarity. A strobe edge therefore crosses one of them
 with its pull-up and the other with its pull-down, and the opposite strobe edge does the reverse.
