@@ -34,6 +34,9 @@ module read_control (
   logic [12:0] en_fall;
   logic [12:0] cont_drop;
   logic [12:0] stream_start;
+  logic        cont_held;
+  logic        cont_open;
+  logic        drop_late;
 
   // latch the read
   logic [10:0] held_bursts;
@@ -41,20 +44,21 @@ module read_control (
   logic [11:0] words;
   assign words = held_bl32 ? {held_bursts, 1'b0} : {1'b0, held_bursts};
 
-  // Drop cont in the middle of the burst before the last. The gate looks at cont halfway through
-  // each burst's data, at (f/P + 1.6875 + 2k) cycles after en, where a controller period is P = 2W
-  // fine codes because the static preamble the gating window spans is half a period. The rounding
-  // leaves half a cycle of margin either side, which is why continuous reads are BL32 only.
-  logic [7:0] one_and_five_eighths;
-  logic [7:0] three_and_five_eighths;
-  logic [1:0] drop_phase;
-  assign one_and_five_eighths   = {3'd0, window} + {4'd0, window[4:1]} + {6'd0, window[4:3]};
-  assign three_and_five_eighths = {2'd0, window, 1'b0} + one_and_five_eighths;
+  // Place the cont drop in half cycles after en. The gate reads cont at its falling edges 4, 12,
+  // 20 and so on, which lie 1/8 + f/2W + 11/16 + j cycles after en, taking a controller period as
+  // 2W fine codes and 1/8 cycle for the gate's code-0 delay and count ripple. Each high reading adds
+  // 8 edges, so the first "kept" readings must see cont high and the next one low. The drop goes on
+  // the clock edge nearest the middle of those two readings, at least a quarter cycle from both.
+  logic [11:0] kept;
+  logic [2:0]  drop_offset;
+  logic [12:0] drop_half;
+  assign kept = held_bl32 ? {held_bursts - 11'd1, 1'b0} : {1'b0, held_bursts - 11'd1};
   always_comb begin
-    if ({3'd0, gate_fine} < one_and_five_eighths) drop_phase = 2'd1;
-    else if ({3'd0, gate_fine} < three_and_five_eighths) drop_phase = 2'd2;
-    else drop_phase = 2'd3;
+    drop_offset = 3'd1;
+    for (int m = 1; m <= 6; m++)
+      if ({5'd0, gate_fine, 3'd0} + {8'd0, window} >= 13'(8 * m) * {8'd0, window}) drop_offset = drop_offset + 3'd1;
   end
+  assign drop_half = {kept, 1'b0} + {10'd0, drop_offset};
 
   // schedule from the command cycle
   logic [12:0] data_end;
@@ -66,9 +70,17 @@ module read_control (
     data_end = en_rise + {9'd0, latency} + {1'b0, words};
     strobe_end = en_rise + {1'b0, words} + 13'd4;
     en_fall = ((data_end > strobe_end) ? data_end : strobe_end) + 13'd1;
-    cont_drop = en_rise + {held_bursts, 1'b0} - 13'd2 + {11'd0, drop_phase};
+    cont_drop = en_rise + {1'b0, drop_half[12:1]};
     stream_start = en_rise + 13'd3;
   end
+
+  // Drop cont on the falling edge when drop_late is set. cont_held falls on the next rising edge,
+  // while cont_open is already low, so the AND never glitches.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) cont_open <= 1'b1;
+    else cont_open <= !drop_late;
+  end
+  assign cont = cont_held && cont_open;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -82,7 +94,8 @@ module read_control (
       command_pattern <= 2'd0;
       command_seed <= 7'd0;
       en <= 1'b0;
-      cont <= 1'b0;
+      cont_held <= 1'b0;
+      drop_late <= 1'b0;
       restart <= 1'b0;
       take <= 1'b0;
       emit <= 1'b0;
@@ -100,10 +113,10 @@ module read_control (
           busy <= 1'b1;
           cycle <= '0;
           held_bursts <= (bursts == 11'd0) ? 11'd1 : bursts;
-          held_bl32 <= bl32 || (bursts > 11'd1);
+          held_bl32 <= bl32;
           command <= 1'b1;
           command_bursts <= (bursts == 11'd0) ? 11'd1 : bursts;
-          command_bl32 <= bl32 || (bursts > 11'd1);
+          command_bl32 <= bl32;
           command_pattern <= pattern;
           command_seed <= seed;
         end
@@ -113,10 +126,15 @@ module read_control (
         // gate enable and continuous-read hold
         if (cycle + 13'd1 == en_rise) begin
           en <= 1'b1;
-          cont <= held_bursts > 11'd1;
+          cont_held <= held_bursts > 11'd1;
           restart <= 1'b1;
         end
-        if (cycle + 13'd1 == cont_drop) cont <= 1'b0;
+        drop_late <= 1'b0;
+        if (cycle + 13'd1 == cont_drop) begin
+          if (drop_half[0]) drop_late <= 1'b1;
+          else cont_held <= 1'b0;
+        end
+        if (drop_late) cont_held <= 1'b0;
         if (cycle + 13'd1 == stream_start && held_bursts > 11'd1) streaming <= 1'b1;
         if (cycle + 13'd1 == cont_drop) streaming <= 1'b0;
 

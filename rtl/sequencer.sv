@@ -165,7 +165,7 @@ module sequencer
     span = {2'd0, edge_last} - {2'd0, edge_first};
     case (shifts_seen)
       3'd5:    width = span;
-      3'd4:    width = span + (span >> 2) + (span >> 4) + (span >> 6);
+      3'd4:    width = 7'(({5'd0, span, 2'd0} + 14'd1) / 14'd3);
       3'd3:    width = span << 1;
       default: width = {2'd0, fallback_width};
     endcase

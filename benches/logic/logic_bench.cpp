@@ -6,11 +6,13 @@
 #include "model/parameters.hpp"
 #include "model/slice.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdint>
 #include <cstdarg>
 #include <cstdio>
 #include <functional>
+#include <limits>
 #include <memory>
 #include <string>
 #include <vector>
@@ -32,6 +34,7 @@ const long training_cycles = 60000;
 const double duty_band_pct = 2.0;
 const double skew_limit_ps = 3.0;
 const double toggling_needed_ps = 20000.0;
+const double cont_margin_limit_ps = 83.3;
 
 void progress(const char* format, ...) {
     va_list args;
@@ -59,13 +62,45 @@ public:
     ~Harness() { top_->final(); }
 
     void step() {
+        double middle = (cycle_ + 0.5) * period_;
         double end = (cycle_ + 1) * period_;
+
+        // clk falls halfway, where cont may drop
+        deliver(middle);
         top_->clk = 0;
         top_->eval();
+        hand_cont(middle);
 
-        // demux edges up to the next clock edge, in time order
-        // Edges of different demuxes go in together; an eval is made only before a demux changes
-        // twice, because each demux feeds its own FIFO.
+        deliver(end);
+        top_->clk = 1;
+        top_->eval();
+        ++cycle_;
+
+        // hand the new outputs to the slice at this edge
+        model::Codes codes = codes_now();
+        slice_.set_codes(codes);
+        note_cont(end, codes.gate_cont);
+        if (top_->read_command)
+            slice_.command(end, top_->read_bursts, top_->read_bl32, static_cast<model::Pattern>(top_->read_pattern),
+                           top_->read_seed);
+        if (static_cast<bool>(top_->gate_en) != en_) {
+            en_ = top_->gate_en;
+            slice_.set_en(end, en_);
+        }
+        if (top_->detclk && !detclk_) top_->up = slice_.decide(end);
+        detclk_ = top_->detclk;
+
+        if (top_->data_valid) {
+            std::vector<unsigned> word(lanes);
+            for (int lane = 0; lane < lanes; ++lane) word[lane] = (top_->data[lane / 2] >> (16 * (lane % 2))) & 0xffff;
+            received_.push_back(word);
+        }
+    }
+
+    // Run the slice up to a clock edge and apply its demux edges in time order.
+    // Edges of different demuxes go in together; an eval is made only before a demux changes
+    // twice, because each demux feeds its own FIFO.
+    void deliver(double end) {
         slice_.advance(end);
         model::DemuxEvent event;
         uint32_t pending = 0;
@@ -87,29 +122,19 @@ public:
             }
         }
         if (pending) top_->eval();
+    }
 
-        top_->clk = 1;
-        top_->eval();
-        ++cycle_;
-
-        // hand the new outputs to the slice at this edge
+    // pass a cont change on the falling edge to the slice
+    void hand_cont(double time) {
+        if (static_cast<bool>(top_->gate_cont) == cont_) return;
         model::Codes codes = codes_now();
         slice_.set_codes(codes);
-        if (top_->read_command)
-            slice_.command(end, top_->read_bursts, top_->read_bl32, static_cast<model::Pattern>(top_->read_pattern),
-                           top_->read_seed);
-        if (static_cast<bool>(top_->gate_en) != en_) {
-            en_ = top_->gate_en;
-            slice_.set_en(end, en_);
-        }
-        if (top_->detclk && !detclk_) top_->up = slice_.decide(end);
-        detclk_ = top_->detclk;
+        note_cont(time, codes.gate_cont);
+    }
 
-        if (top_->data_valid) {
-            std::vector<unsigned> word(lanes);
-            for (int lane = 0; lane < lanes; ++lane) word[lane] = (top_->data[lane / 2] >> (16 * (lane % 2))) & 0xffff;
-            received_.push_back(word);
-        }
+    void note_cont(double time, bool cont) {
+        if (cont_ && !cont) cont_drops_.push_back(time);
+        cont_ = cont;
     }
 
     model::Codes codes_now() const {
@@ -164,6 +189,7 @@ public:
     model::Slice& slice() { return slice_; }
     long cycle() const { return cycle_; }
     std::vector<std::vector<unsigned>>& received() { return received_; }
+    const std::vector<double>& cont_drops() const { return cont_drops_; }
 
 private:
     std::unique_ptr<VerilatedContext> context_;
@@ -173,6 +199,8 @@ private:
     long cycle_ = 0;
     bool en_ = false;
     bool detclk_ = false;
+    bool cont_ = false;
+    std::vector<double> cont_drops_;
     std::vector<std::vector<unsigned>> received_;
 };
 
@@ -232,6 +260,7 @@ public:
     int failures() const { return failures_; }
     int cases() const { return cases_; }
     int cant_calibrate() const { return cant_calibrate_; }
+    double worst_cont_margin() const { return worst_cont_margin_; }
 
 private:
     void expect(bool condition, const std::string& what) {
@@ -280,13 +309,14 @@ private:
             bool bl32;
             int gap;
         };
-        std::vector<Plan> plans = {{1, false, 0}, {1, true, 0}, {2, true, 0}, {3, true, 0}, {4, true, 0}};
+        std::vector<Plan> plans = {{1, false, 0}, {1, true, 0}, {2, true, 0}, {3, true, 0}, {4, true, 0},
+                                   {2, false, 0}, {3, false, 0}, {4, false, 0}};
         if (gaps) {
             uint32_t state = 12345;
             for (int k = 0; k < 24; ++k) {
                 state = state * 1103515245u + 12345u;
                 int bursts = 1 + static_cast<int>((state >> 16) % 4);
-                bool bl32 = bursts > 1 || ((state >> 20) & 1);
+                bool bl32 = (state >> 20) & 1;
                 plans.push_back({bursts, bl32, static_cast<int>((state >> 8) % 40)});
             }
         }
@@ -341,6 +371,29 @@ private:
         progress("  %d gate openings, %d outside the middle of the static preamble, %d closed by en", counted, misplaced, cut);
         expect(counted == static_cast<int>(plans.size()) && misplaced == 0, "the gate opens within T of the middle of the static preamble");
         expect(cut == 0, "every read closes the gate by count");
+
+        // cont drops between two readings of the gate, clear of both
+        double worst = std::numeric_limits<double>::infinity();
+        int continuous = 0;
+        for (const model::Opening& opening : harness.slice().openings()) {
+            if (opening.read < static_cast<int>(first_read) || reads[opening.read].bursts < 2) continue;
+            ++continuous;
+            worst = std::min(worst, cont_margin(opening, harness.cont_drops()));
+        }
+        progress("  cont dropped %.1f ps or more from the gate's readings in %d continuous reads", worst, continuous);
+        expect(continuous > 0 && worst >= cont_margin_limit_ps, "cont drops at least " +
+               std::to_string(static_cast<int>(cont_margin_limit_ps)) + " ps from the gate's readings");
+        worst_cont_margin_ = std::min(worst_cont_margin_, worst);
+    }
+
+    // Time from the first cont drop after an opening to the nearer of the gate's readings around it.
+    static double cont_margin(const model::Opening& opening, const std::vector<double>& drops) {
+        const double none = -std::numeric_limits<double>::infinity();
+        auto drop = std::upper_bound(drops.begin(), drops.end(), opening.time);
+        if (drop == drops.end()) return none;
+        auto after = std::upper_bound(opening.readings.begin(), opening.readings.end(), *drop);
+        if (after == opening.readings.begin() || after == opening.readings.end()) return none;
+        return std::min(*drop - *(after - 1), *after - *drop);
     }
 
     // readback and override of the codes
@@ -408,6 +461,7 @@ private:
     int failures_ = 0;
     int cases_ = 0;
     int cant_calibrate_ = 0;
+    double worst_cont_margin_ = std::numeric_limits<double>::infinity();
 };
 
 }  // namespace
@@ -449,6 +503,10 @@ int main(int argc, char** argv) {
             }
         }
 
+        // A reading of cont falls a third of a cycle before the rising edge that a drop halfway
+        // through the burst's data would take, so the drop must come half a cycle earlier.
+        cases.push_back({"cont_reading_before_mid_burst", [](model::Parameters& p) { p.round_trip_ps = 6350; }, 0, false});
+
         // the comparator's 3 sigma offset (strobe note, 8-fin input device), both signs
         for (double offset : {15.9, -15.9})
             cases.push_back({offset > 0 ? "detector_offset_positive" : "detector_offset_negative",
@@ -464,6 +522,7 @@ int main(int argc, char** argv) {
         std::printf("failures = %d\n", bench.failures());
         std::printf("cases = %d\n", bench.cases());
         std::printf("cant_calibrate_cases = %d\n", bench.cant_calibrate());
+        std::printf("cont_margin_ps = %.1f\n", bench.worst_cont_margin());
         return 0;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "tisdq-logic-bench: %s\n", error.what());

@@ -199,10 +199,8 @@ bool Slice::next_transition(double end, double& time, bool& level) {
 void Slice::open_gate(double time) {
     open_ = true;
     shut_ = false;
-    int half = gate_bl32_ ? 16 : 8;
     falls_ = 0;
-    limit_ = 8 + half;
-    next_check_ = 4 + half / 2;
+    limit_ = gate_bl32_ ? 24 : 16;
     edges_.push({time, -1, 2});
 
     Opening opening;
@@ -226,12 +224,14 @@ void Slice::strobe_edge(double time, bool rising) {
     for (int lane = 0; lane < lanes; ++lane) edges_.push({time + ck_shift(lane, rising), lane, rising ? 0 : 1});
     if (rising) return;
 
-    // count falling edges; cont adds a burst at each check halfway through a burst's data
-    int half = gate_bl32_ ? 16 : 8;
+    // count falling edges
     ++falls_;
-    if (falls_ == next_check_ && next_check_ < limit_ - 4) {
-        if (codes_.gate_cont) limit_ += half;
-        next_check_ += half;
+    openings_.back().falls = falls_;
+
+    // read cont as the third counter stage rises, at edges 4, 12, 20 and so on
+    if (falls_ % 8 == 4) {
+        openings_.back().readings.push_back(time);
+        if (codes_.gate_cont) limit_ += 8;
     }
     if (falls_ >= limit_) shut_ = true;
 }

@@ -64,6 +64,8 @@ struct Opening {
     int read = -1;  // read whose static preamble holds the opening, or -1
     double into_preamble_ps = 0;
     bool by_count = false;  // the gate closed itself before en fell
+    int falls = 0;          // falling edges counted
+    std::vector<double> readings;  // times at which the gate read cont
 };
 
 class Slice {
@@ -153,7 +155,6 @@ private:
     bool gate_bl32_ = false;
     int falls_ = 0;
     int limit_ = 0;
-    int next_check_ = 0;
 
     // strobe and demuxes
     std::priority_queue<Edge, std::vector<Edge>, std::greater<Edge>> edges_;
