@@ -43,11 +43,13 @@ model::Parameters quiet() {
     return p;
 }
 
-// Run one read with the gate opened in the middle of the static preamble.
+// Run one read with the gate opened in the middle of the static preamble, and cont dropped at
+// drop_ps when given.
 struct Run {
     model::Slice slice;
     std::vector<model::DemuxEvent> events;
-    explicit Run(const model::Parameters& p, int bursts, bool bl32, model::Pattern pattern, double until_ns)
+    explicit Run(const model::Parameters& p, int bursts, bool bl32, model::Pattern pattern, double until_ns,
+                 double drop_ps = -1)
         : slice(p) {
         model::Codes codes;
         codes.dsk.fill(32);
@@ -61,12 +63,22 @@ struct Run {
         slice.advance(open);
         slice.set_en(open, true);
         for (double t = open; t < until_ns * 1000; t += 100) {
+            if (drop_ps > t && drop_ps <= t + 100) {
+                slice.advance(drop_ps);
+                codes.gate_cont = false;
+                slice.set_codes(codes);
+            }
             slice.advance(t + 100);
             model::DemuxEvent event;
             while (slice.next_event(t + 100, event)) events.push_back(event);
         }
     }
 };
+
+// time of falling edge e of a read's strobe, counted from the first toggle, at 50 % duty
+double falling_edge(const model::Parameters& p, int e) {
+    return p.round_trip_ps + (4 + e - 0.5) * p.period_ps;
+}
 
 const std::vector<std::pair<std::string, std::function<void()>>> tests = {
     {"parameters_read_a_file", [] {
@@ -126,6 +138,37 @@ const std::vector<std::pair<std::string, std::function<void()>>> tests = {
              expect(odd[2] == 0x5 && odd[3] == 0x3, "odd bits of 0x0F33: nibbles 5 and 3");
          }
          expect(run.slice.openings().size() == 1 && run.slice.openings()[0].read == 0, "one opening, in the preamble");
+     }},
+    {"gate_closes_by_count", [] {
+         model::Parameters p = quiet();
+         Run bl16(p, 1, false, model::Pattern::prbs, 14);
+         expect(bl16.slice.openings().size() == 1 && bl16.slice.openings()[0].falls == 16, "BL16 closes after 16 falling edges");
+         Run bl32(p, 1, true, model::Pattern::prbs, 16);
+         const auto& opening = bl32.slice.openings()[0];
+         expect(opening.falls == 24, "BL32 closes after 24 falling edges");
+         expect(opening.readings.size() == 3, "cont read at edges 4, 12 and 20 of a BL32 burst");
+         if (opening.readings.size() == 3) {
+             expect(std::fabs(opening.readings[0] - falling_edge(p, 4)) < 1e-6, "first reading at falling edge 4");
+             expect(std::fabs(opening.readings[2] - falling_edge(p, 20)) < 1e-6, "third reading at falling edge 20");
+         }
+     }},
+    {"gate_adds_8_edges_a_high_reading", [] {
+         model::Parameters p = quiet();
+         // three BL32 bursts: high up to edge 28, low at edge 36
+         double middle = (falling_edge(p, 28) + falling_edge(p, 36)) / 2;
+         Run three(p, 3, true, model::Pattern::prbs, 24, middle);
+         expect(three.slice.openings()[0].falls == 56, "three BL32 bursts close after 4 + 48 + 4 edges");
+         Run late(p, 3, true, model::Pattern::prbs, 24, falling_edge(p, 36) + 20);
+         expect(late.slice.openings()[0].falls > 56, "a drop after the reading at edge 36 adds 8 more edges");
+         Run early(p, 3, true, model::Pattern::prbs, 24, falling_edge(p, 28) - 20);
+         expect(early.slice.openings()[0].falls == 48, "a drop before the reading at edge 28 closes 8 edges early");
+
+         // three BL16 bursts: high up to edge 12, low at edge 20
+         middle = (falling_edge(p, 12) + falling_edge(p, 20)) / 2;
+         Run bl16(p, 3, false, model::Pattern::prbs, 16, middle);
+         expect(bl16.slice.openings()[0].falls == 32, "three BL16 bursts close after 4 + 24 + 4 edges");
+         Run held(p, 3, false, model::Pattern::prbs, 16);
+         expect(held.slice.openings()[0].falls > 32, "cont held high keeps the gate open");
      }},
     {"detector_reads_40_as_low", [] {
          for (double duty : {40.0, 60.0}) {
