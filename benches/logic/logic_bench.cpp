@@ -11,6 +11,7 @@
 #include <cstdint>
 #include <cstdarg>
 #include <cstdio>
+#include <cstdlib>
 #include <functional>
 #include <limits>
 #include <memory>
@@ -467,8 +468,10 @@ private:
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: tisdq-logic-bench PARAMETERS\n");
+    int sweep = 0;
+    if (argc == 4 && std::string(argv[2]) == "--sweep") sweep = std::atoi(argv[3]);
+    if (argc != 2 && sweep <= 0) {
+        std::fprintf(stderr, "usage: tisdq-logic-bench PARAMETERS [--sweep ROUND_TRIPS]\n");
         return 2;
     }
     try {
@@ -515,6 +518,24 @@ int main(int argc, char** argv) {
         cases.push_back({"no_strobe", [](model::Parameters& p) { p.strobe_present = false; }, gating, false});
         cases.push_back({"offset_beyond_trim", [](model::Parameters& p) { p.offset_even_mv[3] = 110; }, offset, false});
         cases.push_back({"duty_code_at_end", [](model::Parameters& p) { p.detector_offset_mv = 400; }, duty, false});
+
+        // Replace the cases with trainings at evenly spaced round trips over one controller period
+        // at each gate step, to find the smallest cont margin over the fine codes.
+        if (sweep) {
+            cases.clear();
+            for (double step : {nominal.gate_step_ps, 78.3, 48.1}) {
+                for (int k = 0; k < sweep; ++k) {
+                    double round_trip = first_round_trip + k * controller / sweep;
+                    cases.push_back({"sweep_gate_step_" + std::to_string(static_cast<int>(std::lround(step * 10))) +
+                                         "_round_trip_" + std::to_string(static_cast<int>(std::lround(round_trip))),
+                                     [step, round_trip](model::Parameters& p) {
+                                         p.gate_step_ps = step;
+                                         p.round_trip_ps = round_trip;
+                                     },
+                                     0, false});
+                }
+            }
+        }
 
         Bench bench(nominal);
         for (const Case& test : cases) bench.run(test);
