@@ -543,7 +543,7 @@ int main(int argc, char** argv) {
         std::printf("failures = %d\n", bench.failures());
         std::printf("cases = %d\n", bench.cases());
         std::printf("cant_calibrate_cases = %d\n", bench.cant_calibrate());
-        std::printf("cont_margin_ps = %.1f\n", bench.worst_cont_margin());
+        if (std::isfinite(bench.worst_cont_margin())) std::printf("cont_margin_ps = %.1f\n", bench.worst_cont_margin());
         return 0;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "tisdq-logic-bench: %s\n", error.what());
