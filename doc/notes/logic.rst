@@ -37,15 +37,23 @@ Reads
 The logic asks the DRAM for a read with read_command, and raises the gate's en on a controller clock
 edge gate_base + coarse cycles later (gate_base is 4 after reset). The gate opens at the first low
 strobe after en plus its fine delay, closes itself by count, and en falls once the last word has
-been read. A read of more than one burst is a continuous read of BL32 bursts. cont is high from en
-and is dropped halfway through the burst before the last, so that the gate extends its count for
-every burst but the last. The logic takes the gate to look at cont once a burst, at its falling edge
-4 + k·BL/2 + BL/4 (halfway through the data of burst k), and to add BL/2 to its count when cont is
-high there. A gate that looks elsewhere in the burst needs another drop cycle. For B bursts, cont
-falls 2(B - 1) + q cycles after en, where q (1, 2 or 3) follows from the fine code against the
-preamble width W in fine codes (a controller period is 2W codes). The drop then lies about half a
-cycle from either check of the gate, which is why continuous reads use BL32 only: a BL16 burst lasts
-one controller cycle and leaves no margin.
+been read. A read of more than one burst is a continuous read of seamless bursts of one length,
+BL16 or BL32.
+
+In a continuous read, cont rises with en. The gate reads cont at its falling edges 4, 12, 20 and so
+on, once a controller period, and each high reading adds 8 edges to its count (gate note). For B
+bursts the first (B − 1)·BL/16 readings must see cont high and the next one must see it low. The
+logic places the readings from what gating found. Reading j lies 1/8 + f/2W + 11/16 + j cycles
+after en, where f is the fine code and W the static preamble in fine codes, so a controller period
+is 2W codes. The 11/16 cycle is the 5.5 strobe periods from the middle of the static preamble to
+the 4th falling edge, and the 1/8 cycle (167 ps) stands for the gate's code-0 delay and the ripple
+of its count. cont is dropped on the clock edge, rising or falling, that lies nearest the middle of
+the last high and the first low reading. With half-cycle steps the drop is then at least a quarter
+cycle (333 ps) from both readings, less the error of the estimate. That error grows with f, because
+W comes from gating with an error of about one code, and it sets the margin found by the bench.
+
+The drop window is one controller period whatever the burst length, so BL16 and BL32 continuous
+reads have the same margin.
 
 Each demux writes its nibble into an 8-deep FIFO on the falling edge of its wclk, which follows
 every load of q, the last one of a burst included. The write pointers are cleared while en is low.
@@ -75,7 +83,8 @@ a time-out when it passes its limit, and the status names the step that failed.
      - BL16 reads of the gating word 0x0F33 at every fine code of coarse cycles 0 to 3. The right
        edge of the pass run (the first toggling rise) is sharp, and beyond it the word comes back
        shifted by two bits for each strobe period the gate opens late. Shifts 1 to 5 span four
-       periods, which is the static preamble W. The gate is set W/2 codes before the right edge.
+       periods, which is the static preamble W. When only four shifts fit in the fine range, the
+       span of three periods is scaled by 4/3 and rounded. The gate is set W/2 codes before the right edge.
      - 4096
      - no window
    * - framing
@@ -118,7 +127,8 @@ for the same kind of reason: single passes flicker at the edges of the eye.
 Ports to the slice
 ------------------
 
-Every output changes on the rising edge of clk. Inputs from the demuxes belong to their own wclk.
+Every output except gate_cont changes on the rising edge of clk. gate_cont can also fall on the
+falling edge. Inputs from the demuxes belong to their own wclk.
 
 .. list-table::
    :header-rows: 1
@@ -137,8 +147,8 @@ Every output changes on the rising edge of clk. Inputs from the demuxes belong t
    * - gate_cont
      - 1
      - out
-     - clk
-     - gate cont in a continuous read
+     - clk, both edges
+     - gate cont in a continuous read, the AND of a rising-edge and a falling-edge flop
    * - gate_bl32
      - 1
      - out
@@ -202,7 +212,8 @@ read_bursts, read_bl32, read_pattern, read_seed).
 
 For the flow, note three timing exceptions. The FIFO slots are written on wclk and read on clk
 without synchronisers, at the fixed latency above. The write pointers are cleared asynchronously
-by en, which falls only after wclk has stopped. The 16 wclk inputs are clocks of their own.
+by en, which falls only after wclk has stopped. The 16 wclk inputs are clocks of their own. The falling-edge flop of gate_cont
+is fed from a rising-edge flop, which is a half-cycle path.
 
 Registers
 ---------
@@ -269,7 +280,7 @@ step). The model contains:
 
 - the DRAM strobe with its preambles and postamble, distorted in duty by the channel (40 % sent
   reaches rxdqs as 35 %), and seeded chatter at rxdqs while DQS is high impedance
-- the gate as described above, with its count, cont and run
+- the gate, which counts falling edges and reads cont at edges 4, 12, 20 and so on, and run
 - dcc, dly and dsk as delays of the CK and CKB edges of each lane
 - DQ at each sampler input as a first-order response of the bits (30 ps) with seeded jitter
   (8 ps peak) and a skew per lane
@@ -296,10 +307,14 @@ Each case trains from reset through the register bus and is then checked:
 - CK duty at the pins within 50 ± 2 %, every sampler within one trim step of zero offset
 - the spread of (dsk delay less injected skew) across the lanes at most 3 ps, and every lane
   reading 254 PRBS bits at its codes
-- controller reads of 1 to 4 bursts (and 24 more with random gaps in the gaps case) compared bit
-  by bit with the bits sent, and the logic's checker counting no error over the same words
+- controller reads of 1 to 4 bursts, BL16 and BL32 (and 24 more with random gaps in the gaps
+  case), compared bit by bit with the bits sent, and the logic's checker counting no error over
+  the same words
 - every gate opening within one strobe period of the middle of the static preamble, and every
   controller read closing the gate by count before en falls
+- every cont drop of a controller read at least 83.3 ps (T/2) from the gate's readings either
+  side of it, which leaves room for the count ripple and the en and cont wiring that the model
+  leaves out
 - codes read back through the registers, a written dly applied and restored, a written slip
   shifting its lane's words
 - every duty decision made after at least 20 ns of running strobe, and no read overlapping
@@ -322,9 +337,11 @@ reset --corner tt`` on the logic as committed with this note (model, not transis
    * - Figure
      - Value
    * - logic bench: cases, failures, cases that cannot calibrate
-     - 27, 0, 3
+     - 28, 0, 3
    * - bits compared over controller reads, errors
-     - 78,592, 0
+     - 108,416, 0
+   * - smallest time from a cont drop to the gate's nearer reading (cont_margin_ps)
+     - 266.7 ps
    * - residual skew (nominal, skews to ±20 ps, ss and ff gate steps)
      - 0.83 to 1.66 ps
    * - CK duty after training (40 %, 50 % and 60 % sent)
@@ -339,7 +356,7 @@ reset --corner tt`` on the logic as committed with this note (model, not transis
    * - reset test: output bits checked, unknown after reset
      - 346, 0
    * - CPU time, logic bench with the model tests and its build, reset test
-     - 45.9 s, 1.8 s
+     - 37.0 s, 2.1 s
 
 Each case that cannot calibrate ends in its own step with that step's failure, well inside the
 step's time-out (gating after 2124 cycles of 4096, offset after 806 of 4096, duty after 3122 of
@@ -347,15 +364,56 @@ step's time-out (gating after 2124 cycles of 4096, offset after 806 of 4096, dut
 
 The cases are nominal, alternating skews of ±20 ps, a spread of skews within ±20 ps, 40 % and 60 %
 strobe duty, eight round trips across one controller period (5600 to 6767 ps), the ss and ff gate
-steps (78.3 and 48.1 ps) at four round trips each, the comparator at +3σ and −3σ (15.9 mV),
-reads with gaps, and the three cases that cannot calibrate.
+steps (78.3 and 48.1 ps) at four round trips each, a round trip of 6350 ps, the comparator at +3σ
+and −3σ (15.9 mV), reads with gaps, and the three cases that cannot calibrate. At 6350 ps a
+reading of cont falls a third of a cycle before the rising edge on which a drop halfway through
+the burst's data would fall, so that case fails unless the drop follows the gate's readings.
+
+``build/logic/tisdq-logic-bench benches/logic/nominal.par --sweep 64``, run after ``make
+logic-bench``, replaces the cases with trainings at 64 round trips evenly spaced over one
+controller period (5600 to 6912 ps) at each of the three gate steps, which covers every fine code
+that gating chooses. It takes about 45 CPU s. Its run with the logic as committed gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 15 15
+
+   * - Gate step
+     - Fine codes
+     - W found (codes)
+     - Smallest cont margin
+     - Median
+     - Below 333 ps
+   * - 59.5 ps
+     - 0 to 23
+     - 10 to 12
+     - 100.0 ps
+     - 490 ps
+     - 7 of 64
+   * - 78.3 ps
+     - 5 to 23
+     - 8 to 10
+     - 100.0 ps
+     - 469 ps
+     - 14 of 64
+   * - 48.1 ps
+     - 0 to 27
+     - 12 to 19
+     - 266.7 ps
+     - 500 ps
+     - 6 of 64
+
+All 192 trainings pass every check. The two 100 ps cases have a large fine code and a W one to two
+codes from the true 11.2 or 8.5 codes (fine 19 with W 10 at 59.5 ps, fine 23 with W 8 at 78.3 ps),
+so the estimate of the readings is at least 230 ps off. The quarter cycle that the half-cycle drop
+gives is met only where W is close.
 
 The fault in signoff/faults/duty_sign.patch leaves the detector's decision uninverted on the
-swapped chop phase. Applied to a copy, it makes all 24 trainable cases fail in the duty step,
-so logic.failures is 24 at a limit of 0. signoff's own fault check was not run, because it first
+swapped chop phase. Applied to a copy, it makes all 25 trainable cases fail in the duty step,
+so logic.failures is 25 at a limit of 0. signoff's own fault check was not run, because it first
 reruns every row of the configuration.
 
-Yosys (read_slang, synth) maps the logic to about 15,600 generic cells with 1,934 flip-flops and
+Yosys (read_slang, synth) maps the logic to about 15,700 generic cells with 1,936 flip-flops and
 no latch. The logic has not been through the OpenROAD flow.
 
 Design failures
@@ -389,3 +447,15 @@ Design failures
        written again before it was read.
      - The latency register resets to 4, which places the read between the last write and the
        next write of a slot for openings from 0.14 to 2.6 ns.
+   * - With the gate reading cont every eight falling edges, some controller reads were closed by
+       en instead of by count, at round trips 6267 and 6433 ps and at two of four round trips with
+       each of the ss and ff gate steps.
+     - The logic dropped cont halfway through the burst before the last, taking the gate to read it
+       once a burst, halfway through the data. The gate's reading then lay up to half a cycle from
+       the drop, on either side.
+     - The logic places the gate's readings from the fine code and W and drops cont on the rising
+       or falling clock edge nearest the middle of the two readings around the drop.
+   * - With the ss gate step, reads at fine codes 20 and 21 were not closed by count.
+     - W came out as 7 codes instead of 8.5, because the four-shift span was scaled by 4/3 with
+       truncated shifts, and the drop fell past a reading.
+     - The four-shift window is rounded.
