@@ -47,8 +47,9 @@ module read_control (
   // Place the cont drop in half cycles after en. The gate reads cont at its falling edges 4, 12,
   // 20 and so on, which lie 1/8 + f/2W + 11/16 + j cycles after en, taking a controller period as
   // 2W fine codes and 1/8 cycle for the gate's code-0 delay and count ripple. Each high reading adds
-  // 8 edges, so the first "kept" readings must see cont high and the next one low. The drop goes on
-  // the clock edge nearest the middle of those two readings, at least a quarter cycle from both.
+  // 8 edges, so the first kept readings must see cont high and the next one low. The drop goes on
+  // the clock edge nearest the middle of those two readings, a quarter cycle or more from both when
+  // W is exact.
   logic [11:0] kept;
   logic [2:0]  drop_offset;
   logic [12:0] drop_half;

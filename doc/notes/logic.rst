@@ -49,8 +49,9 @@ is 2W codes. The 11/16 cycle is the 5.5 strobe periods from the middle of the st
 the 4th falling edge, and the 1/8 cycle (167 ps) stands for the gate's code-0 delay and the ripple
 of its count. cont is dropped on the clock edge, rising or falling, that lies nearest the middle of
 the last high and the first low reading. With half-cycle steps the drop is then at least a quarter
-cycle (333 ps) from both readings, less the error of the estimate. That error grows with f, because
-W comes from gating with an error of about one code, and it sets the margin found by the bench.
+cycle (333 ps) from both readings, less the error of the estimate. That error grows with f,
+because the W that gating finds can be a code or more off, and it sets the margin found by the
+bench (see Results).
 
 The drop window is one controller period whatever the burst length, so BL16 and BL32 continuous
 reads have the same margin.
