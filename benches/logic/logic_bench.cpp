@@ -7,11 +7,14 @@
 #include "model/parameters.hpp"
 #include "model/slice.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdint>
 #include <cstdarg>
 #include <cstdio>
+#include <cstdlib>
 #include <functional>
+#include <limits>
 #include <memory>
 #include <string>
 #include <vector>
@@ -33,6 +36,7 @@ const long training_cycles = 60000;
 const double duty_band_pct = 2.0;
 const double skew_limit_ps = 3.0;
 const double toggling_needed_ps = 20000.0;
+const double cont_margin_limit_ps = 83.3;
 
 void progress(const char* format, ...) {
     va_list args;
@@ -100,6 +104,7 @@ public:
     int failures() const { return failures_; }
     int cases() const { return cases_; }
     int cant_calibrate() const { return cant_calibrate_; }
+    double worst_cont_margin() const { return worst_cont_margin_; }
 
 private:
     void expect(bool condition, const std::string& what) {
@@ -148,13 +153,14 @@ private:
             bool bl32;
             int gap;
         };
-        std::vector<Plan> plans = {{1, false, 0}, {1, true, 0}, {2, true, 0}, {3, true, 0}, {4, true, 0}};
+        std::vector<Plan> plans = {{1, false, 0}, {1, true, 0}, {2, true, 0}, {3, true, 0}, {4, true, 0},
+                                   {2, false, 0}, {3, false, 0}, {4, false, 0}};
         if (gaps) {
             uint32_t state = 12345;
             for (int k = 0; k < 24; ++k) {
                 state = state * 1103515245u + 12345u;
                 int bursts = 1 + static_cast<int>((state >> 16) % 4);
-                bool bl32 = bursts > 1 || ((state >> 20) & 1);
+                bool bl32 = (state >> 20) & 1;
                 plans.push_back({bursts, bl32, static_cast<int>((state >> 8) % 40)});
             }
         }
@@ -209,6 +215,29 @@ private:
         progress("  %d gate openings, %d outside the middle of the static preamble, %d closed by en", counted, misplaced, cut);
         expect(counted == static_cast<int>(plans.size()) && misplaced == 0, "the gate opens within T of the middle of the static preamble");
         expect(cut == 0, "every read closes the gate by count");
+
+        // cont drops between two readings of the gate, clear of both
+        double worst = std::numeric_limits<double>::infinity();
+        int continuous = 0;
+        for (const model::Opening& opening : harness.slice().openings()) {
+            if (opening.read < static_cast<int>(first_read) || reads[opening.read].bursts < 2) continue;
+            ++continuous;
+            worst = std::min(worst, cont_margin(opening, harness.cont_drops()));
+        }
+        progress("  cont dropped %.1f ps or more from the gate's readings in %d continuous reads", worst, continuous);
+        expect(continuous > 0 && worst >= cont_margin_limit_ps, "cont drops at least " +
+               std::to_string(static_cast<int>(cont_margin_limit_ps)) + " ps from the gate's readings");
+        worst_cont_margin_ = std::min(worst_cont_margin_, worst);
+    }
+
+    // Time from the first cont drop after an opening to the nearer of the gate's readings around it.
+    static double cont_margin(const model::Opening& opening, const std::vector<double>& drops) {
+        const double none = -std::numeric_limits<double>::infinity();
+        auto drop = std::upper_bound(drops.begin(), drops.end(), opening.time);
+        if (drop == drops.end()) return none;
+        auto after = std::upper_bound(opening.readings.begin(), opening.readings.end(), *drop);
+        if (after == opening.readings.begin() || after == opening.readings.end()) return none;
+        return std::min(*drop - *(after - 1), *after - *drop);
     }
 
     // readback and override of the codes
@@ -276,13 +305,16 @@ private:
     int failures_ = 0;
     int cases_ = 0;
     int cant_calibrate_ = 0;
+    double worst_cont_margin_ = std::numeric_limits<double>::infinity();
 };
 
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: tisdq-logic-bench PARAMETERS\n");
+    int sweep = 0;
+    if (argc == 4 && std::string(argv[2]) == "--sweep") sweep = std::atoi(argv[3]);
+    if (argc != 2 && sweep <= 0) {
+        std::fprintf(stderr, "usage: tisdq-logic-bench PARAMETERS [--sweep ROUND_TRIPS]\n");
         return 2;
     }
     try {
@@ -317,6 +349,10 @@ int main(int argc, char** argv) {
             }
         }
 
+        // A reading of cont falls a third of a cycle before the rising edge that a drop halfway
+        // through the burst's data would take, so the drop must come half a cycle earlier.
+        cases.push_back({"cont_reading_before_mid_burst", [](model::Parameters& p) { p.round_trip_ps = 6350; }, 0, false});
+
         // the comparator's 3 sigma offset (strobe note, 8-fin input device), both signs
         for (double offset : {15.9, -15.9})
             cases.push_back({offset > 0 ? "detector_offset_positive" : "detector_offset_negative",
@@ -326,12 +362,31 @@ int main(int argc, char** argv) {
         cases.push_back({"offset_beyond_trim", [](model::Parameters& p) { p.offset_even_mv[3] = 110; }, offset, false});
         cases.push_back({"duty_code_at_end", [](model::Parameters& p) { p.detector_offset_mv = 400; }, duty, false});
 
+        // Replace the cases with trainings at evenly spaced round trips over one controller period
+        // at each gate step, to find the smallest cont margin over the fine codes.
+        if (sweep) {
+            cases.clear();
+            for (double step : {nominal.gate_step_ps, 78.3, 48.1}) {
+                for (int k = 0; k < sweep; ++k) {
+                    double round_trip = first_round_trip + k * controller / sweep;
+                    cases.push_back({"sweep_gate_step_" + std::to_string(static_cast<int>(std::lround(step * 10))) +
+                                         "_round_trip_" + std::to_string(static_cast<int>(std::lround(round_trip))),
+                                     [step, round_trip](model::Parameters& p) {
+                                         p.gate_step_ps = step;
+                                         p.round_trip_ps = round_trip;
+                                     },
+                                     0, false});
+                }
+            }
+        }
+
         Bench bench(nominal);
         for (const Case& test : cases) bench.run(test);
 
         std::printf("failures = %d\n", bench.failures());
         std::printf("cases = %d\n", bench.cases());
         std::printf("cant_calibrate_cases = %d\n", bench.cant_calibrate());
+        if (std::isfinite(bench.worst_cont_margin())) std::printf("cont_margin_ps = %.1f\n", bench.worst_cont_margin());
         return 0;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "tisdq-logic-bench: %s\n", error.what());

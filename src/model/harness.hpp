@@ -7,6 +7,7 @@
 #include "parameters.hpp"
 #include "slice.hpp"
 
+#include <algorithm>
 #include <cstdint>
 #include <memory>
 #include <vector>
@@ -31,13 +32,45 @@ public:
     ~Harness() { top_->final(); }
 
     void step() {
+        double middle = (cycle_ + 0.5) * period_;
         double end = (cycle_ + 1) * period_;
+
+        // clk falls halfway, where cont may drop
+        deliver(middle);
         top_->clk = 0;
         top_->eval();
+        hand_cont(middle);
 
-        // demux edges up to the next clock edge, in time order
-        // Edges of different demuxes go in together; an eval is made only before a demux changes
-        // twice, because each demux feeds its own FIFO.
+        deliver(end);
+        top_->clk = 1;
+        top_->eval();
+        ++cycle_;
+
+        // hand the new outputs to the slice at this edge
+        model::Codes codes = codes_now();
+        slice_.set_codes(codes);
+        note_cont(end, codes.gate_cont);
+        if (top_->read_command)
+            slice_.command(end, top_->read_bursts, top_->read_bl32, static_cast<model::Pattern>(top_->read_pattern),
+                           top_->read_seed);
+        if (static_cast<bool>(top_->gate_en) != en_) {
+            en_ = top_->gate_en;
+            slice_.set_en(end, en_);
+        }
+        if (top_->detclk && !detclk_) top_->up = slice_.decide(end);
+        detclk_ = top_->detclk;
+
+        if (top_->data_valid) {
+            std::vector<unsigned> word(lanes);
+            for (int lane = 0; lane < lanes; ++lane) word[lane] = (top_->data[lane / 2] >> (16 * (lane % 2))) & 0xffff;
+            received_.push_back(word);
+        }
+    }
+
+    // Run the slice up to a clock edge and apply its demux edges in time order.
+    // Edges of different demuxes go in together; an eval is made only before a demux changes
+    // twice, because each demux feeds its own FIFO.
+    void deliver(double end) {
         slice_.advance(end);
         model::DemuxEvent event;
         uint32_t pending = 0;
@@ -59,29 +92,19 @@ public:
             }
         }
         if (pending) top_->eval();
+    }
 
-        top_->clk = 1;
-        top_->eval();
-        ++cycle_;
-
-        // hand the new outputs to the slice at this edge
+    // pass a cont change on the falling edge to the slice
+    void hand_cont(double time) {
+        if (static_cast<bool>(top_->gate_cont) == cont_) return;
         model::Codes codes = codes_now();
         slice_.set_codes(codes);
-        if (top_->read_command)
-            slice_.command(end, top_->read_bursts, top_->read_bl32, static_cast<model::Pattern>(top_->read_pattern),
-                           top_->read_seed);
-        if (static_cast<bool>(top_->gate_en) != en_) {
-            en_ = top_->gate_en;
-            slice_.set_en(end, en_);
-        }
-        if (top_->detclk && !detclk_) top_->up = slice_.decide(end);
-        detclk_ = top_->detclk;
+        note_cont(time, codes.gate_cont);
+    }
 
-        if (top_->data_valid) {
-            std::vector<unsigned> word(lanes);
-            for (int lane = 0; lane < lanes; ++lane) word[lane] = (top_->data[lane / 2] >> (16 * (lane % 2))) & 0xffff;
-            received_.push_back(word);
-        }
+    void note_cont(double time, bool cont) {
+        if (cont_ && !cont) cont_drops_.push_back(time);
+        cont_ = cont;
     }
 
     model::Codes codes_now() const {
@@ -136,6 +159,7 @@ public:
     model::Slice& slice() { return slice_; }
     long cycle() const { return cycle_; }
     std::vector<std::vector<unsigned>>& received() { return received_; }
+    const std::vector<double>& cont_drops() const { return cont_drops_; }
 
 private:
     std::unique_ptr<VerilatedContext> context_;
@@ -145,6 +169,8 @@ private:
     long cycle_ = 0;
     bool en_ = false;
     bool detclk_ = false;
+    bool cont_ = false;
+    std::vector<double> cont_drops_;
     std::vector<std::vector<unsigned>> received_;
 };
 
