@@ -7,12 +7,14 @@
 #include "../meas/frame.hpp"
 #include "../meas/number.hpp"
 #include "../meas/power.hpp"
+#include "../meas/sweep.hpp"
 #include "../meas/table.hpp"
 #include "../meas/timing.hpp"
 
 #include <cstdio>
 #include <fstream>
 #include <iostream>
+#include <limits>
 #include <map>
 #include <string>
 #include <utility>
@@ -44,6 +46,20 @@ const std::map<std::string, std::string> usage = {
      "                 [--edge rise|fall|both] [--min-delay T] [--invert]\n"
      "  Mean delay of each code (FILE2 lines: code t_from t_to): range_ps (last code minus\n"
      "  first), step_max_ps, step_min_ps, nonmonotonic, codes.\n"},
+    {"sweep",
+     "tisdq-meas sweep FILE IN OUT --level V [--level-out V] --period T --schedule FILE2\n"
+     "                 [--edge rise|fall] [--pass N] [--shift T] [--min-delay T] [--table OUT]\n"
+     "  Delay of every code of a sweep in one transient (FILE2 from tisdq-stim schedule, pass\n"
+     "  --pass of it, its edge windows moved --shift later),\n"
+     "  from the IN edge in its window to the OUT edge it causes, followed from code to code\n"
+     "  so that a delay may span periods: range_ps, step_max_ps, step_min_ps, nonmonotonic\n"
+     "  (all nan when a code is lost), the same over the measured codes as kept_*, codes,\n"
+     "  steps, lost, first_lost_code (-1 when none), first_delay_ps.\n"},
+    {"duty-change",
+     "tisdq-meas duty-change RISE_TABLE FALL_TABLE --period T\n"
+     "  Spread over the codes of the falling-edge delay less the rising-edge delay, from two\n"
+     "  sweep tables of the same codes: duty_change_pct (nan when a code is lost),\n"
+     "  duty_shift_low_pct, duty_shift_high_pct, codes, lost.\n"},
     {"eye",
      "tisdq-meas eye FILE P N --ui T [--from T] [--to T] [--phase-steps 64] [--out OUT]\n"
      "  Eye of P-N folded on the UI grid from --from: eye_height_mv, eye_width_ui,\n"
@@ -194,6 +210,70 @@ void run_steps(const Options& options, Figures& figures) {
     figures.add("step_min_ps", steps.step_min_s * 1e12);
     figures.add("nonmonotonic", steps.nonmonotonic);
     figures.add("codes", static_cast<double>(steps.codes.size()));
+}
+
+void run_sweep(const Options& options, Figures& figures) {
+    need_positional(options, 3, "sweep");
+    const auto& args = options.positional();
+    auto all = meas::read_schedule(options.text("schedule"));
+    long pass = options.integer("pass", 0);
+    double shift = options.number("shift", 0);
+    std::vector<meas::ScheduleEntry> schedule;
+    for (auto entry : all)
+        if (entry.pass == pass) {
+            entry.edge.from += shift;
+            entry.edge.to += shift;
+            schedule.push_back(entry);
+        }
+    if (schedule.empty()) throw Error(options.text("schedule") + ": no codes in pass " + std::to_string(pass));
+    auto waves = meas::read_columns(args[0], {args[1], args[2]});
+
+    meas::SweepOptions sweep_options;
+    sweep_options.level_in = options.number("level");
+    sweep_options.level_out = options.number("level-out", sweep_options.level_in);
+    sweep_options.period = options.number("period");
+    sweep_options.first_min_delay = options.number("min-delay", 0);
+    std::string edge = options.text("edge", "rise");
+    if (edge != "rise" && edge != "fall") throw Error("--edge must be rise or fall, not " + edge);
+    sweep_options.edge = edge == "rise" ? meas::Edge::rise : meas::Edge::fall;
+
+    auto sweep = meas::measure_sweep(waves[0], waves[1], sweep_options, schedule);
+    std::fprintf(stderr, "tisdq-meas: %zu codes from %s to %s, %ld lost\n", sweep.codes.size(),
+                 waves[0].name.c_str(), waves[1].name.c_str(), sweep.lost);
+    for (const auto& result : sweep.codes)
+        if (result.lost) std::fprintf(stderr, "tisdq-meas: code %ld lost: %s\n", result.code, result.reason.c_str());
+    if (options.has("table")) meas::write_sweep_table(options.text("table"), sweep);
+
+    // A lost code leaves the block's rows without a value
+    double nan = std::numeric_limits<double>::quiet_NaN();
+    bool whole = sweep.lost == 0;
+    figures.add("range_ps", whole ? sweep.range * 1e12 : nan);
+    figures.add("step_max_ps", whole ? sweep.step_max * 1e12 : nan);
+    figures.add("step_min_ps", whole ? sweep.step_min * 1e12 : nan);
+    figures.add("nonmonotonic", whole ? static_cast<double>(sweep.nonmonotonic) : nan);
+    figures.add("kept_range_ps", sweep.range * 1e12);
+    figures.add("kept_step_max_ps", sweep.step_max * 1e12);
+    figures.add("kept_step_min_ps", sweep.step_min * 1e12);
+    figures.add("kept_nonmonotonic", sweep.nonmonotonic);
+    figures.add("codes", static_cast<double>(sweep.codes.size()));
+    figures.add("steps", sweep.steps);
+    figures.add("lost", sweep.lost);
+    figures.add("first_lost_code", sweep.first_lost);
+    figures.add("first_delay_ps", sweep.codes.front().delay * 1e12);
+}
+
+void run_duty_change(const Options& options, Figures& figures) {
+    need_positional(options, 2, "duty-change");
+    const auto& args = options.positional();
+    auto change = meas::duty_change(meas::read_sweep_table(args[0]), meas::read_sweep_table(args[1]),
+                                    options.number("period"));
+    std::fprintf(stderr, "tisdq-meas: duty change over %ld codes, %ld lost\n", change.codes, change.lost);
+
+    figures.add("duty_change_pct", change.change_pct);
+    figures.add("duty_shift_low_pct", change.low_pct);
+    figures.add("duty_shift_high_pct", change.high_pct);
+    figures.add("codes", change.codes);
+    figures.add("lost", change.lost);
 }
 
 void run_eye(const Options& options, Figures& figures) {
@@ -357,6 +437,8 @@ int main(int argc, char** argv) {
         {"duty2", {"level", "from", "to"}},
         {"delay", {"level", "level-b", "edge", "min-delay", "from", "to"}},
         {"steps", {"level", "level-b", "edge", "min-delay", "window-list", "table"}},
+        {"sweep", {"level", "level-out", "period", "schedule", "edge", "pass", "shift", "min-delay", "table"}},
+        {"duty-change", {"period"}},
         {"eye", {"ui", "from", "to", "phase-steps", "out"}},
         {"frame", {"ui", "level", "sent", "data-start", "burst-period", "clock-from", "max-delay", "tolerance",
                    "uis-per-edge"}},
@@ -377,6 +459,8 @@ int main(int argc, char** argv) {
         if (command == "duty2") run_duty2(options, figures);
         if (command == "delay") run_delay(options, figures);
         if (command == "steps") run_steps(options, figures);
+        if (command == "sweep") run_sweep(options, figures);
+        if (command == "duty-change") run_duty_change(options, figures);
         if (command == "eye") run_eye(options, figures);
         if (command == "frame") run_frame(options, figures);
         if (command == "bits") run_bits(options, figures);

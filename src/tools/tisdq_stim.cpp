@@ -6,6 +6,7 @@
 #include "../meas/number.hpp"
 #include "../meas/prbs.hpp"
 #include "../meas/stimulus.hpp"
+#include "../meas/sweep.hpp"
 
 #include <cstdio>
 #include <fstream>
@@ -45,6 +46,20 @@ const std::map<std::string, std::string> usage = {
      "  DQ bursts matching dqs: PRBS7 data bit 0 starts on the first data period's rising\n"
      "  strobe edge, two bits a period. The line rests at --idle outside the data. --sent\n"
      "  receives the data bits, one line a burst.\n"},
+    {"schedule",
+     "tisdq-stim schedule --first N --last N [--step N] --period T --first-edge T --out FILE\n"
+     "                    [--hold N] [--measure N] [--passage T | --passage-delay] [--estimate TABLE]\n"
+     "                    [--passes N] [--pass-shift T]\n"
+     "  Code change times of a sweep over codes first, first + step, ... and last, --hold periods a code, with the input edge measured\n"
+     "  for each code (edge --measure of its hold). A change lies midway between the\n"
+     "  passages of two measured edges through the coded part, placed from the delays of a\n"
+     "  tisdq-meas sweep table (--estimate, linear between its codes). The passage is\n"
+     "  --passage long, or the whole delay with --passage-delay. With --passes the codes are\n"
+     "  stepped again, each pass measuring edges --pass-shift later in the period.\n"},
+    {"codes",
+     "tisdq-stim codes --schedule FILE --pin NAME --width N [--shift N] --rise T [--low V] [--high V]\n"
+     "  One PWL source a bit (V<NAME><bit> on node <NAME><bit>) that steps through the\n"
+     "  codes of a schedule, bit k carrying bit --shift + k of the code.\n"},
 };
 
 const char* common_help =
@@ -165,6 +180,49 @@ std::set<std::string> with_names(std::set<std::string> names, const std::vector<
     return names;
 }
 
+void run_schedule(const Options& options) {
+    meas::ScheduleOptions schedule;
+    schedule.first = options.integer("first");
+    schedule.last = options.integer("last");
+    schedule.step = options.integer("step", 1);
+    schedule.period = options.number("period");
+    schedule.first_edge = options.number("first-edge");
+    schedule.hold = options.integer("hold", 1);
+    schedule.measure = options.integer("measure", 0);
+    if (options.has("passage") && options.has("passage-delay")) throw Error("give --passage or --passage-delay, not both");
+    schedule.passage = options.number("passage", 0);
+    schedule.passage_is_delay = options.has("passage-delay");
+    schedule.passes = options.integer("passes", 1);
+    schedule.pass_shift = options.number("pass-shift", 0);
+    std::vector<meas::Estimate> estimates;
+    if (options.has("estimate")) estimates = meas::read_estimates(options.text("estimate"));
+
+    auto entries = meas::make_schedule(schedule, estimates);
+    meas::write_schedule(options.text("out"), entries);
+    std::fprintf(stderr, "tisdq-stim: %zu codes to %g ns\n", entries.size(), entries.back().edge.to * 1e9);
+}
+
+void run_codes(const Options& options) {
+    auto schedule = meas::read_schedule(options.text("schedule"));
+    long width = options.integer("width"), shift = options.integer("shift", 0);
+    if (width < 1 || shift < 0 || width + shift > 30) throw Error("--width and --shift must pick bits 0 to 29");
+    double rise = options.number("rise");
+    auto levels = levels_of(options);
+    std::string pin = options.text("pin");
+
+    // One source a bit
+    for (long bit = 0; bit < width; ++bit) {
+        auto level_of = [&](long code) { return static_cast<int>((code >> (shift + bit)) & 1); };
+        meas::Pwl pwl(level_of(schedule.front().code), rise);
+        for (size_t k = 1; k < schedule.size(); ++k) pwl.set(schedule[k].change, level_of(schedule[k].code));
+        meas::SourceNames names;
+        names.name = "V" + pin + std::to_string(bit);
+        names.plus = pin + std::to_string(bit);
+        std::printf("%s", meas::source_text(names, pwl, levels).c_str());
+    }
+    std::fprintf(stderr, "tisdq-stim: %ld code pins over %zu codes\n", width, schedule.size());
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -194,16 +252,22 @@ int main(int argc, char** argv) {
         {"pwl", with_names({"bits", "ui", "rise", "delay", "low", "high", "enable"}, {"", "enable-"})},
         {"dqs", with_names(timing_options, {"true-", "complement-", "enable-"})},
         {"burst", burst_options},
+        {"schedule", {"first", "last", "step", "period", "first-edge", "hold", "measure", "passage", "estimate", "out",
+                      "passes", "pass-shift"}},
+        {"codes", {"schedule", "pin", "width", "shift", "rise", "low", "high"}},
     };
 
     try {
-        Options options(args, valued.at(command));
+        Options options(args, valued.at(command),
+                        command == "schedule" ? std::set<std::string>{"passage-delay"} : std::set<std::string>{});
         if (!options.positional().empty()) throw Error("unexpected argument '" + options.positional()[0] + "'");
 
         if (command == "prbs7") run_prbs7(options);
         if (command == "pwl") run_pwl(options);
         if (command == "dqs") run_dqs(options);
         if (command == "burst") run_burst(options);
+        if (command == "schedule") run_schedule(options);
+        if (command == "codes") run_codes(options);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "tisdq-stim %s: %s\n", command.c_str(), error.what());
         return 2;
