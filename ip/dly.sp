@@ -138,6 +138,30 @@ xdpb a b dpb vdd vss dly_or
 Ndbn1 vss b vss vss nmos_lvt l=20n nfin=6
 Ndbp1 vdd b vdd vdd pmos_lvt l=20n nfin=6
 
+* dump drives, one inverter after each leg drive
+Nddan dnab dna vss vss nmos_lvt l=20n nfin=2
+Nddap dnab dna vdd vdd pmos_lvt l=20n nfin=2
+Nddbn dnbb dnb vss vss nmos_lvt l=20n nfin=2
+Nddbp dnbb dnb vdd vdd pmos_lvt l=20n nfin=2
+Ndpan dpab dpa vss vss nmos_lvt l=20n nfin=2
+Ndpap dpab dpa vdd vdd pmos_lvt l=20n nfin=2
+Ndpbn dpbb dpb vss vss nmos_lvt l=20n nfin=2
+Ndpbp dpbb dpb vdd vdd pmos_lvt l=20n nfin=2
+Cw39 dnab vss {0.15f*cspread*wires}
+Cw40 dnbb vss {0.15f*cspread*wires}
+Cw41 dpab vss {0.15f*cspread*wires}
+Cw42 dpbb vss {0.15f*cspread*wires}
+
+* dump switches, each rail takes its cell current from the far supply while its leg is off
+* Every DAC cell then conducts between edges, and its rail sits about a threshold from the far
+* supply when the leg switch closes. Without them the rails fell to 28 to 35 mV between edges,
+* the cells left saturation, and the binary carries stepped back at ff. A dump opens one inverter
+* after its leg switch closes, so the rail never floats while the edge starts.
+Ndna vdd dnab rna vss nmos_lvt l=20n nfin=16
+Ndnb vdd dnbb rnb vss nmos_lvt l=20n nfin=16
+Ndpa vss dpab rpa vdd pmos_lvt l=20n nfin=24
+Ndpb vss dpbb rpb vdd pmos_lvt l=20n nfin=24
+
 * leg switches
 * 48 NMOS fins hold the drop near 40 mV at 160 uA, so the cells stay saturated while mix crosses. The PMOS switches are smaller, because with 48 fins their drain load left the rising swing short at f = 63 and the falling blend fell 2 ps short of a tap.
 Nsa mix dna rna vss nmos_lvt l=20n nfin=48

@@ -93,6 +93,45 @@ Code steps (``steps``)
     ``nonmonotonic``    adjacent codes whose delay does not increase
     ==================  =====================================================
 
+Code sweep (``sweep``)
+    The schedule from ``tisdq-stim schedule`` holds one line
+    ``code change_s edge_from_s edge_to_s pass`` a code, in time order. Each
+    code's input edge (``--edge rise`` or ``fall``) must be the only one of its
+    direction in its window, otherwise the input is garbled and the run stops.
+    The first code's output edge is the first crossing at least ``--min-delay``
+    after its input edge, and every later code's is the crossing nearest to the
+    input edge plus the previous code's delay, searched half a period either
+    side. A delay can therefore run to several periods, as long as adjacent
+    codes differ by less than half a period. A code with no output crossing, or
+    with two of the same direction, in that search is lost, and the next code is
+    searched from the last delay found. ``--pass`` picks one pass of the
+    schedule and ``--shift`` moves its edge windows, for the falling edges of a
+    hold. Codes are sorted before they are compared, and only pairs that differ
+    by one and are both measured count as steps.
+
+    ======================  =================================================
+    Figure                  Meaning
+    ======================  =================================================
+    ``range_ps``            delay of the highest code minus that of the lowest
+    ``step_max_ps``         largest step magnitude between adjacent codes
+    ``step_min_ps``         smallest signed step
+    ``nonmonotonic``        adjacent codes whose delay does not increase
+    ``kept_*``              the four figures above over the measured codes
+    ``lost``                codes with no clean output edge
+    ``first_lost_code``     lowest lost code, or -1
+    ``first_delay_ps``      delay of the lowest code
+    ======================  =================================================
+
+    The first four print ``nan`` as soon as one code is lost, so the rows they
+    feed get no value, while the ``kept_*`` figures show what the other codes
+    did. ``--table`` writes ``code delay_ps input_ps lost`` a line.
+
+Duty change (``duty-change``)
+    Reads a rising-edge and a falling-edge sweep table of the same codes. The
+    duty shift of a code is its falling-edge delay less its rising-edge delay,
+    in percent of ``--period``, and ``duty_change_pct`` is the highest shift
+    less the lowest. A lost code in either table makes it ``nan``.
+
 Eye (``eye``)
     The difference P minus N is sampled on a grid of ``--phase-steps`` phases
     a UI, with the grid origin at ``--from``, in every whole UI of the window.
@@ -217,6 +256,21 @@ Strobe (``dqs``) and data (``burst``)
     seed. ``--sent`` receives the data bits, a burst a line, ready for
     ``bits --bursts``.
 
+Code schedules (``schedule``) and code pins (``codes``)
+    A schedule steps codes ``--first`` to ``--last`` (every ``--step``, with
+    the last always included), ``--hold`` periods a code. The input edge
+    measured for a code is edge ``--measure`` of its hold, counted from
+    ``--first-edge``, and its window is a quarter period either side. A code
+    changes midway between the passages of two measured edges through the coded
+    part of the block, where a passage ends at the input edge plus the delay
+    estimate and lasts ``--passage`` (or the whole delay, with
+    ``--passage-delay``). Estimates come from a sweep table (``--estimate``),
+    linear between its codes and held beyond them, and are zero without one.
+    ``--passes 2 --pass-shift T`` steps the codes again with every measured edge
+    T later, for the falling edges. ``codes`` turns a schedule into one PWL
+    source a bit, ``V<pin><k>`` on node ``<pin><k>``, carrying bit
+    ``--shift`` + k of the code, with ``--rise`` ramps centred on each change.
+
 Command lines
 -------------
 
@@ -229,6 +283,11 @@ Command                    Figures
 ``delay FILE A B``         ``delay_ps delay_min_ps delay_max_ps edges``
 ``steps FILE A B``         ``range_ps step_max_ps step_min_ps nonmonotonic
                            codes``
+``sweep FILE IN OUT``      ``range_ps step_max_ps step_min_ps nonmonotonic
+                           kept_* codes steps lost first_lost_code
+                           first_delay_ps``
+``duty-change RISE FALL``  ``duty_change_pct duty_shift_low_pct
+                           duty_shift_high_pct codes lost``
 ``eye FILE P N``           ``eye_height_mv eye_width_ui eye_phase_ui eye_uis``
 ``frame FILE P N CK``      ``bit offset_ui offset_worst_ui edges delay_ps
                            height_mv correlation clock_ps``
