@@ -106,7 +106,7 @@ deck_tail() {
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 tran 1p $stop 0 1p uic
 let last = time[length(time)-1]
 echo tran-end \$&last $stop
