@@ -95,7 +95,7 @@ std::vector<ScheduleEntry> make_schedule(const ScheduleOptions& options, const s
         if (index > 0 && !(entry.change > schedule.back().change))
             throw Error("code " + std::to_string(code) + " would change before the code ahead of it");
         schedule.push_back(entry);
-        previous_end = edge + delay;
+        previous_end = edge + delay + (options.both_edges ? options.period / 2 : 0);
     }
     return schedule;
 }

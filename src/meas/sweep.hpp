@@ -33,6 +33,7 @@ struct ScheduleOptions {
     long measure = 0;        // which edge of a hold is measured, from 0
     double passage = 0;      // time an edge spends where the code acts, before it leaves
     bool passage_is_delay = false;  // the code acts on the whole path (a passage of the delay)
+    bool both_edges = false; // the falling edge of a measured period must pass under its code too
     long passes = 1;         // the codes are stepped through this many times
     double pass_shift = 0;   // each pass measures edges this much later in the period
 };

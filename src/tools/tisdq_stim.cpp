@@ -49,12 +49,13 @@ const std::map<std::string, std::string> usage = {
     {"schedule",
      "tisdq-stim schedule --first N --last N [--step N] --period T --first-edge T --out FILE\n"
      "                    [--hold N] [--measure N] [--passage T | --passage-delay] [--estimate TABLE]\n"
-     "                    [--passes N] [--pass-shift T]\n"
+     "                    [--both-edges] [--passes N] [--pass-shift T]\n"
      "  Code change times of a sweep over codes first, first + step, ... and last, --hold periods a code, with the input edge measured\n"
      "  for each code (edge --measure of its hold). A change lies midway between the\n"
      "  passages of two measured edges through the coded part, placed from the delays of a\n"
      "  tisdq-meas sweep table (--estimate, linear between its codes). The passage is\n"
-     "  --passage long, or the whole delay with --passage-delay. With --passes the codes are\n"
+     "  --passage long, or the whole delay with --passage-delay. --both-edges lets the falling\n"
+     "  edge of each measured period pass before the next change. With --passes the codes are\n"
      "  stepped again, each pass measuring edges --pass-shift later in the period.\n"},
     {"codes",
      "tisdq-stim codes --schedule FILE --pin NAME --width N [--shift N] --rise T [--low V] [--high V]\n"
@@ -192,6 +193,7 @@ void run_schedule(const Options& options) {
     if (options.has("passage") && options.has("passage-delay")) throw Error("give --passage or --passage-delay, not both");
     schedule.passage = options.number("passage", 0);
     schedule.passage_is_delay = options.has("passage-delay");
+    schedule.both_edges = options.has("both-edges");
     schedule.passes = options.integer("passes", 1);
     schedule.pass_shift = options.number("pass-shift", 0);
     std::vector<meas::Estimate> estimates;
@@ -259,7 +261,7 @@ int main(int argc, char** argv) {
 
     try {
         Options options(args, valued.at(command),
-                        command == "schedule" ? std::set<std::string>{"passage-delay"} : std::set<std::string>{});
+                        command == "schedule" ? std::set<std::string>{"passage-delay", "both-edges"} : std::set<std::string>{});
         if (!options.positional().empty()) throw Error("unexpected argument '" + options.positional()[0] + "'");
 
         if (command == "prbs7") run_prbs7(options);

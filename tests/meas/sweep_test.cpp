@@ -119,6 +119,22 @@ TEST(schedule_steps_a_second_pass_on_the_other_edge) {
     EXPECT_NEAR(schedule[4].change, (1.3e-9 + 1.45e-9) / 2, 1e-16);
 }
 
+TEST(schedule_lets_the_falling_edge_pass_first) {
+    meas::ScheduleOptions options;
+    options.first = 0;
+    options.last = 1;
+    options.period = 100e-12;
+    options.first_edge = 1e-9;
+    options.passage = 20e-12;
+    options.both_edges = true;
+    auto schedule = meas::make_schedule(options, {{0, 30e-12}, {1, 30e-12}});
+    // The falling edge of code 0 leaves at 1.08 ns, the rising edge of code 1 enters at 1.11 ns
+    EXPECT_NEAR(schedule[1].change, (1.08e-9 + 1.11e-9) / 2, 1e-16);
+    options.both_edges = false;
+    schedule = meas::make_schedule(options, {{0, 30e-12}, {1, 30e-12}});
+    EXPECT_NEAR(schedule[1].change, (1.03e-9 + 1.11e-9) / 2, 1e-16);
+}
+
 TEST(schedule_skips_codes_by_step_and_keeps_the_last) {
     meas::ScheduleOptions options;
     options.last = 511;
