@@ -16,10 +16,9 @@ T=166.667e-12
 # The source edge is centred 60 ps after each period start and the two inverters add about 15 ps.
 first_edge=$(calc "75e-12 + 16 * $T")
 estimate_hold=5
-# The dly codes act on an edge from the mux trees to the blend crossing, about 50 ps. A change lies
-# midway between the falling edge of one code and the rising edge of the next, because a falling
-# edge cut by a change leaves the blend node short and moves the rising edge after it by up to 5 ps.
-dly_passage=50e-12
+# The dly codes act between the tap buffers and the output, about 0.45 T at ss. A change lies midway
+# between two such passages, so it has about a quarter period of margin on either side.
+dly_passage=75e-12
 
 # run one deck, hand its final log to the command output and check its end time
 # A deck that stops on "timestep too small" runs once more at half the step. Only the log of the
@@ -128,7 +127,7 @@ sweep_deck() {
     "$block"
     while [ $# -gt 0 ]; do
       read -r pin width shift <<< "$1"
-      "$bin/tisdq-stim" codes --schedule "$schedule" --pin "$pin" --width "$width" --shift "$shift" --rise 10p
+      "$bin/tisdq-stim" codes --schedule "$schedule" --pin "$pin" --width "$width" --shift "$shift" --rise 20p
       shift
     done
     deck_tail "$stop" "$name.txt"
@@ -179,7 +178,7 @@ run_deck dly_taps.sp
 # Without a delay at every tap code there is no schedule, and the dly rows get no value.
 if [ "$(figure taps_lost "$run/dly_taps.fig")" = 0 ]; then
   "$bin/tisdq-stim" schedule --first 0 --last 511 --period "$T" --first-edge "$first_edge" \
-    --passage "$dly_passage" --both-edges --estimate "$run/dly_taps.table" --out "$run/dly.schedule"
+    --passage "$dly_passage" --estimate "$run/dly_taps.table" --out "$run/dly.schedule"
   sweep_deck dly dly_block "$run/dly.schedule" "df 6 0" "dc 3 6"
   run_deck dly.sp
   "$bin/tisdq-meas" sweep "$run/dly.txt" "v(in)" "v(out)" --level "$half" --period "$T" \
