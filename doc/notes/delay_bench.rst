@@ -108,3 +108,89 @@ decks, logs, waveforms (``*.txt``), schedules and delay tables (``code delay_ps 
      - duty change of dsk over its 64 codes (0.5 % in the plan)
    * - cpu_dly_s, cpu_dsk_s, cpu_s
      - CPU seconds of the dly decks, the dsk decks and the bench
+
+Results
+-------
+
+Each column is one run of ``signoff sim signoff/tisdq.toml delay --corner CORNER`` with the bench
+as committed and the cells in ip/ of this branch (schematic, wire factor 1). dsk is the version
+in ip/dsk.sp at the time of the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - sch_dly_range_ps
+     - ≥ 90
+     - 155.1
+     - not run yet
+     - not run yet
+   * - sch_dly_step_max_ps
+     - ≤ 2
+     - 4.93
+     - not run yet
+     - not run yet
+   * - sch_dly_nonmonotonic
+     - 0
+     - 6
+     - not run yet
+     - not run yet
+   * - sch_dly_taps_duty_change_pct
+     -
+     - 0.99
+     - not run yet
+     - not run yet
+   * - sch_dsk_range_ps
+     - ≥ 48
+     - 53.0
+     - not run yet
+     - not run yet
+   * - sch_dsk_step_max_ps
+     - ≤ 1.5
+     - 0.99
+     - not run yet
+     - not run yet
+   * - sch_dsk_nonmonotonic
+     - 0
+     - 0
+     - not run yet
+     - not run yet
+   * - sch_dsk_duty_change_pct
+     - 0.5 (plan)
+     - 3.06
+     - not run yet
+     - not run yet
+   * - cpu_dly_s, cpu_dsk_s
+     - 1,000 for both (plan)
+     - 1,177, 65
+     - not run yet
+     - not run yet
+
+The dly rows fail at the tap boundaries, where the line does not settle within one period (see
+dly.rst). The bench itself needs about 290 instances for 88 ns in the dly sweep, so it stays above
+its 1,000 CPU s until dly is made leaner.
+
+Problems met on the way
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Problem and cause
+     - Fix
+   * - The first full tt run stopped in the measurement, because two rows of the dly table had
+       the same time. ngspice cut its step below a femtosecond at a code edge, and seven digits
+       could not tell the points apart.
+     - The tables are written with twelve digits.
+   * - With each dly code changed midway between two rising edges, the change met the falling
+       edge of the code before, and the code after each tap boundary read up to 4.7 ps early.
+       Moving the change to just after the falling edge was worse (31 steps back at tt), because
+       the big carries then had only about 17 ps before the rising edge.
+     - The midway placement is kept. The remaining error is the line's own settling, and it is
+       reported against dly.

@@ -33,6 +33,13 @@ gate drive its switches). It therefore never fights the early leg in the gap bet
 the crossing time of mix moves in proportion to the late weight. The early switches are driven through
 the same gates with one input tied off, so both legs see the same gate delay.
 
+Each rail also has a dump switch to the far supply (vdd for the NMOS rails, ground for the PMOS
+rails), driven by an inverter from its leg drive. While a leg switch is open its cells keep
+conducting through the dump, so the rail stays about a threshold from the far supply, and when the
+leg switch closes the cells are already saturated and steer their full current into mix. The dump
+opens one inverter delay after the leg switch closes, so the rail does not float as the edge
+starts. The cells therefore draw 162.5 µA from each supply at all times.
+
 The blend is linear only if the late leg joins before mix crosses vdd/2 at every code. The mix
 node is therefore slower than the tap spacing (about 30 ps from a to the crossing at tt, against
 a 20 ps tap). Two inverters restore the edge and drive dist.
@@ -111,6 +118,15 @@ All devices have l = 20 nm.
    * - PMOS leg switches (Npsa, Npsb)
      - 32
      - smaller drain load, so the rising swing of mix is complete enough at f = 63
+   * - NMOS dump switches (Ndna, Ndnb)
+     - 16
+     - carry 162.5 µA with the gate at vdd and the rail about 0.35 V below it
+   * - PMOS dump switches (Ndpa, Ndpb)
+     - 24
+     - the same for the PMOS rails, whose source sits nearer ground
+   * - dump drives
+     - 2
+     - one inverter after each leg drive, so the dump opens after the leg switch closes
    * - Cmix
      - 4 fF
      - slows mix so the late leg joins before the crossing
@@ -166,8 +182,61 @@ settling error and output duty of every window.
 Results
 -------
 
+The delay bench (benches/delay.sh, see delay_bench.rst) sweeps every code at one period a code
+with the dump switches in place. The figures below come from
+``signoff sim signoff/tisdq.toml delay --corner CORNER`` with the bench as committed, run once at
+each corner (schematic, wire factor 1). They are rising-edge figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - sch_dly_range_ps (at least 90)
+     - 155.1
+     - not run yet
+     - not run yet
+   * - sch_dly_step_max_ps (at most 2)
+     - 4.93
+     - not run yet
+     - not run yet
+   * - sch_dly_nonmonotonic (0)
+     - 6
+     - not run yet
+     - not run yet
+   * - delay at code 0 (ps)
+     - 110.2
+     - not run yet
+     - not run yet
+   * - sch_dly_taps_duty_change_pct
+     - 0.99
+     - not run yet
+     - not run yet
+   * - CPU time of the dly decks (s)
+     - 1,177
+     - not run yet
+     - not run yet
+
+At tt every step that goes back, and the largest step, lies at a tap boundary: the code after the
+boundary reads low and the one after it high (255 to 256 falls 3.17 ps and 256 to 257 rises
+4.93 ps, against a settled step of 0.7 ps from the five-period deck). When every DAC cell and both
+trees switch, the line has not settled one period later. The change falls midway between two
+rising edges, so it lands on the falling edge of the code before, which leaves the blend node
+short. A run that moved the change to just before the rising edge (bench commit "dly codes change
+between the falling edge of one code and the rising edge of the next", same command at tt) did
+worse, with 31 steps back and a largest step of 10.6 ps at the boundaries and at the carries into
+bits 5 and 6, because the cells and rails had then even less time. Away from the tap boundaries
+no step goes back and none exceeds 1.2 ps.
+
+Unit testbench figures before the dump switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 The figures below come from benches/unit/dly_tb.sp run once at each locked corner through
-tools/spice-run (schematic, wire factor 1). The rising edge carries the binding rows (range at
+tools/spice-run (schematic, wire factor 1), before the dump switches were added. The unit bench
+has not been run since. The rising edge carries the binding rows (range at
 least 90 ps, steps at most 2 ps, no step that fails to increase). The falling edge is reported
 beside it because the falling strobe samples the odd bits.
 
@@ -294,6 +363,31 @@ wherever the switch gates kicked them, and the step from f = 0 to f = 1 in tap 7
 ss. A second unit cell now feeds the late rails at every code, so the weights are 64 − f and
 f + 1.
 
+The binary carries stepped back at ff. At codes 3 to 4, 7 to 8 and 15 to 16 the delay fell by
+0.04 to 0.12 ps in the delay bench. Between edges a rail whose leg switch was open had no current
+path, so its cells pulled it to 28 to 35 mV and left saturation, and the leg switch gates kicked
+mix up to 0.78 V. When the switch closed, the first current out of each rail depended on which
+cells had just moved there. The dump switches keep every cell conducting. A sparse sweep deck run
+with ``tools/spice-run ff`` (14 codes from 2 to 256, three periods each, schematic, the deck not
+kept in the project) then gave steps of 0.19, 0.19, 0.16 and 0.25 ps at those carries and at 31
+to 32. The delay bench figures below cover every code.
+
+Entering b on the gate pin next to the output, as a uses it, did not close the tap boundaries.
+With the dump switches in place, a sparse sweep at ff of the same kind gave 2.68 and 2.26 ps for
+the steps from (0, 63) to (1, 0) and from (3, 63) to (4, 0), against 1.32 and 0.91 ps without the
+swap, so the late leg had become faster still, and b went back to the far pin.
+
+A leaner line was tried and not adopted. Its figures come from sparse sweep decks at tt
+(``tools/spice-run tt``, schematic, decks not kept). It had 198 devices: no lead section, sections of two
+stages sharing one pair of mirrors, trees that hold even and odd taps apart (so tap c + 1 keeps
+its path across a tap boundary), and two starved legs biased from the DAC through diodes, with a
+swap of the DAC rails on c0. At tt the blend covered only 8 to 13 ps of an 18 ps tap and stepped
+6 to 13 ps at every tap boundary, the output duty sat at 55 to 61 %, and the fine steps wandered
+by up to 1 ps after each boundary. The three-device stacks in the legs left mix short of the rails
+(0.02 to 0.53 V with a 6 fF blend capacitor), the diode nodes of the one-unit leg moved by 10 % at
+every edge and took over 50 ps to recover, and the selected tap buffers loaded the chain
+differently from the others.
+
 The first testbench read edges in flight. With three periods a code it measured out edges whose
 input edges left before the code change. Each code is now held for four periods, and the out edge
 is found from the measured input edge plus the previous delay.
@@ -301,14 +395,30 @@ is found from the measured input edge plus the previous delay.
 Known gaps
 ----------
 
-The falling-edge boundary steps move with the corner, from about −1.2 ps at ff through 0.2 ps at
-tt to 2.05 ps at ss. They depend on how far the rising swing of mix gets at f = 63 before the next
+dly does not settle within one period after a tap boundary, so the delay bench, which gives each
+code one period, sees steps back of up to 3.2 ps and steps up to 4.9 ps there at tt. The rails,
+the trees and mix all move at once at a boundary. The rows need a line whose boundary changes
+settle in well under half a period.
+
+Before the dump switches, the falling-edge boundary steps moved with the corner, from about
+−1.2 ps at ff through 0.2 ps at tt to 2.05 ps at ss (unit bench). They depend on how far the rising swing of mix gets at f = 63 before the next
 edge, and the PMOS switch size trades ss against ff. A blend node that completes its swing within
 the half period at every corner, without more load on mix, is still needed.
 
-The output duty is not yet held to a few tenths of a percent. At ss it rises by about 0.6 % a tap
-along the chain (46.0 % at c = 0, 50.2 % at c = 7), and it spans 1.3 % at tt and 3.0 % at ff. The
-cause inside the chain has not been found.
+The output duty still moves with the code. Over the nine tap codes of the delay bench it moves by
+0.99 % at tt (shift of the falling edge against the rising edge from −0.43 to +0.55 % of the period). The unit bench, before the dump switches, showed it rising by about
+0.6 % a tap along the chain at ss. A likely cause is that every tap node carries a 3-fin tap
+buffer while the mid node of each section carries nothing, so the two transitions of a section
+see different loads, and their rise and fall rates differ whenever the NMOS and PMOS mirror
+currents do. Equal loads on the mid nodes were tried only in the leaner line, and are not yet in
+this one.
 
-Only the blend of tap 7 is simulated in full. The deck takes about 330 CPU s a corner, well above
-the 60 s the delay bench has for dly and dsk together, so a shorter sequence is needed there.
+The step from (3, 63) to (4, 0) stays near 3 ps at ss (2.98 ps in a sparse sweep with the dump
+switches, run with ``tools/spice-run ss`` like the one above), and the one from (6, 63) to (7, 0)
+near 2.4 ps. At these codes the late leg leads at
+f = 63 and the early one at f = 0, and the early leg is the slower by about 2.3 ps at ss. One
+likely cause is that the early leg's own PMOS switch opens while its NMOS switch closes, whereas
+the late leg's PMOS switch opened at the early edge. This has not been confirmed.
+
+The line holds 280 devices. The plan's lean line (about 150) is still needed to bring the delay
+bench under its 1,000 CPU s a corner.
