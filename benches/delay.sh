@@ -121,7 +121,7 @@ EOF
 sweep_deck() {
   local name=$1 block=$2 schedule=$3 stop pin width shift
   shift 3
-  stop=$(awk '!/^#/ { t = $4 } END { printf "%.6g", t + 2 * '"$T"' }' "$schedule")
+  stop=$(awk '!/^#/ { t = $4 } END { printf "%.6g", t + 3 * '"$T"' }' "$schedule")
   {
     deck_head "$name"
     "$block"

@@ -128,51 +128,51 @@ in ip/dsk.sp at the time of the runs.
    * - sch_dly_range_ps
      - ≥ 90
      - 155.1
-     - not run yet
-     - not run yet
+     - 176.3
+     - 153.8
    * - sch_dly_step_max_ps
      - ≤ 2
      - 4.93
-     - not run yet
-     - not run yet
+     - 13.96
+     - 0.96
    * - sch_dly_nonmonotonic
      - 0
      - 6
-     - not run yet
-     - not run yet
+     - 16
+     - 0
    * - sch_dly_taps_duty_change_pct
      -
      - 0.99
-     - not run yet
-     - not run yet
+     - no value (code 511 lost its falling edge)
+     - 2.04
    * - sch_dsk_range_ps
      - ≥ 48
      - 53.0
-     - not run yet
-     - not run yet
+     - 63.7
+     - 45.4
    * - sch_dsk_step_max_ps
      - ≤ 1.5
      - 0.99
-     - not run yet
-     - not run yet
+     - 1.30
+     - 0.85
    * - sch_dsk_nonmonotonic
      - 0
      - 0
-     - not run yet
-     - not run yet
+     - 0
+     - 0
    * - sch_dsk_duty_change_pct
      - 0.5 (plan)
      - 3.06
-     - not run yet
-     - not run yet
+     - 10.0
+     - 3.56
    * - cpu_dly_s, cpu_dsk_s
      - 1,000 for both (plan)
      - 1,177, 65
-     - not run yet
-     - not run yet
+     - 1,043, 95
+     - 1,038, 55
 
-The dly rows fail at the tap boundaries, where the line does not settle within one period (see
-dly.rst). The bench itself needs about 290 instances for 88 ns in the dly sweep, so it stays above
+dly meets its three rows at ff. At tt and ss the step and monotonicity rows fail at the tap
+boundaries, where the line does not settle within one period (see dly.rst). The bench itself needs about 290 instances for 88 ns in the dly sweep, so it stays above
 its 1,000 CPU s until dly is made leaner.
 
 Problems met on the way
@@ -194,3 +194,8 @@ Problems met on the way
        the big carries then had only about 17 ps before the rising edge.
      - The midway placement is kept. The remaining error is the line's own settling, and it is
        reported against dly.
+   * - At ss the dly_taps deck lost the falling edge of code 511, so the dly duty change had no
+       value. The decks stopped two periods after the last edge window, and the falling output
+       edge of code 511 comes about 2.4 periods after its window at ss.
+     - The decks now stop three periods after the last window. The three columns above were run
+       before this change.

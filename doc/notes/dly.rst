@@ -197,39 +197,42 @@ each corner (schematic, wire factor 1). They are rising-edge figures.
      - ff
    * - sch_dly_range_ps (at least 90)
      - 155.1
-     - not run yet
-     - not run yet
+     - 176.3
+     - 153.8
    * - sch_dly_step_max_ps (at most 2)
      - 4.93
-     - not run yet
-     - not run yet
+     - 13.96
+     - 0.96
    * - sch_dly_nonmonotonic (0)
      - 6
-     - not run yet
-     - not run yet
+     - 16
+     - 0
    * - delay at code 0 (ps)
      - 110.2
-     - not run yet
-     - not run yet
+     - 137.9
+     - 93.0
    * - sch_dly_taps_duty_change_pct
      - 0.99
-     - not run yet
-     - not run yet
+     - no value
+     - 2.04
    * - CPU time of the dly decks (s)
      - 1,177
-     - not run yet
-     - not run yet
+     - 1,043
+     - 1,038
 
-At tt every step that goes back, and the largest step, lies at a tap boundary: the code after the
-boundary reads low and the one after it high (255 to 256 falls 3.17 ps and 256 to 257 rises
-4.93 ps, against a settled step of 0.7 ps from the five-period deck). When every DAC cell and both
-trees switch, the line has not settled one period later. The change falls midway between two
-rising edges, so it lands on the falling edge of the code before, which leaves the blend node
-short. A run that moved the change to just before the rising edge (bench commit "dly codes change
-between the falling edge of one code and the rising edge of the next", same command at tt) did
-worse, with 31 steps back and a largest step of 10.6 ps at the boundaries and at the carries into
-bits 5 and 6, because the cells and rails had then even less time. Away from the tap boundaries
-no step goes back and none exceeds 1.2 ps.
+dly meets all three rows at ff, where the dump switches removed the steps back at the binary
+carries and the tap boundaries settle within a period. At tt and ss every step that goes back,
+and the largest step, lies at a tap boundary or, at ss, at a carry into bit 5 (0.15 to 0.52 ps
+back). At a boundary the code after it reads low and the next one high. At tt, 255 to 256 falls
+3.17 ps and 256 to 257 rises 4.93 ps, against a settled step of 0.7 ps from the five-period deck,
+and at ss the dips reach 11.5 ps. When every DAC cell and both trees switch, the line has not
+settled one period later. The change falls midway between two rising edges, so it lands on the
+falling edge of the code before, which leaves the blend node short. A run at tt that moved the
+change to just before the rising edge (bench commit "dly codes change between the falling edge
+of one code and the rising edge of the next", same command) did worse, with 31 steps back and a
+largest step of 10.6 ps at the boundaries and at the carries into bits 5 and 6, because the cells
+and rails then had even less time. Away from the tap boundaries and those carries no step goes
+back and none exceeds 1.2 ps.
 
 Unit testbench figures before the dump switches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -396,7 +399,8 @@ Known gaps
 ----------
 
 dly does not settle within one period after a tap boundary, so the delay bench, which gives each
-code one period, sees steps back of up to 3.2 ps and steps up to 4.9 ps there at tt. The rails,
+code one period, sees steps back of up to 3.2 ps and steps up to 4.9 ps there at tt, and up to
+11.5 and 14.0 ps at ss. The rails,
 the trees and mix all move at once at a boundary. The rows need a line whose boundary changes
 settle in well under half a period.
 
@@ -406,7 +410,9 @@ edge, and the PMOS switch size trades ss against ff. A blend node that completes
 the half period at every corner, without more load on mix, is still needed.
 
 The output duty still moves with the code. Over the nine tap codes of the delay bench it moves by
-0.99 % at tt (shift of the falling edge against the rising edge from −0.43 to +0.55 % of the period). The unit bench, before the dump switches, showed it rising by about
+0.99 % at tt and 2.04 % at ff (the falling edge against the rising edge, from −0.43 to +0.55 %
+and from +1.02 to +3.07 % of the period). At ss the figure was lost with the falling edge of code
+511, which the deck stopped too early to see. The unit bench, before the dump switches, showed it rising by about
 0.6 % a tap along the chain at ss. A likely cause is that every tap node carries a 3-fin tap
 buffer while the mid node of each section carries nothing, so the two transitions of a section
 see different loads, and their rise and fall rates differ whenever the NMOS and PMOS mirror
