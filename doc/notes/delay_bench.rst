@@ -143,7 +143,7 @@ in ip/dsk.sp at the time of the runs.
    * - sch_dly_taps_duty_change_pct
      -
      - 0.99
-     - no value (code 511 lost its falling edge)
+     - no value (code 511 lost its falling edge); 5.23 in a second run after the fix below
      - 2.04
    * - sch_dsk_range_ps
      - ≥ 48

@@ -213,7 +213,7 @@ each corner (schematic, wire factor 1). They are rising-edge figures.
      - 93.0
    * - sch_dly_taps_duty_change_pct
      - 0.99
-     - no value
+     - 5.23 (second run)
      - 2.04
    * - CPU time of the dly decks (s)
      - 1,177
@@ -411,8 +411,9 @@ the half period at every corner, without more load on mix, is still needed.
 
 The output duty still moves with the code. Over the nine tap codes of the delay bench it moves by
 0.99 % at tt and 2.04 % at ff (the falling edge against the rising edge, from −0.43 to +0.55 %
-and from +1.02 to +3.07 % of the period). At ss the figure was lost with the falling edge of code
-511, which the deck stopped too early to see. The unit bench, before the dump switches, showed it rising by about
+and from +1.02 to +3.07 % of the period). At ss it moves by 5.23 % (from −5.83 to −0.60 %), a
+figure from the dly_taps deck of a second ss run of the same command after the bench's stop time
+was lengthened. The unit bench, before the dump switches, showed it rising by about
 0.6 % a tap along the chain at ss. A likely cause is that every tap node carries a 3-fin tap
 buffer while the mid node of each section carries nothing, so the two transitions of a section
 see different loads, and their rise and fall rates differ whenever the NMOS and PMOS mirror
