@@ -330,8 +330,8 @@ say "the first CK rise takes DQ bit $ck_bit and the first CKB rise bit $ckb_bit,
     --sent "$run/lane.sent" --bursts --first-bit $((ckb_bit - 2 * nibble_lead)) --every 2 --prefix odd_
 } >> "$run/lane.fig" || fail "bit compare failed"
 
-# energy while streaming, termination and driver power, over eight periods of the first read's data
-window=(--from "$(calc "$first_data + 16 * $T")" --to "$(calc "$first_data + 24 * $T")")
+# energy while streaming, termination and driver power, over the first read's data
+window=(--from "$(calc "$first_data + 2 * $T")" --to "$(calc "$first_data + ($data_periods - 2) * $T")")
 {
   "$bin/tisdq-meas" energy "$txt" "i(vsup)" --vdd "$vdd" "${window[@]}" --prefix ip_
   "$bin/tisdq-meas" energy "$txt" "i(vsupq)" --vdd "$vdd" "${window[@]}" --prefix drv_
