@@ -54,7 +54,7 @@ deck_head() {
 .include "$root/ip/top/slice.sp"
 $(channel_files "$route")
 .param wires=$wires
-.option klu gmin=1e-10 method=gear
+.option klu gmin=1e-10 method=gear abstol=1e-10
 ${bias_guess:-}
 EOF2
 }
@@ -256,6 +256,8 @@ say "gate fine delay"
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
 .param wires=$wires
+.option abstol=1e-10 gmin=1e-10 method=gear
+$bias_guess
 vsup vdd 0 {vdd}
 iref vdd iref 20u
 xbias iref nbias pbias vdd 0 bias
