@@ -67,41 +67,49 @@ neighbour to deskew against, and the lane has no mismatch yet.
 Figures
 -------
 
-Energy is the mean power from the IP supply during the data of one burst, divided by 12 Gb/s. The
-neighbours' receivers sit on their own supply and are not counted. Termination power is that of the
-victim's termination leg, and driver power is that of all five DRAM drivers.
+Energy is the mean power from the IP supply over the first read's data, divided by 12 Gb/s. The
+neighbours' receivers sit on their own supply and bias and are not counted. Termination power is
+that of the victim's termination leg, which returns through its own pin of the slice, and driver
+power is that of all five DRAM drivers.
 
-.. list-table:: Clean-clone run of .ci/run for this landing, tt (schematic)
+.. list-table:: ``signoff sim`` of the lane bench for this landing (schematic)
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt
+     - ss
    * - codes found (gate, dcc, dly)
-     - 23, 66, 155
-   * - CK duty at dcc codes 40, 64, 80 and 96 (strobe calibration, dly 256)
-     - 39.31, 49.08, 56.94 and 64.16 %
-   * - detector thresholds, both chop phases
-     - 50.00 % CK duty
+     - 11, 60, 305
+     - 11, 70, 210
+   * - bit errors, bits compared
+     - 0, 255
+     - 0, 254
+   * - eye at the sampler input, best phase
+     - 512 mV, 0.58 UI
+     - 297 mV, 0.56 UI
+   * - eye at the CK edges, at the CKB edges
+     - 503 mV, 441 mV
+     - 305 mV, 244 mV
+   * - CK or CKB rise from its eye centre, worst
+     - 0.088 UI
+     - 0.084 UI
+   * - PRBS7 positions sent, fewest sends of one
+     - 127, 2
+     - 127, 2
    * - sampling split at the sampler pins
-     - 51.35 % (CK duty 51.12 %)
-   * - bit errors
-     - 0 in 256
-   * - CK rises in the data, worst offset from the eye centre
-     - 0.068 UI
-   * - eye at the sampler input (worst part)
-     - 497 mV, 0.59 UI
+     - 52.21 %
+     - 54.76 %
    * - energy, IP supply
-     - 0.137 pJ/bit (1.65 mW)
+     - 0.158 pJ/bit (1.89 mW)
+     - 1.64 mW
    * - termination and driver power
-     - 0.75 mW and 13.4 mW
+     - 1.02 mW and 14.6 mW
+     - 0.58 mW and 10.0 mW
 
-The split is 1.3 points above the table's 50.06 % at the loop's code, because the table is taken at
-dly code 256 and the lane runs at 155, and dly moves the duty with its code (signoff/pending, dly-duty).
-
-At ss the strobe and data calibrations ran (CK duty 39.4 % at dcc code 64, and the duty loop found
-code 78, 49.7 % on the table), and the gate-only run stopped the bench, because its windows are
-2.2 ns long and the gate's fine delay reaches 2.37 ns at ss. At ff the strobe calibration finds no
-operating point from its .nodeset, from the same levels as .ic, or without either.
+One demux's last nibble of a read is not pushed out at tt and ss, so 255 and 254 of the 256 bits
+are compared (signoff/pending, last-nibble). The split sits above 50 % because the duty loop's table
+is taken at dly code 256 in the strobe calibration while the lane runs at its own dly code, and dly
+and dsk move the duty (signoff/pending, dly-duty).
 
 Design failures met on the way
 ------------------------------
@@ -161,3 +169,9 @@ Design failures met on the way
        slice, so each mirrored 10 uA and every current-starved stage ran at half its current.
      - Decks that place the slice take the supplies and the reference current only
        (``slice_power``); the rises then sat within 0.04 UI of their centres.
+   * - The gate-only deck found no operating point at ff ("trouble with node iref", then nan
+       everywhere) with the gate rebuilt on a mirrored bias current.
+     - The code and control sources carry only pA of gate leakage, and at ngspice's default
+       abstol the Newton iteration fails on their branch currents.
+     - The gate-only deck and the lane take abstol 1e-10, gmin 1e-10 and the bias rails as start
+       levels.

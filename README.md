@@ -32,29 +32,33 @@ row of the specification from the project's benches. Only a run whose last line 
 
 Every figure below names the run that made it and whether it comes from the schematic (transistors in
 ngspice, without layout) or from the link model. Nothing analog is drawn on ASAP7, so no figure comes
-from an extracted layout. The link model is not built yet, so every figure here is from the schematic.
+from an extracted layout. Figures from the link model say so.
 Rows that are not met are listed with their reasons in signoff/pending, which `make test` and CI print.
 
 ### Lane
 
-PRBS7 through the long channel with the termination on and both aggressors switching, eight BL32
-bursts separated by high impedance, from the lane bench in the clean-clone run of `.ci/run` made for
-this landing (schematic):
+PRBS7 through the long channel with the termination on and both aggressors switching, two reads of
+four seamless BL32 bursts separated by high impedance, in one ngspice run of the slice's top cell
+(ip/top/slice.sp), from `signoff sim` of the lane bench at each corner for this landing (schematic).
+The codes come from the bench's own calibration runs at its corner; the trims and dsk sit at code 32.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bit errors | 0 | 0 in 256 | no value | no value |
-| eye height at the sampler input | at least 60 mV at ss | 497 mV | no value | no value |
-| eye width at the sampler input | at least 0.40 UI at ss | 0.59 UI | no value | no value |
-| receive-side energy | at most 0.8 pJ/bit at tt | 0.137 pJ/bit (1.65 mW) | | |
-| sampling split at the sampler pins | | 51.35 % | | |
-| CK rise from the eye centre, worst | | 0.068 UI | | |
-| termination power (victim) | reported | 0.75 mW | | |
-| DRAM driver power (five drivers) | reported | 13.4 mW | | |
+| bit errors / bits compared | 0, at least 254 | 0 / 255 | 0 / 254 | FF_BITS |
+| eye height at the sampler input | at least 60 mV at ss | 512 mV | 297 mV | FF_HEIGHT |
+| eye width at the sampler input | at least 0.40 UI at ss | 0.58 UI | 0.56 UI | FF_WIDTH |
+| eye at the CK / CKB edges | | 503 / 441 mV | 305 / 244 mV | FF_PHASE |
+| receive-side energy | at most 0.8 pJ/bit at tt | 0.158 pJ/bit (1.89 mW) | | |
+| sampling split at the sampler pins | | 52.21 % | 54.76 % | FF_SPLIT |
+| CK or CKB rise from its eye centre, worst | | 0.088 UI | 0.084 UI | FF_OFFSET |
+| termination power (victim) | reported | 1.02 mW | 0.58 mW | FF_TERM |
+| DRAM driver power (five drivers) | reported | 14.6 mW | 10.0 mW | FF_DRV |
 
-The codes at tt are 23 (gate), 66 (dcc, from the duty loop on the lane's own detector) and 155 (dly).
-At ss the bench's gate-only run ends before the gate opens at its longest code, and at ff the
-slice's operating point does not converge. signoff/pending lists these. The eye at tt is drawn in
+The codes (gate, dcc, dly) are 11, 60 and 305 at tt and 11, 70 and 210 at ss. Each read's last
+nibble of one demux is not pushed out at tt and ss, which is why fewer than 256 bits are compared
+(signoff/pending, last-nibble). The split sits 2 to 5 points high in the lane because its dcc table
+is taken at dly code 256 and dsk code 32 in a separate run (signoff/pending, dly-duty); the duty rows
+themselves belong to the strobe bench. The eye at tt before these repairs is drawn in
 doc/plots/lane_eye_tt.png.
 
 ### Duty correction
@@ -113,24 +117,56 @@ code bit a strobe period, on both samplers together (schematic, `signoff sim` of
 | sigma before trim (mV) | | 12.6 | 13.6 | 12.3 |
 | trim step with the receiver in place (mV) | | 2.94 | 2.71 | 2.94 |
 
+### Link model
+
+The model bench measures the channels (rising and falling responses of the victim and of each
+neighbour), the receiver's large-signal transfer with both samplers clocked, and dsk on the
+transistors at its corner, trains a byte with the Verilated logic on the link model, and reads
+through the short channel (`signoff sim` of the model bench for this landing; figures from the
+model):
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| short channel, errors / bits | 0, at least 100,000 | 0 / 102,400 | 0 / 102,400 | 0 / 102,400 |
+| short channel eye width | at least 0.50 UI | 0.77 UI | 0.69 UI | 0.67 UI |
+| residual skew after training | at most 3 ps | 14.3 ps | 8.9 ps | 6.8 ps |
+| largest injected skew trained out | at least 20 ps | 20 ps | 15 ps | 20 ps |
+| eye width at an estimated 1e-12 (0.5 ps rms jitter, 1 mV rms noise) | at least 0.30 UI at tt | 0.50 UI | | |
+| training time | at most 20 us | 14.8 us | 14.8 us | 14.8 us |
+
+Some of the model's parameters are still nominal rather than measured (signoff/pending, model). The
+model runs about 130,000 bit slots a CPU second over a training.
+
+### Logic
+
+The logic bench closes the Verilated logic's loops around the behavioural slice (nominal parameters)
+over 28 cases, 3 of which cannot calibrate and must end in their reported failure, with 0 failures.
+The reset test in Icarus checks 346 output bits after reset and finds none unknown (`signoff sim`
+of the logic and reset benches for this landing).
+
 ### Bench CPU time
 
-| Bench | CPU s per corner | Source |
-|---|---|---|
-| lane | about 6,800 at tt (1,230 of calibration, then four parts of about 1,400 side by side); 1,170 at ss, where it stops at the gate-only run; 155 at ff, where it stops at once | the clean-clone run of .ci/run for this landing |
-| delay | 2,160 (tt), 1,940 (ss, stops after dly), 2,240 (ff) | the clean-clone run of .ci/run for this landing |
-| strobe | about 19,000 at tt (five input duties, 3,150 to 4,400 s each); ss and ff not run; not in the configuration | the five strobe bench runs at tt for this landing, outside CI |
+| Bench | Budget (CPU s a corner) | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| lane | 1,500 | CPU_LANE_TT | CPU_LANE_SS | CPU_LANE_FF | `signoff sim` for this landing |
+| delay | 1,000 | 946 | 847 | 1,008 | `signoff sim`, the bench's own cpu_s |
+| offset | 200 | 228 | 196 | 226 | `signoff sim` |
+| model | 150 | 111 | 113 | 107 | `signoff sim` |
+| logic, reset | 50 | 37 (logic, a rebuild included), 2 (reset) | | | `signoff sim` |
+| strobe | 600 | about 19,000 (outside the configuration, first lane's blocks) | not run | not run | five strobe bench runs at tt |
 
-These are the wall times of each bench process, on 8 cores shared with the five strobe bench runs.
-The whole clean-clone run of .ci/run took 46 minutes and 12,960 CPU s of user time, tests and
-build included. No [[fault]] is written yet, so no fault reruns are counted.
+These runs shared the 8 cores with each other, so each figure is an upper bound. The lane holds
+about 1,230 BSIM-CMG instances against the 1,000 planned, because dly still has 280 devices
+(signoff/pending, dly-lean).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block, sizes with their reasons |
-| benches/ | command benches (lane, strobe) and unit testbenches for each block |
+| benches/ | command benches (lane, delay, offset, model, logic, reset, strobe) and unit testbenches for each block |
+| rtl/ | SystemVerilog logic, one module a file |
+| ip/top/ | the slice's top cell, included by the benches |
 | src/ | C++ measurements, stimulus and loop tools |
 | tools/ | channel ladder builder (Python with numpy and scikit-rf), corner runner, plot scripts |
 | tests/ | known-answer tests; tests/cases holds inputs the project writes, tests/fixtures files from elsewhere |
