@@ -44,18 +44,18 @@ The codes come from the bench's own calibration runs at its corner; the trims an
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bit errors / bits compared | 0, at least 254 | 0 / 255 | 0 / 254 | FF_BITS |
-| eye height at the sampler input | at least 60 mV at ss | 512 mV | 297 mV | FF_HEIGHT |
-| eye width at the sampler input | at least 0.40 UI at ss | 0.58 UI | 0.56 UI | FF_WIDTH |
-| eye at the CK / CKB edges | | 503 / 441 mV | 305 / 244 mV | FF_PHASE |
+| bit errors / bits compared | 0, at least 254 | 0 / 255 | 0 / 254 | 0 / 256 |
+| eye height at the sampler input | at least 60 mV at ss | 512 mV | 297 mV | 571 mV |
+| eye width at the sampler input | at least 0.40 UI at ss | 0.58 UI | 0.56 UI | 0.59 UI |
+| eye at the CK / CKB edges | | 503 / 441 mV | 305 / 244 mV | 568 / 598 mV |
 | receive-side energy | at most 0.8 pJ/bit at tt | 0.158 pJ/bit (1.89 mW) | | |
-| sampling split at the sampler pins | | 52.21 % | 54.76 % | FF_SPLIT |
-| CK or CKB rise from its eye centre, worst | | 0.088 UI | 0.084 UI | FF_OFFSET |
-| termination power (victim) | reported | 1.02 mW | 0.58 mW | FF_TERM |
-| DRAM driver power (five drivers) | reported | 14.6 mW | 10.0 mW | FF_DRV |
+| sampling split at the sampler pins | | 52.21 % | 54.76 % | 51.68 % |
+| CK or CKB rise from its eye centre, worst | | 0.088 UI | 0.084 UI | 0.062 UI |
+| termination power (victim) | reported | 1.02 mW | 0.58 mW | 1.56 mW |
+| DRAM driver power (five drivers) | reported | 14.6 mW | 10.0 mW | 20.2 mW |
 
-The codes (gate, dcc, dly) are 11, 60 and 305 at tt and 11, 70 and 210 at ss. Each read's last
-nibble of one demux is not pushed out at tt and ss, which is why fewer than 256 bits are compared
+The codes (gate, dcc, dly) are 11, 60 and 305 at tt, 11, 70 and 210 at ss and 11, 56 and 235 at ff.
+Each read's last nibble of one demux is not pushed out at tt and ss, which is why fewer than 256 bits are compared
 (signoff/pending, last-nibble). The split sits 2 to 5 points high in the lane because its dcc table
 is taken at dly code 256 and dsk code 32 in a separate run (signoff/pending, dly-duty); the duty rows
 themselves belong to the strobe bench. The eye at tt before these repairs is drawn in
@@ -148,14 +148,16 @@ of the logic and reset benches for this landing).
 
 | Bench | Budget (CPU s a corner) | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| lane | 1,500 | CPU_LANE_TT | CPU_LANE_SS | CPU_LANE_FF | `signoff sim` for this landing |
+| lane | 1,500 | about 1,600 in the lane deck | about 1,600 in the lane deck | about 1,770 in the lane deck | `signoff sim` for this landing |
 | delay | 1,000 | 946 | 847 | 1,008 | `signoff sim`, the bench's own cpu_s |
 | offset | 200 | 228 | 196 | 226 | `signoff sim` |
 | model | 150 | 111 | 113 | 107 | `signoff sim` |
 | logic, reset | 50 | 37 (logic, a rebuild included), 2 (reset) | | | `signoff sim` |
 | strobe | 600 | about 19,000 (outside the configuration, first lane's blocks) | not run | not run | five strobe bench runs at tt |
 
-These runs shared the 8 cores with each other, so each figure is an upper bound. The lane holds
+These runs shared the 8 cores with each other, so each figure is an upper bound. The lane figures
+are the CPU time of its ngspice process for the lane deck, read from the process table; its
+calibration decks come on top. The lane holds
 about 1,230 BSIM-CMG instances against the 1,000 planned, because dly still has 280 devices
 (signoff/pending, dly-lean).
 
