@@ -40,6 +40,8 @@ Rows that are not met are listed with their reasons in signoff/pending, which `m
 PRBS7 through the long channel with the termination on and both aggressors switching, two reads of
 four seamless BL32 bursts separated by high impedance, in one ngspice run of the slice's top cell
 (ip/top/slice.sp), from `signoff sim` of the lane bench at each corner for this landing (schematic).
+The tt and ss runs stopped after their lane decks had finished, on an edit of the script made while
+they ran, and their figures were measured from those decks with the bench's own commands; ff ran whole.
 The codes come from the bench's own calibration runs at its corner; the trims and dsk sit at code 32.
 
 | Row | Limit | tt | ss | ff |
