@@ -106,6 +106,10 @@ power is that of all five DRAM drivers.
      - 1.02 mW and 14.6 mW
      - 0.58 mW and 10.0 mW
 
+Both runs stopped after their lane decks had finished, on an edit of the script made while they ran,
+and these figures were measured from the finished decks with the bench's own commands. At ff the
+bench ran whole: 0 errors in 256 bits, eye 571 mV and 0.59 UI, codes 11, 56 and 235.
+
 One demux's last nibble of a read is not pushed out at tt and ss, so 255 and 254 of the 256 bits
 are compared (signoff/pending, last-nibble). The split sits above 50 % because the duty loop's table
 is taken at dly code 256 in the strobe calibration while the lane runs at its own dly code, and dly
