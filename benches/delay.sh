@@ -19,6 +19,10 @@ estimate_hold=5
 # The dly codes act between the tap buffers and the output, about 0.45 T at ss. A change lies midway
 # between two such passages, so it has about a quarter period of margin on either side.
 dly_passage=75e-12
+# ckgen copies: nominal and seeds 1 to 8 at the offset bench's mismatch sigma, seven periods
+ckgen_seeds=8
+ckgen_sigma_mv=15
+ckgen_stop=1.2e-9
 
 # run one deck, hand its final log to the command output and check its end time
 # A deck that stops on "timestep too small" runs once more at half the step. Only the log of the
@@ -218,6 +222,63 @@ run_deck dsk.sp
 "$bin/tisdq-meas" duty-change "$run/dsk.table" "$run/dsk_fall.table" --period "$T" --prefix dsk_ > "$run/dsk_duty.fig"
 cpu2=$(cpu_seconds)
 
+# ckgen CK to CKB skew, nominal and mismatch seeds 1 to 8
+# Every copy has its own two-inverter driver from the ideal strobe, so the copies do not load each other.
+say "ckgen skew, nominal and seeds 1 to $ckgen_seeds, sigma $ckgen_sigma_mv mV / sqrt(nfin)"
+: > "$run/ckgen_copies.sp"
+for ((s = 1; s <= ckgen_seeds; s++)); do
+  "$bin/tisdq-mismatch" --top ckgen --seed "$s" --name "ckgen_s$s" --sigma-mv "$ckgen_sigma_mv" \
+    "$SIGNOFF_NETLIST" >> "$run/ckgen_copies.sp" 2>> "$run/ckgen_mismatch.log" \
+    || { cat "$run/ckgen_mismatch.log" >&2; fail "tisdq-mismatch failed on ckgen seed $s"; }
+done
+ckgen_names=(nom)
+for ((s = 1; s <= ckgen_seeds; s++)); do ckgen_names+=("s$s"); done
+{
+  cat <<EOF
+* tisdq delay, ckgen skew, $SIGNOFF_CORNER
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.include "$run/ckgen_copies.sp"
+.param wires=$wires
+vsup vdd 0 {vdd}
+vsrc src 0 PULSE(0 {vdd} 50p 20p 20p $(calc "$T / 2 - 20e-12") $T)
+EOF
+  for name in "${ckgen_names[@]}"; do
+    cell=ckgen; [ "$name" = nom ] || cell=ckgen_$name
+    cat <<EOF
+Nd1n_$name d1_$name src 0 0 nmos_lvt l=20n nfin=2
+Nd1p_$name d1_$name src vdd vdd pmos_lvt l=20n nfin=3
+Nd2n_$name in_$name d1_$name 0 0 nmos_lvt l=20n nfin=3
+Nd2p_$name in_$name d1_$name vdd vdd pmos_lvt l=20n nfin=4
+Cwin_$name in_$name 0 {0.15f*cspread*wires}
+x_$name in_$name ck_$name ckb_$name vdd 0 $cell
+Cck_$name ck_$name 0 {1.5f*cspread}
+Cckb_$name ckb_$name 0 {1.5f*cspread}
+Cwck_$name ck_$name 0 {0.15f*cspread*wires}
+Cwckb_$name ckb_$name 0 {0.15f*cspread*wires}
+EOF
+  done
+  cat <<EOF
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran 0.5p $ckgen_stop 0 0.5p
+let last = time[length(time)-1]
+echo tran-end \$&last $ckgen_stop
+wrdata ckgen.txt $(for name in "${ckgen_names[@]}"; do printf 'v(ck_%s) v(ckb_%s) ' "$name" "$name"; done)
+.endc
+.end
+EOF
+} > "$run/ckgen.sp"
+run_deck ckgen.sp
+: > "$run/ckgen.fig"
+for name in "${ckgen_names[@]}"; do
+  "$bin/tisdq-meas" duty2 "$run/ckgen.txt" "v(ck_$name)" "v(ckb_$name)" --level "$half" --from 0.5e-9 \
+    --prefix "ckgen_${name}_" >> "$run/ckgen.fig" || fail "no CK to CKB skew for ckgen copy $name"
+done
+cpu3=$(cpu_seconds)
+
 # figures
 cat "$run/dly.fig"
 awk '$1 ~ /^taps_(range_ps|first_delay_ps)$/ { sub(/^taps_/, "dly_taps_"); print }' "$run/dly_taps.fig"
@@ -227,6 +288,11 @@ cat "$run/dsk.fig"
 grep -E '^dsk_fall_(kept_range_ps|lost) = ' "$run/dsk_fall.fig"
 echo "sch_dsk_duty_change_pct = $(figure dsk_duty_change_pct "$run/dsk_duty.fig")"
 grep -E '^dsk_duty_shift_(low|high)_pct = ' "$run/dsk_duty.fig"
+awk -v copies="$((ckgen_seeds + 1))" '$1 ~ /^ckgen_.*_skew_worst_ps$/ { if ($3 > worst) worst = $3; n++ }
+  END { if (n != copies) exit 1; printf "sch_ckgen_skew_ps = %.3f\n", worst }' "$run/ckgen.fig" \
+  || fail "ckgen skew missing for some copy"
+echo "sch_ckgen_skew_nominal_ps = $(figure ckgen_nom_skew_worst_ps "$run/ckgen.fig")"
 echo "cpu_dly_s = $(calc "$cpu1 - $cpu0")"
 echo "cpu_dsk_s = $(calc "$cpu2 - $cpu1")"
-echo "cpu_s = $(calc "$cpu2 - $cpu0")"
+echo "cpu_ckgen_s = $(calc "$cpu3 - $cpu2")"
+echo "cpu_s = $(calc "$cpu3 - $cpu0")"

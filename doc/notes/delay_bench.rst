@@ -35,11 +35,26 @@ edge, so that the DAC bias of dly settles.
    * - dsk
      - as dsk_ends
      - 0 to 63 for the rising edges, then 0 to 63 again for the falling edges, one period each
+   * - ckgen
+     - nine copies of ckgen, each behind its own two inverters from an ideal strobe
+     - none, seven periods
 
 The source is a 6 GHz pulse with 20 ps edges and 50 % duty through two kit inverters (4 fins). dly
 is loaded by copies of the two inverters at the input of dist (4/6 fins, then 12/16 fins into the
 4 fF distribution wire). dsk is loaded by ckgen, whose CK and CKB each carry 1.5 fF for the clock
 pins of a sampler and a demux. Code pins are PWL sources with 20 ps ramps from ``tisdq-stim codes``.
+
+CK to CKB skew
+--------------
+
+The ckgen deck holds a nominal ckgen and eight copies flattened by ``tisdq-mismatch`` with seeds 1
+to 8, every device's threshold offset drawn at 15 mV over the root of its fin count, as in the
+offset bench. Each copy's pins carry the 1.5 fF and wire of the dsk deck. ``tisdq-meas duty2`` pairs
+every CK crossing after 0.5 ns with the nearest opposite CKB crossing, and the row ckgen_skew of
+the project's configuration (at most 0.5 ps) takes the largest magnitude over the nine copies as
+``sch_ckgen_skew_ps``. Run alone at each corner with ``tools/bench-run`` (the ckgen part of the
+bench, about 16 CPU s), the deck gives 0.32 ps at tt, 0.36 ps at ss and 0.29 ps at ff, and 0.11,
+0.07 and 0.13 ps for the nominal copy (schematic).
 
 Code changes
 ------------

@@ -87,6 +87,7 @@ PairDuty measure_pair_duty(const Waveform& ck, const Waveform& ckb, double level
         if (std::fabs(best) < pair.period_s / 2) {
             skew_total += best;
             ++skew_count;
+            if (std::fabs(best) > std::fabs(pair.skew_worst_s)) pair.skew_worst_s = best;
         }
     }
     if (skew_count == 0) throw Error(ckb.name + ": no crossing within half a period of a CK crossing");

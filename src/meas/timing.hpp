@@ -25,6 +25,7 @@ struct PairDuty {
     double split_pct = 0;   // CK rise to the next CKB rise, over the CK period
     double ck_duty_pct = 0;
     double skew_s = 0;      // CKB crossing minus the opposite CK crossing
+    double skew_worst_s = 0;  // the pair's skew of largest magnitude, signed
     double period_s = 0;
     long cycles = 0;
 };

@@ -12,6 +12,7 @@
 #include "../meas/table.hpp"
 #include "../meas/timing.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <iostream>
@@ -195,6 +196,7 @@ void run_duty2(const Options& options, Figures& figures) {
     figures.add("duty_pct", pair.split_pct);
     figures.add("ck_duty_pct", pair.ck_duty_pct);
     figures.add("skew_ps", pair.skew_s * 1e12);
+    figures.add("skew_worst_ps", std::fabs(pair.skew_worst_s) * 1e12);
     figures.add("period_ps", pair.period_s * 1e12);
     figures.add("cycles", pair.cycles);
 }

@@ -72,6 +72,21 @@ TEST(duty2_splits_at_the_complement_rise) {
     EXPECT_NEAR(pair.skew_s, -5e-12, 0.01e-12);
 }
 
+TEST(duty2_keeps_the_worst_skew) {
+    auto ck = square("ck", 0.50, 0);
+
+    // Move one CKB rise 3 ps late and leave the other edges matched
+    std::vector<double> edges;
+    for (double t = 20e-12; t < 3e-9; t += period) {
+        edges.push_back(t);
+        edges.push_back(t + period / 2 + (std::fabs(t - (20e-12 + 8 * period)) < 1e-15 ? 3e-12 : 0));
+    }
+    auto ckb = check::sample("ckb", 3e-9, step, [&](double t) { return check::ramp_wave(t, edges, 10e-12, 0, 0.7, 1); });
+    auto pair = meas::measure_pair_duty(ck, ckb, 0.35, meas::Window{});
+    EXPECT_NEAR(pair.skew_worst_s, 3e-12, 0.01e-12);
+    EXPECT(std::fabs(pair.skew_s) < 0.2e-12);
+}
+
 TEST(duty2_sees_a_complement_of_its_own_duty) {
     auto ck = square("ck", 0.50, 0);
     auto ckb = square("ckb", 0.45, period / 2);

@@ -99,6 +99,7 @@ shows the two chop-phase codes at 40 % input with the detector at +3σ.
 | sampler | trim range at code 0 / 63, unit bench (mV) | -102.8 / +103.0 | -84.8 / +84.9 | -125.8 / +126.0 | benches/unit/sampler_tb.sp |
 | demux | bit errors in 80 bits / latest d change after the ck rise (ps) | 0 / 83.4 | 0 / 82.4 | 0 / 74.0 | benches/unit/demux_tb.sp, benches/unit/demux_window_tb.sp |
 | ckgen | CK to CKB crossing skew, rise / fall (ps) | 0.15 / 0.06 | 0.13 / -0.07 | 0.14 / 0.08 | benches/unit/ckgen_tb.sp |
+| ckgen | largest CK to CKB skew, nominal and mismatch seeds 1 to 8 (ps) | 0.32 | 0.36 | 0.29 | ckgen deck of the delay bench, run alone |
 
 Each block's note in doc/notes gives its design, its sizes and its figures in full. Every figure in
 this table comes from the schematic, one unit run a corner (`tools/spice-run CORNER DECK RUNDIR`).
