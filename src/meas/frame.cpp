@@ -97,6 +97,22 @@ void check_input(const Waveform& diff, const std::vector<Bits>& sent, const Fram
     if (diff.time.size() < 2) throw Error(diff.name + ": too few samples");
 }
 
+// Pair every edge with the sent bit whose UI it lands in
+void pair_edges_with_bits(const std::vector<Bits>& sent, const FrameOptions& options, double delay,
+                          const std::vector<double>& clock_edges, std::vector<double>& times, std::vector<int>& bits) {
+    for (double edge : clock_edges) {
+        for (size_t b = 0; b < sent.size(); ++b) {
+            double position = (edge - options.burst_starts[b] - delay) / options.ui;
+            if (position < 0 || position >= static_cast<double>(sent[b].size())) continue;
+            times.push_back(edge);
+            bits.push_back(sent[b][static_cast<size_t>(position)]);
+        }
+    }
+    bool ones = false, zeros = false;
+    for (int bit : bits) (bit ? ones : zeros) = true;
+    if (!ones || !zeros) throw Error("the clock edges land on too few data bits to class both values");
+}
+
 }  // namespace
 
 Frame measure_centre(const Waveform& diff, const std::vector<Bits>& sent, const FrameOptions& options) {
@@ -190,20 +206,9 @@ SampledEye sampled_eye(const Waveform& diff, const std::vector<Bits>& sent, cons
                        double delay, const std::vector<double>& clock_edges) {
     check_input(diff, sent, options);
 
-    // Pair every edge with the sent bit whose UI it lands in
     std::vector<double> times;
     std::vector<int> bits;
-    for (double edge : clock_edges) {
-        for (size_t b = 0; b < sent.size(); ++b) {
-            double position = (edge - options.burst_starts[b] - delay) / options.ui;
-            if (position < 0 || position >= static_cast<double>(sent[b].size())) continue;
-            times.push_back(edge);
-            bits.push_back(sent[b][static_cast<size_t>(position)]);
-        }
-    }
-    bool ones = false, zeros = false;
-    for (int bit : bits) (bit ? ones : zeros) = true;
-    if (!ones || !zeros) throw Error("the clock edges land on too few data bits to class both values");
+    pair_edges_with_bits(sent, options, delay, clock_edges, times, bits);
 
     auto opening = [&](double shift) {
         double lowest_high = inf, highest_low = -inf;
@@ -231,14 +236,7 @@ SampledEye sampled_eye_at_rate(const Waveform& diff, const std::vector<Bits>& se
 
     std::vector<double> times;
     std::vector<int> bits;
-    for (double edge : clock_edges) {
-        for (size_t b = 0; b < sent.size(); ++b) {
-            double position = (edge - options.burst_starts[b] - delay) / options.ui;
-            if (position < 0 || position >= static_cast<double>(sent[b].size())) continue;
-            times.push_back(edge);
-            bits.push_back(sent[b][static_cast<size_t>(position)]);
-        }
-    }
+    pair_edges_with_bits(sent, options, delay, clock_edges, times, bits);
 
     // smallest margin of any sample beyond q sigma of its own noise and slope-scaled jitter
     const double h = 0.5e-12;

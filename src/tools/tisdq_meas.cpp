@@ -441,6 +441,18 @@ void run_centre_code(const Options& options, Figures& figures) {
     figures.add("code", code);
 }
 
+// UI, delay search and burst starts of the eye grid
+meas::FrameOptions eye_grid_options(const Options& options, const std::vector<meas::Bits>& sent) {
+    meas::FrameOptions frame_options;
+    frame_options.ui = options.number("ui");
+    frame_options.max_delay = options.number("max-delay", frame_options.max_delay);
+    double start = options.number("data-start");
+    double burst_period = options.number("burst-period", 0);
+    if (sent.size() > 1 && !(burst_period > 0)) throw Error("--burst-period is needed for more than one burst");
+    for (size_t b = 0; b < sent.size(); ++b) frame_options.burst_starts.push_back(start + static_cast<double>(b) * burst_period);
+    return frame_options;
+}
+
 void run_centre(const Options& options, Figures& figures) {
     need_positional(options, 3, "centre");
     const auto& args = options.positional();
@@ -449,14 +461,7 @@ void run_centre(const Options& options, Figures& figures) {
     std::vector<meas::Bits> sent;
     meas::read_bits_file(options.text("sent"), &sent);
 
-    meas::FrameOptions frame_options;
-    frame_options.ui = options.number("ui");
-    frame_options.max_delay = options.number("max-delay", frame_options.max_delay);
-    double start = options.number("data-start");
-    double burst_period = options.number("burst-period", 0);
-    if (sent.size() > 1 && !(burst_period > 0)) throw Error("--burst-period is needed for more than one burst");
-    for (size_t b = 0; b < sent.size(); ++b) frame_options.burst_starts.push_back(start + static_cast<double>(b) * burst_period);
-
+    auto frame_options = eye_grid_options(options, sent);
     auto centre = meas::measure_centre(diff, sent, frame_options);
     figures.add("delay_ps", centre.delay_s * 1e12);
     figures.add("height_mv", centre.height_v * 1e3);
@@ -472,15 +477,9 @@ void run_frame(const Options& options, Figures& figures) {
     std::vector<meas::Bits> sent;
     meas::read_bits_file(options.text("sent"), &sent);
 
-    meas::FrameOptions frame_options;
-    frame_options.ui = options.number("ui");
-    frame_options.max_delay = options.number("max-delay", frame_options.max_delay);
+    auto frame_options = eye_grid_options(options, sent);
     frame_options.tolerance_ui = options.number("tolerance", frame_options.tolerance_ui);
     frame_options.uis_per_edge = options.integer("uis-per-edge", frame_options.uis_per_edge);
-    double start = options.number("data-start");
-    double burst_period = options.number("burst-period", 0);
-    if (sent.size() > 1 && !(burst_period > 0)) throw Error("--burst-period is needed for more than one burst");
-    for (size_t b = 0; b < sent.size(); ++b) frame_options.burst_starts.push_back(start + static_cast<double>(b) * burst_period);
 
     // Clock rises from the window's start
     meas::Window window;
