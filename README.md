@@ -60,8 +60,10 @@ The codes (gate, dcc, dly) are 11, 60 and 305 at tt, 11, 70 and 210 at ss and 11
 Each read's last nibble of one demux is not pushed out at tt and ss, which is why fewer than 256 bits are compared
 (signoff/pending, last-nibble). The split sits 2 to 5 points high in the lane because its dcc table
 is taken at dly code 256 and dsk code 32 in a separate run (signoff/pending, dly-duty); the duty rows
-themselves belong to the strobe bench. The eye at tt before these repairs is drawn in
-doc/plots/lane_eye_tt.png.
+themselves belong to the strobe bench. doc/plots/lane_eye_ss.png draws the eye of the ss run at
+the sampler input, folded over the first read's 128 data UIs by `tools/plots/lane_eye.sh` (312.8 mV
+and 0.61 UI as folded, against 297 mV and 0.56 UI for the eye classed by the sent bits, which is the
+row's figure).
 
 ### Duty correction
 
