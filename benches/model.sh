@@ -32,10 +32,35 @@ step_time_ps=2100
 step_window_ps=400
 receiver_stop_ps=$(calc "$step_time_ps + $step_window_ps")
 
-# dsk codes, two strobe periods each
+# dsk codes, three strobe periods each, the middle one measured
 # Multiples of 8 and the top code, so that a fault in any of the three upper bits shows in the table.
+# dsk delays its edges by 44 to 160 ps, so with two periods a code the falling edge of the second
+# period was still inside dsk when the next code arrived, and read up to 20 ps late at code 24.
+# The third period lets every measured edge leave dsk before its code changes.
 dsk_codes="0 8 16 24 32 40 48 56 63"
 dsk_lead_ps=200
+dsk_hold_periods=3
+
+# dsk stepped inside one transient, each code from a quarter period before a rising input edge
+dsk_held_deck() {
+  local schedule="" code k=0 t
+  for code in $dsk_codes; do
+    t=$(calc "$dsk_lead_ps * 1e-12 + $k * $dsk_hold_periods * $T - $T / 4")
+    [ "$k" = 0 ] && t=0
+    schedule="$schedule $t $code"
+    k=$((k + 1))
+  done
+  block_head "dsk codes"
+  cat <<EOF
+vclk clk0 0 PULSE(0 {vdd} $(calc "$dsk_lead_ps * 1e-12") 20p 20p $(calc "$T / 2 - 20e-12") $T)
+$(inverter dr1 clk0 clkb 4)
+$(inverter dr2 clkb sin 6)
+$(inst_dsk dsk sin kout dk)
+$(stepped_sources dk 6 "$schedule")
+$(inst_ckgen ckg kout ck ckb)
+EOF
+  block_transient "$(calc "$dsk_lead_ps * 1e-12 + $k * $dsk_hold_periods * $T")" 1p "dsk.txt" "v(sin) v(kout) v(ck)"
+}
 
 make -s model-bench 1>&2 || fail "the model bench does not build"
 model=build/logic/tisdq-model-bench
@@ -62,6 +87,7 @@ clock_period_ps = $(calc "$T * 1e12")
 dsk_table = $run/dsk.txt
 dsk_codes = $dsk_codes
 dsk_lead_ps = $dsk_lead_ps
+dsk_hold_periods = $dsk_hold_periods
 EOF
 
 # channels with drivers, pads and termination
@@ -96,7 +122,7 @@ spice rx_short.sp
 
 # deskew line at sparse codes
 say "dsk codes $dsk_codes"
-dsk_deck > "$run/dsk.sp"
+dsk_held_deck > "$run/dsk.sp"
 spice dsk.sp
 
 # training, reads and eyes on the model

@@ -55,7 +55,7 @@ module sequencer
   localparam logic [14:0] LIMIT_OFFSET   = 15'd4096;
   localparam logic [14:0] LIMIT_DUTY     = 15'd8192;
   localparam logic [14:0] LIMIT_CENTRING = 15'd4096;
-  localparam logic [14:0] LIMIT_DESKEW   = 15'd4096;
+  localparam logic [14:0] LIMIT_DESKEW   = 15'd8192;
 
   localparam logic [2:0]  GATING_COARSE_LAST = 3'd3;
   localparam logic [6:0]  GATING_SHORTEST = 7'd5;
@@ -64,6 +64,13 @@ module sequencer
   localparam logic [10:0] OFFSET_BURSTS = 11'd255;
   localparam logic [10:0] DUTY_BURSTS = 11'd1100;
   localparam logic [3:0]  OFFSET_SETTLE_WORDS = 4'd8;
+
+  // Deskew judges every code on two fixed seeds. Their reads start 1011 and 0111 after the idle
+  // line, so that every lane, inverted or not, meets a lone 1 after a long low, which is the
+  // narrowest eye of a read. Seeds that change from code to code moved the lane windows by up
+  // to 14 codes.
+  localparam logic [6:0]  DESKEW_SEED_A = 7'h37;
+  localparam logic [6:0]  DESKEW_SEED_B = 7'h68;
 
   typedef enum logic [2:0] {
     S_IDLE, S_STEP, S_ISSUE, S_WAIT, S_JUDGE, S_GATING_END, S_SWEEP_END
@@ -92,7 +99,8 @@ module sequencer
   logic [8:0] lane_last [LANES];
   logic [8:0] sweep;
   logic       second_half;
-  logic [LANES-1:0] first_half_bad;
+  logic       second_seed;
+  logic [LANES-1:0] code_bad;
   logic [8:0] centre;
   logic [8:0] half_span;
 
@@ -264,7 +272,8 @@ module sequencer
       fallback_width <= '0;
       sweep <= '0;
       second_half <= 1'b0;
-      first_half_bad <= '0;
+      second_seed <= 1'b0;
+      code_bad <= '0;
       centre <= 9'd256;
       half_span <= '0;
       settle_words <= '0;
@@ -342,6 +351,7 @@ module sequencer
             STEP_CENTRING, STEP_DESKEW: begin
               sweep <= '0;
               second_half <= 1'b0;
+              second_seed <= 1'b0;
               lane_in_run <= '0;
               lane_has_window <= '0;
               if (step == STEP_CENTRING) begin
@@ -373,7 +383,8 @@ module sequencer
           word_index <= '0;
           settle_words <= '0;
           seed_counter <= (seed_counter == 7'd127) ? 7'd1 : seed_counter + 7'd1;
-          read_seed <= seed_counter;
+          if (step == STEP_DESKEW) read_seed <= second_seed ? DESKEW_SEED_B : DESKEW_SEED_A;
+          else read_seed <= seed_counter;
           case (step)
             STEP_GATING: begin
               read_bursts <= 11'd1;
@@ -512,15 +523,22 @@ module sequencer
             end
 
             // centring and deskew: one pass window a lane over the sweep
+            // Deskew reads each code up to four times, early and late dly on both seeds, and moves
+            // on as soon as every lane has failed the code.
             default: begin
-              if (step == STEP_DESKEW && !second_half) begin
-                first_half_bad <= lane_bad;
-                second_half <= 1'b1;
-                dly <= centre + half_span;
-                dly_write <= 1'b1;
+              logic [LANES-1:0] bad_so_far;
+              bad_so_far = ((second_half || second_seed) ? code_bad : '0) | lane_bad;
+              if (step == STEP_DESKEW && !(second_half && second_seed) && bad_so_far != '1) begin
+                code_bad <= bad_so_far;
+                second_seed <= !second_seed;
+                if (second_seed) begin
+                  second_half <= 1'b1;
+                  dly <= centre + half_span;
+                  dly_write <= 1'b1;
+                end
               end else begin
                 logic [LANES-1:0] lane_pass;
-                lane_pass = ~lane_bad & ~((step == STEP_DESKEW) ? first_half_bad : '0);
+                lane_pass = ~bad_so_far;
                 // Keep the longest run, because single passes flicker at the eye edges.
                 for (int lane = 0; lane < LANES; lane++) begin
                   logic [8:0] lane_start;
@@ -536,6 +554,7 @@ module sequencer
                   end else lane_in_run[lane] <= 1'b0;
                 end
                 second_half <= 1'b0;
+                second_seed <= 1'b0;
                 if (sweep == sweep_end) state <= S_SWEEP_END;
                 else if (step == STEP_CENTRING) begin
                   sweep <= sweep + CENTRING_STEP;

@@ -42,7 +42,12 @@ const double jitter_rms_s = 0.5e-12;
 const double noise_rms_v = 1e-3;
 
 // seeds of the reads the eyes are taken from
-const int eye_seeds[] = {0x35, 0x4b, 0x17};
+const std::vector<int> eye_seeds = {0x35, 0x4b, 0x17};
+
+// The residual skew is taken on the data that the deskew step judges, DESKEW_SEED_A and
+// DESKEW_SEED_B of the sequencer. The outer lines beside lanes 0 and 7 carry data of their own,
+// and on other seeds they move those two eye centres by 2 to 4 ps from read to read.
+const std::vector<int> deskew_seeds = {0x37, 0x68};
 
 void progress(const char* format, ...) {
     std::fprintf(stderr, "%6.1f s  ", static_cast<double>(std::clock()) / CLOCKS_PER_SEC);
@@ -154,18 +159,20 @@ Mode read_mode(const Settings& settings, const std::string& mode) {
     return result;
 }
 
-// dsk delay of the rising and falling edge at each code, in the second period of its two
+// dsk delay of the rising and falling edge at each code, in the second period of its hold
 void read_dsk(const Settings& settings, model::Parameters& p) {
     auto waves = meas::read_columns(settings.text("dsk_table"), {"v(sin)", "v(kout)"});
     double lead = settings.number("dsk_lead_ps");
     double period = settings.number("clock_period_ps");
+    double hold = settings.number("dsk_hold_periods");
+    if (hold < 3) throw meas::Error("dsk codes must be held three periods at least, so that no measured edge meets a code change");
     auto codes = settings.list("dsk_codes");
     meas::DelayOptions options;
     options.level_a = options.level_b = p.vdd / 2;
     p.dsk_rise_table.clear();
     p.dsk_fall_table.clear();
     for (size_t k = 0; k < codes.size(); ++k) {
-        double from = (lead + (2 * k + 1) * period - period / 4) * 1e-12;
+        double from = (lead + (hold * k + 1) * period - period / 4) * 1e-12;
         meas::Window window{from, from + period * 1e-12};
         options.edges = meas::EdgeSelect::rise;
         auto rise = meas::measure_delay(waves[0], waves[1], options, window);
@@ -266,11 +273,11 @@ double centre_offset_ui(const meas::Waveform& diff, const std::vector<meas::Bits
     return -(edge(-1) + edge(1)) / 2;
 }
 
-// Three recorded reads of eight bursts, each over two PRBS7 periods: the eye each sampler sees,
-// plain and at an estimated 1e-12
+// Recorded reads of eight bursts, each over two PRBS7 periods: the eye each sampler sees, plain
+// and at an estimated 1e-12
 // Lanes 0 and 7 have an outer neighbour whose bits follow the read's seed, so reads of three seeds
 // give them three alignments of that neighbour, and each read starts from an idle line.
-Eyes measure_eyes(model::Harness& harness) {
+Eyes measure_eyes(model::Harness& harness, const std::vector<int>& seeds) {
     model::Slice& slice = harness.slice();
     const model::Parameters& p = slice.parameters();
     slice.set_history(600000);
@@ -278,10 +285,10 @@ Eyes measure_eyes(model::Harness& harness) {
         for (int side = 0; side < 2; ++side) slice.sampling_edges(lane, side).clear();
     size_t first = slice.reads().size();
     slice.record(true);
-    for (int seed : eye_seeds) harness.host_read(8, true, seed, 0);
+    for (int seed : seeds) harness.host_read(8, true, seed, 0);
     harness.drain();
     slice.record(false);
-    const size_t count = sizeof eye_seeds / sizeof eye_seeds[0];
+    const size_t count = seeds.size();
     if (slice.reads().size() != first + count) throw meas::Error("the recorded reads were not sent");
 
     Eyes eyes;
@@ -403,7 +410,7 @@ int run(const std::string& settings_path, const std::string& parameters_path, co
     double train_time = long_training.time_us;
     std::ostringstream figures;
     if (long_training.trained) {
-        Eyes long_eyes = measure_eyes(long_run);
+        Eyes long_eyes = measure_eyes(long_run, eye_seeds);
         const model::Codes& c = long_training.codes;
         std::ostringstream found;
         found << "code_gate = " << c.gate_fine << "\n"
@@ -432,7 +439,7 @@ int run(const std::string& settings_path, const std::string& parameters_path, co
     Training short_training = train(short_run);
     train_time = std::max(train_time, short_training.time_us);
     if (short_training.trained) {
-        Eyes short_eyes = measure_eyes(short_run);
+        Eyes short_eyes = measure_eyes(short_run, eye_seeds);
         Count count = count_errors(short_run, 100, 4);
         figures << "mdl_short_errors = " << count.errors << "\n";
         figures << "mdl_short_bits = " << count.bits << "\n";
@@ -446,7 +453,7 @@ int run(const std::string& settings_path, const std::string& parameters_path, co
     // injected skews on the long channel, both signs, from 20 ps down until training succeeds
     // The residual is taken from the eyes, because crosstalk from neighbours with other skews
     // moves each lane's eye centre.
-    double trained_out = 0, residual = -1;
+    double trained_out = 0, residual = -1, residual_other = -1;
     for (double magnitude : skew_magnitudes_ps) {
         model::Parameters skewed = nominal;
         for (int lane = 0; lane < lanes; ++lane) skewed.skew_ps[lane] = skew_pattern_ps[lane] * magnitude / 20;
@@ -455,12 +462,17 @@ int run(const std::string& settings_path, const std::string& parameters_path, co
         skew_run.slice().attach_link(long_mode.channel, long_mode.receiver, long_mode.vref_v);
         Training training = train(skew_run);
         if (!training.trained) continue;
-        Eyes eyes = measure_eyes(skew_run);
+        progress("  eyes on the deskew seeds");
+        Eyes eyes = measure_eyes(skew_run, deskew_seeds);
+        progress("  eyes on the eye seeds");
+        Eyes other = measure_eyes(skew_run, eye_seeds);
         trained_out = magnitude;
         residual = eyes.residual_ps;
+        residual_other = other.residual_ps;
         train_time = std::max(train_time, training.time_us);
-        progress("  residual skew %.2f ps from the eye centres (%.2f ps from the dsk table less the injected skews)",
-                 residual, training.residual_ps);
+        progress("  residual skew %.2f ps from the eye centres on the deskew seeds, %.2f ps on the eye seeds "
+                 "(%.2f ps from the dsk table less the injected skews)",
+                 residual, residual_other, training.residual_ps);
         break;
     }
 
@@ -473,6 +485,7 @@ int run(const std::string& settings_path, const std::string& parameters_path, co
     if (trained_out > 0) {
         std::printf("mdl_skew_injected_max_ps = %.1f\n", trained_out);
         std::printf("mdl_skew_residual_ps = %.3f\n", residual);
+        std::printf("mdl_skew_residual_eye_seeds_ps = %.3f\n", residual_other);
     } else {
         progress("no injected skew of 5 ps or more trained out, so the skew figures are not printed");
     }
