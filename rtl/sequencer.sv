@@ -65,10 +65,11 @@ module sequencer
   localparam logic [10:0] DUTY_BURSTS = 11'd1100;
   localparam logic [3:0]  OFFSET_SETTLE_WORDS = 4'd8;
 
-  // Deskew judges every code on two fixed seeds. Their reads start 1011 and 0111 after the idle
+  // Centring and deskew read on two fixed seeds. Their reads start 1011 and 0111 after the idle
   // line, so that every lane, inverted or not, meets a lone 1 after a long low, which is the
   // narrowest eye of a read. Seeds that change from code to code moved the lane windows by up
-  // to 14 codes.
+  // to 14 codes. Centring alternates the two from one dly point to the next, so that the
+  // narrowest window, and with it the deskew margin, is that of the same data.
   localparam logic [6:0]  DESKEW_SEED_A = 7'h37;
   localparam logic [6:0]  DESKEW_SEED_B = 7'h68;
 
@@ -384,6 +385,7 @@ module sequencer
           settle_words <= '0;
           seed_counter <= (seed_counter == 7'd127) ? 7'd1 : seed_counter + 7'd1;
           if (step == STEP_DESKEW) read_seed <= second_seed ? DESKEW_SEED_B : DESKEW_SEED_A;
+          else if (step == STEP_CENTRING) read_seed <= sweep[2] ? DESKEW_SEED_B : DESKEW_SEED_A;
           else read_seed <= seed_counter;
           case (step)
             STEP_GATING: begin
