@@ -32,11 +32,10 @@ step_time_ps=2100
 step_window_ps=400
 receiver_stop_ps=$(calc "$step_time_ps + $step_window_ps")
 
-# dsk codes, three strobe periods each, the middle one measured
+# dsk codes, three strobe periods each
 # Multiples of 8 and the top code, so that a fault in any of the three upper bits shows in the table.
-# dsk delays its edges by 44 to 160 ps, so with two periods a code the falling edge of the second
-# period was still inside dsk when the next code arrived, and read up to 20 ps late at code 24.
-# The third period lets every measured edge leave dsk before its code changes.
+# The middle period is measured and a third follows it, because dsk holds an edge for up to 160 ps
+# and a code change that meets an edge inside dsk moves it (20 ps at code 24 with two periods).
 dsk_codes="0 8 16 24 32 40 48 56 63"
 dsk_lead_ps=200
 dsk_hold_periods=3

@@ -67,9 +67,8 @@ module sequencer
 
   // Centring and deskew read on two fixed seeds. Their reads start 1011 and 0111 after the idle
   // line, so that every lane, inverted or not, meets a lone 1 after a long low, which is the
-  // narrowest eye of a read. Seeds that change from code to code moved the lane windows by up
-  // to 14 codes. Centring alternates the two from one dly point to the next, so that the
-  // narrowest window, and with it the deskew margin, is that of the same data.
+  // narrowest eye of a read. Centring alternates them from one dly point to the next, so that
+  // the deskew margin comes from the same data.
   localparam logic [6:0]  DESKEW_SEED_A = 7'h37;
   localparam logic [6:0]  DESKEW_SEED_B = 7'h68;
 

@@ -106,15 +106,17 @@ a time-out when it passes its limit, and the status names the step that failed.
      - 8192
      - code at an end
    * - centring
-     - dly from 0 to 508 in steps of 4 with dsk at 32, four-burst PRBS reads. The longest pass
-       run of each lane gives its centre, and dly is set to the mean of the centres.
+     - dly from 0 to 508 in steps of 4 with dsk at 32, four-burst PRBS reads on seeds 0x37 and
+       0x68 in turn. The longest pass run of each lane gives its centre, and dly is set to the
+       mean of the centres.
      - 4096
      - no window
    * - deskew
-     - dsk from 0 to 63 on every lane, each code read at dly D - h and D + h, where h is half the
-       narrowest lane window less 8 codes. Each lane's dsk is set to the middle of its longest
-       run that passes at both.
-     - 4096
+     - dsk from 0 to 63 on every lane, each code read at dly D - h and D + h on both seeds, where
+       h is half the narrowest lane window less 8 codes. A code that every lane has failed is
+       left after its failing read. Each lane's dsk is set to the middle of its longest run
+       that passes all four reads.
+     - 8192
      - no window, code at an end
    * - duty_last
      - the duty step again, from the current code
@@ -124,6 +126,11 @@ a time-out when it passes its limit, and the status names the step that failed.
 The left edge of the gating window is not used, because an opening armed while DQS is high
 impedance passes whenever no chatter pulse follows it. Centring and deskew keep the longest run
 for the same kind of reason: single passes flicker at the edges of the eye.
+
+Centring and deskew read on two fixed seeds. A read of seed 0x37 starts 1011 after the idle line
+and one of 0x68 starts 0111, so every lane, inverted or not, meets a lone 1 after a long low in
+one of them. That bit has the narrowest eye of a read. The other steps keep the seed that counts
+up from read to read.
 
 Ports to the slice
 ------------------
@@ -328,8 +335,9 @@ unknown outputs.
 Results
 -------
 
-From ``signoff sim signoff/tisdq.toml logic --corner tt`` and ``signoff sim signoff/tisdq.toml
-reset --corner tt`` on the logic as committed with this note (model, not transistors):
+From ``tools/bench-run tt /work/runs/skew/logic_2 benches/logic.sh`` and ``tools/bench-run tt
+/work/runs/skew/reset_2 benches/reset.sh`` on the logic as committed with this note (behavioural
+slice, not transistors). The CPU times are from the earlier signoff runs and were not taken again.
 
 .. list-table::
    :header-rows: 1
@@ -344,13 +352,13 @@ reset --corner tt`` on the logic as committed with this note (model, not transis
    * - smallest time from a cont drop to the gate's nearer reading (cont_margin_ps)
      - 266.7 ps
    * - residual skew (nominal, skews to ±20 ps, ss and ff gate steps)
-     - 0.83 to 1.66 ps
+     - 0.00 to 1.07 ps
    * - CK duty after training (40 %, 50 % and 60 % sent)
      - 49.90 to 50.30 %
    * - largest sampler offset after trim
      - 2.58 mV
    * - training time from reset
-     - 11,098 to 12,733 cycles (14.8 to 17.0 µs)
+     - 11,472 to 13,320 cycles (15.3 to 17.8 µs)
    * - failures of the cases that cannot calibrate
      - no strobe in gating (no window), 110 mV offset in offset (code at an end), 400 mV
        comparator offset in duty (code at an end)
@@ -430,6 +438,15 @@ Design failures
    * - Deskew found no window on lanes with injected skew.
      - The first pass run was taken, and a single pass at the flickering eye edge closed it.
      - Centring and deskew keep the longest run, and read four bursts a point.
+   * - On the link model, deskew left the lanes with inverted data up to 14 codes from the others
+       with no injected skew.
+     - Each code was read on a new seed, so a lane met the lone 1 after the idle line at some
+       codes and not at others, and its window edges followed the seeds.
+     - Centring and deskew read on the two fixed seeds above, and deskew reads each code on both.
+   * - At ff on the link model, lanes 1 and 4 of the 20 ps pattern found no deskew window.
+     - Centring took the narrowest window on changing seeds, which left too little of the eye for
+       the deskew seeds at D - h and D + h.
+     - Centring alternates the deskew seeds.
    * - Gating chose a window one code wide at some round trips.
      - An opening armed in the high-impedance chatter passes when no chatter pulse follows, so
        lone passes appear before the preamble.
