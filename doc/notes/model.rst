@@ -276,9 +276,9 @@ neighbours (lane 1 at +13 ps between -20 and -7 ps, lane 4 at +20 ps between 0 a
 the neighbours' crosstalk lands inside their bits. At the best dly, with dsk at 32, lane 1 still
 reads 6 to 8 bits of a 128-bit read wrong and lane 4 reads 2, and the wrong bits lie inside the
 sequence rather than at the read start. With the neighbour responses set to zero in a scratch
-build of the bench (block runs of /work/runs/skew/fix_ss), the same pattern trains out with 1.46 ps residual. The
-deskew step cannot move a neighbour's edges, so this row is limited by the long channel's
-crosstalk at ss and not by the logic.
+build of the bench (block runs of /work/runs/skew/fix_ss), the same pattern trains out with
+1.46 ps residual. The deskew step cannot move a neighbour's edges, so this row is limited by the
+long channel's crosstalk at ss and not by the logic.
 
 On the eye seeds, lanes 1 to 6 agree with the deskew seeds within 0.4 ps at every corner, and the
 spread comes from lanes 0 and 7 alone (at tt with 20 ps, +1.0 and +4.8 ps against -1.6 to -0.5 ps
@@ -320,10 +320,11 @@ from ``build/logic/tisdq-model-bench run`` on the settings and tables of the run
 
 In the bench as it stood, the deskew reads took a new seed at every code. A read that starts with a
 lone 1 after the idle line has the narrowest eye of the read, and it fell on the even lanes at some
-codes and on the inverted lanes at others. At tt with no injected skew, the inverted lanes then
-passed from dsk 14 and the others from dsk 28, and the deskew codes ended 6 codes apart. Outside the
-deskew step, the falling edge of the dsk table read 20 ps late at code 24, so lane 0, which carries
-the duty detector, pulled dcc by 12 codes and left the other lanes with that duty error.
+codes and on the inverted lanes at others. With the dsk table of held_tt and no injected skew, the
+inverted lanes then passed from dsk 14 and the others from dsk 28 at the early dly offset, and the
+deskew codes ended 6 codes apart (27 against 34). Before that, the falling edge of the dsk table read
+20 ps late at code 24. Lane 0 carries the duty detector, and with the 20 ps pattern its dsk code
+of 19 moved dcc from 60 to 48 (base_tt), which left every other lane with that duty error.
 
 Fault check
 -----------
