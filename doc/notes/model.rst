@@ -143,14 +143,15 @@ from each lane's sampling point to the middle of the span of shifts over which b
 decide every bit right against their thresholds after trim. It is taken from the eyes rather
 than from the dsk codes, because crosstalk from neighbours with other skews moves each lane's eye.
 
-The residual skew is measured on two reads of eight BL32 bursts with the seeds that the deskew
-step judges (0x37 and 0x68), and the same figure on the three eye seeds is printed beside it. The
-two agree within 0.4 ps on lanes 1 to 6. Lanes 0 and 7 also face an outer line whose data follows
+The residual skew row is taken on the three eye seeds, which the deskew step never reads, and the
+same figure on the two seeds that the deskew step judges (0x37 and 0x68, two reads of eight BL32
+bursts) is printed beside it. The two agree within 0.4 ps on lanes 1 to 6. Lanes 0 and 7 also face an outer line whose data follows
 the read's seed but not the byte's data. A single read of another seed moved the sampling point of
 lane 7 from its eye centre by +1.3 to +3.6 ps, and that of lane 0 by -0.6 to +3.0 ps, against
 -0.8 to -0.3 ps on the deskew seeds (tt, no injected skew, four single-seed reads in a scratch
 build on the block runs of /work/runs/skew/held_tt, before centring took the deskew seeds). No
-setting of dsk can follow that, so it is timing noise of those two lanes and not skew.
+setting of dsk can follow that. It is data-dependent timing of those two lanes rather than static
+skew, but the sampler sees it on every read, so the row keeps it.
 
 The BER estimate counts a sample open at a shift while it stays 7.03 sigma (a rate of 1e-12) on
 its own side of the threshold, with 1 mV rms noise and 0.5 ps rms random jitter turned into
@@ -172,10 +173,10 @@ bits a sampler of a noiseless model, not a measured rate.
    * - mdl_ber_eye_width_ui
      - the narrowest sampler eye of training 1 at an estimated 1e-12
    * - mdl_skew_injected_max_ps, mdl_skew_residual_ps
-     - the largest skew of the pattern that trained out, and the residual there on the deskew
+     - the largest skew of the pattern that trained out, and the residual there on the eye
        seeds; both are left out when no pattern trains
-   * - mdl_skew_residual_eye_seeds_ps
-     - the same residual on the eye seeds
+   * - mdl_skew_residual_deskew_seeds_ps
+     - the same residual on the deskew seeds
    * - mdl_train_time_us
      - the longest training from reset that succeeded
    * - code_gate, code_gate_coarse, code_dcc, code_dly, code_dsk, code_trim_even, code_trim_odd
@@ -227,11 +228,11 @@ the schematic at the same corner, and the model adds no noise or jitter.
      - 20 ps
      - 15 ps
      - 20 ps
-   * - residual skew there, deskew seeds (mdl_skew_residual_ps)
+   * - residual skew there, deskew seeds (mdl_skew_residual_deskew_seeds_ps)
      - 1.34 ps
      - 2.16 ps
      - 0.77 ps
-   * - residual skew there, eye seeds
+   * - residual skew there, eye seeds (mdl_skew_residual_ps)
      - 6.47 ps
      - 2.16 ps
      - 5.53 ps
@@ -307,7 +308,7 @@ from ``build/logic/tisdq-model-bench run`` on the settings and tables of the run
    * - deskew reads each code on seeds 0x37 and 0x68 at both dly offsets
      - tt 5.82 ps at 20 ps on the eye seeds. Lanes 1 to 6 within 0.6 ps of each other.
      - fix_tt
-   * - residual taken on the deskew seeds
+   * - residual also taken on the deskew seeds (printed beside the row's figure)
      - tt 0.77 ps at 20 ps, ss 1.46 ps at 15 ps (20 ps fails in centring), ff 0.94 ps at 15 ps
        (20 ps finds no deskew window on lanes 1 and 4)
      - fix_tt, fix_ss, fix_ff
@@ -315,7 +316,8 @@ from ``build/logic/tisdq-model-bench run`` on the settings and tables of the run
      - ff 20 ps then fails with a code at an end after 21.8 us
      - model step on fix_ff
    * - centring alternates the deskew seeds
-     - tt 1.34 ps at 20 ps, ss 2.16 ps at 15 ps, ff 0.77 ps at 20 ps
+     - deskew seeds: tt 1.34 ps at 20 ps, ss 2.16 ps at 15 ps, ff 0.77 ps at 20 ps. Eye seeds (the
+       row): tt 6.47 ps, ss 2.16 ps, ff 5.53 ps
      - end_tt, end_ss, end_ff
 
 In the bench as it stood, the deskew reads took a new seed at every code. A read that starts with a
@@ -333,8 +335,10 @@ The planted fault in signoff/faults/dsk_bits.patch swaps dsk's two top code bits
 of the committed tree and run with ``tools/bench-run tt /work/runs/skew/fault2_tt benches/model.sh
 --wires 1``, it makes the measured dsk table fall from 99.1 ps at code 24 to 74.2 ps at code 32
 (rising edge). The 20 and 15 ps patterns fail in deskew with a code at an end, the 10 ps pattern
-trains with 7.20 ps residual (9.64 ps on the eye seeds), and skew_residual and skew_injected both
-fail. Without the fault the same bench gives 1.34 ps at 20 ps (end_tt). The long and short channels
+trains with 9.64 ps residual on the eye seeds (7.20 ps on the deskew seeds). Without the fault the
+same bench gives 6.47 ps on the eye seeds and 1.34 ps on the deskew seeds at 20 ps (end_tt), so
+skew_residual fails at tt with and without the fault, and signoff cannot count the fault as caught
+until the row passes. The long and short channels
 without injected skew still train, and the short channel reads 102,400 bits with no error.
 signoff's own fault check was not run.
 
@@ -375,7 +379,7 @@ Design failures
    * - The residual skew on the eye seeds is 5.5 to 6.5 ps at tt and ff.
      - Lanes 0 and 7 face outer lines whose data is not the byte's, and their eye centres move
        by up to 4 ps with that data.
-     - Not fixed. The residual row is taken on the deskew seeds.
+     - Not fixed. The row stays on the eye seeds and is unmet at tt and ff.
    * - The 20 ps pattern finds no centring window at ss.
      - Crosstalk from neighbours 20 to 35 ps earlier closes the eyes of lanes 1 and 4.
      - Not fixed. It needs less crosstalk in the long channel, not a change of the logic.

@@ -44,9 +44,10 @@ const double noise_rms_v = 1e-3;
 // seeds of the reads the eyes are taken from
 const std::vector<int> eye_seeds = {0x35, 0x4b, 0x17};
 
-// The residual skew is taken on the data that the deskew step judges, DESKEW_SEED_A and
-// DESKEW_SEED_B of the sequencer. The outer lines beside lanes 0 and 7 carry data of their own,
-// and on other seeds they move those two eye centres by 2 to 4 ps from read to read.
+// seeds of the deskew step, DESKEW_SEED_A and DESKEW_SEED_B of the sequencer
+// The residual skew row is taken on the eye seeds, which the deskew step never reads. The figure on
+// the deskew seeds is printed beside it, because the outer lines beside lanes 0 and 7 carry data of
+// their own and move those two eye centres by 2 to 4 ps from seed to seed.
 const std::vector<int> deskew_seeds = {0x37, 0x68};
 
 void progress(const char* format, ...) {
@@ -484,8 +485,8 @@ int run(const std::string& settings_path, const std::string& parameters_path, co
     // skew rows only when some injected skew trained out; otherwise the rows have no figure
     if (trained_out > 0) {
         std::printf("mdl_skew_injected_max_ps = %.1f\n", trained_out);
-        std::printf("mdl_skew_residual_ps = %.3f\n", residual);
-        std::printf("mdl_skew_residual_eye_seeds_ps = %.3f\n", residual_other);
+        std::printf("mdl_skew_residual_ps = %.3f\n", residual_other);
+        std::printf("mdl_skew_residual_deskew_seeds_ps = %.3f\n", residual);
     } else {
         progress("no injected skew of 5 ps or more trained out, so the skew figures are not printed");
     }
