@@ -258,4 +258,32 @@ SampledEye sampled_eye_at_rate(const Waveform& diff, const std::vector<Bits>& se
     return eye;
 }
 
+std::vector<BathtubPoint> bathtub(const Waveform& diff, const std::vector<Bits>& sent, const FrameOptions& options,
+                                  double delay, const std::vector<double>& clock_edges, double threshold,
+                                  double noise, double jitter, double from_ui, double to_ui, long points) {
+    if (!(noise > 0) || !(jitter >= 0)) throw Error("the bathtub needs some noise and no negative jitter");
+    if (points < 2 || !(to_ui > from_ui)) throw Error("the bathtub needs two points or more over a rising span");
+    check_input(diff, sent, options);
+    std::vector<double> times;
+    std::vector<int> bits;
+    pair_edges_with_bits(sent, options, delay, clock_edges, times, bits);
+
+    // mean tail probability of every sample at each shift
+    const double h = 0.5e-12;
+    std::vector<BathtubPoint> curve;
+    for (long k = 0; k < points; ++k) {
+        double shift = from_ui + (to_ui - from_ui) * static_cast<double>(k) / static_cast<double>(points - 1);
+        double sum = 0;
+        for (size_t n = 0; n < times.size(); ++n) {
+            double t = times[n] + shift * options.ui;
+            double v = diff.at(t) - threshold;
+            double slope = (diff.at(t + h) - diff.at(t - h)) / (2 * h);
+            double sigma = std::sqrt(noise * noise + slope * slope * jitter * jitter);
+            sum += 0.5 * std::erfc((bits[n] ? v : -v) / sigma / std::sqrt(2.0));
+        }
+        curve.push_back({shift, sum / static_cast<double>(times.size())});
+    }
+    return curve;
+}
+
 }  // namespace meas

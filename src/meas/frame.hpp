@@ -64,4 +64,15 @@ SampledEye sampled_eye_at_rate(const Waveform& diff, const std::vector<Bits>& se
                                double delay, const std::vector<double>& clock_edges, double threshold,
                                double noise, double jitter, double q);
 
+struct BathtubPoint {
+    double shift_ui;
+    double error_rate;
+};
+
+// Estimated error rate against a shift of the clock edges: the mean over the samples of the
+// Gaussian tail beyond each sample's margin to the threshold, with noise and slope-scaled jitter.
+std::vector<BathtubPoint> bathtub(const Waveform& diff, const std::vector<Bits>& sent, const FrameOptions& options,
+                                  double delay, const std::vector<double>& clock_edges, double threshold,
+                                  double noise, double jitter, double from_ui, double to_ui, long points);
+
 }  // namespace meas

@@ -200,15 +200,33 @@ struct Training {
     int gate_register = 0;
 };
 
-Training train(model::Harness& harness) {
+// step and codes of one training trace line
+std::string trace_codes(int step, const model::Codes& codes) {
+    std::ostringstream line;
+    line << step << ' ' << codes.gate_fine << ' ' << codes.dcc << ' ' << codes.dly;
+    for (int lane = 0; lane < lanes; ++lane) line << ' ' << codes.dsk[lane];
+    line << ' ' << codes.trim_even[0] << ' ' << codes.trim_odd[0] << '\n';
+    return line.str();
+}
+
+Training train(model::Harness& harness, std::ostream* trace = nullptr) {
     Training result;
     long start = harness.cycle();
     harness.write(control, 1);
     harness.top().reg_address = status;
     int state = 0;
+    std::string last_line;
+    if (trace) *trace << "# time_us step gate_fine dcc dly dsk0..dsk7 trim_even0 trim_odd0\n";
     while (harness.cycle() < training_cycles) {
         harness.step();
         state = harness.top().reg_read_data;
+        // trace a line whenever the step or a code changes
+        if (trace) {
+            std::string line = trace_codes((state >> 4) & 0xf, harness.codes_now());
+            if (line != last_line)
+                *trace << (harness.cycle() - start) * harness.slice().parameters().controller_period_ps * 1e-6 << ' ' << line;
+            last_line = line;
+        }
         if (state & 0x6) break;
     }
     result.trained = (state & 0x2) && !(state & 0x4);
@@ -242,6 +260,8 @@ struct Eyes {
     double height_mv = 1e9;
     long samples = 0;
     double residual_ps = 0;  // spread across the lanes of the sampling point's offset from its eye centre
+    std::vector<meas::BathtubPoint> bathtub;  // of the sampler with the narrowest eye at 1e-12
+    int bathtub_lane = -1, bathtub_side = -1;
 };
 
 // Shift of both samplers' edges together over which every sample stays on its sent bit's side of
@@ -321,6 +341,12 @@ Eyes measure_eyes(model::Harness& harness, const std::vector<int>& seeds) {
                                                  jitter_rms_s, q_1e12);
             progress("  lane %d %s: %.1f mV, %.3f UI at the sampler's edges (%ld bits), %.3f UI at 1e-12", lane,
                      side ? "odd" : "even", eye.height_v * 1e3, eye.width_ui, eye.samples, ber.width_ui);
+            if (ber.width_ui < eyes.ber_width_ui) {
+                eyes.bathtub = meas::bathtub(diff, sent, options, centre.delay_s, edges, 0, noise_rms_v, jitter_rms_s,
+                                             -0.5, 0.5, 101);
+                eyes.bathtub_lane = lane;
+                eyes.bathtub_side = side;
+            }
             eyes.width_ui = std::min(eyes.width_ui, eye.width_ui);
             eyes.height_mv = std::min(eyes.height_mv, eye.height_v * 1e3);
             eyes.ber_width_ui = std::min(eyes.ber_width_ui, ber.width_ui);
@@ -407,7 +433,10 @@ int run(const std::string& settings_path, const std::string& parameters_path, co
     progress("long channel, termination on, no injected skew");
     model::Harness long_run(nominal);
     long_run.slice().attach_link(long_mode.channel, long_mode.receiver, long_mode.vref_v);
-    Training long_training = train(long_run);
+    const std::string folder = codes_path.substr(0, codes_path.find_last_of('/') + 1);
+    std::ofstream trace(folder + "training.trace");
+    Training long_training = train(long_run, &trace);
+    if (!trace) throw meas::Error(folder + "training.trace: write failed");
     double train_time = long_training.time_us;
     std::ostringstream figures;
     if (long_training.trained) {
@@ -429,6 +458,13 @@ int run(const std::string& settings_path, const std::string& parameters_path, co
         figures << "mdl_long_eye_width_ui = " << long_eyes.width_ui << "\n";
         figures << "mdl_long_eye_height_mv = " << long_eyes.height_mv << "\n";
         figures << "mdl_ber_eye_width_ui = " << long_eyes.ber_width_ui << "\n";
+
+        // bathtub of the narrowest sampler, for the datasheet plot
+        std::ofstream tub(folder + "bathtub.dat");
+        tub << "# shift_ui error_rate, lane " << long_eyes.bathtub_lane << (long_eyes.bathtub_side ? " odd" : " even")
+            << " sampler, " << noise_rms_v * 1e3 << " mV and " << jitter_rms_s * 1e12 << " ps rms\n";
+        for (const auto& point : long_eyes.bathtub) tub << point.shift_ui << ' ' << point.error_rate << '\n';
+        if (!tub) throw meas::Error(folder + "bathtub.dat: write failed");
     } else {
         progress("no codes for the lane bench, and no long-channel eye");
     }

@@ -301,3 +301,17 @@ TEST(eye_at_a_rate_loses_q_sigma_at_each_crossing) {
 }
 
 }  // namespace
+
+// Centred edges on +-100 mV with 1 mV noise sit far beyond any tail, while edges on the crossings
+// of a random stream fail about half of the bits whose neighbour differs.
+TEST(bathtub_is_deep_at_the_centre_and_rises_to_the_crossings) {
+    const double delay = 230e-12;
+    auto data = link(delay, 0.1, 20e-12);
+    auto edges = edges_over_bursts(data, delay, 0, 0);
+    auto curve = meas::bathtub(data.diff, data.sent, data.options, delay, edges, 0, 1e-3, 0.5e-12, 0, 0.5, 11);
+    EXPECT(curve.size() == 11);
+    EXPECT(curve.front().error_rate < 1e-20);
+    EXPECT(curve.back().error_rate > 0.1 && curve.back().error_rate < 0.4);
+    for (size_t k = 1; k < curve.size(); ++k) EXPECT(curve[k].error_rate >= curve[k - 1].error_rate);
+    EXPECT_ERROR(meas::bathtub(data.diff, data.sent, data.options, delay, edges, 0, 0, 0.5e-12, 0, 0.5, 11));
+}
