@@ -158,6 +158,16 @@ its own side of the threshold, with 1 mV rms noise and 0.5 ps rms random jitter 
 voltage by the signal's slope there (``meas::sampled_eye_at_rate``). It is an estimate from 384
 bits a sampler of a noiseless model, not a measured rate.
 
+The bench also writes two files beside codes.txt. ``training.trace`` holds a line whenever the
+sequencer's step or a code changes during the long-channel training without injected skew, and
+``bathtub.dat`` holds the estimated error rate of the sampler with the narrowest eye at 1e-12 over
+shifts of its edges from -0.5 to +0.5 UI (``meas::bathtub``, the mean Gaussian tail of every sample
+with the same noise and jitter). ``make plots`` draws them as doc/plots/training.png and
+doc/plots/bathtub.png. The plots in the tree come from the model step run again on the block runs
+of /work/runs/skew/end_tt (tt, run folder /work/runs/lead/model_tt): training ends after 16 us with
+dly at 226, and the bathtub of lane 0's even sampler crosses 1e-12 between -0.26 and -0.25 UI and
+between +0.26 and +0.27 UI.
+
 .. list-table::
    :header-rows: 1
    :widths: 34 66
