@@ -367,3 +367,7 @@ echo "aggressor_b_offset_bits = ${aggressor_skips[1]}"
 echo "code_gate = $gate_code"
 echo "code_dcc = $dcc_code"
 echo "code_dly = $dly_code"
+
+# link model on the lane's own bits, against the transistor eye
+source benches/lib/lane_model.sh
+lane_model "$route" "$run" lane "$run/lane.fig" "$first_data" "$read_period" "$stop"

@@ -3,6 +3,7 @@
 #include "meas/error.hpp"
 #include "meas/frame.hpp"
 #include "meas/number.hpp"
+#include "meas/replay.hpp"
 #include "meas/table.hpp"
 #include "meas/timing.hpp"
 #include "model/harness.hpp"
@@ -488,14 +489,102 @@ int levels(const std::string& settings_path, const std::string& mode) {
     return 0;
 }
 
+
+// Link model on the bits of a transistor lane run
+// The lane file names the run's stimulus sources, its read timing and its transistor eye.
+int replay(const std::string& settings_path, const std::string& lane_path) {
+    Settings settings(settings_path);
+    Settings lane(lane_path);
+    const double vdd = settings.number("vdd");
+    const double ui = lane.number("ui_s");
+    const double data_start = lane.number("data_start_s");
+    const double read_period = lane.number("read_period_s");
+    const double stop = lane.number("stop_s");
+    Mode mode = read_mode(settings, lane.text("mode"));
+
+    // read the lines back on one UI grid through the whole run
+    double origin = data_start - std::floor(data_start / ui + 1e-6) * ui;
+    long count = static_cast<long>(std::ceil((stop - origin) / ui));
+    auto line_bits = [&](const std::string& key) {
+        std::istringstream fields(lane.text(key));
+        std::string path, source;
+        if (!(fields >> path >> source)) throw meas::Error(key + " needs a file and a source name");
+        return meas::pwl_bits(meas::read_pwl_file(path, source, vdd), origin, ui, count, vdd / 2, 1e-12);
+    };
+    meas::Bits victim = line_bits("victim"), enable = line_bits("enable");
+    meas::Bits neighbour_a = line_bits("neighbour_a"), neighbour_b = line_bits("neighbour_b");
+
+    // An undriven line rests where a driven 0 does, because the termination pulls it to ground,
+    // so the model's idle low stands for high impedance only while every line is 0 then.
+    long undriven = 0;
+    for (long k = 0; k < count; ++k) {
+        if (enable[k]) continue;
+        ++undriven;
+        if (victim[k] || neighbour_a[k] || neighbour_b[k])
+            throw meas::Error("a line carries a 1 while its driver is off, which the model cannot replay");
+    }
+    if (lane.text("mode") != "long") throw meas::Error("only the long mode's termination holds an undriven line low");
+    progress("replay: %ld UIs from %.3f ns, %ld of them undriven", count, origin * 1e9, undriven);
+
+    // model waveform at the sampler inputs
+    model::LaneWave wave(mode.channel, mode.receiver, mode.vref_v, ui * 1e12, 16);
+    wave.set_history(stop * 1e12 + 1000);
+    wave.add_bits(0, origin * 1e12, victim);
+    wave.add_bits(1, origin * 1e12, neighbour_a);
+    wave.add_bits(2, origin * 1e12, neighbour_b);
+    meas::Waveform diff;
+    diff.name = "model";
+    for (double t = 0; t <= stop * 1e12; t += ui * 1e12 / 32) {
+        diff.time.push_back(t * 1e-12);
+        diff.value.push_back(wave.input_mv(t) * 1e-3);
+    }
+    std::ofstream out(lane.text("wave_out"));
+    out << "time model\n";
+    for (size_t k = 0; k < diff.time.size(); ++k) out << diff.time[k] << " " << diff.value[k] << "\n";
+    if (!out) throw meas::Error(lane.text("wave_out") + ": write failed");
+
+    // eye against the sent bits, framed as the transistor eye is
+    std::vector<meas::Bits> sent;
+    meas::read_bits_file(lane.text("sent"), &sent);
+    meas::FrameOptions options;
+    options.ui = ui;
+    for (size_t b = 0; b < sent.size(); ++b) options.burst_starts.push_back(data_start + static_cast<double>(b) * read_period);
+    meas::Frame eye = meas::measure_centre(diff, sent, options);
+    double delay_ps = eye.delay_s * 1e12;
+    progress("replay: model eye %.1f mV and %.3f UI, centre %.2f ps after launch plus half a UI, correlation %.3f",
+             eye.height_v * 1e3, eye.width_ui, delay_ps, eye.correlation);
+
+    // model opening at the transistor eye's centre
+    double schematic_delay_ps = lane.number("schematic_delay_ps");
+    std::vector<double> centres;
+    for (size_t b = 0; b < sent.size(); ++b)
+        for (size_t j = 0; j < sent[b].size(); ++j)
+            centres.push_back(options.burst_starts[b] + schematic_delay_ps * 1e-12 + (static_cast<double>(j) + 0.5) * ui);
+    auto at_schematic = meas::sampled_eye(diff, sent, options, schematic_delay_ps * 1e-12, centres);
+
+    double schematic_height = lane.number("schematic_height_mv");
+    double schematic_width = lane.number("schematic_width_ui");
+    std::printf("mdl_eye_height_mv = %.2f\n", eye.height_v * 1e3);
+    std::printf("mdl_eye_width_ui = %.4f\n", eye.width_ui);
+    std::printf("mdl_eye_delay_ps = %.2f\n", delay_ps);
+    std::printf("mdl_eye_correlation = %.4f\n", eye.correlation);
+    std::printf("mdl_eye_height_at_sch_centre_mv = %.2f\n", at_schematic.height_v * 1e3);
+    std::printf("agree_eye_height_pct = %.2f\n", meas::agreement_pct(eye.height_v * 1e3, schematic_height));
+    std::printf("agree_eye_width_pct = %.2f\n", meas::agreement_pct(eye.width_ui, schematic_width));
+    std::printf("agree_centre_ps = %.2f\n", delay_ps - schematic_delay_ps);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     std::string usage = "usage: tisdq-model-bench run SETTINGS PARAMETERS CODES_OUT\n"
-                        "       tisdq-model-bench levels SETTINGS long|short\n";
+                        "       tisdq-model-bench levels SETTINGS long|short\n"
+                        "       tisdq-model-bench replay SETTINGS LANE\n";
     try {
         std::vector<std::string> args(argv + 1, argv + argc);
         if (args.size() == 4 && args[0] == "run") return run(args[1], args[2], args[3]);
+        if (args.size() == 3 && args[0] == "replay") return replay(args[1], args[2]);
         if (args.size() == 3 && args[0] == "levels" && (args[2] == "long" || args[2] == "short")) return levels(args[1], args[2]);
         std::fputs(usage.c_str(), stderr);
         return 2;
