@@ -11,17 +11,22 @@ if [ "${BASH_SOURCE[0]}" = "$0" ]; then
 fi
 source benches/lib/model_blocks.sh
 
-# block run edge times in ps, as in the model bench
+# channel run edge times in ps, as in the model bench
 own_rise_ps=200
 own_fall_ps=2200
 neighbour_rise_ps=4200
 neighbour_window_ps=1166.67
 neighbour_fall_ps=$(calc "$neighbour_rise_ps + $neighbour_window_ps")
 channel_stop_ps=$(calc "$neighbour_fall_ps + $neighbour_window_ps + 10")
+
+# receiver ramp of 0.25 mV/ps, a third of the model bench's rate
+# Each transfer point is the output's mean over one clock period, and at 0.8 mV/ps that period
+# spans 133 mV of input, which rounds the transfer's knees by up to 20 mV.
+ramp_span_v=0.225
 ramp_start_ps=300
-ramp_top_ps=1050
-ramp_end_ps=1800
-step_time_ps=2100
+ramp_top_ps=2100
+ramp_end_ps=3900
+step_time_ps=4200
 step_window_ps=400
 receiver_stop_ps=$(calc "$step_time_ps + $step_window_ps")
 
@@ -59,7 +64,7 @@ EOF
   long_vref=$(figure mid_v "$run/levels_long.fig")
   echo "long_vref_v = $long_vref" >> "$settings"
   say "model blocks: long receiver, vref $long_vref V"
-  receiver_deck long "$long_vref" "$(calc "$long_vref - 0.3")" "$(calc "$long_vref + 0.3")" \
+  receiver_deck long "$long_vref" "$(calc "$long_vref - $ramp_span_v")" "$(calc "$long_vref + $ramp_span_v")" \
     "$(figure low_v "$run/levels_long.fig")" "$(figure high_v "$run/levels_long.fig")" > "$run/rx_long.sp"
   spice rx_long.sp
 }

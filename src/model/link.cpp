@@ -145,9 +145,14 @@ Receiver extract_receiver(const meas::Waveform& input, const meas::Waveform& out
     double end = events.step_time + events.step_window;
     double after = mean_over(output, end - events.clock_period, end);
     if (std::fabs(after - before) < 0.01) throw meas::Error("the receiver output moves less than 10 mV on its step");
+    // Start the step response where the input passes the middle of its step, because the replayed
+    // transfer output changes when the pad passes the same level, not at the start of the edge.
+    double input_before = mean_over(input, events.step_time - events.clock_period, events.step_time);
+    double input_after = mean_over(input, end - events.clock_period, end);
+    double launch = passing(input, events.step_time - events.clock_period / 4, end, (input_before + input_after) / 2);
     receiver.step.step_ps = step_ps;
-    for (double t = 0; t < events.step_window - events.clock_period / 2; t += step_ps)
-        receiver.step.value.push_back((output.at((events.step_time + t) * 1e-12) - before) / (after - before));
+    for (double t = 0; launch + t < end - events.clock_period / 2; t += step_ps)
+        receiver.step.value.push_back((output.at((launch + t) * 1e-12) - before) / (after - before));
     receiver.step.value.push_back(1.0);
     return receiver;
 }
@@ -159,9 +164,11 @@ LaneWave::LaneWave(const Channel& channel, const Receiver& receiver, double vref
     if (grid_per_ui < 4) throw meas::Error("the lane grid needs four points a UI at least");
     const Response& step = receiver.step;
     double length = step.step_ps * static_cast<double>(step.value.size());
+    // Give each tap the step's change over the grid interval centred on it. Taps that end on the
+    // grid points delay a smooth input by half a grid step (2.6 ps at 16 points a UI).
     double previous = 0;
     for (double t = 0; t <= length + step_ps_; t += step_ps_) {
-        double now = step.at(t);
+        double now = step.at(t + step_ps_ / 2);
         impulse_.push_back(now - previous);
         previous = now;
     }

@@ -73,8 +73,8 @@ struct ReceiverEvents {
 
 // Transfer at `points` input levels: the output averaged over one clock period where the input
 // passes the level on the way up and on the way down, and the mean of the two, so that the
-// output's lag drops out. The step response is the output after the step, less its level before,
-// over the change to the end of the window.
+// output's lag drops out. The step response is the output from the time the input passes the
+// middle of its step, less its level before, over the change to the end of the window.
 Receiver extract_receiver(const meas::Waveform& input, const meas::Waveform& output, const ReceiverEvents& events,
                           int points, double step_ps);
 

@@ -532,15 +532,16 @@ int replay(const std::string& settings_path, const std::string& lane_path) {
     wave.add_bits(0, origin * 1e12, victim);
     wave.add_bits(1, origin * 1e12, neighbour_a);
     wave.add_bits(2, origin * 1e12, neighbour_b);
-    meas::Waveform diff;
+    meas::Waveform diff, pad;
     diff.name = "model";
     for (double t = 0; t <= stop * 1e12; t += ui * 1e12 / 32) {
         diff.time.push_back(t * 1e-12);
         diff.value.push_back(wave.input_mv(t) * 1e-3);
+        pad.value.push_back(wave.pad_v(t));
     }
     std::ofstream out(lane.text("wave_out"));
-    out << "time model\n";
-    for (size_t k = 0; k < diff.time.size(); ++k) out << diff.time[k] << " " << diff.value[k] << "\n";
+    out << "time pad input\n";
+    for (size_t k = 0; k < diff.time.size(); ++k) out << diff.time[k] << " " << pad.value[k] << " " << diff.value[k] << "\n";
     if (!out) throw meas::Error(lane.text("wave_out") + ": write failed");
 
     // eye against the sent bits, framed as the transistor eye is
