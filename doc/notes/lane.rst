@@ -115,6 +115,80 @@ are compared (signoff/pending, last-nibble). The split sits above 50 % because t
 is taken at dly code 256 in the strobe calibration while the lane runs at its own dly code, and dly
 and dsk move the duty (signoff/pending, dly-duty).
 
+Model agreement
+---------------
+
+After its figures, the long-route lane runs the link model on its own bits
+(benches/lib/lane_model.sh). A long channel deck and a long receiver deck run at the lane's
+corner, and ``tisdq-model-bench replay`` feeds the lane's victim, neighbour and enable sources to
+one lane of the model, with the same launch times, gaps and idle stretches. The model's eye at the
+sampler input is framed against the lane's sent bits exactly as ``tisdq-meas frame`` frames the
+transistor eye, and the bench prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Figure
+     - Meaning
+   * - mdl_eye_height_mv, mdl_eye_width_ui
+     - the model's eye at its own centre, classed by the sent bits over data UIs
+   * - agree_eye_height_pct, agree_eye_width_pct
+     - 100 |mdl - sch| / sch against sch_eye_height_mv and sch_eye_width_ui
+   * - agree_centre_ps
+     - the model's eye centre less the transistor eye centre (positive when the model is late)
+   * - mdl_eye_delay_ps, mdl_eye_correlation, mdl_eye_height_at_sch_centre_mv
+     - the model's centre less half a UI from launch, its correlation, and its opening at the
+       transistor eye's centre
+
+Each eye centre is the time of bit 0's eye centre after its launch at the driver's input, less
+half a UI (the ``delay_ps`` of the frame). The short route prints no agreement figure, because the
+model's idle low stands for the drivers' high impedance only with the termination on. How the
+model is built and the attempts that brought it into agreement are in the link model note
+(sections Lane replay and Design failures).
+
+.. list-table:: Model against transistor eye (long channel)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - transistor eye (schematic), best phase
+     - 511.8 mV, 0.578 UI
+     - 297.2 mV, 0.563 UI
+     - 571.2 mV, 0.594 UI
+   * - model eye, best phase
+     - 496.4 mV, 0.609 UI
+     - 259.9 mV, 0.625 UI
+     - 538.0 mV, 0.609 UI
+   * - agree_eye_height_pct
+     - 3.02
+     - 12.53
+     - 5.82
+   * - agree_eye_width_pct
+     - 5.41
+     - 11.11
+     - 2.63
+   * - agree_centre_ps
+     - +2.60
+     - 0.00
+     - +2.60
+   * - CPU of the channel and receiver decks
+     - 19.6 s and 25.9 s
+     - 12.7 s and 19.9 s
+     - 22.9 s and 22.8 s
+
+The tt column comes from one whole run of the lane bench,
+``tools/bench-run tt /work/runs/agree/lane_tt benches/lane.sh --route long --wires 1``. The ss and
+ff columns are replays on the finished lane runs of this landing (run folders final/lane_ss and
+final/lane_ff), made with ``bash benches/lib/lane_model.sh --from`` through ``tools/bench-run``
+into agree/replay_final_ss and agree/replay_final_ff. Their transistor eyes are the figures of
+those runs, and their model eyes come from block decks run again at each corner. The lane run's
+transistor figures at tt are the same as in the table above. The CPU times were taken while other
+jobs loaded the machine, and the same channel deck took from 16 to 26 s at tt.
+
 Design failures met on the way
 ------------------------------
 

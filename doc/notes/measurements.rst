@@ -247,6 +247,20 @@ Energy (``energy``)
     and ``--bits N`` adds ``energy_pj_per_bit``, the energy over the window
     divided by N.
 
+Replay of a lane run (``tisdq-model-bench replay``)
+    The link model replays a lane run from the run's own PWL sources, read
+    back from its deck fragments. Bit k of a line is its level at the middle
+    of UI k of a grid that runs through the whole run, high above half the
+    supply, and every threshold crossing must lie within 1 ps of a UI
+    boundary, or the replay fails. A level may be a ``{..}`` expression of
+    vdd. The model's eye is then framed with the code of ``centre``, against
+    the same sent file, launch times and burst period as the transistor eye.
+    An agreement figure is 100 |model - transistor| / transistor, and a
+    transistor figure of zero or less fails the replay. The known-answer tests
+    read bits written by ``tisdq-stim``'s own PWL code back with idle UIs
+    either side, read supply expressions, refuse edges off the grid or before
+    it, and check the agreement's arithmetic.
+
 Stimulus
 --------
 

@@ -34,8 +34,9 @@ The receiver is a static transfer followed by linear dynamics:
    y = f(v_{pad} - V_{ref}), \qquad v_{in}(t) = \sum_{j} g_j\, y(t - j\,\Delta t)
 
 where f is rxamp's large-signal transfer at the mode's common mode, taken with both samplers
-clocked on its outputs, and g_j are the differences of its normalised step response on a grid of
-Δt = UI/16. A sampler decides on the sign of v_in plus its offset less its trim, at its clock edge
+clocked on its outputs, and g_j is the change of its normalised step response over the grid
+interval centred on jΔt, on a grid of Δt = UI/16. The step response starts where the input passes
+the middle of its step. A sampler decides on the sign of v_in plus its offset less its trim, at its clock edge
 plus an aperture delay. The grid is computed forward in time as the samplers ask for it, a line
 that has been still for the length of the step response is not filtered, and the history is kept
 for 20 ns.
@@ -60,7 +61,8 @@ Parameters and where they come from
    * - f, g
      - input ramped up and down in 0.75 ns each way (Vref plus and minus 300 mV long, 500 mV
        short), output averaged over one clock period at 41 levels on each ramp and the two means
-       averaged; then a step between the mode's DC levels with a 5 ps edge, 400 ps long
+       averaged; then a step between the mode's DC levels with a 5 ps edge, 400 ps long (the
+       lane replay ramps at 0.25 mV/ps, see below)
      - rx_long.sp, rx_short.sp
    * - dsk rise and fall delay tables
      - codes 0, 8, ..., 56 and 63, two strobe periods a code, delay from the driver to dsk's output
@@ -269,6 +271,97 @@ training time then have no figure and fail, and the short channel still trains a
 bits with no error. signoff's own fault check was not run. It needs skew_residual met without the
 fault, which it is not yet.
 
+Lane replay
+-----------
+
+The lane bench ends by running the link model on its own bits, so that the model's eye can be
+compared with the transistor eye at the same corner (the agree_height and agree_width rows and the
+lane.agree_centre_ps goal). benches/lib/lane_model.sh runs the long channel deck and a long
+receiver deck at the lane's corner, then ``tisdq-model-bench replay``. The replay reads the lane's
+PWL sources back (victim, both neighbours and the victim's driver enable) on the UI grid through
+the whole run, and feeds them to one lane of the link model with the same launch times, gaps and
+idle stretches. It then frames the model's sampler input against the lane's sent bits with
+``meas::measure_centre``, the code that ``tisdq-meas frame`` uses for the transistor eye. The
+codes do not enter the replay, because the lane holds the trims at 32, as the receiver deck does,
+and the eye is taken at its own centre.
+
+The model idles low, while the lane's drivers go to high impedance between reads. With the
+termination on, an undriven line rests at ground, where a driven 0 puts it (1.2 uV at tt), and
+the lane's lines are 0 whenever their drivers are off. The replay checks this UI by UI and refuses
+to run otherwise, and it refuses the short mode, whose undriven line floats.
+
+Both eye centres are the time at which bit 0 of the first read has its eye centre, counted from
+its launch at the DRAM driver's input and less half a UI (the frame's ``delay_ps``). The eye
+centre is the middle of the flat top of the largest opening between data UIs classed by their
+sent bits, within half a UI of the best correlation with those bits. lane.agree_centre_ps is the
+model's figure less the transistor's, so a positive value means the model arrives late. The
+phase search steps 1/64 UI (1.3 ps), which is the resolution of the centre figures.
+
+You can replay a finished lane run folder without running the lane again::
+
+    tools/bench-run ss RUNDIR bash benches/lib/lane_model.sh --from LANE_RUN_FOLDER [--figures FILE]
+
+--figures names the file holding the transistor eye (lane.fig by default). The replay writes
+lane_model.txt in the run folder, with the model's far-pad voltage and sampler input against time.
+
+.. list-table:: Replay figures
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Figure
+     - Meaning
+   * - mdl_eye_height_mv, mdl_eye_width_ui
+     - the model's eye at its centre, every data UI classed by its sent bit
+   * - mdl_eye_delay_ps, mdl_eye_correlation
+     - the model's eye centre less half a UI, and the correlation there
+   * - mdl_eye_height_at_sch_centre_mv
+     - the model's opening at the transistor eye's centre
+   * - agree_eye_height_pct, agree_eye_width_pct
+     - 100 |model - transistor| / transistor, for the height and the width
+   * - agree_centre_ps
+     - the model's eye centre less the transistor's
+
+The long receiver deck of the replay ramps at 0.25 mV/ps (Vref plus and minus 225 mV, 1.8 ns
+each way) instead of the model bench's 0.8 mV/ps. It simulates 4.6 ns (179 instances, about
+33 CPU s at 0.04 CPU s an instance-ns), and the channel deck 6.55 ns at a 2 ps step (about 15 s,
+as above). Both took 33 to 46 CPU s together at the three corners on a loaded machine.
+
+The agreement figures of each corner are in the lane bench note (section Model agreement). Each
+attempt on the way is below, with its cause and fix under Design failures. Attempts 1 to 3 are
+replays on the finished lane runs final/lane_tt, final/lane_ss and final/lane_ff. Attempt 4 is
+the committed replay, at tt in a whole lane bench run and at ss and ff on the finished runs.
+
+.. list-table:: Agreement by attempt (height %, width %, centre ps)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Attempt
+     - tt
+     - ss
+     - ff
+   * - 1. first replay, receiver deck as in the model bench (0.8 mV/ps)
+     - 8.33, 5.41, +7.81
+     - 15.09, 11.11, +5.21
+     - 12.35, 2.63, +7.81
+   * - 2. receiver step from the input's midpoint, centred filter taps
+     - 8.34, 5.41, +2.60
+     - 15.07, 11.11, 0.00
+     - 12.33, 2.63, +2.60
+   * - 3. receiver ramp at 0.2 mV/ps (Vref plus and minus 250 mV)
+     - 2.82, 5.41, +2.60
+     - not run
+     - not run
+   * - 4. receiver ramp at 0.25 mV/ps (Vref plus and minus 225 mV)
+     - 3.02, 5.41, +2.60
+     - 12.53, 11.11, 0.00
+     - 5.82, 2.63, +2.60
+
+At ss the model's 1s that follow 0s still read up to 130 mV lower at the receiver output than the
+transistor's (bits 12 to 19 of the first read). The lane does not probe the far pad. Its voltage recovered from the termination
+leg's power matches the model within a few mV at tt, but at ss the termination switch's
+resistance changes too much with the level for that recovery to tell the channel from the
+receiver, so the cause is not found.
+
 Design failures
 ---------------
 
@@ -303,3 +396,23 @@ Design failures
      - Still open. Lanes whose data is inverted, and lanes 0 and 7 beside the outer lines, keep
        their sampling points 2 to 5 ps apart even with no injected skew.
      - Not fixed.
+   * - The lane replay's receiver output crossed zero 6.9 ps after the transistor lane's (mean of
+       64 crossings in the first read at tt, spread 1.5 ps), while its far-pad crossings were
+       about 1.5 ps late. The transistor far-pad voltage was recovered from the termination leg's
+       power.
+     - The receiver's step response was cut from the start of its 5 ps input edge, 2.5 ps before
+       the input passes its middle. Each filter tap also took the step's change over the grid
+       interval ending on its point, which delays a smooth input by half a grid step (2.6 ps).
+     - The step response starts at the input's midpoint, and each tap takes the change over the
+       interval centred on its point. agree_centre_ps went from 7.8 to 2.6 ps at tt, 5.2 to 0.0 ps
+       at ss and 7.8 to 2.6 ps at ff, and the eye sizes moved by less than 0.1 mV.
+   * - The replayed eye was 8.3 % (tt), 15.1 % (ss) and 12.4 % (ff) lower than the transistor eye.
+       At the eye centres of the tt run the model's 1s sat 13 mV low and its 0s 31 mV high on
+       average, while the far-pad levels agreed within a few mV.
+     - Each transfer point is the output's mean over one clock period, and on the model bench's
+       0.8 mV/ps ramp that period spans 133 mV of input, which rounds the transfer near its
+       knees. At -120 mV in, the output where the ramps pass the level averages -347 mV, and the
+       period means -331 mV.
+     - The lane's receiver deck ramps at 0.25 mV/ps. agree_eye_height_pct went from 8.3 to 3.0 %
+       at tt. A 0.2 mV/ps ramp gave 2.8 % but took 58 CPU s of block runs. The model bench's own
+       receiver decks still ramp at 0.8 mV/ps, so its eye heights are low for the same reason.

@@ -489,7 +489,6 @@ int levels(const std::string& settings_path, const std::string& mode) {
     return 0;
 }
 
-
 // Link model on the bits of a transistor lane run
 // The lane file names the run's stimulus sources, its read timing and its transistor eye.
 int replay(const std::string& settings_path, const std::string& lane_path) {
@@ -500,7 +499,8 @@ int replay(const std::string& settings_path, const std::string& lane_path) {
     const double data_start = lane.number("data_start_s");
     const double read_period = lane.number("read_period_s");
     const double stop = lane.number("stop_s");
-    Mode mode = read_mode(settings, lane.text("mode"));
+    if (lane.text("mode") != "long") throw meas::Error("only the long mode's termination holds an undriven line low");
+    Mode mode = read_mode(settings, "long");
 
     // read the lines back on one UI grid through the whole run
     double origin = data_start - std::floor(data_start / ui + 1e-6) * ui;
@@ -523,7 +523,6 @@ int replay(const std::string& settings_path, const std::string& lane_path) {
         if (victim[k] || neighbour_a[k] || neighbour_b[k])
             throw meas::Error("a line carries a 1 while its driver is off, which the model cannot replay");
     }
-    if (lane.text("mode") != "long") throw meas::Error("only the long mode's termination holds an undriven line low");
     progress("replay: %ld UIs from %.3f ns, %ld of them undriven", count, origin * 1e9, undriven);
 
     // model waveform at the sampler inputs
@@ -532,16 +531,17 @@ int replay(const std::string& settings_path, const std::string& lane_path) {
     wave.add_bits(0, origin * 1e12, victim);
     wave.add_bits(1, origin * 1e12, neighbour_a);
     wave.add_bits(2, origin * 1e12, neighbour_b);
-    meas::Waveform diff, pad;
+    meas::Waveform diff;
+    std::vector<double> pad;
     diff.name = "model";
     for (double t = 0; t <= stop * 1e12; t += ui * 1e12 / 32) {
         diff.time.push_back(t * 1e-12);
         diff.value.push_back(wave.input_mv(t) * 1e-3);
-        pad.value.push_back(wave.pad_v(t));
+        pad.push_back(wave.pad_v(t));
     }
     std::ofstream out(lane.text("wave_out"));
     out << "time pad input\n";
-    for (size_t k = 0; k < diff.time.size(); ++k) out << diff.time[k] << " " << pad.value[k] << " " << diff.value[k] << "\n";
+    for (size_t k = 0; k < diff.time.size(); ++k) out << diff.time[k] << " " << pad[k] << " " << diff.value[k] << "\n";
     if (!out) throw meas::Error(lane.text("wave_out") + ": write failed");
 
     // eye against the sent bits, framed as the transistor eye is
