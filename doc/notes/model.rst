@@ -251,6 +251,13 @@ jitter.
      - 113 s (64 s, 47 s)
      - 107 s (59 s, 47 s)
 
+These runs predate the receiver changes of the lane replay (the step response from the input's
+midpoint and the centred filter taps, under Design failures). The bench's model part was run
+again with them on copies of the tt block runs of model run final_tt (agree/modelcheck_tt),
+against the earlier code on the same copies: the dly code went from 220 to 210, the long-channel
+eye from 0.656 UI and 448.3 mV to 0.672 UI and 446.8 mV, the residual skew from 5.94 to 5.90 ps,
+and 15 ps still trained out. The short channel read 102,400 bits with no error both times.
+
 The model simulates about 130,000 bit slots a CPU second over a training (eight lanes for
 14.8 us in 9 to 14 s), and compares about 25,000 bits a CPU second in the short-channel reads,
 which include their preambles, gaps and eye reads. CPU times were taken while other jobs shared
@@ -291,7 +298,7 @@ the lane's lines are 0 whenever their drivers are off. The replay checks this UI
 to run otherwise, and it refuses the short mode, whose undriven line floats.
 
 Both eye centres are the time at which bit 0 of the first read has its eye centre, counted from
-its launch at the DRAM driver's input and less half a UI (the frame's ``delay_ps``). The eye
+its launch at the source that feeds the DRAM driver, less half a UI (the frame's ``delay_ps``). The eye
 centre is the middle of the flat top of the largest opening between data UIs classed by their
 sent bits, within half a UI of the best correlation with those bits. lane.agree_centre_ps is the
 model's figure less the transistor's, so a positive value means the model arrives late. The
