@@ -297,12 +297,12 @@ termination on, an undriven line rests at ground, where a driven 0 puts it (1.2 
 the lane's lines are 0 whenever their drivers are off. The replay checks this UI by UI and refuses
 to run otherwise, and it refuses the short mode, whose undriven line floats.
 
-Both eye centres are the time at which bit 0 of the first read has its eye centre, counted from
-its launch at the source that feeds the DRAM driver, less half a UI (the frame's ``delay_ps``). The eye
-centre is the middle of the flat top of the largest opening between data UIs classed by their
-sent bits, within half a UI of the best correlation with those bits. lane.agree_centre_ps is the
-model's figure less the transistor's, so a positive value means the model arrives late. The
-phase search steps 1/64 UI (1.3 ps), which is the resolution of the centre figures.
+Both eye centres are the time at which bit 0 of the first read has its eye centre, counted from its
+launch at the source that feeds the DRAM driver, less half a UI (the frame's ``delay_ps``). The eye
+centre is the middle of the flat top of the largest opening between data UIs classed by their sent
+bits, within half a UI of the best correlation with those bits. lane.agree_centre_ps is the model's
+figure less the transistor's, so a positive value means the model arrives late. The phase search
+steps 1/64 UI (1.3 ps), which is the resolution of the centre figures.
 
 You can replay a finished lane run folder without running the lane again::
 
