@@ -31,9 +31,8 @@ build/channels/.built: tools/channels/build_channels.py
 lane: all
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-# the strobe bench is not in the configuration yet, so it runs outside signoff
 strobe: all
-	tools/bench-run $(CORNER) build/strobe/$(CORNER) benches/strobe.sh --wires 1
+	signoff sim $(CONFIG) strobe --corner $(CORNER)
 
 delay: all
 	signoff sim $(CONFIG) delay --corner $(CORNER)
@@ -54,7 +53,7 @@ tables: tools
 
 # small PNG plots for the docs, from the last runs' data files
 LANE_RUN ?= build/signoff/tisdq-w1/spec/lane/tt
-STROBE_RUN ?= build/strobe/tt
+STROBE_RUN ?= build/signoff/tisdq-w1/spec/strobe/tt
 plots: tools
 	bash tests/channels/run.sh build/channels-test
 	gnuplot -e "data='build/channels-test/test'; output='doc/plots/channel_loss.png'" tools/plots/channel_loss.gp

@@ -15,22 +15,56 @@ while [ $# -gt 0 ]; do
     *) fail "unknown option $1" ;;
   esac
 done
-
-table_codes=(0 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120 127)
 cases=(nom pos neg)
 
 # comparator offset: delvtrand on N1 (an input device of 8 fins), sigma 15 mV / sqrt(8) = 5.30 mV
 sigma=$(calc "0.015 / sqrt(8)")
 declare -A delvt=([nom]=0 [pos]=$(calc "3 * $sigma") [neg]=$(calc "-3 * $sigma"))
 
-# code windows: a code is held for 4 strobe periods in the table run and 6 in the check run
-table_window=$(calc "4 * $T")
-check_window=$(calc "6 * $T")
-start=$(calc "2 * $T")
+# shorter detector ramp than the lane's
+# Fourteen decisions each way over 90 mV still put every phase's flips within 0.5 % of CK duty, and
+# the ramp's up and down halves cancel the filter lag.
+detector_ramp_decisions=14
+detector_span=0.09
+detector_hold=2.66667e-9
 
-# first code window
-# The dcc rails carry 50 fF fed by microamps and need about 12 ns from the initial conditions.
-first_window=12e-9
+# logic's duty step: decision count of rtl/duty_loop.sv as tisdq_logic places it
+loop_decisions=128
+
+# stimulus timing
+# The drivers and the pads sit at the static preamble in the operating point, en rises one period
+# later, and the strobe toggles from the second period.
+toggle=$(calc "2 * $T")
+en_rise=$T
+pad_periods=10
+cal_first=5
+cal_periods=4
+table_periods=5
+check_first=4
+check_periods=3
+
+# dcc code that the loop will need, predicted from the input duty and then from the path
+# The channel and rxdqs stretch the error, so 3.5 codes a point is used against the dcc's own 2.7.
+anchor_code() { awk -v d="$1" 'BEGIN { c = 64 + int((50 - d) * 3.5 + 0.5 * ((50 - d) >= 0 ? 1 : -1)); print (c < 8 ? 8 : c > 119 ? 119 : c) }'; }
+dcc_gain=0.36
+
+# CPU of the finished ngspice children, in seconds
+cpu_seconds() { awk -v tick="$(getconf CLK_TCK)" '{ printf "%.2f", ($16 + $17) / tick }' "/proc/$$/stat"; }
+declare -A cpu
+planned=0
+
+# size a deck, run it and book its CPU
+run_deck() {
+  local deck=$1 stop=$2 instances before after
+  instances=$(count_instances "$run/$deck.sp")
+  planned=$(calc "$planned + $instances * $stop * 1e9 * 0.04")
+  say "$deck: $instances instances for $(calc "$stop * 1e9") ns, about $(calc "$instances * $stop * 1e9 * 0.04") CPU s by the sizing rule"
+  before=$(cpu_seconds)
+  spice "$deck.sp"
+  after=$(cpu_seconds)
+  cpu[$deck]=$(calc "$after - $before")
+  say "$deck took ${cpu[$deck]} CPU s"
+}
 
 deck_head() {
   cat <<EOF
@@ -38,11 +72,11 @@ deck_head() {
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
 .param wires=$wires
+.option klu gmin=1e-10 method=gear abstol=1e-10
+.nodeset$bias_levels
 EOF
 }
 
-# transient from the initial conditions, writing the named vectors
-# The full path has no operating point that ngspice finds reliably, so it starts from uic.
 transient() {
   local stop=$1 file=$2
   shift 2
@@ -51,7 +85,7 @@ transient() {
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 2p $stop 0 2p uic
+tran 1p $stop 0 1p
 let last = time[length(time)-1]
 echo tran-end \$&last $stop
 wrdata $file $*
@@ -60,24 +94,25 @@ wrdata $file $*
 EOF
 }
 
-# detector thresholds, three comparators side by side on the same ramp
-say "detector thresholds, sigma $sigma V"
-detector_thresholds "$wires" "nom:${delvt[nom]}" "pos:${delvt[pos]}" "neg:${delvt[neg]}"
-declare -A threshold0 threshold1
-for name in "${cases[@]}"; do
-  threshold0[$name]=$(figure duty_chop0_pct "$run/detector_$name.fig")
-  threshold1[$name]=$(figure duty_chop1_pct "$run/detector_$name.fig")
-  say "comparator $name: thresholds ${threshold0[$name]} % and ${threshold1[$name]} % CK duty"
-done
+# duty over whole cycles of one window: FILE SIGNAL [SIGNAL2] FROM TO
+window_duty() {
+  local file=$1
+  shift
+  if [ $# = 4 ]; then
+    "$bin/tisdq-meas" duty2 "$file" "$1" "$2" --level "$half" --from "$3" --to "$4" 2> /dev/null
+  else
+    "$bin/tisdq-meas" duty "$file" "$1" --level "$half" --from "$2" --to "$3" 2> /dev/null
+  fi
+}
 
-# bias rails, set as initial conditions of the path decks
-# The bias filters take several nanoseconds to charge from zero, longer than the decks wait.
-# pbias still starts a vdd too high, because its filter capacitor ties it to vdd, and it settles
-# within the wait for the dcc rails.
+# bias rails, the start levels of every deck
 say "bias rails"
 {
-  deck_head "bias rails"
   cat <<EOF
+* tisdq strobe, bias rails, $SIGNOFF_CORNER
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.param wires=$wires
 vsup vdd 0 {vdd}
 iref vdd iref 20u
 xbias iref nbias pbias vdd 0 bias
@@ -89,106 +124,211 @@ print v(iref) v(nbias) v(xbias.pd) v(pbias)
 EOF
 } > "$run/bias.sp"
 spice bias.sp
-bias_ic=$(awk '/^v\(/ { printf " %s=%s", $1, $3 }' "$run/bias.log")
-[ "$(echo "$bias_ic" | wc -w)" = 4 ] || fail "no bias levels in bias.log"
-say "bias levels$bias_ic"
+bias_levels=$(awk '/^v\(/ { printf " %s=%s", $1, $3 }' "$run/bias.log")
+[ "$(echo "$bias_levels" | wc -w)" = 4 ] || fail "no bias levels in bias.log"
+say "bias levels$bias_levels"
 
-# DQS source for a continuous read at one input duty
-dqs_source() {
-  local duty=$1 stop=$2 periods
-  periods=$(awk -v s="$stop" -v t="$T" -v d="$start" 'BEGIN { printf "%d", (s - d) / t }')
-  "$bin/tisdq-stim" dqs --period "$T" --rise 20p --delay "$start" --duty "$duty" --static 4 --toggle 4 \
-    --data "$periods" --post 4 --tail 2 --bursts 1 \
-    --true-name vst --true-plus st0 --true-minus 0 --complement-name vsc --complement-plus sc0 --complement-minus 0 \
-    --enable-name voes --enable-plus oedqs --enable-minus 0
-}
-
-# strobe path deck with the dcc code stepped through a list of codes
-path_deck() {
-  local name=$1 duty=$2 window=$3
-  shift 3
-  local codes=("$@") stop k
-  stop=$(calc "$first_window + (${#codes[@]} - 1) * $window + 3 * $T")
-  {
-    deck_head "$name, input duty $duty %"
-    dqs_source "$duty" "$stop"
-    slice_supplies
-    strobe_dqs_channel
-    strobe_chain "$(calc "$start + $T")" 256 32
-    for ((k = 0; k < ${#codes[@]}; k++)); do
-      echo "$(calc "$first_window + ($k - 1) * $window") ${codes[k]}"
-    done | sed '1s/^[^ ]*/0/' | dcc_code_sources
-    strobe_loads
-    echo ".ic$bias_ic"
-    transient "$stop" "$name.txt" "v(dout)" "v(ck)" "v(ckb)"
-  } > "$run/$name.sp"
-  spice "$name.sp"
-}
-
-# delay from the dcc output to CK, taken in the code window nearest mid-code that passes the strobe
-# A code that swallows the pulse leaves the next CK rise windows later, so a delay longer than the
-# window rejects that window.
-path_delay() {
-  local name=$1 window=$2 k
-  shift 2
-  local codes=("$@")
-  for k in $(for ((k = 0; k < ${#codes[@]}; k++)); do echo "$(( codes[k] > 64 ? codes[k] - 64 : 64 - codes[k] )) $k"; done | sort -n | cut -d' ' -f2); do
-    if "$bin/tisdq-meas" delay "$run/$name.txt" "v(dout)" "v(ck)" --level "$half" --edge rise \
-      --from "$(calc "$first_window + ($k - 1) * $window")" --to "$(calc "$first_window + $k * $window - $T")" \
-      --prefix path_ > "$run/$name.delay" 2> /dev/null &&
-      awk -v d="$(figure path_delay_max_ps "$run/$name.delay")" -v w="$window" 'BEGIN { exit !(d * 1e-12 < w) }'; then
-      figure path_delay_ps "$run/$name.delay"
-      return 0
-    fi
-  done
-  return 1
-}
-
-# CK duty and sampling split over the last cycles of one code window
-# The dcc code takes several periods to settle, so the first periods of each window are skipped.
-window_figures() {
-  local name=$1 window=$2 delay_ps=$3 k=$4 cycles=$5 from to
-  to=$(calc "$first_window + $k * $window + $delay_ps * 1e-12 - $T / 8")
-  from=$(calc "$to - ($cycles + 1) * $T + $T / 4")
-  "$bin/tisdq-meas" duty2 "$run/$name.txt" "v(ck)" "v(ckb)" --level "$half" --from "$from" --to "$to" 2> /dev/null
-}
-
-# dcc table through the whole strobe path at each input duty
-# A duty whose strobe never reaches CK, or a code that swallows the strobe, is left out and reported.
-live=()
-for duty in "${duties[@]}"; do
-  say "dcc table at input duty $duty %"
-  path_deck "table$duty" "$duty" "$table_window" "${table_codes[@]}"
-  if ! delay_ps=$(path_delay "table$duty" "$table_window" "${table_codes[@]}"); then
-    say "no strobe at CK at input duty $duty % at any code"
-    continue
-  fi
-  : > "$run/table$duty.table"
-  for ((k = 0; k < ${#table_codes[@]}; k++)); do
-    if window_figures "table$duty" "$table_window" "$delay_ps" "$k" 2 > "$run/table$duty.w$k"; then
-      ck_duty=$(figure ck_duty_pct "$run/table$duty.w$k")
-      table_split=$(figure duty_pct "$run/table$duty.w$k")
-      echo "${table_codes[k]} $ck_duty $table_split" >> "$run/table$duty.table"
-    else
-      say "no strobe at CK at input duty $duty %, code ${table_codes[k]}"
-    fi
-  done
-  if [ "$(wc -l < "$run/table$duty.table")" -lt 2 ]; then
-    say "fewer than two codes pass the strobe at input duty $duty %"
-    continue
-  fi
-  say "path delay dcc to CK $delay_ps ps, modulo one period; code, CK duty and split at input duty $duty %:"
-  sed 's/^/  /' "$run/table$duty.table" >&2
-  live+=("$duty")
+# detector thresholds, three comparators side by side on the same ramp
+say "detector thresholds, sigma $sigma V"
+cpu_before=$(cpu_seconds)
+detector_thresholds "$wires" "nom:${delvt[nom]}" "pos:${delvt[pos]}" "neg:${delvt[neg]}"
+cpu[detector]=$(calc "$(cpu_seconds) - $cpu_before")
+planned=$(calc "$planned + $(count_instances "$run/detector.sp") * $(awk '$1 == "tran" { print $3; exit }' "$run/detector.sp") * 1e9 * 0.04")
+say "detector took ${cpu[detector]} CPU s at a 2 ps step"
+declare -A threshold0 threshold1
+for name in "${cases[@]}"; do
+  threshold0[$name]=$(figure duty_chop0_pct "$run/detector_$name.fig")
+  threshold1[$name]=$(figure duty_chop1_pct "$run/detector_$name.fig")
+  say "comparator $name: thresholds ${threshold0[$name]} % and ${threshold1[$name]} % CK duty"
 done
 
-# loop on each table with each comparator
+# pad waveforms: DRAM drivers, long channel, pads and termination into rxdqs, each duty long
+# enough for the channel's tail to die out
+say "pad waveforms through the long DQS channel"
+declare -A pad_duty
+segments=()
+for duty in "${duties[@]}"; do segments+=("$pad_periods" "$duty"); done
+pad_stop=$(calc "$toggle + ${#duties[@]} * $pad_periods * $T + 4 * $T")
+{
+  deck_head "pad waveforms"
+  slice_supplies
+  echo "voes oedqs 0 {vdd}"
+  dqs_drive "$toggle" "${segments[@]}"
+  strobe_dqs_channel
+  cat <<EOF
+xrxs ft fc dqs nbias vdd 0 rxdqs
+Nldn dqsb dqs 0 0 nmos_lvt l=20n nfin=2
+Nldp dqsb dqs vdd vdd pmos_lvt l=20n nfin=2
+EOF
+  transient "$pad_stop" pads.txt "v(ft)" "v(fc)"
+} > "$run/pads.sp"
+run_deck pads "$pad_stop"
+read -r static_ft static_fc < <(awk 'NR == 2 { print $2, $3; exit }' "$run/pads.txt")
+channel_delay=$(awk -v from="$toggle" 'NR > 1 && $1 > from && $2 - $3 > 0 { print $1 - from; exit }' "$run/pads.txt")
+[ -n "$channel_delay" ] || fail "no strobe edge at the pads"
+say "static pads at $static_ft V and $static_fc V, first edge $(calc "$channel_delay * 1e12") ps after the driver's"
+for ((k = 0; k < ${#duties[@]}; k++)); do
+  duty=${duties[k]}
+  pad_period "$run/pads.txt" "$(calc "$toggle + ($k + 1) * $pad_periods * $T + $channel_delay")" > "$run/pads$duty.period" \
+    || fail "no full period at the pads at input duty $duty %"
+  "$bin/tisdq-meas" duty "$run/pads.txt" "v(ft)" --level "$(awk '{ s += $2 } END { printf "%.6g", s / NR }' "$run/pads$duty.period")" \
+    --from "$(calc "$toggle + (($k + 1) * $pad_periods - 3) * $T + $channel_delay")" \
+    --to "$(calc "$toggle + ($k + 1) * $pad_periods * $T + $channel_delay")" > "$run/pads$duty.fig" 2> /dev/null \
+    || fail "no pad duty at input duty $duty %"
+  pad_duty[$duty]=$(figure duty_pct "$run/pads$duty.fig")
+  say "input duty $duty %: pad duty ${pad_duty[$duty]} % (ft against its mean)"
+done
+
+# strobe path deck from ideal pad sources: NAME, then "periods duty code" triples
+# The path is the lane's from rxdqs to the sampler clock pins, so the decks start from the static
+# preamble's operating point and need no settling wait.
+path_deck() {
+  local name=$1 t stop k
+  shift
+  local -a items=("$@") pads=() schedule=()
+  t=$toggle
+  for ((k = 0; k < ${#items[@]}; k += 3)); do
+    pads+=("${items[k]}" "$run/pads${items[k + 1]}.period")
+    schedule+=("$t ${items[k + 2]}")
+    t=$(calc "$t + ${items[k]} * $T")
+  done
+  stop=$(calc "$t + 4 * $T")
+  {
+    deck_head "$name"
+    slice_supplies
+    pad_sources "$toggle" "$static_ft" "$static_fc" "${pads[@]}"
+    strobe_chain "$en_rise" 256 32
+    printf '%s\n' "${schedule[@]}" | sed '1s/^[^ ]*/0/' | dcc_code_sources
+    strobe_loads
+    transient "$stop" "$name.txt" "v(ft)" "v(fc)" "v(gout)" "v(dout)" "v(ck)" "v(ckb)"
+  } > "$run/$name.sp"
+  run_deck "$name" "$stop"
+}
+
+# latency of a node in a path deck from the first pad edge
+path_latency() {
+  local name=$1 node=$2 first
+  first=$(first_crossing "$run/$name.txt" "$node" "$toggle") || return 1
+  calc "$first - $toggle"
+}
+
+# window over the last two cycles of a segment ending at END at the pads, seen at a node
+segment_window() {
+  local end=$1 latency=$2
+  echo "$(calc "$end + $latency - 2.875 * $T") $(calc "$end + $latency - 0.125 * $T")"
+}
+
+# calibration: every input duty at its predicted code through the whole path
+say "calibration of the path at predicted codes"
+declare -A anchor gout_duty cal_ck cal_split cal_dout latency
+items=()
+for ((k = 0; k < ${#duties[@]}; k++)); do
+  duty=${duties[k]}
+  anchor[$duty]=$(anchor_code "$duty")
+  if (( k == 0 )); then periods=$cal_first; else periods=$cal_periods; fi
+  items+=("$periods" "$duty" "${anchor[$duty]}")
+done
+path_deck cal "${items[@]}"
+for node in gout dout ck; do
+  latency[$node]=$(path_latency cal "v($node)") || fail "no strobe at $node in the calibration run"
+done
+say "latency from the pads: gout $(calc "${latency[gout]} * 1e12") ps, dout $(calc "${latency[dout]} * 1e12") ps, CK $(calc "${latency[ck]} * 1e12") ps"
+end=$toggle
+for ((k = 0; k < ${#duties[@]}; k++)); do
+  duty=${duties[k]}
+  end=$(calc "$end + ${items[3 * k]} * $T")
+  window_duty "$run/cal.txt" "v(gout)" $(segment_window "$end" "${latency[gout]}") > "$run/cal$duty.gout" \
+    || fail "no strobe at gout at input duty $duty %"
+  window_duty "$run/cal.txt" "v(dout)" $(segment_window "$end" "${latency[dout]}") > "$run/cal$duty.dout" \
+    || fail "no strobe at dout at input duty $duty %"
+  window_duty "$run/cal.txt" "v(ck)" "v(ckb)" $(segment_window "$end" "${latency[ck]}") > "$run/cal$duty.ck" \
+    || fail "no strobe at CK at input duty $duty %"
+  gout_duty[$duty]=$(figure duty_pct "$run/cal$duty.gout")
+  cal_dout[$duty]=$(figure duty_pct "$run/cal$duty.dout")
+  cal_ck[$duty]=$(figure ck_duty_pct "$run/cal$duty.ck")
+  cal_split[$duty]=$(figure duty_pct "$run/cal$duty.ck")
+  say "input duty $duty %, code ${anchor[$duty]}: gout ${gout_duty[$duty]} %, dout ${cal_dout[$duty]} %, CK ${cal_ck[$duty]} %, split ${cal_split[$duty]} %"
+done
+
+# dcc table in a minimal context: one dcc a duty, driven at its gout duty through a kit inverter and
+# loaded by the dly input, codes sparse around the code that the calibration points to
+# Each code is held five periods and read over the last three, because the rails settle within two.
+say "dcc table"
+declare -A table_codes copy_in
+table_step=$(calc "$table_periods * $T")
+table_start=$(calc "2 * $T")
+for duty in "${duties[@]}"; do
+  centre=$(awk -v a="${anchor[$duty]}" -v ck="${cal_ck[$duty]}" -v g="$dcc_gain" 'BEGIN { printf "%d", a + (50 - ck) / g + 0.5 }')
+  table_codes[$duty]=$(for code in $((centre - 10)) $((centre - 4)) $((centre + 4)) $((centre + 10)) "${anchor[$duty]}"; do
+    (( code < 1 )) && code=1
+    (( code > 126 )) && code=126
+    echo "$code"
+  done | sort -n -u | tr '\n' ' ')
+  say "input duty $duty %: table codes ${table_codes[$duty]}"
+done
+table_count=$(for duty in "${duties[@]}"; do echo "${table_codes[$duty]}" | wc -w; done | sort -n | tail -1)
+table_stop=$(calc "$table_start + ($table_count + 0.1) * $table_step")
+{
+  deck_head "dcc table"
+  slice_supplies
+  for duty in "${duties[@]}"; do
+    cat <<EOF
+Vs$duty s$duty 0 PULSE(0 {vdd} 20p 15p 15p $(calc "(1 - ${gout_duty[$duty]} / 100) * $T - 15e-12") $T)
+Nsp$duty in$duty s$duty vdd vdd pmos_lvt l=20n nfin=4
+Nsn$duty in$duty s$duty 0 0 nmos_lvt l=20n nfin=4
+Cwi$duty in$duty 0 {0.15f*cspread*wires}
+xdcc$duty in$duty out$duty e${duty}_0 e${duty}_1 e${duty}_2 e${duty}_3 e${duty}_4 e${duty}_5 e${duty}_6 nbias pbias vdd 0 dcc
+Nlp$duty l$duty out$duty vdd vdd pmos_lvt l=20n nfin=2
+Nln$duty l$duty out$duty 0 0 nmos_lvt l=20n nfin=2
+Nmp$duty m$duty l$duty vdd vdd pmos_lvt l=20n nfin=2
+Nmn$duty m$duty l$duty 0 0 nmos_lvt l=20n nfin=2
+EOF
+    k=0
+    for code in ${table_codes[$duty]}; do
+      echo "$(calc "$table_start + $k * $table_step") $code"
+      k=$((k + 1))
+    done | sed '1s/^[^ ]*/0/' | dcc_code_sources "e${duty}_"
+  done
+  transient "$table_stop" table.txt $(for duty in "${duties[@]}"; do printf 'v(in%s) v(out%s) ' "$duty" "$duty"; done)
+} > "$run/table.sp"
+run_deck table "$table_stop"
+
+# table of each duty: the path's CK duty and split at the calibration code, moved by the dcc copy's
+# change from that code
+settle_max=0
+for duty in "${duties[@]}"; do
+  window_duty "$run/table.txt" "v(in$duty)" 0 "$table_stop" > "$run/table$duty.in" || fail "no input at the dcc copy for $duty %"
+  copy_in[$duty]=$(figure duty_pct "$run/table$duty.in")
+  : > "$run/table$duty.copy"
+  k=0
+  for code in ${table_codes[$duty]}; do
+    t1=$(calc "$table_start + ($k + 1) * $table_step")
+    window_duty "$run/table.txt" "v(out$duty)" "$(calc "$t1 - 2.9 * $T")" "$(calc "$t1 - 0.05 * $T")" > "$run/table$duty.w$k" \
+      || fail "no strobe at the dcc copy for $duty %, code $code"
+    window_duty "$run/table.txt" "v(out$duty)" "$(calc "$t1 - 3.95 * $T")" "$(calc "$t1 - 2.9 * $T")" > "$run/table$duty.s$k" \
+      || fail "no strobe at the dcc copy for $duty %, code $code"
+    late=$(figure duty_pct "$run/table$duty.w$k")
+    early=$(figure duty_pct "$run/table$duty.s$k")
+    settle_max=$(awk -v a="$late" -v b="$early" -v m="$settle_max" 'BEGIN { d = a - b; if (d < 0) d = -d; printf "%.4g", d > m ? d : m }')
+    echo "$code $late" >> "$run/table$duty.copy"
+    k=$((k + 1))
+  done
+  copy_anchor=$(awk -v a="${anchor[$duty]}" '$1 == a { print $2 }' "$run/table$duty.copy")
+  awk -v f="$copy_anchor" -v ck="${cal_ck[$duty]}" -v split="${cal_split[$duty]}" \
+    '{ printf "%d %.4f %.4f %.4f\n", $1, ck + $2 - f, split + $2 - f, $2 }' "$run/table$duty.copy" > "$run/table$duty.table"
+  say "input duty $duty %: copy input ${copy_in[$duty]} % against gout ${gout_duty[$duty]} %, copy at code ${anchor[$duty]} $copy_anchor % against dout ${cal_dout[$duty]} %; code, CK duty, split, copy duty:"
+  sed 's/^/  /' "$run/table$duty.table" >&2
+done
+say "largest change over the last three periods of a table code: $settle_max %"
+
+# loop on each table with each comparator, as the logic's duty step runs
 declare -A code margin
 failed_loops=0
-for duty in "${live[@]}"; do
+for duty in "${duties[@]}"; do
   for name in "${cases[@]}"; do
     if ! "$bin/tisdq-dutyloop" loop --table "$run/table$duty.table" --threshold0 "${threshold0[$name]}" \
-      --threshold1 "${threshold1[$name]}" --trace "$run/loop_in${duty}_$name.trace" > "$run/loop_in${duty}_$name.fig"; then
+      --threshold1 "${threshold1[$name]}" --decisions "$loop_decisions" --trace "$run/loop_in${duty}_$name.trace" \
+      > "$run/loop_in${duty}_$name.fig"; then
       failed_loops=$((failed_loops + 1))
       say "loop at input duty $duty %, comparator $name ended at a code limit"
     fi
@@ -198,28 +338,43 @@ for duty in "${live[@]}"; do
   done
 done
 
-# strobe path at the codes found, each distinct code once
-declare -A split
-for duty in "${live[@]}"; do
-  read -r -a found <<< "$(for name in "${cases[@]}"; do echo "${code[$duty,$name]}"; done | sort -n -u | tr '\n' ' ')"
-  say "check run at input duty $duty %, codes ${found[*]}"
-  path_deck "check$duty" "$duty" "$check_window" "${found[@]}"
-  if ! delay_ps=$(path_delay "check$duty" "$check_window" "${found[@]}"); then
-    say "no strobe at CK in the check run at input duty $duty %"
-    continue
-  fi
-  for ((k = 0; k < ${#found[@]}; k++)); do
-    window_figures "check$duty" "$check_window" "$delay_ps" "$k" 3 > "$run/check$duty.w$k" || continue
-    for name in "${cases[@]}"; do
-      if [ "${code[$duty,$name]}" = "${found[k]}" ]; then split[$duty,$name]=$(figure duty_pct "$run/check$duty.w$k"); fi
-    done
+# check run: the whole path stepped through each duty and its found codes, each distinct code once
+say "check run at the found codes"
+items=()
+first=1
+for duty in "${duties[@]}"; do
+  periods=$check_first
+  (( first )) && periods=$((check_first + 1))
+  first=0
+  for found in $(for name in "${cases[@]}"; do echo "${code[$duty,$name]}"; done | sort -n -r -u); do
+    items+=("$periods" "$duty" "$found")
+    periods=$check_periods
   done
-  for name in "${cases[@]}"; do say "input duty $duty %, comparator $name: split ${split[$duty,$name]:-none} %"; done
+done
+path_deck check "${items[@]}"
+check_latency=$(path_latency check "v(ck)") || fail "no strobe at CK in the check run"
+declare -A split ck_duty
+end=$toggle
+for ((k = 0; k < ${#items[@]}; k += 3)); do
+  duty=${items[k + 1]} found=${items[k + 2]}
+  end=$(calc "$end + ${items[k]} * $T")
+  window_duty "$run/check.txt" "v(ck)" "v(ckb)" $(segment_window "$end" "$check_latency") > "$run/check${duty}_$found.fig" || continue
+  for name in "${cases[@]}"; do
+    if [ "${code[$duty,$name]}" = "$found" ]; then
+      split[$duty,$name]=$(figure duty_pct "$run/check${duty}_$found.fig")
+      ck_duty[$duty,$name]=$(figure ck_duty_pct "$run/check${duty}_$found.fig")
+    fi
+  done
+done
+for duty in "${duties[@]}"; do
+  for name in "${cases[@]}"; do
+    say "input duty $duty %, comparator $name: code ${code[$duty,$name]}, CK duty ${ck_duty[$duty,$name]:-none} %, split ${split[$duty,$name]:-none} %"
+  done
 done
 
 # input duties with every case corrected and measured
 corrected=0
-for duty in "${live[@]}"; do
+for duty in "${duties[@]}"; do
   complete=1
   for name in "${cases[@]}"; do
     [ -n "${split[$duty,$name]:-}" ] || complete=0
@@ -230,22 +385,32 @@ done
 # figures
 [ -n "${split[*]:-}" ] || fail "no input duty reached the sampler clock pins"
 all_splits=$(for key in "${!split[@]}"; do echo "${split[$key]}"; done)
+cpu_total=0
+for deck in "${!cpu[@]}"; do cpu_total=$(calc "$cpu_total + ${cpu[$deck]}"); done
 echo "sch_duty_min_pct = $(echo "$all_splits" | sort -g | head -1)"
 echo "sch_duty_max_pct = $(echo "$all_splits" | sort -g | tail -1)"
 echo "sch_duty_inputs = $corrected"
 echo "loop_failures = $failed_loops"
 echo "detector_sigma_mv = $(calc "$sigma * 1e3")"
+echo "table_settle_max_pct = $settle_max"
 for name in "${cases[@]}"; do
   echo "threshold_${name}_chop0_pct = ${threshold0[$name]}"
   echo "threshold_${name}_chop1_pct = ${threshold1[$name]}"
 done
-for duty in "${live[@]}"; do
+for duty in "${duties[@]}"; do
+  echo "pad_duty_in${duty}_pct = ${pad_duty[$duty]}"
+  echo "gout_duty_in${duty}_pct = ${gout_duty[$duty]}"
+  echo "cal_code_in$duty = ${anchor[$duty]}"
+  echo "cal_ck_duty_in${duty}_pct = ${cal_ck[$duty]}"
   for name in "${cases[@]}"; do
     echo "code_in${duty}_$name = ${code[$duty,$name]}"
     echo "margin_in${duty}_$name = ${margin[$duty,$name]}"
     [ -z "${split[$duty,$name]:-}" ] || echo "split_in${duty}_$name = ${split[$duty,$name]}"
   done
 done
+for deck in pads detector cal table check; do echo "cpu_${deck}_s = ${cpu[$deck]}"; done
+echo "cpu_s = $cpu_total"
+echo "sized_cpu_s = $planned"
 
 # a missing input duty or case fails the bench after its figures
 [ "$corrected" = ${#duties[@]} ] || fail "$corrected of ${#duties[@]} input duties corrected and measured"

@@ -1,5 +1,4 @@
 # Strobe path pieces for the strobe bench
-# Sourced after common.sh and slice.sh. Each function writes deck lines to stdout.
 
 # DQS drivers, long DQS channel, controller pads and termination on
 strobe_dqs_channel() {
@@ -82,7 +81,9 @@ EOF
 }
 
 # dcc code pins from PWL sources: a list of "time code" pairs, 20 ps edges
+# An optional prefix names the pins (dd by default, so dd0 to dd6).
 dcc_code_sources() {
+  local prefix=${1:-dd}
   local -a times=() codes=()
   local time code bit points previous k
   while read -r time code; do
@@ -99,7 +100,7 @@ dcc_code_sources() {
         previous=$code
       fi
     done
-    echo "vdd$bit dd$bit 0 PWL($points)"
+    echo "v$prefix$bit $prefix$bit 0 PWL($points)"
   done
 }
 
@@ -129,4 +130,116 @@ EOF2
       echo "N${side}b${k}n ${side}b$k ${side}p 0 0 nmos_lvt l=20n nfin=2"
     done
   done
+}
+
+# DRAM DQS driver inputs: static low until START, then toggling segments of "periods duty" pairs
+# Edges are 20 ps long and centred on the rise and fall times.
+dqs_drive() {
+  local start=$1
+  shift
+  awk -v start="$start" -v period="$T" -v edge=20e-12 -v segments="$*" -v vdd="$vdd" '
+    BEGIN {
+      n = split(segments, item, " ")
+      t = start
+      true_points = "0 0"; complement_points = "0 " vdd
+      for (i = 1; i < n; i += 2) {
+        for (p = 0; p < item[i]; p++) {
+          rise = t; fall = t + item[i + 1] / 100 * period
+          true_points = true_points sprintf(" %.7g 0 %.7g %s %.7g %s %.7g 0", rise - edge / 2, rise + edge / 2, vdd, fall - edge / 2, vdd, fall + edge / 2)
+          complement_points = complement_points sprintf(" %.7g %s %.7g 0 %.7g 0 %.7g %s", rise - edge / 2, vdd, rise + edge / 2, fall - edge / 2, fall + edge / 2, vdd)
+          t += period
+        }
+      }
+      print "vst st0 0 PWL(" true_points ")"
+      print "vsc sc0 0 PWL(" complement_points ")"
+    }' | fold -w 200 -s | sed '/^v/!s/^/+ /'
+}
+
+# time of the first crossing of vdd/2 by SIGNAL after FROM in a wrdata file with vector names
+first_crossing() {
+  local file=$1 signal=$2 from=$3
+  awk -v name="$signal" -v from="$from" -v level="$half" '
+    NR == 1 { for (k = 1; k <= NF; k++) if ($k == name) column = k; if (!column) exit 1; next }
+    $1 < from { next }
+    !started { above = ($column > level); started = 1; next }
+    ($column > level) != above { print $1; found = 1; exit }
+    END { exit !found }' "$file"
+}
+
+# one period of the pad waveform, from a rising zero crossing of ft - fc, as "fraction vft vfc" lines
+# The last full period that ends before TO is taken.
+pad_period() {
+  local file=$1 to=$2 points=${3:-84}
+  awk -v to="$to" -v period="$T" -v points="$points" '
+    NR == 1 { for (k = 1; k <= NF; k++) { if ($k == "v(ft)") a = k; if ($k == "v(fc)") b = k }; if (!a || !b) exit 1; next }
+    {
+      n++; t[n] = $1; p[n] = $a; c[n] = $b
+      if (n > 1 && $1 <= to && p[n - 1] - c[n - 1] < 0 && $a - $b >= 0) {
+        d0 = p[n - 1] - c[n - 1]; d1 = $a - $b
+        crossing[++crossings] = t[n - 1] + (t[n] - t[n - 1]) * (-d0) / (d1 - d0)
+      }
+    }
+    END {
+      if (crossings < 2) exit 1
+      start = crossing[crossings - 1]
+      if (crossing[crossings] - start < 0.9 * period || crossing[crossings] - start > 1.1 * period) exit 1
+      k = 1
+      for (j = 0; j < points; j++) {
+        time = start + j * period / points
+        while (k < n && t[k + 1] < time) k++
+        f = (time - t[k]) / (t[k + 1] - t[k])
+        printf "%.6f %.6g %.6g\n", j / points, p[k] + f * (p[k + 1] - p[k]), c[k] + f * (c[k + 1] - c[k])
+      }
+    }' "$file"
+}
+
+# ideal pad sources that replay one recorded period a segment: static levels until START, then
+# "periods file" pairs, each file holding one period from pad_period
+pad_sources() {
+  local start=$1 static_ft=$2 static_fc=$3
+  shift 3
+  awk -v start="$start" -v period="$T" -v sft="$static_ft" -v sfc="$static_fc" -v segments="$*" '
+    BEGIN {
+      n = split(segments, item, " ")
+      t = start
+      ft = sprintf("0 %s %.7g %s", sft, start - 10e-12, sft); fc = sprintf("0 %s %.7g %s", sfc, start - 10e-12, sfc)
+      for (i = 1; i < n; i += 2) {
+        m = 0
+        while ((getline line < item[i + 1]) > 0) { split(line, f, " "); m++; phase[m] = f[1]; vt[m] = f[2]; vc[m] = f[3] }
+        close(item[i + 1])
+        if (m == 0) { print "no period in " item[i + 1] > "/dev/stderr"; exit 1 }
+        for (p = 0; p < item[i]; p++) {
+          for (j = 1; j <= m; j++) {
+            ft = ft sprintf(" %.7g %.5g", t + phase[j] * period, vt[j])
+            fc = fc sprintf(" %.7g %.5g", t + phase[j] * period, vc[j])
+          }
+          t += period
+        }
+      }
+      ft = ft sprintf(" %.7g %.5g", t, vt[1]); fc = fc sprintf(" %.7g %.5g", t, vc[1])
+      print "vpadt ft 0 PWL(" ft ")"
+      print "vpadc fc 0 PWL(" fc ")"
+    }' | fold -w 200 -s | sed '/^vpad/!s/^/+ /'
+}
+
+# BSIM-CMG instances in a deck, subcircuits expanded from the netlist
+count_instances() {
+  cat "$SIGNOFF_NETLIST" "$1" | awk '
+    { $0 = tolower($0) }
+    /^\.subckt/ { cell = $2; next }
+    /^\.ends/ { cell = ""; next }
+    /^n/ { if (cell != "") own[cell]++; else top++; next }
+    /^x/ {
+      last = ""
+      for (k = NF; k > 1; k--) if ($k !~ /=/) { last = $k; break }
+      if (cell != "") { child[cell] = child[cell] " " last } else { used[++uses] = last }
+    }
+    function total(name,   list, k, n, sum) {
+      if (name in memo) return memo[name]
+      sum = own[name]
+      n = split(child[name], list, " ")
+      for (k = 1; k <= n; k++) sum += total(list[k])
+      return memo[name] = sum
+    }
+    END { sum = top; for (k = 1; k <= uses; k++) sum += total(used[k]); print sum }'
 }

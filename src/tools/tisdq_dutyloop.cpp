@@ -35,7 +35,7 @@ const std::map<std::string, std::string> usage = {
      "  2 vdd), offset_mv (half the difference), flips_chop0, flips_chop1, decisions.\n"},
     {"loop",
      "tisdq-dutyloop loop --table FILE --threshold0 PCT --threshold1 PCT [--start 64]\n"
-     "                    [--decisions 256] [--trace OUT]\n"
+     "                    [--decisions 128] [--trace OUT]\n"
      "  The duty step of the logic on a measured table (lines: code duty_pct ...). Two phase\n"
      "  codes start at --start, decisions alternate between them, and each decision moves\n"
      "  its phase's code up by one when the table duty there is below the phase threshold,\n"
@@ -205,7 +205,7 @@ bool run_loop(const Options& options, Figures& figures) {
     auto rows = read_table(options.text("table"));
     double threshold[2] = {options.number("threshold0"), options.number("threshold1")};
     long start = options.integer("start", 64);
-    long count = options.integer("decisions", 256);
+    long count = options.integer("decisions", 128);
     if (start <= 0 || start >= code_max) throw Error("--start must be inside 1 to 126");
     if (count < 2) throw Error("--decisions must be at least 2");
 

@@ -74,7 +74,7 @@ TEST(loop_linear_table_known_code) {
     EXPECT_NEAR(figure(out, "code"), 62, 0);
     EXPECT_NEAR(figure(out, "margin"), 62, 0);
     EXPECT_NEAR(figure(out, "failed"), 0, 0);
-    EXPECT_NEAR(figure(out, "decisions"), 256, 0);
+    EXPECT_NEAR(figure(out, "decisions"), 128, 0);
     EXPECT_NEAR(figure(out, "duty_pct"), 49.8, 1e-9);
 }
 
@@ -84,7 +84,7 @@ TEST(loop_offset_beyond_range_fails) {
     EXPECT_NEAR(figure(out, "failed"), 1, 0);
     EXPECT_NEAR(figure(out, "code_chop0"), 127, 0);
     EXPECT_NEAR(figure(out, "margin"), 0, 0);
-    EXPECT(figure(out, "decisions") < 256);
+    EXPECT(figure(out, "decisions") < 128);
 
     EXPECT(check::run(loop_command(linear_table(), 50, 10), &out) == 1);
     EXPECT_NEAR(figure(out, "code_chop1"), 0, 0);
@@ -104,7 +104,17 @@ TEST(loop_opposite_offsets_average_out) {
     int lines = 0;
     while (std::getline(file, line))
         if (!line.empty() && line[0] != '#') ++lines;
-    EXPECT(lines == 257);
+    EXPECT(lines == 129);
+}
+
+TEST(loop_steps_as_the_logic_does) {
+    // Phase 0 first, one code a decision, and the mean of 67 and 62 rounded up to 65 as in duty_loop.sv
+    std::string out;
+    EXPECT(check::run(loop_command(linear_table(), 60, 40, "--decisions 5"), &out) == 0);
+    EXPECT_NEAR(figure(out, "code_chop0"), 67, 0);
+    EXPECT_NEAR(figure(out, "code_chop1"), 62, 0);
+    EXPECT_NEAR(figure(out, "code"), 65, 0);
+    EXPECT_NEAR(figure(out, "decisions"), 5, 0);
 }
 
 TEST(loop_refuses_a_bad_table) {
