@@ -22,8 +22,8 @@ sigma=$(calc "0.015 / sqrt(8)")
 declare -A delvt=([nom]=0 [pos]=$(calc "3 * $sigma") [neg]=$(calc "-3 * $sigma"))
 
 # shorter detector ramp than the lane's
-# Fourteen decisions each way over 90 mV still put every phase's flips within 0.5 % of CK duty, and
-# the ramp's up and down halves cancel the filter lag.
+# Fourteen decisions each way over 90 mV give the thresholds of the lane's 70 within 0.1 % of CK
+# duty at tt, and the ramp's up and down halves still cancel the filter lag.
 detector_ramp_decisions=14
 detector_span=0.09
 detector_hold=2.66667e-9
@@ -192,7 +192,7 @@ path_deck() {
     schedule+=("$t ${items[k + 2]}")
     t=$(calc "$t + ${items[k]} * $T")
   done
-  stop=$(calc "$t + 4 * $T")
+  stop=$(calc "$t + 3.5 * $T")
   {
     deck_head "$name"
     slice_supplies
@@ -250,8 +250,23 @@ for ((k = 0; k < ${#duties[@]}; k++)); do
   say "input duty $duty %, code ${anchor[$duty]}: gout ${gout_duty[$duty]} %, dout ${cal_dout[$duty]} %, CK ${cal_ck[$duty]} %, split ${cal_split[$duty]} %"
 done
 
+# behavioural source whose inverse has the given duty, 15 ps edges, with no breakpoints
+inverted_pulse() {
+  local name=$1 node=$2 duty=$3 stop=$4
+  awk -v name="$name" -v node="$node" -v duty="$duty" -v stop="$stop" -v period="$T" -v vdd="$vdd" -v edge=15e-12 '
+    BEGIN {
+      points = "0, 0"
+      for (t = 20e-12; t < stop; t += period) {
+        fall = t + (1 - duty / 100) * period
+        points = points sprintf(", %.7g, 0, %.7g, %s, %.7g, %s, %.7g, 0", t - edge / 2, t + edge / 2, vdd, fall - edge / 2, vdd, fall + edge / 2)
+      }
+      print name " " node " 0 V=pwl(time, " points ")"
+    }' | fold -w 200 -s | sed '/^B/!s/^/+ /'
+}
+
 # dcc table in a minimal context: one dcc a duty, driven at its gout duty through a kit inverter and
-# loaded by the dly input, codes sparse around the code that the calibration points to
+# loaded by the dly input, four codes around the code that the calibration points to, the
+# calibration code among them
 # Each code is held five periods and read over the last three, because the rails settle within two.
 say "dcc table"
 declare -A table_codes copy_in
@@ -259,11 +274,9 @@ table_step=$(calc "$table_periods * $T")
 table_start=$(calc "2 * $T")
 for duty in "${duties[@]}"; do
   centre=$(awk -v a="${anchor[$duty]}" -v ck="${cal_ck[$duty]}" -v g="$dcc_gain" 'BEGIN { printf "%d", a + (50 - ck) / g + 0.5 }')
-  table_codes[$duty]=$(for code in $((centre - 10)) $((centre - 4)) $((centre + 4)) $((centre + 10)) "${anchor[$duty]}"; do
-    (( code < 1 )) && code=1
-    (( code > 126 )) && code=126
-    echo "$code"
-  done | sort -n -u | tr '\n' ' ')
+  table_codes[$duty]=$(for offset in -10 -4 4 10; do echo "$((centre + offset))"; done \
+    | awk -v a="${anchor[$duty]}" '{ c[NR] = $1; d = $1 - a; d = d < 0 ? -d : d; if (NR == 1 || d < best) { best = d; k = NR } }
+      END { c[k] = a; for (i = 1; i <= NR; i++) print (c[i] < 1 ? 1 : c[i] > 126 ? 126 : c[i]) }' | sort -n -u | tr '\n' ' ')
   say "input duty $duty %: table codes ${table_codes[$duty]}"
 done
 table_count=$(for duty in "${duties[@]}"; do echo "${table_codes[$duty]}" | wc -w; done | sort -n | tail -1)
@@ -273,7 +286,7 @@ table_stop=$(calc "$table_start + ($table_count + 0.1) * $table_step")
   slice_supplies
   for duty in "${duties[@]}"; do
     cat <<EOF
-Vs$duty s$duty 0 PULSE(0 {vdd} 20p 15p 15p $(calc "(1 - ${gout_duty[$duty]} / 100) * $T - 15e-12") $T)
+$(inverted_pulse "Bs$duty" "s$duty" "${gout_duty[$duty]}" "$table_stop")
 Nsp$duty in$duty s$duty vdd vdd pmos_lvt l=20n nfin=4
 Nsn$duty in$duty s$duty 0 0 nmos_lvt l=20n nfin=4
 Cwi$duty in$duty 0 {0.15f*cspread*wires}
@@ -305,7 +318,7 @@ for duty in "${duties[@]}"; do
     t1=$(calc "$table_start + ($k + 1) * $table_step")
     window_duty "$run/table.txt" "v(out$duty)" "$(calc "$t1 - 2.9 * $T")" "$(calc "$t1 - 0.05 * $T")" > "$run/table$duty.w$k" \
       || fail "no strobe at the dcc copy for $duty %, code $code"
-    window_duty "$run/table.txt" "v(out$duty)" "$(calc "$t1 - 3.95 * $T")" "$(calc "$t1 - 2.9 * $T")" > "$run/table$duty.s$k" \
+    window_duty "$run/table.txt" "v(out$duty)" "$(calc "$t1 - 4.1 * $T")" "$(calc "$t1 - 2.1 * $T")" > "$run/table$duty.s$k" \
       || fail "no strobe at the dcc copy for $duty %, code $code"
     late=$(figure duty_pct "$run/table$duty.w$k")
     early=$(figure duty_pct "$run/table$duty.s$k")

@@ -195,6 +195,8 @@ pad_period() {
 
 # ideal pad sources that replay one recorded period a segment: static levels until START, then
 # "periods file" pairs, each file holding one period from pad_period
+# They are behavioural sources, because a PWL source sets a breakpoint at every point and the
+# replay's points, a few picoseconds apart, would double the time steps of the deck.
 pad_sources() {
   local start=$1 static_ft=$2 static_fc=$3
   shift 3
@@ -202,7 +204,7 @@ pad_sources() {
     BEGIN {
       n = split(segments, item, " ")
       t = start
-      ft = sprintf("0 %s %.7g %s", sft, start - 10e-12, sft); fc = sprintf("0 %s %.7g %s", sfc, start - 10e-12, sfc)
+      ft = sprintf("0, %s, %.7g, %s", sft, start - 10e-12, sft); fc = sprintf("0, %s, %.7g, %s", sfc, start - 10e-12, sfc)
       for (i = 1; i < n; i += 2) {
         m = 0
         while ((getline line < item[i + 1]) > 0) { split(line, f, " "); m++; phase[m] = f[1]; vt[m] = f[2]; vc[m] = f[3] }
@@ -210,16 +212,16 @@ pad_sources() {
         if (m == 0) { print "no period in " item[i + 1] > "/dev/stderr"; exit 1 }
         for (p = 0; p < item[i]; p++) {
           for (j = 1; j <= m; j++) {
-            ft = ft sprintf(" %.7g %.5g", t + phase[j] * period, vt[j])
-            fc = fc sprintf(" %.7g %.5g", t + phase[j] * period, vc[j])
+            ft = ft sprintf(", %.7g, %.5g", t + phase[j] * period, vt[j])
+            fc = fc sprintf(", %.7g, %.5g", t + phase[j] * period, vc[j])
           }
           t += period
         }
       }
-      ft = ft sprintf(" %.7g %.5g", t, vt[1]); fc = fc sprintf(" %.7g %.5g", t, vc[1])
-      print "vpadt ft 0 PWL(" ft ")"
-      print "vpadc fc 0 PWL(" fc ")"
-    }' | fold -w 200 -s | sed '/^vpad/!s/^/+ /'
+      ft = ft sprintf(", %.7g, %.5g", t, vt[1]); fc = fc sprintf(", %.7g, %.5g", t, vc[1])
+      print "Bpadt ft 0 V=pwl(time, " ft ")"
+      print "Bpadc fc 0 V=pwl(time, " fc ")"
+    }' | fold -w 200 -s | sed '/^Bpad/!s/^/+ /'
 }
 
 # BSIM-CMG instances in a deck, subcircuits expanded from the netlist
