@@ -33,8 +33,9 @@ loop_decisions=128
 
 # stimulus timing
 # The drivers and the pads sit at the static preamble in the operating point, en rises one period
-# later, and the strobe toggles from the second period.
-toggle=$(calc "2 * $T")
+# later, and the strobe toggles from the third period. The gate opens 168 ps (tt) to 193 ps (ss)
+# after en at fine code 0, so an edge one period after en would be swallowed at ss.
+toggle=$(calc "3 * $T")
 en_rise=$T
 pad_periods=10
 cal_first=5
@@ -232,6 +233,8 @@ path_deck cal "${items[@]}"
 for node in gout dout ck; do
   latency[$node]=$(path_latency cal "v($node)") || fail "no strobe at $node in the calibration run"
 done
+# A gate that opens late swallows the first edges and moves every window by whole periods.
+awk -v l="${latency[gout]}" -v t="$T" 'BEGIN { exit !(l < t / 2) }' || fail "the gate passed its first strobe edge $(calc "${latency[gout]} * 1e12") ps late"
 say "latency from the pads: gout $(calc "${latency[gout]} * 1e12") ps, dout $(calc "${latency[dout]} * 1e12") ps, CK $(calc "${latency[ck]} * 1e12") ps"
 end=$toggle
 for ((k = 0; k < ${#duties[@]}; k++)); do
@@ -322,13 +325,13 @@ for duty in "${duties[@]}"; do
       || fail "no strobe at the dcc copy for $duty %, code $code"
     late=$(figure duty_pct "$run/table$duty.w$k")
     early=$(figure duty_pct "$run/table$duty.s$k")
-    settle_max=$(awk -v a="$late" -v b="$early" -v m="$settle_max" 'BEGIN { d = a - b; if (d < 0) d = -d; printf "%.4g", d > m ? d : m }')
+    settle_max=$(awk -v a="$late" -v b="$early" -v m="$settle_max" 'BEGIN { d = a - b; if (d < 0) d = -d; printf "%.4g", (d > m ? d : m) }')
     echo "$code $late" >> "$run/table$duty.copy"
     k=$((k + 1))
   done
   copy_anchor=$(awk -v a="${anchor[$duty]}" '$1 == a { print $2 }' "$run/table$duty.copy")
-  awk -v f="$copy_anchor" -v ck="${cal_ck[$duty]}" -v split="${cal_split[$duty]}" \
-    '{ printf "%d %.4f %.4f %.4f\n", $1, ck + $2 - f, split + $2 - f, $2 }' "$run/table$duty.copy" > "$run/table$duty.table"
+  awk -v f="$copy_anchor" -v ck="${cal_ck[$duty]}" -v sp="${cal_split[$duty]}" \
+    '{ printf "%d %.4f %.4f %.4f\n", $1, ck + $2 - f, sp + $2 - f, $2 }' "$run/table$duty.copy" > "$run/table$duty.table"
   say "input duty $duty %: copy input ${copy_in[$duty]} % against gout ${gout_duty[$duty]} %, copy at code ${anchor[$duty]} $copy_anchor % against dout ${cal_dout[$duty]} %; code, CK duty, split, copy duty:"
   sed 's/^/  /' "$run/table$duty.table" >&2
 done
@@ -366,6 +369,8 @@ for duty in "${duties[@]}"; do
 done
 path_deck check "${items[@]}"
 check_latency=$(path_latency check "v(ck)") || fail "no strobe at CK in the check run"
+gate_latency=$(path_latency check "v(gout)") || fail "no strobe at gout in the check run"
+awk -v l="$gate_latency" -v t="$T" 'BEGIN { exit !(l < t / 2) }' || fail "the gate passed its first strobe edge $(calc "$gate_latency * 1e12") ps late"
 declare -A split ck_duty
 end=$toggle
 for ((k = 0; k < ${#items[@]}; k += 3)); do
