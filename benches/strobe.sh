@@ -32,17 +32,21 @@ detector_hold=2.66667e-9
 loop_decisions=128
 
 # stimulus timing
-# The drivers and the pads sit at the static preamble in the operating point, en rises one period
-# later, and the strobe toggles from the third period. The gate opens 168 ps (tt) to 193 ps (ss)
-# after en at fine code 0, so an edge one period after en would be swallowed at ss.
-toggle=$(calc "3 * $T")
-en_rise=$T
-pad_periods=10
-cal_first=5
+# The drivers and the pads sit at the static preamble in the operating point, and en rises half a
+# period later. The gate opens 168 ps (tt) to 193 ps (ss) after en at fine code 0, so the strobe
+# toggles from the second period to leave the gate about 100 ps before the first edge.
+toggle=$(calc "2 * $T")
+en_rise=$(calc "0.5 * $T")
+pad_periods=8
+cal_first=4
 cal_periods=4
 table_periods=5
 check_first=4
 check_periods=3
+
+# calibration codes spread around the prediction, so that the calibration spans a few points of
+# dcc output duty and gives the gain of the path behind dcc
+cal_spread=(-6 -3 0 3 6)
 
 # dcc code that the loop will need, predicted from the input duty and then from the path
 # The channel and rxdqs stretch the error, so 3.5 codes a point is used against the dcc's own 2.7.
@@ -225,7 +229,7 @@ declare -A anchor gout_duty cal_ck cal_split cal_dout latency
 items=()
 for ((k = 0; k < ${#duties[@]}; k++)); do
   duty=${duties[k]}
-  anchor[$duty]=$(anchor_code "$duty")
+  anchor[$duty]=$(( $(anchor_code "$duty") + cal_spread[k % 5] ))
   if (( k == 0 )); then periods=$cal_first; else periods=$cal_periods; fi
   items+=("$periods" "$duty" "${anchor[$duty]}")
 done
@@ -267,6 +271,15 @@ inverted_pulse() {
     }' | fold -w 200 -s | sed '/^B/!s/^/+ /'
 }
 
+# gain of the path behind dcc, CK duty against dout duty over the calibration
+# dly and dsk pass a duty change at dout with a gain of about 1.6 at ss, so the copy's change from
+# the calibration code is scaled by this gain.
+path_gain=$(for duty in "${duties[@]}"; do echo "${cal_dout[$duty]} ${cal_ck[$duty]}"; done | awk '
+  { n++; x += $1; y += $2; xx += $1 * $1; xy += $1 * $2 }
+  END { d = n * xx - x * x; if (n < 2 || d / (n * n) < 0.25) { print 1; exit 1 } printf "%.4f", (n * xy - x * y) / d }') \
+  || say "calibration spans less than 1 point of dout duty, so the path behind dcc is taken at a gain of 1"
+say "gain of the path behind dcc: $path_gain"
+
 # dcc table in a minimal context: one dcc a duty, driven at its gout duty through a kit inverter and
 # loaded by the dly input, four codes around the code that the calibration points to, the
 # calibration code among them
@@ -276,7 +289,7 @@ declare -A table_codes copy_in
 table_step=$(calc "$table_periods * $T")
 table_start=$(calc "2 * $T")
 for duty in "${duties[@]}"; do
-  centre=$(awk -v a="${anchor[$duty]}" -v ck="${cal_ck[$duty]}" -v g="$dcc_gain" 'BEGIN { printf "%d", a + (50 - ck) / g + 0.5 }')
+  centre=$(awk -v a="${anchor[$duty]}" -v ck="${cal_ck[$duty]}" -v g="$(calc "$dcc_gain * $path_gain")" 'BEGIN { printf "%d", a + (50 - ck) / g + 0.5 }')
   table_codes[$duty]=$(for offset in -10 -4 4 10; do echo "$((centre + offset))"; done \
     | awk -v a="${anchor[$duty]}" '{ c[NR] = $1; d = $1 - a; d = d < 0 ? -d : d; if (NR == 1 || d < best) { best = d; k = NR } }
       END { c[k] = a; for (i = 1; i <= NR; i++) print (c[i] < 1 ? 1 : c[i] > 126 ? 126 : c[i]) }' | sort -n -u | tr '\n' ' ')
@@ -307,10 +320,53 @@ EOF
   done
   transient "$table_stop" table.txt $(for duty in "${duties[@]}"; do printf 'v(in%s) v(out%s) ' "$duty" "$duty"; done)
 } > "$run/table.sp"
-run_deck table "$table_stop"
+
+# start the table deck from its operating point, or else from rail levels
+# At ff the copies' leg nodes between an off switch and its leg are held only by leakage, and no
+# operating point is found. The deck then starts from uic with the bias rails and each copy's dcc
+# rails at the levels of one dcc at code 64. The first code is held 7 periods, and
+# table_settle_max_pct shows what is left of the start.
+table_instances=$(count_instances "$run/table.sp")
+planned=$(calc "$planned + $table_instances * $table_stop * 1e9 * 0.04")
+say "table: $table_instances instances for $(calc "$table_stop * 1e9") ns, about $(calc "$table_instances * $table_stop * 1e9 * 0.04") CPU s by the sizing rule"
+cpu_before=$(cpu_seconds)
+if ! (spice table.sp); then
+  say "no operating point for the table deck, starting it from the rail levels of one dcc at code 64"
+  cat > "$run/rails.sp" <<EOF
+* tisdq strobe, dcc rails, $SIGNOFF_CORNER
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.param wires=$wires
+.option klu gmin=1e-10 method=gear abstol=1e-10
+.nodeset$bias_levels
+vsup vdd 0 {vdd}
+iref vdd iref 20u
+xbias iref nbias pbias vdd 0 bias
+vin in 0 0
+xdcc in out 0 0 0 0 0 0 vdd nbias pbias vdd 0 dcc
+.control
+op
+print v(xdcc.unit_n) v(xdcc.unit_p) v(xdcc.pgate) v(xdcc.ngate)
+.endc
+.end
+EOF
+  spice rails.sp
+  rails=$(awk '/^v\(xdcc\./ { name = $1; sub(/^v\(xdcc\./, "", name); sub(/\)$/, "", name); printf "%s=%s ", name, $3 }' "$run/rails.log")
+  [ "$(echo "$rails" | wc -w)" = 4 ] || fail "no dcc rail levels in rails.log"
+  say "dcc rails at code 64: $rails"
+  levels_ic=".ic v(vdd)=$vdd$bias_levels"
+  for duty in "${duties[@]}"; do
+    levels_ic="$levels_ic$(for level in $rails; do printf ' v(xdcc%s.%s)=%s' "$duty" "${level%%=*}" "${level#*=}"; done)"
+  done
+  sed -i -e "s/^\.nodeset.*/$levels_ic/" -e "s/^\.ic .*/$levels_ic/" -e "s/^\* left out: \.ic .*/$levels_ic/" \
+    -e "s/^\(tran 1p [^ ]* 0 1p\)$/\1 uic/" "$run/table.sp"
+  spice table.sp
+fi
+cpu[table]=$(calc "$(cpu_seconds) - $cpu_before")
+say "table took ${cpu[table]} CPU s"
 
 # table of each duty: the path's CK duty and split at the calibration code, moved by the dcc copy's
-# change from that code
+# change from that code times the gain of the path behind dcc
 settle_max=0
 for duty in "${duties[@]}"; do
   window_duty "$run/table.txt" "v(in$duty)" 0 "$table_stop" > "$run/table$duty.in" || fail "no input at the dcc copy for $duty %"
@@ -331,7 +387,7 @@ for duty in "${duties[@]}"; do
   done
   copy_anchor=$(awk -v a="${anchor[$duty]}" '$1 == a { print $2 }' "$run/table$duty.copy")
   awk -v f="$copy_anchor" -v ck="${cal_ck[$duty]}" -v sp="${cal_split[$duty]}" \
-    '{ printf "%d %.4f %.4f %.4f\n", $1, ck + $2 - f, sp + $2 - f, $2 }' "$run/table$duty.copy" > "$run/table$duty.table"
+    -v g="$path_gain" '{ printf "%d %.4f %.4f %.4f\n", $1, ck + g * ($2 - f), sp + g * ($2 - f), $2 }' "$run/table$duty.copy" > "$run/table$duty.table"
   say "input duty $duty %: copy input ${copy_in[$duty]} % against gout ${gout_duty[$duty]} %, copy at code ${anchor[$duty]} $copy_anchor % against dout ${cal_dout[$duty]} %; code, CK duty, split, copy duty:"
   sed 's/^/  /' "$run/table$duty.table" >&2
 done
@@ -357,11 +413,8 @@ done
 # check run: the whole path stepped through each duty and its found codes, each distinct code once
 say "check run at the found codes"
 items=()
-first=1
 for duty in "${duties[@]}"; do
   periods=$check_first
-  (( first )) && periods=$((check_first + 1))
-  first=0
   for found in $(for name in "${cases[@]}"; do echo "${code[$duty,$name]}"; done | sort -n -r -u); do
     items+=("$periods" "$duty" "$found")
     periods=$check_periods
@@ -411,6 +464,7 @@ echo "sch_duty_inputs = $corrected"
 echo "loop_failures = $failed_loops"
 echo "detector_sigma_mv = $(calc "$sigma * 1e3")"
 echo "table_settle_max_pct = $settle_max"
+echo "path_gain = $path_gain"
 for name in "${cases[@]}"; do
   echo "threshold_${name}_chop0_pct = ${threshold0[$name]}"
   echo "threshold_${name}_chop1_pct = ${threshold1[$name]}"

@@ -626,10 +626,12 @@ Steps and centre steps over the whole code are known only as means over 8 codes 
 mean centre step is 0.22 to 0.24 ps a code, close to the 0.25 ps limit, and the single-code steps
 there were not measured for the 40 to 60 % inputs.
 
-A jump from code 127 to 56 at ss settles to 0.9 % in 1.9 periods. The strobe bench's table windows
-(4 periods after steps of 8 codes) see at most 0.2 %.
+A jump from code 127 to 56 at ss settles to 0.9 % in 1.9 periods. The strobe bench's table deck
+holds each code for 5 periods after steps of 5 to 9 codes and reads the last three. It prints how far
+the duty still moves there (table_settle_max_pct, in the strobe bench note).
 
-No testbench starts dcc from zero rails. The lane, strobe and delay benches still wait 12 ns for the
-rails of the previous design and were not rerun with this one.
+No testbench starts dcc from zero rails. The strobe bench starts every deck from its operating
+point. The lane and delay benches still wait 12 ns for the rails of the previous design and were
+not rerun with this one.
 
 Mismatch was not simulated.
