@@ -296,12 +296,14 @@ for duty in "${duties[@]}"; do
   say "input duty $duty %: table codes ${table_codes[$duty]}"
 done
 table_count=$(for duty in "${duties[@]}"; do echo "${table_codes[$duty]}" | wc -w; done | sort -n | tail -1)
-table_stop=$(calc "$table_start + ($table_count + 0.1) * $table_step")
-{
-  deck_head "dcc table"
-  slice_supplies
-  for duty in "${duties[@]}"; do
-    cat <<EOF
+# table deck, the first code held until table_start
+table_deck() {
+  table_stop=$(calc "$table_start + ($table_count + 0.1) * $table_step")
+  {
+    deck_head "dcc table"
+    slice_supplies
+    for duty in "${duties[@]}"; do
+      cat <<EOF
 $(inverted_pulse "Bs$duty" "s$duty" "${gout_duty[$duty]}" "$table_stop")
 Nsp$duty in$duty s$duty vdd vdd pmos_lvt l=20n nfin=4
 Nsn$duty in$duty s$duty 0 0 nmos_lvt l=20n nfin=4
@@ -312,20 +314,22 @@ Nln$duty l$duty out$duty 0 0 nmos_lvt l=20n nfin=2
 Nmp$duty m$duty l$duty vdd vdd pmos_lvt l=20n nfin=2
 Nmn$duty m$duty l$duty 0 0 nmos_lvt l=20n nfin=2
 EOF
-    k=0
-    for code in ${table_codes[$duty]}; do
-      echo "$(calc "$table_start + $k * $table_step") $code"
-      k=$((k + 1))
-    done | sed '1s/^[^ ]*/0/' | dcc_code_sources "e${duty}_"
-  done
-  transient "$table_stop" table.txt $(for duty in "${duties[@]}"; do printf 'v(in%s) v(out%s) ' "$duty" "$duty"; done)
-} > "$run/table.sp"
+      k=0
+      for code in ${table_codes[$duty]}; do
+        echo "$(calc "$table_start + $k * $table_step") $code"
+        k=$((k + 1))
+      done | sed '1s/^[^ ]*/0/' | dcc_code_sources "e${duty}_"
+    done
+    transient "$table_stop" table.txt $(for duty in "${duties[@]}"; do printf 'v(in%s) v(out%s) ' "$duty" "$duty"; done)
+  } > "$run/table.sp"
+}
+table_deck
 
 # start the table deck from its operating point, or else from rail levels
 # At ff the copies' leg nodes between an off switch and its leg are held only by leakage, and no
 # operating point is found. The deck then starts from uic with the bias rails and each copy's dcc
-# rails at the levels of one dcc at code 64. The first code is held 7 periods, and
-# table_settle_max_pct shows what is left of the start.
+# rails at the levels of one dcc at code 64. The copies' outputs stay stuck for about 0.65 ns
+# after such a start, so the first code is then held 13 periods.
 table_instances=$(count_instances "$run/table.sp")
 planned=$(calc "$planned + $table_instances * $table_stop * 1e9 * 0.04")
 say "table: $table_instances instances for $(calc "$table_stop * 1e9") ns, about $(calc "$table_instances * $table_stop * 1e9 * 0.04") CPU s by the sizing rule"
@@ -358,8 +362,9 @@ EOF
   for duty in "${duties[@]}"; do
     levels_ic="$levels_ic$(for level in $rails; do printf ' v(xdcc%s.%s)=%s' "$duty" "${level%%=*}" "${level#*=}"; done)"
   done
-  sed -i -e "s/^\.nodeset.*/$levels_ic/" -e "s/^\.ic .*/$levels_ic/" -e "s/^\* left out: \.ic .*/$levels_ic/" \
-    -e "s/^\(tran 1p [^ ]* 0 1p\)$/\1 uic/" "$run/table.sp"
+  table_start=$(calc "8 * $T")
+  table_deck
+  sed -i -e "s/^\.nodeset.*/$levels_ic/" -e "s/^\(tran 1p [^ ]* 0 1p\)$/\1 uic/" "$run/table.sp"
   spice table.sp
 fi
 cpu[table]=$(calc "$(cpu_seconds) - $cpu_before")

@@ -25,27 +25,35 @@ How the bench works
    filters' lag. The threshold is expressed as a CK duty, 50 % + (ck − ckb)/(2·vdd).
 3. The pad deck drives DQS_t and DQS_c from two drv40 through DRAM pads, the long DQS channel,
    controller pads and termination into rxdqs. The DRAM-side duty steps through every input duty,
-   10 periods each, so that the channel's tail dies out (0.8 % of a step is left after 10
-   periods). One period of ft and fc is recorded at the end of each duty, starting at a rising
-   zero crossing of ft − fc.
+   8 periods each, so that the channel's tail dies out (1.3 % of a step is left after 8 periods).
+   One period of ft and fc is recorded at the end of each duty, starting at a rising zero crossing
+   of ft − fc.
 4. The calibration deck is the lane's strobe path from rxdqs to the sampler clock pins: gate with
    en and cont high, dcc, dly at code 256, dist, dsk at code 32 and ckgen, with both samplers, a
    copy of each demux's clock buffers with the 24 clock gates they drive, and dutydet on CK and CKB.
-   Ideal sources on ft and fc replay the recorded periods, one input duty after the other (5
-   periods for the first and 4 for the others). Each duty runs at the code that a gain of 3.5
-   codes a point predicts. The duty at gout and dout, the CK duty and the split (``tisdq-meas
-   duty2``, CK rise to CKB rise over the period) are taken over the last two cycles of each duty,
-   shifted by the latency from the pads.
+   Ideal sources on ft and fc replay the recorded periods, 4 periods for each input duty in turn.
+   Each duty runs at the code that 3.5 codes a point of input error predicts, moved by −6, −3, 0,
+   +3 and +6 codes in turn so that dout spans a few points. The duty at gout and dout, the CK duty
+   and the split (``tisdq-meas duty2``, CK rise to CKB rise over the period) are taken over the
+   last two cycles of each duty, shifted by each node's latency from the pads. A straight-line fit
+   of the CK duty against the dout duty gives the gain of the path behind dcc (path_gain).
 5. The table deck holds one dcc a duty, each driven at the gout duty of the calibration through a
    4-fin kit inverter and loaded by the dly input. Each copy steps through four codes around the
-   code that the calibration points to (with the dcc's gain of 0.36 % a code), the calibration code
-   among them, 5 periods a code. The duty is read over the last three periods of each code. The
-   table row of a code is the calibration's CK duty and split, moved by the copy's change from the
-   calibration code.
+   code that the calibration points to (with the dcc's gain of 0.36 % a code times path_gain), the
+   calibration code among them, 5 periods a code. The duty is read over the last three periods of
+   each code. The table row of a code is the calibration's CK duty and split, moved by path_gain
+   times the copy's change from the calibration code.
 6. ``tisdq-dutyloop loop`` runs the duty step on each table with each comparator's two thresholds.
    The check deck then runs the calibration deck's path once more, stepping through every input duty
    and, within it, every distinct code found (4 periods for the first code of a duty and 3 for the
    next). The split is taken over the last two cycles of each step.
+
+en rises half a period after the start and the strobe toggles from the second period, because the
+gate opens 168 ps (tt) to 193 ps (ss) after en at fine code 0. The bench fails when gout passes its
+first edge more than half a period late, since a swallowed edge would move every window by a
+period. At ff the table deck finds no operating point, because the copies' leg nodes behind an off
+switch are held only by leakage at −40 °C. It then starts from ``uic`` with the bias rails and each
+copy's dcc rails at the levels of one dcc at code 64, and the first code is held 7 periods.
 
 Every code change is a PWL step with 20 ps edges on the dcc pins. The pad sources and the sources
 of the table copies are behavioural (``pwl(time, ...)``) sources, because a PWL voltage source
@@ -172,6 +180,18 @@ Failures met
      - the dcc-to-CK delay was taken in a window whose strobe never reached CK
      - each node's latency is taken from the first edge after the strobe starts, which every
        deck passes
+   * - Split 53.5 % at 40 % input at ss with every comparator (run ``/work/runs/strobe/ss3``)
+     - the table moved the CK duty by the dcc copy's change alone, but dly and dsk pass a duty change
+       at dout with a gain of about 1.6 at ss, so the loop went 6 codes too far
+     - calibration codes spread by up to 6 codes, and the table scaled by the fitted path_gain
+   * - Every ss window one period late, and no strobe at CK in the last window (run
+       ``/work/runs/strobe/ss2``)
+     - en rose one period before the first edge, and the gate needs 193 ps at ss, so it swallowed
+       the first edge and the latencies came out a period long
+     - en at half a period, and the bench fails when gout's first edge is late
+   * - No operating point for the table deck at ff (run ``/work/runs/strobe/ff3``)
+     - the copies' leg nodes behind off switches are held only by leakage at −40 °C
+     - start from ``uic`` with bias and dcc rail levels
    * - Timestep too small at node iref or ck (ff, pad and detector decks)
      - the kit's FinFET model loses convergence at a few points
      - the shared ``spice`` helper runs such a deck again at half the maximum step
