@@ -151,7 +151,241 @@ Figures
 Results
 -------
 
-RESULTS
+Every figure below comes from the schematic, from one run of
+``tools/bench-run CORNER FOLDER benches/strobe.sh --wires 1`` a corner in the folder named. The runs
+shared the machine's 8 cores with other work, so their CPU times are upper bounds.
+
+.. list-table:: Summary (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Run folder
+     - Lowest split
+     - Highest split
+     - Inputs corrected
+     - Loop failures
+     - path_gain
+     - table_settle_max_pct
+     - CPU s (sized)
+   * - tt
+     - ``/work/runs/strobe/tt5``
+     - 49.61 %
+     - 50.30 %
+     - 5
+     - 0
+     - 1.24
+     - 0.15 %
+     - 585 (567)
+   * - ss
+     - ``/work/runs/strobe/ss5``
+     - 49.28 %
+     - 50.52 %
+     - 5
+     - 0
+     - 1.60
+     - 0.44 %
+     - 605 (639)
+   * - ff
+     - ``/work/runs/strobe/ff5``
+     - 49.91 %
+     - 50.34 %
+     - 5
+     - 0
+     - 1.12
+     - 0.35 %
+     - 952 (585)
+
+.. list-table:: Detector thresholds as CK duty, chop low / chop high (%)
+   :header-rows: 1
+
+   * - Corner
+     - nominal
+     - +3σ
+     - −3σ
+   * - tt
+     - 50.00 / 50.00
+     - 48.16 / 51.84
+     - 51.84 / 48.16
+   * - ss
+     - 50.00 / 50.00
+     - 48.19 / 51.93
+     - 51.69 / 48.07
+   * - ff
+     - 50.00 / 50.00
+     - 48.25 / 51.75
+     - 51.75 / 48.25
+
+.. list-table:: Loop results (codes nominal / +3σ / −3σ)
+   :header-rows: 1
+
+   * - Corner
+     - Input duty
+     - gout duty
+     - calibration code, CK duty
+     - codes found
+     - smallest margin
+     - split in the check run
+   * - tt
+     - 40 %
+     - 36.42 %
+     - 93, 48.23 %
+     - 96 / 96 / 96
+     - 31
+     - 49.61 %
+   * - tt
+     - 45 %
+     - 43.37 %
+     - 79, 50.14 %
+     - 78 / 78 / 78
+     - 49
+     - 49.71 %
+   * - tt
+     - 50 %
+     - 50.08 %
+     - 64, 51.51 %
+     - 60 / 60 / 60
+     - 60
+     - 49.85 %
+   * - tt
+     - 55 %
+     - 56.75 %
+     - 49, 52.90 %
+     - 42 / 42 / 42
+     - 42
+     - 49.77 %
+   * - tt
+     - 60 %
+     - 63.36 %
+     - 35, 54.55 %
+     - 26 / 26 / 26
+     - 26
+     - 50.30 %
+   * - ss
+     - 40 %
+     - 36.82 %
+     - 93, 39.50 %
+     - 110 / 111 / 111
+     - 16
+     - 49.46 to 50.02 %
+   * - ss
+     - 45 %
+     - 44.22 %
+     - 79, 44.01 %
+     - 90 / 90 / 89
+     - 37
+     - 49.28 to 49.83 %
+   * - ss
+     - 50 %
+     - 51.23 %
+     - 64, 47.19 %
+     - 70 / 70 / 69
+     - 57
+     - 49.68 to 50.39 %
+   * - ss
+     - 55 %
+     - 58.18 %
+     - 49, 50.40 %
+     - 48 / 48 / 48
+     - 48
+     - 50.06 %
+   * - ss
+     - 60 %
+     - 65.13 %
+     - 35, 54.12 %
+     - 28 / 28 / 27
+     - 27
+     - 49.72 to 50.52 %
+   * - ff
+     - 40 %
+     - 35.46 %
+     - 93, 49.00 %
+     - 96 / 95 / 95
+     - 31
+     - 50.31 to 50.34 %
+   * - ff
+     - 45 %
+     - 42.56 %
+     - 79, 51.28 %
+     - 76 / 76 / 76
+     - 51
+     - 50.09 %
+   * - ff
+     - 50 %
+     - 49.32 %
+     - 64, 52.56 %
+     - 58 / 58 / 58
+     - 58
+     - 50.05 %
+   * - ff
+     - 55 %
+     - 56.02 %
+     - 49, 53.66 %
+     - 40 / 40 / 40
+     - 40
+     - 49.91 %
+   * - ff
+     - 60 %
+     - 62.62 %
+     - 35, 54.98 %
+     - 24 / 24 / 24
+     - 24
+     - 50.20 %
+
+.. list-table:: CPU time by deck (s)
+   :header-rows: 1
+
+   * - Corner
+     - detector
+     - pads
+     - calibration
+     - table
+     - check
+     - all decks
+     - sizing rule
+   * - tt
+     - 44
+     - 41
+     - 192
+     - 112
+     - 196
+     - 585
+     - 567
+   * - ss
+     - 48
+     - 39
+     - 171
+     - 96
+     - 251
+     - 605
+     - 639
+   * - ff
+     - 100
+     - 90
+     - 199
+     - 315
+     - 248
+     - 952
+     - 585
+
+At every corner all five input duties were corrected with the comparator nominal and at ±3σ, no
+loop reached a code limit, and the split at the sampler clock pins lies between 49.28 and 50.52 %.
+The three comparators land within one code of each other, so the chop cancels the ±3σ offset. The
+runs ``/work/runs/strobe/tt4`` and ``/work/runs/strobe/ss4`` of the bench before its last change,
+which touched only the table deck's start at ff, gave the same figures.
+
+The path behind dcc (dly at code 256, dsk at code 32, dist and ckgen) passes a change of the dout
+duty to CK with a gain of 1.24 at tt, 1.60 at ss and 1.12 at ff (path_gain). At ss it also
+shortens the high time, so that a dout duty of 46.7 % reaches CK as 39.5 % (calibration at 40 %
+input). This is the duty dependence of dly and dsk that signoff/pending records under dly-duty. The
+loop corrects it, and the 40 % input needs code 110 at ss, 17 codes from the end.
+
+The bench took 585 CPU s at tt and 605 s at ss in these runs against its budget of 600 s, and 499 s
+and 523 s in the runs tt4 and ss4, which met a lighter load. By the sizing rule it comes to 567 s at
+tt and 639 s at ss, and the rule counts the detector deck, which runs at a 2 ps step, at 159 s
+against 44 s measured at tt. At ff the bench took 952 s, over the budget, because the kit's
+model lost convergence in four decks and each was run again: the detector deck at 1 ps, the pad
+deck at 0.5 ps, the table deck after three failed operating points from ``uic`` at 0.5 ps, and the
+check deck from ``.ic`` after its ``.nodeset`` failed.
 
 Failures met
 ------------
@@ -173,7 +407,8 @@ Failures met
        start
      - decks from their operating point, pad waveforms recorded once, a table of dcc copies and one
        check deck that steps the duties and codes in time
-   * - The calibration deck took 348 CPU s at tt against 162 by the sizing rule
+   * - The calibration deck took 348 CPU s at tt against 162 by the sizing rule (run
+       ``/work/runs/strobe/tt1``)
      - the PWL pad sources set a breakpoint every 2 ps, which doubled the time steps
      - behavioural sources, which set no breakpoints
    * - The dcc table at 40 % input read codes 48 to 127 as codes 8 to 88 in the earlier bench
@@ -195,3 +430,20 @@ Failures met
    * - Timestep too small at node iref or ck (ff, pad and detector decks)
      - the kit's FinFET model loses convergence at a few points
      - the shared ``spice`` helper runs such a deck again at half the maximum step
+
+Known gaps
+----------
+
+The bench is over its CPU budget at ff (952 s), and at tt and ss it lies within about 5 % of it, so
+a loaded machine can take it over. The reruns at ff are the largest share.
+
+The dcc copies of the table deck see their input through a kit inverter, and their input duty
+comes out 0.36 to 0.40 % below the gout duty they copy. The table takes only the copy's change from
+the calibration code, so this offset drops out, but the slope is that of a copy driven 0.4 % off.
+
+pad_duty is the duty of ft against its own mean level, a single-ended view of the pads. It shows
+that the channel shrinks the duty error (44.2 % at the pads for a 40 % input at tt), and it is not
+the duty that rxdqs resolves.
+
+The stand-in runs the logic's algorithm on a measured table, and the Verilated duty_loop was not run
+in the loop.

@@ -65,21 +65,20 @@ doc/plots/lane_eye_tt.png.
 
 ### Duty correction
 
-The strobe bench closes the duty loop on the transistor strobe path through the long DQS channel.
-It is not in the configuration yet, because it takes about 19,000 CPU s a corner. These figures come
-from five runs of it at tt outside CI, one input duty each (schematic):
+The strobe bench closes the duty loop on the transistor strobe path, with the long DQS channel's own
+waveforms at the pads, and it is the `strobe` bench of the configuration. These figures come from one
+run of `tools/bench-run CORNER FOLDER benches/strobe.sh --wires 1` a corner (schematic). The split is
+taken at the sampler clock pins over input duties of 40 to 60 % with the detector comparator nominal
+and at ±3σ:
 
-| Input duty | dcc code (nominal / +3σ / −3σ detector) | split at the sampler pins |
-|---|---|---|
-| 40 % | 104 / 103 / 103 | 51.62 to 51.88 % |
-| 45 % | 84 / 84 / 85 | 51.08 to 51.44 % |
-| 50 % | 66 / 67 / 67 | 51.25 to 51.66 % |
-| 55 % | 48 / 48 / 48 | 51.41 % |
-| 60 % | 30 / 30 / 29 | 51.00 to 51.56 % |
+| Corner | dcc code at 40 / 45 / 50 / 55 / 60 % (nominal) | split at the sampler pins | inputs corrected | loop failures | run folder |
+|---|---|---|---|---|---|
+| tt | 96 / 78 / 60 / 42 / 26 | 49.61 to 50.30 % | 5 | 0 | `/work/runs/strobe/tt5` |
+| ss | 110 / 90 / 70 / 48 / 28 | 49.28 to 50.52 % | 5 | 0 | `/work/runs/strobe/ss5` |
+| ff | 96 / 76 / 58 / 40 / 24 | 49.91 to 50.34 % | 5 | 0 | `/work/runs/strobe/ff5` |
 
-The specification asks for 48 to 52 %. The splits sit about 1.5 points high because the bench's
-table windows end before the dcc rails settle (strobe bench note, Results at tt). doc/plots/duty_loop.png
-shows the two chop-phase codes at 40 % input with the detector at +3σ.
+The specification asks for 48 to 52 %. doc/plots/duty_loop.png shows the two chop-phase codes at 40 %
+input at tt with the detector at +3σ.
 
 ### Blocks
 
@@ -155,7 +154,7 @@ of the logic and reset benches for this landing).
 | offset | 200 | 228 | 196 | 226 | `signoff sim` |
 | model | 150 | 111 | 113 | 107 | `signoff sim` |
 | logic, reset | 50 | 37 (logic, a rebuild included), 2 (reset) | | | `signoff sim` |
-| strobe | 600 | about 19,000 (outside the configuration, first lane's blocks) | not run | not run | five strobe bench runs at tt |
+| strobe | 600 | 585 | 605 | 952 | `tools/bench-run`, the sum of the decks |
 
 These runs shared the 8 cores with each other, so each figure is an upper bound. The lane figures
 are the CPU time of its ngspice process for the lane deck, read from the process table; its
