@@ -434,8 +434,9 @@ Failures met
 Known gaps
 ----------
 
-The bench is over its CPU budget at ff (952 s), and at tt and ss it lies within about 5 % of it, so
-a loaded machine can take it over. The reruns at ff are the largest share.
+The bench is over its CPU budget at ff (952 s), and most of the excess comes from the reruns. At
+ss it took 605 s in run ss5 and 523 s in run ss4, so a loaded machine can take it over the budget
+there too.
 
 The dcc copies of the table deck see their input through a kit inverter, and their input duty
 comes out 0.36 to 0.40 % below the gout duty they copy. The table takes only the copy's change from
