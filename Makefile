@@ -31,9 +31,8 @@ build/channels/.built: tools/channels/build_channels.py
 lane: all
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-# the strobe bench is not in the configuration yet, so it runs outside signoff
 strobe: all
-	tools/bench-run $(CORNER) build/strobe/$(CORNER) benches/strobe.sh --wires 1
+	signoff sim $(CONFIG) strobe --corner $(CORNER)
 
 delay: all
 	signoff sim $(CONFIG) delay --corner $(CORNER)
@@ -55,7 +54,7 @@ tables: tools
 # small PNG plots for the docs, from the last runs' data files
 LANE_CORNER ?= ss
 LANE_RUN ?= build/signoff/tisdq-w1/spec/lane/$(LANE_CORNER)
-STROBE_RUN ?= build/strobe/tt
+STROBE_RUN ?= build/signoff/tisdq-w1/spec/strobe/tt
 MODEL_RUN ?= build/signoff/tisdq-w1/spec/model/tt
 plots: tools
 	bash tests/channels/run.sh build/channels-test
