@@ -1,55 +1,86 @@
 * dsk
 .subckt dsk in out k0 k1 k2 k3 k4 k5 vdd vss
-* input stage, the load that dist sees on every line
+* input stage
+* Kept at 3/4 fins, because dist drives eight of them.
 Nin x0 in vss vss nmos_lvt l=20n nfin=3
 Nip x0 in vdd vdd pmos_lvt l=20n nfin=4
 
-* pair a, bits 0 to 4
-* Each loaded stage is driven by a restoring buffer and followed by another, so both stages of a
-* pair see the same input edge and the same follower. The rise of one and the fall of the other
-* then add to the same sum for either strobe edge, which keeps the duty at every corner.
+* pair a
+* Every loaded stage is driven by a restoring buffer and followed by another, so the two stages of
+* a pair see the same input edge and the rise of one adds to the fall of the other.
 Na1n x1 x0 vss vss nmos_lvt l=20n nfin=7
 Na1p x1 x0 vdd vdd pmos_lvt l=20n nfin=9
 Nu1n u1 x1 vss vss nmos_lvt l=20n nfin=2
 Nu1p u1 x1 vdd vdd pmos_lvt l=20n nfin=3
-Nu2n u2 u1 vss vss nmos_lvt l=20n nfin=2
-Nu2p u2 u1 vdd vdd pmos_lvt l=20n nfin=3
+* 4/5 fins, because u2 drives a loaded stage and a shadow driver. At 2/3 fins, with 4/5 fins of
+* shadow driver, the duty moved by 1.1 ps over the code at ss.
+Nu2n u2 u1 vss vss nmos_lvt l=20n nfin=4
+Nu2p u2 u1 vdd vdd pmos_lvt l=20n nfin=5
 Na2n x2 u2 vss vss nmos_lvt l=20n nfin=7
 Na2p x2 u2 vdd vdd pmos_lvt l=20n nfin=9
-Xa10 x1 kt0 kb0 vdd vss dsk_cell w=1
-Xa11 x1 kt1 kb1 vdd vss dsk_cell w=2
-Xa12 x1 kt2 kb2 vdd vss dsk_cell w=4
-Xa13 x1 kt3 kb3 vdd vss dsk_cell w=8
-Xa14 x1 kt4 kb4 vdd vss dsk_cell w=16
-Xa20 x2 kt0 kb0 vdd vss dsk_cell w=1
-Xa21 x2 kt1 kb1 vdd vss dsk_cell w=2
-Xa22 x2 kt2 kb2 vdd vss dsk_cell w=4
-Xa23 x2 kt3 kb3 vdd vss dsk_cell w=8
-Xa24 x2 kt4 kb4 vdd vss dsk_cell w=16
-
-* pair b, bit 5
 Nu3n u3 x2 vss vss nmos_lvt l=20n nfin=2
 Nu3p u3 x2 vdd vdd pmos_lvt l=20n nfin=3
-Nu4n u4 u3 vss vss nmos_lvt l=20n nfin=2
-Nu4p u4 u3 vdd vdd pmos_lvt l=20n nfin=3
+Nu4n u4 u3 vss vss nmos_lvt l=20n nfin=4
+Nu4p u4 u3 vdd vdd pmos_lvt l=20n nfin=5
+
+* pair b
 Nb1n x3 u4 vss vss nmos_lvt l=20n nfin=7
 Nb1p x3 u4 vdd vdd pmos_lvt l=20n nfin=9
-Nu5n u5 x3 vss vss nmos_lvt l=20n nfin=2
-Nu5p u5 x3 vdd vdd pmos_lvt l=20n nfin=3
-Nu6n u6 u5 vss vss nmos_lvt l=20n nfin=2
-Nu6p u6 u5 vdd vdd pmos_lvt l=20n nfin=3
+* 4/6 fins, the same as the output stage, so x3 and x4 carry the same follower
+Nu5n u5 x3 vss vss nmos_lvt l=20n nfin=4
+Nu5p u5 x3 vdd vdd pmos_lvt l=20n nfin=6
+Nu6n u6 u5 vss vss nmos_lvt l=20n nfin=4
+Nu6p u6 u5 vdd vdd pmos_lvt l=20n nfin=5
 Nb2n x4 u6 vss vss nmos_lvt l=20n nfin=7
 Nb2p x4 u6 vdd vdd pmos_lvt l=20n nfin=9
-Xb15 x3 kt5 kb5 vdd vss dsk_cell w=32
-Xb25 x4 kt5 kb5 vdd vss dsk_cell w=32
 
-* output stage, the follower of pair b
-Non out x4 vss vss nmos_lvt l=20n nfin=2
-Nop out x4 vdd vdd pmos_lvt l=20n nfin=3
+* output stage
+* 4/6 fins into ckgen, 2.6 ps faster at code 0 (ss) than 2/3 fins
+Non out x4 vss vss nmos_lvt l=20n nfin=4
+Nop out x4 vdd vdd pmos_lvt l=20n nfin=6
 
-* code buffers, both polarities inside the block
-* Each buffer is sized with its bit. The switch gates couple the strobe into these nets, and a bit
-* keeps its weight only if its nets are held as firmly, for its load, as those of the other bits.
+* shadow drivers
+* Each one copies its loaded node from the same input and holds the switched plates of the cells
+* that are off. A cell then switches on with its plate already at the level of the node, and no
+* charge is shared with the strobe. 4/5 fins added 1.6 ps at code 0 (ss) for no gain.
+Ns1n s1 x0 vss vss nmos_lvt l=20n nfin=3
+Ns1p s1 x0 vdd vdd pmos_lvt l=20n nfin=4
+Ns2n s2 u2 vss vss nmos_lvt l=20n nfin=3
+Ns2p s2 u2 vdd vdd pmos_lvt l=20n nfin=4
+Ns3n s3 u4 vss vss nmos_lvt l=20n nfin=3
+Ns3p s3 u4 vdd vdd pmos_lvt l=20n nfin=4
+Ns4n s4 u6 vss vss nmos_lvt l=20n nfin=3
+Ns4p s4 u6 vdd vdd pmos_lvt l=20n nfin=4
+
+* load cells
+* Bit 0 sits on pair a only. Every other bit is split into four equal cells, one on each loaded
+* node, so a carry moves no load between the pairs and an edge in flight at a code change sees
+* about half of the change.
+Xa10 x1 s1 kt0 kb0 vdd vss dsk_cell w=1
+Xa11 x1 s1 kt1 kb1 vdd vss dsk_cell w=1
+Xa12 x1 s1 kt2 kb2 vdd vss dsk_cell w=2
+Xa13 x1 s1 kt3 kb3 vdd vss dsk_cell w=4
+Xa14 x1 s1 kt4 kb4 vdd vss dsk_cell w=8
+Xa15 x1 s1 kt5 kb5 vdd vss dsk_cell w=16
+Xa20 x2 s2 kt0 kb0 vdd vss dsk_cell w=1
+Xa21 x2 s2 kt1 kb1 vdd vss dsk_cell w=1
+Xa22 x2 s2 kt2 kb2 vdd vss dsk_cell w=2
+Xa23 x2 s2 kt3 kb3 vdd vss dsk_cell w=4
+Xa24 x2 s2 kt4 kb4 vdd vss dsk_cell w=8
+Xa25 x2 s2 kt5 kb5 vdd vss dsk_cell w=16
+Xb11 x3 s3 kt1 kb1 vdd vss dsk_cell w=1
+Xb12 x3 s3 kt2 kb2 vdd vss dsk_cell w=2
+Xb13 x3 s3 kt3 kb3 vdd vss dsk_cell w=4
+Xb14 x3 s3 kt4 kb4 vdd vss dsk_cell w=8
+Xb15 x3 s3 kt5 kb5 vdd vss dsk_cell w=16
+Xb21 x4 s4 kt1 kb1 vdd vss dsk_cell w=1
+Xb22 x4 s4 kt2 kb2 vdd vss dsk_cell w=2
+Xb23 x4 s4 kt3 kb3 vdd vss dsk_cell w=4
+Xb24 x4 s4 kt4 kb4 vdd vss dsk_cell w=8
+Xb25 x4 s4 kt5 kb5 vdd vss dsk_cell w=16
+
+* code buffers
+* Sized with the bit, so every bit switches its cells at the same time after a code change.
 Nk0n kb0 k0 vss vss nmos_lvt l=20n nfin=1
 Nk0p kb0 k0 vdd vdd pmos_lvt l=20n nfin=1
 Nt0n kt0 kb0 vss vss nmos_lvt l=20n nfin=1
@@ -87,27 +118,33 @@ Cw7 x3 vss {0.15f*cspread*wires}
 Cw8 u5 vss {0.15f*cspread*wires}
 Cw9 u6 vss {0.15f*cspread*wires}
 Cw10 x4 vss {0.15f*cspread*wires}
-Cw11 kb0 vss {0.15f*cspread*wires}
-Cw12 kt0 vss {0.15f*cspread*wires}
-Cw13 kb1 vss {0.15f*cspread*wires}
-Cw14 kt1 vss {0.15f*cspread*wires}
-Cw15 kb2 vss {0.15f*cspread*wires}
-Cw16 kt2 vss {0.15f*cspread*wires}
-Cw17 kb3 vss {0.15f*cspread*wires}
-Cw18 kt3 vss {0.15f*cspread*wires}
-Cw19 kb4 vss {0.15f*cspread*wires}
-Cw20 kt4 vss {0.15f*cspread*wires}
-Cw21 kb5 vss {0.15f*cspread*wires}
-Cw22 kt5 vss {0.15f*cspread*wires}
+Cw11 s1 vss {0.15f*cspread*wires}
+Cw12 s2 vss {0.15f*cspread*wires}
+Cw13 s3 vss {0.15f*cspread*wires}
+Cw14 s4 vss {0.15f*cspread*wires}
+Cw15 kb0 vss {0.15f*cspread*wires}
+Cw16 kt0 vss {0.15f*cspread*wires}
+Cw17 kb1 vss {0.15f*cspread*wires}
+Cw18 kt1 vss {0.15f*cspread*wires}
+Cw19 kb2 vss {0.15f*cspread*wires}
+Cw20 kt2 vss {0.15f*cspread*wires}
+Cw21 kb3 vss {0.15f*cspread*wires}
+Cw22 kt3 vss {0.15f*cspread*wires}
+Cw23 kb4 vss {0.15f*cspread*wires}
+Cw24 kt4 vss {0.15f*cspread*wires}
+Cw25 kb5 vss {0.15f*cspread*wires}
+Cw26 kt5 vss {0.15f*cspread*wires}
 .ends dsk
 
 * switched load of weight w on node x
-* A transmission gate connects an NMOS capacitor to x while kt is high. Every device scales with w,
-* so the weights are binary to the fin. The capacitor node is held at vss while the gate is off,
-* because a node held only by leakage makes the matrix singular at -40 C.
-.subckt dsk_cell x kt kb vdd vss w=1
-Nsn x kt m vss nmos_lvt l=20n nfin={2*w}
-Nsp x kb m vdd pmos_lvt l=20n nfin={2*w}
-Nc vss m vss vss nmos_lvt l=20n nfin={4*w}
-Nh m kb vss vss nmos_lvt l=20n nfin={2*w}
+* While kt is high the plate m is on x. While it is low, m is on the shadow s, which follows x, so
+* the capacitor holds the level of the node at the moment it is switched back on.
+.subckt dsk_cell x s kt kb vdd vss w=1
+* one fin a unit, because two fins added 8 ps at code 0 (ss) and steps of 2.3 ps
+Nsn x kt m vss nmos_lvt l=20n nfin={w}
+Nsp x kb m vdd pmos_lvt l=20n nfin={w}
+Nrn s kb m vss nmos_lvt l=20n nfin={w}
+Nrp s kt m vdd pmos_lvt l=20n nfin={w}
+* 5 fins a unit, because 4 fins left the range at ff under 48 ps
+Nc vss m vss vss nmos_lvt l=20n nfin={5*w}
 .ends dsk_cell

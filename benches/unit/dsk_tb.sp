@@ -48,15 +48,13 @@ Nc5p k5 p5 vdd vdd pmos_lvt l=20n nfin=1
 * block on its own supply
 xdsk in out k0 k1 k2 k3 k4 k5 vddk 0 dsk
 
-* load, a copy of the ckgen input stage and the two stages it drives
+* load, ckgen with the sampler and demux clock pins as in the delay bench
 Cw3 out 0 {0.15f*cspread*wires}
-Nlan la out 0 0 nmos_lvt l=20n nfin=3
-Nlap la out vdd vdd pmos_lvt l=20n nfin=4
-Nlbn lb la 0 0 nmos_lvt l=20n nfin=3
-Nlbp lb la vdd vdd pmos_lvt l=20n nfin=4
-Nlcn lc la 0 0 nmos_lvt l=20n nfin=3
-Nlcp lc la vdd vdd pmos_lvt l=20n nfin=4
-Cw4 la 0 {0.15f*cspread*wires}
+xckg out ck ckb vdd 0 ckgen
+Cck ck 0 {1.5f*cspread}
+Cckb ckb 0 {1.5f*cspread}
+Cw4 ck 0 {0.15f*cspread*wires}
+Cw5 ckb 0 {0.15f*cspread*wires}
 
 .tran 1p 32770p 0 1p
 
