@@ -5,9 +5,8 @@ dsk unit testbench
 * timing
 * The code steps up by one every three strobe periods (hold), from code 0 at tcode. Each change comes
 * about 40 ps before the strobe rises at in. The edges of the first period after a change are left
-* out, because cells that switch on share charge with their node and move them by up to 0.5 ps at
-* ss. The rising and falling edges of the second period are measured, and they leave the block
-* before the next change.
+* out, so the figures give the settled delay of each code. The rising and falling edges of the
+* second period are measured, and they leave the block before the next change.
 .param period=166.667p hold={3*period} tsrc=100p tcode=754p
 
 * supplies
