@@ -35,7 +35,7 @@ Nb2n x4 u6 vss vss nmos_lvt l=20n nfin=7
 Nb2p x4 u6 vdd vdd pmos_lvt l=20n nfin=9
 
 * output stage
-* 4/6 fins into ckgen, 2.6 ps faster at code 0 (ss) than 2/3 fins
+* 4/6 fins into ckgen, with u5 matched, 2.6 ps faster at code 0 (ss) than 2/3 fins
 Non out x4 vss vss nmos_lvt l=20n nfin=4
 Nop out x4 vdd vdd pmos_lvt l=20n nfin=6
 

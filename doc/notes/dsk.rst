@@ -311,8 +311,10 @@ netlist as above.
      - 233
      - 255
 
-The steps at one period a code are within 0.05 ps of the settled steps of the unit testbench,
-except at ss above code 40, where the duty change grows by about 0.35 ps (see Known gaps).
+The largest and smallest rising steps at one period a code are within 0.05 ps of the settled ones
+from the unit testbench, and the falling steps at ss within 0.09 ps. The duty change at ss is
+0.45 %, against 0.14 % in the unit testbench, and the difference comes from the codes above 40
+(see Known gaps).
 
 Design failures
 ---------------
