@@ -246,10 +246,10 @@ largest step at ss (1.31 ps) is the first kind, the smallest (1.00 ps) the secon
 higher than that of the earlier dsk (115 µW at tt), because the shadow drivers swing the plates
 of the cells that are off.
 
-The dsk decks of the delay bench step the code every period (see the Delay bench note). The
-figures below come from those decks run alone (/work/runs/dsk/dskbench.sh, a copy of
-benches/delay.sh without its dly decks, run folders /work/runs/dsk/v/v5/CORNER), with the same
-netlist as above.
+The delay bench steps the code every period (see the Delay bench note). It was run once at each
+corner with ``tools/bench-run CORNER /work/runs/dsk/delay/CORNER benches/delay.sh --wires 1``, with
+the netlist above. Its dsk figures are the same as those of the dsk decks run alone in the last
+attempt below (v5).
 
 .. list-table::
    :header-rows: 1
@@ -280,21 +280,6 @@ netlist as above.
      - 0
      - 0
      - 0
-   * - dsk_fall_step_max_ps
-     -
-     - 1.04
-     - 1.39
-     - 0.88
-   * - dsk_fall_step_min_ps
-     -
-     - 0.79
-     - 1.01
-     - 0.60
-   * - dsk_fall_nonmonotonic
-     -
-     - 0
-     - 0
-     - 0
    * - sch_dsk_duty_change_pct
      - ≤ 0.5
      - 0.10
@@ -307,9 +292,20 @@ netlist as above.
      - 39.2
    * - cpu_dsk_s
      -
-     - 238
-     - 233
-     - 255
+     - 276
+     - 250
+     - 279
+   * - cpu_dly_s
+     -
+     - 1,244
+     - 1,106
+     - 1,384
+
+The falling edges, measured in the second pass of the sweep, show no step back at any corner, and
+their largest step is 1.04 ps at tt, 1.39 ps at ss and 0.88 ps at ff (dsk_fall.fig in the run
+folders of the dsk decks run alone). The machine was shared and heavily loaded during these runs.
+The same dly deck took 755 to 904 CPU s in the earlier runs of the first table row below, so the
+CPU figures here are about 1.5 times those of the earlier runs for the same work.
 
 The largest and smallest rising steps at one period a code are within 0.05 ps of the settled ones
 from the unit testbench, and the falling steps at ss within 0.09 ps. The duty change at ss is
@@ -344,7 +340,7 @@ spread over both pairs remove both causes.
 
 The later attempts were run with the dsk decks of the delay bench alone (a copy of
 benches/delay.sh without its dly decks, in /work/runs/dsk/dskbench.sh) in the run folders named
-in the table.
+in the table. A dash marks a corner that was not run.
 
 .. list-table::
    :header-rows: 1
@@ -405,9 +401,12 @@ The duty change at ss in the delay bench is 0.45 %, close to the 0.5 % limit. It
 40 upwards, where the code-63 delay of 143 ps leaves about 12 ps between the change and the next
 measured edge. A shorter line at ss would give more margin.
 
-The dsk decks of the delay bench cost about 230 to 255 CPU s a corner, against 92 to 104 CPU s
-for the earlier dsk, because the block has 166 transistors instead of 96. Spreading each bit over
-one pair made of an early and a late node (x1 with x4, x2 with x3) would also split every change
-between the two halves of the line with 12 cells instead of 22. It was not tried.
+The dsk decks cost 250 to 279 CPU s a corner in the delay bench runs above, against 92 to 104
+CPU s for the earlier dsk in the runs of the first attempt. Scaled by the dly deck, which took
+about 1.5 times as long in these runs, dsk costs about 1.8 times as much as before, because it
+holds 166 transistors instead of 96. Added to the earlier dly figures, that estimate puts the
+bench at about 930 CPU s at ss and above its 1,000 CPU s at tt and ff until dly is made leaner. Spreading each bit over one pair made of an early and a late node (x1 with x4, x2
+with x3) would also split every change between the two halves of the line, with 12 cells instead
+of 22. It was not tried.
 
 The duty change was not run with input duties other than 50 %, nor with doubled wire loads.
