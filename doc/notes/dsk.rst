@@ -329,8 +329,8 @@ kept). Two buffers now separate every loaded stage from the next.
 The next dsk held the plate of an off cell at vss, carried bits 0 to 4 on pair a and bit 5 on
 pair b, and used two-fin switches a unit. Its unit testbench figures were within their limits,
 but the delay bench, which changes the code every period, gave the figures in the first row of the
-table below. At ss its code-63 delay was 160 ps, so near code 63 the code changed only a few picoseconds before
-the next measured edge entered. A waveform of the ss sweep at code 32 (falling edges,
+table below. At ss its code-63 delay was 160 ps, so near code 63 the code changed only a few
+picoseconds before the next measured edge entered. A waveform of the ss sweep at code 32 (falling edges,
 /work/runs/dsk/probe0) showed two faults. The bit-5 cells switched on while x4 was high, and
 charge sharing with their plates pulled x4 from 0.66 V to 0.36 V. The carry also moved 31 units
 from pair a to pair b while the opposite strobe edge was between the pairs, so that edge took the
