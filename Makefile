@@ -111,3 +111,25 @@ $(LOGIC_BUILD)/tisdq-model-bench: $(LOGIC_SOURCES) $(MODEL_BENCH_SOURCES) $(wild
 .PHONY: model
 model: all
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# crossed corners: each block's shortest unit bench once at every crossing, outside signoff
+CROSSED_DECKS := drv40_tb term_tb rxdqs_tb ckgen_tb rxamp_tb sampler_tb dutydet_tb gate_delay_tb dsk_tb demux_tb \
+  dcc_ends_tb dly_tb
+RUN ?= build/crossed
+
+.PHONY: crossed crossed-cover
+crossed: crossed-cover
+	tools/crossed-run $(RUN) $(CROSSED_DECKS)
+
+# Match each deck's instances to the subcircuits of every listed cell. A node can carry a cell's
+# name (pad), so only the last field of an instance line that is not a parameter is read.
+crossed-cover:
+	@for cell in $$(sed -n 's/^cells = \[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",'); do \
+	  subckts=" $$(awk 'tolower($$1) == ".subckt" { printf "%s ", tolower($$2) }' ip/$$cell.sp)"; \
+	  decks=$$(for deck in $(CROSSED_DECKS); do \
+	    awk -v subckts="$$subckts" -v deck=$$deck 'tolower($$1) ~ /^x/ { \
+	      for (i = NF; i > 1 && $$i ~ /=/; i--) ; \
+	      if (index(subckts, " " tolower($$i) " ")) { print deck; exit } }' benches/unit/$$deck.sp; done); \
+	  [ -n "$$decks" ] || { echo "crossed: no deck exercises $$cell" >&2; exit 1; }; \
+	  echo "crossed: $$cell in" $$decks >&2; \
+	done
