@@ -36,7 +36,11 @@ read_period=$(calc "$spacing_periods * $T")
 start=$(calc "8 * $T")
 first_edge=$(calc "$start + 4 * $T")
 first_data=$(calc "$start + 8 * $T")
-stop=$(calc "$start + ($reads - 1) * $read_period + ($read_periods + 2) * $T")
+
+# stop six periods after the last read's tail
+# A demux hands out its last nibble on the third CK rise of the postamble, which reaches the pins about
+# 81 periods after the read starts at ss. A stop only two periods after the tail cut that nibble off.
+stop=$(calc "$start + ($reads - 1) * $read_period + ($read_periods + 6) * $T")
 
 # the victim's PRBS7 runs on over every read; the aggressors carry it 42 and 85 bits on
 victim_seed=37
@@ -44,6 +48,14 @@ aggressor_skips=(42 85)
 
 # the demux's first nibble out holds its reset state, so a sampler's received bit i is its bit i - 4
 nibble_lead=4
+
+# CPU time of the bench's finished child processes, ngspice and the tools
+# times must run in the bench's own shell, because a subshell counts no children.
+cpu_mark() { times > "$run/cpu.$1"; }
+cpu_seconds() {
+  awk 'NR == 2 { for (k = 1; k <= 2; k++) { split($k, part, "m"); sub(/s$/, "", part[2]); total += part[1] * 60 + part[2] } }
+       END { if (NR < 2) exit 1; printf "%.1f\n", total }' "$run/cpu.$1" || fail "no CPU time in $run/cpu.$1"
+}
 
 # deck header shared by every run of this bench
 deck_head() {
@@ -60,6 +72,9 @@ EOF2
 }
 
 # transient, end check and the probes written for the C++ measurements
+# Every deck of the bench takes the same 2 ps maximum step, because the strobe path's delay moves by a
+# few ps with the step and the codes found in the calibration decks must hold in the lane.
+max_step=2p
 transient() {
   local stop=$1 start_mode=$2; shift 2
   cat <<EOF2
@@ -67,7 +82,7 @@ transient() {
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 1p $stop 0 1p $start_mode
+tran 1p $stop 0 $max_step $start_mode
 let last = time[length(time)-1]
 echo tran-end \$&last $stop
 EOF2
@@ -151,18 +166,18 @@ viref=$(awk '/^v\(iref\) = / { print $3; exit }' "$run/dc.log")
 bias_guess=".nodeset v(iref)=$viref v(nbias)=$vnbias v(xbias.pd)=$vpbias v(pbias)=$vpbias"
 
 # strobe path alone, gate held open, duty corrector and delay line stepped
-# Windows of eight periods: (dcc 64, dly 256), (dcc 80, dly 256), (dcc 64, dly 320), (dcc 40, dly 256),
+# Windows of six periods: (dcc 64, dly 256), (dcc 80, dly 256), (dcc 64, dly 320), (dcc 40, dly 256),
 # (dcc 96, dly 256). The dcc windows make the table that the duty loop runs on.
 say "strobe calibration"
 w0=$(calc "$first_edge + 6 * $T")
-w1=$(calc "$w0 + 8 * $T")
-w2=$(calc "$w1 + 8 * $T")
-w3=$(calc "$w2 + 8 * $T")
-w4=$(calc "$w3 + 8 * $T")
-w5=$(calc "$w4 + 8 * $T")
+w1=$(calc "$w0 + 6 * $T")
+w2=$(calc "$w1 + 6 * $T")
+w3=$(calc "$w2 + 6 * $T")
+w4=$(calc "$w3 + 6 * $T")
+w5=$(calc "$w4 + 6 * $T")
 {
   deck_head
-  "$bin/tisdq-stim" dqs --period "$T" --rise 20p --delay "$start" --static 4 --toggle 4 --data 40 --post 4 --tail 2 \
+  "$bin/tisdq-stim" dqs --period "$T" --rise 20p --delay "$start" --static 4 --toggle 4 --data 32 --post 4 --tail 2 \
     --true-name vst --true-plus st0 --true-minus 0 --complement-name vsc --complement-plus sc0 --complement-minus 0 \
     --enable-name voes --enable-plus oedqs --enable-minus 0
   echo "ven en 0 PWL(0 0 $(calc "$start + $T") 0 $(calc "$start + $T + 20e-12") {vdd})"
@@ -205,6 +220,7 @@ done
 cat "$run/strobe.fig" >&2
 
 # data path alone, one BL32 burst with both aggressors
+# The run ends 2 ns after the last data bit, the longest data path delay that the centre search tries.
 say "data calibration"
 {
   deck_head
@@ -216,7 +232,7 @@ say "data calibration"
   for net in outp outn; do
     echo "Nk${net} 0 $net 0 0 nmos_lvt l=20n nfin=16"
   done
-  transient "$(calc "$start + $read_period")" "" "wrdata dqcal.txt v(outp) v(outn)"
+  transient "$(calc "$first_data + 28 * $T")" "" "wrdata dqcal.txt v(outp) v(outn)"
 } > "$run/dqcal.sp"
 spice dqcal.sp
 "$bin/tisdq-meas" centre "$run/dqcal.txt" "v(outp)" "v(outn)" --ui "$UI" --sent "$run/dqcal.sent" \
@@ -306,7 +322,12 @@ bias_guess=".nodeset v(xs.iref)=$viref v(xs.nbias)=$vnbias v(xs.xbias.pd)=$vpbia
   transient "$stop" "" "let vdiff = v(xs.outp) - v(xs.outn)" "let pterm = -v(fv) * i(vtret)" \
     "wrdata lane.txt vdiff pterm v(dv) v(dt) v(xs.dqs) v(xs.ck) v(xs.ckb) v(xs.outp) v(xs.outn) v(xs.run) v(en) v(cont) v(detclk) v(up) v(qe0) v(qe1) v(qe2) v(qe3) v(wclke) v(qo0) v(qo1) v(qo2) v(qo3) v(wclko) i(vsup) i(vsupq)"
 } > "$run/lane.sp"
+cpu_mark calibration
 spice lane.sp
+cpu_mark lane
+cpu_calibration=$(cpu_seconds calibration)
+echo "cpu_calibration_s = $cpu_calibration"
+echo "cpu_lane_deck_s = $(calc "$(cpu_seconds lane) - $cpu_calibration")"
 
 # frame each sampler's clock against the eye of its own run
 txt=$run/lane.txt
