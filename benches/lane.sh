@@ -166,21 +166,23 @@ viref=$(awk '/^v\(iref\) = / { print $3; exit }' "$run/dc.log")
 bias_guess=".nodeset v(iref)=$viref v(nbias)=$vnbias v(xbias.pd)=$vpbias v(pbias)=$vpbias"
 
 # strobe path alone, gate held open, duty corrector and delay line stepped
-# Windows of six periods: (dcc 64, dly 256), (dcc 80, dly 256), (dcc 64, dly 320), (dcc 40, dly 256),
+# Windows of eight periods: (dcc 64, dly 256), (dcc 80, dly 256), (dcc 64, dly 320), (dcc 40, dly 256),
 # (dcc 96, dly 256). The dcc windows make the table that the duty loop runs on.
 say "strobe calibration"
-w0=$(calc "$first_edge + 6 * $T")
-w1=$(calc "$w0 + 6 * $T")
-w2=$(calc "$w1 + 6 * $T")
-w3=$(calc "$w2 + 6 * $T")
-w4=$(calc "$w3 + 6 * $T")
-w5=$(calc "$w4 + 6 * $T")
+strobe_start=$(calc "2 * $T")
+strobe_edge=$(calc "$strobe_start + 4 * $T")
+w0=$(calc "$strobe_edge + 6 * $T")
+w1=$(calc "$w0 + 8 * $T")
+w2=$(calc "$w1 + 8 * $T")
+w3=$(calc "$w2 + 8 * $T")
+w4=$(calc "$w3 + 8 * $T")
+w5=$(calc "$w4 + 8 * $T")
 {
   deck_head
-  "$bin/tisdq-stim" dqs --period "$T" --rise 20p --delay "$start" --static 4 --toggle 4 --data 32 --post 4 --tail 2 \
-    --true-name vst --true-plus st0 --true-minus 0 --complement-name vsc --complement-plus sc0 --complement-minus 0 \
-    --enable-name voes --enable-plus oedqs --enable-minus 0
-  echo "ven en 0 PWL(0 0 $(calc "$start + $T") 0 $(calc "$start + $T + 20e-12") {vdd})"
+  "$bin/tisdq-stim" dqs --period "$T" --rise 20p --delay "$strobe_start" --static 4 --toggle 4 --data 40 --post 4 \
+    --tail 2 --true-name vst --true-plus st0 --true-minus 0 --complement-name vsc --complement-plus sc0 \
+    --complement-minus 0 --enable-name voes --enable-plus oedqs --enable-minus 0
+  echo "ven en 0 PWL(0 0 $(calc "$strobe_start + $T") 0 $(calc "$strobe_start + $T + 20e-12") {vdd})"
   slice_supplies
   slice_dram_dqs
   slice_channel_dqs "$route" "$termination"
@@ -193,7 +195,7 @@ w5=$(calc "$w4 + 6 * $T")
   code_sources dk 6 32
   echo "vop outp 0 0.45"
   echo "von outn 0 0.40"
-  slice_samplers 32 32
+  slice_clock_loads 32 32
   transient "$w5" "" "wrdata strobe.txt v(dt) v(dqs) v(ck) v(ckb)"
 } > "$run/strobe.sp"
 spice strobe.sp
@@ -208,9 +210,9 @@ strobe_window() {
 }
 {
   "$bin/tisdq-meas" delay "$run/strobe.txt" "v(dt)" "v(dqs)" --level "$half" --edge rise \
-    --from "$(calc "$first_edge - 0.5 * $T")" --to "$(calc "$first_edge + 0.5 * $T")" --prefix gate_
+    --from "$(calc "$strobe_edge - 0.5 * $T")" --to "$(calc "$strobe_edge + 0.5 * $T")" --prefix gate_
   "$bin/tisdq-meas" delay "$run/strobe.txt" "v(dt)" "v(ck)" --level "$half" --edge rise \
-    --from "$(calc "$first_edge - 0.5 * $T")" --to "$(calc "$first_edge + 0.5 * $T")" --prefix first_
+    --from "$(calc "$strobe_edge - 0.5 * $T")" --to "$(calc "$strobe_edge + 0.5 * $T")" --prefix first_
 } > "$run/strobe.fig" || fail "strobe calibration measurements failed"
 path=$(calc "$(figure first_delay_ps "$run/strobe.fig") * 1e-12")
 for window in "w0 $w0 $w1" "w1 $w1 $w2" "w2 $w2 $w3" "w3 $w3 $w4" "w4 $w4 $w5"; do

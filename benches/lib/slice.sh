@@ -193,6 +193,35 @@ EOF
   done
 }
 
+# samplers with each demux cut down to its clock input, for the strobe calibration
+# The pin inverter, clk stage and clkb inverter are kept, and the latch gates on clk and clkb are
+# MOS loads of the same fin counts (5 n and 3 p on clk, 4 n and 5 p on clkb). CK and CKB then see
+# the same gates as in the slice, and the deck carries 160 devices fewer.
+slice_clock_loads() {
+  local trim_even=$1 trim_odd=$2 pin side
+  slice_samplers "$trim_even" "$trim_odd" | sed '/^\* demuxes/,$d'
+  for pin in ck ckb; do
+    if [ "$pin" = ck ]; then side=lde; else side=ldo; fi
+    cat <<EOF
+
+* clock input of the demux on $pin
+N${side}ip ${side}i $pin vdd vdd pmos_lvt l=20n nfin=2
+N${side}in ${side}i $pin 0 0 nmos_lvt l=20n nfin=2
+N${side}cp ${side}c ${side}i vdd vdd pmos_lvt l=20n nfin=2
+N${side}cn ${side}c ${side}i 0 0 nmos_lvt l=20n nfin=3
+N${side}bp ${side}b ${side}c vdd vdd pmos_lvt l=20n nfin=3
+N${side}bn ${side}b ${side}c 0 0 nmos_lvt l=20n nfin=3
+N${side}lcn 0 ${side}c 0 0 nmos_lvt l=20n nfin=5
+N${side}lcp vdd ${side}c vdd vdd pmos_lvt l=20n nfin=3
+N${side}lbn 0 ${side}b 0 0 nmos_lvt l=20n nfin=4
+N${side}lbp vdd ${side}b vdd vdd pmos_lvt l=20n nfin=5
+C${side}i ${side}i 0 {0.15f*cspread*wires}
+C${side}c ${side}c 0 {0.15f*cspread*wires}
+C${side}b ${side}b 0 {0.15f*cspread*wires}
+EOF
+  done
+}
+
 # channels and the far ends outside the slice: the neighbours' pads, termination and receivers
 slice_far_ends() {
   local route=$1 termination=$2 vref=$3
