@@ -131,6 +131,8 @@ enable_sources() {
 }
 
 # DC levels at the victim's far pad, for Vref, and the bias rails
+# The levels are printed with ten digits whatever the run folder's .spiceinit sets. With seven, the
+# gate-only deck found no operating point at ff from them.
 say "DC levels for Vref"
 {
   deck_head
@@ -140,6 +142,7 @@ say "DC levels for Vref"
   slice_channel_dq "$route" "$termination"
   cat <<EOF2
 .control
+set numdgt=10
 op
 print v(fv)
 print v(nbias)

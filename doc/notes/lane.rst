@@ -21,13 +21,16 @@ in this order:
    their mean, applied through 200 ohm. The same run gives the bias rails, which the lane takes as
    start levels for its operating point.
 2. A strobe-path run (DQS drivers, DQS channel, rxdqs, gate held open, dcc, dly, dist, dsk, ckgen,
-   both samplers and both demuxes as loads) steps the dcc and dly codes inside one transient, eight
-   periods a code. It gives the strobe path delay from the DQS driver input to the CK pin, the CK
-   duty and the sampling split (CK rise to CKB rise over the period) at dcc codes 40, 64, 80 and 96,
-   and the CK delay at dly codes 256 and 320.
+   both samplers and the clock inputs of both demuxes as loads) steps the dcc and dly codes inside
+   one transient, eight periods a code. It gives the strobe path delay from the DQS driver input to
+   the CK pin, the CK duty and the sampling split (CK rise to CKB rise over the period) at dcc codes
+   40, 64, 80 and 96, and the CK delay at dly codes 256 and 320. Each demux is cut down to its pin
+   inverter, clk stage and clkb inverter, with MOS loads of the same fin counts for the latch gates
+   on clk and clkb (``slice_clock_loads``), so CK and CKB see the gates they see in the slice.
 3. A data-path run (DQ drivers, DQ channel, termination and the three receivers, one BL32 burst)
    gives the data path delay to the eye centre at the sampler input, with every data UI classed by
-   its sent bit (``tisdq-meas centre``).
+   its sent bit (``tisdq-meas centre``). The run ends 2 ns after the last data bit, which is the
+   longest data path delay the search tries.
 4. The dcc code comes from the duty loop that the strobe bench closes (``tisdq-dutyloop loop``): two
    chop-phase codes start at 64 and move one code a decision on the CK duty table of step 2 against
    the thresholds of the lane's own detector, measured on a ramp as in the strobe bench, and after
@@ -42,7 +45,12 @@ in this order:
    periods of static low, separated by high impedance. The reads are spaced by a whole number of
    controller cycles, so en rises at the same grid offset for every read. cont is high through each
    read and drops three periods before its last burst. The duty detector runs on the controller
-   clock with its chop toggling every decision, as it does in a continuous read.
+   clock with its chop toggling every decision, as it does in a continuous read. The run ends six
+   periods after the last read's tail.
+
+Each demux hands out the last data nibble of a read on the third CK rise of the postamble, which
+reaches the demux about 81 periods after the read starts at ss. A run that stops earlier loses that
+nibble from the last read, so keep the end six periods past the tail if you change the read timing.
 
 The victim carries one PRBS7 stream (seed 37) that runs on over every read, so 256 bits send each of
 the 127 positions of the sequence at least twice. The aggressors carry the same sequence 42 and 85
