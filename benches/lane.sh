@@ -72,9 +72,10 @@ EOF2
 }
 
 # transient, end check and the probes written for the C++ measurements
-# Every deck of the bench takes the same 2 ps maximum step, because the strobe path's delay moves by a
-# few ps with the step and the codes found in the calibration decks must hold in the lane.
-max_step=2p
+# Every deck takes the same 1 ps maximum step, because the strobe path's delay moves by about 4 ps
+# from 1 ps to 2 ps and the codes of the calibration decks must hold in the lane. At 2 ps the tt
+# strobe and lane decks stopped on "timestep too small" at node iref, and the rerun at 1 ps costs more.
+max_step=1p
 transient() {
   local stop=$1 start_mode=$2; shift 2
   cat <<EOF2
