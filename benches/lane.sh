@@ -72,9 +72,9 @@ EOF2
 }
 
 # transient, end check and the probes written for the C++ measurements
-# Every deck takes the same 1 ps maximum step, because the strobe path's delay moves by about 4 ps
-# from 1 ps to 2 ps and the codes of the calibration decks must hold in the lane. At 2 ps the tt
-# strobe and lane decks stopped on "timestep too small" at node iref, and the rerun at 1 ps costs more.
+# Keep every deck at the same maximum step, because the strobe path's delay moves by about 4 ps from
+# 1 ps to 2 ps and the calibration codes must hold in the lane. At 2 ps the tt strobe and lane decks
+# stopped on "timestep too small" at node iref.
 max_step=1p
 transient() {
   local stop=$1 start_mode=$2; shift 2
@@ -173,6 +173,8 @@ bias_guess=".nodeset v(iref)=$viref v(nbias)=$vnbias v(xbias.pd)=$vpbias v(pbias
 # Windows of eight periods: (dcc 64, dly 256), (dcc 80, dly 256), (dcc 64, dly 320), (dcc 40, dly 256),
 # (dcc 96, dly 256). The dcc windows make the table that the duty loop runs on.
 say "strobe calibration"
+
+# start the strobe two periods in, since this deck has no en grid to meet
 strobe_start=$(calc "2 * $T")
 strobe_edge=$(calc "$strobe_start + 4 * $T")
 w0=$(calc "$strobe_edge + 6 * $T")

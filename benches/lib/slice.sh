@@ -196,7 +196,7 @@ EOF
 # samplers with each demux cut down to its clock input, for the strobe calibration
 # The pin inverter, clk stage and clkb inverter are kept, and the latch gates on clk and clkb are
 # MOS loads of the same fin counts (5 n and 3 p on clk, 4 n and 5 p on clkb). CK and CKB then see
-# the same gates as in the slice, and the deck carries 160 devices fewer.
+# the same gates as in the slice, and the deck carries 180 devices fewer.
 slice_clock_loads() {
   local trim_even=$1 trim_odd=$2 pin side
   slice_samplers "$trim_even" "$trim_odd" | sed '/^\* demuxes/,$d'

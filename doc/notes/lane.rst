@@ -123,6 +123,46 @@ are compared (signoff/pending, last-nibble). The split sits above 50 % because t
 is taken at dly code 256 in the strobe calibration while the lane runs at its own dly code, and dly
 and dsk move the duty (signoff/pending, dly-duty).
 
+Run time
+--------
+
+Size any change to the bench as BSIM-CMG instances × simulated ns × 0.04 CPU s before you run it.
+The bench prints the CPU time of its child processes up to the lane deck (``cpu_calibration_s``,
+every calibration deck and tool) and of the lane deck alone (``cpu_lane_deck_s``).
+
+.. list-table:: Decks of one corner at a 1 ps maximum step
+   :header-rows: 1
+
+   * - Deck
+     - Instances
+     - Simulated
+     - Sized
+   * - strobe calibration
+     - 922
+     - 8.67 ns
+     - 320 CPU s
+   * - data calibration
+     - 158
+     - 7.33 ns
+     - 46 CPU s
+   * - gate fine delay
+     - 186
+     - 7.8 ns
+     - 58 CPU s
+   * - lane
+     - 1,260
+     - 31.33 ns
+     - 1,579 CPU s
+
+The duty detector deck (31 instances over 195 ns at a 2 ps step) runs far below its product, at
+about 45 CPU s. The lane deck alone is sized above the bench's budget of 1,500 CPU s, so the bench
+cannot meet it at a 1 ps step with the present slice. dly at its planned 150 devices would take
+about 160 CPU s off the lane deck and 45 off the strobe calibration.
+
+A 2 ps maximum step cut the first 6 ns of the tt lane deck from 368 to 236 CPU s, and moved every
+edge at the CK pin about 4 ps later (1.5 ps at the dqs node). The calibration decks move in step
+with it. The bench still runs at 1 ps, because 2 ps stopped two tt decks (see below).
+
 Design failures met on the way
 ------------------------------
 
@@ -187,3 +227,22 @@ Design failures met on the way
        abstol the Newton iteration fails on their branch currents.
      - The gate-only deck and the lane take abstol 1e-10, gmin 1e-10 and the bias rails as start
        levels.
+   * - The last read lost the last nibble of one demux at tt and ss, so the lane compared 255 (tt)
+       and 254 (ss) of its 256 bits.
+     - The transient stopped two periods after the last read's tail. The last nibble leaves each
+       demux on the third CK rise of the postamble, which came up to 0.05 ns (tt) and 0.16 ns (ss)
+       after that stop. The first read handed out all 18 nibbles of both demuxes in the same runs,
+       so gate and demux were not at fault.
+     - The lane runs six periods past the last read's tail. gate and demux are unchanged.
+   * - Run outside signoff, the gate-only deck found no operating point at ff from any of its
+       three start modes.
+     - The DC deck printed the bias rails with the run folder's default seven digits, and from
+       those start levels the first time point did not converge. With the ten digits that
+       signoff's .spiceinit sets, the same deck ran.
+     - The DC deck sets ten digits itself.
+   * - At a 2 ps maximum step the tt strobe calibration with both demuxes whole stopped at
+       2.96 ns, and the tt lane deck at 20.3 ns, both on "timestep too small" at node iref with a
+       2.5e-24 s step. The rerun at 1 ps then cost more than a 1 ps run from the start.
+     - Not found. The strobe deck stops at the same time with 50 Newton iterations a point or
+       with 20 fF on iref. The cut-down strobe calibration ran at 2 ps at tt and ff.
+     - Every deck stays at a 1 ps maximum step.
