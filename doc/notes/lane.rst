@@ -27,6 +27,9 @@ in this order:
    40, 64, 80 and 96, and the CK delay at dly codes 256 and 320. Each demux is cut down to its pin
    inverter, clk stage and clkb inverter, with MOS loads of the same fin counts for the latch gates
    on clk and clkb (``slice_clock_loads``), so CK and CKB see the gates they see in the slice.
+   At tt and ss this deck gives the same strobe delays within 0.01 ps and the same duties within
+   0.01 % as the deck with whole demuxes (runs lanefix/run4_tt and run4_ss against the signoff runs
+   of the last landing, schematic).
 3. A data-path run (DQ drivers, DQ channel, termination and the three receivers, one BL32 burst)
    gives the data path delay to the eye centre at the sampler input, with every data UI classed by
    its sent bit (``tisdq-meas centre``). The run ends 2 ns after the last data bit, which is the
@@ -80,7 +83,8 @@ neighbours' receivers sit on their own supply and bias and are not counted. Term
 that of the victim's termination leg, which returns through its own pin of the slice, and driver
 power is that of all five DRAM drivers.
 
-.. list-table:: ``signoff sim`` of the lane bench for this landing (schematic)
+.. list-table:: Lane bench, ``tools/bench-run CORNER /work/runs/lanefix/run4_CORNER benches/lane.sh
+   --route long --wires 1`` (schematic)
    :header-rows: 1
 
    * - Figure
@@ -90,14 +94,14 @@ power is that of all five DRAM drivers.
      - 11, 60, 305
      - 11, 70, 210
    * - bit errors, bits compared
-     - 0, 255
-     - 0, 254
+     - 0, 256
+     - 0, 256
    * - eye at the sampler input, best phase
      - 512 mV, 0.58 UI
      - 297 mV, 0.56 UI
    * - eye at the CK edges, at the CKB edges
      - 503 mV, 441 mV
-     - 305 mV, 244 mV
+     - 305 mV, 245 mV
    * - CK or CKB rise from its eye centre, worst
      - 0.088 UI
      - 0.084 UI
@@ -106,22 +110,28 @@ power is that of all five DRAM drivers.
      - 127, 2
    * - sampling split at the sampler pins
      - 52.21 %
-     - 54.76 %
+     - 54.75 %
    * - energy, IP supply
      - 0.158 pJ/bit (1.89 mW)
-     - 1.64 mW
+     - 0.137 pJ/bit (1.64 mW)
    * - termination and driver power
      - 1.02 mW and 14.6 mW
      - 0.58 mW and 10.0 mW
+   * - CPU, calibration decks and lane deck
+     - 497 s and 1,993 s
+     - 461 s and 1,880 s
 
-Both runs stopped after their lane decks had finished, on an edit of the script made while they ran,
-and these figures were measured from the finished decks with the bench's own commands. At ff the
-bench ran whole: 0 errors in 256 bits, eye 571 mV and 0.59 UI, codes 11, 56 and 235.
+Both reads of each run close by count. Each passes 72 CK periods and gets 18 nibbles out of each
+demux. In the first read the last CK edge comes about 1.1 ns before en falls, and every demux
+output is low 0.3 ns after run falls (lane.txt of the same runs). The second read ends before en
+falls. The eye, codes and powers match the signoff runs of the last landing, which had the
+same deck up to its earlier stop. ff was not rerun with these changes. Its last signoff run
+compared all 256 bits, because its faster strobe path handed out the last nibble before the old
+stop.
 
-One demux's last nibble of a read is not pushed out at tt and ss, so 255 and 254 of the 256 bits
-are compared (signoff/pending, last-nibble). The split sits above 50 % because the duty loop's table
-is taken at dly code 256 in the strobe calibration while the lane runs at its own dly code, and dly
-and dsk move the duty (signoff/pending, dly-duty).
+The split sits above 50 % because the duty loop's table is taken at dly code 256 in the strobe
+calibration while the lane runs at its own dly code, and dly and dsk move the duty
+(signoff/pending, dly-duty).
 
 Run time
 --------
@@ -155,7 +165,9 @@ every calibration deck and tool) and of the lane deck alone (``cpu_lane_deck_s``
      - 1,579 CPU s
 
 The duty detector deck (31 instances over 195 ns at a 2 ps step) runs far below its product, at
-about 45 CPU s. The lane deck alone is sized above the bench's budget of 1,500 CPU s, so the bench
+about 45 CPU s. In the runs above, the calibration decks took 497 CPU s (tt) and 461 CPU s (ss)
+and the lane deck 1,993 and 1,880 CPU s. About 14 busy processes shared the 8 cores, so these
+figures are upper bounds. The lane deck alone is sized above the bench's budget of 1,500 CPU s, so the bench
 cannot meet it at a 1 ps step with the present slice. dly at its planned 150 devices would take
 about 160 CPU s off the lane deck and 45 off the strobe calibration.
 
