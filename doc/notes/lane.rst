@@ -21,13 +21,19 @@ in this order:
    their mean, applied through 200 ohm. The same run gives the bias rails, which the lane takes as
    start levels for its operating point.
 2. A strobe-path run (DQS drivers, DQS channel, rxdqs, gate held open, dcc, dly, dist, dsk, ckgen,
-   both samplers and both demuxes as loads) steps the dcc and dly codes inside one transient, eight
-   periods a code. It gives the strobe path delay from the DQS driver input to the CK pin, the CK
-   duty and the sampling split (CK rise to CKB rise over the period) at dcc codes 40, 64, 80 and 96,
-   and the CK delay at dly codes 256 and 320.
+   both samplers and the clock inputs of both demuxes as loads) steps the dcc and dly codes inside
+   one transient, eight periods a code. It gives the strobe path delay from the DQS driver input to
+   the CK pin, the CK duty and the sampling split (CK rise to CKB rise over the period) at dcc codes
+   40, 64, 80 and 96, and the CK delay at dly codes 256 and 320. Each demux is cut down to its pin
+   inverter, clk stage and clkb inverter, with MOS loads of the same fin counts for the latch gates
+   on clk and clkb (``slice_clock_loads``), so CK and CKB see the gates they see in the slice.
+   At tt and ss this deck gives the same strobe delays within 0.01 ps and the same duties within
+   0.01 % as the deck with whole demuxes (runs lanefix/run4_tt and run4_ss against the signoff runs
+   of the last landing, schematic).
 3. A data-path run (DQ drivers, DQ channel, termination and the three receivers, one BL32 burst)
    gives the data path delay to the eye centre at the sampler input, with every data UI classed by
-   its sent bit (``tisdq-meas centre``).
+   its sent bit (``tisdq-meas centre``). The run ends 2 ns after the last data bit, which is the
+   longest data path delay the search tries.
 4. The dcc code comes from the duty loop that the strobe bench closes (``tisdq-dutyloop loop``): two
    chop-phase codes start at 64 and move one code a decision on the CK duty table of step 2 against
    the thresholds of the lane's own detector, measured on a ramp as in the strobe bench, and after
@@ -42,7 +48,12 @@ in this order:
    periods of static low, separated by high impedance. The reads are spaced by a whole number of
    controller cycles, so en rises at the same grid offset for every read. cont is high through each
    read and drops three periods before its last burst. The duty detector runs on the controller
-   clock with its chop toggling every decision, as it does in a continuous read.
+   clock with its chop toggling every decision, as it does in a continuous read. The run ends six
+   periods after the last read's tail.
+
+Each demux hands out the last data nibble of a read on the third CK rise of the postamble, which
+reaches the demux about 81 periods after the read starts at ss. A run that stops earlier loses that
+nibble from the last read, so keep the end six periods past the tail if you change the read timing.
 
 The victim carries one PRBS7 stream (seed 37) that runs on over every read, so 256 bits send each of
 the 127 positions of the sequence at least twice. The aggressors carry the same sequence 42 and 85
@@ -72,7 +83,8 @@ neighbours' receivers sit on their own supply and bias and are not counted. Term
 that of the victim's termination leg, which returns through its own pin of the slice, and driver
 power is that of all five DRAM drivers.
 
-.. list-table:: ``signoff sim`` of the lane bench for this landing (schematic)
+.. list-table:: Lane bench, ``tools/bench-run CORNER /work/runs/lanefix/run4_CORNER benches/lane.sh
+   --route long --wires 1`` (schematic)
    :header-rows: 1
 
    * - Figure
@@ -82,14 +94,14 @@ power is that of all five DRAM drivers.
      - 11, 60, 305
      - 11, 70, 210
    * - bit errors, bits compared
-     - 0, 255
-     - 0, 254
+     - 0, 256
+     - 0, 256
    * - eye at the sampler input, best phase
      - 512 mV, 0.58 UI
      - 297 mV, 0.56 UI
    * - eye at the CK edges, at the CKB edges
      - 503 mV, 441 mV
-     - 305 mV, 244 mV
+     - 305 mV, 245 mV
    * - CK or CKB rise from its eye centre, worst
      - 0.088 UI
      - 0.084 UI
@@ -98,22 +110,70 @@ power is that of all five DRAM drivers.
      - 127, 2
    * - sampling split at the sampler pins
      - 52.21 %
-     - 54.76 %
+     - 54.75 %
    * - energy, IP supply
      - 0.158 pJ/bit (1.89 mW)
-     - 1.64 mW
+     - 0.137 pJ/bit (1.64 mW)
    * - termination and driver power
      - 1.02 mW and 14.6 mW
      - 0.58 mW and 10.0 mW
+   * - CPU, calibration decks and lane deck
+     - 497 s and 1,993 s
+     - 461 s and 1,880 s
 
-Both runs stopped after their lane decks had finished, on an edit of the script made while they ran,
-and these figures were measured from the finished decks with the bench's own commands. At ff the
-bench ran whole: 0 errors in 256 bits, eye 571 mV and 0.59 UI, codes 11, 56 and 235.
+Both reads of each run close by count. Each passes 72 CK periods and gets 18 nibbles out of each
+demux. In the first read the last CK edge comes about 1.1 ns before en falls, and every demux
+output is low 0.3 ns after run falls (lane.txt of the same runs). The second read ends before en
+falls. The eye, codes and powers match the signoff runs of the last landing, which had the
+same deck up to its earlier stop. ff was not rerun with these changes. Its last signoff run
+compared all 256 bits, because its faster strobe path handed out the last nibble before the old
+stop.
 
-One demux's last nibble of a read is not pushed out at tt and ss, so 255 and 254 of the 256 bits
-are compared (signoff/pending, last-nibble). The split sits above 50 % because the duty loop's table
-is taken at dly code 256 in the strobe calibration while the lane runs at its own dly code, and dly
-and dsk move the duty (signoff/pending, dly-duty).
+The split sits above 50 % because the duty loop's table is taken at dly code 256 in the strobe
+calibration while the lane runs at its own dly code, and dly and dsk move the duty
+(signoff/pending, dly-duty).
+
+Run time
+--------
+
+Size any change to the bench as BSIM-CMG instances × simulated ns × 0.04 CPU s before you run it.
+The bench prints the CPU time of its child processes up to the lane deck (``cpu_calibration_s``,
+every calibration deck and tool) and of the lane deck alone (``cpu_lane_deck_s``).
+
+.. list-table:: Decks of one corner at a 1 ps maximum step
+   :header-rows: 1
+
+   * - Deck
+     - Instances
+     - Simulated
+     - Sized
+   * - strobe calibration
+     - 922
+     - 8.67 ns
+     - 320 CPU s
+   * - data calibration
+     - 158
+     - 7.33 ns
+     - 46 CPU s
+   * - gate fine delay
+     - 186
+     - 7.8 ns
+     - 58 CPU s
+   * - lane
+     - 1,260
+     - 31.33 ns
+     - 1,579 CPU s
+
+The duty detector deck (31 instances over 195 ns at a 2 ps step) runs far below its product, at
+about 45 CPU s. In the runs above, the calibration decks took 497 CPU s (tt) and 461 CPU s (ss)
+and the lane deck 1,993 and 1,880 CPU s. About 14 busy processes shared the 8 cores, so these
+figures are upper bounds. The lane deck alone is sized above the bench's budget of 1,500 CPU s, so the bench
+cannot meet it at a 1 ps step with the present slice. dly at its planned 150 devices would take
+about 160 CPU s off the lane deck and 45 off the strobe calibration.
+
+A 2 ps maximum step cut the first 6 ns of the tt lane deck from 368 to 236 CPU s, and moved every
+edge at the CK pin about 4 ps later (1.5 ps at the dqs node). The calibration decks move in step
+with it. The bench still runs at 1 ps, because 2 ps stopped two tt decks (see below).
 
 Model agreement
 ---------------
@@ -253,3 +313,22 @@ Design failures met on the way
        abstol the Newton iteration fails on their branch currents.
      - The gate-only deck and the lane take abstol 1e-10, gmin 1e-10 and the bias rails as start
        levels.
+   * - The last read lost the last nibble of one demux at tt and ss, so the lane compared 255 (tt)
+       and 254 (ss) of its 256 bits.
+     - The transient stopped two periods after the last read's tail. The last nibble leaves each
+       demux on the third CK rise of the postamble, which came up to 0.05 ns (tt) and 0.16 ns (ss)
+       after that stop. The first read handed out all 18 nibbles of both demuxes in the same runs,
+       so gate and demux were not at fault.
+     - The lane runs six periods past the last read's tail. gate and demux are unchanged.
+   * - Run outside signoff, the gate-only deck found no operating point at ff from any of its
+       three start modes.
+     - The DC deck printed the bias rails with the run folder's default seven digits, and from
+       those start levels the first time point did not converge. With the ten digits that
+       signoff's .spiceinit sets, the same deck ran.
+     - The DC deck sets ten digits itself.
+   * - At a 2 ps maximum step the tt strobe calibration with both demuxes whole stopped at
+       2.96 ns, and the tt lane deck at 20.3 ns, both on "timestep too small" at node iref with a
+       2.5e-24 s step. The rerun at 1 ps then cost more than a 1 ps run from the start.
+     - Not found. The strobe deck stops at the same time with 50 Newton iterations a point or
+       with 20 fF on iref. The cut-down strobe calibration ran at 2 ps at tt and ff.
+     - Every deck stays at a 1 ps maximum step.
