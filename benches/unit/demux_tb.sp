@@ -44,8 +44,9 @@ Nrunp run runsrc vdd vdd pmos_lvt l=20n nfin=2
 Nrunn run runsrc 0 0 nmos_lvt l=20n nfin=2
 
 * even sampler on CK and odd sampler on CKB, trim code 32
-xse inp inn cke de 0 0 0 0 0 vdd vdd 0 sampler
-xso inp inn cko do 0 0 0 0 0 vdd vdd 0 sampler
+* run from the demux's run line, and nbias at 0 so that the trim ladders carry no current, since no trim is needed here
+xse inp inn cke run de 0 0 0 0 0 vdd 0 vdd 0 sampler
+xso inp inn cko run do 0 0 0 0 0 vdd 0 vdd 0 sampler
 
 * devices under test
 xde de cke run qe0 qe1 qe2 qe3 wclke vdde 0 demux

@@ -38,8 +38,9 @@ Nrunp run runsrc vdd vdd pmos_lvt l=20n nfin=4
 Nrunn run runsrc 0 0 nmos_lvt l=20n nfin=4
 
 * sampler pair
-xse inp inn cke de 0 0 0 0 0 vdd vdd 0 sampler
-xso inp inn cko do 0 0 0 0 0 vdd vdd 0 sampler
+* run from the demux's run line, and nbias at 0 so that the trim ladders carry no current, since no trim is needed here
+xse inp inn cke run de 0 0 0 0 0 vdd 0 vdd 0 sampler
+xso inp inn cko run do 0 0 0 0 0 vdd 0 vdd 0 sampler
 xde de cke run qe0 qe1 qe2 qe3 wclke vdd 0 demux
 xdo do cko run qo0 qo1 qo2 qo3 wclko vdd 0 demux
 
