@@ -395,6 +395,101 @@ The first testbench read edges in flight. With three periods a code it measured 
 input edges left before the code change. Each code is now held for four periods, and the out edge
 is found from the measured input edge plus the previous delay.
 
+A line split by tap parity was built and not adopted (branch history, commit "dly: split the trees
+by tap parity and swap the steering with c0"). Its even tree carried tap c + c0 and its odd tree
+tap c + 1 − c0, so tap c + 1 kept its tree across a tap boundary. Each leg took its role (leading
+or lagging) from c0 through compound gates, and each DAC cell steered on f_k xor c0, so no cell
+moved at a boundary. The rails dumped to the far supply, and half-size dummies on mix cancelled
+the switch gate kick. It held 324 devices. The delay bench
+(``tools/bench-run CORNER RUN benches/delay.sh --wires 1``, one run at each corner, schematic)
+gave the figures below. Its range still met the row, and its figures are rising-edge figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - sch_dly_range_ps (at least 90)
+     - 151.2
+     - 172.4
+     - 149.0
+   * - sch_dly_step_max_ps (at most 2)
+     - 6.47
+     - 7.83
+     - 7.49
+   * - sch_dly_nonmonotonic (0)
+     - 18
+     - 24
+     - 23
+   * - sch_dly_taps_duty_change_pct
+     - 1.30
+     - 5.52
+     - 3.63
+   * - CPU time of the dly decks (s)
+     - 1,430
+     - 1,298
+     - 1,567
+
+The dips of 10 to 14 ps at ss were gone, but every boundary from an odd to an even c still
+stepped 2 to 8 ps, with the next code back by up to 6.3 ps. Two causes were found. The even tree
+reroutes tap c + 1 through other pass gates at those boundaries, and the change met that edge in
+the tree. The steering swap is a pass-gate mux whose output dipped for about 10 ps when f and c0
+flipped together (g5b fell from 0.65 V to 0.37 V at ss), which took part of bit 5 off the leading
+leg. The carries into bits 4 and 5 also stepped back by 0.1 to 0.65 ps at every tap. An even tree
+selected by j = (c + c0)/2 keeps the path of tap c + 1, but its decoded selects glitched because
+c0, c1 and c2 all flip at (3, 63) to (4, 0).
+
+The attempts that led there were measured with a copy of the delay bench cut down to codes 250 to
+262, one period a code (``tools/bench-run``, schematic, the script not kept in the project). The
+figure is the step into code 256, at the boundary from (3, 63) to (4, 0), and the step after it.
+A settled figure holds each code five periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 22 42
+
+   * - Change
+     - Step into 256, then out (ps)
+     - Cause and outcome
+   * - this line, ss
+     - −12.41, then 15.45
+     - reference
+   * - 6-fin code complement inverters, ss
+     - −10.27, then 12.41
+     - the 1-fin inverters slow the steering but are not the main cause
+   * - 10-fin tap mirrors, no Cmix, 3-fin loads on the mid nodes, ss
+     - −12.01, then 10.06
+     - the taps stayed near 22 ps because the 2-fin switches set a stage
+   * - the same with the change placed for a 110 ps and a 140 ps passage, ss
+     - −6.27 and −4.21
+     - the bench placement explains part of the error
+   * - dump switches to the far supply (PMOS for the NMOS rails), ss
+     - −9.43, then 12.30
+     - steps inside a tap became more even (0.20 to 0.45 ps)
+   * - larger tap buffers, leg inputs and leg drives, ss
+     - −25.53
+     - the chain slowed and the old tap met the change deeper in the tree
+   * - parity split, ss
+     - 4.70, then 1.07 (settled 5.6)
+     - no dip, but the trees were unequal and the gate kick came at different times in the two
+       roles
+   * - feedthrough dummies, equal trees, resized compound gates, ss, settled
+     - 1.87, then 0.02
+     - adopted for the delay bench run above
+   * - the same, tt and ff (before the last gate resize)
+     - tt −3.55, then 7.34, ff 4.27, then 1.12
+     - the change met the rerouted edge in the even tree
+   * - even tree on j = (c + c0)/2
+     - tt 0.92, then 2.05, ss 9.47, then −7.62
+     - the decoded selects glitch at the boundary
+
+Loading the mid nodes like the tap nodes brought the duty change between codes 250 and 262 at ss
+from 2.14 % to 0.64 % in the same cut-down bench, but it lengthened the taps, and it was dropped
+with those attempts. The duty row over all nine tap codes was not measured with it.
+
 Known gaps
 ----------
 
@@ -429,3 +524,9 @@ the late leg's PMOS switch opened at the early edge. This has not been confirmed
 
 The line holds 280 devices. The plan's lean line (about 150) is still needed to bring the delay
 bench under its 1,000 CPU s a corner.
+
+The delay bench places each change 46 ps before a passage of 75 ps from the tap buffers to the
+output, but in this line tap c + 1 reaches the output about 110 ps later at ss (cut-down bench
+above), and the old tap c a further tap earlier. At the boundaries the change therefore meets edges
+that are already inside the trees. A line whose selected tap reaches its output within about
+90 ps at ss, or a placement taken from the measured passage, would avoid this.
