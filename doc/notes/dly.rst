@@ -433,8 +433,8 @@ gave the figures below. Its range still met the row, and its figures are rising-
      - 1,298
      - 1,567
 
-The dips of 10 to 14 ps at ss were gone, but every boundary from an odd to an even c still
-stepped 2 to 8 ps, with the next code back by up to 6.3 ps. Two causes were found. The even tree
+The dips of 10 to 14 ps at ss were gone, but every tap boundary still stepped 2 to 8 ps, with
+the next code back by up to 6.3 ps. Two causes were found. The even tree
 reroutes tap c + 1 through other pass gates at those boundaries, and the change met that edge in
 the tree. The steering swap is a pass-gate mux whose output dipped for about 10 ps when f and c0
 flipped together (g5b fell from 0.65 V to 0.37 V at ss), which took part of bit 5 off the leading
