@@ -13,17 +13,6 @@ while [ $# -gt 0 ]; do
   esac
 done
 
-# edge times of the channel runs, in ps
-# The victim's windows are 24 UI long, so that about 19 UI of memory follow the 400 ps flight of
-# the long channel. The neighbours' windows are 14 UI, long enough for their near-end crosstalk
-# to come back from the driver.
-own_rise_ps=200
-own_fall_ps=2200
-neighbour_rise_ps=4200
-neighbour_window_ps=1166.67
-neighbour_fall_ps=$(calc "$neighbour_rise_ps + $neighbour_window_ps")
-channel_stop_ps=$(calc "$neighbour_fall_ps + $neighbour_window_ps + 10")
-
 # receiver ramp and step, in ps
 ramp_start_ps=300
 ramp_top_ps=1050
@@ -39,27 +28,6 @@ receiver_stop_ps=$(calc "$step_time_ps + $step_window_ps")
 dsk_codes="0 8 16 24 32 40 48 56 63"
 dsk_lead_ps=200
 dsk_hold_periods=3
-
-# dsk stepped inside one transient, each code from a quarter period before a rising input edge
-dsk_held_deck() {
-  local schedule="" code k=0 t
-  for code in $dsk_codes; do
-    t=$(calc "$dsk_lead_ps * 1e-12 + $k * $dsk_hold_periods * $T - $T / 4")
-    [ "$k" = 0 ] && t=0
-    schedule="$schedule $t $code"
-    k=$((k + 1))
-  done
-  block_head "dsk codes"
-  cat <<EOF
-vclk clk0 0 PULSE(0 {vdd} $(calc "$dsk_lead_ps * 1e-12") 20p 20p $(calc "$T / 2 - 20e-12") $T)
-$(inverter dr1 clk0 clkb 4)
-$(inverter dr2 clkb sin 6)
-$(inst_dsk dsk sin kout dk)
-$(stepped_sources dk 6 "$schedule")
-$(inst_ckgen ckg kout ck ckb)
-EOF
-  block_transient "$(calc "$dsk_lead_ps * 1e-12 + $k * $dsk_hold_periods * $T")" 1p "dsk.txt" "v(sin) v(kout) v(ck)"
-}
 
 make -s model-bench 1>&2 || fail "the model bench does not build"
 model=build/logic/tisdq-model-bench
@@ -121,7 +89,7 @@ spice rx_short.sp
 
 # deskew line at sparse codes
 say "dsk codes $dsk_codes"
-dsk_held_deck > "$run/dsk.sp"
+dsk_deck > "$run/dsk.sp"
 spice dsk.sp
 
 # training, reads and eyes on the model

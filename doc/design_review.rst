@@ -212,13 +212,13 @@ clone. Each finding below was shown with a failing case.
      - serious
      - A leaner gate, demux and sampler, one ngspice run of seamless BL32 reads.
      - README CPU table from the landing's CI log; the lane is still over its 1,500 CPU s budget
-       (signoff/pending, lane-cost).
+       (signoff/pending, lane-cpu).
    * - L9
      - dcc ran out of range at ss and its centre moved 0.8 to 3.2 ps a code.
      - serious
      - Equal mirror depth on both rails and complementary DACs.
-     - dcc unit bench at every corner; the strobe bench at every corner is not in the configuration
-       yet (signoff/pending, duty rows).
+     - dcc unit bench at every corner; the strobe bench (duty rows) at every corner in the
+       configuration.
    * - L10
      - dly missed its step at ss (2.99 ps) and its monotonicity at ff.
      - serious
@@ -234,7 +234,8 @@ clone. Each finding below was shown with a failing case.
      - dsk was short at ff, lost the strobe at ss and moved the duty.
      - serious
      - Stages with transmission-gate switches and PMOS and NMOS capacitors.
-     - delay bench dsk rows at every corner.
+     - delay bench dsk rows at every corner, with shadow-held load cells so that a code settles within
+       one period (dsk note).
    * - L13
      - The sampler's trim bank outweighed its pair and its step followed the supply.
      - serious
@@ -244,8 +245,8 @@ clone. Each finding below was shown with a failing case.
      - ckgen's CK to CKB skew (1.15 to 1.59 ps) was invisible to the duty loop.
      - moderate
      - Matched output stages and a cross-coupled pair on the pins.
-     - ckgen unit bench (0.15 ps at most); no row of the configuration holds it yet
-       (signoff/pending, ckgen-skew).
+     - ckgen unit bench (0.15 ps at most); the project row ckgen_skew of the delay bench, nominal and
+       mismatch seeds 1 to 8, at every corner.
    * - L15
      - No fixed-seed mismatch existed.
      - serious
@@ -285,7 +286,7 @@ Review of the revised plan
      - A linear receiver in the model read 26 % and 43 % high.
      - serious
      - The receiver enters the model as its large-signal transfer with both samplers clocked.
-     - model bench; the agreement rows are not computed yet (signoff/pending).
+     - model bench; the lane bench's agreement rows (the model replayed on the lane's own bits).
    * - V4
      - Mismatch keyed to the whole instance path gave the lane another die's trims.
      - serious
@@ -295,4 +296,4 @@ Review of the revised plan
      - A detector that senses the split moves the error instead of removing it.
      - moderate
      - The two-pin detector stays, and ckgen holds its skew under 0.5 ps.
-     - ckgen unit bench.
+     - ckgen unit bench; the project row ckgen_skew.

@@ -11,14 +11,6 @@ if [ "${BASH_SOURCE[0]}" = "$0" ]; then
 fi
 source benches/lib/model_blocks.sh
 
-# channel run edge times in ps, as in the model bench
-own_rise_ps=200
-own_fall_ps=2200
-neighbour_rise_ps=4200
-neighbour_window_ps=1166.67
-neighbour_fall_ps=$(calc "$neighbour_rise_ps + $neighbour_window_ps")
-channel_stop_ps=$(calc "$neighbour_fall_ps + $neighbour_window_ps + 10")
-
 # receiver ramp of 0.25 mV/ps, a third of the model bench's rate
 # Each transfer point is the output's mean over one clock period, and at 0.8 mV/ps that period
 # spans 133 mV of input, which rounds the transfer's knees by up to 20 mV.

@@ -2,6 +2,17 @@
 # Sourced after common.sh and slice.sh. Each block is placed by one function here, so a change of
 # its ports is an edit of one line.
 
+# edge times of the channel runs, in ps
+# The victim's windows are 24 UI long, so that about 19 UI of memory follow the 400 ps flight of
+# the long channel. The neighbours' windows are 14 UI, long enough for their near-end crosstalk
+# to come back from the driver.
+own_rise_ps=200
+own_fall_ps=2200
+neighbour_rise_ps=4200
+neighbour_window_ps=1166.67
+neighbour_fall_ps=$(calc "$neighbour_rise_ps + $neighbour_window_ps")
+channel_stop_ps=$(calc "$neighbour_fall_ps + $neighbour_window_ps + 10")
+
 # block instances
 inst_drv40() { echo "x$1 $2 $3 $4 vddq 0 drv40"; }              # NAME DIN OE PAD
 inst_pad() { echo "x$1 $2 $3 0 pad"; }                          # NAME PAD SUPPLY
@@ -125,12 +136,12 @@ EOF
   block_transient "$(calc "$receiver_stop_ps * 1e-12")" 1p "rx_$mode.txt" "v(pin) v(vref) v(outp) v(outn) v(ck) v(qe) v(qo)"
 }
 
-# dsk codes stepped inside one transient, two strobe periods a code, from an inverter driver into
-# ckgen as its load
+# dsk codes stepped inside one transient, dsk_hold_periods strobe periods a code, each from a
+# quarter period before a rising input edge, from an inverter driver into ckgen as its load
 dsk_deck() {
   local schedule="" code k=0 t
   for code in $dsk_codes; do
-    t=$(calc "$dsk_lead_ps * 1e-12 + $k * 2 * $T - $T / 4")
+    t=$(calc "$dsk_lead_ps * 1e-12 + $k * $dsk_hold_periods * $T - $T / 4")
     [ "$k" = 0 ] && t=0
     schedule="$schedule $t $code"
     k=$((k + 1))
@@ -144,5 +155,5 @@ $(inst_dsk dsk sin kout dk)
 $(stepped_sources dk 6 "$schedule")
 $(inst_ckgen ckg kout ck ckb)
 EOF
-  block_transient "$(calc "$dsk_lead_ps * 1e-12 + ($k * 2 + 1) * $T")" 1p "dsk.txt" "v(sin) v(kout) v(ck)"
+  block_transient "$(calc "$dsk_lead_ps * 1e-12 + $k * $dsk_hold_periods * $T")" 1p "dsk.txt" "v(sin) v(kout) v(ck)"
 }
