@@ -545,34 +545,34 @@ decks kept in /work/runs/crossed/scratch, and their run folders lie in /work/run
      - ff_b
    * - demux_tb
      - ss_cold
-     - stopped before its figures
-     - fails (stopped)
-     - ss_b
+     - stopped on the sampler's old port list; with the deck mended, 0 errors in 80 bits, CK to wclk 43.3 ps
+     - passes after the deck's mend
+     - ss_b, then /work/runs/lead/crossed_demux
    * - demux_tb
      - ff_hot
-     - stopped before its figures
-     - fails (stopped)
-     - ff_b
+     - stopped on the sampler's old port list; with the deck mended, 0 errors in 80 bits, CK to wclk 31.9 ps
+     - passes after the deck's mend
+     - ff_b, then /work/runs/lead/crossed_demux
    * - demux_tb
      - tt_rc_low
-     - stopped before its figures
-     - fails (stopped)
-     - tt_b
+     - stopped on the sampler's old port list; with the deck mended, 0 errors in 80 bits, CK to wclk 32.5 ps
+     - passes after the deck's mend
+     - tt_b, then /work/runs/lead/crossed_demux
    * - demux_tb
      - tt_rc_high
-     - stopped before its figures
-     - fails (stopped)
-     - tt_b
+     - stopped on the sampler's old port list; with the deck mended, 0 errors in 80 bits, CK to wclk 37.0 ps
+     - passes after the deck's mend
+     - tt_b, then /work/runs/lead/crossed_demux
    * - demux_tb
      - ss_rc
-     - stopped before its figures
-     - fails (stopped)
-     - ss_b
+     - stopped on the sampler's old port list; with the deck mended, 0 errors in 80 bits, CK to wclk 43.4 ps
+     - passes after the deck's mend
+     - ss_b, then /work/runs/lead/crossed_demux
    * - demux_tb
      - ff_rc
-     - stopped before its figures
-     - fails (stopped)
-     - ff_b
+     - stopped on the sampler's old port list; with the deck mended, 0 errors in 80 bits, CK to wclk 28.4 ps
+     - passes after the deck's mend
+     - ff_b, then /work/runs/lead/crossed_demux
    * - dcc_ends_tb
      - ss_cold
      - lost codes 16 / 16, duty at code 127 / 0 62.6 / 32.4 %
@@ -718,19 +718,21 @@ copy that took its 64 mV move twice (folders sampler_repeat64.ff_rc and sampler_
 reached ±132.7 mV at ff_rc but read one step of −0.48 mV near the end of the range at both ff_rc and
 ff. The search near ±128 mV is therefore not understood yet, and the deck is left as it was.
 
-demux_tb at every crossing (not mended)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+demux_tb at every crossing (mended in the deck)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-ngspice stops before the transient with "Too few parameters for subcircuit type sampler". The
-deck places both samplers with 12 pins, the port list from before the sampler gained its run and
-nbias pins, so it stops at the locked corners as well. The deck is left as it stands here.
+ngspice stopped before the transient with "Too few parameters for subcircuit type sampler". The
+deck placed both samplers with 12 pins, the port list from before the sampler gained its run and
+nbias pins, so it stopped at the locked corners as well, and demux_window_tb had the same lines.
+Both decks now give each sampler the demux's run line and nbias at 0 V, so that the trim ladders
+carry no current. The demux itself was not changed.
 
-A copy of demux_tb with the sampler's present pins (run tied to vdd and nbias to vss, which is how
-the old sampler behaved) ran at ss_cold and ff_hot (scratch deck demux_pins_tb.sp, folders demux_pins.ss_cold and
-demux_pins.ff_hot). Both gave no error in 80 bits, no operating-point or reset error, and CK to
-wclk in 43.3 ps (ss_cold) and 31.9 ps (ff_hot), against 49.7 ps at ss and 25.3 ps at ff in the
-demux note. So the demux itself works at those crossings, and the deck needs only the sampler's
-present pins.
+Run again with ``tools/crossed-run /work/runs/lead/crossed_demux demux_tb``, the deck gives no error
+in 80 bits and no operating-point or reset error at every crossing, with CK to wclk in 43.3 ps
+(ss_cold), 31.9 ps (ff_hot), 32.5 ps (tt_rc_low), 37.0 ps (tt_rc_high), 43.4 ps (ss_rc) and
+28.4 ps (ff_rc). At tt (``tools/spice-run tt benches/unit/demux_tb.sp``, run folder
+/work/runs/lead/demux_tb_tt) it gives no error in 80 bits and 34.8 ps, and demux_window_tb gives
+the latest d change 83.4 ps after the CK rise, as in the demux note.
 
 dcc_ends_tb (not mended)
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -68,16 +68,15 @@ row's figure).
 ### Duty correction
 
 The strobe bench closes the duty loop on the transistor strobe path, with the long DQS channel's own
-waveforms at the pads, and it is the `strobe` bench of the configuration. These figures come from one
-run of `tools/bench-run CORNER FOLDER benches/strobe.sh --wires 1` a corner (schematic). The split is
-taken at the sampler clock pins over input duties of 40 to 60 % with the detector comparator nominal
-and at ±3σ:
+waveforms at the pads, and it is the `strobe` bench of the configuration. The split is taken at the
+sampler clock pins over input duties of 40 to 60 % with the detector comparator nominal and at ±3σ
+(schematic, `signoff sim` of the strobe bench at each corner on this landing's blocks):
 
-| Corner | dcc code at 40 / 45 / 50 / 55 / 60 % (nominal) | split at the sampler pins | inputs corrected | loop failures | run folder |
-|---|---|---|---|---|---|
-| tt | 96 / 78 / 60 / 42 / 26 | 49.61 to 50.30 % | 5 | 0 | `/work/runs/strobe/tt5` |
-| ss | 110 / 90 / 70 / 48 / 28 | 49.28 to 50.52 % | 5 | 0 | `/work/runs/strobe/ss5` |
-| ff | 96 / 76 / 58 / 40 / 24 | 49.91 to 50.34 % | 5 | 0 | `/work/runs/strobe/ff5` |
+| Corner | dcc code at 40 / 45 / 50 / 55 / 60 % (nominal) | split at the sampler pins | inputs corrected | loop failures |
+|---|---|---|---|---|
+| tt | 98 / 82 / 64 / 46 / 28 | 49.55 to 50.43 % | 5 | 0 |
+| ss | 112 / 92 / 72 / 50 / 30 | 49.50 to 50.29 % | 5 | 0 |
+| ff | 98 / 78 / 60 / 42 / 26 | 49.69 to 50.22 % | 5 | 0 |
 
 The specification asks for 48 to 52 %. doc/plots/duty_loop.png shows the two chop-phase codes at 40 %
 input at tt with the detector at +3σ.
@@ -126,20 +125,25 @@ code bit a strobe period, on both samplers together (schematic, `signoff sim` of
 The model bench measures the channels (rising and falling responses of the victim and of each
 neighbour), the receiver's large-signal transfer with both samplers clocked, and dsk on the
 transistors at its corner, trains a byte with the Verilated logic on the link model, and reads
-through the short channel (`signoff sim` of the model bench for this landing; figures from the
-model):
+through the short channel (`signoff sim` of the model bench on this landing's blocks; figures from
+the model):
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | short channel, errors / bits | 0, at least 100,000 | 0 / 102,400 | 0 / 102,400 | 0 / 102,400 |
-| short channel eye width | at least 0.50 UI | 0.77 UI | 0.69 UI | 0.67 UI |
-| residual skew after training | at most 3 ps | 14.3 ps | 8.9 ps | 6.8 ps |
+| short channel eye width | at least 0.50 UI | 0.75 UI | 0.70 UI | 0.67 UI |
+| residual skew after training, on read seeds the deskew step never reads | at most 3 ps | 5.94 ps | 1.42 ps | 5.98 ps |
+| the same on the deskew step's own seeds (not a row) | | 0.85 ps | 0.90 ps | 1.02 ps |
 | largest injected skew trained out | at least 20 ps | 20 ps | 15 ps | 20 ps |
-| eye width at an estimated 1e-12 (0.5 ps rms jitter, 1 mV rms noise) | at least 0.30 UI at tt | 0.50 UI | | |
-| training time | at most 20 us | 14.8 us | 14.8 us | 14.8 us |
+| eye width at an estimated 1e-12 (0.5 ps rms jitter, 1 mV rms noise) | at least 0.30 UI at tt | 0.50 UI | 0.23 UI | 0.52 UI |
+| training time | at most 20 us | 17.7 us | 16.9 us | 18.2 us |
 
-Some of the model's parameters are still nominal rather than measured (signoff/pending, model). The
-model runs about 130,000 bit slots a CPU second over a training.
+The residual skew of lanes 0 and 7 follows the data on their outer neighbours, which the deskew step
+cannot follow (see the model note). Some of the model's parameters are still nominal rather than
+measured (signoff/pending, model). The model runs about 130,000 bit slots a CPU second over a
+training. doc/plots/training.png traces the codes of a training from reset and doc/plots/bathtub.png
+the estimated error rate of the narrowest sampler against its sampling shift, both at tt from the
+model step run again on the block runs of one model bench run.
 
 ### Logic
 
