@@ -93,13 +93,14 @@ input at tt with the detector at +3σ.
 | gate | fine delay range / largest step (ps) | 1784 / 60.0 | 1825 / 70.5 | 1754 / 59.1 | benches/unit/gate_delay_tb.sp |
 | dcc | duty at codes 0 / 64 / 127 with a 50 % input (%) | 25.0 / 50.7 / 77.2 | 27.0 / 49.7 / 73.2 | 24.6 / 50.4 / 76.8 | benches/unit/dcc_tb.sp |
 | dcc | codes losing the pulse with a 32 % / 68 % input | 0-10 / 116-127 | 0-11 / 117-127 | 0-9 / 119-127 | benches/unit/dcc_ends_tb.sp |
-| dly | range / largest step (ps), all 512 codes at one period a code | 155.1 / 4.93 | 176.3 / 13.96 | 153.8 / 0.96 | delay bench (signoff sim) |
-| dsk | range / largest step (ps), all 64 codes at one period a code | 65.6 / 1.50 | 80.7 / 2.90 | 55.6 / 1.63 | delay bench (signoff sim) |
-| dsk | range / largest step (ps), three periods a code | 64.7 / 1.09 | 79.8 / 1.41 | 54.8 / 0.91 | benches/unit/dsk_tb.sp |
+| dly | range / largest step (ps), all 512 codes at one period a code | 155.1 / 4.93 | 176.3 / 13.96 | 153.8 / 0.96 | delay bench (signoff sim, this landing) |
+| dsk | range / largest step (ps), all 64 codes at one period a code | 60.5 / 1.04 | 75.0 / 1.34 | 51.3 / 0.88 | delay bench (signoff sim, this landing) |
+| dsk | duty change over its code (%) | 0.10 | 0.45 | 0.09 | delay bench (signoff sim, this landing) |
+| dsk | range / largest step (ps), three periods a code | 60.5 / 1.05 | 75.1 / 1.31 | 51.3 / 0.88 | benches/unit/dsk_tb.sp |
 | sampler | trim range at code 0 / 63, unit bench (mV) | -102.8 / +103.0 | -84.8 / +84.9 | -125.8 / +126.0 | benches/unit/sampler_tb.sp |
 | demux | bit errors in 80 bits / latest d change after the ck rise (ps) | 0 / 83.4 | 0 / 82.4 | 0 / 74.0 | benches/unit/demux_tb.sp, benches/unit/demux_window_tb.sp |
 | ckgen | CK to CKB crossing skew, rise / fall (ps) | 0.15 / 0.06 | 0.13 / -0.07 | 0.14 / 0.08 | benches/unit/ckgen_tb.sp |
-| ckgen | largest CK to CKB skew, nominal and mismatch seeds 1 to 8 (ps) | 0.32 | 0.36 | 0.29 | ckgen deck of the delay bench, run alone |
+| ckgen | largest CK to CKB skew, nominal and mismatch seeds 1 to 8 (ps), row ckgen_skew | 0.32 | 0.36 | 0.29 | delay bench (signoff sim, this landing) |
 
 Each block's note in doc/notes gives its design, its sizes and its figures in full. Every figure in
 this table comes from the schematic, one unit run a corner (`tools/spice-run CORNER DECK RUNDIR`).
