@@ -39,31 +39,36 @@ Rows that are not met are listed with their reasons in signoff/pending, which `m
 
 PRBS7 through the long channel with the termination on and both aggressors switching, two reads of
 four seamless BL32 bursts separated by high impedance, in one ngspice run of the slice's top cell
-(ip/top/slice.sp), from `signoff sim` of the lane bench at each corner for this landing (schematic).
-The tt and ss runs stopped after their lane decks had finished, on an edit of the script made while
-they ran, and their figures were measured from those decks with the bench's own commands; ff ran whole.
-The codes come from the bench's own calibration runs at its corner; the trims and dsk sit at code 32.
+(ip/top/slice.sp), from `signoff sim` of the lane bench at each corner on this landing's blocks
+(schematic). The codes come from the bench's own calibration runs at its corner; the trims and dsk
+sit at code 32. After the transistor run the bench runs the link model on exactly the lane's bits,
+with the channel and receiver measured at the same corner, and compares the two eyes.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bit errors / bits compared | 0, at least 254 | 0 / 255 | 0 / 254 | 0 / 256 |
-| eye height at the sampler input | at least 60 mV at ss | 512 mV | 297 mV | 571 mV |
+| bit errors / bits compared | 0, at least 254 | 0 / 256 | 0 / 256 | 0 / 256 |
+| eye height at the sampler input | at least 60 mV at ss | 512 mV | 299 mV | 571 mV |
 | eye width at the sampler input | at least 0.40 UI at ss | 0.58 UI | 0.56 UI | 0.59 UI |
-| eye at the CK / CKB edges | | 503 / 441 mV | 305 / 244 mV | 568 / 598 mV |
-| receive-side energy | at most 0.8 pJ/bit at tt | 0.158 pJ/bit (1.89 mW) | | |
-| sampling split at the sampler pins | | 52.21 % | 54.76 % | 51.68 % |
-| CK or CKB rise from its eye centre, worst | | 0.088 UI | 0.084 UI | 0.062 UI |
+| eye at the CK / CKB edges | | 510 / 469 mV | 276 / 234 mV | 568 / 616 mV |
+| receive-side energy | at most 0.8 pJ/bit at tt | 0.163 pJ/bit (1.95 mW) | 0.141 pJ/bit | 0.194 pJ/bit |
+| model eye against the transistor eye, height | at most 20 % | 3.0 % | 13.0 % | 5.8 % |
+| model eye against the transistor eye, width | at most 20 % | 5.4 % | 11.1 % | 2.6 % |
+| model eye centre against the transistor eye's (goal) | | +2.6 ps | -1.3 ps | +2.6 ps |
+| sampling split at the sampler pins | | 51.71 % | 51.87 % | 50.38 % |
+| CK or CKB rise from its eye centre, worst | | 0.071 UI | 0.095 UI | 0.042 UI |
 | termination power (victim) | reported | 1.02 mW | 0.58 mW | 1.56 mW |
 | DRAM driver power (five drivers) | reported | 14.6 mW | 10.0 mW | 20.2 mW |
 
-The codes (gate, dcc, dly) are 11, 60 and 305 at tt, 11, 70 and 210 at ss and 11, 56 and 235 at ff.
-Each read's last nibble of one demux is not pushed out at tt and ss, which is why fewer than 256 bits are compared
-(signoff/pending, last-nibble). The split sits 2 to 5 points high in the lane because its dcc table
-is taken at dly code 256 and dsk code 32 in a separate run (signoff/pending, dly-duty); the duty rows
-themselves belong to the strobe bench. doc/plots/lane_eye_ss.png draws the eye of the ss run at
-the sampler input, folded over the first read's 128 data UIs by `tools/plots/lane_eye.sh` (312.8 mV
-and 0.61 UI as folded, against 297 mV and 0.56 UI for the eye classed by the sent bits, which is the
-row's figure).
+The codes (gate, dcc, dly) are 11, 62 and 343 at tt, 11, 72 and 264 at ss and 11, 58 and 264 at ff.
+The model heights are 496, 260 and 538 mV; at ss the model's ones after zeros read lower than the
+transistors' at the receiver output, and the lane does not probe the far pad, so the share of the
+channel and the receiver in that difference is not known (model note). The split sits up to 2
+points high in the lane because its dcc table is taken at dly code 256 and dsk code 32 in a
+separate run (signoff/pending, dly-duty); the duty rows themselves belong to the strobe bench.
+doc/plots/lane_eye_ss.png draws the eye of an ss run at the sampler input before this landing's
+dsk, folded over the first read's 128 data UIs by `tools/plots/lane_eye.sh` (312.8 mV and 0.61 UI
+as folded, against 297 mV and 0.56 UI for the eye classed by the sent bits, which is the row's
+figure).
 
 ### Duty correction
 
