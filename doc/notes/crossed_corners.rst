@@ -668,6 +668,11 @@ at the locked corners), and its largest step is 75.3 ps at ff_rc. ss_rc keeps 40
 dsk's range lies between 55.6 ps (ff_rc) and 78.5 ps (ss_rc), its largest step is 1.35 ps (ss_rc)
 and no step goes back, in line with the locked corners (54.8 to 79.8 ps, at most 1.41 ps).
 
+These dsk figures are of the line before its load cells were shadow-held. The present dsk, run with
+``tools/crossed-run /work/runs/lead/crossed_dsk dsk_tb``, keeps a range of 51.7 ps (ff_rc) to
+74.2 ps (ss_rc), a largest step of 1.29 ps (ss_rc), no step back and a duty change of 0.25 % or less
+(ss_cold) at every crossing, against 51.3 to 75.1 ps and 1.31 ps at the locked corners (dsk note).
+
 dcc's correction span follows the passives and the temperature. From the 32 % input, code 127
 gives 62.6 % at ss_cold and 62.3 % at ff_rc but only 51.9 % at ss_rc and 53.9 % at ff_hot, so the
 margin to 50 % is smallest at the hot crossings with the passives at 0.8. The lost codes grow the
