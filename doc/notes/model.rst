@@ -208,6 +208,14 @@ jitter costing twice the width, a raised threshold, negative noise refused).
 Results
 -------
 
+On the blocks of the present tree (the shadow-held dsk and the receiver extraction with its step
+from the input's midpoint), ``signoff sim signoff/tisdq.toml model --corner CORNER`` gives a residual
+skew of 5.94 ps (tt), 1.42 ps (ss) and 5.98 ps (ff) on the eye seeds and 0.85, 0.90 and 1.02 ps on
+the deskew seeds, 20, 15 and 20 ps of injected skew trained out, a short-channel eye of 0.75, 0.70
+and 0.67 UI with no error in 102,400 bits, an eye width at an estimated 1e-12 of 0.50, 0.23 and
+0.52 UI and a longest training of 17.7, 16.9 and 18.2 us. The table below is from the runs made
+before those two changes.
+
 From ``tools/bench-run CORNER /work/runs/skew/end_CORNER benches/model.sh --wires 1`` on the bench
 and logic as committed with this note. Every figure is from the model, with block parameters from
 the schematic at the same corner, and the model adds no noise or jitter.
