@@ -162,18 +162,18 @@ of the logic and reset benches for this landing).
 
 | Bench | Budget (CPU s a corner) | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| lane | 1,500 | about 1,600 in the lane deck | about 1,600 in the lane deck | about 1,770 in the lane deck | `signoff sim` for this landing |
-| delay | 1,000 | 946 | 847 | 1,008 | `signoff sim`, the bench's own cpu_s |
-| offset | 200 | 228 | 196 | 226 | `signoff sim` |
-| model | 150 | 111 | 113 | 107 | `signoff sim` |
-| logic, reset | 50 | 37 (logic, a rebuild included), 2 (reset) | | | `signoff sim` |
-| strobe | 600 | 585 | 605 | 952 | `tools/bench-run`, the sum of the decks |
+| lane | 1,500 | 2,454 lane deck, 677 calibration and model | 2,240, 637 | 2,595, 785 | `signoff sim` on this landing's blocks, the bench's cpu_lane_deck_s and cpu_calibration_s |
+| delay | 1,000 | 1,727 | 1,574 | 1,872 | `signoff sim` on this landing's blocks, the bench's own cpu_s |
+| strobe | 600 | 655 | 617 | 1,021 | `signoff sim` on this landing's blocks, the bench's own cpu_s |
+| model | 150 | about 290 | about 280 | about 300 | `signoff sim` on this landing's blocks, the decks' analysis time and the model's own clock |
+| offset | 200 | 228 | 196 | 226 | `signoff sim` before this landing (its blocks did not change) |
+| logic, reset | 50 | 37 (logic, a rebuild included), 2 (reset) | | | `signoff sim` before this landing |
 
-These runs shared the 8 cores with each other, so each figure is an upper bound. The lane figures
-are the CPU time of its ngspice process for the lane deck, read from the process table; its
-calibration decks come on top. The lane holds
-about 1,230 BSIM-CMG instances against the 1,000 planned, because dly still has 280 devices
-(signoff/pending, dly-lean).
+The lane, delay, strobe and model runs above ran side by side on the 8 cores, up to twelve
+simulations at once, so each figure is an upper bound; earlier runs of the same delay and model
+decks on a quieter machine took about two thirds of these times. The table is not yet taken from
+a CI log (signoff/pending, cpu-table). The lane holds about 1,260 BSIM-CMG instances against the
+1,000 planned, because dly still has 280 devices (signoff/pending, dly-lean).
 
 ## Layout of the repository
 
