@@ -299,7 +299,7 @@ double centre_offset_ui(const meas::Waveform& diff, const std::vector<meas::Bits
 // and at an estimated 1e-12
 // Lanes 0 and 7 have an outer neighbour whose bits follow the read's seed, so reads of three seeds
 // give them three alignments of that neighbour, and each read starts from an idle line.
-Eyes measure_eyes(model::Harness& harness, const std::vector<int>& seeds) {
+Eyes measure_eyes(model::Harness& harness, const std::vector<int>& seeds, bool with_bathtub = false) {
     model::Slice& slice = harness.slice();
     const model::Parameters& p = slice.parameters();
     slice.set_history(600000);
@@ -342,7 +342,7 @@ Eyes measure_eyes(model::Harness& harness, const std::vector<int>& seeds) {
                                                  jitter_rms_s, q_1e12);
             progress("  lane %d %s: %.1f mV, %.3f UI at the sampler's edges (%ld bits), %.3f UI at 1e-12", lane,
                      side ? "odd" : "even", eye.height_v * 1e3, eye.width_ui, eye.samples, ber.width_ui);
-            if (ber.width_ui < eyes.ber_width_ui) {
+            if (with_bathtub && ber.width_ui < eyes.ber_width_ui) {
                 eyes.bathtub = meas::bathtub(diff, sent, options, centre.delay_s, edges, 0, noise_rms_v, jitter_rms_s,
                                              -0.5, 0.5, 101);
                 eyes.bathtub_lane = lane;
@@ -441,7 +441,7 @@ int run(const std::string& settings_path, const std::string& parameters_path, co
     double train_time = long_training.time_us;
     std::ostringstream figures;
     if (long_training.trained) {
-        Eyes long_eyes = measure_eyes(long_run, eye_seeds);
+        Eyes long_eyes = measure_eyes(long_run, eye_seeds, true);
         const model::Codes& c = long_training.codes;
         std::ostringstream found;
         found << "code_gate = " << c.gate_fine << "\n"
