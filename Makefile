@@ -46,6 +46,7 @@ unit-tests: all
 test: unit-tests logic-bench model-bench
 	@echo "== signoff/pending"; cat signoff/pending
 	signoff run $(CONFIG)
+	bash tools/cpu-table build/signoff/tisdq-w1
 
 # device tables, committed with their generator
 tables: tools

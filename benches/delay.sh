@@ -138,9 +138,6 @@ sweep_deck() {
   } > "$run/$name.sp"
 }
 
-# CPU seconds of this bench's finished children so far
-cpu_seconds() { awk -v tick="$(getconf CLK_TCK)" '{ printf "%.2f", ($16 + $17) / tick }' "/proc/$$/stat"; }
-
 cpu0=$(cpu_seconds)
 
 # bias rails at this corner, from the bias block alone
@@ -295,4 +292,4 @@ echo "sch_ckgen_skew_nominal_ps = $(figure ckgen_nom_skew_worst_ps "$run/ckgen.f
 echo "cpu_dly_s = $(calc "$cpu1 - $cpu0")"
 echo "cpu_dsk_s = $(calc "$cpu2 - $cpu1")"
 echo "cpu_ckgen_s = $(calc "$cpu3 - $cpu2")"
-echo "cpu_s = $(calc "$cpu3 - $cpu0")"
+echo "cpu_s = $(cpu_seconds)"

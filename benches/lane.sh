@@ -49,14 +49,6 @@ aggressor_skips=(42 85)
 # the demux's first nibble out holds its reset state, so a sampler's received bit i is its bit i - 4
 nibble_lead=4
 
-# CPU time of the bench's finished child processes, ngspice and the tools
-# times must run in the bench's own shell, because a subshell counts no children.
-cpu_mark() { times > "$run/cpu.$1"; }
-cpu_seconds() {
-  awk 'NR == 2 { for (k = 1; k <= 2; k++) { split($k, part, "m"); sub(/s$/, "", part[2]); total += part[1] * 60 + part[2] } }
-       END { if (NR < 2) exit 1; printf "%.1f\n", total }' "$run/cpu.$1" || fail "no CPU time in $run/cpu.$1"
-}
-
 # deck header shared by every run of this bench
 deck_head() {
   cat <<EOF2
@@ -330,12 +322,10 @@ bias_guess=".nodeset v(xs.iref)=$viref v(xs.nbias)=$vnbias v(xs.xbias.pd)=$vpbia
   transient "$stop" "" "let vdiff = v(xs.outp) - v(xs.outn)" "let pterm = -v(fv) * i(vtret)" \
     "wrdata lane.txt vdiff pterm v(dv) v(dt) v(xs.dqs) v(xs.ck) v(xs.ckb) v(xs.outp) v(xs.outn) v(xs.run) v(en) v(cont) v(detclk) v(up) v(qe0) v(qe1) v(qe2) v(qe3) v(wclke) v(qo0) v(qo1) v(qo2) v(qo3) v(wclko) i(vsup) i(vsupq)"
 } > "$run/lane.sp"
-cpu_mark calibration
+cpu_calibration=$(cpu_seconds)
 spice lane.sp
-cpu_mark lane
-cpu_calibration=$(cpu_seconds calibration)
 echo "cpu_calibration_s = $cpu_calibration"
-echo "cpu_lane_deck_s = $(calc "$(cpu_seconds lane) - $cpu_calibration")"
+echo "cpu_lane_deck_s = $(calc "$(cpu_seconds) - $cpu_calibration")"
 
 # frame each sampler's clock against the eye of its own run
 txt=$run/lane.txt
@@ -400,3 +390,4 @@ echo "code_dly = $dly_code"
 # link model on the lane's own bits, against the transistor eye
 source benches/lib/lane_model.sh
 lane_model "$route" "$run" lane "$run/lane.fig" "$first_data" "$read_period" "$stop"
+echo "cpu_s = $(cpu_seconds)"

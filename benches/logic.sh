@@ -17,3 +17,4 @@ build/logic/tisdq-logic-bench benches/logic/nominal.par 2> >(tee "$run/progress.
   || fail "the logic bench did not finish"
 for name in failures cases cant_calibrate_cases; do figure "$name" "$run/figures.txt" > /dev/null; done
 cat "$run/figures.txt"
+echo "cpu_s = $(cpu_seconds)"

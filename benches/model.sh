@@ -33,29 +33,18 @@ make -s model-bench 1>&2 || fail "the model bench does not build"
 model=build/logic/tisdq-model-bench
 
 settings=$run/model.settings
-cat > "$settings" <<EOF
-# block runs of this model bench at $SIGNOFF_CORNER
-vdd = $vdd
-long_channel = $run/chan_long.txt
+{
+  echo "# block runs of this model bench at $SIGNOFF_CORNER"
+  long_mode_settings
+  cat <<EOF
 short_channel = $run/chan_short.txt
-own_rise_ps = $own_rise_ps
-own_fall_ps = $own_fall_ps
-neighbour_rise_ps = $neighbour_rise_ps
-neighbour_fall_ps = $neighbour_fall_ps
-neighbour_window_ps = $neighbour_window_ps
-long_receiver = $run/rx_long.txt
 short_receiver = $run/rx_short.txt
-ramp_start_ps = $ramp_start_ps
-ramp_top_ps = $ramp_top_ps
-ramp_end_ps = $ramp_end_ps
-step_time_ps = $step_time_ps
-step_window_ps = $step_window_ps
-clock_period_ps = $(calc "$T * 1e12")
 dsk_table = $run/dsk.txt
 dsk_codes = $dsk_codes
 dsk_lead_ps = $dsk_lead_ps
 dsk_hold_periods = $dsk_hold_periods
 EOF
+} > "$settings"
 
 # channels with drivers, pads and termination
 say "long channel steps"
@@ -101,3 +90,4 @@ cp benches/logic/nominal.par "$run/model.par"
 # A training that fails leaves its figures out, and their rows fail as missing.
 say "codes for the lane bench in $run/codes.txt"
 cat "$run/model.fig"
+echo "cpu_s = $(cpu_seconds)"

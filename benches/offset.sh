@@ -320,3 +320,4 @@ window() { echo "$(calc "$t0 + ($1 - 0.25) * $T"):$(calc "$t0 + ($2 + 0.75) * $T
 say "offsets in mV at the sampler input, before and after trim ($run/offset_table.txt):"
 cat "$run/offset_table.txt" >&2
 cat "$run/offset.fig"
+echo "cpu_s = $(cpu_seconds)"

@@ -22,3 +22,4 @@ iverilog -g2012 -o "$run/reset.vvp" "${sources[@]}" benches/logic/reset_tb.sv 1>
 grep '^reset_tb:' "$run/reset.log" >&2 || true
 echo "unknown_outputs = $(figure unknown_outputs "$run/reset.log")"
 echo "outputs_checked = $(figure outputs_checked "$run/reset.log")"
+echo "cpu_s = $(cpu_seconds)"

@@ -53,8 +53,6 @@ cal_spread=(-6 -3 0 3 6)
 anchor_code() { awk -v d="$1" 'BEGIN { c = 64 + int((50 - d) * 3.5 + 0.5 * ((50 - d) >= 0 ? 1 : -1)); print (c < 8 ? 8 : c > 119 ? 119 : c) }'; }
 dcc_gain=0.36
 
-# CPU of the finished ngspice children, in seconds
-cpu_seconds() { awk -v tick="$(getconf CLK_TCK)" '{ printf "%.2f", ($16 + $17) / tick }' "/proc/$$/stat"; }
 declare -A cpu
 planned=0
 
@@ -461,8 +459,6 @@ done
 # figures
 [ -n "${split[*]:-}" ] || fail "no input duty reached the sampler clock pins"
 all_splits=$(for key in "${!split[@]}"; do echo "${split[$key]}"; done)
-cpu_total=0
-for deck in "${!cpu[@]}"; do cpu_total=$(calc "$cpu_total + ${cpu[$deck]}"); done
 echo "sch_duty_min_pct = $(echo "$all_splits" | sort -g | head -1)"
 echo "sch_duty_max_pct = $(echo "$all_splits" | sort -g | tail -1)"
 echo "sch_duty_inputs = $corrected"
@@ -486,7 +482,7 @@ for duty in "${duties[@]}"; do
   done
 done
 for deck in pads detector cal table check; do echo "cpu_${deck}_s = ${cpu[$deck]}"; done
-echo "cpu_s = $cpu_total"
+echo "cpu_s = $(cpu_seconds)"
 echo "sized_cpu_s = $planned"
 
 # a missing input duty or case fails the bench after its figures

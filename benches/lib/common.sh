@@ -75,6 +75,9 @@ figure() {
   echo "$value"
 }
 
+# CPU seconds of this bench's finished children so far, ngspice and the tools
+cpu_seconds() { awk -v tick="$(getconf CLK_TCK)" '{ printf "%.2f", ($16 + $17) / tick }' "/proc/$$/stat"; }
+
 # arithmetic in awk, printed with six digits
 calc() { awk "BEGIN { printf \"%.6g\", $* }"; }
 

@@ -25,23 +25,10 @@ receiver_stop_ps=$(calc "$step_time_ps + $step_window_ps")
 # long channel and long receiver block runs at the corner, into the run folder
 model_blocks_long() {
   local settings=$run/model.settings bias_nbias bias_pbias bias_iref long_vref
-  cat > "$settings" <<EOF
-# long-mode block runs for the lane's model replay at $SIGNOFF_CORNER
-vdd = $vdd
-long_channel = $run/chan_long.txt
-own_rise_ps = $own_rise_ps
-own_fall_ps = $own_fall_ps
-neighbour_rise_ps = $neighbour_rise_ps
-neighbour_fall_ps = $neighbour_fall_ps
-neighbour_window_ps = $neighbour_window_ps
-long_receiver = $run/rx_long.txt
-ramp_start_ps = $ramp_start_ps
-ramp_top_ps = $ramp_top_ps
-ramp_end_ps = $ramp_end_ps
-step_time_ps = $step_time_ps
-step_window_ps = $step_window_ps
-clock_period_ps = $(calc "$T * 1e12")
-EOF
+  {
+    echo "# long-mode block runs for the lane's model replay at $SIGNOFF_CORNER"
+    long_mode_settings
+  } > "$settings"
 
   say "model blocks: long channel steps"
   channel_deck long '{vdd}' "$(calc "0.19 * $vdd / 0.7")" > "$run/chan_long.sp"
@@ -123,7 +110,10 @@ if $standalone; then
   spacing_periods=$(( ((read_periods + 7 + 7) / 8 + 1) * 8 ))
   start=$(calc "8 * $T")
   read_period=$(calc "$spacing_periods * $T")
-  stop=$(calc "$start + ($reads - 1) * $read_period + ($read_periods + 2) * $T")
+
+  # the lane deck's own stop time
+  stop=$(awk '$1 == "echo" && $2 == "tran-end" { print $4 }' "$from/lane.sp")
+  [ -n "$stop" ] || fail "no stop time in $from/lane.sp"
   say "replay of $from, transistor eye from $figures"
   lane_model long "$from" lane "$figures" "$(calc "$start + 8 * $T")" "$read_period" "$stop"
 fi

@@ -13,6 +13,26 @@ neighbour_window_ps=1166.67
 neighbour_fall_ps=$(calc "$neighbour_rise_ps + $neighbour_window_ps")
 channel_stop_ps=$(calc "$neighbour_fall_ps + $neighbour_window_ps + 10")
 
+# settings lines of the long-mode block runs, shared by the model bench and the lane's replay
+long_mode_settings() {
+  cat <<EOF
+vdd = $vdd
+long_channel = $run/chan_long.txt
+own_rise_ps = $own_rise_ps
+own_fall_ps = $own_fall_ps
+neighbour_rise_ps = $neighbour_rise_ps
+neighbour_fall_ps = $neighbour_fall_ps
+neighbour_window_ps = $neighbour_window_ps
+long_receiver = $run/rx_long.txt
+ramp_start_ps = $ramp_start_ps
+ramp_top_ps = $ramp_top_ps
+ramp_end_ps = $ramp_end_ps
+step_time_ps = $step_time_ps
+step_window_ps = $step_window_ps
+clock_period_ps = $(calc "$T * 1e12")
+EOF
+}
+
 # block instances
 inst_drv40() { echo "x$1 $2 $3 $4 vddq 0 drv40"; }              # NAME DIN OE PAD
 inst_pad() { echo "x$1 $2 $3 0 pad"; }                          # NAME PAD SUPPLY

@@ -61,14 +61,30 @@ Vcals cals 0 pwl(0 0 2299.99p 0 2319.99p {vdd})
 xduts pads vrefs cals outps outns nbias vdds 0 rxamp
 
 * two sampler inputs on each output
-Nlpl1 0 outpl 0 0 nmos_lvt l=20n nfin=8
-Nlpl2 0 outpl 0 0 nmos_lvt l=20n nfin=8
-Nlnl1 0 outnl 0 0 nmos_lvt l=20n nfin=8
-Nlnl2 0 outnl 0 0 nmos_lvt l=20n nfin=8
-Nlps1 0 outps 0 0 nmos_lvt l=20n nfin=8
-Nlps2 0 outps 0 0 nmos_lvt l=20n nfin=8
-Nlns1 0 outns 0 0 nmos_lvt l=20n nfin=8
-Nlns2 0 outns 0 0 nmos_lvt l=20n nfin=8
+* Each sampler input is its 8-fin pair gate and the passive network behind it: the 25k sense
+* resistors to the sensed common mode and the trim bias of tp and tn, with the ladders at code 32
+* (0.5 vdd behind 20k).
+.subckt sampler_input inp inn vdd
+Ngp 0 inp 0 0 nmos_lvt l=20n nfin=8
+Ngn 0 inn 0 0 nmos_lvt l=20n nfin=8
+Rsnp inp cms {25k*rspread}
+Rsnn inn cms {25k*rspread}
+Ccm cms 0 {20f*cspread}
+Rbtp tp cms {3.4k*rspread}
+Rbtn tn cms {3.4k*rspread}
+Rutp vdd tp {73.5k*rspread}
+Rutn vdd tn {73.5k*rspread}
+Ctp tp 0 {5f*cspread}
+Ctn tn 0 {5f*cspread}
+Rldp tp ladder {20k*rspread}
+Rldn tn ladder {20k*rspread}
+Vladder ladder 0 {vdd/2}
+.ends
+Vddld vddld 0 {vdd}
+xlle outpl outnl vddld sampler_input
+xllo outpl outnl vddld sampler_input
+xlse outps outns vddld sampler_input
+xlso outps outns vddld sampler_input
 Cwpl outpl 0 {0.15f*cspread*wires}
 Cwnl outnl 0 {0.15f*cspread*wires}
 Cwps outps 0 {0.15f*cspread*wires}

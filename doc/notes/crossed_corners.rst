@@ -690,6 +690,10 @@ Failures
 rxamp at ss_cold (not mended)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+The rxamp_tb runs at the crossings loaded each output with bare sampler input gates. The deck now
+carries each sampler's sense resistors and trim bias as well, which at the locked corners moved the
+output common mode by less than 2 mV (rxamp note), so the figures below were not run again.
+
 The output common mode runs from 0.344 V to 0.428 V over the input sweep, and sits at 0.356 V in
 the long mode, below the 0.40 V at which the rxamp and sampler notes put the floor of the samplers'
 input range (0.399 to 0.452 V at ss). The common mode sits one source-gate voltage of the PMOS

@@ -106,15 +106,21 @@ You run the unit testbench at one corner with::
 The deck holds two receivers on the shared bias. The long-mode one sees a 50 Ω source, pad and
 termination (en high), with the source set to put about 0.39 V on the pad at tt and vref at the
 middle of the pad levels found by an operating point. The short-mode one sees the same source
-swinging 0 to vdd on an unterminated pad, with vref at vdd/2. Each output carries the gates of two
-8-fin NMOS devices and 0.15 fF, which match the input devices of two samplers. The deck prints
+swinging 0 to vdd on an unterminated pad, with vref at vdd/2. Each output pair carries two sampler
+inputs and 0.15 fF of wire. A sampler input is the gate of its 8-fin input device on each side and
+the passive network behind it: the two 25 kΩ sense resistors to the sensed common mode, and the
+trim bias of tp and tn with both ladders at code 32 (vdd/2 behind 20 kΩ), on a supply of its own so
+that the bias current figure holds the bias block alone. The deck prints
 its progress as ``rxamp_tb:`` lines and its figures as ``name = value``. Check that
 ``tran_end_ps`` is 4666.6 before you use the transient figures.
 
 Results
 -------
 
-Figures from ``benches/unit/rxamp_tb.sp`` (schematic, wires = 1). Gain and bandwidth are
+Figures from ``benches/unit/rxamp_tb.sp`` (schematic, wires = 1), one ``tools/spice-run`` at each
+corner with the sampler input networks in place. Against the earlier loads of bare gates, the
+25 kΩ sense resistors take the gain down by about 9 % (4.07 to 3.71 at tt) and raise the
+bandwidth by about 7 %. Gain and bandwidth are
 (outp − outn)/(pad − vref) in an ac run at the mode's operating point. The common-mode sweep
 drives the unterminated pad and vref together from 0.15 V to 0.40 V and keeps the worst point.
 
@@ -127,33 +133,33 @@ drives the unterminated pad and vref together from 0.15 V to 0.40 V and keeps th
      - ss
      - ff
    * - long mode gain (long_gain)
-     - 4.07
-     - 3.29
-     - 4.54
+     - 3.71
+     - 3.01
+     - 4.14
    * - long mode −3 dB (long_bw_ghz), GHz
-     - 13.9
-     - 11.7
-     - 16.7
+     - 14.8
+     - 12.4
+     - 17.8
    * - short mode gain (short_gain)
-     - 4.03
-     - 3.48
-     - 4.24
+     - 3.65
+     - 3.16
+     - 3.84
    * - short mode −3 dB (short_bw_ghz), GHz
-     - 11.2
-     - 9.8
-     - 13.0
+     - 11.8
+     - 10.3
+     - 13.8
    * - lowest gain over 0.15 V to 0.40 V (cm_gain_min)
-     - 3.50
-     - 2.86
-     - 3.75
+     - 3.16
+     - 2.62
+     - 3.38
    * - lowest −3 dB over 0.15 V to 0.40 V (cm_bw_min_ghz), GHz
-     - 9.4
-     - 8.3
-     - 11.2
+     - 9.9
+     - 8.6
+     - 11.8
    * - output common mode over the sweep, V
-     - 0.408 to 0.457
-     - 0.399 to 0.452
-     - 0.431 to 0.473
+     - 0.409 to 0.456
+     - 0.399 to 0.451
+     - 0.432 to 0.472
    * - offset sigma, input-referred, worst common mode (offset_sigma_mv), mV
      - 3.68
      - 4.05
@@ -169,26 +175,26 @@ drives the unterminated pad and vref together from 0.15 V to 0.40 V and keeps th
    * - receiver and whole bias block (long_power_mw), mW
      - 0.66
      - 0.57
-     - 0.76
+     - 0.75
    * - delay, pad crossing to output crossing, long mode, ps
-     - 14.0
-     - 15.9
-     - 12.1
+     - 13.5
+     - 15.4
+     - 11.6
    * - worst bit of the 12 Gb/s pattern at the sampling point, long mode, mV
-     - 442
-     - 385
-     - 423
+     - 411
+     - 363
+     - 387
    * - output swing with cal high and the pad toggling, short mode, mV pk-pk
-     - 0.82
-     - 0.62
-     - 0.76
+     - 0.77
+     - 0.59
+     - 0.71
 
 The bit figures come from a 24-bit pattern with isolated ones and runs of five, driven straight
 onto the pad with 15 ps edges and no channel, so they show that the receiver settles within a UI.
 They are not the eye of the specification. With full-swing inputs the single-ended outputs move
 between 0.13 V and 0.68 V, and the samplers must accept that range. With every wire load doubled
-(wires = 2, tt) the long-mode bandwidth falls from 13.9 GHz to 13.4 GHz and the gain does not
-change.
+(wires = 2, tt, run with the earlier loads of bare gates) the long-mode bandwidth fell from
+13.9 GHz to 13.4 GHz and the gain did not change.
 
 Through the long channel
 ------------------------

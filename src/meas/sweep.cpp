@@ -18,12 +18,25 @@ namespace {
 
 const double not_a_number = std::numeric_limits<double>::quiet_NaN();
 
-std::vector<std::string> fields_of(const std::string& line) {
-    std::istringstream stream(line);
-    std::vector<std::string> fields;
-    std::string field;
-    while (stream >> field) fields.push_back(field);
-    return fields;
+// every data line of a table file, split into its fields, with its file and line for messages
+// Blank lines and lines that start with # are skipped, and a line with another field count is an error.
+template <typename Row>
+void for_each_row(const std::string& path, size_t count, const std::string& layout, Row row) {
+    std::ifstream file(path);
+    if (!file) throw Error(path + ": cannot open");
+    std::string line;
+    size_t line_number = 0;
+    while (std::getline(file, line)) {
+        ++line_number;
+        std::istringstream stream(line);
+        std::vector<std::string> fields;
+        std::string field;
+        while (stream >> field) fields.push_back(field);
+        if (fields.empty() || fields[0][0] == '#') continue;
+        std::string where = path + ":" + std::to_string(line_number);
+        if (fields.size() != count) throw Error(where + ": expected '" + layout + "'");
+        row(fields, where);
+    }
 }
 
 long code_of(const std::string& text, const std::string& where) {
@@ -101,19 +114,8 @@ std::vector<ScheduleEntry> make_schedule(const ScheduleOptions& options, const s
 }
 
 std::vector<ScheduleEntry> read_schedule(const std::string& path) {
-    std::ifstream file(path);
-    if (!file) throw Error(path + ": cannot open");
-
     std::vector<ScheduleEntry> schedule;
-    std::string line;
-    size_t line_number = 0;
-    while (std::getline(file, line)) {
-        ++line_number;
-        auto fields = fields_of(line);
-        if (fields.empty() || fields[0][0] == '#') continue;
-        std::string where = path + ":" + std::to_string(line_number);
-        if (fields.size() != 5) throw Error(where + ": expected 'code change edge_from edge_to pass'");
-
+    for_each_row(path, 5, "code change edge_from edge_to pass", [&](const auto& fields, const std::string& where) {
         ScheduleEntry entry;
         entry.code = code_of(fields[0], where);
         entry.change = parse_number(fields[1], where);
@@ -124,7 +126,7 @@ std::vector<ScheduleEntry> read_schedule(const std::string& path) {
         if (!schedule.empty() && !(entry.change > schedule.back().change))
             throw Error(where + ": changes must come in time order");
         schedule.push_back(entry);
-    }
+    });
     if (schedule.empty()) throw Error(path + ": no codes");
     return schedule;
 }
@@ -236,26 +238,15 @@ void write_sweep_table(const std::string& path, const Sweep& sweep) {
 }
 
 std::vector<TableRow> read_sweep_table(const std::string& path) {
-    std::ifstream file(path);
-    if (!file) throw Error(path + ": cannot open");
-
     std::vector<TableRow> rows;
-    std::string line;
-    size_t line_number = 0;
-    while (std::getline(file, line)) {
-        ++line_number;
-        auto fields = fields_of(line);
-        if (fields.empty() || fields[0][0] == '#') continue;
-        std::string where = path + ":" + std::to_string(line_number);
-        if (fields.size() != 4) throw Error(where + ": expected 'code delay_ps input_ps lost'");
-
+    for_each_row(path, 4, "code delay_ps input_ps lost", [&](const auto& fields, const std::string& where) {
         TableRow row;
         row.code = code_of(fields[0], where);
         bool lost = parse_integer(fields[3], where) != 0;
         row.delay = lost ? not_a_number : parse_number(fields[1], where) * 1e-12;
         if (lost && fields[1] != "nan") throw Error(where + ": a lost code carries nan");
         rows.push_back(row);
-    }
+    });
     if (rows.empty()) throw Error(path + ": no codes");
     return rows;
 }
