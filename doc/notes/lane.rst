@@ -138,7 +138,9 @@ Run time
 
 Size any change to the bench as BSIM-CMG instances × simulated ns × 0.04 CPU s before you run it.
 The bench prints the CPU time of its child processes up to the lane deck (``cpu_calibration_s``,
-every calibration deck and tool) and of the lane deck alone (``cpu_lane_deck_s``).
+every calibration deck and tool), of the lane deck alone (``cpu_lane_deck_s``) and of the whole
+bench with the model replay (``cpu_s``). ``make test`` lists ``cpu_s`` of every bench run under
+the sign-off run folder (tools/cpu-table).
 
 .. list-table:: Decks of one corner at a 1 ps maximum step
    :header-rows: 1
@@ -174,6 +176,23 @@ about 160 CPU s off the lane deck and 45 off the strobe calibration.
 A 2 ps maximum step cut the first 6 ns of the tt lane deck from 368 to 236 CPU s, and moved every
 edge at the CK pin about 4 ps later (1.5 ps at the dqs node). The calibration decks move in step
 with it. The bench still runs at 1 ps, because 2 ps stopped two tt decks (see below).
+
+Run alone on a quiet machine (``signoff sim signoff/tisdq.toml lane --corner tt``, four other
+benches sharing the 8 cores), the bench took 451 CPU s in its calibration decks and 1,705 CPU s in
+the lane deck at tt.
+
+Trapezoidal integration at a 2 ps maximum step was tried next. On the first 4 ns of the tt strobe
+calibration it put the first CK rise 2.0 ps late of a 0.5 ps reference (Gear at 1 ps: 1.5 ps,
+trapezoidal at 1 ps: 0.5 ps, Gear at 2 ps: 5.0 ps) and took 68 % of the CPU of Gear at 1 ps. The
+whole bench ran that way at ss with the same figures as at 1 ps within 0.5 mV and 2 dly codes, in
+269 CPU s of calibration and 962 CPU s of lane deck. At tt and ff the lane deck stopped on
+"timestep too small, trouble with node iref" at 6.96 ns and 3.52 ns, on a DQS edge at the gate,
+while iref itself stayed within 0.3366 V to 0.3376 V. A cut-down copy of the tt deck stopped at the
+same 6.96168 ns with 20 fF on iref, with vntol at 10 µV or 0.1 µV, with abstol at 1 nA, with 40
+Newton iterations a point and with rshunt at 1 GΩ (run folder /work/runs/iref, decks not kept), so
+the stop follows the time points that the 2 ps step lays down and not a tolerance. The rerun at
+1 ps after such a stop costs more than a 1 ps run from the start, and every deck stays at Gear and
+1 ps.
 
 Model agreement
 ---------------

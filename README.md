@@ -92,7 +92,7 @@ input at tt with the detector at +3σ.
 |---|---|---|---|---|---|
 | drv40 | output resistance up / down at 0.35 V (ohm) | 40.7 / 40.6 | 60.0 / 55.6 | 28.6 / 30.1 | benches/unit/drv40_tb.sp |
 | term | termination leg at 0.4 V (ohm) | 48.1 | 60.1 | 37.9 | benches/unit/term_tb.sp |
-| rxamp | long-mode gain / -3 dB bandwidth (GHz) | 4.07 / 13.9 | 3.29 / 11.7 | 4.54 / 16.7 | benches/unit/rxamp_tb.sp |
+| rxamp | long-mode gain / -3 dB bandwidth (GHz), two sampler inputs a side | 3.71 / 14.8 | 3.01 / 12.4 | 4.14 / 17.8 | benches/unit/rxamp_tb.sp |
 | rxdqs | long channel, channel's / rxdqs's share of the duty change for 40, 50, 60 % (points) | -4.20 / -0.53, -1.00 / -0.04, +2.13 / +0.41 | -4.56 / +0.01, -0.92 / +0.46, +2.62 / +0.86 | -4.22 / -0.71, -1.21 / -0.26, +1.78 / +0.20 | benches/unit/rxdqs_duty.sh CORNER long |
 | rxdqs | long-mode first-stage gain / change at 14 GHz (dB) | 1.24 / -1.67 | 0.81 / -1.17 | 1.59 / -1.92 | benches/unit/rxdqs_bw_tb.sp |
 | gate | fine delay range / largest step (ps) | 1784 / 60.0 | 1825 / 70.5 | 1754 / 59.1 | benches/unit/gate_delay_tb.sp |
