@@ -190,9 +190,11 @@ whole bench ran that way at ss with the same figures as at 1 ps within 0.5 mV an
 while iref itself stayed within 0.3366 V to 0.3376 V. A cut-down copy of the tt deck stopped at the
 same 6.96168 ns with 20 fF on iref, with vntol at 10 µV or 0.1 µV, with abstol at 1 nA, with 40
 Newton iterations a point and with rshunt at 1 GΩ (run folder /work/runs/iref, decks not kept), so
-the stop follows the time points that the 2 ps step lays down and not a tolerance. The rerun at
-1 ps after such a stop costs more than a 1 ps run from the start, and every deck stays at Gear and
-1 ps.
+the stop follows the time points that the 2 ps step lays down and not a tolerance. At 1.5 ps the
+trapezoidal ff deck stopped the same way at 2.86 ns, while Gear at 1.5 ps passed the first 7.3 ns
+at tt and 4.5 ns at ff in about 80 % of the CPU of 1 ps. Gear at 2 ps had passed those times too
+and stopped later (20.3 ns at tt), so a 1.5 ps lane was not run whole. The rerun at 1 ps after such
+a stop costs more than a 1 ps run from the start, and every deck stays at Gear and 1 ps.
 
 Model agreement
 ---------------
