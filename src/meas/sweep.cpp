@@ -3,6 +3,7 @@
 
 #include "error.hpp"
 #include "number.hpp"
+#include "rows.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -10,34 +11,12 @@
 #include <fstream>
 #include <limits>
 #include <map>
-#include <sstream>
 
 namespace meas {
 
 namespace {
 
 const double not_a_number = std::numeric_limits<double>::quiet_NaN();
-
-// every data line of a table file, split into its fields, with its file and line for messages
-// Blank lines and lines that start with # are skipped, and a line with another field count is an error.
-template <typename Row>
-void for_each_row(const std::string& path, size_t count, const std::string& layout, Row row) {
-    std::ifstream file(path);
-    if (!file) throw Error(path + ": cannot open");
-    std::string line;
-    size_t line_number = 0;
-    while (std::getline(file, line)) {
-        ++line_number;
-        std::istringstream stream(line);
-        std::vector<std::string> fields;
-        std::string field;
-        while (stream >> field) fields.push_back(field);
-        if (fields.empty() || fields[0][0] == '#') continue;
-        std::string where = path + ":" + std::to_string(line_number);
-        if (fields.size() != count) throw Error(where + ": expected '" + layout + "'");
-        row(fields, where);
-    }
-}
 
 long code_of(const std::string& text, const std::string& where) {
     double value = parse_number(text, where);

@@ -3,12 +3,11 @@
 
 #include "error.hpp"
 #include "number.hpp"
+#include "rows.hpp"
 
 #include <algorithm>
 #include <cmath>
-#include <fstream>
 #include <limits>
-#include <sstream>
 
 namespace meas {
 
@@ -134,29 +133,15 @@ Delay measure_delay(const Waveform& a, const Waveform& b, const DelayOptions& op
 }
 
 std::vector<CodeWindow> read_window_list(const std::string& path) {
-    std::ifstream file(path);
-    if (!file) throw Error(path + ": cannot open");
-
     std::vector<CodeWindow> out;
-    std::string line;
-    size_t line_number = 0;
-    while (std::getline(file, line)) {
-        ++line_number;
-        std::istringstream stream(line);
-        std::vector<std::string> fields;
-        std::string field;
-        while (stream >> field) fields.push_back(field);
-        if (fields.empty() || fields[0][0] == '#') continue;
-        std::string where = path + ":" + std::to_string(line_number);
-        if (fields.size() != 3) throw Error(where + ": expected 'code t_from t_to'");
-
+    for_each_row(path, 3, "code t_from t_to", [&](const auto& fields, const std::string& where) {
         CodeWindow entry;
         entry.code = parse_number(fields[0], where);
         entry.window.from = parse_number(fields[1], where);
         entry.window.to = parse_number(fields[2], where);
         if (entry.window.to <= entry.window.from) throw Error(where + ": window ends before it starts");
         out.push_back(entry);
-    }
+    });
     if (out.empty()) throw Error(path + ": no windows");
     return out;
 }
