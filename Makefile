@@ -45,7 +45,7 @@ unit-tests: all
 # every test, then the whole sign-off
 test: unit-tests logic-bench model-bench
 	@echo "== signoff/pending"; cat signoff/pending
-	signoff run $(CONFIG)
+	TIMEFORMAT='signoff run CPU: %U s user, %S s system, %R s wall'; time signoff run $(CONFIG)
 	bash tools/cpu-table build/signoff/tisdq-w1
 
 # device tables, committed with their generator

@@ -302,6 +302,9 @@ which include their preambles, gaps and eye reads. CPU times were taken while ot
 the machine, and the same decks have taken from two thirds to one and a half times as long
 between runs.
 
+In the clean-clone CI run of commit 39ce0c4 (every bench and corner side by side on 8 cores) the
+bench printed ``cpu_s`` of 113 (tt), 114 (ss) and 129 (ff) CPU s, within its 150 s budget.
+
 With the 20 ps pattern at ss, lanes 1 and 4 have no centring window. Both sit late of both their
 neighbours (lane 1 at +13 ps between -20 and -7 ps, lane 4 at +20 ps between 0 and -15 ps), so
 the neighbours' crosstalk lands inside their bits. At the best dly, with dsk at 32, lane 1 still

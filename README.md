@@ -160,20 +160,27 @@ of the logic and reset benches for this landing).
 
 ### Bench CPU time
 
-| Bench | Budget (CPU s a corner) | tt | ss | ff | Source |
-|---|---|---|---|---|---|
-| lane | 1,500 | 2,454 lane deck, 677 calibration and model | 2,240, 637 | 2,595, 785 | `signoff sim` on this landing's blocks, the bench's cpu_lane_deck_s and cpu_calibration_s |
-| delay | 1,000 | 1,727 | 1,574 | 1,872 | `signoff sim` on this landing's blocks, the bench's own cpu_s |
-| strobe | 600 | 655 | 617 | 1,021 | `signoff sim` on this landing's blocks, the bench's own cpu_s |
-| model | 150 | about 290 | about 280 | about 300 | `signoff sim` on this landing's blocks, the decks' analysis time and the model's own clock |
-| offset | 200 | 228 | 196 | 226 | `signoff sim` before this landing (its blocks did not change) |
-| logic, reset | 50 | 37 (logic, a rebuild included), 2 (reset) | | | `signoff sim` before this landing |
+Every corner bench prints `cpu_s`, the CPU seconds of its ngspice runs and tools, and `make test`
+lists them after `signoff run` (tools/cpu-table). The table below is that list from `.ci/run` on a
+clean clone of this landing (commit 39ce0c4, 8 cores, every bench and corner side by side).
 
-The lane, delay, strobe and model runs above ran side by side on the 8 cores, up to twelve
-simulations at once, so each figure is an upper bound; earlier runs of the same delay and model
-decks on a quieter machine took about two thirds of these times. The table is not yet taken from
-a CI log (signoff/pending, cpu-table). The lane holds about 1,260 BSIM-CMG instances against the
-1,000 planned, because dly still has 280 devices (signoff/pending, dly-lean).
+| Bench | Budget (CPU s a corner) | tt | ss | ff |
+|---|---|---|---|---|
+| lane | 1,500 | 2,236 (452 calibration, 1,750 lane deck) | 2,103 (428, 1,640) | 2,518 (511, 1,973) |
+| delay | 1,000 | 1,020 (884 dly) | 982 (843 dly) | 1,112 (965 dly) |
+| strobe | 600 | 459 | 425 | 681 |
+| model | 150 | 113 | 114 | 129 |
+| offset | 200 | 198 | 205 | 173 |
+| logic, reset | 50 | 7 (logic), 0 (reset) | | |
+| fault reruns | | model 139, offset 192, logic 3 | model 129, offset 191 | model 164, offset 188 |
+
+The runs add up to 13,481 CPU s against the 14,000 of the whole sign-off. That sum leaves out
+signoff's own work and the builds of the patched copies, so `make test` also prints the CPU of the
+whole `signoff run` (signoff/pending, cpu-table). The lane is over its budget at every corner and
+holds about 1,260 BSIM-CMG instances against the 1,000 planned, because dly still has 280 devices
+(signoff/pending, dly-lean and lane-cpu). At ff the strobe bench runs its detector, pad and table decks
+again after the kit's model loses convergence, at half the step or from other start levels
+(signoff/pending, strobe-cpu).
 
 ## Layout of the repository
 
@@ -184,7 +191,7 @@ a CI log (signoff/pending, cpu-table). The lane holds about 1,260 BSIM-CMG insta
 | rtl/ | SystemVerilog logic, one module a file |
 | ip/top/ | the slice's top cell, included by the benches |
 | src/ | C++ measurements, stimulus and loop tools |
-| tools/ | channel ladder builder (Python with numpy and scikit-rf), corner runner, plot scripts |
+| tools/ | channel ladder builder (Python with numpy and scikit-rf), corner runner, plot scripts, the bench CPU table of a sign-off run (cpu-table) |
 | tests/ | known-answer tests; tests/cases holds inputs the project writes, tests/fixtures files from elsewhere |
 | signoff/ | the sign-off configuration, the locked limits and the open-items list |
 | doc/ | design review, block notes and plots |
