@@ -161,26 +161,27 @@ of the logic and reset benches for this landing).
 ### Bench CPU time
 
 Every corner bench prints `cpu_s`, the CPU seconds of its ngspice runs and tools, and `make test`
-lists them after `signoff run` (tools/cpu-table). The table below is that list from `.ci/run` on a
-clean clone of this landing (commit 39ce0c4, 8 cores, every bench and corner side by side).
+lists them after `signoff run` (tools/cpu-table), together with the CPU of the whole `signoff run`.
+The table below is that list from `.ci/run` on a clean clone of commit fe00c3b (8 cores, every bench
+and corner side by side).
 
 | Bench | Budget (CPU s a corner) | tt | ss | ff |
 |---|---|---|---|---|
-| lane | 1,500 | 2,236 (452 calibration, 1,750 lane deck) | 2,103 (428, 1,640) | 2,518 (511, 1,973) |
-| delay | 1,000 | 1,020 (884 dly) | 982 (843 dly) | 1,112 (965 dly) |
-| strobe | 600 | 459 | 425 | 681 |
-| model | 150 | 113 | 114 | 129 |
-| offset | 200 | 198 | 205 | 173 |
-| logic, reset | 50 | 7 (logic), 0 (reset) | | |
-| fault reruns | | model 139, offset 192, logic 3 | model 129, offset 191 | model 164, offset 188 |
+| lane | 1,500 | 2,269 (485 calibration, 1,749 lane deck) | 2,147 (446, 1,663) | 2,526 (538, 1,947) |
+| delay | 1,000 | 1,116 (937 dly) | 1,058 (895 dly) | 1,192 (996 dly) |
+| strobe | 600 | 462 | 451 | 731 |
+| model | 150 | 124 | 140 | 117 |
+| offset | 200 | 186 | 201 | 182 |
+| logic, reset | 50 | 9 (logic), 0 (reset) | | |
+| fault reruns | | model 119, offset 169, logic 3 | model 109, offset 161 | model 123, offset 175 |
 
-The runs add up to 13,481 CPU s against the 14,000 of the whole sign-off. That sum leaves out
-signoff's own work and the builds of the patched copies, so `make test` also prints the CPU of the
-whole `signoff run` (signoff/pending, cpu-table). The lane is over its budget at every corner and
-holds about 1,260 BSIM-CMG instances against the 1,000 planned, because dly still has 280 devices
-(signoff/pending, dly-lean and lane-cpu). At ff the strobe bench runs its detector, pad and table decks
-again after the kit's model loses convergence, at half the step or from other start levels
-(signoff/pending, strobe-cpu).
+The whole `signoff run` took 13,774 CPU s of user time and 50 s of system time (3,324 s of wall
+time), against 14,000, and its bench runs add up to 13,771 CPU s. The same benches added up to
+13,481 CPU s in the clean-clone run of commit 39ce0c4, so the run sits within about 2 % of the
+limit. The lane is over its budget at every corner and holds about 1,260 BSIM-CMG instances against
+the 1,000 planned, because dly still has 280 devices (signoff/pending, dly-lean and lane-cpu). At ff
+the strobe bench runs its detector, pad and table decks again after the kit's model loses
+convergence, at half the step or from other start levels (signoff/pending, strobe-cpu).
 
 ## Layout of the repository
 
