@@ -211,8 +211,8 @@ clone. Each finding below was shown with a failing case.
      - The lane cost 23 CPU s a compared bit: 1,900 instances, four ngspice runs at once.
      - serious
      - A leaner gate, demux and sampler, one ngspice run of seamless BL32 reads.
-     - README CPU table from the landing's CI log; the lane is still over its 1,500 CPU s budget
-       (signoff/pending, lane-cpu).
+     - README CPU table from the clean-clone CI run of fe00c3b (8.7 CPU s a compared bit at tt);
+       the lane is still over its 1,500 CPU s budget (signoff/pending, lane-cpu).
    * - L9
      - dcc ran out of range at ss and its centre moved 0.8 to 3.2 ps a code.
      - serious
@@ -275,7 +275,8 @@ Review of the revised plan
      - The first revised budget came to about 15,600 CPU s.
      - serious
      - Every bench sized as instances x ns x 0.04 before it is built, the total at 14,000 CPU s.
-     - README CPU table from the landing's CI log.
+     - README CPU table from the clean-clone CI run of fe00c3b: the whole signoff run took
+       13,824 CPU s with the fault reruns.
    * - V2
      - A continuous read never closed the gate by count.
      - serious
