@@ -211,7 +211,7 @@ clone. Each finding below was shown with a failing case.
      - The lane cost 23 CPU s a compared bit: 1,900 instances, four ngspice runs at once.
      - serious
      - A leaner gate, demux and sampler, one ngspice run of seamless BL32 reads.
-     - README CPU table from the clean-clone CI run of fe00c3b (8.7 CPU s a compared bit at tt);
+     - README CPU table from the clean-clone CI run of fe00c3b (8.9 CPU s a compared bit at tt);
        the lane is still over its 1,500 CPU s budget (signoff/pending, lane-cpu).
    * - L9
      - dcc ran out of range at ss and its centre moved 0.8 to 3.2 ps a code.
