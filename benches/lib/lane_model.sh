@@ -83,10 +83,9 @@ EOF
   cat "$run/lane_model.fig"
 }
 
-# on its own: --from FOLDER [--figures FILE] [--reads N] [--bursts-per-read N]
+# on its own: --from FOLDER [--figures FILE] [--bursts-per-read N]
 if $standalone; then
   wires=1
-  reads=2
   bursts_per_read=4
   from=
   figures=
@@ -94,7 +93,6 @@ if $standalone; then
     case $1 in
       --from) from=$2; shift 2 ;;
       --figures) figures=$2; shift 2 ;;
-      --reads) reads=$2; shift 2 ;;
       --bursts-per-read) bursts_per_read=$2; shift 2 ;;
       --wires) wires=$2; shift 2 ;;
       *) fail "unknown option $1" ;;
