@@ -61,7 +61,8 @@ deck_head() {
 
 * supplies and bias
 vsup vdd 0 {vdd}
-iref vdd iref 20u
+* reference current: a bandgap voltage over an IP resistor, so it follows 1/rspread
+iref vdd iref {20u/rspread}
 xbias iref nbias pbias vdd 0 bias
 
 * 6 GHz strobe with 20 ps edges through two kit inverters
@@ -147,7 +148,8 @@ cat > "$run/bias.sp" <<EOF
 .include "$SIGNOFF_NETLIST"
 .param wires=$wires
 vsup vdd 0 {vdd}
-iref vdd iref 20u
+* reference current: a bandgap voltage over an IP resistor, so it follows 1/rspread
+iref vdd iref {20u/rspread}
 xbias iref nbias pbias vdd 0 bias
 .control
 op

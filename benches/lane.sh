@@ -275,7 +275,8 @@ say "gate fine delay"
 .option abstol=1e-10 gmin=1e-10 method=gear
 $bias_guess
 vsup vdd 0 {vdd}
-iref vdd iref 20u
+* reference current: a bandgap voltage over an IP resistor, so it follows 1/rspread
+iref vdd iref {20u/rspread}
 xbias iref nbias pbias vdd 0 bias
 vlow s0 0 {vdd}
 Nsn dqs s0 0 0 nmos_lvt l=20n nfin=4

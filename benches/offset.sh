@@ -127,7 +127,8 @@ say "operating point of one copy"
   cat <<EOF
 .nodeset v(iref)=$vnbias v(nbias)=$vnbias
 vsup vdd 0 {vdd}
-iref vdd iref 20u
+* reference current: a bandgap voltage over an IP resistor, so it follows 1/rspread
+iref vdd iref {20u/rspread}
 xbias iref nbias pbias vdd 0 bias
 vck ck0 0 0
 vckb ckb0 0 {vdd}
@@ -225,7 +226,8 @@ say "writing the offset deck, $seeds copies and a ruler"
 
 * supplies and bias
 vsup vdd 0 {vdd}
-iref vdd iref 20u
+* reference current: a bandgap voltage over an IP resistor, so it follows 1/rspread
+iref vdd iref {20u/rspread}
 xbias iref nbias pbias vdd 0 bias
 
 * strobe, 15 ps edges, first CK rise at t0

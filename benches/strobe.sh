@@ -117,7 +117,8 @@ say "bias rails"
 .include "$SIGNOFF_NETLIST"
 .param wires=$wires
 vsup vdd 0 {vdd}
-iref vdd iref 20u
+* reference current: a bandgap voltage over an IP resistor, so it follows 1/rspread
+iref vdd iref {20u/rspread}
 xbias iref nbias pbias vdd 0 bias
 .control
 op
@@ -342,7 +343,8 @@ if ! (spice table.sp); then
 .option klu gmin=1e-10 method=gear abstol=1e-10
 .nodeset$bias_levels
 vsup vdd 0 {vdd}
-iref vdd iref 20u
+* reference current: a bandgap voltage over an IP resistor, so it follows 1/rspread
+iref vdd iref {20u/rspread}
 xbias iref nbias pbias vdd 0 bias
 vin in 0 0
 xdcc in out 0 0 0 0 0 0 vdd nbias pbias vdd 0 dcc

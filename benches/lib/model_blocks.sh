@@ -90,7 +90,8 @@ channel_deck() {
   cat <<EOF
 .include "$root/build/channels/chan_${mode}_dq.sp"
 vsupq vddq 0 {vdd}
-iref vdd iref 20u
+* reference current: a bandgap voltage over an IP resistor, so it follows 1/rspread
+iref vdd iref {20u/rspread}
 $(inst_bias)
 voe oedq 0 {vdd}
 vsv dv0 0 PWL(0 0 $rise 0 $(calc "$rise + 20e-12") {vdd} $fall {vdd} $(calc "$fall + 20e-12") 0)
@@ -134,7 +135,8 @@ receiver_deck() {
   block_head "$mode receiver"
   cat <<EOF
 .nodeset v(nbias)=$bias_nbias v(pbias)=$bias_pbias v(iref)=$bias_iref v(qe)=0 v(xsme.qb)=$vdd v(qo)=0 v(xsmo.qb)=$vdd
-iref vdd iref 20u
+* reference current: a bandgap voltage over an IP resistor, so it follows 1/rspread
+iref vdd iref {20u/rspread}
 $(inst_bias)
 vin pin0 0 PWL(0 $low $t0 $low $t1 $high $t2 $low $(calc "$t2 + 50e-12") $step_low $ts $step_low $(calc "$ts + 5e-12") $step_high)
 rin pin0 pin 10

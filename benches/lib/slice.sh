@@ -21,7 +21,8 @@ slice_power() {
 vsup vdd 0 {vdd}
 vsupq vddq 0 {vdd}
 vsupa vdda 0 {vdd}
-iref vdd iref 20u
+* reference current: a bandgap voltage over an IP resistor, so it follows 1/rspread
+iref vdd iref {20u/rspread}
 EOF
 }
 
@@ -241,7 +242,8 @@ rvref vref0 vref 200
 vcaln caln 0 0
 xrxa fa vref caln oap oan nbias_a vdda 0 rxamp
 xrxb fb vref caln obp obn nbias_a vdda 0 rxamp
-irefa vdda irefa 20u
+* reference current: a bandgap voltage over an IP resistor, so it follows 1/rspread
+irefa vdda irefa {20u/rspread}
 xbiasa irefa nbias_a pbias_a vdda 0 bias
 EOF2
 }

@@ -5,7 +5,8 @@ dcc unit testbench
 * supplies and bias
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Iref vdd iref 20u
+* reference current: a bandgap voltage over an IP resistor, so it follows 1/rspread
+Iref vdd iref {20u/rspread}
 xbias iref nbias pbias vdd vss bias
 
 * Start the bias rails and the dcc rails near their levels at each corner, picked by vdd. The operating

@@ -6,7 +6,8 @@ dly unit testbench
 Vdd vdd 0 {vdd}
 Vdly vddl 0 {vdd}
 Vss vss 0 0
-Iref vdd iref 20u
+* reference current: a bandgap voltage over an IP resistor, so it follows 1/rspread
+Iref vdd iref {20u/rspread}
 xbias iref nbias pbias vdd vss bias
 
 * strobe from a kit inverter pair, 15 ps edges

@@ -9,7 +9,8 @@
 Vdd vdd 0 {vdd}
 
 * bias from its own block on the bench reference
-Iref vdd iref 20u
+* reference current: a bandgap voltage over an IP resistor, so it follows 1/rspread
+Iref vdd iref {20u/rspread}
 xbias iref nbias pbias vdd 0 bias
 
 * drive enr through a 1-fin and a 2-fin inverter, like the gate's enable buffer

@@ -11,7 +11,8 @@ Vdd vdd 0 {vdd}
 Vddg vddg 0 {vdd}
 
 * bias from its own block on the bench reference
-Iref vdd iref 20u
+* reference current: a bandgap voltage over an IP resistor, so it follows 1/rspread
+Iref vdd iref {20u/rspread}
 xbias iref nbias pbias vdd 0 bias
 
 * strobe timing

@@ -11,7 +11,8 @@ rxamp unit testbench
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
 Vdds vdds 0 {vdd}
-Iref vdd iref 20u
+* reference current: a bandgap voltage over an IP resistor, so it follows 1/rspread
+Iref vdd iref {20u/rspread}
 xbias iref nbias pbias vdd 0 bias
 
 * long mode, terminated pad

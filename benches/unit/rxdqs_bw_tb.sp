@@ -4,7 +4,8 @@ rxdqs first-stage bandwidth from 1 GHz and 14 GHz tones
 .option gmin=1e-10 method=gear
 .param vcm=0.195 va=5m
 vd vdd 0 {vdd}
-iref vdd iref 20u
+* reference current: a bandgap voltage over an IP resistor, so it follows 1/rspread
+iref vdd iref {20u/rspread}
 xbias iref nbias pbias vdd 0 bias
 
 * 1 GHz reference tone, 10 mV differential peak

@@ -8,7 +8,8 @@ rxdqs through the long DQS channel, input duty stepped from 40 to 60 %
 * supplies and bias
 vd vdd 0 {vdd}
 vq vddq 0 {vdd}
-iref vdd iref 20u
+* reference current: a bandgap voltage over an IP resistor, so it follows 1/rspread
+iref vdd iref {20u/rspread}
 xbias iref nbias pbias vdd 0 bias
 
 * strobe at the DRAM, 4 periods at 50 %, 8 periods at each duty, 4 periods at 50 %

@@ -3,7 +3,8 @@ rxdqs duty and delay, long-mode levels
 .include cells.spice
 .param vlo=0 vhi=0.39 per=166.67p tr=40p duty=0.5
 vd vdd 0 {vdd}
-iref vdd iref 20u
+* reference current: a bandgap voltage over an IP resistor, so it follows 1/rspread
+iref vdd iref {20u/rspread}
 xbias iref nbias pbias vdd 0 bias
 
 * strobe pair through 25 ohm, the driver and termination in parallel

@@ -12,7 +12,8 @@ sampler unit testbench
 * supplies and bias, the sampler on its own rail for its current
 Vdd vdd 0 {vdd}
 Vdut vdut 0 {vdd}
-Iref vdd iref 20u
+* reference current: a bandgap voltage over an IP resistor, so it follows 1/rspread
+Iref vdd iref {20u/rspread}
 xbias iref nbias pbias vdd 0 bias
 
 * strobe through a kit inverter, first rise at tfirst
