@@ -2,6 +2,7 @@
 #include "bits.hpp"
 
 #include "error.hpp"
+#include "lines.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -17,7 +18,7 @@ Bits read_bits_file(const std::string& path, std::vector<Bits>* bursts) {
     Bits bits;
     std::string line;
     size_t line_number = 0;
-    while (std::getline(file, line)) {
+    while (next_line(file, line, path)) {
         ++line_number;
         Bits burst;
         for (char c : line) {

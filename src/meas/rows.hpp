@@ -2,6 +2,7 @@
 #pragma once
 
 #include "error.hpp"
+#include "lines.hpp"
 
 #include <fstream>
 #include <sstream>
@@ -19,7 +20,7 @@ void for_each_row(const std::string& path, size_t count, const std::string& layo
     if (!file) throw Error(path + ": cannot open");
     std::string line;
     size_t line_number = 0;
-    while (std::getline(file, line)) {
+    while (next_line(file, line, path)) {
         ++line_number;
         std::istringstream stream(line);
         std::vector<std::string> fields;

@@ -2,6 +2,7 @@
 #include "table.hpp"
 
 #include "error.hpp"
+#include "lines.hpp"
 
 #include <cctype>
 #include <cerrno>
@@ -57,7 +58,7 @@ std::vector<Waveform> read_columns(const std::string& path, const std::vector<st
     std::string line;
     std::vector<std::string> header;
     size_t line_number = 0;
-    while (header.empty() && std::getline(file, line)) {
+    while (header.empty() && next_line(file, line, path)) {
         ++line_number;
         header = split(line);
     }
@@ -75,7 +76,7 @@ std::vector<Waveform> read_columns(const std::string& path, const std::vector<st
     std::vector<double> row(header.size());
     double last_time = 0.0;
     bool first_row = true;
-    while (std::getline(file, line)) {
+    while (next_line(file, line, path)) {
         ++line_number;
         const char* cursor = line.c_str();
         size_t count = 0;

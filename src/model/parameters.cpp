@@ -2,6 +2,7 @@
 #include "parameters.hpp"
 
 #include "meas/error.hpp"
+#include "meas/lines.hpp"
 #include "meas/number.hpp"
 
 #include <cmath>
@@ -157,7 +158,7 @@ Parameters read_parameters(const std::string& path) {
     Parameters parameters = nominal();
     std::string line;
     int number = 0;
-    while (std::getline(file, line)) {
+    while (meas::next_line(file, line, path)) {
         ++number;
         auto hash = line.find('#');
         if (hash != std::string::npos) line.erase(hash);

@@ -4,6 +4,7 @@
 #include "../meas/bits.hpp"
 #include "../meas/codes.hpp"
 #include "../meas/error.hpp"
+#include "../meas/lines.hpp"
 #include "../meas/eye.hpp"
 #include "../meas/frame.hpp"
 #include "../meas/number.hpp"
@@ -397,7 +398,7 @@ void run_gate_code(const Options& options, Figures& figures) {
     if (!file) throw Error(options.text("table") + ": cannot read");
     std::vector<std::pair<long, double>> delays;
     std::string line;
-    while (std::getline(file, line)) {
+    while (meas::next_line(file, line, options.text("table"))) {
         auto first = line.find_first_not_of(" \t");
         if (first == std::string::npos || line[first] == '#') continue;
         std::istringstream words(line);

@@ -1,6 +1,7 @@
 // Model bench
 #include "meas/bits.hpp"
 #include "meas/error.hpp"
+#include "meas/lines.hpp"
 #include "meas/frame.hpp"
 #include "meas/number.hpp"
 #include "meas/replay.hpp"
@@ -68,7 +69,7 @@ public:
         if (!file) throw meas::Error(path + ": cannot read");
         std::string line;
         int number = 0;
-        while (std::getline(file, line)) {
+        while (meas::next_line(file, line, path)) {
             ++number;
             auto hash = line.find('#');
             if (hash != std::string::npos) line.erase(hash);
