@@ -13,4 +13,5 @@ Nsink pd nbias vss vss nmos_lvt l=20n nfin=4
 Npd pd pd vdd vdd pmos_lvt l=20n nfin=4
 Rp pd pbias {2k*rspread}
 Cp pbias vdd {200f*cspread}
+Cw2 pd vss {0.15f*cspread*wires}
 .ends bias

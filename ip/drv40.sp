@@ -40,7 +40,8 @@ Cw10 pd1 vss {0.15f*cspread*wires}
 Cw11 ng vss {0.15f*cspread*wires}
 
 * output legs, 30 ohm device plus 10 ohm series resistor at mid-swing (tt)
-* The PMOS carries about 11.6 kohm a fin and the NMOS 9.3 kohm a fin at 0.35 V, tt.
+* At 0.35 V and tt the PMOS carries about 10.1 kohm a fin and the NMOS about 7.8 kohm a fin
+* (drv40_tb, 40.7 and 40.6 ohm a leg less the 10 ohm), so 328 and 256 fins give about 30.7 ohm.
 Nout_p up pg vddq vddq pmos_lvt l=20n nfin=328
 Nout_n dn ng vss vss nmos_lvt l=20n nfin=256
 Rup up pad {10*rspread}

@@ -52,4 +52,7 @@ Cwqe qe vss {0.15f*cspread*wires}
 Cwqo qo vss {0.15f*cspread*wires}
 Cwwclke wclke vss {0.15f*cspread*wires}
 Cwwclko wclko vss {0.15f*cspread*wires}
+Cwnbias nbias vss {0.15f*cspread*wires}
+Cwpbias pbias vss {0.15f*cspread*wires}
+Cwdet up vss {0.15f*cspread*wires}
 .ends slice
