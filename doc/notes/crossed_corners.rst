@@ -181,13 +181,12 @@ Results
 -------
 
 Every figure below comes from the schematic (ngspice on the SPICE netlists in ip/), one run of
-``tools/crossed-run`` a deck and corner with the wire factor 1, in the run folders under
-/work/runs/crossed named in the last column. The crossings of the first six decks are in ss, ff and
-tt, where the same decks also ran at the locked corners. The other decks ran their crossings in
-ss_b, ff_b and tt_b.
+``tools/crossed-run RUNDIR DECK`` a deck and corner with the wire factor 1. The last column names
+the run: ss, ff and tt for the crossings of the first six decks, which ran beside the same decks at
+the locked corners, and ss_b, ff_b and tt_b for the crossings of the other decks.
 The locked-corner figures of gate_delay_tb, dsk_tb, dutydet_tb, dcc_ends_tb and demux_tb are in
 their blocks' notes and were not rerun here. Scratch decks named under Failures are copies of unit
-decks kept in /work/runs/crossed/scratch, and their run folders lie in /work/runs/crossed too.
+decks edited as each failure describes, and they are not kept in the tree.
 
 .. list-table::
    :header-rows: 1
@@ -547,32 +546,32 @@ decks kept in /work/runs/crossed/scratch, and their run folders lie in /work/run
      - ss_cold
      - stopped on the sampler's old port list; with the deck mended, 0 errors in 80 bits, CK to wclk 43.3 ps
      - passes after the deck's mend
-     - ss_b, then /work/runs/lead/crossed_demux
+     - ss_b, then the rerun of demux_tb
    * - demux_tb
      - ff_hot
      - stopped on the sampler's old port list; with the deck mended, 0 errors in 80 bits, CK to wclk 31.9 ps
      - passes after the deck's mend
-     - ff_b, then /work/runs/lead/crossed_demux
+     - ff_b, then the rerun of demux_tb
    * - demux_tb
      - tt_rc_low
      - stopped on the sampler's old port list; with the deck mended, 0 errors in 80 bits, CK to wclk 32.5 ps
      - passes after the deck's mend
-     - tt_b, then /work/runs/lead/crossed_demux
+     - tt_b, then the rerun of demux_tb
    * - demux_tb
      - tt_rc_high
      - stopped on the sampler's old port list; with the deck mended, 0 errors in 80 bits, CK to wclk 37.0 ps
      - passes after the deck's mend
-     - tt_b, then /work/runs/lead/crossed_demux
+     - tt_b, then the rerun of demux_tb
    * - demux_tb
      - ss_rc
      - stopped on the sampler's old port list; with the deck mended, 0 errors in 80 bits, CK to wclk 43.4 ps
      - passes after the deck's mend
-     - ss_b, then /work/runs/lead/crossed_demux
+     - ss_b, then the rerun of demux_tb
    * - demux_tb
      - ff_rc
      - stopped on the sampler's old port list; with the deck mended, 0 errors in 80 bits, CK to wclk 28.4 ps
      - passes after the deck's mend
-     - ff_b, then /work/runs/lead/crossed_demux
+     - ff_b, then the rerun of demux_tb
    * - dcc_ends_tb
      - ss_cold
      - lost codes 16 / 16, duty at code 127 / 0 62.6 / 32.4 %
@@ -669,7 +668,7 @@ dsk's range lies between 55.6 ps (ff_rc) and 78.5 ps (ss_rc), its largest step i
 and no step goes back, in line with the locked corners (54.8 to 79.8 ps, at most 1.41 ps).
 
 These dsk figures are of the line before its load cells were shadow-held. The present dsk, run with
-``tools/crossed-run /work/runs/lead/crossed_dsk dsk_tb``, keeps a range of 51.7 ps (ff_rc) to
+``tools/crossed-run RUNDIR dsk_tb``, keeps a range of 51.7 ps (ff_rc) to
 74.2 ps (ss_rc), a largest step of 1.29 ps (ss_rc), no step back and a duty change of 0.25 % or less
 (ss_cold) at every crossing, against 51.3 to 75.1 ps and 1.31 ps at the locked corners (dsk note).
 
@@ -736,11 +735,10 @@ nbias pins, so it stopped at the locked corners as well, and demux_window_tb had
 Both decks now give each sampler the demux's run line and nbias at 0 V, so that the trim ladders
 carry no current. The demux itself was not changed.
 
-Run again with ``tools/crossed-run /work/runs/lead/crossed_demux demux_tb``, the deck gives no error
+Run again with ``tools/crossed-run RUNDIR demux_tb``, the deck gives no error
 in 80 bits and no operating-point or reset error at every crossing, with CK to wclk in 43.3 ps
 (ss_cold), 31.9 ps (ff_hot), 32.5 ps (tt_rc_low), 37.0 ps (tt_rc_high), 43.4 ps (ss_rc) and
-28.4 ps (ff_rc). At tt (``tools/spice-run tt benches/unit/demux_tb.sp``, run folder
-/work/runs/lead/demux_tb_tt) it gives no error in 80 bits and 34.8 ps, and demux_window_tb gives
+28.4 ps (ff_rc). At tt (``tools/spice-run tt benches/unit/demux_tb.sp RUNDIR``) it gives no error in 80 bits and 34.8 ps, and demux_window_tb gives
 the latest d change 83.4 ps after the CK rise, as in the demux note.
 
 dcc_ends_tb (not mended)

@@ -335,8 +335,8 @@ unknown outputs.
 Results
 -------
 
-From ``tools/bench-run tt /work/runs/skew/logic_2 benches/logic.sh`` and ``tools/bench-run tt
-/work/runs/skew/reset_2 benches/reset.sh`` on the logic as committed with this note (behavioural
+From ``tools/bench-run tt RUNDIR benches/logic.sh`` and ``tools/bench-run tt
+RUNDIR benches/reset.sh`` on the logic as committed with this note (behavioural
 slice, not transistors). The CPU times are from the earlier signoff runs and were not taken again.
 
 .. list-table::

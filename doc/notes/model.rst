@@ -151,7 +151,7 @@ bursts) is printed beside it. The two agree within 0.4 ps on lanes 1 to 6. Lanes
 the read's seed but not the byte's data. A single read of another seed moved the sampling point of
 lane 7 from its eye centre by +1.3 to +3.6 ps, and that of lane 0 by -0.6 to +3.0 ps, against
 -0.8 to -0.3 ps on the deskew seeds (tt, no injected skew, four single-seed reads in a scratch
-build on the block runs of /work/runs/skew/held_tt, before centring took the deskew seeds). No
+build on the block runs of one model bench run at tt, before centring took the deskew seeds). No
 setting of dsk can follow that. It is data-dependent timing of those two lanes rather than static
 skew, but the sampler sees it on every read, so the row keeps it.
 
@@ -166,7 +166,7 @@ sequencer's step or a code changes during the long-channel training without inje
 shifts of its edges from -0.5 to +0.5 UI (``meas::bathtub``, the mean Gaussian tail of every sample
 with the same noise and jitter). ``make plots`` draws them as doc/plots/training.png and
 doc/plots/bathtub.png. The plots in the tree come from the model step run again on the block runs
-of /work/runs/skew/end_tt (tt, run folder /work/runs/lead/model_tt): training ends after 16 us with
+of one ``tools/bench-run tt RUNDIR benches/model.sh --wires 1`` run: training ends after 16 us with
 dly at 226, and the bathtub of lane 0's even sampler crosses 1e-12 between -0.26 and -0.25 UI and
 between +0.26 and +0.27 UI.
 
@@ -216,7 +216,7 @@ and 0.67 UI with no error in 102,400 bits, an eye width at an estimated 1e-12 of
 0.52 UI and a longest training of 17.7, 16.9 and 18.2 us. The table below is from the runs made
 before those two changes.
 
-From ``tools/bench-run CORNER /work/runs/skew/end_CORNER benches/model.sh --wires 1`` on the bench
+From ``tools/bench-run CORNER RUNDIR benches/model.sh --wires 1`` on the bench
 and logic as committed with this note. Every figure is from the model, with block parameters from
 the schematic at the same corner, and the model adds no noise or jitter.
 
@@ -310,7 +310,7 @@ neighbours (lane 1 at +13 ps between -20 and -7 ps, lane 4 at +20 ps between 0 a
 the neighbours' crosstalk lands inside their bits. At the best dly, with dsk at 32, lane 1 still
 reads 6 to 8 bits of a 128-bit read wrong and lane 4 reads 2, and the wrong bits lie inside the
 sequence rather than at the read start. With the neighbour responses set to zero in a scratch
-build of the bench (block runs of /work/runs/skew/fix_ss), the same pattern trains out with
+build of the bench (block runs of one model bench run at ss), the same pattern trains out with
 1.46 ps residual. The deskew step cannot move a neighbour's edges, so this row is limited by the
 long channel's crosstalk at ss and not by the logic.
 
@@ -322,7 +322,7 @@ Skew rows, attempt by attempt
 -----------------------------
 
 Each attempt was run with the model bench at the corners named, with block parameters from the
-schematic, in the run folders named under /work/runs/skew. The figures marked "model step" come
+schematic, each from ``tools/bench-run CORNER RUNDIR benches/model.sh --wires 1``. The figures marked "model step" come
 from ``build/logic/tisdq-model-bench run`` on the settings and tables of the run named.
 
 .. list-table::
@@ -365,7 +365,7 @@ Fault check
 -----------
 
 The planted fault in signoff/faults/dsk_bits.patch swaps dsk's two top code bits. Applied to a copy
-of the committed tree and run with ``tools/bench-run tt /work/runs/skew/fault2_tt benches/model.sh
+of the committed tree and run with ``tools/bench-run tt RUNDIR benches/model.sh
 --wires 1``, it makes the measured dsk table fall from 99.1 ps at code 24 to 74.2 ps at code 32
 (rising edge). The 20 and 15 ps patterns fail in deskew with a code at an end, the 10 ps pattern
 trains with 9.64 ps residual on the eye seeds (7.20 ps on the deskew seeds). Without the fault the
