@@ -1,8 +1,9 @@
 #!/bin/bash
-# Offset bench: sampler offset before and after trim over fixed mismatch seeds
+# Offset bench: sampler offset after trim over fixed mismatch seeds
 set -euo pipefail
 source benches/lib/common.sh
 source benches/lib/slice.sh
+source benches/lib/offset_trim.sh
 
 seeds=16
 wires=1
@@ -18,11 +19,10 @@ done
 
 # decision schedule in strobe periods from the first CK rise at t0
 # Even samplers decide on CK rises (t0 + k T) and odd ones on CKB rises half a period later.
-# Decisions 0 to 5 run the trim one code bit at a time and 6 to 10 search the input at the trimmed
-# code. The ruler copy searches its even sampler's input at code 8 over decisions 0 to 5 and at code
+# Decisions 0 to 5 run the trim one code bit at a time, as the logic does, and 6 to 10 search the
+# input at the trimmed code. The ruler copy searches its even sampler's input at code 8 over decisions 0 to 5 and at code
 # 56 over 6 to 10, which gives the trim step.
 t0=250e-12
-trim_last=5
 after_first=6
 after_last=10
 ruler_low=8
@@ -157,41 +157,13 @@ start_levels() {
 }
 [ -n "$(start_levels 1)" ] || fail "no start levels in start.log"
 
-# state held on a 1 fF node
-# The node settles on its held copy plus the move in the update window, and the copy follows it in
-# the copy window, so every move is exact whatever the time step. Before t0 both sit at the start value.
-state() {
-  local node=$1 side=$2 start=$3 move=$4 held=h$1
-  cat <<EOF
-C$node $node 0 1f
-R$node $node 0 1e12
-B$node 0 $node I={1f/3p * (time < $t0 - 50e-12 ? $start - v($node) : v(upd$side) * (v($held) - v($node) + ($move)))}
-C$held $held 0 1f
-R$held $held 0 1e12
-B$held 0 $held I={1f/3p * (time < $t0 - 50e-12 ? $start - v($held) : v(copy$side) * (v($node) - v($held)))}
-EOF
-}
-
-# trim pins (PREFIX0_SUFFIX to PREFIX5_SUFFIX) from a code node through 1k
-code_pins() {
-  local code=$1 prefix=$2 suffix=$3 k pin
-  for ((k = 0; k < 6; k++)); do
-    pin=$prefix${k}_$suffix
-    echo "B$pin ${pin}r 0 V={vdd*(floor((v($code)+0.5)/$((1 << k))) - 2*floor((v($code)+0.5)/$((2 << k))))}"
-    echo "R$pin ${pin}r $pin 1k"
-    echo "Cw$pin $pin 0 {0.15f*cspread*wires}"
-  done
-}
-
-# trim logic for one sampler
-# The code starts at 32, moves by 16, 8, 4, 2 and 1 toward q after decisions 0 to 4, and drops by
-# one after decision 5 if q was low. A set bit raises the sampler's trip point, so q high asks for a
-# higher code. The input search moves 8 mV, 4, 2 and 1 against q after decisions 6 to 9 and reaches
-# 15 mV. An offset it cannot bracket is reported as that bound, which lies above the 10 mV limit.
+# trim and input search for one sampler
+# The input search moves 8 mV, 4, 2 and 1 against q after decisions 6 to 9 and reaches 15 mV. An
+# offset it cannot bracket is reported as that bound, which lies above the 10 mV limit.
 sampler_logic() {
   local s=$1 side=$2 q=$3 pins=$4
   local idx="v(idx$side)" up="(v($q) > vdd/2)"
-  state "cd$side$s" "$side" 32 "$idx < $trim_last ? ($up ? 1 : -1) * 16 / pow(2, floor($idx)) : ($idx < $trim_last + 1 ? ($up ? 0 : -1) : 0)"
+  trim_search "cd$side$s" "$side" "$q"
   state "sr$side$s" "$side" 0 "$idx > $after_first && $idx < $after_last ? ($up ? -1 : 1) * 8m / pow(2, floor($idx - $after_first)) : 0"
   code_pins "cd$side$s" "$pins" "$s"
 }
@@ -240,15 +212,8 @@ vtena tena 0 {vdd}
 vcal cal0 0 {vdd}
 vrun run0 0 pwl(0 0 $(calc "$t0 - $T") 0 $(calc "$t0 - $T + 20e-12") {vdd})
 
-* logic windows after each rise, update from 65 ps to 95 ps and copy from 110 ps to 140 ps
-Bphasee phasee 0 V={(time - $t0)/$T - floor((time - $t0)/$T)}
-Bphaseo phaseo 0 V={(time - $t0 - $T/2)/$T - floor((time - $t0 - $T/2)/$T)}
-Bupde upde 0 V={time > $t0 && v(phasee) > 65p/$T && v(phasee) < 95p/$T ? 1 : 0}
-Bupdo updo 0 V={time > $t0 + $T/2 && v(phaseo) > 65p/$T && v(phaseo) < 95p/$T ? 1 : 0}
-Bcopye copye 0 V={time > $t0 && v(phasee) > 110p/$T && v(phasee) < 140p/$T ? 1 : 0}
-Bcopyo copyo 0 V={time > $t0 + $T/2 && v(phaseo) > 110p/$T && v(phaseo) < 140p/$T ? 1 : 0}
-Bidxe idxe 0 V={floor((time - $t0)/$T) + 0.5}
-Bidxo idxo 0 V={floor((time - $t0 - $T/2)/$T) + 0.5}
+* logic windows after each rise
+$(trim_windows)
 
 * ruler copy, seed $((seeds + 1)), even sampler at codes $ruler_low and $ruler_high, odd one idle at 32
 * Its input search starts 72 mV below zero at code $ruler_low and 72 mV above at code $ruler_high,
@@ -319,7 +284,7 @@ window() { echo "$(calc "$t0 + ($1 - 0.25) * $T"):$(calc "$t0 + ($2 + 0.75) * $T
   --trim "$(window 0 $((after_first - 1)))" --after "$(window $after_first $after_last)" \
   --ruler "v(ck_1),v(qe_r),vdr" --ruler-low "$(window 0 5)" --ruler-high "$(window 6 10)" \
   --ruler-codes "$ruler_low:$ruler_high" > "$run/offset.fig" || fail "offset measurement failed"
-say "offsets in mV at the sampler input, before and after trim ($run/offset_table.txt):"
+say "offsets in mV at the sampler input, before trim (computed from the code and the ruler step) and after trim ($run/offset_table.txt):"
 cat "$run/offset_table.txt" >&2
 cat "$run/offset.fig"
 echo "cpu_s = $(cpu_seconds)"

@@ -104,9 +104,10 @@ module sequencer
   logic [8:0] centre;
   logic [8:0] half_span;
 
-  // offset trim, one state a sampler: 0 not judged, 1 moving up, 2 moving down, 3 done
-  logic [1:0] trim_state [2*LANES];
+  // offset trim
   logic [3:0] settle_words;
+  logic       trim_clear, trim_decide;
+  logic [2*LANES-1:0] trim_high, trims_done, trims_at_end;
 
   // framing
   logic [LANES-1:0] framed;
@@ -141,16 +142,42 @@ module sequencer
   end
 
   // sampler decisions with cal on: even bits come from the CK sampler, odd bits from CKB
-  logic [1:0] decision [2*LANES];
+  // A decision is high when more than four of the word's eight bits from that sampler are high.
   always_comb begin
     for (int lane = 0; lane < LANES; lane++) begin
-      logic [7:0] even_bits, odd_bits;
+      logic [3:0] even_ones, odd_ones;
+      even_ones = '0;
+      odd_ones = '0;
       for (int k = 0; k < 8; k++) begin
-        even_bits[k] = words[16*lane + 2*k];
-        odd_bits[k] = words[16*lane + 2*k + 1];
+        even_ones = even_ones + {3'd0, words[16*lane + 2*k]};
+        odd_ones = odd_ones + {3'd0, words[16*lane + 2*k + 1]};
       end
-      decision[2*lane]     = (even_bits == 8'hff) ? 2'd1 : (even_bits == 8'h00) ? 2'd2 : 2'd0;
-      decision[2*lane + 1] = (odd_bits == 8'hff) ? 2'd1 : (odd_bits == 8'h00) ? 2'd2 : 2'd0;
+      trim_high[2*lane]     = even_ones > 4'd4;
+      trim_high[2*lane + 1] = odd_ones > 4'd4;
+    end
+  end
+
+  // one search a sampler, all deciding on the same word
+  // The clear is combinational so that the trim_write of the set-up cycle carries code 32.
+  assign trim_clear = state == S_STEP && step == STEP_OFFSET;
+  assign trim_decide = state == S_WAIT && step == STEP_OFFSET && word_valid && settle_words == OFFSET_SETTLE_WORDS;
+
+  for (genvar k = 0; k < 2*LANES; k++) begin : trim
+    logic [5:0] code;
+    offset_trim search (
+      .clk    (clk),
+      .rst_n  (rst_n),
+      .clear  (trim_clear),
+      .decide (trim_decide),
+      .high   (trim_high[k]),
+      .code   (code),
+      .done   (trims_done[k]),
+      .at_end (trims_at_end[k])
+    );
+    if (k % 2 == 0) begin : even
+      assign trim_even[6*(k/2) +: 6] = code;
+    end else begin : odd
+      assign trim_odd[6*(k/2) +: 6] = code;
     end
   end
 
@@ -204,11 +231,6 @@ module sequencer
       deskew_codes[6*lane +: 6] = 6'((lane_first[lane] + lane_last[lane]) >> 1);
   end
 
-  logic [2*LANES-1:0] trims_done;
-  always_comb begin
-    for (int k = 0; k < 2*LANES; k++) trims_done[k] = trim_state[k] == 2'd3;
-  end
-
   // leave gating with the chosen code
   task automatic finish_gating(input logic [4:0] preamble);
     gate_write <= 1'b1;
@@ -257,8 +279,6 @@ module sequencer
       dsk_write <= 1'b0;
       dsk <= {LANES{6'd32}};
       trim_write <= 1'b0;
-      trim_even <= {LANES{6'd32}};
-      trim_odd <= {LANES{6'd32}};
       slip_write <= 1'b0;
       slip <= '0;
       cal <= 1'b0;
@@ -286,7 +306,6 @@ module sequencer
         lane_first[lane] <= '0;
         lane_last[lane] <= '0;
       end
-      for (int k = 0; k < 2*LANES; k++) trim_state[k] <= '0;
     end else begin
       read_request <= 1'b0;
       duty_start <= 1'b0;
@@ -337,10 +356,7 @@ module sequencer
             end
             STEP_OFFSET: begin
               cal <= 1'b1;
-              trim_even <= {LANES{6'd32}};
-              trim_odd <= {LANES{6'd32}};
               trim_write <= 1'b1;
-              for (int k = 0; k < 2*LANES; k++) trim_state[k] <= 2'd0;
               state <= S_ISSUE;
             end
             STEP_DUTY, STEP_DUTY_LAST: begin
@@ -417,42 +433,17 @@ module sequencer
         end
 
         S_WAIT: begin
-          logic trim_end;
-          // offset trim works on the words of a running continuous read
-          trim_end = 1'b0;
+          // offset trim decides on every ninth word of a running continuous read
           if (step == STEP_OFFSET && word_valid) begin
             if (settle_words != OFFSET_SETTLE_WORDS) settle_words <= settle_words + 4'd1;
             else begin
               settle_words <= '0;
-              for (int k = 0; k < 2*LANES; k++) begin
-                logic [5:0] code;
-                code = (k % 2 == 0) ? trim_even[6*(k/2) +: 6] : trim_odd[6*(k/2) +: 6];
-                case (trim_state[k])
-                  2'd0, 2'd1, 2'd2: begin
-                    if (decision[k] == 2'd0
-                        || (trim_state[k] == 2'd1 && decision[k] == 2'd2)
-                        || (trim_state[k] == 2'd2 && decision[k] == 2'd1)) trim_state[k] <= 2'd3;
-                    else if (decision[k] == 2'd1) begin
-                      trim_state[k] <= 2'd1;
-                      if (code == 6'd63) trim_end = 1'b1;
-                      else code = code + 6'd1;
-                    end else begin
-                      trim_state[k] <= 2'd2;
-                      if (code == 6'd0) trim_end = 1'b1;
-                      else code = code - 6'd1;
-                    end
-                  end
-                  default: ;
-                endcase
-                if (k % 2 == 0) trim_even[6*(k/2) +: 6] <= code;
-                else trim_odd[6*(k/2) +: 6] <= code;
-              end
               trim_write <= 1'b1;
             end
           end
 
           if (duty_done && !duty_failed) duty_finished <= 1'b1;
-          if (trim_end) fail_with(FAIL_CODE_END);
+          if (step == STEP_OFFSET && trims_at_end != '0) fail_with(FAIL_CODE_END);
           else if ((step == STEP_DUTY || step == STEP_DUTY_LAST) && duty_done && duty_failed)
             fail_with(FAIL_CODE_END);
           else if (read_done) state <= S_JUDGE;
@@ -508,7 +499,8 @@ module sequencer
 
             // offset trim reads again until every sampler has flipped
             STEP_OFFSET: begin
-              if (trims_done == '1) begin
+              if (trims_at_end != '0) fail_with(FAIL_CODE_END);
+              else if (trims_done == '1) begin
                 cal <= 1'b0;
                 step <= STEP_DUTY;
                 state <= S_STEP;

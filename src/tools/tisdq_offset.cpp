@@ -30,10 +30,10 @@ const char* usage =
     "  the trip point bracketed in the after window less that input, in mV at the sampler input.\n"
     "  When the after search never changes its decision, the offset is at least the input farthest\n"
     "  from it and that bound is used. The ruler sampler's trip points at two codes give the trim\n"
-    "  step, and the offset before trim is the offset after it plus (centre - code) steps.\n"
-    "  Prints offset_max_mv (largest magnitude after trim) and offset_seeds, and with a ruler\n"
-    "  that brackets both trip points offset_before_max_mv, offset_before_sigma_mv and\n"
-    "  trim_step_mv.\n";
+    "  step. The offset before trim is computed, not measured: the offset after it plus\n"
+    "  (centre - code) steps. Prints offset_max_mv (largest magnitude after trim) and\n"
+    "  offset_seeds, and with a ruler that brackets both trip points\n"
+    "  offset_before_computed_max_mv, offset_before_computed_sigma_mv and trim_step_mv.\n";
 
 struct Sampler {
     std::string seed, side, clock, q, input, code;
@@ -126,7 +126,7 @@ int main(int argc, char** argv) {
         }
 
         // trip points a sampler
-        std::string rows = "# seed side code before_mv after_mv\n";
+        std::string rows = "# seed side code before_computed_mv after_mv\n";
         std::map<std::string, int> sides_measured;
         double worst = 0, before_worst = 0, before_sum = 0, before_square = 0;
         for (const auto& s : samplers) {
@@ -149,7 +149,7 @@ int main(int argc, char** argv) {
                           offset_before, offset_after);
             rows += row;
             if (last.bracketed) {
-                std::fprintf(stderr, "tisdq-offset: seed %s %s: code %ld, offset %.2f mV before trim, %.2f mV after (+-%.2f)\n",
+                std::fprintf(stderr, "tisdq-offset: seed %s %s: code %ld, offset %.2f mV before trim (computed), %.2f mV after (+-%.2f)\n",
                              s.seed.c_str(), s.side.c_str(), std::lround(code), offset_before, offset_after,
                              0.5 * (last.above - last.below) * 1e3);
             } else {
@@ -180,8 +180,8 @@ int main(int argc, char** argv) {
         std::printf("%soffset_max_mv = %s\n", prefix.c_str(), meas::format_figure(worst).c_str());
         std::printf("%soffset_seeds = %d\n", prefix.c_str(), seeds);
         if (ruled) {
-            std::printf("%soffset_before_max_mv = %s\n", prefix.c_str(), meas::format_figure(before_worst).c_str());
-            std::printf("%soffset_before_sigma_mv = %s\n", prefix.c_str(), meas::format_figure(sigma).c_str());
+            std::printf("%soffset_before_computed_max_mv = %s\n", prefix.c_str(), meas::format_figure(before_worst).c_str());
+            std::printf("%soffset_before_computed_sigma_mv = %s\n", prefix.c_str(), meas::format_figure(sigma).c_str());
             std::printf("%strim_step_mv = %s\n", prefix.c_str(), meas::format_figure(step).c_str());
         }
     } catch (const std::exception& error) {

@@ -140,7 +140,178 @@ std::string ruler_case(const std::string& file, const std::vector<Trace>& sample
     return path;
 }
 
+// Codes after each of the seven trim decisions, and whether the last one finds the code at an end.
+struct TrimCase {
+    std::string decisions;  // '1' for q high
+    std::vector<int> codes;
+    bool at_end;
+};
+
+const std::vector<TrimCase>& trim_cases() {
+    static const std::vector<TrimCase> cases = {
+        {"1111111", {48, 56, 60, 62, 63, 63, 63}, true},
+        {"1111110", {48, 56, 60, 62, 63, 63, 63}, false},
+        {"1111101", {48, 56, 60, 62, 63, 62, 62}, false},
+        {"0000000", {16, 8, 4, 2, 1, 0, 0}, true},
+        {"0000001", {16, 8, 4, 2, 1, 0, 0}, false},
+        {"0000010", {16, 8, 4, 2, 1, 1, 1}, false},
+        {"1010101", {48, 40, 44, 42, 43, 42, 42}, false},
+        {"0101010", {16, 24, 20, 22, 21, 21, 21}, false},
+        {"0110010", {16, 24, 28, 26, 25, 25, 25}, false},
+    };
+    return cases;
+}
+
+std::string root_dir() { return check::case_dir() + "/../../.."; }
+
+// Run rtl/offset_trim.sv in Icarus on one decision string and read its code after each decision.
+bool run_logic_trim(const std::string& decisions, std::vector<int>* codes, bool* at_end) {
+    const std::string folder = check::scratch_dir() + "/trim_logic";
+    check::run("mkdir -p " + folder);
+    std::ofstream(folder + "/trim_tb.sv") << R"(`timescale 1ns/1ps
+module trim_tb;
+  logic clk = 0, rst_n = 0, clear = 0, decide = 0, high = 0;
+  logic [5:0] code;
+  logic done, at_end;
+  string decisions;
+  offset_trim search (.clk(clk), .rst_n(rst_n), .clear(clear), .decide(decide), .high(high),
+                      .code(code), .done(done), .at_end(at_end));
+  always #1 clk = ~clk;
+  initial begin
+    if (!$value$plusargs("decisions=%s", decisions)) $fatal(1, "no decisions given");
+    #3 rst_n = 1;
+    @(negedge clk);
+    for (int k = 0; k < decisions.len(); k++) begin
+      high = decisions[k] == "1";
+      decide = 1;
+      @(negedge clk);
+      decide = 0;
+      repeat (2) @(negedge clk);
+      $display("decision %0d code %0d done %0d at_end %0d", k, code, done, at_end);
+    end
+    clear = 1;
+    @(negedge clk);
+    clear = 0;
+    $display("cleared code %0d done %0d at_end %0d", code, done, at_end);
+    $finish;
+  end
+endmodule
+)";
+    std::string out;
+    std::string build = "cd " + folder + " && iverilog -g2012 -o trim_tb.vvp " + root_dir() + "/rtl/offset_trim.sv trim_tb.sv 2>&1";
+    if (check::run(build, &out) != 0) {
+        check::fail("iverilog could not build the trim test: " + out, __FILE__, __LINE__);
+        return false;
+    }
+    if (check::run("cd " + folder + " && vvp -n trim_tb.vvp +decisions=" + decisions, &out) != 0) {
+        check::fail("vvp failed on the trim test: " + out, __FILE__, __LINE__);
+        return false;
+    }
+    std::istringstream lines(out);
+    std::string line;
+    bool cleared = false;
+    codes->clear();
+    while (std::getline(lines, line)) {
+        int k, code, done, end;
+        if (std::sscanf(line.c_str(), "decision %d code %d done %d at_end %d", &k, &code, &done, &end) == 4) {
+            codes->push_back(code);
+            *at_end = end == 1;
+            EXPECT(done == (k == 6 ? 1 : 0));
+        } else if (std::sscanf(line.c_str(), "cleared code %d done %d at_end %d", &code, &done, &end) == 3) {
+            cleared = code == 32 && done == 0 && end == 0;
+        }
+    }
+    EXPECT(cleared);
+    return codes->size() == decisions.size();
+}
+
+// Run the bench's trim_search in ngspice on one decision string, even and odd side, and read both
+// codes after each decision.
+bool run_bench_trim(const std::string& decisions, std::vector<int>* even, std::vector<int>* odd) {
+    const std::string folder = check::scratch_dir() + "/trim_bench";
+    const double t0 = 250e-12, period = 166.667e-12;
+    check::run("mkdir -p " + folder);
+
+    // bench elements from the bench's own library
+    std::string elements;
+    std::string emit = "t0=" + check::show(t0) + " T=" + check::show(period) + " && source " + root_dir() +
+                       "/benches/lib/offset_trim.sh && trim_windows && trim_search cde e qe && trim_search cdo o qo";
+    if (check::run("bash -c '" + emit + "'", &elements) != 0) {
+        check::fail("benches/lib/offset_trim.sh did not write the trim elements", __FILE__, __LINE__);
+        return false;
+    }
+
+    // q of decision k from 20 ps after its clock rise, odd side half a period later
+    auto pwl = [&](double shift) {
+        std::string points = "pwl(0 0";
+        char point[80];
+        double previous = 0;
+        for (size_t k = 0; k < decisions.size(); ++k) {
+            double at = t0 + shift + k * period + 20e-12, level = decisions[k] == '1' ? 0.7 : 0.0;
+            std::snprintf(point, sizeof point, " %.6e %.2f %.6e %.2f", at, previous, at + 5e-12, level);
+            points += point;
+            previous = level;
+        }
+        return points + ")";
+    };
+    std::string deck = "* trim search known answers\n.param vdd=0.7\n" + elements;
+    deck += "vqe qe 0 " + pwl(0) + "\n";
+    deck += "vqo qo 0 " + pwl(period / 2) + "\n";
+    double stop = t0 + (decisions.size() + 1) * period;
+    deck += ".control\ntran 1p " + check::show(stop) + " 0 1p\n";
+    char line[160];
+    for (size_t k = 0; k < decisions.size(); ++k) {
+        std::snprintf(line, sizeof line, "meas tran ce%zu find v(cde) at=%.6e\nmeas tran co%zu find v(cdo) at=%.6e\n", k,
+                      t0 + k * period + 150e-12, k, t0 + (k + 0.5) * period + 150e-12);
+        deck += line;
+    }
+    deck += ".endc\n.end\n";
+    std::ofstream(folder + "/trim.sp") << deck;
+
+    std::string out;
+    if (check::run("cd " + folder + " && ngspice -b trim.sp 2>&1", &out) != 0 || out.find("Error") != std::string::npos) {
+        check::fail("ngspice did not run the trim deck cleanly: " + out, __FILE__, __LINE__);
+        return false;
+    }
+    even->assign(decisions.size(), -1);
+    odd->assign(decisions.size(), -1);
+    std::istringstream lines(out);
+    std::string text;
+    while (std::getline(lines, text)) {
+        char side;
+        unsigned k;
+        double value;
+        if (std::sscanf(text.c_str(), " c%c%u = %lf", &side, &k, &value) == 3 && k < decisions.size()) {
+            if (std::fabs(value - std::round(value)) > 0.01) check::fail("bench code " + text + " is not whole", __FILE__, __LINE__);
+            (side == 'e' ? *even : *odd)[k] = static_cast<int>(std::lround(value));
+        }
+    }
+    return true;
+}
+
+std::string show_codes(const std::vector<int>& codes) {
+    std::string text;
+    for (int code : codes) text += " " + std::to_string(code);
+    return text;
+}
+
 }  // namespace
+
+TEST(offset_trim_logic_and_bench_agree) {
+    for (const auto& trim : trim_cases()) {
+        std::vector<int> logic, even, odd;
+        bool at_end = false;
+        if (!run_logic_trim(trim.decisions, &logic, &at_end) || !run_bench_trim(trim.decisions, &even, &odd)) {
+            check::fail("decisions " + trim.decisions + " did not run", __FILE__, __LINE__);
+            continue;
+        }
+        if (logic != trim.codes || even != trim.codes || odd != trim.codes)
+            check::fail("decisions " + trim.decisions + ": expected" + show_codes(trim.codes) + ", logic" + show_codes(logic) +
+                            ", bench even" + show_codes(even) + ", bench odd" + show_codes(odd),
+                        __FILE__, __LINE__);
+        EXPECT(at_end == trim.at_end);
+    }
+}
 
 TEST(offset_trip_point_brackets_the_decisions) {
     std::vector<meas::Decision> decisions = {{0, 2e-3, true}, {1, -4e-3, false}, {2, -1e-3, false}, {3, 0.5e-3, true}};
@@ -174,7 +345,7 @@ TEST(tool_offset_known_offsets) {
     EXPECT_NEAR(figure(out, "sch_trim_step_mv"), 3.0, 0.01);
 
     // before trim: 2.625 + (32 - 36) * 3 = -9.375 mV, the largest in size
-    EXPECT_NEAR(figure(out, "sch_offset_before_max_mv"), 9.375, 0.05);
+    EXPECT_NEAR(figure(out, "sch_offset_before_computed_max_mv"), 9.375, 0.05);
     std::ifstream rows(table_file);
     std::string text((std::istreambuf_iterator<char>(rows)), std::istreambuf_iterator<char>());
     EXPECT(text.find("1 even 30 4.875 -1.125") != std::string::npos);
