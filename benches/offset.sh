@@ -20,8 +20,8 @@ done
 # decision schedule in strobe periods from the first CK rise at t0
 # Even samplers decide on CK rises (t0 + k T) and odd ones on CKB rises half a period later.
 # Decisions 0 to 5 run the trim one code bit at a time, as the logic does, and 6 to 10 search the
-# input at the trimmed code. The ruler copy searches its even sampler's input at code 8 over decisions 0 to 5 and at code
-# 56 over 6 to 10, which gives the trim step.
+# input at the trimmed code. The ruler copy searches its even sampler's input at code 8 over
+# decisions 0 to 5 and at code 56 over 6 to 10, which gives the trim step.
 t0=250e-12
 after_first=6
 after_last=10

@@ -20,6 +20,8 @@ a PRBS7 checker counts errors, and a register block makes every code readable an
      - training steps, their time-outs and the status
    * - duty_loop
      - the chopped duty step with one code a chop phase
+   * - offset_trim
+     - the trim search of one sampler, 16 of them in the sequencer
    * - read_control
      - read command, gate en and cont, and the gather's read timing
    * - gather
@@ -94,9 +96,10 @@ a time-out when it passes its limit, and the status names the step that failed.
      - 1024
      - no mark
    * - offset
-     - cal on, a continuous read, every sampler of every lane at once. Each trim code moves one
-       step a judgement towards the flip of its sampler's decision (judged on the ninth word
-       after each change) and stops after it.
+     - cal on, a continuous read, every sampler of every lane at once. Each code is found by a
+       successive approximation from 32 over six decisions, one code bit a decision from bit 5
+       down. A low decision clears the bit under test. A seventh decision at the final code fails
+       the step if it is high at 63 or low at 0.
      - 4096
      - code at an end
    * - duty
@@ -131,6 +134,20 @@ Centring and deskew read on two fixed seeds. A read of seed 0x37 starts 1011 aft
 and one of 0x68 starts 0111, so every lane, inverted or not, meets a lone 1 after a long low in
 one of them. That bit has the narrowest eye of a read. The other steps keep the seed that counts
 up from read to read.
+
+The offset trim decides on the ninth word after each code change, which leaves eight words for
+the trim gates and the demuxes to settle. A decision is high when more than four of the
+sampler's eight bits in that word are high, so a tie counts as low. The search ends within one
+step below zero offset, because it keeps the highest code whose decision is high. The offset
+bench runs the same search in bench elements on the transistor samplers (see The offset bench
+and the mismatch draw). The known-answer test offset_trim_logic_and_bench_agree (run by
+``make -C src test``) checks that offset_trim in Icarus and the bench elements in ngspice give
+the same code after each of the seven decisions, for both ends of the code range, one code from
+each end, both alternating patterns and one pattern inside the range.
+
+A walk of one code a decision would need up to 32 decisions where the search needs six, and the
+offset bench spends one strobe period of transistor simulation on each, so the search is the
+cheaper algorithm to keep in both places.
 
 Ports to the slice
 ------------------
@@ -335,9 +352,9 @@ unknown outputs.
 Results
 -------
 
-From ``tools/bench-run tt /work/runs/skew/logic_2 benches/logic.sh`` and ``tools/bench-run tt
-/work/runs/skew/reset_2 benches/reset.sh`` on the logic as committed with this note (behavioural
-slice, not transistors). The CPU times are from the earlier signoff runs and were not taken again.
+From ``signoff sim signoff/tisdq.toml logic --corner tt`` and ``signoff sim signoff/tisdq.toml
+reset --corner tt`` on the logic as committed with this note (behavioural slice, not transistors).
+The CPU times are the benches' own cpu_s figures from the same runs, on the shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -351,8 +368,8 @@ slice, not transistors). The CPU times are from the earlier signoff runs and wer
      - 108,416, 0
    * - smallest time from a cont drop to the gate's nearer reading (cont_margin_ps)
      - 266.7 ps
-   * - residual skew (nominal, skews to ±20 ps, ss and ff gate steps)
-     - 0.00 to 1.07 ps
+   * - residual skew over every trainable case
+     - 0.00 to 1.66 ps
    * - CK duty after training (40 %, 50 % and 60 % sent)
      - 49.90 to 50.30 %
    * - largest sampler offset after trim
@@ -365,10 +382,10 @@ slice, not transistors). The CPU times are from the earlier signoff runs and wer
    * - reset test: output bits checked, unknown after reset
      - 346, 0
    * - CPU time, logic bench with the model tests and its build, reset test
-     - 37.0 s, 2.1 s
+     - 21.6 s, 0.12 s
 
 Each case that cannot calibrate ends in its own step with that step's failure, well inside the
-step's time-out (gating after 2124 cycles of 4096, offset after 806 of 4096, duty after 3122 of
+step's time-out (gating after 2124 cycles of 4096, offset after 582 of 4096, duty after 3122 of
 8192). No case reaches a time-out, so the time-outs themselves are not exercised by the bench.
 
 The cases are nominal, alternating skews of ±20 ps, a spread of skews within ±20 ps, 40 % and 60 %
