@@ -64,12 +64,12 @@ Cw13 tailn vss {0.15f*cspread*wires}
 Ninnp outn gate tailn vss nmos_lvt l=20n nfin=32
 Ninnr outp vref tailn vss nmos_lvt l=20n nfin=32
 
-* load the outputs, gates on the sensed common mode
-* The PMOS loads act as diodes to the common mode only, so it stays near 0.42 V whichever pair
-* carries the current. The 80 fins set that level, and the 3 kOhm to vdd takes part of the current to
-* cut the loads' share of the offset.
-Nlup outp cmx vdd vdd pmos_lvt l=20n nfin=80
-Nlun outn cmx vdd vdd pmos_lvt l=20n nfin=80
+* load the outputs
+* For differential signals the PMOS loads are current sources and the resistors set the gain. Their
+* shared gate comes from the common-mode loop, and the 3k to vdd takes part of the current to cut the
+* loads' share of the offset.
+Nlup outp lg vdd vdd pmos_lvt l=20n nfin=80
+Nlun outn lg vdd vdd pmos_lvt l=20n nfin=80
 Rvp outp vdd {3k*rspread}
 Rvn outn vdd {3k*rspread}
 Rcmp outp cmx {3k*rspread}
@@ -77,4 +77,24 @@ Rcmn outn cmx {3k*rspread}
 Cw14 cmx vss {0.15f*cspread*wires}
 Cw15 outp vss {0.15f*cspread*wires}
 Cw16 outn vss {0.15f*cspread*wires}
+
+* common-mode reference at 0.63 vdd
+Rcru vdd vcmr {37k*rspread}
+Rcrd vcmr vss {63k*rspread}
+Ccr vcmr vss {50f*cspread}
+Cw17 vcmr vss {0.15f*cspread*wires}
+
+* common-mode amplifier on the load gates
+* cmx above vcmr raises lg and so lowers the load current. The 7-fin mirror runs at the loads'
+* current density, so lg balances near its needed level with cmx at vcmr.
+* The 20 fF from lg to vdd sets the loop's dominant pole and keeps vdd noise off the loads' Vsg.
+Ncmt cmt nbias vss vss nmos_lvt l=20n nfin=4
+Ncma cma cmx cmt vss nmos_lvt l=20n nfin=8
+Ncmb lg vcmr cmt vss nmos_lvt l=20n nfin=8
+Ncmpa cma cma vdd vdd pmos_lvt l=20n nfin=7
+Ncmpb lg cma vdd vdd pmos_lvt l=20n nfin=7
+Ccmc lg vdd {20f*cspread}
+Cw18 cmt vss {0.15f*cspread*wires}
+Cw19 cma vss {0.15f*cspread*wires}
+Cw20 lg vss {0.15f*cspread*wires}
 .ends rxamp

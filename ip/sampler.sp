@@ -26,32 +26,32 @@ Ntrp dip tp tail vss nmos_lvt l=20n nfin=16
 Ntrn din tn tail vss nmos_lvt l=20n nfin=16
 
 * code buffers, tb drives the tp ladder and tbb the tn ladder
-* Each output drives one 40k leg. 3 NMOS and 4 PMOS fins give about the same on-resistance (near
-* 1.8k at tt), so a leg weighs the same at either level.
-Nib0n tb0 t0 vss vss nmos_lvt l=20n nfin=3
-Nib0p tb0 t0 vdd vdd pmos_lvt l=20n nfin=4
-Nib1n tb1 t1 vss vss nmos_lvt l=20n nfin=3
-Nib1p tb1 t1 vdd vdd pmos_lvt l=20n nfin=4
-Nib2n tb2 t2 vss vss nmos_lvt l=20n nfin=3
-Nib2p tb2 t2 vdd vdd pmos_lvt l=20n nfin=4
-Nib3n tb3 t3 vss vss nmos_lvt l=20n nfin=3
-Nib3p tb3 t3 vdd vdd pmos_lvt l=20n nfin=4
-Nib4n tb4 t4 vss vss nmos_lvt l=20n nfin=3
-Nib4p tb4 t4 vdd vdd pmos_lvt l=20n nfin=4
-Nib5n tb5 t5 vss vss nmos_lvt l=20n nfin=3
-Nib5p tb5 t5 vdd vdd pmos_lvt l=20n nfin=4
-Nibb0n tbb0 tb0 vss vss nmos_lvt l=20n nfin=3
-Nibb0p tbb0 tb0 vdd vdd pmos_lvt l=20n nfin=4
-Nibb1n tbb1 tb1 vss vss nmos_lvt l=20n nfin=3
-Nibb1p tbb1 tb1 vdd vdd pmos_lvt l=20n nfin=4
-Nibb2n tbb2 tb2 vss vss nmos_lvt l=20n nfin=3
-Nibb2p tbb2 tb2 vdd vdd pmos_lvt l=20n nfin=4
-Nibb3n tbb3 tb3 vss vss nmos_lvt l=20n nfin=3
-Nibb3p tbb3 tb3 vdd vdd pmos_lvt l=20n nfin=4
-Nibb4n tbb4 tb4 vss vss nmos_lvt l=20n nfin=3
-Nibb4p tbb4 tb4 vdd vdd pmos_lvt l=20n nfin=4
-Nibb5n tbb5 tb5 vss vss nmos_lvt l=20n nfin=3
-Nibb5p tbb5 tb5 vdd vdd pmos_lvt l=20n nfin=4
+* Each output drives one 40k leg. 12 NMOS and 16 PMOS fins give about the same on-resistance at both
+* levels (near 0.45k at tt), well below the ladder's 20k, so the stage weights hardly move with the corner.
+Nib0n tb0 t0 vss vss nmos_lvt l=20n nfin=12
+Nib0p tb0 t0 vdd vdd pmos_lvt l=20n nfin=16
+Nib1n tb1 t1 vss vss nmos_lvt l=20n nfin=12
+Nib1p tb1 t1 vdd vdd pmos_lvt l=20n nfin=16
+Nib2n tb2 t2 vss vss nmos_lvt l=20n nfin=12
+Nib2p tb2 t2 vdd vdd pmos_lvt l=20n nfin=16
+Nib3n tb3 t3 vss vss nmos_lvt l=20n nfin=12
+Nib3p tb3 t3 vdd vdd pmos_lvt l=20n nfin=16
+Nib4n tb4 t4 vss vss nmos_lvt l=20n nfin=12
+Nib4p tb4 t4 vdd vdd pmos_lvt l=20n nfin=16
+Nib5n tb5 t5 vss vss nmos_lvt l=20n nfin=12
+Nib5p tb5 t5 vdd vdd pmos_lvt l=20n nfin=16
+Nibb0n tbb0 tb0 vss vss nmos_lvt l=20n nfin=12
+Nibb0p tbb0 tb0 vdd vdd pmos_lvt l=20n nfin=16
+Nibb1n tbb1 tb1 vss vss nmos_lvt l=20n nfin=12
+Nibb1p tbb1 tb1 vdd vdd pmos_lvt l=20n nfin=16
+Nibb2n tbb2 tb2 vss vss nmos_lvt l=20n nfin=12
+Nibb2p tbb2 tb2 vdd vdd pmos_lvt l=20n nfin=16
+Nibb3n tbb3 tb3 vss vss nmos_lvt l=20n nfin=12
+Nibb3p tbb3 tb3 vdd vdd pmos_lvt l=20n nfin=16
+Nibb4n tbb4 tb4 vss vss nmos_lvt l=20n nfin=12
+Nibb4p tbb4 tb4 vdd vdd pmos_lvt l=20n nfin=16
+Nibb5n tbb5 tb5 vss vss nmos_lvt l=20n nfin=12
+Nibb5p tbb5 tb5 vdd vdd pmos_lvt l=20n nfin=16
 
 * R-2R ladders from the buffered code, each output a fraction of vdd with 20k behind it
 Xladp tb0 tb1 tb2 tb3 tb4 tb5 tp vdd vss sampler_ladder
@@ -130,21 +130,20 @@ Cw1 mid vss {0.15f*cspread*wires}
 
 .subckt sampler_ladder b0 b1 b2 b3 b4 b5 out vdd vss
 * R-2R, R = 20k, LSB end terminated to vss
-* Every leg carries a buffer's 1.8k on-resistance (tt), so the termination goes through a like NMOS
-* and each series resistor is R plus half of it. With plain 20k each stage weighed about 2 % light,
-* and the step from code 31 to 32 was 0.5 mV against 3 mV.
-Nterm nt vdd vss vss nmos_lvt l=20n nfin=3
+* Every leg carries a buffer's 0.45k on-resistance (tt), so the termination goes through a like NMOS
+* and each series resistor is R plus half of it.
+Nterm nt vdd vss vss nmos_lvt l=20n nfin=12
 Rterm n0 nt {40k*rspread}
 Rleg0 b0 n0 {40k*rspread}
-Rser1 n0 n1 {20.9k*rspread}
+Rser1 n0 n1 {20.2k*rspread}
 Rleg1 b1 n1 {40k*rspread}
-Rser2 n1 n2 {20.9k*rspread}
+Rser2 n1 n2 {20.2k*rspread}
 Rleg2 b2 n2 {40k*rspread}
-Rser3 n2 n3 {20.9k*rspread}
+Rser3 n2 n3 {20.2k*rspread}
 Rleg3 b3 n3 {40k*rspread}
-Rser4 n3 n4 {20.9k*rspread}
+Rser4 n3 n4 {20.2k*rspread}
 Rleg4 b4 n4 {40k*rspread}
-Rser5 n4 out {20.9k*rspread}
+Rser5 n4 out {20.2k*rspread}
 Rleg5 b5 out {40k*rspread}
 Cw0 nt vss {0.15f*cspread*wires}
 Cw1 n0 vss {0.15f*cspread*wires}

@@ -62,12 +62,15 @@ Vcals cals 0 pwl(0 0 2299.99p 0 2319.99p {vdd})
 xduts pads vrefs cals outps outns nbias vdds 0 rxamp
 
 * two sampler inputs on each output
-* Each sampler input is its 8-fin pair gate and the passive network behind it: the 25k sense
-* resistors to the sensed common mode and the trim bias of tp and tn, with the ladders at code 32
-* (0.5 vdd behind 20k).
+* Each sampler input is its 16-fin pair gate and the passive network behind it: the 25k sense
+* resistors to cms, the trim bias of tp and tn with their 16-fin trim gates, and the ladders at code 32
+* (0.5 vdd behind 20k). The sampler subcircuit itself finds no operating point at -40 C while held in
+* reset, so its input network is copied here and must follow ip/sampler.sp.
 .subckt sampler_input inp inn vdd
-Ngp 0 inp 0 0 nmos_lvt l=20n nfin=8
-Ngn 0 inn 0 0 nmos_lvt l=20n nfin=8
+Ngp 0 inp 0 0 nmos_lvt l=20n nfin=16
+Ngn 0 inn 0 0 nmos_lvt l=20n nfin=16
+Ntp 0 tp 0 0 nmos_lvt l=20n nfin=16
+Ntn 0 tn 0 0 nmos_lvt l=20n nfin=16
 Rsnp inp cms {25k*rspread}
 Rsnn inn cms {25k*rspread}
 Ccm cms 0 {20f*cspread}
@@ -222,6 +225,9 @@ alter vrefs dc = half
 tran 0.5p 4666.6p 0 1p
 let tran_end_ps = time[length(time)-1]*1e12
 print tran_end_ps
+if tran_end_ps < 4666.5
+  echo "Error: transient stopped at $&tran_end_ps ps"
+end
 let vdl = v(outpl)-v(outnl)
 let vds = v(outps)-v(outns)
 
@@ -271,6 +277,15 @@ meas tran cps pp vds from=2.599992e-09 to=4.646649e-09
 let long_cal_pp_mv = cpl*1000
 let short_cal_pp_mv = cps*1000
 print long_delay_ps short_delay_ps long_bit_min_mv short_bit_min_mv long_cal_pp_mv short_cal_pp_mv
+
+* check the common-mode loop settles, with cal asserted and the pad toggling
+let vcl = (v(outpl)+v(outnl))/2
+let vcs = (v(outps)+v(outns))/2
+meas tran ccl pp vcl from=2.599992e-09 to=4.646649e-09
+meas tran ccs pp vcs from=2.599992e-09 to=4.646649e-09
+let long_cal_cm_pp_mv = ccl*1000
+let short_cal_cm_pp_mv = ccs*1000
+print long_cal_cm_pp_mv short_cal_cm_pp_mv
 echo "rxamp_tb: done"
 .endc
 .end

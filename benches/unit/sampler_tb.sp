@@ -5,7 +5,7 @@ sampler unit testbench
 .param per=166.67p
 .param tfirst=300p
 .param tsweep={tfirst+16*per}
-.param slot={10*per}
+.param slot={11*per}
 .param codes=64
 .param cm=0.42
 
@@ -27,7 +27,7 @@ Vrun run0 0 pwl(0 0 {tfirst+3.5*per} 0 {tfirst+3.5*per+20p} {vdd})
 Rrun run0 run 1k
 Crun run 0 2f
 
-* trim code, 32 until tsweep, then one slot of ten decisions a code, 0 to 63
+* trim code, 32 until tsweep, then one slot of eleven decisions a code, 0 to 63
 * The code node carries the code plus one half so that floor() never sits on an integer.
 Bcode code 0 V={0.5 + (time < tsweep-per/2 ? 32 : min(codes-1, floor((time-tsweep+per/2)/slot)))}
 Bt0 t0r 0 V={vdd*(floor(v(code))-2*floor(v(code)/2))}
@@ -50,25 +50,30 @@ Ct4 t4 0 10f
 Ct5 t5 0 10f
 
 * binary search of the input in every slot
-* Decision j of a slot moves the input by 64 mV / 2^j against q, from 0 at the first decision, so the last
-* one sits within 0.25 mV of the trip point. The tenth decision of a slot clears the search.
-.param tupd=110p
+* Decision j of a slot, j = 0 to 9, moves the input by 128 mV / 2^j against q, from 0 at the first
+* decision, so the search reaches +-255.75 mV and its last point sits within 0.25 mV of the trip
+* point. The eleventh decision of a slot clears the search.
+* Each move is made 80 ps to 110 ps after its rising edge, once q has settled, and reaches the input
+* without the data filter, so that a 128 mV move settles to about 0.1 mV by the next decision. A
+* move made later misread trip points near the search's first points by up to 3 mV.
+.param tupd=80p
 .param wupd=30p
 Bphase phase 0 V={(time-tsweep)/per - floor((time-tsweep)/per)}
-Bindex index 0 V={floor((time-tsweep)/per) - 10*floor(floor((time-tsweep)/per)/10) + 0.5}
+Bindex index 0 V={floor((time-tsweep)/per) - 11*floor(floor((time-tsweep)/per)/11) + 0.5}
 Csearch search 0 1p
 Rsearch search 0 1e12
-Bsearch 0 search I={(time < tsweep ? 0 : (v(phase) > tupd/per && v(phase) < (tupd+wupd)/per ? 1 : 0)) * (v(index) > 9 ? -v(search)*1p/5p : (v(q) > vdd/2 ? -1 : 1)*64m*pow(2, -floor(v(index)))*1p/wupd)}
+Bsearch 0 search I={(time < tsweep ? 0 : (v(phase) > tupd/per && v(phase) < (tupd+wupd)/per ? 1 : 0)) * (v(index) > 10 ? -v(search)*1p/3p : (v(q) > vdd/2 ? -1 : 1)*128m*pow(2, -floor(v(index)))*1p/wupd)}
 
 * input, +30 mV then alternating +-30 mV at 6 Gb/s, then the search
 Bsign sign 0 V={1 - 2*(floor((time-tfirst)/per + 1) - 2*floor((floor((time-tfirst)/per) + 1)/2))}
-Bdiff diffr 0 V={time < tfirst+3.5*per ? 30m : (time < tsweep-per/2 ? 30m*v(sign) : v(search))}
+Bdiff diffr 0 V={time < tfirst+3.5*per ? 30m : 30m*v(sign)}
 Rdiff diffr diff 1k
 Cdiff diff 0 8f
+Bin in 0 V={time < tsweep-per/2 ? v(diff) : v(search)}
 
 * rxamp-like source, 1.3k and 6 fF a side around cm
-Bp srcp 0 V={cm + v(diff)/2}
-Bn srcn 0 V={cm - v(diff)/2}
+Bp srcp 0 V={cm + v(in)/2}
+Bn srcn 0 V={cm - v(in)/2}
 Rsrcp srcp inp 1.3k
 Rsrcn srcn inn 1.3k
 Cinp inp 0 6f
@@ -90,6 +95,10 @@ set noaskquit
 run
 let last = time[length(time)-1]
 echo "tran-end $&last"
+let stop = 300e-12 + 16*166.67e-12 + 64*11*166.67e-12
+if last < stop - 1e-12
+  echo "Error: transient stopped at $&last s"
+end
 echo "sampler_tb: transient done, checking decisions"
 let per = 166.67e-12
 let tfirst = 300e-12
@@ -136,7 +145,7 @@ let tsweep = tfirst + 16*per
 let trips = vector(64)
 let k = 0
 while k < 64
-  let tk = tsweep + (10*k + 9)*per + 60e-12
+  let tk = tsweep + (11*k + 10)*per + 60e-12
   meas tran trip find v(search) at=$&tk
   let trips[k] = trip*1000
   let k = k + 1
