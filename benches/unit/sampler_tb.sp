@@ -7,7 +7,11 @@ sampler unit testbench
 .param tsweep={tfirst+16*per}
 .param slot={11*per}
 .param codes=64
-.param cm=0.42
+* input common mode at rxamp's reference, 0.63 vdd
+* The trim step moves with the common mode (at ff, 4.04 mV at 0.42 V against 2.93 mV at 0.463 V), so
+* the source must sit where rxamp holds its outputs.
+.param cm={0.63*vdd}
+.param dccode=32
 
 * supplies and bias, the sampler on its own rail for its current
 Vdd vdd 0 {vdd}
@@ -27,9 +31,9 @@ Vrun run0 0 pwl(0 0 {tfirst+3.5*per} 0 {tfirst+3.5*per+20p} {vdd})
 Rrun run0 run 1k
 Crun run 0 2f
 
-* trim code, 32 until tsweep, then one slot of eleven decisions a code, 0 to 63
+* trim code, dccode until tsweep, then one slot of eleven decisions a code, 0 to 63
 * The code node carries the code plus one half so that floor() never sits on an integer.
-Bcode code 0 V={0.5 + (time < tsweep-per/2 ? 32 : min(codes-1, floor((time-tsweep+per/2)/slot)))}
+Bcode code 0 V={0.5 + (time < tsweep-per/2 ? dccode : min(codes-1, floor((time-tsweep+per/2)/slot)))}
 Bt0 t0r 0 V={vdd*(floor(v(code))-2*floor(v(code)/2))}
 Bt1 t1r 0 V={vdd*(floor(v(code)/2)-2*floor(v(code)/4))}
 Bt2 t2r 0 V={vdd*(floor(v(code)/4)-2*floor(v(code)/8))}
@@ -92,6 +96,24 @@ Cwq ql 0 {0.15f*cspread*wires}
 
 .control
 set noaskquit
+
+* step the code through its operating point and read the trim gate difference
+echo "sampler_tb: ladder at each code"
+set ladder = ( )
+set k = 0
+repeat 64
+  alterparam dccode = $k
+  reset
+  op
+  let gates = (v(xdut.tn) - v(xdut.tp))*1000
+  set ladder = ( $ladder "$&gates" )
+  let kn = $k + 1
+  set k = "$&kn"
+end
+alterparam dccode = 32
+reset
+
+echo "sampler_tb: transient"
 run
 let last = time[length(time)-1]
 echo "tran-end $&last"
@@ -151,6 +173,17 @@ while k < 64
   let k = k + 1
 end
 
+* gate difference steps of the ladder alone
+let gates = vector(64)
+let k = 0
+while k < 64
+  let kk = k + 1
+  set kk = "$&kk"
+  let gates[k] = $ladder[$kk]
+  let k = k + 1
+end
+let gate_steps = gates[1,63] - gates[0,62]
+
 * range, steps and monotonicity
 let steps = trips[1,63] - trips[0,62]
 let nonmono = 0
@@ -174,9 +207,14 @@ let sampler_step_mean_mv = (trips[63] - trips[0])/63
 let sampler_step_max_mv = vecmax(steps)
 let sampler_step_min_mv = vecmin(steps)
 let sampler_nonmonotonic = nonmono
+let sampler_gate_step_mean_mv = (gates[63] - gates[0])/63
+let sampler_gate_step_max_mv = vecmax(gate_steps)
+let sampler_gate_step_min_mv = vecmin(gate_steps)
+let sampler_trim_gain = sampler_step_mean_mv/sampler_gate_step_mean_mv
 print sampler_run_held_ones sampler_errors sampler_clk_q_ps sampler_power_uw
 print sampler_trip_code0_mv sampler_trip_code32_mv sampler_trip_code63_mv
 print sampler_step_mean_mv sampler_step_max_mv sampler_step_min_mv sampler_nonmonotonic
+print sampler_gate_step_mean_mv sampler_gate_step_max_mv sampler_gate_step_min_mv sampler_trim_gain
 let k = 0
 while k < 64
   let value = trips[k]

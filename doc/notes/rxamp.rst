@@ -13,12 +13,22 @@ shares one PMOS tail between them. Below about 0.27 V at tt the tail current flo
 PMOS pair, and above it Nsw takes the current and a 1:1 mirror hands it to the NMOS pair's tail.
 The PMOS pair cannot drive the outputs directly, because its drains would have to sit below its
 gate plus a threshold. Its currents are therefore folded onto the opposite outputs through
-degenerated NMOS mirrors that run at about 1 µA a fin, which keeps their input nodes below 0.30 V. The NMOS pair drives the outputs directly.
+degenerated NMOS mirrors that run at about 1 µA a fin, which keeps their input nodes below 0.30 V.
+The NMOS pair drives the outputs directly.
 
-Each output is loaded by a PMOS whose gate sits on the output common mode, sensed by two
-3 kΩ resistors, and by a 3 kΩ resistor to vdd. For differential signals the PMOS loads are
-current sources, so the gain is set by the resistors. For the common mode they act as diodes, so
-the output common mode stays between 0.40 V and 0.47 V whichever pair carries the current.
+Each output is loaded by a PMOS current source and by a 3 kΩ resistor to vdd, and two 3 kΩ
+resistors sense the output common mode on cmx. For differential signals the PMOS loads are
+current sources, so the gain is set by the resistors. The common mode is held by a feedback loop.
+An NMOS pair on a 20 µA tail from nbias compares cmx with vcmr, a 0.63 vdd tap of a resistor
+divider, and its mirror-loaded output lg drives the gates of both PMOS loads. When cmx rises above
+vcmr, lg rises and the loads give less current, which pulls the outputs back down. The mirror runs
+at the loads' current density, so lg balances near the level the loads need with cmx close to
+vcmr. A 20 fF capacitor from lg to vdd sets the loop's dominant pole and keeps supply noise off the
+loads' source-gate voltage.
+
+The output common mode therefore follows vdd, not the PMOS threshold. It sits at 0.417 V to
+0.465 V at every corner and crossing, against the 0.40 V floor of the samplers' input range. The
+common-mode amplifier carries no differential signal, so it adds nothing to the offset.
 
 Ports
 -----
@@ -54,6 +64,9 @@ Ports
    * - vss
      - supply
      - ground
+
+The common-mode reference is made inside the block, so the port list is the one the slice and the
+benches already use.
 
 Sizes
 -----
@@ -91,36 +104,58 @@ Sizes
      - offset in the short mode
    * - Nlup, Nlun
      - 80 fins
-     - set the output common mode near 0.42 V at tt
+     - output current sources, gates on lg
    * - Rvp, Rvn, Rcmp, Rcmn
      - 3 kΩ
      - set the gain, sense the common mode, and take part of the load current off the PMOS loads
+   * - Rcru, Rcrd, Ccr
+     - 37 kΩ, 63 kΩ, 50 fF
+     - common-mode reference vcmr at 0.63 vdd, about 7 µA
+   * - Ncmt
+     - 4 fins
+     - 20 µA tail of the common-mode amplifier
+   * - Ncma, Ncmb
+     - 8 fins
+     - common-mode amplifier pair, low gate-source voltage so the tail stays saturated at ss
+   * - Ncmpa, Ncmpb
+     - 7 fins
+     - mirror load at the loads' current density
+   * - Ccmc
+     - 20 fF
+     - dominant pole of the common-mode loop, from lg to vdd
+
+Every local net carries 0.15 fF times cspread and wires to vss.
 
 Running the testbench
 ---------------------
 
 You run the unit testbench at one corner with::
 
-    tools/spice-run tt benches/unit/rxamp_tb.sp work/<yours>/rxamp_tt
+    tools/spice-run tt benches/unit/rxamp_tb.sp RUNDIR
 
 The deck holds two receivers on the shared bias. The long-mode one sees a 50 Ω source, pad and
 termination (en high), with the source set to put about 0.39 V on the pad at tt and vref at the
 middle of the pad levels found by an operating point. The short-mode one sees the same source
 swinging 0 to vdd on an unterminated pad, with vref at vdd/2. Each output pair carries two sampler
-inputs and 0.15 fF of wire. A sampler input is the gate of its 8-fin input device on each side and
-the passive network behind it: the two 25 kΩ sense resistors to the sensed common mode, and the
-trim bias of tp and tn with both ladders at code 32 (vdd/2 behind 20 kΩ), on a supply of its own so
-that the bias current figure holds the bias block alone. The deck prints
-its progress as ``rxamp_tb:`` lines and its figures as ``name = value``. Check that
-``tran_end_ps`` is 4666.6 before you use the transient figures.
+inputs and 0.15 fF of wire. A sampler input is the 16-fin gate of its input device on each side
+and the passive network behind it: the two 25 kΩ sense resistors to cms, the trim bias of tp and
+tn with their 16-fin trim gates, and both ladders at code 32 (vdd/2 behind 20 kΩ). The network is
+on a supply of its own so that the bias current figure holds the bias block alone.
+
+The gates are modelled with drain, source and bulk on vss, which gives the full inverted-channel
+capacitance and so errs on the heavy side. The sampler subcircuit itself cannot be placed in this
+deck, because with its clock low it finds no operating point at ss_cold. Its input network is
+therefore copied into the deck, and the copy must be changed with ip/sampler.sp.
+
+The deck prints its progress as ``rxamp_tb:`` lines and its figures as ``name = value``. It prints
+an error line, and tools/spice-run exits non-zero, when an operating point fails or the transient
+stops before 4666.6 ps.
 
 Results
 -------
 
-Figures from ``benches/unit/rxamp_tb.sp`` (schematic, wires = 1), one ``tools/spice-run`` at each
-corner with the sampler input networks in place. Against the earlier loads of bare gates, the
-25 kΩ sense resistors take the gain down by about 9 % (4.07 to 3.71 at tt) and raise the
-bandwidth by about 7 %. Gain and bandwidth are
+Figures from the schematic (transistors in ngspice, wires = 1), one
+``tools/spice-run CORNER benches/unit/rxamp_tb.sp RUNDIR`` at each corner. Gain and bandwidth are
 (outp − outn)/(pad − vref) in an ac run at the mode's operating point. The common-mode sweep
 drives the unterminated pad and vref together from 0.15 V to 0.40 V and keeps the worst point.
 
@@ -133,77 +168,141 @@ drives the unterminated pad and vref together from 0.15 V to 0.40 V and keeps th
      - ss
      - ff
    * - long mode gain (long_gain)
-     - 3.71
-     - 3.01
-     - 4.14
+     - 3.67
+     - 2.90
+     - 4.38
    * - long mode −3 dB (long_bw_ghz), GHz
-     - 14.8
-     - 12.4
-     - 17.8
+     - 14.0
+     - 11.7
+     - 16.8
    * - short mode gain (short_gain)
      - 3.65
-     - 3.16
-     - 3.84
+     - 3.06
+     - 4.13
    * - short mode −3 dB (short_bw_ghz), GHz
-     - 11.8
-     - 10.3
-     - 13.8
-   * - lowest gain over 0.15 V to 0.40 V (cm_gain_min)
-     - 3.16
-     - 2.62
-     - 3.38
-   * - lowest −3 dB over 0.15 V to 0.40 V (cm_bw_min_ghz), GHz
-     - 9.9
-     - 8.6
-     - 11.8
-   * - output common mode over the sweep, V
-     - 0.409 to 0.456
-     - 0.399 to 0.451
-     - 0.432 to 0.472
-   * - offset sigma, input-referred, worst common mode (offset_sigma_mv), mV
-     - 3.68
-     - 4.05
-     - 3.43
-   * - receiver supply current, long mode (long_idd_ma), mA
-     - 0.91
-     - 0.82
-     - 0.99
-   * - receiver supply current, short mode (short_idd_ma), mA
-     - 0.65
-     - 0.64
-     - 0.71
-   * - receiver and whole bias block (long_power_mw), mW
-     - 0.66
-     - 0.57
-     - 0.75
-   * - delay, pad crossing to output crossing, long mode, ps
+     - 11.3
+     - 9.7
      - 13.5
-     - 15.4
-     - 11.6
-   * - worst bit of the 12 Gb/s pattern at the sampling point, long mode, mV
-     - 411
-     - 363
-     - 387
-   * - output swing with cal high and the pad toggling, short mode, mV pk-pk
-     - 0.77
-     - 0.59
-     - 0.71
+   * - lowest gain over 0.15 V to 0.40 V (cm_gain_min)
+     - 3.17
+     - 2.54
+     - 3.64
+   * - lowest −3 dB over 0.15 V to 0.40 V (cm_bw_min_ghz), GHz
+     - 9.5
+     - 8.2
+     - 11.9
+   * - output common mode, long mode (long_outcm), V
+     - 0.440
+     - 0.418
+     - 0.462
+   * - output common mode over the sweep (cm_outcm_min, cm_outcm_max), V
+     - 0.440 to 0.443
+     - 0.417 to 0.422
+     - 0.462 to 0.465
+   * - offset sigma, input-referred, worst common mode (offset_sigma_mv), mV
+     - 3.72
+     - 3.99
+     - 3.55
+   * - receiver supply current, long mode (long_idd_ma), mA
+     - 0.94
+     - 0.75
+     - 1.23
+   * - receiver supply current, short mode (short_idd_ma), mA
+     - 0.68
+     - 0.60
+     - 0.85
+   * - receiver and whole bias block (long_power_mw), mW
+     - 0.69
+     - 0.52
+     - 0.94
+   * - delay, pad crossing to output crossing, long mode (long_delay_ps), ps
+     - 13.8
+     - 16.3
+     - 11.5
+   * - worst bit of the 12 Gb/s pattern, long mode (long_bit_min_mv), mV
+     - 385
+     - 321
+     - 434
+   * - output common mode ripple with cal high, short mode (short_cal_cm_pp_mv), mV pk-pk
+     - 0.21
+     - 1.80
+     - 0.14
+
+The same deck at the six crossings (``tools/spice-run CORNER ...`` with the crossing names of
+tools/lib/corner.sh) gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Crossing
+     - long_gain
+     - long_bw_ghz
+     - cm_gain_min
+     - output common mode, V
+     - offset_sigma_mv
+     - long_bit_min_mv
+   * - ss_cold
+     - 4.09
+     - 12.0
+     - 2.59
+     - 0.418 to 0.423
+     - 3.61
+     - 334
+   * - ff_hot
+     - 2.84
+     - 15.9
+     - 2.69
+     - 0.417 to 0.421
+     - 3.83
+     - 305
+   * - tt_rc_low
+     - 3.23
+     - 16.5
+     - 2.79
+     - 0.440 to 0.444
+     - 3.82
+     - 356
+   * - tt_rc_high
+     - 4.05
+     - 12.1
+     - 3.48
+     - 0.440 to 0.442
+     - 3.65
+     - 378
+   * - ss_rc
+     - 2.19
+     - 15.3
+     - 2.01
+     - 0.418 to 0.426
+     - 4.19
+     - 264
+   * - ff_rc
+     - 5.25
+     - 12.1
+     - 4.34
+     - 0.462 to 0.464
+     - 3.43
+     - 416
 
 The bit figures come from a 24-bit pattern with isolated ones and runs of five, driven straight
 onto the pad with 15 ps edges and no channel, so they show that the receiver settles within a UI.
 They are not the eye of the specification. With full-swing inputs the single-ended outputs move
-between 0.13 V and 0.68 V, and the samplers must accept that range. With every wire load doubled
-(wires = 2, tt, run with the earlier loads of bare gates) the long-mode bandwidth fell from
-13.9 GHz to 13.4 GHz and the gain did not change.
+between 0.07 V and 0.71 V over the corners, and the samplers must accept that range.
+
+Against the deck with 8-fin bare gates as sampler inputs, the 16-fin inputs with their trim gates
+take the long-mode bandwidth at tt from 14.8 GHz to 13.7 GHz with the receiver as it was before
+the common-mode loop, which then gains 0.2 GHz back (13.97 GHz). That receiver gives gain
+3.71 on the new loads at tt, against 3.67 with the loop.
 
 Through the long channel
 ------------------------
 
 A scratch deck, not kept in the project, drove PRBS7 from drv40 through each route with both
 aggressors switching on their own seeds, into pad, termination (on for the long route only) and
-rxamp with the same gate loads. Vref was the middle of the far-end levels on the long route and
-vdd/2 on the short one. Over 115 bits the opening was taken at each sampling phase as the lowest
-one minus the highest zero, with no jitter or noise added.
+rxamp with bare gate loads, before the common-mode loop was added. Vref was the middle of the
+far-end levels on the long route and vdd/2 on the short one. Over 115 bits the opening was taken
+at each sampling phase as the lowest one minus the highest zero, with no jitter or noise added.
 
 .. list-table::
    :header-rows: 1
@@ -235,21 +334,20 @@ one minus the highest zero, with no jitter or noise added.
      - 0.77 UI
 
 The receiver keeps the width of the pad eye and adds gain, so the eye at the sampler input is
-limited by the channel rather than by rxamp. These are schematic figures from a short run
-without sampler kickback. The eye of record comes from the lane bench.
+limited by the channel rather than by rxamp. The eye of record comes from the lane bench.
 
 Offset
 ------
 
 The testbench estimates the offset from sensitivities. It shifts the threshold of each pair,
 mirror and load device by 1 mV in turn, refers the change at the output to the input through the
-dc gain, weights it by 15 mV/sqrt(nfin) and sums the squares. Tails, the current switch and the
-switches add no differential error and are left out. At ss and a 0.15 V input the shares are about
-1.5 mV for each PMOS pair device, 1.3 mV to 1.5 mV for each mirror device and 1.5 mV for each PMOS
-load, which gives 4.05 mV. A scratch Monte-Carlo run with 40 seeds, every device of the receiver
-mismatched, found sample sigmas of 3.6 mV to 4.1 mV (tt) and 4.0 mV to 4.3 mV (ss) in the long
-mode and 2.2 mV to 2.7 mV in the short mode, in line with the estimate. That deck is not kept in
-the project, and the offset bench with its fixed seeds is the check of record.
+dc gain, weights it by 15 mV/sqrt(nfin) and sums the squares. Tails, the current switch, the
+switches and the common-mode amplifier add no differential error and are left out. At ss and a
+0.15 V input the shares are about 1.5 mV for each PMOS pair device, 1.3 mV to 1.5 mV for each
+mirror device and 1.5 mV for each PMOS load. A scratch Monte-Carlo run with 40 seeds on the
+receiver before the common-mode loop, every device mismatched, found sample sigmas of 3.6 mV to
+4.1 mV (tt) and 4.0 mV to 4.3 mV (ss) in the long mode, in line with the estimate. That deck is not
+kept in the project, and the offset bench with its fixed seeds is the check of record.
 
 Problems met during design
 --------------------------
@@ -269,8 +367,12 @@ Problems met during design
    * - Output common mode 0.45 V to 0.56 V over the corners on resistor loads, moving with the
        input common mode.
      - The pull-down current changed with the share between the pairs, and the I·R drop also moved
-       with the ±20 % resistor spread. The loads are now PMOS devices driven by the sensed common
-       mode.
+       with the ±20 % resistor spread. The loads became PMOS devices.
+   * - Output common mode of 0.344 V to 0.428 V at ss_cold with the PMOS load gates on cmx.
+     - The common mode sat one load source-gate voltage below vdd, which is largest at −40 °C on
+       the SS models with vdd at its lowest. Over the nine corners it spanned 0.344 V to 0.473 V,
+       so no load size fitted. The load gates are now driven by the common-mode amplifier against
+       vcmr, which gives 0.418 V to 0.423 V at ss_cold.
    * - Bandwidth stuck near 13 GHz while the amplifier alone reached 32 GHz.
      - The 2-fin series switch and the amplifier input made a 14 GHz pole. The switch now has 8
        fins.
@@ -285,10 +387,9 @@ Problems met during design
 Open points
 -----------
 
-The unit testbench loads the outputs with device gates in place of the samplers, so sampler kickback
-is not included. The pad sees no channel and no reflections in that deck. In the short mode the NMOS
-tail runs with 60 mV to 110 mV across it and is not saturated, so that pair's common-mode rejection
-is weak. In the long mode the PMOS pair runs close to the edge of saturation (117 mV across it
-against 128 mV needed at tt), which is why its gain drops toward a 0.15 V input. The gain changes
-from 2.9 to 4.7 over corners and input common mode, so the link model should take it from the same
-run. The offset estimate leaves about 19 % margin to the 5 mV limit at ss.
+The gain still follows the load resistors and the process, from 2.19 at ss_rc to 5.25 at ff_rc in
+the long mode, because the common-mode loop fixes only the level. The link model should take the
+gain from the same run. The unit testbench holds the samplers' inputs static, so sampler kickback
+is not included, and the pad sees no channel and no reflections. In the short mode the NMOS tail
+runs with 60 mV to 110 mV across it and is not saturated, so that pair's common-mode rejection is
+weak. The offset estimate leaves about 16 % margin to the 5 mV limit at ss_rc.
