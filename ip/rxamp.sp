@@ -87,13 +87,16 @@ Cw17 vcmr vss {0.15f*cspread*wires}
 * common-mode amplifier on the load gates
 * cmx above vcmr raises lg and so lowers the load current. The 7-fin mirror runs at the loads'
 * current density, so lg balances near its needed level with cmx at vcmr.
-* The 20 fF from lg to vdd sets the loop's dominant pole and keeps vdd noise off the loads' Vsg.
+* The amplifier alone settles in about a nanosecond, while the sampler kickback and the trim networks
+* change the output current within a strobe period. The 60 fF from cmx to lg lets the loads follow
+* the common mode at once, as diodes would, so lg takes its new level within the period and only the
+* level itself is restored slowly.
 Ncmt cmt nbias vss vss nmos_lvt l=20n nfin=4
 Ncma cma cmx cmt vss nmos_lvt l=20n nfin=8
 Ncmb lg vcmr cmt vss nmos_lvt l=20n nfin=8
 Ncmpa cma cma vdd vdd pmos_lvt l=20n nfin=7
 Ncmpb lg cma vdd vdd pmos_lvt l=20n nfin=7
-Ccmc lg vdd {20f*cspread}
+Ccmf cmx lg {60f*cspread}
 Cw18 cmt vss {0.15f*cspread*wires}
 Cw19 cma vss {0.15f*cspread*wires}
 Cw20 lg vss {0.15f*cspread*wires}
