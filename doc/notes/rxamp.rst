@@ -23,12 +23,17 @@ An NMOS pair on a 20 µA tail from nbias compares cmx with vcmr, a 0.63 vdd tap 
 divider, and its mirror-loaded output lg drives the gates of both PMOS loads. When cmx rises above
 vcmr, lg rises and the loads give less current, which pulls the outputs back down. The mirror runs
 at the loads' current density, so lg balances near the level the loads need with cmx close to
-vcmr. A 20 fF capacitor from lg to vdd sets the loop's dominant pole and keeps supply noise off the
-loads' source-gate voltage.
+vcmr.
 
-The output common mode therefore follows vdd, not the PMOS threshold. It sits at 0.417 V to
+The output common mode follows vdd, not the PMOS threshold. It sits at 0.417 V to
 0.465 V at every corner and crossing, against the 0.40 V floor of the samplers' input range. The
 common-mode amplifier carries no differential signal, so it adds nothing to the offset.
+
+The amplifier alone needs about a nanosecond to settle, while the samplers' kickback and their trim
+networks change the current drawn from the outputs within a strobe period, for example when the
+strobe starts or the trim code moves. A 60 fF capacitor from cmx to lg therefore makes the loads
+follow the common mode at once, as the diode-connected loads of earlier revisions did. lg takes its
+new level within the period, and only the common-mode level is restored slowly by the amplifier.
 
 Ports
 -----
@@ -120,9 +125,9 @@ Sizes
    * - Ncmpa, Ncmpb
      - 7 fins
      - mirror load at the loads' current density
-   * - Ccmc
-     - 20 fF
-     - dominant pole of the common-mode loop, from lg to vdd
+   * - Ccmf
+     - 60 fF
+     - couples cmx to lg, so the loads answer a change of output current at once
 
 Every local net carries 0.15 fF times cspread and wires to vss.
 
@@ -172,25 +177,25 @@ drives the unterminated pad and vref together from 0.15 V to 0.40 V and keeps th
      - 2.90
      - 4.38
    * - long mode −3 dB (long_bw_ghz), GHz
-     - 14.0
-     - 11.7
-     - 16.8
+     - 13.8
+     - 11.5
+     - 16.7
    * - short mode gain (short_gain)
      - 3.65
      - 3.06
      - 4.13
    * - short mode −3 dB (short_bw_ghz), GHz
-     - 11.3
-     - 9.7
-     - 13.5
+     - 11.1
+     - 9.6
+     - 13.3
    * - lowest gain over 0.15 V to 0.40 V (cm_gain_min)
      - 3.17
      - 2.54
      - 3.64
    * - lowest −3 dB over 0.15 V to 0.40 V (cm_bw_min_ghz), GHz
      - 9.5
-     - 8.2
-     - 11.9
+     - 8.1
+     - 11.8
    * - output common mode, long mode (long_outcm), V
      - 0.440
      - 0.418
@@ -216,17 +221,21 @@ drives the unterminated pad and vref together from 0.15 V to 0.40 V and keeps th
      - 0.52
      - 0.94
    * - delay, pad crossing to output crossing, long mode (long_delay_ps), ps
-     - 13.8
-     - 16.3
-     - 11.5
+     - 14.0
+     - 16.5
+     - 11.6
    * - worst bit of the 12 Gb/s pattern, long mode (long_bit_min_mv), mV
-     - 385
-     - 321
-     - 434
-   * - output common mode ripple with cal high, short mode (short_cal_cm_pp_mv), mV pk-pk
-     - 0.21
-     - 1.80
-     - 0.14
+     - 394
+     - 342
+     - 431
+   * - output common mode movement after cal rises, long mode (long_cal_cm_pp_mv), mV pk-pk
+     - 1.6
+     - 5.1
+     - 0.1
+   * - the same, short mode (short_cal_cm_pp_mv), mV pk-pk
+     - 9.3
+     - 12.9
+     - 3.7
 
 The same deck at the six crossings (``tools/spice-run CORNER ...`` with the crossing names of
 tools/lib/corner.sh) gives the figures below.
@@ -244,56 +253,58 @@ tools/lib/corner.sh) gives the figures below.
      - long_bit_min_mv
    * - ss_cold
      - 4.09
-     - 12.0
+     - 11.7
      - 2.59
      - 0.418 to 0.423
      - 3.61
-     - 334
+     - 352
    * - ff_hot
      - 2.84
-     - 15.9
+     - 15.7
      - 2.69
      - 0.417 to 0.421
      - 3.83
      - 305
    * - tt_rc_low
      - 3.23
-     - 16.5
+     - 16.3
      - 2.79
      - 0.440 to 0.444
      - 3.82
-     - 356
+     - 357
    * - tt_rc_high
      - 4.05
-     - 12.1
+     - 11.9
      - 3.48
      - 0.440 to 0.442
      - 3.65
-     - 378
+     - 394
    * - ss_rc
      - 2.19
-     - 15.3
+     - 15.2
      - 2.01
      - 0.418 to 0.426
      - 4.19
      - 264
    * - ff_rc
      - 5.25
-     - 12.1
+     - 12.0
      - 4.34
      - 0.462 to 0.464
      - 3.43
-     - 416
+     - 420
 
 The bit figures come from a 24-bit pattern with isolated ones and runs of five, driven straight
 onto the pad with 15 ps edges and no channel, so they show that the receiver settles within a UI.
 They are not the eye of the specification. With full-swing inputs the single-ended outputs move
-between 0.07 V and 0.71 V over the corners, and the samplers must accept that range.
+between 0.13 V and 0.71 V over the corners, and the samplers must accept that range.
 
-Against the deck with 8-fin bare gates as sampler inputs, the 16-fin inputs with their trim gates
-take the long-mode bandwidth at tt from 14.8 GHz to 13.7 GHz with the receiver as it was before
-the common-mode loop, which then gains 0.2 GHz back (13.97 GHz). That receiver gives gain
-3.71 on the new loads at tt, against 3.67 with the loop.
+The heavier sampler inputs cost most of the bandwidth. With 8-fin bare gates as sampler inputs
+the receiver before the common-mode loop gave 14.8 GHz at tt, and on the present inputs it gives
+13.7 GHz and gain 3.71, against 13.8 GHz and 3.67 with the loop.
+
+The offset bench (``signoff sim signoff/tisdq.toml offset --corner CORNER``, schematic) trims 16
+seeds with this receiver to at most 2.70 mV (tt), 4.49 mV (ss) and 3.06 mV (ff) against 10 mV.
 
 Through the long channel
 ------------------------
@@ -373,6 +384,11 @@ Problems met during design
        the SS models with vdd at its lowest. Over the nine corners it spanned 0.344 V to 0.473 V,
        so no load size fitted. The load gates are now driven by the common-mode amplifier against
        vcmr, which gives 0.418 V to 0.423 V at ss_cold.
+   * - With the load gates on the amplifier alone and 20 fF from lg to vdd, the offset bench at ss
+       read 15.3 mV after trim against 10 mV, and a trim step of 3.96 mV.
+     - The loop settled in about a nanosecond, so the receiver's differential output drifted by up to
+       7 mV while the strobe started and the trim ran, and the first trim decisions were wrong. The
+       60 fF from cmx to lg lets the loads take the new current at once (4.49 mV and 2.79 mV).
    * - Bandwidth stuck near 13 GHz while the amplifier alone reached 32 GHz.
      - The 2-fin series switch and the amplifier input made a 14 GHz pole. The switch now has 8
        fins.
@@ -388,7 +404,9 @@ Open points
 -----------
 
 The gain still follows the load resistors and the process, from 2.19 at ss_rc to 5.25 at ff_rc in
-the long mode, because the common-mode loop fixes only the level. The link model should take the
+the long mode, because the common-mode loop fixes only the level. After a step of the input common
+mode, such as cal rising in the short mode, the output common mode moves by up to 18 mV (ss_cold)
+and returns over a few nanoseconds. The link model should take the
 gain from the same run. The unit testbench holds the samplers' inputs static, so sampler kickback
 is not included, and the pad sees no channel and no reflections. In the short mode the NMOS tail
 runs with 60 mV to 110 mV across it and is not saturated, so that pair's common-mode rejection is

@@ -37,11 +37,11 @@ common mode, so little current flows in the sense resistors and the trim gates s
 common mode.
 
 The code buffers have 12 NMOS and 16 PMOS fins. Their on-resistance is about 0.45 kΩ at tt at
-both levels (0.32 kΩ at ff to 0.72 kΩ at ss with 50 mV across the device, in a scratch operating point not
-kept in the project), which is about 44 times below R, so the
-weight of a ladder leg hardly moves with the corner or with the level of its bit. The ladder's
-termination goes through a like NMOS and each series resistor is 20.2 kΩ, R plus half the on-
-resistance at tt, which keeps the stages binary there. Each trim gate has 5 fF to vss against
+both levels (0.32 kΩ at ff to 0.72 kΩ at ss with 50 mV across the device, in a scratch operating
+point not kept in the project), about 44 times below R, so the weight of a ladder leg hardly moves
+with the corner or with the level of its bit. The ladder's termination goes through a like NMOS
+and each series resistor is 20.2 kΩ, R plus half the on-resistance at tt, which keeps the stages
+binary there. Each trim gate has 5 fF to vss against
 kickback. The ladder side has about 3 kΩ, so a code change settles within one strobe period and
 the trim needs no waiting time.
 
@@ -83,6 +83,8 @@ output inverters                 2/2        equal load on both latch outputs
 NOR latch                        3 P, 2 N   drives the demux input and its wire
 run clear                        2 P, 4 N   holds qb high, series NMOS keeps the pull-down strong
 ================================ ========== ===================================================
+
+Every local net, the ladder nodes included, carries 0.15 fF times cspread and wires to vss.
 
 Using the sampler
 -----------------
@@ -205,8 +207,19 @@ makes a wrong decision or holds q high while run is low.
      - 3.17 to 3.39
      - 22.6
 
-The offset bench (``signoff sim signoff/tisdq.toml offset --corner ss``, schematic) trims 16 seeds
-with rxamp in place. OFFSET_SENTENCE
+The offset bench (``signoff sim signoff/tisdq.toml offset --corner CORNER``, schematic) trims 16
+seeds with rxamp in place.
+
+==================================== ========= ========= =========
+Figure                               tt        ss        ff
+==================================== ========= ========= =========
+largest offset after trim (mV)       2.70      4.49      3.06
+largest offset before trim (mV)      41.1      42.5      40.2
+trim step, receiver in place (mV)    2.61      2.79      2.59
+trim range, 32 steps each way (mV)   ±83       ±89       ±83
+==================================== ========= ========= =========
+
+The offsets before trim are worked out by the bench from the final code and the step.
 
 Known limits
 ------------
@@ -218,8 +231,11 @@ so the kickback on the input gates also takes part. The step therefore holds its
 while rxamp keeps its common-mode loop, and the offset bench, which has the real receiver, gives
 the figures that count.
 
-The ladder's smallest gate step at 125 °C is 2.67 mV against a mean of 2.87 mV, a loss of 7 % of a
-step that the cold and typical corners do not show.
+At 125 °C the ladder's smallest gate step falls to 2.67 mV (ss, ff_hot) and 2.30 mV (ss_rc)
+against means near 2.87 mV, which the cold and typical corners do not show. With the passives at
+1.2 the largest gate step rises to 3.39 mV at ff_rc against a mean of 3.19 mV. The cause of the
+hot loss was not isolated. Neither shows in the trip steps, which stay within the search's
+±0.5 mV of their mean.
 
 The nbias port is in the port list for the bias block's rail, but the ladder trim draws no current
 from it.
