@@ -87,10 +87,9 @@ Cw17 vcmr vss {0.15f*cspread*wires}
 * common-mode amplifier on the load gates
 * cmx above vcmr raises lg and so lowers the load current. The 7-fin mirror runs at the loads'
 * current density, so lg balances near its needed level with cmx at vcmr.
-* The amplifier alone settles in about a nanosecond, while the sampler kickback and the trim networks
-* change the output current within a strobe period. The 60 fF from cmx to lg lets the loads follow
-* the common mode at once, as diodes would, so lg takes its new level within the period and only the
-* level itself is restored slowly.
+* The amplifier alone takes about a nanosecond, too slow for the sampler kickback and trim currents
+* that change within a strobe period. The 60 fF from cmx to lg lets the loads answer at once, as
+* diodes would, and the amplifier only restores the level.
 Ncmt cmt nbias vss vss nmos_lvt l=20n nfin=4
 Ncma cma cmx cmt vss nmos_lvt l=20n nfin=8
 Ncmb lg vcmr cmt vss nmos_lvt l=20n nfin=8

@@ -26,8 +26,8 @@ Ntrp dip tp tail vss nmos_lvt l=20n nfin=16
 Ntrn din tn tail vss nmos_lvt l=20n nfin=16
 
 * code buffers, tb drives the tp ladder and tbb the tn ladder
-* Each output drives one 40k leg. 12 NMOS and 16 PMOS fins give about the same on-resistance at both
-* levels (near 0.45k at tt), well below the ladder's 20k, so the stage weights hardly move with the corner.
+* Each output drives one 40k leg. 12 NMOS and 16 PMOS fins give about the same on-resistance at
+* both levels (near 0.45k at tt), far below the ladder's 20k, so the stage weights hold at every corner.
 Nib0n tb0 t0 vss vss nmos_lvt l=20n nfin=12
 Nib0p tb0 t0 vdd vdd pmos_lvt l=20n nfin=16
 Nib1n tb1 t1 vss vss nmos_lvt l=20n nfin=12

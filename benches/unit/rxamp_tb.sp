@@ -278,7 +278,7 @@ let long_cal_pp_mv = cpl*1000
 let short_cal_pp_mv = cps*1000
 print long_delay_ps short_delay_ps long_bit_min_mv short_bit_min_mv long_cal_pp_mv short_cal_pp_mv
 
-* check the common-mode loop settles, with cal asserted and the pad toggling
+* measure the common-mode movement after cal rises, with the pad still toggling
 let vcl = (v(outpl)+v(outnl))/2
 let vcs = (v(outps)+v(outns))/2
 meas tran ccl pp vcl from=2.599992e-09 to=4.646649e-09
