@@ -1,13 +1,11 @@
 * dly
 .subckt dly in out c0 c1 c2 f0 f1 f2 f3 f4 f5 nbias pbias vdd vss
-* input buffer, two fins drive the lead section
-Nibn inb in vss vss nmos_lvt l=20n nfin=2
-Nibp inb in vdd vdd pmos_lvt l=20n nfin=2
-Cw1 inb vss {0.15f*cspread*wires}
+* input buffer, two fins drive t0
+Nibn t0 in vss vss nmos_lvt l=20n nfin=2
+Nibp t0 in vdd vdd pmos_lvt l=20n nfin=2
 
 * starved chain, taps t0 to t8
-* The tenth section is a dummy that gives t8 the same load as the other taps.
-xlead inb t0 nbias pbias vdd vss dly_tap
+* One stage after t8 gives it the same gate load as the other taps.
 xtap1 t0 t1 nbias pbias vdd vss dly_tap
 xtap2 t1 t2 nbias pbias vdd vss dly_tap
 xtap3 t2 t3 nbias pbias vdd vss dly_tap
@@ -16,17 +14,17 @@ xtap5 t4 t5 nbias pbias vdd vss dly_tap
 xtap6 t5 t6 nbias pbias vdd vss dly_tap
 xtap7 t6 t7 nbias pbias vdd vss dly_tap
 xtap8 t7 t8 nbias pbias vdd vss dly_tap
-xdummy t8 tend nbias pbias vdd vss dly_tap
-Cw2 t0 vss {0.15f*cspread*wires}
-Cw3 t1 vss {0.15f*cspread*wires}
-Cw4 t2 vss {0.15f*cspread*wires}
-Cw5 t3 vss {0.15f*cspread*wires}
-Cw6 t4 vss {0.15f*cspread*wires}
-Cw7 t5 vss {0.15f*cspread*wires}
-Cw8 t6 vss {0.15f*cspread*wires}
-Cw9 t7 vss {0.15f*cspread*wires}
-Cw10 t8 vss {0.15f*cspread*wires}
-Cw11 tend vss {0.15f*cspread*wires}
+xend t8 tend nbias pbias vdd vss dly_stage
+Cw1 t0 vss {0.15f*cspread*wires}
+Cw2 t1 vss {0.15f*cspread*wires}
+Cw3 t2 vss {0.15f*cspread*wires}
+Cw4 t3 vss {0.15f*cspread*wires}
+Cw5 t4 vss {0.15f*cspread*wires}
+Cw6 t5 vss {0.15f*cspread*wires}
+Cw7 t6 vss {0.15f*cspread*wires}
+Cw8 t7 vss {0.15f*cspread*wires}
+Cw9 t8 vss {0.15f*cspread*wires}
+Cw10 tend vss {0.15f*cspread*wires}
 
 * coarse code complements
 xc0 c0 c0b vdd vss dly_inv
@@ -126,9 +124,14 @@ xdac5 f5 f5b rna rnb rpa rpb nbias pbias vdd vss dly_cell16
 * The late rails never float, even at f = 0, so the first fine step is as large as the others.
 xunit vss vdd rna rnb rpa rpb hn hp vdd vss dly_cell1
 xtrickle vdd vss rna rnb rpa rpb hn hp vdd vss dly_cell1
+Cw43 rna vss {0.15f*cspread*wires}
+Cw44 rnb vss {0.15f*cspread*wires}
+Cw45 rpa vss {0.15f*cspread*wires}
+Cw46 rpb vss {0.15f*cspread*wires}
 
 * leg drives, the late leg pulls down on a and b and pulls up on neither
-* The early drives use the same gates with one input tied off, so both legs see the same gate delay.
+* The early drives are the same gates with the second input tied off. The two legs still differ at a
+* tap boundary, because the early leg turns its opposite switch off at its own edge.
 xdna a vdd dna vdd vss dly_and
 xdpa a vss dpa vdd vss dly_or
 xdnb a b dnb vdd vss dly_and
@@ -174,7 +177,7 @@ Npsb mix dpb rpb vdd pmos_lvt l=20n nfin=32
 Cmix mix vss {4f*cspread}
 Cw25 mix vss {0.15f*cspread*wires}
 
-* output buffer, six fins drive the dist inverter (8 fins each side)
+* output buffer, six fins drive the dist input inverter (4 NMOS and 6 PMOS fins)
 Nmxn mixb mix vss vss nmos_lvt l=20n nfin=2
 Nmxp mixb mix vdd vdd pmos_lvt l=20n nfin=2
 Nobn out mixb vss vss nmos_lvt l=20n nfin=6
@@ -186,15 +189,24 @@ Cw26 mixb vss {0.15f*cspread*wires}
 xfirst in mid nbias pbias vdd vss dly_stage
 xsecond mid out nbias pbias vdd vss dly_stage
 Cw1 mid vss {0.15f*cspread*wires}
+
+* mid load, a copy of the tap buffer
+* The mid node must carry what the tap node carries, or the two transitions of a section differ and
+* the duty moves from tap to tap.
+xload mid dummy vdd vss dly_buf
+Cw2 dummy vss {0.15f*cspread*wires}
 .ends dly_tap
 
 .subckt dly_stage in out nbias pbias vdd vss
-* starved inverter, six mirror fins set about 10 ps a stage at tt
-* Two-fin switches keep the mirror in charge of the edge.
-Nsrc ns nbias vss vss nmos_lvt l=20n nfin=6
+* starved inverter, twelve mirror fins and two-fin switches
+* The mirrors are sized for a short tap, because the step at a tap boundary grows with the tap
+* delay. Six fins gave 25 ps taps at tt and a 3.4 ps boundary step at ss.
+Nsrc ns nbias vss vss nmos_lvt l=20n nfin=12
 Nsw out in ns vss nmos_lvt l=20n nfin=2
 Npsw out in ps vdd pmos_lvt l=20n nfin=2
-Npsrc ps pbias vdd vdd pmos_lvt l=20n nfin=6
+Npsrc ps pbias vdd vdd pmos_lvt l=20n nfin=12
+Cw1 ns vss {0.15f*cspread*wires}
+Cw2 ps vss {0.15f*cspread*wires}
 .ends dly_stage
 
 .subckt dly_buf in out vdd vss
@@ -212,6 +224,7 @@ Nin out outb vss vss nmos_lvt l=20n nfin=6
 Nip out outb vdd vdd pmos_lvt l=20n nfin=6
 Cw1 outb vss {0.15f*cspread*wires}
 Cw2 out vss {0.15f*cspread*wires}
+Cw3 n1 vss {0.15f*cspread*wires}
 .ends dly_and
 
 .subckt dly_or x y out vdd vss
@@ -224,6 +237,7 @@ Nin out outb vss vss nmos_lvt l=20n nfin=6
 Nip out outb vdd vdd pmos_lvt l=20n nfin=6
 Cw1 outb vss {0.15f*cspread*wires}
 Cw2 out vss {0.15f*cspread*wires}
+Cw3 p1 vss {0.15f*cspread*wires}
 .ends dly_or
 
 .subckt dly_inv in out vdd vss
