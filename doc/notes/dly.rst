@@ -199,6 +199,62 @@ at ff, because the two legs do not blend the rising and falling edges alike. At 
 change over the tap codes comes from code 511, whose falling edge carries the 3 ps falling
 boundary error.
 
+Crossed corners
+~~~~~~~~~~~~~~~
+
+The same deck ran once at each crossing with ``tools/crossed-run RUNDIR dly_tb`` (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 18 16 16
+
+   * - Crossing
+     - Range (ps)
+     - Largest step (ps)
+     - Steps back (smallest, ps)
+     - Duty change (%)
+     - Settling (ps)
+   * - ss_cold
+     - 160.9
+     - 0.72
+     - 7 (−0.51)
+     - 2.60
+     - 2.88
+   * - ff_hot
+     - 133.0
+     - 0.46
+     - 7 (−1.47)
+     - 0.28
+     - 0.43
+   * - tt_rc_low
+     - 128.6
+     - 0.44
+     - 7 (−1.83)
+     - 0.29
+     - 0.37
+   * - tt_rc_high
+     - 151.1
+     - 0.64
+     - 0
+     - 1.87
+     - 3.56
+   * - ss_rc
+     - 160.3
+     - 0.58
+     - 7 (−1.53)
+     - 0.92
+     - 0.54
+   * - ff_rc
+     - 139.0
+     - 1.39
+     - 0
+     - 1.08
+     - 5.85
+
+The boundary error follows the passives more than the devices. With rspread and cspread at 1.2
+(smaller DAC current, larger Cmix) no step goes back at tt or ff, and with 0.8 seven go back even
+at ss.
+
 Design failures
 ---------------
 
@@ -228,8 +284,8 @@ Tap boundary attempts
 The step from (c, 63) to (c + 1, 0) goes back at tt and ff. At (c, 63) the edge of tap c + 1 runs
 through the late leg, and at (c + 1, 0) through the early leg, and the two legs do not treat it
 alike. The early leg turns its opposite switch off at its own edge, while the late leg did so a tap
-earlier. Its sign changes with the corner, so no fixed size can balance it, and it grows with the tap
-delay. Unless stated otherwise the attempts below were made with the unit testbench cut to codes
+earlier. Its sign changes with the corner and the passives spread, so no fixed size can balance it, and
+it grows with the tap delay. Unless stated otherwise the attempts below were made with the unit testbench cut to codes
 190 to 193 and 254 to 257 and run with ``tools/spice-run CORNER`` (schematic, decks not kept).
 The first group was made on the line before the mid loads (tap about 20 ps at tt), the second on
 the line with them, and the last three rows are earlier lines measured with their own benches. The figure is the step from 255 to 256, whose nominal value is two 65ths of a
@@ -281,6 +337,16 @@ tap (about 0.5 ps).
    * - twelve-fin tap mirrors (adopted, full testbench, worst boundary)
      - tt −1.23, ss 1.15, ff −1.57
      - meets dly_step, still back at tt and ff
+   * - shared cascodes between the leg switches and mix (gates on vdd and ground)
+     - tt 0.28, ss 1.30, ff −0.33
+     - the falling boundary step grew to 4.3 ps at tt and 9.4 ps at ss, and the duty of out fell
+       to 35 % at ss, because the PMOS stack lacks headroom
+   * - the NMOS cascode alone
+     - tt 0.41, ss 3.45, ff −0.67
+     - misses at ss
+   * - the PMOS cascode alone
+     - tt −1.11, ss 2.70, ff −1.94
+     - misses at every corner
    * - a leaner line (198 devices)
      - 6 to 13 ps at every boundary at tt
      - the blend covered 8 to 13 ps of an 18 ps tap
@@ -296,14 +362,15 @@ Known gaps
 
 dly_monotonic misses at tt and ff, with seven steps back at the tap boundaries (down to −1.23 ps
 at tt and −1.57 ps at ff). The other steps meet both rows with room, and every step is within
-2 ps in size. A cure may need both legs to see the same switch events around the dominant edge,
-for example a weight-zero leg on tap c + 2 that mirrors the leg on tap c.
+2 ps in size. Shielding mix from the switch gates is the most promising direction, because the
+shared cascodes brought the rising boundary steps to −0.33 to 1.57 ps at the three corners. A
+cascoded blend needs more PMOS headroom before it can keep the falling edge and the duty.
 
 At ss the line takes about 6 to 8 % off the duty of in, and at ff it adds about 2 %, at every
 code. The duty loop corrects this offset, and the change over the codes is what the strobe split
 sees. The falling edge steps 2.9 to 3.2 ps at the boundaries at ss, which moves the duty at
 (c, 63) by about 1.3 % against (c + 1, 0).
 
-dly holds 284 devices against about 150 planned. Cuts not yet tried are starving only the NMOS
-side of the chain (20 devices) and driving the dump switches from the leg gates' first stage
-(8 devices).
+dly holds 284 devices against about 150 planned. Starving only the NMOS side of the chain saves
+17 devices but steps back at every corner (table above). Driving the dump switches from the first
+stage of the leg gates would save 8 devices and has not been tried.
