@@ -1,7 +1,9 @@
 // Chopped duty loop with one code a chop phase
 module duty_loop #(
   parameter int DECISIONS = 128,
-  parameter int SETTLE = 64
+  parameter int SETTLE = 64,
+  parameter int CODE_LOW = 12,
+  parameter int CODE_HIGH = 115
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -72,21 +74,25 @@ module duty_loop #(
           if (tick == 4'd13) detclk <= 1'b1;
 
           // move this phase's code, then apply the other phase's
+          // dcc loses its output pulse below code 12 and above 115 at some corner, so a phase code
+          // that would leave that span stays at its end and the step fails there.
           if (tick == 4'd15) begin
-            if (chop) phase_code1 <= moved;
-            else phase_code0 <= moved;
             decisions <= decisions + 8'd1;
-            if (moved == 7'd0 || moved == 7'd127) begin
+            if (moved < 7'(CODE_LOW) || moved > 7'(CODE_HIGH)) begin
               busy <= 1'b0;
               done <= 1'b1;
               failed <= 1'b1;
-            end else if (decisions + 8'd1 == 8'(DECISIONS)) begin
-              busy <= 1'b0;
-              done <= 1'b1;
-              code <= chop ? mean_with(phase_code0, moved) : mean_with(moved, phase_code1);
             end else begin
-              chop <= !chop;
-              code <= chop ? phase_code0 : phase_code1;
+              if (chop) phase_code1 <= moved;
+              else phase_code0 <= moved;
+              if (decisions + 8'd1 == 8'(DECISIONS)) begin
+                busy <= 1'b0;
+                done <= 1'b1;
+                code <= chop ? mean_with(phase_code0, moved) : mean_with(moved, phase_code1);
+              end else begin
+                chop <= !chop;
+                code <= chop ? phase_code0 : phase_code1;
+              end
             end
           end
         end

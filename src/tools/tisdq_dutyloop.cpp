@@ -24,6 +24,10 @@ namespace {
 
 const int code_max = 127;
 
+// usable dcc span, as CODE_LOW and CODE_HIGH in rtl/duty_loop.sv
+const long code_low = 12;
+const long code_high = 115;
+
 const std::map<std::string, std::string> usage = {
     {"threshold",
      "tisdq-dutyloop threshold FILE --clk SIG --chop SIG --up SIG --ck SIG --ckb SIG --vdd V\n"
@@ -40,8 +44,9 @@ const std::map<std::string, std::string> usage = {
      "  codes start at --start, decisions alternate between them, and each decision moves\n"
      "  its phase's code up by one when the table duty there is below the phase threshold,\n"
      "  otherwise down. The final code is the mean of the two: code, code_chop0, code_chop1,\n"
-     "  margin (distance from the nearer end), duty_pct (table duty at the code), decisions,\n"
-     "  failed. A phase code that reaches 0 or 127 ends the step: failed = 1, exit code 1.\n"
+     "  margin (distance from the nearer end of 12 to 115), duty_pct (table duty at the code),\n"
+     "  decisions, failed. A decision that would move a phase code out of 12 to 115 leaves\n"
+     "  it at its end and ends the step: failed = 1, exit code 1.\n"
      "  OUT receives one line a decision: decision, phase, code_chop0, code_chop1.\n"},
 };
 
@@ -206,7 +211,7 @@ bool run_loop(const Options& options, Figures& figures) {
     double threshold[2] = {options.number("threshold0"), options.number("threshold1")};
     long start = options.integer("start", 64);
     long count = options.integer("decisions", 128);
-    if (start <= 0 || start >= code_max) throw Error("--start must be inside 1 to 126");
+    if (start < code_low || start > code_high) throw Error("--start must be inside 12 to 115");
     if (count < 2) throw Error("--decisions must be at least 2");
 
     std::ofstream trace;
@@ -224,22 +229,23 @@ bool run_loop(const Options& options, Figures& figures) {
     while (decisions < count && !failed) {
         int phase = static_cast<int>(decisions % 2);
         bool raise = table_duty(rows, static_cast<double>(codes[phase])) < threshold[phase];
-        codes[phase] += raise ? 1 : -1;
+        long moved = codes[phase] + (raise ? 1 : -1);
         ++decisions;
+        failed = moved < code_low || moved > code_high;
+        if (!failed) codes[phase] = moved;
         if (trace.is_open()) trace << decisions << " " << phase << " " << codes[0] << " " << codes[1] << "\n";
-        failed = codes[phase] <= 0 || codes[phase] >= code_max;
     }
 
     long code = (codes[0] + codes[1] + 1) / 2;
     figures.add("code", static_cast<double>(code));
     figures.add("code_chop0", static_cast<double>(codes[0]));
     figures.add("code_chop1", static_cast<double>(codes[1]));
-    figures.add("margin", failed ? 0.0 : static_cast<double>(std::min(code, code_max - code)));
+    figures.add("margin", failed ? 0.0 : static_cast<double>(std::min(code - code_low, code_high - code)));
     figures.add("duty_pct", table_duty(rows, static_cast<double>(code)));
     figures.add("decisions", static_cast<double>(decisions));
     figures.add("failed", failed ? 1.0 : 0.0);
     if (failed)
-        std::fprintf(stderr, "tisdq-dutyloop: chop phase %ld reached code %ld after %ld decisions\n",
+        std::fprintf(stderr, "tisdq-dutyloop: chop phase %ld stopped at code %ld after %ld decisions\n",
                      (decisions - 1) % 2, codes[(decisions - 1) % 2], decisions);
     else
         std::fprintf(stderr, "tisdq-dutyloop: codes %ld and %ld after %ld decisions, code %ld\n", codes[0], codes[1],
