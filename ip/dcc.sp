@@ -14,6 +14,8 @@ Nlimit_n nsource ngate vss vss nmos_lvt l=20n nfin={fins}
 * wire loads
 Cw1 restored vss {0.15f*cspread*wires}
 Cw2 out vss {0.15f*cspread*wires}
+Cw3 psource vss {0.15f*cspread*wires}
+Cw4 nsource vss {0.15f*cspread*wires}
 .ends dcc_stage
 
 .subckt dcc in out d0 d1 d2 d3 d4 d5 d6 nbias pbias vdd vss
@@ -94,4 +96,18 @@ Cw2 unit_p vss {0.15f*cspread*wires}
 Cw3 pgate vss {0.15f*cspread*wires}
 Cw4 ngate vss {0.15f*cspread*wires}
 Cw5 drive vss {0.15f*cspread*wires}
+Cw6 leg_up0 vss {0.15f*cspread*wires}
+Cw7 leg_up1 vss {0.15f*cspread*wires}
+Cw8 leg_up2 vss {0.15f*cspread*wires}
+Cw9 leg_up3 vss {0.15f*cspread*wires}
+Cw10 leg_up4 vss {0.15f*cspread*wires}
+Cw11 leg_up5 vss {0.15f*cspread*wires}
+Cw12 leg_up6 vss {0.15f*cspread*wires}
+Cw13 leg_down0 vss {0.15f*cspread*wires}
+Cw14 leg_down1 vss {0.15f*cspread*wires}
+Cw15 leg_down2 vss {0.15f*cspread*wires}
+Cw16 leg_down3 vss {0.15f*cspread*wires}
+Cw17 leg_down4 vss {0.15f*cspread*wires}
+Cw18 leg_down5 vss {0.15f*cspread*wires}
+Cw19 leg_down6 vss {0.15f*cspread*wires}
 .ends dcc

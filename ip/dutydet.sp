@@ -10,6 +10,10 @@ R1b ckb fb1 {10k*rspread}
 C1b fb1 vss {200f*cspread}
 R2b fb1 fb {100k*rspread}
 C2b fb vss {20f*cspread}
+Cwf1 fa1 vss {0.15f*cspread*wires}
+Cwf2 fa vss {0.15f*cspread*wires}
+Cwf3 fb1 vss {0.15f*cspread*wires}
+Cwf4 fb vss {0.15f*cspread*wires}
 
 * chop swap, transmission gates
 Ncn chopb chop vss vss nmos_lvt l=20n nfin=1
