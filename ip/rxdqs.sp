@@ -8,11 +8,17 @@ Nn1 an inp tn vss nmos_lvt l=20n nfin=12
 Nn2 ap inn tn vss nmos_lvt l=20n nfin=12
 Ntn tn nbias vss vss nmos_lvt l=20n nfin=16
 
-* PMOS pair for the long mode
-* 30 fins against 24 make up for the weaker PMOS fin.
-Np1 an inp tp vdd pmos_lvt l=20n nfin=30
-Np2 ap inn tp vdd pmos_lvt l=20n nfin=30
-Ntp tp pbl vdd vdd pmos_lvt l=20n nfin=48
+* PMOS pair for the long mode, source-degenerated
+* 30 fins against 24 make up for the weaker PMOS fin. Each side has its own tail, and the RC between
+* the sources lowers the gain below a few GHz against 6 GHz. The long channel keeps the strobe's
+* low-frequency content and attenuates its fundamental, so this undoes part of the duty error that
+* the channel adds and the baseline wander after a static preamble.
+Np1 an inp tp1 vdd pmos_lvt l=20n nfin=30
+Np2 ap inn tp2 vdd pmos_lvt l=20n nfin=30
+Ntp1 tp1 pbl vdd vdd pmos_lvt l=20n nfin=24
+Ntp2 tp2 pbl vdd vdd pmos_lvt l=20n nfin=24
+Rdeg tp1 tp2 {3k*rspread}
+Cdeg tp1 tp2 {30f*cspread}
 
 * local PMOS bias from nbias
 Nbn pbl nbias vss vss nmos_lvt l=20n nfin=4
@@ -53,7 +59,8 @@ Ni2p out oc vdd vdd pmos_lvt l=20n nfin=8
 Cw1 an vss {0.15f*cspread*wires}
 Cw2 ap vss {0.15f*cspread*wires}
 Cw3 tn vss {0.15f*cspread*wires}
-Cw4 tp vss {0.15f*cspread*wires}
+Cw4 tp1 vss {0.15f*cspread*wires}
+Cw12 tp2 vss {0.15f*cspread*wires}
 Cw5 pbl vss {0.15f*cspread*wires}
 Cw6 sp vss {0.15f*cspread*wires}
 Cw7 sn vss {0.15f*cspread*wires}
