@@ -8,14 +8,27 @@ source benches/lib/detector.sh
 
 wires=1
 duties=(40 45 50 55 60)
+# check bursts as input duty and dly code, both ends and the middle of dly
+pairs=(40:0 45:511 50:256 55:0 60:511)
+# bus state before a check burst: hiz (idle bus, both lines at 0 V) or static (static preamble
+# held from the operating point, longer than a read allows)
+idle=hiz
 while [ $# -gt 0 ]; do
   case $1 in
     --wires) wires=$2; shift 2 ;;
     --duties) read -r -a duties <<< "$2"; shift 2 ;;
+    --pairs) read -r -a pairs <<< "$2"; shift 2 ;;
+    --idle) idle=$2; shift 2 ;;
     *) fail "unknown option $1" ;;
   esac
 done
 cases=(nom pos neg)
+[[ $idle == hiz || $idle == static ]] || fail "--idle takes hiz or static"
+for pair in "${pairs[@]}"; do
+  [[ $pair =~ ^[0-9]+:[0-9]+$ ]] || fail "check pair $pair is not DUTY:DLY"
+  [[ " ${duties[*]} " == *" ${pair%%:*} "* ]] || fail "check pair $pair names an input duty that is not run"
+  (( ${pair#*:} <= 511 )) || fail "check pair $pair has a dly code above 511"
+done
 
 # comparator offset: delvtrand on N1 (an input device of 8 fins), sigma 15 mV / sqrt(8) = 5.30 mV
 sigma=$(calc "0.015 / sqrt(8)")
@@ -37,12 +50,21 @@ loop_decisions=128
 # toggles from the second period to leave the gate about 100 ps before the first edge.
 toggle=$(calc "2 * $T")
 en_rise=$(calc "0.5 * $T")
-pad_periods=8
+pad_periods=12
 cal_first=4
 cal_periods=4
+cal_dly_periods=9
+dly_switch_delay=3
 table_periods=5
-check_first=4
-check_periods=3
+trained_dly=256
+
+# read burst on the real path, BL16
+# The DRAM drivers leave high impedance at oe_rise and hold the static preamble for 4 periods, then
+# toggle 4 periods of preamble, 8 data periods and the postamble.
+oe_rise=20e-12
+burst_static=4
+burst_preamble=4
+burst_data=8
 
 # calibration codes spread around the prediction, so that the calibration spans a few points of
 # dcc output duty and gives the gain of the path behind dcc
@@ -149,15 +171,32 @@ done
 # pad waveforms: DRAM drivers, long channel, pads and termination into rxdqs, each duty long
 # enough for the channel's tail to die out
 say "pad waveforms through the long DQS channel"
-declare -A pad_duty
+declare -A pad_duty pad_end
+# The channel's slow tail holds the pad duty low for tens of periods after a step of the line's
+# mean level, and a period recorded early would bias the calibration. The deck therefore leaves
+# high impedance, whose mean matches a 50 % strobe, and steps the duty outwards from 50 % by 5 %
+# at a time, with 8 more periods after a larger step.
+pad_order=($(printf '%s\n' "${duties[@]}" | awk '$1 <= 50' | sort -n -r) $(printf '%s\n' "${duties[@]}" | awk '$1 > 50' | sort -n))
+pad_toggle=$(calc "$oe_rise + $burst_static * $T")
 segments=()
-for duty in "${duties[@]}"; do segments+=("$pad_periods" "$duty"); done
-pad_stop=$(calc "$toggle + ${#duties[@]} * $pad_periods * $T + 4 * $T")
+previous=50
+end=0
+for duty in "${pad_order[@]}"; do
+  jump=$(( duty > previous ? duty - previous : previous - duty ))
+  periods=$pad_periods
+  (( jump <= 5 )) || periods=$((pad_periods + 8))
+  (( ${#segments[@]} > 0 )) || periods=$((pad_periods + 4))
+  segments+=("$periods" "$duty")
+  end=$((end + periods))
+  pad_end[$duty]=$end
+  previous=$duty
+done
+pad_stop=$(calc "$pad_toggle + $end * $T + 4 * $T")
 {
   deck_head "pad waveforms"
   slice_supplies
-  echo "voes oedqs 0 {vdd}"
-  dqs_drive "$toggle" "${segments[@]}"
+  echo "voes oedqs 0 PWL(0 0 $oe_rise 0 $(calc "$oe_rise + 20e-12") {vdd})"
+  dqs_drive "$pad_toggle" "${segments[@]}"
   strobe_dqs_channel
   cat <<EOF
 xrxs ft fc dqs nbias vdd 0 rxdqs
@@ -167,33 +206,32 @@ EOF
   transient "$pad_stop" pads.txt "v(ft)" "v(fc)"
 } > "$run/pads.sp"
 run_deck pads "$pad_stop"
-read -r static_ft static_fc < <(awk 'NR == 2 { print $2, $3; exit }' "$run/pads.txt")
-channel_delay=$(awk -v from="$toggle" 'NR > 1 && $1 > from && $2 - $3 > 0 { print $1 - from; exit }' "$run/pads.txt")
+channel_delay=$(awk -v from="$pad_toggle" 'NR > 1 && $1 > from && $2 - $3 > 0 { print $1 - from; exit }' "$run/pads.txt")
 [ -n "$channel_delay" ] || fail "no strobe edge at the pads"
-say "static pads at $static_ft V and $static_fc V, first edge $(calc "$channel_delay * 1e12") ps after the driver's"
-for ((k = 0; k < ${#duties[@]}; k++)); do
-  duty=${duties[k]}
-  pad_period "$run/pads.txt" "$(calc "$toggle + ($k + 1) * $pad_periods * $T + $channel_delay")" > "$run/pads$duty.period" \
-    || fail "no full period at the pads at input duty $duty %"
+read -r static_ft static_fc < <(awk -v at="$(calc "$pad_toggle + $channel_delay - 0.25 * $T")" 'NR > 1 && $1 >= at { print $2, $3; exit }' "$run/pads.txt")
+say "static preamble at the pads $static_ft V and $static_fc V, first edge $(calc "$channel_delay * 1e12") ps after the driver's"
+for duty in "${duties[@]}"; do
+  to=$(calc "$pad_toggle + ${pad_end[$duty]} * $T + $channel_delay")
+  pad_period "$run/pads.txt" "$to" > "$run/pads$duty.period" || fail "no full period at the pads at input duty $duty %"
   "$bin/tisdq-meas" duty "$run/pads.txt" "v(ft)" --level "$(awk '{ s += $2 } END { printf "%.6g", s / NR }' "$run/pads$duty.period")" \
-    --from "$(calc "$toggle + (($k + 1) * $pad_periods - 3) * $T + $channel_delay")" \
-    --to "$(calc "$toggle + ($k + 1) * $pad_periods * $T + $channel_delay")" > "$run/pads$duty.fig" 2> /dev/null \
-    || fail "no pad duty at input duty $duty %"
+    --from "$(calc "$to - 3 * $T")" --to "$to" > "$run/pads$duty.fig" 2> /dev/null || fail "no pad duty at input duty $duty %"
   pad_duty[$duty]=$(figure duty_pct "$run/pads$duty.fig")
-  say "input duty $duty %: pad duty ${pad_duty[$duty]} % (ft against its mean)"
+  say "input duty $duty %: pad duty ${pad_duty[$duty]} % (ft against its mean) after ${pad_end[$duty]} periods of the deck"
 done
 
-# strobe path deck from ideal pad sources: NAME, then "periods duty code" triples
+# strobe path deck from ideal pad sources: NAME, then "periods duty code dly" quads
 # The path is the lane's from rxdqs to the sampler clock pins, so the decks start from the static
-# preamble's operating point and need no settling wait.
+# preamble's operating point and need no settling wait. A dly code changes 3 periods into its
+# segment, after the last edges of the segment before have left the line.
 path_deck() {
   local name=$1 t stop k
   shift
-  local -a items=("$@") pads=() schedule=()
+  local -a items=("$@") pads=() schedule=() dly_schedule=()
   t=$toggle
-  for ((k = 0; k < ${#items[@]}; k += 3)); do
+  for ((k = 0; k < ${#items[@]}; k += 4)); do
     pads+=("${items[k]}" "$run/pads${items[k + 1]}.period")
     schedule+=("$t ${items[k + 2]}")
+    dly_schedule+=("$(calc "$t + $dly_switch_delay * $T") ${items[k + 3]}")
     t=$(calc "$t + ${items[k]} * $T")
   done
   stop=$(calc "$t + 3.5 * $T")
@@ -201,8 +239,9 @@ path_deck() {
     deck_head "$name"
     slice_supplies
     pad_sources "$toggle" "$static_ft" "$static_fc" "${pads[@]}"
-    strobe_chain "$en_rise" 256 32
+    strobe_chain "$en_rise" - 32
     printf '%s\n' "${schedule[@]}" | sed '1s/^[^ ]*/0/' | dcc_code_sources
+    printf '%s\n' "${dly_schedule[@]}" | sed '1s/^[^ ]*/0/' | dly_code_sources
     strobe_loads
     transient "$stop" "$name.txt" "v(ft)" "v(fc)" "v(gout)" "v(dout)" "v(ck)" "v(ckb)"
   } > "$run/$name.sp"
@@ -222,15 +261,25 @@ segment_window() {
   echo "$(calc "$end + $latency - 2.875 * $T") $(calc "$end + $latency - 0.125 * $T")"
 }
 
-# calibration: every input duty at its predicted code through the whole path
+# calibration: every input duty at its predicted code through the whole path at the trained dly
+# code, then each check pair away from it at the same dcc code, which gives the duty that dly adds
+# there
 say "calibration of the path at predicted codes"
-declare -A anchor gout_duty cal_ck cal_split cal_dout latency
+declare -A anchor gout_duty cal_ck cal_split cal_dout latency dly_ck dly_split
 items=()
 for ((k = 0; k < ${#duties[@]}; k++)); do
   duty=${duties[k]}
   anchor[$duty]=$(( $(anchor_code "$duty") + cal_spread[k % 5] ))
   if (( k == 0 )); then periods=$cal_first; else periods=$cal_periods; fi
-  items+=("$periods" "$duty" "${anchor[$duty]}")
+  items+=("$periods" "$duty" "${anchor[$duty]}" "$trained_dly")
+done
+moved_pairs=()
+for pair in "${pairs[@]}"; do
+  duty=${pair%%:*} dly=${pair#*:}
+  (( dly == trained_dly )) && continue
+  [[ " ${moved_pairs[*]:-} " == *" $pair "* ]] && continue
+  moved_pairs+=("$pair")
+  items+=("$cal_dly_periods" "$duty" "${anchor[$duty]}" "$dly")
 done
 path_deck cal "${items[@]}"
 for node in gout dout ck; do
@@ -242,7 +291,7 @@ say "latency from the pads: gout $(calc "${latency[gout]} * 1e12") ps, dout $(ca
 end=$toggle
 for ((k = 0; k < ${#duties[@]}; k++)); do
   duty=${duties[k]}
-  end=$(calc "$end + ${items[3 * k]} * $T")
+  end=$(calc "$end + ${items[4 * k]} * $T")
   window_duty "$run/cal.txt" "v(gout)" $(segment_window "$end" "${latency[gout]}") > "$run/cal$duty.gout" \
     || fail "no strobe at gout at input duty $duty %"
   window_duty "$run/cal.txt" "v(dout)" $(segment_window "$end" "${latency[dout]}") > "$run/cal$duty.dout" \
@@ -254,6 +303,22 @@ for ((k = 0; k < ${#duties[@]}; k++)); do
   cal_ck[$duty]=$(figure ck_duty_pct "$run/cal$duty.ck")
   cal_split[$duty]=$(figure duty_pct "$run/cal$duty.ck")
   say "input duty $duty %, code ${anchor[$duty]}: gout ${gout_duty[$duty]} %, dout ${cal_dout[$duty]} %, CK ${cal_ck[$duty]} %, split ${cal_split[$duty]} %"
+done
+# The latency to CK moves by up to about 0.6 periods over the dly code, so these windows start
+# 5 periods into a 9-period segment and end a period before it, which holds whole cycles after
+# the dly change at either end of dly.
+for ((k = ${#duties[@]}; k < ${#items[@]} / 4; k++)); do
+  duty=${items[4 * k + 1]} dly=${items[4 * k + 3]}
+  end=$(calc "$end + ${items[4 * k]} * $T")
+  window_duty "$run/cal.txt" "v(ck)" "v(ckb)" "$(calc "$end - 4 * $T + ${latency[ck]}")" "$(calc "$end - $T + ${latency[ck]}")" \
+    > "$run/cal${duty}_dly$dly.ck" || fail "no strobe at CK at input duty $duty %, dly $dly"
+  dly_ck[$duty:$dly]=$(figure ck_duty_pct "$run/cal${duty}_dly$dly.ck")
+  dly_split[$duty:$dly]=$(figure duty_pct "$run/cal${duty}_dly$dly.ck")
+  say "input duty $duty %, code ${anchor[$duty]}, dly $dly: CK ${dly_ck[$duty:$dly]} %, split ${dly_split[$duty:$dly]} % against ${cal_split[$duty]} % at dly $trained_dly"
+done
+for duty in "${duties[@]}"; do
+  dly_ck[$duty:$trained_dly]=${cal_ck[$duty]}
+  dly_split[$duty:$trained_dly]=${cal_split[$duty]}
 done
 
 # behavioural source whose inverse has the given duty, 15 ps edges, with no breakpoints
@@ -280,18 +345,21 @@ path_gain=$(for duty in "${duties[@]}"; do echo "${cal_dout[$duty]} ${cal_ck[$du
 say "gain of the path behind dcc: $path_gain"
 
 # dcc table in a minimal context: one dcc a duty, driven at its gout duty through a kit inverter and
-# loaded by the dly input, four codes around the code that the calibration points to, the
-# calibration code among them
+# loaded by the dly input, four codes around each code that the calibration points to (at the
+# trained dly code and at each check pair's), the calibration code among them
 # Each code is held five periods and read over the last three, because the rails settle within two.
 say "dcc table"
 declare -A table_codes copy_in
 table_step=$(calc "$table_periods * $T")
 table_start=$(calc "2 * $T")
 for duty in "${duties[@]}"; do
-  centre=$(awk -v a="${anchor[$duty]}" -v ck="${cal_ck[$duty]}" -v g="$(calc "$dcc_gain * $path_gain")" 'BEGIN { printf "%d", a + (50 - ck) / g + 0.5 }')
-  table_codes[$duty]=$(for offset in -10 -4 4 10; do echo "$((centre + offset))"; done \
-    | awk -v a="${anchor[$duty]}" '{ c[NR] = $1; d = $1 - a; d = d < 0 ? -d : d; if (NR == 1 || d < best) { best = d; k = NR } }
-      END { c[k] = a; for (i = 1; i <= NR; i++) print (c[i] < 1 ? 1 : c[i] > 126 ? 126 : c[i]) }' | sort -n -u | tr '\n' ' ')
+  table_codes[$duty]=$(for ck in "${cal_ck[$duty]}" $(for pair in "${moved_pairs[@]:-}"; do [ "${pair%%:*}" != "$duty" ] || echo "${dly_ck[$pair]}"; done); do
+      awk -v a="${anchor[$duty]}" -v ck="$ck" -v g="$(calc "$dcc_gain * $path_gain")" \
+        'BEGIN { c = int(a + (50 - ck) / g + 0.5); print c - 10; print c - 4; print c + 4; print c + 10 }'
+    done | awk -v a="${anchor[$duty]}" '{ print ($1 < 1 ? 1 : $1 > 126 ? 126 : $1) } END { print a }' | sort -n -u \
+    | awk -v a="${anchor[$duty]}" '
+      { if (n && $1 - kept[n] < 4) { if ($1 == a) kept[n] = a } else kept[++n] = $1 }
+      END { for (i = 1; i <= n; i++) print kept[i] }' | tr '\n' ' ')
   say "input duty $duty %: table codes ${table_codes[$duty]}"
 done
 table_count=$(for duty in "${duties[@]}"; do echo "${table_codes[$duty]}" | wc -w; done | sort -n | tail -1)
@@ -398,71 +466,127 @@ for duty in "${duties[@]}"; do
 done
 say "largest change over the last three periods of a table code: $settle_max %"
 
+# table of each check pair away from the trained dly code: the duty table at that code, moved by
+# the change that the calibration saw there
+for pair in "${moved_pairs[@]:-}"; do
+  [ -n "$pair" ] || continue
+  duty=${pair%%:*} dly=${pair#*:}
+  awk -v dc="$(calc "${dly_ck[$pair]} - ${cal_ck[$duty]}")" -v ds="$(calc "${dly_split[$pair]} - ${cal_split[$duty]}")" \
+    '{ printf "%d %.4f %.4f %.4f\n", $1, $2 + dc, $3 + ds, $4 }' "$run/table$duty.table" > "$run/table${duty}_dly$dly.table"
+done
+
 # loop on each table with each comparator, as the logic's duty step runs
 declare -A code margin
 failed_loops=0
-for duty in "${duties[@]}"; do
+loop_keys=()
+for duty in "${duties[@]}"; do loop_keys+=("$duty:$trained_dly"); done
+for pair in "${moved_pairs[@]:-}"; do [ -z "$pair" ] || loop_keys+=("$pair"); done
+for key in "${loop_keys[@]}"; do
+  duty=${key%%:*} dly=${key#*:}
+  if (( dly == trained_dly )); then table=$run/table$duty.table; else table=$run/table${duty}_dly$dly.table; fi
   for name in "${cases[@]}"; do
-    if ! "$bin/tisdq-dutyloop" loop --table "$run/table$duty.table" --threshold0 "${threshold0[$name]}" \
-      --threshold1 "${threshold1[$name]}" --decisions "$loop_decisions" --trace "$run/loop_in${duty}_$name.trace" \
-      > "$run/loop_in${duty}_$name.fig"; then
+    tag=in${duty}_dly${dly}_$name
+    if ! "$bin/tisdq-dutyloop" loop --table "$table" --threshold0 "${threshold0[$name]}" \
+      --threshold1 "${threshold1[$name]}" --decisions "$loop_decisions" --trace "$run/loop_$tag.trace" \
+      > "$run/loop_$tag.fig"; then
       failed_loops=$((failed_loops + 1))
-      say "loop at input duty $duty %, comparator $name ended at a code limit"
+      say "loop at input duty $duty %, dly $dly, comparator $name stopped at an end of the dcc span"
     fi
-    code[$duty,$name]=$(figure code "$run/loop_in${duty}_$name.fig")
-    margin[$duty,$name]=$(figure margin "$run/loop_in${duty}_$name.fig")
-    say "input duty $duty %, comparator $name: code ${code[$duty,$name]}, margin ${margin[$duty,$name]}"
+    code[$key,$name]=$(figure code "$run/loop_$tag.fig")
+    margin[$key,$name]=$(figure margin "$run/loop_$tag.fig")
+    say "input duty $duty %, dly $dly, comparator $name: code ${code[$key,$name]}, margin ${margin[$key,$name]}"
   done
 done
 
-# check run: the whole path stepped through each duty and its found codes, each distinct code once
-say "check run at the found codes"
-items=()
-for duty in "${duties[@]}"; do
-  periods=$check_first
-  for found in $(for name in "${cases[@]}"; do echo "${code[$duty,$name]}"; done | sort -n -r -u); do
-    items+=("$periods" "$duty" "$found")
-    periods=$check_periods
-  done
-done
-path_deck check "${items[@]}"
-check_latency=$(path_latency check "v(ck)") || fail "no strobe at CK in the check run"
-gate_latency=$(path_latency check "v(gout)") || fail "no strobe at gout in the check run"
-awk -v l="$gate_latency" -v t="$T" 'BEGIN { exit !(l < t / 2) }' || fail "the gate passed its first strobe edge $(calc "$gate_latency * 1e12") ps late"
-declare -A split ck_duty
-end=$toggle
-for ((k = 0; k < ${#items[@]}; k += 3)); do
-  duty=${items[k + 1]} found=${items[k + 2]}
-  end=$(calc "$end + ${items[k]} * $T")
-  window_duty "$run/check.txt" "v(ck)" "v(ckb)" $(segment_window "$end" "$check_latency") > "$run/check${duty}_$found.fig" || continue
-  for name in "${cases[@]}"; do
-    if [ "${code[$duty,$name]}" = "$found" ]; then
-      split[$duty,$name]=$(figure duty_pct "$run/check${duty}_$found.fig")
-      ck_duty[$duty,$name]=$(figure ck_duty_pct "$run/check${duty}_$found.fig")
+# CK rises after FROM in a wrdata file with vector names, one a line
+ck_rises() {
+  awk -v from="$2" -v level="$half" '
+    NR == 1 { for (k = 1; k <= NF; k++) if ($k == "v(ck)") column = k; if (!column) exit 1; next }
+    $1 < from { next }
+    started && previous <= level && $column > level { printf "%.9e\n", time + ($1 - time) * (level - previous) / ($column - previous) }
+    { time = $1; previous = $column; started = 1 }' "$1"
+}
+
+# check burst on the real path: drivers, long DQS channel, pads and termination, with the detector
+# clocked and chopping, at one dly code and the code that the loop found there
+# The deck starts from high impedance, where termination holds both lines at 0 V, as a read that
+# follows an idle bus does, or with --idle static from the static preamble held since the start.
+check_deck() {
+  local name=$1 duty=$2 dly=$3 dcc=$4 start en stop
+  start=$(calc "$oe_rise + $burst_static * $T")
+  en=$(calc "$oe_rise + $channel_delay + 0.5 * $burst_static * $T")
+  stop=$(calc "$start + $channel_delay + ($burst_preamble + $burst_data + 1) * $T + ${latency[ck]} + 1.2 * $T")
+  {
+    deck_head "check burst, input duty $duty %, dly $dly, dcc $dcc"
+    slice_supplies
+    if [ "$idle" = hiz ]; then
+      echo "voes oedqs 0 PWL(0 0 $oe_rise 0 $(calc "$oe_rise + 20e-12") {vdd})"
+    else
+      echo "voes oedqs 0 {vdd}"
     fi
+    dqs_drive "$start" "$((burst_preamble + burst_data + 4))" "$duty"
+    strobe_dqs_channel
+    strobe_chain "$en" "$dly" 32 clocked
+    echo "0 $dcc" | dcc_code_sources
+    strobe_loads
+    transient "$stop" "$name.txt" "v(ft)" "v(fc)" "v(gout)" "v(ck)" "v(ckb)" "v(detclk)" "v(chop)"
+  } > "$run/$name.sp"
+  run_deck "$name" "$stop"
+}
+
+# check bursts, the split taken over every data period after the preamble
+say "check bursts at the found codes"
+declare -A split_min split_max split_first split_last
+all_splits=()
+measured_duties=()
+for pair in "${pairs[@]}"; do
+  duty=${pair%%:*} dly=${pair#*:}
+  found=${code[$pair,nom]}
+  name=check_in${duty}_dly$dly
+  check_deck "$name" "$duty" "$dly" "$found"
+  start=$(calc "$oe_rise + $burst_static * $T")
+  first=$(awk -v from="$(calc "$start + 0.5 * $channel_delay")" 'NR > 1 && $1 > from && $2 - $3 > 0 { print $1; exit }' "$run/$name.txt")
+  [ -n "$first" ] || fail "no strobe edge at the pads in $name"
+  gate_latency=$(first_crossing "$run/$name.txt" "v(gout)" "$first") || fail "no strobe at gout in $name"
+  gate_latency=$(calc "$gate_latency - $first")
+  awk -v l="$gate_latency" -v t="$T" 'BEGIN { exit !(l < t / 2) }' || fail "the gate passed its first strobe edge $(calc "$gate_latency * 1e12") ps late in $name"
+  mapfile -t rises < <(ck_rises "$run/$name.txt" "$first")
+  need=$((burst_preamble + burst_data + 1))
+  (( ${#rises[@]} >= need )) || fail "$name holds ${#rises[@]} CK rises after the first pad edge, $need needed"
+  : > "$run/$name.periods"
+  for ((k = burst_preamble; k < burst_preamble + burst_data; k++)); do
+    window_duty "$run/$name.txt" "v(ck)" "v(ckb)" "$(calc "${rises[k]} - 2e-12")" "$(calc "${rises[k + 1]} + 2e-12")" > "$run/$name.p$k" \
+      || fail "no split in data period $((k - burst_preamble + 1)) of $name"
+    [ "$(figure cycles "$run/$name.p$k")" = 1 ] || fail "data period $((k - burst_preamble + 1)) of $name is not one CK cycle"
+    echo "$((k - burst_preamble + 1)) $(figure duty_pct "$run/$name.p$k") $(figure ck_duty_pct "$run/$name.p$k")" >> "$run/$name.periods"
   done
-done
-for duty in "${duties[@]}"; do
-  for name in "${cases[@]}"; do
-    say "input duty $duty %, comparator $name: code ${code[$duty,$name]}, CK duty ${ck_duty[$duty,$name]:-none} %, split ${split[$duty,$name]:-none} %"
-  done
+  split_min[$pair]=$(awk 'NR == 1 || $2 < m { m = $2 } END { print m }' "$run/$name.periods")
+  split_max[$pair]=$(awk 'NR == 1 || $2 > m { m = $2 } END { print m }' "$run/$name.periods")
+  split_first[$pair]=$(awk 'NR == 1 { print $2 }' "$run/$name.periods")
+  split_last[$pair]=$(awk 'END { print $2 }' "$run/$name.periods")
+  all_splits+=("${split_min[$pair]}" "${split_max[$pair]}")
+  say "input duty $duty %, dly $dly, dcc $found: gate $(calc "$gate_latency * 1e12") ps after the first pad edge; split by data period:"
+  awk '{ printf "  period %d: split %s %%, CK duty %s %%\n", $1, $2, $3 }' "$run/$name.periods" >&2
+  [[ " ${measured_duties[*]:-} " == *" $duty "* ]] || measured_duties+=("$duty")
 done
 
-# input duties with every case corrected and measured
+# input duties corrected with every comparator and measured on the real path
 corrected=0
-for duty in "${duties[@]}"; do
+for duty in "${measured_duties[@]}"; do
   complete=1
-  for name in "${cases[@]}"; do
-    [ -n "${split[$duty,$name]:-}" ] || complete=0
+  for key in "${loop_keys[@]}"; do
+    [ "${key%%:*}" = "$duty" ] || continue
+    for name in "${cases[@]}"; do
+      [ "${margin[$key,$name]}" != 0 ] || complete=0
+    done
   done
   corrected=$((corrected + complete))
 done
 
 # figures
-[ -n "${split[*]:-}" ] || fail "no input duty reached the sampler clock pins"
-all_splits=$(for key in "${!split[@]}"; do echo "${split[$key]}"; done)
-echo "sch_duty_min_pct = $(echo "$all_splits" | sort -g | head -1)"
-echo "sch_duty_max_pct = $(echo "$all_splits" | sort -g | tail -1)"
+(( ${#all_splits[@]} > 0 )) || fail "no check burst reached the sampler clock pins"
+echo "sch_duty_min_pct = $(printf '%s\n' "${all_splits[@]}" | sort -g | head -1)"
+echo "sch_duty_max_pct = $(printf '%s\n' "${all_splits[@]}" | sort -g | tail -1)"
 echo "sch_duty_inputs = $corrected"
 echo "loop_failures = $failed_loops"
 echo "detector_sigma_mv = $(calc "$sigma * 1e3")"
@@ -477,15 +601,28 @@ for duty in "${duties[@]}"; do
   echo "gout_duty_in${duty}_pct = ${gout_duty[$duty]}"
   echo "cal_code_in$duty = ${anchor[$duty]}"
   echo "cal_ck_duty_in${duty}_pct = ${cal_ck[$duty]}"
+done
+for key in "${loop_keys[@]}"; do
+  tag=in${key%%:*}_dly${key#*:}
+  echo "cal_split_${tag}_pct = ${dly_split[$key]}"
   for name in "${cases[@]}"; do
-    echo "code_in${duty}_$name = ${code[$duty,$name]}"
-    echo "margin_in${duty}_$name = ${margin[$duty,$name]}"
-    [ -z "${split[$duty,$name]:-}" ] || echo "split_in${duty}_$name = ${split[$duty,$name]}"
+    echo "code_${tag}_$name = ${code[$key,$name]}"
+    echo "margin_${tag}_$name = ${margin[$key,$name]}"
   done
 done
-for deck in pads detector cal table check; do echo "cpu_${deck}_s = ${cpu[$deck]}"; done
+for pair in "${pairs[@]}"; do
+  tag=in${pair%%:*}_dly${pair#*:}
+  echo "split_min_${tag}_pct = ${split_min[$pair]}"
+  echo "split_max_${tag}_pct = ${split_max[$pair]}"
+  echo "split_first_${tag}_pct = ${split_first[$pair]}"
+  echo "split_last_${tag}_pct = ${split_last[$pair]}"
+done
+for deck in pads detector cal table; do echo "cpu_${deck}_s = ${cpu[$deck]}"; done
+checks=0
+for pair in "${pairs[@]}"; do checks=$(calc "$checks + ${cpu[check_in${pair%%:*}_dly${pair#*:}]}"); done
+echo "cpu_check_s = $checks"
 echo "cpu_s = $(cpu_seconds)"
 echo "sized_cpu_s = $planned"
 
 # a missing input duty or case fails the bench after its figures
-[ "$corrected" = ${#duties[@]} ] || fail "$corrected of ${#duties[@]} input duties corrected and measured"
+(( corrected >= ${#duties[@]} )) || fail "$corrected of ${#duties[@]} input duties corrected and measured"

@@ -30,11 +30,12 @@ EOF
 }
 
 # strobe path from rxdqs to dutydet, gate held open for a continuous read
-# The dcc code pins dd0 to dd6 are left to the caller's sources.
+# The dcc code pins dd0 to dd6 are left to the caller's sources, and so are the dly code pins when
+# DLY_CODE is "-". With DETECTOR "clocked" the detector runs at 750 MHz and chop changes after
+# every decision, otherwise clk and chop are tied low.
 strobe_chain() {
-  local en_rise=$1 dly_code=$2 dsk_code=$3
-  local c k
-  read -r -a c <<< "$(levels "$dly_code" 9)"
+  local en_rise=$1 dly_code=$2 dsk_code=$3 detector=${4:-idle}
+  local k bit
   read -r -a k <<< "$(levels "$dsk_code" 6)"
   cat <<EOF
 * strobe path
@@ -49,35 +50,58 @@ xdet ck ckb detclk chop up vdd 0 dutydet
 Nupn upb up 0 0 nmos_lvt l=20n nfin=1
 Nupp upb up vdd vdd pmos_lvt l=20n nfin=1
 
-* gate open from the static preamble on, detector idle
+* gate open from the static preamble on
 ven en 0 PWL(0 0 $en_rise 0 $(calc "$en_rise + 20e-12") {vdd})
 vcont cont 0 {vdd}
 vbl32 bl32 0 {vdd}
 vgf gf 0 0
-vdetclk detclk 0 0
-vchop chop 0 0
+EOF
+  if [ "$detector" = clocked ]; then
+    cat <<EOF
 
-* delay line and deskew codes
-vdf0 df0 0 ${c[0]}
-vdf1 df1 0 ${c[1]}
-vdf2 df2 0 ${c[2]}
-vdf3 df3 0 ${c[3]}
-vdf4 df4 0 ${c[4]}
-vdf5 df5 0 ${c[5]}
-vdc0 dc0 0 ${c[6]}
-vdc1 dc1 0 ${c[7]}
-vdc2 dc2 0 ${c[8]}
-vdk0 dk0 0 ${k[0]}
-vdk1 dk1 0 ${k[1]}
-vdk2 dk2 0 ${k[2]}
-vdk3 dk3 0 ${k[3]}
-vdk4 dk4 0 ${k[4]}
-vdk5 dk5 0 ${k[5]}
+* detector clock and chop through 50 ohm
+vdetclk detclk0 0 PULSE(0 {vdd} $(calc "$detector_clock / 2") 20p 20p $(calc "$detector_clock / 2 - 20e-12") $detector_clock)
+vchop chop0 0 PULSE(0 {vdd} $detector_clock 20p 20p $(calc "$detector_clock - 20e-12") $(calc "2 * $detector_clock"))
+rdetclk detclk0 detclk 50
+rchop chop0 chop 50
+EOF
+  else
+    printf '%s\n' "vdetclk detclk 0 0" "vchop chop 0 0"
+  fi
+  echo
+  echo "* delay line and deskew codes"
+  [ "$dly_code" = - ] || echo "0 $dly_code" | dly_code_sources
+  for ((bit = 0; bit < 6; bit++)); do echo "vdk$bit dk$bit 0 ${k[bit]}"; done
+  cat <<EOF
 
 * sampler inputs at the receiver's output common mode, 50 mV apart
 vop outp 0 0.455
 von outn 0 0.405
 EOF
+}
+
+# dly code pins from PWL sources: a list of "time code" pairs, 20 ps edges
+# Code bits 0 to 5 go to the fine pins df0 to df5 and bits 6 to 8 to the coarse pins dc0 to dc2.
+dly_code_sources() {
+  local -a times=() codes=()
+  local time code bit level previous k pin points
+  while read -r time code; do
+    times+=("$time")
+    codes+=("$code")
+  done
+  for ((bit = 0; bit < 9; bit++)); do
+    if (( bit < 6 )); then pin=df$bit; else pin=dc$((bit - 6)); fi
+    previous=$(( (codes[0] >> bit) & 1 ))
+    points="0 $(bit_level "$previous")"
+    for ((k = 1; k < ${#times[@]}; k++)); do
+      level=$(( (codes[k] >> bit) & 1 ))
+      if (( level != previous )); then
+        points="$points ${times[k]} $(bit_level "$previous") $(calc "${times[k]} + 20e-12") $(bit_level "$level")"
+        previous=$level
+      fi
+    done
+    echo "v$pin $pin 0 PWL($points)"
+  done
 }
 
 # dcc code pins from PWL sources: a list of "time code" pairs, 20 ps edges
