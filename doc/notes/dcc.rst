@@ -40,10 +40,12 @@ before, so that the slow edges shrink with the pulse.
 Both rails carry 50 fF to their supply. The limit devices kick the rails at every strobe edge, and
 the capacitors hold the ripple small enough that it does not rectify into a code-dependent shift.
 
-The stack nodes psource and nsource between a limit device and its switch share a diffusion and
-carry no wire load, as in dly. Note that a 0.15 fF load on them took about a quarter of the range
-at ss in a run of an earlier sizing, probably because the charge they hold is shared onto the output
-as soon as the switch turns on, and that part of the edge does not depend on the limit current.
+Every local net carries 0.15 fF times cspread and wires, including the stack nodes psource and
+nsource between a limit device and its switch and the 14 leg nodes of the DACs. Note that the load
+on the stack nodes took about a quarter of the range at ss in a run of an earlier sizing, probably
+because the charge they hold is shared onto the output as soon as the switch turns on, and that
+part of the edge does not depend on the limit current. The unit testbench figures below were taken
+before these loads were added (see Known gaps).
 
 Ports
 -----
@@ -135,8 +137,8 @@ every 6 strobe periods (1 ns) and steps through codes 0 to 120 in steps of 8 and
 through every code from 56 to 72. benches/unit/dcc_ends_tb.sp is the same testbench with the 32 %
 and 68 % copies only, stepping through every code from 0 to 15 and from 112 to 127. Run them with::
 
-   tools/spice-run tt benches/unit/dcc_tb.sp /work/runs/dcc/tt
-   tools/spice-run tt benches/unit/dcc_ends_tb.sp /work/runs/dcc/ends/tt
+   tools/spice-run tt benches/unit/dcc_tb.sp RUNDIR
+   tools/spice-run tt benches/unit/dcc_ends_tb.sp RUNDIR
 
 The transient's own operating point does not converge at ff, so both decks start from uic. The bias
 block's nodes and each copy's unit and rail nodes start near the levels of an operating point at each
@@ -609,10 +611,10 @@ Known gaps
 
 Pulses are still lost at the ends of the code with 32 % and 68 % inputs, at every corner (table
 above). The narrowest pulse that still swings fully is 5 % to 7 % of the period (8 to 12 ps), and the
-starved and restoring stages cannot pass a narrower one. The loss lies at the opposite end
-of the code from the codes that bring these inputs to 50 % (about code 115 for a 32 % input at ss),
-so it limits the loop only when the detector or the logic drives the code the wrong way. The
-requirement of a full-swing output at every code is not met. Within about 4 codes of the lost codes
+starved and restoring stages cannot pass a narrower one. The requirement of a full-swing output at
+every code is not met. The duty loop therefore keeps each phase code within codes 12 to 115, the
+codes that swing fully at every corner, and a decision that would leave that span ends the step as
+a failure with the code at its end (CODE_LOW and CODE_HIGH of rtl/duty_loop.sv). Within about 4 codes of the lost codes
 the gain rises, and the step reaches 2.2 % a code and the centre step 1.6 ps.
 
 Tapers with 6 to 9 stages, rail diodes of 8 to 16 fins and bases of 128 to 160 units were tried in
@@ -633,5 +635,10 @@ the duty still moves there (table_settle_max_pct, in the strobe bench note).
 No testbench starts dcc from zero rails. The strobe bench starts every deck from its operating
 point. The lane and delay benches still wait 12 ns for the rails of the previous design and were
 not rerun with this one.
+
+The figures of this note come from the block before every local net carried its wire load. The
+loads on psource, nsource and the leg nodes were added afterwards, and neither unit testbench was
+run again, so the range and the lost codes with them are not known. The strobe bench runs with
+them.
 
 Mismatch was not simulated.

@@ -7,6 +7,8 @@ is ten times the first so that it barely loads the first pole). A pair of transm
 driven by chop, feeds the filtered levels to a StrongARM comparator that decides on the rising edge
 of clk, and a NAND latch holds the decision through precharge.
 
+Every local net carries 0.15 fF times cspread and wires to vss, the four filter nodes included.
+
 With chop low, up is set when CKB averages above CK, which means that CK's duty is below 50 % and
 the dcc code must rise. With chop high the inputs are swapped, and the logic inverts the decision of
 that phase. Alternating the phases cancels the comparator's offset (architecture, Duty).
