@@ -13,6 +13,13 @@ then drive the gate. out is high while inp is above inn.
 Because neither stage slices a single line against a fixed trip point, a duty error at the DRAM,
 which moves the average of each line, leaves the crossing of inp and inn where it is.
 
+The PMOS pair is source-degenerated. Each side has its own tail, and 3 kohm in parallel with
+30 fF joins the two sources, which places a zero near 1.8 GHz and halves the gain at low frequency
+against the gain at 6 GHz. The long channel keeps a strobe's low-frequency content and attenuates
+its fundamental, so a 40 % strobe reaches the pins at about 36 % and the differential baseline
+still moves for tens of periods after a static preamble. The degenerated pair equalises both, and
+the duty at out lies much closer to the duty at the DRAM than the duty at the pins does.
+
 Sizes
 -----
 
@@ -22,9 +29,12 @@ Sizes
    * - Devices
      - Fins
      - Reason
-   * - PMOS pair, tail
-     - 30, 48 (240 uA nominal from a local mirror on nbias)
+   * - PMOS pair, tails
+     - 30, 24 on each side (240 uA nominal in all from a local mirror on nbias)
      - gain in the long mode, where the NMOS pair is nearly off
+   * - degeneration (Rdeg, Cdeg)
+     - 3 kohm, 30 fF between the PMOS sources
+     - zero near 1.8 GHz, low-frequency gain about half the 6 GHz gain
    * - NMOS pair, tail
      - 12, 16 (about 80 uA on nbias)
      - the short mode swings the pins nearly rail to rail, and a small current keeps an and ap near
@@ -108,155 +118,111 @@ at out minus the duty at the pins. The script fails when a window does not hold 
      - tt
      - 40.30
      - 36.10
-     - 35.57
+     - 38.69
      - −4.20
-     - −0.53
+     - +2.59
    * - 40
      - ss
      - 40.32
      - 35.76
-     - 35.77
+     - 39.83
      - −4.56
-     - +0.01
+     - +4.07
    * - 40
      - ff
      - 40.26
      - 36.04
-     - 35.33
+     - 37.68
      - −4.22
-     - −0.71
+     - +1.63
    * - 50
      - tt
      - 50.18
      - 49.18
-     - 49.14
+     - 49.41
      - −1.00
-     - −0.04
+     - +0.23
    * - 50
      - ss
      - 50.14
      - 49.23
-     - 49.69
+     - 49.98
      - −0.92
-     - +0.46
+     - +0.75
    * - 50
      - ff
      - 50.17
      - 48.96
-     - 48.70
+     - 49.11
      - −1.21
-     - −0.26
+     - +0.16
    * - 60
      - tt
      - 60.05
      - 62.18
-     - 62.59
-     - +2.13
-     - +0.41
+     - 60.10
+     - +2.12
+     - −2.08
    * - 60
      - ss
      - 60.14
      - 62.76
-     - 63.62
+     - 60.12
      - +2.62
-     - +0.86
+     - −2.64
    * - 60
      - ff
      - 60.01
      - 61.79
-     - 61.99
+     - 60.56
      - +1.78
-     - +0.20
+     - −1.23
 
-The 45 % and 55 % rows of the same runs lie between their neighbours. Over 40 to 60 % the share of
-rxdqs is −0.53 to +0.41 % at tt, +0.01 to +0.86 % at ss and −0.71 to +0.20 % at ff. Most of it
-is a shortening of the short half-period that grows with its distance from 50 %, which the second
-stage adds. At the pins the lines swing 0.029 to 0.32 V at tt, 0.026 to 0.27 V at ss and 0.038 to
-0.36 V at ff.
+The 45 % and 55 % rows of the same runs lie between their neighbours. The channel moves a 40 %
+strobe to about 36 % at the pins, and the degenerated pair brings it back to 38.7 % at tt, 39.8 % at
+ss and 37.7 % at ff at out. A 60 % strobe reaches out at 60.1 %, 60.1 % and 60.6 %. The share of
+rxdqs is now mostly of the opposite sign to the channel's. At the pins the lines swing 0.029 to
+0.32 V at tt, 0.026 to 0.27 V at ss and 0.038 to 0.36 V at ff.
 
-.. list-table:: Short mode, duty in % (benches/unit/rxdqs_duty.sh CORNER short, schematic)
+.. list-table:: Short mode at tt, duty in % (benches/unit/rxdqs_duty.sh tt short, schematic)
    :header-rows: 1
 
    * - Source duty
-     - Corner
      - DRAM pads
      - Pins
      - out
-     - Channel share
      - rxdqs share
    * - 40
-     - tt
      - 39.64
      - 38.42
-     - 38.15
-     - −1.21
-     - −0.27
-   * - 40
-     - ss
-     - 39.18
-     - 37.58
-     - 37.13
-     - −1.60
-     - −0.45
-   * - 40
-     - ff
-     - 39.86
-     - 38.84
-     - 38.74
-     - −1.02
-     - −0.10
+     - 38.49
+     - +0.07
+   * - 45
+     - 44.78
+     - 44.14
+     - 43.94
+     - −0.21
    * - 50
-     - tt
      - 49.99
      - 49.99
-     - 49.75
-     - −0.00
-     - −0.24
-   * - 50
-     - ss
-     - 49.90
-     - 49.92
-     - 49.49
-     - +0.02
-     - −0.43
-   * - 50
-     - ff
-     - 50.00
-     - 49.98
-     - 49.92
-     - −0.02
-     - −0.07
+     - 49.52
+     - −0.46
+   * - 55
+     - 55.21
+     - 55.85
+     - 55.13
+     - −0.71
    * - 60
-     - tt
      - 60.33
      - 61.59
-     - 61.37
-     - +1.27
-     - −0.23
-   * - 60
-     - ss
-     - 60.78
-     - 62.41
-     - 61.99
-     - +1.63
-     - −0.43
-   * - 60
-     - ff
-     - 60.11
-     - 61.20
-     - 61.16
-     - +1.09
-     - −0.04
+     - 60.61
+     - −0.98
 
-With every wire load doubled (``benches/unit/rxdqs_duty.sh tt long RUNDIR 2``) the share of
-rxdqs at tt is −0.61, −0.09 and +0.38 % at 40, 50 and 60 %. The doubled-wire run was made at tt
-only.
+The short-mode run was made at tt only with the degenerated pair. The supply current is 743, 608
+and 962 uA in the long mode at tt, ss and ff and 744 uA in the short mode at tt (0.52 mW in the
+long mode at tt).
 
-In the short mode the share of rxdqs is −0.22 to −0.27 % at tt, −0.39 to −0.47 % at ss and −0.04
-to −0.10 % at ff.
-
-The supply current is 743, 628 and 921 uA in the long mode and 750, 617 and 934 uA in the short mode
-at tt, ss and ff (0.52 mW in the long mode at tt).
+The doubled-wire run of the channel deck was not repeated with the degenerated pair.
 
 Unit bench and bandwidth
 ------------------------
@@ -272,26 +238,24 @@ on each line. The short-mode row comes from the same deck with vhi set to vdd.
      - Delay (ps)
      - Supply current (uA)
    * - tt, 0 to 0.39 V
-     - 50.44
-     - 18.4
-     - 747
+     - 50.07
+     - 14.3
+     - 744
    * - ss, 0 to 0.39 V
-     - 50.29
-     - 23.0
-     - 621
+     - 50.13
+     - 20.5
+     - 600
    * - ff, 0 to 0.39 V
-     - 50.19
-     - 15.1
-     - 927
-   * - tt, 0 to vdd
-     - 49.61
-     - 17.4
-     - 753
+     - 50.09
+     - 9.5
+     - 965
+
+The short-mode row of the same deck (vhi at vdd) was not run with the degenerated pair.
 
 benches/unit/rxdqs_bw_tb.sp drives two receivers through 25 ohm at the long-mode common mode of
 0.195 V, one with a 1 GHz tone and one with a 14 GHz tone of 10 mV peak differential. It compares
-the peak-to-peak of ap − an in the two. The first stage falls by no more than 1.92 dB at 14 GHz,
-so its −3 dB point lies above 14 GHz at every corner.
+the peak-to-peak of ap − an in the two. With the degenerated pair the first stage gains more at
+14 GHz than at 1 GHz at every corner, so its −3 dB point lies above 14 GHz.
 
 .. list-table:: First stage at the long-mode common mode (``tools/spice-run CORNER benches/unit/rxdqs_bw_tb.sp``, schematic)
    :header-rows: 1
@@ -300,14 +264,14 @@ so its −3 dB point lies above 14 GHz at every corner.
      - Gain at 1 GHz
      - Change at 14 GHz (dB)
    * - tt
-     - 1.24
-     - −1.67
+     - 0.60
+     - +3.88
    * - ss
-     - 0.81
-     - −1.17
+     - 0.49
+     - +2.46
    * - ff
-     - 1.59
-     - −1.92
+     - 0.70
+     - +4.56
 
 Design failures
 ---------------
@@ -355,6 +319,17 @@ Design failures
      - the deck had a ``.tran`` line and a ``.control`` section that ran the transient again
      - the transient runs only from the ``.control`` section, and the script deletes the table
        before each run
+   * - A 60 % strobe reached gout at 63.9 % at tt, and the duty loop ran into the end of the dcc
+       span there (strobe bench)
+     - the long channel keeps the strobe's mean level and attenuates its fundamental, and the
+       receiver passed that error on
+     - source degeneration of the PMOS pair, 3 kohm with 30 fF, which lowers the low-frequency
+       gain to about half the 6 GHz gain (gout at 61.4 % at tt)
+   * - The duty at out climbs by 0.8 points over the 8 data periods of a BL16 burst at ss
+     - the channel's slow tail after the static preamble (pad duty 48.6 % in the first data period
+       against 49.8 % in the last, 50 % input)
+     - not mended: the degenerated pair halves it, and degeneration of 6 or 10 kohm took it only
+       to 0.65 points (strobe note)
    * - Timestep too small at node iref at ff
      - the kit's FinFET model loses convergence with a 1 ps maximum step
      - the channel decks run at a 0.5 ps maximum step
