@@ -636,9 +636,13 @@ No testbench starts dcc from zero rails. The strobe bench starts every deck from
 point. The lane and delay benches still wait 12 ns for the rails of the previous design and were
 not rerun with this one.
 
-The figures of this note come from the block before every local net carried its wire load. The
-loads on psource, nsource and the leg nodes were added afterwards, and neither unit testbench was
-run again, so the range and the lost codes with them are not known. The strobe bench runs with
-them.
+The figures of this note come from the block before every local net carried its wire load, except
+the run below. With the loads on psource, nsource and the leg nodes,
+``tools/spice-run ss benches/unit/dcc_ends_tb.sp RUNDIR`` (schematic) loses the output pulse at every
+code it steps from 0 to 15 with the 32 % input and at codes 113 to 127 with the 68 % input, where
+the block without them lost codes 0 to 11 and 117 to 127. The loop's span of codes 12 to 115 no
+longer stops short of the lost codes at ss, and the lower edge of the loss is not known, because
+the testbench steps no code from 16 to 111. The range with a 50 % input and the tt and ff ends were
+not run again. The strobe bench runs with the loads, and its loops at ss use codes 22 to 100.
 
 Mismatch was not simulated.
