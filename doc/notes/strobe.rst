@@ -187,7 +187,8 @@ Results
 Every figure below comes from the schematic, from one run of
 ``signoff sim signoff/tisdq.toml strobe --corner CORNER`` from the worktree root at each corner.
 The runs shared the machine's 8 cores with other work, one ngspice at a time, so their CPU times
-are upper bounds for a run alone.
+are upper bounds for a run alone. The tt and ss runs were made before the bench stopped exiting
+non-zero on a loop that ends at the dcc span, a change that moves no figure.
 
 .. list-table:: Summary (schematic, ``signoff sim signoff/tisdq.toml strobe --corner CORNER``)
    :header-rows: 1
@@ -665,7 +666,9 @@ BL16 burst.
 The check reads only the nominal comparator's code. The ±3σ codes lie within three codes of it.
 
 dcc's span of codes 12 to 115 comes from its unit testbench before its stack and leg nodes carried
-wire loads, and that testbench was not run again (dcc note).
+wire loads. Run again at ss with the loads, that testbench loses codes 0 to 15 with a 32 % input
+and 113 to 127 with a 68 % input (dcc note), so the span no longer stops short of the lost codes
+there. The loops of this bench at ss stay within codes 22 to 100.
 
 The dcc copies of the table deck see their input through a kit inverter, and their input duty
 comes out about 0.4 % below the gout duty they copy. The table takes only the copy's change from
