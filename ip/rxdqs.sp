@@ -9,10 +9,9 @@ Nn2 ap inn tn vss nmos_lvt l=20n nfin=12
 Ntn tn nbias vss vss nmos_lvt l=20n nfin=16
 
 * PMOS pair for the long mode, source-degenerated
-* 30 fins against 24 make up for the weaker PMOS fin. Each side has its own tail, and the RC between
-* the sources lowers the gain below a few GHz against 6 GHz. The long channel keeps the strobe's
-* low-frequency content and attenuates its fundamental, so this undoes part of the duty error that
-* the channel adds and the baseline wander after a static preamble.
+* 30 fins against 24 make up for the weaker PMOS fin. The RC between the sources halves the gain
+* below about 2 GHz against 6 GHz, which takes back most of the duty error of the long channel,
+* because the channel keeps the strobe's mean level and attenuates its fundamental.
 Np1 an inp tp1 vdd pmos_lvt l=20n nfin=30
 Np2 ap inn tp2 vdd pmos_lvt l=20n nfin=30
 Ntp1 tp1 pbl vdd vdd pmos_lvt l=20n nfin=24
