@@ -8,11 +8,16 @@ Nn1 an inp tn vss nmos_lvt l=20n nfin=12
 Nn2 ap inn tn vss nmos_lvt l=20n nfin=12
 Ntn tn nbias vss vss nmos_lvt l=20n nfin=16
 
-* PMOS pair for the long mode
-* 30 fins against 24 make up for the weaker PMOS fin.
-Np1 an inp tp vdd pmos_lvt l=20n nfin=30
-Np2 ap inn tp vdd pmos_lvt l=20n nfin=30
-Ntp tp pbl vdd vdd pmos_lvt l=20n nfin=48
+* PMOS pair for the long mode, source-degenerated
+* 30 fins against 24 make up for the weaker PMOS fin. The RC between the sources halves the gain
+* below about 2 GHz against 6 GHz, which takes back most of the duty error of the long channel,
+* because the channel keeps the strobe's mean level and attenuates its fundamental.
+Np1 an inp tp1 vdd pmos_lvt l=20n nfin=30
+Np2 ap inn tp2 vdd pmos_lvt l=20n nfin=30
+Ntp1 tp1 pbl vdd vdd pmos_lvt l=20n nfin=24
+Ntp2 tp2 pbl vdd vdd pmos_lvt l=20n nfin=24
+Rdeg tp1 tp2 {3k*rspread}
+Cdeg tp1 tp2 {30f*cspread}
 
 * local PMOS bias from nbias
 Nbn pbl nbias vss vss nmos_lvt l=20n nfin=4
@@ -53,7 +58,8 @@ Ni2p out oc vdd vdd pmos_lvt l=20n nfin=8
 Cw1 an vss {0.15f*cspread*wires}
 Cw2 ap vss {0.15f*cspread*wires}
 Cw3 tn vss {0.15f*cspread*wires}
-Cw4 tp vss {0.15f*cspread*wires}
+Cw4 tp1 vss {0.15f*cspread*wires}
+Cw12 tp2 vss {0.15f*cspread*wires}
 Cw5 pbl vss {0.15f*cspread*wires}
 Cw6 sp vss {0.15f*cspread*wires}
 Cw7 sn vss {0.15f*cspread*wires}
