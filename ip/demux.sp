@@ -167,4 +167,13 @@ Cw24 n1 vss {0.15f*cspread*wires}
 Cw25 n2 vss {0.15f*cspread*wires}
 Cw26 n3 vss {0.15f*cspread*wires}
 Cw27 armed_n vss {0.15f*cspread*wires}
+Cw28 clks vss {0.15f*cspread*wires}
+Cw29 c1_ns vss {0.15f*cspread*wires}
+Cw30 c1_ps vss {0.15f*cspread*wires}
+Cw31 c2_ns vss {0.15f*cspread*wires}
+Cw32 c2_ps vss {0.15f*cspread*wires}
+Cw33 c3_ns vss {0.15f*cspread*wires}
+Cw34 c3_ps vss {0.15f*cspread*wires}
+Cw35 lds1 vss {0.15f*cspread*wires}
+Cw36 lds2 vss {0.15f*cspread*wires}
 .ends demux
