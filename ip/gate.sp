@@ -14,7 +14,7 @@ xfine enr f0 f1 f2 f3 f4 armed nbias vdd vss gate_fine
 
 * drive run
 xarmedb armed armedb vdd vss gate_inv
-* 4 fins for the 40 gate fins of the run inputs of two demuxes
+* 4 fins for the 48 gate fins on run, 18 in each demux and 6 in each sampler
 Nrunp run armedb vdd vdd pmos_lvt l=20n nfin=4
 Nrunn run armedb vss vss nmos_lvt l=20n nfin=4
 

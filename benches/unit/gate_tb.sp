@@ -89,13 +89,13 @@ Cout out 0 {0.15f*cspread*wires}
 Nlop lo out vdd vdd pmos_lvt l=20n nfin=2
 Nlon lo out 0 0 nmos_lvt l=20n nfin=2
 
-* load run with the run inputs of two demuxes
-* Each demux takes run on a 1-fin inverter and on six flops with 1 PMOS and 2 NMOS fins each.
+* load run with the run inputs of two demuxes and two samplers
+* Each demux takes run on 15 PMOS and 3 NMOS fins, and each sampler on 2 PMOS and 4 NMOS fins.
 Crun run 0 {0.15f*cspread*wires}
-Nr1p r1 run vdd vdd pmos_lvt l=20n nfin=7
-Nr1n r1 run 0 0 nmos_lvt l=20n nfin=13
-Nr2p r2 run vdd vdd pmos_lvt l=20n nfin=7
-Nr2n r2 run 0 0 nmos_lvt l=20n nfin=13
+Nr1p r1 run vdd vdd pmos_lvt l=20n nfin=17
+Nr1n r1 run 0 0 nmos_lvt l=20n nfin=7
+Nr2p r2 run vdd vdd pmos_lvt l=20n nfin=17
+Nr2n r2 run 0 0 nmos_lvt l=20n nfin=7
 
 .control
 set noaskquit
