@@ -33,7 +33,12 @@ read_periods=$((4 + 4 + data_periods + 4 + 2))
 spacing_periods=$(( ((read_periods + 7 + 7) / 8 + 1) * 8 ))
 gap_periods=$((spacing_periods - read_periods))
 read_period=$(calc "$spacing_periods * $T")
-start=$(calc "8 * $T")
+
+# controller grid from 0.2 ns, first read two periods in
+# The grid's phase to the strobe is free, so it starts early enough for en to rise on it before the
+# first read. The lane then spends no whole idle cycle ahead of its first preamble.
+grid_start=200e-12
+start=$(calc "2 * $T")
 first_edge=$(calc "$start + 4 * $T")
 first_data=$(calc "$start + 8 * $T")
 
@@ -162,19 +167,20 @@ viref=$(awk '/^v\(iref\) = / { print $3; exit }' "$run/dc.log")
 bias_guess=".nodeset v(iref)=$viref v(nbias)=$vnbias v(xbias.pd)=$vpbias v(pbias)=$vpbias"
 
 # strobe path alone, gate held open, duty corrector and delay line stepped
-# Windows of eight periods: (dcc 64, dly 256), (dcc 80, dly 256), (dcc 64, dly 320), (dcc 40, dly 256),
-# (dcc 96, dly 256). The dcc windows make the table that the duty loop runs on.
+# Windows of six periods: (dcc 64, dly 256), (dcc 80, dly 256), (dcc 64, dly 320), (dcc 40, dly 256),
+# (dcc 96, dly 256). The dcc windows make the table that the duty loop runs on. Each window is
+# measured over its last three periods, after three for the codes to settle.
 say "strobe calibration"
 
 # start the strobe two periods in, since this deck has no en grid to meet
 strobe_start=$(calc "2 * $T")
 strobe_edge=$(calc "$strobe_start + 4 * $T")
 w0=$(calc "$strobe_edge + 6 * $T")
-w1=$(calc "$w0 + 8 * $T")
-w2=$(calc "$w1 + 8 * $T")
-w3=$(calc "$w2 + 8 * $T")
-w4=$(calc "$w3 + 8 * $T")
-w5=$(calc "$w4 + 8 * $T")
+w1=$(calc "$w0 + 6 * $T")
+w2=$(calc "$w1 + 6 * $T")
+w3=$(calc "$w2 + 6 * $T")
+w4=$(calc "$w3 + 6 * $T")
+w5=$(calc "$w4 + 6 * $T")
 {
   deck_head
   "$bin/tisdq-stim" dqs --period "$T" --rise 20p --delay "$strobe_start" --static 4 --toggle 4 --data 40 --post 4 \
@@ -191,9 +197,7 @@ w5=$(calc "$w4 + 8 * $T")
   stepped_sources df 6 "0 0 $w1 0 $w2 0 $w3 0 $w4 0"
   stepped_sources dc 3 "0 4 $w1 4 $w2 5 $w3 4 $w4 4"
   code_sources dk 6 32
-  echo "vop outp 0 0.45"
-  echo "von outn 0 0.40"
-  slice_clock_loads 32 32
+  slice_clock_loads
   transient "$w5" "" "wrdata strobe.txt v(dt) v(dqs) v(ck) v(ckb)"
 } > "$run/strobe.sp"
 spice strobe.sp
@@ -281,31 +285,35 @@ xbias iref nbias pbias vdd 0 bias
 vlow s0 0 {vdd}
 Nsn dqs s0 0 0 nmos_lvt l=20n nfin=4
 Nsp dqs s0 vdd vdd pmos_lvt l=20n nfin=6
-ven en 0 PWL(0 0 1.2n 0 1.22n {vdd} 4.2n {vdd} 4.22n 0 4.6n 0 4.62n {vdd} 7.6n {vdd} 7.62n 0)
-vf f 0 PWL(0 0 4.4n 0 4.42n {vdd})
+ven en 0 PWL(0 0 0.2n 0 0.22n {vdd} 1.0n {vdd} 1.02n 0 1.5n 0 1.52n {vdd})
+vf f 0 PWL(0 0 1.2n 0 1.22n {vdd})
 vcont cont 0 0
 vbl32 bl32 0 {vdd}
 xgate dqs en cont f f f f f bl32 gout run nbias vdd 0 gate
+Cwgout gout 0 {0.15f*cspread*wires}
+Cwrun run 0 {0.15f*cspread*wires}
 Nl1n l1 gout 0 0 nmos_lvt l=20n nfin=4
 Nl1p l1 gout vdd vdd pmos_lvt l=20n nfin=4
-Nl2n l2 run 0 0 nmos_lvt l=20n nfin=13
-Nl2p l2 run vdd vdd pmos_lvt l=20n nfin=7
-Nl3n l3 run 0 0 nmos_lvt l=20n nfin=13
-Nl3p l3 run vdd vdd pmos_lvt l=20n nfin=7
+Nl2n l2 run 0 0 nmos_lvt l=20n nfin=7
+Nl2p l2 run vdd vdd pmos_lvt l=20n nfin=17
+Nl3n l3 run 0 0 nmos_lvt l=20n nfin=7
+Nl3p l3 run vdd vdd pmos_lvt l=20n nfin=17
 EOF2
-  transient 7.8e-9 "" "wrdata gate.txt v(en) v(run)"
+  transient 4.2e-9 "" "wrdata gate.txt v(en) v(run)"
 } > "$run/gate.sp"
 spice gate.sp
-printf '0 1.1n 4.3n\n31 4.5n 7.7n\n' > "$run/gate.windows"
+printf '0 0.1n 1.0n\n31 1.4n 4.1n\n' > "$run/gate.windows"
 "$bin/tisdq-meas" steps "$run/gate.txt" "v(en)" "v(run)" --level "$half" --edge rise \
   --window-list "$run/gate.windows" --table "$run/gate.table" > "$run/gate.fig" || fail "gate delay measurement failed"
 
 # en on the controller grid, fine code to the middle of the static preamble at the gate
+# The search counts the grid from 0, so it is given the target less the grid's start.
 "$bin/tisdq-meas" gate-code --table "$run/gate.table" \
-  --target "$(calc "$start + 2 * $T + $(figure gate_delay_ps "$run/strobe.fig") * 1e-12")" --grid "$GRID" \
+  --target "$(calc "$start + 2 * $T + $(figure gate_delay_ps "$run/strobe.fig") * 1e-12 - $grid_start")" --grid "$GRID" \
   > "$run/gatecode.fig" || fail "no gate code"
 gate_code=$(figure code "$run/gatecode.fig")
-t_en=$(figure enable_s "$run/gatecode.fig")
+t_en=$(calc "$(figure enable_s "$run/gatecode.fig") + $grid_start")
+awk -v t="$t_en" -v g="$grid_start" 'BEGIN { exit !(t >= 0.999 * g) }' || fail "en would rise before the grid's start ($t_en s)"
 say "en at $t_en s, gate code $gate_code"
 
 # the lane: every read compared, one ngspice
@@ -319,7 +327,7 @@ bias_guess=".nodeset v(xs.iref)=$viref v(xs.nbias)=$vnbias v(xs.xbias.pd)=$vpbia
   slice_power
   slice_dram
   slice_far_ends "$route" "$termination" "$vref"
-  slice_top "$termination" "$gate_code" "$dcc_code" "$dly_code" 32 32 32
+  slice_top "$termination" "$gate_code" "$dcc_code" "$dly_code" 32 32 32 "$grid_start"
   transient "$stop" "" "let vdiff = v(xs.outp) - v(xs.outn)" "let pterm = -v(fv) * i(vtret)" \
     "wrdata lane.txt vdiff pterm v(dv) v(dt) v(xs.dqs) v(xs.ck) v(xs.ckb) v(xs.outp) v(xs.outn) v(xs.run) v(en) v(cont) v(detclk) v(up) v(qe0) v(qe1) v(qe2) v(qe3) v(wclke) v(qo0) v(qo1) v(qo2) v(qo3) v(wclko) i(vsup) i(vsupq)"
 } > "$run/lane.sp"

@@ -194,16 +194,20 @@ EOF
   done
 }
 
-# samplers with each demux cut down to its clock input, for the strobe calibration
-# The pin inverter, clk stage and clkb inverter are kept, and the latch gates on clk and clkb are
-# MOS loads of the same fin counts (5 n and 3 p on clk, 4 n and 5 p on clkb). CK and CKB then see
-# the same gates as in the slice, and the deck carries 180 devices fewer.
+# sampler and demux clock inputs, for the strobe calibration
+# Each sampler is its clock gates alone (the 12-fin tail and four 2-fin reset PMOS), as MOS loads.
+# Each demux keeps its pin inverter, clk stage and clkb inverter, and the latch gates on clk and
+# clkb are MOS loads of the same fin counts (5 n and 3 p on clk, 4 n and 5 p on clkb). CK and CKB
+# then see the gates they see in the slice, and the deck carries 262 devices fewer.
 slice_clock_loads() {
-  local trim_even=$1 trim_odd=$2 pin side
-  slice_samplers "$trim_even" "$trim_odd" | sed '/^\* demuxes/,$d'
+  local pin side sampler
   for pin in ck ckb; do
-    if [ "$pin" = ck ]; then side=lde; else side=ldo; fi
+    if [ "$pin" = ck ]; then side=lde; sampler=lse; else side=ldo; sampler=lso; fi
     cat <<EOF
+
+* clock input of the sampler on $pin
+N${sampler}tn 0 $pin 0 0 nmos_lvt l=20n nfin=12
+N${sampler}rp vdd $pin vdd vdd pmos_lvt l=20n nfin=8
 
 * clock input of the demux on $pin
 N${side}ip ${side}i $pin vdd vdd pmos_lvt l=20n nfin=2
@@ -248,10 +252,10 @@ xbiasa irefa nbias_a pbias_a vdda 0 bias
 EOF2
 }
 
-# the slice with its codes: TERMINATION GATE DCC DLY DSK TRIM_EVEN TRIM_ODD
+# the slice with its codes: TERMINATION GATE DCC DLY DSK TRIM_EVEN TRIM_ODD GRID_START
 # The duty detector runs on the controller clock with its chop toggling every decision.
 slice_top() {
-  local termination=$1 gate_code=$2 dcc_code=$3 dly_code=$4 dsk_code=$5 trim_even=$6 trim_odd=$7 net
+  local termination=$1 gate_code=$2 dcc_code=$3 dly_code=$4 dsk_code=$5 trim_even=$6 trim_odd=$7 grid_start=${8:-0} net
   cat <<EOF2
 * the slice
 xs fv ft fc vref cal term_en en cont bl32
@@ -262,8 +266,8 @@ vtret tret 0 0
 vterm term_en 0 $termination
 vcal cal 0 0
 vbl32 bl32 0 {vdd}
-vdetclk detclk0 0 PULSE(0 {vdd} $(calc "$GRID / 2") 20p 20p $(calc "$GRID / 2 - 20e-12") $GRID)
-vchop chop0 0 PULSE(0 {vdd} $GRID 20p 20p $(calc "$GRID - 20e-12") $(calc "2 * $GRID"))
+vdetclk detclk0 0 PULSE(0 {vdd} $(calc "$grid_start + $GRID / 2") 20p 20p $(calc "$GRID / 2 - 20e-12") $GRID)
+vchop chop0 0 PULSE(0 {vdd} $(calc "$grid_start + $GRID") 20p 20p $(calc "$GRID - 20e-12") $(calc "2 * $GRID"))
 rdetclk detclk0 detclk 50
 rchop chop0 chop 50
 Nupn upb up 0 0 nmos_lvt l=20n nfin=1
