@@ -345,6 +345,7 @@ for clock in ck ckb; do
     || fail "framing at $clock failed"
 done
 cat "$run/lane.prbs.fig" >> "$run/lane.fig"
+echo "first_data_s = $first_data" >> "$run/lane.fig"
 "$bin/tisdq-meas" duty2 "$txt" "v(xs.ck)" "v(xs.ckb)" --level "$half" \
   --from "$(calc "$first_data + 1e-9")" --to "$(calc "$first_data + ($data_periods - 2) * $T")" >> "$run/lane.fig" \
   || fail "duty measurement failed"

@@ -102,16 +102,16 @@ if $standalone; then
   : "${figures:=$from/lane.fig}"
   [ -f "$figures" ] || fail "no transistor figures in $figures"
 
-  # read timing of the lane bench
+  # read timing of the lane bench, first data bit from the lane's own figures
   data_periods=$((16 * bursts_per_read))
   read_periods=$((4 + 4 + data_periods + 4 + 2))
   spacing_periods=$(( ((read_periods + 7 + 7) / 8 + 1) * 8 ))
-  start=$(calc "8 * $T")
   read_period=$(calc "$spacing_periods * $T")
+  first_data=$(figure first_data_s "$from/lane.fig")
 
   # the lane deck's own stop time
   stop=$(awk '$1 == "echo" && $2 == "tran-end" { print $4 }' "$from/lane.sp")
   [ -n "$stop" ] || fail "no stop time in $from/lane.sp"
   say "replay of $from, transistor eye from $figures"
-  lane_model long "$from" lane "$figures" "$(calc "$start + 8 * $T")" "$read_period" "$stop"
+  lane_model long "$from" lane "$figures" "$first_data" "$read_period" "$stop"
 fi

@@ -198,7 +198,7 @@ EOF
 # Each sampler is its clock gates alone (the 12-fin tail and four 2-fin reset PMOS), as MOS loads.
 # Each demux keeps its pin inverter, clk stage and clkb inverter, and the latch gates on clk and
 # clkb are MOS loads of the same fin counts (5 n and 3 p on clk, 4 n and 5 p on clkb). CK and CKB
-# then see the gates they see in the slice, and the deck carries 262 devices fewer.
+# then see the gates they see in the slice, with 262 devices fewer than whole samplers and demuxes.
 slice_clock_loads() {
   local pin side sampler
   for pin in ck ckb; do
