@@ -66,13 +66,15 @@ Ndn d_n d vss vss nmos_lvt l=20n nfin=1
 
 * capture bits 1 to 3 of the nibble
 * Each capture window ends on a falling edge of ck, in the middle of the sampler's output bit, and
-* the latch holds the bit until the nibble is loaded. In each series pair the device next to the
-* storage node is on while run is low, to leave no node between the pair floating then.
+* the latch holds the bit until the nibble is loaded. In c2 and c3 the device next to the storage
+* node is on while run is low, to leave no node between the pair floating then. In c1 the device on
+* a sits next to the storage node, because b_next_n turns on again at fall 3 while c1 still holds
+* its bit, and the stack node would then share a stale level with c1.
 * bit 1, open from clk rise 1 (a rises) to fall 1 (b_next rises)
-Nc1n1 d a c1_ns vss nmos_lvt l=20n nfin=1
-Nc1n2 c1_ns b_next_n c1 vss nmos_lvt l=20n nfin=1
-Nc1p1 d a_n c1_ps vdd pmos_lvt l=20n nfin=1
-Nc1p2 c1_ps b_next c1 vdd pmos_lvt l=20n nfin=1
+Nc1n1 d b_next_n c1_ns vss nmos_lvt l=20n nfin=1
+Nc1n2 c1_ns a c1 vss nmos_lvt l=20n nfin=1
+Nc1p1 d b_next c1_ps vdd pmos_lvt l=20n nfin=1
+Nc1p2 c1_ps a_n c1 vdd pmos_lvt l=20n nfin=1
 Nc1rst c1 run vdd vdd pmos_lvt l=20n nfin=1
 Nc1ip c1_n c1 vdd vdd pmos_lvt l=20n nfin=1
 Nc1in c1_n c1 vss vss nmos_lvt l=20n nfin=1
