@@ -30,7 +30,7 @@ signal. The capture and load windows are:
      - Switches
    * - c1
      - rise 1 to fall 1
-     - a and b_next_n in series (NMOS), a_n and b_next (PMOS)
+     - b_next_n and a in series (NMOS), b_next and a_n (PMOS)
    * - c2
      - rises 1 and 2 while clk is high, closes on fall 2
      - a_next_k and clk (NMOS), a_next_n and clkb (PMOS)
@@ -45,6 +45,13 @@ Rises are counted from the first rising edge of ck after run rises and repeat ev
 capture latch is closed from the end of its window until after the nibble latches have closed,
 so c1 to c3 are stable during the load. q3 is loaded straight from d (through an inverter), so
 the fourth bit needs no capture latch.
+
+In each series pair the first device listed sits on d and the second on the storage node. The
+device next to the storage node must not turn on during the hold while the node between the pair
+holds another bit, because that node would then share its level with the latch. In c2 and c3 it is
+the clk device, and the node between holds the same bit from the close onwards. In c1 it is the
+device on a, which stays off from rise 3 until the next rise 1. With b_next_n there instead, the
+pair reopened onto c1 at fall 3 with the level d had at rise 3.
 
 wclk is the slave output a, buffered. It rises on rises 1, 5, 9 and so on and falls on rises 3,
 7, 11, so each falling edge of wclk lies three periods after the nibble was loaded and one
@@ -145,7 +152,7 @@ the cleared one.
 Using the demux
 ---------------
 
-You read each nibble on the falling edge of wclk. The results give at least 485 ps of setup and
+You read each nibble on the falling edge of wclk. The results give at least 482 ps of setup and
 171 ps of hold there at every corner, and q changes only once every four periods, shortly after
 the fourth strobe rise of the next nibble. Keep run high until the falling edge of wclk that
 reads the last data nibble (edge N + 7). The gate does so, because run falls only with en.
@@ -186,7 +193,8 @@ Sizes
      - 1
      - each node drives one to three gates
 
-Every internal net carries its 0.15 fF wire load.
+Every internal net carries its 0.15 fF wire load. That includes the stack nodes of the clock NAND
+(clks), of the capture latches (c1_ns to c3_ps) and of the load NOR pull-up (lds1, lds2).
 
 Results
 -------
@@ -233,52 +241,51 @@ the latest d change, measured at the d pin, with every nibble right.
      - 0
      - 0
      - 0
-   * - sampler clk to d, slowest of both bursts (ps, demux_tb)
-     - 33.8
-     - 48.7
-     - 24.9
    * - CK rising edge to wclk rising edge, even / odd (ps, demux_tb)
-     - 34.8 / 34.8
-     - 49.7 / 49.4
-     - 25.3 / 25.3
+     - 34.6 / 34.6
+     - 49.6 / 49.5
+     - 25.2 / 25.2
    * - power during burst 1, even / odd demux (µW, demux_tb)
-     - 11.0 / 11.2
-     - 10.2 / 10.3
-     - 12.7 / 12.9
+     - 11.2 / 11.4
+     - 10.4 / 10.6
+     - 12.8 / 13.1
    * - power with run low (µW, demux_tb)
-     - 0.010
-     - 0.134
-     - 0.005
+     - 0.039
+     - 0.179
+     - 0.023
    * - bit errors of the sampler-fed pair, 40 bits (demux_window_tb)
      - 0
      - 0
      - 0
    * - output window at the wclk fall, setup / hold, worst of even and odd (ps, demux_window_tb)
-     - 489 / 172
-     - 485 / 172
+     - 488 / 171
+     - 482 / 171
      - 492 / 171
    * - hold of the last data nibble after its wclk fall (ps, demux_window_tb)
+     - 171
      - 172
-     - 173
-     - 172
+     - 171
    * - latest d change after the ck rise with every bit right (ps, demux_window_tb)
-     - 83.4
-     - 82.4
-     - 74.0
+     - 83.7
+     - 82.8
+     - 84.2
    * - first d change in the sweep that gave errors (ps, demux_window_tb)
-     - 93.2
-     - 92.4
-     - 84.0
+     - 93.6
+     - 92.8
+     - 93.8
 
-Between the sampler's slowest output in demux_tb and the latest d change that still works there
-are 49.6 ps at tt, 33.7 ps at ss and 49.1 ps at ff. That margin is what a slow decision near the
-sampler's trip point may use. The hold of the last nibble is the time until q changes on the load
-at the last postamble edge, after gather has taken the nibble.
+The hold of the last nibble is the time until q changes on the load at the last postamble edge,
+after gather has taken the nibble. The latest d change that still works is what a slow decision
+near the sampler's trip point may use.
 
-demux_tb took 158, 135 and 148 CPU s at tt, ss and ff, and demux_window_tb 442, 403 and 409,
-one ngspice at a time on this machine. demux_tb at tt with every wire load doubled
-(``tools/spice-run tt benches/unit/demux_tb.sp RUNDIR 2``) gave no bit error in 80 bits, 45.8 ps
-from CK to wclk and 14.3 µW for the even demux. The crossed corners were not run for this block.
+demux_tb also prints the sampler's slowest clk-to-d time (``sampler_clk_d_max_ps_e`` and ``_o``).
+With the sampler as it now stands it reads 84 to 98 ps on the even side and 24 to 108 ps on the
+odd side over the three corners, for the old demux as for this one. Each crossing is placed on a
+clock grid that the deck assumes, and the odd side's spread points to crossings paired with the
+wrong CKB edge, so the figure is left out of the table until that is checked.
+
+demux_tb took 44 CPU s a corner and demux_window_tb 150, one ngspice at a time on this machine.
+The doubled-wire run and the crossed corners have not been repeated for this version.
 
 Design failures
 ---------------
@@ -303,3 +310,12 @@ measured value starts at -1 so that a failed read is an error.
 In demux_window_tb the line ``alter @$source$side[pwl]`` took ``[pwl]`` as an index of the
 variable side, so the d sources of the sweep were never written and every sweep pair failed.
 The field name is now kept in its own variable.
+
+With the stack nodes given their wire loads, demux_tb at ss read three q0 bits wrong in 80 (one
+even, two odd), where the same deck without those loads read none. c1 then had its b_next_n device
+next to the storage node. That device turns on again at fall 3, when the device on a has been off
+since rise 3 and the node between them holds the level d had then, so the pair shared that stale
+level with c1 before the load at rise 4. The 0.15 fF on the stack node was enough to flip c1.
+Widening the c1 pair to 2 fins made it five errors, because it added junction capacitance to the
+same node. The pair now has its a device next to c1, which stays off from rise 3 to the next
+rise 1, and demux_tb reads every bit at tt, ss and ff.

@@ -48,16 +48,26 @@ current and the same edges, so the step delays add with almost no interaction. W
 capacitor sits at vdd in either setting, so you can change the code at any time while en is low
 without disturbing r.
 
-The current comes from the 20 µA reference through bias, so it does not move with the corner.
-The capacitors are mixed. 30 % is NMOS gate capacitance, which in this PDK grows by about 1.55
-times from ss to ff, and 70 % is ideal capacitance, which shrinks by 1.5 times from ss to ff
-(cspread). The mix holds the step within 5 % over the three corners. The pass gate is scaled
-with the capacitor to keep its RC the same in every step.
+The current comes from the reference through bias. The reference is a bandgap voltage over an IP
+resistor, so the current follows 1/rspread. The capacitors are mixed. 30 % is NMOS gate
+capacitance, which in this PDK grows by about 1.55 times from ss to ff, and 70 % is ideal
+capacitance, which follows cspread. The pass gate is scaled with the capacitor to keep its RC the
+same in every step.
+
+The mix was chosen on a fixed 20 µA reference, where it held the step within 5 % over the three
+corners. With the reference following 1/rspread, the ideal part's share of the delay moves with
+rspread × cspread (1.44 at ss, 0.64 at ff), and the step spreads from 42 ps at ff to 79 ps at ss.
+The limits still hold at the locked corners (see Results). A capacitor of gate capacitance alone
+would now track the corners, because its growth from ss to ff nearly cancels the rise of the
+current, but the steps have not been re-trimmed for it.
 
 The locked corners pair slow devices with large passives. Where the passives spread the other
-way (the crossed corners), the two parts of the capacitor move together instead of cancelling,
-as a pure gate or pure ideal capacitor would, and the step spreads about 1.6 times between them.
-The unit step is sized so that the range and the step still meet their limits there.
+way (the crossed corners), the ideal part's delay follows rspread × cspread from 0.64 (ss_rc) to
+1.44 (ff_rc), and the gate part follows rspread with the gate capacitance. For every mix of the
+two, the step then spreads about 2.25 times between the four extreme corners, while a 5-bit code
+with a range of 1333 ps and steps of at most 83.3 ps allows 1.94 times. The fine delay therefore
+misses one limit at each of ss_rc and ff_rc (see Results) until its current stops following the
+IP resistor or the code gains a bit.
 
 Ports
 -----
@@ -141,8 +151,8 @@ Sizes
      - drives the 2-fin dcc input inverter and the first counter stage
    * - run driver
      - 4 fins
-     - drives the 40 gate fins that run sees in two demuxes (a 1-fin reset inverter and six
-       flops with 3 fins each, per demux)
+     - drives the 48 gate fins on run, 18 in each demux (15 PMOS and 3 NMOS fins) and 6 in each
+       sampler (2 PMOS and 4 NMOS fins)
    * - window NOR
      - 2 fins
      - drives the strobe NAND, windowb and the latch hold
@@ -150,7 +160,7 @@ Sizes
      - 1 fin
      - every node drives one or two gates
 
-Every internal net carries its 0.15 fF wire load.
+Every internal net carries its 0.15 fF wire load, stack nodes included.
 
 Testbenches
 -----------
@@ -172,13 +182,13 @@ the 1333 ps controller grid:
 dqs comes from a 4-fin inverter with 15 ps edges. After each read it chatters with pulses of
 25 ps to 60 ps and then sits high, as rxdqs may when both DQS lines sit at 0 V. en, cont and bl32
 come from 1-fin inverters. out is loaded by a 2-fin inverter, as in dcc, and run by the gate fins
-of two demuxes. The deck first finds the operating point with en low, with no initial conditions,
+of two demuxes and two samplers. The deck first finds the operating point with en low, with no initial conditions,
 and checks that every stage is cleared. The gate has its own supply for its power.
 
 Run them with ``tools/spice-run CORNER benches/unit/gate_tb.sp RUNDIR`` and the same for
 gate_delay_tb.sp, with a fourth argument of 2 for doubled wire loads. Both print their figures as
 ``name = value`` and exit with an error when a figure is missing or a read does not close by
-count. gate_delay_tb.sp takes about 55 CPU s a corner and gate_tb.sp about 110 CPU s.
+count. gate_delay_tb.sp takes about 40 CPU s a corner and gate_tb.sp about 50 CPU s.
 
 Results
 -------
@@ -187,50 +197,41 @@ All figures come from the schematic (ngspice on the SPICE netlists) with the com
 
 .. list-table::
    :header-rows: 1
-   :widths: 35 13 13 13 13 13
+   :widths: 52 16 16 16
 
    * - Figure (gate_delay_tb.sp)
      - tt
      - ss
      - ff
-     - ss, wires 2
-     - ff, wires 2
    * - delay at code 0, enr to armed (ps)
      - 141
-     - 158
-     - 135
-     - 211
-     - 158
+     - 174
+     - 115
    * - range, code 31 less code 0 (ps)
      - 1784
-     - 1825
-     - 1754
-     - 1886
-     - 1789
+     - 2160
+     - 1424
    * - largest step (ps)
      - 60.0
-     - 70.5
-     - 59.1
-     - 64.0
-     - 64.2
+     - 79.2
+     - 47.4
    * - smallest step (ps)
      - 54.7
-     - 55.0
-     - 50.9
-     - 47.5
-     - 42.6
+     - 67.0
+     - 42.2
    * - code 0 to 31 changed 50 ps before en rises, opening less that of code 31 (ps)
      - −0.01
-     - −0.19
-     - 0.00
-     - −0.14
+     - −0.10
      - −0.01
 
 The limits are a range of at least 1333 ps and steps of at most 83.3 ps (T/2) at every corner.
-The steps that differ most from the mean are the carries into f2, f3 and f4, which at ss are up
-to 12 ps long because the smallest capacitor carries more fixed load than the others. Doubled
-wires add a fixed load to every capacitor, which lengthens every step's share by the same few ps
-and so shortens the carries.
+Both hold at the locked corners, with 4 ps to spare on the step at ss and 91 ps on the range at
+ff. The steps that differ most from the mean are the carries into f2, f3 and f4, because the
+smallest capacitor carries more fixed load than the others.
+
+With a fixed 20 µA reference the same deck gave ranges of 1825 ps (ss) and 1754 ps (ff) and a
+largest step of 70.5 ps at ss. With doubled wires it then gave a largest step of 64.0 ps at ss and
+64.2 ps at ff. The doubled-wire case has not been run on the reference that follows 1/rspread.
 
 .. list-table::
    :header-rows: 1
@@ -246,19 +247,19 @@ and so shortens the carries.
      - 16, 32, 24
    * - opening before the middle of the static preamble, worst of the three reads (ps)
      - 28.4
-     - −37.0
-     - 63.1
+     - −225.7
+     - 252.1
    * - close after the last postamble falling edge, worst of the three reads (ps)
      - 130
      - 189
      - 92.8
    * - en to run at code 16 (ps)
-     - 1088
-     - 1143
-     - 1058
+     - 1089
+     - 1332
+     - 870
    * - en falling to run falling (ps)
-     - 289
-     - 479
+     - 290
+     - 481
      - 180
    * - highest out while shut, chatter included (mV)
      - 1.8
@@ -282,8 +283,10 @@ and so shortens the carries.
      - 0.097
 
 A negative opening time means the window opened after the middle of the preamble. The static
-preamble gives ±333 ps and the static low after the postamble 333 ps, so code 16 places the
-opening well inside the preamble at every corner.
+preamble gives ±333 ps and the static low after the postamble 333 ps. Code 16 places the opening
+inside the preamble at every corner, with 81 ps to spare at ff, because the fine delay now spreads
+with the reference current. The lane takes its code from its own gate-only run, so its opening
+sits near the middle.
 
 With doubled wires at ss, reads A, B and C still close after 16, 32 and 24 edges. The window opens
 129 ps after the middle of the preamble and closes 272 ps after the last postamble edge, 61 ps
@@ -320,10 +323,11 @@ of one capacitor device, and gmin stepping then converges at every corner.
      - 289
      - 1.3
 
-The crossed corners were run with gate_delay_tb.sp alone, in spice-run folders whose
-header.spice had rspread and cspread set to the other end (0.8 at ss, 1.2 at ff). At ss the range
-is 1373 ps and the largest step 50.8 ps, and at ff the range is 2251 ps and the largest step
-75.3 ps. The code-change check passes at both.
+The crossed corners with the passives at the other end were run with gate_delay_tb.sp alone
+(``tools/spice-run ss_rc benches/unit/gate_delay_tb.sp RUNDIR`` and the same for ff_rc). Both miss
+a limit. At ss_rc the range is 1120 ps against 1333 ps (largest step 44.3 ps), and at ff_rc the
+largest step is 90.0 ps against 83.3 ps (range 2670 ps). The code-change check passes at both.
+With the fixed reference these corners gave 1373 ps and 75.3 ps.
 
 Not run: gate_tb.sp at the crossed corners and at tt and ff with doubled wires, and reads at any
 code other than 16.
@@ -376,3 +380,12 @@ Design failures
    * - ngspice lost the per-code delays of the delay testbench between runs.
      - Vectors made before a tran belong to another plot and are not found after it.
      - The testbench keeps its loop vectors in the const plot.
+   * - Once the reference current followed 1/rspread, the range at ss_rc fell to 1120 ps and the
+       largest step at ff_rc rose to 90.0 ps.
+     - The ramp current follows the IP resistor and 70 % of each capacitor is ideal, so the step
+       follows rspread × cspread, which the crossed corners move the same way.
+     - Not mended. No capacitor mix holds both limits over the four extreme corners, so the
+       current must stop following the resistor or the code must gain a bit.
+   * - gate_tb and the lane's gate-only deck loaded run with 40 fins from the earlier demux.
+     - The run fan-out was not counted again when the demux was rebuilt.
+     - Both load run with the 48 fins of two demuxes and two samplers (34 PMOS and 14 NMOS).
