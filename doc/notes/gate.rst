@@ -288,10 +288,11 @@ inside the preamble at every corner, with 81 ps to spare at ff, because the fine
 with the reference current. The lane takes its code from its own gate-only run, so its opening
 sits near the middle.
 
-With doubled wires at ss, reads A, B and C still close after 16, 32 and 24 edges. The window opens
-129 ps after the middle of the preamble and closes 272 ps after the last postamble edge, 61 ps
-before the end of the static low. That is the smallest margin in these runs, and it is set by the
-ripple through the five counter stages.
+On the fixed reference with doubled wires at ss, reads A, B and C closed after 16, 32 and 24
+edges. The window opened 129 ps after the middle of the preamble and closed 272 ps after the last
+postamble edge, 61 ps before the end of the static low. That was the smallest margin of those
+runs, and it is set by the ripple through the five counter stages. The doubled-wire case has not
+been rerun on the present reference.
 
 The table below gives the operating point with en low, which ngspice finds from its own guess (no
 .ic, no .nodeset). As for every deck on this PDK, ngspice starts the operating point with gmin

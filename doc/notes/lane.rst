@@ -21,15 +21,17 @@ in this order:
    their mean, applied through 200 ohm. The same run gives the bias rails, which the lane takes as
    start levels for its operating point.
 2. A strobe-path run (DQS drivers, DQS channel, rxdqs, gate held open, dcc, dly, dist, dsk, ckgen,
-   both samplers and the clock inputs of both demuxes as loads) steps the dcc and dly codes inside
-   one transient, eight periods a code. It gives the strobe path delay from the DQS driver input to
-   the CK pin, the CK duty and the sampling split (CK rise to CKB rise over the period) at dcc codes
-   40, 64, 80 and 96, and the CK delay at dly codes 256 and 320. Each demux is cut down to its pin
-   inverter, clk stage and clkb inverter, with MOS loads of the same fin counts for the latch gates
-   on clk and clkb (``slice_clock_loads``), so CK and CKB see the gates they see in the slice.
-   At tt and ss this deck gives the same strobe delays within 0.01 ps and the same duties within
-   0.01 % as the deck with whole demuxes (runs lanefix/run4_tt and run4_ss against the signoff runs
-   of the last landing, schematic).
+   the duty detector, and the clock inputs of both samplers and both demuxes as loads) steps the
+   dcc and dly codes inside one transient, six periods a code. It gives the strobe path delay from
+   the DQS driver input to the CK pin, the CK duty and the sampling split (CK rise to CKB rise over
+   the period) at dcc codes 40, 64, 80 and 96, and the CK delay at dly codes 256 and 320, each over
+   the last three periods of its window. Each sampler is cut down to the gates on its clock pin (the
+   12-fin tail and four 2-fin reset PMOS), and each demux to its pin inverter, clk stage and clkb
+   inverter with the latch gates on clk and clkb, all as MOS loads of the same fin counts
+   (``slice_clock_loads``), so CK and CKB see the gates they see in the slice. Cutting the samplers
+   down moved the first CK rise of the tt deck by 0.05 ps. The dcc and dly codes at tt came out the
+   same as with whole samplers and eight-period windows (62 and 343, schematic, ``signoff sim
+   signoff/tisdq.toml lane --corner tt`` before and after the change).
 3. A data-path run (DQ drivers, DQ channel, termination and the three receivers, one BL32 burst)
    gives the data path delay to the eye centre at the sampler input, with every data UI classed by
    its sent bit (``tisdq-meas centre``). The run ends 2 ns after the last data bit, which is the
@@ -40,16 +42,19 @@ in this order:
    256 decisions the code is their mean. A phase code at either end fails the bench. The dly code
    moves the CK rise onto the nearest eye centre, after allowing for the half of the CK duty change
    from code 64 to the loop's code that moves the rise (``tisdq-meas centre-code``).
-5. A gate-only run measures the fine delay from en to the opening at codes 0 and 31. en rises on
-   the 750 MHz controller grid, and the fine code places the opening in the middle of the static
-   preamble (``tisdq-meas gate-code``).
+5. A gate-only run measures the fine delay from en to run at codes 0 and 31 in one 4.2 ns
+   transient, with run loaded by the gate fins of two demuxes and two samplers. The code changes
+   while en is low between the two openings. en rises on the 750 MHz controller grid, and the fine
+   code places the opening in the middle of the static preamble (``tisdq-meas gate-code``).
 6. The lane itself is one ngspice run: reads of seamless BL32 bursts (four by default), each with a
    4-period static preamble, a 4-period toggling preamble, the data, a 4-period postamble and 2
    periods of static low, separated by high impedance. The reads are spaced by a whole number of
-   controller cycles, so en rises at the same grid offset for every read. cont is high through each
-   read and drops three periods before its last burst. The duty detector runs on the controller
-   clock with its chop toggling every decision, as it does in a continuous read. The run ends six
-   periods after the last read's tail.
+   controller cycles, so en rises at the same grid offset for every read. The controller grid starts
+   at 0.2 ns and the first read two periods into the run, so en rises for the first read at 0.2 ns
+   and no idle controller cycle precedes it. cont is high through each read and drops three periods
+   before its last burst. The duty detector runs on the controller clock with its chop toggling
+   every decision, as it does in a continuous read. The run ends six periods after the last read's
+   tail.
 
 Each demux hands out the last data nibble of a read on the third CK rise of the postamble, which
 reaches the demux about 81 periods after the read starts at ss. A run that stops earlier loses that
@@ -83,51 +88,49 @@ neighbours' receivers sit on their own supply and bias and are not counted. Term
 that of the victim's termination leg, which returns through its own pin of the slice, and driver
 power is that of all five DRAM drivers.
 
-.. list-table:: Lane bench, ``tools/bench-run CORNER /work/runs/lanefix/run4_CORNER benches/lane.sh
-   --route long --wires 1`` (schematic)
+.. list-table:: Lane bench, ``signoff sim signoff/tisdq.toml lane --corner CORNER`` (schematic)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
    * - codes found (gate, dcc, dly)
-     - 11, 60, 305
-     - 11, 70, 210
+     - 13, 62, 343
+     - @ss_codes@
    * - bit errors, bits compared
      - 0, 256
-     - 0, 256
+     - @ss_bits@
    * - eye at the sampler input, best phase
      - 512 mV, 0.58 UI
-     - 297 mV, 0.56 UI
+     - @ss_eye@
    * - eye at the CK edges, at the CKB edges
-     - 503 mV, 441 mV
-     - 305 mV, 245 mV
+     - 510 mV, 469 mV
+     - @ss_eye_ck@
    * - CK or CKB rise from its eye centre, worst
-     - 0.088 UI
-     - 0.084 UI
+     - 0.071 UI
+     - @ss_offset@
    * - PRBS7 positions sent, fewest sends of one
      - 127, 2
-     - 127, 2
+     - @ss_prbs@
    * - sampling split at the sampler pins
-     - 52.21 %
-     - 54.75 %
+     - 51.70 %
+     - @ss_split@
    * - energy, IP supply
-     - 0.158 pJ/bit (1.89 mW)
-     - 0.137 pJ/bit (1.64 mW)
+     - 0.163 pJ/bit (1.95 mW)
+     - @ss_energy@
    * - termination and driver power
      - 1.02 mW and 14.6 mW
-     - 0.58 mW and 10.0 mW
+     - @ss_power@
    * - CPU, calibration decks and lane deck
-     - 497 s and 1,993 s
-     - 461 s and 1,880 s
+     - 150 s and 751 s
+     - @ss_cpu@
 
 Both reads of each run close by count. Each passes 72 CK periods and gets 18 nibbles out of each
-demux. In the first read the last CK edge comes about 1.1 ns before en falls, and every demux
-output is low 0.3 ns after run falls (lane.txt of the same runs). The second read ends before en
-falls. The eye, codes and powers match the signoff runs of the last landing, which had the
-same deck up to its earlier stop. ff was not rerun with these changes. Its last signoff run
-compared all 256 bits, because its faster strobe path handed out the last nibble before the old
-stop.
+demux. At tt the last CK edge of the first read comes 1.12 ns before en falls, and run falls
+0.26 ns after en. The second read ends before en falls. Against the same bench before the cost
+cuts below, the tt run found the same dcc and dly codes and gave the same errors and bits, eyes
+within 0.3 mV and IP power within 2 µW (gate code 11 then, on a grid that started at 0). ff was not rerun
+with these changes. Its last sign-off run compared all 256 bits.
 
 The split sits above 50 % because the duty loop's table is taken at dly code 256 in the strobe
 calibration while the lane runs at its own dly code, and dly and dsk move the duty
@@ -149,37 +152,93 @@ the sign-off run folder (tools/cpu-table).
      - Instances
      - Simulated
      - Sized
+     - Before the cuts
    * - strobe calibration
-     - 922
-     - 8.67 ns
-     - 320 CPU s
+     - 890
+     - 7.00 ns
+     - 249 CPU s
+     - 992, 8.67 ns, 344 CPU s
    * - data calibration
      - 158
-     - 7.33 ns
-     - 46 CPU s
+     - 6.33 ns
+     - 40 CPU s
+     - 158, 7.33 ns, 46 CPU s
    * - gate fine delay
      - 186
-     - 7.8 ns
-     - 58 CPU s
+     - 4.2 ns
+     - 31 CPU s
+     - 186, 7.8 ns, 58 CPU s
    * - lane
-     - 1,260
-     - 31.33 ns
-     - 1,579 CPU s
+     - 1,330
+     - 30.33 ns
+     - 1,614 CPU s
+     - 1,330, 31.33 ns, 1,667 CPU s
 
 The duty detector deck (31 instances over 195 ns at a 2 ps step) runs far below its product, at
-about 45 CPU s. In the runs above, the calibration decks took 497 CPU s (tt) and 461 CPU s (ss)
-and the lane deck 1,993 and 1,880 CPU s. About 14 busy processes shared the 8 cores, so these
-figures are upper bounds. The lane deck alone is sized above the bench's budget of 1,500 CPU s, so the bench
-cannot meet it at a 1 ps step with the present slice. dly at its planned 150 devices would take
-about 160 CPU s off the lane deck and 45 off the strobe calibration.
+about 45 CPU s. The cuts were these:
+
+- The strobe calibration takes the samplers as clock loads, as it takes the demuxes, and steps its
+  codes every six periods instead of eight.
+- The gate-only deck opens the gate at code 0 and at code 31 within 4.2 ns instead of 7.8 ns.
+- The controller grid starts at 0.2 ns, so the lane and the data calibration start their first
+  read two periods in instead of eight.
+
+The lane deck spends its 182 periods as follows: two before the first read, 78 for each read (64
+of them data), 18 of high impedance between the reads and six after the last. 128 periods, or
+70 %, carry compared bits. Its instances are these:
+
+.. list-table:: Instances of the lane deck
+   :header-rows: 1
+
+   * - Part
+     - Instances
+   * - dly
+     - 280
+   * - two demuxes
+     - 180
+   * - gate
+     - 175
+   * - dsk
+     - 166
+   * - five DRAM drivers
+     - 120
+   * - two samplers
+     - 106
+   * - dcc
+     - 94
+   * - the neighbours' receivers and their bias
+     - 47
+   * - dutydet
+     - 29
+   * - ckgen, rxamp, rxdqs, dist
+     - 83
+   * - gather's inputs and the detector's output load
+     - 22
+   * - ten pads, five termination legs, bias
+     - 28
+
+The neighbours' receivers stay whole. rxamp is a single folded stage, so its input stage holds 18
+of its 22 devices, and a cut-down copy would take less than 1 % off the deck while the bench kept a
+second netlist of the receiver to maintain. The gap between the reads cannot shrink either. en
+must stay high until each demux has handed out its last nibble, about 81 periods after the read
+starts, and low for one controller cycle, and both edges sit on the grid.
+
+Measured on the same machine at about the same load (five other busy ngspice processes on the 8
+cores, ``signoff sim signoff/tisdq.toml lane --corner tt``), the bench took 988 CPU s before the
+cuts (208 s of calibration, 734 s of lane deck) and 945 CPU s after them (150 s and 751 s). The
+calibration fell by 28 %, as sized. The lane deck's 3 % is lost in the spread that the load gives.
+Those runs took 0.018 to 0.019 CPU s an instance-ns, and the clean-clone CI run with every bench
+side by side took 0.04 to 0.05 CPU s an instance-ns in the lane deck.
+
+The bench's budget is 1,300 CPU s a corner in that CI run. The lane deck alone is sized at 1,614
+CPU s, so the bench cannot meet the budget with the present slice. Once the calibration decks give
+way to codes from the model, the deck must come to about 850 to 1,000 instances at 30.3 ns to fit. dly at
+its planned 150 devices would take 130 instances off the lane deck and as many off the strobe
+calibration.
 
 A 2 ps maximum step cut the first 6 ns of the tt lane deck from 368 to 236 CPU s, and moved every
 edge at the CK pin about 4 ps later (1.5 ps at the dqs node). The calibration decks move in step
 with it. The bench still runs at 1 ps, because 2 ps stopped two tt decks (see below).
-
-Run alone on a quiet machine (``signoff sim signoff/tisdq.toml lane --corner tt``, four other
-benches sharing the 8 cores), the bench took 451 CPU s in its calibration decks and 1,705 CPU s in
-the lane deck at tt.
 
 Trapezoidal integration at a 2 ps maximum step was tried next. On the first 4 ns of the tt strobe
 calibration it put the first CK rise 2.0 ps late of a 0.5 ps reference (Gear at 1 ps: 1.5 ps,
@@ -189,7 +248,7 @@ whole bench ran that way at ss with the same figures as at 1 ps within 0.5 mV an
 "timestep too small, trouble with node iref" at 6.96 ns and 3.52 ns, on a DQS edge at the gate,
 while iref itself stayed within 0.3366 V to 0.3376 V. A cut-down copy of the tt deck stopped at the
 same 6.96168 ns with 20 fF on iref, with vntol at 10 µV or 0.1 µV, with abstol at 1 nA, with 40
-Newton iterations a point and with rshunt at 1 GΩ (run folder /work/runs/iref, decks not kept), so
+Newton iterations a point and with rshunt at 1 GΩ (cut-down decks, not kept), so
 the stop follows the time points that the 2 ps step lays down and not a tolerance. At 1.5 ps the
 trapezoidal ff deck stopped the same way at 2.86 ns, while Gear at 1.5 ps passed the first 7.3 ns
 at tt and 4.5 ns at ff in about 80 % of the CPU of 1 ps. Gear at 2 ps had passed those times too
@@ -245,7 +304,7 @@ model is built and the attempts that brought it into agreement are in the link m
      - 259.9 mV, 0.625 UI
      - 538.0 mV, 0.609 UI
    * - agree_eye_height_pct
-     - 3.02
+     - 3.00
      - 12.53
      - 5.82
    * - agree_eye_width_pct
@@ -261,14 +320,12 @@ model is built and the attempts that brought it into agreement are in the link m
      - 12.7 s and 19.9 s
      - 22.9 s and 22.8 s
 
-The tt column comes from one whole run of the lane bench,
-``tools/bench-run tt /work/runs/agree/lane_tt benches/lane.sh --route long --wires 1``. The ss and
-ff columns are replays on the finished lane runs of this landing (run folders final/lane_ss and
-final/lane_ff), made with ``bash benches/lib/lane_model.sh --from`` through ``tools/bench-run``
-into agree/replay_final_ss and agree/replay_final_ff. Their transistor eyes are the figures of
-those runs, and their model eyes come from block decks run again at each corner. The lane run's
-transistor figures at tt are the same as in the table above. The CPU times were taken while other
-jobs loaded the machine, and the same channel deck took from 16 to 26 s at tt.
+The tt column comes from one whole run of the lane bench, ``signoff sim signoff/tisdq.toml lane
+--corner tt``. The ss and ff columns are replays on finished lane runs of the bench before its
+cost cuts, made with ``tools/bench-run CORNER RUNDIR benches/lib/lane_model.sh --from LANE_RUNDIR``.
+Their transistor eyes are the figures of those runs, and their model eyes come from block decks run
+again at each corner. The CPU times come from those earlier runs. They were taken while other jobs
+loaded the machine, and the same channel deck took from 16 to 26 s at tt.
 
 Design failures met on the way
 ------------------------------
