@@ -285,6 +285,7 @@ xbias iref nbias pbias vdd 0 bias
 vlow s0 0 {vdd}
 Nsn dqs s0 0 0 nmos_lvt l=20n nfin=4
 Nsp dqs s0 vdd vdd pmos_lvt l=20n nfin=6
+* en stays low 0.5 ns between the openings, as a step precharge needs for the largest capacitor
 ven en 0 PWL(0 0 0.2n 0 0.22n {vdd} 1.0n {vdd} 1.02n 0 1.5n 0 1.52n {vdd})
 vf f 0 PWL(0 0 1.2n 0 1.22n {vdd})
 vcont cont 0 0
@@ -299,10 +300,10 @@ Nl2p l2 run vdd vdd pmos_lvt l=20n nfin=17
 Nl3n l3 run 0 0 nmos_lvt l=20n nfin=7
 Nl3p l3 run vdd vdd pmos_lvt l=20n nfin=17
 EOF2
-  transient 4.2e-9 "" "wrdata gate.txt v(en) v(run)"
+  transient 4.6e-9 "" "wrdata gate.txt v(en) v(run)"
 } > "$run/gate.sp"
 spice gate.sp
-printf '0 0.1n 1.0n\n31 1.4n 4.1n\n' > "$run/gate.windows"
+printf '0 0.1n 1.0n\n31 1.4n 4.5n\n' > "$run/gate.windows"
 "$bin/tisdq-meas" steps "$run/gate.txt" "v(en)" "v(run)" --level "$half" --edge rise \
   --window-list "$run/gate.windows" --table "$run/gate.table" > "$run/gate.fig" || fail "gate delay measurement failed"
 
