@@ -42,7 +42,7 @@ in this order:
    256 decisions the code is their mean. A phase code at either end fails the bench. The dly code
    moves the CK rise onto the nearest eye centre, after allowing for the half of the CK duty change
    from code 64 to the loop's code that moves the rise (``tisdq-meas centre-code``).
-5. A gate-only run measures the fine delay from en to run at codes 0 and 31 in one 4.2 ns
+5. A gate-only run measures the fine delay from en to run at codes 0 and 31 in one 4.6 ns
    transient, with run loaded by the gate fins of two demuxes and two samplers. The code changes
    while en is low between the two openings. en rises on the 750 MHz controller grid, and the fine
    code places the opening in the middle of the static preamble (``tisdq-meas gate-code``).
@@ -96,41 +96,42 @@ power is that of all five DRAM drivers.
      - ss
    * - codes found (gate, dcc, dly)
      - 13, 62, 343
-     - @ss_codes@
+     - 11, 70, 175
    * - bit errors, bits compared
      - 0, 256
-     - @ss_bits@
+     - 0, 256
    * - eye at the sampler input, best phase
      - 512 mV, 0.58 UI
-     - @ss_eye@
+     - 287 mV, 0.56 UI
    * - eye at the CK edges, at the CKB edges
      - 510 mV, 469 mV
-     - @ss_eye_ck@
+     - 258 mV, 301 mV
    * - CK or CKB rise from its eye centre, worst
      - 0.071 UI
-     - @ss_offset@
+     - 0.139 UI
    * - PRBS7 positions sent, fewest sends of one
      - 127, 2
-     - @ss_prbs@
+     - 127, 2
    * - sampling split at the sampler pins
      - 51.70 %
-     - @ss_split@
+     - 56.63 %
    * - energy, IP supply
      - 0.163 pJ/bit (1.95 mW)
-     - @ss_energy@
+     - 0.133 pJ/bit (1.59 mW)
    * - termination and driver power
      - 1.02 mW and 14.6 mW
-     - @ss_power@
+     - 0.58 mW and 10.0 mW
    * - CPU, calibration decks and lane deck
-     - 150 s and 751 s
-     - @ss_cpu@
+     - 172 s and 854 s
+     - 173 s and 801 s
 
 Both reads of each run close by count. Each passes 72 CK periods and gets 18 nibbles out of each
-demux. At tt the last CK edge of the first read comes 1.12 ns before en falls, and run falls
-0.26 ns after en. The second read ends before en falls. Against the same bench before the cost
+demux. The last CK edge of the first read comes 1.12 ns (tt) and 1.03 ns (ss) before en falls,
+and run falls 0.26 ns (tt) and 0.39 ns (ss) after en. The second read ends before en falls. Against the same bench before the cost
 cuts below, the tt run found the same dcc and dly codes and gave the same errors and bits, eyes
-within 0.3 mV and IP power within 2 µW (gate code 11 then, on a grid that started at 0). ff was not rerun
-with these changes. Its last sign-off run compared all 256 bits.
+within 0.3 mV and IP power within 2 µW (gate code 11 then, on a grid that started at 0). The
+demux's reordered c1 pair (demux note) then moved the tt IP power by 0.6 µW and the eyes by less
+than 0.01 mV.
 
 The split sits above 50 % because the duty loop's table is taken at dly code 256 in the strobe
 calibration while the lane runs at its own dly code, and dly and dsk move the duty
@@ -165,8 +166,8 @@ the sign-off run folder (tools/cpu-table).
      - 158, 7.33 ns, 46 CPU s
    * - gate fine delay
      - 186
-     - 4.2 ns
-     - 31 CPU s
+     - 4.6 ns
+     - 34 CPU s
      - 186, 7.8 ns, 58 CPU s
    * - lane
      - 1,330
@@ -179,7 +180,9 @@ about 45 CPU s. The cuts were these:
 
 - The strobe calibration takes the samplers as clock loads, as it takes the demuxes, and steps its
   codes every six periods instead of eight.
-- The gate-only deck opens the gate at code 0 and at code 31 within 4.2 ns instead of 7.8 ns.
+- The gate-only deck opens the gate at code 0 and at code 31 within 4.6 ns instead of 7.8 ns. The
+  tt and ss runs in this note took it at 4.2 ns, where code 31 opened 0.23 ns before the end at ss
+  (2.37 ns after en), so it was lengthened.
 - The controller grid starts at 0.2 ns, so the lane and the data calibration start their first
   read two periods in instead of eight.
 
@@ -223,18 +226,20 @@ second netlist of the receiver to maintain. The gap between the reads cannot shr
 must stay high until each demux has handed out its last nibble, about 81 periods after the read
 starts, and low for one controller cycle, and both edges sit on the grid.
 
-Measured on the same machine at about the same load (five other busy ngspice processes on the 8
-cores, ``signoff sim signoff/tisdq.toml lane --corner tt``), the bench took 988 CPU s before the
-cuts (208 s of calibration, 734 s of lane deck) and 945 CPU s after them (150 s and 751 s). The
-calibration fell by 28 %, as sized. The lane deck's 3 % is lost in the spread that the load gives.
-Those runs took 0.018 to 0.019 CPU s an instance-ns, and the clean-clone CI run with every bench
-side by side took 0.04 to 0.05 CPU s an instance-ns in the lane deck.
+Measured on the same machine with about five other busy ngspice processes on the 8 cores
+(``signoff sim signoff/tisdq.toml lane --corner tt``), the bench took 988 CPU s before the cuts
+(208 s of calibration, 734 s of lane deck) and 945 and 1,078 CPU s in two runs after them (150 and
+172 s of calibration, 751 and 854 s of lane deck). The two later runs differ only in the demux's c1
+pair, so the 14 % between them comes from the load. The calibration fell by 17 to 28 %, as sized,
+and the lane deck's 3 % is lost in that spread. These runs took 0.018 to 0.021 CPU s an
+instance-ns, and the clean-clone CI run with every bench side by side took 0.04 to 0.05 CPU s an
+instance-ns in the lane deck.
 
 The bench's budget is 1,300 CPU s a corner in that CI run. The lane deck alone is sized at 1,614
 CPU s, so the bench cannot meet the budget with the present slice. Once the calibration decks give
-way to codes from the model, the deck must come to about 850 to 1,000 instances at 30.3 ns to fit. dly at
-its planned 150 devices would take 130 instances off the lane deck and as many off the strobe
-calibration.
+way to codes from the model, the deck must come to about 850 to 1,000 instances at 30.3 ns to
+fit. dly at its planned 150 devices would take 130 instances off the lane deck and as many off the
+strobe calibration.
 
 A 2 ps maximum step cut the first 6 ns of the tt lane deck from 368 to 236 CPU s, and moved every
 edge at the CK pin about 4 ps later (1.5 ps at the dqs node). The calibration decks move in step
@@ -296,20 +301,20 @@ model is built and the attempts that brought it into agreement are in the link m
      - ss
      - ff
    * - transistor eye (schematic), best phase
-     - 511.8 mV, 0.578 UI
-     - 297.2 mV, 0.563 UI
+     - 511.7 mV, 0.578 UI
+     - 286.7 mV, 0.563 UI
      - 571.2 mV, 0.594 UI
    * - model eye, best phase
      - 496.4 mV, 0.609 UI
-     - 259.9 mV, 0.625 UI
+     - 248.9 mV, 0.609 UI
      - 538.0 mV, 0.609 UI
    * - agree_eye_height_pct
      - 3.00
-     - 12.53
+     - 13.20
      - 5.82
    * - agree_eye_width_pct
      - 5.41
-     - 11.11
+     - 8.33
      - 2.63
    * - agree_centre_ps
      - +2.60
@@ -320,12 +325,13 @@ model is built and the attempts that brought it into agreement are in the link m
      - 12.7 s and 19.9 s
      - 22.9 s and 22.8 s
 
-The tt column comes from one whole run of the lane bench, ``signoff sim signoff/tisdq.toml lane
---corner tt``. The ss and ff columns are replays on finished lane runs of the bench before its
-cost cuts, made with ``tools/bench-run CORNER RUNDIR benches/lib/lane_model.sh --from LANE_RUNDIR``.
-Their transistor eyes are the figures of those runs, and their model eyes come from block decks run
-again at each corner. The CPU times come from those earlier runs. They were taken while other jobs
-loaded the machine, and the same channel deck took from 16 to 26 s at tt.
+The tt and ss columns come from whole runs of the lane bench, ``signoff sim signoff/tisdq.toml
+lane --corner CORNER``. The ff column is a replay on a finished lane run of the bench before its
+cost cuts, made with ``tools/bench-run ff RUNDIR bash benches/lib/lane_model.sh --from
+LANE_RUNDIR``. Its transistor eye is the figure of that run, and its model eye comes from block
+decks run again at ff. The CPU times of the channel and receiver decks come from earlier runs.
+They were taken while other jobs loaded the machine, and the same channel deck took from 16 to
+26 s at tt.
 
 Design failures met on the way
 ------------------------------
