@@ -29,9 +29,11 @@ in this order:
    12-fin tail and four 2-fin reset PMOS), and each demux to its pin inverter, clk stage and clkb
    inverter with the latch gates on clk and clkb, all as MOS loads of the same fin counts
    (``slice_clock_loads``), so CK and CKB see the gates they see in the slice. Cutting the samplers
-   down moved the first CK rise of the tt deck by 0.05 ps. The dcc and dly codes at tt came out the
-   same as with whole samplers and eight-period windows (62 and 343, schematic, ``signoff sim
-   signoff/tisdq.toml lane --corner tt`` before and after the change).
+   down moved the first CK rise of the tt deck by 0.05 ps. The CK duty at code 64 came out 0.17 %
+   lower over three periods than over five, because it still settles in the first periods of the
+   strobe. The dcc and dly codes at tt came out the same as with whole samplers and eight-period
+   windows (62 and 343, schematic, ``signoff sim signoff/tisdq.toml lane --corner tt`` before and
+   after the change).
 3. A data-path run (DQ drivers, DQ channel, termination and the three receivers, one BL32 burst)
    gives the data path delay to the eye centre at the sampler input, with every data UI classed by
    its sent bit (``tisdq-meas centre``). The run ends 2 ns after the last data bit, which is the
