@@ -96,40 +96,51 @@ power is that of all five DRAM drivers.
    * - Figure
      - tt
      - ss
+     - ff
    * - codes found (gate, dcc, dly)
      - 13, 62, 343
      - 11, 70, 175
+     - 17, 60, 393
    * - bit errors, bits compared
+     - 0, 256
      - 0, 256
      - 0, 256
    * - eye at the sampler input, best phase
      - 512 mV, 0.58 UI
      - 287 mV, 0.56 UI
+     - 627 mV, 0.58 UI
    * - eye at the CK edges, at the CKB edges
      - 510 mV, 469 mV
      - 258 mV, 301 mV
+     - 622 mV, 672 mV
    * - CK or CKB rise from its eye centre, worst
      - 0.071 UI
      - 0.139 UI
+     - 0.041 UI
    * - PRBS7 positions sent, fewest sends of one
+     - 127, 2
      - 127, 2
      - 127, 2
    * - sampling split at the sampler pins
      - 51.70 %
      - 56.63 %
+     - 50.24 %
    * - energy, IP supply
      - 0.163 pJ/bit (1.95 mW)
      - 0.133 pJ/bit (1.59 mW)
+     - 0.211 pJ/bit (2.53 mW)
    * - termination and driver power
      - 1.02 mW and 14.6 mW
      - 0.58 mW and 10.0 mW
+     - 1.56 mW and 20.2 mW
    * - CPU, calibration decks and lane deck
      - 172 s and 854 s
      - 173 s and 801 s
+     - 212 s and 919 s
 
 Both reads of each run close by count. Each passes 72 CK periods and gets 18 nibbles out of each
-demux. The last CK edge of the first read comes 1.12 ns (tt) and 1.03 ns (ss) before en falls,
-and run falls 0.26 ns (tt) and 0.39 ns (ss) after en. The second read ends before en falls. Against the same bench before the cost
+demux. The last CK edge of the first read comes 1.12 ns (tt), 1.03 ns (ss) and 1.21 ns (ff) before
+en falls, and run falls 0.26 ns, 0.39 ns and 0.19 ns after en. The second read ends before en falls. Against the same bench before the cost
 cuts below, the tt run found the same dcc and dly codes and gave the same errors and bits, eyes
 within 0.3 mV and IP power within 2 µW (gate code 11 then, on a grid that started at 0). The
 demux's reordered c1 pair (demux note) then moved the tt IP power by 0.6 µW and the eyes by less
@@ -305,35 +316,33 @@ model is built and the attempts that brought it into agreement are in the link m
    * - transistor eye (schematic), best phase
      - 511.7 mV, 0.578 UI
      - 286.7 mV, 0.563 UI
-     - 571.2 mV, 0.594 UI
+     - 626.9 mV, 0.578 UI
    * - model eye, best phase
      - 496.4 mV, 0.609 UI
      - 248.9 mV, 0.609 UI
-     - 538.0 mV, 0.609 UI
+     - 604.5 mV, 0.609 UI
    * - agree_eye_height_pct
      - 3.00
      - 13.20
-     - 5.82
+     - 3.57
    * - agree_eye_width_pct
      - 5.41
      - 8.33
-     - 2.63
+     - 5.41
    * - agree_centre_ps
      - +2.60
      - 0.00
-     - +2.60
+     - +1.30
    * - CPU of the channel and receiver decks
      - 19.6 s and 25.9 s
      - 12.7 s and 19.9 s
      - 22.9 s and 22.8 s
 
-The tt and ss columns come from whole runs of the lane bench, ``signoff sim signoff/tisdq.toml
-lane --corner CORNER``. The ff column is a replay on a finished lane run of the bench before its
-cost cuts, made with ``tools/bench-run ff RUNDIR bash benches/lib/lane_model.sh --from
-LANE_RUNDIR``. Its transistor eye is the figure of that run, and its model eye comes from block
-decks run again at ff. The CPU times of the channel and receiver decks come from earlier runs.
-They were taken while other jobs loaded the machine, and the same channel deck took from 16 to
-26 s at tt.
+Every column comes from a whole run of the lane bench, ``signoff sim signoff/tisdq.toml lane
+--corner CORNER``. A replay on a finished lane run, ``tools/bench-run CORNER RUNDIR bash
+benches/lib/lane_model.sh --from LANE_RUNDIR``, gave the same ss figures from that run's folder.
+The CPU times of the channel and receiver decks come from earlier runs. They were taken while
+other jobs loaded the machine, and the same channel deck took from 16 to 26 s at tt.
 
 Design failures met on the way
 ------------------------------
