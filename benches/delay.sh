@@ -31,6 +31,9 @@ restart_after=25e-12
 # 2.4 ps off in dly and 1.3 ps in dsk at ss. The settle codes run two periods more, and their
 # measured edges are compared with the last ones.
 dly_settle_codes="0 32 64 96 128 160 192 224 256 288 320 352 384 416 448 480 511"
+# The dly sweep runs in four decks of 128 codes, each with its own warm-up, so a deck that stops on
+# timestep too small reruns a quarter of the sweep at half the step and not all of it.
+dly_parts="0-127 128-255 256-383 384-511"
 dsk_settle_codes="0 16 32 48 63"
 
 # ckgen copies: nominal and seeds 1 to 8 at the offset bench's mismatch sigma
@@ -251,6 +254,20 @@ stopped_deck() {
   } > "$run/$name.sp"
 }
 
+# append one deck of a split sweep to NAME.txt and NAME.schedule, its times moved OFFSET later
+# usage: join_part NAME PART OFFSET
+join_part() {
+  local name=$1 part=$2 offset=$3
+  awk -v offset="$offset" -v head="$([ -s "$run/$name.txt" ] && echo 0 || echo 1)" '
+    NR == 1 { if (head) print; next }
+    !head && $1 <= 0 { next }
+    { $1 = sprintf("%.12e", $1 + offset); print }' "$run/$part.txt" >> "$run/$name.txt"
+  awk -v offset="$offset" -v head="$([ -s "$run/$name.schedule" ] && echo 0 || echo 1)" '
+    /^#/ { if (head) print; next }
+    { printf "%d %.12g %.12g %.12g %d\n", $1, $2 + offset, $3 + offset, $4 + offset, $5 }' \
+    "$run/$part.schedule" >> "$run/$name.schedule"
+}
+
 # time from a source edge centre to the measured input crossing, from an estimate table
 # usage: latency TABLE FIRST_EDGE  (FIRST_EDGE the schedule time of the first measured edge)
 latency() {
@@ -367,11 +384,18 @@ spice dly_taps.sp
 # Without a delay at every tap code there is no estimate, and the dly rows get no value.
 if [ "$(figure taps_lost "$run/dly_taps.fig")" = 0 ] && [ "$(figure taps_fall_lost "$run/dly_taps_fall.fig")" = 0 ]; then
   dly_latency=$(latency "$run/dly_taps.table" "$(calc "$dly_first_edge + $estimate_measure * $T")")
-  stopped_schedule dly 0 511 "$dly_latency" "$dly_warmup" "$run/dly_taps.table" "$run/dly_taps_fall.table" \
-    "$dly_settle_codes"
-  say "dly sweep: input $(calc "$dly_latency * 1e12") ps after the source, stop at $(cat "$run/dly.stop") s"
-  stopped_deck dly dly_block "v(in) v(out)" "df 6 0" "dc 3 6"
-  spice dly.sp
+  : > "$run/dly.txt"
+  : > "$run/dly.schedule"
+  offset=0
+  for part in $dly_parts; do
+    stopped_schedule "dly_${part%-*}" "${part%-*}" "${part#*-}" "$dly_latency" "$dly_warmup" \
+      "$run/dly_taps.table" "$run/dly_taps_fall.table" "$dly_settle_codes"
+    say "dly sweep, codes $part: input $(calc "$dly_latency * 1e12") ps after the source, stop at $(cat "$run/dly_${part%-*}.stop") s"
+    stopped_deck "dly_${part%-*}" dly_block "v(in) v(out)" "df 6 0" "dc 3 6"
+    spice "dly_${part%-*}.sp"
+    join_part dly "dly_${part%-*}" "$offset"
+    offset=$(calc "$offset + $(cat "$run/dly_${part%-*}.stop")")
+  done
   dly_min=$(awk '!/^#/ && $1 == 0 { d = $2 * 1e-12 - '"$T"' / 2; printf "%.6g", (d > 0 ? d : 0) }' "$run/dly_taps.table")
   measure_stopped dly "v(in)" "v(out)" dly "$dly_min"
   dly_margin=$(change_margin dly)
