@@ -171,16 +171,20 @@ estimate_deck() {
 }
 
 # stopped-strobe schedule and source
-# usage: stopped_schedule NAME FIRST LAST LATENCY WARMUP RISE_TABLE FALL_TABLE SETTLE_CODES
-# Writes NAME.schedule, NAME.source (the strobe as a PWL) and NAME.stop. Every code gets a lead
-# period and then its measured period (pass 0). A settle code gets two more, its last rising edge
-# is pass 1 and its first pass 2.
+# usage: stopped_schedule NAME FIRST LAST LATENCY WARMUP RISE_TABLE FALL_TABLE SETTLE_CODES PRIME
+# Writes NAME.schedule, NAME.pins (the same with the PRIME slot, for the code pins), NAME.source
+# (the strobe as a PWL) and NAME.stop. Every code gets a lead period and then its measured period
+# (pass 0). A settle code gets two more, its last rising edge is pass 1 and its first pass 2.
+# The warm-up runs under code PRIME, which then gets one unmeasured slot of its own. The first
+# measured code then follows a slot as every other code does, because a code measured straight
+# after the warm-up read 0.11 to 0.13 ps late at tt and stepped back to the next code.
 stopped_schedule() {
   local name=$1
-  awk -v first="$2" -v last="$3" -v latency="$4" -v warmup="$5" -v settle="$8" -v T="$T" \
+  awk -v first="$2" -v last="$3" -v latency="$4" -v warmup="$5" -v settle="$8" -v prime="$9" -v T="$T" \
     -v edge="$edge" -v start="$source_start" -v change_after="$change_after" \
     -v restart_after="$restart_after" -v vdd="$vdd" \
-    -v schedule="$run/$name.schedule" -v source="$run/$name.source" -v stopfile="$run/$name.stop" '
+    -v schedule="$run/$name.schedule" -v pins="$run/$name.pins" -v source="$run/$name.source" \
+    -v stopfile="$run/$name.stop" '
     # read both estimate tables
     FNR == 1 { table++ }
     /^#/ { next }
@@ -198,8 +202,10 @@ stopped_schedule() {
       printf "+ %.10g 0 %.10g %s %.10g %s %.10g 0\n", rise - edge / 2, rise + edge / 2, vdd,
         rise + T / 2 - edge / 2, vdd, rise + T / 2 + edge / 2 > source
     }
-    function entry(code, change, rise, pass) {
-      printf "%d %.10g %.10g %.10g %d\n", code, change, rise + latency - T / 4, rise + latency + T / 4, pass > schedule
+    function entry(code, change, rise, pass,   line) {
+      line = sprintf("%d %.10g %.10g %.10g %d", code, change, rise + latency - T / 4, rise + latency + T / 4, pass)
+      print line > pins
+      if (change > 0) print line > schedule
     }
     # end of a code: both output edges of its last period have crossed
     function clear_time(rise, code,   rising, falling) {
@@ -214,20 +220,25 @@ stopped_schedule() {
       for (k = 1; k <= n; k++) held[list[k]] = 1
 
       print "# code change_s edge_from_s edge_to_s pass" > schedule
+      print "# code change_s edge_from_s edge_to_s pass" > pins
       print "vsrc src 0 PWL(0 0" > source
 
-      # warm-up periods under the first code
+      # warm-up periods and one slot under the prime code
       for (j = 0; j < warmup; j++) pulse(start + j * T)
-      change = clear_time(start + (warmup - 1) * T, first)
+      change = clear_time(start + (warmup - 1) * T, prime)
+      rise = change + restart_after
+      entry(prime, 0, rise + T, 0)
+      pulse(rise)
+      pulse(rise + T)
+      change = clear_time(rise + T, prime)
 
       for (code = first; code <= last; code++) {
         rise = change + restart_after
-        at = code == first ? 0 : change
-        entry(code, at, rise + T, 0)
+        entry(code, change, rise + T, 0)
         count = code in held ? 4 : 2
         if (code in held) {
-          entry(code, at + 1e-12, rise + 3 * T, 1)
-          entry(code, at + 2e-12, rise, 2)
+          entry(code, change + 1e-12, rise + 3 * T, 1)
+          entry(code, change + 2e-12, rise, 2)
         }
         for (j = 0; j < count; j++) pulse(rise + j * T)
         change = clear_time(rise + (count - 1) * T, code)
@@ -248,7 +259,7 @@ stopped_deck() {
     "$block"
     for pins in "$@"; do
       read -r pin width shift <<< "$pins"
-      "$bin/tisdq-stim" codes --schedule "$run/$name.schedule" --pin "$pin" --width "$width" --shift "$shift" --rise 20p
+      "$bin/tisdq-stim" codes --schedule "$run/$name.pins" --pin "$pin" --width "$width" --shift "$shift" --rise 20p
     done
     deck_tail "$(cat "$run/$name.stop")" "$name.txt" "$signals"
   } > "$run/$name.sp"
@@ -388,8 +399,9 @@ if [ "$(figure taps_lost "$run/dly_taps.fig")" = 0 ] && [ "$(figure taps_fall_lo
   : > "$run/dly.schedule"
   offset=0
   for part in $dly_parts; do
-    stopped_schedule "dly_${part%-*}" "${part%-*}" "${part#*-}" "$dly_latency" "$dly_warmup" \
-      "$run/dly_taps.table" "$run/dly_taps_fall.table" "$dly_settle_codes"
+    first=${part%-*}
+    stopped_schedule "dly_$first" "$first" "${part#*-}" "$dly_latency" "$dly_warmup" \
+      "$run/dly_taps.table" "$run/dly_taps_fall.table" "$dly_settle_codes" "$((first > 0 ? first - 1 : 0))"
     say "dly sweep, codes $part: input $(calc "$dly_latency * 1e12") ps after the source, stop at $(cat "$run/dly_${part%-*}.stop") s"
     stopped_deck "dly_${part%-*}" dly_block "v(in) v(out)" "df 6 0" "dc 3 6"
     spice "dly_${part%-*}.sp"
@@ -427,7 +439,7 @@ spice dsk_ends.sp
 if [ "$(figure ends_lost "$run/dsk_ends.fig")" = 0 ] && [ "$(figure ends_fall_lost "$run/dsk_ends_fall.fig")" = 0 ]; then
   dsk_latency=$(latency "$run/dsk_ends.table" "$(calc "$dsk_first_edge + 1 * $T")")
   stopped_schedule dsk 0 63 "$dsk_latency" "$dsk_warmup" "$run/dsk_ends.table" "$run/dsk_ends_fall.table" \
-    "$dsk_settle_codes"
+    "$dsk_settle_codes" 0
   say "dsk sweep: input $(calc "$dsk_latency * 1e12") ps after the source, stop at $(cat "$run/dsk.stop") s"
   stopped_deck dsk dsk_block "v(sin) v(kout)" "dk 6 0"
   spice dsk.sp
