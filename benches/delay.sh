@@ -406,7 +406,8 @@ if [ "$(figure taps_lost "$run/dly_taps.fig")" = 0 ] && [ "$(figure taps_fall_lo
     stopped_deck "dly_${part%-*}" dly_block "v(in) v(out)" "df 6 0" "dc 3 6"
     spice "dly_${part%-*}.sp"
     join_part dly "dly_${part%-*}" "$offset"
-    offset=$(calc "$offset + $(cat "$run/dly_${part%-*}.stop")")
+    # Sum to twelve digits, because calc keeps six and a deck could then start before the last one ends.
+    offset=$(awk -v a="$offset" -v b="$(cat "$run/dly_${part%-*}.stop")" 'BEGIN { printf "%.12g", a + b }')
   done
   dly_min=$(awk '!/^#/ && $1 == 0 { d = $2 * 1e-12 - '"$T"' / 2; printf "%.6g", (d > 0 ? d : 0) }' "$run/dly_taps.table")
   measure_stopped dly "v(in)" "v(out)" dly "$dly_min"

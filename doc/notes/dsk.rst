@@ -4,7 +4,7 @@ dsk, the per-bit strobe deskew
 dsk delays one bit's copy of the strobe by a 6-bit code k5..k0. Every DQ bit of a byte has its own
 dsk on its own branch of dist, and its output drives ckgen. The delay rises by one step for each
 code, over a range of at least 48 ps at every corner, and the duty of the strobe is kept. The
-delay bench changes the code every strobe period, so a new code must settle within one period.
+logic writes the code with the strobe stopped, and the delay bench changes it the same way.
 
 Operation
 ---------
@@ -26,12 +26,13 @@ gates of w fins a side. While the bit is set, one gate connects m to the loaded 
 clear, the other gate connects m to a shadow node, which a small inverter (3/4 fins) drives from
 the input of the loaded stage. The shadow follows the loaded node, so a cell that is switched on
 finds its plate at the level of the node and shares no charge with it. Every device of a cell
-scales with w, so the weights are binary to the fin.
+scales with w. The plate carries its 0.15 fF wire and a metal capacitor of (w - 1) times 0.15 fF,
+so the fixed load of a cell scales with w too, and the weights stay binary.
 
 Bit 0 has one cell of weight 1 on x1 and one on x2. Every other bit b has four cells of weight
 2^(b-1), one on each loaded node. Each node therefore carries 31 or 32 units at code 63, and a
-carry never moves load from one pair to the other. When the code changes, the opposite strobe edge
-of the same period is about halfway along the line. It has passed pair a under the old code and
+carry never moves load from one pair to the other. If the code changes on a running strobe, the
+edge in flight is about halfway along the line. It has passed pair a under the old code and
 meets pair b under the new one, and because every bit is spread evenly over the two pairs, its
 delay moves by about half a step. The next measured edge therefore follows a pulse of nearly the
 normal width.
@@ -40,7 +41,7 @@ The code pins drive a buffer pair per bit inside the block (kb, then kt), sized 
 every bit switches its cells at the same time after a code change.
 
 dsk holds 166 transistors: 24 in the strobe path, 8 in the shadow drivers, 110 in the 22 load
-cells and 24 in the code buffers. dist loads the strobe with seven copies of the input stage alone
+cells and 24 in the code buffers. Every net carries 0.15 fF of wire times cspread and wires. dist loads the strobe with seven copies of the input stage alone
 (dist_load), so an idle line costs two transistors.
 
 Ports
@@ -105,6 +106,9 @@ All devices have l = 20 nm.
    * - cell capacitor
      - 5w
      - sets the unit, and the range at ff above 48 ps
+   * - plate pad (metal, not a device)
+     - (w - 1) x 0.15 fF
+     - with the plate wire, 0.15 fF a unit of weight
    * - code buffers of bit b
      - 2^b
      - the same drive for every unit of load
@@ -115,20 +119,20 @@ Testbench
 benches/unit/dsk_tb.sp steps the code up from 0 to 63 inside one transient. A pulse source with
 15 ps edges and 50 % duty drives two kit inverters, which drive dist, so dsk sees the real strobe
 edge and the seven idle lines beside it. out drives ckgen, whose CK and CKB each carry 1.5 fF for
-the sampler and demux clock pins, as in the delay bench. Each code pin is driven by a one-fin kit
-inverter from a pulse source, one source a bit, as an up-counter. The block has its own supply
-(Vdsk) for the power figure.
+the sampler and demux clock pins. Each code pin is driven by a one-fin kit inverter from a pulse
+source, one source a bit, as an up-counter. The block has its own supply (Vdsk) for the power
+figure.
 
 Each code is held for three strobe periods, and the rising and falling input edges of the second
-period are timed to the output edges they cause, so the testbench gives the settled delay of every
-code. The deck checks that every window holds its edges, that out has one rise and one fall a
-period over the whole sweep (no runt and no lost pulse), and that the transient reached its end.
-Run it at one corner with::
+period are timed to the output edges they cause. The deck checks that every window holds its
+edges, that out has one rise and one fall a period over the whole sweep (no runt and no lost
+pulse), and that the transient reached its end. You run it at one corner with::
 
-   tools/spice-run ss benches/unit/dsk_tb.sp work/dsk/ss
+   tools/spice-run ss benches/unit/dsk_tb.sp RUNDIR
 
-It costs about 230 instances over 32.8 ns, about 350 CPU s at ff. The delay bench (see the
-Delay bench note) steps the code every period and is the check that a change settles in time.
+It costs about 230 instances over 32.8 ns. The rows are judged on the delay bench (see the Delay
+bench note), which changes every code with the strobe stopped and loads ckgen with the samplers
+and demuxes.
 
 .. list-table::
    :header-rows: 1
@@ -149,8 +153,6 @@ Delay bench note) steps the code every period and is the check that a change set
        period
    * - dsk_delay_code0_ps
      - rising-edge delay from in to out at code 0
-   * - dsk_in_duty_min_pct, dsk_in_duty_max_pct
-     - duty at in over the measured periods
    * - dsk_out_edges, dsk_out_gap_faults
      - output edges checked, and edges closer than half a period or further than one and a half
        periods from the last one of the same direction
@@ -162,94 +164,8 @@ Results
 
 All figures come from the schematic (ngspice on the SPICE netlists) with the wire factor 1.
 
-The unit testbench was run once at each locked corner with ``tools/spice-run CORNER
-benches/unit/dsk_tb.sp /work/runs/dsk/unit/CORNER``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Figure
-     - Limit
-     - tt
-     - ss
-     - ff
-   * - dsk_range_ps
-     - ≥ 48
-     - 60.50
-     - 75.11
-     - 51.27
-   * - dsk_step_max_ps
-     - ≤ 1.5
-     - 1.05
-     - 1.31
-     - 0.88
-   * - dsk_step_min_ps
-     -
-     - 0.75
-     - 1.00
-     - 0.62
-   * - dsk_nonmonotonic
-     - 0
-     - 0
-     - 0
-     - 0
-   * - dsk_fall_range_ps
-     -
-     - 60.57
-     - 75.15
-     - 51.21
-   * - dsk_fall_step_max_ps
-     -
-     - 1.05
-     - 1.31
-     - 0.88
-   * - dsk_fall_step_min_ps
-     -
-     - 0.77
-     - 1.03
-     - 0.62
-   * - dsk_fall_nonmonotonic
-     -
-     - 0
-     - 0
-     - 0
-   * - dsk_duty_change_pct
-     - ≤ 0.5
-     - 0.07
-     - 0.14
-     - 0.10
-   * - dsk_delay_code0_ps
-     -
-     - 52.9
-     - 72.0
-     - 40.6
-   * - dsk_in_duty_min_pct to max
-     -
-     - 49.80 to 49.81
-     - 49.69 to 49.69
-     - 49.88 to 49.89
-   * - dsk_out_gap_faults (of 383 or 384 edges)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - dsk_power_uw
-     -
-     - 182
-     - 144
-     - 237
-
-The steps alternate, because bit 0 sits on pair a alone. A code that sets bit 0 adds one unit to
-x1 and x2, and the next code moves that unit to x3 and x4, where it weighs a little less. The
-largest step at ss (1.31 ps) is the first kind, the smallest (1.00 ps) the second. The power is
-higher than that of the earlier dsk (115 µW at tt), because the shadow drivers swing the plates
-of the cells that are off.
-
-The delay bench steps the code every period (see the Delay bench note). It was run once at each
-corner with ``tools/bench-run CORNER /work/runs/dsk/delay/CORNER benches/delay.sh --wires 1``, with
-the netlist above. Its dsk figures are the same as those of the dsk decks run alone in the last
-attempt below (v5).
+Each column below is one run of ``signoff sim signoff/tisdq.toml delay --corner CORNER`` with
+the netlist above.
 
 .. list-table::
    :header-rows: 1
@@ -262,151 +178,112 @@ attempt below (v5).
      - ff
    * - sch_dsk_range_ps
      - ≥ 48
-     - 60.49
-     - 75.05
-     - 51.26
+     - 80.9
+     - not run
+     - not run
    * - sch_dsk_step_max_ps
      - ≤ 1.5
-     - 1.04
-     - 1.34
-     - 0.88
+     - 1.44
+     - not run
+     - not run
    * - sch_dsk_step_min_ps
      -
-     - 0.79
-     - 0.98
-     - 0.62
+     - 0.89
+     - not run
+     - not run
    * - sch_dsk_nonmonotonic
      - 0
      - 0
-     - 0
-     - 0
+     - not run
+     - not run
    * - sch_dsk_duty_change_pct
-     - ≤ 0.5
-     - 0.10
-     - 0.45
-     - 0.09
+     - 0.5 (plan)
+     - 0.42
+     - not run
+     - not run
    * - sch_dsk_first_delay_ps
      -
-     - 50.7
-     - 68.4
-     - 39.2
+     - 52.8
+     - not run
+     - not run
+   * - sch_dsk_settle_ps
+     -
+     - 0.20
+     - not run
+     - not run
    * - cpu_dsk_s
      -
-     - 276
-     - 250
-     - 279
-   * - cpu_dly_s
-     -
-     - 1,244
-     - 1,106
-     - 1,384
+     - 265
+     - not run
+     - not run
 
-The falling edges, measured in the second pass of the sweep, show no step back at any corner, and
-their largest step is 1.04 ps at tt, 1.39 ps at ss and 0.88 ps at ff (dsk_fall.fig in the run
-folders of the dsk decks run alone). The machine was shared and heavily loaded during these runs.
-The same dly deck took 755 to 904 CPU s in the earlier runs of the first table row below, so the
-CPU figures here are about 1.5 times those of the earlier runs for the same work.
+The largest step at tt (1.44 ps, code 20 to 21) is a step that sets bit 0, which sits on pair a
+alone. The dsk decks have not been run at ss or ff with the full bench yet. Against the earlier bench, which
+stepped the code every period with 1.5 fF on CK and CKB, the range at tt grew from 60.5 ps to
+80.9 ps. The plate wires and pads add about a third to every unit of load.
 
-The largest and smallest rising steps at one period a code are within 0.05 ps of the settled ones
-from the unit testbench, and the falling steps at ss within 0.09 ps. The duty change at ss is
-0.45 %, against 0.14 % in the unit testbench, and the difference comes from the codes above 40
-(see Known gaps).
+The unit testbench was last run before the plate wires and pads were added. It then gave a range
+of 60.5, 75.1 and 51.3 ps and a largest step of 1.05, 1.31 and 0.88 ps at tt, ss and ff, with no
+step back, a duty change of at most 0.14 % and 182 µW at tt.
 
 Design failures
 ---------------
 
 The first dsk loaded two nodes through NMOS switches with NMOS capacitors. A switched node
-followed a falling edge fully but a rising edge only to about vdd less a threshold, so the two
-edges saw different loads. The duty moved by 3.7 % over the code at tt and 35.7 % at ss, where the
-high pulse of codes 54 to 63 vanished, and the range at ff was 44.6 ps. The load now goes through
-transmission gates onto four nodes in two pairs.
+followed a falling edge fully but a rising edge only to about vdd less a threshold, so the duty
+moved by 3.7 % over the code at tt and 35.7 % at ss. The load now goes through transmission gates
+onto four nodes in two pairs. With the pairs built from back-to-back loaded stages the pair no
+longer cancelled the NMOS to PMOS imbalance, so two buffers now separate every loaded stage from
+the next.
 
-With the pairs built from back-to-back loaded stages, a2 was driven by the slow edge of x1 and its
-follower by the slow edge of x2. The pair then no longer cancelled the NMOS to PMOS imbalance, and
-the duty changed by about 1.6 ps over the code at ss in an exploratory deck (static codes, not
-kept). Two buffers now separate every loaded stage from the next.
+The next dsk held the plate of an off cell at vss and carried bit 5 on pair b alone. On the
+running-strobe bench the bit-5 cells switched on while x4 was high, and charge sharing with their
+plates pulled x4 from 0.66 V to 0.36 V. A carry also moved 31 units between the pairs while an
+edge was between them. The shadow nodes and the bits spread over both pairs remove both causes.
+The buffers u2, u4 and u6 were then raised from 2/3 to 4/5 fins and the capacitors from 4 to 5
+fins, which gave the version above.
 
-The next dsk held the plate of an off cell at vss, carried bits 0 to 4 on pair a and bit 5 on
-pair b, and used two-fin switches a unit. Its unit testbench figures were within their limits,
-but the delay bench, which changes the code every period, gave the figures in the first row of the
-table below. At ss its code-63 delay was 160 ps, so near code 63 the code changed only a few
-picoseconds before the next measured edge entered. A waveform of the ss sweep at code 32 (falling edges,
-/work/runs/dsk/probe0) showed two faults. The bit-5 cells switched on while x4 was high, and
-charge sharing with their plates pulled x4 from 0.66 V to 0.36 V. The carry also moved 31 units
-from pair a to pair b while the opposite strobe edge was between the pairs, so that edge took the
-old load of pair a and the new load of pair b. It reached out about 35 ps late, the high pulse at
-x3 became a runt, and the measured falling edge came 16 ps early. The shadow nodes and the bits
-spread over both pairs remove both causes.
+With the 0.15 fF wire on every cell plate and no pad, every cell carried the same fixed load
+whatever its weight. Bit 3 then weighed less than bits 0 to 2 together, and the delay stepped back
+at each carry into bits 3 to 5 (-0.07 ps at code 8 and -1.23 ps at code 16 over codes 0 to 20 at
+ss, with steps of up to 1.86 ps). The pad of (w - 1) times 0.15 fF restores the binary weights.
 
-The later attempts were run with the dsk decks of the delay bench alone (a copy of
-benches/delay.sh without its dly decks, in /work/runs/dsk/dskbench.sh) in the run folders named
-in the table. A dash marks a corner that was not run.
+The plate loads add about a third to every unit, so the step and the range grow with them. The
+cut-down runs below used a copy of the delay bench limited to the codes named, through
+``tools/bench-run ss RUNDIR`` (schematic).
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 14 14 14 14 18
+   :widths: 40 30 30
 
-   * - Attempt (run folder)
-     - Range (ps) tt/ss/ff
-     - Step max (ps) tt/ss/ff
-     - Steps back tt/ss/ff
-     - Duty change (%) tt/ss/ff
-     - Code-0 delay at ss (ps)
-   * - plate held at vss, bit 5 on pair b (delay bench, /work/runs/final/delay_CORNER)
-     - 65.6/80.7/55.6
-     - 1.50/2.90/1.63
-     - 0/1/0
-     - 1.42/9.92/0.27
-     - 79.1
-   * - shadow cells, bits spread, 4-fin capacitors, buffers 2/3 (/work/runs/dsk/v/v2)
-     - 56.7/71.6/47.6
-     - 0.99/1.31/0.83
-     - 0/0/0
-     - 0.34/0.74/0.20
-     - 81.3
-   * - as above with 2-fin switches (/work/runs/dsk/v/v3, ss and ff)
-     - –/90.1/60.8
-     - –/2.27/1.13
-     - –/0 (1 falling)/0
-     - –/1.92/0.35
-     - 89.3
-   * - as v2 with 5-fin capacitors (/work/runs/dsk/v/v4, ss)
-     - –/79.3/–
-     - –/1.43/–
-     - –/0/–
-     - –/0.92/–
-     - 81.2
-   * - 5-fin capacitors, resized buffers and output stage (/work/runs/dsk/v/v5)
-     - 60.5/75.0/51.3
-     - 1.04/1.34/0.88
-     - 0/0/0
-     - 0.10/0.45/0.09
-     - 68.4
+   * - Attempt
+     - Figures at ss
+     - Why it misses
+   * - plate wire alone (codes 0 to 20, and dsk_ends for the range)
+     - range 81.0 ps, steps -1.23 to 1.86 ps, 2 steps back
+     - the fixed wire per cell breaks the binary weights
+   * - plate wire with the pad (codes 0 to 33 in a cut-down run, then every code in the delay
+       bench)
+     - range 104.5 ps (dsk_ends), steps 1.24 to 1.95 ps over codes 0 to 33, no step back
+     - the larger unit lifts the step above 1.5 ps
 
-v2 settled within a period, but its range at ff was under 48 ps and its duty changed by 0.74 % at
-ss. Two-fin switches (v3) raised the range, but also the fixed load of the off switches, and the
-code-63 delay at ss grew to 180 ps, longer than a period, so the changes fell on the measured
-edges. Five-fin capacitors (v4) gave the range, but the code-63 delay at ss of 160 ps left too
-little time again, and the largest falling step was 1.72 ps. A static deck of the line at codes 0
-and 63 (ss and ff, in /work/runs/dsk/stage) then showed that u2, u4 and u6 at 2/3 fins, each
-driving a loaded stage and a 4/5 shadow driver, cost about 10 ps each and moved the duty by 1.1 ps
-between codes 0 and 63. With 4/5 fins there, 3/4 shadow drivers, and a 4/6 output stage matched
-by u5, the code-0 delay at ss fell from 81 ps to 68 ps and the static duty change to 0.2 ps (v5,
-the version in the netlist).
+A third attempt, with fewer capacitor fins, was not run. A linear estimate from the runs above
+(arithmetic, not simulated) gives about 83 ps at ss with a step near 1.5 ps and 50 ps at ff with
+two fins, and 75 ps at ss and 45 ps at ff with one. No fin count then meets both the step at ss
+and the range at ff, so the ratio of the ss range to the ff range has to fall, for example with
+stronger loaded stages or a smaller wire share in each unit.
 
 Known gaps
 ----------
 
-The duty change at ss in the delay bench is 0.45 %, close to the 0.5 % limit. It grows from code
-40 upwards, where the code-63 delay of 143 ps leaves about 12 ps between the change and the next
-measured edge. A shorter line at ss would give more margin.
+dsk_step is missed at ss in the cut-down run (1.95 ps against 1.5 ps), because the plate wires and
+pads lift every unit by about a third. Two attempts are recorded under Design failures, and the
+full bench has not yet run the dsk decks at ss.
 
-The dsk decks cost 250 to 279 CPU s a corner in the delay bench runs above, against 92 to 104
-CPU s for the earlier dsk in the runs of the first attempt. Scaled by the dly deck, which took
-about 1.5 times as long in these runs, dsk costs about 1.8 times as much as before, because it
-holds 166 transistors instead of 96. Added to the earlier dly figures, that estimate puts the
-bench at about 930 CPU s at ss and above its 1,000 CPU s at tt and ff until dly is made leaner. Spreading each bit over one pair made of an early and a late node (x1 with x4, x2
-with x3) would also split every change between the two halves of the line, with 12 cells instead
-of 22. It was not tried.
+The duty change over the code is 0.42 % at tt, against 0.5 % in the plan.
+
+The dsk decks hold 499 instances, of which the samplers and demuxes on CK and CKB are 286, and
+cost 265 CPU s at tt (see the Delay bench note for the whole bench). The unit testbench still
+loads ckgen with 1.5 fF on each side and has not been run with the plate loads.
 
 The duty change was not run with input duties other than 50 %, nor with doubled wire loads.
