@@ -298,3 +298,117 @@ Review of the revised plan
      - moderate
      - The two-pin detector stays, and ckgen holds its skew under 0.5 ps.
      - ckgen unit bench; the project row ckgen_skew.
+
+Review of the corners landing
+-----------------------------
+
+A review of the landing that carried PRBS7 through the long channel at every corner read every
+netlist, corner bench, the logic and the model, and ran cases that the benches never used. E1 to E3
+and E9 to E14 are taken into the design and the benches. E4 to E8 are not built yet, and each
+stands in signoff/pending under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The duty rows were judged on two behavioural sources replaying one pad period, with no
+       driver, channel, pad or termination and the detector idle.
+     - serious
+     - The check bursts run on the real DQS path (two drv40, the long DQS ladders, pads and
+       termination), with the detector clocked and chopping and the samplers and demux clock
+       inputs as loads.
+     - strobe bench at tt, ss and ff (duty_min, duty_max, duty_inputs).
+   * - E2
+     - The delay bench changed the dly code while edges were in the line, and ckgen drove 1.5 fF
+       capacitors.
+     - serious
+     - Every code changes with the strobe stopped and is read settled, with the settling error
+       printed; ckgen drives both samplers and the demux clock inputs.
+     - delay bench at tt, ss and ff (dly and dsk rows, ckgen_skew, settling errors); dly unit
+       testbench read settled.
+   * - E3
+     - dly stepped back at every tap boundary when settled, and its duty moved 5.2 % over the
+       taps at ss.
+     - serious
+     - A tap-buffer copy on every mid node (duty change at ss 5.31 to 2.03 % in the settled unit
+       testbench) and 12-fin tap mirrors (ss boundary step 3.42 to 1.15 ps). The boundaries still
+       step back at tt and ff, and the attempts are in the dly note.
+     - delay bench at every corner; dly unit testbench at every corner and crossing;
+       signoff/pending (dly_monotonic, dly-duty).
+   * - E4
+     - The model's timing origin is placed mid-UI, and dly, dcc, the gate step, the detector,
+       offset, trim step and aperture are nominal.
+     - serious
+     - Not built yet.
+     - signoff/pending (model, flip-codes).
+   * - E5
+     - Training and the judged reads use one PRBS7 on every lane, so crosstalk reads as skew.
+     - serious
+     - Not built yet.
+     - signoff/pending (independent-data).
+   * - E6
+     - With 60 % strobe duty and 20 ps of DQ skew the whole byte fails gating.
+     - serious
+     - Not built yet.
+     - signoff/pending (gating-strobe).
+   * - E7
+     - The link model's bit runs carry no jitter or noise.
+     - moderate
+     - Not built yet.
+     - signoff/pending (model-noise).
+   * - E8
+     - A failed training leaves the duty loop running, so a host write to dcc is lost.
+     - moderate
+     - Not built yet.
+     - signoff/pending (failure-stops-loops).
+   * - E9
+     - A table cut inside its last number (7.000000e-0 read as 7 V) printed figures and exited 0.
+     - moderate
+     - Every reader of a table, row or settings file refuses a last line without its newline,
+       and the wrdata reader refuses a number with trailing characters.
+     - measurement tests rows_refuse_a_cut_last_line, table_refuses_a_row_cut_inside_its_last_number,
+       table_refuses_a_number_with_trailing_characters and the cut and trailing cases of
+       tool_input_errors_exit_2.
+   * - E10
+     - The dly DAC rails, the starved-stage sources of dly and dcc, the dcc legs, the dsk plates,
+       the gate and demux stacks, bias and the slice's bias rails carried no wire load.
+     - moderate
+     - 0.15 fF times cspread and wires on every local net. The loads gave 3 errors in 80 bits in
+       demux_tb at ss, mended by reordering one capture-latch pair, and moved dcc's lost codes at
+       ss (signoff/pending, dcc-range).
+     - delay, strobe, lane and offset benches; demux_tb and dcc_ends_tb at ss.
+   * - E11
+     - The offset bench trimmed with a search of its own, and its before-trim figures were
+       computed from the final code.
+     - moderate
+     - One 6-decision successive approximation with an end check in the logic, which the bench
+       runs decision by decision; the before-trim figures are named as computed.
+     - known-answer test offset_trim_logic_and_bench_agree; offset bench at tt, ss and ff; the
+       sampler_trim_polarity fault.
+   * - E12
+     - rxamp's output common mode fell to 0.344 V at ss cold against the samplers' 0.40 V floor,
+       and the sampler's trim step reached 7 mV at ff.
+     - serious
+     - Common-mode feedback to 0.63 vdd (0.417 to 0.465 V over the nine corners and crossings),
+       code buffers 44 times below the ladder resistors (mean trim step 2.67 to 3.06 mV).
+     - rxamp_tb and sampler_tb at the locked corners and the six crossings; offset bench.
+   * - E13
+     - Every bench fed bias a fixed 20 uA.
+     - moderate
+     - The reference current is 20 uA over rspread in every bench, as a bandgap voltage over an
+       IP resistor. The gate's fine delay then misses its range at ss_rc and its step at ff_rc.
+     - every bench; gate_delay_tb at the crossings (signoff/pending, run-crossed-corners).
+   * - E14
+     - The split held only for a settled, continuous strobe at dly 256; over a read burst at ss it
+       drifted from 49.4 to 54.1 %.
+     - serious
+     - The split is taken over every data period of a BL16 burst from high impedance at dly 0,
+       256 and 511, with the code the loop finds there; rxdqs gains a source-degenerated input
+       pair against the channel's duty error.
+     - strobe bench at tt, ss and ff; signoff/pending (duty_min at ss).
