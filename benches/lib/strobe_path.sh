@@ -80,17 +80,16 @@ von outn 0 0.405
 EOF
 }
 
-# dly code pins from PWL sources: a list of "time code" pairs, 20 ps edges
-# Code bits 0 to 5 go to the fine pins df0 to df5 and bits 6 to 8 to the coarse pins dc0 to dc2.
-dly_code_sources() {
-  local -a times=() codes=()
-  local time code bit level previous k pin points
+# code pins from PWL sources: a list of "time code" pairs on standard input, 20 ps edges
+# The arguments name the pins, lowest code bit first.
+code_sources() {
+  local -a pins=("$@") times=() codes=()
+  local time code bit level previous k points
   while read -r time code; do
     times+=("$time")
     codes+=("$code")
   done
-  for ((bit = 0; bit < 9; bit++)); do
-    if (( bit < 6 )); then pin=df$bit; else pin=dc$((bit - 6)); fi
+  for ((bit = 0; bit < ${#pins[@]}; bit++)); do
     previous=$(( (codes[0] >> bit) & 1 ))
     points="0 $(bit_level "$previous")"
     for ((k = 1; k < ${#times[@]}; k++)); do
@@ -100,32 +99,17 @@ dly_code_sources() {
         previous=$level
       fi
     done
-    echo "v$pin $pin 0 PWL($points)"
+    echo "v${pins[bit]} ${pins[bit]} 0 PWL($points)"
   done
 }
 
-# dcc code pins from PWL sources: a list of "time code" pairs, 20 ps edges
-# An optional prefix names the pins (dd by default, so dd0 to dd6).
+# dly code pins: bits 0 to 5 on the fine pins df0 to df5, bits 6 to 8 on the coarse pins dc0 to dc2
+dly_code_sources() { code_sources df0 df1 df2 df3 df4 df5 dc0 dc1 dc2; }
+
+# dcc code pins, dd0 to dd6 unless a prefix names them
 dcc_code_sources() {
   local prefix=${1:-dd}
-  local -a times=() codes=()
-  local time code bit points previous k
-  while read -r time code; do
-    times+=("$time")
-    codes+=("$code")
-  done
-  for ((bit = 0; bit < 7; bit++)); do
-    previous=$(( (codes[0] >> bit) & 1 ))
-    points="0 $(bit_level "$previous")"
-    for ((k = 1; k < ${#times[@]}; k++)); do
-      code=$(( (codes[k] >> bit) & 1 ))
-      if (( code != previous )); then
-        points="$points ${times[k]} $(bit_level "$previous") $(calc "${times[k]} + 20e-12") $(bit_level "$code")"
-        previous=$code
-      fi
-    done
-    echo "v$prefix$bit $prefix$bit 0 PWL($points)"
-  done
+  code_sources "$prefix"{0..6}
 }
 
 bit_level() { if (( $1 )); then echo "$vdd"; else echo 0; fi; }
