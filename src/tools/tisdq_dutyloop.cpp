@@ -2,6 +2,7 @@
 #include "options.hpp"
 
 #include "../meas/error.hpp"
+#include "../meas/lines.hpp"
 #include "../meas/number.hpp"
 #include "../meas/table.hpp"
 #include "../meas/waveform.hpp"
@@ -173,7 +174,7 @@ std::vector<TableRow> read_table(const std::string& path) {
     std::vector<TableRow> rows;
     std::string line;
     int number = 0;
-    while (std::getline(file, line)) {
+    while (meas::next_line(file, line, path)) {
         ++number;
         auto hash = line.find('#');
         if (hash != std::string::npos) line.erase(hash);

@@ -2,6 +2,7 @@
 #include "options.hpp"
 
 #include "../meas/error.hpp"
+#include "../meas/lines.hpp"
 #include "../meas/number.hpp"
 #include "../meas/offset.hpp"
 #include "../meas/table.hpp"
@@ -52,7 +53,7 @@ std::vector<Sampler> read_spec(const std::string& path) {
     if (!in) throw Error("cannot open " + path);
     std::vector<Sampler> samplers;
     std::string line;
-    while (std::getline(in, line)) {
+    while (meas::next_line(in, line, path)) {
         if (line.empty() || line[0] == '#') continue;
         std::istringstream fields(line);
         Sampler sampler;

@@ -2,6 +2,8 @@
 #include "options.hpp"
 
 #include "../meas/error.hpp"
+#include "../meas/lines.hpp"
+#include "../meas/number.hpp"
 #include "../meas/table.hpp"
 #include "../meas/timing.hpp"
 
@@ -84,7 +86,7 @@ std::vector<std::vector<double>> read_sweep_columns(const std::string& path, con
     if (!file) throw Error(path + ": cannot open");
 
     std::string line;
-    std::getline(file, line);
+    if (!meas::next_line(file, line, path)) throw Error(path + ": empty file");
     std::istringstream header_stream(line);
     std::vector<std::string> header;
     for (std::string token; header_stream >> token;) header.push_back(token);
@@ -98,11 +100,12 @@ std::vector<std::vector<double>> read_sweep_columns(const std::string& path, con
 
     std::vector<std::vector<double>> columns(names.size());
     size_t line_number = 1;
-    while (std::getline(file, line)) {
+    while (meas::next_line(file, line, path)) {
         ++line_number;
         std::istringstream stream(line);
         std::vector<double> row;
-        for (double value; stream >> value;) row.push_back(value);
+        for (std::string word; stream >> word;)
+            row.push_back(meas::parse_number(word, path + ":" + std::to_string(line_number)));
         if (row.empty()) continue;
         if (row.size() != header.size() || !stream.eof())
             throw Error(path + ":" + std::to_string(line_number) + ": cannot read the row");
@@ -219,7 +222,7 @@ void read_header(const std::string& path, Corner& corner) {
     std::ifstream file(path);
     if (!file) throw Error(path + ": cannot open");
     bool have_temp = false, have_vdd = false;
-    for (std::string line; std::getline(file, line);) {
+    for (std::string line; meas::next_line(file, line, path);) {
         if (line.rfind(".temp", 0) == 0) {
             corner.temp = std::stod(line.substr(5));
             have_temp = true;
