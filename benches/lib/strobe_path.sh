@@ -82,7 +82,7 @@ EOF
 
 # code pins from PWL sources: a list of "time code" pairs on standard input, 20 ps edges
 # The arguments name the pins, lowest code bit first.
-code_sources() {
+pwl_code_pins() {
   local -a pins=("$@") times=() codes=()
   local time code bit level previous k points
   while read -r time code; do
@@ -104,12 +104,12 @@ code_sources() {
 }
 
 # dly code pins: bits 0 to 5 on the fine pins df0 to df5, bits 6 to 8 on the coarse pins dc0 to dc2
-dly_code_sources() { code_sources df0 df1 df2 df3 df4 df5 dc0 dc1 dc2; }
+dly_code_sources() { pwl_code_pins df0 df1 df2 df3 df4 df5 dc0 dc1 dc2; }
 
 # dcc code pins, dd0 to dd6 unless a prefix names them
 dcc_code_sources() {
   local prefix=${1:-dd}
-  code_sources "$prefix"{0..6}
+  pwl_code_pins "$prefix"{0..6}
 }
 
 bit_level() { if (( $1 )); then echo "$vdd"; else echo 0; fi; }
