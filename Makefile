@@ -62,7 +62,7 @@ plots: tools
 	gnuplot -e "data='build/channels-test/test'; output='doc/plots/channel_loss.png'" tools/plots/channel_loss.gp
 	tools/plots/lane_eye.sh $(LANE_RUN) $(LANE_RUN)/lane.fig build/lane_eye.dat
 	gnuplot -e "data='build/lane_eye.dat'; output='doc/plots/lane_eye_$(LANE_CORNER).png'; label='long channel, $(LANE_CORNER)'" tools/plots/eye.gp
-	gnuplot -e "data='$(STROBE_RUN)/loop_in40_pos.trace'; output='doc/plots/duty_loop.png'" tools/plots/duty_loop.gp
+	gnuplot -e "data='$(STROBE_RUN)/loop_in40_dly0_pos.trace'; output='doc/plots/duty_loop.png'" tools/plots/duty_loop.gp
 	gnuplot -e "data='$(MODEL_RUN)/training.trace'; output='doc/plots/training.png'; label='long channel, tt'" tools/plots/training.gp
 	gnuplot -e "data='$(MODEL_RUN)/bathtub.dat'; output='doc/plots/bathtub.png'; label='long channel, tt'" tools/plots/bathtub.gp
 

@@ -337,10 +337,11 @@ stands in signoff/pending under the key named.
        taps at ss.
      - serious
      - A tap-buffer copy on every mid node (duty change at ss 5.31 to 2.03 % in the settled unit
-       testbench) and 12-fin tap mirrors (ss boundary step 3.42 to 1.15 ps). The boundaries still
-       step back at tt and ff, and the attempts are in the dly note.
+       testbench) and 12-fin tap mirrors (ss boundary step 3.42 to 1.15 ps). Read settled over every
+       code, the line still steps back 6, 12 and 3 times at tt, ss and ff and steps 4.65 ps at ss,
+       and the attempts are in the dly note.
      - delay bench at every corner; dly unit testbench at every corner and crossing;
-       signoff/pending (dly_monotonic, dly-duty).
+       signoff/pending (dly_step, dly_monotonic, dly-duty).
    * - E4
      - The model's timing origin is placed mid-UI, and dly, dcc, the gate step, the detector,
        offset, trim step and aperture are nominal.
@@ -382,7 +383,8 @@ stands in signoff/pending under the key named.
      - 0.15 fF times cspread and wires on every local net. The loads gave 3 errors in 80 bits in
        demux_tb at ss, mended by reordering one capture-latch pair, and moved dcc's lost codes at
        ss (signoff/pending, dcc-range).
-     - delay, strobe, lane and offset benches; demux_tb and dcc_ends_tb at ss.
+     - delay, strobe, lane and offset benches; demux_tb and dcc_ends_tb at ss; the plate wire
+       lifts dsk's step at ss to 1.95 ps (signoff/pending, dsk_step).
    * - E11
      - The offset bench trimmed with a search of its own, and its before-trim figures were
        computed from the final code.
@@ -411,4 +413,5 @@ stands in signoff/pending under the key named.
      - The split is taken over every data period of a BL16 burst from high impedance at dly 0,
        256 and 511, with the code the loop finds there; rxdqs gains a source-degenerated input
        pair against the channel's duty error.
-     - strobe bench at tt, ss and ff; signoff/pending (duty_min at ss).
+     - strobe bench at tt, ss and ff; signoff/pending (duty_min and duty_max at ss, duty_inputs
+       at ff).

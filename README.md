@@ -39,52 +39,65 @@ Rows that are not met are listed with their reasons in signoff/pending, which `m
 
 PRBS7 through the long channel with the termination on and both aggressors switching, two reads of
 four seamless BL32 bursts separated by high impedance, in one ngspice run of the slice's top cell
-(ip/top/slice.sp), from `signoff sim` of the lane bench at each corner on this landing's blocks
-(schematic). The codes come from the bench's own calibration runs at its corner; the trims and dsk
-sit at code 32. After the transistor run the bench runs the link model on exactly the lane's bits,
-with the channel and receiver measured at the same corner, and compares the two eyes.
+(ip/top/slice.sp), from `signoff sim` of the lane bench at each corner in the clean-clone CI run of
+this landing (schematic). The codes come from the bench's own calibration runs at its corner; the
+trims and dsk sit at code 32. After the transistor run the bench runs the link model on exactly the
+lane's bits, with the channel and receiver measured at the same corner, and compares the two eyes.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | bit errors / bits compared | 0, at least 254 | 0 / 256 | 0 / 256 | 0 / 256 |
-| eye height at the sampler input | at least 60 mV at ss | 512 mV | 299 mV | 571 mV |
-| eye width at the sampler input | at least 0.40 UI at ss | 0.58 UI | 0.56 UI | 0.59 UI |
-| eye at the CK / CKB edges | | 510 / 469 mV | 276 / 234 mV | 568 / 616 mV |
-| receive-side energy | at most 0.8 pJ/bit at tt | 0.163 pJ/bit (1.95 mW) | 0.141 pJ/bit | 0.194 pJ/bit |
-| model eye against the transistor eye, height | at most 20 % | 3.0 % | 13.0 % | 5.8 % |
-| model eye against the transistor eye, width | at most 20 % | 5.4 % | 11.1 % | 2.6 % |
-| model eye centre against the transistor eye's (goal) | | +2.6 ps | -1.3 ps | +2.6 ps |
-| sampling split at the sampler pins | | 51.71 % | 51.87 % | 50.38 % |
-| CK or CKB rise from its eye centre, worst | | 0.071 UI | 0.095 UI | 0.042 UI |
+| eye height at the sampler input | at least 60 mV at ss | 502 mV | 287 mV | 614 mV |
+| eye width at the sampler input | at least 0.40 UI at ss | 0.58 UI | 0.56 UI | 0.58 UI |
+| eye at the CK / CKB edges | | 498 / 469 mV | 264 / 190 mV | 668 / 599 mV |
+| receive-side energy | at most 0.8 pJ/bit at tt | 0.170 pJ/bit (2.04 mW) | 0.138 pJ/bit | 0.221 pJ/bit |
+| model eye against the transistor eye, height | at most 20 % | 1.8 % | 14.0 % | 1.6 % |
+| model eye against the transistor eye, width | at most 20 % | 5.4 % | 11.1 % | 8.1 % |
+| model eye centre against the transistor eye's (goal) | | +1.3 ps | -1.3 ps | +1.3 ps |
+| sampling split at the sampler pins | | 51.41 % | 53.32 % | 50.81 % |
+| CK or CKB rise from its eye centre, worst | | 0.061 UI | 0.112 UI | 0.044 UI |
 | termination power (victim) | reported | 1.02 mW | 0.58 mW | 1.56 mW |
 | DRAM driver power (five drivers) | reported | 14.6 mW | 10.0 mW | 20.2 mW |
 
-The codes (gate, dcc, dly) are 11, 62 and 343 at tt, 11, 72 and 264 at ss and 11, 58 and 264 at ff.
-The model heights are 496, 260 and 538 mV; at ss the model's ones after zeros read lower than the
-transistors' at the receiver output, and the lane does not probe the far pad, so the share of the
-channel and the receiver in that difference is not known (model note). The split sits up to 2
+The codes (gate, dcc, dly) are 13, 62 and 167 at tt, 10, 80 and 271 at ss and 17, 56 and 188 at
+ff. The model heights are 493, 247 and 604 mV; at ss the model's ones after zeros read lower than
+the transistors' at the receiver output, and the lane does not probe the far pad, so the share of
+the channel and the receiver in that difference is not known (model note). The split sits up to 3
 points high in the lane because its dcc table is taken at dly code 256 and dsk code 32 in a
-separate run (signoff/pending, dly-duty); the duty rows themselves belong to the strobe bench.
-doc/plots/lane_eye_ss.png draws the eye of an ss run at the sampler input before this landing's
-dsk, folded over the first read's 128 data UIs by `tools/plots/lane_eye.sh` (312.8 mV and 0.61 UI
-as folded, against 297 mV and 0.56 UI for the eye classed by the sent bits, which is the row's
-figure).
+separate run and dly moves the duty with its code (signoff/pending, dly-duty); the duty rows
+themselves belong to the strobe bench. The receive-side energy at tt rose from 0.163 to 0.170 pJ/bit
+(1.95 to 2.04 mW) with this landing's repairs, and the lane bench does not separate the blocks.
+doc/plots/lane_eye_ss.png draws the
+eye of the ss run at the sampler input, folded over the first read's 128 data UIs by
+`tools/plots/lane_eye.sh` (`make plots`; 304.6 mV and 0.61 UI as folded, against 287 mV and 0.56 UI
+for the eye classed by the sent bits, which is the row's figure).
 
 ### Duty correction
 
-The strobe bench closes the duty loop on the transistor strobe path, with the long DQS channel's own
-waveforms at the pads, and it is the `strobe` bench of the configuration. The split is taken at the
-sampler clock pins over input duties of 40 to 60 % with the detector comparator nominal and at ±3σ
-(schematic, `signoff sim` of the strobe bench at each corner on this landing's blocks):
+The strobe bench closes the duty loop on the transistor strobe path and then checks it on the real
+DQS path. For each check pair of an input duty and a dly code, one BL16 read burst runs from an idle
+bus through two DRAM drivers, the long DQS channel, pads and termination, with the detector clocked
+and chopping and the samplers and demux clock inputs as loads, at the dcc code that the loop found
+at that dly code. The split is taken at the sampler clock pins over each of the 8 data periods after
+the 4-period static and 4-period toggling preambles (schematic, `signoff sim` of the strobe bench in
+the clean-clone CI run of this landing):
 
-| Corner | dcc code at 40 / 45 / 50 / 55 / 60 % (nominal) | split at the sampler pins | inputs corrected | loop failures |
-|---|---|---|---|---|
-| tt | 98 / 82 / 64 / 46 / 28 | 49.55 to 50.43 % | 5 | 0 |
-| ss | 112 / 92 / 72 / 50 / 30 | 49.50 to 50.29 % | 5 | 0 |
-| ff | 98 / 78 / 60 / 42 / 26 | 49.69 to 50.22 % | 5 | 0 |
+| Input duty, dly code | tt: code, split (%) | ss: code, split (%) | ff: code, split (%) |
+|---|---|---|---|
+| 40 %, 0 | 96, 49.70 to 50.12 | 100, 47.46 to 49.02 | 98, 49.65 to 50.16 |
+| 45 %, 511 | 78, 48.94 to 49.43 | 92, 49.74 to 52.05 | 78, 49.38 to 50.02 |
+| 50 %, 256 | 60, 49.38 to 50.01 | 76, 47.83 to 49.56 | 56, 49.48 to 50.20 |
+| 55 %, 0 | 42, 49.10 to 49.71 | 52, 47.71 to 49.71 | 34, 49.39 to 50.15 |
+| 60 %, 511 | 24, 48.20 to 49.11 | 40, 47.45 to 50.62 | 14, 48.84 to 49.92 |
+| inputs corrected (every comparator) | 5 | 5 | 3 |
 
-The specification asks for 48 to 52 %. doc/plots/duty_loop.png shows the two chop-phase codes at 40 %
-input at tt with the detector at +3σ.
+The specification asks for 48 to 52 %. It is met at tt. At ss the first data periods read low and
+the split climbs by about 2 points over a burst, because the long channel's tail still moves the pad
+duty after the toggling preamble, and the 45 % burst at dly 511 ends at 52.05 %. At ff the loops of
+the comparators at plus and minus 3 sigma at 55 % and 60 % input stop at an end of the loop's dcc
+span of 12 to 115, which keeps the loop off the codes at which dcc loses its pulse. All three stand
+in signoff/pending with their causes. doc/plots/duty_loop.png shows the two chop-phase codes of the loop
+at 40 % input and dly 0 at tt with the detector at +3 sigma, from the same CI run (`make plots`).
 
 ### Blocks
 
@@ -92,96 +105,107 @@ input at tt with the detector at +3σ.
 |---|---|---|---|---|---|
 | drv40 | output resistance up / down at 0.35 V (ohm) | 40.7 / 40.6 | 60.0 / 55.6 | 28.6 / 30.1 | benches/unit/drv40_tb.sp |
 | term | termination leg at 0.4 V (ohm) | 48.1 | 60.1 | 37.9 | benches/unit/term_tb.sp |
-| rxamp | long-mode gain / -3 dB bandwidth (GHz), two sampler inputs a side | 3.71 / 14.8 | 3.01 / 12.4 | 4.14 / 17.8 | benches/unit/rxamp_tb.sp |
-| rxdqs | long channel, channel's / rxdqs's share of the duty change for 40, 50, 60 % (points) | -4.20 / -0.53, -1.00 / -0.04, +2.13 / +0.41 | -4.56 / +0.01, -0.92 / +0.46, +2.62 / +0.86 | -4.22 / -0.71, -1.21 / -0.26, +1.78 / +0.20 | benches/unit/rxdqs_duty.sh CORNER long |
-| rxdqs | long-mode first-stage gain / change at 14 GHz (dB) | 1.24 / -1.67 | 0.81 / -1.17 | 1.59 / -1.92 | benches/unit/rxdqs_bw_tb.sp |
-| gate | fine delay range / largest step (ps) | 1784 / 60.0 | 1825 / 70.5 | 1754 / 59.1 | benches/unit/gate_delay_tb.sp |
-| dcc | duty at codes 0 / 64 / 127 with a 50 % input (%) | 25.0 / 50.7 / 77.2 | 27.0 / 49.7 / 73.2 | 24.6 / 50.4 / 76.8 | benches/unit/dcc_tb.sp |
-| dcc | codes losing the pulse with a 32 % / 68 % input | 0-10 / 116-127 | 0-11 / 117-127 | 0-9 / 119-127 | benches/unit/dcc_ends_tb.sp |
-| dly | range / largest step (ps), all 512 codes at one period a code | 155.1 / 4.93 | 176.3 / 13.96 | 153.8 / 0.96 | delay bench (signoff sim, this landing) |
-| dsk | range / largest step (ps), all 64 codes at one period a code | 60.5 / 1.04 | 75.0 / 1.34 | 51.3 / 0.88 | delay bench (signoff sim, this landing) |
-| dsk | duty change over its code (%) | 0.10 | 0.45 | 0.09 | delay bench (signoff sim, this landing) |
-| dsk | range / largest step (ps), three periods a code | 60.5 / 1.05 | 75.1 / 1.31 | 51.3 / 0.88 | benches/unit/dsk_tb.sp |
-| sampler | trim range at code 0 / 63, unit bench (mV) | -102.8 / +103.0 | -84.8 / +84.9 | -125.8 / +126.0 | benches/unit/sampler_tb.sp |
-| demux | bit errors in 80 bits / latest d change after the ck rise (ps) | 0 / 83.4 | 0 / 82.4 | 0 / 74.0 | benches/unit/demux_tb.sp, benches/unit/demux_window_tb.sp |
+| rxamp | long-mode gain / -3 dB bandwidth (GHz), two sampler inputs a side | 3.67 / 13.8 | 2.90 / 11.5 | 4.38 / 16.7 | benches/unit/rxamp_tb.sp |
+| rxamp | long-mode output common mode, held by feedback to 0.63 vdd (V) | 0.440 | 0.418 | 0.462 | benches/unit/rxamp_tb.sp |
+| rxdqs | long channel, channel's / rxdqs's share of the duty change for 40, 50, 60 % (points) | -4.20 / +2.59, -1.00 / +0.23, +2.12 / -2.08 | -4.56 / +4.07, -0.92 / +0.75, +2.62 / -2.64 | -4.22 / +1.63, -1.21 / +0.16, +1.78 / -1.23 | benches/unit/rxdqs_duty.sh CORNER long |
+| rxdqs | long-mode first-stage gain at 1 GHz / change at 14 GHz (dB), degenerated pair | 0.60 / +3.88 | 0.49 / +2.46 | 0.70 / +4.56 | benches/unit/rxdqs_bw_tb.sp |
+| gate | fine delay range / largest step (ps) | 1784 / 60.0 | 2160 / 79.2 | 1424 / 47.4 | benches/unit/gate_delay_tb.sp |
+| dcc | duty at codes 0 / 64 / 127 with a 50 % input (%), before the wire loads on its stack and leg nodes | 25.0 / 50.7 / 77.2 | 27.0 / 49.7 / 73.2 | 24.6 / 50.4 / 76.8 | benches/unit/dcc_tb.sp |
+| dcc | codes losing the pulse with a 32 % / 68 % input (tt and ff before the wire loads) | 0-10 / 116-127 | 0-15 / 113-127 | 0-9 / 119-127 | benches/unit/dcc_ends_tb.sp |
+| dly | range / largest step (ps) / steps back, all 512 codes read settled | 138.0 / 0.89 / 6 | 181.6 / 4.65 / 12 | 110.5 / 0.68 / 3 | delay bench (CI run) |
+| dly | settling error / duty change over every code (ps, %) | 0.40 / 2.08 | 1.03 / 5.12 | 0.36 / 1.77 | delay bench (CI run) |
+| dsk | range / largest step (ps), all 64 codes read settled | 80.9 / 1.44 | 106.0 / 1.95 | 63.4 / 1.11 | delay bench (CI run) |
+| dsk | duty change over its code (%) | 0.42 | 2.97 | 0.14 | delay bench (CI run) |
+| dsk | range / largest step (ps), three periods a code, before the plate wire and pads | 60.5 / 1.05 | 75.1 / 1.31 | 51.3 / 0.88 | benches/unit/dsk_tb.sp |
+| sampler | trim range (codes 0 and 63) / mean trim step, unit bench (mV) | +-90.25 / 2.87 | +-87.24 / 2.77 | +-92.25 / 2.93 | benches/unit/sampler_tb.sp |
+| demux | bit errors in 80 bits / latest d change after the ck rise (ps) | 0 / 83.7 | 0 / 82.8 | 0 / 84.2 | benches/unit/demux_tb.sp, benches/unit/demux_window_tb.sp |
 | ckgen | CK to CKB crossing skew, rise / fall (ps) | 0.15 / 0.06 | 0.13 / -0.07 | 0.14 / 0.08 | benches/unit/ckgen_tb.sp |
-| ckgen | largest CK to CKB skew, nominal and mismatch seeds 1 to 8 (ps), row ckgen_skew | 0.32 | 0.36 | 0.29 | delay bench (signoff sim, this landing) |
+| ckgen | largest CK to CKB skew into both samplers and demuxes, nominal and mismatch seeds 1 to 8 (ps), row ckgen_skew | 0.38 | 0.43 | 0.32 | delay bench (CI run) |
 
 Each block's note in doc/notes gives its design, its sizes and its figures in full. Every figure in
-this table comes from the schematic, one unit run a corner (`tools/spice-run CORNER DECK RUNDIR`).
+this table comes from the schematic: a unit run a corner (`tools/spice-run CORNER DECK RUNDIR`), or
+the delay bench in the clean-clone CI run of this landing (CI run). The delay bench reads each code
+settled: it stops the strobe while the code changes, as the logic does, and measures the second
+period after the change.
 
 ### Offset
 
 The offset bench places 16 copies of pad, termination, receiver and both samplers, each with the
 project's own fixed-seed mismatch (seeds 1 to 16, `tisdq-mismatch`: every device's threshold offset
 from a hash of the seed and its path below the slice's top cell, sigma 15 mV over the root of its fin
-count; signoff draws none on ASAP7). The trim is a successive-approximation search with cal on, one
-code bit a strobe period, on both samplers together (schematic, `signoff sim` of the offset bench):
+count; signoff draws none on ASAP7). The trim is the logic's own search (rtl/offset_trim.sv): six
+successive-approximation decisions from code 32 and a seventh that checks the ends, one decision a
+strobe period with cal on, on both samplers together. The bench runs the same search in bench
+elements, and the known-answer test offset_trim_logic_and_bench_agree checks the two decision by
+decision (schematic, `signoff sim` of the offset bench in the clean-clone CI run of this landing):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| largest offset after trim (mV) | at most 10 | 2.40 | 3.16 | 3.06 |
+| largest offset after trim (mV) | at most 10 | 2.70 | 4.49 | 3.06 |
 | seeds trimmed | at least 16 | 16 | 16 | 16 |
-| largest offset before trim (mV) | | 36.5 | 38.6 | 35.0 |
-| sigma before trim (mV) | | 12.6 | 13.6 | 12.3 |
-| trim step with the receiver in place (mV) | | 2.94 | 2.71 | 2.94 |
+| largest offset before trim, computed (mV) | | 41.1 | 42.5 | 40.2 |
+| sigma before trim, computed (mV) | | 14.0 | 14.9 | 14.2 |
+| trim step with the receiver in place (mV) | | 2.61 | 2.79 | 2.59 |
+
+The before-trim figures are computed from each sampler's final code and the measured trim step, not
+simulated at code 32, because a run at mid code would add about 40 % to the bench.
 
 ### Link model
 
 The model bench measures the channels (rising and falling responses of the victim and of each
 neighbour), the receiver's large-signal transfer with both samplers clocked, and dsk on the
 transistors at its corner, trains a byte with the Verilated logic on the link model, and reads
-through the short channel (`signoff sim` of the model bench on this landing's blocks; figures from
-the model):
+through the short channel (`signoff sim` of the model bench in the clean-clone CI run of this
+landing; figures from the model):
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | short channel, errors / bits | 0, at least 100,000 | 0 / 102,400 | 0 / 102,400 | 0 / 102,400 |
-| short channel eye width | at least 0.50 UI | 0.75 UI | 0.70 UI | 0.67 UI |
-| residual skew after training, on read seeds the deskew step never reads | at most 3 ps | 5.94 ps | 1.42 ps | 5.98 ps |
-| the same on the deskew step's own seeds (not a row) | | 0.85 ps | 0.90 ps | 1.02 ps |
+| short channel eye width | at least 0.50 UI | 0.75 UI | 0.69 UI | 0.67 UI |
+| residual skew after training, on read seeds the deskew step never reads | at most 3 ps | 5.78 ps | 1.83 ps | 4.76 ps |
+| the same on the deskew step's own seeds (not a row) | | 1.34 ps | 1.83 ps | 1.02 ps |
 | largest injected skew trained out | at least 20 ps | 20 ps | 15 ps | 20 ps |
 | eye width at an estimated 1e-12 (0.5 ps rms jitter, 1 mV rms noise) | at least 0.30 UI at tt | 0.50 UI | 0.23 UI | 0.52 UI |
-| training time | at most 20 us | 17.7 us | 16.9 us | 18.2 us |
+| training time | at most 20 us | 16.9 us | 15.8 us | 17.5 us |
 
 The residual skew of lanes 0 and 7 follows the data on their outer neighbours, which the deskew step
 cannot follow (see the model note). Some of the model's parameters are still nominal rather than
 measured (signoff/pending, model). The model runs about 130,000 bit slots a CPU second over a
 training. doc/plots/training.png traces the codes of a training from reset and doc/plots/bathtub.png
 the estimated error rate of the narrowest sampler against its sampling shift, both at tt from the
-model step run again on the block runs of one model bench run.
+model step run again on the block runs of one model bench run before this landing.
 
 ### Logic
 
 The logic bench closes the Verilated logic's loops around the behavioural slice (nominal parameters)
 over 28 cases, 3 of which cannot calibrate and must end in their reported failure, with 0 failures.
 The reset test in Icarus checks 346 output bits after reset and finds none unknown (`signoff sim`
-of the logic and reset benches for this landing).
+of the logic and reset benches in the clean-clone CI run of this landing).
 
 ### Bench CPU time
 
 Every corner bench prints `cpu_s`, the CPU seconds of its ngspice runs and tools, and `make test`
 lists them after `signoff run` (tools/cpu-table), together with the CPU of the whole `signoff run`.
-The table below is that list from `.ci/run` on a clean clone of commit fe00c3b (8 cores, every bench
+The table below is that list from `.ci/run` on a clean clone of this landing (8 cores, every bench
 and corner side by side).
 
 | Bench | Budget (CPU s a corner) | tt | ss | ff |
 |---|---|---|---|---|
-| lane | 1,500 | 2,269 (485 calibration, 1,749 lane deck) | 2,147 (446, 1,663) | 2,526 (538, 1,947) |
-| delay | 1,000 | 1,116 (937 dly) | 1,058 (895 dly) | 1,192 (996 dly) |
-| strobe | 600 | 462 | 451 | 731 |
-| model | 150 | 124 | 140 | 117 |
-| offset | 200 | 186 | 201 | 182 |
-| logic, reset | 50 | 9 (logic), 0 (reset) | | |
-| fault reruns | | model 119, offset 169, logic 3 | model 109, offset 161 | model 123, offset 175 |
+| lane | 1,300 | 1,091 (169 calibration, 905 lane deck) | 1,033 | 1,159 |
+| delay | 900 | 1,557 | 1,551 | 1,593 |
+| strobe | 500 | 694 | 638 | 824 |
+| model | 150 | 56 | 55 | 59 |
+| offset | 200 | 105 | 107 | 103 |
+| logic, reset | 50 | 4 (logic), 0 (reset) | | |
+| fault reruns | | model 67, offset 98, logic 2 | model 58, offset 100 | model 63, offset 116 |
 
-The whole `signoff run` took 13,774 CPU s of user time and 50 s of system time (3,324 s of wall
-time), against 14,000, and its bench runs add up to 13,771 CPU s. The same benches added up to
-13,481 CPU s in the clean-clone run of commit 39ce0c4, so the run sits within about 2 % of the
-limit. The lane is over its budget at every corner and holds about 1,260 BSIM-CMG instances against
-the 1,000 planned, because dly still has 280 devices (signoff/pending, dly-lean and lane-cpu). At ff
-the strobe bench runs its detector, pad and table decks again after the kit's model loses
-convergence, at half the step or from other start levels (signoff/pending, strobe-cpu).
+The whole `signoff run` took 11,118 CPU s of user time and 44 s of system time (2,016 s of wall
+time), against 12,000, and its bench runs add up to 11,132 CPU s. The same run of the landing before
+took 13,382 CPU s, and the model bench, which does the same work in both, took about twice the CPU
+there that it takes here, so the whole run's margin depends on the machine's load. The delay bench is over its budget at every corner,
+because it reads every code settled on its second period after a stopped strobe (signoff/pending,
+delay-cpu), and so is the strobe bench, which reads five bursts on the real DQS path (strobe-cpu).
+The lane deck holds 1,330 BSIM-CMG instances against the 1,000 planned (lane-cpu).
 
 ## Layout of the repository
 
