@@ -40,7 +40,7 @@ Rows that are not met are listed with their reasons in signoff/pending, which `m
 PRBS7 through the long channel with the termination on and both aggressors switching, two reads of
 four seamless BL32 bursts separated by high impedance, in one ngspice run of the slice's top cell
 (ip/top/slice.sp), from `signoff sim` of the lane bench at each corner in the clean-clone CI run of
-this landing (schematic). The codes come from the bench's own calibration runs at its corner; the
+commit 59203f7 (schematic). The codes come from the bench's own calibration runs at its corner; the
 trims and dsk sit at code 32. After the transistor run the bench runs the link model on exactly the
 lane's bits, with the channel and receiver measured at the same corner, and compares the two eyes.
 
@@ -68,7 +68,8 @@ separate run and dly moves the duty with its code (signoff/pending, dly-duty); t
 themselves belong to the strobe bench. The receive-side energy at tt rose from 0.163 to 0.170 pJ/bit
 (1.95 to 2.04 mW) with this landing's repairs, and the lane bench does not separate the blocks.
 doc/plots/lane_eye_ss.png draws the
-eye of the ss run at the sampler input, folded over the first read's 128 data UIs by
+eye of the ss lane at the sampler input in the clean-clone CI run of commit 360995f (the same
+figures as 59203f7), folded over the first read's 128 data UIs by
 `tools/plots/lane_eye.sh` (`make plots`; 304.6 mV and 0.61 UI as folded, against 287 mV and 0.56 UI
 for the eye classed by the sent bits, which is the row's figure).
 
@@ -80,7 +81,7 @@ bus through two DRAM drivers, the long DQS channel, pads and termination, with t
 and chopping and the samplers and demux clock inputs as loads, at the dcc code that the loop found
 at that dly code. The split is taken at the sampler clock pins over each of the 8 data periods after
 the 4-period static and 4-period toggling preambles (schematic, `signoff sim` of the strobe bench in
-the clean-clone CI run of this landing):
+the clean-clone CI run of commit 59203f7):
 
 | Input duty, dly code | tt: code, split (%) | ss: code, split (%) | ff: code, split (%) |
 |---|---|---|---|
@@ -97,7 +98,8 @@ duty after the toggling preamble, and the 45 % burst at dly 511 ends at 52.05 %.
 the comparators at plus and minus 3 sigma at 55 % and 60 % input stop at an end of the loop's dcc
 span of 12 to 115, which keeps the loop off the codes at which dcc loses its pulse. All three stand
 in signoff/pending with their causes. doc/plots/duty_loop.png shows the two chop-phase codes of the loop
-at 40 % input and dly 0 at tt with the detector at +3 sigma, from the same CI run (`make plots`).
+at 40 % input and dly 0 at tt with the detector at +3 sigma (`make plots` on the clean-clone CI run
+of commit 360995f, whose strobe figures are the same as those of 59203f7).
 
 ### Blocks
 
@@ -124,7 +126,7 @@ at 40 % input and dly 0 at tt with the detector at +3 sigma, from the same CI ru
 
 Each block's note in doc/notes gives its design, its sizes and its figures in full. Every figure in
 this table comes from the schematic: a unit run a corner (`tools/spice-run CORNER DECK RUNDIR`), or
-the delay bench in the clean-clone CI run of this landing (CI run). The delay bench reads each code
+the delay bench in the clean-clone CI run of commit 59203f7 (CI run). The delay bench reads each code
 settled: it stops the strobe while the code changes, as the logic does, and measures the second
 period after the change.
 
@@ -137,7 +139,7 @@ count; signoff draws none on ASAP7). The trim is the logic's own search (rtl/off
 successive-approximation decisions from code 32 and a seventh that checks the ends, one decision a
 strobe period with cal on, on both samplers together. The bench runs the same search in bench
 elements, and the known-answer test offset_trim_logic_and_bench_agree checks the two decision by
-decision (schematic, `signoff sim` of the offset bench in the clean-clone CI run of this landing):
+decision (schematic, `signoff sim` of the offset bench in the clean-clone CI run of commit 59203f7):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -155,8 +157,8 @@ simulated at code 32, because a run at mid code would add about 40 % to the benc
 The model bench measures the channels (rising and falling responses of the victim and of each
 neighbour), the receiver's large-signal transfer with both samplers clocked, and dsk on the
 transistors at its corner, trains a byte with the Verilated logic on the link model, and reads
-through the short channel (`signoff sim` of the model bench in the clean-clone CI run of this
-landing; figures from the model):
+through the short channel (`signoff sim` of the model bench in the clean-clone CI run of commit
+59203f7; figures from the model):
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -180,32 +182,32 @@ model step run again on the block runs of one model bench run before this landin
 The logic bench closes the Verilated logic's loops around the behavioural slice (nominal parameters)
 over 28 cases, 3 of which cannot calibrate and must end in their reported failure, with 0 failures.
 The reset test in Icarus checks 346 output bits after reset and finds none unknown (`signoff sim`
-of the logic and reset benches in the clean-clone CI run of this landing).
+of the logic and reset benches in the clean-clone CI run of commit 59203f7).
 
 ### Bench CPU time
 
 Every corner bench prints `cpu_s`, the CPU seconds of its ngspice runs and tools, and `make test`
 lists them after `signoff run` (tools/cpu-table), together with the CPU of the whole `signoff run`.
-The table below is that list from `.ci/run` on a clean clone of this landing (8 cores, every bench
-and corner side by side).
+The table below is that list from `.ci/run` on a clean clone of commit 59203f7, whose benches,
+circuits and tools are those of this landing (8 cores, every bench and corner side by side).
 
 | Bench | Budget (CPU s a corner) | tt | ss | ff |
 |---|---|---|---|---|
-| lane | 1,300 | 1,091 (169 calibration, 905 lane deck) | 1,033 | 1,159 |
-| delay | 900 | 1,557 | 1,551 | 1,593 |
-| strobe | 500 | 694 | 638 | 824 |
-| model | 150 | 56 | 55 | 59 |
-| offset | 200 | 105 | 107 | 103 |
-| logic, reset | 50 | 4 (logic), 0 (reset) | | |
-| fault reruns | | model 67, offset 98, logic 2 | model 58, offset 100 | model 63, offset 116 |
+| lane | 1,300 | 1,311 (219 calibration, 1,068 lane deck) | 1,181 | 1,344 |
+| delay | 900 | 1,735 | 1,772 | 1,796 |
+| strobe | 500 | 806 | 726 | 985 |
+| model | 150 | 58 | 67 | 73 |
+| offset | 200 | 118 | 104 | 126 |
+| logic, reset | 50 | 5 (logic), 0 (reset) | | |
+| fault reruns | | model 74, offset 109, logic 2 | model 65, offset 110 | model 74, offset 112 |
 
-The whole `signoff run` took 11,118 CPU s of user time and 44 s of system time (2,016 s of wall
-time), against 12,000, and its bench runs add up to 11,132 CPU s. The same run of the landing before
-took 13,382 CPU s, and the model bench, which does the same work in both, took about twice the CPU
-there that it takes here, so the whole run's margin depends on the machine's load. The delay bench is over its budget at every corner,
-because it reads every code settled on its second period after a stopped strobe (signoff/pending,
-delay-cpu), and so is the strobe bench, which reads five bursts on the real DQS path (strobe-cpu).
-The lane deck holds 1,330 BSIM-CMG instances against the 1,000 planned (lane-cpu).
+The whole `signoff run` took 12,737 CPU s of user time and 50 s of system time (2,298 s of wall
+time), against 12,000, and its bench runs add up to 12,752 CPU s. An earlier clean-clone run of the
+same benches (commit 360995f) took 11,118 CPU s, so the whole run sits near its limit and moves
+across it with the machine's load. The delay bench is over its budget at every corner, because it
+reads every code settled on its second period after a stopped strobe (signoff/pending, delay-cpu),
+and so is the strobe bench, which reads five bursts on the real DQS path (strobe-cpu). The lane
+deck holds 1,330 BSIM-CMG instances against the 1,000 planned (lane-cpu).
 
 ## Layout of the repository
 
