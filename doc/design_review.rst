@@ -275,8 +275,9 @@ Review of the revised plan
      - The first revised budget came to about 15,600 CPU s.
      - serious
      - Every bench sized as instances x ns x 0.04 before it is built, the total at 14,000 CPU s.
-     - README CPU table from the clean-clone CI run of fe00c3b: the whole signoff run took
-       13,824 CPU s with the fault reruns.
+     - README CPU table from the clean-clone CI run of 59203f7: the whole signoff run took
+       12,737 CPU s with the fault reruns, over the 12,000 of the present budget
+       (signoff/pending, signoff-cpu).
    * - V2
      - A continuous read never closed the gate by count.
      - serious
