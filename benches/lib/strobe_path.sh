@@ -80,39 +80,26 @@ von outn 0 0.405
 EOF
 }
 
-# code pins from PWL sources: a list of "time code" pairs on standard input, 20 ps edges
-# The arguments name the pins, lowest code bit first.
-pwl_code_pins() {
-  local -a pins=("$@") times=() codes=()
-  local time code bit level previous k points
+# dly code pins from a list of "time code" pairs on standard input
+# Bits 0 to 5 go to the fine pins df0 to df5 and bits 6 to 8 to the coarse pins dc0 to dc2.
+dly_code_sources() {
+  local time code fine="" coarse=""
   while read -r time code; do
-    times+=("$time")
-    codes+=("$code")
+    fine+=" $time $((code & 63))"
+    coarse+=" $time $((code >> 6))"
   done
-  for ((bit = 0; bit < ${#pins[@]}; bit++)); do
-    previous=$(( (codes[0] >> bit) & 1 ))
-    points="0 $(bit_level "$previous")"
-    for ((k = 1; k < ${#times[@]}; k++)); do
-      level=$(( (codes[k] >> bit) & 1 ))
-      if (( level != previous )); then
-        points="$points ${times[k]} $(bit_level "$previous") $(calc "${times[k]} + 20e-12") $(bit_level "$level")"
-        previous=$level
-      fi
-    done
-    echo "v${pins[bit]} ${pins[bit]} 0 PWL($points)"
-  done
+  stepped_sources df 6 "$fine"
+  stepped_sources dc 3 "$coarse"
 }
 
-# dly code pins: bits 0 to 5 on the fine pins df0 to df5, bits 6 to 8 on the coarse pins dc0 to dc2
-dly_code_sources() { pwl_code_pins df0 df1 df2 df3 df4 df5 dc0 dc1 dc2; }
-
-# dcc code pins, dd0 to dd6 unless a prefix names them
+# dcc code pins from a list of "time code" pairs on standard input, dd0 to dd6 unless a prefix names them
 dcc_code_sources() {
-  local prefix=${1:-dd}
-  pwl_code_pins "$prefix"{0..6}
+  local prefix=${1:-dd} time code schedule=""
+  while read -r time code; do
+    schedule+=" $time $code"
+  done
+  stepped_sources "$prefix" 7 "$schedule"
 }
-
-bit_level() { if (( $1 )); then echo "$vdd"; else echo 0; fi; }
 
 # sampler and demux clock loads on CK and CKB
 # Each demux is replaced by a copy of its clock buffers loaded with the 24 clock gates they drive.
