@@ -275,9 +275,9 @@ Review of the revised plan
      - The first revised budget came to about 15,600 CPU s.
      - serious
      - Every bench sized as instances x ns x 0.04 before it is built, the total at 14,000 CPU s.
-     - README CPU table from the clean-clone CI run of 59203f7: the whole signoff run took
-       12,737 CPU s with the fault reruns, over the 12,000 of the present budget
-       (signoff/pending, signoff-cpu).
+     - README CPU table from the clean-clone CI run of b5fdc7b: the whole signoff run took
+       11,954 CPU s of user time with the fault reruns against the 12,000 of the present budget,
+       and 12,737 in the run of 59203f7 (signoff/pending, signoff-cpu).
    * - V2
      - A continuous read never closed the gate by count.
      - serious
