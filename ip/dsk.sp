@@ -147,9 +147,7 @@ Nrn s kb m vss nmos_lvt l=20n nfin={w}
 Nrp s kt m vdd pmos_lvt l=20n nfin={w}
 * 5 fins a unit, because 4 fins left the range at ff under 48 ps
 Nc vss m vss vss nmos_lvt l=20n nfin={5*w}
-Cw1 m vss {0.15f*cspread*wires}
-* A metal capacitor of w - 1 plate wires keeps the weights binary. With the wire alone, every cell
-* carried the same 0.15 fF whatever its weight, so bit 3 weighed less than bits 0 to 2 together
-* and the delay stepped back at each carry into bits 3 to 5.
-Cpad m vss {0.15f*(w-1)*cspread}
+* The plate stands for w unit plates, each with its own wire, so its wire load grows with w and the
+* weights stay binary at every wire factor.
+Cw1 m vss {0.15f*w*cspread*wires}
 .ends dsk_cell
