@@ -8,31 +8,34 @@ Nip x0 in vdd vdd pmos_lvt l=20n nfin=4
 * pair a
 * Every loaded stage is driven by a restoring buffer and followed by another, so the two stages of
 * a pair see the same input edge and the rise of one adds to the fall of the other.
-Na1n x1 x0 vss vss nmos_lvt l=20n nfin=7
-Na1p x1 x0 vdd vdd pmos_lvt l=20n nfin=9
-Nu1n u1 x1 vss vss nmos_lvt l=20n nfin=2
-Nu1p u1 x1 vdd vdd pmos_lvt l=20n nfin=3
-* 4/5 fins, because u2 drives a loaded stage and a shadow driver. At 2/3 fins, with 4/5 fins of
-* shadow driver, the duty moved by 1.1 ps over the code at ss.
-Nu2n u2 u1 vss vss nmos_lvt l=20n nfin=4
-Nu2p u2 u1 vdd vdd pmos_lvt l=20n nfin=5
-Na2n x2 u2 vss vss nmos_lvt l=20n nfin=7
-Na2p x2 u2 vdd vdd pmos_lvt l=20n nfin=9
-Nu3n u3 x2 vss vss nmos_lvt l=20n nfin=2
-Nu3p u3 x2 vdd vdd pmos_lvt l=20n nfin=3
-Nu4n u4 u3 vss vss nmos_lvt l=20n nfin=4
-Nu4p u4 u3 vdd vdd pmos_lvt l=20n nfin=5
+* Pair a is one fin stronger than pair b. Bit 0 sits on pair a alone, so every odd code step is a
+* unit of pair a and every even one a unit of pair b. With 14/18 fins on all four the odd steps
+* were 1.46 ps and the even ones 1.36 ps at ss.
+Na1n x1 x0 vss vss nmos_lvt l=20n nfin=15
+Na1p x1 x0 vdd vdd pmos_lvt l=20n nfin=19
+Nu1n u1 x1 vss vss nmos_lvt l=20n nfin=4
+Nu1p u1 x1 vdd vdd pmos_lvt l=20n nfin=6
+* 7/9 fins, because u2 drives a loaded stage and a shadow driver
+Nu2n u2 u1 vss vss nmos_lvt l=20n nfin=7
+Nu2p u2 u1 vdd vdd pmos_lvt l=20n nfin=9
+Na2n x2 u2 vss vss nmos_lvt l=20n nfin=15
+Na2p x2 u2 vdd vdd pmos_lvt l=20n nfin=19
+Nu3n u3 x2 vss vss nmos_lvt l=20n nfin=4
+Nu3p u3 x2 vdd vdd pmos_lvt l=20n nfin=6
+Nu4n u4 u3 vss vss nmos_lvt l=20n nfin=7
+Nu4p u4 u3 vdd vdd pmos_lvt l=20n nfin=9
 
 * pair b
-Nb1n x3 u4 vss vss nmos_lvt l=20n nfin=7
-Nb1p x3 u4 vdd vdd pmos_lvt l=20n nfin=9
-* 4/6 fins, the same as the output stage, so x3 and x4 carry the same follower
+Nb1n x3 u4 vss vss nmos_lvt l=20n nfin=14
+Nb1p x3 u4 vdd vdd pmos_lvt l=20n nfin=18
+* Every loaded node has a 4/6 follower like the output stage. With 2/3 fins on u1 and u3 the bit 0
+* step at ss was 1.63 ps against 1.24 ps for the next code, and 1.34 ps with 4/6 fins.
 Nu5n u5 x3 vss vss nmos_lvt l=20n nfin=4
 Nu5p u5 x3 vdd vdd pmos_lvt l=20n nfin=6
-Nu6n u6 u5 vss vss nmos_lvt l=20n nfin=4
-Nu6p u6 u5 vdd vdd pmos_lvt l=20n nfin=5
-Nb2n x4 u6 vss vss nmos_lvt l=20n nfin=7
-Nb2p x4 u6 vdd vdd pmos_lvt l=20n nfin=9
+Nu6n u6 u5 vss vss nmos_lvt l=20n nfin=7
+Nu6p u6 u5 vdd vdd pmos_lvt l=20n nfin=9
+Nb2n x4 u6 vss vss nmos_lvt l=20n nfin=14
+Nb2p x4 u6 vdd vdd pmos_lvt l=20n nfin=18
 
 * output stage
 * 4/6 fins into ckgen, with u5 matched, 2.6 ps faster at code 0 (ss) than 2/3 fins
@@ -42,15 +45,15 @@ Nop out x4 vdd vdd pmos_lvt l=20n nfin=6
 * shadow drivers
 * Each one copies its loaded node from the same input and holds the switched plates of the cells
 * that are off. A cell then switches on with its plate already at the level of the node, and no
-* charge is shared with the strobe. 4/5 fins added 1.6 ps at code 0 (ss) for no gain.
-Ns1n s1 x0 vss vss nmos_lvt l=20n nfin=3
-Ns1p s1 x0 vdd vdd pmos_lvt l=20n nfin=4
-Ns2n s2 u2 vss vss nmos_lvt l=20n nfin=3
-Ns2p s2 u2 vdd vdd pmos_lvt l=20n nfin=4
-Ns3n s3 u4 vss vss nmos_lvt l=20n nfin=3
-Ns3p s3 u4 vdd vdd pmos_lvt l=20n nfin=4
-Ns4n s4 u6 vss vss nmos_lvt l=20n nfin=3
-Ns4p s4 u6 vdd vdd pmos_lvt l=20n nfin=4
+* charge is shared with the strobe.
+Ns1n s1 x0 vss vss nmos_lvt l=20n nfin=4
+Ns1p s1 x0 vdd vdd pmos_lvt l=20n nfin=5
+Ns2n s2 u2 vss vss nmos_lvt l=20n nfin=4
+Ns2p s2 u2 vdd vdd pmos_lvt l=20n nfin=5
+Ns3n s3 u4 vss vss nmos_lvt l=20n nfin=4
+Ns3p s3 u4 vdd vdd pmos_lvt l=20n nfin=5
+Ns4n s4 u6 vss vss nmos_lvt l=20n nfin=4
+Ns4p s4 u6 vdd vdd pmos_lvt l=20n nfin=5
 
 * load cells
 * Bit 0 sits on pair a only. Every other bit is split into four equal cells, one on each loaded
@@ -140,13 +143,15 @@ Cw26 kt5 vss {0.15f*cspread*wires}
 * While kt is high the plate m is on x. While it is low, m is on the shadow s, which follows x, so
 * the capacitor holds the level of the node at the moment it is switched back on.
 .subckt dsk_cell x s kt kb vdd vss w=1
-* one fin a unit, because two fins added 8 ps at code 0 (ss) and steps of 2.3 ps
-Nsn x kt m vss nmos_lvt l=20n nfin={w}
-Nsp x kb m vdd pmos_lvt l=20n nfin={w}
-Nrn s kb m vss nmos_lvt l=20n nfin={w}
-Nrp s kt m vdd pmos_lvt l=20n nfin={w}
-* 5 fins a unit, because 4 fins left the range at ff under 48 ps
-Nc vss m vss vss nmos_lvt l=20n nfin={5*w}
+* Two fins a unit. The one-fin switches hid part of the plate from the fast edges of low codes, so
+* the step at ss grew from 1.24 ps at code 2 to 1.95 ps at code 21.
+Nsn x kt m vss nmos_lvt l=20n nfin={2*w}
+Nsp x kb m vdd pmos_lvt l=20n nfin={2*w}
+Nrn s kb m vss nmos_lvt l=20n nfin={2*w}
+Nrp s kt m vdd pmos_lvt l=20n nfin={2*w}
+* 8 fins a unit. The MOS capacitor weighs about as much at ff as at ss, while the wire grows by
+* half from ff to ss, so a larger capacitor share lowers the ss to ff range ratio.
+Nc vss m vss vss nmos_lvt l=20n nfin={8*w}
 * The plate stands for w unit plates, each with its own wire, so its wire load grows with w and the
 * weights stay binary at every wire factor.
 Cw1 m vss {0.15f*w*cspread*wires}
