@@ -10,280 +10,204 @@ Operation
 ---------
 
 The strobe passes twelve inverters, in the order input stage, a1, two buffers, a2, two buffers, b1,
-two buffers, b2 and the output stage. The four stages a1, a2, b1 and b2 carry switched loads on
-their outputs x1, x2, x3 and x4. Pair a is x1 and x2, pair b is x3 and x4.
+two buffers, b2 and the output stage. The loaded stages a1, a2, b1 and b2 carry switched loads on
+their outputs x1, x2, x3 and x4. Pair a is x1 and x2, pair b is x3 and x4. The two nodes of a pair
+have opposite polarity, so a strobe edge crosses one of them with its pull-up and the other with
+its pull-down, and the opposite edge does the reverse. Both stages of a pair are driven by a
+restoring buffer and followed by a 4/6 follower, so the rising and falling edges collect the same
+sum of delays whatever the NMOS to PMOS strength at the corner.
 
-The two loaded nodes of a pair have opposite polarity. A strobe edge therefore crosses one of them
-with its pull-up and the other with its pull-down, and the opposite strobe edge does the reverse.
-Each loaded stage is driven by a restoring buffer and followed by one, so both stages of a pair
-see the same input edge and the same follower. The rising and falling strobe edges then collect
-the same sum of delays whatever the NMOS to PMOS strength at the corner, and the duty at out does
-not move with the code. The follower of x3 (u5) has the same size as the output stage, which
-follows x4.
-
-A load cell of weight w is an NMOS capacitor (5w fins) on a plate node m, with two transmission
-gates of w fins a side. While the bit is set, one gate connects m to the loaded node. While it is
-clear, the other gate connects m to a shadow node, which a small inverter (3/4 fins) drives from
-the input of the loaded stage. The shadow follows the loaded node, so a cell that is switched on
-finds its plate at the level of the node and shares no charge with it. Every device of a cell
-scales with w. The plate carries its 0.15 fF wire and a metal capacitor of (w - 1) times 0.15 fF,
-so the fixed load of a cell scales with w too, and the weights stay binary.
+A load cell of weight w stands for w unit cells. It holds an NMOS capacitor of 8w fins on a plate
+node m and two transmission gates of 2w fins a device. While the bit is set, one gate connects m
+to the loaded node. While it is clear, the other gate connects m to a shadow node, which a 4/5
+inverter drives from the input of the loaded stage, so a cell that switches on finds its plate at
+the level of the node. The plate carries w × 0.15 fF of wire times cspread and wires, which is
+the wire of w unit plates. Every part of a cell therefore scales with w at any wire factor, and
+the weights stay binary.
 
 Bit 0 has one cell of weight 1 on x1 and one on x2. Every other bit b has four cells of weight
-2^(b-1), one on each loaded node. Each node therefore carries 31 or 32 units at code 63, and a
-carry never moves load from one pair to the other. If the code changes on a running strobe, the
-edge in flight is about halfway along the line. It has passed pair a under the old code and
-meets pair b under the new one, and because every bit is spread evenly over the two pairs, its
-delay moves by about half a step. The next measured edge therefore follows a pulse of nearly the
-normal width.
+2^(b-1), one on each loaded node, so a carry never moves load from one pair to the other. Every
+odd code step is then one unit on each node of pair a, and every even step one unit on each node
+of pair b. Pair a is built one fin stronger (15/19) than pair b (14/18) to make those two steps
+equal, because with 14/18 on both the odd steps were 1.46 ps and the even ones 1.36 ps at ss.
 
-The code pins drive a buffer pair per bit inside the block (kb, then kt), sized with the bit, so
-every bit switches its cells at the same time after a code change.
-
-dsk holds 166 transistors: 24 in the strobe path, 8 in the shadow drivers, 110 in the 22 load
-cells and 24 in the code buffers. Every net carries 0.15 fF of wire times cspread and wires. dist loads the strobe with seven copies of the input stage alone
-(dist_load), so an idle line costs two transistors.
+The code pins drive a buffer pair per bit (kb, then kt), sized with the bit. dsk holds 166
+transistors (24 in the strobe path, 8 shadow drivers, 110 in the 22 cells and 24 code buffers) and
+49 capacitors, the transistors of the earlier netlist and 22 capacitors fewer. Every net carries 0.15 fF of wire times cspread and wires. dist loads the strobe
+with seven copies of the input stage alone (dist_load), so an idle line costs two transistors.
 
 Ports
 -----
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 12 74
-
-   * - Port
-     - Direction
-     - Use
-   * - in
-     - in
-     - strobe from dist, full swing, 6 GHz
-   * - out
-     - out
-     - delayed strobe to ckgen, full swing, same polarity as in
-   * - k0 to k5
-     - in
-     - deskew code (k5 is the MSB), full-swing levels, two fins of gate per unit of weight
-   * - vdd
-     - supply
-     - 0.7 V
-   * - vss
-     - supply
-     - ground
+======== ========= ================================================================
+Port     Direction Use
+======== ========= ================================================================
+in       in        strobe from dist, full swing, 6 GHz
+out      out       delayed strobe to ckgen, same polarity as in
+k0 to k5 in        deskew code (k5 is the MSB), full swing, 2^(b+1) fins of gate on kb
+vdd      supply    0.7 V
+vss      supply    ground
+======== ========= ================================================================
 
 Sizes
 -----
 
 All devices have l = 20 nm.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 14 56
-
-   * - Device
-     - Fins (N/P)
-     - Reason
-   * - input stage
-     - 3/4
-     - a light load on dist, which drives eight of them
-   * - loaded stages a1, a2, b1, b2
-     - 7/9
-     - about 0.8 ps a step at ff and 1.2 ps at ss with the cells below
-   * - first buffer after x1 and x2 (u1, u3)
-     - 2/3
-     - a light follower, so the loaded node sees little extra load
-   * - first buffer after x3 (u5) and output stage
-     - 4/6
-     - the output stage drives ckgen, and u5 matches it for pair b
-   * - second buffers (u2, u4, u6)
-     - 4/5
-     - each drives a loaded stage and a shadow driver
-   * - shadow drivers
-     - 3/4
-     - follow the loaded node closely enough, and 4/5 only adds delay
-   * - cell switches, each of the four
-     - w
-     - the off switches on a node set most of its delay at code 0
-   * - cell capacitor
-     - 5w
-     - sets the unit, and the range at ff above 48 ps
-   * - plate pad (metal, not a device)
-     - (w - 1) x 0.15 fF
-     - with the plate wire, 0.15 fF a unit of weight
-   * - code buffers of bit b
-     - 2^b
-     - the same drive for every unit of load
-
-Testbench
----------
-
-benches/unit/dsk_tb.sp steps the code up from 0 to 63 inside one transient. A pulse source with
-15 ps edges and 50 % duty drives two kit inverters, which drive dist, so dsk sees the real strobe
-edge and the seven idle lines beside it. out drives ckgen, whose CK and CKB each carry 1.5 fF for
-the sampler and demux clock pins. Each code pin is driven by a one-fin kit inverter from a pulse
-source, one source a bit, as an up-counter. The block has its own supply (Vdsk) for the power
-figure.
-
-Each code is held for three strobe periods, and the rising and falling input edges of the second
-period are timed to the output edges they cause. The deck checks that every window holds its
-edges, that out has one rise and one fall a period over the whole sweep (no runt and no lost
-pulse), and that the transient reached its end. You run it at one corner with::
-
-   tools/spice-run ss benches/unit/dsk_tb.sp RUNDIR
-
-It costs about 230 instances over 32.8 ns. The rows are judged on the delay bench (see the Delay
-bench note), which changes every code with the strobe stopped and loads ckgen with the samplers
-and demuxes.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 66
-
-   * - Figure
-     - Meaning
-   * - dsk_range_ps
-     - rising-edge delay at code 63 less that at code 0
-   * - dsk_step_max_ps, dsk_step_min_ps
-     - largest and smallest step between neighbouring codes (rising edge)
-   * - dsk_nonmonotonic
-     - steps that do not increase (rising edge)
-   * - dsk_fall_*
-     - the same for the falling edge
-   * - dsk_duty_change_pct
-     - spread over the 64 codes of the falling-edge delay less the rising-edge delay, over the
-       period
-   * - dsk_delay_code0_ps
-     - rising-edge delay from in to out at code 0
-   * - dsk_out_edges, dsk_out_gap_faults
-     - output edges checked, and edges closer than half a period or further than one and a half
-       periods from the last one of the same direction
-   * - dsk_power_uw
-     - average power from Vdsk over the sweep
+=============================== =========== ================================================
+Device                          Fins (N/P)  Reason
+=============================== =========== ================================================
+input stage                     3/4         dist drives eight of them
+loaded stages a1, a2            15/19       odd steps equal to even steps at ss
+loaded stages b1, b2            14/18       a step of 1.38 ps at ss, a range of 50.7 ps at ff
+followers u1, u3, u5, output    4/6         the same follower on every loaded node
+buffers u2, u4, u6              7/9         each drives a loaded stage and a shadow driver
+shadow drivers                  4/5         each drives the plates of the cells that are off
+cell switches, each of the four 2w          flat steps over the code (see Design failures)
+cell capacitor                  8w          a low ss to ff range ratio (see Design failures)
+plate wire (not a device)       w × 0.15 fF the wire of w unit plates
+code buffers of bit b           2^b         the same drive for every unit of load
+=============================== =========== ================================================
 
 Results
 -------
 
-All figures come from the schematic (ngspice on the SPICE netlists) with the wire factor 1.
+All figures come from the schematic (ngspice on the SPICE netlists). The table below was made by
+the dsk decks of the delay bench, in a copy of benches/delay.sh without its dly and ckgen decks,
+with::
 
-Each column below is one run of ``signoff sim signoff/tisdq.toml delay --corner CORNER`` with
-the netlist above.
+   tools/bench-run CORNER RUNDIR bash COPY --wires WIRES
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
+These decks are the bench's own, and on the previous netlist the copy gave the figures of the
+whole bench in CI at ss (106.0 ps and 1.95 ps). The Delay bench note explains each figure.
 
-   * - Figure
-     - Limit
-     - tt
-     - ss
-     - ff
-   * - sch_dsk_range_ps
-     - ≥ 48
-     - 80.9
-     - not run
-     - not run
-   * - sch_dsk_step_max_ps
-     - ≤ 1.5
-     - 1.44
-     - not run
-     - not run
-   * - sch_dsk_step_min_ps
-     -
-     - 0.89
-     - not run
-     - not run
-   * - sch_dsk_nonmonotonic
-     - 0
-     - 0
-     - not run
-     - not run
-   * - sch_dsk_duty_change_pct
-     - 0.5 (plan)
-     - 0.42
-     - not run
-     - not run
-   * - sch_dsk_first_delay_ps
-     -
-     - 52.8
-     - not run
-     - not run
-   * - sch_dsk_settle_ps
-     -
-     - 0.20
-     - not run
-     - not run
-   * - cpu_dsk_s
-     -
-     - 265
-     - not run
-     - not run
+======================= ===== ==== ==== ==== =========== =========== ===========
+Figure                  Limit tt   ss   ff   tt, wires 2 ss, wires 2 ff, wires 2
+======================= ===== ==== ==== ==== =========== =========== ===========
+sch_dsk_range_ps        ≥ 48  63.4 83.4 50.7 75.2        100.5       57.5
+sch_dsk_step_max_ps     ≤ 1.5 1.06 1.38 0.84 1.27        1.72        0.96
+sch_dsk_step_min_ps           0.84 1.16 0.67 0.97        1.38        0.73
+sch_dsk_nonmonotonic    0     0    0    0    0           0           0
+dsk_fall_step_max_ps          1.06 1.69 0.84 1.41        1.88        0.96
+sch_dsk_duty_change_pct 0.5   0.15 0.58 0.19 0.23        1.95        0.18
+sch_dsk_first_delay_ps        54.1 72.6 42.2 59.4        81.7        45.1
+sch_dsk_settle_ps             0.03 0.50 0.01 0.29        0.44        0.05
+cpu_dsk_s                     281  294  307  299         261         261
+======================= ===== ==== ==== ==== =========== =========== ===========
 
-The largest step at tt (1.44 ps, code 20 to 21) is a step that sets bit 0, which sits on pair a
-alone. The dsk decks have not been run at ss or ff with the full bench yet. Against the earlier bench, which
-stepped the code every period with 1.5 fF on CK and CKB, the range at tt grew from 60.5 ps to
-80.9 ps. The plate wires and pads add about a third to every unit of load.
+The duty limit is the plan's. The largest rising step at ss (1.38 ps) lies at codes 15 to 20 and
+the smallest (1.16 ps) at codes 2 and 4. No step goes back on either edge at either wire factor.
+The largest falling steps at ss (1.69 ps into code 63 and 1.50 ps into code 48) follow two of the
+five settle codes, whose measured falling edge lies up to 0.50 ps from its settled value
+(sch_dsk_settle_ps). The unit testbench, which has no settle codes, gives 1.39 ps for both edges.
 
-The unit testbench was last run before the plate wires and pads were added. It then gave a range
-of 60.5, 75.1 and 51.3 ps and a largest step of 1.05, 1.31 and 0.88 ps at tt, ss and ff, with no
-step back, a duty change of at most 0.14 % and 182 µW at tt.
+The unit testbench (benches/unit/dsk_tb.sp) steps the code from 0 to 63 on a running strobe,
+three periods a code, and loads ckgen with 1.5 fF on CK and CKB. It checks that every window holds
+its edges, that out has one rise and one fall a period and that the transient reached its end.
+Each column is one run of ``tools/spice-run CORNER benches/unit/dsk_tb.sp RUNDIR`` (wires 1).
+
+==================== ==== ==== ====
+Figure               tt   ss   ff
+==================== ==== ==== ====
+dsk_range_ps         63.4 83.4 50.7
+dsk_step_max_ps      1.05 1.39 0.84
+dsk_step_min_ps      0.82 1.15 0.64
+dsk_nonmonotonic     0    0    0
+dsk_fall_step_max_ps 1.06 1.39 0.84
+dsk_duty_change_pct  0.16 0.31 0.20
+dsk_out_gap_faults   0    0    0
+dsk_power_uw         341  272  437
+==================== ==== ==== ====
 
 Design failures
 ---------------
 
 The first dsk loaded two nodes through NMOS switches with NMOS capacitors. A switched node
-followed a falling edge fully but a rising edge only to about vdd less a threshold, so the duty
-moved by 3.7 % over the code at tt and 35.7 % at ss. The load now goes through transmission gates
-onto four nodes in two pairs. With the pairs built from back-to-back loaded stages the pair no
-longer cancelled the NMOS to PMOS imbalance, so two buffers now separate every loaded stage from
-the next.
+followed a rising edge only to about vdd less a threshold, so the duty moved by 3.7 % over the
+code at tt and 35.7 % at ss. The load now goes through transmission gates onto two pairs of
+nodes, with two buffers between loaded stages so that each pair cancels the NMOS to PMOS
+imbalance.
 
-The next dsk held the plate of an off cell at vss and carried bit 5 on pair b alone. On the
-running-strobe bench the bit-5 cells switched on while x4 was high, and charge sharing with their
-plates pulled x4 from 0.66 V to 0.36 V. A carry also moved 31 units between the pairs while an
-edge was between them. The shadow nodes and the bits spread over both pairs remove both causes.
-The buffers u2, u4 and u6 were then raised from 2/3 to 4/5 fins and the capacitors from 4 to 5
-fins, which gave the version above.
+The next dsk held the plate of an off cell at vss and carried bit 5 on pair b alone. On a running
+strobe the bit-5 cells switched on while x4 was high, and charge sharing pulled x4 from 0.66 V to
+0.36 V. The shadow nodes and the bits spread over both pairs removed both causes.
 
-With the 0.15 fF wire on every cell plate and no pad, every cell carried the same fixed load
-whatever its weight. Bit 3 then weighed less than bits 0 to 2 together, and the delay stepped back
-at each carry into bits 3 to 5 (-0.07 ps at code 8 and -1.23 ps at code 16 over codes 0 to 20 at
-ss, with steps of up to 1.86 ps). The pad of (w - 1) times 0.15 fF restores the binary weights.
+With a 0.15 fF wire on every plate whatever its weight, bit 3 weighed less than bits 0 to 2
+together, and the delay stepped back at each carry into bits 3 to 5 (-1.23 ps at code 16, ss). A
+metal pad of (w - 1) × 0.15 fF then restored the binary weights, but at the wire factor 1 only.
+At wires 2 that netlist stepped back by 0.33 ps into code 16 and by 1.59 ps into code 32 at ss
+(the dsk decks cut to codes 0, 7, 8, 15, 16, 31, 32 and 63). The plate wire now grows with w.
 
-The plate loads add about a third to every unit, so the step and the range grow with them. The
-cut-down runs below used a copy of the delay bench limited to the codes named, through
-``tools/bench-run ss RUNDIR`` (schematic).
+The pad netlist had a step of 1.95 ps at ss (range 106.0 ps, and 63.4 ps at ff). The steps
+alternated between pair a (odd codes) and pair b (even codes), 1.77 against 1.59 ps on average,
+and both grew from code 0 to about code 21 (1.24 ps into code 2, 1.95 ps into code 21). The
+unit's wire also grows by half from ff to ss with cspread, while its MOS capacitor weighs about as
+much at both corners, so the range ratio of ss to ff was 1.67.
+
+The attempts below led to the present sizes. A line that names the delay bench comes from its dsk
+decks as under Results. Every other line comes from a study deck that is not kept, with one
+source driver, dist, dsk and ckgen (1.5 fF on CK and CKB) for each static code, run with
+``tools/spice-run CORNER DECK RUNDIR``. It gives the steps into codes 1, 2, 24 and 25 (15 to 17
+on the second last line) and the range from code 0 to code 63, within 1.3 ps of the delay bench,
+and a step there is the largest of those. From the followers line on, u1 and u3 are 4/6, and the
+shadow drivers are 4/5 with two-fin switches unless a line names them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 36 30
 
-   * - Attempt
-     - Figures at ss
-     - Why it misses
-   * - plate wire alone (codes 0 to 20, and dsk_ends for the range)
-     - range 81.0 ps, steps -1.23 to 1.86 ps, 2 steps back
-     - the fixed wire per cell breaks the binary weights
-   * - plate wire with the pad (codes 0 to 33 in a cut-down run, then every code in the delay
-       bench)
-     - range 104.5 ps (dsk_ends), steps 1.24 to 1.95 ps over codes 0 to 33, no step back
-     - the larger unit lifts the step above 1.5 ps
-
-A third attempt, with fewer capacitor fins, was not run. A linear estimate from the runs above
-(arithmetic, not simulated) gives about 83 ps at ss with a step near 1.5 ps and 50 ps at ff with
-two fins, and 75 ps at ss and 45 ps at ff with one. No fin count then meets both the step at ss
-and the range at ff, so the ratio of the ss range to the ff range has to fall, for example with
-stronger loaded stages or a smaller wire share in each unit.
+   * - Tried
+     - Figures at ss, and the range at ff
+     - Why
+   * - plate wire alone (delay bench, codes 0 to 20)
+     - steps -1.23 to 1.86 ps, 2 steps back
+     - the fixed wire breaks the binary weights
+   * - plate wire and pad (delay bench)
+     - 106.0 ps, step 1.95 ps, ff 63.4 ps
+     - a larger unit lifts the step
+   * - capacitor 4 fins
+     - 99.6 ps, step 1.81 ps, ff 57.7 ps
+     - ratio up from 1.65 to 1.73
+   * - switches 2 fins, capacitor 4 fins
+     - steps 1.87 to 2.20 ps, ff 72.0 ps
+     - flat over the code, but a larger unit
+   * - followers u1 and u3 at 4/6
+     - steps 1.34 and 1.24 ps into codes 1 and 2, 1.77 and 1.79 ps into 24 and 25, ff 60.7 ps
+     - pairs balanced, but the step grows with the code
+   * - loaded stages 9/11
+     - 84.4 ps, steps 1.05 to 1.44 ps, ff 49.2 ps
+     - not flat, ratio 1.72
+   * - switches 2, capacitor 6, stages 11/14, buffers 6/7
+     - 93.7 ps, step 1.56 ps, ff 56.1 ps
+     - step over 1.5 ps
+   * - switches 2, capacitor 10, stages 14/18, buffers 7/9, shadow 5/6
+     - 92.3 ps, step 1.57 ps, ff 58.3 ps
+     - step over 1.5 ps
+   * - switches 2, capacitor 8, stages 13/17, buffers 6/8
+     - 89.2 ps, step 1.49 ps, ff 54.9 ps
+     - little margin on the step
+   * - switches 2, capacitor 8, stages 14/18, buffers 7/9 (delay bench)
+     - 85.3 ps, step 1.46 ps, ff 52.1 ps
+     - meets both rows, odd steps 1.46 ps against 1.36 ps
+   * - the same with pair a at 15/19
+     - odd and even steps 1.39 and 1.36 ps
+     - pairs balanced
+   * - the same (delay bench, the present netlist)
+     - 83.4 ps, step 1.38 ps, ff 50.7 ps
+     - meets both rows
 
 Known gaps
 ----------
 
-dsk_step is missed at ss in the cut-down run (1.95 ps against 1.5 ps), because the plate wires and
-pads lift every unit by about a third. Two attempts are recorded under Design failures, and the
-full bench has not yet run the dsk decks at ss.
+With doubled wires (wires 2) the step at ss is 1.72 ps, because each unit then carries 0.3 fF of
+plate wire. The rows are judged at the wire factor 1.
 
-The duty change over the code is 0.42 % at tt, against 0.5 % in the plan.
+The duty change over the code at ss is 0.58 % on the delay bench, against 0.5 % in the plan, and
+0.31 % on the unit testbench. The falling edges of the settle codes can account for the
+difference, because 0.50 ps is 0.30 % of the period.
 
-The dsk decks hold 499 instances, of which the samplers and demuxes on CK and CKB are 286, and
-cost 265 CPU s at tt (see the Delay bench note for the whole bench). The unit testbench still
-loads ckgen with 1.5 fF on each side and has not been run with the plate loads.
+The power at tt is 341 µW on the unit testbench, against 182 µW before the plate wires and the
+larger stages and cells.
 
-The duty change was not run with input duties other than 50 %, nor with doubled wire loads.
+The code buffers were not resized for the two-fin switches, so a code change takes longer to reach
+the cells. This matters only for a change on a running strobe, which the logic never makes.
