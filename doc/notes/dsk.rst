@@ -119,6 +119,10 @@ dsk_out_gap_faults   0    0    0
 dsk_power_uw         341  272  437
 ==================== ==== ==== ====
 
+At the crossings of the specification's ranges (``tools/crossed-run RUNDIR dsk_tb``, see the
+Crossed corners note), the unit testbench gives a range of 54.1 ps (ff_rc) to 77.2 ps (ss_rc), a
+largest step of 1.27 ps (ss_rc), no step back and a duty change of 0.23 % or less.
+
 Design failures
 ---------------
 
