@@ -44,6 +44,11 @@ detector_hold=2.66667e-9
 # logic's duty step: decision count of rtl/duty_loop.sv as tisdq_logic places it
 loop_decisions=128
 
+# integration of every deck but the detector's
+# Trapezoidal integration at 1.5 ps holds the split of a check burst within 0.04 % of Gear at
+# 0.5 ps, where Gear at 1 ps read up to 0.22 % high, and takes about two thirds of its CPU.
+max_step=1.5
+
 # stimulus timing
 # The drivers and the pads sit at the static preamble in the operating point, and en rises half a
 # period later. The gate opens 168 ps (tt) to 193 ps (ss) after en at fine code 0, so the strobe
@@ -53,8 +58,8 @@ en_rise=$(calc "0.5 * $T")
 pad_periods=12
 cal_first=4
 cal_periods=4
-cal_dly_periods=9
-dly_switch_delay=3
+cal_dly_periods=8
+dly_switch_delay=2
 table_periods=5
 trained_dly=256
 
@@ -97,7 +102,7 @@ deck_head() {
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
 .param wires=$wires
-.option klu gmin=1e-10 method=gear abstol=1e-10
+.option klu gmin=1e-10 method=trap abstol=1e-10
 .nodeset$bias_levels
 EOF
 }
@@ -110,7 +115,7 @@ transient() {
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 1p $stop 0 1p
+tran ${max_step}p $stop 0 ${max_step}p
 let last = time[length(time)-1]
 echo tran-end \$&last $stop
 wrdata $file $*
@@ -192,6 +197,8 @@ for duty in "${pad_order[@]}"; do
   previous=$duty
 done
 pad_stop=$(calc "$pad_toggle + $end * $T + 4 * $T")
+# rxdqs's output and the load inverter's output carry their wires. Without them the ff deck stopped
+# on "timestep too small" at the first strobe edges and ran twice more at smaller steps.
 {
   deck_head "pad waveforms"
   slice_supplies
@@ -202,6 +209,8 @@ pad_stop=$(calc "$pad_toggle + $end * $T + 4 * $T")
 xrxs ft fc dqs nbias vdd 0 rxdqs
 Nldn dqsb dqs 0 0 nmos_lvt l=20n nfin=2
 Nldp dqsb dqs vdd vdd pmos_lvt l=20n nfin=2
+Cwd dqs 0 {0.15f*cspread*wires}
+Cwdb dqsb 0 {0.15f*cspread*wires}
 EOF
   transient "$pad_stop" pads.txt "v(ft)" "v(fc)"
 } > "$run/pads.sp"
@@ -221,8 +230,8 @@ done
 
 # strobe path deck from ideal pad sources: NAME, then "periods duty code dly" quads
 # The path is the lane's from rxdqs to the sampler clock pins, so the decks start from the static
-# preamble's operating point and need no settling wait. A dly code changes 3 periods into its
-# segment, after the last edges of the segment before have left the line.
+# preamble's operating point and need no settling wait. A dly code changes 2 periods into its
+# segment, after the last edges that the segment before reads have passed dly.
 path_deck() {
   local name=$1 t stop k
   shift
@@ -305,7 +314,7 @@ for ((k = 0; k < ${#duties[@]}; k++)); do
   say "input duty $duty %, code ${anchor[$duty]}: gout ${gout_duty[$duty]} %, dout ${cal_dout[$duty]} %, CK ${cal_ck[$duty]} %, split ${cal_split[$duty]} %"
 done
 # The latency to CK moves by up to about 0.6 periods over the dly code, so these windows start
-# 5 periods into a 9-period segment and end a period before it, which holds whole cycles after
+# 4 periods into an 8-period segment and end a period before it, which holds whole cycles after
 # the dly change at either end of dly.
 for ((k = ${#duties[@]}; k < ${#items[@]} / 4; k++)); do
   duty=${items[4 * k + 1]} dly=${items[4 * k + 3]}
@@ -322,14 +331,18 @@ for duty in "${duties[@]}"; do
 done
 
 # behavioural source whose inverse has the given duty, 15 ps edges, with no breakpoints
+# The source starts high, so each dcc copy starts from a low input as dcc does in the path decks.
+# With a high input no operating point was found at ff, and the deck fell back to uic.
 inverted_pulse() {
   local name=$1 node=$2 duty=$3 stop=$4
   awk -v name="$name" -v node="$node" -v duty="$duty" -v stop="$stop" -v period="$T" -v vdd="$vdd" -v edge=15e-12 '
     BEGIN {
-      points = "0, 0"
+      points = "0, " vdd
+      low = vdd
       for (t = 20e-12; t < stop; t += period) {
         fall = t + (1 - duty / 100) * period
-        points = points sprintf(", %.7g, 0, %.7g, %s, %.7g, %s, %.7g, 0", t - edge / 2, t + edge / 2, vdd, fall - edge / 2, vdd, fall + edge / 2)
+        points = points sprintf(", %.7g, %s, %.7g, %s, %.7g, %s, %.7g, 0", t - edge / 2, low, t + edge / 2, vdd, fall - edge / 2, vdd, fall + edge / 2)
+        low = 0
       }
       print name " " node " 0 V=pwl(time, " points ")"
     }' | fold -w 200 -s | sed '/^B/!s/^/+ /'
@@ -380,6 +393,8 @@ Nlp$duty l$duty out$duty vdd vdd pmos_lvt l=20n nfin=2
 Nln$duty l$duty out$duty 0 0 nmos_lvt l=20n nfin=2
 Nmp$duty m$duty l$duty vdd vdd pmos_lvt l=20n nfin=2
 Nmn$duty m$duty l$duty 0 0 nmos_lvt l=20n nfin=2
+Cwl$duty l$duty 0 {0.15f*cspread*wires}
+Cwm$duty m$duty 0 {0.15f*cspread*wires}
 EOF
       k=0
       for code in ${table_codes[$duty]}; do
@@ -393,9 +408,9 @@ EOF
 table_deck
 
 # start the table deck from its operating point, or else from rail levels
-# At ff the copies' leg nodes between an off switch and its leg are held only by leakage, and no
-# operating point is found. The deck then starts from uic with the bias rails and each copy's dcc
-# rails at the levels of one dcc at code 64. The copies' outputs stay stuck for about 0.65 ns
+# Where the copies' leg nodes between an off switch and its leg are held only by leakage, no
+# operating point may be found. The deck then starts from uic with the bias rails and each copy's
+# dcc rails at the levels of one dcc at code 64. The copies' outputs stay stuck for about 0.65 ns
 # after such a start, so the first code is then held 13 periods.
 table_instances=$(count_instances "$run/table.sp")
 planned=$(calc "$planned + $table_instances * $table_stop * 1e9 * 0.04")
@@ -432,7 +447,7 @@ EOF
   done
   table_start=$(calc "8 * $T")
   table_deck
-  sed -i -e "s/^\.nodeset.*/$levels_ic/" -e "s/^\(tran 1p [^ ]* 0 1p\)$/\1 uic/" "$run/table.sp"
+  sed -i -e "s/^\.nodeset.*/$levels_ic/" -e "s/^\(tran ${max_step}p [^ ]* 0 ${max_step}p\)$/\1 uic/" "$run/table.sp"
   spice table.sp
 fi
 cpu[table]=$(calc "$(cpu_seconds) - $cpu_before")
@@ -515,7 +530,9 @@ check_deck() {
   local name=$1 duty=$2 dly=$3 dcc=$4 start en stop
   start=$(calc "$oe_rise + $burst_static * $T")
   en=$(calc "$oe_rise + $channel_delay + 0.5 * $burst_static * $T")
-  stop=$(calc "$start + $channel_delay + ($burst_preamble + $burst_data + 1) * $T + ${latency[ck]} + 1.2 * $T")
+  # stop a period after the CK rise that ends the last data period, which covers the dly code's
+  # share of the latency at either end
+  stop=$(calc "$start + $channel_delay + ($burst_preamble + $burst_data + 1) * $T + ${latency[ck]}")
   {
     deck_head "check burst, input duty $duty %, dly $dly, dcc $dcc"
     slice_supplies

@@ -12,6 +12,8 @@ detector_hold=4e-9
 # detector_thresholds WIRES NAME:DELVT ...
 # Places one comparator a name on the same ramp of ck - ckb, with DELVT volts of threshold offset on
 # its input device N1, and writes each one's thresholds to detector_NAME.fig in the run folder.
+# up and its load inverter's output carry their wires. Without them the ff deck stopped on
+# "timestep too small" at the sixth decision at a 2 ps step and had to run again at 1 ps.
 detector_thresholds() {
   local wires=$1 low high ramp t_top t_end stop name delvt entry
   shift
@@ -42,6 +44,8 @@ EOF
       echo "xdet_$name ck ckb clk chop up_$name vdd 0 dutydet"
       echo "Nl${name}n upb_$name up_$name 0 0 nmos_lvt l=20n nfin=1"
       echo "Nl${name}p upb_$name up_$name vdd vdd pmos_lvt l=20n nfin=1"
+      echo "Cwu$name up_$name 0 {0.15f*cspread*wires}"
+      echo "Cwb$name upb_$name 0 {0.15f*cspread*wires}"
     done
     printf '%s\n' .control "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
     for entry in "$@"; do

@@ -49,6 +49,8 @@ xckg kout ck ckb vdd 0 ckgen
 xdet ck ckb detclk chop up vdd 0 dutydet
 Nupn upb up 0 0 nmos_lvt l=20n nfin=1
 Nupp upb up vdd vdd pmos_lvt l=20n nfin=1
+Cwup up 0 {0.15f*cspread*wires}
+Cwupb upb 0 {0.15f*cspread*wires}
 
 * gate open from the static preamble on
 ven en 0 PWL(0 0 $en_rise 0 $(calc "$en_rise + 20e-12") {vdd})
@@ -123,6 +125,8 @@ EOF2
       echo "N${side}a${k}n ${side}a$k ${side}n 0 0 nmos_lvt l=20n nfin=2"
       echo "N${side}b${k}p ${side}b$k ${side}p vdd vdd pmos_lvt l=20n nfin=2"
       echo "N${side}b${k}n ${side}b$k ${side}p 0 0 nmos_lvt l=20n nfin=2"
+      echo "C${side}a$k ${side}a$k 0 {0.15f*cspread*wires}"
+      echo "C${side}b$k ${side}b$k 0 {0.15f*cspread*wires}"
     done
   done
 }
