@@ -87,7 +87,9 @@ trapezoidal, 2 ps             +0.28 %              +3.4 ps             47
 ============================  ===================  ==================  ======
 
 Gear at 1 ps read the split up to 0.22 % high. Trapezoidal integration at 1.5 ps holds it within
-0.04 % in two thirds of the CPU. A 2 ps step would save another quarter of each deck, but it moves
+0.04 % in two thirds of the CPU. On the ss burst of 60 % at dly 511 (code 40, run again at Gear
+0.5 ps from the present bench's deck) Gear at 1 ps read 0.10 to 0.13 % high and the present bench
+0.00 to 0.04 %. A 2 ps step would save another quarter of each deck, but it moves
 the split by up to 0.26 % from trapezoidal integration at 1 ps, close to one dcc code and to the
 0.33 % by which tt clears the lower limit, so it is not used.
 
@@ -119,25 +121,27 @@ with the dly change at 3 periods) and bursts that stop 1.2 periods earlier, and 
 by more than 0.001 %. The present bench adds the integration, which moves the split towards Gear
 at 0.5 ps on the same deck (48.80 and 49.71 %), and one ±3σ code at the end of the span by one.
 
-At ss the whole bench was run with the bench before
-(``tools/bench-run ss RUNDIR benches/strobe.sh --wires 1``), which gave the figures of the
-clean-clone CI run of b5fdc7b again, and with the present bench (``signoff sim
-signoff/tisdq.toml strobe --corner ss``), both from the schematic:
+At ss the whole bench was run with the bench before and with the Gear copy
+(``tools/bench-run ss RUNDIR benches/strobe.sh --wires 1``), and with the present bench
+(``signoff sim signoff/tisdq.toml strobe --corner ss``), all from the schematic. The bench before
+gave the figures of the clean-clone CI run of b5fdc7b again. Each entry is the code, the first and
+the last data period's split:
 
-===============  ===========================  ===========================
-Burst at ss      Before: code, first, last    Present: code, first, last
-===============  ===========================  ===========================
-40 %, dly 0      100, 47.46, 49.02 %          100, 47.53, 49.06 %
-45 %, dly 511    92, 49.74, 52.05 %           90, 48.16, 50.58 %
-50 %, dly 256    76, 47.83, 49.55 %           76, 47.84, 49.54 %
-55 %, dly 0      52, 47.71, 49.71 %           52, 47.66, 49.64 %
-60 %, dly 511    40, 47.45, 50.62 %           40, 47.34, 50.55 %
-cpu_s            814                          501
-===============  ===========================  ===========================
+==============  ===================  ===================  ===================
+Burst at ss     Bench before         Gear at 1 ps         Present bench
+==============  ===================  ===================  ===================
+40 %, dly 0     100, 47.46, 49.02 %  100, 47.46, 49.02 %  100, 47.53, 49.06 %
+45 %, dly 511   92, 49.74, 52.05 %   92, 49.74, 52.05 %   90, 48.16, 50.58 %
+50 %, dly 256   76, 47.83, 49.55 %   76, 47.83, 49.55 %   76, 47.84, 49.54 %
+55 %, dly 0     52, 47.71, 49.71 %   52, 47.71, 49.71 %   52, 47.66, 49.64 %
+60 %, dly 511   40, 47.45, 50.62 %   40, 47.46, 50.62 %   40, 47.34, 50.55 %
+cpu_s           814                  709                  501
+==============  ===================  ===================  ===================
 
-Where the code is the same, the split moves by −0.11 to +0.07 %. At 45 % and dly 511 the table
-moved by at most 0.13 %, which moved the crossing by 0.2 codes, and the loop then ended at the
-bottom of its dither of one code either side of the crossing instead of the top.
+The Gear copy moves no split by more than 0.001 %. With the integration, where the code is the
+same, the split moves by −0.11 to +0.07 %. At 45 % and dly 511 the table moved by at most
+0.13 %, which moved the crossing by 0.2 codes, and the loop then ended at the bottom of its
+dither of one code either side of the crossing instead of the top.
 
 The CPU time of each deck below comes from ``signoff sim signoff/tisdq.toml strobe --corner
 CORNER`` at each corner, against the clean-clone CI run of b5fdc7b. These runs shared the machine
