@@ -89,9 +89,9 @@ trapezoidal, 2 ps             +0.28 %              +3.4 ps             47
 Gear at 1 ps read the split up to 0.22 % high. Trapezoidal integration at 1.5 ps holds it within
 0.04 % in two thirds of the CPU. On the ss burst of 60 % at dly 511 (code 40, run again at Gear
 0.5 ps from the present bench's deck) Gear at 1 ps read 0.10 to 0.13 % high and the present bench
-0.00 to 0.04 %. A 2 ps step would save another quarter of each deck, but it moves
-the split by up to 0.26 % from trapezoidal integration at 1 ps, close to one dcc code and to the
-0.33 % by which tt clears the lower limit, so it is not used.
+0.00 to 0.04 %. A 2 ps step would save another quarter of each deck, but it moves the split by up to
+0.26 % from trapezoidal integration at 1 ps, close to one dcc code and to the 0.33 % by which tt
+clears the lower limit, so it is not used.
 
 The ff pad and detector decks used to stop on "timestep too small" and run again at smaller steps.
 The message named iref or ck, which are only the first unknowns of each deck. The nets at fault
@@ -226,9 +226,9 @@ Failures met
 Missed rows and attempts
 ------------------------
 
-The lower split limit (sch_duty_min_pct at least 48 %) is missed at ss. Its best figure is
-47.34 %, in the first data period of the 60 % burst at dly 511, and the first periods of the 40,
-50 and 55 % bursts read 47.53 to 47.84 %. The upper limit is met at every corner, but at ss by one code. One
+The lower split limit (sch_duty_min_pct at least 48 %) is missed at ss. Its best figure is 47.34 %,
+in the first data period of the 60 % burst at dly 511, and the first periods of the 40, 50 and 55 %
+bursts read 47.53 to 47.84 %. The upper limit is met at every corner, but at ss by one code. One
 code moves the 45 % burst at dly 511 by about 0.6 points there, and the bench before read 52.05 %
 two codes higher (see Integration and run time).
 
