@@ -198,7 +198,7 @@ for duty in "${pad_order[@]}"; do
 done
 pad_stop=$(calc "$pad_toggle + $end * $T + 4 * $T")
 # rxdqs's output and the load inverter's output carry their wires. Without them the ff deck stopped
-# on "timestep too small" at the first strobe edges and ran twice more at smaller steps.
+# on "timestep too small" at the first strobe edges and ran again at half the step.
 {
   deck_head "pad waveforms"
   slice_supplies
