@@ -171,12 +171,21 @@ while j < n
   let j = j + 1
 end
 
-* duty at the tap codes and code 511
+* duty at the tap codes and code 511, and over every code
 let dly_duty_shift_max_pct = -1e3
 let dly_duty_shift_min_pct = 1e3
+let dly_duty_all_max_pct = -1e3
+let dly_duty_all_min_pct = 1e3
 let dly_taps = 0
 let j = 0
 while j < n
+  let shiftall = (dutyout[j] - dutyin[j])*100
+  if shiftall > dly_duty_all_max_pct
+    let dly_duty_all_max_pct = shiftall
+  end
+  if shiftall < dly_duty_all_min_pct
+    let dly_duty_all_min_pct = shiftall
+  end
   if code[j] = 64*floor(code[j]/64) or code[j] = 511
     let shift = (dutyout[j] - dutyin[j])*100
     let dly_taps = dly_taps + 1
@@ -200,10 +209,11 @@ let dly_fall_range_ps = (e2[n-1] - e2[0])*1e12
 let dly_settle_max_ps = vecmax(abs(settle))*1e12
 let dly_duty_in_pct = mean(dutyin)*100
 let dly_duty_change_pct = dly_duty_shift_max_pct - dly_duty_shift_min_pct
+let dly_duty_change_all_pct = dly_duty_all_max_pct - dly_duty_all_min_pct
 print dly_codes dly_steps dly_taps
 print dly_min_ps dly_range_ps dly_step_max_ps dly_step_min_ps dly_nonmonotonic dly_settle_max_ps
 print dly_fall_range_ps dly_fall_step_max_ps dly_fall_step_min_ps dly_fall_nonmonotonic
-print dly_duty_in_pct dly_duty_shift_min_pct dly_duty_shift_max_pct dly_duty_change_pct
+print dly_duty_in_pct dly_duty_shift_min_pct dly_duty_shift_max_pct dly_duty_change_pct dly_duty_change_all_pct
 
 * table of every code
 let j = 0
