@@ -58,7 +58,7 @@ en_rise=$(calc "0.5 * $T")
 pad_periods=12
 cal_first=4
 cal_periods=4
-cal_dly_periods=8
+cal_dly_periods=7
 dly_switch_delay=2
 table_periods=5
 trained_dly=256
@@ -115,6 +115,7 @@ transient() {
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+save $*
 tran ${max_step}p $stop 0 ${max_step}p
 let last = time[length(time)-1]
 echo tran-end \$&last $stop
@@ -314,8 +315,8 @@ for ((k = 0; k < ${#duties[@]}; k++)); do
   say "input duty $duty %, code ${anchor[$duty]}: gout ${gout_duty[$duty]} %, dout ${cal_dout[$duty]} %, CK ${cal_ck[$duty]} %, split ${cal_split[$duty]} %"
 done
 # The latency to CK moves by up to about 0.6 periods over the dly code, so these windows start
-# 4 periods into an 8-period segment and end a period before it, which holds whole cycles after
-# the dly change at either end of dly.
+# 3 periods into a 7-period segment and end a period before it. Every edge that they read reaches
+# dly after its code change, and none of the next segment's edges reaches CK inside them.
 for ((k = ${#duties[@]}; k < ${#items[@]} / 4; k++)); do
   duty=${items[4 * k + 1]} dly=${items[4 * k + 3]}
   end=$(calc "$end + ${items[4 * k]} * $T")

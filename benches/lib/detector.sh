@@ -15,7 +15,7 @@ detector_hold=4e-9
 # up and its load inverter's output carry their wires. Without them the ff deck stopped on
 # "timestep too small" at the sixth decision at a 2 ps step and had to run again at 1 ps.
 detector_thresholds() {
-  local wires=$1 low high ramp t_top t_end stop name delvt entry
+  local wires=$1 low high ramp t_top t_end stop name delvt entry vectors
   shift
   ramp=$(calc "$detector_ramp_decisions * $detector_clock")
   low=$(calc "$vdd / 2 - $detector_span / 2")
@@ -52,11 +52,13 @@ EOF
       name=${entry%%:*} delvt=${entry#*:}
       echo "alter @n.xdet_$name.n1[delvtrand] = $delvt"
     done
+    vectors="v(clk) v(chop) v(ck) v(ckb)$(for entry in "$@"; do printf ' v(up_%s)' "${entry%%:*}"; done)"
     cat <<EOF
+save $vectors
 tran 2p $stop 0 2p
 let last = time[length(time)-1]
 echo tran-end \$&last $stop
-wrdata detector.txt v(clk) v(chop) v(ck) v(ckb)$(for entry in "$@"; do printf ' v(up_%s)' "${entry%%:*}"; done)
+wrdata detector.txt $vectors
 .endc
 .end
 EOF
