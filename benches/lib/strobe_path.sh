@@ -74,6 +74,12 @@ EOF
   echo "* delay line and deskew codes"
   [ "$dly_code" = - ] || echo "0 $dly_code" | dly_code_sources
   for ((bit = 0; bit < 6; bit++)); do echo "vdk$bit dk$bit 0 ${k[bit]}"; done
+  cat <<EOF
+
+* sampler inputs at the receiver's output common mode, 50 mV apart
+vop outp 0 0.455
+von outn 0 0.405
+EOF
 }
 
 # dly code pins from a list of "time code" pairs on standard input
@@ -98,25 +104,14 @@ dcc_code_sources() {
 }
 
 # sampler and demux clock loads on CK and CKB
-# Each sampler is its clock gates alone, the 12-fin tail and its four 2-fin reset PMOS, as MOS loads,
-# and its 6 fins on run are MOS loads too. Each demux is a copy of its clock buffers, and the six
-# 2-fin clock gates on each buffer output are one 12-fin inverter with their six wires. CK and CKB
-# see the same gates as with whole samplers and 24 gate copies, with 140 devices fewer.
+# Each demux is a copy of its clock buffers. The six 2-fin clock gates on each buffer output are MOS
+# loads of their 12 n and 12 p fins, which give CK and CKB the same edges as 24 gate copies.
 strobe_loads() {
-  local pin side sampler stage
-  cat <<EOF2
-* sampler run inputs
-Nlrunp vdd run vdd vdd pmos_lvt l=20n nfin=4
-Nlrunn 0 run 0 0 nmos_lvt l=20n nfin=8
-EOF2
+  slice_samplers 32 32 | sed '/^\* demuxes/,$d'
+  local pin side stage
   for pin in ck ckb; do
-    if [ "$pin" = ck ]; then side=ldme; sampler=lse; else side=ldmo; sampler=lso; fi
+    if [ "$pin" = ck ]; then side=ldme; else side=ldmo; fi
     cat <<EOF2
-
-* sampler clock input on $pin
-N${sampler}tn 0 $pin 0 0 nmos_lvt l=20n nfin=12
-N${sampler}rp vdd $pin vdd vdd pmos_lvt l=20n nfin=8
-
 * demux clock input copy on $pin
 N${side}1p ${side}n $pin vdd vdd pmos_lvt l=20n nfin=2
 N${side}1n ${side}n $pin 0 0 nmos_lvt l=20n nfin=2
@@ -126,9 +121,8 @@ C${side}n ${side}n 0 {0.15f*cspread*wires}
 C${side}p ${side}p 0 {0.15f*cspread*wires}
 EOF2
     for stage in n p; do
-      echo "N${side}g${stage}p ${side}g$stage ${side}$stage vdd vdd pmos_lvt l=20n nfin=12"
-      echo "N${side}g${stage}n ${side}g$stage ${side}$stage 0 0 nmos_lvt l=20n nfin=12"
-      echo "C${side}g$stage ${side}g$stage 0 {0.9f*cspread*wires}"
+      echo "N${side}g${stage}p vdd ${side}$stage vdd vdd pmos_lvt l=20n nfin=12"
+      echo "N${side}g${stage}n 0 ${side}$stage 0 0 nmos_lvt l=20n nfin=12"
     done
   done
 }
