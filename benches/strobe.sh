@@ -58,7 +58,7 @@ en_rise=$(calc "0.5 * $T")
 pad_periods=12
 cal_first=4
 cal_periods=4
-cal_dly_periods=7
+cal_dly_periods=8
 dly_switch_delay=2
 table_periods=5
 trained_dly=256
@@ -315,8 +315,9 @@ for ((k = 0; k < ${#duties[@]}; k++)); do
   say "input duty $duty %, code ${anchor[$duty]}: gout ${gout_duty[$duty]} %, dout ${cal_dout[$duty]} %, CK ${cal_ck[$duty]} %, split ${cal_split[$duty]} %"
 done
 # The latency to CK moves by up to about 0.6 periods over the dly code, so these windows start
-# 3 periods into a 7-period segment and end a period before it. Every edge that they read reaches
-# dly after its code change, and none of the next segment's edges reaches CK inside them.
+# 4 periods into an 8-period segment and end a period before it, which holds whole cycles after
+# the dly change at either end of dly. At ss the CK split still moves by 0.2 % from periods 5 to 7
+# to periods 4 to 6, so the segment is not made shorter.
 for ((k = ${#duties[@]}; k < ${#items[@]} / 4; k++)); do
   duty=${items[4 * k + 1]} dly=${items[4 * k + 3]}
   end=$(calc "$end + ${items[4 * k]} * $T")
