@@ -27,8 +27,8 @@ run one at a time.
    steps the duty outwards from 50 % by 5 % at a time, 12 to 20 periods a duty, so that the
    channel's slow tail has died out when one period of ft and fc is recorded for each duty.
 4. The calibration deck is the lane's strobe path from rxdqs to the sampler clock pins (gate, dcc,
-   dly, dist, dsk at code 32, ckgen, both samplers, a copy of each demux's clock buffers with the
-   24 clock gates they drive, and dutydet), with ideal sources on ft and fc that replay the
+   dly, dist, dsk at code 32, ckgen, both samplers, a copy of each demux's clock buffers with MOS
+   loads for the 24 clock gates they drive, and dutydet), with ideal sources on ft and fc that replay the
    recorded periods. Each input duty runs 4 periods at dly 256, at the code that 3.5 codes a point
    of input error predicts, moved by −6, −3, 0, +3 and +6 codes so that dout spans a few points.
    Each check pair away from dly 256 then runs 8 periods at its own dly code, which changes 2
@@ -143,23 +143,64 @@ same, the split moves by −0.11 to +0.07 %. At 45 % and dly 511 the table moved
 0.13 %, which moved the crossing by 0.2 codes, and the loop then ended at the bottom of its
 dither of one code either side of the crossing instead of the top.
 
+Run time
+--------
+
+The five bursts took three fifths of the bench and the calibration deck most of the rest. Each
+burst's first 1.1 ns (high impedance, the channel delay and the static preamble) belong to the read,
+so the cuts below look for work that no figure sees. Each was compared with the bench before on the
+same cells, and a cut that moved a split by more than 0.05 % or any code was not taken.
+
+.. list-table:: Cuts of run time and their comparisons (schematic)
+   :header-rows: 1
+   :widths: 34 32 26 8
+
+   * - Cut
+     - Comparison
+     - Before, after
+     - Taken
+   * - every deck keeps only the vectors it writes (``save`` ahead of ``tran``)
+     - ff burst of 60 % at dly 511 from the bench before, ``ngspice -b`` on the deck both ways
+     - 73.3, 60.6 CPU s, written waveforms equal
+     - yes
+   * - the 24 demux clock gate copies as MOS loads of their fins (12 n and 12 p on each buffer
+       output)
+     - the same deck
+     - CK rises within 0.001 ps, splits within 0.001 %, 57.9 CPU s
+     - yes
+   * - the samplers as their clock gates alone, as MOS loads
+     - the same deck
+     - CK rises up to 13 ps late, first data period's split 48.78, 56.36 %
+     - no
+   * - calibration dly segments of 7 periods, read over periods 4 to 6
+     - ``tools/bench-run ss RUNDIR benches/strobe.sh --wires 1 --duties "40 60" --pairs
+       "40:0 60:511"``
+     - calibration split at 60 %, dly 511: 42.60, 42.82 %
+     - no
+
+The sampler's latch and tail nodes shape the load that its clock gates put on CK, so whole samplers
+stay. The shorter dly segment reads the ss path before it has settled from the dly change. The
+cut-down ss run, which held the two cuts that were taken as well, kept every code, moved the burst
+splits by at most 0.0003 % and the CK duty at dly 256 by at most 0.002 %, and took 185 CPU s against
+212 with the bench before.
+
 The CPU time of each deck below comes from ``signoff sim signoff/tisdq.toml strobe --corner
-CORNER`` at each corner, against the clean-clone CI run of b5fdc7b. These runs shared the machine
-with five other ngspice jobs, where the bench before took 814 CPU s at ss against 739 in that CI
-run, and one deck took up to a third more CPU from one run to the next.
+CORNER`` at each corner, and each entry gives the CPU s before and after the cuts. Both sets of runs
+shared the machine with five other ngspice jobs, where one deck can take up to a third more CPU from
+one run to the next.
 
-======  ========  =====  ===========  =====  ===========  =====  ============
-Corner  detector  pads   calibration  table  five bursts  cpu_s  CI, b5fdc7b
-======  ========  =====  ===========  =====  ===========  =====  ============
-tt      20        17     143          30     320          534    762
-ss      18        21     114          27     316          501    739
-ff      26        21     172          32     336          591    924
-======  ========  =====  ===========  =====  ===========  =====  ============
+======  ========  =======  ===========  =======  ===========  =========
+Corner  detector  pads     calibration  table    five bursts  cpu_s
+======  ========  =======  ===========  =======  ===========  =========
+tt      20 / 17   17 / 14  143 / 116    30 / 27  320 / 270    534 / 447
+ss      18 / 20   21 / 17  114 / 105    27 / 22  316 / 242    501 / 410
+ff      26 / 19   21 / 14  172 / 115    32 / 26  336 / 275    591 / 454
+======  ========  =======  ===========  =======  ===========  =========
 
-The five bursts take three fifths of the bench. Each is 1,035 instances for 3.6 to 3.9 ns, and its
-first 1.1 ns (high impedance, the channel delay and the static preamble) belong to the read. In
-these runs the bench stays within the budget of 500 CPU s a corner at ss only, and it would need
-the 2 ps step or fewer bursts to stay within it at tt and ff.
+The bench now stays within 450 CPU s at tt and ss. At ff the burst of 55 % at dly 0 found no
+operating point from its ``.nodeset``, with the MOS loads' internal drain nodes among those that
+ngspice named singular, and ran again from the same levels as ``.ic``. That cost about 10 CPU s,
+so ff stayed 4 CPU s above 450 in this run.
 
 Results
 -------
@@ -168,34 +209,39 @@ Every figure below comes from the schematic, from ``signoff sim signoff/tisdq.to
 --corner CORNER`` at each corner. The codes are the nominal, +3σ and −3σ comparators' at the
 pair's dly code, and the margin is the smallest of the three.
 
-======  =============  ============  ======  ========  ========  ================
-Corner  Input, dly     Codes         Margin  First     Last      Lowest, highest
-======  =============  ============  ======  ========  ========  ================
-tt      40 %, 0        96 / 95 / 95  19      49.63 %   50.08 %   49.63, 50.10 %
-tt      45 %, 511      80 / 79 / 79  35      49.61 %   50.15 %   49.61, 50.19 %
-tt      50 %, 256      60 / 60 / 60  48      49.44 %   49.96 %   49.44, 49.99 %
-tt      55 %, 0        42 / 42 / 42  30      49.07 %   49.71 %   49.07, 49.71 %
-tt      60 %, 511      24 / 25 / 25  12      48.33 %   49.12 %   48.33, 49.12 %
-ss      40 %, 0        100/101/101   14      47.53 %   49.06 %   47.53, 49.06 %
-ss      45 %, 511      90 / 91 / 91  24      48.16 %   50.58 %   48.16, 50.58 %
-ss      50 %, 256      76 / 75 / 75  39      47.84 %   49.54 %   47.84, 49.54 %
-ss      55 %, 0        52 / 51 / 51  39      47.66 %   49.64 %   47.66, 49.64 %
-ss      60 %, 511      40 / 39 / 39  27      47.34 %   50.55 %   47.34, 50.55 %
-ff      40 %, 0        96 / 96 / 96  19      49.24 %   49.55 %   49.18, 49.56 %
-ff      45 %, 511      78 / 78 / 78  37      49.29 %   49.89 %   49.29, 49.92 %
-ff      50 %, 256      56 / 56 / 56  44      49.65 %   50.21 %   49.65, 50.21 %
-ff      55 %, 0        34 / 26 / 26  0       49.57 %   50.03 %   49.57, 50.05 %
-ff      60 %, 511      14 / 16 / 17  0       48.78 %   49.70 %   48.78, 49.74 %
-======  =============  ============  ======  ========  ========  ================
+======  =============  ===============  ======  ========  ========  ================
+Corner  Input, dly     Codes            Margin  First     Last      Lowest, highest
+======  =============  ===============  ======  ========  ========  ================
+tt      40 %, 0        96 / 95 / 95     19      49.58 %   50.01 %   49.58, 50.04 %
+tt      45 %, 511      80 / 79 / 79     35      49.53 %   50.09 %   49.53, 50.11 %
+tt      50 %, 256      60 / 61 / 61     48      49.37 %   49.89 %   49.37, 49.92 %
+tt      55 %, 0        42 / 42 / 42     30      48.98 %   49.64 %   48.98, 49.64 %
+tt      60 %, 511      24 / 25 / 25     12      48.23 %   49.07 %   48.23, 49.07 %
+ss      40 %, 0        100 / 100 / 100  15      48.04 %   49.42 %   48.04, 49.42 %
+ss      45 %, 511      90 / 91 / 90     24      48.62 %   50.77 %   48.62, 50.77 %
+ss      50 %, 256      74 / 75 / 74     40      47.37 %   48.88 %   47.37, 48.90 %
+ss      55 %, 0        50 / 51 / 50     38      47.22 %   49.03 %   47.22, 49.03 %
+ss      60 %, 511      38 / 39 / 38     26      46.56 %   49.36 %   46.56, 49.36 %
+ff      40 %, 0        98 / 98 / 98     17      49.44 %   49.91 %   49.34, 49.91 %
+ff      45 %, 511      78 / 78 / 78     37      49.04 %   49.64 %   49.04, 49.64 %
+ff      50 %, 256      56 / 56 / 56     44      49.39 %   49.98 %   49.39, 49.98 %
+ff      55 %, 0        34 / 26 / 27     0       49.30 %   49.77 %   49.30, 49.77 %
+ff      60 %, 511      14 / 16 / 17     0       48.58 %   49.48 %   48.58, 49.53 %
+======  =============  ===============  ======  ========  ========  ================
 
-The split lies between 48.33 and 50.19 % at tt, 47.34 and 50.58 % at ss, and 48.78 and 50.21 % at
-ff. All five input duties are corrected at tt and ss (path_gain 1.20 and 1.87). At ff (path_gain
+The split lies between 48.23 and 50.11 % at tt, 46.56 and 50.77 % at ss, and 48.58 and 49.98 % at
+ff. All five input duties are corrected at tt and ss (path_gain 1.17 and 1.68). At ff (path_gain
 1.07) the ±3σ loops at 55 and 60 % stop at the span's end at every dly code, so 3 are corrected.
 The ±3σ thresholds are 48.16 and 51.84 % CK duty at tt, 48.19 and 51.93 % or 48.07 and 51.69 % at
 ss, and 48.25 and 51.75 % at ff, so the chop places a loop's two phase codes either side of the
 offset, and the three comparators land within one code of each other wherever the span allows.
 
-The split climbs through every burst, by 0.3 to 0.9 points at tt and ff and by 1.5 to 3.2 points
+These runs hold the dsk cell with two-fin switches and eight-fin capacitors (dsk note), which the
+runs before the cuts did not. On the same cells the cuts keep every code (see Run time), so the
+changes from those runs come from dsk. They are largest at ss, where path_gain was 1.87, the codes
+were up to 2 higher and the split moves by −0.8 to +0.5 points.
+
+The split climbs through every burst, by 0.4 to 0.9 points at tt and ff and by 1.4 to 2.8 points
 at ss, because the long channel's slow tail keeps the pad duty moving after the 4-period toggling
 preamble. The loop trains on a continuous read in which the tail has died out, so the first data
 periods of a burst read low, most at ss, where the path behind dcc has a gain of 1.9.
@@ -226,11 +272,10 @@ Failures met
 Missed rows and attempts
 ------------------------
 
-The lower split limit (sch_duty_min_pct at least 48 %) is missed at ss. Its best figure is 47.34 %,
-in the first data period of the 60 % burst at dly 511, and the first periods of the 40, 50 and 55 %
-bursts read 47.53 to 47.84 %. The upper limit is met at every corner, but at ss by one code. One
-code moves the 45 % burst at dly 511 by about 0.6 points there, and the bench before read 52.05 %
-two codes higher (see Integration and run time).
+The lower split limit (sch_duty_min_pct at least 48 %) is missed at ss. Its best figure is 46.56 %,
+in the first data period of the 60 % burst at dly 511, and the first periods of the 50 and 55 %
+bursts read 47.37 and 47.22 %. The upper limit is met at every corner, with 50.77 % at ss. One
+code moves the 45 % burst at dly 511 by about 0.6 points there.
 
 .. list-table:: Attempts at the lower split limit at ss
    :header-rows: 1
