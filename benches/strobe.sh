@@ -115,6 +115,7 @@ transient() {
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+save $*
 tran ${max_step}p $stop 0 ${max_step}p
 let last = time[length(time)-1]
 echo tran-end \$&last $stop
@@ -315,7 +316,8 @@ for ((k = 0; k < ${#duties[@]}; k++)); do
 done
 # The latency to CK moves by up to about 0.6 periods over the dly code, so these windows start
 # 4 periods into an 8-period segment and end a period before it, which holds whole cycles after
-# the dly change at either end of dly.
+# the dly change at either end of dly. At ss the CK split still moves by 0.2 % from periods 5 to 7
+# to periods 4 to 6, so the segment is not made shorter.
 for ((k = ${#duties[@]}; k < ${#items[@]} / 4; k++)); do
   duty=${items[4 * k + 1]} dly=${items[4 * k + 3]}
   end=$(calc "$end + ${items[4 * k]} * $T")

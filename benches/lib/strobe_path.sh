@@ -104,11 +104,11 @@ dcc_code_sources() {
 }
 
 # sampler and demux clock loads on CK and CKB
-# Each demux is replaced by a copy of its clock buffers loaded with the 24 clock gates they drive.
-# The pin sees the same gates, and the decks run about a quarter faster without the flops.
+# Each demux is a copy of its clock buffers. The six 2-fin clock gates on each buffer output are MOS
+# loads of their 12 n and 12 p fins, which give CK and CKB the same edges as 24 gate copies.
 strobe_loads() {
   slice_samplers 32 32 | sed '/^\* demuxes/,$d'
-  local pin side k
+  local pin side stage
   for pin in ck ckb; do
     if [ "$pin" = ck ]; then side=ldme; else side=ldmo; fi
     cat <<EOF2
@@ -120,13 +120,9 @@ N${side}2n ${side}p ${side}n 0 0 nmos_lvt l=20n nfin=2
 C${side}n ${side}n 0 {0.15f*cspread*wires}
 C${side}p ${side}p 0 {0.15f*cspread*wires}
 EOF2
-    for ((k = 1; k <= 6; k++)); do
-      echo "N${side}a${k}p ${side}a$k ${side}n vdd vdd pmos_lvt l=20n nfin=2"
-      echo "N${side}a${k}n ${side}a$k ${side}n 0 0 nmos_lvt l=20n nfin=2"
-      echo "N${side}b${k}p ${side}b$k ${side}p vdd vdd pmos_lvt l=20n nfin=2"
-      echo "N${side}b${k}n ${side}b$k ${side}p 0 0 nmos_lvt l=20n nfin=2"
-      echo "C${side}a$k ${side}a$k 0 {0.15f*cspread*wires}"
-      echo "C${side}b$k ${side}b$k 0 {0.15f*cspread*wires}"
+    for stage in n p; do
+      echo "N${side}g${stage}p vdd ${side}$stage vdd vdd pmos_lvt l=20n nfin=12"
+      echo "N${side}g${stage}n 0 ${side}$stage 0 0 nmos_lvt l=20n nfin=12"
     done
   done
 }
