@@ -9,12 +9,14 @@ route=long
 wires=1
 reads=2
 bursts_per_read=4
+max_step=1.5p
 while [ $# -gt 0 ]; do
   case $1 in
     --route) route=$2; shift 2 ;;
     --wires) wires=$2; shift 2 ;;
     --reads) reads=$2; shift 2 ;;
     --bursts-per-read) bursts_per_read=$2; shift 2 ;;
+    --max-step) max_step=$2; shift 2 ;;
     *) fail "unknown option $1" ;;
   esac
 done
@@ -24,6 +26,7 @@ case $route in
   *) fail "unknown route $route" ;;
 esac
 (( reads >= 1 && bursts_per_read >= 1 )) || fail "a run needs one read of one burst at least"
+[[ $max_step =~ ^[0-9]+([.][0-9]+)?p$ ]] || fail "give the maximum step in ps, as 2p (not $max_step)"
 
 # read timing: seamless BL32 bursts, reads spaced by a whole number of controller cycles
 # Eight strobe periods make one controller cycle. A read is spaced so that en, which rises up to about
@@ -69,10 +72,9 @@ EOF2
 }
 
 # transient, end check and the probes written for the C++ measurements
-# Keep every deck at the same maximum step, because the strobe path's delay moves by about 4 ps from
-# 1 ps to 2 ps and the calibration codes must hold in the lane. At 2 ps the tt strobe and lane decks
-# stopped on "timestep too small" at node iref.
-max_step=1p
+# Every deck runs at the same maximum step, because the strobe path's delay moves by 1.7 ps from 1 ps
+# to 1.5 ps at ss and the calibration codes must hold in the lane. A 2 ps step moved the data edges at
+# the sampler input by 0.7 ps and the eye width by one 1/64 UI bin, so the bench stays at 1.5 ps.
 transient() {
   local stop=$1 start_mode=$2; shift 2
   cat <<EOF2
