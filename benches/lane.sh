@@ -9,7 +9,7 @@ route=long
 wires=1
 reads=2
 bursts_per_read=4
-max_step=1.5p
+max_step=1p
 while [ $# -gt 0 ]; do
   case $1 in
     --route) route=$2; shift 2 ;;
@@ -73,8 +73,9 @@ EOF2
 
 # transient, end check and the probes written for the C++ measurements
 # Every deck runs at the same maximum step, because the strobe path's delay moves by 1.7 ps from 1 ps
-# to 1.5 ps at ss and the calibration codes must hold in the lane. A 2 ps step moved the data edges at
-# the sampler input by 0.7 ps and the eye width by one 1/64 UI bin, so the bench stays at 1.5 ps.
+# to 1.5 ps at ss and the calibration codes must hold in the lane. The bench stays at 1 ps: at 1.25 ps
+# and 1.5 ps the ff lane deck stopped on "timestep too small" at 2.44 ns, and at 1.5 ps the tt eye
+# width moved by one 1/64 UI bin.
 transient() {
   local stop=$1 start_mode=$2; shift 2
   cat <<EOF2
