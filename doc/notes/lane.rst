@@ -90,7 +90,7 @@ neighbours' receivers sit on their own supply and bias and are not counted. Term
 that of the victim's termination leg, which returns through its own pin of the slice, and driver
 power is that of all five DRAM drivers.
 
-.. list-table:: Lane bench, ``signoff sim signoff/tisdq.toml lane --corner CORNER`` (schematic)
+.. list-table:: Lane bench at 1 ps, ``signoff sim signoff/tisdq.toml lane --corner CORNER`` (schematic)
    :header-rows: 1
 
    * - Figure
@@ -98,45 +98,45 @@ power is that of all five DRAM drivers.
      - ss
      - ff
    * - codes found (gate, dcc, dly)
-     - 13, 62, 343
-     - 11, 70, 175
-     - 17, 60, 393
+     - 13, 62, 167
+     - --
+     - --
    * - bit errors, bits compared
      - 0, 256
-     - 0, 256
-     - 0, 256
+     - --
+     - --
    * - eye at the sampler input, best phase
-     - 512 mV, 0.58 UI
-     - 287 mV, 0.56 UI
-     - 627 mV, 0.58 UI
+     - 502 mV, 0.58 UI
+     - --
+     - --
    * - eye at the CK edges, at the CKB edges
-     - 510 mV, 469 mV
-     - 258 mV, 301 mV
-     - 622 mV, 672 mV
+     - 498 mV, 469 mV
+     - --
+     - --
    * - CK or CKB rise from its eye centre, worst
-     - 0.071 UI
-     - 0.139 UI
-     - 0.041 UI
+     - 0.061 UI
+     - --
+     - --
    * - PRBS7 positions sent, fewest sends of one
      - 127, 2
-     - 127, 2
-     - 127, 2
+     - --
+     - --
    * - sampling split at the sampler pins
-     - 51.70 %
-     - 56.63 %
-     - 50.24 %
+     - 51.41 %
+     - --
+     - --
    * - energy, IP supply
-     - 0.163 pJ/bit (1.95 mW)
-     - 0.133 pJ/bit (1.59 mW)
-     - 0.211 pJ/bit (2.53 mW)
+     - 0.170 pJ/bit (2.04 mW)
+     - --
+     - --
    * - termination and driver power
      - 1.02 mW and 14.6 mW
-     - 0.58 mW and 10.0 mW
-     - 1.56 mW and 20.2 mW
-   * - CPU, calibration decks and lane deck
-     - 172 s and 854 s
-     - 173 s and 801 s
-     - 212 s and 919 s
+     - --
+     - --
+   * - model agreement, height and width
+     - 1.80 %, 5.41 %
+     - --
+     - --
 
 Both reads of each run close by count. Each passes 72 CK periods and gets 18 nibbles out of each
 demux. The last CK edge of the first read comes 1.12 ns (tt), 1.03 ns (ss) and 1.21 ns (ff) before
@@ -154,54 +154,50 @@ Run time
 --------
 
 Size any change to the bench as BSIM-CMG instances × simulated ns × 0.04 CPU s before you run it.
-The bench prints the CPU time of its child processes up to the lane deck (``cpu_calibration_s``,
-every calibration deck and tool), of the lane deck alone (``cpu_lane_deck_s``) and of the whole
-bench with the model replay (``cpu_s``). ``make test`` lists ``cpu_s`` of every bench run under
-the sign-off run folder (tools/cpu-table).
+The rate holds at the bench's 1 ps maximum step. The bench prints the CPU time of its child
+processes up to the lane deck (``cpu_calibration_s``, every calibration deck and tool), of the lane
+deck alone (``cpu_lane_deck_s``) and of the whole bench with the model replay (``cpu_s``).
+``make test`` lists ``cpu_s`` of every bench run under the sign-off run folder (tools/cpu-table).
 
-.. list-table:: Decks of one corner at a 1 ps maximum step
+.. list-table:: Decks of one corner
    :header-rows: 1
 
    * - Deck
      - Instances
      - Simulated
      - Sized
-     - Before the cuts
    * - strobe calibration
      - 890
      - 7.00 ns
      - 249 CPU s
-     - 992, 8.67 ns, 344 CPU s
    * - data calibration
      - 158
      - 6.33 ns
      - 40 CPU s
-     - 158, 7.33 ns, 46 CPU s
    * - gate fine delay
      - 186
      - 4.6 ns
      - 34 CPU s
-     - 186, 7.8 ns, 58 CPU s
    * - lane
      - 1,330
      - 30.33 ns
      - 1,614 CPU s
-     - 1,330, 31.33 ns, 1,667 CPU s
 
 The duty detector deck (31 instances over 195 ns at a 2 ps step) runs far below its product, at
-about 45 CPU s. The cuts were these:
-
-- The strobe calibration takes the samplers as clock loads, as it takes the demuxes, and steps its
-  codes every six periods instead of eight.
-- The gate-only deck opens the gate at code 0 and at code 31 within 4.6 ns instead of 7.8 ns. The
-  tt and ss runs in this note took it at 4.2 ns, where code 31 opened 0.23 ns before the end at ss
-  (2.37 ns after en), so it was lengthened.
-- The controller grid starts at 0.2 ns, so the lane and the data calibration start their first
-  read two periods in instead of eight.
+about 45 CPU s. At ff it stops on "timestep too small" at 6.0 ns and runs again at 1 ps. The model's channel and receiver decks run at 2 ps in 15 to 25 CPU s. Earlier
+cuts took the samplers into the strobe calibration as clock loads and stepped its codes every six
+periods instead of eight (8.67 ns before), shortened the gate-only deck from 7.8 ns to 4.6 ns, and
+started the controller grid at 0.2 ns, so that the lane and the data calibration start their first
+read two periods in instead of eight (31.33 ns and 7.33 ns before).
 
 The lane deck spends its 182 periods as follows: two before the first read, 78 for each read (64
 of them data), 18 of high impedance between the reads and six after the last. 128 periods, or
-70 %, carry compared bits. Its instances are these:
+70 %, carry compared bits, and the rest cannot go. en must stay high until each demux has handed
+out its last nibble and then low for one controller cycle, with both edges on the grid. The last CK
+rise of the first read comes 1.0 to 1.2 ns before en falls, less than the 1.33 ns that one cycle
+fewer would take off. The last nibble of the second read leaves the demuxes 0.17 ns after the tail
+at ss. A stop two periods after the tail would take 2 % off the deck and leave that nibble 0.16 ns,
+so the stop keeps its six periods. Its instances are these:
 
 .. list-table:: Instances of the lane deck
    :header-rows: 1
@@ -235,43 +231,148 @@ of them data), 18 of high impedance between the reads and six after the last. 12
 
 The neighbours' receivers stay whole. rxamp is a single folded stage, so its input stage holds 18
 of its 22 devices, and a cut-down copy would take less than 1 % off the deck while the bench kept a
-second netlist of the receiver to maintain. The gap between the reads cannot shrink either. en
-must stay high until each demux has handed out its last nibble, about 81 periods after the read
-starts, and low for one controller cycle, and both edges sit on the grid.
+second netlist of the receiver to maintain.
 
-Measured on the same machine with about five other busy ngspice processes on the 8 cores
-(``signoff sim signoff/tisdq.toml lane --corner tt``), the bench took 988 CPU s before the cuts
-(208 s of calibration, 734 s of lane deck) and 945 and 1,078 CPU s in two runs after them (150 and
-172 s of calibration, 751 and 854 s of lane deck). The two later runs differ only in the demux's c1
-pair, so the 14 % between them comes from the load. The calibration fell by 17 to 28 %, as sized,
-and the lane deck's 3 % is lost in that spread. These runs took 0.018 to 0.021 CPU s an
-instance-ns, and the clean-clone CI run with every bench side by side took 0.04 to 0.05 CPU s an
-instance-ns in the lane deck.
+.. list-table:: CPU of the bench, ``signoff sim signoff/tisdq.toml lane --corner CORNER`` at 1 ps
+   :header-rows: 1
 
-The bench's budget is 1,300 CPU s a corner in that CI run. The lane deck alone is sized at 1,614
-CPU s, so the bench cannot meet the budget with the present slice. Once the calibration decks give
-way to codes from the model, the deck must come to about 850 to 1,000 instances at 30.3 ns to
-fit. dly at its planned 150 devices would take 130 instances off the lane deck and as many off the
-strobe calibration.
+   * - Run
+     - tt
+     - ss
+     - ff
+   * - clean-clone CI run of b5fdc7b, every bench side by side
+     - 1,216 s (217 s and 980 s)
+     - 1,103 s (194 s and 889 s)
+     - 1,331 s (222 s and 1,086 s)
+   * - this machine, five other ngspice runs on 8 cores
+     - 1,291 s (193 s and 1,082 s)
+     - @SS1@
+     - @FF1@
 
-A 2 ps maximum step cut the first 6 ns of the tt lane deck from 368 to 236 CPU s, and moved every
-edge at the CK pin about 4 ps later (1.5 ps at the dqs node). The calibration decks move in step
-with it. The bench still runs at 1 ps, because 2 ps stopped two tt decks (see below).
+Each cell gives ``cpu_s`` with the calibration and the lane deck in parentheses. The runs on this
+machine gave exactly the figures of the CI run (Figures, above) and took more CPU, so the load here
+was at least that of the CI run. The budget is 1,300 CPU s a corner in the CI run, so the bench
+misses it at ff by 31 s, and the lane deck alone is sized at 1,614 CPU s. Once the
+calibration decks give way to codes from the model, the deck must come to about 850 to 1,000
+instances at 30.3 ns to fit with room. dly at its planned 150 devices would take 130 instances off
+the lane deck and as many off the strobe calibration.
 
-Trapezoidal integration at a 2 ps maximum step was tried next. On the first 4 ns of the tt strobe
-calibration it put the first CK rise 2.0 ps late of a 0.5 ps reference (Gear at 1 ps: 1.5 ps,
-trapezoidal at 1 ps: 0.5 ps, Gear at 2 ps: 5.0 ps) and took 68 % of the CPU of Gear at 1 ps. The
-whole bench ran that way at ss with the same figures as at 1 ps within 0.5 mV and 2 dly codes, in
-269 CPU s of calibration and 962 CPU s of lane deck. At tt and ff the lane deck stopped on
-"timestep too small, trouble with node iref" at 6.96 ns and 3.52 ns, on a DQS edge at the gate,
-while iref itself stayed within 0.3366 V to 0.3376 V. A cut-down copy of the tt deck stopped at the
-same 6.96168 ns with 20 fF on iref, with vntol at 10 µV or 0.1 µV, with abstol at 1 nA, with 40
-Newton iterations a point and with rshunt at 1 GΩ (cut-down decks, not kept), so
-the stop follows the time points that the 2 ps step lays down and not a tolerance. At 1.5 ps the
-trapezoidal ff deck stopped the same way at 2.86 ns, while Gear at 1.5 ps passed the first 7.3 ns
-at tt and 4.5 ns at ff in about 80 % of the CPU of 1 ps. Gear at 2 ps had passed those times too
-and stopped later (20.3 ns at tt), so a 1.5 ps lane was not run whole. The rerun at 1 ps after such
-a stop costs more than a 1 ps run from the start, and every deck stays at Gear and 1 ps.
+Maximum step
+~~~~~~~~~~~~
+
+Every deck of the bench runs with Gear integration at one maximum step, 1 ps by default
+(``--max-step``). The time points are bounded by the maximum step nearly everywhere, so the step
+sets the cost, and it must be the same in every deck, because the calibration codes must hold in
+the lane. A deck that stops on "timestep too small" is run again at half the step.
+
+A larger step was tried on a cut-down copy of the bench at ss, where the eye is smallest: one read
+of two bursts (64 bits compared, a 9.0 ns lane deck), with
+``tools/bench-run ss RUNDIR benches/lane.sh --reads 1 --bursts-per-read 2 --max-step STEP``
+(schematic). The model figures do not move with the step, because the model's block decks run at
+2 ps in every case.
+
+.. list-table:: Cut-down lane at ss against the maximum step (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - 1 ps
+     - 1.5 ps
+     - 2 ps
+   * - codes found (gate, dcc, dly)
+     - 10, 80, 271
+     - 10, 80, 265
+     - 10, 80, 256
+   * - bit errors, bits compared
+     - 0, 64
+     - 0, 64
+     - 0, 64
+   * - eye at the sampler input, best phase
+     - 300.0 mV, 0.625 UI
+     - 300.4 mV, 0.625 UI
+     - 300.5 mV, 0.641 UI
+   * - eye at the CK edges, at the CKB edges
+     - 286.5 mV, 193.8 mV
+     - 287.0 mV, 211.9 mV
+     - 290.1 mV, 243.6 mV
+   * - CK and CKB rise from the eye centre, worst
+     - 0.106 UI, 0.141 UI
+     - 0.108 UI, 0.136 UI
+     - 0.103 UI, 0.117 UI
+   * - sampling split at the sampler pins
+     - 52.95 %
+     - 52.50 %
+     - 51.51 %
+   * - energy, IP supply
+     - 0.1386 pJ/bit
+     - 0.1384 pJ/bit
+     - 0.1381 pJ/bit
+   * - model agreement, height and width
+     - 13.25 %, 5.00 %
+     - 13.37 %, 5.00 %
+     - 13.39 %, 2.44 %
+   * - CPU, calibration, lane deck, whole bench
+     - 149 s, 290 s, 457 s
+     - 153 s, 232 s, 406 s
+     - 136 s, 190 s, 372 s
+
+Against the 1 ps run, the zero crossings of the sampler input (outp less outn) came 0.41 ps later
+on average at 1.5 ps (0.74 ps at most) and 0.70 ps later at 2 ps (1.40 ps at most), and the eye's
+width at its zero crossings grew by 0.57 ps and 1.07 ps. The strobe path's delay at dcc 64 and
+dly 256 grew by 1.7 ps and 3.0 ps in the strobe calibration, and the dly code took that up, so the
+CK rises in the lane sat within 0.5 ps of their places at 1 ps. The 1 ps lane deck run again with
+``ngspice -b`` at 2 ps and its own codes put every CK edge 3.1 ps later and gave the same best-phase
+eye as the whole 2 ps bench. So the step moves the eye and the strobe path, and the dly code, the
+split and the eye at the CKB edges follow the calibration. The six dly codes of 1.5 ps moved the
+split by 0.46 points (signoff/pending, dly-duty), and with it the CKB eye by 18 mV.
+
+At 2 ps the eye width moved by one of its 1/64 UI bins, which is its resolution, and the width
+agreement by 2.6 points. At 1.5 ps every judged figure of the cut-down copy moved by less than its
+resolution, so the whole bench was run at 1.5 ps (``signoff sim signoff/tisdq.toml lane --corner
+CORNER`` with the default step at 1.5 ps, schematic):
+
+.. list-table:: Whole bench at 1.5 ps, with 1 ps in parentheses (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - codes found (gate, dcc, dly)
+     - 13, 62, 157 (167)
+     - 10, 80, 265 (271)
+   * - bit errors, bits compared
+     - 0, 256 (0, 256)
+     - 0, 256 (0, 256)
+   * - eye at the sampler input, best phase
+     - 498.9 mV, 0.594 UI (502 mV, 0.578 UI)
+     - 285.9 mV, 0.563 UI (287 mV, 0.563 UI)
+   * - eye at the CK edges, at the CKB edges
+     - 497 mV, 487 mV (498 mV, 469 mV)
+     - 264 mV, 204 mV (264 mV, 190 mV)
+   * - energy, IP supply
+     - 0.170 pJ/bit (0.170 pJ/bit)
+     - 0.138 pJ/bit (0.138 pJ/bit)
+   * - model agreement, height and width
+     - 1.13 %, 2.63 % (1.8 %, 5.4 %)
+     - 13.57 %, 11.11 % (14.0 %, 11.1 %)
+   * - CPU, whole bench on this machine
+     - 956 s (1,291 s)
+     - 954 s (@SS1CPU@)
+   * - CPU, calibration and lane deck
+     - 147 s and 784 s (193 s and 1,082 s)
+     - 166 s and 765 s (@SS1PARTS@)
+
+At ss every judged figure held within its resolution. At tt the eye width moved by one bin, as far
+as its resolution, and the width agreement by 2.8 points with it, so 1.5 ps fails there the rule
+that a step change must move every figure by much less than its resolution, although it took 26 %
+off the tt bench. At ff the lane deck stopped on
+"timestep too small, trouble with node iref" at 2.44 ns, and its rerun at 0.75 ps would have cost
+more than the 1 ps deck. The stop comes just after the first handout of the even demux (wclke) and
+a DQS edge that rises at 0.26 V/ps at the slice's dqs node. Run alone to 3 ns, the same ff deck
+stopped within 3 ps of the same time at 1.25 ps, with 16 fF on iref and with the start level
+that the deck means for iref (see below), and without KLU it found no operating point. It ran at 1 ps in 131 CPU s, and at 1.5 ps with
+trtol 1 in 164 CPU s, because the tighter truncation error laid down 4,096 points against 3,263.
+So every deck stays at 1 ps. Earlier runs met the same stop at 2 ps at tt (20.3 ns into the lane
+deck), and trapezoidal integration at 1.5 ps and 2 ps stopped the ff and tt lane decks.
 
 Model agreement
 ---------------
@@ -292,7 +393,7 @@ transistor eye, and the bench prints:
    * - mdl_eye_height_mv, mdl_eye_width_ui
      - the model's eye at its own centre, classed by the sent bits over data UIs
    * - agree_eye_height_pct, agree_eye_width_pct
-     - 100 |mdl - sch| / sch against sch_eye_height_mv and sch_eye_width_ui
+     - 100 × \|mdl - sch\| / sch against sch_eye_height_mv and sch_eye_width_ui
    * - agree_centre_ps
      - the model's eye centre less the transistor eye centre (positive when the model is late)
    * - mdl_eye_delay_ps, mdl_eye_correlation, mdl_eye_height_at_sch_centre_mv
@@ -427,3 +528,14 @@ Design failures met on the way
      - Not found. The strobe deck stops at the same time with 50 Newton iterations a point or
        with 20 fF on iref. The cut-down strobe calibration ran at 2 ps at tt and ff.
      - Every deck stays at a 1 ps maximum step.
+   * - At 1.25 ps and 1.5 ps the ff lane deck stopped on "timestep too small" at node iref at
+       2.44 ns, just after the first handout of the even demux, while tt and ss ran whole at
+       1.5 ps.
+     - Not found. The ff deck run alone to 3 ns stopped at the same time with 16 fF on iref and
+       with its start level on iref, and ran at 1 ps.
+     - Every deck stays at a 1 ps maximum step (Maximum step, above).
+   * - ngspice warns that the lane's start level for xs.iref names no node, and drops it.
+     - The slice's reference input is the top-level node iref, so the slice holds no node
+       xs.iref.
+     - Not made yet. The start level belongs on iref, and the change moves the lane's operating
+       point, so it needs a run at every corner.
