@@ -99,49 +99,50 @@ power is that of all five DRAM drivers.
      - ff
    * - codes found (gate, dcc, dly)
      - 13, 62, 167
-     - --
-     - --
+     - 10, 80, 271
+     - 17, 56, 188
    * - bit errors, bits compared
      - 0, 256
-     - --
-     - --
+     - 0, 256
+     - 0, 256
    * - eye at the sampler input, best phase
      - 502 mV, 0.58 UI
-     - --
-     - --
+     - 287 mV, 0.56 UI
+     - 614 mV, 0.58 UI
    * - eye at the CK edges, at the CKB edges
      - 498 mV, 469 mV
-     - --
-     - --
+     - 264 mV, 190 mV
+     - 668 mV, 599 mV
    * - CK or CKB rise from its eye centre, worst
      - 0.061 UI
-     - --
-     - --
+     - 0.112 UI
+     - 0.044 UI
    * - PRBS7 positions sent, fewest sends of one
      - 127, 2
-     - --
-     - --
+     - 127, 2
+     - 127, 2
    * - sampling split at the sampler pins
      - 51.41 %
-     - --
-     - --
+     - 53.32 %
+     - 50.81 %
    * - energy, IP supply
      - 0.170 pJ/bit (2.04 mW)
-     - --
-     - --
+     - 0.138 pJ/bit (1.66 mW)
+     - 0.221 pJ/bit (2.65 mW)
    * - termination and driver power
      - 1.02 mW and 14.6 mW
-     - --
-     - --
+     - 0.58 mW and 10.0 mW
+     - 1.56 mW and 20.2 mW
    * - model agreement, height and width
      - 1.80 %, 5.41 %
-     - --
-     - --
+     - 14.01 %, 11.11 %
+     - 1.63 %, 8.11 %
 
-Both reads of each run close by count. Each passes 72 CK periods and gets 18 nibbles out of each
-demux. The last CK edge of the first read comes 1.12 ns (tt), 1.03 ns (ss) and 1.21 ns (ff) before
-en falls, and run falls 0.26 ns, 0.39 ns and 0.19 ns after en. The second read ends before en falls. Against the same bench before the cost
-cuts below, the tt run found the same dcc and dly codes and gave the same errors and bits, eyes
+The runs on this machine gave exactly the figures of the clean-clone CI run of b5fdc7b. Both reads
+of each run close by count. Each passes 72 CK periods and gets 18 nibbles out of each demux. The
+last CK edge of the first read comes 1.20 ns (tt), 1.02 ns (ss) and 1.30 ns (ff) before en falls,
+and run falls 0.26 ns, 0.37 ns and 0.19 ns after en. The second read ends before en falls. Against
+the same bench before the cost cuts below, the tt run found the same dcc and dly codes and gave the same errors and bits, eyes
 within 0.3 mV and IP power within 2 µW (gate code 11 then, on a grid that started at 0). The
 demux's reordered c1 pair (demux note) then moved the tt IP power by 0.6 µW and the eyes by less
 than 0.01 mV.
@@ -194,7 +195,7 @@ The lane deck spends its 182 periods as follows: two before the first read, 78 f
 of them data), 18 of high impedance between the reads and six after the last. 128 periods, or
 70 %, carry compared bits, and the rest cannot go. en must stay high until each demux has handed
 out its last nibble and then low for one controller cycle, with both edges on the grid. The last CK
-rise of the first read comes 1.0 to 1.2 ns before en falls, less than the 1.33 ns that one cycle
+rise of the first read comes 1.0 to 1.3 ns before en falls, less than the 1.33 ns that one cycle
 fewer would take off. The last nibble of the second read leaves the demuxes 0.17 ns after the tail
 at ss. A stop two periods after the tail would take 2 % off the deck and leave that nibble 0.16 ns,
 so the stop keeps its six periods. Its instances are these:
@@ -244,14 +245,14 @@ second netlist of the receiver to maintain.
      - 1,216 s (217 s and 980 s)
      - 1,103 s (194 s and 889 s)
      - 1,331 s (222 s and 1,086 s)
-   * - this machine, five other ngspice runs on 8 cores
+   * - this machine, load average 4 to 6 on its 8 cores
      - 1,291 s (193 s and 1,082 s)
-     - @SS1@
-     - @FF1@
+     - 1,025 s (163 s and 845 s)
+     - 1,178 s (200 s and 959 s)
 
 Each cell gives ``cpu_s`` with the calibration and the lane deck in parentheses. The runs on this
-machine gave exactly the figures of the CI run (Figures, above) and took more CPU, so the load here
-was at least that of the CI run. The budget is 1,300 CPU s a corner in the CI run, so the bench
+machine gave exactly the figures of the CI run (Figures, above) and took from 11 % less to 6 % more
+CPU, so the load here was close to that of the CI run. The budget is 1,300 CPU s a corner in the CI run, so the bench
 misses it at ff by 31 s, and the lane deck alone is sized at 1,614 CPU s. Once the
 calibration decks give way to codes from the model, the deck must come to about 850 to 1,000
 instances at 30.3 ns to fit with room. dly at its planned 150 devices would take 130 instances off
@@ -263,7 +264,9 @@ Maximum step
 Every deck of the bench runs with Gear integration at one maximum step, 1 ps by default
 (``--max-step``). The time points are bounded by the maximum step nearly everywhere, so the step
 sets the cost, and it must be the same in every deck, because the calibration codes must hold in
-the lane. A deck that stops on "timestep too small" is run again at half the step.
+the lane. A deck that stops on "timestep too small" is run again at half the step. A step change
+is taken only where every figure moves by much less than its distance to its limit and by much
+less than the resolution at which it is judged.
 
 A larger step was tried on a cut-down copy of the bench at ss, where the eye is smallest: one read
 of two bursts (64 bits compared, a 9.0 ns lane deck), with
@@ -356,23 +359,23 @@ CORNER`` with the default step at 1.5 ps, schematic):
      - 13.57 %, 11.11 % (14.0 %, 11.1 %)
    * - CPU, whole bench on this machine
      - 956 s (1,291 s)
-     - 954 s (@SS1CPU@)
+     - 954 s (1,025 s)
    * - CPU, calibration and lane deck
      - 147 s and 784 s (193 s and 1,082 s)
-     - 166 s and 765 s (@SS1PARTS@)
+     - 166 s and 765 s (163 s and 845 s)
 
 At ss every judged figure held within its resolution. At tt the eye width moved by one bin, as far
-as its resolution, and the width agreement by 2.8 points with it, so 1.5 ps fails there the rule
-that a step change must move every figure by much less than its resolution, although it took 26 %
-off the tt bench. At ff the lane deck stopped on
-"timestep too small, trouble with node iref" at 2.44 ns, and its rerun at 0.75 ps would have cost
-more than the 1 ps deck. The stop comes just after the first handout of the even demux (wclke) and
-a DQS edge that rises at 0.26 V/ps at the slice's dqs node. Run alone to 3 ns, the same ff deck
-stopped within 3 ps of the same time at 1.25 ps, with 16 fF on iref and with the start level
-that the deck means for iref (see below), and without KLU it found no operating point. It ran at 1 ps in 131 CPU s, and at 1.5 ps with
-trtol 1 in 164 CPU s, because the tighter truncation error laid down 4,096 points against 3,263.
-So every deck stays at 1 ps. Earlier runs met the same stop at 2 ps at tt (20.3 ns into the lane
-deck), and trapezoidal integration at 1.5 ps and 2 ps stopped the ff and tt lane decks.
+as its resolution, and the width agreement by 2.8 points with it, although the step took 26 % off
+the tt bench and 7 % off the ss bench on this machine, whose load moved between the runs. At ff the lane deck stopped on "timestep too small, trouble with node iref" at
+2.44 ns, and its rerun at 0.75 ps would have cost more than the 1 ps deck. The stop comes just
+after the first handout of the even demux (wclke) and a DQS edge that rises at 0.26 V/ps at the
+slice's dqs node. Run alone to 3 ns, the same ff deck stopped within 3 ps of the same time at
+1.25 ps, with 16 fF on iref, and with the start level that the deck means for iref (Design
+failures, below). Without KLU it found no operating point. It ran at 1 ps in 131 CPU s, and at
+1.5 ps with trtol 1 in 164 CPU s, because the tighter truncation error laid down 4,096 points
+against 3,263. So every deck stays at 1 ps. Earlier runs met the same stop at 2 ps at tt (20.3 ns
+into the lane deck), and trapezoidal integration at 1.5 ps and 2 ps stopped the ff and tt lane
+decks.
 
 Model agreement
 ---------------
@@ -415,24 +418,24 @@ model is built and the attempts that brought it into agreement are in the link m
      - ss
      - ff
    * - transistor eye (schematic), best phase
-     - 511.7 mV, 0.578 UI
-     - 286.7 mV, 0.563 UI
-     - 626.9 mV, 0.578 UI
+     - 502.3 mV, 0.578 UI
+     - 287.4 mV, 0.563 UI
+     - 614.1 mV, 0.578 UI
    * - model eye, best phase
-     - 496.4 mV, 0.609 UI
-     - 248.9 mV, 0.609 UI
-     - 604.5 mV, 0.609 UI
+     - 493.3 mV, 0.609 UI
+     - 247.1 mV, 0.625 UI
+     - 604.1 mV, 0.625 UI
    * - agree_eye_height_pct
-     - 3.00
-     - 13.20
-     - 3.57
+     - 1.80
+     - 14.01
+     - 1.63
    * - agree_eye_width_pct
      - 5.41
-     - 8.33
-     - 5.41
+     - 11.11
+     - 8.11
    * - agree_centre_ps
-     - +2.60
-     - 0.00
+     - +1.30
+     - -1.30
      - +1.30
    * - CPU of the channel and receiver decks
      - 19.6 s and 25.9 s
