@@ -377,6 +377,26 @@ against 3,263. So every deck stays at 1 ps. Earlier runs met the same stop at 2 
 into the lane deck), and trapezoidal integration at 1.5 ps and 2 ps stopped the ff and tt lane
 decks.
 
+The bench therefore still misses its budget at ff in the CI run (1,331 CPU s against 1,300). The
+attempts on it are these:
+
+.. list-table:: Attempts on the lane's CPU budget
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Tried
+     - Figure
+     - Why it was not kept
+   * - 2 ps in every deck
+     - cut-down ss copy 372 against 457 CPU s, lane deck 190 against 290 CPU s
+     - the ss eye width moved by one 1/64 UI bin and the width agreement by 2.6 points
+   * - 1.5 ps in every deck
+     - 956 (tt) and 954 (ss) against 1,291 and 1,025 CPU s at 1 ps on this machine
+     - the tt eye width moved by one bin, and the ff lane deck stopped at 2.44 ns
+   * - 1.25 ps, ff lane deck to 3 ns
+     - stopped at 2.44 ns, as at 1.5 ps
+     - no larger step runs the ff deck, and the ff corner is the one over budget
+
 Model agreement
 ---------------
 
