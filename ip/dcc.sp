@@ -1,14 +1,16 @@
 * dcc
 .subckt dcc_stage in out pgate ngate vdd vss params: fins=4
-* restoring inverter, 2 fins so each starved stage sees a sharp input edge
-Nrestore_p restored in vdd vdd pmos_lvt l=20n nfin=2
-Nrestore_n restored in vss vss nmos_lvt l=20n nfin=2
+* restoring inverter
+* With 2 fins here and on the switches a pulse narrower than about 15 % of the period lost a further
+* 1 % to 4 % in every stage, and the loss grew with each stage until the pulse vanished. At 4 fins a
+* narrow pulse loses what a wide one does.
+Nrestore_p restored in vdd vdd pmos_lvt l=20n nfin=4
+Nrestore_n restored in vss vss nmos_lvt l=20n nfin=4
 
 * starved inverter, limit PMOS sets the rising edge and limit NMOS the falling edge
-* The limit fins set this stage's share of the shift. The 2-fin switches leave the limit devices in charge.
 Nlimit_p psource pgate vdd vdd pmos_lvt l=20n nfin={fins}
-Nswitch_p out restored psource vdd pmos_lvt l=20n nfin=2
-Nswitch_n out restored nsource vss nmos_lvt l=20n nfin=2
+Nswitch_p out restored psource vdd pmos_lvt l=20n nfin=4
+Nswitch_n out restored nsource vss nmos_lvt l=20n nfin=4
 Nlimit_n nsource ngate vss vss nmos_lvt l=20n nfin={fins}
 
 * wire loads
@@ -26,9 +28,9 @@ Nunit_n_diode unit_n unit_n vss vss nmos_lvt l=20n nfin=80
 Nunit_p_mirror unit_p nbias vss vss nmos_lvt l=20n nfin=2
 Nunit_p_diode unit_p unit_p vdd vdd pmos_lvt l=20n nfin=80
 
-* rising-edge rail, 156 base units plus the code in NMOS legs
-* The base sets the current span (1 to 1.81) and with it the end-to-middle step ratio and the centre bow.
-Nbase_up pgate unit_n vss vss nmos_lvt l=20n nfin=156
+* rising-edge rail, 166 base units plus the code in NMOS legs
+* The base sets the current span (1 to 1.77) and with it the end-to-middle step ratio and the centre bow.
+Nbase_up pgate unit_n vss vss nmos_lvt l=20n nfin=166
 Nleg_up0 leg_up0 unit_n vss vss nmos_lvt l=20n nfin=1
 Nswitch_up0 pgate d0 leg_up0 vss nmos_lvt l=20n nfin=1
 Nleg_up1 leg_up1 unit_n vss vss nmos_lvt l=20n nfin=2
@@ -44,11 +46,11 @@ Nswitch_up5 pgate d5 leg_up5 vss nmos_lvt l=20n nfin=4
 Nleg_up6 leg_up6 unit_n vss vss nmos_lvt l=20n nfin=64
 Nswitch_up6 pgate d6 leg_up6 vss nmos_lvt l=20n nfin=8
 
-* falling-edge rail, 146 base units plus the complement of the code in PMOS legs
+* falling-edge rail, 152 base units plus the complement of the code in PMOS legs
 * A PMOS switch conducts while its bit is low, so no inverters are needed for the complement.
-* The base is 10 units below the rising rail's because at equal bases the PMOS DAC gave about 5 % more
-* current, which left the duty 1 % to 2 % low at code 64.
-Nbase_down ngate unit_p vdd vdd pmos_lvt l=20n nfin=146
+* The base is 14 units below the rising rail's. A narrow high pulse is lost sooner than a narrow low
+* pulse at ss, so the curve is placed about 1 % higher there than equal bases would put it.
+Nbase_down ngate unit_p vdd vdd pmos_lvt l=20n nfin=152
 Nleg_down0 leg_down0 unit_p vdd vdd pmos_lvt l=20n nfin=1
 Nswitch_down0 ngate d0 leg_down0 vdd pmos_lvt l=20n nfin=1
 Nleg_down1 leg_down1 unit_p vdd vdd pmos_lvt l=20n nfin=2
@@ -72,21 +74,25 @@ Nngate_diode ngate ngate vss vss nmos_lvt l=20n nfin=14
 Cpgate pgate vdd {50f*cspread}
 Cngate ngate vss {50f*cspread}
 
-* nine starved stages, limit fins growing by about 1.3 a stage
+* thirteen starved stages, limit fins growing by about 1.1 a stage and 1.2 at the end
 * The narrowest pulse meets the last stages, so they get the smallest share of the shift.
-xstage1 in starved1 pgate ngate vdd vss dcc_stage fins=4
-xstage2 starved1 starved2 pgate ngate vdd vss dcc_stage fins=5
-xstage3 starved2 starved3 pgate ngate vdd vss dcc_stage fins=6
-xstage4 starved3 starved4 pgate ngate vdd vss dcc_stage fins=8
-xstage5 starved4 starved5 pgate ngate vdd vss dcc_stage fins=10
-xstage6 starved5 starved6 pgate ngate vdd vss dcc_stage fins=13
-xstage7 starved6 starved7 pgate ngate vdd vss dcc_stage fins=17
-xstage8 starved7 starved8 pgate ngate vdd vss dcc_stage fins=22
-xstage9 starved8 starved9 pgate ngate vdd vss dcc_stage fins=28
+xstage1 in starved1 pgate ngate vdd vss dcc_stage fins=12
+xstage2 starved1 starved2 pgate ngate vdd vss dcc_stage fins=12
+xstage3 starved2 starved3 pgate ngate vdd vss dcc_stage fins=13
+xstage4 starved3 starved4 pgate ngate vdd vss dcc_stage fins=13
+xstage5 starved4 starved5 pgate ngate vdd vss dcc_stage fins=15
+xstage6 starved5 starved6 pgate ngate vdd vss dcc_stage fins=17
+xstage7 starved6 starved7 pgate ngate vdd vss dcc_stage fins=19
+xstage8 starved7 starved8 pgate ngate vdd vss dcc_stage fins=21
+xstage9 starved8 starved9 pgate ngate vdd vss dcc_stage fins=26
+xstage10 starved9 starved10 pgate ngate vdd vss dcc_stage fins=30
+xstage11 starved10 starved11 pgate ngate vdd vss dcc_stage fins=35
+xstage12 starved11 starved12 pgate ngate vdd vss dcc_stage fins=42
+xstage13 starved12 starved13 pgate ngate vdd vss dcc_stage fins=52
 
-* output, 2 fins then 4 fins to drive the dly input
-Ndrive_p drive starved9 vdd vdd pmos_lvt l=20n nfin=2
-Ndrive_n drive starved9 vss vss nmos_lvt l=20n nfin=2
+* output, 4 fins twice to drive the dly input
+Ndrive_p drive starved13 vdd vdd pmos_lvt l=20n nfin=4
+Ndrive_n drive starved13 vss vss nmos_lvt l=20n nfin=4
 Nout_p out drive vdd vdd pmos_lvt l=20n nfin=4
 Nout_n out drive vss vss nmos_lvt l=20n nfin=4
 
