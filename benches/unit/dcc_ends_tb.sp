@@ -9,28 +9,33 @@ Vss vss 0 0
 Iref vdd iref {20u/rspread}
 xbias iref nbias pbias vdd vss bias
 
-* Start the bias rails and the dcc rails near their levels at each corner, picked by vdd. The operating
-* point does not converge at ff, and from zero the rails take about 12 ns to settle.
-.param sel_tt = {vdd > 0.68 && vdd < 0.72}
-.param sel_ss = {vdd < 0.68}
-.param sel_ff = {vdd > 0.72}
-.param v_nbias = {0.337*sel_tt + 0.343*sel_ss + 0.329*sel_ff}
-.param v_pbias = {0.338*sel_tt + 0.306*sel_ss + 0.372*sel_ff}
-.param v_unit_n = {0.196*sel_tt + 0.158*sel_ss + 0.218*sel_ff}
-.param v_unit_p = {0.505*sel_tt + 0.534*sel_ss + 0.501*sel_ff}
-.param v_pgate = {0.40*sel_tt + 0.39*sel_ss + 0.42*sel_ff}
-.param v_ngate = {0.31*sel_tt + 0.30*sel_ss + 0.31*sel_ff}
+* Start the bias rails and the dcc rails near their levels at each corner, picked by vdd and rspread.
+* The operating point does not converge at every corner, and from wrong levels the bias rails settle
+* with a time constant of about 3 ns. ss and ss_cold, and ss_rc and ff_hot, share vdd and rspread, so
+* the second of each pair starts 20 to 40 mV away and the first code is held for 12 ns.
+.param at_lo = {vdd < 0.68}
+.param at_mid = {vdd > 0.68 && vdd < 0.72}
+.param at_hi = {vdd > 0.72}
+.param rs_lo = {rspread < 0.9}
+.param rs_mid = {rspread > 0.9 && rspread < 1.1}
+.param rs_hi = {rspread > 1.1}
+.param v_nbias = {at_mid*(0.3371*rs_mid + 0.3535*rs_lo + 0.3251*rs_hi) + at_lo*(0.3275*rs_hi + 0.3388*rs_lo) + at_hi*(0.3419*rs_lo + 0.3197*rs_hi)}
+.param v_pbias = {at_mid*(0.3377*rs_mid + 0.3196*rs_lo + 0.3512*rs_hi) + at_lo*(0.3243*rs_hi + 0.3072*rs_lo) + at_hi*(0.3585*rs_lo + 0.3826*rs_hi)}
+.param v_unit_n = {at_mid*(0.1956*rs_mid + 0.2011*rs_lo + 0.1912*rs_hi) + at_lo*(0.1521*rs_hi + 0.1519*rs_lo) + at_hi*(0.2225*rs_lo + 0.2147*rs_hi)}
+.param v_unit_p = {at_mid*(0.5053*rs_mid + 0.4989*rs_lo + 0.5104*rs_hi) + at_lo*(0.5405*rs_hi + 0.5335*rs_lo) + at_hi*(0.4963*rs_lo + 0.5051*rs_hi)}
+.param v_pgate = {at_mid*(0.406*rs_mid + 0.396*rs_lo + 0.414*rs_hi) + at_lo*(0.410*rs_hi + 0.398*rs_lo) + at_hi*(0.415*rs_lo + 0.429*rs_hi)}
+.param v_ngate = {at_mid*(0.309*rs_mid + 0.320*rs_lo + 0.301*rs_hi) + at_lo*(0.295*rs_hi + 0.303*rs_lo) + at_hi*(0.319*rs_lo + 0.304*rs_hi)}
 .ic v(vdd)={vdd} v(iref)={v_nbias} v(nbias)={v_nbias} v(xbias.pd)={v_pbias} v(pbias)={v_pbias}
 
-* code pins, 32 windows of 6 strobe periods (1 ns) from 4 ns, held at code 0 before
+* code pins, 32 windows of 6 strobe periods (1 ns) from 12 ns, held at code 0 before
 * Every code from 0 to 15, then every code from 112 to 127.
-Vd0 d0 0 PWL(0 0 5000.0p 0 5020.0p {vdd} 6000.0p {vdd} 6020.0p 0 7000.0p 0 7020.0p {vdd} 8000.0p {vdd} 8020.0p 0 9000.0p 0 9020.0p {vdd} 10000.0p {vdd} 10020.0p 0 11000.0p 0 11020.0p {vdd} 12000.0p {vdd} 12020.0p 0 13000.0p 0 13020.0p {vdd} 14000.0p {vdd} 14020.0p 0 15000.0p 0 15020.0p {vdd} 16000.0p {vdd} 16020.0p 0 17000.0p 0 17020.0p {vdd} 18000.0p {vdd} 18020.0p 0 19000.0p 0 19020.0p {vdd} 20000.0p {vdd} 20020.0p 0 21000.0p 0 21020.0p {vdd} 22000.0p {vdd} 22020.0p 0 23000.0p 0 23020.0p {vdd} 24000.0p {vdd} 24020.0p 0 25000.0p 0 25020.0p {vdd} 26000.0p {vdd} 26020.0p 0 27000.0p 0 27020.0p {vdd} 28000.0p {vdd} 28020.0p 0 29000.0p 0 29020.0p {vdd} 30000.0p {vdd} 30020.0p 0 31000.0p 0 31020.0p {vdd} 32000.0p {vdd} 32020.0p 0 33000.0p 0 33020.0p {vdd} 34000.0p {vdd} 34020.0p 0 35000.0p 0 35020.0p {vdd})
-Vd1 d1 0 PWL(0 0 6000.0p 0 6020.0p {vdd} 8000.0p {vdd} 8020.0p 0 10000.0p 0 10020.0p {vdd} 12000.0p {vdd} 12020.0p 0 14000.0p 0 14020.0p {vdd} 16000.0p {vdd} 16020.0p 0 18000.0p 0 18020.0p {vdd} 20000.0p {vdd} 20020.0p 0 22000.0p 0 22020.0p {vdd} 24000.0p {vdd} 24020.0p 0 26000.0p 0 26020.0p {vdd} 28000.0p {vdd} 28020.0p 0 30000.0p 0 30020.0p {vdd} 32000.0p {vdd} 32020.0p 0 34000.0p 0 34020.0p {vdd})
-Vd2 d2 0 PWL(0 0 8000.0p 0 8020.0p {vdd} 12000.0p {vdd} 12020.0p 0 16000.0p 0 16020.0p {vdd} 20000.0p {vdd} 20020.0p 0 24000.0p 0 24020.0p {vdd} 28000.0p {vdd} 28020.0p 0 32000.0p 0 32020.0p {vdd})
-Vd3 d3 0 PWL(0 0 12000.0p 0 12020.0p {vdd} 20000.0p {vdd} 20020.0p 0 28000.0p 0 28020.0p {vdd})
-Vd4 d4 0 PWL(0 0 20000.0p 0 20020.0p {vdd})
-Vd5 d5 0 PWL(0 0 20000.0p 0 20020.0p {vdd})
-Vd6 d6 0 PWL(0 0 20000.0p 0 20020.0p {vdd})
+Vd0 d0 0 PWL(0 0 13000.0p 0 13020.0p {vdd} 14000.0p {vdd} 14020.0p 0 15000.0p 0 15020.0p {vdd} 16000.0p {vdd} 16020.0p 0 17000.0p 0 17020.0p {vdd} 18000.0p {vdd} 18020.0p 0 19000.0p 0 19020.0p {vdd} 20000.0p {vdd} 20020.0p 0 21000.0p 0 21020.0p {vdd} 22000.0p {vdd} 22020.0p 0 23000.0p 0 23020.0p {vdd} 24000.0p {vdd} 24020.0p 0 25000.0p 0 25020.0p {vdd} 26000.0p {vdd} 26020.0p 0 27000.0p 0 27020.0p {vdd} 28000.0p {vdd} 28020.0p 0 29000.0p 0 29020.0p {vdd} 30000.0p {vdd} 30020.0p 0 31000.0p 0 31020.0p {vdd} 32000.0p {vdd} 32020.0p 0 33000.0p 0 33020.0p {vdd} 34000.0p {vdd} 34020.0p 0 35000.0p 0 35020.0p {vdd} 36000.0p {vdd} 36020.0p 0 37000.0p 0 37020.0p {vdd} 38000.0p {vdd} 38020.0p 0 39000.0p 0 39020.0p {vdd} 40000.0p {vdd} 40020.0p 0 41000.0p 0 41020.0p {vdd} 42000.0p {vdd} 42020.0p 0 43000.0p 0 43020.0p {vdd})
+Vd1 d1 0 PWL(0 0 14000.0p 0 14020.0p {vdd} 16000.0p {vdd} 16020.0p 0 18000.0p 0 18020.0p {vdd} 20000.0p {vdd} 20020.0p 0 22000.0p 0 22020.0p {vdd} 24000.0p {vdd} 24020.0p 0 26000.0p 0 26020.0p {vdd} 28000.0p {vdd} 28020.0p 0 30000.0p 0 30020.0p {vdd} 32000.0p {vdd} 32020.0p 0 34000.0p 0 34020.0p {vdd} 36000.0p {vdd} 36020.0p 0 38000.0p 0 38020.0p {vdd} 40000.0p {vdd} 40020.0p 0 42000.0p 0 42020.0p {vdd})
+Vd2 d2 0 PWL(0 0 16000.0p 0 16020.0p {vdd} 20000.0p {vdd} 20020.0p 0 24000.0p 0 24020.0p {vdd} 28000.0p {vdd} 28020.0p 0 32000.0p 0 32020.0p {vdd} 36000.0p {vdd} 36020.0p 0 40000.0p 0 40020.0p {vdd})
+Vd3 d3 0 PWL(0 0 20000.0p 0 20020.0p {vdd} 28000.0p {vdd} 28020.0p 0 36000.0p 0 36020.0p {vdd})
+Vd4 d4 0 PWL(0 0 28000.0p 0 28020.0p {vdd})
+Vd5 d5 0 PWL(0 0 28000.0p 0 28020.0p {vdd})
+Vd6 d6 0 PWL(0 0 28000.0p 0 28020.0p {vdd})
 
 * 32 % strobe through a 4-fin kit inverter, dcc on its own ammeter, dly input buffer as load
 Vs32 s32 0 PULSE(0 {vdd} 20p 15p 15p {0.68/6g-15p} {1/6g})
@@ -68,13 +73,13 @@ Nmn68 le68 ld68 vss vss nmos_lvt l=20n nfin=2
 Cwm68 le68 vss {0.15f*cspread*wires}
 
 .control
-echo "dcc_ends_tb: transient to 36 ns, 1 ps maximum step"
-tran 1p 36000p 0 1p uic
+echo "dcc_ends_tb: transient to 44 ns, 1 ps maximum step"
+tran 1p 44000p 0 1p uic
 rusage time
 
 * check the stop time
 let tend = time[length(time)-1]
-if tend < 35999p
+if tend < 43999p
   echo "dcc_ends_tb: ERROR transient stopped early at $&tend"
   quit 1
 end
@@ -90,7 +95,7 @@ let gap = 16
 * check the code on the pins in every window
 let w = 0
 while w < nwin
-  let t1 = 4e-9 + w*1e-9 + 3.9/6e9
+  let t1 = 12e-9 + w*1e-9 + 3.9/6e9
   let applied = 0
   let weight = 1
   foreach bit 0 1 2 3 4 5 6
@@ -117,7 +122,7 @@ foreach d 32 68
   let swing = vector(nwin)
   let w = 0
   while w < nwin
-    let ts = 4e-9 + w*1e-9
+    let ts = 12e-9 + w*1e-9
     let t1 = ts + 3.9*per
     let t2 = t1 + per
     let tor = 0
@@ -156,7 +161,7 @@ foreach d 32 68
     let early[w] = (tef - ter)/per
     let w = w + 1
   end
-  let t1 = 34.65e-9
+  let t1 = 42.65e-9
   let tir = 0
   let tif = 0
   meas tran tir when v(in$d)=$&vh rise=1 from=$&t1

@@ -9,28 +9,33 @@ Vss vss 0 0
 Iref vdd iref {20u/rspread}
 xbias iref nbias pbias vdd vss bias
 
-* Start the bias rails and the dcc rails near their levels at each corner, picked by vdd. The operating
-* point does not converge at ff, and from zero the rails take about 12 ns to settle.
-.param sel_tt = {vdd > 0.68 && vdd < 0.72}
-.param sel_ss = {vdd < 0.68}
-.param sel_ff = {vdd > 0.72}
-.param v_nbias = {0.337*sel_tt + 0.343*sel_ss + 0.329*sel_ff}
-.param v_pbias = {0.338*sel_tt + 0.306*sel_ss + 0.372*sel_ff}
-.param v_unit_n = {0.196*sel_tt + 0.158*sel_ss + 0.218*sel_ff}
-.param v_unit_p = {0.505*sel_tt + 0.534*sel_ss + 0.501*sel_ff}
-.param v_pgate = {0.40*sel_tt + 0.39*sel_ss + 0.42*sel_ff}
-.param v_ngate = {0.31*sel_tt + 0.30*sel_ss + 0.31*sel_ff}
+* Start the bias rails and the dcc rails near their levels at each corner, picked by vdd and rspread.
+* The operating point does not converge at every corner, and from wrong levels the bias rails settle
+* with a time constant of about 3 ns. ss and ss_cold, and ss_rc and ff_hot, share vdd and rspread, so
+* the second of each pair starts 20 to 40 mV away and the first code is held for 12 ns.
+.param at_lo = {vdd < 0.68}
+.param at_mid = {vdd > 0.68 && vdd < 0.72}
+.param at_hi = {vdd > 0.72}
+.param rs_lo = {rspread < 0.9}
+.param rs_mid = {rspread > 0.9 && rspread < 1.1}
+.param rs_hi = {rspread > 1.1}
+.param v_nbias = {at_mid*(0.3371*rs_mid + 0.3535*rs_lo + 0.3251*rs_hi) + at_lo*(0.3275*rs_hi + 0.3388*rs_lo) + at_hi*(0.3419*rs_lo + 0.3197*rs_hi)}
+.param v_pbias = {at_mid*(0.3377*rs_mid + 0.3196*rs_lo + 0.3512*rs_hi) + at_lo*(0.3243*rs_hi + 0.3072*rs_lo) + at_hi*(0.3585*rs_lo + 0.3826*rs_hi)}
+.param v_unit_n = {at_mid*(0.1956*rs_mid + 0.2011*rs_lo + 0.1912*rs_hi) + at_lo*(0.1521*rs_hi + 0.1519*rs_lo) + at_hi*(0.2225*rs_lo + 0.2147*rs_hi)}
+.param v_unit_p = {at_mid*(0.5053*rs_mid + 0.4989*rs_lo + 0.5104*rs_hi) + at_lo*(0.5405*rs_hi + 0.5335*rs_lo) + at_hi*(0.4963*rs_lo + 0.5051*rs_hi)}
+.param v_pgate = {at_mid*(0.406*rs_mid + 0.396*rs_lo + 0.414*rs_hi) + at_lo*(0.410*rs_hi + 0.398*rs_lo) + at_hi*(0.415*rs_lo + 0.429*rs_hi)}
+.param v_ngate = {at_mid*(0.309*rs_mid + 0.320*rs_lo + 0.301*rs_hi) + at_lo*(0.295*rs_hi + 0.303*rs_lo) + at_hi*(0.319*rs_lo + 0.304*rs_hi)}
 .ic v(vdd)={vdd} v(iref)={v_nbias} v(nbias)={v_nbias} v(xbias.pd)={v_pbias} v(pbias)={v_pbias}
 
-* code pins, 34 windows of 6 strobe periods (1 ns) from 4 ns, held at code 0 before
+* code pins, 34 windows of 6 strobe periods (1 ns) from 12 ns, held at code 0 before
 * Codes 0 to 120 in steps of 8 and 127, then every code from 56 to 72.
-Vd0 d0 0 PWL(0 0 20000.0p 0 20020.0p {vdd} 21000.0p {vdd} 21020.0p 0 22000.0p 0 22020.0p {vdd} 23000.0p {vdd} 23020.0p 0 24000.0p 0 24020.0p {vdd} 25000.0p {vdd} 25020.0p 0 26000.0p 0 26020.0p {vdd} 27000.0p {vdd} 27020.0p 0 28000.0p 0 28020.0p {vdd} 29000.0p {vdd} 29020.0p 0 30000.0p 0 30020.0p {vdd} 31000.0p {vdd} 31020.0p 0 32000.0p 0 32020.0p {vdd} 33000.0p {vdd} 33020.0p 0 34000.0p 0 34020.0p {vdd} 35000.0p {vdd} 35020.0p 0 36000.0p 0 36020.0p {vdd} 37000.0p {vdd} 37020.0p 0)
-Vd1 d1 0 PWL(0 0 20000.0p 0 20020.0p {vdd} 21000.0p {vdd} 21020.0p 0 23000.0p 0 23020.0p {vdd} 25000.0p {vdd} 25020.0p 0 27000.0p 0 27020.0p {vdd} 29000.0p {vdd} 29020.0p 0 31000.0p 0 31020.0p {vdd} 33000.0p {vdd} 33020.0p 0 35000.0p 0 35020.0p {vdd} 37000.0p {vdd} 37020.0p 0)
-Vd2 d2 0 PWL(0 0 20000.0p 0 20020.0p {vdd} 21000.0p {vdd} 21020.0p 0 25000.0p 0 25020.0p {vdd} 29000.0p {vdd} 29020.0p 0 33000.0p 0 33020.0p {vdd} 37000.0p {vdd} 37020.0p 0)
-Vd3 d3 0 PWL(0 0 5000.0p 0 5020.0p {vdd} 6000.0p {vdd} 6020.0p 0 7000.0p 0 7020.0p {vdd} 8000.0p {vdd} 8020.0p 0 9000.0p 0 9020.0p {vdd} 10000.0p {vdd} 10020.0p 0 11000.0p 0 11020.0p {vdd} 12000.0p {vdd} 12020.0p 0 13000.0p 0 13020.0p {vdd} 14000.0p {vdd} 14020.0p 0 15000.0p 0 15020.0p {vdd} 16000.0p {vdd} 16020.0p 0 17000.0p 0 17020.0p {vdd} 18000.0p {vdd} 18020.0p 0 19000.0p 0 19020.0p {vdd} 29000.0p {vdd} 29020.0p 0 37000.0p 0 37020.0p {vdd})
-Vd4 d4 0 PWL(0 0 6000.0p 0 6020.0p {vdd} 8000.0p {vdd} 8020.0p 0 10000.0p 0 10020.0p {vdd} 12000.0p {vdd} 12020.0p 0 14000.0p 0 14020.0p {vdd} 16000.0p {vdd} 16020.0p 0 18000.0p 0 18020.0p {vdd} 29000.0p {vdd} 29020.0p 0)
-Vd5 d5 0 PWL(0 0 8000.0p 0 8020.0p {vdd} 12000.0p {vdd} 12020.0p 0 16000.0p 0 16020.0p {vdd} 29000.0p {vdd} 29020.0p 0)
-Vd6 d6 0 PWL(0 0 12000.0p 0 12020.0p {vdd} 21000.0p {vdd} 21020.0p 0 29000.0p 0 29020.0p {vdd})
+Vd0 d0 0 PWL(0 0 28000.0p 0 28020.0p {vdd} 29000.0p {vdd} 29020.0p 0 30000.0p 0 30020.0p {vdd} 31000.0p {vdd} 31020.0p 0 32000.0p 0 32020.0p {vdd} 33000.0p {vdd} 33020.0p 0 34000.0p 0 34020.0p {vdd} 35000.0p {vdd} 35020.0p 0 36000.0p 0 36020.0p {vdd} 37000.0p {vdd} 37020.0p 0 38000.0p 0 38020.0p {vdd} 39000.0p {vdd} 39020.0p 0 40000.0p 0 40020.0p {vdd} 41000.0p {vdd} 41020.0p 0 42000.0p 0 42020.0p {vdd} 43000.0p {vdd} 43020.0p 0 44000.0p 0 44020.0p {vdd} 45000.0p {vdd} 45020.0p 0)
+Vd1 d1 0 PWL(0 0 28000.0p 0 28020.0p {vdd} 29000.0p {vdd} 29020.0p 0 31000.0p 0 31020.0p {vdd} 33000.0p {vdd} 33020.0p 0 35000.0p 0 35020.0p {vdd} 37000.0p {vdd} 37020.0p 0 39000.0p 0 39020.0p {vdd} 41000.0p {vdd} 41020.0p 0 43000.0p 0 43020.0p {vdd} 45000.0p {vdd} 45020.0p 0)
+Vd2 d2 0 PWL(0 0 28000.0p 0 28020.0p {vdd} 29000.0p {vdd} 29020.0p 0 33000.0p 0 33020.0p {vdd} 37000.0p {vdd} 37020.0p 0 41000.0p 0 41020.0p {vdd} 45000.0p {vdd} 45020.0p 0)
+Vd3 d3 0 PWL(0 0 13000.0p 0 13020.0p {vdd} 14000.0p {vdd} 14020.0p 0 15000.0p 0 15020.0p {vdd} 16000.0p {vdd} 16020.0p 0 17000.0p 0 17020.0p {vdd} 18000.0p {vdd} 18020.0p 0 19000.0p 0 19020.0p {vdd} 20000.0p {vdd} 20020.0p 0 21000.0p 0 21020.0p {vdd} 22000.0p {vdd} 22020.0p 0 23000.0p 0 23020.0p {vdd} 24000.0p {vdd} 24020.0p 0 25000.0p 0 25020.0p {vdd} 26000.0p {vdd} 26020.0p 0 27000.0p 0 27020.0p {vdd} 37000.0p {vdd} 37020.0p 0 45000.0p 0 45020.0p {vdd})
+Vd4 d4 0 PWL(0 0 14000.0p 0 14020.0p {vdd} 16000.0p {vdd} 16020.0p 0 18000.0p 0 18020.0p {vdd} 20000.0p {vdd} 20020.0p 0 22000.0p 0 22020.0p {vdd} 24000.0p {vdd} 24020.0p 0 26000.0p 0 26020.0p {vdd} 37000.0p {vdd} 37020.0p 0)
+Vd5 d5 0 PWL(0 0 16000.0p 0 16020.0p {vdd} 20000.0p {vdd} 20020.0p 0 24000.0p 0 24020.0p {vdd} 37000.0p {vdd} 37020.0p 0)
+Vd6 d6 0 PWL(0 0 20000.0p 0 20020.0p {vdd} 29000.0p {vdd} 29020.0p 0 37000.0p 0 37020.0p {vdd})
 
 * 32 % strobe through a 4-fin kit inverter, dcc on its own ammeter, dly input buffer as load
 Vs32 s32 0 PULSE(0 {vdd} 20p 15p 15p {0.68/6g-15p} {1/6g})
@@ -113,13 +118,13 @@ Nmn68 le68 ld68 vss vss nmos_lvt l=20n nfin=2
 Cwm68 le68 vss {0.15f*cspread*wires}
 
 .control
-echo "dcc_tb: transient to 38 ns, 1 ps maximum step"
-tran 1p 38000p 0 1p uic
+echo "dcc_tb: transient to 46 ns, 1 ps maximum step"
+tran 1p 46000p 0 1p uic
 rusage time
 
 * check the stop time
 let tend = time[length(time)-1]
-if tend < 37999p
+if tend < 45999p
   echo "dcc_tb: ERROR transient stopped early at $&tend"
   quit 1
 end
@@ -135,7 +140,7 @@ let first_dense = 17
 * check the code on the pins in every window
 let w = 0
 while w < nwin
-  let t1 = 4e-9 + w*1e-9 + 3.9/6e9
+  let t1 = 12e-9 + w*1e-9 + 3.9/6e9
   let applied = 0
   let weight = 1
   foreach bit 0 1 2 3 4 5 6
@@ -162,7 +167,7 @@ foreach d 32 40 50 60 68
   let swing = vector(nwin)
   let w = 0
   while w < nwin
-    let ts = 4e-9 + w*1e-9
+    let ts = 12e-9 + w*1e-9
     let t1 = ts + 3.9*per
     let t2 = t1 + per
     let tor = 0
@@ -190,7 +195,7 @@ foreach d 32 40 50 60 68
     let early[w] = (tef - ter)/per
     let w = w + 1
   end
-  let t1 = 36.65e-9
+  let t1 = 44.65e-9
   let tir = 0
   let tif = 0
   meas tran tir when v(in$d)=$&vh rise=1 from=$&t1
@@ -286,7 +291,7 @@ foreach d 32 40 50 60 68
 end
 
 * supply current of the 50 % copy
-meas tran idd avg i(Va50) from=4e-9 to=38e-9
+meas tran idd avg i(Va50) from=12e-9 to=46e-9
 let idd_ua = idd*1e6
 let pwr_uw = idd_ua*2*vh
 echo "idd_ua = $&idd_ua"
