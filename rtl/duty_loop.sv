@@ -2,8 +2,8 @@
 module duty_loop #(
   parameter int DECISIONS = 128,
   parameter int SETTLE = 64,
-  parameter int CODE_LOW = 12,
-  parameter int CODE_HIGH = 115
+  parameter int CODE_LOW = 0,
+  parameter int CODE_HIGH = 127
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -29,9 +29,10 @@ module duty_loop #(
   logic raise;
   assign raise = chop ? !up : up;
 
-  logic [6:0] moved;
-  assign moved = chop ? (raise ? phase_code1 + 7'd1 : phase_code1 - 7'd1)
-                      : (raise ? phase_code0 + 7'd1 : phase_code0 - 7'd1);
+  // Step in 8 bits, so that a step below code 0 reads 255 and fails like a step above the span.
+  logic [7:0] moved;
+  assign moved = chop ? (raise ? {1'b0, phase_code1} + 8'd1 : {1'b0, phase_code1} - 8'd1)
+                      : (raise ? {1'b0, phase_code0} + 8'd1 : {1'b0, phase_code0} - 8'd1);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -74,21 +75,20 @@ module duty_loop #(
           if (tick == 4'd13) detclk <= 1'b1;
 
           // move this phase's code, then apply the other phase's
-          // dcc loses its output pulse below code 12 and above 115 at some corner, so a phase code
-          // that would leave that span stays at its end and the step fails there.
+          // A phase code that would leave the span stays at its end and the step fails there.
           if (tick == 4'd15) begin
             decisions <= decisions + 8'd1;
-            if (moved < 7'(CODE_LOW) || moved > 7'(CODE_HIGH)) begin
+            if (int'(moved) < CODE_LOW || int'(moved) > CODE_HIGH) begin
               busy <= 1'b0;
               done <= 1'b1;
               failed <= 1'b1;
             end else begin
-              if (chop) phase_code1 <= moved;
-              else phase_code0 <= moved;
+              if (chop) phase_code1 <= moved[6:0];
+              else phase_code0 <= moved[6:0];
               if (decisions + 8'd1 == 8'(DECISIONS)) begin
                 busy <= 1'b0;
                 done <= 1'b1;
-                code <= chop ? mean_with(phase_code0, moved) : mean_with(moved, phase_code1);
+                code <= chop ? mean_with(phase_code0, moved[6:0]) : mean_with(moved[6:0], phase_code1);
               end else begin
                 chop <= !chop;
                 code <= chop ? phase_code0 : phase_code1;

@@ -26,8 +26,8 @@ namespace {
 const int code_max = 127;
 
 // usable dcc span, as CODE_LOW and CODE_HIGH in rtl/duty_loop.sv
-const long code_low = 12;
-const long code_high = 115;
+const long code_low = 0;
+const long code_high = 127;
 
 const std::map<std::string, std::string> usage = {
     {"threshold",
@@ -45,8 +45,8 @@ const std::map<std::string, std::string> usage = {
      "  codes start at --start, decisions alternate between them, and each decision moves\n"
      "  its phase's code up by one when the table duty there is below the phase threshold,\n"
      "  otherwise down. The final code is the mean of the two: code, code_chop0, code_chop1,\n"
-     "  margin (distance from the nearer end of 12 to 115), duty_pct (table duty at the code),\n"
-     "  decisions, failed. A decision that would move a phase code out of 12 to 115 leaves\n"
+     "  margin (distance from the nearer end of 0 to 127), duty_pct (table duty at the code),\n"
+     "  decisions, failed. A decision that would move a phase code out of 0 to 127 leaves\n"
      "  it at its end and ends the step: failed = 1, exit code 1.\n"
      "  OUT receives one line a decision: decision, phase, code_chop0, code_chop1.\n"},
 };
@@ -212,7 +212,7 @@ bool run_loop(const Options& options, Figures& figures) {
     double threshold[2] = {options.number("threshold0"), options.number("threshold1")};
     long start = options.integer("start", 64);
     long count = options.integer("decisions", 128);
-    if (start < code_low || start > code_high) throw Error("--start must be inside 12 to 115");
+    if (start < code_low || start > code_high) throw Error("--start must be inside 0 to 127");
     if (count < 2) throw Error("--decisions must be at least 2");
 
     std::ofstream trace;

@@ -72,7 +72,7 @@ TEST(loop_linear_table_known_code) {
     std::string out;
     EXPECT(check::run(loop_command(linear_table(), 50, 50), &out) == 0);
     EXPECT_NEAR(figure(out, "code"), 62, 0);
-    EXPECT_NEAR(figure(out, "margin"), 50, 0);
+    EXPECT_NEAR(figure(out, "margin"), 62, 0);
     EXPECT_NEAR(figure(out, "failed"), 0, 0);
     EXPECT_NEAR(figure(out, "decisions"), 128, 0);
     EXPECT_NEAR(figure(out, "duty_pct"), 49.8, 1e-9);
@@ -82,12 +82,13 @@ TEST(loop_offset_beyond_range_fails) {
     std::string out;
     EXPECT(check::run(loop_command(linear_table(), 80, 50), &out) == 1);
     EXPECT_NEAR(figure(out, "failed"), 1, 0);
-    EXPECT_NEAR(figure(out, "code_chop0"), 115, 0);
+    EXPECT_NEAR(figure(out, "code_chop0"), 127, 0);
     EXPECT_NEAR(figure(out, "margin"), 0, 0);
     EXPECT(figure(out, "decisions") < 128);
 
-    EXPECT(check::run(loop_command(linear_table(), 50, 10), &out) == 1);
-    EXPECT_NEAR(figure(out, "code_chop1"), 12, 0);
+    // From code 40 the falling phase reaches code 0 well inside the 128 decisions.
+    EXPECT(check::run(loop_command(linear_table(), 50, 10, "--start 40"), &out) == 1);
+    EXPECT_NEAR(figure(out, "code_chop1"), 0, 0);
     EXPECT_NEAR(figure(out, "code_chop0"), 62, 1);
 }
 
