@@ -11,8 +11,9 @@ xbias iref nbias pbias vdd vss bias
 
 * Start the bias rails and the dcc rails near their levels at each corner, picked by vdd and rspread.
 * The operating point does not converge at every corner, and from wrong levels the bias rails settle
-* with a time constant of about 3 ns. ss and ss_cold, and ss_rc and ff_hot, share vdd and rspread, so
-* the second of each pair starts 20 to 40 mV away and the first code is held for 12 ns.
+* with a time constant of about 3 ns. ss_cold shares vdd and rspread with ss and starts 40 mV off on
+* pbias, and ss_rc and ff_hot share them with each other and start 26 mV off, so the first code is
+* held for 12 ns.
 .param at_lo = {vdd < 0.68}
 .param at_mid = {vdd > 0.68 && vdd < 0.72}
 .param at_hi = {vdd > 0.72}
