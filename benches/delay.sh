@@ -36,6 +36,11 @@ dly_settle_codes="0 32 64 96 128 160 192 224 256 288 320 352 384 416 448 480 511
 dly_parts="0-127 128-255 256-383 384-511"
 dsk_settle_codes="0 16 32 48 63"
 
+# transient maximum steps of the dly decks, the dsk decks and the ckgen deck
+dly_step=2p
+dsk_step=1p
+ckgen_step=0.5p
+
 # ckgen copies: nominal and seeds 1 to 8 at the offset bench's mismatch sigma
 ckgen_seeds=8
 ckgen_sigma_mv=15
@@ -136,14 +141,18 @@ EOF
 
 # transient from the supply and bias levels, since the path has no operating point at ff
 deck_tail() {
-  local stop=$1 file=$2 signals=$3
+  local stop=$1 file=$2 signals=$3 step
+  case $4 in
+    dly_block) step=$dly_step ;;
+    dsk_block) step=$dsk_step ;;
+  esac
   cat <<EOF
 .ic v(vdd)=$vdd$bias_ic
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 1p $stop 0 1p uic
+tran 1p $stop 0 $step uic
 let last = time[length(time)-1]
 echo tran-end \$&last $stop
 wrdata $file $signals
@@ -166,7 +175,7 @@ estimate_deck() {
       read -r pin width shift <<< "$pins"
       "$bin/tisdq-stim" codes --schedule "$schedule" --pin "$pin" --width "$width" --shift "$shift" --rise 20p
     done
-    deck_tail "$stop" "$name.txt" "$signals"
+    deck_tail "$stop" "$name.txt" "$signals" "$block"
   } > "$run/$name.sp"
 }
 
@@ -261,7 +270,7 @@ stopped_deck() {
       read -r pin width shift <<< "$pins"
       "$bin/tisdq-stim" codes --schedule "$run/$name.pins" --pin "$pin" --width "$width" --shift "$shift" --rise 20p
     done
-    deck_tail "$(cat "$run/$name.stop")" "$name.txt" "$signals"
+    deck_tail "$(cat "$run/$name.stop")" "$name.txt" "$signals" "$block"
   } > "$run/$name.sp"
 }
 
@@ -492,7 +501,7 @@ EOF
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 0.5p $ckgen_stop 0 0.5p uic
+tran 0.5p $ckgen_stop 0 $ckgen_step uic
 let last = time[length(time)-1]
 echo tran-end \$&last $ckgen_stop
 wrdata ckgen.txt $(for name in "${ckgen_names[@]}"; do printf 'v(ck_%s) v(ckb_%s) ' "$name" "$name"; done)
