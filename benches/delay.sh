@@ -36,7 +36,10 @@ dly_settle_codes="0 32 64 96 128 160 192 224 256 288 320 352 384 416 448 480 511
 dly_parts="0-127 128-255 256-383 384-511"
 dsk_settle_codes="0 16 32 48 63"
 
-# transient maximum steps of the dly decks, the dsk decks and the ckgen deck
+# transient maximum steps
+# The dsk and ckgen decks keep their finer steps, because sch_dsk_step_max_ps at tt and
+# sch_ckgen_skew_ps at ss sit within 0.07 ps of their limits and moved by 0.047 and 0.016 ps at
+# twice the step. At 2 ps the dly steps moved by at most 0.051 ps.
 dly_step=2p
 dsk_step=1p
 ckgen_step=0.5p
