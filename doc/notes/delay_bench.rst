@@ -2,120 +2,136 @@ Delay bench
 ===========
 
 The delay bench measures every code of the strobe delay line (dly, 512 codes) and of the per-bit
-deskew line (dsk, 64 codes) at one corner. A code is changed as the logic changes it, with the
-strobe stopped and both edges of its last period through the block, and it is measured on a
-restarted 6 GHz strobe.
-Each block runs in its own deck with a real source in front of it and its next stage behind it,
-so one block's failure does not touch the other's rows. The schedules are written by the bench,
-the code pins come from ``tisdq-stim codes`` and every delay from ``tisdq-meas sweep`` (see
-measurements.rst).
+deskew line (dsk, 64 codes) at one corner, and the CK to CKB skew of ckgen. A code is changed as
+the logic changes it, with the strobe stopped and the block empty, and it is measured on the
+second period of a restarted 6 GHz strobe. Each block runs in its own decks with a real source in
+front of it and its next stage behind it, so one block's failure does not touch the other's rows.
+The code pins come from ``tisdq-stim codes`` and every delay from ``tisdq-meas sweep`` (see the
+Measurements and stimulus note). Every figure below is from the schematic (transistors in
+ngspice).
 
 Decks
 -----
 
-Every deck starts from the supply and bias levels (``uic``), because the blocks have no operating
-point that ngspice finds at ff. A first deck finds the bias rails of the bias block alone.
-
 .. list-table::
    :header-rows: 1
-   :widths: 16 34 50
+   :widths: 22 32 30 16
 
    * - Deck
      - Circuit
      - Codes
+     - Maximum step
    * - dly_taps
      - source, dly, dist input stages
      - 0, 64, ..., 448 and 511 on a running strobe, five periods each
+     - 2 ps
    * - dly_0, dly_128, dly_256, dly_384
      - as dly_taps
-     - 128 codes each from the one named, with the strobe stopped at every change
+     - 128 codes each, strobe stopped at every change
+     - 2 ps
    * - dsk_ends
-     - source, dist, dsk, ckgen, clock loads
+     - source, dist, dsk, ckgen, samplers and demuxes
      - 0, 32 and 63 on a running strobe, three periods each
+     - 1 ps
    * - dsk
      - as dsk_ends
-     - 0 to 63 with the strobe stopped at every change
+     - 0 to 63, strobe stopped at every change
+     - 1 ps
    * - ckgen
-     - nine copies of ckgen, each with its own driver and clock loads
+     - nine copies of ckgen, each with its own driver, samplers and demuxes
      - none, 0.9 ns
+     - 0.5 ps
 
-The source is a 6 GHz strobe with 20 ps edges and 50 % duty through two kit inverters (4 fins).
-dly is loaded by copies of the two inverters at the input of dist (4/6 fins, then 12/16 fins into
-the 4 fF distribution wire). dsk is driven by dist itself, with its seven idle lines, and drives
-ckgen. The dly decks start with sixteen periods that settle the DAC bias from 0 V, the dsk decks
-with four.
-
-The four dly decks each start with their own warm-up, so a deck that stops on ``timestep too
-small`` runs again at half the step alone. After its warm-up every sweep deck plays one
-unmeasured slot (of the code before its first one, or of code 0), so that its first measured code
-follows a slot as every other code does. Their waveforms and schedules are then joined end to end
-in time (dly.txt and dly.schedule), and the sweep is measured as one.
-
-The dly_taps and dsk_ends decks give the delay of a few codes on a running strobe. A code there is
-held for several periods and changed midway between its measured edges. These delays, linear
-between their codes, time the stopped-strobe decks.
+The source is a 6 GHz strobe with 20 ps edges through two kit inverters (4 fins). dly drives
+copies of the two inverters at the input of dist (4/6 fins, then 12/16 fins into 4 fF). dsk is
+driven by dist with its seven idle lines and drives ckgen, whose CK and CKB pins carry the even
+and odd sampler and demux, as in the slice. Every deck starts from the supply and bias levels
+(``uic``), because the blocks have no operating point that ngspice finds at ff. A deck that stops
+on ``timestep too small`` runs again at half its step, which is why the dly sweep is split in
+four decks that each start with sixteen warm-up periods and one unmeasured slot.
 
 Stopped-strobe sweep
 --------------------
 
-Each code gets two strobe periods, and its second period is the measured one. After the falling
-edge of the second period the strobe rests low. The code pins move once both output edges of that
-period have crossed (pin ramps of 20 ps centred 20 ps after the estimated output crossing), and the
-next rising source edge follows 25 ps later. So a code spends about
-T + T/2 + delay + 45 ps in the deck, with T = 166.7 ps.
+Each code gets two strobe periods and is measured on the second. After the falling edge of that
+period the strobe rests low until both output edges have crossed. The code pins then ramp (20 ps,
+centred 20 ps after the estimated crossing) and the next rising source edge follows 25 ps later,
+so a code spends about 1.5 T + delay + 45 ps in the deck (T = 166.7 ps). The estimates come from
+dly_taps and dsk_ends. The first period is needed because the first edges after a rest are up to
+2.4 ps off in dly and 3.3 ps in dsk.
 
-Note that at low dly codes the chain beyond the selected taps can still carry the last falling
-edge when the pins move. The output follows the late tap by several tap delays, so that edge is
-then past every tap that the old or the new code selects, and it reaches only tree inputs that
-neither code selects.
+Seventeen dly codes (0, 32, ..., 480 and 511) and five dsk codes (0, 16, 32, 48 and 63) run two
+more periods. The settle figure compares the measured edge with the fourth one, and the first-edge
+figure the first edge with the fourth, over both directions. ``dly_change_margin_ps`` and
+``dsk_change_margin_ps`` give the least time from the last output crossing of a code to the start
+of the next pin ramps. A negative margin means that a code moved while an edge was in the block.
 
-The first period is needed because the first edges after a rest are not those of a running
-strobe. In cut-down runs at ss (a copy of the bench limited to dly codes 0 to 40 and dsk codes 0
-to 33, run with ``tools/bench-run ss RUNDIR``, schematic), the first rising edge of dly came
-2.4 ps late and its first falling edge 1.6 ps early, while the second edges were within 0.25 ps
-of the fourth. In dsk the first edges were up to 1.3 ps off and the second within 0.06 ps.
-
-Seventeen dly codes (0, 32, 64, ..., 480 and 511) and five dsk codes (0, 16, 32, 48 and 63) are
-settle codes, which run two more periods. For each of them the bench compares the measured
-(second) edge and the first edge with the fourth one, on both directions.
-
-The bench checks its own timing after each sweep. ``dly_change_margin_ps`` and
-``dsk_change_margin_ps`` give the least time over the codes from the last output crossing of a
-code to the start of the next code's pin ramps, from the schedule and the delay tables. A
-negative margin means that a code moved while an edge was still in the block.
-
-Clock loads
------------
-
-ckgen drives the clock pins of the slice as its load: the even sampler and demux on CK, the odd
-ones on CKB, with the wire loads of the slice on CK, CKB, run and the two sampler outputs. The
-samplers' inputs sit at 0.43 V (the rxamp output common mode) with 30 mV between them, their trim
-codes are 32, and run rises after three periods so that the demuxes start cleared. The duty
-detector, which also hangs on CK and CKB in the slice, is not in these decks.
-
-CK to CKB skew
---------------
+The line is still settling when a dly deck starts. After the sixteen warm-up periods the delay
+of code 0 in dly_taps still falls by 0.085 ps a period at tt and 0.1 ps at ss, with a time
+constant of about 2 ns. The first code of each dly deck therefore reads late, and the error falls
+by a fifth to a quarter from one code to the next. In cut-down runs at ss (schematic) code 256
+read 1.08 ps later as the first code of its deck than twelve codes into a deck. With twenty
+unmeasured slots of the codes before it (236 to 255) it read 1.14 ps earlier than as the first
+code, and codes 256 to 275 came within 0.01 to 0.06 ps of their mid-deck delays. The bench does
+not play these slots yet (Results).
 
 The ckgen deck holds a nominal ckgen and eight copies flattened by ``tisdq-mismatch`` with seeds 1
-to 8, every device's threshold offset drawn at 15 mV over the root of its fin count, as in the
-offset bench. Each copy has its own two-inverter driver from the ideal strobe and its own
-samplers and demuxes. ``tisdq-meas duty2`` pairs every CK crossing after 0.4 ns with the nearest
-opposite CKB crossing, at a 0.5 ps maximum step. The row ckgen_skew (at most 0.5 ps) takes the
-largest magnitude over the nine copies.
+to 8 (threshold sigma 15 mV over the root of the fin count). ``tisdq-meas duty2`` pairs every CK
+crossing after 0.4 ns with the nearest opposite CKB crossing, and sch_ckgen_skew_ps is the largest
+magnitude over the nine copies.
 
-Measurement
------------
-
-``tisdq-meas sweep`` takes each code's input edge from its schedule window and follows the output
-edge from code to code. A code whose output shows no edge, or two edges of one direction, within
-half a period of the expected time is lost. A lost code sets that block's row figures to
-``nan``, so the rows fail and the other block's rows are still judged. Range, step and
+A code whose output shows no edge, or two edges of one direction, within half a period of the
+expected time is lost, and a lost code sets its block's rows to ``nan``. Range, step and
 monotonicity are taken over the rising edges. The duty change is the spread over the codes of the
-falling-edge delay less the rising-edge delay, in percent of the period.
+falling-edge delay less the rising-edge delay, in percent of the period. A deck must print
+``tran-end`` with its last time point and stop time, and the bench fails when it falls short.
 
-Each deck's log is copied to the command output, where signoff judges it for ngspice errors. A
-transient deck must print ``tran-end`` with its last time point and stop time as numbers, and the
-bench fails when the last time point falls short.
+Simulation step
+---------------
+
+Nearly every time point sits at the maximum step, so the step sets both the cost and the timing
+error of a deck. Each step was compared on a cut-down copy of the bench (dly codes 0 to 11, 244 to
+267 and 496 to 511, each deck measured alone, and dsk codes 16 to 40), run with
+``tools/bench-run CORNER RUNDIR bash COPY``. The figures are old step against new.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Change and figure
+     - ss
+     - tt
+   * - dly 1 to 2 ps: largest change of a rising step
+     - 0.017 ps
+     - 0.051 ps
+   * - dly 1 to 2 ps: step at 255 to 256
+     - 3.492 to 3.503 ps
+     - −0.410 to −0.399 ps
+   * - dly 1 to 2 ps: settle error, largest
+     - 0.857 to 0.908 ps
+     - 0.288 to 0.273 ps
+   * - dly 1 to 2 ps: steps back
+     - 2 to 2
+     - 2 to 2
+   * - dly 1 to 2 ps: CPU s of the dly decks
+     - 229 to 117
+     - 227 to 152
+   * - dsk 1 to 2 ps: sch_dsk_step_max_ps
+     - 1.952 to 1.960
+     - 1.444 to 1.491
+   * - ckgen 0.5 to 1 ps: sch_ckgen_skew_ps
+     - 0.434 to 0.418
+     - 0.381 to 0.365
+
+Delays grow with the step (by 0.02 to 0.5 ps at 2 ps), nearly alike for neighbouring codes, so
+ranges and steps move far less than the delays. The dly decks run at 2 ps, because their rising
+steps moved by a fifth of a code step at most and their step row is more than 1 ps from its limit
+at tt and ff. Falling edges move more, which bears on the settle and duty figures only. In a
+cut-down run at ff (codes 0 to 11 and 404 to 427) a falling step moved 0.13 ps and the settle
+error of code 416 went from 0.36 to 0.47 ps, while the rising steps moved 0.031 ps at most. The
+dsk and ckgen steps were not changed, because their rows sit within 0.07 ps of their limits
+(Cost). The truncation error never holds the step, since a ``trtol`` of 1 instead of 7 gave
+the same dsk figures at 2 ps to six digits.
 
 Running the bench
 -----------------
@@ -125,7 +141,7 @@ You run the bench at one corner from the project root with::
    signoff sim signoff/tisdq.toml delay --corner tt
 
 or outside signoff with ``tools/bench-run tt RUNDIR benches/delay.sh``. The run folder keeps the
-decks, logs, waveforms (``*.txt``), schedules and delay tables (``code delay_ps input_ps lost``).
+decks, logs, waveforms, schedules and delay tables (``code delay_ps input_ps lost``).
 
 .. list-table::
    :header-rows: 1
@@ -143,14 +159,10 @@ decks, logs, waveforms (``*.txt``), schedules and delay tables (``code delay_ps 
      - lost codes, and the figures over the codes that passed
    * - sch_dly_first_delay_ps
      - delay of code 0 from the dly input to its output
-   * - sch_dly_settle_ps
-     - largest difference between the measured edge and the fourth edge of a settle code
-   * - sch_dly_first_edge_error_ps
-     - the same for the first edge after the rest
-   * - sch_dly_duty_change_pct
-     - duty change of dly over its 512 codes
-   * - sch_dly_taps_duty_change_pct
-     - duty change of dly over the nine codes of dly_taps
+   * - sch_dly_settle_ps, sch_dly_first_edge_error_ps
+     - settle and first-edge errors, largest over the settle codes
+   * - sch_dly_duty_change_pct, sch_dly_taps_duty_change_pct
+     - duty change over the 512 codes, and over the nine codes of dly_taps
    * - sch_dsk_*
      - as for dly, over codes 0 to 63
    * - sch_ckgen_skew_ps, sch_ckgen_skew_nominal_ps
@@ -164,7 +176,7 @@ Results
 -------
 
 Each column is one run of ``signoff sim signoff/tisdq.toml delay --corner CORNER`` (schematic,
-wire factor 1) with the cells in ip/ of this branch. ff has not been run with this bench yet.
+wire factor 1) with the present cells in ip/.
 
 .. list-table::
    :header-rows: 1
@@ -177,142 +189,168 @@ wire factor 1) with the cells in ip/ of this branch. ff has not been run with th
      - ff
    * - sch_dly_range_ps
      - ≥ 90
-     - 154.9
-     - 189.7
-     - not run
+     - 138.4
+     - 181.9
+     - 111.0
    * - sch_dly_step_max_ps
      - ≤ 2
-     - 2.19
-     - 5.26
-     - not run
+     - 0.90
+     - 4.65
+     - 0.64
    * - sch_dly_nonmonotonic
      - 0
-     - 4 (see below)
-     - 10
-     - not run
+     - 6
+     - 12
+     - 3
    * - sch_dly_first_delay_ps
      -
-     - 110.1
-     - 144.7
-     - not run
+     - 91.8
+     - 123.1
+     - 68.4
    * - sch_dly_settle_ps
      -
-     - 0.69
-     - 1.29
-     - not run
+     - 0.43
+     - 1.03
+     - 0.47
    * - sch_dly_first_edge_error_ps
      -
-     - 1.65
-     - 5.48
-     - not run
+     - 1.26
+     - 2.63
+     - 0.59
    * - sch_dly_duty_change_pct
      -
-     - 1.91
-     - 5.76
-     - not run
+     - 2.13
+     - 5.13
+     - 1.84
    * - sch_dly_taps_duty_change_pct
      -
-     - 0.99
-     - 4.92
-     - not run
+     - 0.85
+     - 2.62
+     - 0.83
    * - sch_dsk_range_ps
      - ≥ 48
      - 80.9
-     - not run
-     - not run
+     - 106.0
+     - 63.4
    * - sch_dsk_step_max_ps
      - ≤ 1.5
      - 1.44
-     - not run
-     - not run
+     - 1.95
+     - 1.11
    * - sch_dsk_nonmonotonic
      - 0
      - 0
-     - not run
-     - not run
+     - 0
+     - 0
    * - sch_dsk_settle_ps
      -
      - 0.20
-     - not run
-     - not run
+     - 1.35
+     - 0.02
    * - sch_dsk_first_edge_error_ps
      -
      - 3.28
-     - not run
-     - not run
+     - 11.79
+     - 0.83
    * - sch_dsk_duty_change_pct
      - 0.5 (plan)
      - 0.42
-     - not run
-     - not run
+     - 2.97
+     - 0.14
    * - sch_ckgen_skew_ps
      - ≤ 0.5
      - 0.38
-     - not run
-     - not run
+     - 0.43
+     - 0.32
    * - sch_ckgen_skew_nominal_ps
      -
      - 0.19
-     - not run
-     - not run
-   * - dly_change_margin_ps, dsk_change_margin_ps
+     - 0.17
+     - 0.18
+   * - dly_change_margin_ps
      - > 0
-     - 8.2, 9.6
-     - 8.3, not run
-     - not run
-   * - cpu_dly_s, cpu_dsk_s, cpu_ckgen_s
+     - 8.0
+     - 8.2
+     - 7.2
+   * - dsk_change_margin_ps
+     - > 0
+     - 9.6
+     - 7.7
+     - 9.7
+   * - cpu_dly_s
      -
-     - 1,136, 265, 118
-     - about 1,170 for dly, dsk and ckgen not run
-     - not run
+     - 793
+     - 860
+     - 795
+   * - cpu_dsk_s
+     -
+     - 266
+     - 310
+     - 279
+   * - cpu_ckgen_s
+     -
+     - 109
+     - 124
+     - 100
    * - cpu_s
      - 900 (budget)
-     - 1,519
-     - not run
-     - not run
+     - 1,167
+     - 1,294
+     - 1,174
 
-The tt column was run before each deck got its unmeasured slot after the warm-up. Its four steps
-back lie between the first code of a dly deck and the next one (0 to 1, 128 to 129, 256 to 257
-and 384 to 385, by 0.04 to 0.13 ps). Codes 0, 128, 256 and 384 read 0.11 to 0.13 ps late against
-their fourth edge, while the other settle codes were within 0.05 ps, which accounts for these
-steps. With the slot in place a cut-down run at tt (codes 0 to 5, ``tools/bench-run tt RUNDIR`` on
-a copy of the bench) gave no step back, but at ss the same codes still step back by 0.03 to
-0.10 ps (see below). The largest step at tt, 2.19 ps, lies at
-the tap boundary from code 255 to 256, where both trees and every DAC cell switch.
+Against the clean-clone CI run with the dly decks at 1 ps, the dly range grew by 0.3 to 0.5 ps,
+the largest dly step moved by +0.01 (tt), 0.00 (ss) and −0.04 ps (ff), the steps back stayed at
+6, 12 and 3, and the dly settle error went from 0.40, 1.03 and 0.36 ps to 0.44, 1.03 and
+0.47 ps. The dsk and ckgen figures are those of that run within 0.005 ps, as their decks did not
+change. No deck stopped on ``timestep too small``.
 
-The ss column comes from a run of the committed bench whose dly decks all ran, but whose join of
-the four dly waveforms stopped on ``time does not increase``. The offsets between the decks had
-been summed to six digits, so a deck could start a little before the previous one ended. They are
-now summed to twelve digits, and the dly figures at ss were measured again from the same
-waveforms by the bench's own steps, with its ngspice calls left out (schematic). The dsk and ckgen
-decks did not run at ss. The CPU time given for ss is the ``time`` of that run, which covers the
-bias, dly_taps and dly decks. At ss the largest step, 5.26 ps, again lies at the boundary from code 255 to
-256, and the ten steps back (codes 1, 129, 130, 257, 258, 385, 386, 416, 449 and 481, by 0.002 to
-0.21 ps) lie in the first fine codes of the even taps and near the top of the line. The highest
-codes are not settled on their second period at ss. Codes 448, 480 and 511 read 0.51, 0.68 and
-1.29 ps late against their fourth edge, while the lower settle codes were within 0.23 ps.
+The dly rows carry a bench error at every deck start (Stopped-strobe sweep). The largest step at
+ss, 4.65 ps from code 255 to 256, is about 3.5 ps read settled (215.74 ps at code 256 after twenty
+lead slots, 212.29 ps at code 255 eleven codes into a deck). The steps back at codes 1, 129, 257
+and 385 at tt, and at 1, 2, 129, 130, 257, 258, 385 and 386 at ss, follow the late first code of a
+deck. Read twelve codes into a deck at tt, the line instead steps back by 0.40 ps from 255 to 256.
+The fix is twenty unmeasured slots of the preceding codes at the start of each dly deck, at about
+40 to 45 ns more of dly decks a corner (about 130 CPU s). It has not been run over the whole bench.
 
-The settling errors of dly come mostly from the falling edge at the upper taps (0.69 ps at code
-288 at tt), while its rising edges were within 0.15 ps. The first edge after the rest is off by
-up to 1.6 ps in dly and 3.3 ps in dsk at tt, which is why every code is measured on its second
-period. With the 1.5 fF loads of the earlier bench the same ckgen copies gave 0.32 ps at tt, against
-0.38 ps with the samplers and demuxes.
+The design still fails these rows and figures:
+
+- dly steps back at the tap boundaries, and its step at the boundary from code 255 to 256 is
+  about 3.5 ps at ss. At ff the largest step is a step back of 0.64 ps. The causes and the
+  attempts are in the dly note.
+- dsk steps 1.95 ps at ss, for the causes given in the dsk note.
+- dsk code 63 at ss reads 1.35 ps late on its second period against its fourth, and 11.8 ps late
+  on its first, while codes 0 to 48 are within 0.2 ps. The top dsk codes are not settled when they
+  are measured at ss, so the dsk range at ss reads about 1.3 ps long.
+- The settle error of dly at ss, 1.03 ps, lies at the falling edge of the upper taps, and the
+  highest codes are not settled on their second period there.
 
 Cost
 ----
 
-At tt the bench simulated 278 ns of dly decks with 291 instances, 31 ns of dsk decks with 499
-instances and 0.9 ns of the ckgen deck with 2,811 instances at a 0.5 ps step. By the sizing rule
-of about 0.04 CPU s an instance-ns at a 1 ps step that is about 4,100 CPU s a corner, against a
-budget of 900 s in the CI run where every bench runs side by side. On this machine, shared with
-other runs, it took 1,519 CPU s at tt, and its dly decks about 1,170 CPU s at ss. The bench does
-not fit its budget.
+At tt the bench simulates 265 ns of dly decks with 291 instances (150,000 time points at 2 ps),
+31 ns of dsk decks with 499 instances (34,000 points at 1 ps) and 0.9 ns of the ckgen deck with
+2,811 instances at 0.5 ps. On this machine, shared with other runs, it took 1,167 (tt), 1,294 (ss)
+and 1,174 (ff) CPU s, against 1,612, 1,625 and 1,657 in the clean-clone CI run with its dly decks at
+1 ps. The unchanged dsk and ckgen decks took 0 to 16 % longer here than in that run, so the bench
+would take about 1,100 to 1,200 CPU s a corner at its load. That is still over the budget of
+900 CPU s a corner in the CI run where every bench runs side by side.
 
-The dly decks take about four fifths of it. A code costs T + T/2 + its delay + 45 ps of simulated
-time, 0.54 ns on average at tt, where the earlier bench gave it one period (0.17 ns) and measured
-it unsettled. The cost of the dly decks scales with the instance count of dly and with its
-delay. A dly of 175 devices with the same delays would bring the bench to about 2,900 s by the
-same rule, and every picosecond of dly delay saved at every code takes 0.5 ns off the sweep.
+What else was tried, each on the cut-down copy of Simulation step:
+
+- dsk decks at 2 ps: cpu_dsk_s 137 to 76 s at tt, not taken because of its step row (Simulation
+  step).
+- ckgen deck at 1 ps: cpu_ckgen_s 112 to 62 s at tt, not taken because of its skew row.
+- dly decks at 3 ps with the ckgen deck at 2 ps: cpu_dly_s 117 s at 2 ps to 102 s at ss, but the
+  falling steps moved 0.24 ps, the settle error of code 511 went from 0.25 to 0.52 ps and
+  sch_ckgen_skew_ps from 0.434 to 0.365 ps, so neither was taken.
+- KLU for Sparse: 264 CPU s against 264 at ss with the same figures, so Sparse was kept.
+- Shorter warm-ups: not taken, because the line is still settling at the end of the warm-up
+  (Stopped-strobe sweep).
+
+With all three rejected steps the bench would come to about 900 CPU s a corner here. Its cost
+follows the instance count of dly, which holds 284 devices against about 150 planned, and the
+line's delay, since every code needs a lead period, a measured period and the line's delay after
+a stopped strobe.
 
 Problems met on the way
 -----------------------
@@ -323,19 +361,17 @@ Problems met on the way
 
    * - Problem and cause
      - Fix
-   * - The first full tt run stopped in the measurement, because two rows of the dly table had
-       the same time. ngspice cut its step below a femtosecond at a code edge, and seven digits
-       could not tell the points apart.
+   * - Two rows of the dly table had the same time, because ngspice cut its step below a
+       femtosecond at a code edge and seven digits could not tell the points apart.
      - The tables are written with twelve digits.
-   * - The earlier bench stepped a code every period on a running strobe and placed each dly
-       change for a 75 ps passage through the coded part. Tap c + 1 needs about 110 ps at ss, so
-       the changes met edges inside the pass-gate trees, and the code after a tap boundary read
-       up to 11.5 ps early at ss.
-     - Every code now changes with the strobe stopped and the block empty.
-   * - The whole dly sweep in one deck stopped on timestep too small at 244 ns of 259 ns at tt,
-       at the start of a code ramp, and had to run again at a 0.5 ps step.
+   * - A code stepped every period on a running strobe met edges inside the pass-gate trees, and
+       the code after a tap boundary read up to 11.5 ps early at ss.
+     - Every code changes with the strobe stopped and the block empty.
+   * - The whole dly sweep in one deck stopped on timestep too small at 244 ns of 259 ns at tt.
      - The sweep runs in four decks, and only the one that stops runs again.
    * - With one period a code after the rest, the first rising edge of dly came 2.4 ps late at
-       ss. In a trial with the strobe resting high it was the falling edge that came up to 6 ps
-       late.
+       ss.
      - Every code gets a lead period and is measured on the second one.
+   * - The join of the four dly waveforms stopped on time does not increase, because the deck
+       offsets were summed to six digits.
+     - They are summed to twelve digits.
