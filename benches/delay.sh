@@ -34,6 +34,7 @@ dly_settle_codes="0 32 64 96 128 160 192 224 256 288 320 352 384 416 448 480 511
 # The dly sweep runs in four decks of 128 codes, each with its own warm-up, so a deck that stops on
 # timestep too small reruns a quarter of the sweep at half the step and not all of it.
 dly_parts="0-127 128-255 256-383 384-511"
+dly_lead=20
 dsk_settle_codes="0 16 32 48 63"
 
 # transient maximum steps
@@ -183,17 +184,17 @@ estimate_deck() {
 }
 
 # stopped-strobe schedule and source
-# usage: stopped_schedule NAME FIRST LAST LATENCY WARMUP RISE_TABLE FALL_TABLE SETTLE_CODES PRIME
-# Writes NAME.schedule, NAME.pins (the same with the PRIME slot, for the code pins), NAME.source
+# usage: stopped_schedule NAME FIRST LAST LATENCY WARMUP RISE_TABLE FALL_TABLE SETTLE_CODES LEAD
+# Writes NAME.schedule, NAME.pins (the same with the LEAD slots, for the code pins), NAME.source
 # (the strobe as a PWL) and NAME.stop. Every code gets a lead period and then its measured period
 # (pass 0). A settle code gets two more, its last rising edge is pass 1 and its first pass 2.
-# The warm-up runs under code PRIME, which then gets one unmeasured slot of its own. The first
-# measured code then follows a slot as every other code does, because a code measured straight
-# after the warm-up read 0.11 to 0.13 ps late at tt and stepped back to the next code.
+# The warm-up is followed by LEAD unmeasured slots of the codes before FIRST (code 0 below it), so
+# that the first measured code follows the slots of a running sweep. dly needs twenty, because the
+# line is still settling after the warm-up and the first code of a deck read 1.08 ps late at ss.
 stopped_schedule() {
   local name=$1
-  awk -v first="$2" -v last="$3" -v latency="$4" -v warmup="$5" -v settle="$8" -v prime="$9" -v T="$T" \
-    -v edge="$edge" -v start="$source_start" -v change_after="$change_after" \
+  awk -v first="$2" -v last="$3" -v latency="$4" -v warmup="$5" -v settle="$8" -v T="$T" \
+    -v lead="$9" -v edge="$edge" -v start="$source_start" -v change_after="$change_after" \
     -v restart_after="$restart_after" -v vdd="$vdd" \
     -v schedule="$run/$name.schedule" -v pins="$run/$name.pins" -v source="$run/$name.source" \
     -v stopfile="$run/$name.stop" '
@@ -235,14 +236,20 @@ stopped_schedule() {
       print "# code change_s edge_from_s edge_to_s pass" > pins
       print "vsrc src 0 PWL(0 0" > source
 
-      # warm-up periods and one slot under the prime code
+      # warm-up periods, then the unmeasured slots
+      if (lead < 1) { print "stopped_schedule: no lead slot" > "/dev/stderr"; exit 1 }
+      code = first - lead < 0 ? 0 : first - lead
       for (j = 0; j < warmup; j++) pulse(start + j * T)
-      change = clear_time(start + (warmup - 1) * T, prime)
-      rise = change + restart_after
-      entry(prime, 0, rise + T, 0)
-      pulse(rise)
-      pulse(rise + T)
-      change = clear_time(rise + T, prime)
+      change = clear_time(start + (warmup - 1) * T, code)
+      for (k = lead; k >= 1; k--) {
+        code = first - k < 0 ? 0 : first - k
+        rise = change + restart_after
+        printf "%d %.10g %.10g %.10g 0\n", code, k == lead ? 0 : change, rise + T + latency - T / 4,
+          rise + T + latency + T / 4 > pins
+        pulse(rise)
+        pulse(rise + T)
+        change = clear_time(rise + T, code)
+      }
 
       for (code = first; code <= last; code++) {
         rise = change + restart_after
@@ -413,7 +420,7 @@ if [ "$(figure taps_lost "$run/dly_taps.fig")" = 0 ] && [ "$(figure taps_fall_lo
   for part in $dly_parts; do
     first=${part%-*}
     stopped_schedule "dly_$first" "$first" "${part#*-}" "$dly_latency" "$dly_warmup" \
-      "$run/dly_taps.table" "$run/dly_taps_fall.table" "$dly_settle_codes" "$((first > 0 ? first - 1 : 0))"
+      "$run/dly_taps.table" "$run/dly_taps_fall.table" "$dly_settle_codes" "$dly_lead"
     say "dly sweep, codes $part: input $(calc "$dly_latency * 1e12") ps after the source, stop at $(cat "$run/dly_${part%-*}.stop") s"
     stopped_deck "dly_${part%-*}" dly_block "v(in) v(out)" "df 6 0" "dc 3 6"
     spice "dly_${part%-*}.sp"
@@ -452,7 +459,7 @@ spice dsk_ends.sp
 if [ "$(figure ends_lost "$run/dsk_ends.fig")" = 0 ] && [ "$(figure ends_fall_lost "$run/dsk_ends_fall.fig")" = 0 ]; then
   dsk_latency=$(latency "$run/dsk_ends.table" "$(calc "$dsk_first_edge + 1 * $T")")
   stopped_schedule dsk 0 63 "$dsk_latency" "$dsk_warmup" "$run/dsk_ends.table" "$run/dsk_ends_fall.table" \
-    "$dsk_settle_codes" 0
+    "$dsk_settle_codes" 1
   say "dsk sweep: input $(calc "$dsk_latency * 1e12") ps after the source, stop at $(cat "$run/dsk.stop") s"
   stopped_deck dsk dsk_block "v(sin) v(kout)" "dk 6 0"
   spice dsk.sp
