@@ -48,7 +48,9 @@ driven by dist with its seven idle lines and drives ckgen, whose CK and CKB pins
 and odd sampler and demux, as in the slice. Every deck starts from the supply and bias levels
 (``uic``), because the blocks have no operating point that ngspice finds at ff. A deck that stops
 on ``timestep too small`` runs again at half its step, which is why the dly sweep is split in
-four decks that each start with sixteen warm-up periods and one unmeasured slot.
+four decks. Each dly deck starts with sixteen warm-up periods and twenty unmeasured slots of the
+codes before its first one (of code 0 in dly_0), and the dsk deck with four periods and one slot
+of code 0.
 
 Stopped-strobe sweep
 --------------------
@@ -72,8 +74,8 @@ constant of about 2 ns. The first code of each dly deck therefore reads late, an
 by a fifth to a quarter from one code to the next. In cut-down runs at ss (schematic) code 256
 read 1.08 ps later as the first code of its deck than twelve codes into a deck. With twenty
 unmeasured slots of the codes before it (236 to 255) it read 1.14 ps earlier than as the first
-code, and codes 256 to 275 came within 0.01 to 0.06 ps of their mid-deck delays. The bench does
-not play these slots yet (Results).
+code, and codes 256 to 275 came within 0.01 to 0.06 ps of their mid-deck delays. These are the
+twenty slots that every dly deck now plays.
 
 The ckgen deck holds a nominal ckgen and eight copies flattened by ``tisdq-mismatch`` with seeds 1
 to 8 (threshold sigma 15 mV over the root of the fin count). ``tisdq-meas duty2`` pairs every CK
@@ -175,8 +177,10 @@ decks, logs, waveforms, schedules and delay tables (``code delay_ps input_ps los
 Results
 -------
 
-Each column is one run of ``signoff sim signoff/tisdq.toml delay --corner CORNER`` (schematic,
-wire factor 1) with the present cells in ip/.
+The tt and ss columns are runs of ``signoff sim signoff/tisdq.toml delay --corner CORNER``
+(schematic, wire factor 1) with the present cells in ip/. The ff column is a run of the same bench
+before the twenty lead slots, with one slot a deck, because the ff run with the slots did not fit
+the time of this landing. Its dsk and ckgen figures stand, as those decks did not change.
 
 .. list-table::
    :header-rows: 1
@@ -186,30 +190,30 @@ wire factor 1) with the present cells in ip/.
      - Limit
      - tt
      - ss
-     - ff
+     - ff, one lead slot
    * - sch_dly_range_ps
      - ≥ 90
-     - 138.4
-     - 181.9
+     - 138.8
+     - 182.8
      - 111.0
    * - sch_dly_step_max_ps
      - ≤ 2
-     - 0.90
-     - 4.65
+     - 0.53
+     - 3.52
      - 0.64
    * - sch_dly_nonmonotonic
      - 0
-     - 6
-     - 12
+     - 3
+     - 2
      - 3
    * - sch_dly_first_delay_ps
      -
-     - 91.8
-     - 123.1
+     - 91.3
+     - 122.2
      - 68.4
    * - sch_dly_settle_ps
      -
-     - 0.43
+     - 0.48
      - 1.03
      - 0.47
    * - sch_dly_first_edge_error_ps
@@ -219,8 +223,8 @@ wire factor 1) with the present cells in ip/.
      - 0.59
    * - sch_dly_duty_change_pct
      -
-     - 2.13
-     - 5.13
+     - 1.95
+     - 4.93
      - 1.84
    * - sch_dly_taps_duty_change_pct
      -
@@ -269,8 +273,8 @@ wire factor 1) with the present cells in ip/.
      - 0.18
    * - dly_change_margin_ps
      - > 0
-     - 8.0
-     - 8.2
+     - 8.1
+     - 8.3
      - 7.2
    * - dsk_change_margin_ps
      - > 0
@@ -279,61 +283,89 @@ wire factor 1) with the present cells in ip/.
      - 9.7
    * - cpu_dly_s
      -
-     - 793
-     - 860
+     - 824
+     - 804
      - 795
    * - cpu_dsk_s
      -
-     - 266
-     - 310
+     - 280
+     - 242
      - 279
    * - cpu_ckgen_s
      -
-     - 109
-     - 124
+     - 108
+     - 95
      - 100
    * - cpu_s
      - 900 (budget)
+     - 1,213
+     - 1,141
+     - 1,174
+
+With one lead slot a deck, the same bench gave these dly figures at tt, ss and ff:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - sch_dly_range_ps
+     - 138.4
+     - 181.9
+     - 111.0
+   * - sch_dly_step_max_ps
+     - 0.90
+     - 4.65
+     - 0.64
+   * - sch_dly_nonmonotonic
+     - 6
+     - 12
+     - 3
+   * - sch_dly_first_delay_ps
+     - 91.8
+     - 123.1
+     - 68.4
+   * - cpu_s
      - 1,167
      - 1,294
      - 1,174
 
-Against the clean-clone CI run with the dly decks at 1 ps, the dly range grew by 0.3 to 0.5 ps,
-the largest dly step moved by +0.01 (tt), 0.00 (ss) and −0.04 ps (ff), the steps back stayed at
-6, 12 and 3, and the dly settle error went from 0.40, 1.03 and 0.36 ps to 0.44, 1.03 and
-0.47 ps. The dsk and ckgen figures are those of that run within 0.005 ps, as their decks did not
-change. No deck stopped on ``timestep too small``.
-
-The dly rows carry a bench error at every deck start (Stopped-strobe sweep). The largest step at
-ss, 4.65 ps from code 255 to 256, is about 3.5 ps read settled (215.74 ps at code 256 after twenty
-lead slots, 212.29 ps at code 255 eleven codes into a deck). The steps back at codes 1, 129, 257
-and 385 at tt, and at 1, 2, 129, 130, 257, 258, 385 and 386 at ss, follow the late first code of a
-deck. Read twelve codes into a deck at tt, the line instead steps back by 0.40 ps from 255 to 256.
-The fix is twenty unmeasured slots of the preceding codes at the start of each dly deck, at about
-40 to 45 ns more of dly decks a corner (about 130 CPU s). It has not been run over the whole bench.
+Those figures match the clean-clone CI run of the bench at 1 ps within 0.5 ps for the range and
+0.04 ps for the step, with the same steps back. The lead slots took away the steps back at codes
+1, 2, 129, 130, 257, 258, 385 and 386 at ss, which followed the late first code of a deck, and
+brought the step from code 255 to 256 at ss from 4.65 to 3.52 ps. At tt they took away the
+steps back at codes 1, 129, 257 and 385, brought out the step back of 0.40 ps from code 255 to 256,
+and brought the largest step from 0.90 to 0.53 ps.
+The dsk and ckgen figures match that CI run within 0.005 ps. No deck stopped on ``timestep too
+small``.
 
 The design still fails these rows and figures:
 
-- dly steps back at the tap boundaries, and its step at the boundary from code 255 to 256 is
-  about 3.5 ps at ss. At ff the largest step is a step back of 0.64 ps. The causes and the
+- dly steps back at ss at codes 416 and 449 (by 0.01 and 0.17 ps) and at tt at the tap boundaries into codes 192, 256 and 320 (by
+  0.29, 0.40 and 0.08 ps), and steps 3.52 ps at
+  ss from code 255 to 256, where both trees and every DAC cell switch. The causes and the
   attempts are in the dly note.
 - dsk steps 1.95 ps at ss, for the causes given in the dsk note.
 - dsk code 63 at ss reads 1.35 ps late on its second period against its fourth, and 11.8 ps late
   on its first, while codes 0 to 48 are within 0.2 ps. The top dsk codes are not settled when they
   are measured at ss, so the dsk range at ss reads about 1.3 ps long.
-- The settle error of dly at ss, 1.03 ps, lies at the falling edge of the upper taps, and the
-  highest codes are not settled on their second period there.
+- The settle error of dly at ss, 1.03 ps, lies at the falling edge of code 288, and the highest
+  codes are not settled on their second period there (0.36 to 0.49 ps on the rising edge).
 
 Cost
 ----
 
-At tt the bench simulates 265 ns of dly decks with 291 instances (150,000 time points at 2 ps),
-31 ns of dsk decks with 499 instances (34,000 points at 1 ps) and 0.9 ns of the ckgen deck with
-2,811 instances at 0.5 ps. On this machine, shared with other runs, it took 1,167 (tt), 1,294 (ss)
-and 1,174 (ff) CPU s, against 1,612, 1,625 and 1,657 in the clean-clone CI run with its dly decks at
-1 ps. The unchanged dsk and ckgen decks took 0 to 16 % longer here than in that run, so the bench
-would take about 1,100 to 1,200 CPU s a corner at its load. That is still over the budget of
-900 CPU s a corner in the CI run where every bench runs side by side.
+At tt the bench simulates 299 ns of dly decks with 291 instances at 2 ps, 31 ns of dsk decks with
+499 instances at 1 ps and 0.9 ns of the ckgen deck with 2,811 instances at 0.5 ps. On this
+machine, shared with other runs, it took 1,213 (tt) and 1,141 (ss) CPU s, against 1,612 and 1,625 in
+the clean-clone CI run with its dly decks at 1 ps and one lead slot. The lead slots add about
+35 ns of dly decks a corner (about 100 CPU s). The unchanged dsk and ckgen decks took 3 % more (tt)
+and 10 % less (ss) here than in that run, so the bench would take about 1,200 to 1,300 CPU s a
+corner at its load. That is still over the budget of 900 CPU s a corner in the CI run where every
+bench runs side by side.
 
 What else was tried, each on the cut-down copy of Simulation step:
 
@@ -347,7 +379,7 @@ What else was tried, each on the cut-down copy of Simulation step:
 - Shorter warm-ups: not taken, because the line is still settling at the end of the warm-up
   (Stopped-strobe sweep).
 
-With all three rejected steps the bench would come to about 900 CPU s a corner here. Its cost
+With all three rejected steps the bench would come to about 1,000 CPU s a corner here. Its cost
 follows the instance count of dly, which holds 284 devices against about 150 planned, and the
 line's delay, since every code needs a lead period, a measured period and the line's delay after
 a stopped strobe.
@@ -375,3 +407,7 @@ Problems met on the way
    * - The join of the four dly waveforms stopped on time does not increase, because the deck
        offsets were summed to six digits.
      - They are summed to twelve digits.
+   * - The first code of each dly deck read up to 1.08 ps late at ss, because the line was still
+       settling after the warm-up. It made the 4.65 ps step at ss and eight of its twelve steps
+       back.
+     - Twenty unmeasured slots of the preceding codes start each dly deck.
