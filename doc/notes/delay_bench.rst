@@ -337,17 +337,16 @@ Those figures match the clean-clone CI run of the bench at 1 ps within 0.5 ps fo
 0.04 ps for the step, with the same steps back. The lead slots took away the steps back at codes
 1, 2, 129, 130, 257, 258, 385 and 386 at ss, which followed the late first code of a deck, and
 brought the step from code 255 to 256 at ss from 4.65 to 3.52 ps. At tt they took away the
-steps back at codes 1, 129, 257 and 385, brought out the step back of 0.40 ps from code 255 to 256,
-and brought the largest step from 0.90 to 0.53 ps.
-The dsk and ckgen figures match that CI run within 0.005 ps. No deck stopped on ``timestep too
+steps back at codes 1, 129, 257 and 385, brought out the step back of 0.40 ps from code 255 to
+256, and brought the largest step from 0.90 to 0.53 ps. The dsk and ckgen figures match that CI run within 0.005 ps. No deck stopped on ``timestep too
 small``.
 
 The design still fails these rows and figures:
 
-- dly steps back at ss at codes 416 and 449 (by 0.01 and 0.17 ps) and at tt at the tap boundaries into codes 192, 256 and 320 (by
-  0.29, 0.40 and 0.08 ps), and steps 3.52 ps at
-  ss from code 255 to 256, where both trees and every DAC cell switch. The causes and the
-  attempts are in the dly note.
+- dly steps back at ss at codes 416 and 449 (by 0.01 and 0.17 ps), and at tt at the tap
+  boundaries into codes 192, 256 and 320 (by 0.29, 0.40 and 0.08 ps). It steps 3.52 ps at ss from
+  code 255 to 256, where both trees and every DAC cell switch. The causes and the attempts are in
+  the dly note.
 - dsk steps 1.95 ps at ss, for the causes given in the dsk note.
 - dsk code 63 at ss reads 1.35 ps late on its second period against its fourth, and 11.8 ps late
   on its first, while codes 0 to 48 are within 0.2 ps. The top dsk codes are not settled when they
