@@ -156,6 +156,7 @@ deck_tail() {
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+save $signals
 tran 1p $stop 0 $step uic
 let last = time[length(time)-1]
 echo tran-end \$&last $stop
@@ -511,6 +512,7 @@ EOF
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+save $(for name in "${ckgen_names[@]}"; do printf 'v(ck_%s) v(ckb_%s) ' "$name" "$name"; done)
 tran 0.5p $ckgen_stop 0 $ckgen_step uic
 let last = time[length(time)-1]
 echo tran-end \$&last $ckgen_stop

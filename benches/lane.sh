@@ -78,11 +78,16 @@ EOF2
 # width moved by one 1/64 UI bin.
 transient() {
   local stop=$1 start_mode=$2; shift 2
+  # keep only the vectors that the lines below read, since storing every node costs CPU
+  local vectors
+  vectors=$(printf '%s\n' "$@" | grep -oE '[vi]\([^()]+\)' | sort -u | tr '\n' ' ')
+  [ -n "$vectors" ] || fail "transient without a vector to write"
   cat <<EOF2
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+save $vectors
 tran 1p $stop 0 $max_step $start_mode
 let last = time[length(time)-1]
 echo tran-end \$&last $stop

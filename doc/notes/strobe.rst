@@ -40,7 +40,7 @@ run one at a time.
    split, moved by path_gain times the copy's change from the calibration code, and for a pair
    away from dly 256 moved once more by the change that the calibration saw at that dly code.
 6. ``tisdq-dutyloop loop`` runs the duty step of ``rtl/duty_loop.sv`` (128 decisions, chop
-   phases taking turns, phase codes held inside 12 to 115, code the mean of the two) on each table
+   phases taking turns, phase codes held inside 0 to 127, code the mean of the two) on each table
    with each comparator.
 7. Each check pair gets its own check deck at the code that the nominal comparator found.
 
@@ -293,9 +293,13 @@ code moves the 45 % burst at dly 511 by about 0.6 points there.
      - 48.09 and 48.02 % CK duty in the first data period, against 47.86 % with 3 kΩ
      - rxdqs's output still climbs by 0.65 points, so the zero does not reach the slow part of
        the tail
-   * - third attempt, in dly (dly note)
-     -
-     -
+   * - a dly with one blend for each strobe edge and 4-fin select drivers, tried on the block
+       (dly note); none kept its boundary steps within 284 devices, so the bench ran again at ss
+       with the present dly (``signoff sim signoff/tisdq.toml strobe --corner ss``, before the
+       two-fin dsk and the thirteen-stage dcc)
+     - 47.45 % lowest, 52.05 % highest
+     - the first data periods still read low with the channel's tail, and at ss dly moves the CK
+       duty by 3.5 to 4.3 points between codes 0 and 256
 
 The number of corrected input duties at ff (sch_duty_inputs at least 5) is missed. Its best figure
 is 3. The nominal codes at 55 and 60 % are 34 and 12 to 14, and one chop-phase code of each ±3σ
@@ -315,9 +319,11 @@ loop there leaves the span of 12 to 115.
    * - rxdqs with the degenerated pair (``signoff sim signoff/tisdq.toml strobe --corner ff``)
      - 3 at ff, 5 at tt and ss
      - the path behind dcc adds more duty at ff (CK 56.5 % at code 35, against 53.7 % at tt)
-   * - third attempt, in dcc (dcc note)
-     -
-     -
+   * - dcc with 4-fin restoring stages over thirteen stages, which keeps its pulse at every
+       code at tt, ss and ff, and the loop span of 0 to 127 (``signoff sim signoff/tisdq.toml
+       strobe --corner ff``, before the two-fin dsk)
+     - 5 at ff, tt and ss (met), split 48.98 to 50.33 % at ff
+     - met; the lowest phase code reached is 12 (60 % input, dly 256, a ±3σ comparator)
 
 Known gaps
 ----------
@@ -327,7 +333,7 @@ Known gaps
 - Only BL16 is read. The later periods of a BL32 burst and a read that follows another after its
   postamble are not judged, although the split still climbs at the end of each burst.
 - Only the nominal comparator's code is read on the real path.
-- The loop's span of 12 to 115 no longer stops short of the codes at which dcc loses its pulse at
-  ss with the wire loads on its stack and leg nodes (dcc note).
+- The loop's span is the whole code, 0 to 127. dcc keeps its pulse there at tt, ss and ff, but it
+  loses end codes at the crossings ss_cold, tt_rc_high and ff_rc (dcc note).
 - The stand-in runs the logic's algorithm on a measured table, and the Verilated duty_loop is not
   run in the loop.
