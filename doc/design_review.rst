@@ -330,7 +330,11 @@ stands in signoff/pending under the key named.
        capacitors.
      - serious
      - Every code changes with the strobe stopped and is read settled, with the settling error
-       printed; ckgen drives both samplers and the demux clock inputs.
+       printed; ckgen drives both samplers and the demux clock inputs. The first code of each
+       dly deck then read up to 1.08 ps late at ss, because the line still settled after its
+       warm-up, so twenty unmeasured slots of the codes before it start each dly deck. The dly
+       decks run at a 2 ps maximum step, which moves a rising step by at most 0.051 ps against
+       1 ps (delay bench note, Simulation step).
      - delay bench at tt, ss and ff (dly and dsk rows, ckgen_skew, settling errors); dly unit
        testbench read settled.
    * - E3
@@ -339,8 +343,10 @@ stands in signoff/pending under the key named.
      - serious
      - A tap-buffer copy on every mid node (duty change at ss 5.31 to 2.03 % in the settled unit
        testbench) and 12-fin tap mirrors (ss boundary step 3.42 to 1.15 ps). Read settled over every
-       code, the line still steps back 6, 12 and 3 times at tt, ss and ff and steps 4.65 ps at ss,
-       and the attempts are in the dly note.
+       code, the line still steps back at tap boundaries and steps 3.5 ps at ss, and the attempts
+       are in the dly note. Its duty still moves with the code (2.78 % over 44 codes at ss in the
+       unit testbench). One blend for each strobe edge brought that to 1.4 points but left 5.3 ps
+       boundary steps at 292 devices, so it was not adopted.
      - delay bench at every corner; dly unit testbench at every corner and crossing;
        signoff/pending (dly_step, dly_monotonic, dly-duty).
    * - E4
@@ -382,10 +388,14 @@ stands in signoff/pending under the key named.
        the gate and demux stacks, bias and the slice's bias rails carried no wire load.
      - moderate
      - 0.15 fF times cspread and wires on every local net. The loads gave 3 errors in 80 bits in
-       demux_tb at ss, mended by reordering one capture-latch pair, and moved dcc's lost codes at
-       ss (signoff/pending, dcc-range).
-     - delay, strobe, lane and offset benches; demux_tb and dcc_ends_tb at ss; the plate wire
-       lifts dsk's step at ss to 1.95 ps (signoff/pending, dsk_step).
+       demux_tb at ss, mended by reordering one capture-latch pair. They made dcc lose codes 0 to
+       15 and 113 to 127 at ss, mended by 4-fin restoring stages over thirteen stages, so the
+       duty loop's span is now the whole code. The dsk plate wire grows with each cell's weight,
+       so its weights stay binary at any wire factor, and two-fin switches with eight-fin plates
+       bring its step at ss back under 1.5 ps.
+     - delay, strobe, lane and offset benches; demux_tb; dcc_ends_tb at every corner and crossing
+       (signoff/pending, dcc-range at three crossings); the delay bench's dsk decks at wires 1
+       and 2 (signoff/pending, dsk-wires2-step).
    * - E11
      - The offset bench trimmed with a search of its own, and its before-trim figures were
        computed from the final code.
@@ -416,3 +426,13 @@ stands in signoff/pending under the key named.
        pair against the channel's duty error.
      - strobe bench at tt, ss and ff; signoff/pending (duty_min and duty_max at ss, duty_inputs
        at ff).
+   * - Step
+     - Gear integration at a 1 ps maximum step read a strobe check burst's split up to 0.22 %
+       high and its CK edges 2.3 ps late against Gear at 0.5 ps (ff check deck, 60 % input at
+       dly 511).
+     - moderate
+     - The strobe decks but the detector's integrate trapezoidally at 1.5 ps (0.04 % and 1.6 ps
+       off). The lane decks keep Gear at 1 ps, because 1.25 and 1.5 ps stopped the ff lane deck
+       and 1.5 ps moved the tt eye width by one bin. Every deck keeps only the vectors it writes.
+     - strobe note (Integration and run time), lane note (Maximum step), delay bench note
+       (Simulation step).

@@ -667,10 +667,11 @@ at the locked corners), and its largest step is 75.3 ps at ff_rc. ss_rc keeps 40
 dsk's range lies between 55.6 ps (ff_rc) and 78.5 ps (ss_rc), its largest step is 1.35 ps (ss_rc)
 and no step goes back, in line with the locked corners (54.8 to 79.8 ps, at most 1.41 ps).
 
-These dsk figures are of the line before its load cells were shadow-held. The present dsk, run with
-``tools/crossed-run RUNDIR dsk_tb``, keeps a range of 51.7 ps (ff_rc) to
-74.2 ps (ss_rc), a largest step of 1.29 ps (ss_rc), no step back and a duty change of 0.25 % or less
-(ss_cold) at every crossing, against 51.3 to 75.1 ps and 1.31 ps at the locked corners (dsk note).
+These dsk figures are of the line before its load cells were shadow-held. The present dsk, with
+two-fin switches, eight-fin plates and a plate wire that grows with each cell's weight, run with
+``tools/crossed-run RUNDIR dsk_tb``, keeps a range of 54.1 ps (ff_rc) to 77.2 ps (ss_rc), a
+largest step of 1.27 ps (ss_rc), no step back and a duty change of 0.23 % or less at every
+crossing (dsk note).
 
 dcc's correction span follows the passives and the temperature. From the 32 % input, code 127
 gives 62.6 % at ss_cold and 62.3 % at ff_rc but only 51.9 % at ss_rc and 53.9 % at ff_hot, so the
@@ -741,19 +742,18 @@ in 80 bits and no operating-point or reset error at every crossing, with CK to w
 28.4 ps (ff_rc). At tt (``tools/spice-run tt benches/unit/demux_tb.sp RUNDIR``) it gives no error in 80 bits and 34.8 ps, and demux_window_tb gives
 the latest d change 83.4 ps after the CK rise, as in the demux note.
 
-dcc_ends_tb (not mended)
-~~~~~~~~~~~~~~~~~~~~~~~~
+dcc_ends_tb (partly mended)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-dcc's note requires a full-swing output at every code, which is not met at the locked corners
-either (codes 0 to 11 and 117 to 127 lose the pulse at ss). At the crossings the lost band grows
-with the passives and towards −40 °C. tt_rc_low loses 4 codes with the 32 % input and 6 with the
-68 % input, and ss_cold, tt_rc_high and ff_rc lose every code in the deck's windows (0 to 15 and 112
-to 127), so the band may reach further. ss_rc and ff_hot lose none. The span of the correction
-grows in the same way (62.6 % at code 127 from the 32 % input at ss_cold, 51.9 % at ss_rc), which
-points to the starved edges moving further a code when the wire and rail capacitors are at 1.2,
-so that the narrowed pulse dies sooner. This cause was not checked with a separate run. The
-lost codes lie at the end away from 50 %, so the loop meets them only if it is driven the wrong
-way. dcc is left as it stands here.
+The dcc of the corners landing lost codes 0 to 15 and 113 to 127 at ss with its wire loads, and
+every code in the deck's windows at ss_cold, tt_rc_high and ff_rc. The present dcc, with 4-fin
+restoring stages over thirteen stages, keeps its pulse at every code at tt, ss and ff and at
+ff_hot, tt_rc_low and ss_rc (``tools/spice-run CORNER benches/unit/dcc_ends_tb.sp RUNDIR``,
+schematic). It still loses codes 0 to 9 and 115 to 127 at ss_cold, 0 to 5 and 114 to 127 at
+ff_rc, and 0 and 118 to 127 at tt_rc_high. There its range reaches ±28.1, ±28.0 and ±25.7 %,
+because the rail current follows the reference current and so 1/rspread, and ff must still reach
+±20 %. A bias that tracks the strobe period, or a reference that does not follow rspread, is the
+repair, and neither is made (dcc note).
 
 dly_tb at ff_hot, tt_rc_low and ss_rc (not mended)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

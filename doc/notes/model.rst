@@ -366,10 +366,10 @@ Fault check
 
 The planted fault in signoff/faults/dsk_bits.patch swaps dsk's two top code bits. Applied to a copy
 of the committed tree and run with ``tools/bench-run tt RUNDIR benches/model.sh
---wires 1``, it makes the measured dsk table fall from 99.1 ps at code 24 to 74.2 ps at code 32
-(rising edge). The 20 and 15 ps patterns fail in deskew with a code at an end, the 10 ps pattern
-trains with 9.64 ps residual on the eye seeds (7.20 ps on the deskew seeds). Without the fault the
-same bench gives 6.47 ps on the eye seeds and 1.34 ps on the deskew seeds at 20 ps (end_tt), so
+--wires 1``, with the two-fin dsk, it makes the measured dsk table fall from 91.4 ps at code 24
+to 66.7 ps at code 32 (rising edge). The 20 and 15 ps patterns fail in deskew, and the 10 ps
+pattern trains with 9.56 ps residual on the eye seeds (8.26 ps on the deskew seeds). Without the
+fault the same bench gives 5.25 ps on the eye seeds and 1.06 ps on the deskew seeds at 20 ps, so
 skew_residual fails at tt with and without the fault, and signoff cannot count the fault as caught
 until the row passes. The long and short channels
 without injected skew still train, and the short channel reads 102,400 bits with no error.
