@@ -360,6 +360,22 @@ change_margin() {
     "$run/${name}_pass1_rise.table" "$run/${name}_pass1_fall.table"
 }
 
+# dly step and monotonicity rows, the worse of the two edges
+# The falling output edge becomes the CKB rise that samples the odd bit, so it is judged as the
+# rising one is. Either edge without a figure leaves the row at nan.
+# usage: worse_edge NAME  (NAME step_max_ps or nonmonotonic)
+worse_edge() {
+  local name=$1 rise fall
+  rise=$(figure "sch_dly_$name" "$run/dly.fig")
+  fall=nan
+  [ -s "$run/dly_fall.fig" ] && fall=$(figure "dly_fall_$name" "$run/dly_fall.fig")
+  echo "dly_rise_$name = $rise"
+  echo "dly_fall_$name = $fall"
+  awk -v name="$name" -v rise="$rise" -v fall="$fall" 'BEGIN {
+    if (rise == "nan" || fall == "nan") { printf "sch_dly_%s = nan\n", name; exit }
+    printf "sch_dly_%s = %s\n", name, (fall + 0 > rise + 0 ? fall : rise) }'
+}
+
 # largest magnitude over both edges of a settle comparison, nan when an edge is lost
 # usage: largest_shift NAME KIND  (KIND settle or first)
 largest_shift() {
@@ -438,6 +454,7 @@ else
   say "dly passes no strobe at a tap code, so its sweep is not run"
   printf 'sch_dly_range_ps = nan\nsch_dly_step_max_ps = nan\nsch_dly_nonmonotonic = nan\n' > "$run/dly.fig"
   printf 'dly_duty_change_pct = nan\n' > "$run/dly_duty.fig"
+  rm -f "$run/dly_fall.fig"
   dly_settle=nan dly_first=nan dly_margin=nan
 fi
 cpu1=$(cpu_seconds)
@@ -530,7 +547,9 @@ done
 cpu3=$(cpu_seconds)
 
 # figures
-cat "$run/dly.fig"
+awk '$1 != "sch_dly_step_max_ps" && $1 != "sch_dly_nonmonotonic"' "$run/dly.fig"
+worse_edge step_max_ps
+worse_edge nonmonotonic
 echo "sch_dly_settle_ps = $dly_settle"
 echo "sch_dly_first_edge_error_ps = $dly_first"
 echo "dly_change_margin_ps = $dly_margin"
