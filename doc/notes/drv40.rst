@@ -11,7 +11,8 @@ NAND of data and output enable drives the pull-up and a NOR of data and disable 
 pull-down, each through two tapered inverters, so oe low puts the pad at high impedance between
 bursts. Each leg is a wide device in series with 10 ohm. The output device carries about 30 ohm at
 mid-swing (tt), so the leg is close to 40 ohm. The oe port is an addition to the port list of the
-plan, because a burst must end in high impedance.
+plan, because a burst must end in high impedance. Every bench runs the drivers' supply vddq at the
+corner's vdd.
 
 .. list-table:: Output resistance at 0.35 V (benches/unit/drv40_tb.sp, schematic)
    :header-rows: 1
@@ -56,11 +57,12 @@ levels. The switch was widened to bring the leg to the values below (benches/uni
 bias
 ----
 
-bias takes the 20 uA reference from the bench into a 4-fin diode, so every NMOS mirror on nbias
-carries about 5 uA a fin, and makes pbias from a matched sink into a 4-fin PMOS diode. Both rails
+bias takes the slice's reference current iref into a 4-fin diode, so every NMOS mirror on nbias
+carries a quarter of iref a fin (about 5 uA at rspread 1), and makes pbias from a matched sink into
+a 4-fin PMOS diode. Both rails
 are filtered by 2 kohm and 200 fF. At tt nbias sits at 0.337 V.
 
 The rails carry the gates of every block's mirrors (about 150 fins from dly alone). From a cold
-start, 20 uA takes several nanoseconds to charge them, and the slice's operating point does not
+start, iref takes several nanoseconds to charge them, and the slice's operating point does not
 converge from ngspice's own guess. The lane bench therefore reads the rails from a DC run of bias
 alone and passes them to ngspice as a nodeset.

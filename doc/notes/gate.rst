@@ -166,8 +166,8 @@ Testbenches
 -----------
 
 benches/unit/gate_delay_tb.sp places gate_fine alone, driven through a 1-fin and a 2-fin inverter
-like the gate's own enable buffer and loaded as armed is in the gate, with bias on a 20 µA bench
-reference. It runs each of the 32 codes from its own operating point and measures enr to armed.
+like the gate's own enable buffer and loaded as armed is in the gate, with bias on the slice's
+reference current iref. It runs each of the 32 codes from its own operating point and measures enr to armed.
 It then changes the code from 0 to 31 50 ps before en rises and checks that the opening matches
 code 31 and that armed stays low.
 

@@ -126,6 +126,9 @@ a time-out when it passes its limit, and the status names the step that failed.
      - 8192
      - code at an end
 
+The codes are found in training and held. They do not follow temperature or supply, so run
+training again after either has moved.
+
 The left edge of the gating window is not used, because an opening armed while DQS is high
 impedance passes whenever no chatter pulse follows it. Centring and deskew keep the longest run
 for the same kind of reason: single passes flicker at the edges of the eye.

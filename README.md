@@ -3,8 +3,10 @@
 tisdq is the read-data slice of an LPDDR-style memory controller PHY at 12 Gb/s per pin, designed at transistor
 level on the ASAP7 predictive PDK (LVT FinFETs, 0.7 V ±5 %, −40 to 125 °C). One slice receives one DQ bit and
 its read strobe, and a byte shares one strobe path among eight bits. The slice sets itself apart with a
-closed-loop duty-cycle corrector: a current-starved buffer whose limit PMOS sets the rising edge and limit NMOS
-the falling edge, driven by opposing codes from a chopped duty detector at the sampler clock pins.
+closed-loop duty-cycle corrector: thirteen current-starved stages whose limit PMOS set the rising edge and limit
+NMOS the falling edge, driven by opposing codes from a chopped duty detector at the sampler clock pins.
+Every bias in the slice comes from one reference current, iref, of 20 µA times 1/rspread, because it
+is a bandgap voltage over a resistor of the IP, and every bench drives iref with that current.
 
 ```
  DRAM side (bench)               channel (RLGC ladders)        controller side (the IP)
@@ -112,8 +114,8 @@ of commit 360995f, whose strobe figures are the same as those of 59203f7).
 | rxdqs | long channel, channel's / rxdqs's share of the duty change for 40, 50, 60 % (points) | -4.20 / +2.59, -1.00 / +0.23, +2.12 / -2.08 | -4.56 / +4.07, -0.92 / +0.75, +2.62 / -2.64 | -4.22 / +1.63, -1.21 / +0.16, +1.78 / -1.23 | benches/unit/rxdqs_duty.sh CORNER long |
 | rxdqs | long-mode first-stage gain at 1 GHz / change at 14 GHz (dB), degenerated pair | 0.60 / +3.88 | 0.49 / +2.46 | 0.70 / +4.56 | benches/unit/rxdqs_bw_tb.sp |
 | gate | fine delay range / largest step (ps) | 1784 / 60.0 | 2160 / 79.2 | 1424 / 47.4 | benches/unit/gate_delay_tb.sp |
-| dcc | duty at codes 0 / 64 / 127 with a 50 % input (%), before the wire loads on its stack and leg nodes | 25.0 / 50.7 / 77.2 | 27.0 / 49.7 / 73.2 | 24.6 / 50.4 / 76.8 | benches/unit/dcc_tb.sp |
-| dcc | codes losing the pulse with a 32 % / 68 % input (tt and ff before the wire loads) | 0-10 / 116-127 | 0-15 / 113-127 | 0-9 / 119-127 | benches/unit/dcc_ends_tb.sp |
+| dcc | range over its code, 32 % and 68 % inputs (%) | 43.4 (-20.1 to +23.3) | 42.2 (-20.4 to +21.9) | 39.4 (-18.8 to +20.6) | benches/unit/dcc_ends_tb.sp |
+| dcc | codes losing the pulse with a 32 % / 68 % input | none / none | none / none | none / none | benches/unit/dcc_ends_tb.sp |
 | dly | range / largest step (ps) / steps back, all 512 codes read settled | 138.0 / 0.89 / 6 | 181.6 / 4.65 / 12 | 110.5 / 0.68 / 3 | delay bench (CI run) |
 | dly | settling error / duty change over every code (ps, %) | 0.40 / 2.08 | 1.03 / 5.12 | 0.36 / 1.77 | delay bench (CI run) |
 | dsk | range / largest step (ps), all 64 codes read settled | 80.9 / 1.44 | 106.0 / 1.95 | 63.4 / 1.11 | delay bench (CI run) |
