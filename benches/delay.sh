@@ -38,9 +38,9 @@ dly_lead=20
 dsk_settle_codes="0 16 32 48 63"
 
 # transient maximum steps
-# The dsk and ckgen decks keep their finer steps, because sch_dsk_step_max_ps at tt and
-# sch_ckgen_skew_ps at ss sit within 0.07 ps of their limits and moved by 0.047 and 0.016 ps at
-# twice the step. At 2 ps the dly steps moved by at most 0.051 ps.
+# The dsk and ckgen decks keep their finer steps. sch_ckgen_skew_ps at ss sits within 0.07 ps of
+# its limit and moved by 0.016 ps at twice the step, and dsk was compared at 2 ps only on an
+# earlier cell. At 2 ps the rising dly steps moved by at most 0.051 ps.
 dly_step=2p
 dsk_step=1p
 ckgen_step=0.5p

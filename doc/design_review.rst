@@ -424,8 +424,8 @@ stands in signoff/pending under the key named.
      - The split is taken over every data period of a BL16 burst from high impedance at dly 0,
        256 and 511, with the code the loop finds there; rxdqs gains a source-degenerated input
        pair against the channel's duty error.
-     - strobe bench at tt, ss and ff; signoff/pending (duty_min and duty_max at ss, duty_inputs
-       at ff).
+     - strobe bench at tt, ss and ff; signoff/pending (duty_min at ss, and at the slow crossing
+       at −40 °C, which the strobe bench does not run).
    * - Step
      - Gear integration at a 1 ps maximum step read a strobe check burst's split up to 0.22 %
        high and its CK edges 2.3 ps late against Gear at 0.5 ps (ff check deck, 60 % input at
@@ -436,3 +436,9 @@ stands in signoff/pending under the key named.
        and 1.5 ps moved the tt eye width by one bin. Every deck keeps only the vectors it writes.
      - strobe note (Integration and run time), lane note (Maximum step), delay bench note
        (Simulation step).
+   * - Edge
+     - The dly step and monotonicity rows read only the rising edge, yet the falling edge (the CKB
+       rise) steps back 7 times at ff.
+     - moderate
+     - Both edges are printed, and the worse is judged.
+     - delay bench; signoff/pending (dly_monotonic, dsk-fall-edge).

@@ -83,8 +83,10 @@ crossing after 0.4 ns with the nearest opposite CKB crossing, and sch_ckgen_skew
 magnitude over the nine copies.
 
 A code whose output shows no edge, or two edges of one direction, within half a period of the
-expected time is lost, and a lost code sets its block's rows to ``nan``. Range, step and
-monotonicity are taken over the rising edges. The duty change is the spread over the codes of the
+expected time is lost, and a lost code sets its block's rows to ``nan``. The ranges are taken over
+the rising edges. The dly step and monotonicity rows hold the worse of the rising and the falling
+edge, because the falling edge of dly becomes the CKB rise that samples the odd bit. The dsk step
+and monotonicity rows are taken over the rising edges alone. The duty change is the spread over the codes of the
 falling-edge delay less the rising-edge delay, in percent of the period. A deck must print
 ``tran-end`` with its last time point and stop time, and the bench fails when it falls short.
 
@@ -127,12 +129,14 @@ error of a deck. Each step was compared on a cut-down copy of the bench (dly cod
 
 Delays grow with the step (by 0.02 to 0.5 ps at 2 ps), nearly alike for neighbouring codes, so
 ranges and steps move far less than the delays. The dly decks run at 2 ps, because their rising
-steps moved by a fifth of a code step at most and their step row is more than 1 ps from its limit
-at tt and ff. Falling edges move more, which bears on the settle and duty figures only. In a
-cut-down run at ff (codes 0 to 11 and 404 to 427) a falling step moved 0.13 ps and the settle
-error of code 416 went from 0.36 to 0.47 ps, while the rising steps moved 0.031 ps at most. The
-dsk and ckgen steps were not changed, because their rows sit within 0.07 ps of their limits
-(Cost). The truncation error never holds the step, since a ``trtol`` of 1 instead of 7 gave
+steps moved by a fifth of a code step at most. Falling edges move more. In a cut-down run at ff
+(codes 0 to 11 and 404 to 427) a falling step moved 0.13 ps and the settle error of code 416 went
+from 0.36 to 0.47 ps, while the rising steps moved 0.031 ps at most. The step row, which now holds
+the worse edge, reads 1.03 ps at tt and 1.53 ps at ff against 2 ps, so a falling step error of
+this size does not decide it there. Its falling-edge figure at 2 ps was not compared with 1 ps
+over the whole sweep. The ckgen step was not changed, because its row sits within 0.07 ps of its
+limit at ss. The dsk step was not changed either, and its comparison above was made on an earlier
+dsk cell, whose step row then sat within 0.06 ps of its limit at tt. The truncation error never holds the step, since a ``trtol`` of 1 instead of 7 gave
 the same dsk figures at 2 ps to six digits.
 
 Running the bench
@@ -154,11 +158,13 @@ decks, logs, waveforms, schedules and delay tables (``code delay_ps input_ps los
    * - sch_dly_range_ps
      - rising-edge delay of code 511 less that of code 0
    * - sch_dly_step_max_ps
-     - largest step over the 511 pairs of adjacent codes
+     - largest step over the 511 pairs of adjacent codes, the worse edge
    * - sch_dly_nonmonotonic
-     - adjacent pairs whose delay does not increase
+     - adjacent pairs whose delay does not increase, the worse edge
+   * - dly_rise_step_max_ps, dly_fall_step_max_ps, dly_rise_nonmonotonic, dly_fall_nonmonotonic
+     - the same for each edge
    * - sch_dly_lost, sch_dly_kept_*
-     - lost codes, and the figures over the codes that passed
+     - lost codes, and the rising-edge figures over the codes that passed
    * - sch_dly_first_delay_ps
      - delay of code 0 from the dly input to its output
    * - sch_dly_settle_ps, sch_dly_first_edge_error_ps
@@ -177,10 +183,8 @@ decks, logs, waveforms, schedules and delay tables (``code delay_ps input_ps los
 Results
 -------
 
-The tt and ss columns are runs of ``signoff sim signoff/tisdq.toml delay --corner CORNER``
-(schematic, wire factor 1) with the present cells in ip/. The ff column is a run of the same bench
-before the twenty lead slots, with one slot a deck, because the ff run with the slots did not fit
-the time of this landing. Its dsk and ckgen figures stand, as those decks did not change.
+The figures are those of the delay bench in the clean-clone CI run of commit 8f78dd6
+(``signoff run``, schematic, wire factor 1), with the present cells in ip/.
 
 .. list-table::
    :header-rows: 1
@@ -190,27 +194,37 @@ the time of this landing. Its dsk and ckgen figures stand, as those decks did no
      - Limit
      - tt
      - ss
-     - ff, one lead slot
+     - ff
    * - sch_dly_range_ps
      - ≥ 90
      - 138.8
      - 182.8
-     - 111.0
+     - 111.1
    * - sch_dly_step_max_ps
      - ≤ 2
-     - 0.53
-     - 3.52
-     - 0.64
+     - 1.03
+     - 3.53
+     - 1.53
+   * - dly_rise_step_max_ps, dly_fall_step_max_ps
+     -
+     - 0.53, 1.03
+     - 3.52, 3.53
+     - 0.78, 1.53
    * - sch_dly_nonmonotonic
      - 0
-     - 3
+     - 5
      - 2
-     - 3
+     - 7
+   * - dly_rise_nonmonotonic, dly_fall_nonmonotonic
+     -
+     - 3, 5
+     - 2, 2
+     - 3, 7
    * - sch_dly_first_delay_ps
      -
      - 91.3
      - 122.2
-     - 68.4
+     - 68.3
    * - sch_dly_settle_ps
      -
      - 0.48
@@ -233,34 +247,34 @@ the time of this landing. Its dsk and ckgen figures stand, as those decks did no
      - 0.83
    * - sch_dsk_range_ps
      - ≥ 48
-     - 80.9
-     - 106.0
      - 63.4
-   * - sch_dsk_step_max_ps
+     - 83.4
+     - 50.7
+   * - sch_dsk_step_max_ps (rising edge)
      - ≤ 1.5
-     - 1.44
-     - 1.95
-     - 1.11
-   * - sch_dsk_nonmonotonic
+     - 1.06
+     - 1.38
+     - 0.84
+   * - sch_dsk_nonmonotonic (rising edge)
      - 0
      - 0
      - 0
      - 0
    * - sch_dsk_settle_ps
      -
-     - 0.20
-     - 1.35
-     - 0.02
+     - 0.03
+     - 0.50
+     - 0.01
    * - sch_dsk_first_edge_error_ps
      -
-     - 3.28
-     - 11.79
-     - 0.83
+     - 0.64
+     - 2.96
+     - 0.12
    * - sch_dsk_duty_change_pct
      - 0.5 (plan)
-     - 0.42
-     - 2.97
-     - 0.14
+     - 0.15
+     - 0.58
+     - 0.19
    * - sch_ckgen_skew_ps
      - ≤ 0.5
      - 0.38
@@ -275,34 +289,35 @@ the time of this landing. Its dsk and ckgen figures stand, as those decks did no
      - > 0
      - 8.1
      - 8.3
-     - 7.2
+     - 7.3
    * - dsk_change_margin_ps
      - > 0
-     - 9.6
-     - 7.7
-     - 9.7
+     - 10.0
+     - 10.1
+     - 9.8
    * - cpu_dly_s
      -
-     - 824
-     - 804
-     - 795
+     - 939
+     - 947
+     - 909
    * - cpu_dsk_s
      -
-     - 280
-     - 242
-     - 279
+     - 305
+     - 341
+     - 299
    * - cpu_ckgen_s
      -
-     - 108
-     - 95
-     - 100
+     - 115
+     - 116
+     - 120
    * - cpu_s
      - 900 (budget)
-     - 1,213
-     - 1,141
-     - 1,174
+     - 1,359
+     - 1,404
+     - 1,329
 
-With one lead slot a deck, the same bench gave these dly figures at tt, ss and ff:
+With one lead slot a deck, ``signoff sim signoff/tisdq.toml delay --corner CORNER`` gave these
+dly figures at tt, ss and ff, each over the rising edges alone:
 
 .. list-table::
    :header-rows: 1
@@ -338,19 +353,19 @@ Those figures match the clean-clone CI run of the bench at 1 ps within 0.5 ps fo
 1, 2, 129, 130, 257, 258, 385 and 386 at ss, which followed the late first code of a deck, and
 brought the step from code 255 to 256 at ss from 4.65 to 3.52 ps. At tt they took away the
 steps back at codes 1, 129, 257 and 385, brought out the step back of 0.40 ps from code 255 to
-256, and brought the largest step from 0.90 to 0.53 ps. The dsk and ckgen figures match that CI run within 0.005 ps. No deck stopped on ``timestep too
-small``.
+256, and brought the largest step from 0.90 to 0.53 ps. No deck stopped on ``timestep too small``.
 
 The design still fails these rows and figures:
 
-- dly steps back at ss at codes 416 and 449 (by 0.01 and 0.17 ps), and at tt at the tap
-  boundaries into codes 192, 256 and 320 (by 0.29, 0.40 and 0.08 ps). It steps 3.52 ps at ss from
-  code 255 to 256, where both trees and every DAC cell switch. The causes and the attempts are in
-  the dly note.
-- dsk steps 1.95 ps at ss, for the causes given in the dsk note.
-- dsk code 63 at ss reads 1.35 ps late on its second period against its fourth, and 11.8 ps late
-  on its first, while codes 0 to 48 are within 0.2 ps. The top dsk codes are not settled when they
-  are measured at ss, so the dsk range at ss reads about 1.3 ps long.
+- dly steps back on its rising edge at tt at the tap boundaries into codes 192, 256 and 320 (by
+  0.29, 0.40 and 0.08 ps), at ss at codes 416 and 449 (by 0.01 and 0.17 ps) and at ff into codes
+  64, 256 and 448. Its falling edge steps back at tt into codes 64, 128, 320, 384 and 448 (by 0.36
+  to 0.60 ps), at ss into codes 288 and 511, and at ff at every tap boundary (by 0.45 to 1.53 ps).
+  It steps 3.52 ps rising at ss from code 255 to 256, where both trees and every DAC cell switch,
+  and 3.53 ps falling from code 127 to 128. The causes and the attempts are in the dly note.
+- The dsk step and monotonicity rows hold the rising edge alone (signoff/pending, dsk-fall-edge).
+- dsk code 63 at ss reads 0.50 ps late on its second period against its fourth, and 2.96 ps late
+  on its first, so the top dsk codes are not fully settled when they are measured at ss.
 - The settle error of dly at ss, 1.03 ps, lies at the falling edge of code 288, and the highest
   codes are not settled on their second period there (0.36 to 0.49 ps on the rising edge).
 
@@ -358,13 +373,11 @@ Cost
 ----
 
 At tt the bench simulates 299 ns of dly decks with 291 instances at 2 ps, 31 ns of dsk decks with
-499 instances at 1 ps and 0.9 ns of the ckgen deck with 2,811 instances at 0.5 ps. On this
-machine, shared with other runs, it took 1,213 (tt) and 1,141 (ss) CPU s, against 1,612 and 1,625 in
-the clean-clone CI run with its dly decks at 1 ps and one lead slot. The lead slots add about
-35 ns of dly decks a corner (about 100 CPU s). The unchanged dsk and ckgen decks took 3 % more (tt)
-and 10 % less (ss) here than in that run, so the bench would take about 1,200 to 1,300 CPU s a
-corner at its load. That is still over the budget of 900 CPU s a corner in the CI run where every
-bench runs side by side.
+499 instances at 1 ps and 0.9 ns of the ckgen deck with 2,811 instances at 0.5 ps. In the
+clean-clone CI run of commit 8f78dd6 it took 1,359 (tt), 1,404 (ss) and 1,329 (ff) CPU s, against
+1,612 to 1,657 in the clean-clone CI run of commit b5fdc7b with its dly decks at 1 ps and one lead
+slot. The lead slots add about 35 ns of dly decks a corner (about 100 CPU s). The bench is still
+over its budget of 900 CPU s a corner in the CI run, where every bench runs side by side.
 
 What else was tried, each on the cut-down copy of Simulation step:
 

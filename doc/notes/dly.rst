@@ -359,8 +359,10 @@ points higher at dly 0 than at dly 256 (40 and 55 % input), and 0.25 and 0.89 po
 511 (45 and 60 %). The continuous-strobe deck gives the line's own share of that, 3.0 points
 between codes 0 and 256, against 0.6 points for the two-blend line with dump inverters.
 
-``signoff sim signoff/tisdq.toml delay --corner ss`` (schematic) gives the present line's figures
-over all 512 codes, each read settled after a change made with the strobe stopped.
+``signoff sim signoff/tisdq.toml delay --corner ss`` (schematic) gave the present line's figures
+below over all 512 codes, each read settled after a change made with the strobe stopped, with one
+lead slot a dly deck and the step and monotonicity taken over the rising edges alone (Delay bench
+note, Results, for the present bench).
 
 .. list-table::
    :header-rows: 1
@@ -389,6 +391,12 @@ Known gaps
 dly_monotonic misses at tt and ff, with seven steps back at the tap boundaries (down to −1.23 ps
 at tt and −1.57 ps at ff). The other steps meet both rows with room. The falling edge steps 2.9 to
 3.2 ps at the boundaries at ss.
+
+The delay bench judges dly_step and dly_monotonic on the worse of the two edges, because the falling
+edge of out becomes the CKB rise that samples the odd bit. In the clean-clone CI run of commit
+8f78dd6 (schematic) the falling edge steps back 5, 2 and 7 times at tt, ss and ff against 3, 2 and
+3 for the rising edge, and at ff it steps back at every tap boundary, by up to 1.53 ps. Its largest
+step at ss is 3.53 ps, from code 127 to 128, against 3.52 ps rising from code 255 to 256.
 
 The duty of out depends on the code by 2.78 % at ss in the unit testbench, against the aim of 1 %.
 Most of it is the blend bow, and the rest the trees. A blend for each edge with drives that close

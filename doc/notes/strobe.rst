@@ -197,54 +197,51 @@ ss      18 / 20   21 / 17  114 / 105    27 / 22  316 / 242    501 / 410
 ff      26 / 19   21 / 14  172 / 115    32 / 26  336 / 275    591 / 454
 ======  ========  =======  ===========  =======  ===========  =========
 
-The bench now stays within 450 CPU s at tt and ss. At ff the burst of 55 % at dly 0 found no
+In those runs the bench stayed within 450 CPU s at tt and ss. At ff the burst of 55 % at dly 0 found no
 operating point from its ``.nodeset``, with the MOS loads' internal drain nodes among those that
 ngspice named singular, and ran again from the same levels as ``.ic``. That cost about 10 CPU s,
-so ff stayed 4 CPU s above 450 in this run.
+so ff stayed 4 CPU s above 450 in this run. In the clean-clone CI run of commit 8f78dd6, where
+every bench and corner ran side by side, the bench took 557, 533 and 593 CPU s at tt, ss and ff
+against its budget of 500 (signoff/pending, strobe-cpu).
 
 Results
 -------
 
-Every figure below comes from the schematic, from ``signoff sim signoff/tisdq.toml strobe
---corner CORNER`` at each corner. The codes are the nominal, +3σ and −3σ comparators' at the
-pair's dly code, and the margin is the smallest of the three.
+Every figure below comes from the schematic, from the strobe bench in the clean-clone CI run of
+commit 8f78dd6 (``signoff run``). The codes are the nominal, +3σ and −3σ comparators' at the
+pair's dly code, and the margin is the smallest distance of the three from an end of the span.
 
 ======  =============  ===============  ======  ========  ========  ================
 Corner  Input, dly     Codes            Margin  First     Last      Lowest, highest
 ======  =============  ===============  ======  ========  ========  ================
-tt      40 %, 0        96 / 95 / 95     19      49.58 %   50.01 %   49.58, 50.04 %
-tt      45 %, 511      80 / 79 / 79     35      49.53 %   50.09 %   49.53, 50.11 %
-tt      50 %, 256      60 / 61 / 61     48      49.37 %   49.89 %   49.37, 49.92 %
-tt      55 %, 0        42 / 42 / 42     30      48.98 %   49.64 %   48.98, 49.64 %
-tt      60 %, 511      24 / 25 / 25     12      48.23 %   49.07 %   48.23, 49.07 %
-ss      40 %, 0        100 / 100 / 100  15      48.04 %   49.42 %   48.04, 49.42 %
-ss      45 %, 511      90 / 91 / 90     24      48.62 %   50.77 %   48.62, 50.77 %
-ss      50 %, 256      74 / 75 / 74     40      47.37 %   48.88 %   47.37, 48.90 %
-ss      55 %, 0        50 / 51 / 50     38      47.22 %   49.03 %   47.22, 49.03 %
-ss      60 %, 511      38 / 39 / 38     26      46.56 %   49.36 %   46.56, 49.36 %
-ff      40 %, 0        98 / 98 / 98     17      49.44 %   49.91 %   49.34, 49.91 %
-ff      45 %, 511      78 / 78 / 78     37      49.04 %   49.64 %   49.04, 49.64 %
-ff      50 %, 256      56 / 56 / 56     44      49.39 %   49.98 %   49.39, 49.98 %
-ff      55 %, 0        34 / 26 / 27     0       49.30 %   49.77 %   49.30, 49.77 %
-ff      60 %, 511      14 / 16 / 17     0       48.58 %   49.48 %   48.58, 49.53 %
+tt      40 %, 0        92 / 92 / 92     35      49.03 %   49.46 %   49.03, 49.47 %
+tt      45 %, 511      78 / 78 / 78     49      49.34 %   49.92 %   49.34, 49.93 %
+tt      50 %, 256      60 / 61 / 61     60      49.30 %   49.88 %   49.30, 49.91 %
+tt      55 %, 0        44 / 44 / 44     44      49.23 %   49.81 %   49.23, 49.82 %
+tt      60 %, 511      28 / 28 / 28     28      48.81 %   49.75 %   48.81, 49.76 %
+ss      40 %, 0        100 / 99 / 99    27      48.31 %   49.62 %   48.31, 49.64 %
+ss      45 %, 511      90 / 91 / 90     36      48.68 %   50.75 %   48.68, 50.75 %
+ss      50 %, 256      76 / 75 / 75     51      48.12 %   49.66 %   48.12, 49.68 %
+ss      55 %, 0        52 / 52 / 51     51      47.60 %   49.33 %   47.60, 49.34 %
+ss      60 %, 511      40 / 41 / 41     40      46.79 %   49.46 %   46.79, 49.46 %
+ff      40 %, 0        94 / 95 / 95     32      49.45 %   49.81 %   49.45, 49.85 %
+ff      45 %, 511      76 / 77 / 77     50      49.20 %   49.72 %   49.20, 49.74 %
+ff      50 %, 256      58 / 58 / 58     58      49.64 %   50.68 %   49.64, 50.79 %
+ff      55 %, 0        36 / 36 / 36     36      48.77 %   49.75 %   48.77, 49.77 %
+ff      60 %, 511      20 / 20 / 20     20      49.17 %   49.95 %   49.17, 49.97 %
 ======  =============  ===============  ======  ========  ========  ================
 
-The split lies between 48.23 and 50.11 % at tt, 46.56 and 50.77 % at ss, and 48.58 and 49.98 % at
-ff. All five input duties are corrected at tt and ss (path_gain 1.17 and 1.68). At ff (path_gain
-1.07) the ±3σ loops at 55 and 60 % stop at the span's end at every dly code, so 3 are corrected.
-The ±3σ thresholds are 48.16 and 51.84 % CK duty at tt, 48.19 and 51.93 % or 48.07 and 51.69 % at
-ss, and 48.25 and 51.75 % at ff, so the chop places a loop's two phase codes either side of the
-offset, and the three comparators land within one code of each other wherever the span allows.
+The split lies between 48.81 and 49.93 % at tt, 46.79 and 50.75 % at ss, and 48.77 and 50.79 % at
+ff. All five input duties are corrected at every corner (path_gain 1.21, 1.71 and 1.05 at tt, ss
+and ff), and no loop comes nearer than 20 codes to an end of the span of 0 to 127. The ±3σ
+thresholds are 48.16 and 51.84 % CK duty at tt, 48.19 and 51.93 % or 48.07 and 51.69 % at ss, and
+48.25 and 51.75 % at ff, so the chop places a loop's two phase codes either side of the offset, and
+the three comparators land within one code of each other.
 
-These runs hold the dsk cell with two-fin switches and eight-fin capacitors (dsk note), which the
-runs before the cuts did not. On the same cells the cuts keep every code (see Run time), so the
-changes from those runs come from dsk. They are largest at ss, where path_gain was 1.87, the codes
-were up to 2 higher and the split moves by −0.8 to +0.5 points.
-
-The split climbs through every burst, by 0.4 to 0.9 points at tt and ff and by 1.4 to 2.8 points
-at ss, because the long channel's slow tail keeps the pad duty moving after the 4-period toggling
-preamble. The loop trains on a continuous read in which the tail has died out, so the first data
-periods of a burst read low, most at ss, where the path behind dcc has a gain of 1.9.
+The split climbs through every burst, by 0.4 to 0.9 points at tt, 0.4 to 1.0 points at ff and 1.3
+to 2.7 points at ss, because the long channel's slow tail keeps the pad duty moving after the
+4-period toggling preamble. The loop trains on a continuous read in which the tail has died out, so
+the first data periods of a burst read low, most at ss, where the path behind dcc has a gain of 1.7.
 
 Failures met
 ------------
@@ -272,10 +269,12 @@ Failures met
 Missed rows and attempts
 ------------------------
 
-The lower split limit (sch_duty_min_pct at least 48 %) is missed at ss. Its best figure is 46.56 %,
-in the first data period of the 60 % burst at dly 511, and the first periods of the 50 and 55 %
-bursts read 47.37 and 47.22 %. The upper limit is met at every corner, with 50.77 % at ss. One
-code moves the 45 % burst at dly 511 by about 0.6 points there.
+The lower split limit (sch_duty_min_pct at least 48 %) is missed at ss. Its best figure is 46.79 %
+in the CI run of Results, in the first data period of the 60 % burst at dly 511, and the first
+period of the 55 % burst reads 47.60 %. The slow crossing at −40 °C (ss devices, 0.665 V, passives
+at 1.2), which the bench does not run, misses it in the same first data periods. The upper limit
+is met at every corner, with 50.79 % at ff and 50.75 % at ss. One code moves the 45 % burst at
+dly 511 by about 0.6 points at ss.
 
 .. list-table:: Attempts at the lower split limit at ss
    :header-rows: 1
@@ -301,29 +300,10 @@ code moves the 45 % burst at dly 511 by about 0.6 points there.
      - the first data periods still read low with the channel's tail, and at ss dly moves the CK
        duty by 3.5 to 4.3 points between codes 0 and 256
 
-The number of corrected input duties at ff (sch_duty_inputs at least 5) is missed. Its best figure
-is 3. The nominal codes at 55 and 60 % are 34 and 12 to 14, and one chop-phase code of each ±3σ
-loop there leaves the span of 12 to 115.
-
-.. list-table:: Attempts at the corrected input duties at ff
-   :header-rows: 1
-   :widths: 36 20 44
-
-   * - Tried
-     - Figure
-     - Why it falls short
-   * - rxdqs without degeneration (``tools/bench-run tt RUNDIR benches/strobe.sh --wires 1``
-       before the rxdqs change)
-     - 4 at tt
-     - the channel and rxdqs took a 60 % strobe to 63.9 % at gout, and its loops ran to code 12
-   * - rxdqs with the degenerated pair (``signoff sim signoff/tisdq.toml strobe --corner ff``)
-     - 3 at ff, 5 at tt and ss
-     - the path behind dcc adds more duty at ff (CK 56.5 % at code 35, against 53.7 % at tt)
-   * - dcc with 4-fin restoring stages over thirteen stages, which keeps its pulse at every
-       code at tt, ss and ff, and the loop span of 0 to 127 (``signoff sim signoff/tisdq.toml
-       strobe --corner ff``, before the two-fin dsk)
-     - 5 at ff, tt and ss (met), split 48.98 to 50.33 % at ff
-     - met; the lowest phase code reached is 12 (60 % input, dly 256, a ±3σ comparator)
+The number of corrected input duties (sch_duty_inputs at least 5) is met at every corner. It was
+missed at ff while the loop's span was 12 to 115, because one chop-phase code of each ±3σ loop at
+55 and 60 % input left the span. The thirteen-stage dcc keeps its pulse over the whole code at tt,
+ss and ff, so the span is 0 to 127.
 
 Known gaps
 ----------
@@ -333,6 +313,8 @@ Known gaps
 - Only BL16 is read. The later periods of a BL32 burst and a read that follows another after its
   postamble are not judged, although the split still climbs at the end of each burst.
 - Only the nominal comparator's code is read on the real path.
+- The codes are trained and checked at one corner, and no code is held across a move of
+  temperature or supply.
 - The loop's span is the whole code, 0 to 127. dcc keeps its pulse there at tt, ss and ff, but it
   loses end codes at the crossings ss_cold, tt_rc_high and ff_rc (dcc note).
 - The stand-in runs the logic's algorithm on a measured table, and the Verilated duty_loop is not

@@ -41,67 +41,71 @@ Rows that are not met are listed with their reasons in signoff/pending, which `m
 
 PRBS7 through the long channel with the termination on and both aggressors switching, two reads of
 four seamless BL32 bursts separated by high impedance, in one ngspice run of the slice's top cell
-(ip/top/slice.sp), from `signoff sim` of the lane bench at each corner in the clean-clone CI run of
-commit 59203f7 (schematic). The codes come from the bench's own calibration runs at its corner; the
+(ip/top/slice.sp), from the lane bench at each corner in the clean-clone CI run of
+commit 8f78dd6 (schematic). The codes come from the bench's own calibration runs at its corner; the
 trims and dsk sit at code 32. After the transistor run the bench runs the link model on exactly the
 lane's bits, with the channel and receiver measured at the same corner, and compares the two eyes.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | bit errors / bits compared | 0, at least 254 | 0 / 256 | 0 / 256 | 0 / 256 |
-| eye height at the sampler input | at least 60 mV at ss | 502 mV | 287 mV | 614 mV |
+| eye height at the sampler input | at least 60 mV at ss | 503 mV | 287 mV | 613 mV |
 | eye width at the sampler input | at least 0.40 UI at ss | 0.58 UI | 0.56 UI | 0.58 UI |
-| eye at the CK / CKB edges | | 498 / 469 mV | 264 / 190 mV | 668 / 599 mV |
-| receive-side energy | at most 0.8 pJ/bit at tt | 0.170 pJ/bit (2.04 mW) | 0.138 pJ/bit | 0.221 pJ/bit |
-| model eye against the transistor eye, height | at most 20 % | 1.8 % | 14.0 % | 1.6 % |
+| eye at the CK / CKB edges | | 496 / 474 mV | 265 / 211 mV | 673 / 603 mV |
+| receive-side energy | at most 0.8 pJ/bit at tt | 0.183 pJ/bit (2.20 mW) | 0.148 pJ/bit | 0.237 pJ/bit |
+| model eye against the transistor eye, height | at most 20 % | 1.8 % | 14.0 % | 1.5 % |
 | model eye against the transistor eye, width | at most 20 % | 5.4 % | 11.1 % | 8.1 % |
-| model eye centre against the transistor eye's (goal) | | +1.3 ps | -1.3 ps | +1.3 ps |
-| sampling split at the sampler pins | | 51.41 % | 53.32 % | 50.81 % |
-| CK or CKB rise from its eye centre, worst | | 0.061 UI | 0.112 UI | 0.044 UI |
+| model eye centre against the transistor eye's (goal) | | +1.3 ps | -1.3 ps | +2.6 ps |
+| sampling split at the sampler pins | | 51.02 % | 52.48 % | 50.27 % |
+| CK or CKB rise from its eye centre, worst | | 0.057 UI | 0.095 UI | 0.044 UI |
 | termination power (victim) | reported | 1.02 mW | 0.58 mW | 1.56 mW |
 | DRAM driver power (five drivers) | reported | 14.6 mW | 10.0 mW | 20.2 mW |
 
-The codes (gate, dcc, dly) are 13, 62 and 167 at tt, 10, 80 and 271 at ss and 17, 56 and 188 at
+The codes (gate, dcc, dly) are 13, 62 and 140 at tt, 10, 80 and 265 at ss and 17, 58 and 138 at
 ff. The model heights are 493, 247 and 604 mV; at ss the model's ones after zeros read lower than
 the transistors' at the receiver output, and the lane does not probe the far pad, so the share of
-the channel and the receiver in that difference is not known (model note). The split sits up to 3
-points high in the lane because its dcc table is taken at dly code 256 and dsk code 32 in a
+the channel and the receiver in that difference is not known (model note). The split sits up to
+2.5 points high in the lane because its dcc table is taken at dly code 256 and dsk code 32 in a
 separate run and dly moves the duty with its code (signoff/pending, dly-duty); the duty rows
-themselves belong to the strobe bench. The receive-side energy at tt rose from 0.163 to 0.170 pJ/bit
-(1.95 to 2.04 mW) with this landing's repairs, and the lane bench does not separate the blocks.
-doc/plots/lane_eye_ss.png draws the
-eye of the ss lane at the sampler input in the clean-clone CI run of commit 360995f (the same
-figures as 59203f7), folded over the first read's 128 data UIs by
+themselves belong to the strobe bench. The receive-side energy at tt was 0.170 pJ/bit (2.04 mW) in
+the clean-clone CI run of commit 59203f7, before the thirteen-stage dcc and the two-fin dsk, and the
+lane bench does not separate the blocks. doc/plots/lane_eye_ss.png draws the eye of the ss lane at
+the sampler input in the same run of 8f78dd6, folded over the first read's 128 data UIs by
 `tools/plots/lane_eye.sh` (`make plots`; 304.6 mV and 0.61 UI as folded, against 287 mV and 0.56 UI
 for the eye classed by the sent bits, which is the row's figure).
 
 ### Duty correction
 
 The strobe bench closes the duty loop on the transistor strobe path and then checks it on the real
-DQS path. For each check pair of an input duty and a dly code, one BL16 read burst runs from an idle
-bus through two DRAM drivers, the long DQS channel, pads and termination, with the detector clocked
-and chopping and the samplers and demux clock inputs as loads, at the dcc code that the loop found
-at that dly code. The split is taken at the sampler clock pins over each of the 8 data periods after
-the 4-period static and 4-period toggling preambles (schematic, `signoff sim` of the strobe bench in
-the clean-clone CI run of commit 59203f7):
+DQS path. The loop runs the logic's duty step over the whole dcc code, 0 to 127, where the
+thirteen-stage dcc keeps its pulse at tt, ss and ff. For each check pair of an input duty and a dly
+code, one BL16 read burst runs from an idle bus through two DRAM drivers, the long DQS channel, pads
+and termination, with the detector clocked and chopping and the samplers and demux clock inputs as
+loads, at the dcc code that the loop found at that dly code. The split is taken at the sampler clock
+pins over each of the 8 data periods after the 4-period static and 4-period toggling preambles
+(schematic, the strobe bench in the clean-clone CI run of commit 8f78dd6):
 
 | Input duty, dly code | tt: code, split (%) | ss: code, split (%) | ff: code, split (%) |
 |---|---|---|---|
-| 40 %, 0 | 96, 49.70 to 50.12 | 100, 47.46 to 49.02 | 98, 49.65 to 50.16 |
-| 45 %, 511 | 78, 48.94 to 49.43 | 92, 49.74 to 52.05 | 78, 49.38 to 50.02 |
-| 50 %, 256 | 60, 49.38 to 50.01 | 76, 47.83 to 49.56 | 56, 49.48 to 50.20 |
-| 55 %, 0 | 42, 49.10 to 49.71 | 52, 47.71 to 49.71 | 34, 49.39 to 50.15 |
-| 60 %, 511 | 24, 48.20 to 49.11 | 40, 47.45 to 50.62 | 14, 48.84 to 49.92 |
-| inputs corrected (every comparator) | 5 | 5 | 3 |
+| 40 %, 0 | 92, 49.03 to 49.47 | 100, 48.31 to 49.64 | 94, 49.45 to 49.85 |
+| 45 %, 511 | 78, 49.34 to 49.93 | 90, 48.68 to 50.75 | 76, 49.20 to 49.74 |
+| 50 %, 256 | 60, 49.30 to 49.91 | 76, 48.12 to 49.68 | 58, 49.64 to 50.79 |
+| 55 %, 0 | 44, 49.23 to 49.82 | 52, 47.60 to 49.34 | 36, 48.77 to 49.77 |
+| 60 %, 511 | 28, 48.81 to 49.76 | 40, 46.79 to 49.46 | 20, 49.17 to 49.97 |
+| inputs corrected (every comparator) | 5 | 5 | 5 |
 
-The specification asks for 48 to 52 %. It is met at tt. At ss the first data periods read low and
-the split climbs by about 2 points over a burst, because the long channel's tail still moves the pad
-duty after the toggling preamble, and the 45 % burst at dly 511 ends at 52.05 %. At ff the loops of
-the comparators at plus and minus 3 sigma at 55 % and 60 % input stop at an end of the loop's dcc
-span of 12 to 115, which keeps the loop off the codes at which dcc loses its pulse. All three stand
-in signoff/pending with their causes. doc/plots/duty_loop.png shows the two chop-phase codes of the loop
-at 40 % input and dly 0 at tt with the detector at +3 sigma (`make plots` on the clean-clone CI run
-of commit 360995f, whose strobe figures are the same as those of 59203f7).
+The specification asks for 48 to 52 % with at least 5 input duties corrected. Both are met at tt
+and ff, and the upper limit and the count at ss. At ss the first data periods read low and the
+split climbs by 1.3 to 2.7 points over a burst, because the long channel's tail still moves the
+pad duty after the toggling preamble and the path behind dcc has a gain of 1.7 there. The lowest
+split, 46.79 % in the first data period at 60 % input and dly 511, stands in signoff/pending
+(duty_min) with its cause, together with the slow crossing at −40 °C, where the same first-period
+miss occurs. doc/plots/duty_loop.png shows the two chop-phase codes of the loop at 40 % input and
+dly 0 at tt with the detector at +3 sigma, drawn by tools/plots/duty_loop.gp (as `make plots` does)
+from the strobe run at tt of the clean-clone CI run of commit 8f78dd6.
+
+The codes are found in training and held. They do not follow temperature or supply, so run
+training again after either has moved.
 
 ### Blocks
 
@@ -116,11 +120,13 @@ of commit 360995f, whose strobe figures are the same as those of 59203f7).
 | gate | fine delay range / largest step (ps) | 1784 / 60.0 | 2160 / 79.2 | 1424 / 47.4 | benches/unit/gate_delay_tb.sp |
 | dcc | range over its code, 32 % and 68 % inputs (%) | 43.4 (-20.1 to +23.3) | 42.2 (-20.4 to +21.9) | 39.4 (-18.8 to +20.6) | benches/unit/dcc_ends_tb.sp |
 | dcc | codes losing the pulse with a 32 % / 68 % input | none / none | none / none | none / none | benches/unit/dcc_ends_tb.sp |
-| dly | range / largest step (ps) / steps back, all 512 codes read settled | 138.0 / 0.89 / 6 | 181.6 / 4.65 / 12 | 110.5 / 0.68 / 3 | delay bench (CI run) |
-| dly | settling error / duty change over every code (ps, %) | 0.40 / 2.08 | 1.03 / 5.12 | 0.36 / 1.77 | delay bench (CI run) |
-| dsk | range / largest step (ps), all 64 codes read settled | 80.9 / 1.44 | 106.0 / 1.95 | 63.4 / 1.11 | delay bench (CI run) |
-| dsk | duty change over its code (%) | 0.42 | 2.97 | 0.14 | delay bench (CI run) |
-| dsk | range / largest step (ps), three periods a code, before the plate wire and pads | 60.5 / 1.05 | 75.1 / 1.31 | 51.3 / 0.88 | benches/unit/dsk_tb.sp |
+| dly | range (ps), all 512 codes read settled | 138.8 | 182.8 | 111.1 | delay bench (CI run) |
+| dly | largest step, rising / falling edge (ps) | 0.53 / 1.03 | 3.52 / 3.53 | 0.78 / 1.53 | delay bench (CI run) |
+| dly | steps back, rising / falling edge | 3 / 5 | 2 / 2 | 3 / 7 | delay bench (CI run) |
+| dly | settling error / duty change over every code (ps, %) | 0.48 / 1.95 | 1.03 / 4.93 | 0.47 / 1.84 | delay bench (CI run) |
+| dsk | range / largest rising step (ps), all 64 codes read settled | 63.4 / 1.06 | 83.4 / 1.38 | 50.7 / 0.84 | delay bench (CI run) |
+| dsk | duty change over its code (%) | 0.15 | 0.58 | 0.19 | delay bench (CI run) |
+| dsk | range / largest step (ps), three periods a code | 63.4 / 1.05 | 83.4 / 1.39 | 50.7 / 0.84 | benches/unit/dsk_tb.sp |
 | sampler | trim range (codes 0 and 63) / mean trim step, unit bench (mV) | +-90.25 / 2.87 | +-87.24 / 2.77 | +-92.25 / 2.93 | benches/unit/sampler_tb.sp |
 | demux | bit errors in 80 bits / latest d change after the ck rise (ps) | 0 / 83.7 | 0 / 82.8 | 0 / 84.2 | benches/unit/demux_tb.sp, benches/unit/demux_window_tb.sp |
 | ckgen | CK to CKB crossing skew, rise / fall (ps) | 0.15 / 0.06 | 0.13 / -0.07 | 0.14 / 0.08 | benches/unit/ckgen_tb.sp |
@@ -128,7 +134,7 @@ of commit 360995f, whose strobe figures are the same as those of 59203f7).
 
 Each block's note in doc/notes gives its design, its sizes and its figures in full. Every figure in
 this table comes from the schematic: a unit run a corner (`tools/spice-run CORNER DECK RUNDIR`), or
-the delay bench in the clean-clone CI run of commit 59203f7 (CI run). The delay bench reads each code
+the delay bench in the clean-clone CI run of commit 8f78dd6 (CI run). The delay bench reads each code
 settled: it stops the strobe while the code changes, as the logic does, and measures the second
 period after the change.
 
@@ -141,7 +147,7 @@ count; signoff draws none on ASAP7). The trim is the logic's own search (rtl/off
 successive-approximation decisions from code 32 and a seventh that checks the ends, one decision a
 strobe period with cal on, on both samplers together. The bench runs the same search in bench
 elements, and the known-answer test offset_trim_logic_and_bench_agree checks the two decision by
-decision (schematic, `signoff sim` of the offset bench in the clean-clone CI run of commit 59203f7):
+decision (schematic, the offset bench in the clean-clone CI run of commit 8f78dd6):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -159,59 +165,57 @@ simulated at code 32, because a run at mid code would add about 40 % to the benc
 The model bench measures the channels (rising and falling responses of the victim and of each
 neighbour), the receiver's large-signal transfer with both samplers clocked, and dsk on the
 transistors at its corner, trains a byte with the Verilated logic on the link model, and reads
-through the short channel (`signoff sim` of the model bench in the clean-clone CI run of commit
-59203f7; figures from the model):
+through the short channel (the model bench in the clean-clone CI run of commit
+8f78dd6; figures from the model):
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | short channel, errors / bits | 0, at least 100,000 | 0 / 102,400 | 0 / 102,400 | 0 / 102,400 |
-| short channel eye width | at least 0.50 UI | 0.75 UI | 0.69 UI | 0.67 UI |
-| residual skew after training, on read seeds the deskew step never reads | at most 3 ps | 5.78 ps | 1.83 ps | 4.76 ps |
-| the same on the deskew step's own seeds (not a row) | | 1.34 ps | 1.83 ps | 1.02 ps |
+| short channel eye width | at least 0.50 UI | 0.77 UI | 0.69 UI | 0.69 UI |
+| residual skew after training, on read seeds the deskew step never reads | at most 3 ps | 5.25 ps | 1.22 ps | 4.15 ps |
+| the same on the deskew step's own seeds (not a row) | | 1.06 ps | 1.34 ps | 1.02 ps |
 | largest injected skew trained out | at least 20 ps | 20 ps | 15 ps | 20 ps |
-| eye width at an estimated 1e-12 (0.5 ps rms jitter, 1 mV rms noise) | at least 0.30 UI at tt | 0.50 UI | 0.23 UI | 0.52 UI |
-| training time | at most 20 us | 16.9 us | 15.8 us | 17.5 us |
+| eye width at an estimated 1e-12 (0.5 ps rms jitter, 1 mV rms noise) | at least 0.30 UI at tt | 0.50 UI | 0.22 UI | 0.52 UI |
+| training time | at most 20 us | 17.5 us | 16.5 us | 18.1 us |
 
 The residual skew of lanes 0 and 7 follows the data on their outer neighbours, which the deskew step
 cannot follow (see the model note). Some of the model's parameters are still nominal rather than
 measured (signoff/pending, model). The model runs about 130,000 bit slots a CPU second over a
 training. doc/plots/training.png traces the codes of a training from reset and doc/plots/bathtub.png
-the estimated error rate of the narrowest sampler against its sampling shift, both at tt from the
-model step run again on the block runs of one model bench run before this landing.
+the estimated error rate of the narrowest sampler against its sampling shift, both drawn by their
+scripts in tools/plots (as `make plots` does) from the model bench at tt in the clean-clone CI run
+of commit 8f78dd6.
 
 ### Logic
 
 The logic bench closes the Verilated logic's loops around the behavioural slice (nominal parameters)
 over 28 cases, 3 of which cannot calibrate and must end in their reported failure, with 0 failures.
-The reset test in Icarus checks 346 output bits after reset and finds none unknown (`signoff sim`
-of the logic and reset benches in the clean-clone CI run of commit 59203f7).
+The reset test in Icarus checks 346 output bits after reset and finds none unknown (the
+logic and reset benches in the clean-clone CI run of commit 8f78dd6).
 
 ### Bench CPU time
 
 Every corner bench prints `cpu_s`, the CPU seconds of its ngspice runs and tools, and `make test`
 lists them after `signoff run` (tools/cpu-table), together with the CPU of the whole `signoff run`.
-The table below is that list from `.ci/run` on a clean clone of commit b5fdc7b, whose benches,
-circuits and tools are those of this landing (8 cores, every bench and corner side by side). Its row
-figures are the same as those of the runs of 360995f and 59203f7 quoted above.
+The table below is that list from `.ci/run` on a clean clone of commit 8f78dd6, whose figures are
+quoted above (8 cores, every bench and corner side by side, nothing else running on the machine).
 
 | Bench | Budget (CPU s a corner) | tt | ss | ff |
 |---|---|---|---|---|
-| lane | 1,300 | 1,216 (217 calibration, 980 lane deck) | 1,103 | 1,331 |
-| delay | 900 | 1,612 | 1,625 | 1,657 |
-| strobe | 500 | 762 | 739 | 924 |
-| model | 150 | 55 | 54 | 58 |
-| offset | 200 | 114 | 111 | 124 |
-| logic, reset | 50 | 4 (logic), 0 (reset) | | |
-| fault reruns | | model 62, offset 96, logic 2 | model 56, offset 95 | model 63, offset 106 |
+| lane | 1,300 | 1,356 (229 calibration, 1,106 lane deck) | 1,180 | 1,380 |
+| delay | 900 | 1,359 | 1,404 | 1,329 |
+| strobe | 500 | 557 | 533 | 593 |
+| model | 150 | 61 | 64 | 69 |
+| offset | 200 | 121 | 115 | 133 |
+| logic, reset | 50 | 5 (logic), 0 (reset) | | |
+| fault reruns | | model 86, offset 115, logic 2 | model 75, offset 114 | model 92, offset 113 |
 
-The whole `signoff run` took 11,954 CPU s of user time and 47 s of system time (2,277 s of wall
-time), against 12,000, and its bench runs add up to 11,969 CPU s. Clean-clone runs of the same
-benches took 11,118 (commit 360995f) and 12,737 (commit 59203f7) CPU s of user time, so the whole
-run sits at its limit and crosses it with the machine's load. The delay bench is over its budget at
-every corner, because it reads every code settled on its second period after a stopped strobe
-(signoff/pending, delay-cpu), and so is the strobe bench, which reads five bursts on the real DQS
-path (strobe-cpu). The lane deck holds 1,330 BSIM-CMG instances against the 1,000 planned and went
-over its budget at ff here (lane-cpu).
+The whole `signoff run` took 10,857 CPU s of user time and 26 s of system time (2,146 s of wall
+time), against 12,000, and its bench runs add up to 10,854 CPU s. The delay bench is over its
+budget at every corner, because it reads every code settled on its second period after a stopped
+strobe (signoff/pending, delay-cpu), and so is the strobe bench, which reads five bursts on the
+real DQS path (strobe-cpu). The lane deck holds about 1,354 BSIM-CMG instances against the 1,000
+planned and is over its budget at tt and ff (lane-cpu).
 
 ## Layout of the repository
 
