@@ -367,8 +367,7 @@ change_margin() {
 worse_edge() {
   local name=$1 rise fall
   rise=$(figure "sch_dly_$name" "$run/dly.fig")
-  fall=nan
-  [ -s "$run/dly_fall.fig" ] && fall=$(figure "dly_fall_$name" "$run/dly_fall.fig")
+  fall=$(figure "dly_fall_$name" "$run/dly_fall.fig")
   echo "dly_rise_$name = $rise"
   echo "dly_fall_$name = $fall"
   awk -v name="$name" -v rise="$rise" -v fall="$fall" 'BEGIN {
@@ -453,8 +452,8 @@ if [ "$(figure taps_lost "$run/dly_taps.fig")" = 0 ] && [ "$(figure taps_fall_lo
 else
   say "dly passes no strobe at a tap code, so its sweep is not run"
   printf 'sch_dly_range_ps = nan\nsch_dly_step_max_ps = nan\nsch_dly_nonmonotonic = nan\n' > "$run/dly.fig"
+  printf 'dly_fall_step_max_ps = nan\ndly_fall_nonmonotonic = nan\n' > "$run/dly_fall.fig"
   printf 'dly_duty_change_pct = nan\n' > "$run/dly_duty.fig"
-  rm -f "$run/dly_fall.fig"
   dly_settle=nan dly_first=nan dly_margin=nan
 fi
 cpu1=$(cpu_seconds)
