@@ -86,7 +86,8 @@ A code whose output shows no edge, or two edges of one direction, within half a 
 expected time is lost, and a lost code sets its block's rows to ``nan``. The ranges are taken over
 the rising edges. The dly step and monotonicity rows hold the worse of the rising and the falling
 edge, because the falling edge of dly becomes the CKB rise that samples the odd bit. The dsk step
-and monotonicity rows are taken over the rising edges alone. The duty change is the spread over the codes of the
+and monotonicity rows are taken over the rising edges alone. The duty change is the spread over
+the codes of the
 falling-edge delay less the rising-edge delay, in percent of the period. A deck must print
 ``tran-end`` with its last time point and stop time, and the bench fails when it falls short.
 
@@ -131,12 +132,13 @@ Delays grow with the step (by 0.02 to 0.5 ps at 2 ps), nearly alike for neighbou
 ranges and steps move far less than the delays. The dly decks run at 2 ps, because their rising
 steps moved by a fifth of a code step at most. Falling edges move more. In a cut-down run at ff
 (codes 0 to 11 and 404 to 427) a falling step moved 0.13 ps and the settle error of code 416 went
-from 0.36 to 0.47 ps, while the rising steps moved 0.031 ps at most. The step row, which now holds
-the worse edge, reads 1.03 ps at tt and 1.53 ps at ff against 2 ps, so a falling step error of
+from 0.36 to 0.47 ps, while the rising steps moved 0.031 ps at most. The step row, which holds the
+worse edge, reads 1.03 ps at tt and 1.53 ps at ff against 2 ps, so a falling step error of
 this size does not decide it there. Its falling-edge figure at 2 ps was not compared with 1 ps
 over the whole sweep. The ckgen step was not changed, because its row sits within 0.07 ps of its
 limit at ss. The dsk step was not changed either, and its comparison above was made on an earlier
-dsk cell, whose step row then sat within 0.06 ps of its limit at tt. The truncation error never holds the step, since a ``trtol`` of 1 instead of 7 gave
+dsk cell, whose step row then sat within 0.06 ps of its limit at tt. The truncation error never
+holds the step, since a ``trtol`` of 1 instead of 7 gave
 the same dsk figures at 2 ps to six digits.
 
 Running the bench
@@ -364,8 +366,10 @@ The design still fails these rows and figures:
   It steps 3.52 ps rising at ss from code 255 to 256, where both trees and every DAC cell switch,
   and 3.53 ps falling from code 127 to 128. The causes and the attempts are in the dly note.
 - The dsk step and monotonicity rows hold the rising edge alone (signoff/pending, dsk-fall-edge).
-- dsk code 63 at ss reads 0.50 ps late on its second period against its fourth, and 2.96 ps late
-  on its first, so the top dsk codes are not fully settled when they are measured at ss.
+- dsk code 63 at ss reads its falling edge 0.50 ps late on its second period against its fourth,
+  and its rising edge 2.96 ps late on its first period, while its measured rising edge lies within
+  0.01 ps of the fourth. The falling edge of the top dsk codes is not settled when it is measured
+  at ss.
 - The settle error of dly at ss, 1.03 ps, lies at the falling edge of code 288, and the highest
   codes are not settled on their second period there (0.36 to 0.49 ps on the rising edge).
 

@@ -197,10 +197,10 @@ ss      18 / 20   21 / 17  114 / 105    27 / 22  316 / 242    501 / 410
 ff      26 / 19   21 / 14  172 / 115    32 / 26  336 / 275    591 / 454
 ======  ========  =======  ===========  =======  ===========  =========
 
-In those runs the bench stayed within 450 CPU s at tt and ss. At ff the burst of 55 % at dly 0 found no
-operating point from its ``.nodeset``, with the MOS loads' internal drain nodes among those that
-ngspice named singular, and ran again from the same levels as ``.ic``. That cost about 10 CPU s,
-so ff stayed 4 CPU s above 450 in this run. In the clean-clone CI run of commit 8f78dd6, where
+In those runs the bench stayed within 450 CPU s at tt and ss. At ff the burst of 55 % at dly 0
+found no operating point from its ``.nodeset``, with the MOS loads' internal drain nodes among those
+that ngspice named singular, and ran again from the same levels as ``.ic``. That cost about
+10 CPU s, so ff stayed 4 CPU s above 450 in this run. In the clean-clone CI run of commit 8f78dd6, where
 every bench and corner ran side by side, the bench took 557, 533 and 593 CPU s at tt, ss and ff
 against its budget of 500 (signoff/pending, strobe-cpu).
 
