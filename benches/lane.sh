@@ -3,7 +3,7 @@
 set -euo pipefail
 source benches/lib/common.sh
 source benches/lib/slice.sh
-source benches/lib/detector.sh
+source benches/lib/lane_model.sh
 
 route=long
 wires=1
@@ -37,10 +37,7 @@ spacing_periods=$(( ((read_periods + 7 + 7) / 8 + 1) * 8 ))
 gap_periods=$((spacing_periods - read_periods))
 read_period=$(calc "$spacing_periods * $T")
 
-# controller grid from 0.2 ns, first read two periods in
-# The grid's phase to the strobe is free, so it starts early enough for en to rise on it before the
-# first read. The lane then spends no whole idle cycle ahead of its first preamble.
-grid_start=200e-12
+# first read two periods in
 start=$(calc "2 * $T")
 first_edge=$(calc "$start + 4 * $T")
 first_data=$(calc "$start + 8 * $T")
@@ -174,156 +171,76 @@ viref=$(awk '/^v\(iref\) = / { print $3; exit }' "$run/dc.log")
 [ -n "$vnbias" ] && [ -n "$vpbias" ] && [ -n "$viref" ] || fail "no bias levels in dc.log"
 bias_guess=".nodeset v(iref)=$viref v(nbias)=$vnbias v(xbias.pd)=$vpbias v(pbias)=$vpbias"
 
-# strobe path alone, gate held open, duty corrector and delay line stepped
-# Windows of six periods: (dcc 64, dly 256), (dcc 80, dly 256), (dcc 64, dly 320), (dcc 40, dly 256),
-# (dcc 96, dly 256). The dcc windows make the table that the duty loop runs on. Each window is
-# measured over its last three periods, after three for the codes to settle.
-say "strobe calibration"
-
-# start the strobe two periods in, since this deck has no en grid to meet
-strobe_start=$(calc "2 * $T")
-strobe_edge=$(calc "$strobe_start + 4 * $T")
-w0=$(calc "$strobe_edge + 6 * $T")
-w1=$(calc "$w0 + 6 * $T")
-w2=$(calc "$w1 + 6 * $T")
-w3=$(calc "$w2 + 6 * $T")
-w4=$(calc "$w3 + 6 * $T")
-w5=$(calc "$w4 + 6 * $T")
+# DQS arrival at rxdqs, gate as its load and en low
+# The model places the static preamble at the gate input, so en is placed here by its lead on that.
+say "DQS arrival at rxdqs"
 {
   deck_head
-  "$bin/tisdq-stim" dqs --period "$T" --rise 20p --delay "$strobe_start" --static 4 --toggle 4 --data 40 --post 4 \
-    --tail 2 --true-name vst --true-plus st0 --true-minus 0 --complement-name vsc --complement-plus sc0 \
-    --complement-minus 0 --enable-name voes --enable-plus oedqs --enable-minus 0
-  echo "ven en 0 PWL(0 0 $(calc "$strobe_start + $T") 0 $(calc "$strobe_start + $T + 20e-12") {vdd})"
+  "$bin/tisdq-stim" dqs --period "$T" --rise 20p --delay "$start" --static 4 --toggle 4 --data 2 --post 1 --tail 1 \
+    --true-name vst --true-plus st0 --true-minus 0 --complement-name vsc --complement-plus sc0 --complement-minus 0 \
+    --enable-name voes --enable-plus oedqs --enable-minus 0
   slice_supplies
   slice_dram_dqs
   slice_channel_dqs "$route" "$termination"
-  slice_strobe_path
-  echo "vcont cont 0 {vdd}"
-  code_sources gf 5 0
-  stepped_sources dd 7 "0 64 $w1 80 $w2 64 $w3 40 $w4 96"
-  stepped_sources df 6 "0 0 $w1 0 $w2 0 $w3 0 $w4 0"
-  stepped_sources dc 3 "0 4 $w1 4 $w2 5 $w3 4 $w4 4"
-  code_sources dk 6 32
-  slice_clock_loads
-  transient "$w5" "" "wrdata strobe.txt v(dt) v(dqs) v(ck) v(ckb)"
-} > "$run/strobe.sp"
-spice strobe.sp
-# measure one code window at the CK pin: CK edges from three periods after the change to the window's
-# end, and the DQS edges that launched them, one strobe path earlier
-strobe_window() {
-  local from=$1 to=$2 prefix=$3 path=$4
-  "$bin/tisdq-meas" delay "$run/strobe.txt" "v(dt)" "v(ck)" --level "$half" --edge rise --min-delay "$(calc "$path - 0.5 * $T")" \
-    --from "$(calc "$from + 3 * $T - $path")" --to "$(calc "$to - $path")" --prefix "${prefix}strobe_"
-  "$bin/tisdq-meas" duty2 "$run/strobe.txt" "v(ck)" "v(ckb)" --level "$half" \
-    --from "$(calc "$from + 3 * $T")" --to "$to" --prefix "$prefix"
-}
-{
-  "$bin/tisdq-meas" delay "$run/strobe.txt" "v(dt)" "v(dqs)" --level "$half" --edge rise \
-    --from "$(calc "$strobe_edge - 0.5 * $T")" --to "$(calc "$strobe_edge + 0.5 * $T")" --prefix gate_
-  "$bin/tisdq-meas" delay "$run/strobe.txt" "v(dt)" "v(ck)" --level "$half" --edge rise \
-    --from "$(calc "$strobe_edge - 0.5 * $T")" --to "$(calc "$strobe_edge + 0.5 * $T")" --prefix first_
-} > "$run/strobe.fig" || fail "strobe calibration measurements failed"
-path=$(calc "$(figure first_delay_ps "$run/strobe.fig") * 1e-12")
-for window in "w0 $w0 $w1" "w1 $w1 $w2" "w2 $w2 $w3" "w3 $w3 $w4" "w4 $w4 $w5"; do
-  read -r name from to <<< "$window"
-  strobe_window "$from" "$to" "${name}_" "$path" >> "$run/strobe.fig" || fail "strobe calibration measurements failed"
-done
-cat "$run/strobe.fig" >&2
-
-# data path alone, one BL32 burst with both aggressors
-# The run ends 2 ns after the last data bit, the longest data path delay that the centre search tries.
-say "data calibration"
-{
-  deck_head
-  stimulus dqcal 1 16
-  slice_supplies
-  slice_dram_dq
-  slice_channel_dq "$route" "$termination"
-  slice_receivers "$vref" 0
-  for net in outp outn; do
-    echo "Nk${net} 0 $net 0 0 nmos_lvt l=20n nfin=16"
-  done
-  transient "$(calc "$first_data + 28 * $T")" "" "wrdata dqcal.txt v(outp) v(outn)"
-} > "$run/dqcal.sp"
-spice dqcal.sp
-"$bin/tisdq-meas" centre "$run/dqcal.txt" "v(outp)" "v(outn)" --ui "$UI" --sent "$run/dqcal.sent" \
-  --data-start "$first_data" > "$run/dqcal.fig" || fail "data calibration measurements failed"
-cat "$run/dqcal.fig" >&2
-
-# duty corrector code from the duty loop, on the CK duty table of the strobe run and the
-# thresholds of the lane's detector
-say "duty detector thresholds"
-detector_thresholds "$wires" "nom:0"
-for window in "w3 40" "w0 64" "w1 80" "w4 96"; do
-  read -r name code <<< "$window"
-  echo "$code $(figure "${name}_ck_duty_pct" "$run/strobe.fig") $(figure "${name}_duty_pct" "$run/strobe.fig")"
-done > "$run/dcc.table"
-"$bin/tisdq-dutyloop" loop --table "$run/dcc.table" --threshold0 "$(figure duty_chop0_pct "$run/detector_nom.fig")" \
-  --threshold1 "$(figure duty_chop1_pct "$run/detector_nom.fig")" --trace "$run/dcc.trace" > "$run/dcc.fig" \
-  || fail "the duty loop ended at a code limit (see $run/dcc.trace)"
-dcc_code=$(figure code "$run/dcc.fig")
-duty0=$(figure w0_ck_duty_pct "$run/strobe.fig")
-say "CK duty $duty0 % at code 64, dcc code $dcc_code from the duty loop, CK duty $(figure duty_pct "$run/dcc.fig") % there"
-
-# delay line code: CK rise onto the eye centre, after the duty step has moved the rise
-strobe0=$(figure w0_strobe_delay_ps "$run/strobe.fig")
-strobe2=$(figure w2_strobe_delay_ps "$run/strobe.fig")
-dly_code=$("$bin/tisdq-meas" centre-code --clock "$(calc "$first_data + $strobe0 * 1e-12")" \
-  --centre "$(calc "$first_data + $(figure delay_ps "$run/dqcal.fig") * 1e-12 + 0.5 * $UI")" --ui "$UI" \
-  --reference 256 --other-code 320 --other-clock "$(calc "$first_data + $strobe2 * 1e-12")" \
-  --duty-from "$duty0" --duty-to "$(figure duty_pct "$run/dcc.fig")" --period "$T" | awk '$1 == "code" { print $3 }')
-[ -n "$dly_code" ] || fail "no dly code"
-say "dly code $dly_code"
-
-# gate fine delay at codes 0 and 31, gate alone with its strobe held low
-say "gate fine delay"
-{
   cat <<EOF2
-* gate fine delay, $SIGNOFF_CORNER
-.include "$SIGNOFF_HEADER"
-.include "$SIGNOFF_NETLIST"
-.param wires=$wires
-.option abstol=1e-10 gmin=1e-10 method=gear
-$bias_guess
-vsup vdd 0 {vdd}
-* reference current: a bandgap voltage over an IP resistor, so it follows 1/rspread
-iref vdd iref {20u/rspread}
-xbias iref nbias pbias vdd 0 bias
-vlow s0 0 {vdd}
-Nsn dqs s0 0 0 nmos_lvt l=20n nfin=4
-Nsp dqs s0 vdd vdd pmos_lvt l=20n nfin=6
-* en stays low 0.5 ns between the openings, as a step precharge needs for the largest capacitor
-ven en 0 PWL(0 0 0.2n 0 0.22n {vdd} 1.0n {vdd} 1.02n 0 1.5n 0 1.52n {vdd})
-vf f 0 PWL(0 0 1.2n 0 1.22n {vdd})
+xrxs ft fc dqs nbias vdd 0 rxdqs
+xgate dqs en cont gf0 gf1 gf2 gf3 gf4 bl32 gout run nbias vdd 0 gate
+Cwgout gout 0 {0.15f*cspread*wires}
+ven en 0 0
 vcont cont 0 0
 vbl32 bl32 0 {vdd}
-xgate dqs en cont f f f f f bl32 gout run nbias vdd 0 gate
-Cwgout gout 0 {0.15f*cspread*wires}
-Cwrun run 0 {0.15f*cspread*wires}
-Nl1n l1 gout 0 0 nmos_lvt l=20n nfin=4
-Nl1p l1 gout vdd vdd pmos_lvt l=20n nfin=4
-Nl2n l2 run 0 0 nmos_lvt l=20n nfin=7
-Nl2p l2 run vdd vdd pmos_lvt l=20n nfin=17
-Nl3n l3 run 0 0 nmos_lvt l=20n nfin=7
-Nl3p l3 run vdd vdd pmos_lvt l=20n nfin=17
 EOF2
-  transient 4.6e-9 "" "wrdata gate.txt v(en) v(run)"
-} > "$run/gate.sp"
-spice gate.sp
-printf '0 0.1n 1.0n\n31 1.4n 4.5n\n' > "$run/gate.windows"
-"$bin/tisdq-meas" steps "$run/gate.txt" "v(en)" "v(run)" --level "$half" --edge rise \
-  --window-list "$run/gate.windows" --table "$run/gate.table" > "$run/gate.fig" || fail "gate delay measurement failed"
+  code_sources gf 5 0
+  transient "$(calc "$first_edge + 2 * $T + 0.8e-9")" "" "wrdata arrival.txt v(dt) v(dqs)"
+} > "$run/arrival.sp"
+spice arrival.sp
+"$bin/tisdq-meas" delay "$run/arrival.txt" "v(dt)" "v(dqs)" --level "$half" --edge rise \
+  --from "$(calc "$first_edge - 0.5 * $T")" --to "$(calc "$first_edge + 0.5 * $T")" --prefix dqs_ > "$run/arrival.fig" \
+  || fail "no DQS arrival at rxdqs"
+arrival=$(calc "$(figure dqs_delay_ps "$run/arrival.fig") * 1e-12")
+say "the first DQS rise reaches rxdqs's output $(figure dqs_delay_ps "$run/arrival.fig") ps after the DRAM launches it"
 
-# en on the controller grid, fine code to the middle of the static preamble at the gate
-# The search counts the grid from 0, so it is given the target less the grid's start.
-"$bin/tisdq-meas" gate-code --table "$run/gate.table" \
-  --target "$(calc "$start + 2 * $T + $(figure gate_delay_ps "$run/strobe.fig") * 1e-12 - $grid_start")" --grid "$GRID" \
-  > "$run/gatecode.fig" || fail "no gate code"
-gate_code=$(figure code "$run/gatecode.fig")
-t_en=$(calc "$(figure enable_s "$run/gatecode.fig") + $grid_start")
-awk -v t="$t_en" -v g="$grid_start" 'BEGIN { exit !(t >= 0.999 * g) }' || fail "en would rise before the grid's start ($t_en s)"
-say "en at $t_en s, gate code $gate_code"
+# codes from the logic, trained on the link model at this corner
+# The model takes the long channel and receiver, the dsk table and its measured parameters from
+# block runs of this bench at its corner.
+[ "$route" = long ] || fail "codes for the $route route need the model's $route mode, which is not built"
+make -s model-bench 1>&2 || fail "the model bench does not build"
+model=build/logic/tisdq-model-bench
+model_blocks_long
+dsk_codes="0 8 16 24 32 40 48 56 63"
+dsk_lead_ps=200
+dsk_hold_periods=3
+say "model blocks: dsk codes $dsk_codes"
+dsk_deck > "$run/dsk.sp"
+spice dsk.sp
+# The lane's samplers carry no mismatch draw, so their offsets with cal on are taken as zero.
+cat >> "$run/model.settings" <<EOF2
+lane_offset_even_mv = 0
+lane_offset_odd_mv = 0
+dsk_table = $run/dsk.txt
+dsk_codes = $dsk_codes
+dsk_lead_ps = $dsk_lead_ps
+dsk_hold_periods = $dsk_hold_periods
+EOF2
+cp benches/logic/nominal.par "$run/model.par"
+say "training the logic on the model (progress in $run/codes.log)"
+"$model" lane "$run/model.settings" "$run/model.par" "$run/codes.txt" "$bursts_per_read" 2> "$run/codes.log" \
+  > /dev/null || { tail -5 "$run/codes.log" >&2; fail "no codes from the logic on the model"; }
+gate_code=$(figure code_gate "$run/codes.txt")
+dcc_code=$(figure code_dcc "$run/codes.txt")
+dly_code=$(figure code_dly "$run/codes.txt")
+dsk_code=$(figure code_dsk "$run/codes.txt")
+trim_even=$(figure code_trim_even "$run/codes.txt")
+trim_odd=$(figure code_trim_odd "$run/codes.txt")
+ck_bit=$(figure first_ck_bit "$run/codes.txt")
+ckb_bit=$(figure first_ckb_bit "$run/codes.txt")
+say "codes: gate $gate_code, dcc $dcc_code, dly $dly_code, dsk $dsk_code, trims $trim_even and $trim_odd"
+
+# en by its lead on the static preamble at rxdqs, and the controller grid through it
+t_en=$(calc "$start + $arrival - $(figure en_lead_ps "$run/codes.txt") * 1e-12")
+awk -v t="$t_en" 'BEGIN { exit !(t >= 20e-12) }' || fail "en would rise before the run starts ($t_en s)"
+grid_start=$(awk -v t="$t_en" -v g="$GRID" 'BEGIN { n = int((t - 20e-12) / g); printf "%.6g", t - n * g }')
+say "en at $t_en s, controller grid from $grid_start s"
 
 # the lane: every read compared, one ngspice
 say "lane run: $reads reads of $bursts_per_read seamless BL32 bursts, $(calc "$stop * 1e9") ns"
@@ -336,14 +253,14 @@ bias_guess=".nodeset v(xs.iref)=$viref v(xs.nbias)=$vnbias v(xs.xbias.pd)=$vpbia
   slice_power
   slice_dram
   slice_far_ends "$route" "$termination" "$vref"
-  slice_top "$termination" "$gate_code" "$dcc_code" "$dly_code" 32 32 32 "$grid_start"
+  slice_top "$termination" "$gate_code" "$dcc_code" "$dly_code" "$dsk_code" "$trim_even" "$trim_odd" "$grid_start"
   transient "$stop" "" "let vdiff = v(xs.outp) - v(xs.outn)" "let pterm = -v(fv) * i(vtret)" \
     "wrdata lane.txt vdiff pterm v(dv) v(dt) v(xs.dqs) v(xs.ck) v(xs.ckb) v(xs.outp) v(xs.outn) v(xs.run) v(en) v(cont) v(detclk) v(up) v(qe0) v(qe1) v(qe2) v(qe3) v(wclke) v(qo0) v(qo1) v(qo2) v(qo3) v(wclko) i(vsup) i(vsupq)"
 } > "$run/lane.sp"
-cpu_calibration=$(cpu_seconds)
+cpu_blocks=$(cpu_seconds)
 spice lane.sp
-echo "cpu_calibration_s = $cpu_calibration"
-echo "cpu_lane_deck_s = $(calc "$(cpu_seconds) - $cpu_calibration")"
+echo "cpu_blocks_s = $cpu_blocks"
+echo "cpu_lane_deck_s = $(calc "$(cpu_seconds) - $cpu_blocks")"
 
 # frame each sampler's clock against the eye of its own run
 txt=$run/lane.txt
@@ -358,9 +275,7 @@ echo "first_data_s = $first_data" >> "$run/lane.fig"
 "$bin/tisdq-meas" duty2 "$txt" "v(xs.ck)" "v(xs.ckb)" --level "$half" \
   --from "$(calc "$first_data + 1e-9")" --to "$(calc "$first_data + ($data_periods - 2) * $T")" >> "$run/lane.fig" \
   || fail "duty measurement failed"
-ck_bit=$(figure ck_bit "$run/lane.fig")
-ckb_bit=$(figure ckb_bit "$run/lane.fig")
-say "the first CK rise takes DQ bit $ck_bit and the first CKB rise bit $ckb_bit, counted from data bit 0"
+say "the first CK rise takes DQ bit $(figure ck_bit "$run/lane.fig") and the first CKB rise bit $(figure ckb_bit "$run/lane.fig") on the eye grid; the model puts them on $ck_bit and $ckb_bit"
 
 # compare every bit the demuxes gave the logic
 {
@@ -405,8 +320,14 @@ echo "aggressor_b_offset_bits = ${aggressor_skips[1]}"
 echo "code_gate = $gate_code"
 echo "code_dcc = $dcc_code"
 echo "code_dly = $dly_code"
+echo "code_dsk = $dsk_code"
+echo "code_trim_even = $trim_even"
+echo "code_trim_odd = $trim_odd"
+echo "mdl_first_ck_bit = $ck_bit"
+echo "mdl_first_ckb_bit = $ckb_bit"
+echo "sch_first_ck_bit = $(figure ck_bit "$run/lane.fig")"
+echo "sch_first_ckb_bit = $(figure ckb_bit "$run/lane.fig")"
 
 # link model on the lane's own bits, against the transistor eye
-source benches/lib/lane_model.sh
 lane_model "$route" "$run" lane "$run/lane.fig" "$first_data" "$read_period" "$stop"
 echo "cpu_s = $(cpu_seconds)"

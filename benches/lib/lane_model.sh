@@ -58,7 +58,7 @@ lane_model() {
     return 0
   fi
   make -s model-bench 1>&2 || fail "the model bench does not build"
-  model_blocks_long
+  [ -f "$run/model.settings" ] || model_blocks_long
 
   cat > "$run/lane_model.replay" <<EOF
 # lane stimulus, read timing and transistor eye for the model replay

@@ -123,6 +123,7 @@ double Slice::input_mv(int lane, double time) {
 void Slice::set_en(double time, bool en) {
     if (en && !en_) {
         armed_ = true;
+        enabled_time_ = time;
         armed_time_ = time + p_.gate_delay_ps + codes_.gate_fine * p_.gate_step_ps;
         gate_bl32_ = codes_.gate_bl32;
         open_ = false;
@@ -247,6 +248,7 @@ void Slice::open_gate(double time) {
 
     Opening opening;
     opening.time = time;
+    opening.enabled = enabled_time_;
     for (size_t k = 0; k < reads_.size(); ++k) {
         if (time >= reads_[k].start && time < reads_[k].start + 4 * p_.period_ps) {
             opening.read = static_cast<int>(k);

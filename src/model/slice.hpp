@@ -62,6 +62,7 @@ struct Decision {
 
 struct Opening {
     double time = 0;
+    double enabled = 0;  // en rise that armed the gate
     int read = -1;  // read whose static preamble holds the opening, or -1
     double into_preamble_ps = 0;
     bool by_count = false;  // the gate closed itself before en fell
@@ -167,6 +168,7 @@ private:
     bool en_ = false;
     bool armed_ = false;
     double armed_time_ = 0;
+    double enabled_time_ = 0;
     bool open_ = false;
     bool shut_ = false;
     bool gate_bl32_ = false;

@@ -28,7 +28,7 @@ namespace {
 using model::lanes;
 
 // register addresses and status fields, as in tisdq_pkg
-enum Register : int { control = 0x00, status = 0x01, gate = 0x02, errors = 0x28, words = 0x30 };
+enum Register : int { control = 0x00, status = 0x01, gate = 0x02, slip = 0x20, errors = 0x28, words = 0x30 };
 const char* step_names[] = {"idle", "gating", "framing", "offset", "duty", "centring", "deskew", "duty_last", "done"};
 
 const long training_cycles = 60000;
@@ -531,6 +531,78 @@ int run(const std::string& settings_path, const std::string& parameters_path, co
     return 0;
 }
 
+// Codes for the transistor lane: the logic trained on the long channel without skew, then one read
+// of BURSTS seamless BL32 bursts at those codes, as the lane runs it
+// en is placed in the lane by its lead on the static preamble at rxdqs, and each sampler's bits are
+// compared from the bit its first clock rise takes here.
+int lane_codes(const std::string& settings_path, const std::string& parameters_path, const std::string& codes_path,
+               int bursts) {
+    Settings settings(settings_path);
+    model::Parameters p = model::read_parameters(parameters_path);
+    p.vdd = settings.number("vdd");
+    read_dsk(settings, p);
+    Mode long_mode = read_mode(settings, "long");
+
+    // the lane's own sampler offsets, with cal on
+    p.offset_even_mv[lane_of_the_lane_bench] = settings.number("lane_offset_even_mv");
+    p.offset_odd_mv[lane_of_the_lane_bench] = settings.number("lane_offset_odd_mv");
+
+    progress("long channel, termination on, no injected skew, codes for lane %d", lane_of_the_lane_bench);
+    model::Harness harness(p);
+    model::Slice& slice = harness.slice();
+    slice.attach_link(long_mode.channel, long_mode.receiver, long_mode.vref_v);
+    Training training = train(harness);
+    if (!training.trained) throw meas::Error("the logic did not train on the model, so the lane has no codes");
+
+    // one read at the trained codes, its clock edges recorded
+    const int lane = lane_of_the_lane_bench;
+    harness.write(control, 2);
+    for (int side = 0; side < 2; ++side) slice.sampling_edges(lane, side).clear();
+    size_t first_opening = slice.openings().size();
+    slice.record(true);
+    harness.host_read(bursts, true, 5, 0);
+    harness.drain();
+    slice.record(false);
+
+    const model::Opening* opening = nullptr;
+    for (size_t k = first_opening; k < slice.openings().size(); ++k)
+        if (slice.openings()[k].read >= 0) opening = &slice.openings()[k];
+    if (!opening) throw meas::Error("the gate did not open in the static preamble of the lane's read");
+    const model::Read& read = slice.reads()[opening->read];
+
+    // bit under each sampler's first clock rise, from data bit 0 at the sampler input
+    double data_start = read.start + 8 * p.period_ps + p.dq_delay_ps + p.skew_ps[lane];
+    int first_bit[2];
+    for (int side = 0; side < 2; ++side) {
+        const auto& edges = slice.sampling_edges(lane, side);
+        auto first = std::find_if(edges.begin(), edges.end(), [&](double t) { return t > opening->time; });
+        if (first == edges.end()) throw meas::Error("no sampler clock rise after the gate opened");
+        first_bit[side] = static_cast<int>(std::floor((*first + p.aperture_ps - data_start) / p.ui_ps()));
+    }
+
+    const model::Codes& c = training.codes;
+    std::ostringstream found;
+    found << "# codes the logic found on the model at its corner, long channel, no injected skew, lane " << lane << "\n"
+          << "code_gate = " << c.gate_fine << "\n"
+          << "code_gate_coarse = " << ((training.gate_register >> 5) & 7) << "\n"
+          << "code_dcc = " << c.dcc << "\n"
+          << "code_dly = " << c.dly << "\n"
+          << "code_dsk = " << c.dsk[lane] << "\n"
+          << "code_trim_even = " << c.trim_even[lane] << "\n"
+          << "code_trim_odd = " << c.trim_odd[lane] << "\n"
+          << "code_slip = " << harness.read(slip + lane) << "\n"
+          << "en_lead_ps = " << read.start - opening->enabled << "\n"
+          << "into_preamble_ps = " << opening->into_preamble_ps << "\n"
+          << "first_ck_bit = " << first_bit[0] << "\n"
+          << "first_ckb_bit = " << first_bit[1] << "\n"
+          << "train_time_us = " << training.time_us << "\n";
+    std::ofstream codes(codes_path);
+    codes << found.str();
+    if (!codes) throw meas::Error(codes_path + ": write failed");
+    std::fputs(found.str().c_str(), stdout);
+    return 0;
+}
+
 // far-pad DC levels of one channel run, for the receiver run's common mode
 int levels(const std::string& settings_path, const std::string& mode) {
     Settings settings(settings_path);
@@ -632,11 +704,14 @@ int replay(const std::string& settings_path, const std::string& lane_path) {
 int main(int argc, char** argv) {
     std::string usage = "usage: tisdq-model-bench run SETTINGS PARAMETERS CODES_OUT\n"
                         "       tisdq-model-bench levels SETTINGS long|short\n"
-                        "       tisdq-model-bench replay SETTINGS LANE\n";
+                        "       tisdq-model-bench replay SETTINGS LANE\n"
+                        "       tisdq-model-bench lane SETTINGS PARAMETERS CODES_OUT BURSTS\n";
     try {
         std::vector<std::string> args(argv + 1, argv + argc);
         if (args.size() == 4 && args[0] == "run") return run(args[1], args[2], args[3]);
         if (args.size() == 3 && args[0] == "replay") return replay(args[1], args[2]);
+        if (args.size() == 5 && args[0] == "lane")
+            return lane_codes(args[1], args[2], args[3], static_cast<int>(meas::parse_integer(args[4], "BURSTS")));
         if (args.size() == 3 && args[0] == "levels" && (args[2] == "long" || args[2] == "short")) return levels(args[1], args[2]);
         std::fputs(usage.c_str(), stderr);
         return 2;
