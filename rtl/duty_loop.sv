@@ -8,6 +8,7 @@ module duty_loop #(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,
+  input  logic       stop,
   input  logic [6:0] start_code,
   input  logic       streaming,
   input  logic       up,
@@ -51,7 +52,10 @@ module duty_loop #(
       done <= 1'b0;
       detclk <= 1'b0;
 
-      if (start) begin
+      // A stopped loop leaves dcc to the registers, so that a host write is not overwritten.
+      if (stop) begin
+        busy <= 1'b0;
+      end else if (start) begin
         busy <= 1'b1;
         failed <= 1'b0;
         phase_code0 <= start_code;

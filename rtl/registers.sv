@@ -14,6 +14,8 @@ module registers
 
   output logic                 start,
   output logic                 clear_counts,
+  output logic [6:0]           duty_limit,
+  input  logic                 read_busy,
 
   // writes from training
   input  logic                 gate_write,
@@ -72,11 +74,25 @@ module registers
   logic bus_write;
   assign bus_write = write;
 
+  // host writes of the strobe codes held back while a read is in flight
+  logic [6:0]         dcc_next;
+  logic [8:0]         dly_next;
+  logic [6*LANES-1:0] dsk_next;
+  logic               dcc_pending, dly_pending;
+  logic [LANES-1:0]   dsk_pending;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       start <= 1'b0;
       clear_counts <= 1'b0;
       hold <= '0;
+      duty_limit <= 7'd32;
+      dcc_next <= 7'd64;
+      dly_next <= 9'd256;
+      dsk_next <= {LANES{6'd32}};
+      dcc_pending <= 1'b0;
+      dly_pending <= 1'b0;
+      dsk_pending <= '0;
       gate_base <= 4'd4;
       gate_coarse <= 3'd0;
       gate_fine <= 5'd0;
@@ -107,7 +123,20 @@ module registers
       end
       if (slip_write && !hold_slip) slip <= slip_in;
 
+      // apply held host writes once the read has ended
+      if (!read_busy) begin
+        if (dcc_pending) dcc <= dcc_next;
+        if (dly_pending) dly <= dly_next;
+        for (int k = 0; k < LANES; k++)
+          if (dsk_pending[k]) dsk[6*k +: 6] <= dsk_next[6*k +: 6];
+        dcc_pending <= 1'b0;
+        dly_pending <= 1'b0;
+        dsk_pending <= '0;
+      end
+
       // bus writes win
+      // A strobe code must not change while the strobe of a read passes through its cell, so a
+      // write of dcc, dly or dsk during a read waits for the read's end.
       if (bus_write) begin
         case (address)
           REG_CONTROL: begin
@@ -120,12 +149,28 @@ module registers
             gate_coarse <= write_data[7:5];
             gate_base <= write_data[11:8];
           end
-          REG_DCC: dcc <= write_data[6:0];
-          REG_DLY: dly <= write_data[8:0];
+          REG_DCC: begin
+            if (read_busy) begin
+              dcc_next <= write_data[6:0];
+              dcc_pending <= 1'b1;
+            end else dcc <= write_data[6:0];
+          end
+          REG_DLY: begin
+            if (read_busy) begin
+              dly_next <= write_data[8:0];
+              dly_pending <= 1'b1;
+            end else dly <= write_data[8:0];
+          end
           REG_LATENCY: latency <= write_data[3:0];
           REG_WINDOW: window <= write_data[4:0];
+          REG_DUTY_LIMIT: duty_limit <= write_data[6:0];
           default: begin
-            if (block == REG_DSK[7:3]) dsk[6*lane +: 6] <= write_data[5:0];
+            if (block == REG_DSK[7:3]) begin
+              if (read_busy) begin
+                dsk_next[6*lane +: 6] <= write_data[5:0];
+                dsk_pending[lane] <= 1'b1;
+              end else dsk[6*lane +: 6] <= write_data[5:0];
+            end
             if (block == REG_TRIM_EVEN[7:3]) trim_even[6*lane +: 6] <= write_data[5:0];
             if (block == REG_TRIM_ODD[7:3]) trim_odd[6*lane +: 6] <= write_data[5:0];
             if (block == REG_SLIP[7:3]) slip[4*lane +: 4] <= write_data[3:0];
@@ -149,6 +194,7 @@ module registers
         REG_WINDOW:     read_data <= {11'd0, window};
         REG_DUTY_PHASE: read_data <= {1'b0, duty_phase1, 1'b0, duty_phase0};
         REG_WORDS:      read_data <= words_checked;
+        REG_DUTY_LIMIT: read_data <= {9'd0, duty_limit};
         default: begin
           if (block == REG_DSK[7:3]) read_data <= {10'd0, dsk[6*lane +: 6]};
           else if (block == REG_TRIM_EVEN[7:3]) read_data <= {10'd0, trim_even[6*lane +: 6]};

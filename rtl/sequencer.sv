@@ -5,6 +5,7 @@ module sequencer
   input  logic                 clk,
   input  logic                 rst_n,
   input  logic                 start,
+  input  logic [6:0]           duty_limit,
 
   // reads
   output logic                 read_request,
@@ -53,7 +54,6 @@ module sequencer
   localparam logic [14:0] LIMIT_GATING   = 15'd4096;
   localparam logic [14:0] LIMIT_FRAMING  = 15'd1024;
   localparam logic [14:0] LIMIT_OFFSET   = 15'd4096;
-  localparam logic [14:0] LIMIT_DUTY     = 15'd8192;
   localparam logic [14:0] LIMIT_CENTRING = 15'd4096;
   localparam logic [14:0] LIMIT_DESKEW   = 15'd8192;
 
@@ -120,7 +120,7 @@ module sequencer
       STEP_FRAMING:   step_limit = LIMIT_FRAMING;
       STEP_OFFSET:    step_limit = LIMIT_OFFSET;
       STEP_DUTY,
-      STEP_DUTY_LAST: step_limit = LIMIT_DUTY;
+      STEP_DUTY_LAST: step_limit = {duty_limit, 8'd0};
       STEP_CENTRING:  step_limit = LIMIT_CENTRING;
       default:        step_limit = LIMIT_DESKEW;
     endcase
@@ -181,12 +181,23 @@ module sequencer
     end
   end
 
-  // gating word as it comes back when the gate opens k strobe periods late
+  // gating word as the CK samplers read it when the gate opens k strobe periods late
+  // Only the even bits are judged, because the strobe duty moves the CKB rise and not the CK rise.
+  // A shift holds when more than half the lanes read it, so that a few skewed lanes cannot fail it.
+  function automatic logic [7:0] even_bits(input logic [15:0] word);
+    for (int k = 0; k < 8; k++) even_bits[k] = word[2*k];
+  endfunction
+
   logic [2:0] word_shift;
   always_comb begin
     word_shift = 3'd7;
-    for (int k = 5; k >= 0; k--)
-      if (words == {LANES{GATING_WORD >> (2*k)}}) word_shift = 3'(k);
+    for (int k = 5; k >= 0; k--) begin
+      logic [3:0] agree;
+      agree = '0;
+      for (int lane = 0; lane < LANES; lane++)
+        agree = agree + {3'd0, even_bits(words[16*lane +: 16]) == even_bits(GATING_WORD >> (2*k))};
+      if (agree > 4'(LANES / 2)) word_shift = 3'(k);
+    end
   end
 
   // gating window from the scan
@@ -236,7 +247,7 @@ module sequencer
     gate_write <= 1'b1;
     window <= preamble;
     window_write <= 1'b1;
-    step <= STEP_FRAMING;
+    step <= STEP_OFFSET;
     state <= S_STEP;
   endtask
 
@@ -340,6 +351,10 @@ module sequencer
             gate_fine <= 5'd0;
             fallback <= 1'b0;
             gate_write <= 1'b1;
+            // Offset trim sorts each word's bits by sampler before framing has run, so the
+            // slips of an earlier training are cleared here.
+            slip <= '0;
+            slip_write <= 1'b1;
             state <= S_ISSUE;
           end
         end
@@ -484,7 +499,7 @@ module sequencer
               now_framed = framed | ~lane_bad;
               framed <= now_framed;
               if (now_framed == '1) begin
-                step <= STEP_OFFSET;
+                step <= STEP_CENTRING;
                 state <= S_STEP;
               end else begin
                 for (int lane = 0; lane < LANES; lane++) begin
@@ -510,7 +525,7 @@ module sequencer
             // duty reads again until the loop has made all its decisions
             STEP_DUTY, STEP_DUTY_LAST: begin
               if (duty_finished) begin
-                step <= (step == STEP_DUTY) ? STEP_CENTRING : STEP_DONE;
+                step <= (step == STEP_DUTY) ? STEP_FRAMING : STEP_DONE;
                 state <= S_STEP;
               end
             end

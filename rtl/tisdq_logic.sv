@@ -58,6 +58,7 @@ module tisdq_logic
 
   // registers
   logic        start, clear_counts;
+  logic [6:0]  duty_limit;
   logic [3:0]  gate_base, latency;
   logic [2:0]  gate_coarse;
   logic [4:0]  window;
@@ -134,6 +135,8 @@ module tisdq_logic
     .read_data     (reg_read_data),
     .start         (start),
     .clear_counts  (clear_counts),
+    .duty_limit    (duty_limit),
+    .read_busy     (read_busy),
     .gate_write    (gate_write),
     .gate_coarse_in(train_coarse),
     .gate_fine_in  (train_fine),
@@ -179,6 +182,7 @@ module tisdq_logic
     .clk          (clk),
     .rst_n        (rst_n),
     .start        (start),
+    .duty_limit   (duty_limit),
     .read_request (train_request),
     .read_bursts  (train_bursts),
     .read_bl32    (train_bl32),
@@ -219,6 +223,7 @@ module tisdq_logic
     .clk         (clk),
     .rst_n       (rst_n),
     .start       (duty_start),
+    .stop        (failed),
     .start_code  (dcc),
     .streaming   (streaming),
     .up          (up),

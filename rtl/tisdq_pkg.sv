@@ -49,5 +49,6 @@ package tisdq_pkg;
   localparam logic [7:0] REG_SLIP       = 8'h20;
   localparam logic [7:0] REG_ERRORS     = 8'h28;
   localparam logic [7:0] REG_WORDS      = 8'h30;
+  localparam logic [7:0] REG_DUTY_LIMIT = 8'h38;
 
 endpackage

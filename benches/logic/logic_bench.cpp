@@ -8,6 +8,7 @@
 #include "model/slice.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdint>
 #include <cstdarg>
@@ -17,6 +18,7 @@
 #include <limits>
 #include <memory>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace {
@@ -27,7 +29,7 @@ using model::lanes;
 enum Register : int {
     control = 0x00, status = 0x01, gate = 0x02, dcc_code = 0x03, dly_code = 0x04, window = 0x06,
     duty_phase = 0x07, dsk_code = 0x08, trim_even = 0x10, trim_odd = 0x18, slip_code = 0x20, errors = 0x28,
-    words = 0x30,
+    words = 0x30, duty_limit = 0x38,
 };
 enum Step : int { gating = 1, framing = 2, offset = 3, duty = 4, centring = 5, deskew = 6, duty_last = 7 };
 const char* step_names[] = {"idle", "gating", "framing", "offset", "duty", "centring", "deskew", "duty_last", "done"};
@@ -53,6 +55,9 @@ struct Case {
     std::function<void(model::Parameters&)> setup;
     int expect_step = 0;  // 0: must train, else the step that must fail
     bool gaps = false;
+    int duty_limit = 0;     // duty step limit in units of 256 cycles, 0 keeps the reset value
+    int expect_reason = 0;  // reason the failure must give, 0 for any
+    bool hand_over = false; // after the failure the host writes codes and reads
 };
 
 class Bench {
@@ -69,6 +74,7 @@ public:
         case_ = test.name;
 
         // train from reset
+        if (test.duty_limit) harness.write(duty_limit, test.duty_limit);
         harness.write(control, 1);
         harness.top().reg_address = status;
         int state = 0;
@@ -89,6 +95,9 @@ public:
             expect(failed_step == test.expect_step,
                    std::string("the failure must name ") + step_names[test.expect_step] + ", not " +
                        step_names[failed_step & 7]);
+            if (test.expect_reason)
+                expect(reason == test.expect_reason, "the failure must give reason " + std::to_string(test.expect_reason));
+            if (test.hand_over) check_hand_over(harness);
             return;
         }
         expect(trained && !failed, "training must finish");
@@ -263,6 +272,66 @@ private:
         expect(64 * top.dly_coarse + top.dly_fine == dly, "the trained dly code is restored");
     }
 
+    // After a failure every loop has stopped and the codes belong to the registers. Writes made
+    // while the training read is still in flight wait for its end, and nothing moves them after.
+    void check_hand_over(Harness& harness) {
+        Vtisdq_logic& top = harness.top();
+        const int lane = 2, dcc = 40, dly = 300, dsk = 20;
+        auto dsk_now = [&top]() { return static_cast<int>((top.dsk >> (6 * lane)) & 63); };
+        auto dly_now = [&top]() { return 64 * top.dly_coarse + top.dly_fine; };
+
+        // write the codes while the training read runs
+        size_t decisions = harness.slice().decisions().size();
+        bool in_flight = !top.host_ready;
+        int dcc_before = top.dcc, dly_before = dly_now(), dsk_before = dsk_now();
+        harness.write(dcc_code, dcc);
+        harness.write(dly_code, dly);
+        harness.write(dsk_code + lane, dsk);
+        progress("  codes written %s the training read: dcc %d, dly %d, dsk %d on lane %d", in_flight ? "during" : "after",
+                 dcc, dly, dsk, lane);
+        expect(in_flight, "the training read is still in flight after the failure");
+
+        // hold the old codes until the read ends
+        long waited = 0, moved_early = 0;
+        while (!top.host_ready) {
+            if (top.dcc != dcc_before || dly_now() != dly_before || dsk_now() != dsk_before) ++moved_early;
+            harness.step();
+            ++waited;
+        }
+        harness.step();
+        progress("  the read ended %ld cycles later, codes changed %ld times before its end", waited, moved_early);
+        expect(moved_early == 0, "codes written during a read wait for its end");
+
+        // apply them and read them back
+        bool applied = top.dcc == dcc && dly_now() == dly && dsk_now() == dsk;
+        bool read_back = harness.read(dcc_code) == dcc && harness.read(dly_code) == dly && harness.read(dsk_code + lane) == dsk;
+        progress("  after the read: dcc %d, dly %d, dsk %d, %s", static_cast<int>(top.dcc), dly_now(), dsk_now(),
+                 read_back ? "read back as written" : "read back differs");
+        expect(applied, "the written codes are applied after the read");
+        expect(read_back, "the written codes read back");
+
+        // host reads, continuous ones included, with the codes watched every cycle
+        const std::vector<std::pair<int, bool>> plans = {{4, true}, {1, false}, {4, false}, {3, true}, {4, true}};
+        long cycles = 0, moved = 0;
+        int seed = 11;
+        for (const auto& [bursts, bl32] : plans) {
+            harness.host_read(bursts, bl32, seed, 0);
+            seed += 13;
+            while (!top.host_ready) {
+                if (top.dcc != dcc || dly_now() != dly || dsk_now() != dsk) ++moved;
+                harness.step();
+                ++cycles;
+            }
+        }
+        int status_now = harness.read(status);
+        bool held = harness.read(dcc_code) == dcc && top.dcc == dcc;
+        progress("  %zu host reads over %ld cycles: codes moved in %ld cycles, dcc reads %d, status 0x%04x",
+                 plans.size(), cycles, moved, harness.read(dcc_code), status_now);
+        expect(moved == 0 && held, "the written dcc holds over later reads");
+        expect((status_now & 0x7) == 0x4, "the status stays failed and idle");
+        expect(harness.slice().decisions().size() == decisions, "no duty decision after the failure");
+    }
+
     // a written slip delays one lane's words by that many bits
     void check_slip(Harness& harness) {
         const int lane = 3, slip = 2, bursts = 2;
@@ -330,6 +399,24 @@ int main(int argc, char** argv) {
             {"duty_40", [](model::Parameters& p) { p.strobe_duty_pct = 40; }, 0, false},
             {"duty_60", [](model::Parameters& p) { p.strobe_duty_pct = 60; }, 0, false},
         };
+
+        // strobe duty at both ends together with DQ skew at both ends
+        const std::vector<std::pair<std::string, std::array<double, lanes>>> skew_patterns = {
+            {"skew_plus_20", {20, 20, 20, 20, 20, 20, 20, 20}},
+            {"skew_minus_20", {-20, -20, -20, -20, -20, -20, -20, -20}},
+            {"skew_alternating_plus_20", {20, -20, 20, -20, 20, -20, 20, -20}},
+            {"skew_alternating_minus_20", {-20, 20, -20, 20, -20, 20, -20, 20}},
+        };
+        for (double duty : {40.0, 60.0}) {
+            for (const auto& [name, skews] : skew_patterns) {
+                cases.push_back({"duty_" + std::to_string(static_cast<int>(duty)) + "_" + name,
+                                 [duty, skews = skews](model::Parameters& p) {
+                                     p.strobe_duty_pct = duty;
+                                     p.skew_ps = skews;
+                                 },
+                                 0, false});
+            }
+        }
         for (int k = 0; k < 8; ++k) {
             double round_trip = first_round_trip + k * controller / 8;
             cases.push_back({"round_trip_" + std::to_string(static_cast<int>(std::lround(round_trip))),
@@ -361,6 +448,10 @@ int main(int argc, char** argv) {
         cases.push_back({"no_strobe", [](model::Parameters& p) { p.strobe_present = false; }, gating, false});
         cases.push_back({"offset_beyond_trim", [](model::Parameters& p) { p.offset_even_mv[3] = 110; }, offset, false});
         cases.push_back({"duty_code_at_end", [](model::Parameters& p) { p.detector_offset_mv = 400; }, duty, false});
+
+        // A duty step limit of 1024 cycles is shorter than the loop's 128 decisions, so the step
+        // times out inside its continuous read.
+        cases.push_back({"duty_timeout_then_host_dcc", [](model::Parameters&) {}, duty, false, 4, 1, true});
 
         // Replace the cases with trainings at evenly spaced round trips over one controller period
         // at each gate step, to find the smallest cont margin over the fine codes.
