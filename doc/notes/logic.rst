@@ -3,8 +3,8 @@ The slice logic
 
 The logic trains and reads one byte slice: eight DQ lanes that share one strobe path. It runs in
 the 750 MHz controller clock (clk, 1333 ps) and is written in synthesisable SystemVerilog, one
-module a file, in rtl/. A sequencer trains the gate, the word framing, the sampler offsets, the
-strobe duty, the strobe centre and the deskew of every lane, in that order, and then hands the
+module a file, in rtl/. A sequencer trains the gate, the sampler offsets, the strobe duty, the
+word framing, the strobe centre and the deskew of every lane, in that order, and then hands the
 read path to the controller. A gather block per lane turns the demux nibbles into 16-bit words,
 a PRBS7 checker counts errors, and a register block makes every code readable and overridable.
 
@@ -71,8 +71,9 @@ before.
 Training
 --------
 
-Write 1 to the control register to start. Every step counts its controller cycles and fails with
-a time-out when it passes its limit, and the status names the step that failed.
+Write 1 to the control register to start. The steps run in the order of the table below. Every
+step counts its controller cycles and fails with a time-out when it passes its limit, and the
+status names the step that failed.
 
 .. list-table::
    :header-rows: 1
@@ -83,18 +84,15 @@ a time-out when it passes its limit, and the status names the step that failed.
      - Limit (cycles)
      - Other failures
    * - gating
-     - BL16 reads of the gating word 0x0F33 at every fine code of coarse cycles 0 to 3. The right
-       edge of the pass run (the first toggling rise) is sharp, and beyond it the word comes back
-       shifted by two bits for each strobe period the gate opens late. Shifts 1 to 5 span four
-       periods, which is the static preamble W. When only four shifts fit in the fine range, the
-       span of three periods is scaled by 4/3 and rounded. The gate is set W/2 codes before the right edge.
+     - BL16 reads of the gating word 0x0F33 at every fine code of coarse cycles 0 to 3. The CK
+       sampler bits of each lane give the word's shift, and a code takes the shift that at least
+       five lanes read (see Gating). The right edge of the pass run (the first toggling rise) is
+       sharp, and beyond it the word comes back shifted by two bits for each strobe period the
+       gate opens late. Shifts 1 to 5 span four periods, which is the static preamble W. When
+       only four shifts fit in the fine range, the span of three periods is scaled by 4/3 and
+       rounded. The gate is set W/2 codes before the right edge.
      - 4096
      - no window
-   * - framing
-     - BL32 reads with the mark 0xCCF0 in the second word. Each lane that misses it slips one
-       more bit, up to 15.
-     - 1024
-     - no mark
    * - offset
      - cal on, a continuous read, every sampler of every lane at once. Each code is found by a
        successive approximation from 32 over six decisions, one code bit a decision from bit 5
@@ -106,8 +104,13 @@ a time-out when it passes its limit, and the status names the step that failed.
      - a continuous read of 1100 BL32 bursts. After 64 cycles of running strobe, 128 decisions
        alternate the chop phase, each 16 cycles long with its own phase code on dcc, and move
        that code by one. The dcc code is then the mean of the two.
-     - 8192
+     - 8192 (duty limit register)
      - code at an end
+   * - framing
+     - BL32 reads with the mark 0xCCF0 in the second word, with the strobe split corrected.
+       Each lane that misses it slips one more bit, up to 15.
+     - 1024
+     - no mark
    * - centring
      - dly from 0 to 508 in steps of 4 with dsk at 32, four-burst PRBS reads on seeds 0x37 and
        0x68 in turn. The longest pass run of each lane gives its centre, and dly is set to the
@@ -123,7 +126,7 @@ a time-out when it passes its limit, and the status names the step that failed.
      - no window, code at an end
    * - duty_last
      - the duty step again, from the current code
-     - 8192
+     - 8192 (duty limit register)
      - code at an end
 
 The codes are found in training and held. They do not follow temperature or supply, so run
@@ -151,6 +154,51 @@ each end, both alternating patterns and one pattern inside the range.
 A walk of one code a decision would need up to 32 decisions where the search needs six, and the
 offset bench spends one strobe period of transistor simulation on each, so the search is the
 cheaper algorithm to keep in both places.
+
+Gating
+------
+
+The slice gives the logic no signal of the strobe alone, so gating tells where the gate opened
+from the framing of the gating word that comes back. That word passes through the samplers, and
+the judgement is built to keep DQ timing out of it as far as the word allows.
+
+Only the bits of the CK samplers (the even bits of each word) are decoded. The strobe duty moves
+the CK fall, and with it the CKB sampler, by 25 ps at 40 or 60 % sent (35 or 65 % at rxdqs),
+while the CK rise stays where the untrained codes put it. The eight even bits identify shifts 0
+to 5 on their own. Each lane's even bits are compared with those of the gating word shifted by
+each number of strobe periods, and a code takes the shift that at least five of the eight lanes
+read. The skew of up to three lanes cannot fail gating, whatever its size.
+
+Each even bit of the gating word opens a pair of equal bits. A CK sampler therefore reads its pair
+from half a UI before the centre of the even bit to one and a half UI after it, and the CK rise
+at the untrained codes must lie in that range on at least five lanes. Skew of ±20 ps between the
+lanes leaves it there at the nominal timing origin.
+
+The offset, duty and framing steps keep the gate code that gating found. Framing runs after the
+duty step, when dcc has brought the CKB rise to its corrected place. With framing ahead of the
+duty step, 60 % sent and DQ 20 ps early put the CKB sampler 45 ps late, past the end of its pair,
+and framing failed (see Design failures). The slips of an earlier training are cleared when
+training starts, because offset trim sorts each word's bits by sampler before framing has run.
+
+Failures
+--------
+
+A failed step ends training at once. The status shows failed, with the step and the reason, and
+the sequencer writes no code after it. cal falls, and the duty loop is held stopped for as long as
+the status shows the failure, so no loop moves dcc, dly, dsk or a trim. The codes stay in the
+registers as they were at the failure, and a host write of any of them holds. A training read
+that is in flight at the failure runs to its end, because the DRAM sends it anyway and the gate
+must close by count. host_ready stays low until then.
+
+A host write of dcc, dly or dsk while a read is in flight, from training or from the controller,
+is held in the register block and applied on the first cycle after the read. This keeps the
+codes still while the strobe passes through dcc, dly and dsk. A read of the register returns the
+code in use, so the written code reads back once the read has ended. The other registers take a
+write at once.
+
+The limit of the two duty steps is 256 cycles times the duty limit register, which is 32 after
+reset (8192 cycles). The loop needs 2112 cycles for its settling and 128 decisions, so a value of
+8 or less times the duty step out.
 
 Ports to the slice
 ------------------
@@ -266,7 +314,7 @@ Registers
      - bits 4 to 0 fine, bits 7 to 5 coarse, bits 11 to 8 gate_base
    * - 0x03, 0x04
      - dcc, dly
-     - the codes
+     - the codes (a write during a read waits for its end)
    * - 0x05
      - latency
      - the first word is registered latency + 1 cycles after en rises
@@ -278,7 +326,7 @@ Registers
      - bits 6 to 0 and 14 to 8, the two chop-phase codes
    * - 0x08 to 0x0F
      - dsk
-     - one lane each
+     - one lane each (a write during a read waits for its end)
    * - 0x10 to 0x1F
      - trims
      - CK samplers of lanes 0 to 7, then CKB samplers
@@ -291,6 +339,9 @@ Registers
    * - 0x30
      - words
      - words checked, saturating
+   * - 0x38
+     - duty limit
+     - bits 6 to 0, the limit of the duty steps in units of 256 cycles (32 after reset)
 
 Step numbers are 1 gating, 2 framing, 3 offset, 4 duty, 5 centring, 6 deskew, 7 duty_last and
 8 done.
@@ -331,7 +382,8 @@ on the PATH.
 
 Each case trains from reset through the register bus and is then checked:
 
-- training ends trained, or, in a case that cannot calibrate, failed in its own step
+- training ends trained, or, in a case that cannot calibrate, failed in its own step (and with
+  reason time-out in the duty time-out case)
 - CK duty at the pins within 50 ± 2 %, every sampler within one trim step of zero offset
 - the spread of (dsk delay less injected skew) across the lanes at most 3 ps, and every lane
   reading 254 PRBS bits at its codes
@@ -347,6 +399,10 @@ Each case trains from reset through the register bus and is then checked:
   shifting its lane's words
 - every duty decision made after at least 20 ns of running strobe, and no read overlapping
   another at the DRAM
+- in the duty time-out case, dcc, dly and dsk written while the training read is still in flight
+  unchanged until that read ends, then applied and read back, unchanged in every cycle of five
+  later controller reads (three of them continuous), the status still failed, and no duty
+  decision after the failure
 
 The reset test holds every input at a known level, releases reset and counts the output bits that
 are x or z at three times. It runs once without reset first and fails unless that run finds
@@ -355,8 +411,8 @@ unknown outputs.
 Results
 -------
 
-From ``signoff sim signoff/tisdq.toml logic --corner tt`` and ``signoff sim signoff/tisdq.toml
-reset --corner tt`` on the logic as committed with this note (behavioural slice, not transistors).
+From ``signoff sim signoff/tisdq.toml logic`` and ``signoff sim signoff/tisdq.toml reset`` on the
+logic as committed with this note (behavioural slice, not transistors). Both run at tt alone.
 The CPU times are the benches' own cpu_s figures from the same runs, on the shared machine.
 
 .. list-table::
@@ -366,9 +422,9 @@ The CPU times are the benches' own cpu_s figures from the same runs, on the shar
    * - Figure
      - Value
    * - logic bench: cases, failures, cases that cannot calibrate
-     - 28, 0, 3
+     - 37, 0, 4
    * - bits compared over controller reads, errors
-     - 108,416, 0
+     - 139,136, 0
    * - smallest time from a cont drop to the gate's nearer reading (cont_margin_ps)
      - 266.7 ps
    * - residual skew over every trainable case
@@ -381,27 +437,85 @@ The CPU times are the benches' own cpu_s figures from the same runs, on the shar
      - 11,472 to 13,320 cycles (15.3 to 17.8 µs)
    * - failures of the cases that cannot calibrate
      - no strobe in gating (no window), 110 mV offset in offset (code at an end), 400 mV
-       comparator offset in duty (code at an end)
+       comparator offset in duty (code at an end), duty limit of 1024 cycles in duty (time-out)
    * - reset test: output bits checked, unknown after reset
      - 346, 0
    * - CPU time, logic bench with the model tests and its build, reset test
-     - 21.6 s, 0.12 s
+     - 16.5 s, 0.11 s
 
-Each case that cannot calibrate ends in its own step with that step's failure, well inside the
-step's time-out (gating after 2124 cycles of 4096, offset after 582 of 4096, duty after 3122 of
-8192). No case reaches a time-out, so the time-outs themselves are not exercised by the bench.
+The first three cases that cannot calibrate end in their own step with that step's failure, 2124,
+565 and 3137 cycles after reset, inside the step limits of 4096, 4096 and 8192 cycles. The
+fourth writes 4 to the duty limit register before it starts, and the duty step times out 2041
+cycles after reset. Its codes written during the training read stayed unchanged until the read
+ended 1183 cycles later, then read back as written (dcc 40, dly 300, dsk 20 on lane 2) and did
+not move over the five controller reads that followed.
 
 The cases are nominal, alternating skews of ±20 ps, a spread of skews within ±20 ps, 40 % and 60 %
-strobe duty, eight round trips across one controller period (5600 to 6767 ps), the ss and ff gate
-steps (78.3 and 48.1 ps) at four round trips each, a round trip of 6350 ps, the comparator at +3σ
-and −3σ (15.9 mV), reads with gaps, and the three cases that cannot calibrate. At 6350 ps a
+strobe duty, each of 40 % and 60 % with four skew patterns (below), eight round trips across one
+controller period (5600 to 6767 ps), the ss and ff gate steps (78.3 and 48.1 ps) at four round
+trips each, a round trip of 6350 ps, the comparator at +3σ and −3σ (15.9 mV), reads with gaps,
+and the four cases that cannot calibrate.
+
+The strobe duty and skew cases all train, from the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 14 14 16
+
+   * - Duty sent
+     - Skew of lanes 0 to 7
+     - dcc, CK duty
+     - dly
+     - Residual skew
+   * - 40 %
+     - +20 ps on every lane
+     - 104, 50.00 %
+     - 357
+     - 0.83 ps
+   * - 40 %
+     - −20 ps on every lane
+     - 104, 50.00 %
+     - 223
+     - 0.83 ps
+   * - 40 %
+     - +20, −20 alternating from lane 0
+     - 104, 50.00 %
+     - 289
+     - 0.83 ps
+   * - 40 %
+     - −20, +20 alternating from lane 0
+     - 104, 50.00 %
+     - 291
+     - 0.83 ps
+   * - 60 %
+     - +20 ps on every lane
+     - 18, 49.90 %
+     - 273
+     - 1.66 ps
+   * - 60 %
+     - −20 ps on every lane
+     - 18, 49.90 %
+     - 140
+     - 0.83 ps
+   * - 60 %
+     - +20, −20 alternating from lane 0
+     - 18, 49.90 %
+     - 207
+     - 0.83 ps
+   * - 60 %
+     - −20, +20 alternating from lane 0
+     - 18, 49.90 %
+     - 207
+     - 0.83 ps
+
+A positive skew delays that lane's DQ. At 6350 ps a
 reading of cont falls a third of a cycle before the rising edge on which a drop halfway through
 the burst's data would fall, so that case fails unless the drop follows the gate's readings.
 
 ``build/logic/tisdq-logic-bench benches/logic/nominal.par --sweep 64``, run after ``make
 logic-bench``, replaces the cases with trainings at 64 round trips evenly spaced over one
 controller period (5600 to 6912 ps) at each of the three gate steps, which covers every fine code
-that gating chooses. It takes about 45 CPU s. Its run with the logic as committed gives:
+that gating chooses. It took 33 CPU s. Its run with the logic as committed gives:
 
 .. list-table::
    :header-rows: 1
@@ -438,12 +552,15 @@ so the estimate of the readings is at least 230 ps off. The quarter cycle that t
 gives is met only where W is close.
 
 The fault in signoff/faults/duty_sign.patch leaves the detector's decision uninverted on the
-swapped chop phase. Applied to a copy, it makes all 25 trainable cases fail in the duty step,
-so logic.failures is 25 at a limit of 0. signoff's own fault check was not run, because it first
-reruns every row of the configuration.
+swapped chop phase. Applied with ``patch -p1`` to an exported copy of the tree and built there
+with ``make logic-bench``, the bench (``build/logic/tisdq-logic-bench benches/logic/nominal.par``)
+fails all 33 trainable cases, 30 in the duty step and 3 in duty_last, and ends duty_code_at_end
+in duty_last instead of duty, so logic.failures is 34 at a limit of 0. signoff's own fault check
+was not run, because it first reruns every row of the configuration.
 
-Yosys (read_slang, synth) maps the logic to about 15,700 generic cells with 1,936 flip-flops and
-no latch. The logic has not been through the OpenROAD flow.
+Yosys with the slang plugin (read_slang of rtl/ with tisdq_pkg.sv first, then ``synth -top
+tisdq_logic`` and ``stat``) maps the logic to 16,610 generic cells with 2,066 flip-flops and no
+latch. The logic has not been through the OpenROAD flow.
 
 Design failures
 ---------------
@@ -497,3 +614,17 @@ Design failures
      - W came out as 7 codes instead of 8.5, because the four-shift span was scaled by 4/3 with
        truncated shifts, and the drop fell past a reading.
      - The four-shift window is rounded.
+   * - With 60 % strobe duty and DQ 20 ps early on every lane or on every other lane, gating
+       found no window.
+     - Gating asked every bit of every lane to read the gating word. The duty put the CKB rise
+       25 ps late and the skew 20 ps more, so the CKB samplers read the next pair of bits.
+     - Gating decodes the CK sampler bits alone and takes the shift that five lanes read.
+   * - With that change alone, framing failed in the same three cases.
+     - Framing ran before the duty step, with the CKB samplers still 45 ps late.
+     - Framing runs after the duty step.
+   * - After a duty time-out the loop kept deciding and rewriting dcc through the rest of the
+       training read, so a host write of dcc was overwritten.
+     - The failure cleared only the sequencer's status, and the registers took the loop's code
+       in every cycle while it was busy.
+     - A failure holds the duty loop stopped, and host writes of dcc, dly and dsk wait for the
+       read's end.
