@@ -74,12 +74,19 @@ module registers
   logic bus_write;
   assign bus_write = write;
 
-  // host writes of the strobe codes held back while a read is in flight
-  logic [6:0]         dcc_next;
-  logic [8:0]         dly_next;
-  logic [6*LANES-1:0] dsk_next;
-  logic               dcc_pending, dly_pending;
-  logic [LANES-1:0]   dsk_pending;
+  // dcc, dly and dsk in one vector, so that host writes can be held bit by bit
+  localparam int CODE_BITS = 7 + 9 + 6*LANES;
+  logic [CODE_BITS-1:0] codes, host_value, host_mask, held_value, held_mask;
+  assign {dsk, dly, dcc} = codes;
+
+  // code bits that this bus write sets
+  always_comb begin
+    host_value = {{LANES{write_data[5:0]}}, write_data[8:0], write_data[6:0]};
+    host_mask = '0;
+    if (bus_write && address == REG_DCC) host_mask[6:0] = '1;
+    if (bus_write && address == REG_DLY) host_mask[15:7] = '1;
+    if (bus_write && block == REG_DSK[7:3]) host_mask[16 + 6*lane +: 6] = '1;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -87,20 +94,14 @@ module registers
       clear_counts <= 1'b0;
       hold <= '0;
       duty_limit <= 7'd32;
-      dcc_next <= 7'd64;
-      dly_next <= 9'd256;
-      dsk_next <= {LANES{6'd32}};
-      dcc_pending <= 1'b0;
-      dly_pending <= 1'b0;
-      dsk_pending <= '0;
+      held_value <= '0;
+      held_mask <= '0;
       gate_base <= 4'd4;
       gate_coarse <= 3'd0;
       gate_fine <= 5'd0;
       window <= 5'd0;
       latency <= 4'd4;
-      dcc <= 7'd64;
-      dly <= 9'd256;
-      dsk <= {LANES{6'd32}};
+      codes <= {{LANES{6'd32}}, 9'd256, 7'd64};
       trim_even <= {LANES{6'd32}};
       trim_odd <= {LANES{6'd32}};
       slip <= '0;
@@ -114,29 +115,28 @@ module registers
         gate_fine <= gate_fine_in;
       end
       if (window_write && !hold_gate) window <= window_in;
-      if (dcc_write && !hold_dcc) dcc <= dcc_in;
-      if (dly_write && !hold_dly) dly <= dly_in;
-      if (dsk_write && !hold_dsk) dsk <= dsk_in;
+      if (dcc_write && !hold_dcc) codes[6:0] <= dcc_in;
+      if (dly_write && !hold_dly) codes[15:7] <= dly_in;
+      if (dsk_write && !hold_dsk) codes[CODE_BITS-1:16] <= dsk_in;
       if (trim_write && !hold_trim) begin
         trim_even <= trim_even_in;
         trim_odd <= trim_odd_in;
       end
       if (slip_write && !hold_slip) slip <= slip_in;
 
-      // apply held host writes once the read has ended
+      // host writes of the strobe codes win
+      // A strobe code must not change while the strobe of a read passes through its cell, so a
+      // host write of dcc, dly or dsk during a read is held until the read has ended.
+      held_value <= (held_value & ~host_mask) | (host_value & host_mask);
+      held_mask <= read_busy ? held_mask | host_mask : '0;
       if (!read_busy) begin
-        if (dcc_pending) dcc <= dcc_next;
-        if (dly_pending) dly <= dly_next;
-        for (int k = 0; k < LANES; k++)
-          if (dsk_pending[k]) dsk[6*k +: 6] <= dsk_next[6*k +: 6];
-        dcc_pending <= 1'b0;
-        dly_pending <= 1'b0;
-        dsk_pending <= '0;
+        for (int k = 0; k < CODE_BITS; k++) begin
+          if (host_mask[k]) codes[k] <= host_value[k];
+          else if (held_mask[k]) codes[k] <= held_value[k];
+        end
       end
 
-      // bus writes win
-      // A strobe code must not change while the strobe of a read passes through its cell, so a
-      // write of dcc, dly or dsk during a read waits for the read's end.
+      // other bus writes win
       if (bus_write) begin
         case (address)
           REG_CONTROL: begin
@@ -149,28 +149,10 @@ module registers
             gate_coarse <= write_data[7:5];
             gate_base <= write_data[11:8];
           end
-          REG_DCC: begin
-            if (read_busy) begin
-              dcc_next <= write_data[6:0];
-              dcc_pending <= 1'b1;
-            end else dcc <= write_data[6:0];
-          end
-          REG_DLY: begin
-            if (read_busy) begin
-              dly_next <= write_data[8:0];
-              dly_pending <= 1'b1;
-            end else dly <= write_data[8:0];
-          end
           REG_LATENCY: latency <= write_data[3:0];
           REG_WINDOW: window <= write_data[4:0];
           REG_DUTY_LIMIT: duty_limit <= write_data[6:0];
           default: begin
-            if (block == REG_DSK[7:3]) begin
-              if (read_busy) begin
-                dsk_next[6*lane +: 6] <= write_data[5:0];
-                dsk_pending[lane] <= 1'b1;
-              end else dsk[6*lane +: 6] <= write_data[5:0];
-            end
             if (block == REG_TRIM_EVEN[7:3]) trim_even[6*lane +: 6] <= write_data[5:0];
             if (block == REG_TRIM_ODD[7:3]) trim_odd[6*lane +: 6] <= write_data[5:0];
             if (block == REG_SLIP[7:3]) slip[4*lane +: 4] <= write_data[3:0];

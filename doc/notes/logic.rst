@@ -441,7 +441,7 @@ The CPU times are the benches' own cpu_s figures from the same runs, on the shar
    * - reset test: output bits checked, unknown after reset
      - 346, 0
    * - CPU time, logic bench with the model tests and its build, reset test
-     - 16.5 s, 0.11 s
+     - 13.3 s, 0.10 s
 
 The first three cases that cannot calibrate end in their own step with that step's failure, 2124,
 565 and 3137 cycles after reset, inside the step limits of 4096, 4096 and 8192 cycles. The
@@ -554,12 +554,12 @@ gives is met only where W is close.
 The fault in signoff/faults/duty_sign.patch leaves the detector's decision uninverted on the
 swapped chop phase. Applied with ``patch -p1`` to an exported copy of the tree and built there
 with ``make logic-bench``, the bench (``build/logic/tisdq-logic-bench benches/logic/nominal.par``)
-fails all 33 trainable cases, 30 in the duty step and 3 in duty_last, and ends duty_code_at_end
+fails all 33 trainable cases, 27 in the duty step and 6 in duty_last, and ends duty_code_at_end
 in duty_last instead of duty, so logic.failures is 34 at a limit of 0. signoff's own fault check
 was not run, because it first reruns every row of the configuration.
 
 Yosys with the slang plugin (read_slang of rtl/ with tisdq_pkg.sv first, then ``synth -top
-tisdq_logic`` and ``stat``) maps the logic to 16,610 generic cells with 2,066 flip-flops and no
+tisdq_logic`` and ``stat``) maps the logic to 16,366 generic cells with 2,120 flip-flops and no
 latch. The logic has not been through the OpenROAD flow.
 
 Design failures
