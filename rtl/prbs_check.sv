@@ -15,23 +15,33 @@ module prbs_check
   output logic [15:0]          words_checked
 );
 
-  logic [15:0] expected;
+  logic [15:0] expected [LANES];
 
-  prbs7 generator (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .load    (start),
-    .seed    (seed),
-    .advance (valid),
-    .word    (expected)
-  );
+  // Lane L starts from the read seed moved on by LANE_SEED_STEP * L within 1 to 127, and a
+  // read seed of 0 counts as 127, as in the DRAM model.
+  function automatic logic [6:0] lane_seed(input logic [6:0] base, input int lane);
+    int first;
+    first = (base == 7'd0) ? 127 : int'(base);
+    return 7'((first - 1 + LANE_SEED_STEP * lane) % 127 + 1);
+  endfunction
+
+  for (genvar lane = 0; lane < LANES; lane++) begin : generators
+    prbs7 generator (
+      .clk     (clk),
+      .rst_n   (rst_n),
+      .load    (start),
+      .seed    (lane_seed(seed, lane)),
+      .advance (valid),
+      .word    (expected[lane])
+    );
+  end
 
   // compare each lane
   logic [4:0] errors [LANES];
   always_comb begin
     for (int lane = 0; lane < LANES; lane++) begin
       logic [15:0] difference;
-      difference = words[16*lane +: 16] ^ expected ^ {16{LANE_INVERT[lane]}};
+      difference = words[16*lane +: 16] ^ expected[lane];
       errors[lane] = 5'd0;
       for (int k = 0; k < 16; k++) errors[lane] = errors[lane] + {4'd0, difference[k]};
       lane_error[lane] = difference != 16'd0;

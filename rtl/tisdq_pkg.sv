@@ -31,8 +31,8 @@ package tisdq_pkg;
   localparam logic [15:0] GATING_WORD = 16'h0F33;
   localparam logic [15:0] MARK_WORD   = 16'hCCF0;
 
-  // odd lanes carry the PRBS inverted
-  localparam logic [LANES-1:0] LANE_INVERT = 8'hAA;
+  // PRBS7 seed distance between neighbouring lanes of a read
+  localparam int LANE_SEED_STEP = 16;
 
   // register addresses
   localparam logic [7:0] REG_CONTROL    = 8'h00;

@@ -24,4 +24,12 @@ std::vector<int> Prbs7::take(long count) {
     return bits;
 }
 
+unsigned line_seed(unsigned read_seed, int line) {
+    if (read_seed > 0x7f) throw Error("a read seed must be 0 to 127, not " + std::to_string(read_seed));
+    if (line < -1 || line > 8) throw Error("a byte has lines -1 to 8, not " + std::to_string(line));
+    unsigned seed = read_seed == 0 ? 0x7f : read_seed;
+    unsigned offset = line == -1 ? 41 : line == 8 ? 83 : 16 * static_cast<unsigned>(line);
+    return (seed - 1 + offset) % 127 + 1;
+}
+
 }  // namespace meas

@@ -19,4 +19,9 @@ private:
     unsigned state_;
 };
 
+// PRBS7 seed of one line of a byte read, in 1 to 127 (a read seed of 0 reads as 127). Lines 0
+// to 7 are the lanes, at 16 seed steps apart, and lines -1 and 8 the outer lines beside lanes 0
+// and 7.
+unsigned line_seed(unsigned read_seed, int line);
+
 }  // namespace meas

@@ -175,15 +175,20 @@ LaneWave::LaneWave(const Channel& channel, const Receiver& receiver, double vref
     impulse_.back() += 1 - previous;
 }
 
-void LaneWave::add_bits(int line, double start_ps, const std::vector<int>& bits) {
+void LaneWave::add_bits(int line, double start_ps, const std::vector<int>& bits, const std::vector<double>& shift_ps) {
     if (line < 0 || line > 2) throw meas::Error("a lane has lines 0 to 2");
+    if (!shift_ps.empty() && shift_ps.size() != bits.size() + 1)
+        throw meas::Error("edge shifts take one value a bit boundary, the return to idle included");
     auto& list = transitions_[line];
     bool level = list.empty() ? false : list.back().rising;
     if (start_ps < line_end_[line] - 1e-6) start_ps = line_end_[line];
     for (size_t k = 0; k <= bits.size(); ++k) {
         bool bit = k < bits.size() && bits[k];
         if (bit != level) {
-            list.push_back({start_ps + static_cast<double>(k) * ui_ps_, bit});
+            // keep the edges in time order where a burst follows the last one without a gap
+            double time = start_ps + static_cast<double>(k) * ui_ps_ + (shift_ps.empty() ? 0.0 : shift_ps[k]);
+            if (!list.empty()) time = std::max(time, list.back().time);
+            list.push_back({time, bit});
             level = bit;
         }
     }

@@ -86,8 +86,9 @@ public:
     LaneWave(const Channel& channel, const Receiver& receiver, double vref_v, double ui_ps, int grid_per_ui);
 
     // Bits launched at start + k UI; line 0 is the lane itself, 1 and 2 its neighbours. A burst
-    // must start after the line's last one ends.
-    void add_bits(int line, double start_ps, const std::vector<int>& bits);
+    // must start after the line's last one ends. The edge at bit boundary k, where k = bits.size()
+    // is the return to idle, moves by shift_ps[k] when shifts are given.
+    void add_bits(int line, double start_ps, const std::vector<int>& bits, const std::vector<double>& shift_ps = {});
 
     // Far-pad voltage in V and sampler input in mV. The grid is computed on from the last time
     // asked for, so ask only once the bits up to that time have been added.

@@ -127,6 +127,9 @@ void set_parameter(Parameters& p, const std::string& key, const std::string& val
         {"offset_sigma_mv", [](Parameters& q, double v) { q.offset_sigma_mv = v; }},
         {"trim_step_mv", [](Parameters& q, double v) { q.trim_step_mv = v; }},
         {"aperture_ps", [](Parameters& q, double v) { q.aperture_ps = v; }},
+        {"data_jitter_rms_ps", [](Parameters& q, double v) { q.data_jitter_rms_ps = v; }},
+        {"strobe_jitter_rms_ps", [](Parameters& q, double v) { q.strobe_jitter_rms_ps = v; }},
+        {"sampler_noise_rms_mv", [](Parameters& q, double v) { q.sampler_noise_rms_mv = v; }},
         {"detector_tau_ps", [](Parameters& q, double v) { q.detector_tau_ps = v; }},
         {"detector_offset_mv", [](Parameters& q, double v) { q.detector_offset_mv = v; }},
         {"wclk_delay_ps", [](Parameters& q, double v) { q.wclk_delay_ps = v; }},
@@ -139,6 +142,7 @@ void set_parameter(Parameters& p, const std::string& key, const std::string& val
     else if (key == "chatter_seed") p.chatter_seed = static_cast<unsigned>(whole());
     else if (key == "dcc_neutral") p.dcc_neutral = static_cast<int>(whole());
     else if (key == "jitter_seed") p.jitter_seed = static_cast<unsigned>(whole());
+    else if (key == "random_seed") p.random_seed = static_cast<unsigned>(whole());
     else if (key == "offset_seed") {
         p.offset_seed = static_cast<unsigned>(whole());
         draw_offsets(p);

@@ -69,6 +69,13 @@ struct Parameters {
     // link model: the sampler takes its input this long after its clock edge
     double aperture_ps = 0.0;
 
+    // link model: random jitter on every data and strobe edge, and noise at every sampler
+    // decision, drawn from random_seed
+    double data_jitter_rms_ps = 0.5;
+    double strobe_jitter_rms_ps = 0.5;
+    double sampler_noise_rms_mv = 1.0;
+    unsigned random_seed = 11;
+
     // duty detector on lane 0
     double detector_tau_ps = 2000.0;
     double detector_offset_mv = 0.0;

@@ -15,6 +15,11 @@ namespace {
 const int gating_word = 0x0F33;
 const int mark_word = 0xCCF0;
 
+// random streams: data lines from 1, the strobe, the samplers from 32
+const unsigned data_stream = 1;
+const unsigned strobe_stream = 16;
+const unsigned sampler_stream = 32;
+
 double unit(uint64_t& state) {
     state += 0x9e3779b97f4a7c15ull;
     uint64_t z = state;
@@ -36,12 +41,19 @@ std::vector<int> read_bits(Pattern pattern, int seed, int bits, int lane) {
             for (int j = 16; j < bits && j < 32; ++j) out[j] = (mark_word >> (j - 16)) & 1;
             break;
         case Pattern::prbs: {
-            meas::Prbs7 prbs(seed == 0 ? 0x7f : static_cast<unsigned>(seed));
-            for (int j = 0; j < bits; ++j) out[j] = prbs.next() ^ (lane & 1);
+            meas::Prbs7 prbs(meas::line_seed(static_cast<unsigned>(seed), lane));
+            for (int j = 0; j < bits; ++j) out[j] = prbs.next();
             break;
         }
     }
     return out;
+}
+
+double gaussian(unsigned seed, unsigned stream, long index) {
+    uint64_t state = (static_cast<uint64_t>(seed) << 48) ^ (static_cast<uint64_t>(stream) << 36) ^
+                     static_cast<uint64_t>(index);
+    double radius = std::sqrt(-2 * std::log(1 - unit(state)));
+    return radius * std::cos(2 * M_PI * unit(state));
 }
 
 Slice::Slice(const Parameters& parameters) : p_(parameters) {
@@ -49,6 +61,8 @@ Slice::Slice(const Parameters& parameters) : p_(parameters) {
         throw meas::Error("periods, time constants and the gate step must be positive");
     duty_rx_ = 50 + (p_.strobe_duty_pct - 50) * p_.channel_duty_gain;
     if (duty_rx_ <= 0 || duty_rx_ >= 100) throw meas::Error("the strobe duty at rxdqs leaves 0 to 100 %");
+    if (!(p_.data_jitter_rms_ps >= 0) || !(p_.strobe_jitter_rms_ps >= 0) || !(p_.sampler_noise_rms_mv >= 0))
+        throw meas::Error("random jitter and noise must not be negative");
     chatter_state_ = p_.chatter_seed;
     for (auto& wave : dq_) wave.push_back({-1e12, -p_.dq_swing_mv, -p_.dq_swing_mv});
 }
@@ -83,7 +97,7 @@ void Slice::command(double time, int bursts, bool bl32, Pattern pattern, int see
 }
 
 // link model: each lane between its two neighbours, the outer two beside lanes 0 and 7 carrying
-// PRBS7 from seeds of their own
+// PRBS7 in every read
 // The bits are launched early by the pad delay and the receiver's delay to half its step, so
 // that DQ crosses at the sampler inputs dq_delay_ps after the data period starts, as in the
 // behavioural slice.
@@ -100,18 +114,28 @@ void Slice::set_history(double history_ps) {
 
 void Slice::link_bits(double data_start, Pattern pattern, int seed, int bits) {
     std::vector<std::vector<int>> line(lanes + 2);
+    std::vector<std::vector<double>> shift(lanes + 2);
     std::vector<double> skew(lanes + 2, 0.0);
     for (int lane = 0; lane < lanes; ++lane) {
         line[lane + 1] = read_bits(pattern, seed, bits, lane);
         skew[lane + 1] = p_.skew_ps[lane];
     }
-    line[0] = read_bits(Pattern::prbs, (seed + 40) % 127 + 1, bits, 1);
-    line[lanes + 1] = read_bits(Pattern::prbs, (seed + 82) % 127 + 1, bits, 0);
+    line[0] = read_bits(Pattern::prbs, seed, bits, -1);
+    line[lanes + 1] = read_bits(Pattern::prbs, seed, bits, lanes);
+
+    // draw every bit boundary's jitter once a line, so that a lane and its neighbours see the same edges
+    for (size_t k = 0; k < line.size(); ++k) {
+        for (int j = 0; j <= bits; ++j)
+            shift[k].push_back(p_.data_jitter_rms_ps *
+                               gaussian(p_.random_seed, data_stream + static_cast<unsigned>(k), line_edges_[k] + j));
+        line_edges_[k] += bits + 1;
+    }
+
     double launch = data_start + p_.dq_delay_ps - channel_.pad_delay_ps - receiver_.half_delay_ps();
     for (int lane = 0; lane < lanes; ++lane) {
-        link_[lane].add_bits(0, launch + skew[lane + 1], line[lane + 1]);
-        link_[lane].add_bits(1, launch + skew[lane], line[lane]);
-        link_[lane].add_bits(2, launch + skew[lane + 2], line[lane + 2]);
+        link_[lane].add_bits(0, launch + skew[lane + 1], line[lane + 1], shift[lane + 1]);
+        link_[lane].add_bits(1, launch + skew[lane], line[lane], shift[lane]);
+        link_[lane].add_bits(2, launch + skew[lane + 2], line[lane + 2], shift[lane + 2]);
     }
 }
 
@@ -263,7 +287,10 @@ double Slice::ck_shift(int lane, bool rising) const {
 }
 
 void Slice::strobe_edge(double time, bool rising) {
-    for (int lane = 0; lane < lanes; ++lane) edges_.push({time + ck_shift(lane, rising), lane, rising ? 0 : 1});
+    double jitter = 0;
+    if (!link_.empty()) jitter = p_.strobe_jitter_rms_ps * gaussian(p_.random_seed, strobe_stream, strobe_edges_++);
+    for (int lane = 0; lane < lanes; ++lane)
+        edges_.push({time + jitter + ck_shift(lane, rising), lane, rising ? 0 : 1});
     if (rising) return;
 
     // count falling edges
@@ -326,8 +353,13 @@ void Slice::append_bits(int lane, double start, const std::vector<int>& bits) {
 
 bool Slice::sample(int lane, int side, double time) {
     double input;
-    if (link_.empty()) input = codes_.cal ? 0.0 : level_at(dq_[lane], time, p_.dq_tau_ps, hint_[lane]);
-    else input = codes_.cal ? receiver_.transfer(0) : link_[lane].input_mv(time + p_.aperture_ps);
+    if (link_.empty()) {
+        input = codes_.cal ? 0.0 : level_at(dq_[lane], time, p_.dq_tau_ps, hint_[lane]);
+    } else {
+        input = codes_.cal ? receiver_.transfer(0) : link_[lane].input_mv(time + p_.aperture_ps);
+        unsigned stream = sampler_stream + static_cast<unsigned>(2 * lane + side);
+        input += p_.sampler_noise_rms_mv * gaussian(p_.random_seed, stream, sampler_decisions_[lane][side]++);
+    }
     double offset = side ? p_.offset_odd_mv[lane] : p_.offset_even_mv[lane];
     int trim = side ? codes_.trim_odd[lane] : codes_.trim_even[lane];
     return input + offset - (trim - 32) * p_.trim_step_mv > 0;

@@ -28,8 +28,13 @@ struct Codes {
 
 enum class Pattern { gating = 0, mark = 1, prbs = 2 };
 
-// The data words a read asks the DRAM for, as the logic expects them.
+// The data words a read asks the DRAM for, as the logic expects them. PRBS7 lines take their
+// seeds from meas::line_seed, so lane -1 and lane 8 give the outer lines.
 std::vector<int> read_bits(Pattern pattern, int seed, int bits, int lane);
+
+// Standard normal draw number index of one stream, the same for the same seed whatever the
+// order of the draws.
+double gaussian(unsigned seed, unsigned stream, long index);
 
 // A read the DRAM has sent, with the times of its strobe at rxdqs.
 struct Read {
@@ -195,6 +200,9 @@ private:
     Channel channel_;
     Receiver receiver_;
     std::vector<LaneWave> link_;
+    std::array<long, lanes + 2> line_edges_{};
+    long strobe_edges_ = 0;
+    std::array<std::array<long, 2>, lanes> sampler_decisions_{};
     bool recording_ = false;
     std::array<std::array<std::vector<double>, 2>, lanes> sampling_edges_;
 

@@ -4,6 +4,7 @@
 #include "meas/lines.hpp"
 #include "meas/frame.hpp"
 #include "meas/number.hpp"
+#include "meas/prbs.hpp"
 #include "meas/replay.hpp"
 #include "meas/table.hpp"
 #include "meas/timing.hpp"
@@ -19,6 +20,7 @@
 #include <cstdio>
 #include <fstream>
 #include <map>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -38,18 +40,15 @@ const int lane_of_the_lane_bench = 3;
 const std::array<double, lanes> skew_pattern_ps = {-20, 13, -7, 0, 20, -15, 9, -11};
 const double skew_magnitudes_ps[] = {20, 15, 10, 5};
 
-// BER estimate: Q of 1e-12, and the random jitter and noise it assumes
+// BER estimate at a Q of 1e-12
 const double q_1e12 = 7.034;
-const double jitter_rms_s = 0.5e-12;
-const double noise_rms_v = 1e-3;
 
-// seeds of the reads the eyes are taken from
-const std::vector<int> eye_seeds = {0x35, 0x4b, 0x17};
+// Seeds of the reads the eyes are taken from. No line of these reads carries a seed that a line
+// of a training read carried, and each lane takes 4 x 256 bits from them.
+const std::vector<int> eye_seeds = {0x01, 0x03, 0x05, 0x0f};
+const long residual_bits_min = 1000;
 
-// seeds of the deskew step, DESKEW_SEED_A and DESKEW_SEED_B of the sequencer
-// The residual skew row is taken on the eye seeds, which the deskew step never reads. The figure on
-// the deskew seeds is printed beside it, because the outer lines beside lanes 0 and 7 carry data of
-// their own and move those two eye centres by 2 to 4 ps from seed to seed.
+// seeds of the centring and deskew steps, DESKEW_SEED_A and DESKEW_SEED_B of the sequencer
 const std::vector<int> deskew_seeds = {0x37, 0x68};
 
 void progress(const char* format, ...) {
@@ -262,6 +261,8 @@ struct Eyes {
     double height_mv = 1e9;
     long samples = 0;
     double residual_ps = 0;  // spread across the lanes of the sampling point's offset from its eye centre
+    long lane_bits = 0;      // fewest bits a lane, both samplers together
+    double noise_rms_v = 0, jitter_rms_s = 0;
     std::vector<meas::BathtubPoint> bathtub;  // of the sampler with the narrowest eye at 1e-12
     int bathtub_lane = -1, bathtub_side = -1;
 };
@@ -296,13 +297,28 @@ double centre_offset_ui(const meas::Waveform& diff, const std::vector<meas::Bits
     return -(edge(-1) + edge(1)) / 2;
 }
 
-// Recorded reads of eight bursts, each over two PRBS7 periods: the eye each sampler sees, plain
-// and at an estimated 1e-12
-// Lanes 0 and 7 have an outer neighbour whose bits follow the read's seed, so reads of three seeds
-// give them three alignments of that neighbour, and each read starts from an idle line.
-Eyes measure_eyes(model::Harness& harness, const std::vector<int>& seeds, bool with_bathtub = false) {
+// Reads of eight BL32 bursts, one a seed, recorded: the eye each sampler sees, plain and at an
+// estimated 1e-12
+// With fresh set, a read whose lines share a seed with any PRBS read sent before is refused, so
+// that the eyes come from data that training never read. Each read starts from an idle line.
+Eyes measure_eyes(model::Harness& harness, const std::vector<int>& seeds, bool fresh, bool with_bathtub = false) {
     model::Slice& slice = harness.slice();
     const model::Parameters& p = slice.parameters();
+
+    // check the seeds against every read so far
+    if (fresh) {
+        std::set<unsigned> used;
+        for (const model::Read& read : slice.reads())
+            if (read.pattern == model::Pattern::prbs)
+                for (int line = -1; line <= lanes; ++line) used.insert(meas::line_seed(read.seed, line));
+        for (int seed : seeds)
+            for (int line = -1; line <= lanes; ++line)
+                if (used.count(meas::line_seed(seed, line)))
+                    throw meas::Error("eye seed " + std::to_string(seed) + " gives line " + std::to_string(line) +
+                                      " a seed that an earlier read used");
+        progress("  eye seeds share no line seed with the %zu reads before them", slice.reads().size());
+    }
+
     slice.set_history(600000);
     for (int lane = 0; lane < lanes; ++lane)
         for (int side = 0; side < 2; ++side) slice.sampling_edges(lane, side).clear();
@@ -314,7 +330,14 @@ Eyes measure_eyes(model::Harness& harness, const std::vector<int>& seeds, bool w
     const size_t count = seeds.size();
     if (slice.reads().size() != first + count) throw meas::Error("the recorded reads were not sent");
 
+    // jitter of the data against the strobe, and the sampler's noise
+    const double noise_rms_v = p.sampler_noise_rms_mv * 1e-3;
+    const double jitter_rms_s = std::hypot(p.data_jitter_rms_ps, p.strobe_jitter_rms_ps) * 1e-12;
+
     Eyes eyes;
+    eyes.noise_rms_v = noise_rms_v;
+    eyes.jitter_rms_s = jitter_rms_s;
+    eyes.lane_bits = -1;
     double low = 1e9, high = -1e9;
     for (int lane = 0; lane < lanes; ++lane) {
         std::vector<meas::Bits> sent;
@@ -333,8 +356,9 @@ Eyes measure_eyes(model::Harness& harness, const std::vector<int>& seeds, bool w
             diff.time.push_back(t * 1e-12);
             diff.value.push_back(slice.input_mv(lane, t) * 1e-3);
         }
-    auto centre = meas::measure_centre(diff, sent, options);
+        auto centre = meas::measure_centre(diff, sent, options);
         std::vector<double> both[2];
+        long lane_samples = 0;
         for (int side = 0; side < 2; ++side) {
             std::vector<double>& edges = both[side];
             for (double t : slice.sampling_edges(lane, side)) edges.push_back((t + p.aperture_ps) * 1e-12);
@@ -353,14 +377,17 @@ Eyes measure_eyes(model::Harness& harness, const std::vector<int>& seeds, bool w
             eyes.height_mv = std::min(eyes.height_mv, eye.height_v * 1e3);
             eyes.ber_width_ui = std::min(eyes.ber_width_ui, ber.width_ui);
             eyes.samples += eye.samples;
+            lane_samples += eye.samples;
         }
+        if (eyes.lane_bits < 0 || lane_samples < eyes.lane_bits) eyes.lane_bits = lane_samples;
         // thresholds after trim, at the sampler input
         model::Codes codes = harness.codes_now();
         double thresholds[2] = {
             -(p.offset_even_mv[lane] - (codes.trim_even[lane] - 32) * p.trim_step_mv) * 1e-3,
             -(p.offset_odd_mv[lane] - (codes.trim_odd[lane] - 32) * p.trim_step_mv) * 1e-3};
         double offset = centre_offset_ui(diff, sent, options, centre.delay_s, both, thresholds) * p.ui_ps();
-        progress("  lane %d: sampling point %+.2f ps from the centre of both samplers' eyes", lane, offset);
+        progress("  lane %d: sampling point %+.2f ps from the centre of both samplers' eyes over %ld bits", lane,
+                 offset, lane_samples);
         low = std::min(low, offset);
         high = std::max(high, offset);
     }
@@ -442,7 +469,7 @@ int run(const std::string& settings_path, const std::string& parameters_path, co
     double train_time = long_training.time_us;
     std::ostringstream figures;
     if (long_training.trained) {
-        Eyes long_eyes = measure_eyes(long_run, eye_seeds, true);
+        Eyes long_eyes = measure_eyes(long_run, eye_seeds, true, true);
         const model::Codes& c = long_training.codes;
         std::ostringstream found;
         found << "code_gate = " << c.gate_fine << "\n"
@@ -464,7 +491,7 @@ int run(const std::string& settings_path, const std::string& parameters_path, co
         // bathtub of the narrowest sampler, for the datasheet plot
         std::ofstream tub(folder + "bathtub.dat");
         tub << "# shift_ui error_rate, lane " << long_eyes.bathtub_lane << (long_eyes.bathtub_side ? " odd" : " even")
-            << " sampler, " << noise_rms_v * 1e3 << " mV and " << jitter_rms_s * 1e12 << " ps rms\n";
+            << " sampler, " << long_eyes.noise_rms_v * 1e3 << " mV and " << long_eyes.jitter_rms_s * 1e12 << " ps rms\n";
         for (const auto& point : long_eyes.bathtub) tub << point.shift_ui << ' ' << point.error_rate << '\n';
         if (!tub) throw meas::Error(folder + "bathtub.dat: write failed");
     } else {
@@ -478,7 +505,7 @@ int run(const std::string& settings_path, const std::string& parameters_path, co
     Training short_training = train(short_run);
     train_time = std::max(train_time, short_training.time_us);
     if (short_training.trained) {
-        Eyes short_eyes = measure_eyes(short_run, eye_seeds);
+        Eyes short_eyes = measure_eyes(short_run, eye_seeds, true);
         Count count = count_errors(short_run, 100, 4);
         figures << "mdl_short_errors = " << count.errors << "\n";
         figures << "mdl_short_bits = " << count.bits << "\n";
@@ -493,6 +520,7 @@ int run(const std::string& settings_path, const std::string& parameters_path, co
     // The residual is taken from the eyes, because crosstalk from neighbours with other skews
     // moves each lane's eye centre.
     double trained_out = 0, residual = -1, residual_other = -1;
+    long residual_bits = 0;
     for (double magnitude : skew_magnitudes_ps) {
         model::Parameters skewed = nominal;
         for (int lane = 0; lane < lanes; ++lane) skewed.skew_ps[lane] = skew_pattern_ps[lane] * magnitude / 20;
@@ -502,12 +530,13 @@ int run(const std::string& settings_path, const std::string& parameters_path, co
         Training training = train(skew_run);
         if (!training.trained) continue;
         progress("  eyes on the deskew seeds");
-        Eyes eyes = measure_eyes(skew_run, deskew_seeds);
+        Eyes eyes = measure_eyes(skew_run, deskew_seeds, false);
         progress("  eyes on the eye seeds");
-        Eyes other = measure_eyes(skew_run, eye_seeds);
+        Eyes other = measure_eyes(skew_run, eye_seeds, true);
         trained_out = magnitude;
         residual = eyes.residual_ps;
         residual_other = other.residual_ps;
+        residual_bits = other.lane_bits;
         train_time = std::max(train_time, training.time_us);
         progress("  residual skew %.2f ps from the eye centres on the deskew seeds, %.2f ps on the eye seeds "
                  "(%.2f ps from the dsk table less the injected skews)",
@@ -523,7 +552,10 @@ int run(const std::string& settings_path, const std::string& parameters_path, co
     // skew rows only when some injected skew trained out; otherwise the rows have no figure
     if (trained_out > 0) {
         std::printf("mdl_skew_injected_max_ps = %.1f\n", trained_out);
-        std::printf("mdl_skew_residual_ps = %.3f\n", residual_other);
+        std::printf("mdl_skew_residual_lane_bits = %ld\n", residual_bits);
+        if (residual_bits >= residual_bits_min) std::printf("mdl_skew_residual_ps = %.3f\n", residual_other);
+        else progress("the eye seeds gave %ld bits a lane, fewer than %ld, so the residual is not printed", residual_bits,
+                      residual_bits_min);
         std::printf("mdl_skew_residual_deskew_seeds_ps = %.3f\n", residual);
     } else {
         progress("no injected skew of 5 ps or more trained out, so the skew figures are not printed");

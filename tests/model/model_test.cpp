@@ -4,6 +4,7 @@
 #include "model/parameters.hpp"
 #include "model/slice.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -99,6 +100,49 @@ struct Run {
     }
 };
 
+// One BL16 read of seed 9 through a plain link: lane 3's even sampling edges, its sampler input at
+// them, and lane 3's nibbles.
+struct LinkRun {
+    std::vector<double> edges, inputs;
+    std::vector<int> nibbles;
+    explicit LinkRun(const model::Parameters& p) {
+        model::Channel channel;
+        channel.high_v = 0.4;
+        channel.pad_delay_ps = 60;
+        for (int k = 0; k < 400; ++k) {
+            double step = first_order(k, 50, 20);
+            channel.own_rise.value.push_back(0.4 * step);
+            channel.own_fall.value.push_back(-0.4 * step);
+            channel.neighbour_rise.value.push_back(0.02 * bump(k, 120, 10));
+            channel.neighbour_fall.value.push_back(-0.02 * bump(k, 120, 10));
+        }
+        model::Receiver receiver;
+        receiver.input_mv = {-1000, 1000};
+        receiver.output_mv = {-2000, 2000};
+        receiver.step.value = {0, 1, 1, 1};
+
+        model::Slice slice(p);
+        slice.attach_link(channel, receiver, 0.2);
+        model::Codes codes;
+        codes.dsk.fill(32);
+        codes.trim_even.fill(32);
+        codes.trim_odd.fill(32);
+        slice.set_codes(codes);
+        slice.record(true);
+        slice.command(0, 1, false, model::Pattern::prbs, 9);
+        double open = p.round_trip_ps + 2 * p.period_ps - p.gate_delay_ps;
+        slice.advance(open);
+        slice.set_en(open, true);
+        double end = p.round_trip_ps + 24 * p.period_ps;
+        slice.advance(end);
+        model::DemuxEvent event;
+        while (slice.next_event(end, event))
+            if (event.lane == 3 && event.wclk) nibbles.push_back(event.nibble);
+        edges = slice.sampling_edges(3, 0);
+        for (double t : edges) inputs.push_back(slice.input_mv(3, t));
+    }
+};
+
 // time of falling edge e of a read's strobe, counted from the first toggle, at 50 % duty
 double falling_edge(const model::Parameters& p, int e) {
     return p.round_trip_ps + (4 + e - 0.5) * p.period_ps;
@@ -135,10 +179,66 @@ const std::vector<std::pair<std::string, std::function<void()>>> tests = {
          expect(text == "1100110011110000", "gating word 0x0F33, bit 0 first: " + text);
          auto mark = model::read_bits(model::Pattern::mark, 1, 32, 3);
          expect(mark[0] == 0 && mark[15] == 0 && mark[16] == 0 && mark[20] == 1 && mark[31] == 1, "mark word 0xCCF0 second");
-         auto even = model::read_bits(model::Pattern::prbs, 0x7f, 16, 0);
-         auto odd = model::read_bits(model::Pattern::prbs, 0x7f, 16, 1);
-         expect(even[6] == 1 && even[0] == 0, "PRBS7 from 0x7f starts 0000001");
-         for (int j = 0; j < 16; ++j) expect(odd[j] == 1 - even[j], "odd lanes inverted");
+         auto first = model::read_bits(model::Pattern::prbs, 0x7f, 16, 0);
+         expect(first[6] == 1 && first[0] == 0, "PRBS7 from 0x7f starts 0000001");
+     }},
+    {"read_bits_seed_a_lane", [] {
+         auto text = [](const std::vector<int>& bits) {
+             std::string out;
+             for (int bit : bits) out += static_cast<char>('0' + bit);
+             return out;
+         };
+         expect(text(model::read_bits(model::Pattern::prbs, 0x37, 24, 0)) == "101100011010010111011100",
+                "lane 0 of seed 0x37 from seed 55");
+         expect(text(model::read_bits(model::Pattern::prbs, 0x37, 24, 5)) == "001100001010001111001000",
+                "lane 5 of seed 0x37 from seed 8");
+         expect(text(model::read_bits(model::Pattern::prbs, 0, 24, 7)) == "001000001100001010001111",
+                "lane 7 of seed 0 from seed 112");
+         expect(text(model::read_bits(model::Pattern::prbs, 0x68, 24, -1)) == "011011010110111101100011",
+                "outer line beside lane 0 of seed 0x68 from seed 18");
+         expect(text(model::read_bits(model::Pattern::prbs, 0x68, 24, 8)) == "100010110011101010011111",
+                "outer line beside lane 7 of seed 0x68 from seed 60");
+         for (int a = -1; a <= 8; ++a)
+             for (int b = a + 1; b <= 8; ++b)
+                 expect(model::read_bits(model::Pattern::prbs, 5, 127, a) != model::read_bits(model::Pattern::prbs, 5, 127, b),
+                        "lines " + std::to_string(a) + " and " + std::to_string(b) + " differ");
+     }},
+    {"random_draws_repeat_for_a_seed", [] {
+         expect(model::gaussian(11, 1, 7) == model::gaussian(11, 1, 7), "same seed, stream and index, same draw");
+         expect(model::gaussian(11, 1, 7) != model::gaussian(12, 1, 7), "another seed, another draw");
+         expect(model::gaussian(11, 1, 7) != model::gaussian(11, 2, 7), "another stream, another draw");
+         double sum = 0, squares = 0;
+         const int count = 40000;
+         for (int k = 0; k < count; ++k) {
+             double x = model::gaussian(11, 16, k);
+             sum += x;
+             squares += x * x;
+         }
+         double mean = sum / count, rms = std::sqrt(squares / count - mean * mean);
+         expect(std::fabs(mean) < 0.02 && std::fabs(rms - 1) < 0.02,
+                "unit normal over 40000 draws: mean " + std::to_string(mean) + ", rms " + std::to_string(rms));
+     }},
+    {"link_run_repeats_for_a_seed", [] {
+         model::Parameters p = quiet();
+         LinkRun a(p), b(p);
+         expect(!a.edges.empty() && a.edges == b.edges, "same seed, same sampling edges");
+         expect(!a.nibbles.empty() && a.nibbles == b.nibbles, "same seed, same bits");
+         expect(a.inputs == b.inputs, "same seed, same sampler inputs");
+         p.random_seed = 12;
+         LinkRun c(p);
+         expect(c.edges != a.edges, "another seed moves the strobe edges");
+         expect(c.inputs != a.inputs, "another seed moves the data edges");
+         p.data_jitter_rms_ps = p.strobe_jitter_rms_ps = 0;
+         p.sampler_noise_rms_mv = 0;
+         LinkRun quiet_run(p);
+         double largest = 0;
+         for (size_t k = 0; k < a.edges.size() && k < quiet_run.edges.size(); ++k)
+             largest = std::max(largest, std::fabs(a.edges[k] - quiet_run.edges[k]));
+         expect(largest > 0.3 && largest < 4, "strobe jitter of 0.5 ps rms moves edges by up to " + std::to_string(largest) + " ps");
+         p.sampler_noise_rms_mv = -1;
+         bool refused = false;
+         try { model::Slice slice(p); } catch (const meas::Error&) { refused = true; }
+         expect(refused, "negative noise refused");
      }},
     {"duty_at_the_pins", [] {
          model::Parameters p = model::nominal();
