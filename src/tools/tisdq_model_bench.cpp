@@ -44,7 +44,7 @@ const double skew_magnitudes_ps[] = {20, 15, 10, 5};
 const double q_1e12 = 7.034;
 
 // Seeds of the reads the eyes are taken from. No line of these reads carries a seed that a line
-// of a training read carried, and each lane takes 4 x 256 bits from them.
+// of a centring or deskew read carried, and each lane takes 4 x 256 bits from them.
 const std::vector<int> eye_seeds = {0x01, 0x03, 0x05, 0x0f};
 const long residual_bits_min = 1000;
 
@@ -299,24 +299,29 @@ double centre_offset_ui(const meas::Waveform& diff, const std::vector<meas::Bits
 
 // Reads of eight BL32 bursts, one a seed, recorded: the eye each sampler sees, plain and at an
 // estimated 1e-12
-// With fresh set, a read whose lines share a seed with any PRBS read sent before is refused, so
-// that the eyes come from data that training never read. Each read starts from an idle line.
+// With fresh set, a seed whose lines share a seed with a PRBS read of eight bursts or fewer sent
+// before is refused, so that the eyes come from data that training never compared. The offset and
+// duty steps' reads of hundreds of bursts are left out, because no step compares their bits. Each
+// read starts from an idle line.
 Eyes measure_eyes(model::Harness& harness, const std::vector<int>& seeds, bool fresh, bool with_bathtub = false) {
     model::Slice& slice = harness.slice();
     const model::Parameters& p = slice.parameters();
 
-    // check the seeds against every read so far
+    // check the seeds against the reads so far
     if (fresh) {
         std::set<unsigned> used;
-        for (const model::Read& read : slice.reads())
-            if (read.pattern == model::Pattern::prbs)
-                for (int line = -1; line <= lanes; ++line) used.insert(meas::line_seed(read.seed, line));
+        long compared = 0;
+        for (const model::Read& read : slice.reads()) {
+            if (read.pattern != model::Pattern::prbs || read.bursts > 8) continue;
+            ++compared;
+            for (int line = -1; line <= lanes; ++line) used.insert(meas::line_seed(read.seed, line));
+        }
         for (int seed : seeds)
             for (int line = -1; line <= lanes; ++line)
                 if (used.count(meas::line_seed(seed, line)))
                     throw meas::Error("eye seed " + std::to_string(seed) + " gives line " + std::to_string(line) +
                                       " a seed that an earlier read used");
-        progress("  eye seeds share no line seed with the %zu reads before them", slice.reads().size());
+        progress("  eye seeds share no line seed with the %ld PRBS reads compared before them", compared);
     }
 
     slice.set_history(600000);
