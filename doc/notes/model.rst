@@ -11,8 +11,23 @@ DQ path
 -------
 
 Each lane is the victim between two neighbours. Lane k's neighbours are lanes k - 1 and k + 1,
-and lanes 0 and 7 each have an outer line that carries PRBS7 from a seed of its own. Every line
-idles low between its bursts, and its bits are launched one UI apart from the DRAM.
+and lanes 0 and 7 each have an outer line beside them. Every line idles low between its bursts,
+and its bits are launched one UI apart from the DRAM.
+
+Every line of a read carries PRBS7 from a seed of its own, in training and in the judged reads
+alike. For a read seed s (0 counts as 127) line L starts from
+
+.. math::
+
+   seed_L = ((s - 1 + o_L) \bmod 127) + 1, \qquad o_L = 16 L \text{ for lanes 0 to 7}, \quad
+   o_{-1} = 41, \quad o_8 = 83
+
+where lines -1 and 8 are the outer lines beside lanes 0 and 7. The ten offsets differ modulo 127,
+so no two lines of a read share a seed. The DRAM model (``model::read_bits`` through
+``meas::line_seed``) and the logic's checker (one prbs7 generator a lane in rtl/prbs_check.sv)
+derive the lane seeds the same way. No lane is inverted. Because the lines differ by a seed
+offset rather than a fixed bit shift, the alignment of a lane's data with its neighbours' changes
+from one read seed to the next, so crosstalk is no longer the same on every read.
 
 The far-pad voltage of a lane is the sum of step responses, one for each edge of its own line and
 of its neighbours' lines:
@@ -40,6 +55,37 @@ the middle of its step. A sampler decides on the sign of v_in plus its offset le
 plus an aperture delay. The grid is computed forward in time as the samplers ask for it, a line
 that has been still for the length of the step response is not filtered, and the history is kept
 for 20 ns.
+
+Random jitter and noise
+-----------------------
+
+Every bit run of the link model draws Gaussian jitter and noise from a fixed seed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Parameter
+     - Default
+     - Applied to
+   * - data_jitter_rms_ps
+     - 0.5
+     - every edge of every line, the return to idle included, drawn once a line so that a lane and
+       its neighbours see the same edge
+   * - strobe_jitter_rms_ps
+     - 0.5
+     - every strobe edge at the samplers, the same for all eight lanes
+   * - sampler_noise_rms_mv
+     - 1.0
+     - every sampler decision, with cal on as well
+   * - random_seed
+     - 11
+     - all three draws
+
+Each draw is a function of the seed, its stream (line, strobe or sampler) and its index in that
+stream, so a run with the same parameters gives the same bits whatever else changes. The
+behavioural slice of the logic bench draws none of them and keeps its own uniform data jitter
+(dq_jitter_ps).
 
 Parameters and where they come from
 -----------------------------------
@@ -137,28 +183,29 @@ doubles the wire loads inside the blocks it measures):
 3. long channel with injected skews of -20, 13, -7, 0, 20, -15, 9 and -11 ps on lanes 0 to 7,
    and when training fails, the same pattern scaled to 15, 10 and 5 ps, until one trains
 
-The eyes are taken at the sampler input of every lane over three reads of eight BL32 bursts
-(seeds 0x35, 0x4b and 0x17, two PRBS7 periods each, every read from an idle line) at the sampler's
-own clock edges, with ``meas::sampled_eye``, as the lane bench
-takes them on the transistors. The residual skew is the spread across the lanes of the distance
+The eyes are taken at the sampler input of every lane over four reads of eight BL32 bursts
+(seeds 0x01, 0x03, 0x05 and 0x0f, every read from an idle line) at the sampler's own clock edges,
+with ``meas::sampled_eye``, as the lane bench takes them on the transistors. That gives every
+lane 1,024 bits, 512 a sampler. The residual skew is the spread across the lanes of the distance
 from each lane's sampling point to the middle of the span of shifts over which both samplers
-decide every bit right against their thresholds after trim. It is taken from the eyes rather
-than from the dsk codes, because crosstalk from neighbours with other skews moves each lane's eye.
+decide every bit right against their thresholds after trim. It is taken from the eyes rather than
+from the dsk codes, because crosstalk from neighbours with other skews moves each lane's eye.
 
-The residual skew row is taken on the three eye seeds, which the deskew step never reads, and the
-same figure on the two seeds that the deskew step judges (0x37 and 0x68, two reads of eight BL32
-bursts) is printed beside it. The two agree within 0.4 ps on lanes 1 to 6. Lanes 0 and 7 also face an outer line whose data follows
-the read's seed but not the byte's data. A single read of another seed moved the sampling point of
-lane 7 from its eye centre by +1.3 to +3.6 ps, and that of lane 0 by -0.6 to +3.0 ps, against
--0.8 to -0.3 ps on the deskew seeds (tt, no injected skew, four single-seed reads in a scratch
-build on the block runs of one model bench run at tt, before centring took the deskew seeds). No
-setting of dsk can follow that. It is data-dependent timing of those two lanes rather than static
-skew, but the sampler sees it on every read, so the row keeps it.
+The residual skew row must come from data that training never compared. The centring and deskew
+steps compare only reads on DESKEW_SEED_A and DESKEW_SEED_B of the sequencer (0x37 and 0x68). No
+line of an eye seed's read carries a seed that any line of those reads carries, and the bench
+checks this against every PRBS read of eight bursts or fewer sent before the eyes. It stops with
+an error when the check fails. The offset and duty steps' reads (255 and 1,100 bursts) are left
+out of the check, because no step compares their bits. The bench prints the bits a lane it used
+(mdl_skew_residual_lane_bits) and leaves mdl_skew_residual_ps out below 1,000. The same residual
+on the two deskew seeds (512 bits a lane) is printed beside it.
 
 The BER estimate counts a sample open at a shift while it stays 7.03 sigma (a rate of 1e-12) on
-its own side of the threshold, with 1 mV rms noise and 0.5 ps rms random jitter turned into
-voltage by the signal's slope there (``meas::sampled_eye_at_rate``). It is an estimate from 384
-bits a sampler of a noiseless model, not a measured rate.
+its own side of the threshold (``meas::sampled_eye_at_rate``). The noise is sampler_noise_rms_mv,
+and the jitter is the root sum square of data_jitter_rms_ps and strobe_jitter_rms_ps (0.71 ps),
+turned into voltage by the signal's slope there. The eye it starts from already carries one draw
+of the same jitter, so the estimate is slightly pessimistic. It is an estimate from 512 bits a
+sampler, not a measured rate.
 
 The bench also writes two files beside codes.txt. ``training.trace`` holds a line whenever the
 sequencer's step or a code changes during the long-channel training without injected skew, and
@@ -202,11 +249,99 @@ The known-answer tests of the link model run with ``make model-tests``: the chan
 crosstalk of a synthetic far-pad wave (levels, 113.9 ps pad delay, +30 and -30 mV neighbour
 pulses, refused event orders and windows), the receiver transfer and step of a 3x tanh stage with
 lag and clock ripple, an isolated bit and a neighbour's crosstalk through a known channel, and the
-dsk tables. ``make -C src test`` tests the BER eye (q sigma lost at each crossing, twice the
-jitter costing twice the width, a raised threshold, negative noise refused).
+dsk tables. They also check the first 24 bits of lanes 0, 5 and 7 and both outer lines against
+sequences written out by hand, that the ten lines of a read differ, that the random draws repeat
+for a seed and have unit rms over 40,000 draws, and that a read through a plain link gives the
+same edges, sampler inputs and bits twice with one seed and other edges with another.
+``make -C src test`` tests the BER eye (q sigma lost at each crossing, twice the jitter costing
+twice the width, a raised threshold, negative noise refused) and ``meas::line_seed`` against known
+seeds and bits.
 
 Results
 -------
+
+With a seed a line and random jitter and noise, ``signoff sim signoff/tisdq.toml model --corner
+CORNER``, run at tt, ss and ff one after the other, gives the figures below. Every figure is from
+the model, with block parameters from the schematic at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - short channel: errors in bits compared (logic checker errors)
+     - 0 in 102,400 (0)
+     - 0 in 102,400 (0)
+     - 0 in 102,400 (0)
+   * - short channel: narrowest sampler eye
+     - 0.703 UI, 574 mV
+     - 0.625 UI, 396 mV
+     - 0.609 UI, 553 mV
+   * - long channel: narrowest sampler eye
+     - 0.547 UI, 399 mV
+     - 0.531 UI, 206 mV
+     - 0.578 UI, 490 mV
+   * - long channel: eye width at an estimated 1e-12
+     - 0.406 UI
+     - 0.125 UI
+     - 0.438 UI
+   * - largest injected skew trained out, both signs
+     - 20 ps
+     - 10 ps
+     - 15 ps
+   * - how the larger patterns end
+     - none larger
+     - 20 and 15 ps: deskew, no window
+     - 20 ps: deskew, a code at its end
+   * - residual skew there, eye seeds, 1,024 bits a lane (mdl_skew_residual_ps)
+     - 9.03 ps
+     - 5.05 ps
+     - 8.10 ps
+   * - residual skew there, deskew seeds, 512 bits a lane
+     - 2.24 ps
+     - 2.65 ps
+     - 1.18 ps
+   * - spread of the dsk delays, long channel, no injected skew
+     - 2.05 ps
+     - 6.71 ps
+     - 3.26 ps
+   * - training time from reset, longest
+     - 17.0 us
+     - 15.3 us
+     - 16.7 us
+   * - codes found, long channel, lane 3 (gate, dcc, dly, dsk, trims)
+     - 8, 61, 236, 32, 26 and 36
+     - 8, 60, 231, 32, 27 and 37
+     - 8, 62, 239, 32, 25 and 36
+   * - CPU time of the bench (cpu_s)
+     - 61 s
+     - 64 s
+     - 66 s
+
+Against the same bench on shared data without noise (the paragraph below), the residual skew on
+the eye seeds rises from 5.94, 1.42 and 5.98 ps to 9.03, 5.05 and 8.10 ps, the skew trained out
+falls from 15 to 10 ps at ss and from 20 to 15 ps at ff, and the width at 1e-12 falls from 0.50,
+0.23 and 0.52 UI to 0.41, 0.13 and 0.44 UI. The residual on the deskew seeds stays between 1.2 and
+2.7 ps, so deskew still centres each lane on the data it reads, and that centre does not hold on
+other data. At tt with 20 ps the lanes sit from -6.80 ps (lane 4, at +20 ps between neighbours at
+0 and -15 ps) to +2.24 ps (lane 7) from their eye centres on the eye seeds, against -1.42 to
++0.81 ps on the deskew seeds.
+
+To separate the data from the noise, ``build/logic/tisdq-model-bench run`` was run again on the
+block runs of the ff run above with data_jitter_rms_ps and strobe_jitter_rms_ps at 0 and
+sampler_noise_rms_mv at 1e-6 (the bathtub needs some noise). It trained out 20 ps with a residual
+of 7.45 ps on the eye seeds (1.67 ps on the deskew seeds), and the width at 1e-12 was 0.56 UI. At
+ff the independent data therefore makes most of the residual, while the jitter and noise cost
+the 20 ps pattern and 0.13 UI of the estimated width (7.03 times 0.71 ps on each side).
+
+Before independent data
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures in the rest of this section come from runs in which every lane carried one PRBS7 with
+odd lanes inverted and the model drew no jitter or noise.
 
 On the blocks of the present tree (the shadow-held dsk and the receiver extraction with its step
 from the input's midpoint), ``signoff sim signoff/tisdq.toml model --corner CORNER`` gives a residual
@@ -500,10 +635,12 @@ Design failures
      - Deskew read each code on a new seed (see the attempts above), and the late dsk fall edge
        detuned the duty of every lane but lane 0.
      - Deskew reads every code on two fixed seeds, and the dsk table is measured as above.
-   * - The residual skew on the eye seeds is 5.5 to 6.5 ps at tt and ff.
-     - Lanes 0 and 7 face outer lines whose data is not the byte's, and their eye centres move
-       by up to 4 ps with that data.
-     - Not fixed. The row stays on the eye seeds and is unmet at tt and ff.
+   * - The residual skew on the eye seeds is 5.5 to 6.5 ps at tt and ff (shared data), and 5.0
+       to 9.0 ps at every corner with a seed a line.
+     - Deskew centres each lane on the crosstalk of the two deskew seeds. With independent data
+       the neighbours' edges land elsewhere in the bit on other reads, most of all where a lane's
+       neighbours carry other skews.
+     - Not fixed. The row stays on data that training never compared and is unmet at every corner.
    * - The 20 ps pattern finds no centring window at ss.
      - Crosstalk from neighbours 20 to 35 ps earlier closes the eyes of lanes 1 and 4.
      - Not fixed. It needs less crosstalk in the long channel, not a change of the logic.
