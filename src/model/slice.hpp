@@ -32,8 +32,8 @@ enum class Pattern { gating = 0, mark = 1, prbs = 2 };
 // seeds from meas::line_seed, so lane -1 and lane 8 give the outer lines.
 std::vector<int> read_bits(Pattern pattern, int seed, int bits, int lane);
 
-// Standard normal draw number index of one stream, the same for the same seed whatever the
-// order of the draws.
+// Draw number index of one stream from a standard normal distribution. A draw depends on the
+// seed, the stream and the index alone, not on the order of the draws.
 double gaussian(unsigned seed, unsigned stream, long index);
 
 // A read the DRAM has sent, with the times of its strobe at rxdqs.
