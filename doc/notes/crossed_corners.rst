@@ -73,66 +73,67 @@ every ``name = value`` figure the deck printed, followed by any failed measureme
 checks, or that the run log holds an error. Setting ``CORNERS`` runs other corners of
 tools/lib/corner.sh in the same way, for example ``CORNERS="tt ss ff"`` for the locked corners.
 
-The decks are the shortest unit testbench of each block, chosen by their CPU time at tt. The times
-come from the blocks' notes and earlier run logs at tt, except those of sampler_tb and dutydet_tb,
-which were taken from their runs at the crossings on a loaded machine.
+The decks are the shortest unit testbench of each block. The time of each deck below is the sum of
+its six runs in one ``make crossed``, taken to the second from the start and end of each run, with
+one ngspice running at a time on a shared machine. The whole target took 4,031 CPU s of user time
+and 12 s of system time (``/usr/bin/time -v``), in 67 minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - Deck
      - Blocks placed
-     - CPU time at tt (s)
+     - Time over the six crossings (s)
    * - drv40_tb
      - drv40, pad
-     - below 1
+     - 2
    * - term_tb
      - term
      - below 1
    * - rxdqs_tb
      - rxdqs, bias
-     - 3
+     - 7
    * - ckgen_tb
      - ckgen
-     - 4
+     - 9
    * - rxamp_tb
      - rxamp, pad, term, bias
-     - 17
+     - 56
    * - sampler_tb
      - sampler, bias
-     - about 160 to 200
+     - 638
    * - dutydet_tb
      - dutydet
-     - about 35
+     - 35
    * - gate_delay_tb
      - gate (its fine delay, gate_fine), bias
-     - 55 to 110
+     - 270
    * - dsk_tb
-     - dsk, dist
-     - 101
+     - dsk, dist, ckgen
+     - 689
    * - demux_tb
      - demux, sampler
-     - 158
+     - 275
    * - dcc_ends_tb
      - dcc, bias
-     - 221
+     - 1046
    * - dly_tb
      - dly, bias
-     - 332
+     - 1012
 
-pad is covered by drv40_tb (and rxamp_tb), bias by rxdqs_tb and five other decks, and dist by
-dsk_tb alone, where it drives dsk with its seven idle loads. dcc_ends_tb stands in for dcc_tb, which
-takes 1,015 CPU s at tt. gate_delay_tb places only the fine delay of the gate, so the gate's
-opening, closing and glitch checks (gate_tb) are not run at the crossings.
+pad is covered by drv40_tb and rxamp_tb, bias by six decks, ckgen by ckgen_tb and dsk_tb, and
+dist by dsk_tb alone, where it drives dsk with its seven idle loads. dcc_ends_tb stands in for
+dcc_tb, which runs five copies of dcc instead of two. gate_delay_tb places only the fine delay of the gate,
+so the gate's opening, closing and glitch checks (gate_tb) are not run at the crossings.
 
 Pass criteria
 -------------
 
 A deck fails when it stops, when it quits on one of its own checks, when a measurement fails, or
 when a figure leaves the limit below. The limits are the specification's rows where the deck
-measures one and otherwise the ranges that each block's note gives. Where a note gives figures but
-no range, the deck passes when the block works and the crossing is compared with the nearest locked
-corner.
+measures one and otherwise the ranges that each block's note gives, and the crossings are held to
+the same limits as the locked corners. Where a note gives figures but no range, the crossing is
+compared with the locked corners and the deck passes when the block works.
 
 .. list-table::
    :header-rows: 1
@@ -141,638 +142,521 @@ corner.
      - Figures
      - Limit
    * - drv40_tb
-     - pull-up / pull-down resistance at 0.35 V
+     - pull-up and pull-down resistance at 0.35 V
      - none, compared with the locked corners (28.6 to 60.0 ohm)
    * - term_tb
      - termination leg at 0.4 V
      - none, compared with the locked corners (37.9 to 60.1 ohm)
    * - rxdqs_tb
      - output duty with a 50 % input, delay
-     - none, compared with the locked corners
+     - none, compared with the locked corners (50.07 to 50.13 %, 9.5 to 20.5 ps)
    * - ckgen_tb
-     - CK to CKB crossing skew, rise and fall
+     - CK to CKB crossing skew on the sixth period, rise and fall
      - below 0.5 ps in size
    * - rxamp_tb
      - long-mode gain and bandwidth, output common mode over the input sweep, offset sigma, worst bit
      - common mode 0.40 to 0.47 V (to two decimals), offset sigma at most 5 mV
    * - sampler_tb
-     - wrong decisions, trip points at codes 0 and 63, steps, steps that do not rise
-     - no wrong decision, no step that does not rise
+     - wrong decisions, trip points at codes 0 and 63, trip steps, steps that do not rise, clk to q
+     - no wrong decision, q low while run is low, no step that does not rise
    * - dutydet_tb
      - decision with CK at 49 %, filtered CK and CKB
      - up high, filtered CK below filtered CKB
    * - gate_delay_tb
-     - range, steps, effect of a code change before en
+     - range, steps, opening after a code change before en
      - range at least 1333 ps, steps at most 83.3 ps, the deck's own check of the code change
    * - dsk_tb
-     - range, steps, steps that do not rise, duty change
+     - range, steps and steps that do not rise on both edges, duty change
      - range at least 48 ps, steps at most 1.5 ps, none that does not rise, duty change at most 0.5 %
    * - demux_tb
-     - bit errors even / odd, operating point and reset errors, timing
+     - bit errors, operating-point and reset errors, CK to wclk
      - no error
    * - dcc_ends_tb
-     - codes that lose the pulse with the 32 % / 68 % input, duty at code 127 from the 32 % input and at code 0 from the 68 % input
-     - a full-swing output at every code, which the locked corners do not meet either
+     - lost codes with the 32 % and 68 % inputs, range, largest step and centre step between kept codes
+     - no lost code, range at least ±20 %, steps at most 0.6 %, centre steps at most 0.25 ps
    * - dly_tb
-     - range, steps, steps that do not rise
+     - range, steps and steps that do not rise on both edges
      - range at least 90 ps, steps at most 2 ps, none that does not rise
+
+The dcc range is the shift at code 127 of the 32 % input plus the shift at code 0 of the 68 % input,
+each against its own input duty, as in the dcc note. Both ends are codes that keep their pulse at
+every corner run. The dsk and dly figures take the worse of the rising and falling edge.
 
 Results
 -------
 
-Every figure below comes from the schematic (ngspice on the SPICE netlists in ip/), one run of
-``tools/crossed-run RUNDIR DECK`` a deck and corner with the wire factor 1. The last column names
-the run: ss, ff and tt for the crossings of the first six decks, which ran beside the same decks at
-the locked corners, and ss_b, ff_b and tt_b for the crossings of the other decks.
-The locked-corner figures of gate_delay_tb, dsk_tb, dutydet_tb, dcc_ends_tb and demux_tb are in
-their blocks' notes and were not rerun here. Scratch decks named under Failures are copies of unit
-decks edited as each failure describes, and they are not kept in the tree.
+Every figure below comes from the schematic (ngspice on the SPICE netlists in ip/, wire factor 1),
+from one ``make crossed RUN=build/crossed`` on commit e73d11a. The locked-corner figures quoted
+for comparison come from the block notes and were not rerun here.
+
+The gate's fine delay, dcc and dly fail at the crossings, and the other nine decks pass at all
+six. All three failures follow the passive spread, because the bias current follows 1/rspread
+while the delay or span that it sets (the gate ramp, the dcc range and the dly blend against its
+taps) does not move with it in the same way.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 10 48 18 12
+   :widths: 14 12 56 18
 
    * - Deck
      - Corner
      - Figures
      - Verdict
-     - Run folder
    * - drv40_tb
      - ss_cold
      - 48.5 / 48.6 ohm
      - passes
-     - ss
    * - drv40_tb
      - ff_hot
      - 36.8 / 36.4 ohm
      - passes
-     - ff
    * - drv40_tb
      - tt_rc_low
      - 39.5 / 39.5 ohm
      - passes
-     - tt
    * - drv40_tb
      - tt_rc_high
      - 42.0 / 41.7 ohm
      - passes
-     - tt
    * - drv40_tb
      - ss_rc
      - 57.7 / 53.6 ohm
      - passes
-     - ss
    * - drv40_tb
      - ff_rc
      - 31.5 / 32.7 ohm
      - passes
-     - ff
-   * - drv40_tb
-     - tt
-     - 40.7 / 40.6 ohm
-     - locked, passes
-     - tt
-   * - drv40_tb
-     - ss
-     - 60.0 / 55.6 ohm
-     - locked, passes
-     - ss
-   * - drv40_tb
-     - ff
-     - 28.6 / 30.1 ohm
-     - locked, passes
-     - ff
    * - term_tb
      - ss_cold
      - 57.0 ohm
      - passes
-     - ss
    * - term_tb
      - ff_hot
      - 40.4 ohm
      - passes
-     - ff
    * - term_tb
      - tt_rc_low
      - 40.7 ohm
      - passes
-     - tt
    * - term_tb
      - tt_rc_high
      - 55.5 ohm
      - passes
-     - tt
    * - term_tb
      - ss_rc
      - 45.9 ohm
      - passes
-     - ss
    * - term_tb
      - ff_rc
      - 52.9 ohm
      - passes
-     - ff
-   * - term_tb
-     - tt
-     - 48.1 ohm
-     - locked, passes
-     - tt
-   * - term_tb
-     - ss
-     - 60.1 ohm
-     - locked, passes
-     - ss
-   * - term_tb
-     - ff
-     - 37.9 ohm
-     - locked, passes
-     - ff
    * - rxdqs_tb
      - ss_cold
-     - duty 52.12 %, delay 23.7 ps
+     - duty 51.65 %, delay 20.9 ps
      - passes
-     - ss
    * - rxdqs_tb
      - ff_hot
-     - duty 50.34 %, delay 17.6 ps
+     - duty 50.17 %, delay 13.8 ps
      - passes
-     - ff
    * - rxdqs_tb
      - tt_rc_low
-     - duty 50.13 %, delay 18.3 ps
+     - duty 49.96 %, delay 13.8 ps
      - passes
-     - tt
    * - rxdqs_tb
      - tt_rc_high
-     - duty 50.91 %, delay 18.7 ps
+     - duty 50.28 %, delay 15.4 ps
      - passes
-     - tt
    * - rxdqs_tb
      - ss_rc
-     - duty 50.22 %, delay 22.8 ps
+     - duty 50.07 %, delay 19.5 ps
      - passes
-     - ss
    * - rxdqs_tb
      - ff_rc
-     - duty 51.36 %, delay 15.6 ps
+     - duty 50.64 %, delay 11.9 ps
      - passes
-     - ff
-   * - rxdqs_tb
-     - tt
-     - duty 50.44 %, delay 18.4 ps
-     - locked, passes
-     - tt
-   * - rxdqs_tb
-     - ss
-     - duty 50.28 %, delay 23.0 ps
-     - locked, passes
-     - ss
-   * - rxdqs_tb
-     - ff
-     - duty 50.19 %, delay 15.1 ps
-     - locked, passes
-     - ff
    * - ckgen_tb
      - ss_cold
      - skew 0.38 / 0.06 ps
      - passes
-     - ss
    * - ckgen_tb
      - ff_hot
      - skew 0.09 / 0.02 ps
      - passes
-     - ff
    * - ckgen_tb
      - tt_rc_low
      - skew 0.14 / 0.07 ps
      - passes
-     - tt
    * - ckgen_tb
      - tt_rc_high
      - skew 0.16 / 0.05 ps
      - passes
-     - tt
    * - ckgen_tb
      - ss_rc
      - skew 0.11 / -0.03 ps
      - passes
-     - ss
    * - ckgen_tb
      - ff_rc
      - skew 0.15 / 0.06 ps
      - passes
-     - ff
-   * - ckgen_tb
-     - tt
-     - skew 0.15 / 0.06 ps
-     - locked, passes
-     - tt
-   * - ckgen_tb
-     - ss
-     - skew 0.13 / -0.07 ps
-     - locked, passes
-     - ss
-   * - ckgen_tb
-     - ff
-     - skew 0.14 / 0.08 ps
-     - locked, passes
-     - ff
    * - rxamp_tb
      - ss_cold
-     - gain 4.76, 11.8 GHz, cm 0.344 to 0.428 V, sigma 3.56 mV, worst bit 436 mV
-     - fails (common mode)
-     - ss
+     - gain 4.09, 11.7 GHz, cm 0.418 to 0.423 V, sigma 3.61 mV, worst bit 352 mV
+     - passes
    * - rxamp_tb
      - ff_hot
-     - gain 2.96, 15.6 GHz, cm 0.426 to 0.464 V, sigma 3.76 mV, worst bit 320 mV
+     - gain 2.84, 15.7 GHz, cm 0.417 to 0.421 V, sigma 3.83 mV, worst bit 305 mV
      - passes
-     - ff
    * - rxamp_tb
      - tt_rc_low
-     - gain 3.40, 16.0 GHz, cm 0.416 to 0.470 V, sigma 3.70 mV, worst bit 386 mV
+     - gain 3.23, 16.3 GHz, cm 0.440 to 0.444 V, sigma 3.82 mV, worst bit 357 mV
      - passes
-     - tt
    * - rxamp_tb
      - tt_rc_high
-     - gain 4.69, 12.3 GHz, cm 0.403 to 0.449 V, sigma 3.66 mV, worst bit 478 mV
+     - gain 4.05, 11.9 GHz, cm 0.440 to 0.442 V, sigma 3.65 mV, worst bit 394 mV
      - passes
-     - tt
    * - rxamp_tb
      - ss_rc
-     - gain 2.33, 14.9 GHz, cm 0.415 to 0.473 V, sigma 4.08 mV, worst bit 285 mV
+     - gain 2.19, 15.1 GHz, cm 0.418 to 0.425 V, sigma 4.19 mV, worst bit 263 mV
      - passes
-     - ss
    * - rxamp_tb
      - ff_rc
-     - gain 6.09, 12.7 GHz, cm 0.421 to 0.454 V, sigma 3.41 mV, worst bit 519 mV
+     - gain 5.25, 12.0 GHz, cm 0.462 to 0.464 V, sigma 3.43 mV, worst bit 420 mV
      - passes
-     - ff
-   * - rxamp_tb
-     - tt
-     - gain 4.07, 13.9 GHz, cm 0.408 to 0.457 V, sigma 3.68 mV, worst bit 442 mV
-     - locked, passes
-     - tt
-   * - rxamp_tb
-     - ss
-     - gain 3.29, 11.7 GHz, cm 0.399 to 0.452 V, sigma 4.05 mV, worst bit 385 mV
-     - locked, passes
-     - ss
-   * - rxamp_tb
-     - ff
-     - gain 4.54, 16.7 GHz, cm 0.431 to 0.473 V, sigma 3.43 mV, worst bit 423 mV
-     - locked, passes
-     - ff
    * - sampler_tb
      - ss_cold
-     - errors 0, trip -82.8 to 82.9 mV, steps 0.01 to 5.01 mV, not rising 0
+     - errors 0, trip -84.25 to 84.25 mV, steps 2.48 to 3.01 mV, not rising 0, clk to q 34.2 ps
      - passes
-     - ss
    * - sampler_tb
      - ff_hot
-     - errors 0, trip -83.8 to 83.9 mV, steps 0.51 to 4.51 mV, not rising 0
+     - errors 0, trip -86.25 to 86.25 mV, steps 2.50 to 3.00 mV, not rising 0, clk to q 27.3 ps
      - passes
-     - ff
    * - sampler_tb
      - tt_rc_low
-     - errors 0, trip -100.8 to 100.5 mV, steps 0.51 to 5.51 mV, not rising 0
+     - errors 0, trip -88.75 to 88.75 mV, steps 2.50 to 3.00 mV, not rising 0, clk to q 26.9 ps
      - passes
-     - tt
    * - sampler_tb
      - tt_rc_high
-     - errors 0, trip -104.8 to 104.5 mV, steps 0.51 to 6.51 mV, not rising 0
+     - errors 0, trip -91.25 to 91.25 mV, steps 2.50 to 3.00 mV, not rising 0, clk to q 29.4 ps
      - passes
-     - tt
    * - sampler_tb
      - ss_rc
-     - errors 0, trip -82.8 to 82.4 mV, steps 0.51 to 3.51 mV, not rising 0
+     - errors 0, trip -85.25 to 85.25 mV, steps 2.48 to 3.01 mV, not rising 0, clk to q 36.3 ps
      - passes
-     - ss
    * - sampler_tb
      - ff_rc
-     - errors 0, trip -127.8 to 128.1 mV, steps -0.31 to 6.01 mV, not rising 1
-     - fails (step back)
-     - ff
+     - errors 0, trip -96.25 to 96.25 mV, steps 3.00 to 3.50 mV, not rising 0, clk to q 22.6 ps
+     - passes
    * - dutydet_tb
      - ss_cold
-     - up 0.665 V, CK 0.320 V, CKB 0.346 V
+     - up 0.665 V, CK 0.320 V, CKB 0.347 V
      - passes
-     - ss_b
    * - dutydet_tb
      - ff_hot
      - up 0.665 V, CK 0.327 V, CKB 0.341 V
      - passes
-     - ff_b
    * - dutydet_tb
      - tt_rc_low
      - up 0.700 V, CK 0.345 V, CKB 0.359 V
      - passes
-     - tt_b
    * - dutydet_tb
      - tt_rc_high
      - up 0.700 V, CK 0.337 V, CKB 0.365 V
      - passes
-     - tt_b
    * - dutydet_tb
      - ss_rc
      - up 0.665 V, CK 0.325 V, CKB 0.338 V
      - passes
-     - ss_b
    * - dutydet_tb
      - ff_rc
      - up 0.735 V, CK 0.354 V, CKB 0.385 V
      - passes
-     - ff_b
    * - gate_delay_tb
      - ss_cold
-     - range 1926 ps, steps 58.7 to 68.1 ps, change -0.01 ps
+     - range 2287 ps, steps 71.6 to 76.7 ps, change 0.00 ps
      - passes
-     - ss_b
    * - gate_delay_tb
      - ff_hot
-     - range 1492 ps, steps 43.7 to 52.2 ps, change -0.02 ps
-     - passes
-     - ff_b
+     - range 1216 ps, steps 36.8 to 43.8 ps, change -0.05 ps
+     - fails (range)
    * - gate_delay_tb
      - tt_rc_low
-     - range 1545 ps, steps 46.8 to 51.3 ps, change -0.01 ps
-     - passes
-     - tt_b
+     - range 1255 ps, steps 39.5 to 43.4 ps, change -0.02 ps
+     - fails (range)
    * - gate_delay_tb
      - tt_rc_high
-     - range 2024 ps, steps 62.0 to 68.7 ps, change -0.01 ps
+     - range 2400 ps, steps 71.0 to 79.2 ps, change -0.01 ps
      - passes
-     - tt_b
    * - gate_delay_tb
      - ss_rc
-     - range 1373 ps, steps 42.1 to 50.8 ps, change -0.14 ps
-     - passes
-     - ss_b
+     - range 1120 ps, steps 32.9 to 44.3 ps, change -0.28 ps
+     - fails (range)
    * - gate_delay_tb
      - ff_rc
-     - range 2251 ps, steps 65.9 to 75.3 ps, change -0.01 ps
-     - passes
-     - ff_b
+     - range 2670 ps, steps 76.8 to 90.0 ps, change -0.01 ps
+     - fails (step)
    * - dsk_tb
      - ss_cold
-     - range 70.8 ps, steps 0.63 to 1.21 ps, not rising 0, duty change 0.16 %
+     - range 73.3 ps, steps 0.97 to 1.22 ps, not rising 0, duty change 0.19 %
      - passes
-     - ss_b
    * - dsk_tb
      - ff_hot
-     - range 65.2 ps, steps 0.66 to 1.12 ps, not rising 0, duty change 0.23 %
+     - range 60.9 ps, steps 0.84 to 1.01 ps, not rising 0, duty change 0.17 %
      - passes
-     - ff_b
    * - dsk_tb
      - tt_rc_low
-     - range 64.2 ps, steps 0.69 to 1.08 ps, not rising 0, duty change 0.14 %
+     - range 61.0 ps, steps 0.80 to 1.02 ps, not rising 0, duty change 0.16 %
      - passes
-     - tt_b
    * - dsk_tb
      - tt_rc_high
-     - range 65.3 ps, steps 0.66 to 1.11 ps, not rising 0, duty change 0.17 %
+     - range 65.9 ps, steps 0.89 to 1.10 ps, not rising 0, duty change 0.16 %
      - passes
-     - tt_b
    * - dsk_tb
      - ss_rc
-     - range 78.5 ps, steps 0.52 to 1.35 ps, not rising 0, duty change 0.15 %
+     - range 77.2 ps, steps 1.07 to 1.27 ps, not rising 0, duty change 0.23 %
      - passes
-     - ss_b
    * - dsk_tb
      - ff_rc
-     - range 55.6 ps, steps 0.76 to 0.94 ps, not rising 0, duty change 0.12 %
+     - range 54.0 ps, steps 0.69 to 0.91 ps, not rising 0, duty change 0.19 %
      - passes
-     - ff_b
    * - demux_tb
      - ss_cold
-     - stopped on the sampler's old port list; with the deck mended, 0 errors in 80 bits, CK to wclk 43.3 ps
-     - passes after the deck's mend
-     - ss_b, then the rerun of demux_tb
+     - 0 errors in 80 bits, op and reset errors 0 / 0, CK to wclk 43.3 ps
+     - passes
    * - demux_tb
      - ff_hot
-     - stopped on the sampler's old port list; with the deck mended, 0 errors in 80 bits, CK to wclk 31.9 ps
-     - passes after the deck's mend
-     - ff_b, then the rerun of demux_tb
+     - 0 errors in 80 bits, op and reset errors 0 / 0, CK to wclk 31.7 ps
+     - passes
    * - demux_tb
      - tt_rc_low
-     - stopped on the sampler's old port list; with the deck mended, 0 errors in 80 bits, CK to wclk 32.5 ps
-     - passes after the deck's mend
-     - tt_b, then the rerun of demux_tb
+     - 0 errors in 80 bits, op and reset errors 0 / 0, CK to wclk 32.4 ps
+     - passes
    * - demux_tb
      - tt_rc_high
-     - stopped on the sampler's old port list; with the deck mended, 0 errors in 80 bits, CK to wclk 37.0 ps
-     - passes after the deck's mend
-     - tt_b, then the rerun of demux_tb
+     - 0 errors in 80 bits, op and reset errors 0 / 0, CK to wclk 36.9 ps
+     - passes
    * - demux_tb
      - ss_rc
-     - stopped on the sampler's old port list; with the deck mended, 0 errors in 80 bits, CK to wclk 43.4 ps
-     - passes after the deck's mend
-     - ss_b, then the rerun of demux_tb
+     - 0 errors in 80 bits, op and reset errors 0 / 0, CK to wclk 43.2 ps
+     - passes
    * - demux_tb
      - ff_rc
-     - stopped on the sampler's old port list; with the deck mended, 0 errors in 80 bits, CK to wclk 28.4 ps
-     - passes after the deck's mend
-     - ff_b, then the rerun of demux_tb
+     - 0 errors in 80 bits, op and reset errors 0 / 0, CK to wclk 28.3 ps
+     - passes
    * - dcc_ends_tb
      - ss_cold
-     - lost codes 16 / 16, duty at code 127 / 0 62.6 / 32.4 %
-     - fails (codes lost)
-     - ss_b
+     - lost codes 10 / 13, range 56.2 % (-26.6 to +29.6), steps up to 1.83 %, centre steps up to 1.07 ps
+     - fails (codes lost, step, centre step)
    * - dcc_ends_tb
      - ff_hot
-     - lost codes 0 / 0, duty at code 127 / 0 53.9 / 49.3 %
-     - passes
-     - ff_b
+     - lost codes 0 / 0, range 30.9 % (-15.2 to +15.7), steps up to 0.31 %, centre steps up to 0.17 ps
+     - fails (range)
    * - dcc_ends_tb
      - tt_rc_low
-     - lost codes 4 / 6, duty at code 127 / 0 57.1 / 44.8 %
-     - fails (codes lost)
-     - tt_b
+     - lost codes 0 / 0, range 34.8 % (-17.0 to +17.8), steps up to 0.36 %, centre steps up to 0.18 ps
+     - fails (range)
    * - dcc_ends_tb
      - tt_rc_high
-     - lost codes 16 / 16, duty at code 127 / 0 60.9 / 41.3 %
-     - fails (codes lost)
-     - tt_b
+     - lost codes 1 / 10, range 51.3 % (-22.9 to +28.4), steps up to 2.21 %, centre steps up to 1.35 ps
+     - fails (codes lost, step, centre step)
    * - dcc_ends_tb
      - ss_rc
-     - lost codes 0 / 0, duty at code 127 / 0 51.9 / 48.1 %
-     - passes
-     - ss_b
+     - lost codes 0 / 0, range 27.0 % (-15.0 to +11.9), steps up to 0.28 %, centre steps up to 0.15 ps
+     - fails (range)
    * - dcc_ends_tb
      - ff_rc
-     - lost codes 16 / 16, duty at code 127 / 0 62.3 / 38.9 %
-     - fails (codes lost)
-     - ff_b
+     - lost codes 6 / 14, range 55.9 % (-24.8 to +31.1), steps up to 3.29 %, centre steps up to 2.38 ps
+     - fails (codes lost, step, centre step)
    * - dly_tb
      - ss_cold
-     - range 165.7 ps, steps 0.06 to 0.66 ps, not rising 0
-     - passes
-     - ss_b
+     - range 156.6 ps, steps -0.51 to 3.68 ps, steps back 7 rising and 0 falling
+     - fails (step, step back)
    * - dly_tb
      - ff_hot
-     - range 153.9 ps, steps -0.52 to 0.52 ps, not rising 7
+     - range 132.6 ps, steps -1.47 to 0.55 ps, steps back 7 rising and 7 falling
      - fails (step back)
-     - ff_b
    * - dly_tb
      - tt_rc_low
-     - range 149.5 ps, steps -0.89 to 0.50 ps, not rising 7
+     - range 128.4 ps, steps -1.83 to 0.56 ps, steps back 7 rising and 7 falling
      - fails (step back)
-     - tt_b
    * - dly_tb
      - tt_rc_high
-     - range 164.2 ps, steps 0.14 to 0.61 ps, not rising 0
-     - passes
-     - tt_b
+     - range 148.0 ps, steps 0.08 to 2.92 ps, steps back 0 rising and 0 falling
+     - fails (step)
    * - dly_tb
      - ss_rc
-     - range 159.7 ps, steps -0.50 to 0.55 ps, not rising 7
+     - range 160.3 ps, steps -2.92 to 0.68 ps, steps back 7 rising and 7 falling
      - fails (step back)
-     - ss_b
    * - dly_tb
      - ff_rc
-     - range 169.4 ps, steps 0.15 to 1.46 ps, not rising 0
-     - passes
-     - ff_b
-
-Comparison with the locked corners
-----------------------------------
-
-drv40 and term stay inside the span of the locked corners (28.6 to 60.0 ohm and 37.9 to 60.1 ohm).
-The termination leg follows rspread, so it reads 52.9 ohm at ff_rc against 37.9 ohm at ff. At
-tt_rc_high the operating point of drv40_tb needed source stepping after gmin stepping failed, and
-then converged.
-
-rxdqs keeps its delay between 15.6 and 23.7 ps, but its duty error grows with the passives at 1.2
-and at −40 °C. From a 50 % input it gives 52.12 % at ss_cold and 51.36 % at ff_rc, against 50.19 to
-50.44 % at the locked corners. The duty loop takes this out together with the rest of the path's error, at
-about 0.4 % a dcc code (25.0 to 77.2 % over the 128 codes at tt).
-
-ckgen holds its crossing skew at 0.38 ps or less. The largest, CK rise to CKB fall at ss_cold, is
-0.25 ps above that at ss.
-
-rxamp's gain follows the resistor spread of its loads, from 2.33 at ss_rc (3.29 at ss) to 6.09 at
-ff_rc (4.54 at ff), and its bandwidth moves the other way (14.9 and 12.7 GHz). Its worst bit stays
-at 285 mV or more, and its offset sigma at 4.08 mV or less. Its output common mode leaves the
-sampler's input range at ss_cold (see Failures).
-
-The sampler makes no wrong decision at any crossing. Its trim reaches ±82.4 mV at ss_rc (±84.8 mV
-at ss) and beyond ±128 mV at ff_rc. Its clock-to-q time is 36.2 ps or less, against 39.8 ps at ss.
-
-dutydet decides up with CK at 49 % at every crossing, with the filtered CKB 13 to 31 mV above the
-filtered CK (17 mV at tt).
-
-The gate's fine range follows cspread, from 1373 ps at ss_rc to 2251 ps at ff_rc (1754 to 1825 ps
-at the locked corners), and its largest step is 75.3 ps at ff_rc. ss_rc keeps 40 ps above the
-1333 ps limit.
-
-dsk's range lies between 55.6 ps (ff_rc) and 78.5 ps (ss_rc), its largest step is 1.35 ps (ss_rc)
-and no step goes back, in line with the locked corners (54.8 to 79.8 ps, at most 1.41 ps).
-
-These dsk figures are of the line before its load cells were shadow-held. The present dsk, with
-two-fin switches, eight-fin plates and a plate wire that grows with each cell's weight, run with
-``tools/crossed-run RUNDIR dsk_tb``, keeps a range of 54.1 ps (ff_rc) to 77.2 ps (ss_rc), a
-largest step of 1.27 ps (ss_rc), no step back and a duty change of 0.23 % or less at every
-crossing (dsk note).
-
-dcc's correction span follows the passives and the temperature. From the 32 % input, code 127
-gives 62.6 % at ss_cold and 62.3 % at ff_rc but only 51.9 % at ss_rc and 53.9 % at ff_hot, so the
-margin to 50 % is smallest at the hot crossings with the passives at 0.8. The lost codes grow the
-other way (see Failures).
-
-dly keeps a range of 149.5 ps or more and steps of 1.46 ps or less at every crossing, but steps
-back at every tap boundary at the three crossings with the passives at 0.8 (see Failures). dly_tb
-was not run at the locked corners for the present dly. There the delay bench, which sweeps every
-code at one period a code, finds 6 steps back at tt and 16 at ss from the settling of the tap
-boundaries, and none at ff.
+     - range 137.5 ps, steps 0.08 to 2.86 ps, steps back 0 rising and 0 falling
+     - fails (step)
 
 Failures
 --------
 
-rxamp at ss_cold (not mended)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+gate_delay_tb
+~~~~~~~~~~~~~
 
-The rxamp_tb runs at the crossings loaded each output with bare sampler input gates. The deck now
-carries each sampler's sense resistors and trim bias as well, which at the locked corners moved the
-output common mode by less than 2 mV (rxamp note), so the figures below were not run again.
+The ramp current of the fine delay follows 1/rspread, and 70 % of each step capacitor is ideal and
+follows cspread, so that part of the step follows rspread × cspread and the gate part follows
+rspread. That gives 0.69 times the step at tt with the passives at 0.8 and 1.37 times at 1.2. The
+run shows 0.70 and 1.35 at the typical crossings (1255 ps and 2400 ps against 1784 ps at tt, gate
+note).
 
-The output common mode runs from 0.344 V to 0.428 V over the input sweep, and sits at 0.356 V in
-the long mode, below the 0.40 V at which the rxamp and sampler notes put the floor of the samplers'
-input range (0.399 to 0.452 V at ss). The common mode sits one source-gate voltage of the PMOS
-loads (Nlup, Nlun) below vdd. At −40 °C on the SS models the PMOS threshold is at its highest while
-vdd is at its lowest, so the loads take 0.309 V against 0.255 V at ss. Over all nine corners the
-common mode spans 0.344 V to 0.473 V, which is wider than the 0.40 V to 0.47 V range, so no size of
-the loads fits every corner. A common-mode loop with its own reference would be needed, and it
-would move the receiver's offset and the lane and offset bench figures, which were not rerun for
-this note. The block is therefore left as it stands.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
 
-To see what the low common mode does downstream, a copy of sampler_tb with its source common mode
-at 0.35 V (scratch deck sampler_cm035_tb.sp, folder sampler_cm035.ss_cold) ran at ss_cold. The sampler
-made no wrong decision and its clock-to-q time was 37.5 ps, against 34.2 ps at 0.42 V. Its trim
-grew: trip points lay beyond the ±127.75 mV that the search of that copy could reach at both ends,
-and the mean step over the reachable codes was 4.06 mV against 2.63 mV at 0.42 V.
+   * - Corner
+     - Figure against limit
+     - Cause
+   * - tt_rc_low
+     - range 1255 ps against 1333 ps
+     - The passives at 0.8 shorten every step.
+   * - ff_hot
+     - range 1216 ps against 1333 ps
+     - The passives at 0.8 as at tt_rc_low. The range is also 208 ps below that at ff (1424 ps),
+       which has the same passives, so the lower supply and the hot die take the rest.
+   * - ss_rc
+     - range 1120 ps against 1333 ps
+     - The passives at 0.8 on SS devices at 125 °C, the lowest range of the nine corners.
+   * - ff_rc
+     - largest step 90.0 ps against 83.3 ps
+     - The passives at 1.2 lengthen every step, on FF devices at −40 °C.
 
-sampler_tb at ff_rc (not mended)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The range of the shortest crossing (1120 ps, a mean step of 36.1 ps) and the largest step of the
+longest (90.0 ps) lie 2.5 times apart, while a 5-bit code with at least 1333 ps of range and steps
+of at most 83.3 ps allows 1.94 times. No sizing of the capacitors meets both limits, so the ramp
+current must stop following the IP resistor or the code must gain a bit (gate note). The block is
+not changed here. The code-change check passes at every crossing.
 
-The deck counted one step that does not rise, because codes 0 and 1 read −127.8 and −128.1 mV and
-codes 62 and 63 both read 128.1 mV. The binary search starts with a 64 mV move and halves it down
-to 0.25 mV, so it reaches only about ±128 mV, and at ff_rc the trim reaches further. These figures
-are the search's limit, not the sampler's, and the sampler made no wrong decision.
+dcc_ends_tb
+~~~~~~~~~~~
 
-A copy of the deck whose search started with a 128 mV move and took one more decision a code
-(scratch deck sampler_wide128_tb.sp, folders ff_d, ss_d and tt_d) reached ±132.7 mV at ff_rc with no step going back, but
-at ff it read −0.31 mV and 10.51 mV steps near ±128 mV, where the old deck gives 1.01 to 7.01 mV.
-The likely cause is that the 128 mV move has not settled through the source's two 8 ps poles
-when the next decision is taken, so a trip point near the first move is misread. A second
-copy that took its 64 mV move twice (folders sampler_repeat64.ff_rc and sampler_repeat64.ff)
-reached ±132.7 mV at ff_rc but read one step of −0.48 mV near the end of the range at both ff_rc and
-ff. The search near ±128 mV is therefore not understood yet, and the deck is left as it was.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
 
-demux_tb at every crossing (mended in the deck)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+   * - Corner
+     - Figure against limit
+     - Cause
+   * - ss_cold
+     - codes 0 to 9 (32 % input) and 115 to 127 (68 % input) lost, steps up to 1.83 % and centre
+       steps up to 1.07 ps next to them
+     - The range follows one over the rail current, which follows the reference current and so
+       1/rspread. At rspread 1.2 the range grows to 56.2 % (±28.1 %), and the end codes narrow the
+       pulse further than the chain can pass. The steps beside the lost codes are those of the
+       narrowest pulses that still pass.
+   * - tt_rc_high
+     - code 0 (32 % input) and 118 to 127 (68 % input) lost, steps up to 2.21 % and centre steps
+       up to 1.35 ps
+     - As at ss_cold, with a range of 51.3 % (±25.7 %).
+   * - ff_rc
+     - codes 0 to 5 (32 % input) and 114 to 127 (68 % input) lost, steps up to 3.29 % and centre
+       steps up to 2.38 ps
+     - As at ss_cold, with a range of 55.9 % (±28.0 %).
+   * - ff_hot
+     - range 30.9 % (±15.5 %) against ±20 %
+     - The same dependence the other way. At rspread 0.8 the rail current is 1.25 times that at
+       rspread 1.0 and the range shrinks.
+   * - tt_rc_low
+     - range 34.8 % (±17.4 %) against ±20 %
+     - As at ff_hot.
+   * - ss_rc
+     - range 27.0 % (±13.5 %) against ±20 %
+     - As at ff_hot, the smallest range of the nine corners.
 
-ngspice stopped before the transient with "Too few parameters for subcircuit type sampler". The
-deck placed both samplers with 12 pins, the port list from before the sampler gained its run and
-nbias pins, so it stopped at the locked corners as well, and demux_window_tb had the same lines.
-Both decks now give each sampler the demux's run line and nbias at 0 V, so that the trim ladders
-carry no current. The demux itself was not changed.
+Because ff (rspread 0.8) must reach ±20 %, no sizing of dcc keeps the end codes at the crossings
+with rspread 1.2. A bias whose current tracks the strobe period, or a reference current that does
+not follow rspread, is the repair named in the dcc note, and neither is made.
 
-Run again with ``tools/crossed-run RUNDIR demux_tb``, the deck gives no error
-in 80 bits and no operating-point or reset error at every crossing, with CK to wclk in 43.3 ps
-(ss_cold), 31.9 ps (ff_hot), 32.5 ps (tt_rc_low), 37.0 ps (tt_rc_high), 43.4 ps (ss_rc) and
-28.4 ps (ff_rc). At tt (``tools/spice-run tt benches/unit/demux_tb.sp RUNDIR``) it gives no error in 80 bits and 34.8 ps, and demux_window_tb gives
-the latest d change 83.4 ps after the CK rise, as in the demux note.
+dly_tb
+~~~~~~
 
-dcc_ends_tb (partly mended)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Every step inside a tap rises, by 0.08 to 0.72 ps, and the range is 128.4 ps or more at every
+crossing. The failures are the seven steps from (c, 63) to (c + 1, 0), which should rise by two
+65ths of a tap (about 0.6 ps).
 
-The dcc of the corners landing lost codes 0 to 15 and 113 to 127 at ss with its wire loads, and
-every code in the deck's windows at ss_cold, tt_rc_high and ff_rc. The present dcc, with 4-fin
-restoring stages over thirteen stages, keeps its pulse at every code at tt, ss and ff and at
-ff_hot, tt_rc_low and ss_rc (``tools/spice-run CORNER benches/unit/dcc_ends_tb.sp RUNDIR``,
-schematic). It still loses codes 0 to 9 and 115 to 127 at ss_cold, 0 to 5 and 114 to 127 at
-ff_rc, and 0 and 118 to 127 at tt_rc_high. There its range reaches ±28.1, ±28.0 and ±25.7 %,
-because the rail current follows the reference current and so 1/rspread, and ff must still reach
-±20 %. A bias that tracks the strobe period, or a reference that does not follow rspread, is the
-repair, and neither is made (dcc note).
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
 
-dly_tb at ff_hot, tt_rc_low and ss_rc (not mended)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+   * - Corner
+     - Figure against limit
+     - Cause
+   * - ff_hot
+     - both edges step back at all seven tap boundaries, rising by −1.09 to −1.47 ps and falling
+       by −1.20 to −1.36 ps
+     - The 63 fine steps of tap 3 span 1.08 (rising) and 1.07 (falling) taps against 63/65, so
+       code (c, 63) lands beyond (c + 1, 0).
+   * - tt_rc_low
+     - both edges step back at all seven, rising by −1.38 to −1.83 ps and falling by −1.63 to
+       −1.76 ps
+     - As at ff_hot, with a span of 1.11 and 1.10 taps.
+   * - ss_rc
+     - both edges step back at all seven, rising by −1.23 to −1.53 ps and falling by −2.57 to
+       −2.92 ps
+     - As at ff_hot, with a span of 1.07 and 1.14 taps.
+   * - ss_cold
+     - the rising edge steps back at all seven by −0.39 to −0.51 ps, and the falling edge steps
+       3.30 to 3.68 ps against 2 ps
+     - The rising span is 1.03 taps and the falling span 0.82 taps, so the falling edge makes up the
+       missing part of the tap at each boundary.
+   * - tt_rc_high
+     - the falling edge steps 2.71 to 2.92 ps at all seven against 2 ps
+     - The falling span is 0.85 taps (rising 0.99).
+   * - ff_rc
+     - the falling edge steps 2.67 to 2.86 ps at all seven against 2 ps
+     - The falling span is 0.84 taps (rising 0.93).
 
-Each of the seven steps from (c, 63) to (c + 1, 0) goes back, by 0.17 to 0.52 ps at ff_hot, 0.53
-to 0.89 ps at tt_rc_low and 0.18 to 0.50 ps at ss_rc, where it should rise by two 65ths of a tap
-(about 0.6 ps). The 63 blend steps of tap 7 should add up to 63/65 of a tap. They add up to 19.5
-to 20.5 ps at every crossing, while the tap spacing follows the passives (18.7 ps at tt_rc_low,
-21.3 ps at ff_rc). With the passives at 0.8 the blend spans more than a tap, so code (c, 63)
-lands beyond (c + 1, 0). With the passives at 1.2 the boundary steps rise by up to 1.46 ps (ff_rc)
-instead. dly is left as it stands here.
+Each span is the delay of code 255 less that of code 192, over that of code 256 less 192, from the
+per-code table of the same run. The span follows the passives, above a tap at 0.8 and short of one
+on the falling edge at 1.2, and the rising edge at ss_cold is the one exception. The likely cause is that the blend edge is
+set by Cmix, which follows cspread, and by the DAC current, which follows 1/rspread, while the tap
+spacing comes from starved inverters that load mostly device capacitance. The unit testbench fails
+the same rows at the locked corners, stepping back at every boundary at tt and ff and stepping 2.87
+to 3.16 ps on the falling edge at ss (dly note). dly is not changed here.
+
+Blocks that pass
+----------------
+
+drv40 and term stay inside the span of the locked corners (drv40 note). The driver reads 31.5 to
+57.7 ohm against 28.6 to 60.0 ohm. The termination leg follows rspread, so it reads 52.9 ohm at
+ff_rc against 37.9 ohm at ff, and 40.4 to 57.0 ohm over the crossings against 37.9 to 60.1 ohm.
+
+rxdqs keeps its delay between 11.9 ps (ff_rc) and 20.9 ps (ss_cold), against 9.5 to 20.5 ps at the
+locked corners (rxdqs note). Its duty error from a 50 % input grows to 51.65 % at ss_cold and
+50.64 % at ff_rc, against 50.07 to 50.13 %. The duty loop takes this out with the rest of the
+path's error.
+
+ckgen holds its crossing skew at 0.38 ps or less. The largest, CK rise to CKB fall at ss_cold, is
+0.25 ps above that at ss (dist, dsk and ckgen note).
+
+rxamp holds its output common mode between 0.417 V and 0.464 V over the input sweep at every
+crossing, inside 0.40 to 0.47 V, and its offset sigma at 4.19 mV or less (ss_rc). Its long-mode
+gain follows the load resistors and the process, from 2.19 at ss_rc to 5.25 at ff_rc (2.90 to 4.38
+at the locked corners, rxamp note), and its worst bit stays at 263.5 mV or more. After cal rises in
+the short mode the common mode moves by up to 18.2 mV (ss_cold), which no limit covers.
+
+The sampler makes no wrong decision and never raises q while run is low. Its trim reaches ±84.25 mV
+(ss_cold) to ±96.25 mV (ff_rc), its trip steps lie between 2.48 mV and 3.50 mV with none going
+back, and its clk to q time is 36.3 ps or less, against 39.8 ps at ss (sampler note).
+
+dutydet decides up with CK at 49 % at every crossing, with the filtered CKB 13.7 mV (ss_rc) to
+30.6 mV (ff_rc) above the filtered CK.
+
+dsk keeps a range of 54.0 ps (ff_rc) to 77.2 ps (ss_rc), a largest step of 1.27 ps (ss_rc) on
+either edge, no step back and a duty change of 0.23 % or less. The locked corners give 50.7 to
+83.4 ps and at most 1.39 ps (dsk note).
+
+demux_tb finds no bit error in 80 bits and no operating-point or reset error at any crossing, with
+CK to wclk in 28.3 ps (ff_rc) to 43.3 ps (ss_cold).
 
 Not run
 -------
 
 The other unit testbenches of these blocks were not run at the crossings: gate_tb (opening, closing
 and glitches of the whole gate), dcc_tb (duty at every input from 32 to 68 %), demux_window_tb,
-rxdqs_bw_tb, rxdqs_channel_tb and rxdqs_short_tb. dly_tb, gate_delay_tb, dsk_tb, dutydet_tb,
-dcc_ends_tb and demux_tb were not rerun at the locked corners, and dly_tb has no figures there for
-the present dly, so the dly crossings are compared with the delay bench instead. No crossing was
-run with doubled wire loads, and no bench above the unit level (lane, delay, offset, model) was run
-at a crossing.
+rxdqs_bw_tb, rxdqs_channel_tb and rxdqs_short_tb. No deck was rerun at the locked corners for this
+note. No crossing was run with doubled wire loads, and no bench above the unit level (lane, delay,
+strobe, offset, model) was run at a crossing.
