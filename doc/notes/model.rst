@@ -487,6 +487,17 @@ from ``build/logic/tisdq-model-bench run`` on the settings and tables of the run
      - deskew seeds: tt 1.34 ps at 20 ps, ss 2.16 ps at 15 ps, ff 0.77 ps at 20 ps. Eye seeds (the
        row): tt 6.47 ps, ss 2.16 ps, ff 5.53 ps
      - end_tt, end_ss, end_ff
+   * - with a seed a line: deskew reads each code on four seeds (0x37, 0x68, 0x27 and 0x67) at
+       both dly offsets (not kept)
+     - tt 8.59 ps at 20 ps on eye seeds 0x16, 0x22, 0x43 and 0x79, against 7.94 ps with the two
+       deskew seeds on the same eye seeds; training 21.6 us against 17.0 us
+     - model step on the tt model bench of commit 4aaeaa3
+
+The four-seed deskew did not bring the residual down, and it took training past 20 us. On the same
+trained codes the residual reads 10.13 ps on the bench's eye seeds (0x01, 0x03, 0x05 and 0x0f) and
+7.94 ps on 0x16, 0x22, 0x43 and 0x79, so with a seed a line each lane's eye centre moves by several
+ps with the data it is read on, and 1,024 bits a lane set it only to within about 2 ps. The row
+keeps the bench's eye seeds.
 
 In the bench as it stood, the deskew reads took a new seed at every code. A read that starts with a
 lone 1 after the idle line has the narrowest eye of the read, and it fell on the even lanes at some
