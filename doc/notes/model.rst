@@ -567,7 +567,7 @@ lane_model.txt in the run folder, with the model's far-pad voltage and sampler i
    * - mdl_eye_height_at_sch_centre_mv
      - the model's opening at the transistor eye's centre
    * - agree_eye_height_pct, agree_eye_width_pct
-     - 100 |model - transistor| / transistor, for the height and the width
+     - 100 times the magnitude of (model - transistor) / transistor, for the height and the width
    * - agree_centre_ps
      - the model's eye centre less the transistor's
 
