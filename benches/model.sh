@@ -21,14 +21,6 @@ step_time_ps=2100
 step_window_ps=400
 receiver_stop_ps=$(calc "$step_time_ps + $step_window_ps")
 
-# dsk codes, three strobe periods each
-# Multiples of 8 and the top code, so that a fault in any of the three upper bits shows in the table.
-# The middle period is measured and a third follows it, because dsk holds an edge for up to 160 ps
-# and a code change that meets an edge inside dsk moves it (20 ps at code 24 with two periods).
-dsk_codes="0 8 16 24 32 40 48 56 63"
-dsk_lead_ps=200
-dsk_hold_periods=3
-
 make -s model-bench 1>&2 || fail "the model bench does not build"
 model=build/logic/tisdq-model-bench
 
@@ -39,10 +31,6 @@ settings=$run/model.settings
   cat <<EOF
 short_channel = $run/chan_short.txt
 short_receiver = $run/rx_short.txt
-dsk_table = $run/dsk.txt
-dsk_codes = $dsk_codes
-dsk_lead_ps = $dsk_lead_ps
-dsk_hold_periods = $dsk_hold_periods
 EOF
 } > "$settings"
 
@@ -76,15 +64,13 @@ receiver_deck short "$short_vref" "$(calc "$short_vref - 0.5")" "$(calc "$short_
   "$(figure low_v "$run/levels_short.fig")" "$(figure high_v "$run/levels_short.fig")" > "$run/rx_short.sp"
 spice rx_short.sp
 
-# deskew line at sparse codes
-say "dsk codes $dsk_codes"
-dsk_deck > "$run/dsk.sp"
-spice dsk.sp
+# strobe path, dly, dcc, gate, sampler, detector and dsk at the corner, into the model's parameters
+measured_parameters "$run/model.par" "$long_vref" \
+  "$(calc "($(figure high_v "$run/levels_long.fig") - $(figure low_v "$run/levels_long.fig")) / 2")"
 
 # training, reads and eyes on the model
-# The parameters not measured above are the logic bench's nominal assumptions.
+# Parameters that no deck measures keep the defaults of src/model/parameters.hpp.
 say "training on the model (progress in $run/model.log)"
-cp benches/logic/nominal.par "$run/model.par"
 "$model" run "$settings" "$run/model.par" "$run/codes.txt" 2> >(tee "$run/model.log" >&2) > "$run/model.fig" \
   || fail "the model run did not finish"
 # A training that fails leaves its figures out, and their rows fail as missing.

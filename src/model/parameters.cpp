@@ -78,12 +78,18 @@ double Parameters::dly_delay_ps(int code, bool rising) const {
     return interpolate(table, code) - interpolate(table, 0);
 }
 
+double Parameters::path_duty_at(int dcc) const {
+    if (dcc_duty_table.empty()) return (dcc - dcc_neutral) * dcc_step_pct + path_duty_pct;
+    return interpolate(dcc_duty_table, dcc);
+}
+
 void draw_offsets(Parameters& parameters) {
     uint64_t state = parameters.offset_seed;
     for (int lane = 0; lane < lanes; ++lane) {
         for (double* offset : {&parameters.offset_even_mv[lane], &parameters.offset_odd_mv[lane]}) {
             double u1 = uniform(state), u2 = uniform(state);
-            *offset = parameters.offset_sigma_mv * std::sqrt(-2 * std::log(u1)) * std::cos(2 * M_PI * u2);
+            *offset = parameters.offset_sigma_mv * std::sqrt(-2 * std::log(u1)) * std::cos(2 * M_PI * u2) +
+                      parameters.sampler_offset_mv;
         }
     }
 }
@@ -139,7 +145,15 @@ void set_parameter(Parameters& p, const std::string& key, const std::string& val
     else if (key == "chatter_seed") p.chatter_seed = static_cast<unsigned>(whole());
     else if (key == "dcc_neutral") p.dcc_neutral = static_cast<int>(whole());
     else if (key == "jitter_seed") p.jitter_seed = static_cast<unsigned>(whole());
-    else if (key == "offset_seed") {
+    else if (key == "sampler_offset_mv") {
+        // move the offsets already drawn or given by the change of the systematic part
+        double change = number() - p.sampler_offset_mv;
+        for (int lane = 0; lane < lanes; ++lane) {
+            p.offset_even_mv[lane] += change;
+            p.offset_odd_mv[lane] += change;
+        }
+        p.sampler_offset_mv += change;
+    } else if (key == "offset_seed") {
         p.offset_seed = static_cast<unsigned>(whole());
         draw_offsets(p);
     } else if (key == "skew_ps") p.skew_ps = parse_list(key, value);
@@ -149,37 +163,63 @@ void set_parameter(Parameters& p, const std::string& key, const std::string& val
     else if (key == "dsk_fall_table") p.dsk_fall_table = parse_table(key, value);
     else if (key == "dly_rise_table") p.dly_rise_table = parse_table(key, value);
     else if (key == "dly_fall_table") p.dly_fall_table = parse_table(key, value);
+    else if (key == "dcc_duty_table") p.dcc_duty_table = parse_table(key, value);
     else throw meas::Error("unknown parameter '" + key + "'");
 }
 
-Parameters read_parameters(const std::string& path) {
+namespace {
+
+std::string trimmed(const std::string& text) {
+    auto first = text.find_first_not_of(" \t\r");
+    auto last = text.find_last_not_of(" \t\r");
+    return first == std::string::npos ? std::string() : text.substr(first, last - first + 1);
+}
+
+// Call EACH with the key, value and comment of every key=value line of the file.
+void for_each_parameter(const std::string& path,
+                        const std::function<void(const std::string&, const std::string&, const std::string&)>& each) {
     std::ifstream file(path);
     if (!file) throw meas::Error(path + ": cannot read");
-    Parameters parameters = nominal();
     std::string line;
     int number = 0;
     while (meas::next_line(file, line, path)) {
         ++number;
+        std::string comment;
         auto hash = line.find('#');
-        if (hash != std::string::npos) line.erase(hash);
+        if (hash != std::string::npos) {
+            comment = trimmed(line.substr(hash + 1));
+            line.erase(hash);
+        }
         if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
         auto equals = line.find('=');
         if (equals == std::string::npos) throw meas::Error(path + ":" + std::to_string(number) + ": no '='");
-        auto trim = [](std::string text) {
-            auto first = text.find_first_not_of(" \t\r");
-            auto last = text.find_last_not_of(" \t\r");
-            return first == std::string::npos ? std::string() : text.substr(first, last - first + 1);
-        };
-        std::string key = trim(line.substr(0, equals));
-        std::string value = trim(line.substr(equals + 1));
+        std::string key = trimmed(line.substr(0, equals));
+        std::string value = trimmed(line.substr(equals + 1));
         if (key.empty() || value.empty()) throw meas::Error(path + ":" + std::to_string(number) + ": empty key or value");
         try {
-            set_parameter(parameters, key, value);
+            each(key, value, comment);
         } catch (const meas::Error& error) {
             throw meas::Error(path + ":" + std::to_string(number) + ": " + error.what());
         }
     }
+}
+
+}  // namespace
+
+Parameters read_parameters(const std::string& path) {
+    Parameters parameters = nominal();
+    for_each_parameter(path, [&](const std::string& key, const std::string& value, const std::string&) {
+        set_parameter(parameters, key, value);
+    });
     return parameters;
+}
+
+std::map<std::string, std::string> read_parameter_notes(const std::string& path) {
+    std::map<std::string, std::string> notes;
+    for_each_parameter(path, [&](const std::string& key, const std::string&, const std::string& comment) {
+        notes[key] = comment;
+    });
+    return notes;
 }
 
 }  // namespace model

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <array>
+#include <map>
 #include <string>
 #include <utility>
 #include <vector>
@@ -48,6 +49,10 @@ struct Parameters {
     using Table = std::vector<std::pair<double, double>>;
     Table dsk_rise_table, dsk_fall_table, dly_rise_table, dly_fall_table;
 
+    // duty (%) that the strobe path from rxdqs to the CK pins adds at a dcc code; when given it
+    // replaces dcc_step_pct, dcc_neutral and path_duty_pct
+    Table dcc_duty_table;
+
     // timing origin: rxdqs to a CK rise at dly 0 and dsk 0, and DQ from the DRAM edge to the sampler input
     double strobe_delay_ps = 275.0;
     double dq_delay_ps = 300.0;
@@ -65,6 +70,7 @@ struct Parameters {
     std::array<double, lanes> offset_even_mv{};
     std::array<double, lanes> offset_odd_mv{};
     double trim_step_mv = 2.6;
+    double sampler_offset_mv = 0.0;  // systematic, part of every offset above
 
     // link model: the sampler takes its input this long after its clock edge
     double aperture_ps = 0.0;
@@ -81,6 +87,9 @@ struct Parameters {
     // delay of a code from code 0, from its table when there is one
     double dsk_delay_ps(int code, bool rising) const;
     double dly_delay_ps(int code, bool rising) const;
+
+    // duty added between rxdqs and the CK pins at a dcc code, in %
+    double path_duty_at(int dcc) const;
 };
 
 // Linear interpolation in a table sorted by code, held flat beyond its ends.
@@ -92,6 +101,10 @@ Parameters nominal();
 // Nominal parameters overridden by a key=value file (# starts a comment). Lists take eight
 // numbers. An unknown key, a garbled value or a missing file throws meas::Error.
 Parameters read_parameters(const std::string& path);
+
+// The comment after each key of a key=value file, naming where its value comes from. Keys
+// without a comment map to an empty text.
+std::map<std::string, std::string> read_parameter_notes(const std::string& path);
 
 // Apply one key and value to the parameters.
 void set_parameter(Parameters& parameters, const std::string& key, const std::string& value);

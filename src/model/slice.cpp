@@ -54,7 +54,7 @@ Slice::Slice(const Parameters& parameters) : p_(parameters) {
 }
 
 double Slice::ck_duty_pct(int dcc) const {
-    return duty_rx_ + (dcc - p_.dcc_neutral) * p_.dcc_step_pct + p_.path_duty_pct;
+    return duty_rx_ + p_.path_duty_at(dcc);
 }
 
 // commands
@@ -258,7 +258,7 @@ void Slice::open_gate(double time) {
 
 double Slice::ck_shift(int lane, bool rising) const {
     double base = p_.strobe_delay_ps + p_.dly_delay_ps(codes_.dly, rising) + p_.dsk_delay_ps(codes_.dsk[lane], rising);
-    double stretch = ((codes_.dcc - p_.dcc_neutral) * p_.dcc_step_pct + p_.path_duty_pct) / 100 * p_.period_ps;
+    double stretch = p_.path_duty_at(codes_.dcc) / 100 * p_.period_ps;
     return rising ? base - stretch / 2 : base + stretch / 2;
 }
 
@@ -429,7 +429,7 @@ Slice::Margin Slice::margin(int lane, const Codes& codes) const {
 
     double base = p_.strobe_delay_ps + p_.dly_delay_ps(codes.dly, true) + p_.dsk_delay_ps(codes.dsk[lane], true) -
                   p_.dq_delay_ps - p_.skew_ps[lane];
-    double stretch = ((codes.dcc - p_.dcc_neutral) * p_.dcc_step_pct + p_.path_duty_pct) / 100 * T;
+    double stretch = p_.path_duty_at(codes.dcc) / 100 * T;
     double rise = base - stretch / 2;
     double fall = duty_rx_ / 100 * T + base + stretch / 2;
     double threshold_even = -(p_.offset_even_mv[lane] - (codes.trim_even[lane] - 32) * p_.trim_step_mv);

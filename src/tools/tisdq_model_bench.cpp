@@ -162,8 +162,40 @@ Mode read_mode(const Settings& settings, const std::string& mode) {
     return result;
 }
 
+// measured parameters, each with the deck and measurement it comes from
+class ParameterFile {
+public:
+    void add(const std::string& key, double value, const std::string& source) {
+        char text[64];
+        std::snprintf(text, sizeof text, "%.6g", value);
+        lines_ << key << " = " << text << "  # " << source << "\n";
+        progress("%s = %s (%s)", key.c_str(), text, source.c_str());
+    }
+    void add(const std::string& key, const model::Parameters::Table& table, const std::string& source) {
+        std::ostringstream values;
+        for (const auto& [code, value] : table) values << ' ' << code << ' ' << value;
+        lines_ << key << " =" << values.str() << "  # " << source << "\n";
+        progress("%s =%s (%s)", key.c_str(), values.str().c_str(), source.c_str());
+    }
+    std::string text() const { return lines_.str(); }
+
+private:
+    std::ostringstream lines_;
+};
+
+std::vector<double> edge_times(const meas::Waveform& wave, double level, meas::Edge edge, meas::Window window = {}) {
+    return meas::crossing_times(meas::crossings(wave, level), window, edge);
+}
+
+// first crossing of the given direction after a time, or an error naming what is missing
+double first_after(const meas::Waveform& wave, double level, meas::Edge edge, double from, const std::string& what) {
+    auto times = edge_times(wave, level, edge, {from, wave.stop()});
+    if (times.empty()) throw meas::Error("no " + what);
+    return times.front();
+}
+
 // dsk delay of the rising and falling edge at each code, in the second period of its hold
-void read_dsk(const Settings& settings, model::Parameters& p) {
+void measure_dsk(const Settings& settings, ParameterFile& out) {
     auto waves = meas::read_columns(settings.text("dsk_table"), {"v(sin)", "v(kout)"});
     double lead = settings.number("dsk_lead_ps");
     double period = settings.number("clock_period_ps");
@@ -171,9 +203,8 @@ void read_dsk(const Settings& settings, model::Parameters& p) {
     if (hold < 3) throw meas::Error("dsk codes must be held three periods at least, so that no measured edge meets a code change");
     auto codes = settings.list("dsk_codes");
     meas::DelayOptions options;
-    options.level_a = options.level_b = p.vdd / 2;
-    p.dsk_rise_table.clear();
-    p.dsk_fall_table.clear();
+    options.level_a = options.level_b = settings.number("vdd") / 2;
+    model::Parameters::Table rise_table, fall_table;
     for (size_t k = 0; k < codes.size(); ++k) {
         double from = (lead + (hold * k + 1) * period - period / 4) * 1e-12;
         meas::Window window{from, from + period * 1e-12};
@@ -182,16 +213,227 @@ void read_dsk(const Settings& settings, model::Parameters& p) {
         options.edges = meas::EdgeSelect::fall;
         auto fall = meas::measure_delay(waves[0], waves[1], options, window);
         if (rise.edges != 1 || fall.edges != 1) throw meas::Error("a dsk code window holds no single rise and fall");
-        p.dsk_rise_table.push_back({codes[k], rise.mean_s * 1e12});
-        p.dsk_fall_table.push_back({codes[k], fall.mean_s * 1e12});
+        rise_table.push_back({codes[k], rise.mean_s * 1e12});
+        fall_table.push_back({codes[k], fall.mean_s * 1e12});
     }
-    std::string line;
+    out.add("dsk_rise_table", rise_table, "dsk.sp: driver to dsk output, rising, second period of each code");
+    out.add("dsk_fall_table", fall_table, "dsk.sp: driver to dsk output, falling, second period of each code");
+}
+
+// DQ at the sampler inputs after DQS at rxdqs, for edges launched together at the DRAM
+// The DQ crossing is taken at the middle of the receiver output's levels before and after the edge.
+void measure_flight(const Settings& settings, ParameterFile& out) {
+    auto waves = meas::read_columns(settings.text("flight_table"), {"v(ft)", "v(fc)", "v(outp)", "v(outn)"});
+    double launch = settings.number("flight_launch_ps") * 1e-12;
+    auto edge = static_cast<size_t>(settings.number("flight_dq_edge"));
+    auto strobe = meas::difference(waves[0], waves[1]);
+    auto data = meas::difference(waves[2], waves[3]);
+    auto strobe_rises = edge_times(strobe, 0, meas::Edge::rise, {settings.number("flight_start_ps") * 1e-12, strobe.stop()});
+    if (strobe_rises.size() <= edge) throw meas::Error("fewer DQS rises at rxdqs than the flight run launched");
+    double strobe_at = strobe_rises[edge];
+    double middle = (data.at(launch) + data.value.back()) / 2;
+    double data_at = first_after(data, middle, meas::Edge::rise, launch, "DQ rise at the sampler inputs");
+    progress("flight: DQS at rxdqs %.1f ps and DQ at the sampler inputs %.1f ps after the DRAM edge",
+             (strobe_at - launch) * 1e12, (data_at - launch) * 1e12);
+    out.add("dq_delay_ps", (data_at - strobe_at) * 1e12,
+            "flight.sp: DQ crossing at the sampler inputs less DQS crossing at rxdqs, launched together at the DRAM");
+}
+
+// strobe path from rxdqs to the CK pins at dly 0 and dsk 0, the last period of each dcc code
+// CK and CKB edges are paired with the pad edges from the last one back, since every pad edge
+// passes the open gate and the path holds no other edge at the end.
+void measure_origin(const Settings& settings, ParameterFile& out) {
+    auto waves = meas::read_columns(settings.text("origin_table"), {"v(ft)", "v(fc)", "v(ck)", "v(ckb)"});
+    const double period = settings.number("clock_period_ps") * 1e-12;
+    const double start = settings.number("origin_start_ps") * 1e-12;
+    const double level = settings.number("vdd") / 2;
+    const int hold = static_cast<int>(settings.number("origin_hold_periods"));
+    auto codes = settings.list("origin_dcc_codes");
+    auto pads = meas::difference(waves[0], waves[1]);
+    meas::Window after{start - period / 4, pads.stop()};
+    auto pad_rise = edge_times(pads, 0, meas::Edge::rise, after), pad_fall = edge_times(pads, 0, meas::Edge::fall, after);
+    auto ck_rise = edge_times(waves[2], level, meas::Edge::rise, after);
+    auto ckb_rise = edge_times(waves[3], level, meas::Edge::rise, after);
+    const size_t periods = codes.size() * hold;
+    if (pad_rise.size() < periods || pad_fall.size() < periods || ck_rise.size() < pad_rise.size() ||
+        ckb_rise.size() < pad_fall.size())
+        throw meas::Error("the origin run holds fewer CK or CKB rises than strobe edges at rxdqs");
+    auto delay = [&](int p, bool rising) {
+        const auto& in = rising ? pad_rise : pad_fall;
+        const auto& clock = rising ? ck_rise : ckb_rise;
+        return clock[clock.size() - in.size() + p] - in[p];
+    };
+
+    model::Parameters::Table duty;
+    double origin = 0;
     for (size_t k = 0; k < codes.size(); ++k) {
-        char entry[64];
-        std::snprintf(entry, sizeof entry, " %g:%.2f/%.2f", codes[k], p.dsk_rise_table[k].second, p.dsk_fall_table[k].second);
-        line += entry;
+        int p = static_cast<int>(k) * hold + hold - 1;
+        double rise = delay(p, true), fall = delay(p, false);
+        double centre = (rise + fall) / 2 * 1e12;
+        duty.push_back({codes[k], (fall - rise) / period * 100});
+        progress("origin: dcc %g, CK rise %.2f ps and CKB rise %.2f ps after rxdqs (period before %.2f and %.2f ps), "
+                 "centre %.2f ps, duty added %+.2f %%", codes[k], rise * 1e12, fall * 1e12, delay(p - 1, true) * 1e12,
+                 delay(p - 1, false) * 1e12, centre, duty.back().second);
+        if (k == 0) origin = centre;
     }
-    progress("dsk delay, code:rise/fall ps%s", line.c_str());
+    std::sort(duty.begin(), duty.end());
+    char source[160];
+    std::snprintf(source, sizeof source,
+                  "origin.sp: mean of rxdqs rise to CK rise and rxdqs fall to CKB rise, dly 0, dsk 0, dcc %g", codes[0]);
+    out.add("strobe_delay_ps", origin, source);
+    out.add("dcc_duty_table", duty, "origin.sp: CKB rise less CK rise delay from rxdqs, over the period, dly 0, dsk 0");
+}
+
+// dly input to output, second period after each code change with the strobe stopped
+void measure_dly(const Settings& settings, ParameterFile& out) {
+    auto waves = meas::read_columns(settings.text("dly_table"), {"v(in)", "v(out)"});
+    const double level = settings.number("vdd") / 2;
+    std::ifstream file(settings.text("dly_schedule"));
+    if (!file) throw meas::Error(settings.text("dly_schedule") + ": cannot read");
+    std::vector<std::pair<double, double>> slots;  // code, change time
+    std::string line;
+    while (std::getline(file, line)) {
+        std::istringstream fields(line);
+        double code, change, rise;
+        if (line.empty() || line[0] == '#') continue;
+        if (!(fields >> code >> change >> rise)) throw meas::Error("dly schedule line '" + line + "' is not code, change and rise");
+        slots.push_back({code, change});
+    }
+    if (slots.size() < 2) throw meas::Error("the dly schedule holds fewer than two codes");
+    model::Parameters::Table rise_table, fall_table;
+    for (size_t k = 0; k < slots.size(); ++k) {
+        meas::Window window{slots[k].second, k + 1 < slots.size() ? slots[k + 1].second : waves[0].stop()};
+        for (meas::Edge edge : {meas::Edge::rise, meas::Edge::fall}) {
+            auto in = edge_times(waves[0], level, edge, window), out_edges = edge_times(waves[1], level, edge, window);
+            if (in.size() != 2 || out_edges.size() != 2) throw meas::Error("a dly code window holds no two input and output edges");
+            (edge == meas::Edge::rise ? rise_table : fall_table).push_back({slots[k].first, (out_edges[1] - in[1]) * 1e12});
+        }
+    }
+    out.add("dly_rise_table", rise_table, "dly.sp: driver to dly output, rising, second period after a stopped-strobe code change");
+    out.add("dly_fall_table", fall_table, "dly.sp: driver to dly output, falling, second period after a stopped-strobe code change");
+}
+
+// en to run at fine codes 0 and 31 with the strobe low, and en's fall to run's
+void measure_gate(const Settings& settings, ParameterFile& out) {
+    auto waves = meas::read_columns(settings.text("gate_table"), {"v(en)", "v(run)"});
+    const double level = settings.number("vdd") / 2;
+    auto en_rise = [&](const std::string& key) {
+        return first_after(waves[0], level, meas::Edge::rise, settings.number(key) * 1e-12 - 10e-12, "en rise");
+    };
+    double first = en_rise("gate_rise_ps"), again = en_rise("gate_again_ps");
+    double fall = first_after(waves[0], level, meas::Edge::fall, settings.number("gate_fall_ps") * 1e-12 - 10e-12, "en fall");
+    double low = first_after(waves[1], level, meas::Edge::rise, first, "run rise at code 0") - first;
+    double run_fall = first_after(waves[1], level, meas::Edge::fall, fall, "run fall") - fall;
+    double high = first_after(waves[1], level, meas::Edge::rise, again, "run rise at code 31") - again;
+    out.add("gate_delay_ps", low * 1e12, "gate.sp: en rise to run rise at fine code 0, strobe low");
+    out.add("gate_step_ps", (high - low) / 31 * 1e12, "gate.sp: en rise to run rise at code 31 less code 0, over 31");
+    out.add("gate_run_fall_ps", run_fall * 1e12, "gate.sp: en fall to run fall");
+}
+
+struct Decision {
+    double time;
+    double input_v;
+    bool q;
+};
+
+// decisions of one sampler: its clock's rises from FROM, the input 5 ps before and q 70 ps after
+std::vector<Decision> decisions(const meas::Waveform& clock, const meas::Waveform& input, const meas::Waveform& q,
+                                double level, double from) {
+    std::vector<Decision> list;
+    for (double t : edge_times(clock, level, meas::Edge::rise, {from, clock.stop() - 70e-12}))
+        list.push_back({t, input.at(t - 5e-12), q.at(t + 70e-12) > level});
+    return list;
+}
+
+// midpoint between the highest value that left the flag clear and the lowest that set it
+double bracket(const std::vector<std::pair<double, bool>>& points, const std::string& what) {
+    double clear = -1e9, set = 1e9;
+    for (const auto& [value, flag] : points) {
+        if (flag) set = std::min(set, value);
+        else clear = std::max(clear, value);
+    }
+    if (clear < -1e8 || set > 1e8) throw meas::Error("the " + what + " search never changed its decision");
+    return (clear + set) / 2;
+}
+
+// trip points of the even sampler at the low trim code and the odd one at the high code, and the
+// pad edge time that each sampler just sees at code 32, from the sampler deck's searches
+void measure_sampler(const Settings& settings, ParameterFile& out) {
+    auto waves = meas::read_columns(settings.text("sampler_table"), {"v(ck)", "v(ckb)", "v(outp)", "v(outn)", "v(qe)", "v(qo)"});
+    const double level = settings.number("vdd") / 2;
+    const double first = settings.number("sampler_first_ps") * 1e-12;
+    const double period = settings.number("clock_period_ps") * 1e-12;
+    const double low = settings.number("sampler_trim_low"), high = settings.number("sampler_trim_high");
+    auto input = meas::difference(waves[2], waves[3]);
+    auto even = decisions(waves[0], input, waves[4], level, first - period / 4);
+    auto odd = decisions(waves[1], input, waves[5], level, first);
+    if (even.size() < 12 || odd.size() < 12) throw meas::Error("the sampler run holds fewer than twelve decisions a sampler");
+
+    std::vector<std::pair<double, bool>> even_trip, odd_trip;
+    for (int k = 0; k < 6; ++k) {
+        even_trip.push_back({even[k].input_v * 1e3, even[k].q});
+        odd_trip.push_back({odd[k].input_v * 1e3, odd[k].q});
+    }
+    double trip_low = bracket(even_trip, "even sampler's input"), trip_high = bracket(odd_trip, "odd sampler's input");
+    double offset = -(trip_low + trip_high) / 2;
+    progress("sampler: trip points %.2f mV (even, code %g) and %.2f mV (odd, code %g)", trip_low, low, trip_high, high);
+
+    // time from the clock crossing to the input's crossing of the trip level, rising for the even
+    // sampler and falling for the odd one, and whether the decision took the new level
+    auto aperture = [&](const std::vector<Decision>& list, bool rising, const std::string& name) {
+        std::vector<std::pair<double, bool>> points;
+        for (int k = 6; k < 12; ++k) {
+            double t = list[k].time;
+            auto near = edge_times(input, -offset * 1e-3, rising ? meas::Edge::rise : meas::Edge::fall,
+                                   {t - period / 4, t + period / 4});
+            if (near.size() != 1) throw meas::Error("no single input edge at the " + name + " sampler's decision");
+            bool seen = rising ? list[k].q : !list[k].q;
+            points.push_back({(near.front() - t) * 1e12, !seen});
+        }
+        return bracket(points, name + " sampler's edge");
+    };
+    double even_aperture = aperture(even, true, "even"), odd_aperture = aperture(odd, false, "odd");
+    progress("sampler: apertures %.2f ps (even) and %.2f ps (odd)", even_aperture, odd_aperture);
+
+    out.add("trim_step_mv", (trip_high - trip_low) / (high - low),
+            "sampler.sp: odd sampler's trip point at the high trim code less the even one's at the low code, over the codes");
+    out.add("sampler_offset_mv", offset, "sampler.sp: minus the mean of the two trip points, whose codes lie either side of 32");
+    char source[200];
+    std::snprintf(source, sizeof source,
+                  "sampler.sp: clock crossing to the clean input edge that just flips the decision, mean of even %.2f and odd %.2f",
+                  even_aperture, odd_aperture);
+    out.add("aperture_ps", (even_aperture + odd_aperture) / 2, source);
+}
+
+// detector offset from the threshold ramp, time constant from the filters' step
+// The model's two poles are equal, and their step crosses half way at 1.678 time constants.
+void measure_detector(const Settings& settings, ParameterFile& out) {
+    Settings thresholds(settings.text("detector_thresholds"));
+    double chop0 = thresholds.number("threshold_chop0_mv"), chop1 = thresholds.number("threshold_chop1_mv");
+    progress("detector: thresholds %.3f mV (chop low) and %.3f mV (chop high) in ck - ckb", chop0, chop1);
+    out.add("detector_offset_mv", (chop1 - chop0) / 2, "detector.sp: half the chop-high threshold less the chop-low one, ramp of ck - ckb");
+
+    auto waves = meas::read_columns(settings.text("detector_step_table"), {"v(ck)", "v(xdet.fa)", "v(xdet.fb)"});
+    const double level = settings.number("vdd") / 2;
+    double step = first_after(waves[0], level, meas::Edge::rise, settings.number("detector_step_ps") * 1e-12, "CK step");
+    double middle = first_after(meas::difference(waves[1], waves[2]), 0, meas::Edge::rise, step, "filtered CK past CKB");
+    out.add("detector_tau_ps", (middle - step) / 1.67835 * 1e12,
+            "detector_step.sp: CK step to the filtered CK and CKB crossing, over 1.678");
+}
+
+// every measured parameter of one run's parameter decks, as a parameter file on standard output
+int parameters(const std::string& settings_path) {
+    Settings settings(settings_path);
+    ParameterFile out;
+    measure_flight(settings, out);
+    measure_origin(settings, out);
+    measure_dly(settings, out);
+    measure_gate(settings, out);
+    measure_sampler(settings, out);
+    measure_detector(settings, out);
+    measure_dsk(settings, out);
+    std::printf("# link model parameters measured at the corner, each with its deck and measurement\n%s", out.text().c_str());
+    return 0;
 }
 
 struct Training {
@@ -414,19 +656,98 @@ Count count_errors(model::Harness& harness, int reads, int bursts) {
     return count;
 }
 
+// every parameter the bench's model uses, with where its value comes from
+void list_parameters(const model::Parameters& p, const std::map<std::string, std::string>& notes) {
+    auto table = [](const model::Parameters::Table& t) {
+        std::ostringstream text;
+        for (const auto& [code, value] : t) text << (text.tellp() ? " " : "") << code << ':' << value;
+        return t.empty() ? std::string("(none)") : text.str();
+    };
+    auto list = [](const std::array<double, lanes>& values) {
+        std::ostringstream text;
+        for (double v : values) text << (text.tellp() ? " " : "") << v;
+        return text.str();
+    };
+    auto number = [](double v) {
+        char text[32];
+        std::snprintf(text, sizeof text, "%g", v);
+        return std::string(text);
+    };
+    const std::string nominal = "nominal, not measured";
+    const bool dcc_table = !p.dcc_duty_table.empty();
+    const std::vector<std::array<std::string, 3>> rows = {
+        {"vdd", number(p.vdd), "corner supply of the bench settings"},
+        {"period_ps", number(p.period_ps), nominal},
+        {"controller_period_ps", number(p.controller_period_ps), nominal},
+        {"round_trip_ps", number(p.round_trip_ps), nominal},
+        {"strobe_duty_pct", number(p.strobe_duty_pct), "bench setting (DRAM strobe duty)"},
+        {"channel_duty_gain", number(p.channel_duty_gain),
+         p.strobe_duty_pct == 50 ? nominal + ", no effect at a 50 % strobe" : nominal},
+        {"chatter_low_min_ps", number(p.chatter_low_min_ps), nominal},
+        {"chatter_low_max_ps", number(p.chatter_low_max_ps), nominal},
+        {"chatter_high_min_ps", number(p.chatter_high_min_ps), nominal},
+        {"chatter_high_max_ps", number(p.chatter_high_max_ps), nominal},
+        {"gate_delay_ps", number(p.gate_delay_ps), nominal},
+        {"gate_step_ps", number(p.gate_step_ps), nominal},
+        {"gate_run_fall_ps", number(p.gate_run_fall_ps), nominal},
+        {"dcc_duty_table", table(p.dcc_duty_table), nominal},
+        {"path_duty_pct", number(p.path_duty_pct), dcc_table ? "not used, dcc_duty_table replaces it" : nominal},
+        {"dcc_step_pct", number(p.dcc_step_pct), dcc_table ? "not used, dcc_duty_table replaces it" : nominal},
+        {"dcc_neutral", number(p.dcc_neutral), dcc_table ? "not used, dcc_duty_table replaces it" : nominal},
+        {"dly_rise_table", table(p.dly_rise_table), nominal},
+        {"dly_fall_table", table(p.dly_fall_table), nominal},
+        {"dly_step_ps", number(p.dly_step_ps), p.dly_rise_table.empty() ? nominal : "not used, the dly tables replace it"},
+        {"dsk_rise_table", table(p.dsk_rise_table), nominal},
+        {"dsk_fall_table", table(p.dsk_fall_table), nominal},
+        {"dsk_step_ps", number(p.dsk_step_ps), p.dsk_rise_table.empty() ? nominal : "not used, the dsk tables replace it"},
+        {"strobe_delay_ps", number(p.strobe_delay_ps), nominal},
+        {"dq_delay_ps", number(p.dq_delay_ps), nominal},
+        {"aperture_ps", number(p.aperture_ps), nominal},
+        {"offset_sigma_mv", number(p.offset_sigma_mv), nominal + ", the bench draws no mismatch"},
+        {"offset_seed", number(p.offset_seed), "bench setting"},
+        {"sampler_offset_mv", number(p.sampler_offset_mv), nominal},
+        {"offset_even_mv", list(p.offset_even_mv), "drawn from offset_seed and offset_sigma_mv, plus sampler_offset_mv"},
+        {"offset_odd_mv", list(p.offset_odd_mv), "drawn from offset_seed and offset_sigma_mv, plus sampler_offset_mv"},
+        {"trim_step_mv", number(p.trim_step_mv), nominal},
+        {"detector_tau_ps", number(p.detector_tau_ps), nominal},
+        {"detector_offset_mv", number(p.detector_offset_mv), nominal},
+        {"wclk_delay_ps", number(p.wclk_delay_ps), nominal},
+        {"dq_swing_mv, dq_tau_ps, dq_jitter_ps", "-", "not used, the link model's channel and receiver replace them"},
+    };
+    progress("parameters of the model and their sources:");
+    for (const auto& [key, value, fallback] : rows) {
+        auto found = notes.find(key);
+        std::string source = found == notes.end() ? fallback : "measured, " + (found->second.empty() ? "no deck named" : found->second);
+        progress("  %s = %s  [%s]", key.c_str(), value.c_str(), source.c_str());
+    }
+}
+
+// dly codes at which each sampler's clock edge plus its aperture meets a DQ transition at its
+// input, at dsk 32 and the dcc code the duty step starts from
+void list_flip_codes(const model::Parameters& p) {
+    const int dsk = 32, dcc = 64;
+    const double stretch = p.path_duty_at(dcc) / 100 * p.period_ps;
+    for (int side = 0; side < 2; ++side) {
+        bool rising = side == 0;
+        auto phase = [&](int code) {
+            double edge = p.strobe_delay_ps + p.dly_delay_ps(code, rising) + p.dsk_delay_ps(dsk, rising) +
+                          (rising ? -stretch / 2 : p.period_ps / 2 + stretch / 2) + p.aperture_ps - p.dq_delay_ps;
+            return std::floor(edge / p.ui_ps());
+        };
+        std::string codes;
+        for (int code = 1; code < 512; ++code)
+            if (phase(code) != phase(code - 1)) codes += " " + std::to_string(code);
+        progress("flip codes of the %s sampler (dly, at dsk %d and dcc %d):%s", rising ? "even" : "odd", dsk, dcc,
+                 codes.empty() ? " none" : codes.c_str());
+    }
+}
+
 int run(const std::string& settings_path, const std::string& parameters_path, const std::string& codes_path) {
     Settings settings(settings_path);
     model::Parameters nominal = model::read_parameters(parameters_path);
     nominal.vdd = settings.number("vdd");
-    read_dsk(settings, nominal);
-
-    // timing origin: the CK rise mid-UI of DQ at the codes the logic starts from (dly 256, dsk 32)
-    // No strobe-to-sampler run is made yet, so the origin is placed where gating can work with
-    // skews of 20 ps both ways, and the dly code found is relative to that placement.
-    nominal.strobe_delay_ps = nominal.dq_delay_ps + nominal.ui_ps() / 2 -
-                              (nominal.dly_delay_ps(256, true) + nominal.dly_delay_ps(256, false)) / 2 -
-                              (nominal.dsk_delay_ps(32, true) + nominal.dsk_delay_ps(32, false)) / 2;
-    progress("timing origin: CK at dly 0 and dsk 0 lands %.1f ps after the strobe at rxdqs", nominal.strobe_delay_ps);
+    list_parameters(nominal, model::read_parameter_notes(parameters_path));
+    list_flip_codes(nominal);
     Mode long_mode = read_mode(settings, "long");
     Mode short_mode = read_mode(settings, "short");
 
@@ -631,12 +952,14 @@ int replay(const std::string& settings_path, const std::string& lane_path) {
 
 int main(int argc, char** argv) {
     std::string usage = "usage: tisdq-model-bench run SETTINGS PARAMETERS CODES_OUT\n"
+                        "       tisdq-model-bench parameters BLOCK_SETTINGS\n"
                         "       tisdq-model-bench levels SETTINGS long|short\n"
                         "       tisdq-model-bench replay SETTINGS LANE\n";
     try {
         std::vector<std::string> args(argv + 1, argv + argc);
         if (args.size() == 4 && args[0] == "run") return run(args[1], args[2], args[3]);
         if (args.size() == 3 && args[0] == "replay") return replay(args[1], args[2]);
+        if (args.size() == 2 && args[0] == "parameters") return parameters(args[1]);
         if (args.size() == 3 && args[0] == "levels" && (args[2] == "long" || args[2] == "short")) return levels(args[1], args[2]);
         std::fputs(usage.c_str(), stderr);
         return 2;

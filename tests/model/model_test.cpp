@@ -236,6 +236,22 @@ const std::vector<std::pair<std::string, std::function<void()>>> tests = {
          try { model::set_parameter(p, "dsk_rise_table", "0 20 32"); } catch (const meas::Error&) { refused = true; }
          expect(refused, "an odd count refused");
      }},
+    {"measured_parameters_and_their_notes", [] {
+         model::Parameters p = model::nominal();
+         double drawn = p.offset_odd_mv[5];
+         model::set_parameter(p, "sampler_offset_mv", "-1.5");
+         model::set_parameter(p, "sampler_offset_mv", "2");
+         expect(std::fabs(p.offset_odd_mv[5] - (drawn + 2)) < 1e-12, "a systematic offset moves every drawn one once");
+         model::set_parameter(p, "offset_seed", "1");
+         expect(std::fabs(p.offset_odd_mv[5] - (drawn + 2)) < 1e-12, "a new draw keeps the systematic offset");
+         expect(std::fabs(p.path_duty_at(70) - (6 * p.dcc_step_pct + p.path_duty_pct)) < 1e-12, "no dcc table keeps the step");
+         model::set_parameter(p, "dcc_duty_table", "40 -7 64 0.5 88 10");
+         expect(std::fabs(p.path_duty_at(76) - 5.25) < 1e-12, "dcc code 76 halfway between 0.5 and 10 %");
+         expect(std::fabs(p.path_duty_at(20) + 7) < 1e-12, "held below the first code");
+         auto notes = model::read_parameter_notes(cases + "good.par");
+         expect(notes.at("gate_step_ps") == "gate deck, code 31 less code 0", "the comment after a value is its note");
+         expect(notes.at("round_trip_ps").empty(), "a value without a comment has an empty note");
+     }},
     {"channel_steps_from_a_victim_wave", [] {
          model::Channel c = model::extract_channel(victim_wave(), bench_events(), 1.0);
          expect(std::fabs(c.low_v) < 1e-6 && std::fabs(c.high_v - 0.4) < 1e-4, "DC levels 0 and 400 mV");
