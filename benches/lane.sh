@@ -171,9 +171,9 @@ viref=$(awk '/^v\(iref\) = / { print $3; exit }' "$run/dc.log")
 [ -n "$vnbias" ] && [ -n "$vpbias" ] && [ -n "$viref" ] || fail "no bias levels in dc.log"
 bias_guess=".nodeset v(iref)=$viref v(nbias)=$vnbias v(xbias.pd)=$vpbias v(pbias)=$vpbias"
 
-# DQS arrival at rxdqs, gate as its load and en low
-# The model places the static preamble at the gate input, so en is placed here by its lead on that.
-say "DQS arrival at rxdqs"
+# DQS arrival at the pads, rxdqs as the load
+# The model's reads start at the strobe's crossing at the pads, so en is placed by its lead on that.
+say "DQS arrival at the pads"
 {
   deck_head
   "$bin/tisdq-stim" dqs --period "$T" --rise 20p --delay "$start" --static 4 --toggle 4 --data 2 --post 1 --tail 1 \
@@ -184,45 +184,27 @@ say "DQS arrival at rxdqs"
   slice_channel_dqs "$route" "$termination"
   cat <<EOF2
 xrxs ft fc dqs nbias vdd 0 rxdqs
-xgate dqs en cont gf0 gf1 gf2 gf3 gf4 bl32 gout run nbias vdd 0 gate
-Cwgout gout 0 {0.15f*cspread*wires}
-ven en 0 0
-vcont cont 0 0
-vbl32 bl32 0 {vdd}
+Ngin dqsb dqs 0 0 nmos_lvt l=20n nfin=2
+Ngip dqsb dqs vdd vdd pmos_lvt l=20n nfin=2
+Cwdqs dqs 0 {0.15f*cspread*wires}
 EOF2
-  code_sources gf 5 0
-  transient "$(calc "$first_edge + 2 * $T + 0.8e-9")" "" "wrdata arrival.txt v(dt) v(dqs)"
+  transient "$(calc "$first_edge + 2 * $T + 0.6e-9")" "" "let dpad = v(ft) - v(fc)" "wrdata arrival.txt v(dt) dpad"
 } > "$run/arrival.sp"
 spice arrival.sp
-"$bin/tisdq-meas" delay "$run/arrival.txt" "v(dt)" "v(dqs)" --level "$half" --edge rise \
+"$bin/tisdq-meas" delay "$run/arrival.txt" "v(dt)" dpad --level "$half" --level-b 0 --edge rise \
   --from "$(calc "$first_edge - 0.5 * $T")" --to "$(calc "$first_edge + 0.5 * $T")" --prefix dqs_ > "$run/arrival.fig" \
-  || fail "no DQS arrival at rxdqs"
+  || fail "no DQS arrival at the pads"
 arrival=$(calc "$(figure dqs_delay_ps "$run/arrival.fig") * 1e-12")
-say "the first DQS rise reaches rxdqs's output $(figure dqs_delay_ps "$run/arrival.fig") ps after the DRAM launches it"
+say "the first DQS rise crosses at the pads $(figure dqs_delay_ps "$run/arrival.fig") ps after the DRAM launches it"
 
 # codes from the logic, trained on the link model at this corner
-# The model takes the long channel and receiver, the dsk table and its measured parameters from
-# block runs of this bench at its corner.
+# The model takes the long channel, the receiver and every parameter from block runs of this bench.
 [ "$route" = long ] || fail "codes for the $route route need the model's $route mode, which is not built"
 make -s model-bench 1>&2 || fail "the model bench does not build"
 model=build/logic/tisdq-model-bench
 model_blocks_long
-dsk_codes="0 8 16 24 32 40 48 56 63"
-dsk_lead_ps=200
-dsk_hold_periods=3
-say "model blocks: dsk codes $dsk_codes"
-dsk_deck > "$run/dsk.sp"
-spice dsk.sp
-# The lane's samplers carry no mismatch draw, so their offsets with cal on are taken as zero.
-cat >> "$run/model.settings" <<EOF2
-lane_offset_even_mv = 0
-lane_offset_odd_mv = 0
-dsk_table = $run/dsk.txt
-dsk_codes = $dsk_codes
-dsk_lead_ps = $dsk_lead_ps
-dsk_hold_periods = $dsk_hold_periods
-EOF2
-cp benches/logic/nominal.par "$run/model.par"
+measured_parameters "$run/model.par" "$(figure mid_v "$run/levels_long.fig")" \
+  "$(calc "($(figure high_v "$run/levels_long.fig") - $(figure low_v "$run/levels_long.fig")) / 2")"
 say "training the logic on the model (progress in $run/codes.log)"
 "$model" lane "$run/model.settings" "$run/model.par" "$run/codes.txt" "$bursts_per_read" 2> "$run/codes.log" \
   > /dev/null || { tail -5 "$run/codes.log" >&2; fail "no codes from the logic on the model"; }
@@ -236,7 +218,7 @@ ck_bit=$(figure first_ck_bit "$run/codes.txt")
 ckb_bit=$(figure first_ckb_bit "$run/codes.txt")
 say "codes: gate $gate_code, dcc $dcc_code, dly $dly_code, dsk $dsk_code, trims $trim_even and $trim_odd"
 
-# en by its lead on the static preamble at rxdqs, and the controller grid through it
+# en by its lead on the static preamble at the pads, and the controller grid through it
 t_en=$(calc "$start + $arrival - $(figure en_lead_ps "$run/codes.txt") * 1e-12")
 awk -v t="$t_en" 'BEGIN { exit !(t >= 20e-12) }' || fail "en would rise before the run starts ($t_en s)"
 grid_start=$(awk -v t="$t_en" -v g="$GRID" 'BEGIN { n = int((t - 20e-12) / g); printf "%.6g", t - n * g }')
