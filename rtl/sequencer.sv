@@ -60,6 +60,7 @@ module sequencer
   localparam logic [2:0]  GATING_COARSE_LAST = 3'd3;
   localparam logic [6:0]  GATING_SHORTEST = 7'd5;
   localparam logic [8:0]  CENTRING_STEP = 9'd4;
+  localparam logic [8:0]  CENTRING_NARROWEST = 9'd24;
   localparam logic [8:0]  DESKEW_MARGIN = 9'd8;
   localparam logic [10:0] OFFSET_BURSTS = 11'd255;
   localparam logic [10:0] DUTY_BURSTS = 11'd1100;
@@ -86,8 +87,14 @@ module sequencer
   // gating scan: the pass run before the right edge, and where the word comes back shifted
   logic [4:0] passes;
   logic [2:0] shifts_seen;
+  logic [2:0] base_shift;
+  logic [4:0] edge_second;
+  logic       rebased;
+  logic       base_locked;
   logic [4:0] edge_first, edge_last;
   logic       fallback;
+  logic       gating_again;
+  logic       framing_again;
   logic [2:0] fallback_coarse;
   logic [4:0] fallback_edge, fallback_width;
 
@@ -261,6 +268,24 @@ module sequencer
     state <= S_IDLE;
   endtask
 
+  // A CK rise that sits on a bit pair's edge at the starting dly reads no window on most lanes, so
+  // gating scans once more with dly 128 codes away (about 0.4 UI) before it fails.
+  task automatic gate_again_or_fail();
+    if (gating_again) fail_with(FAIL_NO_WINDOW);
+    else begin
+      gating_again <= 1'b1;
+      base_locked <= 1'b0;
+      dly <= dly[8] ? dly + 9'd128 : dly - 9'd128;
+      dly_write <= 1'b1;
+      gate_coarse <= 3'd0;
+      gate_fine <= 5'd0;
+      fallback <= 1'b0;
+      gate_write <= 1'b1;
+      step_cycles <= '0;
+      state <= S_ISSUE;
+    end
+  endtask
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= S_IDLE;
@@ -295,9 +320,15 @@ module sequencer
       cal <= 1'b0;
       passes <= '0;
       shifts_seen <= '0;
+      base_shift <= '0;
+      edge_second <= '0;
+      rebased <= 1'b0;
+      base_locked <= 1'b0;
+      framing_again <= 1'b0;
       edge_first <= '0;
       edge_last <= '0;
       fallback <= 1'b0;
+      gating_again <= 1'b0;
       fallback_coarse <= '0;
       fallback_edge <= '0;
       fallback_width <= '0;
@@ -350,6 +381,9 @@ module sequencer
             gate_coarse <= 3'd0;
             gate_fine <= 5'd0;
             fallback <= 1'b0;
+            gating_again <= 1'b0;
+            framing_again <= 1'b0;
+            base_locked <= 1'b0;
             gate_write <= 1'b1;
             // Offset trim sorts each word's bits by sampler before framing has run, so the
             // slips of an earlier training are cleared here.
@@ -473,18 +507,35 @@ module sequencer
               logic [2:0] shift;
               shift = (word_index == 12'd1) ? word_shift : 3'd7;
               if (gate_fine == 5'd0) begin
-                passes <= (shift == 3'd0) ? 5'd1 : 5'd0;
+                if (!base_locked) base_shift <= shift;
+                passes <= (shift != 3'd7 && (shift == base_shift || !base_locked)) ? 5'd1 : 5'd0;
+                rebased <= 1'b0;
                 shifts_seen <= 3'd0;
               end else if (shifts_seen == 3'd0) begin
-                if (shift == 3'd0) passes <= (passes == 5'd31) ? passes : passes + 5'd1;
-                else if (shift == 3'd1 && passes != 5'd0) begin
+                if (shift == base_shift && shift != 3'd7) passes <= (passes == 5'd31) ? passes : passes + 5'd1;
+                else if (base_shift < 3'd5 && shift == base_shift + 3'd1 && passes != 5'd0) begin
                   shifts_seen <= 3'd1;
+                  base_locked <= 1'b1;
                   edge_first <= gate_fine;
                   edge_last <= gate_fine;
+                end else if (!base_locked) begin
+                  base_shift <= shift;
+                  passes <= (shift != 3'd7) ? 5'd1 : 5'd0;
                 end else passes <= 5'd0;
-              end else if (shift == shifts_seen + 3'd1 && shifts_seen != 3'd5) begin
-                shifts_seen <= shift;
+              end else if (shift == base_shift + shifts_seen + 3'd1 && base_shift + shifts_seen < 3'd5) begin
+                shifts_seen <= shifts_seen + 3'd1;
                 edge_last <= gate_fine;
+                if (shifts_seen == 3'd1) edge_second <= gate_fine;
+                // A first run more than twice the second is the static preamble itself, so the
+                // first step was its left edge in the chatter, and the scan counts from its right.
+                if (shifts_seen == 3'd2 && !rebased &&
+                    {1'b0, edge_second - edge_first} > {gate_fine - edge_second, 1'b0}) begin
+                  base_shift <= base_shift + 3'd1;
+                  edge_first <= edge_second;
+                  edge_second <= gate_fine;
+                  shifts_seen <= 3'd2;
+                  rebased <= 1'b1;
+                end
               end
               if (gate_fine == 5'd31) state <= S_GATING_END;
               else begin
@@ -502,11 +553,23 @@ module sequencer
                 step <= STEP_CENTRING;
                 state <= S_STEP;
               end else begin
-                for (int lane = 0; lane < LANES; lane++) begin
-                  if (!now_framed[lane]) begin
-                    if (slip[4*lane +: 4] == 4'd15) fail_with(FAIL_NO_MARK);
-                    slip[4*lane +: 4] <= slip[4*lane +: 4] + 4'd1;
-                  end
+                logic at_end;
+                at_end = 1'b0;
+                for (int lane = 0; lane < LANES; lane++)
+                  if (!now_framed[lane] && slip[4*lane +: 4] == 4'd15) at_end = 1'b1;
+                // A CK rise on a data edge reads no steady mark, so framing starts once more with
+                // dly 128 codes away before it fails.
+                if (at_end && framing_again) fail_with(FAIL_NO_MARK);
+                else if (at_end) begin
+                  framing_again <= 1'b1;
+                  dly <= dly[8] ? dly + 9'd128 : dly - 9'd128;
+                  dly_write <= 1'b1;
+                  framed <= '0;
+                  slip <= '0;
+                  step_cycles <= '0;
+                end else begin
+                  for (int lane = 0; lane < LANES; lane++)
+                    if (!now_framed[lane]) slip[4*lane +: 4] <= slip[4*lane +: 4] + 4'd1;
                 end
                 slip_write <= 1'b1;
               end
@@ -584,7 +647,7 @@ module sequencer
         S_GATING_END: begin
           if (shifts_seen >= 3'd3 || (gate_coarse == GATING_COARSE_LAST && fallback)) begin
             if (shifts_seen < 3'd3) gate_coarse <= fallback_coarse;
-            if (width < GATING_SHORTEST || width > 7'd31) fail_with(FAIL_NO_WINDOW);
+            if (width < GATING_SHORTEST || width > 7'd31) gate_again_or_fail();
             else if (!target[6]) begin
               gate_fine <= target[4:0];
               finish_gating(width[4:0]);
@@ -593,8 +656,8 @@ module sequencer
               gate_coarse <= gate_coarse - 3'd1;
               gate_fine <= 5'(target + {width[5:0], 1'b0});
               finish_gating(width[4:0]);
-            end else fail_with(FAIL_NO_WINDOW);
-          end else if (gate_coarse == GATING_COARSE_LAST) fail_with(FAIL_NO_WINDOW);
+            end else gate_again_or_fail();
+          end else if (gate_coarse == GATING_COARSE_LAST) gate_again_or_fail();
           else begin
             // keep an edge with no room for a second step as a last resort
             if (shifts_seen != 3'd0 && !fallback) begin
@@ -612,7 +675,11 @@ module sequencer
 
         // centre the strobe on the lanes, or set each lane's deskew
         S_SWEEP_END: begin
-          if (!windows_whole) fail_with((windows_none || step == STEP_CENTRING) ? FAIL_NO_WINDOW : FAIL_CODE_END);
+          // A window that a dly range end cuts still centres the strobe, because at ff the line
+          // spans 1.33 UI and the eye around the starting code may not fit in it. Its centre then
+          // lies inside the eye, off its true centre by half the part cut away.
+          if (step == STEP_CENTRING && (windows_none || narrowest < CENTRING_NARROWEST)) fail_with(FAIL_NO_WINDOW);
+          else if (step != STEP_CENTRING && !windows_whole) fail_with(windows_none ? FAIL_NO_WINDOW : FAIL_CODE_END);
           else if (step == STEP_CENTRING) begin
             centre <= centre_sum[11:3];
             half_span <= (narrowest[8:1] > DESKEW_MARGIN[7:0]) ? {1'b0, narrowest[8:1] - DESKEW_MARGIN[7:0]} : 9'd0;

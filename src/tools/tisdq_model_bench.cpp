@@ -910,7 +910,10 @@ int lane_codes(const std::string& settings_path, const std::string& parameters_p
     model::Harness harness(p);
     model::Slice& slice = harness.slice();
     slice.attach_link(long_mode.channel, long_mode.receiver, long_mode.vref_v);
-    Training training = train(harness);
+    const std::string folder = codes_path.substr(0, codes_path.find_last_of('/') + 1);
+    std::ofstream trace(folder + "training.trace");
+    Training training = train(harness, &trace);
+    if (!trace) throw meas::Error(folder + "training.trace: write failed");
     if (!training.trained) throw meas::Error("the logic did not train on the model, so the lane has no codes");
 
     // one read at the trained codes, its clock edges recorded
