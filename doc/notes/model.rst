@@ -66,7 +66,7 @@ Parameters and where they come from
      - rx_long.sp, rx_short.sp
    * - dsk rise and fall delay tables
      - codes 0, 8, ..., 56 and 63, three strobe periods a code, delay from the driver to dsk's
-       output in the second period
+       output in the second period, ckgen as the load
      - dsk.sp
    * - V_ref
      - mid of the far-pad DC levels (long), VDD/2 (short)
@@ -100,10 +100,10 @@ Each run was sized before it was built, at 0.04 CPU s an instance-ns at a 1 ps m
      - 18 s each
      - 20.2 and 18.4 s
    * - dsk
-     - dsk, ckgen, 2 inverters: 78
-     - 4.7 ns at 1 ps
-     - 15 s
-     - 20 to 24 s
+     - dsk, ckgen, 2 inverters, bias: 195
+     - 4.7 ns at 2 ps
+     - 37 s
+     - 8.2 s
 
 The receiver runs took 2 ps steps at first, but at ff they stopped with "timestep too small" at
 node iref and ran again at 1 ps, so they now run at 1 ps at every corner.
@@ -113,19 +113,135 @@ edge by 44 to 160 ps over the corners, so with two periods a code the falling ed
 period was still inside dsk when the next code arrived. That edge then read up to 20 ps late (code
 24 at tt, codes 8, 24 and 40 at ss), although the dsk unit bench finds both edges monotonic.
 
-The following figures of the model are not measured yet and keep the logic bench's nominal
-values (src/model/parameters.hpp and benches/logic/nominal.par): the dly and dcc steps, the gate's
-fine step and delay, the strobe's duty through the channel and the path, the detector's time
-constant and offset, the sampler offsets (drawn with 15 mV sigma), the trim step (2.6 mV) and the
-aperture (0). The end-to-end timing origin is not measured either. The model places it so that
-the CK rise at dly 256 and dsk 32, the codes training starts from, lies mid-UI of DQ at the
-sampler input, which puts the dly code that the logic finds relative to that placement.
+Strobe path and timing origin
+-----------------------------
+
+The strobe path, the gate, the samplers and the detector are measured by the function
+``measured_parameters OUT [VREF] [HALF_SWING]`` of benches/lib/model_blocks.sh. It runs the decks
+below at the corner in the run folder and writes OUT as ``key = value`` lines, each with a comment
+that names its deck and measurement. ``tisdq-model-bench parameters`` makes the measurements from
+the decks' waveforms. The model bench passes the long mode's Vref and half its far-pad swing, and
+``tisdq-model-bench run`` reads the file as its parameters. Every deck carries the 20 uA / rspread
+reference current and the bias block, and a 0.15 fF wire load (times cspread and wires) on each
+net between blocks, and runs at a 2 ps maximum step.
+
+The timing origin is made of three figures. CK at the even sampler's clock pin rises
+strobe_delay_ps after DQS crosses at rxdqs, plus the dly and dsk tables' delays from their code 0.
+DQ crosses at the sampler inputs dq_delay_ps after that DQS crossing, for DQ and DQS launched
+together at the DRAM. A sampler takes the level that its input holds aperture_ps after its clock
+crossing. Together they give the dly codes at which each sampler flips for a clean DQ edge, which
+``tisdq-model-bench run`` prints in model.log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 52 24
+
+   * - Parameter
+     - How it is measured
+     - Deck (run folder)
+   * - dq_delay_ps
+     - DQS toggles from the DRAM through drv40, pads, the long DQS pair and termination into
+       rxdqs. The victim DQ rises with the fifth DQS edge and passes drv40, pads, the long channel,
+       termination and rxamp, whose outputs carry the samplers' 32 input fins each. The figure is
+       the DQ crossing at the middle of the receiver output's levels less the DQS crossing at rxdqs
+     - flight.sp
+   * - strobe_delay_ps, dcc_duty_table
+     - One recorded pad period of flight.sp replayed into rxdqs, then gate (held open), dcc, dly at
+       0, dist, dsk at 0, ckgen, the detector and both samplers with the demux clock inputs as
+       loads. dcc steps through 64, 40 and 88, three periods each, and the last period of each is
+       measured. strobe_delay_ps is the mean of the rxdqs rise to CK rise and rxdqs fall to CKB
+       rise at dcc 64. The table holds, for each code, the CKB delay less the CK delay over the
+       period, in %, which is the duty that the path adds
+     - origin.sp
+   * - dly_rise_table, dly_fall_table
+     - dly between a two-inverter driver and dist, codes 0, 64, ..., 448 and 511. The strobe stops
+       while a code changes, then runs two periods, and the second is measured
+     - dly.sp
+   * - gate_delay_ps, gate_step_ps, gate_run_fall_ps
+     - gate alone with its strobe low, en rising at fine code 0, falling, and rising again after
+       0.5 ns at code 31, with a dcc input inverter on out and 48 gate fins on run. en to run
+       rise at code 0, the code 31 delay less that over 31, and en fall to run fall
+     - gate.sp
+   * - trim_step_mv, sampler_offset_mv, aperture_ps
+     - rxamp and both samplers on ckgen's 6 GHz clock, searched one decision at a time in bench
+       elements, as the offset bench does. Six decisions search the input trip point of the even
+       sampler at trim code 8 and of the odd one at 56, with the pad at Vref and a test current
+       into the receiver outputs. Six more search the time of a pad edge (the long mode's swing,
+       about 18 ps long) that each sampler just sees at code 32. The step is the difference of the
+       trip points over 48 codes, the offset minus their mean, and the aperture the mean of both
+       samplers' bracketed edge times at their inputs after their clock crossings
+     - sampler.sp
+   * - detector_offset_mv
+     - the detector threshold ramp of the strobe bench (benches/lib/detector.sh), 20 decisions each
+       way over 20 mV of ck - ckb. Half the chop-high threshold less the chop-low one
+     - detector.sp
+   * - detector_tau_ps
+     - dutydet with CK and CKB swapped at DC through kit inverters. The time from the CK step to
+       the crossing of its filtered CK and CKB, over 1.678, which is where the step of two equal
+       poles passes half way
+     - detector_step.sp
+
+The dcc table replaces dcc_step_pct, dcc_neutral and path_duty_pct, and the model interpolates it
+between the codes and holds it flat beyond them. The sampler offset is systematic, so it is added
+to every offset that the model draws for its lanes from offset_seed and offset_sigma_mv. The bench
+draws no mismatch, so offset_sigma_mv stays nominal (15 mV).
+
+The following parameters are not measured and keep the defaults of src/model/parameters.hpp:
+round_trip_ps, the chatter of an undriven strobe, wclk_delay_ps, offset_sigma_mv and
+channel_duty_gain. The last one has no effect, because the bench runs a 50 % strobe. model.log
+lists every parameter with its value and source, and "nominal, not measured" where no deck gives
+it.
+
+.. list-table:: Parameter decks, sized at 0.04 CPU s an instance-ns at a 1 ps step
+   :header-rows: 1
+   :widths: 22 30 16 16 16
+
+   * - Deck
+     - Instances (BSIM-CMG)
+     - Simulated
+     - Estimate
+     - Measured (tt)
+   * - flight
+     - 201
+     - 1.70 ns
+     - 14 s
+     - 6.0 s
+   * - origin
+     - 961
+     - 2.35 ns
+     - 90 s
+     - 21.0 s
+   * - dly
+     - 309
+     - 4.77 ns
+     - 59 s
+     - 12.2 s
+   * - gate
+     - 182
+     - 4.40 ns
+     - 32 s
+     - 5.1 s (ss)
+   * - sampler
+     - 164
+     - 2.26 ns
+     - 15 s
+     - 13.8 s
+   * - detector, detector_step
+     - 31 and 40
+     - 58.7 and 7.5 ns
+     - 73 and 12 s
+     - 1.5 s (step)
+
+The estimate is taken at a 1 ps step, and at 2 ps the decks take about a quarter of it. The
+sampler deck takes more than its size suggests, because every decision of a search lands near
+the sampler's metastable point. The measured column gives ngspice's analysis time.
 
 Model bench
 -----------
 
 You run the bench with ``signoff sim signoff/tisdq.toml model --corner CORNER``, or with ``make
-model CORNER=tt``. It runs benches/model.sh, which runs the five block decks at the corner and then
+model CORNER=tt``. It runs benches/model.sh, which runs the channel and receiver decks and
+``measured_parameters`` at the corner and then
 ``build/logic/tisdq-model-bench`` (built by ``make model-bench``). The bench trains the byte from
 reset through the register bus three times or more (``--wires 2``, as the doubled-wire run passes it,
 doubles the wire loads inside the blocks it measures):
@@ -207,6 +323,87 @@ jitter costing twice the width, a raised threshold, negative noise refused).
 
 Results
 -------
+
+With every parameter measured
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``signoff sim signoff/tisdq.toml model --corner CORNER`` on this tree gives the parameters below
+(schematic, parameter decks at the corner). The flip codes are computed from them in model.log for
+dsk 32 and dcc 64.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - strobe_delay_ps
+     - 343.4
+     - 445.4
+     - 270.4
+   * - dq_delay_ps
+     - 33.0
+     - 43.5
+     - 27.0
+   * - aperture_ps (even, odd)
+     - 3.49 (2.85, 4.13)
+     - 4.45 (4.50, 4.39)
+     - 2.26 (2.25, 2.26)
+   * - dly code 0 to 511, rising and falling (ps)
+     - 91.4 to 231.3, 90.3 to 229.4
+     - 122.4 to 305.7, 113.4 to 291.6
+     - 68.2 to 180.3, 71.6 to 183.2
+   * - dsk code 0 to 63, rising (ps)
+     - 52.7 to 115.4
+     - 69.7 to 151.9
+     - 41.9 to 92.2
+   * - duty added at dcc 40, 64, 88 (%)
+     - -7.35, +0.46, +9.97
+     - -13.34, -4.05, +6.92
+     - -5.15, +2.07, +9.71
+   * - gate_delay_ps, gate_step_ps, gate_run_fall_ps
+     - 169.8, 57.44, 111.8
+     - 211.7, 69.59, 162.7
+     - 138.4, 45.83, 81.0
+   * - trim_step_mv, sampler_offset_mv
+     - 2.347, -0.62
+     - 2.430, -1.02
+     - 2.361, -0.96
+   * - detector_tau_ps, detector_offset_mv
+     - 2267, 0.00
+     - 3309, 0.00
+     - 1446, 0.00
+   * - flip codes, even and odd sampler
+     - 265, 259
+     - 134 and 364, 155 and 389
+     - 294, 281
+   * - cpu_s of the bench
+     - 121.7
+     - 109.2
+     - 232.4
+
+Training fails in gating with no window (reason 2) at every corner, for every training of the
+bench, so no row of the model has a figure. The CK rises at the untrained codes (dly 256, dsk 32)
+lie 4.9 UI (tt), 6.5 UI (ss) and 3.9 UI (ff) after the DQ transition that the same strobe edge
+launched at the DRAM, so each sampler reads the gating word several bits later than the logic
+expects, and no lane finds it. ``tisdq-model-bench run`` on the block runs of the ss bench shows
+this. With benches/logic/nominal.par, the measured dsk tables and a strobe delay of 230 ps the
+model trains (15.4 us). Adding the measured dq_delay_ps or strobe_delay_ps alone makes gating
+fail, while every other measured figure alone keeps it training. With the whole measured file,
+strobe delays from 380 to 470 ps, which move the sampling point through a whole UI, fail too.
+Gating that is judged on the strobe, as the design review's finding E6 asks, would not depend on
+that delay.
+
+At ff the sampler deck stopped at 2 ps with "timestep too small" at node iref at 0.156 ns and ran
+again at 1 ps, which took 97 s of analysis and the bench to 232 CPU s against its 150 s budget.
+
+The results below were taken with the timing origin placed and the other strobe parameters
+nominal.
+
+Before the parameters were measured
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 On the blocks of the present tree (the shadow-held dsk and the receiver extraction with its step
 from the input's midpoint), ``signoff sim signoff/tisdq.toml model --corner CORNER`` gives a residual
