@@ -541,36 +541,24 @@ measured_parameters() {
   dsk_deck > "$run/dsk.sp"
   spice dsk.sp
 
-  cat > "$run/parameters.settings" <<EOF
-# parameter decks of this run at $SIGNOFF_CORNER
-vdd = $vdd
-clock_period_ps = $(calc "$T * 1e12")
-flight_table = $run/flight.txt
-flight_launch_ps = $(calc "($flight_start_ps * 1e-12 + $flight_dq_edge * $T) * 1e12")
-flight_start_ps = $flight_start_ps
-flight_dq_edge = $flight_dq_edge
-origin_table = $run/origin.txt
-origin_start_ps = $origin_start_ps
-origin_dcc_codes = $origin_dcc_codes
-origin_hold_periods = $origin_hold_periods
-dly_table = $run/dly.txt
-dly_schedule = $run/dly.schedule
-gate_table = $run/gate.txt
-gate_rise_ps = $gate_rise_ps
-gate_fall_ps = $gate_fall_ps
-gate_again_ps = $gate_again_ps
-sampler_table = $run/sampler.txt
-sampler_first_ps = $sampler_first_ps
-sampler_trim_low = $sampler_trim_low
-sampler_trim_high = $sampler_trim_high
-detector_thresholds = $run/detector_model.fig
-detector_step_table = $run/detector_step.txt
-detector_step_ps = $detector_step_ps
-dsk_table = $run/dsk.txt
-dsk_codes = $dsk_codes
-dsk_lead_ps = $dsk_lead_ps
-dsk_hold_periods = $dsk_hold_periods
-EOF
+  # settings of the measurements: the decks' tables and the timing variables above
+  local name
+  {
+    echo "# parameter decks of this run at $SIGNOFF_CORNER"
+    echo "vdd = $vdd"
+    echo "clock_period_ps = $(calc "$T * 1e12")"
+    echo "flight_launch_ps = $(calc "($flight_start_ps * 1e-12 + $flight_dq_edge * $T) * 1e12")"
+    echo "detector_thresholds = $run/detector_model.fig"
+    echo "dly_schedule = $run/dly.schedule"
+    for name in flight origin dly gate sampler detector_step dsk; do
+      echo "${name}_table = $run/$name.txt"
+    done
+    for name in flight_start_ps flight_dq_edge origin_start_ps origin_dcc_codes origin_hold_periods gate_rise_ps \
+      gate_fall_ps gate_again_ps sampler_first_ps sampler_trim_low sampler_trim_high detector_step_ps dsk_codes \
+      dsk_lead_ps dsk_hold_periods; do
+      echo "$name = ${!name}"
+    done
+  } > "$run/parameters.settings"
   "$tool" parameters "$run/parameters.settings" > "$out" || fail "the parameter decks gave no parameters"
   say "measured parameters in $out"
 }
