@@ -87,10 +87,12 @@ status names the step that failed.
      - BL16 reads of the gating word 0x0F33 at every fine code of coarse cycles 0 to 3. The CK
        sampler bits of each lane give the word's shift, and a code takes the shift that at least
        five lanes read (see Gating). The right edge of the pass run (the first toggling rise) is
-       sharp, and beyond it the word comes back shifted by two bits for each strobe period the
-       gate opens late. Shifts 1 to 5 span four periods, which is the static preamble W. When
-       only four shifts fit in the fine range, the span of three periods is scaled by 4/3 and
-       rounded. The gate is set W/2 codes before the right edge.
+       sharp, and beyond it the word comes back shifted by two bits more for each strobe period
+       the gate opens late. Shifts are counted from the base shift of the first pass run that is
+       followed by a step (see Gating). Base plus 1 to base plus 5 span four periods, which is the
+       static preamble W. When fewer steps fit in the fine range or the decode, the span of three
+       periods is scaled by 4/3 and rounded. The gate is set W/2 codes before the right edge. A
+       scan with no window runs once more with dly 128 codes away before the step fails.
      - 4096
      - no window
    * - offset
@@ -108,13 +110,15 @@ status names the step that failed.
      - code at an end
    * - framing
      - BL32 reads with the mark 0xCCF0 in the second word, with the strobe split corrected.
-       Each lane that misses it slips one more bit, up to 15.
+       Each lane that misses it slips one more bit, up to 15. A lane that passes slip 15 clears
+       every slip and framing starts once more with dly 128 codes away before the step fails.
      - 1024
      - no mark
    * - centring
      - dly from 0 to 508 in steps of 4 with dsk at 32, four-burst PRBS reads on seeds 0x37 and
        0x68 in turn. The longest pass run of each lane gives its centre, and dly is set to the
-       mean of the centres.
+       mean of the centres. A run that an end of the dly range cuts is kept if every lane's run
+       is at least 24 codes long.
      - 4096
      - no window
    * - deskew
@@ -179,6 +183,19 @@ duty step, when dcc has brought the CKB rise to its corrected place. With framin
 duty step, 60 % sent and DQ 20 ps early put the CKB sampler 45 ps late, past the end of its pair,
 and framing failed (see Design failures). The slips of an earlier training are cleared when
 training starts, because offset trim sorts each word's bits by sampler before framing has run.
+
+At dly 0 and dsk 0 the strobe path from the pads to the sampler clock pins is longer than the DQ
+path by 310 ps at tt and 402 ps at ss (model bench parameter decks, schematic), so a CK rise
+samples the bit that its DQS edge launched 3.7 to 4.8 UI earlier, and more at higher codes. A gate that opens in the middle of the static
+preamble therefore returns the gating word already shifted by two strobe periods, and the shift
+of that correct opening depends on the corner. Gating takes the shift of the first pass run that
+a step by one follows as its base and locks it, and the steps beyond are counted from there. If
+the first step turns out to be the left edge of the static preamble (its run more than twice the
+next), the base moves up by one. At the untrained dly code a CK rise can sit on a data edge, as it
+does at tt (flip code 265 against 256), and then no lane reads a steady word or mark. Gating and
+framing each retry once with dly 128 codes (about 0.4 UI) away. At ff dly spans 1.33 UI, so the
+eye around the starting code may not fit in the range, and centring keeps a pass run that a range
+end cuts. The strobe then lies inside the eye, off its centre by half the part cut away.
 
 Failures
 --------
@@ -572,6 +589,19 @@ Design failures
    * - Failure
      - Cause
      - Fix
+   * - With every model parameter measured, training failed in gating at tt, ss and ff.
+     - The strobe path is 3.7 to 4.8 UI longer than the DQ path, so the word of a correct opening
+       came back shifted by two periods, and gating looked for a run of shift 0.
+     - Shifts are counted from a locked base. At tt the untrained CK rise sat on a data edge, and
+       gating and framing now retry 128 dly codes away.
+   * - At ff, centring found no whole window with every parameter measured.
+     - dly spans 1.33 UI at ff, and the eye around the starting code ran past an end of it.
+     - Centring keeps a cut run of at least 24 codes.
+   * - A relative base taken afresh at every coarse cycle put the gate a period late with a
+       48.1 ps gate step (logic bench case gate_step_481_round_trip_6017).
+     - A coarse cycle that starts inside the toggling preamble read a shifted word and took it as
+       its base.
+     - The base is locked at the first step and kept over the coarse cycles.
    * - Deskew found no window on lanes with injected skew.
      - The first pass run was taken, and a single pass at the flickering eye edge closed it.
      - Centring and deskew keep the longest run, and read four bursts a point.
