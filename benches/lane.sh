@@ -217,6 +217,7 @@ trim_odd=$(figure code_trim_odd "$run/codes.txt")
 ck_bit=$(figure first_ck_bit "$run/codes.txt")
 ckb_bit=$(figure first_ckb_bit "$run/codes.txt")
 say "codes: gate $gate_code, dcc $dcc_code, dly $dly_code, dsk $dsk_code, trims $trim_even and $trim_odd"
+grep "flip codes" "$run/codes.log" | sed "s/^ *[0-9.]* s  /[$SIGNOFF_CORNER] model: /" >&2
 
 # en by its lead on the static preamble at the pads, and the controller grid through it
 t_en=$(calc "$start + $arrival - $(figure en_lead_ps "$run/codes.txt") * 1e-12")

@@ -13,50 +13,36 @@ How a run finds its codes
 The lane instantiates the slice's top cell (ip/top/slice.sp), which holds the pins, termination,
 receivers, strobe path, samplers and demuxes of one bit with the wire loads of the nets between
 blocks. The bench supplies the DRAM drivers and pads, the channel ladders, the neighbours' pins and
-receivers, Vref, the codes and the controller's en, cont, detclk and chop. Until the logic finds the
-codes on the model, the bench finds them at its corner from transistor runs of parts of the slice,
-in this order:
+receivers, Vref, the codes and the controller's en, cont, detclk and chop. The codes come from the
+logic, trained on the link model with parameters that the bench measures at its corner:
 
 1. A DC run of the drivers, channel and termination gives the victim's two far-end levels. Vref is
    their mean, applied through 200 ohm. The same run gives the bias rails, which the lane takes as
    start levels for its operating point.
-2. A strobe-path run (DQS drivers, DQS channel, rxdqs, gate held open, dcc, dly, dist, dsk, ckgen,
-   the duty detector, and the clock inputs of both samplers and both demuxes as loads) steps the
-   dcc and dly codes inside one transient, six periods a code. It gives the strobe path delay from
-   the DQS driver input to the CK pin, the CK duty and the sampling split (CK rise to CKB rise over
-   the period) at dcc codes 40, 64, 80 and 96, and the CK delay at dly codes 256 and 320, each over
-   the last three periods of its window. Each sampler is cut down to the gates on its clock pin (the
-   12-fin tail and four 2-fin reset PMOS), and each demux to its pin inverter, clk stage and clkb
-   inverter with the latch gates on clk and clkb, all as MOS loads of the same fin counts
-   (``slice_clock_loads``), so CK and CKB see the gates they see in the slice. Cutting the samplers
-   down moved the first CK rise of the tt deck by 0.05 ps. The CK duty at code 64 came out 0.17 %
-   lower over three periods than over five, because it still settles in the first periods of the
-   strobe. The dcc and dly codes at tt came out the same as with whole samplers and eight-period
-   windows (62 and 343, schematic, ``signoff sim signoff/tisdq.toml lane --corner tt`` before and
-   after the change).
-3. A data-path run (DQ drivers, DQ channel, termination and the three receivers, one BL32 burst)
-   gives the data path delay to the eye centre at the sampler input, with every data UI classed by
-   its sent bit (``tisdq-meas centre``). The run ends 2 ns after the last data bit, which is the
-   longest data path delay the search tries.
-4. The dcc code comes from the duty loop that the strobe bench closes (``tisdq-dutyloop loop``): two
-   chop-phase codes start at 64 and move one code a decision on the CK duty table of step 2 against
-   the thresholds of the lane's own detector, measured on a ramp as in the strobe bench, and after
-   256 decisions the code is their mean. A phase code at either end fails the bench. The dly code
-   moves the CK rise onto the nearest eye centre, after allowing for the half of the CK duty change
-   from code 64 to the loop's code that moves the rise (``tisdq-meas centre-code``).
-5. A gate-only run measures the fine delay from en to run at codes 0 and 31 in one 4.6 ns
-   transient, with run loaded by the gate fins of two demuxes and two samplers. The code changes
-   while en is low between the two openings. en rises on the 750 MHz controller grid, and the fine
-   code places the opening in the middle of the static preamble (``tisdq-meas gate-code``).
+2. A DQS run (the DRAM's two drivers, the DQS channel ladders, pads, termination and rxdqs) gives
+   the delay from the DRAM's first toggling rise to the strobe's crossing at the pads.
+3. The model's block runs follow, exactly as the model bench makes them: the long channel and the
+   receiver with both samplers clocked, and the parameter decks of the model note (DQ and DQS
+   flight, the strobe path at three dcc codes, dly and dsk at sparse codes read settled, the gate,
+   the sampler's offset, trim step and aperture, and the duty detector). The lane's samplers carry
+   no mismatch draw, so lane 3 of the model takes the measured systematic sampler offset.
+4. ``tisdq-model-bench lane`` trains the Verilated logic on the model at the corner (long channel,
+   termination on, no injected skew) and then makes one read of the lane's bursts at the codes
+   found. It writes lane 3's codes (gate fine and coarse, dcc, dly, dsk, both trims and gather's
+   slip), the lead of en on the static preamble at the pads, and the bit that the first CK and
+   CKB rises take, counted from data bit 0 at the sampler input.
+5. en rises by that lead before the lane's own static preamble at the pads, and the controller
+   grid is laid through that rise.
 6. The lane itself is one ngspice run: reads of seamless BL32 bursts (four by default), each with a
    4-period static preamble, a 4-period toggling preamble, the data, a 4-period postamble and 2
    periods of static low, separated by high impedance. The reads are spaced by a whole number of
-   controller cycles, so en rises at the same grid offset for every read. The controller grid starts
-   at 0.2 ns and the first read two periods into the run, so en rises for the first read at 0.2 ns
-   and no idle controller cycle precedes it. cont is high through each read and drops three periods
-   before its last burst. The duty detector runs on the controller clock with its chop toggling
-   every decision, as it does in a continuous read. The run ends six periods after the last read's
-   tail.
+   controller cycles, so en rises at the same grid offset for every read. cont is high through
+   each read and drops three periods before its last burst. The duty detector runs on the
+   controller clock with its chop toggling every decision, as it does in a continuous read. The
+   run ends six periods after the last read's tail.
+
+The bench has no calibration deck of its own. A code that the model places wrongly shows up in the
+lane as errors, as a rise off its eye centre, or as a first bit that differs from the model's.
 
 Each demux hands out the last data nibble of a read on the third CK rise of the postamble, which
 reaches the demux about 81 periods after the read starts at ss. A run that stops earlier loses that
@@ -67,20 +53,22 @@ the 127 positions of the sequence at least twice. The aggressors carry the same 
 bits on, which keeps them uncorrelated with the victim and with each other over the run. The bench
 prints the positions covered (``prbs_positions``, ``prbs_least_sends``) and the offsets.
 
-The bits are compared by position. ``tisdq-meas frame`` runs once with CK and once with CKB. Each
-run finds the data path delay from the correlation of the sampler input with the sent bits, places
-the eye centres on that grid, frames every rise of its clock in the first read's data against them,
-and counts back to the bit that its first rise takes. A rise more than 0.3 UI from every eye centre
-fails the bench. ``tisdq-meas bits`` then compares received bit i of each demux with sent bit
-N + 2i of the same read, where N is that first bit less the demux's first nibble, which holds the
-reset state. No alignment search is made, so a framing error shows up as errors.
+The bits are compared by position. ``tisdq-meas bits`` compares received bit i of each demux
+with sent bit N + 2i of the same read, where N is the first bit that the model gives for that
+sampler's clock less the demux's first nibble, which holds the reset state. No alignment search is
+made, so a framing error shows up as errors. ``tisdq-meas frame`` runs once with CK and once with
+CKB. Each run finds the data path delay from the correlation of the sampler input with the sent
+bits, places the eye centres on that grid, frames every rise of its clock in the first read's data
+against them, and counts back to the bit that its first rise takes. A rise more than 0.3 UI from
+every eye centre fails the bench. The bench prints both first bits (``mdl_first_ck_bit`` and
+``sch_first_ck_bit``, and the same for CKB).
 
 The eye is classed by the sent bits over data UIs only. The bench prints it at the best phase
 (``sch_eye_height_mv``, ``sch_eye_width_ui``, the rows) and as each sampler sees it at its own clock
 edges (``sch_eye_height_ck_mv``, ``sch_eye_width_ck_ui`` and the same for CKB).
 
-The sampler trims are held at code 32 and the dsk code at 32 in this bench. A single bit has no
-neighbour to deskew against, and the lane has no mismatch yet.
+The dsk code and the trims are lane 3's codes from the training. The lane's samplers have no
+mismatch draw, so its trims show what the logic trims on the model's systematic offset.
 
 Figures
 -------
