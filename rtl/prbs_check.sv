@@ -25,12 +25,16 @@ module prbs_check
     return 7'((first - 1 + LANE_SEED_STEP * lane) % 127 + 1);
   endfunction
 
+  logic [6:0] seeds [LANES];
+  always_comb
+    for (int lane = 0; lane < LANES; lane++) seeds[lane] = lane_seed(seed, lane);
+
   for (genvar lane = 0; lane < LANES; lane++) begin : generators
     prbs7 generator (
       .clk     (clk),
       .rst_n   (rst_n),
       .load    (start),
-      .seed    (lane_seed(seed, lane)),
+      .seed    (seeds[lane]),
       .advance (valid),
       .word    (expected[lane])
     );

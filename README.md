@@ -162,36 +162,44 @@ simulated at code 32, because a run at mid code would add about 40 % to the benc
 
 ### Link model
 
-The model bench measures the channels (rising and falling responses of the victim and of each
-neighbour), the receiver's large-signal transfer with both samplers clocked, and dsk on the
-transistors at its corner, trains a byte with the Verilated logic on the link model, and reads
-through the short channel (the model bench in the clean-clone CI run of commit
-8f78dd6; figures from the model):
+The model bench measures every parameter of the link model on the transistors at its corner: the
+channels (rising and falling responses of the victim and of each neighbour), the receiver's
+large-signal transfer with both samplers clocked, the DQ and DQS flight from the DRAM, the strobe
+path from the pads to the sampler clock pins at three dcc codes, dly and dsk at sparse codes read
+settled, the gate's delay and step, the sampler's offset, trim step and aperture, and the duty
+detector. It then trains a byte with the Verilated logic on the link model, each line carrying
+PRBS7 from a seed of its own, with 0.5 ps rms random jitter on data and strobe and 1 mV rms
+noise at the samplers, and reads through the short channel (`signoff sim signoff/tisdq.toml model
+--corner CORNER` on commit 4c7372e, six corner benches side by side; figures from the model):
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | short channel, errors / bits | 0, at least 100,000 | 0 / 102,400 | 0 / 102,400 | 0 / 102,400 |
-| short channel eye width | at least 0.50 UI | 0.77 UI | 0.69 UI | 0.69 UI |
-| residual skew after training, on read seeds the deskew step never reads | at most 3 ps | 5.25 ps | 1.22 ps | 4.15 ps |
-| the same on the deskew step's own seeds (not a row) | | 1.06 ps | 1.34 ps | 1.02 ps |
-| largest injected skew trained out | at least 20 ps | 20 ps | 15 ps | 20 ps |
-| eye width at an estimated 1e-12 (0.5 ps rms jitter, 1 mV rms noise) | at least 0.30 UI at tt | 0.50 UI | 0.22 UI | 0.52 UI |
-| training time | at most 20 us | 17.5 us | 16.5 us | 18.1 us |
+| short channel eye width | at least 0.50 UI | 0.69 UI | 0.66 UI | 0.63 UI |
+| residual skew after training, 1,024 bits a lane on seeds that training never compared | at most 3 ps | 9.56 ps | 6.59 ps | 6.88 ps |
+| the same on the deskew step's own seeds (not a row) | | 2.40 ps | 2.73 ps | 1.91 ps |
+| largest injected skew trained out | at least 20 ps | 20 ps | 10 ps | 10 ps |
+| eye width at an estimated 1e-12 (0.71 ps rms relative jitter, 1 mV rms noise) | at least 0.30 UI at tt | 0.39 UI | 0.11 UI | 0.44 UI |
+| training time | at most 20 us | 17.3 us | 17.8 us | 16.9 us |
 
-The residual skew of lanes 0 and 7 follows the data on their outer neighbours, which the deskew step
-cannot follow (see the model note). Some of the model's parameters are still nominal rather than
-measured (signoff/pending, model). The model runs about 130,000 bit slots a CPU second over a
-training. doc/plots/training.png traces the codes of a training from reset and doc/plots/bathtub.png
-the estimated error rate of the narrowest sampler against its sampling shift, both drawn by their
-scripts in tools/plots (as `make plots` does) from the model bench at tt in the clean-clone CI run
-of commit 8f78dd6.
+With a seed a line, each lane's eye centre moves by several ps with the data it is read on, and
+deskew centres each lane on the data it trains with, so the residual on other data misses its
+limit (model note). The strobe path is 3.7 to 4.8 UI longer than the DQ path at dly 0, so
+gating counts the word's shifts from a base that it finds, and a CK rise on a data edge at the
+starting code makes gating and framing retry 128 dly codes away (logic note). doc/plots/training.png
+traces the codes of a training from reset and doc/plots/bathtub.png the estimated error rate of the
+narrowest sampler against its sampling shift, both drawn by their scripts in tools/plots (as
+`make plots` does) from the model bench at tt in the clean-clone CI run of commit 8f78dd6, before
+the parameters were measured.
 
 ### Logic
 
 The logic bench closes the Verilated logic's loops around the behavioural slice (nominal parameters)
-over 28 cases, 3 of which cannot calibrate and must end in their reported failure, with 0 failures.
-The reset test in Icarus checks 346 output bits after reset and finds none unknown (the
-logic and reset benches in the clean-clone CI run of commit 8f78dd6).
+over 37 cases, 4 of which cannot calibrate and must end in their reported failure, with 0 failures.
+The cases include 40 % and 60 % strobe duty with every lane at +20 ps, at -20 ps and in both
+alternating patterns, and a duty time-out followed by host writes of dcc, dly and dsk that must
+hold. The reset test in Icarus checks 346 output bits after reset and finds none unknown
+(`signoff sim signoff/tisdq.toml logic` and `reset` on commit 4c7372e).
 
 ### Bench CPU time
 
