@@ -439,9 +439,10 @@ again at 1 ps, which took 97 s of analysis and the bench to 232 CPU s against it
 Results
 -------
 
-With a seed a line and random jitter and noise, ``signoff sim signoff/tisdq.toml model --corner
-CORNER``, run at tt, ss and ff one after the other, gives the figures below. Every figure is from
-the model, with block parameters from the schematic at the same corner.
+With every parameter measured, a seed a line and random jitter and noise, ``signoff sim
+signoff/tisdq.toml model --corner CORNER`` on commit bc86543, run at tt, ss and ff side by side
+with the three lane benches, gives the figures below. Every figure is from the model, with block
+parameters from the schematic at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -456,52 +457,61 @@ the model, with block parameters from the schematic at the same corner.
      - 0 in 102,400 (0)
      - 0 in 102,400 (0)
    * - short channel: narrowest sampler eye
-     - 0.703 UI, 574 mV
-     - 0.625 UI, 396 mV
-     - 0.609 UI, 553 mV
+     - 0.688 UI, 554 mV
+     - 0.656 UI, 398 mV
+     - 0.625 UI, 535 mV
    * - long channel: narrowest sampler eye
-     - 0.547 UI, 399 mV
-     - 0.531 UI, 206 mV
-     - 0.578 UI, 490 mV
+     - 0.563 UI, 403 mV
+     - 0.531 UI, 211 mV
+     - 0.563 UI, 489 mV
    * - long channel: eye width at an estimated 1e-12
-     - 0.406 UI
-     - 0.125 UI
+     - 0.391 UI
+     - 0.109 UI
      - 0.438 UI
    * - largest injected skew trained out, both signs
      - 20 ps
      - 10 ps
-     - 15 ps
+     - 10 ps
    * - how the larger patterns end
      - none larger
-     - 20 and 15 ps: deskew, no window
-     - 20 ps: deskew, a code at its end
+     - 20 and 15 ps: centring, no window
+     - 20 and 15 ps: framing, no mark
    * - residual skew there, eye seeds, 1,024 bits a lane (mdl_skew_residual_ps)
-     - 9.03 ps
-     - 5.05 ps
-     - 8.10 ps
+     - 9.56 ps
+     - 6.59 ps
+     - 6.88 ps
    * - residual skew there, deskew seeds, 512 bits a lane
-     - 2.24 ps
-     - 2.65 ps
-     - 1.18 ps
-   * - spread of the dsk delays, long channel, no injected skew
-     - 2.05 ps
-     - 6.71 ps
-     - 3.26 ps
+     - 2.40 ps
+     - 2.73 ps
+     - 1.91 ps
    * - training time from reset, longest
-     - 17.0 us
-     - 15.3 us
-     - 16.7 us
+     - 17.3 us
+     - 17.8 us
+     - 16.9 us
    * - codes found, long channel, lane 3 (gate, dcc, dly, dsk, trims)
-     - 8, 61, 236, 32, 26 and 36
-     - 8, 60, 231, 32, 27 and 37
-     - 8, 62, 239, 32, 25 and 36
-   * - CPU time of the bench (cpu_s)
-     - 61 s
-     - 64 s
-     - 66 s
+     - 7, 63, 396, 31, 25 and 36
+     - 5, 76, 240, 32, 26 and 37
+     - 9, 58, 92, 27, 24 and 36
+   * - CPU time of the bench (cpu_s), six benches side by side
+     - 218 s
+     - 244 s
+     - 434 s
+
+The dly codes found differ from the 236 to 239 of the placed origin, because the measured strobe
+path puts CK near a data edge at dly 256 at tt and ff, so gating and framing retry 128 codes away
+and centring finds the eye on the far side of that edge (logic note). At ff the eye around code 92
+runs past code 0, and centring keeps the cut run. The trims of lane 3 are those of its drawn offset
+plus the measured systematic one.
+
+Independent data and noise, before the parameters were measured
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the origin placed and the other strobe parameters nominal, the same bench gave a residual of
+9.03, 5.05 and 8.10 ps on the eye seeds (2.24, 2.65 and 1.18 ps on the deskew seeds), 20, 10 and
+15 ps trained out, and 0.41, 0.13 and 0.44 UI at 1e-12, in 61 to 66 CPU s.
 
 Against the same bench on shared data without noise (the paragraph below), the residual skew on
-the eye seeds rises from 5.94, 1.42 and 5.98 ps to 9.03, 5.05 and 8.10 ps, the skew trained out
+the eye seeds rose from 5.94, 1.42 and 5.98 ps to 9.03, 5.05 and 8.10 ps, the skew trained out
 falls from 15 to 10 ps at ss and from 20 to 15 ps at ff, and the width at 1e-12 falls from 0.50,
 0.23 and 0.52 UI to 0.41, 0.13 and 0.44 UI. The residual on the deskew seeds stays between 1.2 and
 2.7 ps, so deskew still centres each lane on the data it reads, and that centre does not hold on
