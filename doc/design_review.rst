@@ -350,11 +350,19 @@ signoff/pending under the key named.
      - delay bench at every corner; dly unit testbench at every corner and crossing;
        signoff/pending (dly_step, dly_monotonic, dly-duty).
    * - E4
-     - The model's timing origin is placed mid-UI, and dly, dcc, the gate step, the detector,
-       offset, trim step and aperture are nominal.
+     - The model's timing origin was placed mid-UI, and dly, dcc, the gate step, the detector,
+       offset, trim step and aperture were nominal.
      - serious
-     - Not built yet.
-     - signoff/pending (model, flip-codes).
+     - Parameter decks in the model bench, and the same decks in the lane bench, measure the DQ
+       and DQS flight, the strobe path from the pads to the sampler clock pins at three dcc codes,
+       dly and dsk read settled, the gate, the sampler's offset, trim step and aperture, and the
+       detector at the corner, and model.log prints every parameter with its source and the flip
+       codes. The measured origin put CK 3.7 to 4.8 UI behind its own DQ edge and on a data edge
+       at tt, which failed gating everywhere until gating counted shifts from a found base and
+       gating and framing retried 128 dly codes away. round_trip_ps, the idle chatter and
+       wclk_delay_ps stay nominal.
+     - model bench at tt, ss and ff (every model row); lane bench on the logic's codes;
+       signoff/pending (model, model-cpu, skew_residual, skew_injected).
    * - E5
      - Training and the judged reads used one PRBS7 on every lane, so crosstalk read as skew.
      - serious
