@@ -52,9 +52,13 @@ First review
      - The model had no strobe-to-data timing origin, so its centre code ignored about 0.5 UI of
        insertion delay.
      - serious
-     - Each run measures on the transistors the strobe timing at which the samplers see the eye
-       centre, and reports it beside the error count.
-     - lane bench (lane.agree_centre_ps, once the model exists).
+     - The model bench and the lane bench measure the DQ and DQS flight, the strobe path and the
+       sampler aperture on the transistors at their corner, and the model prints each sampler's
+       flip code from them. The lane runs at the logic's codes and prints the flip codes beside
+       its codes, its CK and CKB offsets from the eye centres and its error count. The strobe path
+       came out 3.7 to 4.8 UI longer than the DQ path, not 0.5 UI.
+     - model bench (model.log); lane bench (ck_offset_worst_ui, mdl_first_ck_bit against
+       sch_first_ck_bit, errors).
    * - D6
      - A single-pole detector filter could not meet ripple and settling together, and a 3 sigma
        comparator offset pinned one chop-phase code at a rail.
@@ -184,8 +188,8 @@ clone. Each finding below was shown with a failing case.
      - detclk and chop were tied low in the lane, and trims and dsk sat at code 32.
      - serious
      - The lane clocks the detector and toggles chop; the codes come from the logic on the model.
-     - lane bench (detector clocked); codes from the logic are not taken by the lane yet
-       (signoff/pending, lane-codes).
+     - lane bench (detector clocked, every code from the logic trained on the model at its
+       corner, lane 3's trims and dsk included).
    * - L4
      - The PRBS covered 101 of 127 positions and one aggressor was the victim 2 UI later.
      - moderate
@@ -436,8 +440,10 @@ signoff/pending under the key named.
      - Every bench fed bias a fixed 20 uA.
      - moderate
      - The reference current is 20 uA over rspread in every bench, as a bandgap voltage over an
-       IP resistor. The gate's fine delay then misses its range at ss_rc and its step at ff_rc.
-     - every bench; gate_delay_tb at the crossings (signoff/pending, run-crossed-corners).
+       IP resistor. The gate's fine delay then misses its range at ff_hot, tt_rc_low and ss_rc
+       and its step at ff_rc.
+     - every bench; gate_delay_tb at the crossings (signoff/pending, crossed-gate-range and
+       crossed-gate-step).
    * - E14
      - The split held only for a settled, continuous strobe at dly 256; over a read burst at ss it
        drifted from 49.4 to 54.1 %.
