@@ -76,6 +76,7 @@ EOF2
 transient() {
   local stop=$1 start_mode=$2; shift 2
   # keep only the vectors that the lines below read, since storing every node costs CPU
+  # Times go out with ten digits, because two time points 0.1 fs apart printed alike at seven.
   local vectors
   vectors=$(printf '%s\n' "$@" | grep -oE '[vi]\([^()]+\)' | sort -u | tr '\n' ' ')
   [ -n "$vectors" ] || fail "transient without a vector to write"
@@ -83,7 +84,7 @@ transient() {
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 save $vectors
 tran 1p $stop 0 $max_step $start_mode
 let last = time[length(time)-1]
