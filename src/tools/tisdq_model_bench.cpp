@@ -774,12 +774,18 @@ void list_flip_codes(const model::Parameters& p) {
     }
 }
 
+// parameters of the bench's block runs at the corner's supply, listed with their sources
+model::Parameters bench_parameters(const Settings& settings, const std::string& parameters_path) {
+    model::Parameters p = model::read_parameters(parameters_path);
+    p.vdd = settings.number("vdd");
+    list_parameters(p, model::read_parameter_notes(parameters_path));
+    list_flip_codes(p);
+    return p;
+}
+
 int run(const std::string& settings_path, const std::string& parameters_path, const std::string& codes_path) {
     Settings settings(settings_path);
-    model::Parameters nominal = model::read_parameters(parameters_path);
-    nominal.vdd = settings.number("vdd");
-    list_parameters(nominal, model::read_parameter_notes(parameters_path));
-    list_flip_codes(nominal);
+    model::Parameters nominal = bench_parameters(settings, parameters_path);
     Mode long_mode = read_mode(settings, "long");
     Mode short_mode = read_mode(settings, "short");
 
@@ -896,10 +902,7 @@ int run(const std::string& settings_path, const std::string& parameters_path, co
 int lane_codes(const std::string& settings_path, const std::string& parameters_path, const std::string& codes_path,
                int bursts) {
     Settings settings(settings_path);
-    model::Parameters p = model::read_parameters(parameters_path);
-    p.vdd = settings.number("vdd");
-    list_parameters(p, model::read_parameter_notes(parameters_path));
-    list_flip_codes(p);
+    model::Parameters p = bench_parameters(settings, parameters_path);
     Mode long_mode = read_mode(settings, "long");
 
     // The lane's samplers carry no mismatch draw, so their offset is the measured systematic one.
