@@ -78,106 +78,87 @@ neighbours' receivers sit on their own supply and bias and are not counted. Term
 that of the victim's termination leg, which returns through its own pin of the slice, and driver
 power is that of all five DRAM drivers.
 
-.. list-table:: Lane bench at 1 ps, ``signoff sim signoff/tisdq.toml lane --corner CORNER`` (schematic)
+.. list-table:: Lane bench at 1 ps in the clean-clone CI run of commit 484a2be (schematic)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - codes found (gate, dcc, dly)
-     - 13, 62, 167
-     - 10, 80, 271
-     - 17, 56, 188
+   * - codes from the logic (gate, dcc, dly, dsk, trims)
+     - 7, 63, 395, 31, 31 and 32
+     - 5, 76, 240, 31, 31 and 31
+     - 9, 58, 92, 27, 31 and 31
+   * - model's flip codes at dsk 32 and dcc 64 (even, odd)
+     - 265, 259
+     - 134 and 364, 155 and 389
+     - 294, 281
    * - bit errors, bits compared
      - 0, 256
      - 0, 256
      - 0, 256
+   * - first bit of CK and CKB, transistors (model)
+     - -3 and -2 (the same)
+     - -2 and -1 (the same)
+     - -5 and -4 (the same)
    * - eye at the sampler input, best phase
-     - 502 mV, 0.58 UI
-     - 287 mV, 0.56 UI
-     - 614 mV, 0.58 UI
+     - 506 mV, 0.58 UI
+     - 280 mV, 0.56 UI
+     - 620 mV, 0.58 UI
    * - eye at the CK edges, at the CKB edges
-     - 498 mV, 469 mV
-     - 264 mV, 190 mV
-     - 668 mV, 599 mV
-   * - CK or CKB rise from its eye centre, worst
-     - 0.061 UI
-     - 0.112 UI
-     - 0.044 UI
+     - 464 mV, 398 mV
+     - 250 mV, 303 mV
+     - 591 mV, 498 mV
+   * - CK and CKB rises from their eye centres, mean
+     - -0.146, -0.134 UI
+     - -0.129, -0.034 UI
+     - -0.156, -0.135 UI
    * - PRBS7 positions sent, fewest sends of one
      - 127, 2
      - 127, 2
      - 127, 2
    * - sampling split at the sampler pins
-     - 51.41 %
-     - 53.32 %
-     - 50.81 %
+     - 50.68 %
+     - 54.92 %
+     - 51.09 %
    * - energy, IP supply
-     - 0.170 pJ/bit (2.04 mW)
-     - 0.138 pJ/bit (1.66 mW)
-     - 0.221 pJ/bit (2.65 mW)
+     - 0.183 pJ/bit (2.19 mW)
+     - 0.149 pJ/bit (1.79 mW)
+     - 0.237 pJ/bit (2.84 mW)
    * - termination and driver power
      - 1.02 mW and 14.6 mW
      - 0.58 mW and 10.0 mW
      - 1.56 mW and 20.2 mW
    * - model agreement, height and width
-     - 1.80 %, 5.41 %
-     - 14.01 %, 11.11 %
-     - 1.63 %, 8.11 %
+     - 2.61 %, 5.41 %
+     - 11.64 %, 11.11 %
+     - 2.54 %, 8.11 %
 
-The runs on this machine gave exactly the figures of the clean-clone CI run of b5fdc7b. Both reads
-of each run close by count. Each passes 72 CK periods and gets 18 nibbles out of each demux. The
-last CK edge of the first read comes 1.20 ns (tt), 1.02 ns (ss) and 1.30 ns (ff) before en falls,
-and run falls 0.26 ns, 0.37 ns and 0.19 ns after en. The second read ends before en falls. Against
-the same bench before the cost cuts below, the tt run found the same dcc and dly codes and gave the same errors and bits, eyes
-within 0.3 mV and IP power within 2 µW (gate code 11 then, on a grid that started at 0). The
-demux's reordered c1 pair (demux note) then moved the tt IP power by 0.6 µW and the eyes by less
-than 0.01 mV.
-
-The split sits above 50 % because the duty loop's table is taken at dly code 256 in the strobe
-calibration while the lane runs at its own dly code, and dly and dsk move the duty
-(signoff/pending, dly-duty).
+The first bits of both samplers match the model at every corner, so the words are compared where
+the logic puts them. Every rise lands early of its eye centre by 0.13 to 0.16 UI (0.03 UI for CKB
+at ss), which the eyes at the edges show as the gap to the best-phase eye. At ss the split reads
+54.92 %, because the model's dcc table is taken at dly 0 while the lane runs at dly 240, and dly
+moves the duty (signoff/pending, lane-origin, lane-split and dly-duty). ``signoff sim
+signoff/tisdq.toml lane --corner CORNER`` on commit bc86543 gave the same codes and first bits, but
+its figures stopped at framing, because the transient was written with seven digits and two time
+points 0.1 fs apart printed alike (Design failures).
 
 Run time
 --------
 
 Size any change to the bench as BSIM-CMG instances × simulated ns × 0.04 CPU s before you run it.
 The rate holds at the bench's 1 ps maximum step. The bench prints the CPU time of its child
-processes up to the lane deck (``cpu_calibration_s``, every calibration deck and tool), of the lane
-deck alone (``cpu_lane_deck_s``) and of the whole bench with the model replay (``cpu_s``).
-``make test`` lists ``cpu_s`` of every bench run under the sign-off run folder (tools/cpu-table).
+processes up to the lane deck (``cpu_blocks_s``: the DC and DQS decks, the model's block runs and
+parameter decks, and the training), of the lane deck alone (``cpu_lane_deck_s``) and of the whole
+bench with the model replay (``cpu_s``). ``make test`` lists ``cpu_s`` of every bench run under the
+sign-off run folder (tools/cpu-table).
 
-.. list-table:: Decks of one corner
-   :header-rows: 1
-
-   * - Deck
-     - Instances
-     - Simulated
-     - Sized
-   * - strobe calibration
-     - 890
-     - 7.00 ns
-     - 249 CPU s
-   * - data calibration
-     - 158
-     - 6.33 ns
-     - 40 CPU s
-   * - gate fine delay
-     - 186
-     - 4.6 ns
-     - 34 CPU s
-   * - lane
-     - 1,330
-     - 30.33 ns
-     - 1,614 CPU s
-
-The duty detector deck (31 instances over 195 ns at a 2 ps step) runs far below its product, at
-about 45 CPU s. At ff it stops on "timestep too small" at 6.0 ns and runs again at 1 ps. The model's channel and receiver decks run at 2 ps in 15 to 25 CPU s. Earlier
-cuts took the samplers into the strobe calibration as clock loads and stepped its codes every six
-periods instead of eight (8.67 ns before), shortened the gate-only deck from 7.8 ns to 4.6 ns, and
-started the controller grid at 0.2 ns, so that the lane and the data calibration start their first
-read two periods in instead of eight (31.33 ns and 7.33 ns before).
+The block runs are those of the model bench (model note). They took 189 CPU s at tt and 388 CPU s
+at ff in ``signoff sim signoff/tisdq.toml lane`` on commit bc86543 with six corner benches side by
+side, where the calibration decks that they replace took 163 to 229 CPU s. At ff the model's
+sampler deck stops at a 2 ps maximum step and runs again at 1 ps (signoff/pending, model-cpu). The
+lane deck took 1,665 CPU s at tt and 1,712 CPU s at ff in the same runs, against 980 to 1,106 CPU s
+in earlier CI runs at its old codes with eight benches side by side.
 
 The lane deck spends its 182 periods as follows: two before the first read, 78 for each read (64
 of them data), 18 of high impedance between the reads and six after the last. 128 periods, or
@@ -222,29 +203,29 @@ The neighbours' receivers stay whole. rxamp is a single folded stage, so its inp
 of its 22 devices, and a cut-down copy would take less than 1 % off the deck while the bench kept a
 second netlist of the receiver to maintain.
 
-.. list-table:: CPU of the bench, ``signoff sim signoff/tisdq.toml lane --corner CORNER`` at 1 ps
+.. list-table:: CPU of the bench at 1 ps
    :header-rows: 1
 
    * - Run
      - tt
      - ss
      - ff
-   * - clean-clone CI run of b5fdc7b, every bench side by side
+   * - clean-clone CI run of 484a2be, codes from the logic
+     - 1,637 s (183 s and 1,453 s)
+     - 1,470 s (177 s and 1,292 s)
+     - 1,578 s (370 s and 1,207 s)
+   * - clean-clone CI run of b5fdc7b, the bench's own calibration decks
      - 1,216 s (217 s and 980 s)
      - 1,103 s (194 s and 889 s)
      - 1,331 s (222 s and 1,086 s)
-   * - this machine, load average 4 to 6 on its 8 cores
-     - 1,291 s (193 s and 1,082 s)
-     - 1,025 s (163 s and 845 s)
-     - 1,178 s (200 s and 959 s)
 
-Each cell gives ``cpu_s`` with the calibration and the lane deck in parentheses. The runs on this
-machine gave exactly the figures of the CI run (Figures, above) and took from 11 % less to 6 % more
-CPU, so the load here was close to that of the CI run. The budget is 1,300 CPU s a corner in the CI run, so the bench
-misses it at ff by 31 s, and the lane deck alone is sized at 1,614 CPU s. Once the
-calibration decks give way to codes from the model, the deck must come to about 850 to 1,000
-instances at 30.3 ns to fit with room. dly at its planned 150 devices would take 130 instances off
-the lane deck and as many off the strobe calibration.
+Each cell gives ``cpu_s`` with the runs before the lane deck and the lane deck in parentheses, every
+bench side by side. In the run of 484a2be the delay and strobe benches, whose decks did not
+change, took a third more CPU than in that of 8f78dd6, so part of the rise is the machine. The
+budget is 1,300 CPU s a corner, and the lane deck alone is sized at 1,614 CPU s. The deck must
+come to about 850 to 1,000 instances at 30.3 ns to fit with room, and the model's sampler deck
+must run at 2 ps at ff (signoff/pending, lane-cpu and model-cpu). dly at its planned 150 devices
+would take 130 instances off the lane deck.
 
 Maximum step
 ~~~~~~~~~~~~
@@ -466,6 +447,14 @@ Design failures met on the way
    * - Failure
      - Cause
      - Fix
+   * - On the logic's codes the framing of every corner stopped with "time does not increase".
+     - The lane deck's transient went out with seven digits, and two time points 0.1 fs apart at
+       11.19 ns printed alike.
+     - The bench writes its transients with ten digits.
+   * - With the first measured model the logic found no codes for the lane at any corner.
+     - Gating counted shifts from 0, while the measured strobe path returns a correct opening's
+       word two periods late (logic note).
+     - Gating counts from a locked base and retries 128 dly codes away, and so does framing.
    * - The far pad swung to 0.48 V instead of about 0.39 V.
      - The termination switch carried 35 ohm at these levels, so the leg was 77 ohm.
      - The switch was widened to 560 fins, and the leg is 48 ohm at tt.

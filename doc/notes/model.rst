@@ -439,9 +439,10 @@ again at 1 ps, which took 97 s of analysis and the bench to 232 CPU s against it
 Results
 -------
 
-With every parameter measured, a seed a line and random jitter and noise, ``signoff sim
-signoff/tisdq.toml model --corner CORNER`` on commit bc86543, run at tt, ss and ff side by side
-with the three lane benches, gives the figures below. Every figure is from the model, with block
+With every parameter measured, a seed a line and random jitter and noise, the model bench gives
+the figures below in the clean-clone CI run of commit 484a2be (every bench and corner side by
+side), and exactly the same in ``signoff sim signoff/tisdq.toml model --corner CORNER`` on commit
+bc86543. Every figure is from the model, with block
 parameters from the schematic at the same corner.
 
 .. list-table::
@@ -492,10 +493,10 @@ parameters from the schematic at the same corner.
      - 7, 63, 396, 31, 25 and 36
      - 5, 76, 240, 32, 26 and 37
      - 9, 58, 92, 27, 24 and 36
-   * - CPU time of the bench (cpu_s), six benches side by side
-     - 218 s
-     - 244 s
-     - 434 s
+   * - CPU time of the bench (cpu_s), CI run
+     - 201 s
+     - 201 s
+     - 395 s
 
 The dly codes found differ from the 236 to 239 of the placed origin, because the measured strobe
 path puts CK near a data edge at dly 256 at tt and ff, so gating and framing retry 128 codes away

@@ -36,43 +36,47 @@ Every figure below names the run that made it and whether it comes from the sche
 ngspice, without layout) or from the link model. Nothing analog is drawn on ASAP7, so no figure comes
 from an extracted layout. Figures from the link model say so.
 Rows that are not met are listed with their reasons in signoff/pending, which `make test` and CI print.
+The strobe, delay and offset benches gave exactly the same figures in the clean-clone CI runs of
+commits 8f78dd6 and 484a2be, so their sections quote the first.
 
 ### Lane
 
 PRBS7 through the long channel with the termination on and both aggressors switching, two reads of
 four seamless BL32 bursts separated by high impedance, in one ngspice run of the slice's top cell
-(ip/top/slice.sp), from the lane bench at each corner in the clean-clone CI run of
-commit 8f78dd6 (schematic). The codes come from the bench's own calibration runs at its corner; the
-trims and dsk sit at code 32. After the transistor run the bench runs the link model on exactly the
-lane's bits, with the channel and receiver measured at the same corner, and compares the two eyes.
+(ip/top/slice.sp), from the lane bench at each corner in the clean-clone CI run of commit 484a2be
+(schematic). Every code comes from the logic: the bench runs the model's block runs and parameter
+decks at its corner, trains the Verilated logic on the link model, and runs the transistors at the
+gate, dcc, dly, dsk and trim codes found, with en placed by the model's lead on the static preamble
+and the bits compared from the first bit that the model gives each sampler. After the transistor
+run the bench runs the link model on exactly the lane's bits and compares the two eyes.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | bit errors / bits compared | 0, at least 254 | 0 / 256 | 0 / 256 | 0 / 256 |
-| eye height at the sampler input | at least 60 mV at ss | 503 mV | 287 mV | 613 mV |
+| eye height at the sampler input | at least 60 mV at ss | 506 mV | 280 mV | 620 mV |
 | eye width at the sampler input | at least 0.40 UI at ss | 0.58 UI | 0.56 UI | 0.58 UI |
-| eye at the CK / CKB edges | | 496 / 474 mV | 265 / 211 mV | 673 / 603 mV |
-| receive-side energy | at most 0.8 pJ/bit at tt | 0.183 pJ/bit (2.20 mW) | 0.148 pJ/bit | 0.237 pJ/bit |
-| model eye against the transistor eye, height | at most 20 % | 1.8 % | 14.0 % | 1.5 % |
+| eye at the CK / CKB edges | | 464 / 398 mV | 250 / 303 mV | 591 / 498 mV |
+| receive-side energy | at most 0.8 pJ/bit at tt | 0.183 pJ/bit (2.19 mW) | 0.149 pJ/bit | 0.237 pJ/bit |
+| model eye against the transistor eye, height | at most 20 % | 2.6 % | 11.6 % | 2.5 % |
 | model eye against the transistor eye, width | at most 20 % | 5.4 % | 11.1 % | 8.1 % |
-| model eye centre against the transistor eye's (goal) | | +1.3 ps | -1.3 ps | +2.6 ps |
-| sampling split at the sampler pins | | 51.02 % | 52.48 % | 50.27 % |
-| CK or CKB rise from its eye centre, worst | | 0.057 UI | 0.095 UI | 0.044 UI |
+| model eye centre against the transistor eye's (goal) | | +1.3 ps | -1.3 ps | +1.3 ps |
+| first bit of CK / CKB, transistors and model | | -3 / -2, the same | -2 / -1, the same | -5 / -4, the same |
+| CK or CKB rise from its eye centre, worst | | 0.155 UI early | 0.134 UI early | 0.157 UI early |
+| sampling split at the sampler pins | | 50.68 % | 54.92 % | 51.09 % |
 | termination power (victim) | reported | 1.02 mW | 0.58 mW | 1.56 mW |
 | DRAM driver power (five drivers) | reported | 14.6 mW | 10.0 mW | 20.2 mW |
 
-The codes (gate, dcc, dly) are 13, 62 and 140 at tt, 10, 80 and 265 at ss and 17, 58 and 138 at
-ff. The model heights are 493, 247 and 604 mV; at ss the model's ones after zeros read lower than
-the transistors' at the receiver output, and the lane does not probe the far pad, so the share of
-the channel and the receiver in that difference is not known (model note). The split sits up to
-2.5 points high in the lane because its dcc table is taken at dly code 256 and dsk code 32 in a
-separate run and dly moves the duty with its code (signoff/pending, dly-duty); the duty rows
-themselves belong to the strobe bench. The receive-side energy at tt was 0.170 pJ/bit (2.04 mW) in
-the clean-clone CI run of commit 59203f7, before the thirteen-stage dcc and the two-fin dsk, and the
-lane bench does not separate the blocks. doc/plots/lane_eye_ss.png draws the eye of the ss lane at
-the sampler input in the same run of 8f78dd6, folded over the first read's 128 data UIs by
-`tools/plots/lane_eye.sh` (`make plots`; 304.6 mV and 0.61 UI as folded, against 287 mV and 0.56 UI
-for the eye classed by the sent bits, which is the row's figure).
+The codes (gate, dcc, dly, dsk, trims) are 7, 63, 395, 31, 31 and 32 at tt, 5, 76, 240, 31, 31 and
+31 at ss and 9, 58, 92, 27, 31 and 31 at ff. The model's flip codes at dsk 32 and dcc 64 are 265
+and 259 (tt), 134 and 364, 155 and 389 (ss) and 294 and 281 (ff), so at tt and ff the untrained
+CK sits near a data edge and the logic retries gating and framing 128 dly codes away. Every CK and
+CKB rise lands 0.13 to 0.16 UI before its eye centre, about 12 ps, where the model centres it, and
+at ss the split reads 54.92 % at the model's dcc code (signoff/pending, lane-origin and
+lane-split). The lane's samplers have no mismatch draw, so their trims sit at 31 and 32.
+doc/plots/lane_eye_ss.png draws the eye of the ss lane at the sampler input in the same CI run,
+folded over the first read's 128 data UIs by `tools/plots/lane_eye.sh` (`make plots`; 300.5 mV
+and 0.61 UI as folded, against 280 mV and 0.56 UI for the eye classed by the sent bits, which is
+the row's figure).
 
 ### Duty correction
 
@@ -169,8 +173,8 @@ path from the pads to the sampler clock pins at three dcc codes, dly and dsk at 
 settled, the gate's delay and step, the sampler's offset, trim step and aperture, and the duty
 detector. It then trains a byte with the Verilated logic on the link model, each line carrying
 PRBS7 from a seed of its own, with 0.5 ps rms random jitter on data and strobe and 1 mV rms
-noise at the samplers, and reads through the short channel (`signoff sim signoff/tisdq.toml model
---corner CORNER` on commit 4c7372e, six corner benches side by side; figures from the model):
+noise at the samplers, and reads through the short channel (the model bench in the clean-clone CI
+run of commit 484a2be; figures from the model):
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -189,8 +193,7 @@ gating counts the word's shifts from a base that it finds, and a CK rise on a da
 starting code makes gating and framing retry 128 dly codes away (logic note). doc/plots/training.png
 traces the codes of a training from reset and doc/plots/bathtub.png the estimated error rate of the
 narrowest sampler against its sampling shift, both drawn by their scripts in tools/plots (as
-`make plots` does) from the model bench at tt in the clean-clone CI run of commit 8f78dd6, before
-the parameters were measured.
+`make plots` does) from the model bench at tt in the clean-clone CI run of commit 484a2be.
 
 ### Logic
 
@@ -199,31 +202,34 @@ over 37 cases, 4 of which cannot calibrate and must end in their reported failur
 The cases include 40 % and 60 % strobe duty with every lane at +20 ps, at -20 ps and in both
 alternating patterns, and a duty time-out followed by host writes of dcc, dly and dsk that must
 hold. The reset test in Icarus checks 346 output bits after reset and finds none unknown
-(`signoff sim signoff/tisdq.toml logic` and `reset` on commit 4c7372e).
+(the logic and reset benches in the clean-clone CI run of commit 484a2be).
 
 ### Bench CPU time
 
 Every corner bench prints `cpu_s`, the CPU seconds of its ngspice runs and tools, and `make test`
 lists them after `signoff run` (tools/cpu-table), together with the CPU of the whole `signoff run`.
-The table below is that list from `.ci/run` on a clean clone of commit 8f78dd6, whose figures are
-quoted above (8 cores, every bench and corner side by side, nothing else running on the machine).
+The table below is that list from `.ci/run` on a clean clone of commit 484a2be, whose figures are
+quoted above (8 cores, every bench and corner side by side).
 
 | Bench | Budget (CPU s a corner) | tt | ss | ff |
 |---|---|---|---|---|
-| lane | 1,300 | 1,356 (229 calibration, 1,106 lane deck) | 1,180 | 1,380 |
-| delay | 900 | 1,359 | 1,404 | 1,329 |
-| strobe | 500 | 557 | 533 | 593 |
-| model | 150 | 61 | 64 | 69 |
-| offset | 200 | 121 | 115 | 133 |
-| logic, reset | 50 | 5 (logic), 0 (reset) | | |
-| fault reruns | | model 86, offset 115, logic 2 | model 75, offset 114 | model 92, offset 113 |
+| lane | 1,300 | 1,637 (183 blocks and training, 1,453 lane deck) | 1,470 (177, 1,292) | 1,578 (370, 1,207) |
+| delay | 900 | 1,814 | 1,825 | 1,806 |
+| strobe | 500 | 745 | 731 | 798 |
+| model | 150 | 201 | 201 | 395 |
+| offset | 200 | 143 | 145 | 145 |
+| logic, reset | 50 | 9 (logic), 0 (reset) | | |
+| fault reruns | | model 149, offset 105, logic 3 | model 132, offset 103 | model 256, offset 109 |
 
-The whole `signoff run` took 10,857 CPU s of user time and 26 s of system time (2,146 s of wall
-time), against 12,000, and its bench runs add up to 10,854 CPU s. The delay bench is over its
-budget at every corner, because it reads every code settled on its second period after a stopped
-strobe (signoff/pending, delay-cpu), and so is the strobe bench, which reads five bursts on the
-real DQS path (strobe-cpu). The lane deck holds about 1,354 BSIM-CMG instances against the 1,000
-planned and is over its budget at tt and ff (lane-cpu).
+The whole `signoff run` took 14,501 CPU s of user time and 34 s of system time (2,703 s of wall
+time), against 12,000, and its bench runs add up to 14,498 CPU s. The delay and strobe benches,
+whose decks did not change, took 33 % and 34 % more CPU than in the clean-clone CI run of commit
+8f78dd6 (1,329 to 1,404 and 533 to 593 CPU s then), so the machine ran slower in this run by
+about a third. The delay bench is over its budget at every corner, because it reads every code
+settled on its second period after a stopped strobe (signoff/pending, delay-cpu), and so is the
+strobe bench, which reads five bursts on the real DQS path (strobe-cpu). The model bench runs its
+parameter decks, and at ff its sampler deck runs again at 1 ps (model-cpu). The lane bench runs the
+same decks and a lane deck of about 1,354 BSIM-CMG instances against the 1,000 planned (lane-cpu).
 
 ## Layout of the repository
 
