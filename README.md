@@ -225,7 +225,10 @@ The whole `signoff run` took 14,501 CPU s of user time and 34 s of system time (
 time), against 12,000, and its bench runs add up to 14,498 CPU s. The delay and strobe benches,
 whose decks did not change, took 33 % and 34 % more CPU than in the clean-clone CI run of commit
 8f78dd6 (1,329 to 1,404 and 533 to 593 CPU s then), so the machine ran slower in this run by
-about a third. The delay bench is over its budget at every corner, because it reads every code
+about a third. In the clean-clone CI run of commit 25cfb6d, with the same benches and figures, the
+whole `signoff run` took 11,675 CPU s of user time (2,459 s of wall time), and the lane bench 1,268,
+1,172 and 1,517 CPU s, the model bench 170, 151 and 311, the delay bench 1,414 to 1,446 and the
+strobe bench 498 to 539. The delay bench is over its budget at every corner, because it reads every code
 settled on its second period after a stopped strobe (signoff/pending, delay-cpu), and so is the
 strobe bench, which reads five bursts on the real DQS path (strobe-cpu). The model bench runs its
 parameter decks, and at ff its sampler deck runs again at 1 ps (model-cpu). The lane bench runs the
